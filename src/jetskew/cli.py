@@ -1,0 +1,310 @@
+"""Command line of the flow: library, resim, views, gates, merge, bench."""
+
+import argparse
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+
+from . import dataset, decks, liberty, runner, tables
+from .kit import load_kit
+from .moments import histogram
+
+DEFAULT_CELLS = ["sky130_fd_sc_hd__dfxtp_4"]
+BUILD = decks.ROOT / "build"
+
+
+class GateFailure(Exception):
+    pass
+
+
+def setup(cells, corner):
+    missing = [c for c in cells if not (BUILD / "extracted" / f"{c}.spice").exists()]
+    if missing:
+        subprocess.run(["signoff", "extract", "signoff/jetskew.toml", *missing], cwd=decks.ROOT, check=True)
+    kit = load_kit(BUILD, cells, corner=corner)
+    samples = decks.load_config("samples.toml")
+    return kit, samples
+
+
+def executor_for(arguments):
+    if getattr(arguments, "scheduler", None):
+        from dask.distributed import Client
+
+        return Client(arguments.scheduler).get_executor()
+    return None
+
+
+def run_nominal(bench, samples, arguments, fresh=False):
+    nominal_decks = decks.nominal_decks(bench, samples)
+    if fresh:
+        forget(nominal_decks)
+    results = runner.run_decks(nominal_decks, executor_for(arguments), arguments.workers)
+    frame = dataset.nominal_frame(results, bench.vdd)
+    return frame, dataset.nominal_readback(results)
+
+
+def forget(deck_list):
+    for deck in deck_list:
+        entry = runner.cache_folder() / f"{runner.cache_key(deck.text)}.json"
+        entry.unlink(missing_ok=True)
+
+
+def run_samples(bench, samples, set_name, seeds, nominal_readback, arguments, committed=None):
+    """Run the samples whose committed row is missing or was made by another deck."""
+    wanted = [decks.sample_deck(bench, samples, set_name, seed) for seed in seeds]
+    if committed is not None:
+        hashes = dict(zip(committed["seed"], committed["deck_hash"]))
+        wanted = [d for d in wanted if hashes.get(d.seed) != runner.cache_key(d.text)]
+    if not wanted:
+        return None
+    results = runner.run_decks(wanted, executor_for(arguments), arguments.workers)
+    return dataset.sample_frame(results, nominal_readback, bench.devices,
+                                bench.kit["mismatch_constants"], bench.vdd)
+
+
+def committed_or_none(path):
+    return dataset.read_frame(path) if Path(path).exists() else None
+
+
+def capacitances(nominal, bench):
+    table = dict(zip(nominal["measure"], nominal["value"]))
+    return {pin: (table[f"charge_{pin.lower()}_rise"], table[f"charge_{pin.lower()}_fall"])
+            for pin in bench.config["capacitance_pins"]}
+
+
+def moment_tables(bench, samples, nominal, reference):
+    return [tables.moment_table(reference, nominal, bench.arc, quantity, edge, bench.grid,
+                                samples["points"]["slice"])
+            for quantity in tables.QUANTITIES for edge in tables.EDGES]
+
+
+def write_views(cell, corner, bench, samples, nominal, reference, run_name):
+    """Moments, histograms, report and the cell's Liberty file."""
+    moment_list = moment_tables(bench, samples, nominal, reference)
+    frames = []
+    for table in moment_list:
+        frame = table.frame.copy()
+        frame.insert(0, "edge", table.edge)
+        frame.insert(0, "quantity", table.quantity)
+        frame.insert(0, "arc", table.arc)
+        frames.append(frame)
+        for label in table.labels:
+            values = reference[tables.measure_name(table.arc, table.quantity, table.edge, label)].dropna()
+            if len(values):
+                histogram(values.to_numpy() * 1e3, float(frame.loc[frame.point == label, "nominal"].iloc[0]) * 1e3,
+                          BUILD / "reports" / corner / cell / f"{table.arc}_{table.quantity}_{table.edge}_{label}.png",
+                          f"{cell} {table.arc} {table.quantity} {table.edge} {label} (ps)")
+    moments = pd.concat(frames, ignore_index=True)
+    moments_path = BUILD / "moments" / corner / f"{cell}.csv"
+    moments_path.parent.mkdir(parents=True, exist_ok=True)
+    moments.to_csv(moments_path, index=False, float_format="%.9g")
+
+    unseen = decks.unseen_points(bench.grid, samples["points"]["unseen"])
+    off_grid = tables.off_grid_errors(nominal, bench.arc, bench.grid, unseen)
+    off_grid.to_csv(BUILD / "moments" / corner / f"{cell}.off_grid.csv", index=False, float_format="%.9g")
+
+    kit_cell = bench.facts
+    text = liberty.cell_text(cell, bench.config, kit_cell, nominal, bench.grid, moment_list, capacitances(nominal, bench))
+    header = liberty.rename_library(bench.kit["header"], f"jetskew__{corner}__{cell.split('__')[-1]}")
+    library = liberty.library_text(header, [text], len(samples["points"]["slice"]))
+    path = BUILD / "lib" / corner / "cells" / f"{cell}.lib"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(library)
+
+    from .report import cell_report
+
+    report = cell_report(cell, corner, moments, off_grid, reference, moment_list, capacitances(nominal, bench), run_name)
+    report_path = decks.ROOT / "reports" / corner / f"{cell}.md"
+    report_path.parent.mkdir(parents=True, exist_ok=True)
+    report_path.write_text(report)
+    return moment_list, off_grid
+
+
+def check_gates(cell, off_grid, moment_list, reference):
+    """The off-grid gate fails the run. Exclusions must stand in signoff/pending."""
+    problems = []
+    misses = off_grid[~off_grid["pass"]]
+    for row in misses.itertuples():
+        problems.append(f"{cell} off-grid {row.quantity} {row.edge} at {row.point}: "
+                        f"{row.error_ps:+.2f} ps ({row.error_pct:+.2f}%), bound {row.bound_ps:.2f} ps")
+    pending = pending_keys()
+    for table in moment_list:
+        for label, reason in table.excluded.items():
+            key = f"scope:lvf:{cell}/{table.arc}_{table.quantity}_{table.edge}"
+            if key not in pending:
+                problems.append(f"{key} is left out of the library ({label}: {reason}) and not in signoff/pending")
+    failed = reference[reference["failures"] != ""]
+    for row in failed.itertuples():
+        key = f"scope:runs:{cell}/reference"
+        if key not in pending:
+            problems.append(f"reference seed {row.seed} failed ({row.failures}) and {key} is not in signoff/pending")
+    return problems
+
+
+def pending_keys():
+    path = decks.ROOT / "signoff" / "pending"
+    if not path.exists():
+        raise FileNotFoundError("signoff/pending is missing")
+    return {line.split()[0] for line in path.read_text().splitlines()
+            if line.strip() and not line.lstrip().startswith("#")}
+
+
+def command_library(arguments):
+    kit, samples = setup(arguments.cells, arguments.corner)
+    failures = []
+    for cell in arguments.cells:
+        bench = decks.stimulus(cell, kit)
+        nominal, readback = run_nominal(bench, samples, arguments)
+        dataset.write_frame(nominal, dataset.data_path(arguments.corner, "nominal", cell))
+
+        path = dataset.data_path(arguments.corner, "reference", cell)
+        committed = committed_or_none(path)
+        fresh = run_samples(bench, samples, "reference", decks.set_seeds(samples, "reference"), readback,
+                            arguments, committed)
+        if fresh is not None:
+            dataset.write_frame(dataset.merge_samples(committed, fresh), path)
+        reference = dataset.read_frame(path)
+        moment_list, off_grid = write_views(cell, arguments.corner, bench, samples, nominal, reference,
+                                            arguments.run_name)
+        failures += check_gates(cell, off_grid, moment_list, reference)
+    command_merge(arguments)
+    return finish(failures)
+
+
+def command_resim(arguments):
+    """Simulate the fixed subset again and hold it to the committed values."""
+    kit, samples = setup(arguments.cells, arguments.corner)
+    tolerance_ns = samples["ci"]["tolerance_ps"] * 1e-3
+    problems = []
+    for cell in arguments.cells:
+        bench = decks.stimulus(cell, kit)
+        nominal, readback = run_nominal(bench, samples, arguments, fresh=True)
+        committed = dataset.read_frame(dataset.data_path(arguments.corner, "nominal", cell))
+        problems += compare_nominal(cell, committed, nominal, tolerance_ns)
+
+        seeds = samples["ci"]["reference_samples"]
+        subset = [decks.sample_deck(bench, samples, "reference", seed) for seed in seeds]
+        forget(subset)
+        fresh = run_samples(bench, samples, "reference", seeds, readback, arguments)
+        committed = dataset.read_frame(dataset.data_path(arguments.corner, "reference", cell))
+        problems += compare_samples(cell, committed, fresh, tolerance_ns)
+        print(f"{cell}: {len(nominal)} nominal values and {len(seeds)} reference samples simulated again")
+    return finish(problems)
+
+
+def compare_nominal(cell, committed, fresh, tolerance_ns):
+    problems = []
+    old = dict(zip(committed["measure"], committed["value"]))
+    new = dict(zip(fresh["measure"], fresh["value"]))
+    if set(old) != set(new):
+        problems.append(f"{cell}: nominal measures differ: {sorted(set(old) ^ set(new))}")
+    for name in sorted(set(old) & set(new)):
+        # capacitances are in pF; hold them to 1 aF
+        limit = 1e-6 if name.startswith("charge_") else tolerance_ns
+        if not abs(old[name] - new[name]) <= limit:
+            problems.append(f"{cell}: nominal {name} committed {old[name]:.6f}, now {new[name]:.6f}")
+    return problems
+
+
+def compare_samples(cell, committed, fresh, tolerance_ns):
+    problems = []
+    for row in fresh.itertuples(index=False):
+        row = row._asdict()
+        match = committed[committed["seed"] == row["seed"]]
+        if len(match) != 1:
+            problems.append(f"{cell}: reference seed {row['seed']} is not committed once")
+            continue
+        old = match.iloc[0]
+        if old["deck_hash"] != row["deck_hash"]:
+            problems.append(f"{cell}: reference seed {row['seed']} was committed from another deck")
+        for name, value in row.items():
+            if name in ("seed", "deck_hash", "failures"):
+                continue
+            limit = 1e-6 if name.startswith("z:") else tolerance_ns
+            if name not in old or not abs(float(old[name]) - float(value)) <= limit:
+                problems.append(f"{cell}: seed {row['seed']} {name} committed {old.get(name)}, now {value}")
+    return problems
+
+
+def command_views(arguments):
+    kit, samples = setup(arguments.cells, arguments.corner)
+    failures = []
+    for cell in arguments.cells:
+        bench = decks.stimulus(cell, kit)
+        nominal, _ = run_nominal(bench, samples, arguments)
+        reference = dataset.read_frame(dataset.data_path(arguments.corner, "reference", cell))
+        moment_list, off_grid = write_views(cell, arguments.corner, bench, samples, nominal, reference,
+                                            arguments.run_name)
+        failures += check_gates(cell, off_grid, moment_list, reference)
+    command_merge(arguments)
+    return finish(failures)
+
+
+def command_merge(arguments):
+    folder = BUILD / "lib" / arguments.corner
+    paths = sorted((folder / "cells").glob("*.lib"))
+    text = liberty.merge(paths, f"jetskew__{arguments.corner}")
+    (folder / f"jetskew__{arguments.corner}.lib").write_text(text)
+    print(f"merged {len(paths)} cell libraries into {folder / f'jetskew__{arguments.corner}.lib'}")
+    return 0
+
+
+def command_bench(arguments):
+    """Core-seconds of one deck per sample against one deck per point, same seeds."""
+    kit, samples = setup(arguments.cells[:1], arguments.corner)
+    bench = decks.stimulus(arguments.cells[0], kit)
+    seeds = decks.set_seeds(samples, "reference")[: arguments.samples]
+    points = decks.sample_points(bench, samples)
+    section = kit["mismatch_section"]
+    per_sample = [bench.deck(f"bench.sample.{s}", points, section, s, f"bench, seed {s}") for s in seeds]
+    per_point = [bench.deck(f"bench.point.{s}.{p.label}", [p], section, s, f"bench, seed {s}, {p.label}")
+                 for s in seeds for p in points]
+    forget(per_sample + per_point)
+    sample_results = runner.run_decks(per_sample, workers=arguments.workers)
+    point_results = runner.run_decks(per_point, workers=arguments.workers)
+    forget(per_sample + per_point)
+    bad = [r["name"] for r in sample_results + point_results if r["failures"]]
+    if bad:
+        print(f"bench decks failed: {bad}")
+        return 1
+    sample_seconds = sum(r["core_seconds"] for r in sample_results)
+    point_seconds = sum(r["core_seconds"] for r in point_results)
+    merged = {}
+    for r in point_results:
+        merged.setdefault(r["seed"], {}).update(r["values"])
+    worst = max(abs(merged[r["seed"]][k] - v) for r in sample_results for k, v in r["values"].items())
+    print(f"{len(seeds)} samples, {len(points)} points each, {arguments.cells[0]}")
+    print(f"one deck per sample: {len(per_sample)} decks, {sample_seconds:.1f} core-seconds")
+    print(f"one deck per point:  {len(per_point)} decks, {point_seconds:.1f} core-seconds")
+    print(f"ratio per point / per sample: {point_seconds / sample_seconds:.2f}")
+    print(f"largest difference between the two: {worst * 1e12:.4f} ps")
+    return 0
+
+
+def finish(problems):
+    for problem in problems:
+        print(f"FAIL {problem}")
+    return 1 if problems else 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="jetskew")
+    parser.add_argument("command", choices=["library", "resim", "views", "merge", "bench"])
+    parser.add_argument("--cells", nargs="+", default=DEFAULT_CELLS)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--workers", type=int, default=None)
+    parser.add_argument("--scheduler", default=None, help="tcp://HOST:PORT of a Dask scheduler")
+    parser.add_argument("--samples", type=int, default=5, help="bench: samples to time")
+    parser.add_argument("--run-name", default="make library")
+    arguments = parser.parse_args(argv)
+    command = {"library": command_library, "resim": command_resim, "views": command_views,
+               "merge": command_merge, "bench": command_bench}[arguments.command]
+    return command(arguments)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,102 @@
+"""Committed per-sample tables: measured values in ns and pF, mismatch z values and deck hashes."""
+
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+
+from .decks import READBACK, ROOT
+from .kit import mismatch_sigma
+
+GZIP = {"method": "gzip", "mtime": 0}
+
+
+def data_path(corner, set_name, cell):
+    suffix = "csv" if set_name == "nominal" else "csv.gz"
+    return ROOT / "data" / corner / set_name / f"{cell}.{suffix}"
+
+
+def column(measure):
+    return measure.removeprefix("js_")
+
+
+def to_library_units(measure, value, vdd):
+    """Seconds to ns; charges to pF by charge over swing."""
+    if measure.startswith("js_charge_"):
+        return abs(value) / vdd * 1e12
+    return value * 1e9
+
+
+def z_values(readback, nominal_readback, devices, constants):
+    z = {}
+    for device in devices:
+        short, parameters = READBACK[device.model]
+        for parameter in parameters:
+            key = f"{device.instance}.{parameter}"
+            sigma = mismatch_sigma(short, parameter, device.width, device.length, constants)
+            z[f"z:{key}"] = (readback[key] - nominal_readback[key]) / sigma
+    return z
+
+
+def nominal_frame(results, vdd):
+    rows = []
+    for result in results:
+        if result["failures"]:
+            raise RuntimeError(f"nominal deck {result['name']} failed: {result['failures']}")
+        for measure, value in result["values"].items():
+            rows.append({"measure": column(measure), "value": to_library_units(measure, value, vdd),
+                         "deck": result["name"], "deck_hash": result["hash"]})
+    return pd.DataFrame(rows)
+
+
+def nominal_readback(results):
+    readback = {}
+    for result in results:
+        readback.update(result["readback"])
+    return readback
+
+
+def sample_frame(results, nominal_readback, devices, constants, vdd):
+    rows = []
+    for result in results:
+        row = {"seed": result["seed"], "deck_hash": result["hash"]}
+        for measure, value in result["values"].items():
+            row[column(measure)] = to_library_units(measure, value, vdd)
+        for name in result["failures"]:
+            if name.startswith("js_"):
+                row[column(name)] = np.nan
+        row["failures"] = "; ".join(f"{k}: {v}" for k, v in sorted(result["failures"].items()))
+        if not any(k.startswith("readback:") or k in ("parse", "ngspice") for k in result["failures"]):
+            row.update(z_values(result["readback"], nominal_readback, devices, constants))
+        rows.append(row)
+    frame = pd.DataFrame(rows).sort_values("seed").reset_index(drop=True)
+    return frame
+
+
+def write_frame(frame, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_name(path.name + ".tmp")
+    if path.suffix == ".gz":
+        frame.to_csv(temporary, index=False, float_format="%.9g", compression=GZIP)
+    else:
+        frame.to_csv(temporary, index=False, float_format="%.9g")
+    temporary.replace(path)
+
+
+def read_frame(path):
+    path = Path(path)
+    if not path.exists():
+        raise FileNotFoundError(f"committed data missing: {path}")
+    frame = pd.read_csv(path, keep_default_na=True)
+    if "failures" in frame:
+        frame["failures"] = frame["failures"].fillna("")
+    return frame
+
+
+def merge_samples(committed, fresh):
+    """Fresh rows replace committed rows of the same seed."""
+    if committed is None or committed.empty:
+        return fresh
+    kept = committed[~committed["seed"].isin(fresh["seed"])]
+    return pd.concat([kept, fresh], ignore_index=True).sort_values("seed").reset_index(drop=True)

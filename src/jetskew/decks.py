@@ -1,0 +1,288 @@
+"""ngspice decks made from the templates: points, stimulus windows and mismatch read-back."""
+
+import math
+import re
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+from string import Template
+
+from .kit import pdk_root
+
+ROOT = Path(__file__).resolve().parents[2]
+
+SUPPLY_NODES = {"VGND": "vgnd", "VNB": "vgnd", "VPWR": "vpwr", "VPB": "vpwr"}
+
+# devices whose mismatch the decks read back, and how
+READBACK = {
+    "sky130_fd_pr__nfet_01v8": ("nfet_01v8", ["delvto"]),
+    "sky130_fd_pr__pfet_01v8_hvt": ("pfet_01v8_hvt", ["delvto"]),
+    "sky130_fd_pr__special_nfet_01v8": ("special_nfet_01v8", ["vth0", "toxe", "voff"]),
+}
+
+
+@dataclass
+class Point:
+    label: str
+    transition: float
+    load: float
+
+
+@dataclass
+class Device:
+    instance: str
+    model: str
+    width: float
+    length: float
+
+
+@dataclass
+class Deck:
+    name: str
+    cell: str
+    text: str
+    measures: list
+    devices: list = field(default_factory=list)
+    seed: int = 0
+
+
+def load_config(name):
+    with open(ROOT / "config" / name, "rb") as handle:
+        return tomllib.load(handle)
+
+
+def netlist_path(cell):
+    return f"$ROOT/build/extracted/{cell}.spice"
+
+
+def resolve(text):
+    """Decks are hashed with symbolic roots and run with real ones."""
+    return text.replace("$PDK_ROOT", str(pdk_root())).replace("$ROOT", str(ROOT))
+
+
+def read_netlist(cell):
+    """Port order and transistors of the extracted netlist."""
+    path = Path(resolve(netlist_path(cell)))
+    if not path.exists():
+        raise FileNotFoundError(f"{path} is missing; run 'signoff extract signoff/jetskew.toml'")
+    ports = None
+    devices = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and words[1] == cell:
+            ports = words[2:]
+        elif words[0][0] in "Xx" and len(words) > 5 and words[5] in READBACK:
+            sizes = dict(w.split("=") for w in words[6:] if "=" in w)
+            devices.append(Device(words[0].lower(), words[5], float(sizes["w"]), float(sizes["l"])))
+    if ports is None:
+        raise ValueError(f"no .subckt {cell} in {path}")
+    return ports, devices
+
+
+def grid_points(grid, slice_positions=None):
+    rows, columns = grid["index_1"], grid["index_2"]
+    positions = range(len(rows)) if slice_positions is None else slice_positions
+    columns_used = range(len(columns)) if slice_positions is None else slice_positions
+    return [Point(f"g{i}{j}", rows[i], columns[j]) for i in positions for j in columns_used]
+
+
+def unseen_points(grid, intervals):
+    rows, columns = grid["index_1"], grid["index_2"]
+    points = []
+    for number, (i, j) in enumerate(intervals):
+        transition = math.sqrt(rows[i] * rows[i + 1])
+        load = math.sqrt(columns[j] * columns[j + 1])
+        points.append(Point(f"u{number}", round(transition, 7), round(load, 7)))
+    return points
+
+
+def readback_block(devices):
+    lines = []
+    for device in devices:
+        short, parameters = READBACK[device.model]
+        path = f"m.xdut.{device.instance}.m{device.model}"
+        if short == "special_nfet_01v8":
+            lines.append(f"echo js_model {device.instance}")
+            lines.append(f"showmod {path} : {' '.join(parameters)}")
+        else:
+            lines.append(f"let js_mm_{device.instance}_delvto = @{path}[delvto]")
+            lines.append(f"print js_mm_{device.instance}_delvto")
+    return "\n".join(lines)
+
+
+def _ns(value):
+    return f"{value:.6g}n"
+
+
+class ClockToOutput:
+    """Capture 1, 0, 1 on three rising clock edges and time the last two."""
+
+    def __init__(self, cell, kit, cells_config):
+        self.cell = cell
+        self.kit = kit
+        self.config = cells_config["cells"][cell]
+        self.facts = kit["cells"][cell]
+        self.vdd = kit["vdd"]
+        thresholds = kit["thresholds"]
+        self.ramp_scale = 1.0 / (
+            (thresholds["slew_upper_threshold_pct_rise"] - thresholds["slew_lower_threshold_pct_rise"])
+            / kit["slew_derate_from_library"]
+        )
+        self.thresholds = thresholds
+        output = self.facts["pins"][self.config["output"]]
+        # settle time per pF from the pin's own limits, with a factor of 3 in hand
+        self.settle_per_pf = 3.0 * float(output["max_transition"]) / float(output["max_capacitance"])
+        self.ports, self.devices = read_netlist(cell)
+        arc = self.config["arc"]
+        self.grid = self.facts["grids"][f"{self.config['related']}->{self.config['output']}:{self.config['timing_type']}:cell_rise"]
+        self.arc = arc
+
+    def nodes(self):
+        nodes = {}
+        for port in self.ports:
+            nodes[port] = SUPPLY_NODES.get(port, port.lower())
+        return nodes
+
+    def render(self, purpose, section, seed, points_text, sources, readback=True):
+        nodes = self.nodes()
+        text = Template((ROOT / "templates" / self.config["template"]).read_text()).substitute(
+            cell=self.cell,
+            purpose=purpose,
+            models="$PDK_ROOT/" + str(Path(self.kit["paths"]["models"]).relative_to(Path(self.kit["paths"]["pdk"]).parent)),
+            section=section,
+            netlist=netlist_path(self.cell),
+            seed=seed,
+            temp=f"{self.kit['temperature']:g}",
+            vdd=f"{self.vdd:g}",
+            sources=sources,
+            output_node=nodes[self.config["output"]],
+            connections=" ".join(nodes[p] for p in self.ports),
+            readback=readback_block(self.devices) if readback else "",
+            points=points_text,
+        )
+        return text
+
+    def sources(self):
+        related = self.config["related"].lower()
+        data = self.config["data"].lower()
+        return "\n".join([
+            f"v{related} {related} 0 pulse(0 {self.vdd:g} 1n 10p 10p 1n 2n)",
+            f"v{data} {data} 0 pulse({self.vdd:g} 0 1n 10p 10p 2n 100n)",
+        ])
+
+    def measure_names(self, point):
+        stem = f"js_{self.arc}"
+        return [f"{stem}_{quantity}_{edge}_{point.label}" for quantity in ("delay", "slew") for edge in ("fall", "rise")]
+
+    def point_block(self, point):
+        related = self.config["related"].lower()
+        data = self.config["data"].lower()
+        output = self.nodes()[self.config["output"]]
+        vdd = self.vdd
+        ramp = point.transition * self.ramp_scale
+        settle = 0.5 + self.settle_per_pf * point.load
+        high = ramp + settle
+        period = 2 * high
+        start = 0.5
+        second = start + period
+        third = start + 2 * period
+        stop = third + ramp + settle
+        data_ramp = 0.01 * self.ramp_scale
+        data_edge = start + ramp + settle / 2
+        output_estimate = 0.02 + point.load * self.settle_per_pf / 3
+        step = min(max(min(ramp, output_estimate) / 20, 0.001), 0.02)
+
+        t = self.thresholds
+        clock_level = vdd * t["input_threshold_pct_rise"]
+        fall_level = vdd * t["output_threshold_pct_fall"]
+        rise_level = vdd * t["output_threshold_pct_rise"]
+        low_fall, high_fall = vdd * t["slew_lower_threshold_pct_fall"], vdd * t["slew_upper_threshold_pct_fall"]
+        low_rise, high_rise = vdd * t["slew_lower_threshold_pct_rise"], vdd * t["slew_upper_threshold_pct_rise"]
+        delay_fall, delay_rise, slew_fall, slew_rise = self.measure_names(point)
+        return "\n".join([
+            f"* {point.label}: transition {point.transition:g} ns, load {point.load:g} pF",
+            f"alter cload = {point.load:.7g}p",
+            f"alter @v{related}[pulse] = [ 0 {vdd:g} {_ns(start)} {_ns(ramp)} {_ns(ramp)} {_ns(high - ramp)} {_ns(period)} ]",
+            f"alter @v{data}[pulse] = [ {vdd:g} 0 {_ns(data_edge)} {_ns(data_ramp)} {_ns(data_ramp)} {_ns(period - data_ramp)} {_ns(10 * stop)} ]",
+            f"tran {_ns(step)} {_ns(stop)}",
+            f"meas tran {delay_fall} trig v({related}) val={clock_level:g} td={_ns(second)} rise=1 targ v({output}) val={fall_level:g} td={_ns(second)} fall=1",
+            f"meas tran {delay_rise} trig v({related}) val={clock_level:g} td={_ns(third)} rise=1 targ v({output}) val={rise_level:g} td={_ns(third)} rise=1",
+            f"meas tran {slew_fall} trig v({output}) val={high_fall:g} td={_ns(second)} fall=1 targ v({output}) val={low_fall:g} td={_ns(second)} fall=1",
+            f"meas tran {slew_rise} trig v({output}) val={low_rise:g} td={_ns(third)} rise=1 targ v({output}) val={high_rise:g} td={_ns(third)} rise=1",
+        ])
+
+    def deck(self, name, points, section, seed, purpose):
+        text = self.render(purpose, section, seed, "\n\n".join(self.point_block(p) for p in points), self.sources())
+        measures = [m for p in points for m in self.measure_names(p)]
+        return Deck(name, self.cell, text, measures, self.devices, seed)
+
+    def capacitance_deck(self, transition):
+        """Charge over swing on each input pin, one transient per pin."""
+        vdd = self.vdd
+        ramp = transition * self.ramp_scale
+        blocks = []
+        measures = []
+        pins = [p.lower() for p in self.config["capacitance_pins"]]
+        for pin in pins:
+            start, width = 1.0, 2.0
+            fall_start = start + ramp + width
+            block = [f"* {pin} charge over swing, transition {transition:g} ns"]
+            for other in pins:
+                if other == pin:
+                    block.append(f"alter @v{other}[pulse] = [ 0 {vdd:g} {_ns(start)} {_ns(ramp)} {_ns(ramp)} {_ns(width)} {_ns(20 + 4 * ramp)} ]")
+                else:
+                    block.append(f"alter @v{other}[pulse] = [ 0 0 {_ns(start)} 10p 10p 1n 100n ]")
+            stop = fall_start + ramp + 1.0
+            block.append(f"tran {_ns(min(ramp / 20, 0.005))} {_ns(stop)}")
+            block.append(f"meas tran js_charge_{pin}_rise integ i(v{pin}) from={_ns(start)} to={_ns(start + ramp + 0.5)}")
+            block.append(f"meas tran js_charge_{pin}_fall integ i(v{pin}) from={_ns(fall_start)} to={_ns(fall_start + ramp + 0.5)}")
+            measures += [f"js_charge_{pin}_rise", f"js_charge_{pin}_fall"]
+            blocks.append("\n".join(block))
+        text = self.render("input capacitance, nominal", self.kit["nominal_section"], 1, "\n\n".join(blocks), self.sources())
+        return Deck(f"{self.cell}.capacitance", self.cell, text, measures, self.devices, 1)
+
+
+def stimulus(cell, kit):
+    cells = load_config("cells.toml")
+    if cell not in cells["cells"]:
+        raise KeyError(f"cell {cell} is not in config/cells.toml")
+    return ClockToOutput(cell, kit, cells)
+
+
+def sample_points(bench, samples_config):
+    slice_positions = samples_config["points"]["slice"]
+    return grid_points(bench.grid, slice_positions) + unseen_points(bench.grid, samples_config["points"]["unseen"])
+
+
+def nominal_decks(bench, samples_config):
+    """The full shipped grid, one deck per input transition, plus the unseen points and the pin charges."""
+    section = bench.kit["nominal_section"]
+    decks = []
+    rows = bench.grid["index_1"]
+    for i in range(len(rows)):
+        points = [p for p in grid_points(bench.grid) if p.label.startswith(f"g{i}")]
+        decks.append(bench.deck(f"{bench.cell}.nominal.row{i}", points, section, 1, f"nominal grid row {i}"))
+    points = unseen_points(bench.grid, samples_config["points"]["unseen"])
+    decks.append(bench.deck(f"{bench.cell}.nominal.unseen", points, section, 1, "nominal unseen points"))
+    decks.append(bench.capacitance_deck(rows[len(rows) // 2]))
+    return decks
+
+
+def sample_deck(bench, samples_config, set_name, seed):
+    points = sample_points(bench, samples_config)
+    section = bench.kit["mismatch_section"]
+    return bench.deck(f"{bench.cell}.{set_name}.{seed}", points, section, seed, f"{set_name} sample, seed {seed}")
+
+
+def set_seeds(samples_config, set_name):
+    entry = samples_config["sets"][set_name]
+    return list(range(entry["first_seed"], entry["first_seed"] + entry["count"]))
+
+
+def point_of(measure):
+    match = re.match(r"js_\w+?_(delay|slew)_(rise|fall)_(\w+)$", measure)
+    if not match:
+        raise ValueError(f"not a timing measure: {measure}")
+    return match.groups()

@@ -1,0 +1,115 @@
+"""Moments and early/late sigmas of Monte Carlo timing samples."""
+
+from pathlib import Path
+
+import numpy as np
+from scipy.stats import norm, pearson3
+
+# three-sigma tail probabilities
+LOW_TAIL = 0.00135
+HIGH_TAIL = 0.99865
+
+
+class NonPositiveSigma(ValueError):
+    """An early or late distance from nominal that is zero or negative."""
+
+
+def _finite_array(values, name):
+    array = np.asarray(values)
+    if array.dtype.kind not in "iuf":
+        raise ValueError(f"{name} must be numeric, got dtype {array.dtype}")
+    array = array.astype(float)
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} contains NaN or inf")
+    return array
+
+
+def sample_moments(values, nominal):
+    """Mean, shift from nominal, std dev (ddof 1) and adjusted skewness G1.
+
+    Positive skewness means a longer slow (late) tail.
+    """
+    # input checks
+    values = _finite_array(values, "values")
+    nominal = float(_finite_array(nominal, "nominal"))
+    if values.ndim != 1:
+        raise ValueError(f"values must be 1-D, got shape {values.shape}")
+    count = values.size
+    if count < 3:
+        raise ValueError(f"need at least 3 values for skewness, got {count}")
+
+    # exact test, since the mean of identical values may not round back to them
+    if np.ptp(values) == 0:
+        raise ValueError("zero-variance sample, skewness is undefined")
+
+    # central moments
+    mean = values.mean()
+    deviations = values - mean
+    m2 = np.mean(deviations**2)
+    m3 = np.mean(deviations**3)
+    skewness = np.sqrt(count * (count - 1)) / (count - 2) * m3 / m2**1.5
+
+    return {
+        "n": count,
+        "nominal": nominal,
+        "mean": float(mean),
+        "mean_shift": float(mean - nominal),
+        "std_dev": float(np.sqrt(m2 * count / (count - 1))),
+        "skewness": float(skewness),
+    }
+
+
+def reported_mean(nominal, mean_shift):
+    return nominal + mean_shift
+
+
+def early_late_sigma(nominal, mean, std_dev, skewness):
+    """Early and late sigmas from the Pearson III 0.135% and 99.865% quantiles.
+
+    Pearson III rather than Cornish-Fisher because its quantiles stay
+    monotone for any skewness.
+    """
+    # input checks
+    inputs = _finite_array([nominal, mean, std_dev, skewness], "inputs")
+    nominal, mean, std_dev, skewness = (float(value) for value in inputs)
+    if std_dev <= 0:
+        raise ValueError(f"std_dev must be positive, got {std_dev:.6g}")
+
+    # scipy's pearson3 keeps loc as the mean and scale as the std dev
+    if skewness == 0:
+        distribution = norm(loc=mean, scale=std_dev)
+    else:
+        distribution = pearson3(skewness, loc=mean, scale=std_dev)
+    early = (nominal - distribution.ppf(LOW_TAIL)) / 3
+    late = (distribution.ppf(HIGH_TAIL) - nominal) / 3
+
+    # refuse non-positive distances
+    for side, distance in (("early", early), ("late", late)):
+        if not distance > 0:
+            raise NonPositiveSigma(
+                f"{side} distance from nominal is {distance:.6g}, not positive"
+            )
+    return float(early), float(late)
+
+
+def histogram(values, nominal, path, title):
+    from matplotlib.backends.backend_agg import FigureCanvasAgg
+    from matplotlib.figure import Figure
+
+    # plot
+    values = _finite_array(values, "values")
+    figure = Figure(figsize=(6, 4))
+    FigureCanvasAgg(figure)
+    axes = figure.add_subplot()
+    axes.hist(values, bins="auto", color="0.7", edgecolor="0.4")
+    axes.axvline(nominal, color="tab:blue", label="nominal")
+    axes.axvline(values.mean(), color="tab:red", linestyle="--", label="mean")
+    axes.set_title(title)
+    axes.set_xlabel("value")
+    axes.set_ylabel("samples")
+    axes.legend()
+
+    # write
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=100, bbox_inches="tight")

@@ -1,0 +1,184 @@
+"""Run decks through ngspice, one thread and one folder per worker, with a content-hashed cache."""
+
+import hashlib
+import json
+import os
+import re
+import resource
+import subprocess
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from functools import lru_cache
+from pathlib import Path
+
+from .decks import ROOT, resolve
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+RESULT_LINE = re.compile(rf"^(js_\w+)\s*=\s*({NUMBER})(?:\s+(?:targ|trig|from|to)=\s*{NUMBER})*\s*$")
+# .lib with a path and a section pulls a file in; .lib with one word opens a section
+INCLUDE_LINE = re.compile(r"^\s*\.(?:include|inc\s|lib\s+(?=\S+\s+\S))\s*\"?([^\s\"]+)\"?", re.I)
+
+
+class ParseError(Exception):
+    pass
+
+
+class RunError(Exception):
+    pass
+
+
+@lru_cache(maxsize=1)
+def ngspice_version():
+    try:
+        output = subprocess.run(["ngspice", "--version"], capture_output=True, text=True, check=True).stdout
+    except FileNotFoundError as error:
+        raise RunError("ngspice is not on PATH") from error
+    for line in output.splitlines():
+        if "ngspice-" in line:
+            return line.strip(" *")
+    raise RunError(f"no version line from ngspice: {output!r}")
+
+
+@lru_cache(maxsize=None)
+def _file_digest(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def included_files(text, base=None, seen=None):
+    """Every file a deck pulls in, following nested .include and .lib lines."""
+    seen = set() if seen is None else seen
+    for line in text.splitlines():
+        match = INCLUDE_LINE.match(line)
+        if not match:
+            continue
+        name = resolve(match.group(1))
+        path = Path(name) if os.path.isabs(name) or base is None else Path(base) / name
+        path = path.resolve()
+        if path in seen:
+            continue
+        if not path.exists():
+            raise RunError(f"included file missing: {path}")
+        seen.add(path)
+        included_files(path.read_text(errors="replace"), path.parent, seen)
+    return seen
+
+
+def cache_key(text):
+    digest = hashlib.sha256()
+    digest.update(text.encode())
+    digest.update(ngspice_version().encode())
+    for path in sorted(included_files(text)):
+        digest.update(str(path.name).encode())
+        digest.update(_file_digest(str(path)).encode())
+    return digest.hexdigest()
+
+
+def parse_output(output, measures, devices=()):
+    """Values of the expected measures, failures with their reason, and the mismatch read-back."""
+    values = {}
+    readback = {}
+    model = None
+    for line in output.splitlines():
+        stripped = line.strip()
+        if stripped.startswith("js_model "):
+            model = stripped.split()[1]
+            continue
+        if model and stripped and stripped.split()[0] in ("vth0", "toxe", "voff"):
+            words = stripped.split()
+            if len(words) != 2 or not re.fullmatch(NUMBER, words[1]):
+                raise ParseError(f"garbled model line: {line!r}")
+            readback[f"{model}.{words[0]}"] = float(words[1])
+            continue
+        if stripped.startswith("js_"):
+            match = RESULT_LINE.match(stripped)
+            if not match:
+                raise ParseError(f"garbled result line: {line!r}")
+            name, value = match.group(1), float(match.group(2))
+            if name.startswith("js_mm_"):
+                instance = name[len("js_mm_"):].rsplit("_", 1)[0]
+                readback[f"{instance}.delvto"] = value
+            else:
+                if name in values:
+                    raise ParseError(f"{name} printed twice")
+                values[name] = value
+    unknown = set(values) - set(measures)
+    if unknown:
+        raise ParseError(f"unexpected measures: {sorted(unknown)}")
+    failures = {}
+    for name in measures:
+        if name not in values:
+            reasons = [l.strip() for l in output.splitlines() if name in l and not l.strip().startswith("meas")]
+            failures[name] = reasons[0] if reasons else "no value printed"
+    for device in devices:
+        from .decks import READBACK
+        for parameter in READBACK[device.model][1]:
+            key = f"{device.instance}.{parameter}"
+            if key not in readback:
+                failures[f"readback:{key}"] = "mismatch parameter not printed"
+    return values, failures, readback
+
+
+def cache_folder():
+    return ROOT / "build" / "cache"
+
+
+def run_deck(deck, cache=None, keep=False):
+    """Run one deck, or answer from the cache. Failed runs are returned, never cached."""
+    cache = Path(cache or cache_folder())
+    key = cache_key(deck.text)
+    entry = cache / f"{key}.json"
+    if entry.exists():
+        return json.loads(entry.read_text())
+
+    folder = ROOT / "build" / "runs" / f"worker{os.getpid()}"
+    folder.mkdir(parents=True, exist_ok=True)
+    deck_path = folder / "deck.sp"
+    deck_path.write_text(resolve(deck.text))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    process = subprocess.run(["ngspice", "-b", str(deck_path)], capture_output=True, text=True, cwd=folder)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    output = process.stdout + process.stderr
+    (folder / "deck.log").write_text(output)
+
+    result = {"name": deck.name, "hash": key, "seed": deck.seed, "values": {}, "failures": {}, "readback": {},
+              "core_seconds": (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)}
+    try:
+        values, failures, readback = parse_output(output, deck.measures, deck.devices)
+    except ParseError as error:
+        result["failures"]["parse"] = str(error)
+        return result
+    result.update(values=values, failures=failures, readback=readback)
+    if process.returncode != 0:
+        result["failures"]["ngspice"] = f"exit code {process.returncode}"
+    if result["failures"]:
+        return result
+
+    cache.mkdir(parents=True, exist_ok=True)
+    temporary = entry.with_suffix(f".{os.getpid()}.tmp")
+    temporary.write_text(json.dumps(result))
+    temporary.replace(entry)
+    return result
+
+
+def run_decks(decks, executor=None, workers=None, progress=True):
+    """Results in deck order. Any executor with submit() serves, a Dask client's among them."""
+    from tqdm import tqdm
+
+    own = executor is None
+    if own:
+        executor = ProcessPoolExecutor(max_workers=workers or os.cpu_count())
+    results = [None] * len(decks)
+    failed = 0
+    try:
+        futures = {executor.submit(run_deck, deck): index for index, deck in enumerate(decks)}
+        bar = tqdm(total=len(decks), disable=not progress, unit="deck")
+        for future in as_completed(futures):
+            result = future.result()
+            results[futures[future]] = result
+            failed += bool(result["failures"])
+            bar.update()
+            bar.set_postfix(failed=failed)
+        bar.close()
+    finally:
+        if own:
+            executor.shutdown()
+    return results

@@ -1,0 +1,137 @@
+"""Timing tables: nominal grids, moment tables at the slice, and the off-grid gate."""
+
+from dataclasses import dataclass
+
+import numpy as np
+import pandas as pd
+
+from .moments import NonPositiveSigma, early_late_sigma, sample_moments
+
+QUANTITIES = {"delay": "cell", "slew": "transition"}
+EDGES = ("rise", "fall")
+
+# off-grid bound, the specification's: 5% or 2 ps, whichever is larger
+OFF_GRID_PCT = 5.0
+OFF_GRID_PS = 2.0
+
+
+def bilinear(index_1, index_2, values, x, y):
+    """Table lookup as OpenSTA does it: bilinear between the bracketing points, linear beyond the ends."""
+    index_1 = np.asarray(index_1, float)
+    index_2 = np.asarray(index_2, float)
+    values = np.asarray(values, float)
+    if values.shape != (len(index_1), len(index_2)):
+        raise ValueError(f"table shape {values.shape} does not match its indices")
+    if len(index_1) < 2 or len(index_2) < 2:
+        raise ValueError("a 2-D lookup needs at least two points on each axis")
+    if not (np.all(np.diff(index_1) > 0) and np.all(np.diff(index_2) > 0)):
+        raise ValueError("table indices must increase")
+    i = int(np.clip(np.searchsorted(index_1, x) - 1, 0, len(index_1) - 2))
+    j = int(np.clip(np.searchsorted(index_2, y) - 1, 0, len(index_2) - 2))
+    u = (x - index_1[i]) / (index_1[i + 1] - index_1[i])
+    v = (y - index_2[j]) / (index_2[j + 1] - index_2[j])
+    return float(
+        (1 - u) * (1 - v) * values[i, j] + u * (1 - v) * values[i + 1, j]
+        + (1 - u) * v * values[i, j + 1] + u * v * values[i + 1, j + 1]
+    )
+
+
+def measure_name(arc, quantity, edge, label):
+    return f"{arc}_{quantity}_{edge}_{label}"
+
+
+def nominal_lookup(nominal):
+    table = dict(zip(nominal["measure"], nominal["value"]))
+    if len(table) != len(nominal):
+        raise ValueError("a nominal measure appears twice")
+    return table
+
+
+def grid_table(nominal, arc, quantity, edge, grid):
+    table = nominal_lookup(nominal)
+    rows, columns = len(grid["index_1"]), len(grid["index_2"])
+    values = np.empty((rows, columns))
+    for i in range(rows):
+        for j in range(columns):
+            name = measure_name(arc, quantity, edge, f"g{i}{j}")
+            if name not in table:
+                raise KeyError(f"nominal value {name} missing")
+            values[i, j] = table[name]
+    return values
+
+
+@dataclass
+class MomentTable:
+    arc: str
+    quantity: str
+    edge: str
+    labels: list
+    index_1: list
+    index_2: list
+    frame: pd.DataFrame
+    excluded: dict
+
+    @property
+    def complete(self):
+        return not self.excluded
+
+
+def moment_table(samples, nominal, arc, quantity, edge, grid, slice_positions):
+    """Moments and early and late sigma at every slice point of one arc, quantity and edge."""
+    table = nominal_lookup(nominal)
+    rows = []
+    excluded = {}
+    for i in slice_positions:
+        for j in slice_positions:
+            label = f"g{i}{j}"
+            name = measure_name(arc, quantity, edge, label)
+            if name not in samples:
+                raise KeyError(f"sample column {name} missing")
+            values = samples[name].to_numpy(float)
+            failed = int(np.isnan(values).sum())
+            row = {"point": label, "transition": grid["index_1"][i], "load": grid["index_2"][j],
+                   "failed": failed}
+            if failed:
+                excluded[label] = f"{failed} of {len(values)} samples failed"
+                rows.append(row)
+                continue
+            row.update(sample_moments(values, table[name]))
+            try:
+                row["early_sigma"], row["late_sigma"] = early_late_sigma(
+                    row["nominal"], row["mean"], row["std_dev"], row["skewness"])
+            except NonPositiveSigma as error:
+                excluded[label] = str(error)
+            rows.append(row)
+    index_1 = [grid["index_1"][i] for i in slice_positions]
+    index_2 = [grid["index_2"][j] for j in slice_positions]
+    labels = [f"g{i}{j}" for i in slice_positions for j in slice_positions]
+    return MomentTable(arc, quantity, edge, labels, index_1, index_2, pd.DataFrame(rows), excluded)
+
+
+def matrix(table, column):
+    size = len(table.index_1)
+    return table.frame[column].to_numpy(float).reshape(size, len(table.index_2))
+
+
+def off_grid_errors(nominal, arc, grid, unseen):
+    """Nominal tables interpolated at the unseen points against direct nominal runs there."""
+    table = nominal_lookup(nominal)
+    rows = []
+    for point in unseen:
+        for quantity in QUANTITIES:
+            for edge in EDGES:
+                values = grid_table(nominal, arc, quantity, edge, grid)
+                direct = table[measure_name(arc, quantity, edge, point.label)]
+                interpolated = bilinear(grid["index_1"], grid["index_2"], values, point.transition, point.load)
+                rows.append(off_grid_row(point, quantity, edge, direct, interpolated))
+    return pd.DataFrame(rows)
+
+
+def off_grid_row(point, quantity, edge, direct, interpolated):
+    error_ps = (interpolated - direct) * 1e3
+    error_pct = 100.0 * (interpolated - direct) / direct
+    bound_ps = max(OFF_GRID_PS, OFF_GRID_PCT / 100.0 * abs(direct) * 1e3)
+    return {"point": point.label, "transition": point.transition, "load": point.load,
+            "quantity": quantity, "edge": edge, "direct_ns": direct, "table_ns": interpolated,
+            "error_ps": error_ps, "error_pct": error_pct, "bound_ps": bound_ps,
+            "pass": abs(error_ps) <= bound_ps}
