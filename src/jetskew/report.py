@@ -1,0 +1,43 @@
+"""Short per-cell report of the moments, committed beside the data."""
+
+
+def _ps(value):
+    return f"{value * 1e3:.2f}"
+
+
+def cell_report(cell, corner, moments, off_grid, reference, moment_list, capacitances, run_name):
+    failed = int((reference["failures"] != "").sum())
+    lines = [
+        f"# {cell} at {corner}: clock to output moments",
+        "",
+        f"Made by `{run_name}` from {len(reference)} reference samples (seeds "
+        f"{int(reference['seed'].min())} to {int(reference['seed'].max())}), {failed} failed.",
+        "Nominal values come from the `tt` section and samples from `tt_mm` of the kit's combined model library.",
+        "Times are in ps. Skewness is G1.",
+        "",
+        "| arc | quantity | edge | point | transition (ns) | load (pF) | nominal | mean | mean shift | std dev | skewness | early sigma | late sigma |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for row in moments.itertuples():
+        if row.failed:
+            lines.append(f"| {row.arc} | {row.quantity} | {row.edge} | {row.point} | {row.transition:g} | {row.load:g} "
+                         f"| {row.failed} samples failed | | | | | | |")
+            continue
+        early = _ps(row.early_sigma) if row.early_sigma == row.early_sigma else "refused"
+        late = _ps(row.late_sigma) if row.late_sigma == row.late_sigma else "refused"
+        lines.append(f"| {row.arc} | {row.quantity} | {row.edge} | {row.point} | {row.transition:g} | {row.load:g} "
+                     f"| {_ps(row.nominal)} | {_ps(row.mean)} | {_ps(row.mean_shift)} | {_ps(row.std_dev)} "
+                     f"| {row.skewness:.3f} | {early} | {late} |")
+    lines += ["", "## Off-grid check", "",
+              "Nominal tables interpolated bilinearly at points that no table holds, against direct nominal runs there.",
+              "The bound is 5% or 2 ps, whichever is larger.", "",
+              "| point | transition (ns) | load (pF) | quantity | edge | direct | table | error (ps) | error (%) | result |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
+    for row in off_grid.itertuples():
+        lines.append(f"| {row.point} | {row.transition:g} | {row.load:g} | {row.quantity} | {row.edge} "
+                     f"| {_ps(row.direct_ns)} | {_ps(row.table_ns)} | {row.error_ps:+.2f} | {row.error_pct:+.2f} "
+                     f"| {'pass' if row._12 else 'miss'} |")
+    lines += ["", "## Input capacitance", "", "| pin | rise (pF) | fall (pF) |", "|---|---|---|"]
+    for pin, (rise, fall) in capacitances.items():
+        lines.append(f"| {pin} | {rise:.6f} | {fall:.6f} |")
+    return "\n".join(lines) + "\n"
