@@ -212,8 +212,7 @@ def compare_nominal(cell, committed, fresh, tolerance_ns):
 
 def compare_samples(cell, committed, fresh, tolerance_ns):
     problems = []
-    for row in fresh.itertuples(index=False):
-        row = row._asdict()
+    for row in fresh.to_dict("records"):
         match = committed[committed["seed"] == row["seed"]]
         if len(match) != 1:
             problems.append(f"{cell}: reference seed {row['seed']} is not committed once")

@@ -1,0 +1,80 @@
+from pathlib import Path
+
+import pytest
+
+from jetskew import runner
+from jetskew.decks import Deck, Device
+
+CASES = Path(__file__).parent / "cases"
+MEASURES = ["js_clk_q_delay_fall_g00", "js_clk_q_delay_rise_g00"]
+DEVICES = [Device("x0", "sky130_fd_pr__pfet_01v8_hvt", 1.0, 0.15),
+           Device("x1", "sky130_fd_pr__special_nfet_01v8", 0.36, 0.15)]
+
+
+def test_failed_measure_is_recorded_without_value():
+    values, failures, readback = runner.parse_output((CASES / "measure_failed.out").read_text(), MEASURES, DEVICES)
+    assert values == {"js_clk_q_delay_fall_g00": 3.323049e-10}
+    assert "js_clk_q_delay_rise_g00" not in values
+    assert "out of interval" in failures["js_clk_q_delay_rise_g00"]
+    assert readback == {"x0.delvto": -4.01828e-02, "x1.vth0": -0.294733, "x1.toxe": 4.15553e-09, "x1.voff": -0.21276}
+
+
+def test_garbled_line_fails_parse():
+    with pytest.raises(runner.ParseError):
+        runner.parse_output((CASES / "garbled.out").read_text(), MEASURES)
+
+
+def test_missing_readback_is_a_failure():
+    output = "js_clk_q_delay_fall_g00 = 1e-10\njs_clk_q_delay_rise_g00 = 1e-10\n"
+    _, failures, _ = runner.parse_output(output, MEASURES, DEVICES)
+    assert set(failures) == {"readback:x0.delvto", "readback:x1.vth0", "readback:x1.toxe", "readback:x1.voff"}
+
+
+def test_unexpected_and_repeated_measures_fail():
+    with pytest.raises(runner.ParseError):
+        runner.parse_output("js_other = 1e-10\n", MEASURES)
+    with pytest.raises(runner.ParseError):
+        runner.parse_output("js_clk_q_delay_fall_g00 = 1e-10\njs_clk_q_delay_fall_g00 = 2e-10\n", MEASURES)
+
+
+def test_cache_key_follows_included_files(tmp_path):
+    inner = tmp_path / "inner.spice"
+    outer = tmp_path / "outer.spice"
+    inner.write_text("* models\n")
+    outer.write_text(f".include {inner.name}\n")
+    deck = f"* title\n.include \"{outer}\"\n.end\n"
+    first = runner.cache_key(deck)
+    runner._file_digest.cache_clear()
+    inner.write_text("* models, changed\n")
+    assert runner.cache_key(deck) != first
+    runner._file_digest.cache_clear()
+
+
+def test_missing_include_fails(tmp_path):
+    with pytest.raises(runner.RunError):
+        runner.cache_key(f".include \"{tmp_path / 'absent.spice'}\"\n")
+
+
+def test_interrupted_write_leaves_no_entry(tmp_path, monkeypatch):
+    deck = Deck("broken", "cell", f"* title\n.end\n", ["js_a"])
+
+    def interrupted(*args, **kwargs):
+        raise KeyboardInterrupt
+
+    monkeypatch.setattr(runner.json, "dumps", interrupted)
+    monkeypatch.setattr(runner.subprocess, "run",
+                        lambda *a, **k: type("P", (), {"stdout": "js_a = 1e-10\n", "stderr": "", "returncode": 0})())
+    with pytest.raises(KeyboardInterrupt):
+        runner.run_deck(deck, cache=tmp_path)
+    assert list(tmp_path.glob("*.json")) == []
+
+
+def test_failed_run_is_not_cached(tmp_path, monkeypatch):
+    deck = Deck("failing", "cell", "* title\n.end\n", ["js_a"])
+    monkeypatch.setattr(runner.subprocess, "run",
+                        lambda *a, **k: type("P", (), {"stdout": "Error: measure js_a failed\n", "stderr": "",
+                                                       "returncode": 0})())
+    result = runner.run_deck(deck, cache=tmp_path)
+    assert result["values"] == {}
+    assert "js_a" in result["failures"]
+    assert list(tmp_path.glob("*.json")) == []
