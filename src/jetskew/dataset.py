@@ -90,7 +90,7 @@ def read_frame(path):
         raise FileNotFoundError(f"committed data missing: {path}")
     frame = pd.read_csv(path, keep_default_na=True)
     if "failures" in frame:
-        frame["failures"] = frame["failures"].fillna("")
+        frame["failures"] = frame["failures"].astype(object).where(frame["failures"].notna(), "")
     return frame
 
 
