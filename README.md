@@ -53,6 +53,7 @@ Open items stand in `signoff/pending`, which CI prints.
 | reference samples, dfxtp_4 CLK to Q | 200 (seeds 1 to 200), 0 failed | `make library`, 2026-12-22, 7 workers on 8 cores, 7 min 17 s |
 | off-grid largest error, nominal delay and slew at the four unseen points | 7.61 ps (0.97%) on CLK to Q fall delay at point u3, bound 39.4 ps; largest in percent 1.17% at u2 | the same run, `reports/tt/sky130_fd_sc_hd__dfxtp_4.md` |
 | sign-off | SIGNOFF PASS (liberty, reference, logic, arcs) | `signoff run signoff/jetskew.toml` in `.ci/run` on a clean clone, 2026-12-22 |
+| `.ci/run` on two cores | 1 min 43 s, green, with the Python packages already installed | clean clone, empty HOME, `taskset -c 0,1`, 2026-12-22 |
 | one deck per point against one deck per sample | 3.95 times the core-seconds (332.5 s against 84.2 s), values equal | `make bench`, 5 samples of 13 points, 2026-12-22, 8 workers |
 
 One deck per sample loads the models and the cell once and then alters the sources and the load between points, which keeps the sample's mismatch. That is why the per-point decks cost about four times as much.
