@@ -12,7 +12,7 @@ DEVICES = [Device("x0", "sky130_fd_pr__pfet_01v8_hvt", 1.0, 0.15),
 
 
 def test_failed_measure_is_recorded_without_value():
-    values, failures, readback = runner.parse_output((CASES / "measure_failed.out").read_text(), MEASURES, DEVICES)
+    values, failures, readback = runner.parse_output((CASES / "measure_failed_ngspice_output.txt").read_text(), MEASURES, DEVICES)
     assert values == {"js_clk_q_delay_fall_g00": 3.323049e-10}
     assert "js_clk_q_delay_rise_g00" not in values
     assert "out of interval" in failures["js_clk_q_delay_rise_g00"]
@@ -21,7 +21,7 @@ def test_failed_measure_is_recorded_without_value():
 
 def test_garbled_line_fails_parse():
     with pytest.raises(runner.ParseError):
-        runner.parse_output((CASES / "garbled.out").read_text(), MEASURES)
+        runner.parse_output((CASES / "garbled_ngspice_output.txt").read_text(), MEASURES)
 
 
 def test_missing_readback_is_a_failure():

@@ -298,8 +298,9 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=None)
     parser.add_argument("--scheduler", default=None, help="tcp://HOST:PORT of a Dask scheduler")
     parser.add_argument("--samples", type=int, default=5, help="bench: samples to time")
-    parser.add_argument("--run-name", default="make library")
+    parser.add_argument("--run-name", default=None, help="names the run in the report")
     arguments = parser.parse_args(argv)
+    arguments.run_name = arguments.run_name or f"make {arguments.command}"
     command = {"library": command_library, "resim": command_resim, "views": command_views,
                "merge": command_merge, "bench": command_bench}[arguments.command]
     return command(arguments)

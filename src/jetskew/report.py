@@ -33,10 +33,10 @@ def cell_report(cell, corner, moments, off_grid, reference, moment_list, capacit
               "The bound is 5% or 2 ps, whichever is larger.", "",
               "| point | transition (ns) | load (pF) | quantity | edge | direct | table | error (ps) | error (%) | result |",
               "|---|---|---|---|---|---|---|---|---|---|"]
-    for row in off_grid.itertuples():
-        lines.append(f"| {row.point} | {row.transition:g} | {row.load:g} | {row.quantity} | {row.edge} "
-                     f"| {_ps(row.direct_ns)} | {_ps(row.table_ns)} | {row.error_ps:+.2f} | {row.error_pct:+.2f} "
-                     f"| {'pass' if row._11 else 'miss'} |")
+    for row in off_grid.to_dict("records"):
+        lines.append(f"| {row['point']} | {row['transition']:g} | {row['load']:g} | {row['quantity']} | {row['edge']} "
+                     f"| {_ps(row['direct_ns'])} | {_ps(row['table_ns'])} | {row['error_ps']:+.2f} "
+                     f"| {row['error_pct']:+.2f} | {'pass' if row['pass'] else 'miss'} |")
     lines += ["", "## Input capacitance", "", "| pin | rise (pF) | fall (pF) |", "|---|---|---|"]
     for pin, (rise, fall) in capacitances.items():
         lines.append(f"| {pin} | {rise:.6f} | {fall:.6f} |")
