@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from jetskew import runner
+from jetskew import decks, runner
 from jetskew.decks import Deck, Device
 
 CASES = Path(__file__).parent / "cases"
@@ -48,6 +48,24 @@ def test_cache_key_follows_included_files(tmp_path):
     inner.write_text("* models, changed\n")
     assert runner.cache_key(deck) != first
     runner._file_digest.cache_clear()
+
+
+def test_cache_key_does_not_depend_on_checkout_folder(tmp_path, monkeypatch):
+    # one checkout folder sorts before the kit folder and one after it; the key must not follow
+    kit_root = tmp_path / "pdk"
+    (kit_root / "models").mkdir(parents=True)
+    (kit_root / "models" / "device.spice").write_text("* device models\n")
+    deck = ".include \"$PDK_ROOT/models/device.spice\"\n.include \"$ROOT/build/cell.spice\"\n.end\n"
+    keys = []
+    for folder in ("0checkout", "zcheckout"):
+        root = tmp_path / folder
+        (root / "build").mkdir(parents=True)
+        (root / "build" / "cell.spice").write_text("* cell netlist\n")
+        monkeypatch.setattr(decks, "ROOT", root)
+        monkeypatch.setattr(decks, "pdk_root", lambda: kit_root)
+        keys.append(runner.cache_key(deck))
+    runner._file_digest.cache_clear()
+    assert keys[0] == keys[1]
 
 
 def test_missing_include_fails(tmp_path):

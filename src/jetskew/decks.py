@@ -60,6 +60,16 @@ def resolve(text):
     return text.replace("$PDK_ROOT", str(pdk_root())).replace("$ROOT", str(ROOT))
 
 
+def symbolic(path):
+    """A file's path with the kit and repository roots written symbolically, as in the decks."""
+    text = str(path)
+    for root, name in ((pdk_root(), "$PDK_ROOT"), (ROOT, "$ROOT")):
+        for form in {str(Path(root)), str(Path(root).resolve())}:
+            if text == form or text.startswith(form + "/"):
+                return name + text[len(form):]
+    return text
+
+
 def read_netlist(cell):
     """Port order and transistors of the extracted netlist."""
     path = Path(resolve(netlist_path(cell)))

@@ -10,7 +10,7 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from functools import lru_cache
 from pathlib import Path
 
-from .decks import ROOT, resolve
+from .decks import ROOT, resolve, symbolic
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 RESULT_LINE = re.compile(rf"^(js_\w+)\s*=\s*({NUMBER})(?:\s+(?:targ|trig|from|to)=\s*{NUMBER})*\s*$")
@@ -66,7 +66,8 @@ def cache_key(text):
     digest = hashlib.sha256()
     digest.update(text.encode())
     digest.update(ngspice_version().encode())
-    for path in sorted(included_files(text)):
+    # in the order of their symbolic paths (compared part by part), so that the key does not depend on where the checkout lies
+    for path in sorted(included_files(text), key=lambda p: Path(symbolic(p))):
         digest.update(str(path.name).encode())
         digest.update(_file_digest(str(path)).encode())
     return digest.hexdigest()
