@@ -1,11 +1,12 @@
 # jetskew flow. CELLS and CORNER select what is characterised.
 PYTHON ?= python3
-CELLS ?= sky130_fd_sc_hd__dfxtp_4
+CELLS ?= sky130_fd_sc_hd__dfxtp_4 sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__sdfxtp_1 \
+	sky130_fd_sc_hd__edfxtp_1 sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__dlclkp_2
 CORNER ?= tt
 WORKERS ?=
 JETSKEW = $(PYTHON) -m jetskew.cli --cells $(CELLS) --corner $(CORNER) $(if $(WORKERS),--workers $(WORKERS))
 
-.PHONY: library merge views resim unit test signoff bench extract
+.PHONY: library merge views resim staread unit test signoff bench extract
 
 extract:
 	signoff extract signoff/jetskew.toml
@@ -22,14 +23,20 @@ merge:
 resim: extract
 	$(JETSKEW) resim
 
+# which written LVF groups OpenSTA uses, on the merged library
+staread:
+	$(PYTHON) -m jetskew.staread --lib build/lib/$(CORNER)/merged/jetskew__$(CORNER).lib --corner $(CORNER)
+
 unit:
 	$(PYTHON) -m pytest -q
 
+# the merged library, then the six per-cell files
 signoff:
 	signoff run signoff/jetskew.toml
+	signoff run signoff/jetskew.toml -D variant=cells
 
-# unit tests, the fixed subset simulated again, views from the committed data, then sign-off
-test: unit resim views signoff
+# unit tests, the fixed subset simulated again, views from the committed data, the OpenSTA read, then sign-off
+test: unit resim views staread signoff
 
 bench: extract
 	$(JETSKEW) bench --samples 5

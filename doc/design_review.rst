@@ -45,8 +45,8 @@ The plan was reviewed before design work against the requirements. The findings 
    * - R7
      - OpenSTA 3.1.0 in ``normal`` mode takes the std dev group and ignores the sigmas and the mean shift.
      - medium
-     - ``sta_read.tcl`` records which groups change OpenSTA's result; the rest go to JSON.
-     - Not built yet: ``scope:check:sta_read`` (issue 3).
+     - ``tcl/sta_read.tcl`` times a one-arc design per arc in ``scalar``, ``normal`` and ``skew_normal`` modes, and each group is doubled or removed in a copy of the library. OpenSTA 3.1.0 uses the std dev group in ``normal`` mode, adds mean shift and skewness in ``skew_normal``, and uses no ``ocv_sigma_*`` group in any mode. Those stand in ``signoff/pending`` as ``scope:json:*`` until JSON and playback take them.
+     - ``make staread`` in CI on the merged library, ``reports/tt/sta_read.md``; ``tests/test_staread.py`` compares the three modes' delays with hand values from the library's tables at one point.
    * - R8
      - The Cornish-Fisher early sigma folds back above G1 = 1 and turns negative at G1 = 2.4 with sd 4 ps and shift 1.6 ps.
      - medium
@@ -57,3 +57,41 @@ The plan was reviewed before design work against the requirements. The findings 
      - medium
      - The path check compares early and late arrivals separately.
      - Not built yet: ``scope:check:timed_paths``.
+
+Second review
+-------------
+
+A second reading of the plan, with no simulation, found six more cases. They are numbered S1 to S6 as in that review. Cases S1, S2, S5 and S6 concern parts that are not built yet, so their rule is written into the part's row in ``signoff/pending`` and is taken up when the part is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - No.
+     - Case
+     - Fix
+     - Covered by
+   * - S1
+     - A rising GATE hold on dlclkp_2 judged by "both GCLK edges within 10%" fails for a safe late edge (no pulse) and passes an early edge that enables the clock, so the search finds the setup boundary instead.
+     - Hold is judged by the old GATE value. A rising GATE passes while GCLK stays below 10% of VPWR; a falling GATE passes while both GCLK edges lie within 10% of their reference delays.
+     - Not built yet: ``scope:constraint:sky130_fd_sc_hd__dlclkp_2/GATE`` carries the rule.
+   * - S2
+     - Playback held to 3 standard errors at n = 100 accepts a std dev 15% high, a flipped skewness of 0.3 and a dropped 6 ps mean shift.
+     - Playback runs on the reference seeds, so that sampling error cancels, against the specification's 5% or 2 ps, and every JSON value is read back against the moments.
+     - Not built yet: ``scope:check:playback`` carries the rule.
+   * - S3
+     - The LVF tables hold only the 3 by 3 slice and were never checked between their points.
+     - The LVF tables are interpolated bilinearly at the four unseen points and compared with the moments of the same 200 samples measured there, within 5% or 2 ps for std dev, mean shift and the early and late sigmas. A table that misses is left out of the library and must stand in ``signoff/pending``. Skewness has no time bound and is reported.
+     - ``gates.lvf_off_grid_errors`` with ``tests/test_gates.py``; the tables in ``reports/tt/*.md``. On dfxtp_4, 64 of 64 gated figures pass; the closest is 1.08 ps against 2 ps.
+   * - S4
+     - CI computed moments from committed samples that the current decks might no longer produce, because the row hashes were not compared.
+     - ``make resim`` makes the deck text of every committed nominal and reference row without simulating it and fails on any hash that differs and on any seed that is missing, repeated or outside its set.
+     - ``gates.committed_hash_problems`` and ``gates.nominal_hash_problems`` with ``tests/test_gates.py``; ``make resim`` in CI.
+   * - S5
+     - Three training transitions (indices 0, 3 and 6) cannot interpolate a sensitivity that follows the square root of slew within 1 ps at 0.65 ns.
+     - Before the training runs, the interpolation is tried on nominal sensitivities over the full grid, and training transitions are added until it holds.
+     - Not built yet: ``scope:check:fit`` carries the rule.
+   * - S6
+     - The 20,000-draw predictions had no acceptance limit, so a draw generator that scaled z by 1.2 would pass.
+     - The paired gate stays. The 20,000-draw mean, std dev and skewness are also compared with the exact moments of the fitted quadratic for independent standard normal z, within the sampling error of 20,000 draws.
+     - Not built yet: ``scope:check:fit`` carries the rule.

@@ -1,5 +1,7 @@
-"""Checks on the committed dfxtp_4 reference set and its Liberty sample."""
+"""Checks on the committed reference sets."""
 
+import re
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -11,30 +13,60 @@ from jetskew.moments import early_late_sigma, sample_moments
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "sky130_fd_sc_hd__dfxtp_4"
+CONFIG = tomllib.loads((ROOT / "config" / "cells.toml").read_text())["cells"]
+SLICE = tomllib.loads((ROOT / "config" / "samples.toml").read_text())["points"]["slice"]
+TIMING = re.compile(r"_(delay|slew)_(rise|fall)_(g\d\d|u\d)$")
+
+
+def arcs_of(cell):
+    config = CONFIG[cell]
+    states = config.get("states")
+    return [f"{config['arc']}_{s['name']}" for s in states] if states else [config["arc"]]
+
+
+def labels_of(cell):
+    rows = CONFIG[cell].get("lvf_transitions", SLICE)
+    columns = CONFIG[cell].get("lvf_loads", SLICE)
+    return [f"g{i}{j}" for i in rows for j in columns] + ["u0", "u1", "u2", "u3"]
+
+
+def read_reference(cell):
+    return dataset.read_frame(dataset.data_path("tt", "reference", cell))
+
+
+def read_nominal(cell):
+    frame = dataset.read_frame(dataset.data_path("tt", "nominal", cell))
+    return dict(zip(frame["measure"], frame["value"]))
 
 
 @pytest.fixture(scope="module")
 def reference():
-    return dataset.read_frame(dataset.data_path("tt", "reference", CELL))
+    return read_reference(CELL)
 
 
 @pytest.fixture(scope="module")
 def nominal():
-    frame = dataset.read_frame(dataset.data_path("tt", "nominal", CELL))
-    return dict(zip(frame["measure"], frame["value"]))
+    return read_nominal(CELL)
 
 
-def test_reference_set_is_whole(reference):
+@pytest.mark.parametrize("cell", sorted(CONFIG))
+def test_reference_set_is_whole(cell):
+    reference = read_reference(cell)
     assert list(reference["seed"]) == list(range(1, 201))
     assert (reference["failures"] == "").all()
-    for edge in ("rise", "fall"):
-        for i in (0, 3, 6):
-            for j in (0, 3, 6):
-                assert reference[f"clk_q_delay_{edge}_g{i}{j}"].notna().all()
+    for arc in arcs_of(cell):
+        for quantity in ("delay", "slew"):
+            for edge in ("rise", "fall"):
+                for label in labels_of(cell):
+                    assert reference[f"{arc}_{quantity}_{edge}_{label}"].notna().all()
 
 
-def test_moments_agree_with_scipy_on_saved_delays(reference, nominal):
-    for column in [c for c in reference.columns if c.startswith("clk_q_")]:
+@pytest.mark.parametrize("cell", sorted(CONFIG))
+def test_moments_agree_with_scipy_on_saved_delays(cell):
+    reference, nominal = read_reference(cell), read_nominal(cell)
+    columns = [c for c in reference.columns if TIMING.search(c)]
+    assert len(columns) == len(labels_of(cell)) * 4 * len(arcs_of(cell))
+    for column in columns:
         values = reference[column].to_numpy()
         ours = sample_moments(values, nominal[column])
         described = stats.describe(values)
@@ -44,10 +76,14 @@ def test_moments_agree_with_scipy_on_saved_delays(reference, nominal):
         assert ours["mean_shift"] == pytest.approx(described.mean - nominal[column], rel=1e-9, abs=1e-15)
 
 
-def test_z_values_are_standard_normal(reference):
+@pytest.mark.parametrize("cell", sorted(CONFIG))
+def test_z_values_are_standard_normal(cell):
     # 200 draws: the standard error of a mean is 0.071 and of a std dev 0.05
+    reference = read_reference(cell)
     columns = [c for c in reference.columns if c.startswith("z:")]
-    assert len(columns) == 38
+    assert len(columns) >= 20
+    if cell == CELL:
+        assert len(columns) == 38
     for column in columns:
         z = reference[column].to_numpy()
         assert abs(z.mean()) < 0.25, column

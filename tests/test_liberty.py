@@ -75,3 +75,30 @@ def test_merge_refuses_nothing_and_garbled(tmp_path):
     broken.write_text('library ("x") {\n    time_unit : "1ns";\n')
     with pytest.raises(liberty.MergeError):
         liberty.merge([broken], "none")
+
+
+CELLS = ["sky130_fd_sc_hd__dfxtp_4", "sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__sdfxtp_1",
+         "sky130_fd_sc_hd__edfxtp_1", "sky130_fd_sc_hd__dlxtp_1", "sky130_fd_sc_hd__dlclkp_2"]
+STRUCTURE = ("direction", "function", "state_function", "internal_node", "clock",
+             "clock_gate_clock_pin", "clock_gate_enable_pin", "clock_gate_out_pin")
+
+
+@pytest.fixture(scope="module")
+def shipped_cells():
+    library = parse_shipped_liberty(kit_paths("sky130hd", "tt")["liberty"], CELLS)
+    return {str(c.args[0]).strip('"'): c for c in library.get_groups("cell")}
+
+
+def _pins(cell):
+    return {str(p.args[0]).strip('"'): {k: str(p[k]).strip('"') for k in STRUCTURE if p.get(k) is not None}
+            for p in cell.get_groups("pin")}
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_cell_structure_matches_shipped(name, shipped_cells):
+    ours = parse_liberty((ROOT / "lib" / "tt" / f"{name}.lib").read_text()).get_groups("cell")[0]
+    theirs = shipped_cells[name]
+    assert _pins(ours) == _pins(theirs)
+    for kind in ("ff", "latch", "statetable"):
+        assert [str(g) for g in ours.get_groups(kind)] == [str(g) for g in theirs.get_groups(kind)], kind
+    assert str(ours.get("clock_gating_integrated_cell")) == str(theirs.get("clock_gating_integrated_cell"))

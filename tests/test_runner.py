@@ -1,3 +1,5 @@
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -44,10 +46,10 @@ def test_cache_key_follows_included_files(tmp_path):
     outer.write_text(f".include {inner.name}\n")
     deck = f"* title\n.include \"{outer}\"\n.end\n"
     first = runner.cache_key(deck)
-    runner._file_digest.cache_clear()
+    runner.forget_files()
     inner.write_text("* models, changed\n")
     assert runner.cache_key(deck) != first
-    runner._file_digest.cache_clear()
+    runner.forget_files()
 
 
 def test_cache_key_does_not_depend_on_checkout_folder(tmp_path, monkeypatch):
@@ -64,7 +66,7 @@ def test_cache_key_does_not_depend_on_checkout_folder(tmp_path, monkeypatch):
         monkeypatch.setattr(decks, "ROOT", root)
         monkeypatch.setattr(decks, "pdk_root", lambda: kit_root)
         keys.append(runner.cache_key(deck))
-    runner._file_digest.cache_clear()
+    runner.forget_files()
     assert keys[0] == keys[1]
 
 
@@ -96,3 +98,20 @@ def test_failed_run_is_not_cached(tmp_path, monkeypatch):
     assert result["values"] == {}
     assert "js_a" in result["failures"]
     assert list(tmp_path.glob("*.json")) == []
+
+
+def test_threads_of_one_process_keep_their_own_decks(tmp_path, monkeypatch):
+    runner.ngspice_version()
+    both_written = threading.Barrier(2, timeout=10)
+
+    def ngspice(command, **kwargs):
+        both_written.wait()
+        value = "1e-10" if "* first" in Path(command[-1]).read_text() else "2e-10"
+        return type("P", (), {"stdout": f"js_a = {value}\n", "stderr": "", "returncode": 0})()
+
+    monkeypatch.setattr(runner.subprocess, "run", ngspice)
+    monkeypatch.setattr(runner, "cache_folder", lambda: tmp_path)
+    deck_list = [Deck("first", "cell", "* first\n.end\n", ["js_a"]), Deck("second", "cell", "* second\n.end\n", ["js_a"])]
+    with ThreadPoolExecutor(max_workers=2) as executor:
+        results = runner.run_decks(deck_list, executor, progress=False)
+    assert [r["values"]["js_a"] for r in results] == [1e-10, 2e-10]

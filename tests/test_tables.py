@@ -1,6 +1,8 @@
 import numpy as np
+import pandas as pd
 import pytest
 
+from jetskew import tables
 from jetskew.tables import bilinear, off_grid_row
 from jetskew.decks import Point
 
@@ -53,3 +55,46 @@ def test_off_grid_bound_just_past_limits():
     # 20 ps direct: 2 ps is larger than 5%
     assert off_grid_row(point, "slew", "fall", 0.020, 0.0220)["pass"]
     assert not off_grid_row(point, "slew", "fall", 0.020, 0.02201)["pass"]
+
+
+def _state_nominal(delays):
+    """delays: {(state_arc, edge, label): (delay, slew)}"""
+    rows = []
+    for (state_arc, edge, label), (delay, slew) in delays.items():
+        rows.append({"measure": f"{state_arc}_delay_{edge}_{label}", "value": delay})
+        rows.append({"measure": f"{state_arc}_slew_{edge}_{label}", "value": slew})
+    return pd.DataFrame(rows)
+
+
+@pytest.mark.parametrize("first, second, slower", [(0.30, 0.31, "clk_q_b"), (0.31, 0.30, "clk_q_a")])
+def test_slowest_state_either_order(first, second, slower):
+    nominal = _state_nominal({
+        ("clk_q_a", "rise", "g00"): (first, 0.05), ("clk_q_b", "rise", "g00"): (second, 0.07),
+        ("clk_q_a", "fall", "g00"): (0.2, 0.04), ("clk_q_b", "fall", "g00"): (0.2, 0.06),
+    })
+    samples = pd.DataFrame({"seed": [1, 2],
+                            "clk_q_a_delay_rise_g00": [1.0, 2.0], "clk_q_b_delay_rise_g00": [3.0, 4.0],
+                            "clk_q_a_slew_rise_g00": [5.0, 6.0], "clk_q_b_slew_rise_g00": [7.0, 8.0]})
+    composed, columns, choice = tables.compose_slowest(nominal, samples, "clk_q", ["clk_q_a", "clk_q_b"])
+    assert choice[("rise", "g00")] == slower
+    # a tie goes to the first state
+    assert choice[("fall", "g00")] == "clk_q_a"
+    table = tables.nominal_lookup(composed)
+    assert table["clk_q_delay_rise_g00"] == max(first, second)
+    # the slew comes from the state whose delay was taken
+    assert table["clk_q_slew_rise_g00"] == (0.07 if slower == "clk_q_b" else 0.05)
+    expected = [3.0, 4.0] if slower == "clk_q_b" else [1.0, 2.0]
+    assert list(columns["clk_q_delay_rise_g00"]) == expected
+
+
+def test_slowest_state_needs_every_state():
+    nominal = _state_nominal({("clk_q_a", "rise", "g00"): (0.3, 0.05), ("clk_q_a", "fall", "g00"): (0.3, 0.05)})
+    with pytest.raises(KeyError):
+        tables.slowest_states(nominal, "clk_q", ["clk_q_a", "clk_q_b"])
+
+
+def test_single_state_is_passed_through():
+    nominal = _state_nominal({("clk_q", "rise", "g00"): (0.3, 0.05)})
+    samples = pd.DataFrame({"seed": [1]})
+    composed, columns, choice = tables.compose_slowest(nominal, samples, "clk_q", ["clk_q"])
+    assert composed is nominal and columns is samples and choice == {}

@@ -9,11 +9,12 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from . import dataset, decks, liberty, runner, tables
+from . import dataset, decks, gates, liberty, runner, tables
 from .kit import load_kit
 from .moments import histogram
 
-DEFAULT_CELLS = ["sky130_fd_sc_hd__dfxtp_4"]
+DEFAULT_CELLS = ["sky130_fd_sc_hd__dfxtp_4", "sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__sdfxtp_1",
+                 "sky130_fd_sc_hd__edfxtp_1", "sky130_fd_sc_hd__dlxtp_1", "sky130_fd_sc_hd__dlclkp_2"]
 BUILD = decks.ROOT / "build"
 
 
@@ -30,11 +31,17 @@ def setup(cells, corner):
     return kit, samples
 
 
+CLIENTS = {}
+
+
 def executor_for(arguments):
     if getattr(arguments, "scheduler", None):
         from dask.distributed import Client
 
-        return Client(arguments.scheduler).get_executor()
+        if arguments.scheduler not in CLIENTS:
+            CLIENTS[arguments.scheduler] = Client(arguments.scheduler)
+        # Dask would answer a repeated equal call from memory; a deck that was forgotten must run again
+        return CLIENTS[arguments.scheduler].get_executor(pure=False)
     return None
 
 
@@ -77,13 +84,14 @@ def capacitances(nominal, bench):
 
 
 def moment_tables(bench, samples, nominal, reference):
-    return [tables.moment_table(reference, nominal, bench.arc, quantity, edge, bench.grid,
-                                samples["points"]["slice"])
+    rows, columns = decks.lvf_slice(bench.config, samples)
+    return [tables.moment_table(reference, nominal, bench.arc, quantity, edge, bench.grid, rows, columns)
             for quantity in tables.QUANTITIES for edge in tables.EDGES]
 
 
 def write_views(cell, corner, bench, samples, nominal, reference, run_name):
     """Moments, histograms, report and the cell's Liberty file."""
+    nominal, reference, choice = tables.compose_slowest(nominal, reference, bench.arc, bench.arcs)
     moment_list = moment_tables(bench, samples, nominal, reference)
     frames = []
     for table in moment_list:
@@ -107,21 +115,56 @@ def write_views(cell, corner, bench, samples, nominal, reference, run_name):
     off_grid = tables.off_grid_errors(nominal, bench.arc, bench.grid, unseen)
     off_grid.to_csv(BUILD / "moments" / corner / f"{cell}.off_grid.csv", index=False, float_format="%.9g")
 
+    # an LVF table that misses between its points is left out of the library
+    lvf_errors = gates.lvf_off_grid_errors(reference, nominal, bench.arc, moment_list, unseen)
+    lvf_errors.to_csv(BUILD / "moments" / corner / f"{cell}.lvf_off_grid.csv", index=False, float_format="%.9g")
+    for table in moment_list:
+        misses = lvf_errors[(lvf_errors.quantity == table.quantity) & (lvf_errors.edge == table.edge)
+                            & lvf_errors.gated & ~lvf_errors["pass"].fillna(False).astype(bool)]
+        for row in misses.to_dict("records"):
+            table.excluded[row["point"]] = (f"LVF {row['figure']} between points {row['error_ps']:+.2f} ps "
+                                            f"({row['error_pct']:+.1f}%), bound {row['bound_ps']:.2f} ps")
+
     kit_cell = bench.facts
     text = liberty.cell_text(cell, bench.config, kit_cell, nominal, bench.grid, moment_list, capacitances(nominal, bench))
     header = liberty.rename_library(bench.kit["header"], f"jetskew__{corner}__{cell.split('__')[-1]}")
-    library = liberty.library_text(header, [text], len(samples["points"]["slice"]))
-    path = BUILD / "lib" / corner / "cells" / f"{cell}.lib"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(library)
+    shapes = []
+    for entry in decks.load_config("cells.toml")["cells"].values():
+        rows, columns = decks.lvf_slice(entry, samples)
+        shapes.append((len(rows), len(columns)))
+    library = liberty.library_text(header, [text], shapes)
+    # the build copy feeds the merge; the one under lib/ is the committed sample
+    for path in (BUILD / "lib" / corner / "cells" / f"{cell}.lib", decks.ROOT / "lib" / corner / f"{cell}.lib"):
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(library)
 
     from .report import cell_report
 
-    report = cell_report(cell, corner, moments, off_grid, reference, moment_list, capacitances(nominal, bench), run_name)
+    report = cell_report(cell, corner, moments, off_grid, reference, moment_list, capacitances(nominal, bench), run_name,
+                         states=state_lines(bench, nominal, choice), lvf_errors=lvf_errors)
     report_path = decks.ROOT / "reports" / corner / f"{cell}.md"
     report_path.parent.mkdir(parents=True, exist_ok=True)
     report_path.write_text(report)
     return moment_list, off_grid
+
+
+def state_lines(bench, nominal, choice):
+    """How each side state was set, and which one each written point came from."""
+    lines = []
+    for state in bench.states:
+        levels = ", ".join(f"{pin} {'high' if level else 'low'}" for pin, level in state.side.items())
+        moving = f"{state.data} carries the data" if state.data else "the clock pulses"
+        lines.append(f"{state.name or 'single state'}: {moving}" + (f", {levels}" if levels else "") + ".")
+    if choice:
+        table = tables.nominal_lookup(nominal)
+        for edge in tables.EDGES:
+            picks = [arc for (e, _), arc in choice.items() if e == edge]
+            counts = ", ".join(f"{arc.removeprefix(bench.arc + '_')} at {picks.count(arc)}" for arc in bench.arcs)
+            spread = max(abs(table[tables.measure_name(a, "delay", e, l)] - table[tables.measure_name(b, "delay", e, l)])
+                         for (e, l) in choice if e == edge for a in bench.arcs for b in bench.arcs) * 1e3
+            lines.append(f"Output {edge}: the slower state is written, {counts} of {len(picks)} points; "
+                         f"the states differ by at most {spread:.2f} ps in nominal delay.")
+    return lines
 
 
 def check_gates(cell, off_grid, moment_list, reference):
@@ -171,7 +214,8 @@ def command_library(arguments):
         moment_list, off_grid = write_views(cell, arguments.corner, bench, samples, nominal, reference,
                                             arguments.run_name)
         failures += check_gates(cell, off_grid, moment_list, reference)
-    command_merge(arguments)
+    if command_merge(arguments):
+        failures.append("the merged library was not written")
     return finish(failures)
 
 
@@ -185,6 +229,9 @@ def command_resim(arguments):
         nominal, readback = run_nominal(bench, samples, arguments, fresh=True)
         committed = dataset.read_frame(dataset.data_path(arguments.corner, "nominal", cell))
         problems += compare_nominal(cell, committed, nominal, tolerance_ns)
+        problems += [f"{cell}: {p}" for p in gates.nominal_hash_problems(bench, samples, committed)]
+        reference = dataset.read_frame(dataset.data_path(arguments.corner, "reference", cell))
+        problems += [f"{cell}: {p}" for p in gates.committed_hash_problems(bench, samples, "reference", reference)]
 
         seeds = samples["ci"]["reference_samples"]
         subset = [decks.sample_deck(bench, samples, "reference", seed) for seed in seeds]
@@ -239,16 +286,24 @@ def command_views(arguments):
         moment_list, off_grid = write_views(cell, arguments.corner, bench, samples, nominal, reference,
                                             arguments.run_name)
         failures += check_gates(cell, off_grid, moment_list, reference)
-    command_merge(arguments)
+    if command_merge(arguments):
+        failures.append("the merged library was not written")
     return finish(failures)
 
 
 def command_merge(arguments):
     folder = BUILD / "lib" / arguments.corner
     paths = sorted((folder / "cells").glob("*.lib"))
+    names = {path.stem for path in paths}
+    missing = [cell for cell in arguments.cells if cell not in names]
+    if missing:
+        print(f"FAIL no cell library for {', '.join(missing)} in {folder / 'cells'}")
+        return 1
     text = liberty.merge(paths, f"jetskew__{arguments.corner}")
-    (folder / f"jetskew__{arguments.corner}.lib").write_text(text)
-    print(f"merged {len(paths)} cell libraries into {folder / f'jetskew__{arguments.corner}.lib'}")
+    target = folder / "merged" / f"jetskew__{arguments.corner}.lib"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(text)
+    print(f"merged {len(paths)} cell libraries into {target}")
     return 0
 
 

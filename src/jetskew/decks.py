@@ -91,10 +91,13 @@ def read_netlist(cell):
     return ports, devices
 
 
-def grid_points(grid, slice_positions=None):
+def grid_points(grid, slice_positions=None, column_positions=None):
+    """Points of the grid, or of a slice given by its row positions and (if they differ) column positions."""
     rows, columns = grid["index_1"], grid["index_2"]
+    if column_positions is None:
+        column_positions = slice_positions
     positions = range(len(rows)) if slice_positions is None else slice_positions
-    columns_used = range(len(columns)) if slice_positions is None else slice_positions
+    columns_used = range(len(columns)) if column_positions is None else column_positions
     return [Point(f"g{i}{j}", rows[i], columns[j]) for i in positions for j in columns_used]
 
 
@@ -126,8 +129,20 @@ def _ns(value):
     return f"{value:.6g}n"
 
 
+@dataclass
+class State:
+    """Levels of the side pins while one data pin carries the captured value."""
+    name: str
+    data: str
+    side: dict
+
+
 class ClockToOutput:
-    """Capture 1, 0, 1 on three rising clock edges and time the last two."""
+    """Capture 1, 0, 1 on three related-pin edges and time the last two.
+
+    A flip-flop's data moves while the clock is high, a latch's while its gate is low. A clock
+    gate (stimulus "gate") holds its enable and passes two clock pulses; the second is timed.
+    """
 
     def __init__(self, cell, kit, cells_config):
         self.cell = cell
@@ -135,6 +150,9 @@ class ClockToOutput:
         self.config = cells_config["cells"][cell]
         self.facts = kit["cells"][cell]
         self.vdd = kit["vdd"]
+        self.kind = self.config.get("stimulus", "capture")
+        if self.kind not in ("capture", "latch", "gate"):
+            raise ValueError(f"{cell}: unknown stimulus {self.kind}")
         thresholds = kit["thresholds"]
         self.ramp_scale = 1.0 / (
             (thresholds["slew_upper_threshold_pct_rise"] - thresholds["slew_lower_threshold_pct_rise"])
@@ -148,6 +166,30 @@ class ClockToOutput:
         arc = self.config["arc"]
         self.grid = self.facts["grids"][f"{self.config['related']}->{self.config['output']}:{self.config['timing_type']}:cell_rise"]
         self.arc = arc
+        self.states = self._states()
+        self.arcs = [self.arc_of(state) for state in self.states]
+
+    def _states(self):
+        entries = self.config.get("states") or [{"name": "", "data": self.config.get("data"),
+                                                  "side": self.config.get("side", {})}]
+        states = [State(e["name"], e.get("data"), dict(e.get("side", {}))) for e in entries]
+        inputs = [p for p, e in self.facts["pins"].items() if e["direction"] == "input"]
+        related = self.config["related"]
+        for state in states:
+            driven = {related, *state.side} | ({state.data} if state.data else set())
+            unknown = driven - set(inputs)
+            if unknown:
+                raise ValueError(f"{self.cell}: state {state.name or 'default'} names pins that are no inputs: {sorted(unknown)}")
+            if len(states) > 1 and driven != set(inputs):
+                raise ValueError(f"{self.cell}: state {state.name} leaves {sorted(set(inputs) - driven)} undriven")
+            if (state.data is None) != (self.kind == "gate"):
+                raise ValueError(f"{self.cell}: stimulus {self.kind} and state {state.name or 'default'} data pin disagree")
+        if len({s.name for s in states}) != len(states):
+            raise ValueError(f"{self.cell}: state names repeat")
+        return states
+
+    def arc_of(self, state):
+        return f"{self.arc}_{state.name}" if state.name else self.arc
 
     def nodes(self):
         nodes = {}
@@ -174,21 +216,43 @@ class ClockToOutput:
         )
         return text
 
-    def sources(self):
-        related = self.config["related"].lower()
-        data = self.config["data"].lower()
-        return "\n".join([
-            f"v{related} {related} 0 pulse(0 {self.vdd:g} 1n 10p 10p 1n 2n)",
-            f"v{data} {data} 0 pulse({self.vdd:g} 0 1n 10p 10p 2n 100n)",
-        ])
+    def level(self, logic):
+        if logic not in (0, 1):
+            raise ValueError(f"{self.cell}: side level {logic!r} is not 0 or 1")
+        return self.vdd * logic
 
-    def measure_names(self, point):
-        stem = f"js_{self.arc}"
+    def sources(self):
+        related = self.config["related"]
+        first = self.states[0]
+        lines = [f"v{related.lower()} {related.lower()} 0 pulse(0 {self.vdd:g} 1n 10p 10p 1n 2n)"]
+        for pin, entry in self.facts["pins"].items():
+            if entry["direction"] != "input" or pin == related:
+                continue
+            name = pin.lower()
+            if pin == first.data:
+                lines.append(f"v{name} {name} 0 pulse({self.vdd:g} 0 1n 10p 10p 2n 100n)")
+            else:
+                level = self.level(first.side.get(pin, 0))
+                lines.append(f"v{name} {name} 0 pulse({level:g} {level:g} 1n 10p 10p 1n 100n)")
+        return "\n".join(lines)
+
+    def measure_names(self, point, state=None):
+        stem = f"js_{self.arc_of(state or self.states[0])}"
         return [f"{stem}_{quantity}_{edge}_{point.label}" for quantity in ("delay", "slew") for edge in ("fall", "rise")]
 
-    def point_block(self, point):
+    def side_lines(self, state):
+        lines = []
+        for pin, logic in state.side.items():
+            level = self.level(logic)
+            lines.append(f"alter @v{pin.lower()}[pulse] = [ {level:g} {level:g} 1n 10p 10p 1n 100n ]")
+        return lines
+
+    def point_block(self, point, state=None):
+        state = state or self.states[0]
+        if self.kind == "gate":
+            return self.gate_block(point, state)
         related = self.config["related"].lower()
-        data = self.config["data"].lower()
+        data = state.data.lower()
         output = self.nodes()[self.config["output"]]
         vdd = self.vdd
         ramp = point.transition * self.ramp_scale
@@ -200,7 +264,11 @@ class ClockToOutput:
         third = start + 2 * period
         stop = third + ramp + settle
         data_ramp = 0.01 * self.ramp_scale
-        data_edge = start + ramp + settle / 2
+        if self.kind == "latch":
+            # a latch is open while its gate is high, so the data moves in the low phase
+            data_edge = start + high + ramp + settle / 2
+        else:
+            data_edge = start + ramp + settle / 2
         output_estimate = 0.02 + point.load * self.settle_per_pf / 3
         step = min(max(min(ramp, output_estimate) / 20, 0.001), 0.02)
 
@@ -210,10 +278,14 @@ class ClockToOutput:
         rise_level = vdd * t["output_threshold_pct_rise"]
         low_fall, high_fall = vdd * t["slew_lower_threshold_pct_fall"], vdd * t["slew_upper_threshold_pct_fall"]
         low_rise, high_rise = vdd * t["slew_lower_threshold_pct_rise"], vdd * t["slew_upper_threshold_pct_rise"]
-        delay_fall, delay_rise, slew_fall, slew_rise = self.measure_names(point)
+        delay_fall, delay_rise, slew_fall, slew_rise = self.measure_names(point, state)
+        title = f"* {point.label}: transition {point.transition:g} ns, load {point.load:g} pF"
+        if state.name:
+            title += f", state {state.name}"
         return "\n".join([
-            f"* {point.label}: transition {point.transition:g} ns, load {point.load:g} pF",
+            title,
             f"alter cload = {point.load:.7g}p",
+            *self.side_lines(state),
             f"alter @v{related}[pulse] = [ 0 {vdd:g} {_ns(start)} {_ns(ramp)} {_ns(ramp)} {_ns(high - ramp)} {_ns(period)} ]",
             f"alter @v{data}[pulse] = [ {vdd:g} 0 {_ns(data_edge)} {_ns(data_ramp)} {_ns(data_ramp)} {_ns(period - data_ramp)} {_ns(10 * stop)} ]",
             f"tran {_ns(step)} {_ns(stop)}",
@@ -223,27 +295,67 @@ class ClockToOutput:
             f"meas tran {slew_rise} trig v({output}) val={low_rise:g} td={_ns(third)} rise=1 targ v({output}) val={high_rise:g} td={_ns(third)} rise=1",
         ])
 
+    def gate_block(self, point, state):
+        """Two clock pulses with the enable held; the output follows the second."""
+        related = self.config["related"].lower()
+        output = self.nodes()[self.config["output"]]
+        vdd = self.vdd
+        ramp = point.transition * self.ramp_scale
+        settle = 0.5 + self.settle_per_pf * point.load
+        high = ramp + settle
+        period = 2 * high
+        start = 0.5
+        second = start + period
+        stop = second + period
+        output_estimate = 0.02 + point.load * self.settle_per_pf / 3
+        step = min(max(min(ramp, output_estimate) / 20, 0.001), 0.02)
+
+        t = self.thresholds
+        rise_in, fall_in = vdd * t["input_threshold_pct_rise"], vdd * t["input_threshold_pct_fall"]
+        fall_level = vdd * t["output_threshold_pct_fall"]
+        rise_level = vdd * t["output_threshold_pct_rise"]
+        low_fall, high_fall = vdd * t["slew_lower_threshold_pct_fall"], vdd * t["slew_upper_threshold_pct_fall"]
+        low_rise, high_rise = vdd * t["slew_lower_threshold_pct_rise"], vdd * t["slew_upper_threshold_pct_rise"]
+        delay_fall, delay_rise, slew_fall, slew_rise = self.measure_names(point, state)
+        title = f"* {point.label}: transition {point.transition:g} ns, load {point.load:g} pF"
+        if state.name:
+            title += f", state {state.name}"
+        return "\n".join([
+            title,
+            f"alter cload = {point.load:.7g}p",
+            *self.side_lines(state),
+            f"alter @v{related}[pulse] = [ 0 {vdd:g} {_ns(start)} {_ns(ramp)} {_ns(ramp)} {_ns(high - ramp)} {_ns(period)} ]",
+            f"tran {_ns(step)} {_ns(stop)}",
+            f"meas tran {delay_fall} trig v({related}) val={fall_in:g} td={_ns(second)} fall=1 targ v({output}) val={fall_level:g} td={_ns(second)} fall=1",
+            f"meas tran {delay_rise} trig v({related}) val={rise_in:g} td={_ns(second)} rise=1 targ v({output}) val={rise_level:g} td={_ns(second)} rise=1",
+            f"meas tran {slew_fall} trig v({output}) val={high_fall:g} td={_ns(second)} fall=1 targ v({output}) val={low_fall:g} td={_ns(second)} fall=1",
+            f"meas tran {slew_rise} trig v({output}) val={low_rise:g} td={_ns(second)} rise=1 targ v({output}) val={high_rise:g} td={_ns(second)} rise=1",
+        ])
+
     def deck(self, name, points, section, seed, purpose):
-        text = self.render(purpose, section, seed, "\n\n".join(self.point_block(p) for p in points), self.sources())
-        measures = [m for p in points for m in self.measure_names(p)]
+        blocks = [self.point_block(p, s) for s in self.states for p in points]
+        text = self.render(purpose, section, seed, "\n\n".join(blocks), self.sources())
+        measures = [m for s in self.states for p in points for m in self.measure_names(p, s)]
         return Deck(name, self.cell, text, measures, self.devices, seed)
 
     def capacitance_deck(self, transition):
-        """Charge over swing on each input pin, one transient per pin."""
+        """Charge over swing on each input pin, one transient per pin, the others at their side levels."""
         vdd = self.vdd
         ramp = transition * self.ramp_scale
         blocks = []
         measures = []
+        side = self.states[0].side
         pins = [p.lower() for p in self.config["capacitance_pins"]]
         for pin in pins:
             start, width = 1.0, 2.0
             fall_start = start + ramp + width
             block = [f"* {pin} charge over swing, transition {transition:g} ns"]
-            for other in pins:
-                if other == pin:
-                    block.append(f"alter @v{other}[pulse] = [ 0 {vdd:g} {_ns(start)} {_ns(ramp)} {_ns(ramp)} {_ns(width)} {_ns(20 + 4 * ramp)} ]")
+            for other in self.config["capacitance_pins"]:
+                if other.lower() == pin:
+                    block.append(f"alter @v{pin}[pulse] = [ 0 {vdd:g} {_ns(start)} {_ns(ramp)} {_ns(ramp)} {_ns(width)} {_ns(20 + 4 * ramp)} ]")
                 else:
-                    block.append(f"alter @v{other}[pulse] = [ 0 0 {_ns(start)} 10p 10p 1n 100n ]")
+                    level = self.level(side.get(other, 0))
+                    block.append(f"alter @v{other.lower()}[pulse] = [ {level:g} {level:g} {_ns(start)} 10p 10p 1n 100n ]")
             stop = fall_start + ramp + 1.0
             block.append(f"tran {_ns(min(ramp / 20, 0.005))} {_ns(stop)}")
             block.append(f"meas tran js_charge_{pin}_rise integ i(v{pin}) from={_ns(start)} to={_ns(start + ramp + 0.5)}")
@@ -262,8 +374,14 @@ def stimulus(cell, kit):
 
 
 def sample_points(bench, samples_config):
-    slice_positions = samples_config["points"]["slice"]
-    return grid_points(bench.grid, slice_positions) + unseen_points(bench.grid, samples_config["points"]["unseen"])
+    rows, columns = lvf_slice(bench.config, samples_config)
+    return grid_points(bench.grid, rows, columns) + unseen_points(bench.grid, samples_config["points"]["unseen"])
+
+
+def lvf_slice(cell_config, samples_config):
+    """Row and column positions of a cell's LVF tables: the common slice unless the cell adds points."""
+    common = samples_config["points"]["slice"]
+    return cell_config.get("lvf_transitions", common), cell_config.get("lvf_loads", common)
 
 
 def nominal_decks(bench, samples_config):

@@ -95,7 +95,8 @@ def _cell_facts(cell_group, lef_path):
     for pin in cell_group.get_groups("pin"):
         pin_name = str(pin.args[0]).strip('"')
         entry = {"direction": str(pin["direction"]).strip('"')}
-        for key in ("function", "clock", "max_transition", "max_capacitance", "three_state"):
+        for key in ("function", "state_function", "internal_node", "clock", "max_transition", "max_capacitance",
+                    "three_state", "clock_gate_clock_pin", "clock_gate_enable_pin", "clock_gate_out_pin"):
             if pin.get(key) is not None:
                 entry[key] = str(pin[key]).strip('"')
         pins[pin_name] = entry
@@ -112,7 +113,7 @@ def _cell_facts(cell_group, lef_path):
                     "index_2": _index(table, "index_2") if table.get("index_2") is not None else None,
                 }
     storage = {}
-    for kind in ("ff", "latch", "clock_gating_integrated_cell"):
+    for kind in ("ff", "latch", "statetable"):
         for group in cell_group.get_groups(kind):
             storage[kind] = {
                 "args": [str(a).strip('"') for a in group.args],
@@ -129,6 +130,7 @@ def _cell_facts(cell_group, lef_path):
         "storage": storage,
         "grids": grids,
         "footprint": str(cell_group.get("cell_footprint", "")).strip('"'),
+        "clock_gating_integrated_cell": str(cell_group.get("clock_gating_integrated_cell", "")).strip('"'),
     }
 
 
@@ -226,11 +228,15 @@ def read_kit(cells, kit="sky130hd", corner="tt"):
 def load_kit(build, cells, kit="sky130hd", corner="tt"):
     """Kit facts, cached in build/kit/<corner>.json for the listed cells."""
     path = Path(build) / "kit" / f"{corner}.json"
+    wanted = set(cells)
     if path.exists():
         facts = json.loads(path.read_text())
-        if set(cells) <= set(facts["cells"]) and facts["kit"] == kit:
+        if wanted <= set(facts["cells"]) and facts["kit"] == kit:
             return facts
-    facts = read_kit(cells, kit, corner)
+        # keep the cells already read, so that runs of different cells do not undo each other
+        if facts["kit"] == kit:
+            wanted |= set(facts["cells"])
+    facts = read_kit(sorted(wanted), kit, corner)
     path.parent.mkdir(parents=True, exist_ok=True)
     temporary = path.with_suffix(".tmp")
     temporary.write_text(json.dumps(facts, indent=1))

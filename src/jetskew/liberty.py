@@ -5,7 +5,8 @@ from pathlib import Path
 
 from .tables import EDGES, QUANTITIES, grid_table, matrix
 
-LVF_TEMPLATE = "lvf_slice_3x3"
+def lvf_template_name(rows, columns):
+    return f"lvf_slice_{rows}x{columns}"
 
 # time values in ns, 1 fs resolution
 TIME_FORMAT = "{:.6f}"
@@ -35,14 +36,16 @@ def table_lines(name, template, index_1, index_2, values, fmt=TIME_FORMAT, inden
     return lines
 
 
-def lvf_template(size):
-    ones = ", ".join(str(n + 1) for n in range(size))
+def lvf_template(rows, columns):
+    """A template that fixes the axes and the table's shape; every table gives its own indices."""
+    def count(size):
+        return ", ".join(str(n + 1) for n in range(size))
     return "\n".join([
-        f'    lu_table_template ("{LVF_TEMPLATE}") {{',
+        f'    lu_table_template ("{lvf_template_name(rows, columns)}") {{',
         '        variable_1 : "input_net_transition";',
         '        variable_2 : "total_output_net_capacitance";',
-        f'        index_1 ("{ones}");',
-        f'        index_2 ("{ones}");',
+        f'        index_1 ("{count(rows)}");',
+        f'        index_2 ("{count(columns)}");',
         "    }",
     ])
 
@@ -71,14 +74,18 @@ def timing_group(config, facts, nominal, grid, moment_tables):
         if not table.complete:
             continue
         for sigma_type, column in (("early", "early_sigma"), ("late", "late_sigma")):
-            lines += table_lines(lvf_name("sigma", table.quantity, table.edge), LVF_TEMPLATE, table.index_1,
+            lines += table_lines(lvf_name("sigma", table.quantity, table.edge), template_of(table), table.index_1,
                                  table.index_2, matrix(table, column), attributes=[("sigma_type", sigma_type)])
         for kind, column, fmt in (("std_dev", "std_dev", TIME_FORMAT), ("mean_shift", "mean_shift", TIME_FORMAT),
                                   ("skewness", "skewness", PLAIN_FORMAT)):
-            lines += table_lines(lvf_name(kind, table.quantity, table.edge), LVF_TEMPLATE, table.index_1,
+            lines += table_lines(lvf_name(kind, table.quantity, table.edge), template_of(table), table.index_1,
                                  table.index_2, matrix(table, column), fmt=fmt)
     lines.append("        }")
     return lines
+
+
+def template_of(table):
+    return lvf_template_name(len(table.index_1), len(table.index_2))
 
 
 def grid_template(facts, config):
@@ -91,6 +98,8 @@ def cell_text(cell, config, facts, nominal, grid, moment_tables, capacitances):
     lines = [f'    cell ("{cell}") {{', f"        area : {facts['area']:.6f};"]
     if facts.get("footprint"):
         lines.append(f'        cell_footprint : "{facts["footprint"]}";')
+    if facts.get("clock_gating_integrated_cell"):
+        lines.append(f'        clock_gating_integrated_cell : "{facts["clock_gating_integrated_cell"]}";')
     for kind, storage in facts["storage"].items():
         arguments = ", ".join(f'"{a}"' for a in storage["args"])
         lines.append(f"        {kind} ({arguments}) {{")
@@ -106,6 +115,9 @@ def cell_text(cell, config, facts, nominal, grid, moment_tables, capacitances):
     for pin, entry in facts["pins"].items():
         lines.append(f'        pin ("{pin}") {{')
         lines.append(f'            direction : "{entry["direction"]}";')
+        for flag in ("clock_gate_clock_pin", "clock_gate_enable_pin", "clock_gate_out_pin"):
+            if flag in entry:
+                lines.append(f'            {flag} : "{entry[flag]}";')
         if entry["direction"] == "input":
             rise, fall = capacitances[pin]
             lines.append(f"            capacitance : {max(rise, fall):.6f};")
@@ -113,9 +125,12 @@ def cell_text(cell, config, facts, nominal, grid, moment_tables, capacitances):
             lines.append(f"            fall_capacitance : {fall:.6f};")
             lines.append(f'            clock : "{"true" if entry.get("clock") == "true" else "false"}";')
             lines.append(f"            max_transition : {grid['index_1'][-1]:.6f};")
+        elif entry["direction"] == "internal":
+            lines.append(f'            internal_node : "{entry["internal_node"]}";')
         else:
-            if "function" in entry:
-                lines.append(f'            function : "{entry["function"]}";')
+            for key in ("function", "state_function"):
+                if key in entry:
+                    lines.append(f'            {key} : "{entry[key]}";')
             lines.append(f"            max_capacitance : {grid['index_2'][-1]:.6f};")
             lines.append(f"            max_transition : {grid['index_1'][-1]:.6f};")
         lines.append('            related_ground_pin : "VGND";')
@@ -127,13 +142,17 @@ def cell_text(cell, config, facts, nominal, grid, moment_tables, capacitances):
     return "\n".join(lines)
 
 
-def library_text(header, cells_text, slice_size):
-    """Header from the shipped library, our LVF template, then the cells."""
+def library_text(header, cells_text, slice_shapes):
+    """Header from the shipped library, the LVF templates of every slice shape in use, then the cells.
+
+    Every per-cell file carries the templates of all cells, so that their headers agree and merge.
+    """
     header = header.rstrip()
     if not header.endswith("}"):
         raise ValueError("header text does not end its library group")
     body = header[:-1].rstrip()
-    return body + "\n" + lvf_template(slice_size) + "\n" + "\n".join(cells_text) + "\n}\n"
+    templates = "\n".join(lvf_template(rows, columns) for rows, columns in sorted(set(slice_shapes)))
+    return body + "\n" + templates + "\n" + "\n".join(cells_text) + "\n}\n"
 
 
 def rename_library(header, name):

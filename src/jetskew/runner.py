@@ -6,6 +6,7 @@ import os
 import re
 import resource
 import subprocess
+import threading
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from functools import lru_cache
 from pathlib import Path
@@ -62,12 +63,25 @@ def included_files(text, base=None, seen=None):
     return seen
 
 
+@lru_cache(maxsize=64)
+def _deck_includes(lines):
+    """Included files of a deck, walked once for each distinct set of include lines."""
+    # in the order of their symbolic paths (compared part by part), so that the key does not depend on where the checkout lies
+    return tuple(sorted(included_files("\n".join(lines)), key=lambda p: Path(symbolic(p))))
+
+
+def forget_files():
+    """Drop the remembered include walks and file digests, for a file that changed in this process."""
+    _file_digest.cache_clear()
+    _deck_includes.cache_clear()
+
+
 def cache_key(text):
     digest = hashlib.sha256()
     digest.update(text.encode())
     digest.update(ngspice_version().encode())
-    # in the order of their symbolic paths (compared part by part), so that the key does not depend on where the checkout lies
-    for path in sorted(included_files(text), key=lambda p: Path(symbolic(p))):
+    lines = tuple(resolve(line) for line in text.splitlines() if INCLUDE_LINE.match(line))
+    for path in _deck_includes(lines):
         digest.update(str(path.name).encode())
         digest.update(_file_digest(str(path)).encode())
     return digest.hexdigest()
@@ -130,7 +144,8 @@ def run_deck(deck, cache=None, keep=False):
     if entry.exists():
         return json.loads(entry.read_text())
 
-    folder = ROOT / "build" / "runs" / f"worker{os.getpid()}"
+    # Keep one folder per thread: a Dask worker runs decks on several threads of one process.
+    folder = ROOT / "build" / "runs" / f"worker{os.getpid()}.{threading.get_native_id()}"
     folder.mkdir(parents=True, exist_ok=True)
     deck_path = folder / "deck.sp"
     deck_path.write_text(resolve(deck.text))

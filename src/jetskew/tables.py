@@ -76,13 +76,15 @@ class MomentTable:
         return not self.excluded
 
 
-def moment_table(samples, nominal, arc, quantity, edge, grid, slice_positions):
+def moment_table(samples, nominal, arc, quantity, edge, grid, slice_positions, column_positions=None):
     """Moments and early and late sigma at every slice point of one arc, quantity and edge."""
+    if column_positions is None:
+        column_positions = slice_positions
     table = nominal_lookup(nominal)
     rows = []
     excluded = {}
     for i in slice_positions:
-        for j in slice_positions:
+        for j in column_positions:
             label = f"g{i}{j}"
             name = measure_name(arc, quantity, edge, label)
             if name not in samples:
@@ -103,8 +105,8 @@ def moment_table(samples, nominal, arc, quantity, edge, grid, slice_positions):
                 excluded[label] = str(error)
             rows.append(row)
     index_1 = [grid["index_1"][i] for i in slice_positions]
-    index_2 = [grid["index_2"][j] for j in slice_positions]
-    labels = [f"g{i}{j}" for i in slice_positions for j in slice_positions]
+    index_2 = [grid["index_2"][j] for j in column_positions]
+    labels = [f"g{i}{j}" for i in slice_positions for j in column_positions]
     return MomentTable(arc, quantity, edge, labels, index_1, index_2, pd.DataFrame(rows), excluded)
 
 
@@ -135,3 +137,47 @@ def off_grid_row(point, quantity, edge, direct, interpolated):
             "quantity": quantity, "edge": edge, "direct_ns": direct, "table_ns": interpolated,
             "error_ps": error_ps, "error_pct": error_pct, "bound_ps": bound_ps,
             "pass": abs(error_ps) <= bound_ps}
+
+
+def slowest_states(nominal, arc, state_arcs):
+    """Per edge and point, the state whose nominal delay is the larger; the first state wins a tie."""
+    table = nominal_lookup(nominal)
+    prefix = f"{state_arcs[0]}_delay_"
+    labels = sorted({name.rsplit("_", 1)[1] for name in table if name.startswith(prefix)})
+    if not labels:
+        raise KeyError(f"no nominal delay of {state_arcs[0]}")
+    choice = {}
+    for edge in EDGES:
+        for label in labels:
+            delays = []
+            for state_arc in state_arcs:
+                name = measure_name(state_arc, "delay", edge, label)
+                if name not in table:
+                    raise KeyError(f"nominal value {name} missing")
+                delays.append(table[name])
+            choice[(edge, label)] = state_arcs[max(range(len(delays)), key=lambda k: (delays[k], -k))]
+    return choice
+
+
+def compose_slowest(nominal, samples, arc, state_arcs):
+    """The written arc's nominal rows and sample columns, each point and edge taken from its slowest state.
+
+    Delay and slew of a point come from the same state. A cell with one state is returned as it is.
+    """
+    if list(state_arcs) == [arc]:
+        return nominal, samples, {}
+    choice = slowest_states(nominal, arc, state_arcs)
+    table = nominal_lookup(nominal)
+    rows = []
+    columns = {}
+    for (edge, label), state_arc in sorted(choice.items()):
+        for quantity in QUANTITIES:
+            source = measure_name(state_arc, quantity, edge, label)
+            target = measure_name(arc, quantity, edge, label)
+            rows.append({"measure": target, "value": table[source], "deck": f"slowest of {', '.join(state_arcs)}",
+                         "deck_hash": ""})
+            if source in samples:
+                columns[target] = samples[source]
+    composed_nominal = pd.concat([nominal, pd.DataFrame(rows)], ignore_index=True)
+    composed_samples = pd.concat([samples, pd.DataFrame(columns)], axis=1)
+    return composed_nominal, composed_samples, choice
