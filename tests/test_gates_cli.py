@@ -1,0 +1,54 @@
+import pandas as pd
+import pytest
+
+from jetskew import cli
+from jetskew.tables import MomentTable
+
+CELL = "sky130_fd_sc_hd__dfxtp_4"
+
+
+def table(excluded):
+    return MomentTable("clk_q", "delay", "rise", ["g00"], [0.01], [0.0005], pd.DataFrame(), excluded)
+
+
+def off_grid(passed):
+    return pd.DataFrame([{"point": "u0", "quantity": "delay", "edge": "rise", "error_ps": 3.0, "error_pct": 1.0,
+                          "bound_ps": 2.0, "pass": passed}])
+
+
+REFERENCE = pd.DataFrame({"seed": [1, 2], "failures": ["", ""]})
+
+
+@pytest.fixture
+def pending(monkeypatch):
+    keys = set()
+    monkeypatch.setattr(cli, "pending_keys", lambda: keys)
+    return keys
+
+
+def test_left_out_table_must_stand_in_pending(pending):
+    moment_list = [table({"g00": "LVF std_dev between points +2.10 ps"})]
+    problems = cli.check_gates(CELL, off_grid(True), moment_list, REFERENCE)
+    assert len(problems) == 1 and f"scope:lvf:{CELL}/clk_q_delay_rise" in problems[0]
+    pending.add(f"scope:lvf:{CELL}/clk_q_delay_rise")
+    assert cli.check_gates(CELL, off_grid(True), moment_list, REFERENCE) == []
+
+
+def test_nominal_miss_fails_even_when_listed(pending):
+    pending.add(f"scope:lvf:{CELL}/clk_q_delay_rise")
+    problems = cli.check_gates(CELL, off_grid(False), [table({})], REFERENCE)
+    assert len(problems) == 1 and "off-grid" in problems[0]
+
+
+def test_failed_sample_must_stand_in_pending(pending):
+    reference = pd.DataFrame({"seed": [1, 2], "failures": ["", "js_clk_q_delay_rise_g00: out of interval"]})
+    problems = cli.check_gates(CELL, off_grid(True), [table({})], reference)
+    assert len(problems) == 1 and "seed 2" in problems[0]
+    pending.add(f"scope:runs:{CELL}/reference")
+    assert cli.check_gates(CELL, off_grid(True), [table({})], reference) == []
+
+
+def test_missing_pending_file_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(cli.decks, "ROOT", tmp_path)
+    with pytest.raises(FileNotFoundError):
+        cli.pending_keys()
