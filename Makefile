@@ -6,7 +6,7 @@ CORNER ?= tt
 WORKERS ?=
 JETSKEW = $(PYTHON) -m jetskew.cli --cells $(CELLS) --corner $(CORNER) $(if $(WORKERS),--workers $(WORKERS))
 
-.PHONY: library merge views resim staread unit test signoff bench extract
+.PHONY: library merge views resim staread unit test signoff bench extract figures
 
 extract:
 	signoff extract signoff/jetskew.toml
@@ -40,3 +40,7 @@ test: unit resim views staread signoff
 
 bench: extract
 	$(JETSKEW) bench --samples 5
+
+# the README's table of figures, after make test
+figures:
+	$(JETSKEW) figures

@@ -82,7 +82,7 @@ A second reading of the plan, with no simulation, found six more cases. They are
    * - S3
      - The LVF tables hold only the 3 by 3 slice and were never checked between their points.
      - The LVF tables are interpolated bilinearly at the four unseen points and compared with the moments of the same 200 samples measured there, within 5% or 2 ps for std dev, mean shift and the early and late sigmas. A table that misses is left out of the library and must stand in ``signoff/pending``. Skewness has no time bound and is reported.
-     - ``gates.lvf_off_grid_errors`` with ``tests/test_gates.py``; the tables in ``reports/tt/*.md``. On dfxtp_4, 64 of 64 gated figures pass; the closest is 1.08 ps against 2 ps.
+     - ``gates.lvf_off_grid_errors`` with ``tests/test_gates.py``; the tables in ``reports/tt/*.md``. On the 3 by 3 slice, dlclkp_2, dfrtp_1 and sdfxtp_1 missed. dlclkp_2, dfrtp_1, edfxtp_1 and dlxtp_1 were run on positions 0, 3, 5 and 6 of both axes and pass. The sdfxtp_1 rise delay tables are left out and stand in ``signoff/pending``.
    * - S4
      - CI computed moments from committed samples that the current decks might no longer produce, because the row hashes were not compared.
      - ``make resim`` makes the deck text of every committed nominal and reference row without simulating it and fails on any hash that differs and on any seed that is missing, repeated or outside its set.

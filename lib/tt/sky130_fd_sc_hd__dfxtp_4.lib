@@ -215,6 +215,12 @@ library ("jetskew__tt__dfxtp_4") {
         index_1 ("1, 2, 3");
         index_2 ("1, 2, 3");
     }
+    lu_table_template ("lvf_slice_4x4") {
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+        index_1 ("1, 2, 3, 4");
+        index_2 ("1, 2, 3, 4");
+    }
     cell ("sky130_fd_sc_hd__dfxtp_4") {
         area : 23.772800;
         cell_footprint : "sky130_fd_sc_hd__dfxtp";

@@ -339,6 +339,16 @@ def command_bench(arguments):
     return 0
 
 
+def command_figures(arguments):
+    """The README's table of figures, from the last views and sign-off runs."""
+    from .report import figures_table
+
+    frames = {cell: dataset.read_frame(dataset.data_path(arguments.corner, "reference", cell))
+              for cell in arguments.cells}
+    print(figures_table(arguments.cells, arguments.corner, BUILD, frames, BUILD / "signoff" / "jetskew" / "report.json"))
+    return 0
+
+
 def finish(problems):
     for problem in problems:
         print(f"FAIL {problem}")
@@ -347,7 +357,7 @@ def finish(problems):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="jetskew")
-    parser.add_argument("command", choices=["library", "resim", "views", "merge", "bench"])
+    parser.add_argument("command", choices=["library", "resim", "views", "merge", "bench", "figures"])
     parser.add_argument("--cells", nargs="+", default=DEFAULT_CELLS)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--workers", type=int, default=None)
@@ -357,7 +367,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     arguments.run_name = arguments.run_name or f"make {arguments.command}"
     command = {"library": command_library, "resim": command_resim, "views": command_views,
-               "merge": command_merge, "bench": command_bench}[arguments.command]
+               "merge": command_merge, "bench": command_bench, "figures": command_figures}[arguments.command]
     return command(arguments)
 
 

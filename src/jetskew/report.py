@@ -1,5 +1,7 @@
 """Short per-cell report of the moments, committed beside the data."""
 
+from pathlib import Path
+
 
 def _ps(value):
     return f"{value * 1e3:.2f}"
@@ -41,7 +43,7 @@ def cell_report(cell, corner, moments, off_grid, reference, moment_list, capacit
                      f"| {row['error_pct']:+.2f} | {'pass' if row['pass'] else 'miss'} |")
     if lvf_errors is not None:
         lines += ["", "## LVF between grid points", "",
-                  "The LVF tables hold the 3 by 3 slice only. Interpolated bilinearly at the unseen points, they are "
+                  "The LVF tables hold the slice points only. Interpolated bilinearly at the unseen points, they are "
                   "compared with the moments of the same 200 samples measured there. The bound is 5% or 2 ps, "
                   "whichever is larger. Skewness has no time bound and is shown without a result.", "",
                   "| point | quantity | edge | figure | direct | table | error (ps) | error (%) | result |",
@@ -58,3 +60,37 @@ def cell_report(cell, corner, moments, off_grid, reference, moment_list, capacit
     for pin, (rise, fall) in capacitances.items():
         lines.append(f"| {pin} | {rise:.6f} | {fall:.6f} |")
     return "\n".join(lines) + "\n"
+
+
+def figures_table(cells, corner, build, data_frames, signoff_report):
+    """README rows per cell: samples, failed runs, worst nominal and LVF error between points, and the kit median."""
+    import json
+
+    import pandas as pd
+
+    lines = ["| cell | arc | samples | failed runs | LVF points | nominal between points, worst | "
+             "LVF between points, worst | LVF tables left out |",
+             "|---|---|---|---|---|---|---|---|"]
+    for cell in cells:
+        reference = data_frames[cell]
+        failed = int((reference["failures"] != "").sum())
+        off_grid = pd.read_csv(build / "moments" / corner / f"{cell}.off_grid.csv")
+        lvf = pd.read_csv(build / "moments" / corner / f"{cell}.lvf_off_grid.csv")
+        moments = pd.read_csv(build / "moments" / corner / f"{cell}.csv")
+        worst = off_grid.loc[(off_grid["error_ps"].abs() / off_grid["bound_ps"]).idxmax()]
+        gated = lvf[lvf["gated"].astype(bool)]
+        closest = gated.loc[(gated["error_ps"].abs() / gated["bound_ps"]).idxmax()]
+        misses = gated[~gated["pass"].astype(bool)]
+        left_out = sorted({f"{r.quantity} {r.edge}" for r in misses.itertuples()})
+        points = moments[(moments.quantity == "delay") & (moments.edge == "rise")]
+        shape = f"{points['transition'].nunique()} by {points['load'].nunique()}"
+        lines.append(
+            f"| {cell.split('__')[-1]} | {moments['arc'].iloc[0]} | {len(reference)} | {failed} | {shape} "
+            f"| {worst['error_ps']:+.2f} ps ({worst['error_pct']:+.2f}%) at {worst['point']}, "
+            f"{worst['quantity']} {worst['edge']}, bound {worst['bound_ps']:.2f} ps "
+            f"| {closest['error_ps']:+.2f} ps at {closest['point']}, {closest['quantity']} {closest['edge']} "
+            f"{closest['figure']}, bound {closest['bound_ps']:.2f} ps | {', '.join(left_out) or 'none'} |")
+    report = json.loads(Path(signoff_report).read_text())
+    item = report["checks"]["reference"]["items"][0]
+    lines += ["", f"Kit median error from `signoff run` ({report['name']}, {report['verdict']}): {item['text']}."]
+    return "\n".join(lines)

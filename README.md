@@ -2,28 +2,40 @@
 
 jetskew produces reference moment-based variation data for sky130_fd_sc_hd sequential cells. For every timing arc and grid point it reports the nominal value, mean, mean shift, standard deviation and skewness, measured by our own ngspice Monte Carlo runs on the kit's C-extracted transistor netlists. The numbers reach the user as Liberty with NLDM and LVF tables, as per-sample tables under `data/`, and as a short report per cell under `reports/`.
 
-The first cell is sky130_fd_sc_hd__dfxtp_4 at tt, with CLK to Q rise and fall on the 3 by 3 slice of the shipped 7 by 7 grid (indices 0, 3 and 6 of each axis) from 200 samples.
+Six cells are characterised at tt, each on its clock to output arc, rise and fall, from 200 samples:
+
+| cell | arc | side pins held | LVF slice (positions of the shipped 7 by 7 grid) |
+|---|---|---|---|
+| dfxtp_4 | CLK to Q | none | 0, 3, 6 by 0, 3, 6 |
+| dfrtp_1 | CLK to Q | RESET_B high | 0, 3, 5, 6 by 0, 3, 5, 6 |
+| sdfxtp_1 | CLK to Q | SCE low (D carries the data, SCD low) and SCE high (SCD carries the data, D low); the slower is written | 0, 3, 6 by 0, 3, 6 |
+| edfxtp_1 | CLK to Q | DE high | 0, 3, 5, 6 by 0, 3, 5, 6 |
+| dlxtp_1 | GATE to Q | none; D moves while GATE is low | 0, 3, 5, 6 by 0, 3, 5, 6 |
+| dlclkp_2 | CLK to GCLK (combinational, as the shipped library has it) | GATE high | 0, 3, 5, 6 by 0, 3, 5, 6 |
+
+The nominal NLDM tables cover the full shipped grid. The LVF tables hold the slice. dlclkp_2 and dfrtp_1 missed the check between points on the 3 by 3 slice, so they and the two cells run after them (edfxtp_1, dlxtp_1) take position 5 of both axes as well (see Figures).
 
 ## Set-up
 
-The main job, on the default cell and corner (dfxtp_4 at tt):
+The main job, on the default cells and corner (the six cells at tt):
 
     pip install -e ".[test]" && make library
 
 The tests, as CI runs them:
 
-    pip install -e ".[test]" && make test
+    pip install -e ".[test,cluster]" && make test
 
-`make library` resumes from the committed per-sample tables: a sample whose row was made by the same deck is not simulated again.
+`make library` resumes from the committed per-sample tables: a sample whose row was made by the same deck is not simulated again, so on a clean clone it runs the nominal grids only.
 
 ## Tools
 
 | tool | used for |
 |---|---|
 | ngspice 45 | every simulation, in batch mode with one thread |
-| `signoff` | the project's sign-off; `make test` ends with `signoff run signoff/jetskew.toml` |
-| OpenSTA, Yosys | read by `signoff` |
-| Python 3.11 | numpy, scipy, pandas, scikit-learn, liberty-parser, matplotlib, tqdm, pytest |
+| `signoff` | the project's sign-off; `make test` ends with `signoff run signoff/jetskew.toml` on the merged library and again with `-D variant=cells` on the six per-cell files |
+| OpenSTA 3.1.0 | `make staread`, and read by `signoff` |
+| Yosys | read by `signoff` |
+| Python 3.11 | numpy, scipy, pandas, scikit-learn, liberty-parser, matplotlib, tqdm, pytest; Dask distributed (extra `cluster`) for `--scheduler tcp://HOST:PORT` |
 
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means every failing item stands in `signoff/pending`.
 
@@ -33,27 +45,56 @@ Device models come from `libs.tech/combined/sky130.lib.spice` of sky130A. Nomina
 
 Each deck reads back the mismatch of every transistor (`delvto` of nfet_01v8 and pfet_01v8_hvt, and `vth0`, `toxe` and `voff` of special_nfet_01v8) and stores it as a normalised draw z beside the sample's values.
 
+## Stimulus
+
+A flip-flop captures 1, 0 and 1 on three rising clock edges, and the second and third edges are timed (Q fall, then Q rise). The data moves while the clock is high, well clear of setup and hold. The latch dlxtp_1 is driven the same way, except that D moves while GATE is low, so that Q follows at the GATE rise. The clock gate dlclkp_2 holds GATE high and passes two clock pulses; the GCLK rise is timed from the second CLK rise and the GCLK fall from the following CLK fall.
+
+A Liberty arc without `when` must carry the slowest legal side state. On sdfxtp_1 both SCE levels are legal, so the sample deck times both with the same mismatch draw, and each point and edge takes the state with the larger nominal delay (delay and slew from the same state). The report names the state taken per edge. The two states differ by less than 0.3 ps, because the scan multiplexer sits ahead of the master latch.
+
 ## Flow
 
 | target | what it does |
 |---|---|
-| `make library` | kit facts, nominal grid, reference samples, moments, report, Liberty, merge |
-| `make resim` | simulates the nominal tables and reference samples 1 to 4 again and holds them to the committed values within 0.1 ps |
-| `make views` | moments, report and Liberty from the committed samples and fresh nominal runs, then the off-grid gate |
-| `make merge` | joins `build/lib/tt/cells/*.lib` into `build/lib/tt/jetskew__tt.lib` |
+| `make library` | kit facts, nominal grids, reference samples, moments, reports, Liberty, merge |
+| `make resim` | simulates the nominal tables and reference samples 1 to 4 of every cell again and holds them to the committed values within 0.1 ps; makes the deck of every committed row and compares its hash |
+| `make views` | moments, reports and Liberty from the committed samples and fresh nominal runs, then the gates between grid points |
+| `make merge` | joins `build/lib/tt/cells/*.lib` into `build/lib/tt/merged/jetskew__tt.lib` |
+| `make staread` | times a one-arc design per arc in OpenSTA's `scalar`, `normal` and `skew_normal` modes and records which written groups change the result (`reports/tt/sta_read.md`) |
 | `make bench` | five samples as one deck per sample and as one deck per point, with the ratio of their core-seconds |
-| `make test` | unit tests, `resim`, `views`, `signoff` |
+| `make figures` | prints the per-cell table of figures below |
+| `make test` | unit tests, `resim`, `views`, `staread`, `signoff` |
 
-Open items stand in `signoff/pending`, which CI prints.
+Runs go to a process pool with one worker per core by default. `--scheduler tcp://HOST:PORT` sends the same decks to a Dask distributed cluster instead; every worker needs the same checkout path, tools and extracted netlists. Open items stand in `signoff/pending`, which CI prints.
+
+## Gates between grid points
+
+Two gates compare tables with direct runs at four unseen points per arc, which lie inside grid intervals and are on no table. The nominal gate holds the bilinearly interpolated NLDM delay and slew to the direct nominal run. The LVF gate holds the interpolated std dev, mean shift and early and late sigma to the moments of the same 200 samples measured at the unseen point. Every sample deck evaluates all points with one mismatch draw, so the sampling error is shared and largely cancels. Both bounds are 5% or 2 ps, whichever is larger. A nominal miss fails the run. An LVF table that misses is left out of the library and must stand in `signoff/pending` with its error.
+
+## OpenSTA and the LVF groups
+
+`make staread` shows that OpenSTA 3.1.0 uses `ocv_std_dev_*` in `normal` mode and adds `ocv_mean_shift_*` and `ocv_skewness_*` in `skew_normal`. It uses none of the `ocv_sigma_*` groups (early and late) in any mode, so these stand in `signoff/pending` as `scope:json:*` until the JSON models and playback take them. In `skew_normal` the early arrival comes out as N + shift - sd (q + (q² - 1) G1 / 6), with the skew term of the wrong sign (design review R9).
 
 ## Figures
 
+Per cell, from `make views` and `make signoff` on the committed data, 2026-12-22 (printed by `make figures`). The reference samples were run on this machine with 2 workers by the steps of `make library` (`run_nominal` and `run_samples` in `src/jetskew/cli.py`, called one cell after another), seeds 1 to 200 for every cell, 0 failed. Errors between points are the worst against their bound over the four unseen points, rise and fall, delay and slew.
+
+| cell | arc | samples | failed runs | LVF points | nominal between points, worst | LVF between points, worst | LVF tables left out |
+|---|---|---|---|---|---|---|---|
+| dfxtp_4 | clk_q | 200 | 0 | 3 by 3 | -5.15 ps (-1.17%) at u2, delay rise, bound 21.95 ps | +1.08 ps at u3, delay rise early_sigma, bound 2.00 ps | none |
+| dfrtp_1 | clk_q | 200 | 0 | 4 by 4 | -5.70 ps (-1.14%) at u2, delay fall, bound 24.95 ps | +1.07 ps at u2, delay rise late_sigma, bound 2.00 ps | none |
+| sdfxtp_1 | clk_q | 200 | 0 | 3 by 3 | -5.04 ps (-1.19%) at u2, delay fall, bound 21.26 ps | +6.01 ps at u3, delay rise late_sigma, bound 2.49 ps | delay rise |
+| edfxtp_1 | clk_q | 200 | 0 | 4 by 4 | -6.56 ps (-1.31%) at u2, delay fall, bound 25.08 ps | +1.23 ps at u0, slew fall late_sigma, bound 2.00 ps | none |
+| dlxtp_1 | gate_q | 200 | 0 | 4 by 4 | -4.42 ps (-1.16%) at u2, delay fall, bound 19.02 ps | +1.04 ps at u3, delay rise late_sigma, bound 2.79 ps | none |
+| dlclkp_2 | clk_gclk | 200 | 0 | 4 by 4 | -7.16 ps (-2.18%) at u2, delay fall, bound 16.40 ps | +1.05 ps at u3, delay fall late_sigma, bound 2.00 ps | none |
+
+Kit median error from `signoff run` (jetskew, PASS): 4.2683 % (at most 10), the median of 1176 entries; sky130_fd_sc_hd__dfrtp_1 is furthest, at 7.14%.
+
 | figure | value | run |
 |---|---|---|
-| reference samples, dfxtp_4 CLK to Q | 200 (seeds 1 to 200), 0 failed | `make library`, 2026-12-22, 7 workers on 8 cores, 7 min 17 s |
-| off-grid largest error, nominal delay and slew at the four unseen points | 7.61 ps (0.97%) on CLK to Q fall delay at point u3, bound 39.4 ps; largest in percent 1.17% at u2 | the same run, `reports/tt/sky130_fd_sc_hd__dfxtp_4.md` |
-| sign-off | SIGNOFF PASS (liberty, reference, logic, arcs) | `signoff run signoff/jetskew.toml` in `.ci/run` on a clean clone, 2026-12-22 |
-| `.ci/run` on two cores | 1 min 43 s, green, with the Python packages already installed | clean clone, empty HOME, `taskset -c 0,1`, 2026-12-22 |
-| one deck per point against one deck per sample | 3.95 times the core-seconds (332.5 s against 84.2 s), values equal | `make bench`, 5 samples of 13 points, 2026-12-22, 8 workers |
+| sign-off | SIGNOFF PASS (lock, liberty, reference, logic, arcs) on the merged library and on the six per-cell files | `make signoff`, 2026-12-22 |
+| `.ci/run` on two cores | CITIME | clean clone, empty HOME, `taskset -c 0,1`, 2026-12-22 |
+| one deck per point against one deck per sample | 3.95 times the core-seconds (332.5 s against 84.2 s), values equal | `make bench`, dfxtp_4, 5 samples of 13 points, 2026-12-22, 8 workers |
+
+The sdfxtp_1 rise delay LVF tables miss between points on the 3 by 3 slice (late sigma +6.01 ps at u3) and are left out of the library; the row stands in `signoff/pending`. Its 200 samples were run before the other single-drive cells showed that positions 5 are needed.
 
 One deck per sample loads the models and the cell once and then alters the sources and the load between points, which keeps the sample's mismatch. That is why the per-point decks cost about four times as much.

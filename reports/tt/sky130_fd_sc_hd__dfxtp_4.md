@@ -1,8 +1,14 @@
 # sky130_fd_sc_hd__dfxtp_4 at tt: clock to output moments
 
-Made by `make library` from 200 reference samples (seeds 1 to 200), 0 failed.
+Made by `make views` from 200 reference samples (seeds 1 to 200), 0 failed.
 Nominal values come from the `tt` section and samples from `tt_mm` of the kit's combined model library.
 Times are in ps. Skewness is G1.
+
+## Side states
+
+- single state: D carries the data.
+
+## Moments
 
 | arc | quantity | edge | point | transition (ns) | load (pF) | nominal | mean | mean shift | std dev | skewness | early sigma | late sigma |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -66,6 +72,93 @@ The bound is 5% or 2 ps, whichever is larger.
 | u3 | 0.987985 | 0.305092 | delay | fall | 787.68 | 780.06 | -7.61 | -0.97 | pass |
 | u3 | 0.987985 | 0.305092 | slew | rise | 813.65 | 813.73 | +0.09 | +0.01 | pass |
 | u3 | 0.987985 | 0.305092 | slew | fall | 336.14 | 338.28 | +2.14 | +0.64 | pass |
+
+## LVF between grid points
+
+The LVF tables hold the slice points only. Interpolated bilinearly at the unseen points, they are compared with the moments of the same 200 samples measured there. The bound is 5% or 2 ps, whichever is larger. Skewness has no time bound and is shown without a result.
+
+| point | quantity | edge | figure | direct | table | error (ps) | error (%) | result |
+|---|---|---|---|---|---|---|---|---|
+| u0 | delay | rise | std_dev | 8.93 | 9.54 | +0.61 | +6.8 | pass |
+| u0 | delay | rise | mean_shift | 1.11 | 1.11 | -0.00 | -0.3 | pass |
+| u0 | delay | rise | early_sigma | 8.29 | 8.70 | +0.41 | +5.0 | pass |
+| u0 | delay | rise | late_sigma | 9.57 | 10.39 | +0.82 | +8.5 | pass |
+| u0 | delay | rise | skewness | 0.069 | 0.145 | | | |
+| u0 | delay | fall | std_dev | 7.26 | 7.63 | +0.37 | +5.1 | pass |
+| u0 | delay | fall | mean_shift | 0.10 | 0.11 | +0.01 | +10.2 | pass |
+| u0 | delay | fall | early_sigma | 6.80 | 7.06 | +0.26 | +3.8 | pass |
+| u0 | delay | fall | late_sigma | 7.73 | 8.21 | +0.49 | +6.3 | pass |
+| u0 | delay | fall | skewness | 0.133 | 0.183 | | | |
+| u0 | slew | rise | std_dev | 3.05 | 3.11 | +0.06 | +1.9 | pass |
+| u0 | slew | rise | mean_shift | 0.24 | 0.25 | +0.01 | +4.5 | pass |
+| u0 | slew | rise | early_sigma | 2.93 | 2.99 | +0.06 | +2.0 | pass |
+| u0 | slew | rise | late_sigma | 3.17 | 3.23 | +0.06 | +1.8 | pass |
+| u0 | slew | rise | skewness | 0.032 | -0.022 | | | |
+| u0 | slew | fall | std_dev | 2.35 | 2.70 | +0.35 | +14.9 | pass |
+| u0 | slew | fall | mean_shift | -0.13 | -0.10 | +0.03 | +22.4 | pass |
+| u0 | slew | fall | early_sigma | 2.17 | 2.47 | +0.30 | +13.9 | pass |
+| u0 | slew | fall | late_sigma | 2.53 | 2.92 | +0.40 | +15.8 | pass |
+| u0 | slew | fall | skewness | 0.212 | 0.359 | | | |
+| u1 | delay | rise | std_dev | 9.04 | 9.20 | +0.16 | +1.8 | pass |
+| u1 | delay | rise | mean_shift | 1.06 | 1.03 | -0.03 | -2.7 | pass |
+| u1 | delay | rise | early_sigma | 7.54 | 7.69 | +0.14 | +1.9 | pass |
+| u1 | delay | rise | late_sigma | 10.55 | 10.73 | +0.18 | +1.7 | pass |
+| u1 | delay | rise | skewness | 0.287 | 0.285 | | | |
+| u1 | delay | fall | std_dev | 7.70 | 7.90 | +0.20 | +2.6 | pass |
+| u1 | delay | fall | mean_shift | 0.29 | 0.29 | +0.00 | +0.3 | pass |
+| u1 | delay | fall | early_sigma | 6.64 | 6.86 | +0.23 | +3.4 | pass |
+| u1 | delay | fall | late_sigma | 8.78 | 8.95 | +0.17 | +1.9 | pass |
+| u1 | delay | fall | skewness | 0.286 | 0.268 | | | |
+| u1 | slew | rise | std_dev | 0.53 | 0.53 | +0.01 | +1.0 | pass |
+| u1 | slew | rise | mean_shift | 0.03 | 0.04 | +0.01 | +30.4 | pass |
+| u1 | slew | rise | early_sigma | 0.48 | 0.49 | +0.01 | +2.4 | pass |
+| u1 | slew | rise | late_sigma | 0.58 | 0.58 | -0.00 | -0.1 | pass |
+| u1 | slew | rise | skewness | 0.180 | 0.149 | | | |
+| u1 | slew | fall | std_dev | 0.57 | 0.57 | +0.00 | +0.4 | pass |
+| u1 | slew | fall | mean_shift | -0.05 | -0.04 | +0.01 | +24.4 | pass |
+| u1 | slew | fall | early_sigma | 0.50 | 0.50 | +0.00 | +0.4 | pass |
+| u1 | slew | fall | late_sigma | 0.64 | 0.65 | +0.00 | +0.4 | pass |
+| u1 | slew | fall | skewness | 0.361 | 0.341 | | | |
+| u2 | delay | rise | std_dev | 23.09 | 23.92 | +0.83 | +3.6 | pass |
+| u2 | delay | rise | mean_shift | 2.34 | 2.50 | +0.16 | +6.7 | pass |
+| u2 | delay | rise | early_sigma | 17.56 | 18.40 | +0.84 | +4.8 | pass |
+| u2 | delay | rise | late_sigma | 28.77 | 29.59 | +0.82 | +2.8 | pass |
+| u2 | delay | rise | skewness | 0.474 | 0.357 | | | |
+| u2 | delay | fall | std_dev | 23.40 | 23.21 | -0.19 | -0.8 | pass |
+| u2 | delay | fall | mean_shift | 1.61 | 1.75 | +0.14 | +8.6 | pass |
+| u2 | delay | fall | early_sigma | 18.97 | 18.45 | -0.52 | -2.8 | pass |
+| u2 | delay | fall | late_sigma | 27.93 | 28.10 | +0.17 | +0.6 | pass |
+| u2 | delay | fall | skewness | 0.381 | 0.316 | | | |
+| u2 | slew | rise | std_dev | 0.58 | 0.61 | +0.03 | +5.1 | pass |
+| u2 | slew | rise | mean_shift | 0.05 | 0.06 | +0.01 | +18.6 | pass |
+| u2 | slew | rise | early_sigma | 0.54 | 0.57 | +0.03 | +6.0 | pass |
+| u2 | slew | rise | late_sigma | 0.61 | 0.64 | +0.03 | +4.3 | pass |
+| u2 | slew | rise | skewness | 0.075 | 0.065 | | | |
+| u2 | slew | fall | std_dev | 0.66 | 0.64 | -0.01 | -2.0 | pass |
+| u2 | slew | fall | mean_shift | -0.02 | -0.02 | -0.00 | -9.3 | pass |
+| u2 | slew | fall | early_sigma | 0.54 | 0.55 | +0.01 | +1.8 | pass |
+| u2 | slew | fall | late_sigma | 0.78 | 0.75 | -0.04 | -4.7 | pass |
+| u2 | slew | fall | skewness | 0.442 | 0.366 | | | |
+| u3 | delay | rise | std_dev | 50.58 | 51.63 | +1.05 | +2.1 | pass |
+| u3 | delay | rise | mean_shift | 5.49 | 5.59 | +0.09 | +1.7 | pass |
+| u3 | delay | rise | early_sigma | 39.05 | 40.13 | +1.08 | +2.8 | pass |
+| u3 | delay | rise | late_sigma | 62.38 | 63.44 | +1.06 | +1.7 | pass |
+| u3 | delay | rise | skewness | 0.440 | 0.327 | | | |
+| u3 | delay | fall | std_dev | 50.71 | 50.99 | +0.29 | +0.6 | pass |
+| u3 | delay | fall | mean_shift | 4.12 | 4.13 | +0.01 | +0.1 | pass |
+| u3 | delay | fall | early_sigma | 41.25 | 41.15 | -0.10 | -0.2 | pass |
+| u3 | delay | fall | late_sigma | 60.35 | 61.08 | +0.72 | +1.2 | pass |
+| u3 | delay | fall | skewness | 0.364 | 0.288 | | | |
+| u3 | slew | rise | std_dev | 9.54 | 9.56 | +0.03 | +0.3 | pass |
+| u3 | slew | rise | mean_shift | 0.78 | 0.76 | -0.03 | -3.2 | pass |
+| u3 | slew | rise | early_sigma | 9.11 | 9.15 | +0.04 | +0.4 | pass |
+| u3 | slew | rise | late_sigma | 9.97 | 9.98 | +0.01 | +0.1 | pass |
+| u3 | slew | rise | skewness | 0.040 | 0.007 | | | |
+| u3 | slew | fall | std_dev | 7.78 | 7.95 | +0.17 | +2.2 | pass |
+| u3 | slew | fall | mean_shift | -0.39 | -0.34 | +0.05 | +13.9 | pass |
+| u3 | slew | fall | early_sigma | 7.33 | 7.45 | +0.12 | +1.6 | pass |
+| u3 | slew | fall | late_sigma | 8.23 | 8.45 | +0.23 | +2.8 | pass |
+| u3 | slew | fall | skewness | 0.167 | 0.269 | | | |
 
 ## Input capacitance
 
