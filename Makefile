@@ -27,7 +27,7 @@ resim: extract
 staread:
 	$(PYTHON) -m jetskew.staread --lib build/lib/$(CORNER)/merged/jetskew__$(CORNER).lib --corner $(CORNER)
 
-unit:
+unit: extract
 	$(PYTHON) -m pytest -q
 
 # the merged library, then the six per-cell files
