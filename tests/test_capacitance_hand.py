@@ -2,13 +2,12 @@
 
 import csv
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 from liberty.parser import parse_liberty
 
-from jetskew.kit import pdk_root
+from handdecks import run_hand_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -103,22 +102,11 @@ def parse_output(output, expected):
     return values
 
 
-def run_deck(deck, folder):
-    text = deck.read_text().replace("<PDK_ROOT>", str(pdk_root())).replace("<ROOT>", str(ROOT))
-    assert "<" not in text, f"{deck.name}: a placeholder is left"
-    (folder / "deck.sp").write_text(text)
-    process = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
-    output = process.stdout + process.stderr
-    (folder / "deck.log").write_text(output)
-    assert process.returncode == 0, f"ngspice exit code {process.returncode}, log in {folder}"
-    return output
-
-
 @pytest.mark.parametrize("cell", CELLS, ids=cell_id)
 def test_hand_charge_agrees_with_nominal(cell, tmp_path):
     ours = read_charges(cell)
     deck = CASES / f"capacitance_{cell}.sp"
-    output = run_deck(deck, tmp_path)
+    _, output = run_hand_deck(deck, tmp_path, timeout=300)
     try:
         values = parse_output(output, expected_measures(cell))
     except ParseError as error:

@@ -1,15 +1,14 @@
 """Hand-built nominal decks, one slice point per cell, against the committed nominal data."""
 
 import csv
-import json
 import re
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 import pytest
 
-from jetskew.kit import pdk_root, read_kit
+from handdecks import run_hand_deck
+from jetskew.kit import load_kit
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -63,12 +62,8 @@ class ParseError(Exception):
 
 @pytest.fixture(scope="module")
 def grids():
-    # build/kit/tt.json holds only the cells of the last run, so read the shipped Liberty when it lacks ours
     cells = [case.cell for case in HANDBUILT]
-    cached = ROOT / "build" / "kit" / "tt.json"
-    facts = json.loads(cached.read_text())["cells"] if cached.exists() else {}
-    if not set(cells) <= set(facts):
-        facts = read_kit(cells)["cells"]
+    facts = load_kit(ROOT / "build", cells)["cells"]
     return {cell: facts[cell]["grids"] for cell in cells}
 
 
@@ -133,17 +128,6 @@ def parse_output(output, expected):
     return values, failures
 
 
-def run_deck(case, folder):
-    text = case.deck.read_text().replace("<PDK_ROOT>", str(pdk_root())).replace("<ROOT>", str(ROOT))
-    assert "<" not in text, f"{case.deck.name}: a placeholder is left"
-    (folder / "deck.sp").write_text(text)
-    process = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
-    output = process.stdout + process.stderr
-    (folder / "deck.log").write_text(output)
-    assert process.returncode == 0, f"ngspice exit code {process.returncode}, log in {folder}"
-    return text, output
-
-
 def loads_in(text):
     loads = []
     for line in text.splitlines():
@@ -180,7 +164,7 @@ def test_handbuilt_deck_agrees_with_nominal(case, grids, tmp_path):
     transition = grid["index_1"][int(case.label[1])]
     load = grid["index_2"][int(case.label[2])]
 
-    text, output = run_deck(case, tmp_path)
+    text, output = run_hand_deck(case.deck, tmp_path, timeout=600)
     expected = expected_measures(case)
     try:
         values, failures = parse_output(output, expected)

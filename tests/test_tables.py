@@ -90,7 +90,7 @@ def test_slowest_state_either_order(first, second, slower):
 def test_slowest_state_needs_every_state():
     nominal = _state_nominal({("clk_q_a", "rise", "g00"): (0.3, 0.05), ("clk_q_a", "fall", "g00"): (0.3, 0.05)})
     with pytest.raises(KeyError):
-        tables.slowest_states(nominal, "clk_q", ["clk_q_a", "clk_q_b"])
+        tables.slowest_states(nominal, ["clk_q_a", "clk_q_b"])
 
 
 def test_single_state_is_passed_through():

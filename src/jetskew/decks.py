@@ -249,10 +249,7 @@ class ClockToOutput:
 
     def point_block(self, point, state=None):
         state = state or self.states[0]
-        if self.kind == "gate":
-            return self.gate_block(point, state)
         related = self.config["related"].lower()
-        data = state.data.lower()
         output = self.nodes()[self.config["output"]]
         vdd = self.vdd
         ramp = point.transition * self.ramp_scale
@@ -261,6 +258,23 @@ class ClockToOutput:
         period = 2 * high
         start = 0.5
         second = start + period
+        output_estimate = 0.02 + point.load * self.settle_per_pf / 3
+        step = min(max(min(ramp, output_estimate) / 20, 0.001), 0.02)
+        title = f"* {point.label}: transition {point.transition:g} ns, load {point.load:g} pF"
+        if state.name:
+            title += f", state {state.name}"
+        lines = [
+            title,
+            f"alter cload = {point.load:.7g}p",
+            *self.side_lines(state),
+            f"alter @v{related}[pulse] = [ 0 {vdd:g} {_ns(start)} {_ns(ramp)} {_ns(ramp)} {_ns(high - ramp)} {_ns(period)} ]",
+        ]
+
+        # a clock gate follows both clock edges of the second pulse
+        if self.kind == "gate":
+            lines.append(f"tran {_ns(step)} {_ns(second + period)}")
+            return "\n".join(lines + self.measures(point, state, related, output, second, second, "fall"))
+
         third = start + 2 * period
         stop = third + ramp + settle
         data_ramp = 0.01 * self.ramp_scale
@@ -269,68 +283,30 @@ class ClockToOutput:
             data_edge = start + high + ramp + settle / 2
         else:
             data_edge = start + ramp + settle / 2
-        output_estimate = 0.02 + point.load * self.settle_per_pf / 3
-        step = min(max(min(ramp, output_estimate) / 20, 0.001), 0.02)
-
-        t = self.thresholds
-        clock_level = vdd * t["input_threshold_pct_rise"]
-        fall_level = vdd * t["output_threshold_pct_fall"]
-        rise_level = vdd * t["output_threshold_pct_rise"]
-        low_fall, high_fall = vdd * t["slew_lower_threshold_pct_fall"], vdd * t["slew_upper_threshold_pct_fall"]
-        low_rise, high_rise = vdd * t["slew_lower_threshold_pct_rise"], vdd * t["slew_upper_threshold_pct_rise"]
-        delay_fall, delay_rise, slew_fall, slew_rise = self.measure_names(point, state)
-        title = f"* {point.label}: transition {point.transition:g} ns, load {point.load:g} pF"
-        if state.name:
-            title += f", state {state.name}"
-        return "\n".join([
-            title,
-            f"alter cload = {point.load:.7g}p",
-            *self.side_lines(state),
-            f"alter @v{related}[pulse] = [ 0 {vdd:g} {_ns(start)} {_ns(ramp)} {_ns(ramp)} {_ns(high - ramp)} {_ns(period)} ]",
-            f"alter @v{data}[pulse] = [ {vdd:g} 0 {_ns(data_edge)} {_ns(data_ramp)} {_ns(data_ramp)} {_ns(period - data_ramp)} {_ns(10 * stop)} ]",
+        lines += [
+            f"alter @v{state.data.lower()}[pulse] = [ {vdd:g} 0 {_ns(data_edge)} {_ns(data_ramp)} {_ns(data_ramp)} {_ns(period - data_ramp)} {_ns(10 * stop)} ]",
             f"tran {_ns(step)} {_ns(stop)}",
-            f"meas tran {delay_fall} trig v({related}) val={clock_level:g} td={_ns(second)} rise=1 targ v({output}) val={fall_level:g} td={_ns(second)} fall=1",
-            f"meas tran {delay_rise} trig v({related}) val={clock_level:g} td={_ns(third)} rise=1 targ v({output}) val={rise_level:g} td={_ns(third)} rise=1",
-            f"meas tran {slew_fall} trig v({output}) val={high_fall:g} td={_ns(second)} fall=1 targ v({output}) val={low_fall:g} td={_ns(second)} fall=1",
-            f"meas tran {slew_rise} trig v({output}) val={low_rise:g} td={_ns(third)} rise=1 targ v({output}) val={high_rise:g} td={_ns(third)} rise=1",
-        ])
+        ]
+        return "\n".join(lines + self.measures(point, state, related, output, second, third, "rise"))
 
-    def gate_block(self, point, state):
-        """Two clock pulses with the enable held; the output follows the second."""
-        related = self.config["related"].lower()
-        output = self.nodes()[self.config["output"]]
+    def measures(self, point, state, related, output, fall_from, rise_from, fall_trigger):
+        """Output fall timed after fall_from from the related pin's fall_trigger edge, output rise after rise_from."""
         vdd = self.vdd
-        ramp = point.transition * self.ramp_scale
-        settle = 0.5 + self.settle_per_pf * point.load
-        high = ramp + settle
-        period = 2 * high
-        start = 0.5
-        second = start + period
-        stop = second + period
-        output_estimate = 0.02 + point.load * self.settle_per_pf / 3
-        step = min(max(min(ramp, output_estimate) / 20, 0.001), 0.02)
-
         t = self.thresholds
-        rise_in, fall_in = vdd * t["input_threshold_pct_rise"], vdd * t["input_threshold_pct_fall"]
+        trigger_level = vdd * t[f"input_threshold_pct_{fall_trigger}"]
+        rise_in = vdd * t["input_threshold_pct_rise"]
         fall_level = vdd * t["output_threshold_pct_fall"]
         rise_level = vdd * t["output_threshold_pct_rise"]
         low_fall, high_fall = vdd * t["slew_lower_threshold_pct_fall"], vdd * t["slew_upper_threshold_pct_fall"]
         low_rise, high_rise = vdd * t["slew_lower_threshold_pct_rise"], vdd * t["slew_upper_threshold_pct_rise"]
         delay_fall, delay_rise, slew_fall, slew_rise = self.measure_names(point, state)
-        title = f"* {point.label}: transition {point.transition:g} ns, load {point.load:g} pF"
-        if state.name:
-            title += f", state {state.name}"
-        return "\n".join([
-            title,
-            f"alter cload = {point.load:.7g}p",
-            *self.side_lines(state),
-            f"alter @v{related}[pulse] = [ 0 {vdd:g} {_ns(start)} {_ns(ramp)} {_ns(ramp)} {_ns(high - ramp)} {_ns(period)} ]",
-            f"tran {_ns(step)} {_ns(stop)}",
-            f"meas tran {delay_fall} trig v({related}) val={fall_in:g} td={_ns(second)} fall=1 targ v({output}) val={fall_level:g} td={_ns(second)} fall=1",
-            f"meas tran {delay_rise} trig v({related}) val={rise_in:g} td={_ns(second)} rise=1 targ v({output}) val={rise_level:g} td={_ns(second)} rise=1",
-            f"meas tran {slew_fall} trig v({output}) val={high_fall:g} td={_ns(second)} fall=1 targ v({output}) val={low_fall:g} td={_ns(second)} fall=1",
-            f"meas tran {slew_rise} trig v({output}) val={low_rise:g} td={_ns(second)} rise=1 targ v({output}) val={high_rise:g} td={_ns(second)} rise=1",
-        ])
+        fall_td, rise_td = _ns(fall_from), _ns(rise_from)
+        return [
+            f"meas tran {delay_fall} trig v({related}) val={trigger_level:g} td={fall_td} {fall_trigger}=1 targ v({output}) val={fall_level:g} td={fall_td} fall=1",
+            f"meas tran {delay_rise} trig v({related}) val={rise_in:g} td={rise_td} rise=1 targ v({output}) val={rise_level:g} td={rise_td} rise=1",
+            f"meas tran {slew_fall} trig v({output}) val={high_fall:g} td={fall_td} fall=1 targ v({output}) val={low_fall:g} td={fall_td} fall=1",
+            f"meas tran {slew_rise} trig v({output}) val={low_rise:g} td={rise_td} rise=1 targ v({output}) val={high_rise:g} td={rise_td} rise=1",
+        ]
 
     def deck(self, name, points, section, seed, purpose):
         blocks = [self.point_block(p, s) for s in self.states for p in points]

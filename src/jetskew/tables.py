@@ -139,7 +139,7 @@ def off_grid_row(point, quantity, edge, direct, interpolated):
             "pass": abs(error_ps) <= bound_ps}
 
 
-def slowest_states(nominal, arc, state_arcs):
+def slowest_states(nominal, state_arcs):
     """Per edge and point, the state whose nominal delay is the larger; the first state wins a tie."""
     table = nominal_lookup(nominal)
     prefix = f"{state_arcs[0]}_delay_"
@@ -166,7 +166,7 @@ def compose_slowest(nominal, samples, arc, state_arcs):
     """
     if list(state_arcs) == [arc]:
         return nominal, samples, {}
-    choice = slowest_states(nominal, arc, state_arcs)
+    choice = slowest_states(nominal, state_arcs)
     table = nominal_lookup(nominal)
     rows = []
     columns = {}
