@@ -52,3 +52,13 @@ def test_missing_pending_file_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(cli.decks, "ROOT", tmp_path)
     with pytest.raises(FileNotFoundError):
         cli.pending_keys()
+
+
+def test_merge_fails_when_a_cell_library_is_missing(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(cli, "BUILD", tmp_path)
+    (tmp_path / "lib" / "tt" / "cells").mkdir(parents=True)
+    (tmp_path / "lib" / "tt" / "cells" / f"{CELL}.lib").write_text('library ("x") {\n    cell ("c") {\n    }\n}\n')
+    arguments = cli.argparse.Namespace(corner="tt", cells=[CELL, "sky130_fd_sc_hd__dlxtp_1"])
+    assert cli.command_merge(arguments) == 1
+    assert "sky130_fd_sc_hd__dlxtp_1" in capsys.readouterr().out
+    assert not (tmp_path / "lib" / "tt" / "merged").exists()

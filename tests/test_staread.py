@@ -201,3 +201,15 @@ def test_unused_groups_must_stand_in_pending_and_only_they():
 def test_missing_pending_file_fails(tmp_path):
     with pytest.raises(staread.StaReadError):
         staread.pending_keys(tmp_path / "pending")
+
+
+def test_move_and_match_limits():
+    # just inside and just past each tolerance, both orders
+    base = 0.381802
+    inside, past = staread.MOVE_TOLERANCE_NS * 0.9, staread.MOVE_TOLERANCE_NS * 1.1
+    for sign in (1, -1):
+        assert staread.moved(reading(base), reading(base + sign * inside)) == []
+        assert "late rise delay" in staread.moved(reading(base), reading(base + sign * past))
+    inside, past = staread.MATCH_TOLERANCE_NS * 0.9, staread.MATCH_TOLERANCE_NS * 1.1
+    predicted = {"below": base - inside, "above": base + inside, "far_below": base - past, "far_above": base + past}
+    assert sorted(staread.matching(base, predicted)) == ["above", "below"]
