@@ -92,7 +92,7 @@ Kit median error from `signoff run` (jetskew, PASS): 4.2683 % (at most 10), the 
 | figure | value | run |
 |---|---|---|
 | sign-off | SIGNOFF PASS (lock, liberty, reference, logic, arcs) on the merged library and on the six per-cell files | `make signoff`, 2026-12-22 |
-| `.ci/run` on two cores | 11 min 5 s, green, both sign-off runs SIGNOFF PASS (lock N/A in the clone), with the Python packages already installed; the working tree was unchanged afterwards | clean clone, empty HOME, `taskset -c 0,1`, 2026-12-22 |
+| `.ci/run` on two cores | 10 min 30 s, green, 149 tests, both sign-off runs SIGNOFF PASS (lock N/A in the clone), with the Python packages already installed; the working tree was unchanged afterwards | clean clone, empty HOME, `taskset -c 0,1`, 2026-12-22 |
 | one deck per point against one deck per sample | 3.95 times the core-seconds (332.5 s against 84.2 s), values equal | `make bench`, dfxtp_4, 5 samples of 13 points, 2026-12-22, 8 workers |
 
 The sdfxtp_1 rise delay LVF tables miss between points on the 3 by 3 slice (late sigma +6.01 ps at u3) and are left out of the library; the row stands in `signoff/pending`. Its 200 samples were run before the other single-drive cells showed that positions 5 are needed.
