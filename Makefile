@@ -11,9 +11,11 @@ JETSKEW = $(PYTHON) -m jetskew.cli --cells $(CELLS) --corner $(CORNER) $(if $(WO
 extract:
 	signoff extract signoff/jetskew.toml
 
+# new samples and views, and the committed Liberty samples in lib/
 library: extract
 	$(JETSKEW) library
 
+# views from the committed data, with Liberty under build/ only
 views: extract
 	$(JETSKEW) views
 

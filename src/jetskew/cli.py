@@ -1,4 +1,4 @@
-"""Command line of the flow: library, resim, views, gates, merge, bench."""
+"""Command line of the flow: library, resim, views, gates, merge, bench, figures."""
 
 import argparse
 import json
@@ -45,12 +45,12 @@ def executor_for(arguments):
     return None
 
 
-def run_nominal(bench, samples, arguments, fresh=False):
-    nominal_decks = decks.nominal_decks(bench, samples)
+def run_nominal(testbench, samples, arguments, fresh=False):
+    nominal_decks = decks.nominal_decks(testbench, samples)
     if fresh:
         forget(nominal_decks)
     results = runner.run_decks(nominal_decks, executor_for(arguments), arguments.workers)
-    frame = dataset.nominal_frame(results, bench.vdd)
+    frame = dataset.nominal_frame(results, testbench.vdd)
     return frame, dataset.nominal_readback(results)
 
 
@@ -60,39 +60,39 @@ def forget(deck_list):
         entry.unlink(missing_ok=True)
 
 
-def run_samples(bench, samples, set_name, seeds, nominal_readback, arguments, committed=None):
+def run_samples(testbench, samples, set_name, seeds, nominal_readback, arguments, committed=None):
     """Run the samples whose committed row is missing or was made by another deck."""
-    wanted = [decks.sample_deck(bench, samples, set_name, seed) for seed in seeds]
+    wanted = [decks.sample_deck(testbench, samples, set_name, seed) for seed in seeds]
     if committed is not None:
         hashes = dict(zip(committed["seed"], committed["deck_hash"]))
         wanted = [d for d in wanted if hashes.get(d.seed) != runner.cache_key(d.text)]
     if not wanted:
         return None
     results = runner.run_decks(wanted, executor_for(arguments), arguments.workers)
-    return dataset.sample_frame(results, nominal_readback, bench.devices,
-                                bench.kit["mismatch_constants"], bench.vdd)
+    return dataset.sample_frame(results, nominal_readback, testbench.devices,
+                                testbench.kit["mismatch_constants"], testbench.vdd)
 
 
 def committed_or_none(path):
     return dataset.read_frame(path) if Path(path).exists() else None
 
 
-def capacitances(nominal, bench):
+def capacitances(nominal, testbench):
     table = dict(zip(nominal["measure"], nominal["value"]))
     return {pin: (table[f"charge_{pin.lower()}_rise"], table[f"charge_{pin.lower()}_fall"])
-            for pin in bench.config["capacitance_pins"]}
+            for pin in testbench.config["capacitance_pins"]}
 
 
-def moment_tables(bench, samples, nominal, reference):
-    rows, columns = decks.lvf_slice(bench.config, samples)
-    return [tables.moment_table(reference, nominal, bench.arc, quantity, edge, bench.grid, rows, columns)
+def moment_tables(testbench, samples, nominal, reference):
+    rows, columns = decks.lvf_slice(testbench.config, samples)
+    return [tables.moment_table(reference, nominal, testbench.arc, quantity, edge, testbench.grid, rows, columns)
             for quantity in tables.QUANTITIES for edge in tables.EDGES]
 
 
-def write_views(cell, corner, bench, samples, nominal, reference, run_name):
+def write_views(cell, corner, testbench, samples, nominal, reference, run_name, committed_sample=False):
     """Moments, histograms, report and the cell's Liberty file."""
-    nominal, reference, choice = tables.compose_slowest(nominal, reference, bench.arc, bench.arcs)
-    moment_list = moment_tables(bench, samples, nominal, reference)
+    nominal, reference, choice = tables.compose_slowest(nominal, reference, testbench.arc, testbench.arcs)
+    moment_list = moment_tables(testbench, samples, nominal, reference)
     frames = []
     for table in moment_list:
         frame = table.frame.copy()
@@ -111,12 +111,12 @@ def write_views(cell, corner, bench, samples, nominal, reference, run_name):
     moments_path.parent.mkdir(parents=True, exist_ok=True)
     moments.to_csv(moments_path, index=False, float_format="%.9g")
 
-    unseen = decks.unseen_points(bench.grid, samples["points"]["unseen"])
-    off_grid = tables.off_grid_errors(nominal, bench.arc, bench.grid, unseen)
+    unseen = decks.unseen_points(testbench.grid, samples["points"]["unseen"])
+    off_grid = tables.off_grid_errors(nominal, testbench.arc, testbench.grid, unseen)
     off_grid.to_csv(BUILD / "moments" / corner / f"{cell}.off_grid.csv", index=False, float_format="%.9g")
 
     # an LVF table that misses between its points is left out of the library
-    lvf_errors = gates.lvf_off_grid_errors(reference, nominal, bench.arc, moment_list, unseen)
+    lvf_errors = gates.lvf_off_grid_errors(reference, nominal, testbench.arc, moment_list, unseen)
     lvf_errors.to_csv(BUILD / "moments" / corner / f"{cell}.lvf_off_grid.csv", index=False, float_format="%.9g")
     for table in moment_list:
         misses = lvf_errors[(lvf_errors.quantity == table.quantity) & (lvf_errors.edge == table.edge)
@@ -125,33 +125,36 @@ def write_views(cell, corner, bench, samples, nominal, reference, run_name):
             table.excluded[row["point"]] = (f"LVF {row['figure']} between points {row['error_ps']:+.2f} ps "
                                             f"({row['error_pct']:+.1f}%), bound {row['bound_ps']:.2f} ps")
 
-    kit_cell = bench.facts
-    text = liberty.cell_text(cell, bench.config, kit_cell, nominal, bench.grid, moment_list, capacitances(nominal, bench))
-    header = liberty.rename_library(bench.kit["header"], f"jetskew__{corner}__{cell.split('__')[-1]}")
-    shapes = []
-    for entry in decks.load_config("cells.toml")["cells"].values():
-        rows, columns = decks.lvf_slice(entry, samples)
-        shapes.append((len(rows), len(columns)))
-    library = liberty.library_text(header, [text], shapes)
-    # the build copy feeds the merge; the one under lib/ is the committed sample
-    for path in (BUILD / "lib" / corner / "cells" / f"{cell}.lib", decks.ROOT / "lib" / corner / f"{cell}.lib"):
+    shapes = liberty.slice_shapes(decks.load_config("cells.toml"), samples)
+    pin_capacitances = capacitances(nominal, testbench)
+    library = liberty.cell_library(testbench, corner, nominal, moment_list, pin_capacitances, shapes,
+                                   liberty.provenance(cell, corner, reference))
+    problems = liberty.readback_problems(library, testbench, nominal, moment_list, pin_capacitances)
+    if problems:
+        raise liberty.ReadbackError(f"{cell}: the written Liberty does not read back: {'; '.join(problems[:5])}")
+
+    # the build copy feeds the merge, and make library alone writes the committed sample under lib/
+    paths = [BUILD / "lib" / corner / "cells" / f"{cell}.lib"]
+    if committed_sample:
+        paths.append(decks.ROOT / "lib" / corner / f"{cell}.lib")
+    for path in paths:
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(library)
 
     from .report import cell_report
 
-    report = cell_report(cell, corner, moments, off_grid, reference, moment_list, capacitances(nominal, bench), run_name,
-                         states=state_lines(bench, nominal, choice), lvf_errors=lvf_errors)
+    report = cell_report(cell, corner, moments, off_grid, reference, moment_list, capacitances(nominal, testbench), run_name,
+                         states=state_lines(testbench, nominal, choice), lvf_errors=lvf_errors)
     report_path = decks.ROOT / "reports" / corner / f"{cell}.md"
     report_path.parent.mkdir(parents=True, exist_ok=True)
     report_path.write_text(report)
     return moment_list, off_grid
 
 
-def state_lines(bench, nominal, choice):
+def state_lines(testbench, nominal, choice):
     """How each side state was set, and which one each written point came from."""
     lines = []
-    for state in bench.states:
+    for state in testbench.states:
         levels = ", ".join(f"{pin} {'high' if level else 'low'}" for pin, level in state.side.items())
         moving = f"{state.data} carries the data" if state.data else "the clock pulses"
         lines.append(f"{state.name or 'single state'}: {moving}" + (f", {levels}" if levels else "") + ".")
@@ -159,9 +162,9 @@ def state_lines(bench, nominal, choice):
         table = tables.nominal_lookup(nominal)
         for edge in tables.EDGES:
             picks = [arc for (e, _), arc in choice.items() if e == edge]
-            counts = ", ".join(f"{arc.removeprefix(bench.arc + '_')} at {picks.count(arc)}" for arc in bench.arcs)
+            counts = ", ".join(f"{arc.removeprefix(testbench.arc + '_')} at {picks.count(arc)}" for arc in testbench.arcs)
             spread = max(abs(table[tables.measure_name(a, "delay", e, l)] - table[tables.measure_name(b, "delay", e, l)])
-                         for (e, l) in choice if e == edge for a in bench.arcs for b in bench.arcs) * 1e3
+                         for (e, l) in choice if e == edge for a in testbench.arcs for b in testbench.arcs) * 1e3
             lines.append(f"Output {edge}: the slower state is written, {counts} of {len(picks)} points; "
                          f"the states differ by at most {spread:.2f} ps in nominal delay.")
     return lines
@@ -200,19 +203,19 @@ def command_library(arguments):
     kit, samples = setup(arguments.cells, arguments.corner)
     failures = []
     for cell in arguments.cells:
-        bench = decks.stimulus(cell, kit)
-        nominal, readback = run_nominal(bench, samples, arguments)
+        testbench = decks.testbench(cell, kit)
+        nominal, readback = run_nominal(testbench, samples, arguments)
         dataset.write_frame(nominal, dataset.data_path(arguments.corner, "nominal", cell))
 
         path = dataset.data_path(arguments.corner, "reference", cell)
         committed = committed_or_none(path)
-        fresh = run_samples(bench, samples, "reference", decks.set_seeds(samples, "reference"), readback,
+        fresh = run_samples(testbench, samples, "reference", decks.set_seeds(samples, "reference"), readback,
                             arguments, committed)
         if fresh is not None:
             dataset.write_frame(dataset.merge_samples(committed, fresh), path)
         reference = dataset.read_frame(path)
-        moment_list, off_grid = write_views(cell, arguments.corner, bench, samples, nominal, reference,
-                                            arguments.run_name)
+        moment_list, off_grid = write_views(cell, arguments.corner, testbench, samples, nominal, reference,
+                                            arguments.run_name, committed_sample=True)
         failures += check_gates(cell, off_grid, moment_list, reference)
     if command_merge(arguments):
         failures.append("the merged library was not written")
@@ -225,18 +228,18 @@ def command_resim(arguments):
     tolerance_ns = samples["ci"]["tolerance_ps"] * 1e-3
     problems = []
     for cell in arguments.cells:
-        bench = decks.stimulus(cell, kit)
-        nominal, readback = run_nominal(bench, samples, arguments, fresh=True)
+        testbench = decks.testbench(cell, kit)
+        nominal, readback = run_nominal(testbench, samples, arguments, fresh=True)
         committed = dataset.read_frame(dataset.data_path(arguments.corner, "nominal", cell))
         problems += compare_nominal(cell, committed, nominal, tolerance_ns)
-        problems += [f"{cell}: {p}" for p in gates.nominal_hash_problems(bench, samples, committed)]
+        problems += [f"{cell}: {p}" for p in gates.nominal_hash_problems(testbench, samples, committed)]
         reference = dataset.read_frame(dataset.data_path(arguments.corner, "reference", cell))
-        problems += [f"{cell}: {p}" for p in gates.committed_hash_problems(bench, samples, "reference", reference)]
+        problems += [f"{cell}: {p}" for p in gates.committed_hash_problems(testbench, samples, "reference", reference)]
 
         seeds = samples["ci"]["reference_samples"]
-        subset = [decks.sample_deck(bench, samples, "reference", seed) for seed in seeds]
+        subset = [decks.sample_deck(testbench, samples, "reference", seed) for seed in seeds]
         forget(subset)
-        fresh = run_samples(bench, samples, "reference", seeds, readback, arguments)
+        fresh = run_samples(testbench, samples, "reference", seeds, readback, arguments)
         committed = dataset.read_frame(dataset.data_path(arguments.corner, "reference", cell))
         problems += compare_samples(cell, committed, fresh, tolerance_ns)
         print(f"{cell}: {len(nominal)} nominal values and {len(seeds)} reference samples simulated again")
@@ -280,10 +283,10 @@ def command_views(arguments):
     kit, samples = setup(arguments.cells, arguments.corner)
     failures = []
     for cell in arguments.cells:
-        bench = decks.stimulus(cell, kit)
-        nominal, _ = run_nominal(bench, samples, arguments)
+        testbench = decks.testbench(cell, kit)
+        nominal, _ = run_nominal(testbench, samples, arguments)
         reference = dataset.read_frame(dataset.data_path(arguments.corner, "reference", cell))
-        moment_list, off_grid = write_views(cell, arguments.corner, bench, samples, nominal, reference,
+        moment_list, off_grid = write_views(cell, arguments.corner, testbench, samples, nominal, reference,
                                             arguments.run_name)
         failures += check_gates(cell, off_grid, moment_list, reference)
     if command_merge(arguments):
@@ -310,12 +313,12 @@ def command_merge(arguments):
 def command_bench(arguments):
     """Core-seconds of one deck per sample against one deck per point, same seeds."""
     kit, samples = setup(arguments.cells[:1], arguments.corner)
-    bench = decks.stimulus(arguments.cells[0], kit)
+    testbench = decks.testbench(arguments.cells[0], kit)
     seeds = decks.set_seeds(samples, "reference")[: arguments.samples]
-    points = decks.sample_points(bench, samples)
+    points = decks.sample_points(testbench, samples)
     section = kit["mismatch_section"]
-    per_sample = [bench.deck(f"bench.sample.{s}", points, section, s, f"bench, seed {s}") for s in seeds]
-    per_point = [bench.deck(f"bench.point.{s}.{p.label}", [p], section, s, f"bench, seed {s}, {p.label}")
+    per_sample = [testbench.deck(f"bench.sample.{s}", points, section, s, f"bench, seed {s}") for s in seeds]
+    per_point = [testbench.deck(f"bench.point.{s}.{p.label}", [p], section, s, f"bench, seed {s}, {p.label}")
                  for s in seeds for p in points]
     forget(per_sample + per_point)
     sample_results = runner.run_decks(per_sample, workers=arguments.workers)

@@ -1,53 +1,90 @@
-"""Liberty views: one library per cell with NLDM and LVF tables, and the merge of those files."""
+"""Liberty views: one library per cell with NLDM and LVF tables, their read-back, and the merge of those files."""
 
-import re
 from pathlib import Path
 
+import numpy as np
+from liberty.parser import LibertyParserError, parse_liberty
+from liberty.types import Attribute, EscapedString, Group
+
+from . import dataset, decks
 from .tables import EDGES, QUANTITIES, grid_table, matrix
 
-def lvf_template_name(rows, columns):
-    return f"lvf_slice_{rows}x{columns}"
+# times in ns and loads in pF, written to 1 fs and 1 aF
+VALUE_FORMAT = "{:.6f}"
+INDEX_FORMAT = "{:.7f}"
 
-# time values in ns, 1 fs resolution
-TIME_FORMAT = "{:.6f}"
-PLAIN_FORMAT = "{:.6f}"
+# read-back bound, 0.1% or ten steps of the sixth decimal (0.01 ps in ns)
+READBACK_SHARE = 0.001
+READBACK_FLOOR = 1e-5
+
+# kind, moment column and sigma_type of each LVF group
+LVF_GROUPS = (("sigma", "early_sigma", "early"), ("sigma", "late_sigma", "late"), ("std_dev", "std_dev", None),
+              ("mean_shift", "mean_shift", None), ("skewness", "skewness", None))
 
 
 class MergeError(Exception):
     pass
 
 
-def _quoted_list(values, fmt):
-    return '"' + ", ".join(fmt.format(v) for v in values) + '"'
+class ReadbackError(Exception):
+    pass
 
 
-def table_lines(name, template, index_1, index_2, values, fmt=TIME_FORMAT, indent=12, attributes=()):
-    pad = " " * indent
-    inner = pad + "    "
-    lines = [f'{pad}{name} ("{template}") {{']
-    for key, value in attributes:
-        lines.append(f'{inner}{key} : "{value}";')
-    lines.append(f"{inner}index_1 ({_quoted_list(index_1, '{:.7f}')});")
-    lines.append(f"{inner}index_2 ({_quoted_list(index_2, '{:.7f}')});")
-    rows = [_quoted_list(row, fmt) for row in values]
-    separator = ", \\\n" + inner + "        "
-    lines.append(f"{inner}values ({separator.join(rows)});")
-    lines.append(f"{pad}}}")
-    return lines
+def quoted(value):
+    return EscapedString(value)
+
+
+def number(value):
+    return VALUE_FORMAT.format(value)
+
+
+def joined(values, form):
+    return quoted(", ".join(form.format(v) for v in values))
+
+
+def unquoted(value):
+    return str(value).strip('"')
+
+
+def name_of(group):
+    return unquoted(group.args[0]) if group.args else ""
+
+
+def lvf_template_name(rows, columns):
+    return f"lvf_slice_{rows}x{columns}"
 
 
 def lvf_template(rows, columns):
-    """A template that fixes the axes and the table's shape; every table gives its own indices."""
-    def count(size):
-        return ", ".join(str(n + 1) for n in range(size))
-    return "\n".join([
-        f'    lu_table_template ("{lvf_template_name(rows, columns)}") {{',
-        '        variable_1 : "input_net_transition";',
-        '        variable_2 : "total_output_net_capacitance";',
-        f'        index_1 ("{count(rows)}");',
-        f'        index_2 ("{count(columns)}");',
-        "    }",
+    """A template that fixes the axes and the table's shape. Every table gives its own indices."""
+    return Group("lu_table_template", [quoted(lvf_template_name(rows, columns))], attributes=[
+        Attribute("variable_1", quoted("input_net_transition")),
+        Attribute("variable_2", quoted("total_output_net_capacitance")),
+        Attribute("index_1", [joined(range(1, rows + 1), "{}")]),
+        Attribute("index_2", [joined(range(1, columns + 1), "{}")]),
     ])
+
+
+def slice_shapes(cells_config, samples):
+    shapes = set()
+    for entry in cells_config["cells"].values():
+        rows, columns = decks.lvf_slice(entry, samples)
+        shapes.add((len(rows), len(columns)))
+    return sorted(shapes)
+
+
+def table_group(name, template, index_1, index_2, values, sigma_type=None):
+    values = np.asarray(values, float)
+    if values.shape != (len(index_1), len(index_2)):
+        raise ValueError(f"{name}: values of shape {values.shape} on {len(index_1)} by {len(index_2)} indices")
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"{name}: values that are not finite at {np.argwhere(~np.isfinite(values)).tolist()}")
+    attributes = [Attribute("sigma_type", quoted(sigma_type))] if sigma_type else []
+    attributes += [
+        Attribute("index_1", [joined(index_1, INDEX_FORMAT)]),
+        Attribute("index_2", [joined(index_2, INDEX_FORMAT)]),
+        Attribute("values", [joined(row, VALUE_FORMAT) for row in values]),
+    ]
+    return Group(name, [quoted(template)], attributes=attributes)
 
 
 def nldm_name(quantity, edge):
@@ -55,33 +92,7 @@ def nldm_name(quantity, edge):
 
 
 def lvf_name(kind, quantity, edge):
-    base = f"cell_{edge}" if quantity == "delay" else f"{edge}_transition"
-    return f"ocv_{kind}_{base}"
-
-
-def timing_group(config, facts, nominal, grid, moment_tables):
-    """The clock to output timing group: NLDM on the full grid, LVF on the slice where complete."""
-    lines = ["        timing () {",
-             f'            related_pin : "{config["related"]}";',
-             f'            timing_sense : "{config["timing_sense"]}";',
-             f'            timing_type : "{config["timing_type"]}";']
-    template = grid_template(facts, config)
-    for quantity in QUANTITIES:
-        for edge in EDGES:
-            values = grid_table(nominal, config["arc"], quantity, edge, grid)
-            lines += table_lines(nldm_name(quantity, edge), template, grid["index_1"], grid["index_2"], values)
-    for table in moment_tables:
-        if not table.complete:
-            continue
-        for sigma_type, column in (("early", "early_sigma"), ("late", "late_sigma")):
-            lines += table_lines(lvf_name("sigma", table.quantity, table.edge), template_of(table), table.index_1,
-                                 table.index_2, matrix(table, column), attributes=[("sigma_type", sigma_type)])
-        for kind, column, fmt in (("std_dev", "std_dev", TIME_FORMAT), ("mean_shift", "mean_shift", TIME_FORMAT),
-                                  ("skewness", "skewness", PLAIN_FORMAT)):
-            lines += table_lines(lvf_name(kind, table.quantity, table.edge), template_of(table), table.index_1,
-                                 table.index_2, matrix(table, column), fmt=fmt)
-    lines.append("        }")
-    return lines
+    return f"ocv_{kind}_{nldm_name(quantity, edge)}"
 
 
 def template_of(table):
@@ -93,106 +104,249 @@ def grid_template(facts, config):
     return facts["grids"][key]["template"]
 
 
-def cell_text(cell, config, facts, nominal, grid, moment_tables, capacitances):
+def timing_group(config, facts, nominal, grid, moment_tables):
+    """The clock to output timing group: NLDM on the full grid, LVF on the slice where complete."""
+    tables = []
+    template = grid_template(facts, config)
+    for quantity in QUANTITIES:
+        for edge in EDGES:
+            values = grid_table(nominal, config["arc"], quantity, edge, grid)
+            tables.append(table_group(nldm_name(quantity, edge), template, grid["index_1"], grid["index_2"], values))
+    for table in moment_tables:
+        if not table.complete:
+            continue
+        for kind, column, sigma_type in LVF_GROUPS:
+            tables.append(table_group(lvf_name(kind, table.quantity, table.edge), template_of(table), table.index_1,
+                                      table.index_2, matrix(table, column), sigma_type))
+    return Group("timing", [], attributes=[
+        Attribute("related_pin", quoted(config["related"])),
+        Attribute("timing_sense", quoted(config["timing_sense"])),
+        Attribute("timing_type", quoted(config["timing_type"])),
+    ], groups=tables)
+
+
+def pin_group(pin, entry, config, facts, nominal, grid, moment_tables, capacitances):
+    attributes = [Attribute("direction", quoted(entry["direction"]))]
+    for flag in ("clock_gate_clock_pin", "clock_gate_enable_pin", "clock_gate_out_pin"):
+        if flag in entry:
+            attributes.append(Attribute(flag, quoted(entry[flag])))
+    if entry["direction"] == "input":
+        rise, fall = capacitances[pin]
+        attributes += [
+            Attribute("capacitance", number(max(rise, fall))),
+            Attribute("rise_capacitance", number(rise)),
+            Attribute("fall_capacitance", number(fall)),
+            Attribute("clock", quoted("true" if entry.get("clock") == "true" else "false")),
+            Attribute("max_transition", number(grid["index_1"][-1])),
+        ]
+    elif entry["direction"] == "internal":
+        attributes.append(Attribute("internal_node", quoted(entry["internal_node"])))
+    else:
+        attributes += [Attribute(key, quoted(entry[key])) for key in ("function", "state_function") if key in entry]
+        attributes += [
+            Attribute("max_capacitance", number(grid["index_2"][-1])),
+            Attribute("max_transition", number(grid["index_1"][-1])),
+        ]
+    attributes += [Attribute("related_ground_pin", quoted("VGND")), Attribute("related_power_pin", quoted("VPWR"))]
+    groups = [timing_group(config, facts, nominal, grid, moment_tables)] if pin == config["output"] else []
+    return Group("pin", [quoted(pin)], attributes=attributes, groups=groups)
+
+
+def cell_group(cell, config, facts, nominal, grid, moment_tables, capacitances):
     """A cell group. Structure (pins, functions, storage) is the kit's; every number is ours."""
-    lines = [f'    cell ("{cell}") {{', f"        area : {facts['area']:.6f};"]
+    attributes = [Attribute("area", number(facts["area"]))]
     if facts.get("footprint"):
-        lines.append(f'        cell_footprint : "{facts["footprint"]}";')
+        attributes.append(Attribute("cell_footprint", quoted(facts["footprint"])))
     if facts.get("clock_gating_integrated_cell"):
-        lines.append(f'        clock_gating_integrated_cell : "{facts["clock_gating_integrated_cell"]}";')
+        attributes.append(Attribute("clock_gating_integrated_cell", quoted(facts["clock_gating_integrated_cell"])))
+    groups = []
     for kind, storage in facts["storage"].items():
-        arguments = ", ".join(f'"{a}"' for a in storage["args"])
-        lines.append(f"        {kind} ({arguments}) {{")
-        for key, value in storage["attributes"].items():
-            lines.append(f'            {key} : "{value}";')
-        lines.append("        }")
-    for name, attributes in facts["pg_pins"].items():
-        lines.append(f'        pg_pin ("{name}") {{')
-        for key, value in attributes.items():
-            quoted = value if key == "physical_connection" else f'"{value}"'
-            lines.append(f"            {key} : {quoted};")
-        lines.append("        }")
+        groups.append(Group(kind, [quoted(a) for a in storage["args"]],
+                            attributes=[Attribute(k, quoted(v)) for k, v in storage["attributes"].items()]))
+    for name, pg_attributes in facts["pg_pins"].items():
+        groups.append(Group("pg_pin", [quoted(name)], attributes=[
+            Attribute(k, v if k == "physical_connection" else quoted(v)) for k, v in pg_attributes.items()]))
     for pin, entry in facts["pins"].items():
-        lines.append(f'        pin ("{pin}") {{')
-        lines.append(f'            direction : "{entry["direction"]}";')
-        for flag in ("clock_gate_clock_pin", "clock_gate_enable_pin", "clock_gate_out_pin"):
-            if flag in entry:
-                lines.append(f'            {flag} : "{entry[flag]}";')
-        if entry["direction"] == "input":
-            rise, fall = capacitances[pin]
-            lines.append(f"            capacitance : {max(rise, fall):.6f};")
-            lines.append(f"            rise_capacitance : {rise:.6f};")
-            lines.append(f"            fall_capacitance : {fall:.6f};")
-            lines.append(f'            clock : "{"true" if entry.get("clock") == "true" else "false"}";')
-            lines.append(f"            max_transition : {grid['index_1'][-1]:.6f};")
-        elif entry["direction"] == "internal":
-            lines.append(f'            internal_node : "{entry["internal_node"]}";')
-        else:
-            for key in ("function", "state_function"):
-                if key in entry:
-                    lines.append(f'            {key} : "{entry[key]}";')
-            lines.append(f"            max_capacitance : {grid['index_2'][-1]:.6f};")
-            lines.append(f"            max_transition : {grid['index_1'][-1]:.6f};")
-        lines.append('            related_ground_pin : "VGND";')
-        lines.append('            related_power_pin : "VPWR";')
-        if pin == config["output"]:
-            lines += timing_group(config, facts, nominal, grid, moment_tables)
-        lines.append("        }")
-    lines.append("    }")
-    return "\n".join(lines)
+        groups.append(pin_group(pin, entry, config, facts, nominal, grid, moment_tables, capacitances))
+    return Group("cell", [quoted(cell)], attributes=attributes, groups=groups)
 
 
-def library_text(header, cells_text, slice_shapes):
-    """Header from the shipped library, the LVF templates of every slice shape in use, then the cells.
+def library_name(corner, cell):
+    return f"jetskew__{corner}__{cell.split('__')[-1]}"
+
+
+def provenance(cell, corner, reference):
+    """The comment of a cell library. It names nothing that differs between make library and make views."""
+    if reference.empty:
+        raise ValueError(f"{cell}: no reference samples")
+    failed = int((reference["failures"] != "").sum())
+    nominal_path = dataset.data_path(corner, "nominal", cell).relative_to(dataset.ROOT)
+    reference_path = dataset.data_path(corner, "reference", cell).relative_to(dataset.ROOT)
+    return (f"Written by jetskew library or jetskew views from the nominal decks of {nominal_path} and the samples "
+            f"of {reference_path}, {len(reference)} samples, seeds {int(reference['seed'].min())} to "
+            f"{int(reference['seed'].max())}, {failed} failed")
+
+
+def cell_library(testbench, corner, nominal, moment_tables, capacitances, shapes, comment):
+    """Header from the shipped library, the LVF templates of every slice shape in use, then the cell.
 
     Every per-cell file carries the templates of all cells, so that their headers agree and merge.
     """
-    header = header.rstrip()
-    if not header.endswith("}"):
-        raise ValueError("header text does not end its library group")
-    body = header[:-1].rstrip()
-    templates = "\n".join(lvf_template(rows, columns) for rows, columns in sorted(set(slice_shapes)))
-    return body + "\n" + templates + "\n" + "\n".join(cells_text) + "\n}\n"
+    library = parse_liberty(testbench.kit["header"])
+    if library.group_name != "library" or library.get_groups("cell"):
+        raise ValueError("the kit's header is not a library group without cells")
+    library.args = [quoted(library_name(corner, testbench.cell))]
+    library["comment"] = quoted(comment)
+    library.groups += [lvf_template(rows, columns) for rows, columns in sorted(set(shapes))]
+    library.groups.append(cell_group(testbench.cell, testbench.config, testbench.facts, nominal, testbench.grid,
+                                     moment_tables, capacitances))
+    return str(library) + "\n"
 
 
-def rename_library(header, name):
-    return re.sub(r'^library \("[^"]*"\)', f'library ("{name}")', header, count=1)
+# Read-back
+
+# Group names are spelled out here apart from the writer's, so that a slip in one is not repeated in the other.
+READBACK_NLDM = {("delay", "rise"): "cell_rise", ("delay", "fall"): "cell_fall",
+                 ("slew", "rise"): "rise_transition", ("slew", "fall"): "fall_transition"}
+READBACK_LVF = (("ocv_sigma_{}", "early", "early_sigma"), ("ocv_sigma_{}", "late", "late_sigma"),
+                ("ocv_std_dev_{}", None, "std_dev"), ("ocv_mean_shift_{}", None, "mean_shift"),
+                ("ocv_skewness_{}", None, "skewness"))
 
 
-HEADER_END = re.compile(r'^    cell \(', re.M)
+def near(written, expected):
+    return abs(written - expected) <= max(READBACK_SHARE * abs(expected), READBACK_FLOOR)
 
 
-def split_library(text):
-    match = HEADER_END.search(text)
-    if not match:
-        raise MergeError("no cell in library")
-    header = text[:match.start()]
-    header = re.sub(r'^library \("[^"]*"\)', "library", header, count=1)
-    body = text[match.start():].rstrip()
-    if not body.endswith("}"):
-        raise MergeError("library does not end with its closing brace")
-    cells = body[:-1].rstrip()
-    names = re.findall(r'^    cell \("([^"]+)"\)', cells, re.M)
-    return header, cells, names
+def numbers_of(group, key):
+    """The rows of a table attribute as floats. A missing or unreadable attribute raises ValueError."""
+    rows = group.get_attributes(key)
+    if len(rows) != 1 or not isinstance(rows[0], list):
+        raise ValueError(f"{group.group_name} has {len(rows)} {key} attributes")
+    return [[float(part) for part in unquoted(row).split(",")] for row in rows[0]]
+
+
+def compare(where, written, expected):
+    written = np.asarray(written, float)
+    expected = np.asarray(expected, float)
+    if written.shape != expected.shape:
+        return [f"{where}: shape {written.shape}, expected {expected.shape}"]
+    return [f"{where} {list(index)}: written {written[index]:.6f}, expected {expected[index]:.9f}"
+            for index in np.ndindex(expected.shape) if not near(written[index], expected[index])]
+
+
+def table_problems(groups, name, sigma_type, index_1, index_2, values):
+    where = name + (f" ({sigma_type})" if sigma_type else "")
+    found = [g for g in groups if g.group_name == name and unquoted(g.get("sigma_type") or "") == (sigma_type or "")]
+    if len(found) != 1:
+        return [f"{where}: {len(found)} groups"]
+    try:
+        return (compare(f"{where} index_1", numbers_of(found[0], "index_1"), [index_1])
+                + compare(f"{where} index_2", numbers_of(found[0], "index_2"), [index_2])
+                + compare(where, numbers_of(found[0], "values"), values))
+    except ValueError as error:
+        return [f"{where}: {error}"]
+
+
+def readback_problems(text, testbench, nominal, moment_tables, capacitances):
+    """Every written NLDM, LVF and capacitance figure against what it was written from, read back with liberty-parser."""
+    try:
+        library = parse_liberty(text)
+    except LibertyParserError as error:
+        return [f"the library does not parse: {str(error)[:200]}"]
+    config, grid, cell = testbench.config, testbench.grid, testbench.cell
+    cells = [c for c in library.get_groups("cell") if name_of(c) == cell]
+    if len(cells) != 1:
+        return [f"{len(cells)} cell groups named {cell}"]
+    pins = {name_of(p): p for p in cells[0].get_groups("pin")}
+    problems = []
+
+    # capacitances
+    for pin, (rise, fall) in capacitances.items():
+        if pin not in pins:
+            problems.append(f"pin {pin} is missing")
+            continue
+        for key, expected in (("capacitance", max(rise, fall)), ("rise_capacitance", rise), ("fall_capacitance", fall)):
+            written = pins[pin].get_attributes(key)
+            try:
+                value = float(str(written[0])) if len(written) == 1 else None
+            except ValueError:
+                value = None
+            if value is None:
+                problems.append(f"pin {pin}: {key} is not one number: {written}")
+            elif not near(value, expected):
+                problems.append(f"pin {pin} {key}: written {value:.6f}, expected {expected:.9f}")
+
+    # one timing group on the output
+    output = pins.get(config["output"])
+    timings = output.get_groups("timing") if output is not None else []
+    if len(timings) != 1:
+        return problems + [f"{len(timings)} timing groups on {config['output']}"]
+    groups = timings[0].groups
+
+    # NLDM
+    for (quantity, edge), name in READBACK_NLDM.items():
+        values = grid_table(nominal, config["arc"], quantity, edge, grid)
+        problems += table_problems(groups, name, None, grid["index_1"], grid["index_2"], values)
+
+    # LVF
+    expected_names = set()
+    for table in moment_tables:
+        if not table.complete:
+            continue
+        for pattern, sigma_type, column in READBACK_LVF:
+            name = pattern.format(READBACK_NLDM[(table.quantity, table.edge)])
+            expected_names.add(name)
+            problems += table_problems(groups, name, sigma_type, table.index_1, table.index_2, matrix(table, column))
+    unexpected = sorted({g.group_name for g in groups if g.group_name.startswith("ocv_")} - expected_names)
+    problems += [f"{name} is written but no complete moment table gives it" for name in unexpected]
+    return problems
+
+
+# Merge
+
+def read_library(path):
+    try:
+        library = parse_liberty(Path(path).read_text())
+    except LibertyParserError as error:
+        raise MergeError(f"{path} does not parse: {str(error)[:200]}") from None
+    if library.group_name != "library":
+        raise MergeError(f"{path} holds a {library.group_name} group, not a library")
+    return library
+
+
+def header_of(library):
+    """The library group without its name, comment and cells."""
+    return Group("library", [], attributes=[a for a in library.attributes if a.name != "comment"],
+                 groups=[g for g in library.groups if g.group_name != "cell"], defines=list(library.defines))
 
 
 def merge(paths, name):
     """One library from per-cell files, which must share one header and name distinct cells."""
     if not paths:
         raise MergeError("nothing to merge")
-    first_header = None
+    header = None
     seen = {}
-    bodies = []
+    cells = []
+    comments = []
     for path in paths:
-        header, cells, names = split_library(Path(path).read_text())
-        if first_header is None:
-            first_header = header
-        elif header != first_header:
+        library = read_library(path)
+        groups = library.get_groups("cell")
+        if not groups:
+            raise MergeError(f"{path} holds no cell")
+        if header is None:
+            header = header_of(library)
+        elif str(header_of(library)) != str(header):
             raise MergeError(f"{path} has a header that differs from {paths[0]}")
-        for cell in names:
+        for group in groups:
+            cell = name_of(group)
             if cell in seen:
                 raise MergeError(f"cell {cell} is in both {seen[cell]} and {path}")
             seen[cell] = path
-        bodies.append(cells)
-    header = first_header.replace("library", f'library ("{name}")', 1)
-    return header + "\n".join(bodies) + "\n}\n"
+        cells += groups
+        if library.get("comment") is not None:
+            comments.append(unquoted(library["comment"]) + ".")
+    header.args = [quoted(name)]
+    if comments:
+        header["comment"] = quoted(" ".join([f"Joined by jetskew merge from {len(paths)} cell libraries."] + comments))
+    header.groups += cells
+    return str(header) + "\n"
