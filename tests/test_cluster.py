@@ -12,10 +12,10 @@ COMPARED = ("name", "hash", "values", "readback", "failures")
 @pytest.fixture(scope="module")
 def small_decks():
     kit, samples = cli.setup([CELL], "tt")
-    bench = decks.stimulus(CELL, kit)
-    points = [decks.grid_points(bench.grid)[0], decks.unseen_points(bench.grid, samples["points"]["unseen"])[0]]
+    testbench = decks.testbench(CELL, kit)
+    points = [decks.grid_points(testbench.grid)[0], decks.unseen_points(testbench.grid, samples["points"]["unseen"])[0]]
     section = kit["nominal_section"]
-    return [bench.deck(f"{CELL}.cluster.{p.label}", [p], section, 1, f"cluster test, {p.label}") for p in points]
+    return [testbench.deck(f"{CELL}.cluster.{p.label}", [p], section, 1, f"cluster test, {p.label}") for p in points]
 
 
 def run_fresh(deck_list, executor=None):

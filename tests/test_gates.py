@@ -20,7 +20,7 @@ CELL = "sky130_fd_sc_hd__dfxtp_4"
 @pytest.fixture(scope="module")
 def setup():
     kit, samples = cli.setup([CELL], "tt")
-    return decks.stimulus(CELL, kit), samples
+    return decks.testbench(CELL, kit), samples
 
 
 @pytest.fixture(scope="module")
@@ -36,81 +36,81 @@ def nominal():
 @pytest.fixture
 def first_twenty(setup, reference):
     # a set of 20 seeds keeps the changed-frame tests short; the decks do not depend on the count
-    bench, samples = setup
+    testbench, samples = setup
     fewer = copy.deepcopy(samples)
     fewer["sets"]["reference"]["count"] = 20
-    return bench, fewer, reference.head(20).copy()
+    return testbench, fewer, reference.head(20).copy()
 
 
 def test_committed_data_matches_current_decks(setup, reference, nominal):
-    bench, samples = setup
-    assert gates.committed_hash_problems(bench, samples, "reference", reference) == []
-    assert gates.nominal_hash_problems(bench, samples, nominal) == []
+    testbench, samples = setup
+    assert gates.committed_hash_problems(testbench, samples, "reference", reference) == []
+    assert gates.nominal_hash_problems(testbench, samples, nominal) == []
 
 
 def test_remembered_walk_gives_the_walked_key(setup):
-    bench, samples = setup
-    texts = [decks.sample_deck(bench, samples, "reference", seed).text for seed in (1, 2)]
+    testbench, samples = setup
+    texts = [decks.sample_deck(testbench, samples, "reference", seed).text for seed in (1, 2)]
     remembered = [runner.cache_key(text) for text in texts]
     runner.forget_files()
     assert [runner.cache_key(text) for text in texts] == remembered
 
 
 def test_changed_hash_fails(first_twenty):
-    bench, samples, frame = first_twenty
-    assert gates.committed_hash_problems(bench, samples, "reference", frame) == []
+    testbench, samples, frame = first_twenty
+    assert gates.committed_hash_problems(testbench, samples, "reference", frame) == []
     frame.loc[7, "deck_hash"] = "0" * 64
-    problems = gates.committed_hash_problems(bench, samples, "reference", frame)
+    problems = gates.committed_hash_problems(testbench, samples, "reference", frame)
     assert len(problems) == 1 and "seed 8 " in problems[0]
 
 
 def test_missing_duplicate_and_extra_seeds_fail(first_twenty):
-    bench, samples, frame = first_twenty
+    testbench, samples, frame = first_twenty
     missing = frame.drop(index=4)
-    problems = gates.committed_hash_problems(bench, samples, "reference", missing)
+    problems = gates.committed_hash_problems(testbench, samples, "reference", missing)
     assert len(problems) == 1 and problems == ["reference: no row for seeds 5"]
 
     duplicated = pd.concat([frame, frame.iloc[[2]]], ignore_index=True)
-    problems = gates.committed_hash_problems(bench, samples, "reference", duplicated)
+    problems = gates.committed_hash_problems(testbench, samples, "reference", duplicated)
     assert problems == ["reference: seed 3 has 2 rows"]
 
     extra = pd.concat([frame, frame.iloc[[0]].assign(seed=21)], ignore_index=True)
-    problems = gates.committed_hash_problems(bench, samples, "reference", extra)
+    problems = gates.committed_hash_problems(testbench, samples, "reference", extra)
     assert problems == ["reference: rows for seeds outside the set: 21"]
 
 
 def test_empty_or_garbled_sample_frame_raises(first_twenty):
-    bench, samples, frame = first_twenty
+    testbench, samples, frame = first_twenty
     with pytest.raises(ValueError):
-        gates.committed_hash_problems(bench, samples, "reference", frame.iloc[:0])
+        gates.committed_hash_problems(testbench, samples, "reference", frame.iloc[:0])
     with pytest.raises(ValueError, match="deck_hash"):
-        gates.committed_hash_problems(bench, samples, "reference", frame.drop(columns="deck_hash"))
+        gates.committed_hash_problems(testbench, samples, "reference", frame.drop(columns="deck_hash"))
     garbled = dataset.read_frame(CASES / "gates_reference_without_deck_hash.csv")
     with pytest.raises(ValueError, match="deck_hash"):
-        gates.committed_hash_problems(bench, samples, "reference", garbled)
+        gates.committed_hash_problems(testbench, samples, "reference", garbled)
     with pytest.raises(ValueError, match="whole numbers"):
-        gates.committed_hash_problems(bench, samples, "reference", frame.assign(seed=frame["seed"] + 0.5))
+        gates.committed_hash_problems(testbench, samples, "reference", frame.assign(seed=frame["seed"] + 0.5))
 
 
 def test_nominal_changed_missing_or_extra_deck_fails(setup, nominal):
-    bench, samples = setup
+    testbench, samples = setup
     row = f"{CELL}.nominal.row3"
     changed = nominal.copy()
     changed.loc[changed["deck"] == row, "deck_hash"] = "0" * 64
-    problems = gates.nominal_hash_problems(bench, samples, changed)
+    problems = gates.nominal_hash_problems(testbench, samples, changed)
     assert len(problems) == 1 and row in problems[0]
 
-    problems = gates.nominal_hash_problems(bench, samples, nominal[nominal["deck"] != f"{CELL}.capacitance"])
+    problems = gates.nominal_hash_problems(testbench, samples, nominal[nominal["deck"] != f"{CELL}.capacitance"])
     assert problems == [f"nominal: deck {CELL}.capacitance has no rows"]
 
     extra = pd.concat([nominal, nominal.iloc[[0]].assign(deck=f"{CELL}.nominal.row7")], ignore_index=True)
-    problems = gates.nominal_hash_problems(bench, samples, extra)
+    problems = gates.nominal_hash_problems(testbench, samples, extra)
     assert problems == [f"nominal: deck {CELL}.nominal.row7 is not made by the current code"]
 
     with pytest.raises(ValueError):
-        gates.nominal_hash_problems(bench, samples, nominal.drop(columns="deck_hash"))
+        gates.nominal_hash_problems(testbench, samples, nominal.drop(columns="deck_hash"))
     with pytest.raises(ValueError):
-        gates.nominal_hash_problems(bench, samples, nominal.iloc[:0])
+        gates.nominal_hash_problems(testbench, samples, nominal.iloc[:0])
 
 
 # LVF between grid points, synthetic
@@ -258,14 +258,14 @@ def test_missing_or_nan_input_raises():
 
 
 def test_std_dev_at_u0_by_hand(setup, nominal, reference):
-    bench, samples = setup
-    tables = cli.moment_tables(bench, samples, nominal, reference)
-    unseen = decks.unseen_points(bench.grid, samples["points"]["unseen"])
-    errors = gates.lvf_off_grid_errors(reference, nominal, bench.arc, tables, unseen)
+    testbench, samples = setup
+    tables = cli.moment_tables(testbench, samples, nominal, reference)
+    unseen = decks.unseen_points(testbench.grid, samples["points"]["unseen"])
+    errors = gates.lvf_off_grid_errors(reference, nominal, testbench.arc, tables, unseen)
 
     # u0 lies between slice rows g0 and g3 and slice columns g3 and g6
     u0 = unseen[0]
-    rows, columns = bench.grid["index_1"], bench.grid["index_2"]
+    rows, columns = testbench.grid["index_1"], testbench.grid["index_2"]
     assert rows[0] < u0.transition < rows[3] and columns[3] < u0.load < columns[6]
     u = (u0.transition - rows[0]) / (rows[3] - rows[0])
     v = (u0.load - columns[3]) / (columns[6] - columns[3])

@@ -1,4 +1,5 @@
 import numpy as np
+import pandas as pd
 import pytest
 import scipy.stats
 from scipy.optimize import brentq
@@ -9,9 +10,10 @@ from jetskew.moments import (
     NonPositiveSigma,
     early_late_sigma,
     histogram,
-    reported_mean,
     sample_moments,
 )
+from jetskew.report import cell_report
+from jetskew.tables import moment_table
 
 NOMINAL = 100.0
 STD_DEV = 4.0
@@ -60,17 +62,20 @@ def test_moments_by_hand():
 
 
 def test_reported_mean_is_nominal_plus_shift():
-    assert reported_mean(45e-12, 6e-12) == pytest.approx(51e-12, abs=1e-18)
+    # nominal 45 ps, samples 6 ps slower on average: every reported mean must read 51 ps
+    grid = {"index_1": [0.01, 0.5], "index_2": [0.001, 0.1]}
+    nominal = pd.DataFrame({"measure": ["clk_q_delay_rise_g00"], "value": [0.045]})
+    samples = pd.DataFrame({"clk_q_delay_rise_g00": [0.040, 0.050, 0.063]})
+    table = moment_table(samples, nominal, "clk_q", "delay", "rise", grid, [0])
+    row = table.frame.iloc[0]
+    assert row["nominal"] == pytest.approx(0.045, abs=1e-15)
+    assert row["mean_shift"] == pytest.approx(0.006, abs=1e-15)
+    assert row["mean"] == pytest.approx(0.051, abs=1e-15)
 
-
-def test_reported_mean_through_sample_moments():
-    moments = sample_moments([49e-12, 51e-12, 53e-12], nominal=45e-12)
-
-    assert moments["mean"] == pytest.approx(51e-12, abs=1e-18)
-    assert moments["mean_shift"] == pytest.approx(6e-12, abs=1e-18)
-    assert reported_mean(moments["nominal"], moments["mean_shift"]) == pytest.approx(
-        51e-12, abs=1e-18
-    )
+    frame = table.frame.assign(arc="clk_q", quantity="delay", edge="rise")
+    report = cell_report("cell", "tt", frame, pd.DataFrame(), pd.DataFrame({"seed": [1, 2, 3], "failures": ""}),
+                         [table], {}, "test")
+    assert "| 45.00 | 51.00 | 6.00 |" in report
 
 
 # sign of skewness and shift
@@ -124,6 +129,24 @@ def test_zero_skew_is_normal():
     assert early == pytest.approx(STD_DEV * Z_TAIL / 3, rel=1e-9)
     assert late == pytest.approx(STD_DEV * Z_TAIL / 3, rel=1e-9)
     assert early == pytest.approx(STD_DEV, rel=1e-4)
+
+
+def test_shift_against_skew_makes_early_the_larger_by_hand():
+    # edfxtp_1 delay rise at g60, in ps: nominal 532.77, shift -9.10, std dev 76.93, G1 +0.068.
+    # Wilson-Hilferty gives the Pearson III quantile factor k = (2 / G1)((1 + G1 z / 6 - G1^2 / 36)^3 - 1)
+    # with z = 2.999977 for the 99.865% tail: k = +3.09102 late and -2.90971 early.
+    # early = (9.10 + 76.93 * 2.90971) / 3 = 77.648, late = (-9.10 + 76.93 * 3.09102) / 3 = 76.231
+    early, late = early_late_sigma(532.77, 532.77 - 9.10, 76.93, 0.068)
+
+    assert early == pytest.approx(77.648, abs=0.01)
+    assert late == pytest.approx(76.231, abs=0.01)
+    assert early > late
+
+    # referenced to the mean instead, the positive skew keeps late the larger
+    mean_early, mean_late = early_late_sigma(532.77 - 9.10, 532.77 - 9.10, 76.93, 0.068)
+    assert mean_late > mean_early
+    assert early == pytest.approx(mean_early + 9.10 / 3, abs=1e-9)
+    assert late == pytest.approx(mean_late - 9.10 / 3, abs=1e-9)
 
 
 def test_zero_skew_with_shift_by_hand():

@@ -115,3 +115,24 @@ def test_threads_of_one_process_keep_their_own_decks(tmp_path, monkeypatch):
     with ThreadPoolExecutor(max_workers=2) as executor:
         results = runner.run_decks(deck_list, executor, progress=False)
     assert [r["values"]["js_a"] for r in results] == [1e-10, 2e-10]
+
+
+@pytest.mark.parametrize("stdout, reason", [("Error: measure js_a failed\n", "js_a"), ("js_a = garbled\n", "parse")])
+def test_failed_deck_and_log_are_kept(tmp_path, monkeypatch, stdout, reason):
+    monkeypatch.setattr(runner, "ROOT", tmp_path)
+    monkeypatch.setattr(runner.subprocess, "run",
+                        lambda *a, **k: type("P", (), {"stdout": stdout, "stderr": "", "returncode": 0})())
+    failing = Deck("cell.reference.7", "cell", "* failing sample\n.end\n", ["js_a"])
+    result = runner.run_deck(failing, cache=tmp_path / "cache")
+    assert reason in result["failures"]
+    kept = tmp_path / "build" / "runs" / "failed" / "cell.reference.7"
+    assert (kept / "deck.sp").read_text() == "* failing sample\n.end\n"
+    assert (kept / "deck.log").read_text() == stdout
+
+    # the next deck of the worker overwrites its folder, not the kept copy
+    monkeypatch.setattr(runner.subprocess, "run",
+                        lambda *a, **k: type("P", (), {"stdout": "js_a = 1e-10\n", "stderr": "", "returncode": 0})())
+    passing = Deck("cell.reference.8", "cell", "* passing sample\n.end\n", ["js_a"])
+    assert runner.run_deck(passing, cache=tmp_path / "cache")["failures"] == {}
+    assert (kept / "deck.sp").read_text() == "* failing sample\n.end\n"
+    assert sorted(p.name for p in kept.parent.iterdir()) == ["cell.reference.7"]

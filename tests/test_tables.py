@@ -3,7 +3,8 @@ import pandas as pd
 import pytest
 
 from jetskew import tables
-from jetskew.tables import bilinear, off_grid_row
+from jetskew.gates import lvf_row
+from jetskew.tables import between_points_bound_ps, bilinear, off_grid_row, table_error
 from jetskew.decks import Point
 
 INDEX_1 = [0.1, 0.5, 1.5]
@@ -55,6 +56,32 @@ def test_off_grid_bound_just_past_limits():
     # 20 ps direct: 2 ps is larger than 5%
     assert off_grid_row(point, "slew", "fall", 0.020, 0.0220)["pass"]
     assert not off_grid_row(point, "slew", "fall", 0.020, 0.02201)["pass"]
+
+
+def test_bound_follows_the_magnitude():
+    assert between_points_bound_ps(0.100) == pytest.approx(5.0)
+    assert between_points_bound_ps(-0.100) == pytest.approx(5.0)
+    assert between_points_bound_ps(0.039) == pytest.approx(2.0)
+    assert between_points_bound_ps(0.041) == pytest.approx(2.05)
+
+
+@pytest.mark.parametrize("direct, interpolated, sign", [(0.060, 0.062, 1), (0.060, 0.058, -1),
+                                                       (-0.060, -0.058, 1), (-0.060, -0.062, -1)])
+def test_nominal_and_lvf_rows_sign_errors_alike(direct, interpolated, sign):
+    point = Point("u0", 0.3, 0.02)
+    nominal = off_grid_row(point, "delay", "rise", direct, interpolated)
+    lvf = lvf_row(point, "delay", "rise", "mean_shift", direct, interpolated)
+    for row in (nominal, lvf):
+        assert row["error_ps"] == pytest.approx(sign * 2.0)
+        assert row["error_pct"] == pytest.approx(sign * 100 * 2 / 60)
+        assert row["bound_ps"] == pytest.approx(3.0)
+        assert row["pass"]
+
+
+def test_error_against_zero_has_no_percent():
+    error_ps, error_pct = table_error(0.001, 0.0)
+    assert error_ps == pytest.approx(1.0)
+    assert error_pct != error_pct
 
 
 def _state_nominal(delays):

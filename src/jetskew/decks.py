@@ -1,7 +1,6 @@
 """ngspice decks made from the templates: points, stimulus windows and mismatch read-back."""
 
 import math
-import re
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -10,6 +9,9 @@ from string import Template
 from .kit import pdk_root
 
 ROOT = Path(__file__).resolve().parents[2]
+
+# extra low phase of a latch's gate, ns
+LATCH_LEAD = 4.0
 
 SUPPLY_NODES = {"VGND": "vgnd", "VNB": "vgnd", "VPWR": "vpwr", "VPB": "vpwr"}
 
@@ -46,9 +48,50 @@ class Deck:
     seed: int = 0
 
 
-def load_config(name):
-    with open(ROOT / "config" / name, "rb") as handle:
-        return tomllib.load(handle)
+# keys each configuration file may hold; "*" stands for any name, None for a value of any shape
+STATE_KEYS = {"name": None, "data": None, "side": None}
+CELL_KEYS = {"template": None, "stimulus": None, "arc": None, "related": None, "output": None, "data": None,
+             "side": None, "timing_type": None, "timing_sense": None, "capacitance_pins": None,
+             "lvf_transitions": None, "lvf_loads": None, "states": [STATE_KEYS]}
+CONFIG_KEYS = {
+    "cells.toml": {"cells": {"*": CELL_KEYS}},
+    "samples.toml": {"sets": {"*": {"first_seed": None, "count": None}},
+                     "fit": {"draws": None, "numpy_seed": None},
+                     "points": {"slice": None, "unseen": None},
+                     "ci": {"reference_samples": None, "tolerance_ps": None}},
+}
+
+
+class ConfigError(ValueError):
+    pass
+
+
+def check_keys(table, allowed, where):
+    """Refuse any key the schema does not name, so that a misspelt key cannot fall back to a default."""
+    if allowed is None:
+        return
+    if isinstance(allowed, list):
+        if not isinstance(table, list):
+            raise ConfigError(f"{where} must be an array of tables")
+        for number, entry in enumerate(table):
+            check_keys(entry, allowed[0], f"{where}[{number}]")
+        return
+    if not isinstance(table, dict):
+        raise ConfigError(f"{where} must be a table")
+    for key, value in table.items():
+        if key not in allowed and "*" not in allowed:
+            raise ConfigError(f"unknown key '{key}' in {where}")
+        check_keys(value, allowed.get(key, allowed.get("*")), f"{where}.{key}")
+
+
+def load_config(name, folder=None):
+    path = Path(folder or ROOT / "config") / name
+    if name not in CONFIG_KEYS:
+        raise ConfigError(f"no schema for configuration file {name}")
+    with open(path, "rb") as handle:
+        config = tomllib.load(handle)
+    check_keys(config, CONFIG_KEYS[name], name)
+    return config
 
 
 def netlist_path(cell):
@@ -130,6 +173,26 @@ def _ns(value):
 
 
 @dataclass
+class Window:
+    """Related-pin pulse train of one point: first rise at start, then every period."""
+    start: float
+    ramp: float
+    high: float
+    period: float
+    data_edge: float | None
+    stop: float
+    step: float
+
+    @property
+    def second(self):
+        return self.start + self.period
+
+    @property
+    def third(self):
+        return self.start + 2 * self.period
+
+
+@dataclass
 class State:
     """Levels of the side pins while one data pin carries the captured value."""
     name: str
@@ -137,7 +200,7 @@ class State:
     side: dict
 
 
-class ClockToOutput:
+class Testbench:
     """Capture 1, 0, 1 on three related-pin edges and time the last two.
 
     A flip-flop's data moves while the clock is high, a latch's while its gate is low. A clock
@@ -247,19 +310,34 @@ class ClockToOutput:
             lines.append(f"alter @v{pin.lower()}[pulse] = [ {level:g} {level:g} 1n 10p 10p 1n 100n ]")
         return lines
 
-    def point_block(self, point, state=None):
-        state = state or self.states[0]
-        related = self.config["related"].lower()
-        output = self.nodes()[self.config["output"]]
-        vdd = self.vdd
+    def window(self, point):
+        """Edge times of one point's transient, in ns."""
         ramp = point.transition * self.ramp_scale
         settle = 0.5 + self.settle_per_pf * point.load
         high = ramp + settle
         period = 2 * high
         start = 0.5
-        second = start + period
         output_estimate = 0.02 + point.load * self.settle_per_pf / 3
         step = min(max(min(ramp, output_estimate) / 20, 0.001), 0.02)
+        if self.kind == "gate":
+            return Window(start, ramp, high, period, None, start + 2 * period, step)
+        if self.kind == "latch":
+            # A latch is open while its gate is high, so the data moves in the low phase. The low phase
+            # is stretched to keep D well ahead of the next GATE rise: with D only 0.25 ns ahead, GATE
+            # to Q rise came out 0.45 ps faster at g00 than with D 2.25 ns ahead.
+            period += LATCH_LEAD
+            data_edge = start + high + ramp + settle / 2
+        else:
+            data_edge = start + ramp + settle / 2
+        return Window(start, ramp, high, period, data_edge, start + 2 * period + ramp + settle, step)
+
+    def point_block(self, point, state=None):
+        state = state or self.states[0]
+        related = self.config["related"].lower()
+        output = self.nodes()[self.config["output"]]
+        vdd = self.vdd
+        window = self.window(point)
+        ramp, period = window.ramp, window.period
         title = f"* {point.label}: transition {point.transition:g} ns, load {point.load:g} pF"
         if state.name:
             title += f", state {state.name}"
@@ -267,27 +345,20 @@ class ClockToOutput:
             title,
             f"alter cload = {point.load:.7g}p",
             *self.side_lines(state),
-            f"alter @v{related}[pulse] = [ 0 {vdd:g} {_ns(start)} {_ns(ramp)} {_ns(ramp)} {_ns(high - ramp)} {_ns(period)} ]",
+            f"alter @v{related}[pulse] = [ 0 {vdd:g} {_ns(window.start)} {_ns(ramp)} {_ns(ramp)} {_ns(window.high - ramp)} {_ns(period)} ]",
         ]
 
         # a clock gate follows both clock edges of the second pulse
         if self.kind == "gate":
-            lines.append(f"tran {_ns(step)} {_ns(second + period)}")
-            return "\n".join(lines + self.measures(point, state, related, output, second, second, "fall"))
+            lines.append(f"tran {_ns(window.step)} {_ns(window.stop)}")
+            return "\n".join(lines + self.measures(point, state, related, output, window.second, window.second, "fall"))
 
-        third = start + 2 * period
-        stop = third + ramp + settle
         data_ramp = 0.01 * self.ramp_scale
-        if self.kind == "latch":
-            # a latch is open while its gate is high, so the data moves in the low phase
-            data_edge = start + high + ramp + settle / 2
-        else:
-            data_edge = start + ramp + settle / 2
         lines += [
-            f"alter @v{state.data.lower()}[pulse] = [ {vdd:g} 0 {_ns(data_edge)} {_ns(data_ramp)} {_ns(data_ramp)} {_ns(period - data_ramp)} {_ns(10 * stop)} ]",
-            f"tran {_ns(step)} {_ns(stop)}",
+            f"alter @v{state.data.lower()}[pulse] = [ {vdd:g} 0 {_ns(window.data_edge)} {_ns(data_ramp)} {_ns(data_ramp)} {_ns(period - data_ramp)} {_ns(10 * window.stop)} ]",
+            f"tran {_ns(window.step)} {_ns(window.stop)}",
         ]
-        return "\n".join(lines + self.measures(point, state, related, output, second, third, "rise"))
+        return "\n".join(lines + self.measures(point, state, related, output, window.second, window.third, "rise"))
 
     def measures(self, point, state, related, output, fall_from, rise_from, fall_trigger):
         """Output fall timed after fall_from from the related pin's fall_trigger edge, output rise after rise_from."""
@@ -342,16 +413,16 @@ class ClockToOutput:
         return Deck(f"{self.cell}.capacitance", self.cell, text, measures, self.devices, 1)
 
 
-def stimulus(cell, kit):
+def testbench(cell, kit):
     cells = load_config("cells.toml")
     if cell not in cells["cells"]:
         raise KeyError(f"cell {cell} is not in config/cells.toml")
-    return ClockToOutput(cell, kit, cells)
+    return Testbench(cell, kit, cells)
 
 
-def sample_points(bench, samples_config):
-    rows, columns = lvf_slice(bench.config, samples_config)
-    return grid_points(bench.grid, rows, columns) + unseen_points(bench.grid, samples_config["points"]["unseen"])
+def sample_points(testbench, samples_config):
+    rows, columns = lvf_slice(testbench.config, samples_config)
+    return grid_points(testbench.grid, rows, columns) + unseen_points(testbench.grid, samples_config["points"]["unseen"])
 
 
 def lvf_slice(cell_config, samples_config):
@@ -360,33 +431,27 @@ def lvf_slice(cell_config, samples_config):
     return cell_config.get("lvf_transitions", common), cell_config.get("lvf_loads", common)
 
 
-def nominal_decks(bench, samples_config):
+def nominal_decks(testbench, samples_config):
     """The full shipped grid, one deck per input transition, plus the unseen points and the pin charges."""
-    section = bench.kit["nominal_section"]
+    section = testbench.kit["nominal_section"]
     decks = []
-    rows = bench.grid["index_1"]
+    rows = testbench.grid["index_1"]
     for i in range(len(rows)):
-        points = [p for p in grid_points(bench.grid) if p.label.startswith(f"g{i}")]
-        decks.append(bench.deck(f"{bench.cell}.nominal.row{i}", points, section, 1, f"nominal grid row {i}"))
-    points = unseen_points(bench.grid, samples_config["points"]["unseen"])
-    decks.append(bench.deck(f"{bench.cell}.nominal.unseen", points, section, 1, "nominal unseen points"))
-    decks.append(bench.capacitance_deck(rows[len(rows) // 2]))
+        points = [p for p in grid_points(testbench.grid) if p.label.startswith(f"g{i}")]
+        decks.append(testbench.deck(f"{testbench.cell}.nominal.row{i}", points, section, 1, f"nominal grid row {i}"))
+    points = unseen_points(testbench.grid, samples_config["points"]["unseen"])
+    decks.append(testbench.deck(f"{testbench.cell}.nominal.unseen", points, section, 1, "nominal unseen points"))
+    decks.append(testbench.capacitance_deck(rows[len(rows) // 2]))
     return decks
 
 
-def sample_deck(bench, samples_config, set_name, seed):
-    points = sample_points(bench, samples_config)
-    section = bench.kit["mismatch_section"]
-    return bench.deck(f"{bench.cell}.{set_name}.{seed}", points, section, seed, f"{set_name} sample, seed {seed}")
+def sample_deck(testbench, samples_config, set_name, seed):
+    points = sample_points(testbench, samples_config)
+    section = testbench.kit["mismatch_section"]
+    return testbench.deck(f"{testbench.cell}.{set_name}.{seed}", points, section, seed, f"{set_name} sample, seed {seed}")
 
 
 def set_seeds(samples_config, set_name):
     entry = samples_config["sets"][set_name]
     return list(range(entry["first_seed"], entry["first_seed"] + entry["count"]))
 
-
-def point_of(measure):
-    match = re.match(r"js_\w+?_(delay|slew)_(rise|fall)_(\w+)$", measure)
-    if not match:
-        raise ValueError(f"not a timing measure: {measure}")
-    return match.groups()

@@ -7,8 +7,8 @@ import pandas as pd
 
 from . import dataset, decks, runner
 from .moments import early_late_sigma, sample_moments
-from .tables import (EDGES, OFF_GRID_PCT, OFF_GRID_PS, QUANTITIES, bilinear, matrix, measure_name,
-                     nominal_lookup)
+from .tables import (EDGES, QUANTITIES, between_points_bound_ps, bilinear, matrix, measure_name, nominal_lookup,
+                     table_error)
 
 # LVF figures in time units, gated; skewness is reported only
 TIME_FIGURES = ("std_dev", "mean_shift", "early_sigma", "late_sigma")
@@ -39,7 +39,7 @@ def required_columns(frame, columns, what):
         raise ValueError(f"{what} has no rows")
 
 
-def committed_hash_problems(bench, samples, set_name, frame):
+def committed_hash_problems(testbench, samples, set_name, frame):
     """Every committed row of a per-sample set against the deck the current code makes for its seed."""
     required_columns(frame, ["seed", "deck_hash"], f"{set_name} frame")
     seeds = pd.to_numeric(frame["seed"], errors="coerce").to_numpy(float)
@@ -67,17 +67,17 @@ def committed_hash_problems(bench, samples, set_name, frame):
         if seed not in expected:
             continue
         if seed not in keys:
-            keys[seed] = runner.cache_key(decks.sample_deck(bench, samples, set_name, seed).text)
+            keys[seed] = runner.cache_key(decks.sample_deck(testbench, samples, set_name, seed).text)
         if committed != keys[seed]:
             problems.append(f"{set_name}: seed {seed} was committed from deck {str(committed)[:12]}, "
                             f"the current deck is {keys[seed][:12]}")
     return problems
 
 
-def nominal_hash_problems(bench, samples, frame):
+def nominal_hash_problems(testbench, samples, frame):
     """Every committed nominal row against the current deck of its name, and every deck against the rows."""
     required_columns(frame, ["measure", "deck", "deck_hash"], "nominal frame")
-    current = {deck.name: deck for deck in decks.nominal_decks(bench, samples)}
+    current = {deck.name: deck for deck in decks.nominal_decks(testbench, samples)}
     committed = set(frame["deck"])
     problems = []
     for name in sorted(set(current) - committed):
@@ -171,11 +171,9 @@ def lvf_row(point, quantity, edge, figure, direct, interpolated):
            "quantity": quantity, "edge": edge, "figure": figure, "direct": direct, "table": interpolated,
            "difference": interpolated - direct}
     if figure in TIME_FIGURES:
-        error_ps = (interpolated - direct) * 1e3
-        bound_ps = max(OFF_GRID_PS, OFF_GRID_PCT / 100.0 * abs(direct) * 1e3)
-        # percent of the magnitude, so that its sign is the error's also for a negative mean shift
-        row.update(error_ps=error_ps, error_pct=100.0 * (interpolated - direct) / abs(direct),
-                   bound_ps=bound_ps, gated=True)
+        error_ps, error_pct = table_error(interpolated, direct)
+        bound_ps = between_points_bound_ps(direct)
+        row.update(error_ps=error_ps, error_pct=error_pct, bound_ps=bound_ps, gated=True)
         row["pass"] = abs(error_ps) <= bound_ps
     else:
         row.update(error_ps=np.nan, error_pct=np.nan, bound_ps=np.nan, gated=False)

@@ -59,10 +59,6 @@ def sample_moments(values, nominal):
     }
 
 
-def reported_mean(nominal, mean_shift):
-    return nominal + mean_shift
-
-
 def early_late_sigma(nominal, mean, std_dev, skewness):
     """Early and late sigmas from the Pearson III 0.135% and 99.865% quantiles.
 

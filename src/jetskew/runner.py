@@ -5,6 +5,7 @@ import json
 import os
 import re
 import resource
+import shutil
 import subprocess
 import threading
 from concurrent.futures import ProcessPoolExecutor, as_completed
@@ -161,11 +162,12 @@ def run_deck(deck, cache=None, keep=False):
         values, failures, readback = parse_output(output, deck.measures, deck.devices)
     except ParseError as error:
         result["failures"]["parse"] = str(error)
-        return result
-    result.update(values=values, failures=failures, readback=readback)
-    if process.returncode != 0:
-        result["failures"]["ngspice"] = f"exit code {process.returncode}"
+    else:
+        result.update(values=values, failures=failures, readback=readback)
+        if process.returncode != 0:
+            result["failures"]["ngspice"] = f"exit code {process.returncode}"
     if result["failures"]:
+        keep_failed(deck.name, folder)
         return result
 
     cache.mkdir(parents=True, exist_ok=True)
@@ -173,6 +175,15 @@ def run_deck(deck, cache=None, keep=False):
     temporary.write_text(json.dumps(result))
     temporary.replace(entry)
     return result
+
+
+def keep_failed(name, folder):
+    """Copy a failed deck and its log out of the worker folder, which the next deck overwrites."""
+    kept = folder.parent / "failed" / name
+    kept.mkdir(parents=True, exist_ok=True)
+    for file in ("deck.sp", "deck.log"):
+        shutil.copyfile(folder / file, kept / file)
+    return kept
 
 
 def run_decks(decks, executor=None, workers=None, progress=True):

@@ -129,10 +129,24 @@ def off_grid_errors(nominal, arc, grid, unseen):
     return pd.DataFrame(rows)
 
 
+def between_points_bound_ps(direct):
+    """Bound of a table value between grid points, in ps, for a direct value in ns."""
+    return max(OFF_GRID_PS, OFF_GRID_PCT / 100.0 * abs(direct) * 1e3)
+
+
+def table_error(interpolated, direct):
+    """Table minus direct, in ps and in percent of the direct value's magnitude.
+
+    The magnitude keeps the percent's sign that of the error for a negative mean shift too.
+    """
+    difference = interpolated - direct
+    percent = 100.0 * difference / abs(direct) if direct != 0 else float("nan")
+    return difference * 1e3, percent
+
+
 def off_grid_row(point, quantity, edge, direct, interpolated):
-    error_ps = (interpolated - direct) * 1e3
-    error_pct = 100.0 * (interpolated - direct) / direct
-    bound_ps = max(OFF_GRID_PS, OFF_GRID_PCT / 100.0 * abs(direct) * 1e3)
+    error_ps, error_pct = table_error(interpolated, direct)
+    bound_ps = between_points_bound_ps(direct)
     return {"point": point.label, "transition": point.transition, "load": point.load,
             "quantity": quantity, "edge": edge, "direct_ns": direct, "table_ns": interpolated,
             "error_ps": error_ps, "error_pct": error_pct, "bound_ps": bound_ps,

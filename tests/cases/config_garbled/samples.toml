@@ -1,0 +1,2 @@
+[sets.reference
+first_seed = 1
