@@ -45,8 +45,8 @@ The plan was reviewed before design work against the requirements. The findings 
    * - R7
      - OpenSTA 3.1.0 in ``normal`` mode takes the std dev group and ignores the sigmas and the mean shift.
      - medium
-     - ``tcl/sta_read.tcl`` times a one-arc design per arc in ``scalar``, ``normal`` and ``skew_normal`` modes, and each group is doubled or removed in a copy of the library. OpenSTA 3.1.0 uses the std dev group in ``normal`` mode, adds mean shift and skewness in ``skew_normal``, and uses no ``ocv_sigma_*`` group in any mode. Those stand in ``signoff/pending`` as ``scope:json:*`` until JSON and playback take them.
-     - ``make staread`` in CI on the merged library, ``reports/tt/sta_read.md``; ``tests/test_staread.py`` compares the three modes' delays with hand values from the library's tables at one point.
+     - ``tcl/sta_read.tcl`` times a one-arc design per arc in ``scalar``, ``normal`` and ``skew_normal`` modes, and each group is doubled or removed in a copy of the library. OpenSTA 3.1.0 uses the std dev group in ``normal`` mode and adds mean shift and skewness in ``skew_normal``. It uses the ``ocv_sigma_*`` groups only in a sigma-only copy without std dev, mean shift and skewness, in ``normal`` mode. A group that OpenSTA uses in no copy and no mode stands in ``signoff/pending`` as ``scope:json:*`` until JSON and playback take it.
+     - ``make staread`` in CI on the merged library and its sigma-only copy, ``reports/tt/sta_read.md``; ``tests/test_staread.py`` compares the three modes' delays with hand values from the library's tables at one point, and times a one-buffer library with sigma groups only.
    * - R8
      - The Cornish-Fisher early sigma folds back above G1 = 1 and turns negative at G1 = 2.4 with sd 4 ps and shift 1.6 ps.
      - medium
@@ -82,7 +82,7 @@ A second reading of the plan, with no simulation, found six more cases. They are
    * - S3
      - The LVF tables hold only the 3 by 3 slice and were never checked between their points.
      - The LVF tables are interpolated bilinearly at the four unseen points and compared with the moments of the same 200 samples measured there, within 5% or 2 ps for std dev, mean shift and the early and late sigmas. A table that misses is left out of the library and must stand in ``signoff/pending``. Skewness has no time bound and is reported.
-     - ``gates.lvf_off_grid_errors`` with ``tests/test_gates.py``; the tables in ``reports/tt/*.md``. On the 3 by 3 slice, dlclkp_2, dfrtp_1 and sdfxtp_1 missed. dlclkp_2, dfrtp_1, edfxtp_1 and dlxtp_1 were run on positions 0, 3, 5 and 6 of both axes and pass. The sdfxtp_1 rise delay tables are left out and stand in ``signoff/pending``.
+     - ``gates.lvf_off_grid_errors`` with ``tests/test_gates.py``; the tables in ``reports/tt/*.md``. On the 3 by 3 slice, dlclkp_2, dfrtp_1 and sdfxtp_1 missed. dlclkp_2, dfrtp_1, sdfxtp_1, edfxtp_1 and dlxtp_1 were run on positions 0, 3, 5 and 6 of both axes and pass.
    * - S4
      - CI computed moments from committed samples that the current decks might no longer produce, because the row hashes were not compared.
      - ``make resim`` makes the deck text of every committed nominal and reference row without simulating it and fails on any hash that differs and on any seed that is missing, repeated or outside its set.

@@ -88,6 +88,7 @@ library ("jetskew__tt__dfxtp_4") {
   slew_upper_threshold_pct_fall : 80.0;
   slew_upper_threshold_pct_rise : 80.0;
   switching_power_split_model : "true";
+  comment : "Written by jetskew library or jetskew views from the nominal decks of data/tt/nominal/sky130_fd_sc_hd__dfxtp_4.csv and the samples of data/tt/reference/sky130_fd_sc_hd__dfxtp_4.csv.gz, 200 samples, seeds 1 to 200, 0 failed";
   operating_conditions ("tt_025C_1v80") {
     voltage : 1.8;
     process : 1.0;
@@ -209,269 +210,421 @@ library ("jetskew__tt__dfxtp_4") {
       "0.0000000000, 1.2500000000, 2.5000000000" \
     );
   }
-    lu_table_template ("lvf_slice_3x3") {
-        variable_1 : "input_net_transition";
-        variable_2 : "total_output_net_capacitance";
-        index_1 ("1, 2, 3");
-        index_2 ("1, 2, 3");
+  lu_table_template ("lvf_slice_3x3") {
+    variable_1 : "input_net_transition";
+    variable_2 : "total_output_net_capacitance";
+    index_1 ( \
+      "1, 2, 3" \
+    );
+    index_2 ( \
+      "1, 2, 3" \
+    );
+  }
+  lu_table_template ("lvf_slice_4x4") {
+    variable_1 : "input_net_transition";
+    variable_2 : "total_output_net_capacitance";
+    index_1 ( \
+      "1, 2, 3, 4" \
+    );
+    index_2 ( \
+      "1, 2, 3, 4" \
+    );
+  }
+  cell ("sky130_fd_sc_hd__dfxtp_4") {
+    area : 23.772800;
+    cell_footprint : "sky130_fd_sc_hd__dfxtp";
+    ff ("IQ", "IQ_N") {
+      clocked_on : "CLK";
+      next_state : "D";
     }
-    lu_table_template ("lvf_slice_4x4") {
-        variable_1 : "input_net_transition";
-        variable_2 : "total_output_net_capacitance";
-        index_1 ("1, 2, 3, 4");
-        index_2 ("1, 2, 3, 4");
+    pg_pin ("VGND") {
+      pg_type : "primary_ground";
+      related_bias_pin : "VNB";
+      voltage_name : "VGND";
     }
-    cell ("sky130_fd_sc_hd__dfxtp_4") {
-        area : 23.772800;
-        cell_footprint : "sky130_fd_sc_hd__dfxtp";
-        ff ("IQ", "IQ_N") {
-            clocked_on : "CLK";
-            next_state : "D";
-        }
-        pg_pin ("VGND") {
-            pg_type : "primary_ground";
-            related_bias_pin : "VNB";
-            voltage_name : "VGND";
-        }
-        pg_pin ("VNB") {
-            pg_type : "pwell";
-            physical_connection : device_layer;
-            voltage_name : "VNB";
-        }
-        pg_pin ("VPB") {
-            pg_type : "nwell";
-            physical_connection : device_layer;
-            voltage_name : "VPB";
-        }
-        pg_pin ("VPWR") {
-            pg_type : "primary_power";
-            related_bias_pin : "VPB";
-            voltage_name : "VPWR";
-        }
-        pin ("CLK") {
-            direction : "input";
-            capacitance : 0.002037;
-            rise_capacitance : 0.002037;
-            fall_capacitance : 0.002037;
-            clock : "true";
-            max_transition : 1.500000;
-            related_ground_pin : "VGND";
-            related_power_pin : "VPWR";
-        }
-        pin ("D") {
-            direction : "input";
-            capacitance : 0.001694;
-            rise_capacitance : 0.001694;
-            fall_capacitance : 0.001692;
-            clock : "false";
-            max_transition : 1.500000;
-            related_ground_pin : "VGND";
-            related_power_pin : "VPWR";
-        }
-        pin ("Q") {
-            direction : "output";
-            function : "IQ";
-            max_capacitance : 0.546580;
-            max_transition : 1.500000;
-            related_ground_pin : "VGND";
-            related_power_pin : "VPWR";
-        timing () {
-            related_pin : "CLK";
-            timing_sense : "non_unate";
-            timing_type : "rising_edge";
-            cell_rise ("del_1_7_7") {
-                index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
-                index_2 ("0.0005000, 0.0016048, 0.0051507, 0.0165315, 0.0530590, 0.1702970, 0.5465800");
-                values ("0.301870, 0.305595, 0.315626, 0.340999, 0.411006, 0.628381, 1.321516", \
-                        "0.306640, 0.310364, 0.320389, 0.345755, 0.415751, 0.633118, 1.326250", \
-                        "0.317662, 0.321382, 0.331405, 0.356766, 0.426742, 0.644087, 1.337211", \
-                        "0.342729, 0.346447, 0.356461, 0.381802, 0.451802, 0.669033, 1.362127", \
-                        "0.387194, 0.390910, 0.400916, 0.426245, 0.496252, 0.714092, 1.407112", \
-                        "0.447367, 0.451052, 0.461027, 0.486355, 0.556327, 0.774054, 1.467096", \
-                        "0.515478, 0.519197, 0.529188, 0.554513, 0.624464, 0.842115, 1.535146");
-            }
-            cell_fall ("del_1_7_7") {
-                index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
-                index_2 ("0.0005000, 0.0016048, 0.0051507, 0.0165315, 0.0530590, 0.1702970, 0.5465800");
-                values ("0.324306, 0.327915, 0.337321, 0.358135, 0.401269, 0.503867, 0.807178", \
-                        "0.329111, 0.332708, 0.342077, 0.362815, 0.405949, 0.508544, 0.811852", \
-                        "0.340166, 0.343744, 0.353058, 0.373701, 0.416835, 0.519432, 0.822737", \
-                        "0.365009, 0.368579, 0.377873, 0.398537, 0.441743, 0.544357, 0.847649", \
-                        "0.408406, 0.411976, 0.421265, 0.441923, 0.485158, 0.588763, 0.892009", \
-                        "0.466138, 0.469711, 0.479010, 0.499682, 0.542942, 0.646510, 0.949739", \
-                        "0.529265, 0.532851, 0.542172, 0.562853, 0.606083, 0.709291, 1.012512");
-            }
-            rise_transition ("del_1_7_7") {
-                index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
-                index_2 ("0.0005000, 0.0016048, 0.0051507, 0.0165315, 0.0530590, 0.1702970, 0.5465800");
-                values ("0.025109, 0.027803, 0.036049, 0.062560, 0.154158, 0.460265, 1.446766", \
-                        "0.025111, 0.027800, 0.036074, 0.062572, 0.154162, 0.460277, 1.446762", \
-                        "0.025115, 0.027804, 0.036059, 0.062587, 0.154189, 0.460273, 1.446763", \
-                        "0.025110, 0.027806, 0.036074, 0.062586, 0.154201, 0.460325, 1.446765", \
-                        "0.025113, 0.027809, 0.036066, 0.062601, 0.154254, 0.460436, 1.446802", \
-                        "0.025151, 0.027835, 0.036112, 0.062648, 0.154276, 0.460353, 1.446820", \
-                        "0.025222, 0.027919, 0.036182, 0.062661, 0.154277, 0.460361, 1.446822");
-            }
-            fall_transition ("del_1_7_7") {
-                index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
-                index_2 ("0.0005000, 0.0016048, 0.0051507, 0.0165315, 0.0530590, 0.1702970, 0.5465800");
-                values ("0.026927, 0.028944, 0.034278, 0.047554, 0.083406, 0.197795, 0.588859", \
-                        "0.026888, 0.028915, 0.034292, 0.047576, 0.083418, 0.197796, 0.588860", \
-                        "0.026891, 0.028949, 0.034398, 0.047630, 0.083479, 0.197810, 0.588859", \
-                        "0.026994, 0.029023, 0.034385, 0.047572, 0.083746, 0.197919, 0.588899", \
-                        "0.026989, 0.029027, 0.034404, 0.047619, 0.083773, 0.198376, 0.588933", \
-                        "0.026997, 0.029034, 0.034403, 0.047608, 0.083747, 0.198212, 0.589027", \
-                        "0.027006, 0.029045, 0.034422, 0.047613, 0.083782, 0.198482, 0.589007");
-            }
-            ocv_sigma_cell_rise ("lvf_slice_3x3") {
-                sigma_type : "early";
-                index_1 ("0.0100000, 0.1224740, 1.5000000");
-                index_2 ("0.0005000, 0.0165315, 0.5465800");
-                values ("0.006969, 0.007347, 0.016144", \
-                        "0.008027, 0.008371, 0.016974", \
-                        "0.054046, 0.054079, 0.057884");
-            }
-            ocv_sigma_cell_rise ("lvf_slice_3x3") {
-                sigma_type : "late";
-                index_1 ("0.0100000, 0.1224740, 1.5000000");
-                index_2 ("0.0005000, 0.0165315, 0.5465800");
-                values ("0.009183, 0.009404, 0.015377", \
-                        "0.011604, 0.011733, 0.016815", \
-                        "0.092306, 0.092281, 0.092488");
-            }
-            ocv_std_dev_cell_rise ("lvf_slice_3x3") {
-                index_1 ("0.0100000, 0.1224740, 1.5000000");
-                index_2 ("0.0005000, 0.0165315, 0.5465800");
-                values ("0.008070, 0.008371, 0.015756", \
-                        "0.009800, 0.010040, 0.016892", \
-                        "0.072882, 0.072887, 0.074974");
-            }
-            ocv_mean_shift_cell_rise ("lvf_slice_3x3") {
-                index_1 ("0.0100000, 0.1224740, 1.5000000");
-                index_2 ("0.0005000, 0.0165315, 0.5465800");
-                values ("0.000937, 0.000967, 0.001887", \
-                        "0.001076, 0.001108, 0.002084", \
-                        "0.007411, 0.007434, 0.008336");
-            }
-            ocv_skewness_cell_rise ("lvf_slice_3x3") {
-                index_1 ("0.0100000, 0.1224740, 1.5000000");
-                index_2 ("0.0005000, 0.0165315, 0.5465800");
-                values ("0.221898, 0.189894, -0.144665", \
-                        "0.329529, 0.294889, -0.103136", \
-                        "0.519099, 0.517890, 0.438730");
-            }
-            ocv_sigma_cell_fall ("lvf_slice_3x3") {
-                sigma_type : "early";
-                index_1 ("0.0100000, 0.1224740, 1.5000000");
-                index_2 ("0.0005000, 0.0165315, 0.5465800");
-                values ("0.005503, 0.005842, 0.013444", \
-                        "0.007600, 0.007854, 0.015439", \
-                        "0.055900, 0.055958, 0.060464");
-            }
-            ocv_sigma_cell_fall ("lvf_slice_3x3") {
-                sigma_type : "late";
-                index_1 ("0.0100000, 0.1224740, 1.5000000");
-                index_2 ("0.0005000, 0.0165315, 0.5465800");
-                values ("0.007029, 0.007182, 0.013323", \
-                        "0.010065, 0.010118, 0.014235", \
-                        "0.091133, 0.091116, 0.088873");
-            }
-            ocv_std_dev_cell_fall ("lvf_slice_3x3") {
-                index_1 ("0.0100000, 0.1224740, 1.5000000");
-                index_2 ("0.0005000, 0.0165315, 0.5465800");
-                values ("0.006261, 0.006508, 0.013384", \
-                        "0.008823, 0.008978, 0.014836", \
-                        "0.073271, 0.073292, 0.074525");
-            }
-            ocv_mean_shift_cell_fall ("lvf_slice_3x3") {
-                index_1 ("0.0100000, 0.1224740, 1.5000000");
-                index_2 ("0.0005000, 0.0165315, 0.5465800");
-                values ("0.000204, 0.000170, -0.000295", \
-                        "0.000345, 0.000313, -0.000138", \
-                        "0.006728, 0.006705, 0.006387");
-            }
-            ocv_skewness_cell_fall ("lvf_slice_3x3") {
-                index_1 ("0.0100000, 0.1224740, 1.5000000");
-                index_2 ("0.0005000, 0.0165315, 0.5465800");
-                values ("0.250208, 0.212305, 0.006345", \
-                        "0.285759, 0.258104, -0.084358", \
-                        "0.475776, 0.474690, 0.366244");
-            }
-            ocv_sigma_rise_transition ("lvf_slice_3x3") {
-                sigma_type : "early";
-                index_1 ("0.0100000, 0.1224740, 1.5000000");
-                index_2 ("0.0005000, 0.0165315, 0.5465800");
-                values ("0.000455, 0.000682, 0.016237", \
-                        "0.000453, 0.000673, 0.016237", \
-                        "0.000444, 0.000672, 0.016242");
-            }
-            ocv_sigma_rise_transition ("lvf_slice_3x3") {
-                sigma_type : "late";
-                index_1 ("0.0100000, 0.1224740, 1.5000000");
-                index_2 ("0.0005000, 0.0165315, 0.5465800");
-                values ("0.000556, 0.000704, 0.017744", \
-                        "0.000556, 0.000713, 0.017743", \
-                        "0.000544, 0.000705, 0.017738");
-            }
-            ocv_std_dev_rise_transition ("lvf_slice_3x3") {
-                index_1 ("0.0100000, 0.1224740, 1.5000000");
-                index_2 ("0.0005000, 0.0165315, 0.5465800");
-                values ("0.000506, 0.000693, 0.016990", \
-                        "0.000505, 0.000693, 0.016990", \
-                        "0.000494, 0.000689, 0.016990");
-            }
-            ocv_mean_shift_rise_transition ("lvf_slice_3x3") {
-                index_1 ("0.0100000, 0.1224740, 1.5000000");
-                index_2 ("0.0005000, 0.0165315, 0.5465800");
-                values ("0.000029, 0.000063, 0.001327", \
-                        "0.000034, 0.000090, 0.001328", \
-                        "0.000029, 0.000083, 0.001309");
-            }
-            ocv_skewness_rise_transition ("lvf_slice_3x3") {
-                index_1 ("0.0100000, 0.1224740, 1.5000000");
-                index_2 ("0.0005000, 0.0165315, 0.5465800");
-                values ("0.181332, -0.032516, 0.041135", \
-                        "0.179997, -0.031175, 0.041050", \
-                        "0.184319, -0.036149, 0.041246");
-            }
-            ocv_sigma_fall_transition ("lvf_slice_3x3") {
-                sigma_type : "early";
-                index_1 ("0.0100000, 0.1224740, 1.5000000");
-                index_2 ("0.0005000, 0.0165315, 0.5465800");
-                values ("0.000487, 0.000610, 0.013173", \
-                        "0.000479, 0.000599, 0.013175", \
-                        "0.000481, 0.000609, 0.013184");
-            }
-            ocv_sigma_fall_transition ("lvf_slice_3x3") {
-                sigma_type : "late";
-                index_1 ("0.0100000, 0.1224740, 1.5000000");
-                index_2 ("0.0005000, 0.0165315, 0.5465800");
-                values ("0.000611, 0.000855, 0.014818", \
-                        "0.000609, 0.000865, 0.014814", \
-                        "0.000591, 0.000858, 0.014806");
-            }
-            ocv_std_dev_fall_transition ("lvf_slice_3x3") {
-                index_1 ("0.0100000, 0.1224740, 1.5000000");
-                index_2 ("0.0005000, 0.0165315, 0.5465800");
-                values ("0.000548, 0.000731, 0.013990", \
-                        "0.000543, 0.000730, 0.013989", \
-                        "0.000535, 0.000732, 0.013990");
-            }
-            ocv_mean_shift_fall_transition ("lvf_slice_3x3") {
-                index_1 ("0.0100000, 0.1224740, 1.5000000");
-                index_2 ("0.0005000, 0.0165315, 0.5465800");
-                values ("-0.000053, -0.000014, -0.000599", \
-                        "-0.000045, 0.000011, -0.000605", \
-                        "-0.000056, -0.000006, -0.000630");
-            }
-            ocv_skewness_fall_transition ("lvf_slice_3x3") {
-                index_1 ("0.0100000, 0.1224740, 1.5000000");
-                index_2 ("0.0005000, 0.0165315, 0.5465800");
-                values ("0.328079, 0.392941, 0.164625", \
-                        "0.332699, 0.399300, 0.164428", \
-                        "0.312278, 0.390045, 0.164362");
-            }
-        }
-        }
+    pg_pin ("VNB") {
+      pg_type : "pwell";
+      physical_connection : device_layer;
+      voltage_name : "VNB";
     }
+    pg_pin ("VPB") {
+      pg_type : "nwell";
+      physical_connection : device_layer;
+      voltage_name : "VPB";
+    }
+    pg_pin ("VPWR") {
+      pg_type : "primary_power";
+      related_bias_pin : "VPB";
+      voltage_name : "VPWR";
+    }
+    pin ("CLK") {
+      direction : "input";
+      capacitance : 0.002037;
+      rise_capacitance : 0.002037;
+      fall_capacitance : 0.002037;
+      clock : "true";
+      max_transition : 1.500000;
+      related_ground_pin : "VGND";
+      related_power_pin : "VPWR";
+    }
+    pin ("D") {
+      direction : "input";
+      capacitance : 0.001694;
+      rise_capacitance : 0.001694;
+      fall_capacitance : 0.001692;
+      clock : "false";
+      max_transition : 1.500000;
+      related_ground_pin : "VGND";
+      related_power_pin : "VPWR";
+    }
+    pin ("Q") {
+      direction : "output";
+      function : "IQ";
+      max_capacitance : 0.546580;
+      max_transition : 1.500000;
+      related_ground_pin : "VGND";
+      related_power_pin : "VPWR";
+      timing () {
+        related_pin : "CLK";
+        timing_sense : "non_unate";
+        timing_type : "rising_edge";
+        cell_rise ("del_1_7_7") {
+          index_1 ( \
+            "0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0005000, 0.0016048, 0.0051507, 0.0165315, 0.0530590, 0.1702970, 0.5465800" \
+          );
+          values ( \
+            "0.301870, 0.305595, 0.315626, 0.340999, 0.411006, 0.628381, 1.321516", \
+            "0.306640, 0.310364, 0.320389, 0.345755, 0.415751, 0.633118, 1.326250", \
+            "0.317662, 0.321382, 0.331405, 0.356766, 0.426742, 0.644087, 1.337211", \
+            "0.342729, 0.346447, 0.356461, 0.381802, 0.451802, 0.669033, 1.362127", \
+            "0.387194, 0.390910, 0.400916, 0.426245, 0.496252, 0.714092, 1.407112", \
+            "0.447367, 0.451052, 0.461027, 0.486355, 0.556327, 0.774054, 1.467096", \
+            "0.515478, 0.519197, 0.529188, 0.554513, 0.624464, 0.842115, 1.535146" \
+          );
+        }
+        cell_fall ("del_1_7_7") {
+          index_1 ( \
+            "0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0005000, 0.0016048, 0.0051507, 0.0165315, 0.0530590, 0.1702970, 0.5465800" \
+          );
+          values ( \
+            "0.324306, 0.327915, 0.337321, 0.358135, 0.401269, 0.503867, 0.807178", \
+            "0.329111, 0.332708, 0.342077, 0.362815, 0.405949, 0.508544, 0.811852", \
+            "0.340166, 0.343744, 0.353058, 0.373701, 0.416835, 0.519432, 0.822737", \
+            "0.365009, 0.368579, 0.377873, 0.398537, 0.441743, 0.544357, 0.847649", \
+            "0.408406, 0.411976, 0.421265, 0.441923, 0.485158, 0.588763, 0.892009", \
+            "0.466138, 0.469711, 0.479010, 0.499682, 0.542942, 0.646510, 0.949739", \
+            "0.529265, 0.532851, 0.542172, 0.562853, 0.606083, 0.709291, 1.012512" \
+          );
+        }
+        rise_transition ("del_1_7_7") {
+          index_1 ( \
+            "0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0005000, 0.0016048, 0.0051507, 0.0165315, 0.0530590, 0.1702970, 0.5465800" \
+          );
+          values ( \
+            "0.025109, 0.027803, 0.036049, 0.062560, 0.154158, 0.460265, 1.446766", \
+            "0.025111, 0.027800, 0.036074, 0.062572, 0.154162, 0.460277, 1.446762", \
+            "0.025115, 0.027804, 0.036059, 0.062587, 0.154189, 0.460273, 1.446763", \
+            "0.025110, 0.027806, 0.036074, 0.062586, 0.154201, 0.460325, 1.446765", \
+            "0.025113, 0.027809, 0.036066, 0.062601, 0.154254, 0.460436, 1.446802", \
+            "0.025151, 0.027835, 0.036112, 0.062648, 0.154276, 0.460353, 1.446820", \
+            "0.025222, 0.027919, 0.036182, 0.062661, 0.154277, 0.460361, 1.446822" \
+          );
+        }
+        fall_transition ("del_1_7_7") {
+          index_1 ( \
+            "0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0005000, 0.0016048, 0.0051507, 0.0165315, 0.0530590, 0.1702970, 0.5465800" \
+          );
+          values ( \
+            "0.026927, 0.028944, 0.034278, 0.047554, 0.083406, 0.197795, 0.588859", \
+            "0.026888, 0.028915, 0.034292, 0.047576, 0.083418, 0.197796, 0.588860", \
+            "0.026891, 0.028949, 0.034398, 0.047630, 0.083479, 0.197810, 0.588859", \
+            "0.026994, 0.029023, 0.034385, 0.047572, 0.083746, 0.197919, 0.588899", \
+            "0.026989, 0.029027, 0.034404, 0.047619, 0.083773, 0.198376, 0.588933", \
+            "0.026997, 0.029034, 0.034403, 0.047608, 0.083747, 0.198212, 0.589027", \
+            "0.027006, 0.029045, 0.034422, 0.047613, 0.083782, 0.198482, 0.589007" \
+          );
+        }
+        ocv_sigma_cell_rise ("lvf_slice_3x3") {
+          sigma_type : "early";
+          index_1 ( \
+            "0.0100000, 0.1224740, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0005000, 0.0165315, 0.5465800" \
+          );
+          values ( \
+            "0.006969, 0.007347, 0.016144", \
+            "0.008027, 0.008371, 0.016974", \
+            "0.054046, 0.054079, 0.057884" \
+          );
+        }
+        ocv_sigma_cell_rise ("lvf_slice_3x3") {
+          sigma_type : "late";
+          index_1 ( \
+            "0.0100000, 0.1224740, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0005000, 0.0165315, 0.5465800" \
+          );
+          values ( \
+            "0.009183, 0.009404, 0.015377", \
+            "0.011604, 0.011733, 0.016815", \
+            "0.092306, 0.092281, 0.092488" \
+          );
+        }
+        ocv_std_dev_cell_rise ("lvf_slice_3x3") {
+          index_1 ( \
+            "0.0100000, 0.1224740, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0005000, 0.0165315, 0.5465800" \
+          );
+          values ( \
+            "0.008070, 0.008371, 0.015756", \
+            "0.009800, 0.010040, 0.016892", \
+            "0.072882, 0.072887, 0.074974" \
+          );
+        }
+        ocv_mean_shift_cell_rise ("lvf_slice_3x3") {
+          index_1 ( \
+            "0.0100000, 0.1224740, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0005000, 0.0165315, 0.5465800" \
+          );
+          values ( \
+            "0.000937, 0.000967, 0.001887", \
+            "0.001076, 0.001108, 0.002084", \
+            "0.007411, 0.007434, 0.008336" \
+          );
+        }
+        ocv_skewness_cell_rise ("lvf_slice_3x3") {
+          index_1 ( \
+            "0.0100000, 0.1224740, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0005000, 0.0165315, 0.5465800" \
+          );
+          values ( \
+            "0.221898, 0.189894, -0.144665", \
+            "0.329529, 0.294889, -0.103136", \
+            "0.519099, 0.517890, 0.438730" \
+          );
+        }
+        ocv_sigma_cell_fall ("lvf_slice_3x3") {
+          sigma_type : "early";
+          index_1 ( \
+            "0.0100000, 0.1224740, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0005000, 0.0165315, 0.5465800" \
+          );
+          values ( \
+            "0.005503, 0.005842, 0.013444", \
+            "0.007600, 0.007854, 0.015439", \
+            "0.055900, 0.055958, 0.060464" \
+          );
+        }
+        ocv_sigma_cell_fall ("lvf_slice_3x3") {
+          sigma_type : "late";
+          index_1 ( \
+            "0.0100000, 0.1224740, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0005000, 0.0165315, 0.5465800" \
+          );
+          values ( \
+            "0.007029, 0.007182, 0.013323", \
+            "0.010065, 0.010118, 0.014235", \
+            "0.091133, 0.091116, 0.088873" \
+          );
+        }
+        ocv_std_dev_cell_fall ("lvf_slice_3x3") {
+          index_1 ( \
+            "0.0100000, 0.1224740, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0005000, 0.0165315, 0.5465800" \
+          );
+          values ( \
+            "0.006261, 0.006508, 0.013384", \
+            "0.008823, 0.008978, 0.014836", \
+            "0.073271, 0.073292, 0.074525" \
+          );
+        }
+        ocv_mean_shift_cell_fall ("lvf_slice_3x3") {
+          index_1 ( \
+            "0.0100000, 0.1224740, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0005000, 0.0165315, 0.5465800" \
+          );
+          values ( \
+            "0.000204, 0.000170, -0.000295", \
+            "0.000345, 0.000313, -0.000138", \
+            "0.006728, 0.006705, 0.006387" \
+          );
+        }
+        ocv_skewness_cell_fall ("lvf_slice_3x3") {
+          index_1 ( \
+            "0.0100000, 0.1224740, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0005000, 0.0165315, 0.5465800" \
+          );
+          values ( \
+            "0.250208, 0.212305, 0.006345", \
+            "0.285759, 0.258104, -0.084358", \
+            "0.475776, 0.474690, 0.366244" \
+          );
+        }
+        ocv_sigma_rise_transition ("lvf_slice_3x3") {
+          sigma_type : "early";
+          index_1 ( \
+            "0.0100000, 0.1224740, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0005000, 0.0165315, 0.5465800" \
+          );
+          values ( \
+            "0.000455, 0.000682, 0.016237", \
+            "0.000453, 0.000673, 0.016237", \
+            "0.000444, 0.000672, 0.016242" \
+          );
+        }
+        ocv_sigma_rise_transition ("lvf_slice_3x3") {
+          sigma_type : "late";
+          index_1 ( \
+            "0.0100000, 0.1224740, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0005000, 0.0165315, 0.5465800" \
+          );
+          values ( \
+            "0.000556, 0.000704, 0.017744", \
+            "0.000556, 0.000713, 0.017743", \
+            "0.000544, 0.000705, 0.017738" \
+          );
+        }
+        ocv_std_dev_rise_transition ("lvf_slice_3x3") {
+          index_1 ( \
+            "0.0100000, 0.1224740, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0005000, 0.0165315, 0.5465800" \
+          );
+          values ( \
+            "0.000506, 0.000693, 0.016990", \
+            "0.000505, 0.000693, 0.016990", \
+            "0.000494, 0.000689, 0.016990" \
+          );
+        }
+        ocv_mean_shift_rise_transition ("lvf_slice_3x3") {
+          index_1 ( \
+            "0.0100000, 0.1224740, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0005000, 0.0165315, 0.5465800" \
+          );
+          values ( \
+            "0.000029, 0.000063, 0.001327", \
+            "0.000034, 0.000090, 0.001328", \
+            "0.000029, 0.000083, 0.001309" \
+          );
+        }
+        ocv_skewness_rise_transition ("lvf_slice_3x3") {
+          index_1 ( \
+            "0.0100000, 0.1224740, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0005000, 0.0165315, 0.5465800" \
+          );
+          values ( \
+            "0.181332, -0.032516, 0.041135", \
+            "0.179997, -0.031175, 0.041050", \
+            "0.184319, -0.036149, 0.041246" \
+          );
+        }
+        ocv_sigma_fall_transition ("lvf_slice_3x3") {
+          sigma_type : "early";
+          index_1 ( \
+            "0.0100000, 0.1224740, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0005000, 0.0165315, 0.5465800" \
+          );
+          values ( \
+            "0.000487, 0.000610, 0.013173", \
+            "0.000479, 0.000599, 0.013175", \
+            "0.000481, 0.000609, 0.013184" \
+          );
+        }
+        ocv_sigma_fall_transition ("lvf_slice_3x3") {
+          sigma_type : "late";
+          index_1 ( \
+            "0.0100000, 0.1224740, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0005000, 0.0165315, 0.5465800" \
+          );
+          values ( \
+            "0.000611, 0.000855, 0.014818", \
+            "0.000609, 0.000865, 0.014814", \
+            "0.000591, 0.000858, 0.014806" \
+          );
+        }
+        ocv_std_dev_fall_transition ("lvf_slice_3x3") {
+          index_1 ( \
+            "0.0100000, 0.1224740, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0005000, 0.0165315, 0.5465800" \
+          );
+          values ( \
+            "0.000548, 0.000731, 0.013990", \
+            "0.000543, 0.000730, 0.013989", \
+            "0.000535, 0.000732, 0.013990" \
+          );
+        }
+        ocv_mean_shift_fall_transition ("lvf_slice_3x3") {
+          index_1 ( \
+            "0.0100000, 0.1224740, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0005000, 0.0165315, 0.5465800" \
+          );
+          values ( \
+            "-0.000053, -0.000014, -0.000599", \
+            "-0.000045, 0.000011, -0.000605", \
+            "-0.000056, -0.000006, -0.000630" \
+          );
+        }
+        ocv_skewness_fall_transition ("lvf_slice_3x3") {
+          index_1 ( \
+            "0.0100000, 0.1224740, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0005000, 0.0165315, 0.5465800" \
+          );
+          values ( \
+            "0.328079, 0.392941, 0.164625", \
+            "0.332699, 0.399300, 0.164428", \
+            "0.312278, 0.390045, 0.164362" \
+          );
+        }
+      }
+    }
+  }
 }

@@ -88,6 +88,7 @@ library ("jetskew__tt__sdfxtp_1") {
   slew_upper_threshold_pct_fall : 80.0;
   slew_upper_threshold_pct_rise : 80.0;
   switching_power_split_model : "true";
+  comment : "Written by jetskew library or jetskew views from the nominal decks of data/tt/nominal/sky130_fd_sc_hd__sdfxtp_1.csv and the samples of data/tt/reference/sky130_fd_sc_hd__sdfxtp_1.csv.gz, 200 samples, seeds 1 to 200, 0 failed";
   operating_conditions ("tt_025C_1v80") {
     voltage : 1.8;
     process : 1.0;
@@ -209,252 +210,461 @@ library ("jetskew__tt__sdfxtp_1") {
       "0.0000000000, 1.2500000000, 2.5000000000" \
     );
   }
-    lu_table_template ("lvf_slice_3x3") {
-        variable_1 : "input_net_transition";
-        variable_2 : "total_output_net_capacitance";
-        index_1 ("1, 2, 3");
-        index_2 ("1, 2, 3");
+  lu_table_template ("lvf_slice_3x3") {
+    variable_1 : "input_net_transition";
+    variable_2 : "total_output_net_capacitance";
+    index_1 ( \
+      "1, 2, 3" \
+    );
+    index_2 ( \
+      "1, 2, 3" \
+    );
+  }
+  lu_table_template ("lvf_slice_4x4") {
+    variable_1 : "input_net_transition";
+    variable_2 : "total_output_net_capacitance";
+    index_1 ( \
+      "1, 2, 3, 4" \
+    );
+    index_2 ( \
+      "1, 2, 3, 4" \
+    );
+  }
+  cell ("sky130_fd_sc_hd__sdfxtp_1") {
+    area : 26.275200;
+    cell_footprint : "sky130_fd_sc_hd__sdfxtp";
+    ff ("IQ", "IQ_N") {
+      clocked_on : "CLK";
+      next_state : "(D&!SCE) | (SCD&SCE)";
     }
-    lu_table_template ("lvf_slice_4x4") {
-        variable_1 : "input_net_transition";
-        variable_2 : "total_output_net_capacitance";
-        index_1 ("1, 2, 3, 4");
-        index_2 ("1, 2, 3, 4");
+    pg_pin ("VGND") {
+      pg_type : "primary_ground";
+      related_bias_pin : "VNB";
+      voltage_name : "VGND";
     }
-    cell ("sky130_fd_sc_hd__sdfxtp_1") {
-        area : 26.275200;
-        cell_footprint : "sky130_fd_sc_hd__sdfxtp";
-        ff ("IQ", "IQ_N") {
-            clocked_on : "CLK";
-            next_state : "(D&!SCE) | (SCD&SCE)";
-        }
-        pg_pin ("VGND") {
-            pg_type : "primary_ground";
-            related_bias_pin : "VNB";
-            voltage_name : "VGND";
-        }
-        pg_pin ("VNB") {
-            pg_type : "pwell";
-            physical_connection : device_layer;
-            voltage_name : "VNB";
-        }
-        pg_pin ("VPB") {
-            pg_type : "nwell";
-            physical_connection : device_layer;
-            voltage_name : "VPB";
-        }
-        pg_pin ("VPWR") {
-            pg_type : "primary_power";
-            related_bias_pin : "VPB";
-            voltage_name : "VPWR";
-        }
-        pin ("CLK") {
-            direction : "input";
-            capacitance : 0.002037;
-            rise_capacitance : 0.002037;
-            fall_capacitance : 0.002037;
-            clock : "true";
-            max_transition : 1.500000;
-            related_ground_pin : "VGND";
-            related_power_pin : "VPWR";
-        }
-        pin ("D") {
-            direction : "input";
-            capacitance : 0.001798;
-            rise_capacitance : 0.001798;
-            fall_capacitance : 0.001770;
-            clock : "false";
-            max_transition : 1.500000;
-            related_ground_pin : "VGND";
-            related_power_pin : "VPWR";
-        }
-        pin ("Q") {
-            direction : "output";
-            function : "IQ";
-            max_capacitance : 0.162974;
-            max_transition : 1.500000;
-            related_ground_pin : "VGND";
-            related_power_pin : "VPWR";
-        timing () {
-            related_pin : "CLK";
-            timing_sense : "non_unate";
-            timing_type : "rising_edge";
-            cell_rise ("del_1_7_7") {
-                index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
-                index_2 ("0.0005000, 0.0013117, 0.0034410, 0.0090270, 0.0236811, 0.0621241, 0.1629740");
-                values ("0.270582, 0.277829, 0.295051, 0.337663, 0.446995, 0.730841, 1.473399", \
-                        "0.275359, 0.282603, 0.299817, 0.342419, 0.451741, 0.735583, 1.478139", \
-                        "0.286415, 0.293656, 0.310867, 0.353464, 0.462759, 0.746587, 1.489138", \
-                        "0.311685, 0.318918, 0.336110, 0.378689, 0.487996, 0.771774, 1.514304", \
-                        "0.357600, 0.364826, 0.382008, 0.424581, 0.534089, 0.818311, 1.560783", \
-                        "0.420307, 0.427535, 0.444713, 0.487268, 0.596678, 0.880775, 1.623247", \
-                        "0.492379, 0.499615, 0.516794, 0.559321, 0.668677, 0.952751, 1.695224");
-            }
-            cell_fall ("del_1_7_7") {
-                index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
-                index_2 ("0.0005000, 0.0013117, 0.0034410, 0.0090270, 0.0236811, 0.0621241, 0.1629740");
-                values ("0.285231, 0.290671, 0.302024, 0.324929, 0.374841, 0.498768, 0.822653", \
-                        "0.290076, 0.295488, 0.306791, 0.329646, 0.379535, 0.503461, 0.827345", \
-                        "0.301191, 0.306563, 0.317800, 0.340591, 0.390438, 0.514357, 0.838240", \
-                        "0.326348, 0.331683, 0.342839, 0.365555, 0.415471, 0.539361, 0.863233", \
-                        "0.371167, 0.376476, 0.387594, 0.410264, 0.460406, 0.584855, 0.908709", \
-                        "0.431307, 0.436629, 0.447761, 0.470451, 0.520612, 0.645157, 0.968997", \
-                        "0.498650, 0.503981, 0.515126, 0.537817, 0.587950, 0.712330, 1.036171");
-            }
-            rise_transition ("del_1_7_7") {
-                index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
-                index_2 ("0.0005000, 0.0013117, 0.0034410, 0.0090270, 0.0236811, 0.0621241, 0.1629740");
-                values ("0.025264, 0.032868, 0.053626, 0.110893, 0.264073, 0.666965, 1.724632", \
-                        "0.025280, 0.032884, 0.053629, 0.110899, 0.264073, 0.666967, 1.724629", \
-                        "0.025274, 0.032887, 0.053650, 0.110934, 0.264089, 0.666963, 1.724629", \
-                        "0.025281, 0.032887, 0.053664, 0.110913, 0.264119, 0.666973, 1.724625", \
-                        "0.025287, 0.032889, 0.053668, 0.110932, 0.264107, 0.667102, 1.724646", \
-                        "0.025324, 0.032927, 0.053675, 0.110923, 0.264195, 0.667071, 1.724636", \
-                        "0.025417, 0.033004, 0.053724, 0.110971, 0.264193, 0.667110, 1.724655");
-            }
-            fall_transition ("del_1_7_7") {
-                index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
-                index_2 ("0.0005000, 0.0013117, 0.0034410, 0.0090270, 0.0236811, 0.0621241, 0.1629740");
-                values ("0.018178, 0.021862, 0.030640, 0.052406, 0.110483, 0.270250, 0.695887", \
-                        "0.018172, 0.021879, 0.030675, 0.052428, 0.110489, 0.270253, 0.695889", \
-                        "0.018173, 0.021891, 0.030724, 0.052555, 0.110532, 0.270264, 0.695894", \
-                        "0.018174, 0.021885, 0.030699, 0.052615, 0.110644, 0.270346, 0.695923", \
-                        "0.018163, 0.021885, 0.030682, 0.052604, 0.110775, 0.270437, 0.696034", \
-                        "0.018169, 0.021893, 0.030727, 0.052590, 0.110826, 0.270481, 0.696034", \
-                        "0.018174, 0.021892, 0.030736, 0.052531, 0.110774, 0.270494, 0.696029");
-            }
-            ocv_sigma_cell_fall ("lvf_slice_3x3") {
-                sigma_type : "early";
-                index_1 ("0.0100000, 0.1224740, 1.5000000");
-                index_2 ("0.0005000, 0.0090270, 0.1629740");
-                values ("0.006469, 0.006992, 0.022902", \
-                        "0.009586, 0.009956, 0.024132", \
-                        "0.077138, 0.077255, 0.082237");
-            }
-            ocv_sigma_cell_fall ("lvf_slice_3x3") {
-                sigma_type : "late";
-                index_1 ("0.0100000, 0.1224740, 1.5000000");
-                index_2 ("0.0005000, 0.0090270, 0.1629740");
-                values ("0.007266, 0.007637, 0.027076", \
-                        "0.009718, 0.009998, 0.027997", \
-                        "0.076014, 0.076071, 0.080731");
-            }
-            ocv_std_dev_cell_fall ("lvf_slice_3x3") {
-                index_1 ("0.0100000, 0.1224740, 1.5000000");
-                index_2 ("0.0005000, 0.0090270, 0.1629740");
-                values ("0.006863, 0.007310, 0.024971", \
-                        "0.009650, 0.009976, 0.026048", \
-                        "0.076574, 0.076662, 0.081483");
-            }
-            ocv_mean_shift_cell_fall ("lvf_slice_3x3") {
-                index_1 ("0.0100000, 0.1224740, 1.5000000");
-                index_2 ("0.0005000, 0.0090270, 0.1629740");
-                values ("-0.000828, -0.000901, -0.001351", \
-                        "-0.001222, -0.001289, -0.001696", \
-                        "-0.006224, -0.006287, -0.006588");
-            }
-            ocv_skewness_cell_fall ("lvf_slice_3x3") {
-                index_1 ("0.0100000, 0.1224740, 1.5000000");
-                index_2 ("0.0005000, 0.0090270, 0.1629740");
-                values ("0.221383, 0.191915, 0.229054", \
-                        "0.110346, 0.101666, 0.216094", \
-                        "0.044456, 0.044145, 0.039848");
-            }
-            ocv_sigma_rise_transition ("lvf_slice_3x3") {
-                sigma_type : "early";
-                index_1 ("0.0100000, 0.1224740, 1.5000000");
-                index_2 ("0.0005000, 0.0090270, 0.1629740");
-                values ("0.000387, 0.002626, 0.042198", \
-                        "0.000390, 0.002617, 0.042195", \
-                        "0.000378, 0.002626, 0.042203");
-            }
-            ocv_sigma_rise_transition ("lvf_slice_3x3") {
-                sigma_type : "late";
-                index_1 ("0.0100000, 0.1224740, 1.5000000");
-                index_2 ("0.0005000, 0.0090270, 0.1629740");
-                values ("0.000414, 0.002543, 0.040873", \
-                        "0.000411, 0.002548, 0.040875", \
-                        "0.000403, 0.002538, 0.040867");
-            }
-            ocv_std_dev_rise_transition ("lvf_slice_3x3") {
-                index_1 ("0.0100000, 0.1224740, 1.5000000");
-                index_2 ("0.0005000, 0.0090270, 0.1629740");
-                values ("0.000400, 0.002584, 0.041527", \
-                        "0.000401, 0.002582, 0.041526", \
-                        "0.000391, 0.002582, 0.041527");
-            }
-            ocv_mean_shift_rise_transition ("lvf_slice_3x3") {
-                index_1 ("0.0100000, 0.1224740, 1.5000000");
-                index_2 ("0.0005000, 0.0090270, 0.1629740");
-                values ("0.000068, 0.000303, 0.004786", \
-                        "0.000062, 0.000325, 0.004790", \
-                        "0.000059, 0.000296, 0.004775");
-            }
-            ocv_skewness_rise_transition ("lvf_slice_3x3") {
-                index_1 ("0.0100000, 0.1224740, 1.5000000");
-                index_2 ("0.0005000, 0.0090270, 0.1629740");
-                values ("-0.051843, -0.123899, -0.122406", \
-                        "-0.057995, -0.124642, -0.122338", \
-                        "-0.041756, -0.124227, -0.122520");
-            }
-            ocv_sigma_fall_transition ("lvf_slice_3x3") {
-                sigma_type : "early";
-                index_1 ("0.0100000, 0.1224740, 1.5000000");
-                index_2 ("0.0005000, 0.0090270, 0.1629740");
-                values ("0.000362, 0.001524, 0.027348", \
-                        "0.000356, 0.001524, 0.027350", \
-                        "0.000351, 0.001501, 0.027350");
-            }
-            ocv_sigma_fall_transition ("lvf_slice_3x3") {
-                sigma_type : "late";
-                index_1 ("0.0100000, 0.1224740, 1.5000000");
-                index_2 ("0.0005000, 0.0090270, 0.1629740");
-                values ("0.000321, 0.001804, 0.031661", \
-                        "0.000317, 0.001780, 0.031658", \
-                        "0.000320, 0.001801, 0.031647");
-            }
-            ocv_std_dev_fall_transition ("lvf_slice_3x3") {
-                index_1 ("0.0100000, 0.1224740, 1.5000000");
-                index_2 ("0.0005000, 0.0090270, 0.1629740");
-                values ("0.000342, 0.001663, 0.029491", \
-                        "0.000337, 0.001651, 0.029491", \
-                        "0.000335, 0.001650, 0.029485");
-            }
-            ocv_mean_shift_fall_transition ("lvf_slice_3x3") {
-                index_1 ("0.0100000, 0.1224740, 1.5000000");
-                index_2 ("0.0005000, 0.0090270, 0.1629740");
-                values ("-0.000109, -0.000053, -0.000658", \
-                        "-0.000105, -0.000093, -0.000664", \
-                        "-0.000086, -0.000005, -0.000683");
-            }
-            ocv_skewness_fall_transition ("lvf_slice_3x3") {
-                index_1 ("0.0100000, 0.1224740, 1.5000000");
-                index_2 ("0.0005000, 0.0090270, 0.1629740");
-                values ("0.105161, 0.213546, 0.181471", \
-                        "0.103504, 0.217257, 0.181430", \
-                        "0.088239, 0.206962, 0.181517");
-            }
-        }
-        }
-        pin ("SCD") {
-            direction : "input";
-            capacitance : 0.001689;
-            rise_capacitance : 0.001689;
-            fall_capacitance : 0.001677;
-            clock : "false";
-            max_transition : 1.500000;
-            related_ground_pin : "VGND";
-            related_power_pin : "VPWR";
-        }
-        pin ("SCE") {
-            direction : "input";
-            capacitance : 0.003774;
-            rise_capacitance : 0.003739;
-            fall_capacitance : 0.003774;
-            clock : "false";
-            max_transition : 1.500000;
-            related_ground_pin : "VGND";
-            related_power_pin : "VPWR";
-        }
+    pg_pin ("VNB") {
+      pg_type : "pwell";
+      physical_connection : device_layer;
+      voltage_name : "VNB";
     }
+    pg_pin ("VPB") {
+      pg_type : "nwell";
+      physical_connection : device_layer;
+      voltage_name : "VPB";
+    }
+    pg_pin ("VPWR") {
+      pg_type : "primary_power";
+      related_bias_pin : "VPB";
+      voltage_name : "VPWR";
+    }
+    pin ("CLK") {
+      direction : "input";
+      capacitance : 0.002037;
+      rise_capacitance : 0.002037;
+      fall_capacitance : 0.002037;
+      clock : "true";
+      max_transition : 1.500000;
+      related_ground_pin : "VGND";
+      related_power_pin : "VPWR";
+    }
+    pin ("D") {
+      direction : "input";
+      capacitance : 0.001798;
+      rise_capacitance : 0.001798;
+      fall_capacitance : 0.001770;
+      clock : "false";
+      max_transition : 1.500000;
+      related_ground_pin : "VGND";
+      related_power_pin : "VPWR";
+    }
+    pin ("Q") {
+      direction : "output";
+      function : "IQ";
+      max_capacitance : 0.162974;
+      max_transition : 1.500000;
+      related_ground_pin : "VGND";
+      related_power_pin : "VPWR";
+      timing () {
+        related_pin : "CLK";
+        timing_sense : "non_unate";
+        timing_type : "rising_edge";
+        cell_rise ("del_1_7_7") {
+          index_1 ( \
+            "0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0005000, 0.0013117, 0.0034410, 0.0090270, 0.0236811, 0.0621241, 0.1629740" \
+          );
+          values ( \
+            "0.270582, 0.277829, 0.295051, 0.337663, 0.446995, 0.730841, 1.473399", \
+            "0.275359, 0.282603, 0.299817, 0.342419, 0.451741, 0.735583, 1.478139", \
+            "0.286415, 0.293656, 0.310867, 0.353464, 0.462759, 0.746587, 1.489138", \
+            "0.311685, 0.318918, 0.336110, 0.378689, 0.487996, 0.771774, 1.514304", \
+            "0.357600, 0.364826, 0.382008, 0.424581, 0.534089, 0.818311, 1.560783", \
+            "0.420307, 0.427535, 0.444713, 0.487268, 0.596678, 0.880775, 1.623247", \
+            "0.492379, 0.499615, 0.516794, 0.559321, 0.668677, 0.952751, 1.695224" \
+          );
+        }
+        cell_fall ("del_1_7_7") {
+          index_1 ( \
+            "0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0005000, 0.0013117, 0.0034410, 0.0090270, 0.0236811, 0.0621241, 0.1629740" \
+          );
+          values ( \
+            "0.285231, 0.290671, 0.302024, 0.324929, 0.374841, 0.498768, 0.822653", \
+            "0.290076, 0.295488, 0.306791, 0.329646, 0.379535, 0.503461, 0.827345", \
+            "0.301191, 0.306563, 0.317800, 0.340591, 0.390438, 0.514357, 0.838240", \
+            "0.326348, 0.331683, 0.342839, 0.365555, 0.415471, 0.539361, 0.863233", \
+            "0.371167, 0.376476, 0.387594, 0.410264, 0.460406, 0.584855, 0.908709", \
+            "0.431307, 0.436629, 0.447761, 0.470451, 0.520612, 0.645157, 0.968997", \
+            "0.498650, 0.503981, 0.515126, 0.537817, 0.587950, 0.712330, 1.036171" \
+          );
+        }
+        rise_transition ("del_1_7_7") {
+          index_1 ( \
+            "0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0005000, 0.0013117, 0.0034410, 0.0090270, 0.0236811, 0.0621241, 0.1629740" \
+          );
+          values ( \
+            "0.025264, 0.032868, 0.053626, 0.110893, 0.264073, 0.666965, 1.724632", \
+            "0.025280, 0.032884, 0.053629, 0.110899, 0.264073, 0.666967, 1.724629", \
+            "0.025274, 0.032887, 0.053650, 0.110934, 0.264089, 0.666963, 1.724629", \
+            "0.025281, 0.032887, 0.053664, 0.110913, 0.264119, 0.666973, 1.724625", \
+            "0.025287, 0.032889, 0.053668, 0.110932, 0.264107, 0.667102, 1.724646", \
+            "0.025324, 0.032927, 0.053675, 0.110923, 0.264195, 0.667071, 1.724636", \
+            "0.025417, 0.033004, 0.053724, 0.110971, 0.264193, 0.667110, 1.724655" \
+          );
+        }
+        fall_transition ("del_1_7_7") {
+          index_1 ( \
+            "0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0005000, 0.0013117, 0.0034410, 0.0090270, 0.0236811, 0.0621241, 0.1629740" \
+          );
+          values ( \
+            "0.018178, 0.021862, 0.030640, 0.052406, 0.110483, 0.270250, 0.695887", \
+            "0.018172, 0.021879, 0.030675, 0.052428, 0.110489, 0.270253, 0.695889", \
+            "0.018173, 0.021891, 0.030724, 0.052555, 0.110532, 0.270264, 0.695894", \
+            "0.018174, 0.021885, 0.030699, 0.052615, 0.110644, 0.270346, 0.695923", \
+            "0.018163, 0.021885, 0.030682, 0.052604, 0.110775, 0.270437, 0.696034", \
+            "0.018169, 0.021893, 0.030727, 0.052590, 0.110826, 0.270481, 0.696034", \
+            "0.018174, 0.021892, 0.030736, 0.052531, 0.110774, 0.270494, 0.696029" \
+          );
+        }
+        ocv_sigma_cell_rise ("lvf_slice_4x4") {
+          sigma_type : "early";
+          index_1 ( \
+            "0.0100000, 0.1224740, 0.6507430, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0005000, 0.0090270, 0.0621241, 0.1629740" \
+          );
+          values ( \
+            "0.006316, 0.006807, 0.013901, 0.031774", \
+            "0.009190, 0.009652, 0.015468, 0.032009", \
+            "0.036449, 0.036958, 0.040795, 0.049781", \
+            "0.077015, 0.077525, 0.081135, 0.089160" \
+          );
+        }
+        ocv_sigma_cell_rise ("lvf_slice_4x4") {
+          sigma_type : "late";
+          index_1 ( \
+            "0.0100000, 0.1224740, 0.6507430, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0005000, 0.0090270, 0.0621241, 0.1629740" \
+          );
+          values ( \
+            "0.009785, 0.009892, 0.015097, 0.032063", \
+            "0.011876, 0.011801, 0.016206, 0.032785", \
+            "0.036614, 0.036015, 0.034543, 0.042470", \
+            "0.077732, 0.077027, 0.073528, 0.072708" \
+          );
+        }
+        ocv_std_dev_cell_rise ("lvf_slice_4x4") {
+          index_1 ( \
+            "0.0100000, 0.1224740, 0.6507430, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0005000, 0.0090270, 0.0621241, 0.1629740" \
+          );
+          values ( \
+            "0.008024, 0.008331, 0.014499, 0.031916", \
+            "0.010519, 0.010719, 0.015838, 0.032396", \
+            "0.036530, 0.036487, 0.037655, 0.046101", \
+            "0.077370, 0.077274, 0.077326, 0.080883" \
+          );
+        }
+        ocv_mean_shift_cell_rise ("lvf_slice_4x4") {
+          index_1 ( \
+            "0.0100000, 0.1224740, 0.6507430, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0005000, 0.0090270, 0.0621241, 0.1629740" \
+          );
+          values ( \
+            "0.000189, 0.000373, 0.001517, 0.003677", \
+            "-0.000227, -0.000029, 0.001158, 0.003316", \
+            "-0.002505, -0.002325, -0.001098, 0.001077", \
+            "-0.005252, -0.005069, -0.003856, -0.001681" \
+          );
+        }
+        ocv_skewness_cell_rise ("lvf_slice_4x4") {
+          index_1 ( \
+            "0.0100000, 0.1224740, 0.6507430, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0005000, 0.0090270, 0.0621241, 0.1629740" \
+          );
+          values ( \
+            "0.472216, 0.384998, 0.014315, -0.076258", \
+            "0.304379, 0.227887, -0.002391, -0.049813", \
+            "0.056493, 0.018716, -0.165093, -0.196191", \
+            "0.061342, 0.041954, -0.073281, -0.213566" \
+          );
+        }
+        ocv_sigma_cell_fall ("lvf_slice_4x4") {
+          sigma_type : "early";
+          index_1 ( \
+            "0.0100000, 0.1224740, 0.6507430, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0005000, 0.0090270, 0.0621241, 0.1629740" \
+          );
+          values ( \
+            "0.006469, 0.006992, 0.011445, 0.022902", \
+            "0.009586, 0.009956, 0.013609, 0.024132", \
+            "0.036908, 0.037072, 0.038792, 0.044415", \
+            "0.077138, 0.077255, 0.078434, 0.082237" \
+          );
+        }
+        ocv_sigma_cell_fall ("lvf_slice_4x4") {
+          sigma_type : "late";
+          index_1 ( \
+            "0.0100000, 0.1224740, 0.6507430, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0005000, 0.0090270, 0.0621241, 0.1629740" \
+          );
+          values ( \
+            "0.007266, 0.007637, 0.013152, 0.027076", \
+            "0.009718, 0.009998, 0.014686, 0.027997", \
+            "0.035217, 0.035314, 0.036976, 0.044226", \
+            "0.076014, 0.076071, 0.076948, 0.080731" \
+          );
+        }
+        ocv_std_dev_cell_fall ("lvf_slice_4x4") {
+          index_1 ( \
+            "0.0100000, 0.1224740, 0.6507430, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0005000, 0.0090270, 0.0621241, 0.1629740" \
+          );
+          values ( \
+            "0.006863, 0.007310, 0.012291, 0.024971", \
+            "0.009650, 0.009976, 0.014142, 0.026048", \
+            "0.036063, 0.036193, 0.037884, 0.044319", \
+            "0.076574, 0.076662, 0.077690, 0.081483" \
+          );
+        }
+        ocv_mean_shift_cell_fall ("lvf_slice_4x4") {
+          index_1 ( \
+            "0.0100000, 0.1224740, 0.6507430, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0005000, 0.0090270, 0.0621241, 0.1629740" \
+          );
+          values ( \
+            "-0.000828, -0.000901, -0.001043, -0.001351", \
+            "-0.001222, -0.001289, -0.001391, -0.001696", \
+            "-0.003464, -0.003531, -0.003633, -0.003934", \
+            "-0.006224, -0.006287, -0.006283, -0.006588" \
+          );
+        }
+        ocv_skewness_cell_fall ("lvf_slice_4x4") {
+          index_1 ( \
+            "0.0100000, 0.1224740, 0.6507430, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0005000, 0.0090270, 0.0621241, 0.1629740" \
+          );
+          values ( \
+            "0.221383, 0.191915, 0.220269, 0.229054", \
+            "0.110346, 0.101666, 0.159564, 0.216094", \
+            "0.019287, 0.018540, 0.018006, 0.061772", \
+            "0.044456, 0.044145, 0.039131, 0.039848" \
+          );
+        }
+        ocv_sigma_rise_transition ("lvf_slice_4x4") {
+          sigma_type : "early";
+          index_1 ( \
+            "0.0100000, 0.1224740, 0.6507430, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0005000, 0.0090270, 0.0621241, 0.1629740" \
+          );
+          values ( \
+            "0.000387, 0.002626, 0.016285, 0.042198", \
+            "0.000390, 0.002617, 0.016279, 0.042195", \
+            "0.000387, 0.002616, 0.016289, 0.042197", \
+            "0.000378, 0.002626, 0.016302, 0.042203" \
+          );
+        }
+        ocv_sigma_rise_transition ("lvf_slice_4x4") {
+          sigma_type : "late";
+          index_1 ( \
+            "0.0100000, 0.1224740, 0.6507430, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0005000, 0.0090270, 0.0621241, 0.1629740" \
+          );
+          values ( \
+            "0.000414, 0.002543, 0.015774, 0.040873", \
+            "0.000411, 0.002548, 0.015776, 0.040875", \
+            "0.000408, 0.002550, 0.015770, 0.040871", \
+            "0.000403, 0.002538, 0.015758, 0.040867" \
+          );
+        }
+        ocv_std_dev_rise_transition ("lvf_slice_4x4") {
+          index_1 ( \
+            "0.0100000, 0.1224740, 0.6507430, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0005000, 0.0090270, 0.0621241, 0.1629740" \
+          );
+          values ( \
+            "0.000400, 0.002584, 0.016026, 0.041527", \
+            "0.000401, 0.002582, 0.016024, 0.041526", \
+            "0.000398, 0.002582, 0.016026, 0.041526", \
+            "0.000391, 0.002582, 0.016026, 0.041527" \
+          );
+        }
+        ocv_mean_shift_rise_transition ("lvf_slice_4x4") {
+          index_1 ( \
+            "0.0100000, 0.1224740, 0.6507430, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0005000, 0.0090270, 0.0621241, 0.1629740" \
+          );
+          values ( \
+            "0.000068, 0.000303, 0.001848, 0.004786", \
+            "0.000062, 0.000325, 0.001864, 0.004790", \
+            "0.000063, 0.000322, 0.001846, 0.004794", \
+            "0.000059, 0.000296, 0.001795, 0.004775" \
+          );
+        }
+        ocv_skewness_rise_transition ("lvf_slice_4x4") {
+          index_1 ( \
+            "0.0100000, 0.1224740, 0.6507430, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0005000, 0.0090270, 0.0621241, 0.1629740" \
+          );
+          values ( \
+            "-0.051843, -0.123899, -0.122432, -0.122406", \
+            "-0.057995, -0.124642, -0.122625, -0.122338", \
+            "-0.059489, -0.122138, -0.122859, -0.122578", \
+            "-0.041756, -0.124227, -0.122277, -0.122520" \
+          );
+        }
+        ocv_sigma_fall_transition ("lvf_slice_4x4") {
+          sigma_type : "early";
+          index_1 ( \
+            "0.0100000, 0.1224740, 0.6507430, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0005000, 0.0090270, 0.0621241, 0.1629740" \
+          );
+          values ( \
+            "0.000362, 0.001524, 0.010528, 0.027348", \
+            "0.000356, 0.001524, 0.010528, 0.027350", \
+            "0.000353, 0.001516, 0.010491, 0.027359", \
+            "0.000351, 0.001501, 0.010512, 0.027350" \
+          );
+        }
+        ocv_sigma_fall_transition ("lvf_slice_4x4") {
+          sigma_type : "late";
+          index_1 ( \
+            "0.0100000, 0.1224740, 0.6507430, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0005000, 0.0090270, 0.0621241, 0.1629740" \
+          );
+          values ( \
+            "0.000321, 0.001804, 0.012211, 0.031661", \
+            "0.000317, 0.001780, 0.012203, 0.031658", \
+            "0.000319, 0.001787, 0.012226, 0.031638", \
+            "0.000320, 0.001801, 0.012185, 0.031647" \
+          );
+        }
+        ocv_std_dev_fall_transition ("lvf_slice_4x4") {
+          index_1 ( \
+            "0.0100000, 0.1224740, 0.6507430, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0005000, 0.0090270, 0.0621241, 0.1629740" \
+          );
+          values ( \
+            "0.000342, 0.001663, 0.011364, 0.029491", \
+            "0.000337, 0.001651, 0.011360, 0.029491", \
+            "0.000336, 0.001650, 0.011354, 0.029485", \
+            "0.000335, 0.001650, 0.011344, 0.029485" \
+          );
+        }
+        ocv_mean_shift_fall_transition ("lvf_slice_4x4") {
+          index_1 ( \
+            "0.0100000, 0.1224740, 0.6507430, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0005000, 0.0090270, 0.0621241, 0.1629740" \
+          );
+          values ( \
+            "-0.000109, -0.000053, -0.000249, -0.000658", \
+            "-0.000105, -0.000093, -0.000272, -0.000664", \
+            "-0.000093, -0.000070, -0.000193, -0.000689", \
+            "-0.000086, -0.000005, -0.000213, -0.000683" \
+          );
+        }
+        ocv_skewness_fall_transition ("lvf_slice_4x4") {
+          index_1 ( \
+            "0.0100000, 0.1224740, 0.6507430, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0005000, 0.0090270, 0.0621241, 0.1629740" \
+          );
+          values ( \
+            "0.105161, 0.213546, 0.183216, 0.181471", \
+            "0.103504, 0.217257, 0.184054, 0.181430", \
+            "0.094828, 0.216649, 0.184856, 0.180978", \
+            "0.088239, 0.206962, 0.180154, 0.181517" \
+          );
+        }
+      }
+    }
+    pin ("SCD") {
+      direction : "input";
+      capacitance : 0.001689;
+      rise_capacitance : 0.001689;
+      fall_capacitance : 0.001677;
+      clock : "false";
+      max_transition : 1.500000;
+      related_ground_pin : "VGND";
+      related_power_pin : "VPWR";
+    }
+    pin ("SCE") {
+      direction : "input";
+      capacitance : 0.003774;
+      rise_capacitance : 0.003739;
+      fall_capacitance : 0.003774;
+      clock : "false";
+      max_transition : 1.500000;
+      related_ground_pin : "VGND";
+      related_power_pin : "VPWR";
+    }
+  }
 }
