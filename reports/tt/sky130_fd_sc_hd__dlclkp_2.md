@@ -1,6 +1,6 @@
 # sky130_fd_sc_hd__dlclkp_2 at tt: clock to output moments
 
-Made by `make library` from 200 reference samples (seeds 1 to 200), 0 failed.
+Made by `make views` from 200 reference samples (seeds 1 to 200), 0 failed.
 Nominal values come from the `tt` section and samples from `tt_mm` of the kit's combined model library.
 Times are in ps. Skewness is G1.
 
