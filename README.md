@@ -107,7 +107,7 @@ Kit median error from `signoff run` (jetskew, PASS): 4.2683 % (at most 10), the 
 | figure | value | run |
 |---|---|---|
 | sign-off | SIGNOFF PASS (lock, liberty, rebuilt, reference, logic, arcs, faults) on the merged library and on the six per-cell files | `make test`, 8 workers, 8 min 23 s, 2026-12-22 |
-| `.ci/run` on two cores | 13 min 7 s, green, 261 tests, both sign-off runs SIGNOFF PASS (lock N/A in the clone), with the Python packages already installed; afterwards the four reports not run again this time differed from the clone's only in naming `make views` where `make library` had written them, which this commit mends | clean clone, empty HOME, `taskset -c 0,1`, 2026-12-22 |
+| `.ci/run` on two cores | 13 min 7 s, green, 261 tests, both sign-off runs SIGNOFF PASS (lock N/A in the clone), with the Python packages already installed | clean clone, empty HOME, `taskset -c 0,1`, 2026-12-22 |
 | one deck per point against one deck per sample | 3.95 times the core-seconds (332.5 s against 84.2 s), values equal | `make bench`, dfxtp_4, 5 samples of 13 points, 2026-12-22, 8 workers |
 | dlxtp_1 reference set, 200 samples of 20 points | 10 min 47 s on 6 workers, 3640 core-seconds | `make library CELLS=sky130_fd_sc_hd__dlxtp_1 WORKERS=6`, 2026-12-22 |
 | sdfxtp_1 reference set, 200 samples of 20 points in both select states | 22 min 1 s on 6 workers, 7385 core-seconds | `make library CELLS=sky130_fd_sc_hd__sdfxtp_1 WORKERS=6`, 2026-12-22 |
