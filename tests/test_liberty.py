@@ -43,11 +43,8 @@ def moment_inputs(cell, kit):
 
 
 def write(testbench, nominal, reference, moment_list, folder):
-    samples = decks.load_config("samples.toml")
-    capacitances = cli.capacitances(nominal, testbench)
-    text = liberty.cell_library(testbench, "tt", nominal, moment_list, capacitances,
-                                liberty.slice_shapes(decks.load_config("cells.toml"), samples),
-                                liberty.provenance(testbench.cell, "tt", reference))
+    text, capacitances = cli.cell_liberty(testbench, "tt", decks.load_config("samples.toml"), nominal, reference,
+                                          moment_list)
     path = Path(folder) / f"{testbench.cell}.lib"
     path.write_text(text)
     return Written(testbench, nominal, reference, moment_list, capacitances, text, path)

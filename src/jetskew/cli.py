@@ -125,10 +125,7 @@ def write_views(cell, corner, testbench, samples, nominal, reference, run_name, 
             table.excluded[row["point"]] = (f"LVF {row['figure']} between points {row['error_ps']:+.2f} ps "
                                             f"({row['error_pct']:+.1f}%), bound {row['bound_ps']:.2f} ps")
 
-    shapes = liberty.slice_shapes(decks.load_config("cells.toml"), samples)
-    pin_capacitances = capacitances(nominal, testbench)
-    library = liberty.cell_library(testbench, corner, nominal, moment_list, pin_capacitances, shapes,
-                                   liberty.provenance(cell, corner, reference))
+    library, pin_capacitances = cell_liberty(testbench, corner, samples, nominal, reference, moment_list)
     problems = liberty.readback_problems(library, testbench, nominal, moment_list, pin_capacitances)
     if problems:
         raise liberty.ReadbackError(f"{cell}: the written Liberty does not read back: {'; '.join(problems[:5])}")
@@ -143,12 +140,21 @@ def write_views(cell, corner, testbench, samples, nominal, reference, run_name, 
 
     from .report import cell_report
 
-    report = cell_report(cell, corner, moments, off_grid, reference, moment_list, capacitances(nominal, testbench), run_name,
+    report = cell_report(cell, corner, moments, off_grid, reference, moment_list, pin_capacitances, run_name,
                          states=state_lines(testbench, nominal, choice), lvf_errors=lvf_errors)
     report_path = decks.ROOT / "reports" / corner / f"{cell}.md"
     report_path.parent.mkdir(parents=True, exist_ok=True)
     report_path.write_text(report)
     return moment_list, off_grid
+
+
+def cell_liberty(testbench, corner, samples, nominal, reference, moment_list):
+    """The cell's library text and the pin capacitances written into it."""
+    pin_capacitances = capacitances(nominal, testbench)
+    shapes = liberty.slice_shapes(decks.load_config("cells.toml"), samples)
+    text = liberty.cell_library(testbench, corner, nominal, moment_list, pin_capacitances, shapes,
+                                liberty.provenance(testbench.cell, corner, reference))
+    return text, pin_capacitances
 
 
 def state_lines(testbench, nominal, choice):

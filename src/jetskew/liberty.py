@@ -26,6 +26,10 @@ class MergeError(Exception):
     pass
 
 
+class LibraryTextError(ValueError):
+    pass
+
+
 class ReadbackError(Exception):
     pass
 
@@ -304,14 +308,22 @@ def readback_problems(text, testbench, nominal, moment_tables, capacitances):
 
 # Merge
 
+def parse_library(text, where="the library"):
+    """A library group read by liberty-parser. Text that does not parse, or holds another group, raises LibraryTextError."""
+    try:
+        library = parse_liberty(text)
+    except LibertyParserError as error:
+        raise LibraryTextError(f"{where} does not parse: {str(error)[:200]}") from None
+    if library.group_name != "library":
+        raise LibraryTextError(f"{where} holds a {library.group_name} group, not a library")
+    return library
+
+
 def read_library(path):
     try:
-        library = parse_liberty(Path(path).read_text())
-    except LibertyParserError as error:
-        raise MergeError(f"{path} does not parse: {str(error)[:200]}") from None
-    if library.group_name != "library":
-        raise MergeError(f"{path} holds a {library.group_name} group, not a library")
-    return library
+        return parse_library(Path(path).read_text(), str(path))
+    except LibraryTextError as error:
+        raise MergeError(str(error)) from None
 
 
 def header_of(library):

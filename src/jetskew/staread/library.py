@@ -4,8 +4,9 @@ import copy
 import re
 from typing import NamedTuple
 
-from liberty.parser import LibertyParserError, parse_liberty
 from liberty.types import EscapedString, Group
+
+from ..liberty import LibraryTextError, parse_library
 
 DELAY_TYPES = {"rising_edge", "falling_edge", "combinational", "combinational_rise", "combinational_fall",
                "clear", "preset"}
@@ -26,12 +27,9 @@ class ParseError(StaReadError):
 
 def read(text):
     try:
-        library = parse_liberty(text)
-    except LibertyParserError as error:
-        raise ParseError(f"liberty-parser cannot read the library: {error}") from error
-    if library.group_name != "library":
-        raise ParseError(f"the top group is {library.group_name}, not library")
-    return library
+        return parse_library(text)
+    except LibraryTextError as error:
+        raise ParseError(str(error)) from None
 
 
 def write(library):
