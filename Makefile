@@ -6,7 +6,7 @@ CORNER ?= tt
 WORKERS ?=
 JETSKEW = $(PYTHON) -m jetskew.cli --cells $(CELLS) --corner $(CORNER) $(if $(WORKERS),--workers $(WORKERS))
 
-.PHONY: library merge views resim staread unit test signoff bench extract figures
+.PHONY: library merge views resim staread unit test signoff bench fitbench training extract figures
 
 extract:
 	signoff extract signoff/jetskew.toml
@@ -21,6 +21,10 @@ views: extract
 
 merge:
 	$(JETSKEW) merge
+
+# the fit's sensitivity decks and training set, resumed from data/
+training: extract
+	$(JETSKEW) training
 
 resim: extract
 	$(JETSKEW) resim
@@ -42,6 +46,10 @@ test: unit resim views staread signoff
 
 bench: extract
 	$(JETSKEW) bench --samples 5
+
+# core-seconds of the fit's sets against the reference set's, four decks of each kind in one run
+fitbench: extract
+	$(JETSKEW) fitbench --samples 4
 
 # the README's table of figures, after make test
 figures:

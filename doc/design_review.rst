@@ -16,7 +16,7 @@ The plan was reviewed before design work against the requirements. The findings 
      - The fit gate judged the noise of a 200-sample direct estimate. CLK to Q on dfxtp_4 has a std dev of 73 to 75 ps at 1.5 ns clock transition (``reports/tt/sky130_fd_sc_hd__dfxtp_4.md``), so the standard error of the direct mean is about 5 ps against a 1 ps bound.
      - high
      - The gate is paired: the fit is evaluated at each reference sample's own z vector, which the reference set stores beside its values.
-     - Not built yet: the fit (use case 2), ``scope:check:fit``.
+     - ``fitcheck.fit_cell`` in ``make views`` on the committed sets, at every slice point with position 3 or 5 in either axis and the four unseen points; the "Paired gate" table of each ``reports/tt/<cell>.md``. The constraint fit is not built yet (``scope:check:fit:constraints``).
    * - R2
      - A fixed bisection bracket of nominal plus and minus 200 ps covers only 2 to 3 sigma of setup at 1.5 ns related transition.
      - high
@@ -61,7 +61,7 @@ The plan was reviewed before design work against the requirements. The findings 
 Second review
 -------------
 
-A second reading of the plan, with no simulation, found six more cases. They are numbered S1 to S6 as in that review. Cases S1, S2, S5 and S6 concern parts that are not built yet, so their rule is written into the part's row in ``signoff/pending`` and is taken up when the part is built.
+A second reading of the plan, with no simulation, found six more cases. They are numbered S1 to S6 as in that review. Cases S1 and S2 concern parts that are not built yet, so their rule is written into the part's row in ``signoff/pending`` and is taken up when the part is built. S5 and S6 came with the fit.
 
 .. list-table::
    :header-rows: 1
@@ -90,8 +90,30 @@ A second reading of the plan, with no simulation, found six more cases. They are
    * - S5
      - Three training transitions (indices 0, 3 and 6) cannot interpolate a sensitivity that follows the square root of slew within 1 ps at 0.65 ns.
      - Before the training runs, the interpolation is tried on nominal sensitivities over the full grid, and training transitions are added until it holds.
-     - Not built yet: ``scope:check:fit`` carries the rule.
+     - Covered by what covers T2 below: the pre-check ran on all six cells. Added training transitions do not make it hold, so the fit interpolates only its corrections to each point's simulated sensitivities.
    * - S6
      - The 20,000-draw predictions had no acceptance limit, so a draw generator that scaled z by 1.2 would pass.
-     - The paired gate stays. The 20,000-draw mean, std dev and skewness are also compared with the exact moments of the fitted quadratic for independent standard normal z, within the sampling error of 20,000 draws.
-     - Not built yet: ``scope:check:fit`` carries the rule.
+     - The paired gate stays. The 20,000-draw mean, std dev and skewness are also compared with the exact moments of the fitted quadratic for independent standard normal z, within a quarter of the paired gate's bound (T1 below).
+     - The draws gate in ``fitcheck.fit_cell`` at every grid and unseen point, in ``make views``; ``tests/test_fit.py::test_draws_scaled_by_a_fifth_fail_the_draws_check`` applies ``tests/cases/draws_scaled.patch`` (z scaled by 1.2) to a copy, where the check fails on the std dev.
+
+Review of the fit plan
+----------------------
+
+The plan for the sensitivity fit was read again once clock to output had landed on all six cells. Findings T1 and T2 of that review come from fits on the committed reference tables and are numbered as there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - No.
+     - Case
+     - Fix
+     - Covered by
+   * - T1
+     - Cutting the fit to the parameters that carry 99% of the linear variance left a residual of about 7 ps at dfxtp_4 g63 (std dev 72.9 ps), and 15 of 40 random splits of the reference set (fit on 60, paired check on 140) missed 1 ps at that point. 20,000 plain random draws added 0.5 ps more.
+     - Every linear term is kept, with the squares and cross products of the two or three leading parameters. The draws are a Latin hypercube (seed 50001) and are held to the fitted quadratic's exact moments within a quarter of the bound. As built, the fit also regresses only what the one-sigma linear sensitivities leave (T2), and the Latin hypercube is paired by rank (Iman and Conover), because without it the draws missed the quarter bound on the std dev at g66 of edfxtp_1 (+0.38 ps) and dlclkp_2 (-0.25 ps).
+     - ``tests/test_fit_data.py::test_split_of_the_reference_set``: 20 fixed splits (numpy seeds 0 to 19) at dfxtp_4 g63, delay and slew, rise and fall, each a test case; 0 of the 80 miss, the worst errors are 0.18 ps of mean shift, 0.21 ps of std dev and 0.04 of skewness (``pytest -s``, 2026-12-23). The draws gate as for S6; ``tests/test_fit.py`` also holds the pairing to a case where the plain Latin hypercube misses. The draws gate as for S6.
+   * - T2
+     - Interpolated sensitivities could not be held to 1% of the simulated ones, because some change sign across the grid (dlclkp_2 CLK to GCLK fall, ``x9`` threshold).
+     - The pre-check compares the std dev and mean computed from interpolated and simulated sensitivities within a fifth of the gate's bound (0.2 ps), at every point outside training. Positions 3 and 5 stay out of training.
+     - ``sensitivity.precheck`` in ``make views`` on the committed one-sigma decks of all six cells, worst point per arc in each ``reports/tt/<cell>.md``. It misses at 377 of 2072 comparisons (worst -1.06 ps of std dev, dlclkp_2 delay rise at g53), and added training points cannot close it: on dfxtp_4 with every grid position of both axes trained, the unseen points still miss by 0.39 ps. So the fit regresses, and interpolates, only what each point's simulated linear sensitivities leave, and the misses stand in ``signoff/pending`` as ``scope:fit:precheck:<cell>``. ``tests/test_fit_data.py`` checks the sign change on dlclkp_2 (``x9`` at load position 0: +0.20, -1.35 and -8.65 ps per sigma at transition positions 3, 5 and 6) and that the pre-check judges it in ps; that the dlclkp_2 fall pre-check passes is a listed miss (``xfail``).

@@ -75,7 +75,7 @@ def test_reported_mean_is_nominal_plus_shift():
     frame = table.frame.assign(arc="clk_q", quantity="delay", edge="rise")
     report = cell_report("cell", "tt", frame, pd.DataFrame(), pd.DataFrame({"seed": [1, 2, 3], "failures": ""}),
                          [table], {}, "test")
-    assert "| 45.00 | 51.00 | 6.00 |" in report
+    assert "| 45.00 | 51.00 | 6.00 ± " in report
 
 
 # sign of skewness and shift

@@ -9,13 +9,15 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from . import dataset, decks, gates, liberty, runner, tables
-from .kit import load_kit
+from . import dataset, decks, fitcheck, gates, liberty, runner, tables
+from .kit import load_kit, mismatch_sigma
 from .moments import histogram
 
 DEFAULT_CELLS = ["sky130_fd_sc_hd__dfxtp_4", "sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__sdfxtp_1",
                  "sky130_fd_sc_hd__edfxtp_1", "sky130_fd_sc_hd__dlxtp_1", "sky130_fd_sc_hd__dlclkp_2"]
 BUILD = decks.ROOT / "build"
+# the one cell whose fitted grid is committed as a short report
+FIT_SAMPLE_CELL = "sky130_fd_sc_hd__dfxtp_4"
 
 
 class GateFailure(Exception):
@@ -89,8 +91,37 @@ def moment_tables(testbench, samples, nominal, reference):
             for quantity in tables.QUANTITIES for edge in tables.EDGES]
 
 
+def write_fit(cell, corner, testbench, samples, nominal, reference, run_name):
+    """The sensitivity fit from the committed training and sensitivity sets, and its tables under build/fit/."""
+    training = dataset.read_frame(dataset.data_path(corner, "training", cell))
+    sensitivity = dataset.read_frame(dataset.data_path(corner, "sensitivity", cell))
+    cell_fit = fitcheck.fit_cell(testbench, samples, nominal, training, reference, sensitivity)
+    folder = BUILD / "fit" / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    fitcheck.written_table(cell_fit).to_csv(folder / f"{cell}.csv", index=False, float_format="%.6g")
+    for name in ("sizing", "paired", "draws", "precheck"):
+        getattr(cell_fit, name).to_csv(folder / f"{cell}.{name}.csv", index=False, float_format="%.6g")
+    tgrid = decks.training_grid(testbench, samples)
+    seeds = decks.set_seeds(samples, "training")
+    run = (f"Made by `{run_name}` from training seeds {seeds[0]} to {seeds[-1]} at {len(tgrid.transitions)} by "
+           f"{len(tgrid.loads)} training points (transitions {', '.join(f'{v:g}' for v in tgrid.transitions)} ns; "
+           f"loads {', '.join(f'{v:g}' for v in tgrid.loads)} pF), {len(sensitivity)} one-sigma sensitivity decks, "
+           f"{samples['fit']['interpolation']} interpolation of the fitted coefficients (anchor {samples['fit']['anchor']}), and "
+           f"{samples['fit']['draws']:,} Latin hypercube draws (seed {samples['fit']['numpy_seed']}). Times in ps.")
+    from .report import fit_grid_report
+
+    text = fit_grid_report(cell, corner, fitcheck.written_table(cell_fit), run)
+    (folder / f"{cell}.md").write_text(text)
+    if cell == FIT_SAMPLE_CELL:
+        sample = decks.ROOT / "reports" / corner / f"{cell}.fit.md"
+        sample.parent.mkdir(parents=True, exist_ok=True)
+        sample.write_text(text)
+    return cell_fit, run
+
+
 def write_views(cell, corner, testbench, samples, nominal, reference, run_name, committed_sample=False):
     """Moments, histograms, report and the cell's Liberty file."""
+    cell_fit, fit_run = write_fit(cell, corner, testbench, samples, nominal, reference, run_name)
     nominal, reference, choice = tables.compose_slowest(nominal, reference, testbench.arc, testbench.arcs)
     moment_list = moment_tables(testbench, samples, nominal, reference)
     frames = []
@@ -141,11 +172,12 @@ def write_views(cell, corner, testbench, samples, nominal, reference, run_name, 
     from .report import cell_report
 
     report = cell_report(cell, corner, moments, off_grid, reference, moment_list, pin_capacitances, run_name,
-                         states=state_lines(testbench, nominal, choice), lvf_errors=lvf_errors)
+                         states=state_lines(testbench, nominal, choice), lvf_errors=lvf_errors,
+                         cell_fit=cell_fit, fit_run=fit_run)
     report_path = decks.ROOT / "reports" / corner / f"{cell}.md"
     report_path.parent.mkdir(parents=True, exist_ok=True)
     report_path.write_text(report)
-    return moment_list, off_grid
+    return moment_list, off_grid, cell_fit
 
 
 def cell_liberty(testbench, corner, samples, nominal, reference, moment_list):
@@ -176,9 +208,9 @@ def state_lines(testbench, nominal, choice):
     return lines
 
 
-def check_gates(cell, off_grid, moment_list, reference):
+def check_gates(cell, off_grid, moment_list, reference, cell_fit):
     """The off-grid gate fails the run. Exclusions must stand in signoff/pending."""
-    problems = []
+    problems = fitcheck.fit_problems(cell, cell_fit, pending_keys())
     misses = off_grid[~off_grid["pass"]]
     for row in misses.itertuples():
         problems.append(f"{cell} off-grid {row.quantity} {row.edge} at {row.point}: "
@@ -220,12 +252,63 @@ def command_library(arguments):
         if fresh is not None:
             dataset.write_frame(dataset.merge_samples(committed, fresh), path)
         reference = dataset.read_frame(path)
-        moment_list, off_grid = write_views(cell, arguments.corner, testbench, samples, nominal, reference,
-                                            arguments.run_name, committed_sample=True)
-        failures += check_gates(cell, off_grid, moment_list, reference)
+        run_fit_sets(testbench, readback, samples, arguments)
+        moment_list, off_grid, cell_fit = write_views(cell, arguments.corner, testbench, samples, nominal, reference,
+                                                      arguments.run_name, committed_sample=True)
+        failures += check_gates(cell, off_grid, moment_list, reference, cell_fit)
     if command_merge(arguments):
         failures.append("the merged library was not written")
     return finish(failures)
+
+
+def run_sensitivity(testbench, nominal_readback, samples, arguments, committed=None):
+    """The sensitivity decks whose committed row is missing or was made by another deck."""
+    constants = testbench.kit["mismatch_constants"]
+
+    def sigma(device, parameter):
+        return mismatch_sigma(decks.READBACK[device.model][0], parameter, device.width, device.length, constants)
+
+    wanted = decks.sensitivity_decks(testbench, samples, nominal_readback, sigma)
+    if committed is not None:
+        hashes = dict(zip(committed["deck"], committed["deck_hash"]))
+        wanted = [d for d in wanted if hashes.get(d.name) != runner.cache_key(d.text)]
+    if not wanted:
+        return None
+    results = runner.run_decks(wanted, executor_for(arguments), arguments.workers)
+    failed = [r["name"] for r in results if r["failures"]]
+    if failed:
+        raise RuntimeError(f"{len(failed)} sensitivity decks failed, first {failed[0]}; kept in build/runs/failed/")
+    return dataset.sensitivity_frame(wanted, results, nominal_readback, testbench.devices, constants, testbench.vdd)
+
+
+def run_fit_sets(testbench, readback, samples, arguments, sets=("sensitivity", "training")):
+    """The sensitivity decks and the training set of one cell, resumed from the committed tables."""
+    cell, corner = testbench.cell, arguments.corner
+    for set_name in sets:
+        path = dataset.data_path(corner, set_name, cell)
+        committed = committed_or_none(path)
+        if set_name == "sensitivity":
+            fresh = run_sensitivity(testbench, readback, samples, arguments, committed)
+            if fresh is not None:
+                kept = committed[~committed["deck"].isin(fresh["deck"])] if committed is not None else None
+                frame = pd.concat([kept, fresh], ignore_index=True) if kept is not None else fresh
+                dataset.write_frame(frame.sort_values(["parameter", "offset"]).reset_index(drop=True), path)
+        else:
+            fresh = run_samples(testbench, samples, set_name, decks.set_seeds(samples, set_name), readback,
+                                arguments, committed)
+            if fresh is not None:
+                dataset.write_frame(dataset.merge_samples(committed, fresh), path)
+        print(f"{cell}: {set_name} {'written' if fresh is not None else 'unchanged'} in {path}")
+
+
+def command_training(arguments):
+    """Sensitivity decks and the training set of the fit."""
+    kit, samples = setup(arguments.cells, arguments.corner)
+    for cell in arguments.cells:
+        testbench = decks.testbench(cell, kit)
+        _, readback = run_nominal(testbench, samples, arguments)
+        run_fit_sets(testbench, readback, samples, arguments, arguments.sets)
+    return 0
 
 
 def command_resim(arguments):
@@ -242,13 +325,21 @@ def command_resim(arguments):
         reference = dataset.read_frame(dataset.data_path(arguments.corner, "reference", cell))
         problems += [f"{cell}: {p}" for p in gates.committed_hash_problems(testbench, samples, "reference", reference)]
 
-        seeds = samples["ci"]["reference_samples"]
-        subset = [decks.sample_deck(testbench, samples, "reference", seed) for seed in seeds]
-        forget(subset)
-        fresh = run_samples(testbench, samples, "reference", seeds, readback, arguments)
-        committed = dataset.read_frame(dataset.data_path(arguments.corner, "reference", cell))
-        problems += compare_samples(cell, committed, fresh, tolerance_ns)
-        print(f"{cell}: {len(nominal)} nominal values and {len(seeds)} reference samples simulated again")
+        training = dataset.read_frame(dataset.data_path(arguments.corner, "training", cell))
+        problems += [f"{cell}: {p}" for p in gates.committed_hash_problems(testbench, samples, "training", training)]
+        sensitivity = dataset.read_frame(dataset.data_path(arguments.corner, "sensitivity", cell))
+        problems += [f"{cell}: {p}" for p in gates.sensitivity_hash_problems(testbench, samples, readback, sensitivity)]
+
+        counts = []
+        for set_name, key in (("reference", "reference_samples"), ("training", "training_samples")):
+            seeds = samples["ci"][key]
+            subset = [decks.sample_deck(testbench, samples, set_name, seed) for seed in seeds]
+            forget(subset)
+            fresh = run_samples(testbench, samples, set_name, seeds, readback, arguments)
+            committed = dataset.read_frame(dataset.data_path(arguments.corner, set_name, cell))
+            problems += compare_samples(cell, committed, fresh, tolerance_ns, set_name)
+            counts.append(f"{len(seeds)} {set_name} samples")
+        print(f"{cell}: {len(nominal)} nominal values, {' and '.join(counts)} simulated again")
     return finish(problems)
 
 
@@ -266,16 +357,16 @@ def compare_nominal(cell, committed, fresh, tolerance_ns):
     return problems
 
 
-def compare_samples(cell, committed, fresh, tolerance_ns):
+def compare_samples(cell, committed, fresh, tolerance_ns, set_name="reference"):
     problems = []
     for row in fresh.to_dict("records"):
         match = committed[committed["seed"] == row["seed"]]
         if len(match) != 1:
-            problems.append(f"{cell}: reference seed {row['seed']} is not committed once")
+            problems.append(f"{cell}: {set_name} seed {row['seed']} is not committed once")
             continue
         old = match.iloc[0]
         if old["deck_hash"] != row["deck_hash"]:
-            problems.append(f"{cell}: reference seed {row['seed']} was committed from another deck")
+            problems.append(f"{cell}: {set_name} seed {row['seed']} was committed from another deck")
         for name, value in row.items():
             if name in ("seed", "deck_hash", "failures"):
                 continue
@@ -292,9 +383,9 @@ def command_views(arguments):
         testbench = decks.testbench(cell, kit)
         nominal, _ = run_nominal(testbench, samples, arguments)
         reference = dataset.read_frame(dataset.data_path(arguments.corner, "reference", cell))
-        moment_list, off_grid = write_views(cell, arguments.corner, testbench, samples, nominal, reference,
-                                            arguments.run_name)
-        failures += check_gates(cell, off_grid, moment_list, reference)
+        moment_list, off_grid, cell_fit = write_views(cell, arguments.corner, testbench, samples, nominal, reference,
+                                                      arguments.run_name)
+        failures += check_gates(cell, off_grid, moment_list, reference, cell_fit)
     if command_merge(arguments):
         failures.append("the merged library was not written")
     return finish(failures)
@@ -348,13 +439,53 @@ def command_bench(arguments):
     return 0
 
 
+def command_fitbench(arguments):
+    """Core-seconds of the fit's sets against the reference set's, from decks of each kind run in one pool."""
+    kit, samples = setup(arguments.cells[:1], arguments.corner)
+    testbench = decks.testbench(arguments.cells[0], kit)
+    _, readback = run_nominal(testbench, samples, arguments)
+    count = arguments.samples
+    constants = kit["mismatch_constants"]
+    every_sensitivity = decks.sensitivity_decks(
+        testbench, samples, readback,
+        lambda d, p: mismatch_sigma(decks.READBACK[d.model][0], p, d.width, d.length, constants))
+    kinds = {
+        "reference": ([decks.sample_deck(testbench, samples, "reference", s)
+                       for s in decks.set_seeds(samples, "reference")[:count]], len(decks.set_seeds(samples, "reference"))),
+        "training": ([decks.sample_deck(testbench, samples, "training", s)
+                      for s in decks.set_seeds(samples, "training")[:count]], len(decks.set_seeds(samples, "training"))),
+        # spread over the cell's transistors, up and down
+        "sensitivity": (every_sensitivity[:: max(1, len(every_sensitivity) // count)][:count], len(every_sensitivity)),
+    }
+    everything = [deck for chosen, _ in kinds.values() for deck in chosen]
+    forget(everything)
+    results = runner.run_decks(everything, workers=arguments.workers)
+    forget(everything)
+    failed = [r["name"] for r in results if r["failures"]]
+    if failed:
+        print(f"bench decks failed: {failed}")
+        return 1
+    seconds = {r["name"]: r["core_seconds"] for r in results}
+    estimate = {}
+    print(f"{arguments.cells[0]}: {count} decks of each kind in one pool of {arguments.workers or 'all'} workers")
+    for kind, (chosen, total) in kinds.items():
+        each = sum(seconds[d.name] for d in chosen) / len(chosen)
+        estimate[kind] = each * total
+        print(f"{kind}: {each:.1f} core-seconds per deck, {total} decks, {estimate[kind]:.0f} core-seconds for the set")
+    ratio = (estimate["training"] + estimate["sensitivity"]) / estimate["reference"]
+    print(f"ratio (training + sensitivity) / reference: {ratio:.2f}")
+    return 0
+
+
 def command_figures(arguments):
     """The README's table of figures, from the last views and sign-off runs."""
-    from .report import figures_table
+    from .report import figures_table, fit_figures_table
 
     frames = {cell: dataset.read_frame(dataset.data_path(arguments.corner, "reference", cell))
               for cell in arguments.cells}
     print(figures_table(arguments.cells, arguments.corner, BUILD, frames, BUILD / "signoff" / "jetskew" / "report.json"))
+    print()
+    print(fit_figures_table(arguments.cells, arguments.corner, BUILD))
     return 0
 
 
@@ -366,17 +497,21 @@ def finish(problems):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="jetskew")
-    parser.add_argument("command", choices=["library", "resim", "views", "merge", "bench", "figures"])
+    parser.add_argument("command", choices=["library", "resim", "views", "merge", "bench", "figures", "training",
+                                            "fitbench"])
     parser.add_argument("--cells", nargs="+", default=DEFAULT_CELLS)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--workers", type=int, default=None)
     parser.add_argument("--scheduler", default=None, help="tcp://HOST:PORT of a Dask scheduler")
     parser.add_argument("--samples", type=int, default=5, help="bench: samples to time")
     parser.add_argument("--run-name", default=None, help="names the run in the report")
+    parser.add_argument("--sets", nargs="+", default=["sensitivity", "training"], choices=["sensitivity", "training"],
+                        help="training: which of the fit's sets to run")
     arguments = parser.parse_args(argv)
     arguments.run_name = arguments.run_name or f"make {arguments.command}"
     command = {"library": command_library, "resim": command_resim, "views": command_views,
-               "merge": command_merge, "bench": command_bench, "figures": command_figures}[arguments.command]
+               "merge": command_merge, "bench": command_bench, "figures": command_figures,
+               "training": command_training, "fitbench": command_fitbench}[arguments.command]
     return command(arguments)
 
 

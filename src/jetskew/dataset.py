@@ -73,6 +73,24 @@ def sample_frame(results, nominal_readback, devices, constants, vdd):
     return frame
 
 
+def sensitivity_frame(decks, results, nominal_readback, devices, constants, vdd):
+    """One row per sensitivity deck: the offset parameter, its sign, the z read back after the offset, values."""
+    rows = []
+    for deck, result in zip(decks, results):
+        if result["failures"]:
+            raise RuntimeError(f"sensitivity deck {deck.name} failed: {result['failures']}")
+        z = z_values(result["readback"], nominal_readback, devices, constants)
+        moved = {k: v for k, v in z.items() if v != 0.0}
+        if set(moved) != {f"z:{deck.parameter}"}:
+            raise RuntimeError(f"sensitivity deck {deck.name} moved {sorted(moved)}, not {deck.parameter} alone")
+        row = {"parameter": deck.parameter, "offset": deck.offset, "z": moved[f"z:{deck.parameter}"],
+               "deck": deck.name, "deck_hash": result["hash"]}
+        for measure, value in result["values"].items():
+            row[column(measure)] = to_library_units(measure, value, vdd)
+        rows.append(row)
+    return pd.DataFrame(rows)
+
+
 def write_frame(frame, path):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)

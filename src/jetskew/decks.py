@@ -46,6 +46,9 @@ class Deck:
     measures: list
     devices: list = field(default_factory=list)
     seed: int = 0
+    # a sensitivity deck's offset parameter ("x0.delvto") and its sign
+    parameter: str = ""
+    offset: int = 0
 
 
 # keys each configuration file may hold; "*" stands for any name, None for a value of any shape
@@ -56,9 +59,9 @@ CELL_KEYS = {"template": None, "stimulus": None, "arc": None, "related": None, "
 CONFIG_KEYS = {
     "cells.toml": {"cells": {"*": CELL_KEYS}},
     "samples.toml": {"sets": {"*": {"first_seed": None, "count": None}},
-                     "fit": {"draws": None, "numpy_seed": None},
-                     "points": {"slice": None, "unseen": None},
-                     "ci": {"reference_samples": None, "tolerance_ps": None}},
+                     "fit": {"draws": None, "numpy_seed": None, "interpolation": None, "anchor": None},
+                     "points": {"slice": None, "unseen": None, "training": None, "training_added": None},
+                     "ci": {"reference_samples": None, "training_samples": None, "tolerance_ps": None}},
 }
 
 
@@ -148,10 +151,13 @@ def unseen_points(grid, intervals):
     rows, columns = grid["index_1"], grid["index_2"]
     points = []
     for number, (i, j) in enumerate(intervals):
-        transition = math.sqrt(rows[i] * rows[i + 1])
-        load = math.sqrt(columns[j] * columns[j + 1])
-        points.append(Point(f"u{number}", round(transition, 7), round(load, 7)))
+        points.append(Point(f"u{number}", interval_middle(rows, i), interval_middle(columns, j)))
     return points
+
+
+def interval_middle(axis, i):
+    """Geometric middle of the interval from position i to i + 1 of an axis."""
+    return round(math.sqrt(axis[i] * axis[i + 1]), 7)
 
 
 def readback_block(devices):
@@ -379,8 +385,11 @@ class Testbench:
             f"meas tran {slew_rise} trig v({output}) val={low_rise:g} td={rise_td} rise=1 targ v({output}) val={high_rise:g} td={rise_td} rise=1",
         ]
 
-    def deck(self, name, points, section, seed, purpose):
+    def deck(self, name, points, section, seed, purpose, prelude=""):
+        """One deck over the points in every state; prelude lines run once before the first point."""
         blocks = [self.point_block(p, s) for s in self.states for p in points]
+        if prelude:
+            blocks.insert(0, prelude)
         text = self.render(purpose, section, seed, "\n\n".join(blocks), self.sources())
         measures = [m for s in self.states for p in points for m in self.measure_names(p, s)]
         return Deck(name, self.cell, text, measures, self.devices, seed)
@@ -425,6 +434,52 @@ def sample_points(testbench, samples_config):
     return grid_points(testbench.grid, rows, columns) + unseen_points(testbench.grid, samples_config["points"]["unseen"])
 
 
+@dataclass
+class TrainingGrid:
+    """Axes of the fit's training points: grid positions, and added rows or columns off the grid.
+
+    An added row or column lies at the geometric middle of the interval that starts at its position,
+    so positions 3 and 5 of the LVF slice stay out of training.
+    """
+    transitions: list
+    loads: list
+    labels: list
+
+    def points(self):
+        return [Point(self.labels[i][j], t, c) for i, t in enumerate(self.transitions) for j, c in enumerate(self.loads)]
+
+
+def training_grid(testbench, samples_config):
+    config = samples_config["points"]
+    rows, columns = testbench.grid["index_1"], testbench.grid["index_2"]
+    added = config.get("training_added", {}).get(testbench.cell, {})
+    axes = []
+    for axis, values, key in ((0, rows, "transitions"), (1, columns, "loads")):
+        entries = [(values[p], str(p)) for p in config["training"]]
+        for i in added.get(key, []):
+            if i + 1 >= len(values):
+                raise ConfigError(f"{testbench.cell}: added training {key} interval {i} is past the grid")
+            entries.append((interval_middle(values, i), f"{i}h"))
+        axes.append(sorted(entries))
+    for position in (3, 5):
+        for axis in axes:
+            if any(tag == str(position) for _, tag in axis):
+                raise ConfigError(f"position {position} is a held-out grid position and may not be trained")
+    labels = [[(f"g{a}{b}" if not (a + b).count("h") else f"t{a}_{b}") for _, b in axes[1]] for _, a in axes[0]]
+    return TrainingGrid([v for v, _ in axes[0]], [v for v, _ in axes[1]], labels)
+
+
+def training_points(testbench, samples_config):
+    return training_grid(testbench, samples_config).points()
+
+
+def set_points(testbench, samples_config, set_name):
+    """The points that one sample of a set measures."""
+    if set_name == "training":
+        return training_points(testbench, samples_config)
+    return sample_points(testbench, samples_config)
+
+
 def lvf_slice(cell_config, samples_config):
     """Row and column positions of a cell's LVF tables: the common slice unless the cell adds points."""
     common = samples_config["points"]["slice"]
@@ -446,7 +501,7 @@ def nominal_decks(testbench, samples_config):
 
 
 def sample_deck(testbench, samples_config, set_name, seed):
-    points = sample_points(testbench, samples_config)
+    points = set_points(testbench, samples_config, set_name)
     section = testbench.kit["mismatch_section"]
     return testbench.deck(f"{testbench.cell}.{set_name}.{seed}", points, section, seed, f"{set_name} sample, seed {seed}")
 
@@ -455,3 +510,47 @@ def set_seeds(samples_config, set_name):
     entry = samples_config["sets"][set_name]
     return list(range(entry["first_seed"], entry["first_seed"] + entry["count"]))
 
+
+
+def offset_lines(device, parameter, value):
+    """Set one mismatch parameter of one transistor in a nominal deck, then print it back.
+
+    nfet_01v8 and pfet_01v8_hvt carry their mismatch as the instance's delvto. A special_nfet_01v8
+    instance has its own copy of its model, so altermod changes that transistor alone.
+    """
+    short, parameters = READBACK[device.model]
+    if parameter not in parameters:
+        raise ValueError(f"{device.instance} ({device.model}) has no mismatch parameter {parameter}")
+    path = f"m.xdut.{device.instance}.m{device.model}"
+    if short == "special_nfet_01v8":
+        return [f"altermod {path} {parameter} = {value:.9g}", f"echo js_model {device.instance}",
+                f"showmod {path} : {parameter}"]
+    return [f"alter @{path}[{parameter}] = {value:.9g}",
+            f"let js_mm_{device.instance}_{parameter} = @{path}[{parameter}]", f"print js_mm_{device.instance}_{parameter}"]
+
+
+def sensitivity_points(testbench, samples_config):
+    """The full shipped grid and the unseen points."""
+    return grid_points(testbench.grid) + unseen_points(testbench.grid, samples_config["points"]["unseen"])
+
+
+def sensitivity_decks(testbench, samples_config, nominal_readback, sigma):
+    """Per mismatch parameter, a nominal deck with that parameter one sigma up and one sigma down.
+
+    sigma(device, parameter) gives one standard deviation; nominal_readback holds the value that the
+    nominal deck reads back. The read-back after the offset lets the table check the z of each deck.
+    """
+    points = sensitivity_points(testbench, samples_config)
+    section = testbench.kit["nominal_section"]
+    result = []
+    for device in testbench.devices:
+        for parameter in READBACK[device.model][1]:
+            key = f"{device.instance}.{parameter}"
+            for sign, tag in ((1, "up"), (-1, "down")):
+                value = nominal_readback[key] + sign * sigma(device, parameter)
+                prelude = "* offset " + f"{key} by {sign:+d} sigma\n" + "\n".join(offset_lines(device, parameter, value))
+                deck = testbench.deck(f"{testbench.cell}.sensitivity.{key}.{tag}", points, section, 1,
+                                      f"nominal, {key} {sign:+d} sigma", prelude=prelude)
+                deck.parameter, deck.offset = key, sign
+                result.append(deck)
+    return result

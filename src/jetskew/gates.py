@@ -6,7 +6,7 @@ import numpy as np
 import pandas as pd
 
 from . import dataset, decks, runner
-from .moments import early_late_sigma, sample_moments
+from .moments import early_late_sigma, sample_moments, standard_errors
 from .tables import (EDGES, QUANTITIES, between_points_bound_ps, bilinear, matrix, measure_name, nominal_lookup,
                      table_error)
 
@@ -71,6 +71,29 @@ def committed_hash_problems(testbench, samples, set_name, frame):
         if committed != keys[seed]:
             problems.append(f"{set_name}: seed {seed} was committed from deck {str(committed)[:12]}, "
                             f"the current deck is {keys[seed][:12]}")
+    return problems
+
+
+def sensitivity_hash_problems(testbench, samples, nominal_readback, frame):
+    """Every committed sensitivity row against the deck the current code makes, and every deck against the rows."""
+    from .kit import mismatch_sigma
+
+    required_columns(frame, ["deck", "deck_hash", "parameter", "offset"], "sensitivity frame")
+    constants = testbench.kit["mismatch_constants"]
+    current = decks.sensitivity_decks(
+        testbench, samples, nominal_readback,
+        lambda d, p: mismatch_sigma(decks.READBACK[d.model][0], p, d.width, d.length, constants))
+    counts = Counter(frame["deck"])
+    problems = [f"sensitivity: {name} has {n} rows" for name, n in sorted(counts.items()) if n > 1]
+    committed = dict(zip(frame["deck"], frame["deck_hash"]))
+    for deck in current:
+        if deck.name not in committed:
+            problems.append(f"sensitivity: no row for {deck.name}")
+        elif committed[deck.name] != runner.cache_key(deck.text):
+            problems.append(f"sensitivity: {deck.name} was committed from deck {str(committed[deck.name])[:12]}")
+    extra = set(committed) - {deck.name for deck in current}
+    if extra:
+        problems.append(f"sensitivity: rows for decks the code no longer makes: {sorted(extra)[:3]}")
     return problems
 
 
@@ -154,13 +177,16 @@ def lvf_off_grid_errors(reference, nominal, arc, moment_tables, unseen_points):
                 if name not in nominal_values:
                     raise KeyError(f"nominal value {name} missing")
                 direct = direct_figures(reference, nominal_values[name], name)
+                errors = standard_errors(reference[name].to_numpy(float), nominal_values[name])
                 for figure in FIGURES:
                     interpolated = bilinear(table.index_1, table.index_2, table_figure(table, figure),
                                             point.transition, point.load)
-                    rows.append(lvf_row(point, quantity, edge, figure, direct[figure], interpolated))
+                    row = lvf_row(point, quantity, edge, figure, direct[figure], interpolated)
+                    row["direct_se"] = errors[figure]
+                    rows.append(row)
     frame = pd.DataFrame(rows, columns=["point", "transition", "load", "quantity", "edge", "figure", "direct",
-                                        "table", "difference", "error_ps", "error_pct", "bound_ps", "gated",
-                                        "pass"])
+                                        "direct_se", "table", "difference", "error_ps", "error_pct", "bound_ps",
+                                        "gated", "pass"])
     frame["pass"] = frame["pass"].astype("boolean")
     return frame
 

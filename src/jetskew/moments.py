@@ -3,6 +3,7 @@
 from pathlib import Path
 
 import numpy as np
+from scipy import stats
 from scipy.stats import norm, pearson3
 
 # three-sigma tail probabilities
@@ -86,6 +87,44 @@ def early_late_sigma(nominal, mean, std_dev, skewness):
                 f"{side} distance from nominal is {distance:.6g}, not positive"
             )
     return float(early), float(late)
+
+
+# bootstrap of the direct figures' standard errors: fixed seed, resamples by count
+BOOTSTRAP_SEED = 70001
+BOOTSTRAP_RESAMPLES = 2000
+
+
+def skewness_standard_error(count):
+    """Standard error of G1 for count samples of a normal distribution."""
+    n = count
+    return float(np.sqrt(6 * n * (n - 1) / ((n - 2) * (n + 1) * (n + 3))))
+
+
+def standard_errors(values, nominal, resamples=BOOTSTRAP_RESAMPLES, seed=BOOTSTRAP_SEED):
+    """Standard errors of the direct figures of one point.
+
+    The mean shift's is s / sqrt(n), which holds for any distribution since the nominal is fixed.
+    Std dev, skewness and the early and late sigmas take the bootstrap's, because their analytic
+    forms assume a normal distribution.
+    """
+    values = _finite_array(values, "values")
+    if values.ndim != 1 or values.size < 3:
+        raise ValueError(f"need a 1-D sample of at least 3 values, got shape {values.shape}")
+    nominal = float(nominal)
+
+    def statistic(sample, axis=-1):
+        mean = sample.mean(axis=axis)
+        std_dev = sample.std(axis=axis, ddof=1)
+        skewness = stats.skew(sample, axis=axis, bias=False)
+        early = (nominal - pearson3.ppf(LOW_TAIL, skewness, loc=mean, scale=std_dev)) / 3
+        late = (pearson3.ppf(HIGH_TAIL, skewness, loc=mean, scale=std_dev) - nominal) / 3
+        return np.stack([std_dev, skewness, early, late])
+
+    result = stats.bootstrap((values,), statistic, n_resamples=resamples, vectorized=True, method="percentile",
+                             rng=np.random.default_rng(seed))
+    std_dev, skewness, early, late = (float(v) for v in result.standard_error)
+    return {"mean_shift": float(values.std(ddof=1) / np.sqrt(values.size)), "std_dev": std_dev,
+            "skewness": skewness, "early_sigma": early, "late_sigma": late}
 
 
 def histogram(values, nominal, path, title):

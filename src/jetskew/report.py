@@ -7,8 +7,12 @@ def _ps(value):
     return f"{value * 1e3:.2f}"
 
 
+def _se(value, error, scale=1e3, digits=2):
+    return f"{value * scale:.{digits}f} ± {error * scale:.{digits}f}"
+
+
 def cell_report(cell, corner, moments, off_grid, reference, moment_list, capacitances, run_name, states=(),
-                lvf_errors=None):
+                lvf_errors=None, cell_fit=None, fit_run=None):
     failed = int((reference["failures"] != "").sum())
     lines = [
         f"# {cell} at {corner}: clock to output moments",
@@ -16,7 +20,8 @@ def cell_report(cell, corner, moments, off_grid, reference, moment_list, capacit
         f"Made by `{run_name}` from {len(reference)} reference samples (seeds "
         f"{int(reference['seed'].min())} to {int(reference['seed'].max())}), {failed} failed.",
         "Nominal values come from the `tt` section and samples from `tt_mm` of the kit's combined model library.",
-        "Times are in ps. Skewness is G1.",
+        "Times are in ps. Skewness is G1. A figure written as x ± e carries its standard error e: s / sqrt(n) for "
+        "the mean shift, and for the others the bootstrap's (2000 resamples, numpy seed 70001).",
         "",
         *(["## Side states", "", *(f"- {line}" for line in states), "", "## Moments", ""] if states else []),
         "| arc | quantity | edge | point | transition (ns) | load (pF) | nominal | mean | mean shift | std dev | skewness | early sigma | late sigma |",
@@ -29,9 +34,12 @@ def cell_report(cell, corner, moments, off_grid, reference, moment_list, capacit
             continue
         early = _ps(row.early_sigma) if row.early_sigma == row.early_sigma else "refused"
         late = _ps(row.late_sigma) if row.late_sigma == row.late_sigma else "refused"
+        early = _se(row.early_sigma, row.early_sigma_se) if row.early_sigma == row.early_sigma else "refused"
+        late = _se(row.late_sigma, row.late_sigma_se) if row.late_sigma == row.late_sigma else "refused"
         lines.append(f"| {row.arc} | {row.quantity} | {row.edge} | {row.point} | {row.transition:g} | {row.load:g} "
-                     f"| {_ps(row.nominal)} | {_ps(row.mean)} | {_ps(row.mean_shift)} | {_ps(row.std_dev)} "
-                     f"| {row.skewness:.3f} | {early} | {late} |")
+                     f"| {_ps(row.nominal)} | {_ps(row.mean)} | {_se(row.mean_shift, row.mean_shift_se)} "
+                     f"| {_se(row.std_dev, row.std_dev_se)} | {_se(row.skewness, row.skewness_se, 1, 3)} "
+                     f"| {early} | {late} |")
     lines += ["", "## Off-grid check", "",
               "Nominal tables interpolated bilinearly at points that no table holds, against direct nominal runs there.",
               "The bound is 5% or 2 ps, whichever is larger.", "",
@@ -51,15 +59,102 @@ def cell_report(cell, corner, moments, off_grid, reference, moment_list, capacit
         for row in lvf_errors.to_dict("records"):
             if row["gated"]:
                 lines.append(f"| {row['point']} | {row['quantity']} | {row['edge']} | {row['figure']} "
-                             f"| {_ps(row['direct'])} | {_ps(row['table'])} | {row['error_ps']:+.2f} "
+                             f"| {_se(row['direct'], row['direct_se'])} | {_ps(row['table'])} | {row['error_ps']:+.2f} "
                              f"| {row['error_pct']:+.1f} | {'pass' if row['pass'] else 'miss'} |")
             else:
                 lines.append(f"| {row['point']} | {row['quantity']} | {row['edge']} | {row['figure']} "
-                             f"| {row['direct']:.3f} | {row['table']:.3f} | | | |")
+                             f"| {_se(row['direct'], row['direct_se'], 1, 3)} | {row['table']:.3f} | | | |")
+    if cell_fit is not None:
+        lines += fit_section(cell_fit, fit_run)
     lines += ["", "## Input capacitance", "", "| pin | rise (pF) | fall (pF) |", "|---|---|---|"]
     for pin, (rise, fall) in capacitances.items():
         lines.append(f"| {pin} | {rise:.6f} | {fall:.6f} |")
     return "\n".join(lines) + "\n"
+
+
+def _figure(value, figure):
+    return f"{value:.3f}" if figure == "skewness" else f"{value:.2f}"
+
+
+def fit_section(cell_fit, run):
+    """Pre-check, sizing and the two gates of the sensitivity fit (use case 2)."""
+    lines = ["", "## Sensitivity fit", "", run, "",
+             "### Pre-check of the interpolation", "",
+             "Linear std dev and the curvature's mean shift from the one-sigma sensitivity decks, interpolated from "
+             "the training points, against the same figures simulated at every point outside training. The worst "
+             "point per arc, quantity and edge:", "",
+             "| arc | quantity | edge | point | figure | simulated | interpolated | error (ps) | bound (ps) | result |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    from .sensitivity import worst_per_arc
+
+    for row in worst_per_arc(cell_fit.precheck).to_dict("records"):
+        lines.append(f"| {row['arc']} | {row['quantity']} | {row['edge']} | {row['point']} | {row['figure']} "
+                     f"| {row['simulated_ps']:.3f} | {row['interpolated_ps']:.3f} | {row['error_ps']:+.3f} "
+                     f"| {row['bound_ps']:.2f} | {'pass' if row['pass'] else 'miss'} |")
+    checks = cell_fit.precheck
+    lines += ["", f"{int(checks['pass'].sum())} of {len(checks)} pre-check comparisons pass. Where they miss, the "
+              "sensitivities do not interpolate within the bound, which is why the fit takes each point's linear "
+              "terms from its own one-sigma decks and interpolates only what it fits (README, Sensitivity fit).", "",
+              "### Fits at the training points", "",
+              "Kept quadratic parameters and the leave-one-out residual of each fit. The sizing rule keeps the "
+              "residual over the square root of the training count within a third of the 1 ps bound "
+              f"(residual at most {cell_fit.sizing['limit_ps'].iloc[0]:.2f} ps).", "",
+              "| arc | quantity | edge | point | quadratic parameters | residual (ps) | rule |",
+              "|---|---|---|---|---|---|---|"]
+    for row in cell_fit.sizing.to_dict("records"):
+        lines.append(f"| {row['arc']} | {row['quantity']} | {row['edge']} | {row['point']} | {row['quadratic']} "
+                     f"| {row['cv_residual_ps']:.3f} | {'met' if row['rule_met'] else 'not met'} |")
+    lines += ["", "### Paired gate", "",
+              "The fit at each reference sample's own z, with the residual variance added, against the 200 direct "
+              "values at the points that no training sample measured. Direct figures carry their standard error. "
+              "The 20,000-draw prediction is shown beside and is not gated against the direct figure.", "",
+              "| arc | quantity | edge | point | figure | direct | fitted (paired) | 20,000 draws | error | bound | result |",
+              "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for row in cell_fit.paired.to_dict("records"):
+        digits = 3 if row["figure"] == "skewness" else 2
+        lines.append(f"| {row['arc']} | {row['quantity']} | {row['edge']} | {row['point']} | {row['figure']} "
+                     f"| {row['reference']:.{digits}f} ± {row['direct_se']:.{digits}f} | {_figure(row['value'], row['figure'])} "
+                     f"| {_figure(row['draws'], row['figure'])} | {row['error']:+.{digits + 1}f} "
+                     f"| {_figure(row['bound'], row['figure'])} | {'pass' if row['pass'] else 'miss'} |")
+    draws = cell_fit.draws
+    ratio = draws["error"].abs() / draws["bound"]
+    worst = draws.loc[ratio.groupby([draws["arc"], draws["quantity"], draws["edge"]]).idxmax().to_numpy()]
+    lines += ["", "### Draws gate", "",
+              "The 20,000-draw mean shift, std dev and skewness against the fitted quadratic's exact moments, at every "
+              f"point of the full grid and the unseen points, within a quarter of the bound. {int(draws['pass'].sum())} "
+              f"of {len(draws)} comparisons pass; the worst per arc, quantity and edge:", "",
+              "| arc | quantity | edge | point | figure | exact | 20,000 draws | error | bound | result |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
+    for row in worst.to_dict("records"):
+        lines.append(f"| {row['arc']} | {row['quantity']} | {row['edge']} | {row['point']} | {row['figure']} "
+                     f"| {_figure(row['reference'], row['figure'])} | {_figure(row['value'], row['figure'])} "
+                     f"| {row['error']:+.4f} | {row['bound']:.3f} | {'pass' if row['pass'] else 'miss'} |")
+    if cell_fit.excluded:
+        lines += ["", "Arcs whose fit misses are left out of the fitted table and stand in `signoff/pending`:", ""]
+        lines += [f"- {arc} {quantity} {edge}: {reason}" for (arc, quantity, edge), reason in sorted(cell_fit.excluded.items())]
+    return lines
+
+
+def fit_grid_report(cell, corner, table, run, quantities=("delay",)):
+    """The fitted moments on the full grid as 7 by 7 tables, transitions down and loads across."""
+    lines = [f"# {cell} at {corner}: fitted moments on the full grid", "", run, "",
+             "Rows are the clock transition (ns) and columns the output load (pF).", ""]
+    for (arc, quantity, edge), rows in table.groupby(["arc", "quantity", "edge"], sort=True):
+        if quantity not in quantities:
+            continue
+        grid = rows[rows["point"].str.startswith("g")]
+        transitions = sorted(grid["transition"].unique())
+        loads = sorted(grid["load"].unique())
+        for column, title, digits in (("mean_shift_ps", "mean shift", 2), ("std_dev_ps", "std dev", 2),
+                                      ("skewness", "skewness", 3)):
+            lines += [f"## {arc} {quantity} {edge}: {title}", "",
+                      "| transition \\ load | " + " | ".join(f"{c:g}" for c in loads) + " |",
+                      "|---" * (len(loads) + 1) + "|"]
+            for transition in transitions:
+                values = grid[grid["transition"] == transition].sort_values("load")[column]
+                lines.append(f"| {transition:g} | " + " | ".join(f"{v:.{digits}f}" for v in values) + " |")
+            lines.append("")
+    return "\n".join(lines)
 
 
 def figures_table(cells, corner, build, data_frames, signoff_report):
@@ -93,4 +188,28 @@ def figures_table(cells, corner, build, data_frames, signoff_report):
     report = json.loads(Path(signoff_report).read_text())
     item = report["checks"]["reference"]["items"][0]
     lines += ["", f"Kit median error from `signoff run` ({report['name']}, {report['verdict']}): {item['text']}."]
+    return "\n".join(lines)
+
+
+def fit_figures_table(cells, corner, build):
+    """README rows per arc: the worst paired error of each figure, and the worst draws error against its bound."""
+    import pandas as pd
+
+    lines = ["| cell | arc | quantity | edge | mean shift, worst (ps) | std dev, worst (ps) | skewness, worst "
+             "| draws, worst share of bound | result |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for cell in cells:
+        paired = pd.read_csv(build / "fit" / corner / f"{cell}.paired.csv")
+        draws = pd.read_csv(build / "fit" / corner / f"{cell}.draws.csv")
+        for (arc, quantity, edge), rows in paired.groupby(["arc", "quantity", "edge"], sort=True):
+            cells_text = []
+            for figure, digits in (("mean_shift", 2), ("std_dev", 2), ("skewness", 3)):
+                chosen = rows[rows["figure"] == figure]
+                worst = chosen.loc[chosen["error"].abs().idxmax()]
+                cells_text.append(f"{worst['error']:+.{digits}f} at {worst['point']}")
+            mine = draws[(draws["arc"] == arc) & (draws["quantity"] == quantity) & (draws["edge"] == edge)]
+            share = (mine["error"].abs() / mine["bound"]).max()
+            result = "pass" if rows["pass"].all() and mine["pass"].all() else "miss"
+            lines.append(f"| {cell.split('__')[-1]} | {arc} | {quantity} | {edge} | " + " | ".join(cells_text)
+                         + f" | {share:.2f} | {result} |")
     return "\n".join(lines)

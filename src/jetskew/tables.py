@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import numpy as np
 import pandas as pd
 
-from .moments import NonPositiveSigma, early_late_sigma, sample_moments
+from .moments import NonPositiveSigma, early_late_sigma, sample_moments, standard_errors
 
 QUANTITIES = {"delay": "cell", "slew": "transition"}
 EDGES = ("rise", "fall")
@@ -98,6 +98,7 @@ def moment_table(samples, nominal, arc, quantity, edge, grid, slice_positions, c
                 rows.append(row)
                 continue
             row.update(sample_moments(values, table[name]))
+            row.update({f"{figure}_se": error for figure, error in standard_errors(values, table[name]).items()})
             try:
                 row["early_sigma"], row["late_sigma"] = early_late_sigma(
                     row["nominal"], row["mean"], row["std_dev"], row["skewness"])

@@ -2,7 +2,7 @@
 
 Made by `make views` from 200 reference samples (seeds 1 to 200), 0 failed.
 Nominal values come from the `tt` section and samples from `tt_mm` of the kit's combined model library.
-Times are in ps. Skewness is G1.
+Times are in ps. Skewness is G1. A figure written as x ± e carries its standard error e: s / sqrt(n) for the mean shift, and for the others the bootstrap's (2000 resamples, numpy seed 70001).
 
 ## Side states
 
@@ -12,70 +12,70 @@ Times are in ps. Skewness is G1.
 
 | arc | quantity | edge | point | transition (ns) | load (pF) | nominal | mean | mean shift | std dev | skewness | early sigma | late sigma |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| clk_q | delay | rise | g00 | 0.01 | 0.0005 | 299.95 | 300.56 | 0.62 | 11.93 | 0.200 | 10.67 | 13.20 |
-| clk_q | delay | rise | g03 | 0.01 | 0.00935082 | 376.92 | 377.59 | 0.67 | 12.58 | 0.223 | 11.12 | 14.05 |
-| clk_q | delay | rise | g05 | 0.01 | 0.0658824 | 796.38 | 797.04 | 0.66 | 16.93 | 0.183 | 15.35 | 18.54 |
-| clk_q | delay | rise | g06 | 0.01 | 0.174876 | 1599.00 | 1599.59 | 0.59 | 32.69 | 0.129 | 30.63 | 34.76 |
-| clk_q | delay | rise | g30 | 0.122474 | 0.0005 | 341.26 | 341.50 | 0.24 | 13.13 | 0.133 | 12.27 | 13.98 |
-| clk_q | delay | rise | g33 | 0.122474 | 0.00935082 | 418.17 | 418.47 | 0.30 | 13.72 | 0.153 | 12.70 | 14.76 |
-| clk_q | delay | rise | g35 | 0.122474 | 0.0658824 | 837.53 | 837.84 | 0.30 | 17.83 | 0.149 | 16.56 | 19.12 |
-| clk_q | delay | rise | g36 | 0.122474 | 0.174876 | 1640.12 | 1640.37 | 0.24 | 33.19 | 0.127 | 31.24 | 35.15 |
-| clk_q | delay | rise | g50 | 0.650743 | 0.0005 | 450.97 | 448.95 | -2.02 | 33.42 | -0.054 | 34.89 | 31.95 |
-| clk_q | delay | rise | g53 | 0.650743 | 0.00935082 | 527.86 | 525.89 | -1.97 | 33.68 | -0.040 | 34.94 | 32.42 |
-| clk_q | delay | rise | g55 | 0.650743 | 0.0658824 | 947.60 | 945.62 | -1.98 | 35.64 | 0.008 | 36.17 | 35.11 |
-| clk_q | delay | rise | g56 | 0.650743 | 0.174876 | 1750.14 | 1748.11 | -2.04 | 45.48 | 0.087 | 44.41 | 46.56 |
-| clk_q | delay | rise | g60 | 1.5 | 0.0005 | 523.78 | 518.94 | -4.84 | 69.69 | -0.076 | 73.66 | 65.73 |
-| clk_q | delay | rise | g63 | 1.5 | 0.00935082 | 600.71 | 595.92 | -4.79 | 69.83 | -0.068 | 73.55 | 66.12 |
-| clk_q | delay | rise | g65 | 1.5 | 0.0658824 | 1020.33 | 1015.56 | -4.77 | 70.89 | -0.041 | 73.76 | 68.02 |
-| clk_q | delay | rise | g66 | 1.5 | 0.174876 | 1822.89 | 1818.04 | -4.85 | 76.47 | 0.017 | 77.52 | 75.42 |
-| clk_q | delay | fall | g00 | 0.01 | 0.0005 | 347.08 | 346.77 | -0.31 | 8.31 | -0.013 | 8.46 | 8.16 |
-| clk_q | delay | fall | g03 | 0.01 | 0.00935082 | 403.24 | 402.75 | -0.49 | 9.18 | 0.000 | 9.34 | 9.01 |
-| clk_q | delay | fall | g05 | 0.01 | 0.0658824 | 600.95 | 600.50 | -0.45 | 14.64 | 0.043 | 14.51 | 14.77 |
-| clk_q | delay | fall | g06 | 0.01 | 0.174876 | 951.36 | 951.03 | -0.32 | 28.87 | 0.168 | 26.84 | 30.93 |
-| clk_q | delay | fall | g30 | 0.122474 | 0.0005 | 387.86 | 387.17 | -0.68 | 10.65 | -0.080 | 11.26 | 10.05 |
-| clk_q | delay | fall | g33 | 0.122474 | 0.00935082 | 443.73 | 442.86 | -0.87 | 11.35 | -0.068 | 11.99 | 10.72 |
-| clk_q | delay | fall | g35 | 0.122474 | 0.0658824 | 641.46 | 640.65 | -0.81 | 16.28 | -0.015 | 16.66 | 15.91 |
-| clk_q | delay | fall | g36 | 0.122474 | 0.174876 | 991.86 | 991.18 | -0.68 | 29.93 | 0.132 | 28.41 | 31.47 |
-| clk_q | delay | fall | g50 | 0.650743 | 0.0005 | 493.43 | 490.57 | -2.86 | 33.99 | -0.145 | 37.14 | 30.86 |
-| clk_q | delay | fall | g53 | 0.650743 | 0.00935082 | 549.35 | 546.29 | -3.06 | 34.41 | -0.142 | 37.60 | 31.23 |
-| clk_q | delay | fall | g55 | 0.650743 | 0.0658824 | 747.73 | 744.80 | -2.93 | 36.97 | -0.161 | 40.60 | 33.36 |
-| clk_q | delay | fall | g56 | 0.650743 | 0.174876 | 1098.10 | 1095.29 | -2.81 | 45.68 | -0.111 | 48.88 | 42.49 |
-| clk_q | delay | fall | g60 | 1.5 | 0.0005 | 561.82 | 556.22 | -5.59 | 70.71 | -0.127 | 76.57 | 64.89 |
-| clk_q | delay | fall | g63 | 1.5 | 0.00935082 | 617.74 | 611.96 | -5.78 | 71.04 | -0.125 | 76.94 | 65.17 |
-| clk_q | delay | fall | g65 | 1.5 | 0.0658824 | 815.91 | 810.43 | -5.48 | 72.79 | -0.145 | 79.33 | 66.28 |
-| clk_q | delay | fall | g66 | 1.5 | 0.174876 | 1166.29 | 1160.92 | -5.38 | 78.42 | -0.163 | 85.91 | 70.99 |
-| clk_q | slew | rise | g00 | 0.01 | 0.0005 | 32.41 | 32.48 | 0.07 | 0.83 | 0.502 | 0.63 | 1.04 |
-| clk_q | slew | rise | g03 | 0.01 | 0.00935082 | 119.04 | 119.09 | 0.05 | 2.41 | 0.074 | 2.31 | 2.51 |
-| clk_q | slew | rise | g05 | 0.01 | 0.0658824 | 707.50 | 707.46 | -0.04 | 15.70 | 0.096 | 15.05 | 16.35 |
-| clk_q | slew | rise | g06 | 0.01 | 0.174876 | 1850.56 | 1850.44 | -0.12 | 41.18 | 0.096 | 39.46 | 42.91 |
-| clk_q | slew | rise | g30 | 0.122474 | 0.0005 | 32.42 | 32.49 | 0.07 | 0.83 | 0.498 | 0.63 | 1.04 |
-| clk_q | slew | rise | g33 | 0.122474 | 0.00935082 | 119.11 | 119.15 | 0.04 | 2.41 | 0.075 | 2.31 | 2.50 |
-| clk_q | slew | rise | g35 | 0.122474 | 0.0658824 | 707.53 | 707.49 | -0.05 | 15.70 | 0.096 | 15.05 | 16.35 |
-| clk_q | slew | rise | g36 | 0.122474 | 0.174876 | 1850.56 | 1850.44 | -0.12 | 41.18 | 0.096 | 39.46 | 42.91 |
-| clk_q | slew | rise | g50 | 0.650743 | 0.0005 | 32.46 | 32.52 | 0.07 | 0.83 | 0.502 | 0.63 | 1.04 |
-| clk_q | slew | rise | g53 | 0.650743 | 0.00935082 | 119.12 | 119.16 | 0.04 | 2.41 | 0.072 | 2.32 | 2.50 |
-| clk_q | slew | rise | g55 | 0.650743 | 0.0658824 | 707.61 | 707.55 | -0.06 | 15.70 | 0.095 | 15.05 | 16.34 |
-| clk_q | slew | rise | g56 | 0.650743 | 0.174876 | 1850.57 | 1850.48 | -0.09 | 41.18 | 0.096 | 39.46 | 42.92 |
-| clk_q | slew | rise | g60 | 1.5 | 0.0005 | 32.52 | 32.58 | 0.07 | 0.83 | 0.507 | 0.62 | 1.04 |
-| clk_q | slew | rise | g63 | 1.5 | 0.00935082 | 119.15 | 119.20 | 0.05 | 2.41 | 0.071 | 2.31 | 2.50 |
-| clk_q | slew | rise | g65 | 1.5 | 0.0658824 | 707.54 | 707.55 | 0.01 | 15.69 | 0.096 | 15.02 | 16.37 |
-| clk_q | slew | rise | g66 | 1.5 | 0.174876 | 1850.60 | 1850.47 | -0.12 | 41.18 | 0.096 | 39.46 | 42.90 |
-| clk_q | slew | fall | g00 | 0.01 | 0.0005 | 30.07 | 29.71 | -0.37 | 0.73 | 0.238 | 0.77 | 0.68 |
-| clk_q | slew | fall | g03 | 0.01 | 0.00935082 | 69.74 | 69.62 | -0.12 | 1.70 | 0.172 | 1.61 | 1.79 |
-| clk_q | slew | fall | g05 | 0.01 | 0.0658824 | 292.89 | 292.96 | 0.07 | 12.39 | 0.306 | 10.71 | 14.11 |
-| clk_q | slew | fall | g06 | 0.01 | 0.174876 | 748.65 | 748.88 | 0.22 | 33.56 | 0.303 | 29.03 | 38.18 |
-| clk_q | slew | fall | g30 | 0.122474 | 0.0005 | 30.20 | 29.82 | -0.39 | 0.73 | 0.170 | 0.81 | 0.66 |
-| clk_q | slew | fall | g33 | 0.122474 | 0.00935082 | 69.82 | 69.72 | -0.11 | 1.68 | 0.181 | 1.58 | 1.78 |
-| clk_q | slew | fall | g35 | 0.122474 | 0.0658824 | 293.00 | 293.05 | 0.05 | 12.39 | 0.306 | 10.71 | 14.10 |
-| clk_q | slew | fall | g36 | 0.122474 | 0.174876 | 748.68 | 748.90 | 0.22 | 33.56 | 0.303 | 29.03 | 38.17 |
-| clk_q | slew | fall | g50 | 0.650743 | 0.0005 | 30.10 | 29.77 | -0.34 | 0.72 | 0.238 | 0.76 | 0.68 |
-| clk_q | slew | fall | g53 | 0.650743 | 0.00935082 | 69.86 | 69.74 | -0.12 | 1.69 | 0.174 | 1.60 | 1.79 |
-| clk_q | slew | fall | g55 | 0.650743 | 0.0658824 | 293.32 | 293.30 | -0.02 | 12.37 | 0.310 | 10.70 | 14.08 |
-| clk_q | slew | fall | g56 | 0.650743 | 0.174876 | 748.76 | 748.97 | 0.21 | 33.55 | 0.303 | 29.03 | 38.16 |
-| clk_q | slew | fall | g60 | 1.5 | 0.0005 | 30.11 | 29.78 | -0.33 | 0.72 | 0.236 | 0.75 | 0.69 |
-| clk_q | slew | fall | g63 | 1.5 | 0.00935082 | 69.87 | 69.75 | -0.12 | 1.69 | 0.178 | 1.60 | 1.78 |
-| clk_q | slew | fall | g65 | 1.5 | 0.0658824 | 293.30 | 293.29 | -0.01 | 12.36 | 0.305 | 10.71 | 14.05 |
-| clk_q | slew | fall | g66 | 1.5 | 0.174876 | 748.77 | 748.98 | 0.21 | 33.56 | 0.302 | 29.03 | 38.17 |
+| clk_q | delay | rise | g00 | 0.01 | 0.0005 | 299.95 | 300.56 | 0.62 ± 0.84 | 11.93 ± 0.58 | 0.200 ± 0.149 | 10.67 ± 0.82 | 13.20 ± 1.18 |
+| clk_q | delay | rise | g03 | 0.01 | 0.00935082 | 376.92 | 377.59 | 0.67 ± 0.89 | 12.58 ± 0.62 | 0.223 ± 0.155 | 11.12 ± 0.93 | 14.05 ± 1.26 |
+| clk_q | delay | rise | g05 | 0.01 | 0.0658824 | 796.38 | 797.04 | 0.66 ± 1.20 | 16.93 ± 0.94 | 0.183 ± 0.227 | 15.35 ± 1.95 | 18.54 ± 2.13 |
+| clk_q | delay | rise | g06 | 0.01 | 0.174876 | 1599.00 | 1599.59 | 0.59 ± 2.31 | 32.69 ± 1.68 | 0.129 ± 0.190 | 30.63 ± 3.16 | 34.76 ± 3.54 |
+| clk_q | delay | rise | g30 | 0.122474 | 0.0005 | 341.26 | 341.50 | 0.24 ± 0.93 | 13.13 ± 0.63 | 0.133 ± 0.141 | 12.27 ± 0.89 | 13.98 ± 1.22 |
+| clk_q | delay | rise | g33 | 0.122474 | 0.00935082 | 418.17 | 418.47 | 0.30 ± 0.97 | 13.72 ± 0.66 | 0.153 ± 0.143 | 12.70 ± 0.95 | 14.76 ± 1.29 |
+| clk_q | delay | rise | g35 | 0.122474 | 0.0658824 | 837.53 | 837.84 | 0.30 ± 1.26 | 17.83 ± 0.96 | 0.149 ± 0.211 | 16.56 ± 1.89 | 19.12 ± 2.14 |
+| clk_q | delay | rise | g36 | 0.122474 | 0.174876 | 1640.12 | 1640.37 | 0.24 ± 2.35 | 33.19 ± 1.71 | 0.127 ± 0.189 | 31.24 ± 3.20 | 35.15 ± 3.60 |
+| clk_q | delay | rise | g50 | 0.650743 | 0.0005 | 450.97 | 448.95 | -2.02 ± 2.36 | 33.42 ± 1.58 | -0.054 ± 0.140 | 34.89 ± 2.71 | 31.95 ± 2.61 |
+| clk_q | delay | rise | g53 | 0.650743 | 0.00935082 | 527.86 | 525.89 | -1.97 ± 2.38 | 33.68 ± 1.57 | -0.040 ± 0.136 | 34.94 ± 2.64 | 32.42 ± 2.55 |
+| clk_q | delay | rise | g55 | 0.650743 | 0.0658824 | 947.60 | 945.62 | -1.98 ± 2.52 | 35.64 ± 1.58 | 0.008 ± 0.115 | 36.17 ± 2.41 | 35.11 ± 2.36 |
+| clk_q | delay | rise | g56 | 0.650743 | 0.174876 | 1750.14 | 1748.11 | -2.04 ± 3.22 | 45.48 ± 2.10 | 0.087 ± 0.127 | 44.41 ± 3.12 | 46.56 ± 3.59 |
+| clk_q | delay | rise | g60 | 1.5 | 0.0005 | 523.78 | 518.94 | -4.84 ± 4.93 | 69.69 ± 3.32 | -0.076 ± 0.139 | 73.66 ± 5.81 | 65.73 ± 5.31 |
+| clk_q | delay | rise | g63 | 1.5 | 0.00935082 | 600.71 | 595.92 | -4.79 ± 4.94 | 69.83 ± 3.30 | -0.068 ± 0.138 | 73.55 ± 5.75 | 66.12 ± 5.26 |
+| clk_q | delay | rise | g65 | 1.5 | 0.0658824 | 1020.33 | 1015.56 | -4.77 ± 5.01 | 70.89 ± 3.23 | -0.041 ± 0.129 | 73.76 ± 5.47 | 68.02 ± 4.91 |
+| clk_q | delay | rise | g66 | 1.5 | 0.174876 | 1822.89 | 1818.04 | -4.85 ± 5.41 | 76.47 ± 3.34 | 0.017 ± 0.117 | 77.52 ± 5.28 | 75.42 ± 4.85 |
+| clk_q | delay | fall | g00 | 0.01 | 0.0005 | 347.08 | 346.77 | -0.31 ± 0.59 | 8.31 ± 0.46 | -0.013 ± 0.229 | 8.46 ± 1.07 | 8.16 ± 0.93 |
+| clk_q | delay | fall | g03 | 0.01 | 0.00935082 | 403.24 | 402.75 | -0.49 ± 0.65 | 9.18 ± 0.50 | 0.000 ± 0.220 | 9.34 ± 1.12 | 9.01 ± 1.01 |
+| clk_q | delay | fall | g05 | 0.01 | 0.0658824 | 600.95 | 600.50 | -0.45 ± 1.04 | 14.64 ± 0.74 | 0.043 ± 0.181 | 14.51 ± 1.33 | 14.77 ± 1.55 |
+| clk_q | delay | fall | g06 | 0.01 | 0.174876 | 951.36 | 951.03 | -0.32 ± 2.04 | 28.87 ± 1.41 | 0.168 ± 0.183 | 26.84 ± 2.30 | 30.93 ± 3.28 |
+| clk_q | delay | fall | g30 | 0.122474 | 0.0005 | 387.86 | 387.17 | -0.68 ± 0.75 | 10.65 ± 0.57 | -0.080 ± 0.204 | 11.26 ± 1.28 | 10.05 ± 1.05 |
+| clk_q | delay | fall | g33 | 0.122474 | 0.00935082 | 443.73 | 442.86 | -0.87 ± 0.80 | 11.35 ± 0.61 | -0.068 ± 0.202 | 11.99 ± 1.35 | 10.72 ± 1.12 |
+| clk_q | delay | fall | g35 | 0.122474 | 0.0658824 | 641.46 | 640.65 | -0.81 ± 1.15 | 16.28 ± 0.83 | -0.015 ± 0.181 | 16.66 ± 1.57 | 15.91 ± 1.64 |
+| clk_q | delay | fall | g36 | 0.122474 | 0.174876 | 991.86 | 991.18 | -0.68 ± 2.12 | 29.93 ± 1.47 | 0.132 ± 0.189 | 28.41 ± 2.50 | 31.47 ± 3.45 |
+| clk_q | delay | fall | g50 | 0.650743 | 0.0005 | 493.43 | 490.57 | -2.86 ± 2.40 | 33.99 ± 1.66 | -0.145 ± 0.146 | 37.14 ± 3.12 | 30.86 ± 2.60 |
+| clk_q | delay | fall | g53 | 0.650743 | 0.00935082 | 549.35 | 546.29 | -3.06 ± 2.43 | 34.41 ± 1.69 | -0.142 ± 0.148 | 37.60 ± 3.18 | 31.23 ± 2.66 |
+| clk_q | delay | fall | g55 | 0.650743 | 0.0658824 | 747.73 | 744.80 | -2.93 ± 2.61 | 36.97 ± 1.83 | -0.161 ± 0.152 | 40.60 ± 3.53 | 33.36 ± 2.89 |
+| clk_q | delay | fall | g56 | 0.650743 | 0.174876 | 1098.10 | 1095.29 | -2.81 ± 3.23 | 45.68 ± 2.25 | -0.111 ± 0.169 | 48.88 ± 4.30 | 42.49 ± 4.18 |
+| clk_q | delay | fall | g60 | 1.5 | 0.0005 | 561.82 | 556.22 | -5.59 ± 5.00 | 70.71 ± 3.40 | -0.127 ± 0.139 | 76.57 ± 6.16 | 64.89 ± 5.21 |
+| clk_q | delay | fall | g63 | 1.5 | 0.00935082 | 617.74 | 611.96 | -5.78 ± 5.02 | 71.04 ± 3.43 | -0.125 ± 0.139 | 76.94 ± 6.21 | 65.17 ± 5.26 |
+| clk_q | delay | fall | g65 | 1.5 | 0.0658824 | 815.91 | 810.43 | -5.48 ± 5.15 | 72.79 ± 3.53 | -0.145 ± 0.142 | 79.33 ± 6.54 | 66.28 ± 5.40 |
+| clk_q | delay | fall | g66 | 1.5 | 0.174876 | 1166.29 | 1160.92 | -5.38 ± 5.55 | 78.42 ± 3.81 | -0.163 ± 0.148 | 85.91 ± 7.23 | 70.99 ± 5.99 |
+| clk_q | slew | rise | g00 | 0.01 | 0.0005 | 32.41 | 32.48 | 0.07 ± 0.06 | 0.83 ± 0.05 | 0.502 ± 0.178 | 0.63 ± 0.06 | 1.04 ± 0.10 |
+| clk_q | slew | rise | g03 | 0.01 | 0.00935082 | 119.04 | 119.09 | 0.05 ± 0.17 | 2.41 ± 0.11 | 0.074 ± 0.150 | 2.31 ± 0.18 | 2.51 ± 0.22 |
+| clk_q | slew | rise | g05 | 0.01 | 0.0658824 | 707.50 | 707.46 | -0.04 ± 1.11 | 15.70 ± 0.68 | 0.096 ± 0.120 | 15.05 ± 0.99 | 16.35 ± 1.14 |
+| clk_q | slew | rise | g06 | 0.01 | 0.174876 | 1850.56 | 1850.44 | -0.12 ± 2.91 | 41.18 ± 1.80 | 0.096 ± 0.120 | 39.46 ± 2.59 | 42.91 ± 2.98 |
+| clk_q | slew | rise | g30 | 0.122474 | 0.0005 | 32.42 | 32.49 | 0.07 ± 0.06 | 0.83 ± 0.05 | 0.498 ± 0.177 | 0.63 ± 0.06 | 1.04 ± 0.10 |
+| clk_q | slew | rise | g33 | 0.122474 | 0.00935082 | 119.11 | 119.15 | 0.04 ± 0.17 | 2.41 ± 0.11 | 0.075 ± 0.150 | 2.31 ± 0.18 | 2.50 ± 0.22 |
+| clk_q | slew | rise | g35 | 0.122474 | 0.0658824 | 707.53 | 707.49 | -0.05 ± 1.11 | 15.70 ± 0.68 | 0.096 ± 0.120 | 15.05 ± 0.99 | 16.35 ± 1.14 |
+| clk_q | slew | rise | g36 | 0.122474 | 0.174876 | 1850.56 | 1850.44 | -0.12 ± 2.91 | 41.18 ± 1.80 | 0.096 ± 0.120 | 39.46 ± 2.59 | 42.91 ± 2.98 |
+| clk_q | slew | rise | g50 | 0.650743 | 0.0005 | 32.46 | 32.52 | 0.07 ± 0.06 | 0.83 ± 0.05 | 0.502 ± 0.177 | 0.63 ± 0.06 | 1.04 ± 0.10 |
+| clk_q | slew | rise | g53 | 0.650743 | 0.00935082 | 119.12 | 119.16 | 0.04 ± 0.17 | 2.41 ± 0.11 | 0.072 ± 0.150 | 2.32 ± 0.18 | 2.50 ± 0.22 |
+| clk_q | slew | rise | g55 | 0.650743 | 0.0658824 | 707.61 | 707.55 | -0.06 ± 1.11 | 15.70 ± 0.68 | 0.095 ± 0.120 | 15.05 ± 0.99 | 16.34 ± 1.14 |
+| clk_q | slew | rise | g56 | 0.650743 | 0.174876 | 1850.57 | 1850.48 | -0.09 ± 2.91 | 41.18 ± 1.80 | 0.096 ± 0.120 | 39.46 ± 2.59 | 42.92 ± 2.98 |
+| clk_q | slew | rise | g60 | 1.5 | 0.0005 | 32.52 | 32.58 | 0.07 ± 0.06 | 0.83 ± 0.04 | 0.507 ± 0.178 | 0.62 ± 0.06 | 1.04 ± 0.10 |
+| clk_q | slew | rise | g63 | 1.5 | 0.00935082 | 119.15 | 119.20 | 0.05 ± 0.17 | 2.41 ± 0.11 | 0.071 ± 0.150 | 2.31 ± 0.18 | 2.50 ± 0.22 |
+| clk_q | slew | rise | g65 | 1.5 | 0.0658824 | 707.54 | 707.55 | 0.01 ± 1.11 | 15.69 ± 0.68 | 0.096 ± 0.120 | 15.02 ± 0.99 | 16.37 ± 1.14 |
+| clk_q | slew | rise | g66 | 1.5 | 0.174876 | 1850.60 | 1850.47 | -0.12 ± 2.91 | 41.18 ± 1.80 | 0.096 ± 0.120 | 39.46 ± 2.59 | 42.90 ± 2.98 |
+| clk_q | slew | fall | g00 | 0.01 | 0.0005 | 30.07 | 29.71 | -0.37 ± 0.05 | 0.73 ± 0.04 | 0.238 ± 0.151 | 0.77 ± 0.05 | 0.68 ± 0.07 |
+| clk_q | slew | fall | g03 | 0.01 | 0.00935082 | 69.74 | 69.62 | -0.12 ± 0.12 | 1.70 ± 0.09 | 0.172 ± 0.204 | 1.61 ± 0.15 | 1.79 ± 0.21 |
+| clk_q | slew | fall | g05 | 0.01 | 0.0658824 | 292.89 | 292.96 | 0.07 ± 0.88 | 12.39 ± 0.62 | 0.306 ± 0.181 | 10.71 ± 0.95 | 14.11 ± 1.42 |
+| clk_q | slew | fall | g06 | 0.01 | 0.174876 | 748.65 | 748.88 | 0.22 ± 2.37 | 33.56 ± 1.66 | 0.303 ± 0.178 | 29.03 ± 2.54 | 38.18 ± 3.78 |
+| clk_q | slew | fall | g30 | 0.122474 | 0.0005 | 30.20 | 29.82 | -0.39 ± 0.05 | 0.73 ± 0.04 | 0.170 ± 0.140 | 0.81 ± 0.05 | 0.66 ± 0.07 |
+| clk_q | slew | fall | g33 | 0.122474 | 0.00935082 | 69.82 | 69.72 | -0.11 ± 0.12 | 1.68 ± 0.09 | 0.181 ± 0.205 | 1.58 ± 0.15 | 1.78 ± 0.21 |
+| clk_q | slew | fall | g35 | 0.122474 | 0.0658824 | 293.00 | 293.05 | 0.05 ± 0.88 | 12.39 ± 0.62 | 0.306 ± 0.181 | 10.71 ± 0.95 | 14.10 ± 1.42 |
+| clk_q | slew | fall | g36 | 0.122474 | 0.174876 | 748.68 | 748.90 | 0.22 ± 2.37 | 33.56 ± 1.66 | 0.303 ± 0.178 | 29.03 ± 2.54 | 38.17 ± 3.78 |
+| clk_q | slew | fall | g50 | 0.650743 | 0.0005 | 30.10 | 29.77 | -0.34 ± 0.05 | 0.72 ± 0.04 | 0.238 ± 0.154 | 0.76 ± 0.05 | 0.68 ± 0.07 |
+| clk_q | slew | fall | g53 | 0.650743 | 0.00935082 | 69.86 | 69.74 | -0.12 ± 0.12 | 1.69 ± 0.09 | 0.174 ± 0.206 | 1.60 ± 0.15 | 1.79 ± 0.21 |
+| clk_q | slew | fall | g55 | 0.650743 | 0.0658824 | 293.32 | 293.30 | -0.02 ± 0.87 | 12.37 ± 0.62 | 0.310 ± 0.181 | 10.70 ± 0.94 | 14.08 ± 1.42 |
+| clk_q | slew | fall | g56 | 0.650743 | 0.174876 | 748.76 | 748.97 | 0.21 ± 2.37 | 33.55 ± 1.66 | 0.303 ± 0.178 | 29.03 ± 2.53 | 38.16 ± 3.77 |
+| clk_q | slew | fall | g60 | 1.5 | 0.0005 | 30.11 | 29.78 | -0.33 ± 0.05 | 0.72 ± 0.04 | 0.236 ± 0.155 | 0.75 ± 0.05 | 0.69 ± 0.07 |
+| clk_q | slew | fall | g63 | 1.5 | 0.00935082 | 69.87 | 69.75 | -0.12 ± 0.12 | 1.69 ± 0.09 | 0.178 ± 0.205 | 1.60 ± 0.15 | 1.78 ± 0.21 |
+| clk_q | slew | fall | g65 | 1.5 | 0.0658824 | 293.30 | 293.29 | -0.01 ± 0.87 | 12.36 ± 0.61 | 0.305 ± 0.180 | 10.71 ± 0.94 | 14.05 ± 1.41 |
+| clk_q | slew | fall | g66 | 1.5 | 0.174876 | 748.77 | 748.98 | 0.21 ± 2.37 | 33.56 ± 1.66 | 0.302 ± 0.178 | 29.03 ± 2.54 | 38.17 ± 3.78 |
 
 ## Off-grid check
 
@@ -107,86 +107,384 @@ The LVF tables hold the slice points only. Interpolated bilinearly at the unseen
 
 | point | quantity | edge | figure | direct | table | error (ps) | error (%) | result |
 |---|---|---|---|---|---|---|---|---|
-| u0 | delay | rise | std_dev | 14.38 | 15.02 | +0.64 | +4.4 | pass |
-| u0 | delay | rise | mean_shift | 0.66 | 0.65 | -0.01 | -1.7 | pass |
-| u0 | delay | rise | early_sigma | 12.84 | 13.51 | +0.67 | +5.2 | pass |
-| u0 | delay | rise | late_sigma | 15.94 | 16.55 | +0.61 | +3.8 | pass |
-| u0 | delay | rise | skewness | 0.209 | 0.198 | | | |
-| u0 | delay | fall | std_dev | 11.95 | 12.27 | +0.31 | +2.6 | pass |
-| u0 | delay | fall | mean_shift | -0.50 | -0.48 | +0.02 | +3.2 | pass |
-| u0 | delay | fall | early_sigma | 12.09 | 12.29 | +0.20 | +1.7 | pass |
-| u0 | delay | fall | late_sigma | 11.82 | 12.24 | +0.42 | +3.6 | pass |
-| u0 | delay | fall | skewness | 0.007 | 0.021 | | | |
-| u0 | slew | rise | std_dev | 9.74 | 9.72 | -0.02 | -0.2 | pass |
-| u0 | slew | rise | mean_shift | -0.02 | -0.00 | +0.02 | +99.9 | pass |
-| u0 | slew | rise | early_sigma | 9.34 | 9.31 | -0.02 | -0.2 | pass |
-| u0 | slew | rise | late_sigma | 10.14 | 10.12 | -0.02 | -0.2 | pass |
-| u0 | slew | rise | skewness | 0.094 | 0.086 | | | |
-| u0 | slew | fall | std_dev | 7.36 | 7.58 | +0.22 | +2.9 | pass |
-| u0 | slew | fall | mean_shift | 0.01 | -0.01 | -0.03 | -199.2 | pass |
-| u0 | slew | fall | early_sigma | 6.39 | 6.61 | +0.23 | +3.5 | pass |
-| u0 | slew | fall | late_sigma | 8.36 | 8.57 | +0.21 | +2.5 | pass |
-| u0 | slew | fall | skewness | 0.301 | 0.246 | | | |
-| u1 | delay | rise | std_dev | 12.77 | 12.80 | +0.02 | +0.2 | pass |
-| u1 | delay | rise | mean_shift | 0.45 | 0.39 | -0.06 | -12.8 | pass |
-| u1 | delay | rise | early_sigma | 11.67 | 11.76 | +0.09 | +0.8 | pass |
-| u1 | delay | rise | late_sigma | 13.88 | 13.84 | -0.04 | -0.3 | pass |
-| u1 | delay | rise | skewness | 0.169 | 0.162 | | | |
-| u1 | delay | fall | std_dev | 9.77 | 9.93 | +0.16 | +1.6 | pass |
-| u1 | delay | fall | mean_shift | -0.61 | -0.58 | +0.04 | +6.0 | pass |
-| u1 | delay | fall | early_sigma | 10.14 | 10.37 | +0.23 | +2.3 | pass |
-| u1 | delay | fall | late_sigma | 9.40 | 9.49 | +0.08 | +0.9 | pass |
-| u1 | delay | fall | skewness | -0.038 | -0.053 | | | |
-| u1 | slew | rise | std_dev | 1.02 | 1.13 | +0.11 | +10.5 | pass |
-| u1 | slew | rise | mean_shift | 0.07 | 0.06 | -0.01 | -10.1 | pass |
-| u1 | slew | rise | early_sigma | 0.86 | 0.95 | +0.09 | +10.6 | pass |
-| u1 | slew | rise | late_sigma | 1.19 | 1.32 | +0.13 | +10.6 | pass |
-| u1 | slew | rise | skewness | 0.319 | 0.420 | | | |
-| u1 | slew | fall | std_dev | 0.81 | 0.91 | +0.10 | +11.9 | pass |
-| u1 | slew | fall | mean_shift | -0.32 | -0.33 | -0.01 | -1.6 | pass |
-| u1 | slew | fall | early_sigma | 0.89 | 0.94 | +0.06 | +6.2 | pass |
-| u1 | slew | fall | late_sigma | 0.74 | 0.88 | +0.14 | +19.0 | pass |
-| u1 | slew | fall | skewness | 0.089 | 0.192 | | | |
-| u2 | delay | rise | std_dev | 24.22 | 25.13 | +0.91 | +3.7 | pass |
-| u2 | delay | rise | mean_shift | -1.12 | -1.04 | +0.08 | +7.5 | pass |
-| u2 | delay | rise | early_sigma | 24.75 | 25.50 | +0.75 | +3.0 | pass |
-| u2 | delay | rise | late_sigma | 23.68 | 24.75 | +1.07 | +4.5 | pass |
-| u2 | delay | rise | skewness | -0.015 | 0.034 | | | |
-| u2 | delay | fall | std_dev | 24.26 | 24.49 | +0.23 | +1.0 | pass |
-| u2 | delay | fall | mean_shift | -2.20 | -2.06 | +0.14 | +6.2 | pass |
-| u2 | delay | fall | early_sigma | 26.54 | 26.60 | +0.06 | +0.2 | pass |
-| u2 | delay | fall | late_sigma | 22.00 | 22.40 | +0.41 | +1.9 | pass |
-| u2 | delay | fall | skewness | -0.143 | -0.114 | | | |
-| u2 | slew | rise | std_dev | 1.62 | 1.76 | +0.14 | +8.7 | pass |
-| u2 | slew | rise | mean_shift | 0.07 | 0.05 | -0.01 | -20.5 | pass |
-| u2 | slew | rise | early_sigma | 1.53 | 1.63 | +0.10 | +6.3 | pass |
-| u2 | slew | rise | late_sigma | 1.72 | 1.90 | +0.19 | +10.9 | pass |
-| u2 | slew | rise | skewness | 0.099 | 0.247 | | | |
-| u2 | slew | fall | std_dev | 1.18 | 1.30 | +0.12 | +9.8 | pass |
-| u2 | slew | fall | mean_shift | -0.13 | -0.21 | -0.09 | -69.4 | pass |
-| u2 | slew | fall | early_sigma | 1.17 | 1.26 | +0.09 | +8.1 | pass |
-| u2 | slew | fall | late_sigma | 1.19 | 1.33 | +0.14 | +11.6 | pass |
-| u2 | slew | fall | skewness | 0.104 | 0.190 | | | |
-| u3 | delay | rise | std_dev | 51.82 | 52.74 | +0.92 | +1.8 | pass |
-| u3 | delay | rise | mean_shift | -3.21 | -3.11 | +0.10 | +3.0 | pass |
-| u3 | delay | rise | early_sigma | 52.68 | 53.56 | +0.88 | +1.7 | pass |
-| u3 | delay | rise | late_sigma | 50.96 | 51.92 | +0.96 | +1.9 | pass |
-| u3 | delay | rise | skewness | 0.009 | 0.015 | | | |
-| u3 | delay | fall | std_dev | 53.64 | 54.04 | +0.40 | +0.7 | pass |
-| u3 | delay | fall | mean_shift | -3.89 | -3.90 | -0.01 | -0.3 | pass |
-| u3 | delay | fall | early_sigma | 58.88 | 58.87 | -0.01 | -0.0 | pass |
-| u3 | delay | fall | late_sigma | 48.44 | 49.24 | +0.80 | +1.6 | pass |
-| u3 | delay | fall | skewness | -0.165 | -0.146 | | | |
-| u3 | slew | rise | std_dev | 25.39 | 25.39 | -0.00 | -0.0 | pass |
-| u3 | slew | rise | mean_shift | -0.04 | -0.06 | -0.02 | -53.2 | pass |
-| u3 | slew | rise | early_sigma | 24.32 | 24.33 | +0.00 | +0.0 | pass |
-| u3 | slew | rise | late_sigma | 26.47 | 26.45 | -0.01 | -0.0 | pass |
-| u3 | slew | rise | skewness | 0.096 | 0.096 | | | |
-| u3 | slew | fall | std_dev | 20.52 | 20.43 | -0.09 | -0.5 | pass |
-| u3 | slew | fall | mean_shift | 0.08 | 0.07 | -0.02 | -18.0 | pass |
-| u3 | slew | fall | early_sigma | 17.75 | 17.67 | -0.07 | -0.4 | pass |
-| u3 | slew | fall | late_sigma | 23.34 | 23.23 | -0.11 | -0.5 | pass |
-| u3 | slew | fall | skewness | 0.305 | 0.306 | | | |
+| u0 | delay | rise | std_dev | 14.38 ± 0.78 | 15.02 | +0.64 | +4.4 | pass |
+| u0 | delay | rise | mean_shift | 0.66 ± 1.02 | 0.65 | -0.01 | -1.7 | pass |
+| u0 | delay | rise | early_sigma | 12.84 ± 1.49 | 13.51 | +0.67 | +5.2 | pass |
+| u0 | delay | rise | late_sigma | 15.94 ± 1.70 | 16.55 | +0.61 | +3.8 | pass |
+| u0 | delay | rise | skewness | 0.209 ± 0.206 | 0.198 | | | |
+| u0 | delay | fall | std_dev | 11.95 ± 0.62 | 12.27 | +0.31 | +2.6 | pass |
+| u0 | delay | fall | mean_shift | -0.50 ± 0.85 | -0.48 | +0.02 | +3.2 | pass |
+| u0 | delay | fall | early_sigma | 12.09 ± 1.22 | 12.29 | +0.20 | +1.7 | pass |
+| u0 | delay | fall | late_sigma | 11.82 ± 1.24 | 12.24 | +0.42 | +3.6 | pass |
+| u0 | delay | fall | skewness | 0.007 ± 0.189 | 0.021 | | | |
+| u0 | slew | rise | std_dev | 9.74 ± 0.43 | 9.72 | -0.02 | -0.2 | pass |
+| u0 | slew | rise | mean_shift | -0.02 ± 0.69 | -0.00 | +0.02 | +99.9 | pass |
+| u0 | slew | rise | early_sigma | 9.34 ± 0.62 | 9.31 | -0.02 | -0.2 | pass |
+| u0 | slew | rise | late_sigma | 10.14 ± 0.71 | 10.12 | -0.02 | -0.2 | pass |
+| u0 | slew | rise | skewness | 0.094 ± 0.121 | 0.086 | | | |
+| u0 | slew | fall | std_dev | 7.36 ± 0.37 | 7.58 | +0.22 | +2.9 | pass |
+| u0 | slew | fall | mean_shift | 0.01 ± 0.52 | -0.01 | -0.03 | -199.2 | pass |
+| u0 | slew | fall | early_sigma | 6.39 ± 0.57 | 6.61 | +0.23 | +3.5 | pass |
+| u0 | slew | fall | late_sigma | 8.36 ± 0.87 | 8.57 | +0.21 | +2.5 | pass |
+| u0 | slew | fall | skewness | 0.301 ± 0.186 | 0.246 | | | |
+| u1 | delay | rise | std_dev | 12.77 ± 0.61 | 12.80 | +0.02 | +0.2 | pass |
+| u1 | delay | rise | mean_shift | 0.45 ± 0.90 | 0.39 | -0.06 | -12.8 | pass |
+| u1 | delay | rise | early_sigma | 11.67 ± 0.87 | 11.76 | +0.09 | +0.8 | pass |
+| u1 | delay | rise | late_sigma | 13.88 ± 1.22 | 13.84 | -0.04 | -0.3 | pass |
+| u1 | delay | rise | skewness | 0.169 ± 0.144 | 0.162 | | | |
+| u1 | delay | fall | std_dev | 9.77 ± 0.53 | 9.93 | +0.16 | +1.6 | pass |
+| u1 | delay | fall | mean_shift | -0.61 ± 0.69 | -0.58 | +0.04 | +6.0 | pass |
+| u1 | delay | fall | early_sigma | 10.14 ± 1.19 | 10.37 | +0.23 | +2.3 | pass |
+| u1 | delay | fall | late_sigma | 9.40 ± 1.01 | 9.49 | +0.08 | +0.9 | pass |
+| u1 | delay | fall | skewness | -0.038 ± 0.212 | -0.053 | | | |
+| u1 | slew | rise | std_dev | 1.02 ± 0.06 | 1.13 | +0.11 | +10.5 | pass |
+| u1 | slew | rise | mean_shift | 0.07 ± 0.07 | 0.06 | -0.01 | -10.1 | pass |
+| u1 | slew | rise | early_sigma | 0.86 ± 0.10 | 0.95 | +0.09 | +10.6 | pass |
+| u1 | slew | rise | late_sigma | 1.19 ± 0.14 | 1.32 | +0.13 | +10.6 | pass |
+| u1 | slew | rise | skewness | 0.319 ± 0.223 | 0.420 | | | |
+| u1 | slew | fall | std_dev | 0.81 ± 0.04 | 0.91 | +0.10 | +11.9 | pass |
+| u1 | slew | fall | mean_shift | -0.32 ± 0.06 | -0.33 | -0.01 | -1.6 | pass |
+| u1 | slew | fall | early_sigma | 0.89 ± 0.06 | 0.94 | +0.06 | +6.2 | pass |
+| u1 | slew | fall | late_sigma | 0.74 ± 0.07 | 0.88 | +0.14 | +19.0 | pass |
+| u1 | slew | fall | skewness | 0.089 ± 0.135 | 0.192 | | | |
+| u2 | delay | rise | std_dev | 24.22 ± 1.13 | 25.13 | +0.91 | +3.7 | pass |
+| u2 | delay | rise | mean_shift | -1.12 ± 1.71 | -1.04 | +0.08 | +7.5 | pass |
+| u2 | delay | rise | early_sigma | 24.75 ± 1.83 | 25.50 | +0.75 | +3.0 | pass |
+| u2 | delay | rise | late_sigma | 23.68 ± 1.87 | 24.75 | +1.07 | +4.5 | pass |
+| u2 | delay | rise | skewness | -0.015 ± 0.133 | 0.034 | | | |
+| u2 | delay | fall | std_dev | 24.26 ± 1.21 | 24.49 | +0.23 | +1.0 | pass |
+| u2 | delay | fall | mean_shift | -2.20 ± 1.72 | -2.06 | +0.14 | +6.2 | pass |
+| u2 | delay | fall | early_sigma | 26.54 ± 2.36 | 26.60 | +0.06 | +0.2 | pass |
+| u2 | delay | fall | late_sigma | 22.00 ± 1.95 | 22.40 | +0.41 | +1.9 | pass |
+| u2 | delay | fall | skewness | -0.143 ± 0.156 | -0.114 | | | |
+| u2 | slew | rise | std_dev | 1.62 ± 0.08 | 1.76 | +0.14 | +8.7 | pass |
+| u2 | slew | rise | mean_shift | 0.07 ± 0.11 | 0.05 | -0.01 | -20.5 | pass |
+| u2 | slew | rise | early_sigma | 1.53 ± 0.14 | 1.63 | +0.10 | +6.3 | pass |
+| u2 | slew | rise | late_sigma | 1.72 ± 0.19 | 1.90 | +0.19 | +10.9 | pass |
+| u2 | slew | rise | skewness | 0.099 ± 0.191 | 0.247 | | | |
+| u2 | slew | fall | std_dev | 1.18 ± 0.06 | 1.30 | +0.12 | +9.8 | pass |
+| u2 | slew | fall | mean_shift | -0.13 ± 0.08 | -0.21 | -0.09 | -69.4 | pass |
+| u2 | slew | fall | early_sigma | 1.17 ± 0.10 | 1.26 | +0.09 | +8.1 | pass |
+| u2 | slew | fall | late_sigma | 1.19 ± 0.13 | 1.33 | +0.14 | +11.6 | pass |
+| u2 | slew | fall | skewness | 0.104 ± 0.184 | 0.190 | | | |
+| u3 | delay | rise | std_dev | 51.82 ± 2.28 | 52.74 | +0.92 | +1.8 | pass |
+| u3 | delay | rise | mean_shift | -3.21 ± 3.66 | -3.11 | +0.10 | +3.0 | pass |
+| u3 | delay | rise | early_sigma | 52.68 ± 3.56 | 53.56 | +0.88 | +1.7 | pass |
+| u3 | delay | rise | late_sigma | 50.96 ± 3.32 | 51.92 | +0.96 | +1.9 | pass |
+| u3 | delay | rise | skewness | 0.009 ± 0.116 | 0.015 | | | |
+| u3 | delay | fall | std_dev | 53.64 ± 2.62 | 54.04 | +0.40 | +0.7 | pass |
+| u3 | delay | fall | mean_shift | -3.89 ± 3.79 | -3.90 | -0.01 | -0.3 | pass |
+| u3 | delay | fall | early_sigma | 58.88 ± 5.00 | 58.87 | -0.01 | -0.0 | pass |
+| u3 | delay | fall | late_sigma | 48.44 ± 4.11 | 49.24 | +0.80 | +1.6 | pass |
+| u3 | delay | fall | skewness | -0.165 ± 0.149 | -0.146 | | | |
+| u3 | slew | rise | std_dev | 25.39 ± 1.11 | 25.39 | -0.00 | -0.0 | pass |
+| u3 | slew | rise | mean_shift | -0.04 ± 1.80 | -0.06 | -0.02 | -53.2 | pass |
+| u3 | slew | rise | early_sigma | 24.32 ± 1.60 | 24.33 | +0.00 | +0.0 | pass |
+| u3 | slew | rise | late_sigma | 26.47 ± 1.84 | 26.45 | -0.01 | -0.0 | pass |
+| u3 | slew | rise | skewness | 0.096 ± 0.120 | 0.096 | | | |
+| u3 | slew | fall | std_dev | 20.52 ± 1.02 | 20.43 | -0.09 | -0.5 | pass |
+| u3 | slew | fall | mean_shift | 0.08 ± 1.45 | 0.07 | -0.02 | -18.0 | pass |
+| u3 | slew | fall | early_sigma | 17.75 ± 1.56 | 17.67 | -0.07 | -0.4 | pass |
+| u3 | slew | fall | late_sigma | 23.34 ± 2.32 | 23.23 | -0.11 | -0.5 | pass |
+| u3 | slew | fall | skewness | 0.305 ± 0.179 | 0.306 | | | |
+
+## Sensitivity fit
+
+Made by `make views` from training seeds 10001 to 10060 at 4 by 4 training points (transitions 0.01, 0.0531329, 0.282311, 1.5 ns; loads 0.0005, 0.00352281, 0.0248204, 0.174876 pF), 72 one-sigma sensitivity decks, linear interpolation of the fitted coefficients (anchor linear), and 20,000 Latin hypercube draws (seed 50001). Times in ps.
+
+### Pre-check of the interpolation
+
+Linear std dev and the curvature's mean shift from the one-sigma sensitivity decks, interpolated from the training points, against the same figures simulated at every point outside training. The worst point per arc, quantity and edge:
+
+| arc | quantity | edge | point | figure | simulated | interpolated | error (ps) | bound (ps) | result |
+|---|---|---|---|---|---|---|---|---|---|
+| clk_q | delay | fall | u3 | std_dev | 55.712 | 54.796 | -0.915 | 0.20 | miss |
+| clk_q | delay | rise | g53 | std_dev | 37.536 | 36.680 | -0.856 | 0.20 | miss |
+| clk_q | slew | fall | g34 | mean_shift | -0.267 | 0.291 | +0.558 | 0.20 | miss |
+| clk_q | slew | rise | g65 | mean_shift | 0.592 | 0.319 | -0.272 | 0.20 | miss |
+
+249 of 296 pre-check comparisons pass. Where they miss, the sensitivities do not interpolate within the bound, which is why the fit takes each point's linear terms from its own one-sigma decks and interpolates only what it fits (README, Sensitivity fit).
+
+### Fits at the training points
+
+Kept quadratic parameters and the leave-one-out residual of each fit. The sizing rule keeps the residual over the square root of the training count within a third of the 1 ps bound (residual at most 2.58 ps).
+
+| arc | quantity | edge | point | quadratic parameters | residual (ps) | rule |
+|---|---|---|---|---|---|---|
+| clk_q | delay | rise | g00 | x2.delvto x26.delvto | 0.511 | met |
+| clk_q | delay | rise | g02 | x2.delvto x26.delvto | 0.531 | met |
+| clk_q | delay | rise | g04 | x2.delvto x26.delvto | 0.571 | met |
+| clk_q | delay | rise | g06 | x6.delvto x2.delvto | 0.748 | met |
+| clk_q | delay | rise | g20 | x2.delvto x26.delvto | 0.509 | met |
+| clk_q | delay | rise | g22 | x2.delvto x26.delvto | 0.529 | met |
+| clk_q | delay | rise | g24 | x2.delvto x26.delvto | 0.570 | met |
+| clk_q | delay | rise | g26 | x6.delvto x2.delvto | 0.739 | met |
+| clk_q | delay | rise | g40 | x26.delvto x2.delvto | 0.489 | met |
+| clk_q | delay | rise | g42 | x26.delvto x2.delvto | 0.509 | met |
+| clk_q | delay | rise | g44 | x26.delvto x2.delvto | 0.549 | met |
+| clk_q | delay | rise | g46 | x6.delvto x26.delvto | 1.002 | met |
+| clk_q | delay | rise | g60 | x26.delvto x2.delvto | 1.025 | met |
+| clk_q | delay | rise | g62 | x26.delvto x2.delvto | 1.037 | met |
+| clk_q | delay | rise | g64 | x26.delvto x2.delvto | 1.063 | met |
+| clk_q | delay | rise | g66 | x26.delvto x6.delvto | 1.272 | met |
+| clk_q | delay | fall | g00 | x26.delvto x17.delvto | 0.357 | met |
+| clk_q | delay | fall | g02 | x26.delvto x17.delvto | 0.415 | met |
+| clk_q | delay | fall | g04 | x22.delvto x17.delvto | 0.621 | met |
+| clk_q | delay | fall | g06 | x22.delvto x17.delvto | 0.739 | met |
+| clk_q | delay | fall | g20 | x26.delvto x17.delvto | 0.342 | met |
+| clk_q | delay | fall | g22 | x26.delvto x17.delvto | 0.404 | met |
+| clk_q | delay | fall | g24 | x22.delvto x26.delvto | 0.451 | met |
+| clk_q | delay | fall | g26 | x22.delvto x26.delvto | 0.477 | met |
+| clk_q | delay | fall | g40 | x26.delvto x17.delvto | 0.296 | met |
+| clk_q | delay | fall | g42 | x26.delvto x17.delvto | 0.354 | met |
+| clk_q | delay | fall | g44 | x26.delvto x22.delvto | 0.437 | met |
+| clk_q | delay | fall | g46 | x22.delvto x26.delvto | 0.524 | met |
+| clk_q | delay | fall | g60 | x26.delvto x17.delvto | 0.881 | met |
+| clk_q | delay | fall | g62 | x26.delvto x17.delvto | 0.896 | met |
+| clk_q | delay | fall | g64 | x26.delvto x22.delvto | 0.968 | met |
+| clk_q | delay | fall | g66 | x26.delvto x22.delvto | 1.069 | met |
+| clk_q | slew | rise | g00 | x2.delvto x12.delvto | 0.039 | met |
+| clk_q | slew | rise | g02 | x6.delvto x2.delvto | 0.047 | met |
+| clk_q | slew | rise | g04 | x6.delvto x12.delvto | 0.034 | met |
+| clk_q | slew | rise | g06 | x6.delvto x2.delvto | 0.103 | met |
+| clk_q | slew | rise | g20 | x2.delvto x12.delvto | 0.040 | met |
+| clk_q | slew | rise | g22 | x6.delvto x2.delvto | 0.047 | met |
+| clk_q | slew | rise | g24 | x6.delvto x12.delvto | 0.033 | met |
+| clk_q | slew | rise | g26 | x6.delvto x2.delvto | 0.105 | met |
+| clk_q | slew | rise | g40 | x2.delvto x12.delvto | 0.036 | met |
+| clk_q | slew | rise | g42 | x6.delvto x2.delvto | 0.047 | met |
+| clk_q | slew | rise | g44 | x6.delvto x12.delvto | 0.046 | met |
+| clk_q | slew | rise | g46 | x6.delvto x12.delvto | 0.087 | met |
+| clk_q | slew | rise | g60 | x2.delvto x12.delvto | 0.037 | met |
+| clk_q | slew | rise | g62 | x6.delvto x2.delvto | 0.049 | met |
+| clk_q | slew | rise | g64 | x6.delvto x2.delvto | 0.048 | met |
+| clk_q | slew | rise | g66 | x6.delvto x12.delvto | 0.093 | met |
+| clk_q | slew | fall | g00 | x17.delvto x22.delvto | 0.247 | met |
+| clk_q | slew | fall | g02 | x17.delvto x22.delvto | 0.167 | met |
+| clk_q | slew | fall | g04 | x22.delvto x17.delvto | 0.050 | met |
+| clk_q | slew | fall | g06 | x22.delvto x17.delvto | 0.097 | met |
+| clk_q | slew | fall | g20 | x17.delvto x22.delvto | 0.243 | met |
+| clk_q | slew | fall | g22 | x17.delvto x22.delvto | 0.178 | met |
+| clk_q | slew | fall | g24 | x22.delvto x17.delvto | 0.049 | met |
+| clk_q | slew | fall | g26 | x22.delvto x17.delvto | 0.097 | met |
+| clk_q | slew | fall | g40 | x17.delvto x22.delvto | 0.237 | met |
+| clk_q | slew | fall | g42 | x17.delvto x22.delvto | 0.159 | met |
+| clk_q | slew | fall | g44 | x22.delvto x17.delvto | 0.107 | met |
+| clk_q | slew | fall | g46 | x22.delvto x17.delvto | 0.100 | met |
+| clk_q | slew | fall | g60 | x17.delvto x22.delvto | 0.226 | met |
+| clk_q | slew | fall | g62 | x17.delvto x22.delvto | 0.142 | met |
+| clk_q | slew | fall | g64 | x22.delvto x17.delvto | 0.116 | met |
+| clk_q | slew | fall | g66 | x22.delvto x17.delvto | 0.110 | met |
+
+### Paired gate
+
+The fit at each reference sample's own z, with the residual variance added, against the 200 direct values at the points that no training sample measured. Direct figures carry their standard error. The 20,000-draw prediction is shown beside and is not gated against the direct figure.
+
+| arc | quantity | edge | point | figure | direct | fitted (paired) | 20,000 draws | error | bound | result |
+|---|---|---|---|---|---|---|---|---|---|---|
+| clk_q | delay | rise | g03 | mean_shift | 0.67 ± 0.89 | 0.75 | 1.27 | +0.081 | 1.00 | pass |
+| clk_q | delay | rise | g03 | std_dev | 12.58 ± 0.62 | 12.45 | 12.26 | -0.126 | 1.00 | pass |
+| clk_q | delay | rise | g03 | skewness | 0.223 ± 0.155 | 0.123 | 0.111 | -0.0995 | 0.400 | pass |
+| clk_q | delay | rise | g05 | mean_shift | 0.66 ± 1.20 | 0.75 | 1.53 | +0.097 | 1.00 | pass |
+| clk_q | delay | rise | g05 | std_dev | 16.93 ± 0.94 | 16.82 | 17.20 | -0.119 | 1.00 | pass |
+| clk_q | delay | rise | g05 | skewness | 0.183 ± 0.227 | 0.115 | 0.071 | -0.0680 | 0.400 | pass |
+| clk_q | delay | rise | g30 | mean_shift | 0.24 ± 0.93 | 0.34 | 1.09 | +0.105 | 1.00 | pass |
+| clk_q | delay | rise | g30 | std_dev | 13.13 ± 0.63 | 13.02 | 13.36 | -0.110 | 1.00 | pass |
+| clk_q | delay | rise | g30 | skewness | 0.133 ± 0.141 | 0.071 | 0.087 | -0.0621 | 0.400 | pass |
+| clk_q | delay | rise | g33 | mean_shift | 0.30 ± 0.97 | 0.40 | 1.19 | +0.102 | 1.00 | pass |
+| clk_q | delay | rise | g33 | std_dev | 13.72 ± 0.66 | 13.62 | 13.92 | -0.106 | 1.00 | pass |
+| clk_q | delay | rise | g33 | skewness | 0.153 ± 0.143 | 0.079 | 0.078 | -0.0744 | 0.400 | pass |
+| clk_q | delay | rise | g35 | mean_shift | 0.30 ± 1.26 | 0.40 | 1.46 | +0.099 | 1.00 | pass |
+| clk_q | delay | rise | g35 | std_dev | 17.83 ± 0.96 | 17.73 | 18.44 | -0.101 | 1.00 | pass |
+| clk_q | delay | rise | g35 | skewness | 0.149 ± 0.211 | 0.086 | 0.051 | -0.0637 | 0.400 | pass |
+| clk_q | delay | rise | g36 | mean_shift | 0.24 ± 2.35 | 0.36 | 1.92 | +0.121 | 1.00 | pass |
+| clk_q | delay | rise | g36 | std_dev | 33.19 ± 1.71 | 33.11 | 34.15 | -0.074 | 1.00 | pass |
+| clk_q | delay | rise | g36 | skewness | 0.127 ± 0.189 | 0.098 | 0.088 | -0.0297 | 0.400 | pass |
+| clk_q | delay | rise | g50 | mean_shift | -2.02 ± 2.36 | -1.93 | 1.21 | +0.095 | 1.00 | pass |
+| clk_q | delay | rise | g50 | std_dev | 33.42 ± 1.58 | 33.46 | 37.38 | +0.043 | 1.00 | pass |
+| clk_q | delay | rise | g50 | skewness | -0.054 ± 0.140 | -0.071 | 0.019 | -0.0170 | 0.400 | pass |
+| clk_q | delay | rise | g53 | mean_shift | -1.97 ± 2.38 | -1.88 | 1.31 | +0.083 | 1.00 | pass |
+| clk_q | delay | rise | g53 | std_dev | 33.68 ± 1.57 | 33.72 | 37.59 | +0.038 | 1.00 | pass |
+| clk_q | delay | rise | g53 | skewness | -0.040 ± 0.136 | -0.057 | 0.017 | -0.0164 | 0.400 | pass |
+| clk_q | delay | rise | g55 | mean_shift | -1.98 ± 2.52 | -1.85 | 1.60 | +0.125 | 1.00 | pass |
+| clk_q | delay | rise | g55 | std_dev | 35.64 ± 1.58 | 35.68 | 39.47 | +0.039 | 1.00 | pass |
+| clk_q | delay | rise | g55 | skewness | 0.008 ± 0.115 | -0.010 | 0.009 | -0.0177 | 0.400 | pass |
+| clk_q | delay | rise | g56 | mean_shift | -2.04 ± 3.22 | -1.82 | 2.14 | +0.222 | 1.00 | pass |
+| clk_q | delay | rise | g56 | std_dev | 45.48 ± 2.10 | 45.46 | 48.77 | -0.018 | 1.00 | pass |
+| clk_q | delay | rise | g56 | skewness | 0.087 ± 0.127 | 0.071 | 0.030 | -0.0157 | 0.400 | pass |
+| clk_q | delay | rise | g63 | mean_shift | -4.79 ± 4.94 | -4.88 | 1.91 | -0.093 | 1.00 | pass |
+| clk_q | delay | rise | g63 | std_dev | 69.83 ± 3.30 | 70.08 | 78.29 | +0.250 | 1.00 | pass |
+| clk_q | delay | rise | g63 | skewness | -0.068 ± 0.138 | -0.104 | 0.034 | -0.0354 | 0.400 | pass |
+| clk_q | delay | rise | g65 | mean_shift | -4.77 ± 5.01 | -4.85 | 2.20 | -0.081 | 1.00 | pass |
+| clk_q | delay | rise | g65 | std_dev | 70.89 ± 3.23 | 71.13 | 79.20 | +0.239 | 1.00 | pass |
+| clk_q | delay | rise | g65 | skewness | -0.041 ± 0.129 | -0.074 | 0.029 | -0.0338 | 0.400 | pass |
+| clk_q | delay | rise | u0 | mean_shift | 0.66 ± 1.02 | 0.76 | 1.43 | +0.100 | 1.00 | pass |
+| clk_q | delay | rise | u0 | std_dev | 14.38 ± 0.78 | 14.26 | 14.43 | -0.124 | 1.00 | pass |
+| clk_q | delay | rise | u0 | skewness | 0.209 ± 0.206 | 0.121 | 0.078 | -0.0873 | 0.400 | pass |
+| clk_q | delay | rise | u1 | mean_shift | 0.45 ± 0.90 | 0.52 | 1.16 | +0.075 | 1.00 | pass |
+| clk_q | delay | rise | u1 | std_dev | 12.77 ± 0.61 | 12.66 | 12.75 | -0.110 | 1.00 | pass |
+| clk_q | delay | rise | u1 | skewness | 0.169 ± 0.144 | 0.089 | 0.100 | -0.0799 | 0.400 | pass |
+| clk_q | delay | rise | u2 | mean_shift | -1.12 ± 1.71 | -1.04 | 1.12 | +0.087 | 1.00 | pass |
+| clk_q | delay | rise | u2 | std_dev | 24.22 ± 1.13 | 24.21 | 26.75 | -0.011 | 1.00 | pass |
+| clk_q | delay | rise | u2 | skewness | -0.015 ± 0.133 | -0.031 | 0.011 | -0.0166 | 0.400 | pass |
+| clk_q | delay | rise | u3 | mean_shift | -3.21 ± 3.66 | -3.08 | 2.04 | +0.134 | 1.00 | pass |
+| clk_q | delay | rise | u3 | std_dev | 51.82 ± 2.28 | 51.92 | 57.32 | +0.097 | 1.00 | pass |
+| clk_q | delay | rise | u3 | skewness | 0.009 ± 0.116 | -0.011 | 0.018 | -0.0206 | 0.400 | pass |
+| clk_q | delay | fall | g03 | mean_shift | -0.49 ± 0.65 | -0.43 | 0.45 | +0.055 | 1.00 | pass |
+| clk_q | delay | fall | g03 | std_dev | 9.18 ± 0.50 | 9.20 | 9.29 | +0.023 | 1.00 | pass |
+| clk_q | delay | fall | g03 | skewness | 0.000 ± 0.220 | -0.087 | 0.110 | -0.0878 | 0.400 | pass |
+| clk_q | delay | fall | g05 | mean_shift | -0.45 ± 1.04 | -0.42 | 0.78 | +0.027 | 1.00 | pass |
+| clk_q | delay | fall | g05 | std_dev | 14.64 ± 0.74 | 14.69 | 14.63 | +0.053 | 1.00 | pass |
+| clk_q | delay | fall | g05 | skewness | 0.043 ± 0.181 | -0.014 | 0.133 | -0.0574 | 0.400 | pass |
+| clk_q | delay | fall | g30 | mean_shift | -0.68 ± 0.75 | -0.59 | 0.46 | +0.093 | 1.00 | pass |
+| clk_q | delay | fall | g30 | std_dev | 10.65 ± 0.57 | 10.68 | 10.77 | +0.026 | 1.00 | pass |
+| clk_q | delay | fall | g30 | skewness | -0.080 ± 0.204 | -0.124 | 0.119 | -0.0442 | 0.400 | pass |
+| clk_q | delay | fall | g33 | mean_shift | -0.87 ± 0.80 | -0.78 | 0.41 | +0.093 | 1.00 | pass |
+| clk_q | delay | fall | g33 | std_dev | 11.35 ± 0.61 | 11.31 | 11.33 | -0.043 | 1.00 | pass |
+| clk_q | delay | fall | g33 | skewness | -0.068 ± 0.202 | -0.106 | 0.111 | -0.0381 | 0.400 | pass |
+| clk_q | delay | fall | g35 | mean_shift | -0.81 ± 1.15 | -0.75 | 0.78 | +0.060 | 1.00 | pass |
+| clk_q | delay | fall | g35 | std_dev | 16.28 ± 0.83 | 16.16 | 15.95 | -0.124 | 1.00 | pass |
+| clk_q | delay | fall | g35 | skewness | -0.015 ± 0.181 | -0.027 | 0.139 | -0.0118 | 0.400 | pass |
+| clk_q | delay | fall | g36 | mean_shift | -0.68 ± 2.12 | -0.57 | 1.50 | +0.110 | 1.00 | pass |
+| clk_q | delay | fall | g36 | std_dev | 29.93 ± 1.47 | 29.75 | 29.07 | -0.187 | 1.00 | pass |
+| clk_q | delay | fall | g36 | skewness | 0.132 ± 0.189 | 0.129 | 0.197 | -0.0033 | 0.400 | pass |
+| clk_q | delay | fall | g50 | mean_shift | -2.86 ± 2.40 | -2.80 | 0.65 | +0.059 | 1.00 | pass |
+| clk_q | delay | fall | g50 | std_dev | 33.99 ± 1.66 | 34.05 | 36.29 | +0.059 | 1.00 | pass |
+| clk_q | delay | fall | g50 | skewness | -0.145 ± 0.146 | -0.166 | 0.058 | -0.0211 | 0.400 | pass |
+| clk_q | delay | fall | g53 | mean_shift | -3.06 ± 2.43 | -3.00 | 0.61 | +0.062 | 1.00 | pass |
+| clk_q | delay | fall | g53 | std_dev | 34.41 ± 1.69 | 34.45 | 36.48 | +0.040 | 1.00 | pass |
+| clk_q | delay | fall | g53 | skewness | -0.142 ± 0.148 | -0.163 | 0.058 | -0.0213 | 0.400 | pass |
+| clk_q | delay | fall | g55 | mean_shift | -2.93 ± 2.61 | -2.88 | 1.03 | +0.047 | 1.00 | pass |
+| clk_q | delay | fall | g55 | std_dev | 36.97 ± 1.83 | 36.77 | 37.93 | -0.198 | 1.00 | pass |
+| clk_q | delay | fall | g55 | skewness | -0.161 ± 0.152 | -0.184 | 0.068 | -0.0227 | 0.400 | pass |
+| clk_q | delay | fall | g56 | mean_shift | -2.81 ± 3.23 | -2.59 | 1.86 | +0.219 | 1.00 | pass |
+| clk_q | delay | fall | g56 | std_dev | 45.68 ± 2.25 | 45.50 | 45.11 | -0.179 | 1.00 | pass |
+| clk_q | delay | fall | g56 | skewness | -0.111 ± 0.169 | -0.127 | 0.102 | -0.0161 | 0.400 | pass |
+| clk_q | delay | fall | g63 | mean_shift | -5.78 ± 5.02 | -5.90 | 1.31 | -0.117 | 1.00 | pass |
+| clk_q | delay | fall | g63 | std_dev | 71.04 ± 3.43 | 71.24 | 77.22 | +0.206 | 1.00 | pass |
+| clk_q | delay | fall | g63 | skewness | -0.125 ± 0.139 | -0.160 | 0.063 | -0.0341 | 0.400 | pass |
+| clk_q | delay | fall | g65 | mean_shift | -5.48 ± 5.15 | -5.85 | 1.71 | -0.372 | 1.00 | pass |
+| clk_q | delay | fall | g65 | std_dev | 72.79 ± 3.53 | 72.93 | 77.98 | +0.144 | 1.00 | pass |
+| clk_q | delay | fall | g65 | skewness | -0.145 ± 0.142 | -0.179 | 0.067 | -0.0333 | 0.400 | pass |
+| clk_q | delay | fall | u0 | mean_shift | -0.50 ± 0.85 | -0.45 | 0.63 | +0.046 | 1.00 | pass |
+| clk_q | delay | fall | u0 | std_dev | 11.95 ± 0.62 | 12.00 | 12.01 | +0.051 | 1.00 | pass |
+| clk_q | delay | fall | u0 | skewness | 0.007 ± 0.189 | -0.067 | 0.107 | -0.0733 | 0.400 | pass |
+| clk_q | delay | fall | u1 | mean_shift | -0.61 ± 0.69 | -0.53 | 0.43 | +0.084 | 1.00 | pass |
+| clk_q | delay | fall | u1 | std_dev | 9.77 ± 0.53 | 9.77 | 9.83 | -0.004 | 1.00 | pass |
+| clk_q | delay | fall | u1 | skewness | -0.038 ± 0.212 | -0.100 | 0.129 | -0.0620 | 0.400 | pass |
+| clk_q | delay | fall | u2 | mean_shift | -2.20 ± 1.72 | -2.15 | 0.40 | +0.047 | 1.00 | pass |
+| clk_q | delay | fall | u2 | std_dev | 24.26 ± 1.21 | 24.28 | 25.34 | +0.020 | 1.00 | pass |
+| clk_q | delay | fall | u2 | skewness | -0.143 ± 0.156 | -0.167 | 0.054 | -0.0241 | 0.400 | pass |
+| clk_q | delay | fall | u3 | mean_shift | -3.89 ± 3.79 | -4.04 | 1.62 | -0.150 | 1.00 | pass |
+| clk_q | delay | fall | u3 | std_dev | 53.64 ± 2.62 | 53.68 | 55.73 | +0.034 | 1.00 | pass |
+| clk_q | delay | fall | u3 | skewness | -0.165 ± 0.149 | -0.186 | 0.073 | -0.0217 | 0.400 | pass |
+| clk_q | slew | rise | g03 | mean_shift | 0.05 ± 0.17 | 0.06 | 0.13 | +0.011 | 1.00 | pass |
+| clk_q | slew | rise | g03 | std_dev | 2.41 ± 0.11 | 2.40 | 2.41 | -0.006 | 1.00 | pass |
+| clk_q | slew | rise | g03 | skewness | 0.074 ± 0.150 | 0.069 | 0.139 | -0.0052 | 0.400 | pass |
+| clk_q | slew | rise | g05 | mean_shift | -0.04 ± 1.11 | -0.02 | 0.40 | +0.017 | 1.00 | pass |
+| clk_q | slew | rise | g05 | std_dev | 15.70 ± 0.68 | 15.70 | 15.84 | +0.005 | 1.00 | pass |
+| clk_q | slew | rise | g05 | skewness | 0.096 ± 0.120 | 0.096 | 0.143 | +0.0008 | 0.400 | pass |
+| clk_q | slew | rise | g30 | mean_shift | 0.07 ± 0.06 | 0.08 | 0.10 | +0.006 | 1.00 | pass |
+| clk_q | slew | rise | g30 | std_dev | 0.83 ± 0.05 | 0.83 | 0.78 | +0.001 | 1.00 | pass |
+| clk_q | slew | rise | g30 | skewness | 0.498 ± 0.177 | 0.472 | 0.261 | -0.0262 | 0.400 | pass |
+| clk_q | slew | rise | g33 | mean_shift | 0.04 ± 0.17 | 0.06 | 0.13 | +0.018 | 1.00 | pass |
+| clk_q | slew | rise | g33 | std_dev | 2.41 ± 0.11 | 2.41 | 2.41 | +0.002 | 1.00 | pass |
+| clk_q | slew | rise | g33 | skewness | 0.075 ± 0.150 | 0.068 | 0.139 | -0.0078 | 0.400 | pass |
+| clk_q | slew | rise | g35 | mean_shift | -0.05 ± 1.11 | -0.03 | 0.40 | +0.014 | 1.00 | pass |
+| clk_q | slew | rise | g35 | std_dev | 15.70 ± 0.68 | 15.70 | 15.83 | -0.001 | 1.00 | pass |
+| clk_q | slew | rise | g35 | skewness | 0.096 ± 0.120 | 0.097 | 0.144 | +0.0012 | 0.400 | pass |
+| clk_q | slew | rise | g36 | mean_shift | -0.12 ± 2.91 | -0.13 | 0.99 | -0.006 | 1.00 | pass |
+| clk_q | slew | rise | g36 | std_dev | 41.18 ± 1.80 | 41.21 | 41.57 | +0.026 | 1.00 | pass |
+| clk_q | slew | rise | g36 | skewness | 0.096 ± 0.120 | 0.097 | 0.143 | +0.0011 | 0.400 | pass |
+| clk_q | slew | rise | g50 | mean_shift | 0.07 ± 0.06 | 0.08 | 0.10 | +0.013 | 1.00 | pass |
+| clk_q | slew | rise | g50 | std_dev | 0.83 ± 0.05 | 0.84 | 0.78 | +0.009 | 1.00 | pass |
+| clk_q | slew | rise | g50 | skewness | 0.502 ± 0.177 | 0.469 | 0.263 | -0.0327 | 0.400 | pass |
+| clk_q | slew | rise | g53 | mean_shift | 0.04 ± 0.17 | 0.06 | 0.13 | +0.020 | 1.00 | pass |
+| clk_q | slew | rise | g53 | std_dev | 2.41 ± 0.11 | 2.42 | 2.43 | +0.016 | 1.00 | pass |
+| clk_q | slew | rise | g53 | skewness | 0.072 ± 0.150 | 0.065 | 0.139 | -0.0073 | 0.400 | pass |
+| clk_q | slew | rise | g55 | mean_shift | -0.06 ± 1.11 | -0.05 | 0.39 | +0.010 | 1.00 | pass |
+| clk_q | slew | rise | g55 | std_dev | 15.70 ± 0.68 | 15.68 | 15.81 | -0.018 | 1.00 | pass |
+| clk_q | slew | rise | g55 | skewness | 0.095 ± 0.120 | 0.098 | 0.144 | +0.0022 | 0.400 | pass |
+| clk_q | slew | rise | g56 | mean_shift | -0.09 ± 2.91 | -0.12 | 1.01 | -0.025 | 1.00 | pass |
+| clk_q | slew | rise | g56 | std_dev | 41.18 ± 1.80 | 41.20 | 41.56 | +0.019 | 1.00 | pass |
+| clk_q | slew | rise | g56 | skewness | 0.096 ± 0.120 | 0.098 | 0.144 | +0.0019 | 0.400 | pass |
+| clk_q | slew | rise | g63 | mean_shift | 0.05 ± 0.17 | 0.05 | 0.12 | -0.001 | 1.00 | pass |
+| clk_q | slew | rise | g63 | std_dev | 2.41 ± 0.11 | 2.41 | 2.41 | +0.005 | 1.00 | pass |
+| clk_q | slew | rise | g63 | skewness | 0.071 ± 0.150 | 0.067 | 0.138 | -0.0039 | 0.400 | pass |
+| clk_q | slew | rise | g65 | mean_shift | 0.01 ± 1.11 | -0.04 | 0.38 | -0.051 | 1.00 | pass |
+| clk_q | slew | rise | g65 | std_dev | 15.69 ± 0.68 | 15.67 | 15.81 | -0.022 | 1.00 | pass |
+| clk_q | slew | rise | g65 | skewness | 0.096 ± 0.120 | 0.096 | 0.143 | -0.0002 | 0.400 | pass |
+| clk_q | slew | rise | u0 | mean_shift | -0.02 ± 0.69 | -0.00 | 0.26 | +0.015 | 1.00 | pass |
+| clk_q | slew | rise | u0 | std_dev | 9.74 ± 0.43 | 9.74 | 9.82 | +0.001 | 1.00 | pass |
+| clk_q | slew | rise | u0 | skewness | 0.094 ± 0.121 | 0.095 | 0.144 | +0.0006 | 0.400 | pass |
+| clk_q | slew | rise | u1 | mean_shift | 0.07 ± 0.07 | 0.07 | 0.10 | +0.002 | 1.00 | pass |
+| clk_q | slew | rise | u1 | std_dev | 1.02 ± 0.06 | 1.03 | 0.98 | +0.003 | 1.00 | pass |
+| clk_q | slew | rise | u1 | skewness | 0.319 ± 0.223 | 0.268 | 0.137 | -0.0501 | 0.400 | pass |
+| clk_q | slew | rise | u2 | mean_shift | 0.07 ± 0.11 | 0.08 | 0.13 | +0.010 | 1.00 | pass |
+| clk_q | slew | rise | u2 | std_dev | 1.62 ± 0.08 | 1.63 | 1.61 | +0.006 | 1.00 | pass |
+| clk_q | slew | rise | u2 | skewness | 0.099 ± 0.191 | 0.080 | 0.125 | -0.0196 | 0.400 | pass |
+| clk_q | slew | rise | u3 | mean_shift | -0.04 ± 1.80 | -0.07 | 0.62 | -0.035 | 1.00 | pass |
+| clk_q | slew | rise | u3 | std_dev | 25.39 ± 1.11 | 25.39 | 25.61 | +0.001 | 1.00 | pass |
+| clk_q | slew | rise | u3 | skewness | 0.096 ± 0.120 | 0.097 | 0.144 | +0.0014 | 0.400 | pass |
+| clk_q | slew | fall | g03 | mean_shift | -0.12 ± 0.12 | -0.15 | 0.01 | -0.039 | 1.00 | pass |
+| clk_q | slew | fall | g03 | std_dev | 1.70 ± 0.09 | 1.72 | 1.80 | +0.022 | 1.00 | pass |
+| clk_q | slew | fall | g03 | skewness | 0.172 ± 0.204 | 0.150 | 0.215 | -0.0217 | 0.400 | pass |
+| clk_q | slew | fall | g05 | mean_shift | 0.07 ± 0.88 | 0.05 | 0.52 | -0.019 | 1.00 | pass |
+| clk_q | slew | fall | g05 | std_dev | 12.39 ± 0.62 | 12.38 | 12.12 | -0.013 | 1.00 | pass |
+| clk_q | slew | fall | g05 | skewness | 0.306 ± 0.181 | 0.294 | 0.248 | -0.0123 | 0.400 | pass |
+| clk_q | slew | fall | g30 | mean_shift | -0.39 ± 0.05 | -0.40 | -0.28 | -0.011 | 1.00 | pass |
+| clk_q | slew | fall | g30 | std_dev | 0.73 ± 0.04 | 0.81 | 0.87 | +0.079 | 1.00 | pass |
+| clk_q | slew | fall | g30 | skewness | 0.170 ± 0.140 | 0.442 | 0.368 | +0.2718 | 0.400 | pass |
+| clk_q | slew | fall | g33 | mean_shift | -0.11 ± 0.12 | -0.15 | 0.00 | -0.042 | 1.00 | pass |
+| clk_q | slew | fall | g33 | std_dev | 1.68 ± 0.09 | 1.73 | 1.82 | +0.044 | 1.00 | pass |
+| clk_q | slew | fall | g33 | skewness | 0.181 ± 0.205 | 0.103 | 0.168 | -0.0779 | 0.400 | pass |
+| clk_q | slew | fall | g35 | mean_shift | 0.05 ± 0.88 | 0.07 | 0.54 | +0.024 | 1.00 | pass |
+| clk_q | slew | fall | g35 | std_dev | 12.39 ± 0.62 | 12.39 | 12.13 | +0.004 | 1.00 | pass |
+| clk_q | slew | fall | g35 | skewness | 0.306 ± 0.181 | 0.291 | 0.244 | -0.0148 | 0.400 | pass |
+| clk_q | slew | fall | g36 | mean_shift | 0.22 ± 2.37 | 0.20 | 1.34 | -0.022 | 1.00 | pass |
+| clk_q | slew | fall | g36 | std_dev | 33.56 ± 1.66 | 33.51 | 32.68 | -0.048 | 1.00 | pass |
+| clk_q | slew | fall | g36 | skewness | 0.303 ± 0.178 | 0.296 | 0.243 | -0.0060 | 0.400 | pass |
+| clk_q | slew | fall | g50 | mean_shift | -0.34 ± 0.05 | -0.39 | -0.28 | -0.055 | 1.00 | pass |
+| clk_q | slew | fall | g50 | std_dev | 0.72 ± 0.04 | 0.78 | 0.83 | +0.057 | 1.00 | pass |
+| clk_q | slew | fall | g50 | skewness | 0.238 ± 0.154 | 0.424 | 0.345 | +0.1860 | 0.400 | pass |
+| clk_q | slew | fall | g53 | mean_shift | -0.12 ± 0.12 | -0.14 | 0.03 | -0.023 | 1.00 | pass |
+| clk_q | slew | fall | g53 | std_dev | 1.69 ± 0.09 | 1.73 | 1.81 | +0.039 | 1.00 | pass |
+| clk_q | slew | fall | g53 | skewness | 0.174 ± 0.206 | 0.130 | 0.191 | -0.0443 | 0.400 | pass |
+| clk_q | slew | fall | g55 | mean_shift | -0.02 ± 0.87 | 0.09 | 0.56 | +0.112 | 1.00 | pass |
+| clk_q | slew | fall | g55 | std_dev | 12.37 ± 0.62 | 12.33 | 12.07 | -0.039 | 1.00 | pass |
+| clk_q | slew | fall | g55 | skewness | 0.310 ± 0.181 | 0.294 | 0.246 | -0.0159 | 0.400 | pass |
+| clk_q | slew | fall | g56 | mean_shift | 0.21 ± 2.37 | 0.19 | 1.32 | -0.022 | 1.00 | pass |
+| clk_q | slew | fall | g56 | std_dev | 33.55 ± 1.66 | 33.53 | 32.71 | -0.021 | 1.00 | pass |
+| clk_q | slew | fall | g56 | skewness | 0.303 ± 0.178 | 0.296 | 0.243 | -0.0069 | 0.400 | pass |
+| clk_q | slew | fall | g63 | mean_shift | -0.12 ± 0.12 | -0.16 | -0.00 | -0.041 | 1.00 | pass |
+| clk_q | slew | fall | g63 | std_dev | 1.69 ± 0.09 | 1.69 | 1.77 | -0.001 | 1.00 | pass |
+| clk_q | slew | fall | g63 | skewness | 0.178 ± 0.205 | 0.167 | 0.216 | -0.0104 | 0.400 | pass |
+| clk_q | slew | fall | g65 | mean_shift | -0.01 ± 0.87 | -0.02 | 0.44 | -0.008 | 1.00 | pass |
+| clk_q | slew | fall | g65 | std_dev | 12.36 ± 0.61 | 12.27 | 12.01 | -0.097 | 1.00 | pass |
+| clk_q | slew | fall | g65 | skewness | 0.305 ± 0.180 | 0.308 | 0.260 | +0.0025 | 0.400 | pass |
+| clk_q | slew | fall | u0 | mean_shift | 0.01 ± 0.52 | 0.00 | 0.32 | -0.010 | 1.00 | pass |
+| clk_q | slew | fall | u0 | std_dev | 7.36 ± 0.37 | 7.36 | 7.26 | -0.005 | 1.00 | pass |
+| clk_q | slew | fall | u0 | skewness | 0.301 ± 0.186 | 0.286 | 0.251 | -0.0155 | 0.400 | pass |
+| clk_q | slew | fall | u1 | mean_shift | -0.32 ± 0.06 | -0.30 | -0.18 | +0.021 | 1.00 | pass |
+| clk_q | slew | fall | u1 | std_dev | 0.81 ± 0.04 | 0.85 | 0.92 | +0.036 | 1.00 | pass |
+| clk_q | slew | fall | u1 | skewness | 0.089 ± 0.135 | 0.172 | 0.179 | +0.0828 | 0.400 | pass |
+| clk_q | slew | fall | u2 | mean_shift | -0.13 ± 0.08 | -0.18 | -0.02 | -0.052 | 1.00 | pass |
+| clk_q | slew | fall | u2 | std_dev | 1.18 ± 0.06 | 1.20 | 1.29 | +0.022 | 1.00 | pass |
+| clk_q | slew | fall | u2 | skewness | 0.104 ± 0.184 | 0.049 | 0.136 | -0.0544 | 0.400 | pass |
+| clk_q | slew | fall | u3 | mean_shift | 0.08 ± 1.45 | 0.11 | 0.82 | +0.025 | 1.00 | pass |
+| clk_q | slew | fall | u3 | std_dev | 20.52 ± 1.02 | 20.46 | 19.97 | -0.056 | 1.00 | pass |
+| clk_q | slew | fall | u3 | skewness | 0.305 ± 0.179 | 0.297 | 0.245 | -0.0079 | 0.400 | pass |
+
+### Draws gate
+
+The 20,000-draw mean shift, std dev and skewness against the fitted quadratic's exact moments, at every point of the full grid and the unseen points, within a quarter of the bound. 636 of 636 comparisons pass; the worst per arc, quantity and edge:
+
+| arc | quantity | edge | point | figure | exact | 20,000 draws | error | bound | result |
+|---|---|---|---|---|---|---|---|---|---|
+| clk_q | delay | fall | g32 | skewness | 0.088 | 0.116 | +0.0285 | 0.100 | pass |
+| clk_q | delay | rise | g44 | skewness | 0.037 | 0.008 | -0.0289 | 0.100 | pass |
+| clk_q | slew | fall | g62 | skewness | 0.106 | 0.094 | -0.0123 | 0.100 | pass |
+| clk_q | slew | rise | g51 | skewness | 0.184 | 0.186 | +0.0025 | 0.100 | pass |
 
 ## Input capacitance
 

@@ -2,7 +2,7 @@
 
 Made by `make views` from 200 reference samples (seeds 1 to 200), 0 failed.
 Nominal values come from the `tt` section and samples from `tt_mm` of the kit's combined model library.
-Times are in ps. Skewness is G1.
+Times are in ps. Skewness is G1. A figure written as x ± e carries its standard error e: s / sqrt(n) for the mean shift, and for the others the bootstrap's (2000 resamples, numpy seed 70001).
 
 ## Side states
 
@@ -12,42 +12,42 @@ Times are in ps. Skewness is G1.
 
 | arc | quantity | edge | point | transition (ns) | load (pF) | nominal | mean | mean shift | std dev | skewness | early sigma | late sigma |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| clk_q | delay | rise | g00 | 0.01 | 0.0005 | 301.87 | 302.81 | 0.94 | 8.07 | 0.222 | 6.97 | 9.18 |
-| clk_q | delay | rise | g03 | 0.01 | 0.0165315 | 341.00 | 341.97 | 0.97 | 8.37 | 0.190 | 7.35 | 9.40 |
-| clk_q | delay | rise | g06 | 0.01 | 0.54658 | 1321.52 | 1323.40 | 1.89 | 15.76 | -0.145 | 16.14 | 15.38 |
-| clk_q | delay | rise | g30 | 0.122474 | 0.0005 | 342.73 | 343.81 | 1.08 | 9.80 | 0.330 | 8.03 | 11.60 |
-| clk_q | delay | rise | g33 | 0.122474 | 0.0165315 | 381.80 | 382.91 | 1.11 | 10.04 | 0.295 | 8.37 | 11.73 |
-| clk_q | delay | rise | g36 | 0.122474 | 0.54658 | 1362.13 | 1364.21 | 2.08 | 16.89 | -0.103 | 16.97 | 16.82 |
-| clk_q | delay | rise | g60 | 1.5 | 0.0005 | 515.48 | 522.89 | 7.41 | 72.88 | 0.519 | 54.05 | 92.31 |
-| clk_q | delay | rise | g63 | 1.5 | 0.0165315 | 554.51 | 561.95 | 7.43 | 72.89 | 0.518 | 54.08 | 92.28 |
-| clk_q | delay | rise | g66 | 1.5 | 0.54658 | 1535.15 | 1543.48 | 8.34 | 74.97 | 0.439 | 57.88 | 92.49 |
-| clk_q | delay | fall | g00 | 0.01 | 0.0005 | 324.31 | 324.51 | 0.20 | 6.26 | 0.250 | 5.50 | 7.03 |
-| clk_q | delay | fall | g03 | 0.01 | 0.0165315 | 358.13 | 358.30 | 0.17 | 6.51 | 0.212 | 5.84 | 7.18 |
-| clk_q | delay | fall | g06 | 0.01 | 0.54658 | 807.18 | 806.88 | -0.30 | 13.38 | 0.006 | 13.44 | 13.32 |
-| clk_q | delay | fall | g30 | 0.122474 | 0.0005 | 365.01 | 365.35 | 0.35 | 8.82 | 0.286 | 7.60 | 10.07 |
-| clk_q | delay | fall | g33 | 0.122474 | 0.0165315 | 398.54 | 398.85 | 0.31 | 8.98 | 0.258 | 7.85 | 10.12 |
-| clk_q | delay | fall | g36 | 0.122474 | 0.54658 | 847.65 | 847.51 | -0.14 | 14.84 | -0.084 | 15.44 | 14.24 |
-| clk_q | delay | fall | g60 | 1.5 | 0.0005 | 529.26 | 535.99 | 6.73 | 73.27 | 0.476 | 55.90 | 91.13 |
-| clk_q | delay | fall | g63 | 1.5 | 0.0165315 | 562.85 | 569.56 | 6.70 | 73.29 | 0.475 | 55.96 | 91.12 |
-| clk_q | delay | fall | g66 | 1.5 | 0.54658 | 1012.51 | 1018.90 | 6.39 | 74.52 | 0.366 | 60.46 | 88.87 |
-| clk_q | slew | rise | g00 | 0.01 | 0.0005 | 25.11 | 25.14 | 0.03 | 0.51 | 0.181 | 0.46 | 0.56 |
-| clk_q | slew | rise | g03 | 0.01 | 0.0165315 | 62.56 | 62.62 | 0.06 | 0.69 | -0.033 | 0.68 | 0.70 |
-| clk_q | slew | rise | g06 | 0.01 | 0.54658 | 1446.77 | 1448.09 | 1.33 | 16.99 | 0.041 | 16.24 | 17.74 |
-| clk_q | slew | rise | g30 | 0.122474 | 0.0005 | 25.11 | 25.14 | 0.03 | 0.50 | 0.180 | 0.45 | 0.56 |
-| clk_q | slew | rise | g33 | 0.122474 | 0.0165315 | 62.59 | 62.68 | 0.09 | 0.69 | -0.031 | 0.67 | 0.71 |
-| clk_q | slew | rise | g36 | 0.122474 | 0.54658 | 1446.77 | 1448.09 | 1.33 | 16.99 | 0.041 | 16.24 | 17.74 |
-| clk_q | slew | rise | g60 | 1.5 | 0.0005 | 25.22 | 25.25 | 0.03 | 0.49 | 0.184 | 0.44 | 0.54 |
-| clk_q | slew | rise | g63 | 1.5 | 0.0165315 | 62.66 | 62.74 | 0.08 | 0.69 | -0.036 | 0.67 | 0.71 |
-| clk_q | slew | rise | g66 | 1.5 | 0.54658 | 1446.82 | 1448.13 | 1.31 | 16.99 | 0.041 | 16.24 | 17.74 |
-| clk_q | slew | fall | g00 | 0.01 | 0.0005 | 26.93 | 26.87 | -0.05 | 0.55 | 0.328 | 0.49 | 0.61 |
-| clk_q | slew | fall | g03 | 0.01 | 0.0165315 | 47.55 | 47.54 | -0.01 | 0.73 | 0.393 | 0.61 | 0.85 |
-| clk_q | slew | fall | g06 | 0.01 | 0.54658 | 588.86 | 588.26 | -0.60 | 13.99 | 0.165 | 13.17 | 14.82 |
-| clk_q | slew | fall | g30 | 0.122474 | 0.0005 | 26.99 | 26.95 | -0.05 | 0.54 | 0.333 | 0.48 | 0.61 |
-| clk_q | slew | fall | g33 | 0.122474 | 0.0165315 | 47.57 | 47.58 | 0.01 | 0.73 | 0.399 | 0.60 | 0.86 |
-| clk_q | slew | fall | g36 | 0.122474 | 0.54658 | 588.90 | 588.29 | -0.61 | 13.99 | 0.164 | 13.17 | 14.81 |
-| clk_q | slew | fall | g60 | 1.5 | 0.0005 | 27.01 | 26.95 | -0.06 | 0.54 | 0.312 | 0.48 | 0.59 |
-| clk_q | slew | fall | g63 | 1.5 | 0.0165315 | 47.61 | 47.61 | -0.01 | 0.73 | 0.390 | 0.61 | 0.86 |
-| clk_q | slew | fall | g66 | 1.5 | 0.54658 | 589.01 | 588.38 | -0.63 | 13.99 | 0.164 | 13.18 | 14.81 |
+| clk_q | delay | rise | g00 | 0.01 | 0.0005 | 301.87 | 302.81 | 0.94 ± 0.57 | 8.07 ± 0.35 | 0.222 ± 0.118 | 6.97 ± 0.45 | 9.18 ± 0.62 |
+| clk_q | delay | rise | g03 | 0.01 | 0.0165315 | 341.00 | 341.97 | 0.97 ± 0.59 | 8.37 ± 0.36 | 0.190 ± 0.116 | 7.35 ± 0.47 | 9.40 ± 0.62 |
+| clk_q | delay | rise | g06 | 0.01 | 0.54658 | 1321.52 | 1323.40 | 1.89 ± 1.11 | 15.76 ± 0.81 | -0.145 ± 0.156 | 16.14 ± 1.49 | 15.38 ± 1.35 |
+| clk_q | delay | rise | g30 | 0.122474 | 0.0005 | 342.73 | 343.81 | 1.08 ± 0.69 | 9.80 ± 0.45 | 0.330 ± 0.131 | 8.03 ± 0.64 | 11.60 ± 0.79 |
+| clk_q | delay | rise | g33 | 0.122474 | 0.0165315 | 381.80 | 382.91 | 1.11 ± 0.71 | 10.04 ± 0.45 | 0.295 ± 0.130 | 8.37 ± 0.65 | 11.73 ± 0.78 |
+| clk_q | delay | rise | g36 | 0.122474 | 0.54658 | 1362.13 | 1364.21 | 2.08 ± 1.19 | 16.89 ± 0.87 | -0.103 ± 0.153 | 16.97 ± 1.58 | 16.82 ± 1.42 |
+| clk_q | delay | rise | g60 | 1.5 | 0.0005 | 515.48 | 522.89 | 7.41 ± 5.15 | 72.88 ± 3.95 | 0.519 ± 0.156 | 54.05 ± 5.26 | 92.31 ± 7.95 |
+| clk_q | delay | rise | g63 | 1.5 | 0.0165315 | 554.51 | 561.95 | 7.43 ± 5.15 | 72.89 ± 3.94 | 0.518 ± 0.156 | 54.08 ± 5.26 | 92.28 ± 7.93 |
+| clk_q | delay | rise | g66 | 1.5 | 0.54658 | 1535.15 | 1543.48 | 8.34 ± 5.30 | 74.97 ± 3.92 | 0.439 ± 0.151 | 57.88 ± 5.77 | 92.49 ± 7.21 |
+| clk_q | delay | fall | g00 | 0.01 | 0.0005 | 324.31 | 324.51 | 0.20 ± 0.44 | 6.26 ± 0.33 | 0.250 ± 0.227 | 5.50 ± 0.62 | 7.03 ± 0.86 |
+| clk_q | delay | fall | g03 | 0.01 | 0.0165315 | 358.13 | 358.30 | 0.17 ± 0.46 | 6.51 ± 0.34 | 0.212 ± 0.219 | 5.84 ± 0.64 | 7.18 ± 0.85 |
+| clk_q | delay | fall | g06 | 0.01 | 0.54658 | 807.18 | 806.88 | -0.30 ± 0.95 | 13.38 ± 0.53 | 0.006 ± 0.112 | 13.44 ± 0.79 | 13.32 ± 0.78 |
+| clk_q | delay | fall | g30 | 0.122474 | 0.0005 | 365.01 | 365.35 | 0.35 ± 0.62 | 8.82 ± 0.48 | 0.286 ± 0.217 | 7.60 ± 0.86 | 10.07 ± 1.18 |
+| clk_q | delay | fall | g33 | 0.122474 | 0.0165315 | 398.54 | 398.85 | 0.31 ± 0.63 | 8.98 ± 0.49 | 0.258 ± 0.217 | 7.85 ± 0.88 | 10.12 ± 1.19 |
+| clk_q | delay | fall | g36 | 0.122474 | 0.54658 | 847.65 | 847.51 | -0.14 ± 1.05 | 14.84 ± 0.62 | -0.084 ± 0.125 | 15.44 ± 1.05 | 14.24 ± 0.92 |
+| clk_q | delay | fall | g60 | 1.5 | 0.0005 | 529.26 | 535.99 | 6.73 ± 5.18 | 73.27 ± 4.06 | 0.476 ± 0.171 | 55.90 ± 5.78 | 91.13 ± 8.51 |
+| clk_q | delay | fall | g63 | 1.5 | 0.0165315 | 562.85 | 569.56 | 6.70 ± 5.18 | 73.29 ± 4.06 | 0.475 ± 0.171 | 55.96 ± 5.79 | 91.12 ± 8.54 |
+| clk_q | delay | fall | g66 | 1.5 | 0.54658 | 1012.51 | 1018.90 | 6.39 ± 5.27 | 74.52 ± 4.10 | 0.366 ± 0.180 | 60.46 ± 6.58 | 88.87 ± 8.53 |
+| clk_q | slew | rise | g00 | 0.01 | 0.0005 | 25.11 | 25.14 | 0.03 ± 0.04 | 0.51 ± 0.02 | 0.181 ± 0.125 | 0.46 ± 0.03 | 0.56 ± 0.04 |
+| clk_q | slew | rise | g03 | 0.01 | 0.0165315 | 62.56 | 62.62 | 0.06 ± 0.05 | 0.69 ± 0.03 | -0.033 ± 0.150 | 0.68 ± 0.06 | 0.70 ± 0.06 |
+| clk_q | slew | rise | g06 | 0.01 | 0.54658 | 1446.77 | 1448.09 | 1.33 ± 1.20 | 16.99 ± 0.85 | 0.041 ± 0.163 | 16.24 ± 1.50 | 17.74 ± 1.61 |
+| clk_q | slew | rise | g30 | 0.122474 | 0.0005 | 25.11 | 25.14 | 0.03 ± 0.04 | 0.50 ± 0.02 | 0.180 ± 0.125 | 0.45 ± 0.03 | 0.56 ± 0.04 |
+| clk_q | slew | rise | g33 | 0.122474 | 0.0165315 | 62.59 | 62.68 | 0.09 ± 0.05 | 0.69 ± 0.03 | -0.031 ± 0.150 | 0.67 ± 0.06 | 0.71 ± 0.06 |
+| clk_q | slew | rise | g36 | 0.122474 | 0.54658 | 1446.77 | 1448.09 | 1.33 ± 1.20 | 16.99 ± 0.85 | 0.041 ± 0.163 | 16.24 ± 1.50 | 17.74 ± 1.61 |
+| clk_q | slew | rise | g60 | 1.5 | 0.0005 | 25.22 | 25.25 | 0.03 ± 0.03 | 0.49 ± 0.02 | 0.184 ± 0.124 | 0.44 ± 0.03 | 0.54 ± 0.04 |
+| clk_q | slew | rise | g63 | 1.5 | 0.0165315 | 62.66 | 62.74 | 0.08 ± 0.05 | 0.69 ± 0.03 | -0.036 ± 0.150 | 0.67 ± 0.06 | 0.71 ± 0.06 |
+| clk_q | slew | rise | g66 | 1.5 | 0.54658 | 1446.82 | 1448.13 | 1.31 ± 1.20 | 16.99 ± 0.85 | 0.041 ± 0.163 | 16.24 ± 1.50 | 17.74 ± 1.61 |
+| clk_q | slew | fall | g00 | 0.01 | 0.0005 | 26.93 | 26.87 | -0.05 ± 0.04 | 0.55 ± 0.03 | 0.328 ± 0.151 | 0.49 ± 0.03 | 0.61 ± 0.06 |
+| clk_q | slew | fall | g03 | 0.01 | 0.0165315 | 47.55 | 47.54 | -0.01 ± 0.05 | 0.73 ± 0.03 | 0.393 ± 0.135 | 0.61 ± 0.04 | 0.85 ± 0.07 |
+| clk_q | slew | fall | g06 | 0.01 | 0.54658 | 588.86 | 588.26 | -0.60 ± 0.99 | 13.99 ± 0.64 | 0.165 ± 0.130 | 13.17 ± 0.84 | 14.82 ± 1.19 |
+| clk_q | slew | fall | g30 | 0.122474 | 0.0005 | 26.99 | 26.95 | -0.05 ± 0.04 | 0.54 ± 0.03 | 0.333 ± 0.152 | 0.48 ± 0.03 | 0.61 ± 0.05 |
+| clk_q | slew | fall | g33 | 0.122474 | 0.0165315 | 47.57 | 47.58 | 0.01 ± 0.05 | 0.73 ± 0.03 | 0.399 ± 0.137 | 0.60 ± 0.04 | 0.86 ± 0.07 |
+| clk_q | slew | fall | g36 | 0.122474 | 0.54658 | 588.90 | 588.29 | -0.61 ± 0.99 | 13.99 ± 0.64 | 0.164 ± 0.130 | 13.17 ± 0.84 | 14.81 ± 1.19 |
+| clk_q | slew | fall | g60 | 1.5 | 0.0005 | 27.01 | 26.95 | -0.06 ± 0.04 | 0.54 ± 0.02 | 0.312 ± 0.151 | 0.48 ± 0.03 | 0.59 ± 0.05 |
+| clk_q | slew | fall | g63 | 1.5 | 0.0165315 | 47.61 | 47.61 | -0.01 ± 0.05 | 0.73 ± 0.03 | 0.390 ± 0.137 | 0.61 ± 0.04 | 0.86 ± 0.07 |
+| clk_q | slew | fall | g66 | 1.5 | 0.54658 | 589.01 | 588.38 | -0.63 ± 0.99 | 13.99 ± 0.64 | 0.164 ± 0.130 | 13.18 ± 0.84 | 14.81 ± 1.19 |
 
 ## Off-grid check
 
@@ -79,86 +79,300 @@ The LVF tables hold the slice points only. Interpolated bilinearly at the unseen
 
 | point | quantity | edge | figure | direct | table | error (ps) | error (%) | result |
 |---|---|---|---|---|---|---|---|---|
-| u0 | delay | rise | std_dev | 8.93 | 9.54 | +0.61 | +6.8 | pass |
-| u0 | delay | rise | mean_shift | 1.11 | 1.11 | -0.00 | -0.3 | pass |
-| u0 | delay | rise | early_sigma | 8.29 | 8.70 | +0.41 | +5.0 | pass |
-| u0 | delay | rise | late_sigma | 9.57 | 10.39 | +0.82 | +8.5 | pass |
-| u0 | delay | rise | skewness | 0.069 | 0.145 | | | |
-| u0 | delay | fall | std_dev | 7.26 | 7.63 | +0.37 | +5.1 | pass |
-| u0 | delay | fall | mean_shift | 0.10 | 0.11 | +0.01 | +10.2 | pass |
-| u0 | delay | fall | early_sigma | 6.80 | 7.06 | +0.26 | +3.8 | pass |
-| u0 | delay | fall | late_sigma | 7.73 | 8.21 | +0.49 | +6.3 | pass |
-| u0 | delay | fall | skewness | 0.133 | 0.183 | | | |
-| u0 | slew | rise | std_dev | 3.05 | 3.11 | +0.06 | +1.9 | pass |
-| u0 | slew | rise | mean_shift | 0.24 | 0.25 | +0.01 | +4.5 | pass |
-| u0 | slew | rise | early_sigma | 2.93 | 2.99 | +0.06 | +2.0 | pass |
-| u0 | slew | rise | late_sigma | 3.17 | 3.23 | +0.06 | +1.8 | pass |
-| u0 | slew | rise | skewness | 0.032 | -0.022 | | | |
-| u0 | slew | fall | std_dev | 2.35 | 2.70 | +0.35 | +14.9 | pass |
-| u0 | slew | fall | mean_shift | -0.13 | -0.10 | +0.03 | +22.4 | pass |
-| u0 | slew | fall | early_sigma | 2.17 | 2.47 | +0.30 | +13.9 | pass |
-| u0 | slew | fall | late_sigma | 2.53 | 2.92 | +0.40 | +15.8 | pass |
-| u0 | slew | fall | skewness | 0.212 | 0.359 | | | |
-| u1 | delay | rise | std_dev | 9.04 | 9.20 | +0.16 | +1.8 | pass |
-| u1 | delay | rise | mean_shift | 1.06 | 1.03 | -0.03 | -2.7 | pass |
-| u1 | delay | rise | early_sigma | 7.54 | 7.69 | +0.14 | +1.9 | pass |
-| u1 | delay | rise | late_sigma | 10.55 | 10.73 | +0.18 | +1.7 | pass |
-| u1 | delay | rise | skewness | 0.287 | 0.285 | | | |
-| u1 | delay | fall | std_dev | 7.70 | 7.90 | +0.20 | +2.6 | pass |
-| u1 | delay | fall | mean_shift | 0.29 | 0.29 | +0.00 | +0.3 | pass |
-| u1 | delay | fall | early_sigma | 6.64 | 6.86 | +0.23 | +3.4 | pass |
-| u1 | delay | fall | late_sigma | 8.78 | 8.95 | +0.17 | +1.9 | pass |
-| u1 | delay | fall | skewness | 0.286 | 0.268 | | | |
-| u1 | slew | rise | std_dev | 0.53 | 0.53 | +0.01 | +1.0 | pass |
-| u1 | slew | rise | mean_shift | 0.03 | 0.04 | +0.01 | +30.4 | pass |
-| u1 | slew | rise | early_sigma | 0.48 | 0.49 | +0.01 | +2.4 | pass |
-| u1 | slew | rise | late_sigma | 0.58 | 0.58 | -0.00 | -0.1 | pass |
-| u1 | slew | rise | skewness | 0.180 | 0.149 | | | |
-| u1 | slew | fall | std_dev | 0.57 | 0.57 | +0.00 | +0.4 | pass |
-| u1 | slew | fall | mean_shift | -0.05 | -0.04 | +0.01 | +24.4 | pass |
-| u1 | slew | fall | early_sigma | 0.50 | 0.50 | +0.00 | +0.4 | pass |
-| u1 | slew | fall | late_sigma | 0.64 | 0.65 | +0.00 | +0.4 | pass |
-| u1 | slew | fall | skewness | 0.361 | 0.341 | | | |
-| u2 | delay | rise | std_dev | 23.09 | 23.92 | +0.83 | +3.6 | pass |
-| u2 | delay | rise | mean_shift | 2.34 | 2.50 | +0.16 | +6.7 | pass |
-| u2 | delay | rise | early_sigma | 17.56 | 18.40 | +0.84 | +4.8 | pass |
-| u2 | delay | rise | late_sigma | 28.77 | 29.59 | +0.82 | +2.8 | pass |
-| u2 | delay | rise | skewness | 0.474 | 0.357 | | | |
-| u2 | delay | fall | std_dev | 23.40 | 23.21 | -0.19 | -0.8 | pass |
-| u2 | delay | fall | mean_shift | 1.61 | 1.75 | +0.14 | +8.6 | pass |
-| u2 | delay | fall | early_sigma | 18.97 | 18.45 | -0.52 | -2.8 | pass |
-| u2 | delay | fall | late_sigma | 27.93 | 28.10 | +0.17 | +0.6 | pass |
-| u2 | delay | fall | skewness | 0.381 | 0.316 | | | |
-| u2 | slew | rise | std_dev | 0.58 | 0.61 | +0.03 | +5.1 | pass |
-| u2 | slew | rise | mean_shift | 0.05 | 0.06 | +0.01 | +18.6 | pass |
-| u2 | slew | rise | early_sigma | 0.54 | 0.57 | +0.03 | +6.0 | pass |
-| u2 | slew | rise | late_sigma | 0.61 | 0.64 | +0.03 | +4.3 | pass |
-| u2 | slew | rise | skewness | 0.075 | 0.065 | | | |
-| u2 | slew | fall | std_dev | 0.66 | 0.64 | -0.01 | -2.0 | pass |
-| u2 | slew | fall | mean_shift | -0.02 | -0.02 | -0.00 | -9.3 | pass |
-| u2 | slew | fall | early_sigma | 0.54 | 0.55 | +0.01 | +1.8 | pass |
-| u2 | slew | fall | late_sigma | 0.78 | 0.75 | -0.04 | -4.7 | pass |
-| u2 | slew | fall | skewness | 0.442 | 0.366 | | | |
-| u3 | delay | rise | std_dev | 50.58 | 51.63 | +1.05 | +2.1 | pass |
-| u3 | delay | rise | mean_shift | 5.49 | 5.59 | +0.09 | +1.7 | pass |
-| u3 | delay | rise | early_sigma | 39.05 | 40.13 | +1.08 | +2.8 | pass |
-| u3 | delay | rise | late_sigma | 62.38 | 63.44 | +1.06 | +1.7 | pass |
-| u3 | delay | rise | skewness | 0.440 | 0.327 | | | |
-| u3 | delay | fall | std_dev | 50.71 | 50.99 | +0.29 | +0.6 | pass |
-| u3 | delay | fall | mean_shift | 4.12 | 4.13 | +0.01 | +0.1 | pass |
-| u3 | delay | fall | early_sigma | 41.25 | 41.15 | -0.10 | -0.2 | pass |
-| u3 | delay | fall | late_sigma | 60.35 | 61.08 | +0.72 | +1.2 | pass |
-| u3 | delay | fall | skewness | 0.364 | 0.288 | | | |
-| u3 | slew | rise | std_dev | 9.54 | 9.56 | +0.03 | +0.3 | pass |
-| u3 | slew | rise | mean_shift | 0.78 | 0.76 | -0.03 | -3.2 | pass |
-| u3 | slew | rise | early_sigma | 9.11 | 9.15 | +0.04 | +0.4 | pass |
-| u3 | slew | rise | late_sigma | 9.97 | 9.98 | +0.01 | +0.1 | pass |
-| u3 | slew | rise | skewness | 0.040 | 0.007 | | | |
-| u3 | slew | fall | std_dev | 7.78 | 7.95 | +0.17 | +2.2 | pass |
-| u3 | slew | fall | mean_shift | -0.39 | -0.34 | +0.05 | +13.9 | pass |
-| u3 | slew | fall | early_sigma | 7.33 | 7.45 | +0.12 | +1.6 | pass |
-| u3 | slew | fall | late_sigma | 8.23 | 8.45 | +0.23 | +2.8 | pass |
-| u3 | slew | fall | skewness | 0.167 | 0.269 | | | |
+| u0 | delay | rise | std_dev | 8.93 ± 0.38 | 9.54 | +0.61 | +6.8 | pass |
+| u0 | delay | rise | mean_shift | 1.11 ± 0.63 | 1.11 | -0.00 | -0.3 | pass |
+| u0 | delay | rise | early_sigma | 8.29 ± 0.58 | 8.70 | +0.41 | +5.0 | pass |
+| u0 | delay | rise | late_sigma | 9.57 ± 0.60 | 10.39 | +0.82 | +8.5 | pass |
+| u0 | delay | rise | skewness | 0.069 ± 0.117 | 0.145 | | | |
+| u0 | delay | fall | std_dev | 7.26 ± 0.36 | 7.63 | +0.37 | +5.1 | pass |
+| u0 | delay | fall | mean_shift | 0.10 ± 0.51 | 0.11 | +0.01 | +10.2 | pass |
+| u0 | delay | fall | early_sigma | 6.80 ± 0.65 | 7.06 | +0.26 | +3.8 | pass |
+| u0 | delay | fall | late_sigma | 7.73 ± 0.83 | 8.21 | +0.49 | +6.3 | pass |
+| u0 | delay | fall | skewness | 0.133 ± 0.194 | 0.183 | | | |
+| u0 | slew | rise | std_dev | 3.05 ± 0.15 | 3.11 | +0.06 | +1.9 | pass |
+| u0 | slew | rise | mean_shift | 0.24 ± 0.22 | 0.25 | +0.01 | +4.5 | pass |
+| u0 | slew | rise | early_sigma | 2.93 ± 0.27 | 2.99 | +0.06 | +2.0 | pass |
+| u0 | slew | rise | late_sigma | 3.17 ± 0.29 | 3.23 | +0.06 | +1.8 | pass |
+| u0 | slew | rise | skewness | 0.032 ± 0.164 | -0.022 | | | |
+| u0 | slew | fall | std_dev | 2.35 ± 0.11 | 2.70 | +0.35 | +14.9 | pass |
+| u0 | slew | fall | mean_shift | -0.13 ± 0.17 | -0.10 | +0.03 | +22.4 | pass |
+| u0 | slew | fall | early_sigma | 2.17 ± 0.14 | 2.47 | +0.30 | +13.9 | pass |
+| u0 | slew | fall | late_sigma | 2.53 ± 0.19 | 2.92 | +0.40 | +15.8 | pass |
+| u0 | slew | fall | skewness | 0.212 ± 0.125 | 0.359 | | | |
+| u1 | delay | rise | std_dev | 9.04 ± 0.40 | 9.20 | +0.16 | +1.8 | pass |
+| u1 | delay | rise | mean_shift | 1.06 ± 0.64 | 1.03 | -0.03 | -2.7 | pass |
+| u1 | delay | rise | early_sigma | 7.54 ± 0.55 | 7.69 | +0.14 | +1.9 | pass |
+| u1 | delay | rise | late_sigma | 10.55 ± 0.70 | 10.73 | +0.18 | +1.7 | pass |
+| u1 | delay | rise | skewness | 0.287 ± 0.125 | 0.285 | | | |
+| u1 | delay | fall | std_dev | 7.70 ± 0.42 | 7.90 | +0.20 | +2.6 | pass |
+| u1 | delay | fall | mean_shift | 0.29 ± 0.54 | 0.29 | +0.00 | +0.3 | pass |
+| u1 | delay | fall | early_sigma | 6.64 ± 0.76 | 6.86 | +0.23 | +3.4 | pass |
+| u1 | delay | fall | late_sigma | 8.78 ± 1.06 | 8.95 | +0.17 | +1.9 | pass |
+| u1 | delay | fall | skewness | 0.286 ± 0.223 | 0.268 | | | |
+| u1 | slew | rise | std_dev | 0.53 ± 0.02 | 0.53 | +0.01 | +1.0 | pass |
+| u1 | slew | rise | mean_shift | 0.03 ± 0.04 | 0.04 | +0.01 | +30.4 | pass |
+| u1 | slew | rise | early_sigma | 0.48 ± 0.04 | 0.49 | +0.01 | +2.4 | pass |
+| u1 | slew | rise | late_sigma | 0.58 ± 0.04 | 0.58 | -0.00 | -0.1 | pass |
+| u1 | slew | rise | skewness | 0.180 ± 0.121 | 0.149 | | | |
+| u1 | slew | fall | std_dev | 0.57 ± 0.03 | 0.57 | +0.00 | +0.4 | pass |
+| u1 | slew | fall | mean_shift | -0.05 ± 0.04 | -0.04 | +0.01 | +24.4 | pass |
+| u1 | slew | fall | early_sigma | 0.50 ± 0.03 | 0.50 | +0.00 | +0.4 | pass |
+| u1 | slew | fall | late_sigma | 0.64 ± 0.05 | 0.65 | +0.00 | +0.4 | pass |
+| u1 | slew | fall | skewness | 0.361 ± 0.132 | 0.341 | | | |
+| u2 | delay | rise | std_dev | 23.09 ± 1.19 | 23.92 | +0.83 | +3.6 | pass |
+| u2 | delay | rise | mean_shift | 2.34 ± 1.63 | 2.50 | +0.16 | +6.7 | pass |
+| u2 | delay | rise | early_sigma | 17.56 ± 1.60 | 18.40 | +0.84 | +4.8 | pass |
+| u2 | delay | rise | late_sigma | 28.77 ± 2.28 | 29.59 | +0.82 | +2.8 | pass |
+| u2 | delay | rise | skewness | 0.474 ± 0.146 | 0.357 | | | |
+| u2 | delay | fall | std_dev | 23.40 ± 1.29 | 23.21 | -0.19 | -0.8 | pass |
+| u2 | delay | fall | mean_shift | 1.61 ± 1.65 | 1.75 | +0.14 | +8.6 | pass |
+| u2 | delay | fall | early_sigma | 18.97 ± 1.96 | 18.45 | -0.52 | -2.8 | pass |
+| u2 | delay | fall | late_sigma | 27.93 ± 2.80 | 28.10 | +0.17 | +0.6 | pass |
+| u2 | delay | fall | skewness | 0.381 ± 0.181 | 0.316 | | | |
+| u2 | slew | rise | std_dev | 0.58 ± 0.03 | 0.61 | +0.03 | +5.1 | pass |
+| u2 | slew | rise | mean_shift | 0.05 ± 0.04 | 0.06 | +0.01 | +18.6 | pass |
+| u2 | slew | rise | early_sigma | 0.54 ± 0.05 | 0.57 | +0.03 | +6.0 | pass |
+| u2 | slew | rise | late_sigma | 0.61 ± 0.04 | 0.64 | +0.03 | +4.3 | pass |
+| u2 | slew | rise | skewness | 0.075 ± 0.127 | 0.065 | | | |
+| u2 | slew | fall | std_dev | 0.66 ± 0.03 | 0.64 | -0.01 | -2.0 | pass |
+| u2 | slew | fall | mean_shift | -0.02 ± 0.05 | -0.02 | -0.00 | -9.3 | pass |
+| u2 | slew | fall | early_sigma | 0.54 ± 0.03 | 0.55 | +0.01 | +1.8 | pass |
+| u2 | slew | fall | late_sigma | 0.78 ± 0.06 | 0.75 | -0.04 | -4.7 | pass |
+| u2 | slew | fall | skewness | 0.442 ± 0.136 | 0.366 | | | |
+| u3 | delay | rise | std_dev | 50.58 ± 2.63 | 51.63 | +1.05 | +2.1 | pass |
+| u3 | delay | rise | mean_shift | 5.49 ± 3.58 | 5.59 | +0.09 | +1.7 | pass |
+| u3 | delay | rise | early_sigma | 39.05 ± 3.81 | 40.13 | +1.08 | +2.8 | pass |
+| u3 | delay | rise | late_sigma | 62.38 ± 4.89 | 63.44 | +1.06 | +1.7 | pass |
+| u3 | delay | rise | skewness | 0.440 ± 0.150 | 0.327 | | | |
+| u3 | delay | fall | std_dev | 50.71 ± 2.79 | 50.99 | +0.29 | +0.6 | pass |
+| u3 | delay | fall | mean_shift | 4.12 ± 3.59 | 4.13 | +0.01 | +0.1 | pass |
+| u3 | delay | fall | early_sigma | 41.25 ± 4.41 | 41.15 | -0.10 | -0.2 | pass |
+| u3 | delay | fall | late_sigma | 60.35 ± 5.84 | 61.08 | +0.72 | +1.2 | pass |
+| u3 | delay | fall | skewness | 0.364 ± 0.179 | 0.288 | | | |
+| u3 | slew | rise | std_dev | 9.54 ± 0.48 | 9.56 | +0.03 | +0.3 | pass |
+| u3 | slew | rise | mean_shift | 0.78 ± 0.67 | 0.76 | -0.03 | -3.2 | pass |
+| u3 | slew | rise | early_sigma | 9.11 ± 0.84 | 9.15 | +0.04 | +0.4 | pass |
+| u3 | slew | rise | late_sigma | 9.97 ± 0.90 | 9.98 | +0.01 | +0.1 | pass |
+| u3 | slew | rise | skewness | 0.040 ± 0.163 | 0.007 | | | |
+| u3 | slew | fall | std_dev | 7.78 ± 0.35 | 7.95 | +0.17 | +2.2 | pass |
+| u3 | slew | fall | mean_shift | -0.39 ± 0.55 | -0.34 | +0.05 | +13.9 | pass |
+| u3 | slew | fall | early_sigma | 7.33 ± 0.47 | 7.45 | +0.12 | +1.6 | pass |
+| u3 | slew | fall | late_sigma | 8.23 ± 0.66 | 8.45 | +0.23 | +2.8 | pass |
+| u3 | slew | fall | skewness | 0.167 ± 0.129 | 0.269 | | | |
+
+## Sensitivity fit
+
+Made by `make views` from training seeds 10001 to 10060 at 4 by 4 training points (transitions 0.01, 0.0531329, 0.282311, 1.5 ns; loads 0.0005, 0.00515068, 0.053059, 0.54658 pF), 76 one-sigma sensitivity decks, linear interpolation of the fitted coefficients (anchor linear), and 20,000 Latin hypercube draws (seed 50001). Times in ps.
+
+### Pre-check of the interpolation
+
+Linear std dev and the curvature's mean shift from the one-sigma sensitivity decks, interpolated from the training points, against the same figures simulated at every point outside training. The worst point per arc, quantity and edge:
+
+| arc | quantity | edge | point | figure | simulated | interpolated | error (ps) | bound (ps) | result |
+|---|---|---|---|---|---|---|---|---|---|
+| clk_q | delay | fall | g53 | std_dev | 35.781 | 34.853 | -0.928 | 0.20 | miss |
+| clk_q | delay | rise | g53 | std_dev | 36.514 | 35.612 | -0.902 | 0.20 | miss |
+| clk_q | slew | fall | g56 | mean_shift | -0.197 | 0.457 | +0.655 | 0.20 | miss |
+| clk_q | slew | rise | g55 | mean_shift | 0.508 | -0.009 | -0.517 | 0.20 | miss |
+
+244 of 296 pre-check comparisons pass. Where they miss, the sensitivities do not interpolate within the bound, which is why the fit takes each point's linear terms from its own one-sigma decks and interpolates only what it fits (README, Sensitivity fit).
+
+### Fits at the training points
+
+Kept quadratic parameters and the leave-one-out residual of each fit. The sizing rule keeps the residual over the square root of the training count within a third of the 1 ps bound (residual at most 2.58 ps).
+
+| arc | quantity | edge | point | quadratic parameters | residual (ps) | rule |
+|---|---|---|---|---|---|---|
+| clk_q | delay | rise | g00 | x17.delvto x28.delvto | 0.253 | met |
+| clk_q | delay | rise | g02 | x17.delvto x28.delvto | 0.255 | met |
+| clk_q | delay | rise | g04 | x17.delvto x28.delvto | 0.253 | met |
+| clk_q | delay | rise | g06 | x17.delvto x0.delvto | 0.473 | met |
+| clk_q | delay | rise | g20 | x28.delvto x17.delvto | 0.250 | met |
+| clk_q | delay | rise | g22 | x28.delvto x17.delvto | 0.251 | met |
+| clk_q | delay | rise | g24 | x17.delvto x28.delvto | 0.249 | met |
+| clk_q | delay | rise | g26 | x17.delvto x0.delvto | 0.460 | met |
+| clk_q | delay | rise | g40 | x28.delvto x17.delvto | 0.223 | met |
+| clk_q | delay | rise | g42 | x28.delvto x17.delvto | 0.224 | met |
+| clk_q | delay | rise | g44 | x28.delvto x17.delvto | 0.228 | met |
+| clk_q | delay | rise | g46 | x28.delvto x17.delvto | 0.293 | met |
+| clk_q | delay | rise | g60 | x28.delvto x17.delvto | 0.821 | met |
+| clk_q | delay | rise | g62 | x28.delvto x17.delvto | 0.820 | met |
+| clk_q | delay | rise | g64 | x28.delvto x17.delvto | 0.821 | met |
+| clk_q | delay | rise | g66 | x28.delvto x17.delvto | 0.858 | met |
+| clk_q | delay | fall | g00 | x28.delvto x24.delvto | 0.256 | met |
+| clk_q | delay | fall | g02 | x28.delvto x24.delvto | 0.235 | met |
+| clk_q | delay | fall | g04 | x28.delvto x24.delvto | 0.208 | met |
+| clk_q | delay | fall | g06 | x10.delvto x16.delvto | 0.548 | met |
+| clk_q | delay | fall | g20 | x28.delvto x24.delvto | 0.247 | met |
+| clk_q | delay | fall | g22 | x28.delvto x24.delvto | 0.227 | met |
+| clk_q | delay | fall | g24 | x28.delvto x24.delvto | 0.203 | met |
+| clk_q | delay | fall | g26 | x28.delvto x10.delvto | 0.379 | met |
+| clk_q | delay | fall | g40 | x28.delvto x24.delvto | 0.199 | met |
+| clk_q | delay | fall | g42 | x28.delvto x24.delvto | 0.187 | met |
+| clk_q | delay | fall | g44 | x28.delvto x24.delvto | 0.175 | met |
+| clk_q | delay | fall | g46 | x28.delvto x19.delvto | 0.380 | met |
+| clk_q | delay | fall | g60 | x28.delvto x21.delvto | 0.884 | met |
+| clk_q | delay | fall | g62 | x28.delvto x21.delvto | 0.882 | met |
+| clk_q | delay | fall | g64 | x28.delvto x24.delvto | 0.890 | met |
+| clk_q | delay | fall | g66 | x28.delvto x10.delvto | 0.825 | met |
+| clk_q | slew | rise | g00 | x17.delvto x15.delvto | 0.014 | met |
+| clk_q | slew | rise | g02 | x17.delvto x15.delvto | 0.012 | met |
+| clk_q | slew | rise | g04 | x0.delvto x18.delvto | 0.024 | met |
+| clk_q | slew | rise | g06 | x0.delvto x18.delvto | 0.219 | met |
+| clk_q | slew | rise | g20 | x17.delvto x15.delvto | 0.012 | met |
+| clk_q | slew | rise | g22 | x17.delvto x15.delvto | 0.017 | met |
+| clk_q | slew | rise | g24 | x0.delvto x18.delvto | 0.025 | met |
+| clk_q | slew | rise | g26 | x0.delvto x18.delvto | 0.218 | met |
+| clk_q | slew | rise | g40 | x17.delvto x15.delvto | 0.015 | met |
+| clk_q | slew | rise | g42 | x17.delvto x15.delvto | 0.017 | met |
+| clk_q | slew | rise | g44 | x0.delvto x18.delvto | 0.044 | met |
+| clk_q | slew | rise | g46 | x0.delvto x18.delvto | 0.221 | met |
+| clk_q | slew | rise | g60 | x17.delvto x15.delvto | 0.014 | met |
+| clk_q | slew | rise | g62 | x17.delvto x15.delvto | 0.017 | met |
+| clk_q | slew | rise | g64 | x0.delvto x18.delvto | 0.048 | met |
+| clk_q | slew | rise | g66 | x0.delvto x18.delvto | 0.218 | met |
+| clk_q | slew | fall | g00 | x24.delvto x10.delvto | 0.096 | met |
+| clk_q | slew | fall | g02 | x24.delvto x8.delvto | 0.084 | met |
+| clk_q | slew | fall | g04 | x24.delvto x10.delvto | 0.050 | met |
+| clk_q | slew | fall | g06 | x10.delvto x16.delvto | 0.348 | met |
+| clk_q | slew | fall | g20 | x24.delvto x10.delvto | 0.101 | met |
+| clk_q | slew | fall | g22 | x24.delvto x8.delvto | 0.096 | met |
+| clk_q | slew | fall | g24 | x24.delvto x10.delvto | 0.062 | met |
+| clk_q | slew | fall | g26 | x10.delvto x16.delvto | 0.347 | met |
+| clk_q | slew | fall | g40 | x24.delvto x10.delvto | 0.097 | met |
+| clk_q | slew | fall | g42 | x24.delvto x8.delvto | 0.087 | met |
+| clk_q | slew | fall | g44 | x24.delvto x10.delvto | 0.107 | met |
+| clk_q | slew | fall | g46 | x10.delvto x16.delvto | 0.353 | met |
+| clk_q | slew | fall | g60 | x24.delvto x10.delvto | 0.096 | met |
+| clk_q | slew | fall | g62 | x24.delvto x8.delvto | 0.085 | met |
+| clk_q | slew | fall | g64 | x10.delvto x16.delvto | 0.107 | met |
+| clk_q | slew | fall | g66 | x10.delvto x22.delvto | 0.330 | met |
+
+### Paired gate
+
+The fit at each reference sample's own z, with the residual variance added, against the 200 direct values at the points that no training sample measured. Direct figures carry their standard error. The 20,000-draw prediction is shown beside and is not gated against the direct figure.
+
+| arc | quantity | edge | point | figure | direct | fitted (paired) | 20,000 draws | error | bound | result |
+|---|---|---|---|---|---|---|---|---|---|---|
+| clk_q | delay | rise | g03 | mean_shift | 0.97 ± 0.59 | 0.80 | 0.58 | -0.167 | 1.00 | pass |
+| clk_q | delay | rise | g03 | std_dev | 8.37 ± 0.36 | 8.30 | 8.99 | -0.067 | 1.00 | pass |
+| clk_q | delay | rise | g03 | skewness | 0.190 ± 0.116 | 0.135 | 0.082 | -0.0550 | 0.400 | pass |
+| clk_q | delay | rise | g30 | mean_shift | 1.08 ± 0.69 | 0.99 | 0.50 | -0.087 | 1.00 | pass |
+| clk_q | delay | rise | g30 | std_dev | 9.80 ± 0.45 | 9.75 | 10.91 | -0.049 | 1.00 | pass |
+| clk_q | delay | rise | g30 | skewness | 0.330 ± 0.131 | 0.310 | 0.070 | -0.0191 | 0.400 | pass |
+| clk_q | delay | rise | g33 | mean_shift | 1.11 ± 0.71 | 1.01 | 0.52 | -0.100 | 1.00 | pass |
+| clk_q | delay | rise | g33 | std_dev | 10.04 ± 0.45 | 9.99 | 11.13 | -0.049 | 1.00 | pass |
+| clk_q | delay | rise | g33 | skewness | 0.295 ± 0.130 | 0.276 | 0.069 | -0.0192 | 0.400 | pass |
+| clk_q | delay | rise | g36 | mean_shift | 2.08 ± 1.19 | 1.92 | 0.60 | -0.168 | 1.00 | pass |
+| clk_q | delay | rise | g36 | std_dev | 16.89 ± 0.87 | 16.82 | 16.53 | -0.074 | 1.00 | pass |
+| clk_q | delay | rise | g36 | skewness | -0.103 ± 0.153 | -0.161 | 0.009 | -0.0580 | 0.400 | pass |
+| clk_q | delay | rise | g63 | mean_shift | 7.43 ± 5.15 | 7.30 | 1.50 | -0.136 | 1.00 | pass |
+| clk_q | delay | rise | g63 | std_dev | 72.89 ± 3.94 | 73.03 | 77.37 | +0.146 | 1.00 | pass |
+| clk_q | delay | rise | g63 | skewness | 0.518 ± 0.156 | 0.516 | 0.082 | -0.0015 | 0.400 | pass |
+| clk_q | delay | rise | u0 | mean_shift | 1.11 ± 0.63 | 0.94 | 0.60 | -0.169 | 1.00 | pass |
+| clk_q | delay | rise | u0 | std_dev | 8.93 ± 0.38 | 8.87 | 9.40 | -0.064 | 1.00 | pass |
+| clk_q | delay | rise | u0 | skewness | 0.069 ± 0.117 | 0.016 | 0.072 | -0.0528 | 0.400 | pass |
+| clk_q | delay | rise | u1 | mean_shift | 1.06 ± 0.64 | 0.90 | 0.54 | -0.157 | 1.00 | pass |
+| clk_q | delay | rise | u1 | std_dev | 9.04 ± 0.40 | 8.97 | 9.94 | -0.066 | 1.00 | pass |
+| clk_q | delay | rise | u1 | skewness | 0.287 ± 0.125 | 0.250 | 0.083 | -0.0374 | 0.400 | pass |
+| clk_q | delay | rise | u2 | mean_shift | 2.34 ± 1.63 | 2.29 | 0.52 | -0.050 | 1.00 | pass |
+| clk_q | delay | rise | u2 | std_dev | 23.09 ± 1.19 | 23.11 | 25.40 | +0.016 | 1.00 | pass |
+| clk_q | delay | rise | u2 | skewness | 0.474 ± 0.146 | 0.469 | 0.029 | -0.0042 | 0.400 | pass |
+| clk_q | delay | rise | u3 | mean_shift | 5.49 ± 3.58 | 5.42 | 1.08 | -0.071 | 1.00 | pass |
+| clk_q | delay | rise | u3 | std_dev | 50.58 ± 2.63 | 50.68 | 53.48 | +0.102 | 1.00 | pass |
+| clk_q | delay | rise | u3 | skewness | 0.440 ± 0.150 | 0.445 | 0.065 | +0.0047 | 0.400 | pass |
+| clk_q | delay | fall | g03 | mean_shift | 0.17 ± 0.46 | 0.13 | 0.45 | -0.037 | 1.00 | pass |
+| clk_q | delay | fall | g03 | std_dev | 6.51 ± 0.34 | 6.52 | 6.78 | +0.008 | 1.00 | pass |
+| clk_q | delay | fall | g03 | skewness | 0.212 ± 0.219 | 0.166 | 0.131 | -0.0462 | 0.400 | pass |
+| clk_q | delay | fall | g30 | mean_shift | 0.35 ± 0.62 | 0.37 | 0.35 | +0.029 | 1.00 | pass |
+| clk_q | delay | fall | g30 | std_dev | 8.82 ± 0.48 | 8.80 | 9.25 | -0.019 | 1.00 | pass |
+| clk_q | delay | fall | g30 | skewness | 0.286 ± 0.217 | 0.253 | 0.096 | -0.0325 | 0.400 | pass |
+| clk_q | delay | fall | g33 | mean_shift | 0.31 ± 0.63 | 0.33 | 0.38 | +0.015 | 1.00 | pass |
+| clk_q | delay | fall | g33 | std_dev | 8.98 ± 0.49 | 8.99 | 9.40 | +0.013 | 1.00 | pass |
+| clk_q | delay | fall | g33 | skewness | 0.258 ± 0.217 | 0.242 | 0.103 | -0.0157 | 0.400 | pass |
+| clk_q | delay | fall | g36 | mean_shift | -0.14 ± 1.05 | -0.19 | 0.56 | -0.054 | 1.00 | pass |
+| clk_q | delay | fall | g36 | std_dev | 14.84 ± 0.62 | 14.88 | 14.27 | +0.040 | 1.00 | pass |
+| clk_q | delay | fall | g36 | skewness | -0.084 ± 0.125 | -0.118 | 0.041 | -0.0335 | 0.400 | pass |
+| clk_q | delay | fall | g63 | mean_shift | 6.70 ± 5.18 | 6.75 | 1.51 | +0.046 | 1.00 | pass |
+| clk_q | delay | fall | g63 | std_dev | 73.29 ± 4.06 | 73.59 | 76.55 | +0.294 | 1.00 | pass |
+| clk_q | delay | fall | g63 | skewness | 0.475 ± 0.171 | 0.473 | 0.093 | -0.0021 | 0.400 | pass |
+| clk_q | delay | fall | u0 | mean_shift | 0.10 ± 0.51 | 0.07 | 0.53 | -0.029 | 1.00 | pass |
+| clk_q | delay | fall | u0 | std_dev | 7.26 ± 0.36 | 7.27 | 7.44 | +0.007 | 1.00 | pass |
+| clk_q | delay | fall | u0 | skewness | 0.133 ± 0.194 | 0.092 | 0.103 | -0.0411 | 0.400 | pass |
+| clk_q | delay | fall | u1 | mean_shift | 0.29 ± 0.54 | 0.26 | 0.38 | -0.023 | 1.00 | pass |
+| clk_q | delay | fall | u1 | std_dev | 7.70 ± 0.42 | 7.70 | 8.06 | -0.001 | 1.00 | pass |
+| clk_q | delay | fall | u1 | skewness | 0.286 ± 0.223 | 0.224 | 0.118 | -0.0621 | 0.400 | pass |
+| clk_q | delay | fall | u2 | mean_shift | 1.61 ± 1.65 | 1.63 | 0.40 | +0.023 | 1.00 | pass |
+| clk_q | delay | fall | u2 | std_dev | 23.40 ± 1.29 | 23.47 | 24.59 | +0.072 | 1.00 | pass |
+| clk_q | delay | fall | u2 | skewness | 0.381 ± 0.181 | 0.377 | 0.051 | -0.0041 | 0.400 | pass |
+| clk_q | delay | fall | u3 | mean_shift | 4.12 ± 3.59 | 4.10 | 1.15 | -0.022 | 1.00 | pass |
+| clk_q | delay | fall | u3 | std_dev | 50.71 ± 2.79 | 50.89 | 52.75 | +0.184 | 1.00 | pass |
+| clk_q | delay | fall | u3 | skewness | 0.364 ± 0.179 | 0.370 | 0.082 | +0.0056 | 0.400 | pass |
+| clk_q | slew | rise | g03 | mean_shift | 0.06 ± 0.05 | 0.06 | 0.04 | -0.001 | 1.00 | pass |
+| clk_q | slew | rise | g03 | std_dev | 0.69 ± 0.03 | 0.69 | 0.66 | +0.002 | 1.00 | pass |
+| clk_q | slew | rise | g03 | skewness | -0.033 ± 0.150 | -0.075 | 0.068 | -0.0420 | 0.400 | pass |
+| clk_q | slew | rise | g30 | mean_shift | 0.03 ± 0.04 | 0.03 | 0.03 | -0.007 | 1.00 | pass |
+| clk_q | slew | rise | g30 | std_dev | 0.50 ± 0.02 | 0.52 | 0.51 | +0.011 | 1.00 | pass |
+| clk_q | slew | rise | g30 | skewness | 0.180 ± 0.125 | 0.131 | 0.166 | -0.0487 | 0.400 | pass |
+| clk_q | slew | rise | g33 | mean_shift | 0.09 ± 0.05 | 0.07 | 0.05 | -0.023 | 1.00 | pass |
+| clk_q | slew | rise | g33 | std_dev | 0.69 ± 0.03 | 0.69 | 0.65 | -0.008 | 1.00 | pass |
+| clk_q | slew | rise | g33 | skewness | -0.031 ± 0.150 | -0.084 | 0.071 | -0.0525 | 0.400 | pass |
+| clk_q | slew | rise | g36 | mean_shift | 1.33 ± 1.20 | 1.26 | 0.18 | -0.069 | 1.00 | pass |
+| clk_q | slew | rise | g36 | std_dev | 16.99 ± 0.85 | 16.96 | 16.19 | -0.034 | 1.00 | pass |
+| clk_q | slew | rise | g36 | skewness | 0.041 ± 0.163 | -0.028 | 0.025 | -0.0689 | 0.400 | pass |
+| clk_q | slew | rise | g63 | mean_shift | 0.08 ± 0.05 | 0.04 | 0.03 | -0.040 | 1.00 | pass |
+| clk_q | slew | rise | g63 | std_dev | 0.69 ± 0.03 | 0.68 | 0.65 | -0.013 | 1.00 | pass |
+| clk_q | slew | rise | g63 | skewness | -0.036 ± 0.150 | -0.114 | 0.072 | -0.0775 | 0.400 | pass |
+| clk_q | slew | rise | u0 | mean_shift | 0.24 ± 0.22 | 0.23 | 0.04 | -0.010 | 1.00 | pass |
+| clk_q | slew | rise | u0 | std_dev | 3.05 ± 0.15 | 3.04 | 2.90 | -0.005 | 1.00 | pass |
+| clk_q | slew | rise | u0 | skewness | 0.032 ± 0.164 | -0.038 | 0.025 | -0.0692 | 0.400 | pass |
+| clk_q | slew | rise | u1 | mean_shift | 0.03 ± 0.04 | 0.04 | 0.04 | +0.012 | 1.00 | pass |
+| clk_q | slew | rise | u1 | std_dev | 0.53 ± 0.02 | 0.54 | 0.53 | +0.008 | 1.00 | pass |
+| clk_q | slew | rise | u1 | skewness | 0.180 ± 0.121 | 0.134 | 0.177 | -0.0460 | 0.400 | pass |
+| clk_q | slew | rise | u2 | mean_shift | 0.05 ± 0.04 | 0.05 | 0.05 | -0.005 | 1.00 | pass |
+| clk_q | slew | rise | u2 | std_dev | 0.58 ± 0.03 | 0.57 | 0.55 | -0.009 | 1.00 | pass |
+| clk_q | slew | rise | u2 | skewness | 0.075 ± 0.127 | 0.024 | 0.140 | -0.0507 | 0.400 | pass |
+| clk_q | slew | rise | u3 | mean_shift | 0.78 ± 0.67 | 0.70 | 0.09 | -0.082 | 1.00 | pass |
+| clk_q | slew | rise | u3 | std_dev | 9.54 ± 0.48 | 9.54 | 9.11 | -0.000 | 1.00 | pass |
+| clk_q | slew | rise | u3 | skewness | 0.040 ± 0.163 | -0.030 | 0.025 | -0.0700 | 0.400 | pass |
+| clk_q | slew | fall | g03 | mean_shift | -0.01 ± 0.05 | -0.04 | 0.07 | -0.023 | 1.00 | pass |
+| clk_q | slew | fall | g03 | std_dev | 0.73 ± 0.03 | 0.72 | 0.67 | -0.010 | 1.00 | pass |
+| clk_q | slew | fall | g03 | skewness | 0.393 ± 0.135 | 0.310 | 0.072 | -0.0829 | 0.400 | pass |
+| clk_q | slew | fall | g30 | mean_shift | -0.05 ± 0.04 | -0.06 | 0.03 | -0.012 | 1.00 | pass |
+| clk_q | slew | fall | g30 | std_dev | 0.54 ± 0.03 | 0.55 | 0.53 | +0.009 | 1.00 | pass |
+| clk_q | slew | fall | g30 | skewness | 0.333 ± 0.152 | 0.307 | 0.127 | -0.0252 | 0.400 | pass |
+| clk_q | slew | fall | g33 | mean_shift | 0.01 ± 0.05 | -0.05 | 0.05 | -0.066 | 1.00 | pass |
+| clk_q | slew | fall | g33 | std_dev | 0.73 ± 0.03 | 0.70 | 0.65 | -0.034 | 1.00 | pass |
+| clk_q | slew | fall | g33 | skewness | 0.399 ± 0.137 | 0.299 | 0.062 | -0.1007 | 0.400 | pass |
+| clk_q | slew | fall | g36 | mean_shift | -0.61 ± 0.99 | -0.65 | 0.23 | -0.042 | 1.00 | pass |
+| clk_q | slew | fall | g36 | std_dev | 13.99 ± 0.64 | 13.96 | 12.73 | -0.027 | 1.00 | pass |
+| clk_q | slew | fall | g36 | skewness | 0.164 ± 0.130 | 0.055 | -0.018 | -0.1091 | 0.400 | pass |
+| clk_q | slew | fall | g63 | mean_shift | -0.01 ± 0.05 | -0.08 | 0.03 | -0.070 | 1.00 | pass |
+| clk_q | slew | fall | g63 | std_dev | 0.73 ± 0.03 | 0.73 | 0.68 | +0.002 | 1.00 | pass |
+| clk_q | slew | fall | g63 | skewness | 0.390 ± 0.137 | 0.285 | 0.044 | -0.1049 | 0.400 | pass |
+| clk_q | slew | fall | u0 | mean_shift | -0.13 ± 0.17 | -0.13 | 0.09 | -0.001 | 1.00 | pass |
+| clk_q | slew | fall | u0 | std_dev | 2.35 ± 0.11 | 2.34 | 2.13 | -0.005 | 1.00 | pass |
+| clk_q | slew | fall | u0 | skewness | 0.212 ± 0.125 | 0.098 | -0.016 | -0.1141 | 0.400 | pass |
+| clk_q | slew | fall | u1 | mean_shift | -0.05 ± 0.04 | -0.05 | 0.04 | +0.007 | 1.00 | pass |
+| clk_q | slew | fall | u1 | std_dev | 0.57 ± 0.03 | 0.57 | 0.53 | -0.004 | 1.00 | pass |
+| clk_q | slew | fall | u1 | skewness | 0.361 ± 0.132 | 0.367 | 0.125 | +0.0055 | 0.400 | pass |
+| clk_q | slew | fall | u2 | mean_shift | -0.02 ± 0.05 | -0.05 | 0.04 | -0.032 | 1.00 | pass |
+| clk_q | slew | fall | u2 | std_dev | 0.66 ± 0.03 | 0.65 | 0.61 | -0.009 | 1.00 | pass |
+| clk_q | slew | fall | u2 | skewness | 0.442 ± 0.136 | 0.367 | 0.079 | -0.0747 | 0.400 | pass |
+| clk_q | slew | fall | u3 | mean_shift | -0.39 ± 0.55 | -0.38 | 0.12 | +0.016 | 1.00 | pass |
+| clk_q | slew | fall | u3 | std_dev | 7.78 ± 0.35 | 7.66 | 6.98 | -0.116 | 1.00 | pass |
+| clk_q | slew | fall | u3 | skewness | 0.167 ± 0.129 | 0.058 | -0.012 | -0.1089 | 0.400 | pass |
+
+### Draws gate
+
+The 20,000-draw mean shift, std dev and skewness against the fitted quadratic's exact moments, at every point of the full grid and the unseen points, within a quarter of the bound. 636 of 636 comparisons pass; the worst per arc, quantity and edge:
+
+| arc | quantity | edge | point | figure | exact | 20,000 draws | error | bound | result |
+|---|---|---|---|---|---|---|---|---|---|
+| clk_q | delay | fall | g02 | skewness | 0.152 | 0.136 | -0.0164 | 0.100 | pass |
+| clk_q | delay | rise | g30 | skewness | 0.086 | 0.070 | -0.0162 | 0.100 | pass |
+| clk_q | slew | fall | g45 | skewness | 0.001 | -0.019 | -0.0196 | 0.100 | pass |
+| clk_q | slew | rise | g14 | skewness | 0.007 | 0.027 | +0.0197 | 0.100 | pass |
 
 ## Input capacitance
 

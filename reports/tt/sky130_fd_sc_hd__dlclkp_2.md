@@ -2,7 +2,7 @@
 
 Made by `make views` from 200 reference samples (seeds 1 to 200), 0 failed.
 Nominal values come from the `tt` section and samples from `tt_mm` of the kit's combined model library.
-Times are in ps. Skewness is G1.
+Times are in ps. Skewness is G1. A figure written as x ± e carries its standard error e: s / sqrt(n) for the mean shift, and for the others the bootstrap's (2000 resamples, numpy seed 70001).
 
 ## Side states
 
@@ -12,70 +12,70 @@ Times are in ps. Skewness is G1.
 
 | arc | quantity | edge | point | transition (ns) | load (pF) | nominal | mean | mean shift | std dev | skewness | early sigma | late sigma |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| clk_gclk | delay | rise | g00 | 0.01 | 0.0005 | 108.72 | 109.89 | 1.17 | 5.57 | 0.008 | 5.16 | 5.98 |
-| clk_gclk | delay | rise | g03 | 0.01 | 0.0121599 | 165.26 | 166.59 | 1.32 | 6.27 | 0.015 | 5.78 | 6.75 |
-| clk_gclk | delay | rise | g05 | 0.01 | 0.102071 | 501.12 | 502.59 | 1.47 | 9.17 | 0.044 | 8.50 | 9.83 |
-| clk_gclk | delay | rise | g06 | 0.01 | 0.295725 | 1214.28 | 1215.92 | 1.64 | 20.15 | 0.104 | 18.67 | 21.63 |
-| clk_gclk | delay | rise | g30 | 0.122474 | 0.0005 | 140.34 | 141.42 | 1.07 | 8.16 | 0.048 | 7.63 | 8.69 |
-| clk_gclk | delay | rise | g33 | 0.122474 | 0.0121599 | 196.77 | 198.00 | 1.24 | 8.84 | 0.054 | 8.22 | 9.47 |
-| clk_gclk | delay | rise | g35 | 0.122474 | 0.102071 | 532.67 | 534.04 | 1.37 | 11.20 | 0.005 | 10.71 | 11.68 |
-| clk_gclk | delay | rise | g36 | 0.122474 | 0.295725 | 1245.92 | 1247.47 | 1.55 | 21.19 | 0.059 | 20.12 | 22.26 |
-| clk_gclk | delay | rise | g50 | 0.650743 | 0.0005 | 233.45 | 235.14 | 1.69 | 33.06 | 0.090 | 31.17 | 34.96 |
-| clk_gclk | delay | rise | g53 | 0.650743 | 0.0121599 | 296.60 | 298.41 | 1.81 | 33.41 | 0.089 | 31.49 | 35.33 |
-| clk_gclk | delay | rise | g55 | 0.650743 | 0.102071 | 634.70 | 636.63 | 1.93 | 34.08 | 0.044 | 32.78 | 35.39 |
-| clk_gclk | delay | rise | g56 | 0.650743 | 0.295725 | 1348.16 | 1350.25 | 2.09 | 38.51 | -0.029 | 38.31 | 38.72 |
-| clk_gclk | delay | rise | g60 | 1.5 | 0.0005 | 291.08 | 295.02 | 3.94 | 71.00 | 0.129 | 65.62 | 76.40 |
-| clk_gclk | delay | rise | g63 | 1.5 | 0.0121599 | 366.87 | 370.77 | 3.90 | 71.68 | 0.128 | 66.31 | 77.08 |
-| clk_gclk | delay | rise | g65 | 1.5 | 0.102071 | 707.61 | 711.63 | 4.02 | 72.22 | 0.109 | 67.39 | 77.08 |
-| clk_gclk | delay | rise | g66 | 1.5 | 0.295725 | 1421.68 | 1425.88 | 4.20 | 74.21 | 0.057 | 70.94 | 77.50 |
-| clk_gclk | delay | fall | g00 | 0.01 | 0.0005 | 117.97 | 118.03 | 0.05 | 3.36 | -0.104 | 3.50 | 3.23 |
-| clk_gclk | delay | fall | g03 | 0.01 | 0.0121599 | 156.44 | 156.57 | 0.13 | 3.99 | -0.107 | 4.13 | 3.84 |
-| clk_gclk | delay | fall | g05 | 0.01 | 0.102071 | 313.97 | 314.20 | 0.23 | 7.66 | 0.055 | 7.40 | 7.93 |
-| clk_gclk | delay | fall | g06 | 0.01 | 0.295725 | 623.77 | 624.10 | 0.33 | 17.12 | 0.173 | 15.70 | 18.55 |
-| clk_gclk | delay | fall | g30 | 0.122474 | 0.0005 | 168.04 | 168.14 | 0.10 | 3.76 | -0.099 | 3.90 | 3.63 |
-| clk_gclk | delay | fall | g33 | 0.122474 | 0.0121599 | 206.40 | 206.58 | 0.17 | 4.38 | -0.105 | 4.53 | 4.23 |
-| clk_gclk | delay | fall | g35 | 0.122474 | 0.102071 | 364.10 | 364.39 | 0.28 | 7.92 | 0.039 | 7.69 | 8.15 |
-| clk_gclk | delay | fall | g36 | 0.122474 | 0.295725 | 674.32 | 674.70 | 0.39 | 17.27 | 0.173 | 15.82 | 18.73 |
-| clk_gclk | delay | fall | g50 | 0.650743 | 0.0005 | 373.63 | 374.12 | 0.49 | 9.35 | -0.170 | 9.89 | 8.81 |
-| clk_gclk | delay | fall | g53 | 0.650743 | 0.0121599 | 421.40 | 421.96 | 0.56 | 9.45 | -0.165 | 9.96 | 8.94 |
-| clk_gclk | delay | fall | g55 | 0.650743 | 0.102071 | 585.83 | 586.49 | 0.67 | 11.57 | -0.195 | 12.36 | 10.80 |
-| clk_gclk | delay | fall | g56 | 0.650743 | 0.295725 | 896.89 | 897.68 | 0.79 | 19.55 | 0.037 | 18.97 | 20.14 |
-| clk_gclk | delay | fall | g60 | 1.5 | 0.0005 | 584.44 | 586.29 | 1.85 | 20.31 | -0.117 | 20.76 | 19.87 |
-| clk_gclk | delay | fall | g63 | 1.5 | 0.0121599 | 648.03 | 649.87 | 1.83 | 20.28 | -0.127 | 20.82 | 19.76 |
-| clk_gclk | delay | fall | g65 | 1.5 | 0.102071 | 829.96 | 831.91 | 1.95 | 21.22 | -0.209 | 22.55 | 19.92 |
-| clk_gclk | delay | fall | g66 | 1.5 | 0.295725 | 1142.44 | 1144.52 | 2.09 | 26.72 | -0.211 | 28.55 | 24.92 |
-| clk_gclk | slew | rise | g00 | 0.01 | 0.0005 | 26.40 | 26.59 | 0.18 | 0.76 | -0.015 | 0.70 | 0.81 |
-| clk_gclk | slew | rise | g03 | 0.01 | 0.0121599 | 84.45 | 84.64 | 0.18 | 1.30 | 0.064 | 1.20 | 1.40 |
-| clk_gclk | slew | rise | g05 | 0.01 | 0.102071 | 550.19 | 550.36 | 0.17 | 9.16 | 0.115 | 8.63 | 9.69 |
-| clk_gclk | slew | rise | g06 | 0.01 | 0.295725 | 1565.69 | 1566.11 | 0.42 | 26.24 | 0.115 | 24.76 | 27.72 |
-| clk_gclk | slew | rise | g30 | 0.122474 | 0.0005 | 26.47 | 26.67 | 0.20 | 0.72 | 0.075 | 0.63 | 0.81 |
-| clk_gclk | slew | rise | g33 | 0.122474 | 0.0121599 | 84.56 | 84.75 | 0.19 | 1.29 | 0.065 | 1.19 | 1.39 |
-| clk_gclk | slew | rise | g35 | 0.122474 | 0.102071 | 550.20 | 550.39 | 0.19 | 9.16 | 0.115 | 8.63 | 9.69 |
-| clk_gclk | slew | rise | g36 | 0.122474 | 0.295725 | 1565.68 | 1566.11 | 0.43 | 26.24 | 0.115 | 24.76 | 27.72 |
-| clk_gclk | slew | rise | g50 | 0.650743 | 0.0005 | 36.15 | 36.18 | 0.03 | 0.29 | -0.116 | 0.29 | 0.28 |
-| clk_gclk | slew | rise | g53 | 0.650743 | 0.0121599 | 91.34 | 91.50 | 0.16 | 1.10 | 0.110 | 0.99 | 1.21 |
-| clk_gclk | slew | rise | g55 | 0.650743 | 0.102071 | 551.27 | 551.41 | 0.13 | 9.14 | 0.118 | 8.62 | 9.66 |
-| clk_gclk | slew | rise | g56 | 0.650743 | 0.295725 | 1565.71 | 1566.15 | 0.44 | 26.24 | 0.115 | 24.76 | 27.73 |
-| clk_gclk | slew | rise | g60 | 1.5 | 0.0005 | 50.82 | 50.73 | -0.09 | 0.84 | -0.084 | 0.90 | 0.78 |
-| clk_gclk | slew | rise | g63 | 1.5 | 0.0121599 | 103.96 | 104.03 | 0.07 | 1.07 | -0.117 | 1.10 | 1.03 |
-| clk_gclk | slew | rise | g65 | 1.5 | 0.102071 | 552.77 | 553.00 | 0.23 | 9.12 | 0.116 | 8.58 | 9.67 |
-| clk_gclk | slew | rise | g66 | 1.5 | 0.295725 | 1566.87 | 1567.29 | 0.42 | 26.23 | 0.115 | 24.75 | 27.72 |
-| clk_gclk | slew | fall | g00 | 0.01 | 0.0005 | 22.81 | 22.87 | 0.06 | 0.49 | 0.150 | 0.43 | 0.54 |
-| clk_gclk | slew | fall | g03 | 0.01 | 0.0121599 | 49.40 | 49.49 | 0.09 | 0.94 | 0.023 | 0.90 | 0.98 |
-| clk_gclk | slew | fall | g05 | 0.01 | 0.102071 | 228.40 | 228.52 | 0.12 | 7.02 | 0.207 | 6.34 | 7.71 |
-| clk_gclk | slew | fall | g06 | 0.01 | 0.295725 | 634.43 | 634.70 | 0.27 | 20.45 | 0.194 | 18.61 | 22.31 |
-| clk_gclk | slew | fall | g30 | 0.122474 | 0.0005 | 22.81 | 22.87 | 0.06 | 0.48 | 0.150 | 0.43 | 0.54 |
-| clk_gclk | slew | fall | g33 | 0.122474 | 0.0121599 | 49.59 | 49.66 | 0.07 | 0.93 | 0.016 | 0.90 | 0.97 |
-| clk_gclk | slew | fall | g35 | 0.122474 | 0.102071 | 228.45 | 228.61 | 0.16 | 7.02 | 0.208 | 6.32 | 7.72 |
-| clk_gclk | slew | fall | g36 | 0.122474 | 0.295725 | 634.46 | 634.73 | 0.27 | 20.45 | 0.194 | 18.61 | 22.31 |
-| clk_gclk | slew | fall | g50 | 0.650743 | 0.0005 | 35.51 | 35.53 | 0.02 | 0.44 | -0.047 | 0.44 | 0.44 |
-| clk_gclk | slew | fall | g53 | 0.650743 | 0.0121599 | 61.40 | 61.49 | 0.09 | 0.31 | -0.022 | 0.28 | 0.33 |
-| clk_gclk | slew | fall | g55 | 0.650743 | 0.102071 | 231.95 | 232.01 | 0.06 | 6.75 | 0.216 | 6.09 | 7.42 |
-| clk_gclk | slew | fall | g56 | 0.650743 | 0.295725 | 634.73 | 635.02 | 0.29 | 20.42 | 0.194 | 18.57 | 22.29 |
-| clk_gclk | slew | fall | g60 | 1.5 | 0.0005 | 54.37 | 54.36 | -0.01 | 1.07 | -0.562 | 1.34 | 0.81 |
-| clk_gclk | slew | fall | g63 | 1.5 | 0.0121599 | 85.23 | 85.29 | 0.06 | 1.26 | -0.469 | 1.50 | 1.03 |
-| clk_gclk | slew | fall | g65 | 1.5 | 0.102071 | 243.17 | 243.18 | 0.00 | 6.16 | 0.259 | 5.46 | 6.88 |
-| clk_gclk | slew | fall | g66 | 1.5 | 0.295725 | 637.94 | 638.25 | 0.31 | 20.29 | 0.196 | 18.43 | 22.17 |
+| clk_gclk | delay | rise | g00 | 0.01 | 0.0005 | 108.72 | 109.89 | 1.17 ± 0.39 | 5.57 ± 0.27 | 0.008 ± 0.142 | 5.16 ± 0.47 | 5.98 ± 0.45 |
+| clk_gclk | delay | rise | g03 | 0.01 | 0.0121599 | 165.26 | 166.59 | 1.32 ± 0.44 | 6.27 ± 0.31 | 0.015 ± 0.141 | 5.78 ± 0.51 | 6.75 ± 0.52 |
+| clk_gclk | delay | rise | g05 | 0.01 | 0.102071 | 501.12 | 502.59 | 1.47 ± 0.65 | 9.17 ± 0.44 | 0.044 ± 0.123 | 8.50 ± 0.69 | 9.83 ± 0.66 |
+| clk_gclk | delay | rise | g06 | 0.01 | 0.295725 | 1214.28 | 1215.92 | 1.64 ± 1.42 | 20.15 ± 1.03 | 0.104 ± 0.140 | 18.67 ± 1.65 | 21.63 ± 1.71 |
+| clk_gclk | delay | rise | g30 | 0.122474 | 0.0005 | 140.34 | 141.42 | 1.07 ± 0.58 | 8.16 ± 0.42 | 0.048 ± 0.177 | 7.63 ± 0.74 | 8.69 ± 0.86 |
+| clk_gclk | delay | rise | g33 | 0.122474 | 0.0121599 | 196.77 | 198.00 | 1.24 ± 0.63 | 8.84 ± 0.46 | 0.054 ± 0.175 | 8.22 ± 0.79 | 9.47 ± 0.93 |
+| clk_gclk | delay | rise | g35 | 0.122474 | 0.102071 | 532.67 | 534.04 | 1.37 ± 0.79 | 11.20 ± 0.51 | 0.005 ± 0.132 | 10.71 ± 0.81 | 11.68 ± 0.85 |
+| clk_gclk | delay | rise | g36 | 0.122474 | 0.295725 | 1245.92 | 1247.47 | 1.55 ± 1.50 | 21.19 ± 1.03 | 0.059 ± 0.144 | 20.12 ± 1.73 | 22.26 ± 1.76 |
+| clk_gclk | delay | rise | g50 | 0.650743 | 0.0005 | 233.45 | 235.14 | 1.69 ± 2.34 | 33.06 ± 1.62 | 0.090 ± 0.152 | 31.17 ± 2.75 | 34.96 ± 2.90 |
+| clk_gclk | delay | rise | g53 | 0.650743 | 0.0121599 | 296.60 | 298.41 | 1.81 ± 2.36 | 33.41 ± 1.64 | 0.089 ± 0.153 | 31.49 ± 2.80 | 35.33 ± 2.93 |
+| clk_gclk | delay | rise | g55 | 0.650743 | 0.102071 | 634.70 | 636.63 | 1.93 ± 2.41 | 34.08 ± 1.63 | 0.044 ± 0.152 | 32.78 ± 2.90 | 35.39 ± 2.83 |
+| clk_gclk | delay | rise | g56 | 0.650743 | 0.295725 | 1348.16 | 1350.25 | 2.09 ± 2.72 | 38.51 ± 1.71 | -0.029 ± 0.138 | 38.31 ± 2.99 | 38.72 ± 2.75 |
+| clk_gclk | delay | rise | g60 | 1.5 | 0.0005 | 291.08 | 295.02 | 3.94 ± 5.02 | 71.00 ± 3.47 | 0.129 ± 0.150 | 65.62 ± 5.72 | 76.40 ± 6.29 |
+| clk_gclk | delay | rise | g63 | 1.5 | 0.0121599 | 366.87 | 370.77 | 3.90 ± 5.07 | 71.68 ± 3.50 | 0.128 ± 0.150 | 66.31 ± 5.80 | 77.08 ± 6.32 |
+| clk_gclk | delay | rise | g65 | 1.5 | 0.102071 | 707.61 | 711.63 | 4.02 ± 5.11 | 72.22 ± 3.49 | 0.109 ± 0.151 | 67.39 ± 5.93 | 77.08 ± 6.25 |
+| clk_gclk | delay | rise | g66 | 1.5 | 0.295725 | 1421.68 | 1425.88 | 4.20 ± 5.25 | 74.21 ± 3.46 | 0.057 ± 0.148 | 70.94 ± 6.09 | 77.50 ± 5.98 |
+| clk_gclk | delay | fall | g00 | 0.01 | 0.0005 | 117.97 | 118.03 | 0.05 ± 0.24 | 3.36 ± 0.15 | -0.104 ± 0.134 | 3.50 ± 0.27 | 3.23 ± 0.23 |
+| clk_gclk | delay | fall | g03 | 0.01 | 0.0121599 | 156.44 | 156.57 | 0.13 ± 0.28 | 3.99 ± 0.18 | -0.107 ± 0.136 | 4.13 ± 0.32 | 3.84 ± 0.28 |
+| clk_gclk | delay | fall | g05 | 0.01 | 0.102071 | 313.97 | 314.20 | 0.23 ± 0.54 | 7.66 ± 0.36 | 0.055 ± 0.143 | 7.40 ± 0.60 | 7.93 ± 0.64 |
+| clk_gclk | delay | fall | g06 | 0.01 | 0.295725 | 623.77 | 624.10 | 0.33 ± 1.21 | 17.12 ± 0.80 | 0.173 ± 0.140 | 15.70 ± 1.24 | 18.55 ± 1.46 |
+| clk_gclk | delay | fall | g30 | 0.122474 | 0.0005 | 168.04 | 168.14 | 0.10 ± 0.27 | 3.76 ± 0.17 | -0.099 ± 0.133 | 3.90 ± 0.29 | 3.63 ± 0.26 |
+| clk_gclk | delay | fall | g33 | 0.122474 | 0.0121599 | 206.40 | 206.58 | 0.17 ± 0.31 | 4.38 ± 0.19 | -0.105 ± 0.135 | 4.53 ± 0.34 | 4.23 ± 0.30 |
+| clk_gclk | delay | fall | g35 | 0.122474 | 0.102071 | 364.10 | 364.39 | 0.28 ± 0.56 | 7.92 ± 0.37 | 0.039 ± 0.145 | 7.69 ± 0.63 | 8.15 ± 0.66 |
+| clk_gclk | delay | fall | g36 | 0.122474 | 0.295725 | 674.32 | 674.70 | 0.39 ± 1.22 | 17.27 ± 0.81 | 0.173 ± 0.140 | 15.82 ± 1.25 | 18.73 ± 1.49 |
+| clk_gclk | delay | fall | g50 | 0.650743 | 0.0005 | 373.63 | 374.12 | 0.49 ± 0.66 | 9.35 ± 0.41 | -0.170 ± 0.130 | 9.89 ± 0.71 | 8.81 ± 0.61 |
+| clk_gclk | delay | fall | g53 | 0.650743 | 0.0121599 | 421.40 | 421.96 | 0.56 ± 0.67 | 9.45 ± 0.41 | -0.165 ± 0.129 | 9.96 ± 0.72 | 8.94 ± 0.61 |
+| clk_gclk | delay | fall | g55 | 0.650743 | 0.102071 | 585.83 | 586.49 | 0.67 ± 0.82 | 11.57 ± 0.52 | -0.195 ± 0.133 | 12.36 ± 0.97 | 10.80 ± 0.73 |
+| clk_gclk | delay | fall | g56 | 0.650743 | 0.295725 | 896.89 | 897.68 | 0.79 ± 1.38 | 19.55 ± 0.91 | 0.037 ± 0.137 | 18.97 ± 1.52 | 20.14 ± 1.52 |
+| clk_gclk | delay | fall | g60 | 1.5 | 0.0005 | 584.44 | 586.29 | 1.85 ± 1.44 | 20.31 ± 0.86 | -0.117 ± 0.122 | 20.76 ± 1.39 | 19.87 ± 1.30 |
+| clk_gclk | delay | fall | g63 | 1.5 | 0.0121599 | 648.03 | 649.87 | 1.83 ± 1.43 | 20.28 ± 0.86 | -0.127 ± 0.122 | 20.82 ± 1.42 | 19.76 ± 1.29 |
+| clk_gclk | delay | fall | g65 | 1.5 | 0.102071 | 829.96 | 831.91 | 1.95 ± 1.50 | 21.22 ± 0.91 | -0.209 ± 0.121 | 22.55 ± 1.59 | 19.92 ± 1.23 |
+| clk_gclk | delay | fall | g66 | 1.5 | 0.295725 | 1142.44 | 1144.52 | 2.09 ± 1.89 | 26.72 ± 1.18 | -0.211 ± 0.125 | 28.55 ± 2.16 | 24.92 ± 1.55 |
+| clk_gclk | slew | rise | g00 | 0.01 | 0.0005 | 26.40 | 26.59 | 0.18 ± 0.05 | 0.76 ± 0.04 | -0.015 ± 0.149 | 0.70 ± 0.07 | 0.81 ± 0.06 |
+| clk_gclk | slew | rise | g03 | 0.01 | 0.0121599 | 84.45 | 84.64 | 0.18 ± 0.09 | 1.30 ± 0.06 | 0.064 ± 0.132 | 1.20 ± 0.10 | 1.40 ± 0.10 |
+| clk_gclk | slew | rise | g05 | 0.01 | 0.102071 | 550.19 | 550.36 | 0.17 ± 0.65 | 9.16 ± 0.48 | 0.115 ± 0.158 | 8.63 ± 0.81 | 9.69 ± 0.85 |
+| clk_gclk | slew | rise | g06 | 0.01 | 0.295725 | 1565.69 | 1566.11 | 0.42 ± 1.86 | 26.24 ± 1.37 | 0.115 ± 0.158 | 24.76 ± 2.33 | 27.72 ± 2.44 |
+| clk_gclk | slew | rise | g30 | 0.122474 | 0.0005 | 26.47 | 26.67 | 0.20 ± 0.05 | 0.72 ± 0.04 | 0.075 ± 0.141 | 0.63 ± 0.06 | 0.81 ± 0.06 |
+| clk_gclk | slew | rise | g33 | 0.122474 | 0.0121599 | 84.56 | 84.75 | 0.19 ± 0.09 | 1.29 ± 0.06 | 0.065 ± 0.133 | 1.19 ± 0.10 | 1.39 ± 0.10 |
+| clk_gclk | slew | rise | g35 | 0.122474 | 0.102071 | 550.20 | 550.39 | 0.19 ± 0.65 | 9.16 ± 0.48 | 0.115 ± 0.158 | 8.63 ± 0.81 | 9.69 ± 0.85 |
+| clk_gclk | slew | rise | g36 | 0.122474 | 0.295725 | 1565.68 | 1566.11 | 0.43 ± 1.86 | 26.24 ± 1.37 | 0.115 ± 0.158 | 24.76 ± 2.33 | 27.72 ± 2.44 |
+| clk_gclk | slew | rise | g50 | 0.650743 | 0.0005 | 36.15 | 36.18 | 0.03 ± 0.02 | 0.29 ± 0.01 | -0.116 ± 0.191 | 0.29 ± 0.03 | 0.28 ± 0.03 |
+| clk_gclk | slew | rise | g53 | 0.650743 | 0.0121599 | 91.34 | 91.50 | 0.16 ± 0.08 | 1.10 ± 0.05 | 0.110 ± 0.138 | 0.99 ± 0.09 | 1.21 ± 0.09 |
+| clk_gclk | slew | rise | g55 | 0.650743 | 0.102071 | 551.27 | 551.41 | 0.13 ± 0.65 | 9.14 ± 0.48 | 0.118 ± 0.157 | 8.62 ± 0.80 | 9.66 ± 0.85 |
+| clk_gclk | slew | rise | g56 | 0.650743 | 0.295725 | 1565.71 | 1566.15 | 0.44 ± 1.86 | 26.24 ± 1.37 | 0.115 ± 0.158 | 24.76 ± 2.33 | 27.73 ± 2.44 |
+| clk_gclk | slew | rise | g60 | 1.5 | 0.0005 | 50.82 | 50.73 | -0.09 ± 0.06 | 0.84 ± 0.04 | -0.084 ± 0.155 | 0.90 ± 0.08 | 0.78 ± 0.06 |
+| clk_gclk | slew | rise | g63 | 1.5 | 0.0121599 | 103.96 | 104.03 | 0.07 ± 0.08 | 1.07 ± 0.05 | -0.117 ± 0.138 | 1.10 ± 0.08 | 1.03 ± 0.08 |
+| clk_gclk | slew | rise | g65 | 1.5 | 0.102071 | 552.77 | 553.00 | 0.23 ± 0.65 | 9.12 ± 0.48 | 0.116 ± 0.158 | 8.58 ± 0.81 | 9.67 ± 0.85 |
+| clk_gclk | slew | rise | g66 | 1.5 | 0.295725 | 1566.87 | 1567.29 | 0.42 ± 1.85 | 26.23 ± 1.37 | 0.115 ± 0.158 | 24.75 ± 2.32 | 27.72 ± 2.43 |
+| clk_gclk | slew | fall | g00 | 0.01 | 0.0005 | 22.81 | 22.87 | 0.06 ± 0.03 | 0.49 ± 0.02 | 0.150 ± 0.121 | 0.43 ± 0.03 | 0.54 ± 0.03 |
+| clk_gclk | slew | fall | g03 | 0.01 | 0.0121599 | 49.40 | 49.49 | 0.09 ± 0.07 | 0.94 ± 0.04 | 0.023 ± 0.147 | 0.90 ± 0.07 | 0.98 ± 0.08 |
+| clk_gclk | slew | fall | g05 | 0.01 | 0.102071 | 228.40 | 228.52 | 0.12 ± 0.50 | 7.02 ± 0.32 | 0.207 ± 0.138 | 6.34 ± 0.49 | 7.71 ± 0.59 |
+| clk_gclk | slew | fall | g06 | 0.01 | 0.295725 | 634.43 | 634.70 | 0.27 ± 1.45 | 20.45 ± 0.94 | 0.194 ± 0.138 | 18.61 ± 1.43 | 22.31 ± 1.72 |
+| clk_gclk | slew | fall | g30 | 0.122474 | 0.0005 | 22.81 | 22.87 | 0.06 ± 0.03 | 0.48 ± 0.02 | 0.150 ± 0.121 | 0.43 ± 0.03 | 0.54 ± 0.03 |
+| clk_gclk | slew | fall | g33 | 0.122474 | 0.0121599 | 49.59 | 49.66 | 0.07 ± 0.07 | 0.93 ± 0.04 | 0.016 ± 0.146 | 0.90 ± 0.07 | 0.97 ± 0.08 |
+| clk_gclk | slew | fall | g35 | 0.122474 | 0.102071 | 228.45 | 228.61 | 0.16 ± 0.50 | 7.02 ± 0.32 | 0.208 ± 0.138 | 6.32 ± 0.49 | 7.72 ± 0.59 |
+| clk_gclk | slew | fall | g36 | 0.122474 | 0.295725 | 634.46 | 634.73 | 0.27 ± 1.45 | 20.45 ± 0.94 | 0.194 ± 0.138 | 18.61 ± 1.43 | 22.31 ± 1.72 |
+| clk_gclk | slew | fall | g50 | 0.650743 | 0.0005 | 35.51 | 35.53 | 0.02 ± 0.03 | 0.44 ± 0.02 | -0.047 ± 0.125 | 0.44 ± 0.03 | 0.44 ± 0.03 |
+| clk_gclk | slew | fall | g53 | 0.650743 | 0.0121599 | 61.40 | 61.49 | 0.09 ± 0.02 | 0.31 ± 0.02 | -0.022 ± 0.208 | 0.28 ± 0.03 | 0.33 ± 0.04 |
+| clk_gclk | slew | fall | g55 | 0.650743 | 0.102071 | 231.95 | 232.01 | 0.06 ± 0.48 | 6.75 ± 0.31 | 0.216 ± 0.139 | 6.09 ± 0.47 | 7.42 ± 0.58 |
+| clk_gclk | slew | fall | g56 | 0.650743 | 0.295725 | 634.73 | 635.02 | 0.29 ± 1.44 | 20.42 ± 0.94 | 0.194 ± 0.138 | 18.57 ± 1.43 | 22.29 ± 1.72 |
+| clk_gclk | slew | fall | g60 | 1.5 | 0.0005 | 54.37 | 54.36 | -0.01 ± 0.08 | 1.07 ± 0.06 | -0.562 ± 0.148 | 1.34 ± 0.11 | 0.81 ± 0.07 |
+| clk_gclk | slew | fall | g63 | 1.5 | 0.0121599 | 85.23 | 85.29 | 0.06 ± 0.09 | 1.26 ± 0.07 | -0.469 ± 0.149 | 1.50 ± 0.13 | 1.03 ± 0.09 |
+| clk_gclk | slew | fall | g65 | 1.5 | 0.102071 | 243.17 | 243.18 | 0.00 ± 0.44 | 6.16 ± 0.29 | 0.259 ± 0.144 | 5.46 ± 0.44 | 6.88 ± 0.56 |
+| clk_gclk | slew | fall | g66 | 1.5 | 0.295725 | 637.94 | 638.25 | 0.31 ± 1.43 | 20.29 ± 0.93 | 0.196 ± 0.138 | 18.43 ± 1.42 | 22.17 ± 1.71 |
 
 ## Off-grid check
 
@@ -107,86 +107,384 @@ The LVF tables hold the slice points only. Interpolated bilinearly at the unseen
 
 | point | quantity | edge | figure | direct | table | error (ps) | error (%) | result |
 |---|---|---|---|---|---|---|---|---|
-| u0 | delay | rise | std_dev | 7.55 | 7.91 | +0.36 | +4.8 | pass |
-| u0 | delay | rise | mean_shift | 1.42 | 1.40 | -0.02 | -1.6 | pass |
-| u0 | delay | rise | early_sigma | 7.02 | 7.33 | +0.31 | +4.4 | pass |
-| u0 | delay | rise | late_sigma | 8.08 | 8.49 | +0.41 | +5.1 | pass |
-| u0 | delay | rise | skewness | 0.017 | 0.030 | | | |
-| u0 | delay | fall | std_dev | 5.86 | 5.96 | +0.10 | +1.6 | pass |
-| u0 | delay | fall | mean_shift | 0.20 | 0.18 | -0.01 | -7.1 | pass |
-| u0 | delay | fall | early_sigma | 5.87 | 5.88 | +0.02 | +0.3 | pass |
-| u0 | delay | fall | late_sigma | 5.85 | 6.03 | +0.17 | +3.0 | pass |
-| u0 | delay | fall | skewness | -0.028 | -0.021 | | | |
-| u0 | slew | rise | std_dev | 5.42 | 5.48 | +0.06 | +1.0 | pass |
-| u0 | slew | rise | mean_shift | 0.14 | 0.18 | +0.04 | +31.0 | pass |
-| u0 | slew | rise | early_sigma | 5.10 | 5.15 | +0.05 | +1.0 | pass |
-| u0 | slew | rise | late_sigma | 5.75 | 5.80 | +0.06 | +1.0 | pass |
-| u0 | slew | rise | skewness | 0.116 | 0.091 | | | |
-| u0 | slew | fall | std_dev | 4.06 | 4.18 | +0.12 | +2.9 | pass |
-| u0 | slew | fall | mean_shift | 0.10 | 0.11 | +0.01 | +8.5 | pass |
-| u0 | slew | fall | early_sigma | 3.63 | 3.79 | +0.16 | +4.4 | pass |
-| u0 | slew | fall | late_sigma | 4.49 | 4.56 | +0.08 | +1.7 | pass |
-| u0 | slew | fall | skewness | 0.219 | 0.121 | | | |
-| u1 | delay | rise | std_dev | 7.15 | 7.32 | +0.16 | +2.3 | pass |
-| u1 | delay | rise | mean_shift | 1.17 | 1.14 | -0.03 | -2.6 | pass |
-| u1 | delay | rise | early_sigma | 6.63 | 6.81 | +0.18 | +2.7 | pass |
-| u1 | delay | rise | late_sigma | 7.67 | 7.82 | +0.15 | +1.9 | pass |
-| u1 | delay | rise | skewness | 0.040 | 0.034 | | | |
-| u1 | delay | fall | std_dev | 3.76 | 3.72 | -0.04 | -1.1 | pass |
-| u1 | delay | fall | mean_shift | 0.11 | 0.10 | -0.01 | -11.1 | pass |
-| u1 | delay | fall | early_sigma | 3.89 | 3.86 | -0.03 | -0.8 | pass |
-| u1 | delay | fall | late_sigma | 3.64 | 3.58 | -0.05 | -1.4 | pass |
-| u1 | delay | fall | skewness | -0.097 | -0.102 | | | |
-| u1 | slew | rise | std_dev | 0.83 | 0.83 | -0.00 | -0.1 | pass |
-| u1 | slew | rise | mean_shift | 0.20 | 0.19 | -0.01 | -5.6 | pass |
-| u1 | slew | rise | early_sigma | 0.77 | 0.75 | -0.02 | -2.8 | pass |
-| u1 | slew | rise | late_sigma | 0.89 | 0.91 | +0.02 | +2.3 | pass |
-| u1 | slew | rise | skewness | -0.020 | 0.045 | | | |
-| u1 | slew | fall | std_dev | 0.54 | 0.56 | +0.02 | +4.0 | pass |
-| u1 | slew | fall | mean_shift | 0.08 | 0.06 | -0.02 | -21.7 | pass |
-| u1 | slew | fall | early_sigma | 0.50 | 0.51 | +0.01 | +1.8 | pass |
-| u1 | slew | fall | late_sigma | 0.58 | 0.61 | +0.03 | +5.9 | pass |
-| u1 | slew | fall | skewness | 0.042 | 0.128 | | | |
-| u2 | delay | rise | std_dev | 22.70 | 22.87 | +0.17 | +0.7 | pass |
-| u2 | delay | rise | mean_shift | 1.38 | 1.51 | +0.13 | +9.8 | pass |
-| u2 | delay | rise | early_sigma | 21.50 | 21.52 | +0.02 | +0.1 | pass |
-| u2 | delay | rise | late_sigma | 23.91 | 24.23 | +0.32 | +1.3 | pass |
-| u2 | delay | rise | skewness | 0.074 | 0.074 | | | |
-| u2 | delay | fall | std_dev | 6.66 | 7.18 | +0.52 | +7.9 | pass |
-| u2 | delay | fall | mean_shift | 0.31 | 0.37 | +0.06 | +17.6 | pass |
-| u2 | delay | fall | early_sigma | 7.05 | 7.54 | +0.50 | +7.1 | pass |
-| u2 | delay | fall | late_sigma | 6.27 | 6.82 | +0.55 | +8.8 | pass |
-| u2 | delay | fall | skewness | -0.167 | -0.140 | | | |
-| u2 | slew | rise | std_dev | 0.79 | 0.87 | +0.09 | +11.2 | pass |
-| u2 | slew | rise | mean_shift | 0.19 | 0.14 | -0.05 | -25.9 | pass |
-| u2 | slew | rise | early_sigma | 0.70 | 0.80 | +0.10 | +14.0 | pass |
-| u2 | slew | rise | late_sigma | 0.87 | 0.95 | +0.08 | +9.0 | pass |
-| u2 | slew | rise | skewness | 0.059 | 0.036 | | | |
-| u2 | slew | fall | std_dev | 0.22 | 0.52 | +0.30 | +138.1 | pass |
-| u2 | slew | fall | mean_shift | 0.12 | 0.06 | -0.05 | -44.5 | pass |
-| u2 | slew | fall | early_sigma | 0.16 | 0.50 | +0.33 | +207.4 | pass |
-| u2 | slew | fall | late_sigma | 0.28 | 0.55 | +0.27 | +97.6 | pass |
-| u2 | slew | fall | skewness | 0.197 | 0.012 | | | |
-| u3 | delay | rise | std_dev | 50.33 | 50.51 | +0.18 | +0.4 | pass |
-| u3 | delay | rise | mean_shift | 2.77 | 2.82 | +0.05 | +1.9 | pass |
-| u3 | delay | rise | early_sigma | 48.29 | 48.28 | -0.01 | -0.0 | pass |
-| u3 | delay | rise | late_sigma | 52.37 | 52.75 | +0.38 | +0.7 | pass |
-| u3 | delay | rise | skewness | 0.050 | 0.046 | | | |
-| u3 | delay | fall | std_dev | 17.40 | 17.99 | +0.60 | +3.4 | pass |
-| u3 | delay | fall | mean_shift | 1.18 | 1.22 | +0.04 | +3.7 | pass |
-| u3 | delay | fall | early_sigma | 18.62 | 18.76 | +0.14 | +0.8 | pass |
-| u3 | delay | fall | late_sigma | 16.19 | 17.24 | +1.05 | +6.5 | pass |
-| u3 | delay | fall | skewness | -0.208 | -0.149 | | | |
-| u3 | slew | rise | std_dev | 15.47 | 15.46 | -0.01 | -0.1 | pass |
-| u3 | slew | rise | mean_shift | 0.26 | 0.27 | +0.01 | +3.7 | pass |
-| u3 | slew | rise | early_sigma | 14.59 | 14.58 | -0.01 | -0.0 | pass |
-| u3 | slew | rise | late_sigma | 16.36 | 16.35 | -0.01 | -0.1 | pass |
-| u3 | slew | rise | skewness | 0.117 | 0.116 | | | |
-| u3 | slew | fall | std_dev | 11.78 | 11.64 | -0.14 | -1.2 | pass |
-| u3 | slew | fall | mean_shift | 0.23 | 0.13 | -0.10 | -41.6 | pass |
-| u3 | slew | fall | early_sigma | 10.65 | 10.53 | -0.12 | -1.1 | pass |
-| u3 | slew | fall | late_sigma | 12.93 | 12.77 | -0.16 | -1.2 | pass |
-| u3 | slew | fall | skewness | 0.204 | 0.219 | | | |
+| u0 | delay | rise | std_dev | 7.55 ± 0.36 | 7.91 | +0.36 | +4.8 | pass |
+| u0 | delay | rise | mean_shift | 1.42 ± 0.53 | 1.40 | -0.02 | -1.6 | pass |
+| u0 | delay | rise | early_sigma | 7.02 ± 0.55 | 7.33 | +0.31 | +4.4 | pass |
+| u0 | delay | rise | late_sigma | 8.08 ± 0.56 | 8.49 | +0.41 | +5.1 | pass |
+| u0 | delay | rise | skewness | 0.017 ± 0.122 | 0.030 | | | |
+| u0 | delay | fall | std_dev | 5.86 ± 0.27 | 5.96 | +0.10 | +1.6 | pass |
+| u0 | delay | fall | mean_shift | 0.20 ± 0.41 | 0.18 | -0.01 | -7.1 | pass |
+| u0 | delay | fall | early_sigma | 5.87 ± 0.48 | 5.88 | +0.02 | +0.3 | pass |
+| u0 | delay | fall | late_sigma | 5.85 ± 0.46 | 6.03 | +0.17 | +3.0 | pass |
+| u0 | delay | fall | skewness | -0.028 ± 0.144 | -0.021 | | | |
+| u0 | slew | rise | std_dev | 5.42 ± 0.28 | 5.48 | +0.06 | +1.0 | pass |
+| u0 | slew | rise | mean_shift | 0.14 ± 0.38 | 0.18 | +0.04 | +31.0 | pass |
+| u0 | slew | rise | early_sigma | 5.10 ± 0.48 | 5.15 | +0.05 | +1.0 | pass |
+| u0 | slew | rise | late_sigma | 5.75 ± 0.50 | 5.80 | +0.06 | +1.0 | pass |
+| u0 | slew | rise | skewness | 0.116 ± 0.157 | 0.091 | | | |
+| u0 | slew | fall | std_dev | 4.06 ± 0.19 | 4.18 | +0.12 | +2.9 | pass |
+| u0 | slew | fall | mean_shift | 0.10 ± 0.29 | 0.11 | +0.01 | +8.5 | pass |
+| u0 | slew | fall | early_sigma | 3.63 ± 0.28 | 3.79 | +0.16 | +4.4 | pass |
+| u0 | slew | fall | late_sigma | 4.49 ± 0.35 | 4.56 | +0.08 | +1.7 | pass |
+| u0 | slew | fall | skewness | 0.219 ± 0.137 | 0.121 | | | |
+| u1 | delay | rise | std_dev | 7.15 ± 0.37 | 7.32 | +0.16 | +2.3 | pass |
+| u1 | delay | rise | mean_shift | 1.17 ± 0.51 | 1.14 | -0.03 | -2.6 | pass |
+| u1 | delay | rise | early_sigma | 6.63 ± 0.65 | 6.81 | +0.18 | +2.7 | pass |
+| u1 | delay | rise | late_sigma | 7.67 ± 0.75 | 7.82 | +0.15 | +1.9 | pass |
+| u1 | delay | rise | skewness | 0.040 ± 0.177 | 0.034 | | | |
+| u1 | delay | fall | std_dev | 3.76 ± 0.17 | 3.72 | -0.04 | -1.1 | pass |
+| u1 | delay | fall | mean_shift | 0.11 ± 0.27 | 0.10 | -0.01 | -11.1 | pass |
+| u1 | delay | fall | early_sigma | 3.89 ± 0.29 | 3.86 | -0.03 | -0.8 | pass |
+| u1 | delay | fall | late_sigma | 3.64 ± 0.26 | 3.58 | -0.05 | -1.4 | pass |
+| u1 | delay | fall | skewness | -0.097 ± 0.134 | -0.102 | | | |
+| u1 | slew | rise | std_dev | 0.83 ± 0.04 | 0.83 | -0.00 | -0.1 | pass |
+| u1 | slew | rise | mean_shift | 0.20 ± 0.06 | 0.19 | -0.01 | -5.6 | pass |
+| u1 | slew | rise | early_sigma | 0.77 ± 0.07 | 0.75 | -0.02 | -2.8 | pass |
+| u1 | slew | rise | late_sigma | 0.89 ± 0.07 | 0.91 | +0.02 | +2.3 | pass |
+| u1 | slew | rise | skewness | -0.020 ± 0.139 | 0.045 | | | |
+| u1 | slew | fall | std_dev | 0.54 ± 0.02 | 0.56 | +0.02 | +4.0 | pass |
+| u1 | slew | fall | mean_shift | 0.08 ± 0.04 | 0.06 | -0.02 | -21.7 | pass |
+| u1 | slew | fall | early_sigma | 0.50 ± 0.03 | 0.51 | +0.01 | +1.8 | pass |
+| u1 | slew | fall | late_sigma | 0.58 ± 0.04 | 0.61 | +0.03 | +5.9 | pass |
+| u1 | slew | fall | skewness | 0.042 ± 0.120 | 0.128 | | | |
+| u2 | delay | rise | std_dev | 22.70 ± 1.12 | 22.87 | +0.17 | +0.7 | pass |
+| u2 | delay | rise | mean_shift | 1.38 ± 1.61 | 1.51 | +0.13 | +9.8 | pass |
+| u2 | delay | rise | early_sigma | 21.50 ± 1.94 | 21.52 | +0.02 | +0.1 | pass |
+| u2 | delay | rise | late_sigma | 23.91 ± 2.02 | 24.23 | +0.32 | +1.3 | pass |
+| u2 | delay | rise | skewness | 0.074 ± 0.155 | 0.074 | | | |
+| u2 | delay | fall | std_dev | 6.66 ± 0.29 | 7.18 | +0.52 | +7.9 | pass |
+| u2 | delay | fall | mean_shift | 0.31 ± 0.47 | 0.37 | +0.06 | +17.6 | pass |
+| u2 | delay | fall | early_sigma | 7.05 ± 0.52 | 7.54 | +0.50 | +7.1 | pass |
+| u2 | delay | fall | late_sigma | 6.27 ± 0.43 | 6.82 | +0.55 | +8.8 | pass |
+| u2 | delay | fall | skewness | -0.167 ± 0.130 | -0.140 | | | |
+| u2 | slew | rise | std_dev | 0.79 ± 0.04 | 0.87 | +0.09 | +11.2 | pass |
+| u2 | slew | rise | mean_shift | 0.19 ± 0.06 | 0.14 | -0.05 | -25.9 | pass |
+| u2 | slew | rise | early_sigma | 0.70 ± 0.06 | 0.80 | +0.10 | +14.0 | pass |
+| u2 | slew | rise | late_sigma | 0.87 ± 0.06 | 0.95 | +0.08 | +9.0 | pass |
+| u2 | slew | rise | skewness | 0.059 ± 0.123 | 0.036 | | | |
+| u2 | slew | fall | std_dev | 0.22 ± 0.01 | 0.52 | +0.30 | +138.1 | pass |
+| u2 | slew | fall | mean_shift | 0.12 ± 0.02 | 0.06 | -0.05 | -44.5 | pass |
+| u2 | slew | fall | early_sigma | 0.16 ± 0.02 | 0.50 | +0.33 | +207.4 | pass |
+| u2 | slew | fall | late_sigma | 0.28 ± 0.02 | 0.55 | +0.27 | +97.6 | pass |
+| u2 | slew | fall | skewness | 0.197 ± 0.146 | 0.012 | | | |
+| u3 | delay | rise | std_dev | 50.33 ± 2.38 | 50.51 | +0.18 | +0.4 | pass |
+| u3 | delay | rise | mean_shift | 2.77 ± 3.56 | 2.82 | +0.05 | +1.9 | pass |
+| u3 | delay | rise | early_sigma | 48.29 ± 4.21 | 48.28 | -0.01 | -0.0 | pass |
+| u3 | delay | rise | late_sigma | 52.37 ± 4.11 | 52.75 | +0.38 | +0.7 | pass |
+| u3 | delay | rise | skewness | 0.050 ± 0.150 | 0.046 | | | |
+| u3 | delay | fall | std_dev | 17.40 ± 0.78 | 17.99 | +0.60 | +3.4 | pass |
+| u3 | delay | fall | mean_shift | 1.18 ± 1.23 | 1.22 | +0.04 | +3.7 | pass |
+| u3 | delay | fall | early_sigma | 18.62 ± 1.45 | 18.76 | +0.14 | +0.8 | pass |
+| u3 | delay | fall | late_sigma | 16.19 ± 1.05 | 17.24 | +1.05 | +6.5 | pass |
+| u3 | delay | fall | skewness | -0.208 ± 0.130 | -0.149 | | | |
+| u3 | slew | rise | std_dev | 15.47 ± 0.81 | 15.46 | -0.01 | -0.1 | pass |
+| u3 | slew | rise | mean_shift | 0.26 ± 1.09 | 0.27 | +0.01 | +3.7 | pass |
+| u3 | slew | rise | early_sigma | 14.59 ± 1.37 | 14.58 | -0.01 | -0.0 | pass |
+| u3 | slew | rise | late_sigma | 16.36 ± 1.44 | 16.35 | -0.01 | -0.1 | pass |
+| u3 | slew | rise | skewness | 0.117 ± 0.158 | 0.116 | | | |
+| u3 | slew | fall | std_dev | 11.78 ± 0.54 | 11.64 | -0.14 | -1.2 | pass |
+| u3 | slew | fall | mean_shift | 0.23 ± 0.83 | 0.13 | -0.10 | -41.6 | pass |
+| u3 | slew | fall | early_sigma | 10.65 ± 0.82 | 10.53 | -0.12 | -1.1 | pass |
+| u3 | slew | fall | late_sigma | 12.93 ± 1.00 | 12.77 | -0.16 | -1.2 | pass |
+| u3 | slew | fall | skewness | 0.204 ± 0.139 | 0.219 | | | |
+
+## Sensitivity fit
+
+Made by `make views` from training seeds 10001 to 10060 at 4 by 4 training points (transitions 0.01, 0.0531329, 0.282311, 1.5 ns; loads 0.0005, 0.00419704, 0.0352302, 0.295725 pF), 48 one-sigma sensitivity decks, linear interpolation of the fitted coefficients (anchor linear), and 20,000 Latin hypercube draws (seed 50001). Times in ps.
+
+### Pre-check of the interpolation
+
+Linear std dev and the curvature's mean shift from the one-sigma sensitivity decks, interpolated from the training points, against the same figures simulated at every point outside training. The worst point per arc, quantity and edge:
+
+| arc | quantity | edge | point | figure | simulated | interpolated | error (ps) | bound (ps) | result |
+|---|---|---|---|---|---|---|---|---|---|
+| clk_gclk | delay | fall | g55 | std_dev | 11.535 | 11.884 | +0.349 | 0.20 | miss |
+| clk_gclk | delay | rise | g53 | std_dev | 35.958 | 34.897 | -1.060 | 0.20 | miss |
+| clk_gclk | slew | fall | g65 | mean_shift | -0.319 | 0.216 | +0.535 | 0.20 | miss |
+| clk_gclk | slew | rise | g65 | mean_shift | 0.398 | -0.001 | -0.399 | 0.20 | miss |
+
+255 of 296 pre-check comparisons pass. Where they miss, the sensitivities do not interpolate within the bound, which is why the fit takes each point's linear terms from its own one-sigma decks and interpolates only what it fits (README, Sensitivity fit).
+
+### Fits at the training points
+
+Kept quadratic parameters and the leave-one-out residual of each fit. The sizing rule keeps the residual over the square root of the training count within a third of the 1 ps bound (residual at most 2.58 ps).
+
+| arc | quantity | edge | point | quadratic parameters | residual (ps) | rule |
+|---|---|---|---|---|---|---|
+| clk_gclk | delay | rise | g00 | x5.delvto x9.delvto | 0.084 | met |
+| clk_gclk | delay | rise | g02 | x5.delvto x9.delvto | 0.094 | met |
+| clk_gclk | delay | rise | g04 | x5.delvto x9.delvto | 0.161 | met |
+| clk_gclk | delay | rise | g06 | x7.delvto x8.delvto | 0.684 | met |
+| clk_gclk | delay | rise | g20 | x9.delvto x5.delvto | 0.082 | met |
+| clk_gclk | delay | rise | g22 | x9.delvto x5.delvto | 0.091 | met |
+| clk_gclk | delay | rise | g24 | x9.delvto x5.delvto | 0.155 | met |
+| clk_gclk | delay | rise | g26 | x7.delvto x8.delvto | 0.654 | met |
+| clk_gclk | delay | rise | g40 | x9.delvto x5.delvto | 0.100 | met |
+| clk_gclk | delay | rise | g42 | x9.delvto x5.delvto | 0.099 | met |
+| clk_gclk | delay | rise | g44 | x9.delvto x5.delvto | 0.143 | met |
+| clk_gclk | delay | rise | g46 | x9.delvto x7.delvto | 0.586 | met |
+| clk_gclk | delay | rise | g60 | x9.delvto x5.delvto | 1.047 | met |
+| clk_gclk | delay | rise | g62 | x9.delvto x5.delvto | 0.996 | met |
+| clk_gclk | delay | rise | g64 | x9.delvto x5.delvto | 0.991 | met |
+| clk_gclk | delay | rise | g66 | x9.delvto x7.delvto | 1.211 | met |
+| clk_gclk | delay | fall | g00 | x13.delvto x12.delvto | 0.076 | met |
+| clk_gclk | delay | fall | g02 | x13.delvto x12.delvto | 0.062 | met |
+| clk_gclk | delay | fall | g04 | x13.delvto x12.delvto | 0.115 | met |
+| clk_gclk | delay | fall | g06 | x12.delvto x15.delvto | 0.171 | met |
+| clk_gclk | delay | fall | g20 | x13.delvto x12.delvto | 0.078 | met |
+| clk_gclk | delay | fall | g22 | x13.delvto x12.delvto | 0.064 | met |
+| clk_gclk | delay | fall | g24 | x13.delvto x12.delvto | 0.116 | met |
+| clk_gclk | delay | fall | g26 | x12.delvto x15.delvto | 0.172 | met |
+| clk_gclk | delay | fall | g40 | x13.delvto x12.delvto | 0.164 | met |
+| clk_gclk | delay | fall | g42 | x13.delvto x12.delvto | 0.151 | met |
+| clk_gclk | delay | fall | g44 | x13.delvto x12.delvto | 0.176 | met |
+| clk_gclk | delay | fall | g46 | x12.delvto x15.delvto | 0.231 | met |
+| clk_gclk | delay | fall | g60 | x13.delvto x9.delvto | 0.635 | met |
+| clk_gclk | delay | fall | g62 | x13.delvto x9.delvto | 0.612 | met |
+| clk_gclk | delay | fall | g64 | x13.delvto x9.delvto | 0.413 | met |
+| clk_gclk | delay | fall | g66 | x13.delvto x12.delvto | 2.545 | met |
+| clk_gclk | slew | rise | g00 | x5.delvto x9.delvto | 0.032 | met |
+| clk_gclk | slew | rise | g02 | x5.delvto x9.delvto | 0.036 | met |
+| clk_gclk | slew | rise | g04 | x7.delvto x8.delvto | 0.063 | met |
+| clk_gclk | slew | rise | g06 | x7.delvto x8.delvto | 0.037 | met |
+| clk_gclk | slew | rise | g20 | x5.delvto x9.delvto | 0.030 | met |
+| clk_gclk | slew | rise | g22 | x5.delvto x9.delvto | 0.037 | met |
+| clk_gclk | slew | rise | g24 | x7.delvto x8.delvto | 0.063 | met |
+| clk_gclk | slew | rise | g26 | x7.delvto x8.delvto | 0.037 | met |
+| clk_gclk | slew | rise | g40 | x5.delvto x9.delvto | 0.055 | met |
+| clk_gclk | slew | rise | g42 | x5.delvto x8.delvto | 0.053 | met |
+| clk_gclk | slew | rise | g44 | x7.delvto x8.delvto | 0.095 | met |
+| clk_gclk | slew | rise | g46 | x7.delvto x8.delvto | 0.044 | met |
+| clk_gclk | slew | rise | g60 | x9.delvto x5.delvto | 0.125 | met |
+| clk_gclk | slew | rise | g62 | x9.delvto x5.delvto | 0.076 | met |
+| clk_gclk | slew | rise | g64 | x8.delvto x7.delvto | 0.077 | met |
+| clk_gclk | slew | rise | g66 | x7.delvto x8.delvto | 0.036 | met |
+| clk_gclk | slew | fall | g00 | x13.delvto x5.delvto | 0.043 | met |
+| clk_gclk | slew | fall | g02 | x13.delvto x15.delvto | 0.053 | met |
+| clk_gclk | slew | fall | g04 | x15.delvto x12.delvto | 0.035 | met |
+| clk_gclk | slew | fall | g06 | x12.delvto x15.delvto | 0.079 | met |
+| clk_gclk | slew | fall | g20 | x13.delvto x5.delvto | 0.044 | met |
+| clk_gclk | slew | fall | g22 | x13.delvto x5.delvto | 0.061 | met |
+| clk_gclk | slew | fall | g24 | x15.delvto x12.delvto | 0.040 | met |
+| clk_gclk | slew | fall | g26 | x12.delvto x15.delvto | 0.080 | met |
+| clk_gclk | slew | fall | g40 | x5.delvto x13.delvto | 0.064 | met |
+| clk_gclk | slew | fall | g42 | x13.delvto x5.delvto | 0.072 | met |
+| clk_gclk | slew | fall | g44 | x15.delvto x12.delvto | 0.094 | met |
+| clk_gclk | slew | fall | g46 | x12.delvto x15.delvto | 0.091 | met |
+| clk_gclk | slew | fall | g60 | x9.delvto x5.delvto | 0.240 | met |
+| clk_gclk | slew | fall | g62 | x9.delvto x5.delvto | 0.257 | met |
+| clk_gclk | slew | fall | g64 | x9.delvto x12.delvto | 0.217 | met |
+| clk_gclk | slew | fall | g66 | x15.delvto x12.delvto | 0.078 | met |
+
+### Paired gate
+
+The fit at each reference sample's own z, with the residual variance added, against the 200 direct values at the points that no training sample measured. Direct figures carry their standard error. The 20,000-draw prediction is shown beside and is not gated against the direct figure.
+
+| arc | quantity | edge | point | figure | direct | fitted (paired) | 20,000 draws | error | bound | result |
+|---|---|---|---|---|---|---|---|---|---|---|
+| clk_gclk | delay | rise | g03 | mean_shift | 1.32 ± 0.44 | 1.32 | 0.64 | -0.001 | 1.00 | pass |
+| clk_gclk | delay | rise | g03 | std_dev | 6.27 ± 0.31 | 6.26 | 6.39 | -0.005 | 1.00 | pass |
+| clk_gclk | delay | rise | g03 | skewness | 0.015 ± 0.141 | -0.002 | 0.277 | -0.0173 | 0.400 | pass |
+| clk_gclk | delay | rise | g05 | mean_shift | 1.47 ± 0.65 | 1.47 | 0.77 | +0.004 | 1.00 | pass |
+| clk_gclk | delay | rise | g05 | std_dev | 9.17 ± 0.44 | 9.14 | 9.37 | -0.030 | 1.00 | pass |
+| clk_gclk | delay | rise | g05 | skewness | 0.044 ± 0.123 | -0.006 | 0.075 | -0.0496 | 0.400 | pass |
+| clk_gclk | delay | rise | g30 | mean_shift | 1.07 ± 0.58 | 1.10 | 0.48 | +0.022 | 1.00 | pass |
+| clk_gclk | delay | rise | g30 | std_dev | 8.16 ± 0.42 | 8.16 | 8.64 | +0.001 | 1.00 | pass |
+| clk_gclk | delay | rise | g30 | skewness | 0.048 ± 0.177 | 0.049 | 0.114 | +0.0005 | 0.400 | pass |
+| clk_gclk | delay | rise | g33 | mean_shift | 1.24 ± 0.63 | 1.23 | 0.55 | -0.010 | 1.00 | pass |
+| clk_gclk | delay | rise | g33 | std_dev | 8.84 ± 0.46 | 8.84 | 9.36 | -0.001 | 1.00 | pass |
+| clk_gclk | delay | rise | g33 | skewness | 0.054 ± 0.175 | 0.039 | 0.117 | -0.0150 | 0.400 | pass |
+| clk_gclk | delay | rise | g35 | mean_shift | 1.37 ± 0.79 | 1.37 | 0.68 | -0.001 | 1.00 | pass |
+| clk_gclk | delay | rise | g35 | std_dev | 11.20 ± 0.51 | 11.19 | 11.70 | -0.007 | 1.00 | pass |
+| clk_gclk | delay | rise | g35 | skewness | 0.005 ± 0.132 | -0.029 | 0.045 | -0.0342 | 0.400 | pass |
+| clk_gclk | delay | rise | g36 | mean_shift | 1.55 ± 1.50 | 1.54 | 0.87 | -0.009 | 1.00 | pass |
+| clk_gclk | delay | rise | g36 | std_dev | 21.19 ± 1.03 | 21.19 | 20.94 | +0.004 | 1.00 | pass |
+| clk_gclk | delay | rise | g36 | skewness | 0.059 ± 0.144 | 0.004 | 0.012 | -0.0552 | 0.400 | pass |
+| clk_gclk | delay | rise | g50 | mean_shift | 1.69 ± 2.34 | 1.89 | 0.73 | +0.200 | 1.00 | pass |
+| clk_gclk | delay | rise | g50 | std_dev | 33.06 ± 1.62 | 33.10 | 35.60 | +0.034 | 1.00 | pass |
+| clk_gclk | delay | rise | g50 | skewness | 0.090 ± 0.152 | 0.097 | 0.068 | +0.0062 | 0.400 | pass |
+| clk_gclk | delay | rise | g53 | mean_shift | 1.81 ± 2.36 | 1.96 | 0.76 | +0.150 | 1.00 | pass |
+| clk_gclk | delay | rise | g53 | std_dev | 33.41 ± 1.64 | 33.44 | 35.97 | +0.035 | 1.00 | pass |
+| clk_gclk | delay | rise | g53 | skewness | 0.089 ± 0.153 | 0.094 | 0.068 | +0.0057 | 0.400 | pass |
+| clk_gclk | delay | rise | g55 | mean_shift | 1.93 ± 2.41 | 2.09 | 0.89 | +0.165 | 1.00 | pass |
+| clk_gclk | delay | rise | g55 | std_dev | 34.08 ± 1.63 | 34.11 | 36.66 | +0.027 | 1.00 | pass |
+| clk_gclk | delay | rise | g55 | skewness | 0.044 ± 0.152 | 0.049 | 0.061 | +0.0053 | 0.400 | pass |
+| clk_gclk | delay | rise | g56 | mean_shift | 2.09 ± 2.72 | 2.27 | 1.10 | +0.173 | 1.00 | pass |
+| clk_gclk | delay | rise | g56 | std_dev | 38.51 ± 1.71 | 38.53 | 40.62 | +0.020 | 1.00 | pass |
+| clk_gclk | delay | rise | g56 | skewness | -0.029 ± 0.138 | -0.040 | 0.031 | -0.0106 | 0.400 | pass |
+| clk_gclk | delay | rise | g63 | mean_shift | 3.90 ± 5.07 | 3.81 | 1.55 | -0.093 | 1.00 | pass |
+| clk_gclk | delay | rise | g63 | std_dev | 71.68 ± 3.50 | 71.70 | 77.11 | +0.027 | 1.00 | pass |
+| clk_gclk | delay | rise | g63 | skewness | 0.128 ± 0.150 | 0.114 | 0.084 | -0.0143 | 0.400 | pass |
+| clk_gclk | delay | rise | g65 | mean_shift | 4.02 ± 5.11 | 3.94 | 1.67 | -0.076 | 1.00 | pass |
+| clk_gclk | delay | rise | g65 | std_dev | 72.22 ± 3.49 | 72.24 | 77.73 | +0.024 | 1.00 | pass |
+| clk_gclk | delay | rise | g65 | skewness | 0.109 ± 0.151 | 0.093 | 0.081 | -0.0164 | 0.400 | pass |
+| clk_gclk | delay | rise | u0 | mean_shift | 1.42 ± 0.53 | 1.43 | 0.72 | +0.009 | 1.00 | pass |
+| clk_gclk | delay | rise | u0 | std_dev | 7.55 ± 0.36 | 7.53 | 7.80 | -0.025 | 1.00 | pass |
+| clk_gclk | delay | rise | u0 | skewness | 0.017 ± 0.122 | -0.015 | 0.155 | -0.0311 | 0.400 | pass |
+| clk_gclk | delay | rise | u1 | mean_shift | 1.17 ± 0.51 | 1.18 | 0.53 | +0.011 | 1.00 | pass |
+| clk_gclk | delay | rise | u1 | std_dev | 7.15 ± 0.37 | 7.15 | 7.47 | +0.001 | 1.00 | pass |
+| clk_gclk | delay | rise | u1 | skewness | 0.040 ± 0.177 | 0.028 | 0.166 | -0.0124 | 0.400 | pass |
+| clk_gclk | delay | rise | u2 | mean_shift | 1.38 ± 1.61 | 1.46 | 0.55 | +0.079 | 1.00 | pass |
+| clk_gclk | delay | rise | u2 | std_dev | 22.70 ± 1.12 | 22.71 | 24.43 | +0.013 | 1.00 | pass |
+| clk_gclk | delay | rise | u2 | skewness | 0.074 ± 0.155 | 0.080 | 0.057 | +0.0059 | 0.400 | pass |
+| clk_gclk | delay | rise | u3 | mean_shift | 2.77 ± 3.56 | 2.91 | 1.28 | +0.143 | 1.00 | pass |
+| clk_gclk | delay | rise | u3 | std_dev | 50.33 ± 2.38 | 50.35 | 54.06 | +0.024 | 1.00 | pass |
+| clk_gclk | delay | rise | u3 | skewness | 0.050 ± 0.150 | 0.046 | 0.066 | -0.0038 | 0.400 | pass |
+| clk_gclk | delay | fall | g03 | mean_shift | 0.13 ± 0.28 | 0.13 | 0.07 | -0.000 | 1.00 | pass |
+| clk_gclk | delay | fall | g03 | std_dev | 3.99 ± 0.18 | 3.99 | 4.00 | +0.005 | 1.00 | pass |
+| clk_gclk | delay | fall | g03 | skewness | -0.107 ± 0.136 | -0.156 | 0.099 | -0.0491 | 0.400 | pass |
+| clk_gclk | delay | fall | g05 | mean_shift | 0.23 ± 0.54 | 0.23 | 0.21 | +0.003 | 1.00 | pass |
+| clk_gclk | delay | fall | g05 | std_dev | 7.66 ± 0.36 | 7.67 | 7.43 | +0.009 | 1.00 | pass |
+| clk_gclk | delay | fall | g05 | skewness | 0.055 ± 0.143 | 0.019 | 0.094 | -0.0364 | 0.400 | pass |
+| clk_gclk | delay | fall | g30 | mean_shift | 0.10 ± 0.27 | 0.11 | 0.02 | +0.011 | 1.00 | pass |
+| clk_gclk | delay | fall | g30 | std_dev | 3.76 ± 0.17 | 3.78 | 3.78 | +0.012 | 1.00 | pass |
+| clk_gclk | delay | fall | g30 | skewness | -0.099 ± 0.133 | -0.151 | 0.084 | -0.0526 | 0.400 | pass |
+| clk_gclk | delay | fall | g33 | mean_shift | 0.17 ± 0.31 | 0.18 | 0.08 | +0.004 | 1.00 | pass |
+| clk_gclk | delay | fall | g33 | std_dev | 4.38 ± 0.19 | 4.38 | 4.39 | +0.003 | 1.00 | pass |
+| clk_gclk | delay | fall | g33 | skewness | -0.105 ± 0.135 | -0.157 | 0.085 | -0.0525 | 0.400 | pass |
+| clk_gclk | delay | fall | g35 | mean_shift | 0.28 ± 0.56 | 0.29 | 0.24 | +0.006 | 1.00 | pass |
+| clk_gclk | delay | fall | g35 | std_dev | 7.92 ± 0.37 | 7.93 | 7.67 | +0.007 | 1.00 | pass |
+| clk_gclk | delay | fall | g35 | skewness | 0.039 ± 0.145 | 0.001 | 0.089 | -0.0381 | 0.400 | pass |
+| clk_gclk | delay | fall | g36 | mean_shift | 0.39 ± 1.22 | 0.42 | 0.50 | +0.033 | 1.00 | pass |
+| clk_gclk | delay | fall | g36 | std_dev | 17.27 ± 0.81 | 17.28 | 16.51 | +0.017 | 1.00 | pass |
+| clk_gclk | delay | fall | g36 | skewness | 0.173 ± 0.140 | 0.170 | 0.142 | -0.0031 | 0.400 | pass |
+| clk_gclk | delay | fall | g50 | mean_shift | 0.49 ± 0.66 | 0.70 | 0.47 | +0.210 | 1.00 | pass |
+| clk_gclk | delay | fall | g50 | std_dev | 9.35 ± 0.41 | 9.38 | 9.56 | +0.031 | 1.00 | pass |
+| clk_gclk | delay | fall | g50 | skewness | -0.170 ± 0.130 | -0.190 | 0.038 | -0.0201 | 0.400 | pass |
+| clk_gclk | delay | fall | g53 | mean_shift | 0.56 ± 0.67 | 0.74 | 0.53 | +0.178 | 1.00 | pass |
+| clk_gclk | delay | fall | g53 | std_dev | 9.45 ± 0.41 | 9.45 | 9.67 | +0.005 | 1.00 | pass |
+| clk_gclk | delay | fall | g53 | skewness | -0.165 ± 0.129 | -0.179 | 0.048 | -0.0138 | 0.400 | pass |
+| clk_gclk | delay | fall | g55 | mean_shift | 0.67 ± 0.82 | 0.89 | 0.71 | +0.225 | 1.00 | pass |
+| clk_gclk | delay | fall | g55 | std_dev | 11.57 ± 0.52 | 11.58 | 11.56 | +0.011 | 1.00 | pass |
+| clk_gclk | delay | fall | g55 | skewness | -0.195 ± 0.133 | -0.212 | 0.057 | -0.0168 | 0.400 | pass |
+| clk_gclk | delay | fall | g56 | mean_shift | 0.79 ± 1.38 | 1.14 | 1.06 | +0.357 | 1.00 | pass |
+| clk_gclk | delay | fall | g56 | std_dev | 19.55 ± 0.91 | 19.58 | 19.01 | +0.026 | 1.00 | pass |
+| clk_gclk | delay | fall | g56 | skewness | 0.037 ± 0.137 | 0.008 | 0.083 | -0.0288 | 0.400 | pass |
+| clk_gclk | delay | fall | g63 | mean_shift | 1.83 ± 1.43 | 1.75 | 1.46 | -0.086 | 1.00 | pass |
+| clk_gclk | delay | fall | g63 | std_dev | 20.28 ± 0.86 | 20.23 | 21.29 | -0.055 | 1.00 | pass |
+| clk_gclk | delay | fall | g63 | skewness | -0.127 ± 0.122 | -0.138 | 0.042 | -0.0107 | 0.400 | pass |
+| clk_gclk | delay | fall | g65 | mean_shift | 1.95 ± 1.50 | 2.02 | 1.69 | +0.067 | 1.00 | pass |
+| clk_gclk | delay | fall | g65 | std_dev | 21.22 ± 0.91 | 21.19 | 22.06 | -0.031 | 1.00 | pass |
+| clk_gclk | delay | fall | g65 | skewness | -0.209 ± 0.121 | -0.215 | 0.041 | -0.0061 | 0.400 | pass |
+| clk_gclk | delay | fall | u0 | mean_shift | 0.20 ± 0.41 | 0.20 | 0.16 | +0.005 | 1.00 | pass |
+| clk_gclk | delay | fall | u0 | std_dev | 5.86 ± 0.27 | 5.87 | 5.74 | +0.006 | 1.00 | pass |
+| clk_gclk | delay | fall | u0 | skewness | -0.028 ± 0.144 | -0.082 | 0.076 | -0.0541 | 0.400 | pass |
+| clk_gclk | delay | fall | u1 | mean_shift | 0.11 ± 0.27 | 0.12 | 0.04 | +0.011 | 1.00 | pass |
+| clk_gclk | delay | fall | u1 | std_dev | 3.76 ± 0.17 | 3.77 | 3.77 | +0.008 | 1.00 | pass |
+| clk_gclk | delay | fall | u1 | skewness | -0.097 ± 0.134 | -0.141 | 0.098 | -0.0446 | 0.400 | pass |
+| clk_gclk | delay | fall | u2 | mean_shift | 0.31 ± 0.47 | 0.43 | 0.27 | +0.121 | 1.00 | pass |
+| clk_gclk | delay | fall | u2 | std_dev | 6.66 ± 0.29 | 6.66 | 6.76 | +0.003 | 1.00 | pass |
+| clk_gclk | delay | fall | u2 | skewness | -0.167 ± 0.130 | -0.179 | 0.056 | -0.0122 | 0.400 | pass |
+| clk_gclk | delay | fall | u3 | mean_shift | 1.18 ± 1.23 | 1.49 | 1.26 | +0.306 | 1.00 | pass |
+| clk_gclk | delay | fall | u3 | std_dev | 17.40 ± 0.78 | 17.42 | 17.50 | +0.022 | 1.00 | pass |
+| clk_gclk | delay | fall | u3 | skewness | -0.208 ± 0.130 | -0.226 | 0.050 | -0.0171 | 0.400 | pass |
+| clk_gclk | slew | rise | g03 | mean_shift | 0.18 ± 0.09 | 0.18 | 0.11 | +0.000 | 1.00 | pass |
+| clk_gclk | slew | rise | g03 | std_dev | 1.30 ± 0.06 | 1.29 | 1.31 | -0.006 | 1.00 | pass |
+| clk_gclk | slew | rise | g03 | skewness | 0.064 ± 0.132 | 0.029 | 0.064 | -0.0350 | 0.400 | pass |
+| clk_gclk | slew | rise | g05 | mean_shift | 0.17 ± 0.65 | 0.20 | 0.19 | +0.022 | 1.00 | pass |
+| clk_gclk | slew | rise | g05 | std_dev | 9.16 ± 0.48 | 9.16 | 8.67 | -0.001 | 1.00 | pass |
+| clk_gclk | slew | rise | g05 | skewness | 0.115 ± 0.158 | 0.104 | 0.094 | -0.0116 | 0.400 | pass |
+| clk_gclk | slew | rise | g30 | mean_shift | 0.20 ± 0.05 | 0.17 | 0.09 | -0.022 | 1.00 | pass |
+| clk_gclk | slew | rise | g30 | std_dev | 0.72 ± 0.04 | 0.74 | 0.76 | +0.012 | 1.00 | pass |
+| clk_gclk | slew | rise | g30 | skewness | 0.075 ± 0.141 | -0.051 | 0.287 | -0.1258 | 0.400 | pass |
+| clk_gclk | slew | rise | g33 | mean_shift | 0.19 ± 0.09 | 0.18 | 0.11 | -0.007 | 1.00 | pass |
+| clk_gclk | slew | rise | g33 | std_dev | 1.29 ± 0.06 | 1.27 | 1.28 | -0.021 | 1.00 | pass |
+| clk_gclk | slew | rise | g33 | skewness | 0.065 ± 0.133 | 0.030 | 0.058 | -0.0351 | 0.400 | pass |
+| clk_gclk | slew | rise | g35 | mean_shift | 0.19 ± 0.65 | 0.21 | 0.21 | +0.018 | 1.00 | pass |
+| clk_gclk | slew | rise | g35 | std_dev | 9.16 ± 0.48 | 9.15 | 8.67 | -0.003 | 1.00 | pass |
+| clk_gclk | slew | rise | g35 | skewness | 0.115 ± 0.158 | 0.105 | 0.095 | -0.0105 | 0.400 | pass |
+| clk_gclk | slew | rise | g36 | mean_shift | 0.43 ± 1.86 | 0.43 | 0.46 | -0.002 | 1.00 | pass |
+| clk_gclk | slew | rise | g36 | std_dev | 26.24 ± 1.37 | 26.24 | 24.80 | +0.001 | 1.00 | pass |
+| clk_gclk | slew | rise | g36 | skewness | 0.115 ± 0.158 | 0.112 | 0.102 | -0.0024 | 0.400 | pass |
+| clk_gclk | slew | rise | g50 | mean_shift | 0.03 ± 0.02 | 0.04 | 0.03 | +0.014 | 1.00 | pass |
+| clk_gclk | slew | rise | g50 | std_dev | 0.29 ± 0.01 | 0.28 | 0.30 | -0.008 | 1.00 | pass |
+| clk_gclk | slew | rise | g50 | skewness | -0.116 ± 0.191 | -0.014 | 0.067 | +0.1021 | 0.400 | pass |
+| clk_gclk | slew | rise | g53 | mean_shift | 0.16 ± 0.08 | 0.14 | 0.09 | -0.023 | 1.00 | pass |
+| clk_gclk | slew | rise | g53 | std_dev | 1.10 ± 0.05 | 1.10 | 1.10 | +0.001 | 1.00 | pass |
+| clk_gclk | slew | rise | g53 | skewness | 0.110 ± 0.138 | 0.045 | 0.037 | -0.0646 | 0.400 | pass |
+| clk_gclk | slew | rise | g55 | mean_shift | 0.13 ± 0.65 | 0.19 | 0.20 | +0.058 | 1.00 | pass |
+| clk_gclk | slew | rise | g55 | std_dev | 9.14 ± 0.48 | 9.09 | 8.60 | -0.046 | 1.00 | pass |
+| clk_gclk | slew | rise | g55 | skewness | 0.118 ± 0.157 | 0.106 | 0.096 | -0.0113 | 0.400 | pass |
+| clk_gclk | slew | rise | g56 | mean_shift | 0.44 ± 1.86 | 0.44 | 0.47 | +0.001 | 1.00 | pass |
+| clk_gclk | slew | rise | g56 | std_dev | 26.24 ± 1.37 | 26.21 | 24.77 | -0.030 | 1.00 | pass |
+| clk_gclk | slew | rise | g56 | skewness | 0.115 ± 0.158 | 0.112 | 0.102 | -0.0025 | 0.400 | pass |
+| clk_gclk | slew | rise | g63 | mean_shift | 0.07 ± 0.08 | 0.04 | 0.00 | -0.030 | 1.00 | pass |
+| clk_gclk | slew | rise | g63 | std_dev | 1.07 ± 0.05 | 1.08 | 1.10 | +0.011 | 1.00 | pass |
+| clk_gclk | slew | rise | g63 | skewness | -0.117 ± 0.138 | -0.100 | -0.047 | +0.0161 | 0.400 | pass |
+| clk_gclk | slew | rise | g65 | mean_shift | 0.23 ± 0.65 | 0.15 | 0.15 | -0.084 | 1.00 | pass |
+| clk_gclk | slew | rise | g65 | std_dev | 9.12 ± 0.48 | 9.12 | 8.64 | +0.001 | 1.00 | pass |
+| clk_gclk | slew | rise | g65 | skewness | 0.116 ± 0.158 | 0.109 | 0.098 | -0.0080 | 0.400 | pass |
+| clk_gclk | slew | rise | u0 | mean_shift | 0.14 ± 0.38 | 0.15 | 0.14 | +0.018 | 1.00 | pass |
+| clk_gclk | slew | rise | u0 | std_dev | 5.42 ± 0.28 | 5.42 | 5.15 | +0.001 | 1.00 | pass |
+| clk_gclk | slew | rise | u0 | skewness | 0.116 ± 0.157 | 0.095 | 0.086 | -0.0201 | 0.400 | pass |
+| clk_gclk | slew | rise | u1 | mean_shift | 0.20 ± 0.06 | 0.19 | 0.10 | -0.017 | 1.00 | pass |
+| clk_gclk | slew | rise | u1 | std_dev | 0.83 ± 0.04 | 0.82 | 0.85 | -0.011 | 1.00 | pass |
+| clk_gclk | slew | rise | u1 | skewness | -0.020 ± 0.139 | -0.037 | 0.235 | -0.0169 | 0.400 | pass |
+| clk_gclk | slew | rise | u2 | mean_shift | 0.19 ± 0.06 | 0.16 | 0.11 | -0.027 | 1.00 | pass |
+| clk_gclk | slew | rise | u2 | std_dev | 0.79 ± 0.04 | 0.78 | 0.80 | -0.001 | 1.00 | pass |
+| clk_gclk | slew | rise | u2 | skewness | 0.059 ± 0.123 | -0.015 | 0.047 | -0.0736 | 0.400 | pass |
+| clk_gclk | slew | rise | u3 | mean_shift | 0.26 ± 1.09 | 0.27 | 0.28 | +0.009 | 1.00 | pass |
+| clk_gclk | slew | rise | u3 | std_dev | 15.47 ± 0.81 | 15.43 | 14.59 | -0.043 | 1.00 | pass |
+| clk_gclk | slew | rise | u3 | skewness | 0.117 ± 0.158 | 0.112 | 0.101 | -0.0049 | 0.400 | pass |
+| clk_gclk | slew | fall | g03 | mean_shift | 0.09 ± 0.07 | 0.09 | 0.09 | +0.003 | 1.00 | pass |
+| clk_gclk | slew | fall | g03 | std_dev | 0.94 ± 0.04 | 0.95 | 0.92 | +0.004 | 1.00 | pass |
+| clk_gclk | slew | fall | g03 | skewness | 0.023 ± 0.147 | 0.013 | 0.144 | -0.0099 | 0.400 | pass |
+| clk_gclk | slew | fall | g05 | mean_shift | 0.12 ± 0.50 | 0.14 | 0.22 | +0.012 | 1.00 | pass |
+| clk_gclk | slew | fall | g05 | std_dev | 7.02 ± 0.32 | 7.04 | 6.72 | +0.013 | 1.00 | pass |
+| clk_gclk | slew | fall | g05 | skewness | 0.207 ± 0.138 | 0.213 | 0.173 | +0.0054 | 0.400 | pass |
+| clk_gclk | slew | fall | g30 | mean_shift | 0.06 ± 0.03 | 0.06 | 0.06 | +0.002 | 1.00 | pass |
+| clk_gclk | slew | fall | g30 | std_dev | 0.48 ± 0.02 | 0.48 | 0.51 | -0.001 | 1.00 | pass |
+| clk_gclk | slew | fall | g30 | skewness | 0.150 ± 0.121 | 0.088 | 0.081 | -0.0623 | 0.400 | pass |
+| clk_gclk | slew | fall | g33 | mean_shift | 0.07 ± 0.07 | 0.09 | 0.08 | +0.018 | 1.00 | pass |
+| clk_gclk | slew | fall | g33 | std_dev | 0.93 ± 0.04 | 0.93 | 0.91 | -0.004 | 1.00 | pass |
+| clk_gclk | slew | fall | g33 | skewness | 0.016 ± 0.146 | -0.035 | 0.112 | -0.0509 | 0.400 | pass |
+| clk_gclk | slew | fall | g35 | mean_shift | 0.16 ± 0.50 | 0.14 | 0.22 | -0.023 | 1.00 | pass |
+| clk_gclk | slew | fall | g35 | std_dev | 7.02 ± 0.32 | 7.04 | 6.72 | +0.024 | 1.00 | pass |
+| clk_gclk | slew | fall | g35 | skewness | 0.208 ± 0.138 | 0.210 | 0.169 | +0.0015 | 0.400 | pass |
+| clk_gclk | slew | fall | g36 | mean_shift | 0.27 ± 1.45 | 0.30 | 0.57 | +0.036 | 1.00 | pass |
+| clk_gclk | slew | fall | g36 | std_dev | 20.45 ± 0.94 | 20.48 | 19.58 | +0.034 | 1.00 | pass |
+| clk_gclk | slew | fall | g36 | skewness | 0.194 ± 0.138 | 0.199 | 0.167 | +0.0056 | 0.400 | pass |
+| clk_gclk | slew | fall | g50 | mean_shift | 0.02 ± 0.03 | 0.02 | 0.03 | -0.007 | 1.00 | pass |
+| clk_gclk | slew | fall | g50 | std_dev | 0.44 ± 0.02 | 0.49 | 0.48 | +0.048 | 1.00 | pass |
+| clk_gclk | slew | fall | g50 | skewness | -0.047 ± 0.125 | -0.094 | -0.090 | -0.0479 | 0.400 | pass |
+| clk_gclk | slew | fall | g53 | mean_shift | 0.09 ± 0.02 | 0.07 | 0.07 | -0.024 | 1.00 | pass |
+| clk_gclk | slew | fall | g53 | std_dev | 0.31 ± 0.02 | 0.34 | 0.35 | +0.030 | 1.00 | pass |
+| clk_gclk | slew | fall | g53 | skewness | -0.022 ± 0.208 | -0.029 | -0.144 | -0.0067 | 0.400 | pass |
+| clk_gclk | slew | fall | g55 | mean_shift | 0.06 ± 0.48 | 0.12 | 0.20 | +0.061 | 1.00 | pass |
+| clk_gclk | slew | fall | g55 | std_dev | 6.75 ± 0.31 | 6.67 | 6.37 | -0.084 | 1.00 | pass |
+| clk_gclk | slew | fall | g55 | skewness | 0.216 ± 0.139 | 0.201 | 0.165 | -0.0153 | 0.400 | pass |
+| clk_gclk | slew | fall | g56 | mean_shift | 0.29 ± 1.44 | 0.34 | 0.61 | +0.048 | 1.00 | pass |
+| clk_gclk | slew | fall | g56 | std_dev | 20.42 ± 0.94 | 20.41 | 19.51 | -0.005 | 1.00 | pass |
+| clk_gclk | slew | fall | g56 | skewness | 0.194 ± 0.138 | 0.201 | 0.170 | +0.0066 | 0.400 | pass |
+| clk_gclk | slew | fall | g63 | mean_shift | 0.06 ± 0.09 | 0.03 | 0.00 | -0.035 | 1.00 | pass |
+| clk_gclk | slew | fall | g63 | std_dev | 1.26 ± 0.07 | 1.30 | 1.41 | +0.035 | 1.00 | pass |
+| clk_gclk | slew | fall | g63 | skewness | -0.469 ± 0.149 | -0.338 | -0.300 | +0.1305 | 0.400 | pass |
+| clk_gclk | slew | fall | g65 | mean_shift | 0.00 ± 0.44 | 0.14 | 0.18 | +0.137 | 1.00 | pass |
+| clk_gclk | slew | fall | g65 | std_dev | 6.16 ± 0.29 | 6.08 | 5.77 | -0.078 | 1.00 | pass |
+| clk_gclk | slew | fall | g65 | skewness | 0.259 ± 0.144 | 0.223 | 0.170 | -0.0360 | 0.400 | pass |
+| clk_gclk | slew | fall | u0 | mean_shift | 0.10 ± 0.29 | 0.11 | 0.15 | +0.010 | 1.00 | pass |
+| clk_gclk | slew | fall | u0 | std_dev | 4.06 ± 0.19 | 4.07 | 3.88 | +0.013 | 1.00 | pass |
+| clk_gclk | slew | fall | u0 | skewness | 0.219 ± 0.137 | 0.227 | 0.183 | +0.0085 | 0.400 | pass |
+| clk_gclk | slew | fall | u1 | mean_shift | 0.08 ± 0.04 | 0.07 | 0.07 | -0.011 | 1.00 | pass |
+| clk_gclk | slew | fall | u1 | std_dev | 0.54 ± 0.02 | 0.53 | 0.55 | -0.011 | 1.00 | pass |
+| clk_gclk | slew | fall | u1 | skewness | 0.042 ± 0.120 | -0.018 | 0.089 | -0.0602 | 0.400 | pass |
+| clk_gclk | slew | fall | u2 | mean_shift | 0.12 ± 0.02 | 0.08 | 0.09 | -0.033 | 1.00 | pass |
+| clk_gclk | slew | fall | u2 | std_dev | 0.22 ± 0.01 | 0.23 | 0.24 | +0.010 | 1.00 | pass |
+| clk_gclk | slew | fall | u2 | skewness | 0.197 ± 0.146 | 0.117 | 0.131 | -0.0807 | 0.400 | pass |
+| clk_gclk | slew | fall | u3 | mean_shift | 0.23 ± 0.83 | 0.20 | 0.34 | -0.032 | 1.00 | pass |
+| clk_gclk | slew | fall | u3 | std_dev | 11.78 ± 0.54 | 11.85 | 11.32 | +0.070 | 1.00 | pass |
+| clk_gclk | slew | fall | u3 | skewness | 0.204 ± 0.139 | 0.200 | 0.166 | -0.0037 | 0.400 | pass |
+
+### Draws gate
+
+The 20,000-draw mean shift, std dev and skewness against the fitted quadratic's exact moments, at every point of the full grid and the unseen points, within a quarter of the bound. 636 of 636 comparisons pass; the worst per arc, quantity and edge:
+
+| arc | quantity | edge | point | figure | exact | 20,000 draws | error | bound | result |
+|---|---|---|---|---|---|---|---|---|---|
+| clk_gclk | delay | fall | g03 | skewness | 0.066 | 0.099 | +0.0325 | 0.100 | pass |
+| clk_gclk | delay | rise | g46 | skewness | 0.016 | -0.004 | -0.0203 | 0.100 | pass |
+| clk_gclk | slew | fall | g62 | skewness | -0.329 | -0.295 | +0.0340 | 0.100 | pass |
+| clk_gclk | slew | rise | g40 | skewness | 0.519 | 0.499 | -0.0206 | 0.100 | pass |
 
 ## Input capacitance
 
