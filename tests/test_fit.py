@@ -408,3 +408,19 @@ def test_restricted_pairing_keeps_each_stratum_and_removes_the_pairing_error():
     # the Latin hypercube alone misses the draws share of the std dev bound here, the paired draws do not
     assert abs((plain @ a).std(ddof=1) - exact) > 0.25e-3
     assert abs((paired @ a).std(ddof=1) - exact) < 0.05e-3
+
+
+def test_training_grid_refuses_a_held_out_position():
+    from types import SimpleNamespace
+
+    from jetskew import decks
+
+    testbench = SimpleNamespace(grid={"index_1": [0.01 * 2 ** k for k in range(7)],
+                                      "index_2": [0.001 * 3 ** k for k in range(7)]})
+    grid = decks.training_grid(testbench, {"points": {"training": [0, 2, 4, 6]}})
+    assert grid.labels[1] == ["g20", "g22", "g24", "g26"] and grid.transitions[3] == pytest.approx(0.64)
+    for positions in ([0, 2, 3, 6], [0, 2, 5, 6]):
+        with pytest.raises(decks.ConfigError, match="held out"):
+            decks.training_grid(testbench, {"points": {"training": positions}})
+    with pytest.raises(decks.ConfigError, match="must increase"):
+        decks.training_grid(testbench, {"points": {"training": [0, 4, 2, 6]}})

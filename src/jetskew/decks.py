@@ -60,7 +60,7 @@ CONFIG_KEYS = {
     "cells.toml": {"cells": {"*": CELL_KEYS}},
     "samples.toml": {"sets": {"*": {"first_seed": None, "count": None}},
                      "fit": {"draws": None, "numpy_seed": None, "interpolation": None, "anchor": None},
-                     "points": {"slice": None, "unseen": None, "training": None, "training_added": None},
+                     "points": {"slice": None, "unseen": None, "training": None},
                      "ci": {"reference_samples": None, "training_samples": None, "tolerance_ps": None}},
 }
 
@@ -436,11 +436,7 @@ def sample_points(testbench, samples_config):
 
 @dataclass
 class TrainingGrid:
-    """Axes of the fit's training points: grid positions, and added rows or columns off the grid.
-
-    An added row or column lies at the geometric middle of the interval that starts at its position,
-    so positions 3 and 5 of the LVF slice stay out of training.
-    """
+    """Axes and labels of the fit's training points, a regular grid of shipped positions."""
     transitions: list
     loads: list
     labels: list
@@ -449,24 +445,25 @@ class TrainingGrid:
         return [Point(self.labels[i][j], t, c) for i, t in enumerate(self.transitions) for j, c in enumerate(self.loads)]
 
 
+# slice positions that no training point may hold, so that the fit is judged there
+HELD_OUT_POSITIONS = (3, 5)
+
+
 def training_grid(testbench, samples_config):
-    config = samples_config["points"]
+    """The training positions of samples.toml on both shipped axes.
+
+    Training points off the grid were planned for where the sensitivities do not interpolate; they
+    cannot close that gap (README, Sensitivity fit), so the grid holds shipped positions only.
+    """
+    positions = list(samples_config["points"]["training"])
+    held = sorted(set(positions) & set(HELD_OUT_POSITIONS))
+    if held:
+        raise ConfigError(f"positions {held} are held out and may not be trained")
+    if positions != sorted(set(positions)):
+        raise ConfigError(f"training positions {positions} must increase")
     rows, columns = testbench.grid["index_1"], testbench.grid["index_2"]
-    added = config.get("training_added", {}).get(testbench.cell, {})
-    axes = []
-    for axis, values, key in ((0, rows, "transitions"), (1, columns, "loads")):
-        entries = [(values[p], str(p)) for p in config["training"]]
-        for i in added.get(key, []):
-            if i + 1 >= len(values):
-                raise ConfigError(f"{testbench.cell}: added training {key} interval {i} is past the grid")
-            entries.append((interval_middle(values, i), f"{i}h"))
-        axes.append(sorted(entries))
-    for position in (3, 5):
-        for axis in axes:
-            if any(tag == str(position) for _, tag in axis):
-                raise ConfigError(f"position {position} is a held-out grid position and may not be trained")
-    labels = [[(f"g{a}{b}" if not (a + b).count("h") else f"t{a}_{b}") for _, b in axes[1]] for _, a in axes[0]]
-    return TrainingGrid([v for v, _ in axes[0]], [v for v, _ in axes[1]], labels)
+    labels = [[f"g{i}{j}" for j in positions] for i in positions]
+    return TrainingGrid([rows[i] for i in positions], [columns[j] for j in positions], labels)
 
 
 def training_points(testbench, samples_config):

@@ -29,8 +29,7 @@ BOUNDS = {"mean_shift": 1e-3, "std_dev": 1e-3, "skewness": 0.4}
 FIGURES = ("mean_shift", "std_dev", "skewness")
 # the draws are held to the fitted quadratic's exact moments within this share of the bound
 DRAWS_SHARE = 0.25
-# positions of the LVF slice that no training point holds
-HELD_OUT_POSITIONS = (3, 5)
+HELD_OUT_POSITIONS = decks.HELD_OUT_POSITIONS
 
 
 class TrainingDataError(ValueError):

@@ -54,8 +54,6 @@ def precheck(frame, nominal_table, arc, training, grid, points, bound_ns, method
     list of the sensitivity decks.
     """
     labels = {label for row in training.labels for label in row}
-    if any(not label.startswith("g") for label in labels):
-        raise SensitivityError("the pre-check needs sensitivities at added training points, which no deck measures")
     rows = []
     for quantity in QUANTITIES:
         for edge in EDGES:
