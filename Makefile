@@ -6,13 +6,14 @@ CORNER ?= tt
 WORKERS ?=
 JETSKEW = $(PYTHON) -m jetskew.cli --cells $(CELLS) --corner $(CORNER) $(if $(WORKERS),--workers $(WORKERS))
 
-.PHONY: library merge views resim staread unit test signoff bench fitbench training extract figures
+.PHONY: library merge views resim staread unit test signoff bench fitbench training extract figures constraints
 
 extract:
 	signoff extract signoff/jetskew.toml
 
 # new samples and views, and the committed Liberty samples in lib/
 library: extract
+	$(JETSKEW) constraints
 	$(JETSKEW) library
 
 # views from the committed data, with Liberty under build/ only
@@ -25,6 +26,10 @@ merge:
 # the fit's sensitivity decks and training set, resumed from data/
 training: extract
 	$(JETSKEW) training
+
+# nominal setup and hold of every constrained pin, and the reference sets, resumed from data/
+constraints: extract
+	$(JETSKEW) constraints
 
 resim: extract
 	$(JETSKEW) resim

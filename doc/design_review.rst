@@ -20,8 +20,8 @@ The plan was reviewed before design work against the requirements. The findings 
    * - R2
      - A fixed bisection bracket of nominal plus and minus 200 ps covers only 2 to 3 sigma of setup at 1.5 ns related transition.
      - high
-     - Bracket centred on the sample's own prediction, stepped outward, Illinois search to 0.5 ps.
-     - Not built yet: constraints (use case 3), ``scope:constraint:*``.
+     - Bracket centred on the sample's own prediction, stepped outward, Illinois search to 0.5 ps. As built (T4 below), the bracket is the nominal value plus and minus 200 ps and moves outward by its width up to five times.
+     - ``tests/test_search.py``: a root 650 ps above and 900 ps below the first bracket is found, and a figure that never brackets fails after five outward steps. The dfxtp_4 D reference set at (1.5 ns, 1.5 ns): REFSET_FAILED.
    * - R3
      - CI could not rebuild the views or gates from an empty cache.
      - high
@@ -31,12 +31,12 @@ The plan was reviewed before design work against the requirements. The findings 
      - The constraint budget was 2.8 times too low.
      - high
      - One deck per sample, short windows, resumable jobs per pin; the budget is measured once the decks exist.
-     - Clock to output measured in the README (``make bench``); constraints not built yet.
+     - Clock to output measured in the README (``make bench``). Constraints: the budget table in the README (Setup and hold budget), measured on the dfxtp_4 D reference set.
    * - R5
      - The pushout criterion had no outcome for the disabling edges of the dlclkp_2 enable.
      - high
      - Outcome judged on the GCLK pulse of the cycle.
-     - Not built yet: ``scope:constraint:sky130_fd_sc_hd__dlclkp_2/GATE``.
+     - ``tests/test_criterion.py``: a GCLK pulse with each edge just inside and just past 10% of its delay, and a blocked pulse just under and just over 10% of VPWR. The nominal run of dlclkp_2 GATE: 52 searches, every check and edge, none failed (``reports/tt/sky130_fd_sc_hd__dlclkp_2.constraints.md``).
    * - R6
      - Playback by capture rate could not see a skewness flip, an early and late swap or a small mean shift.
      - high
@@ -74,7 +74,7 @@ A second reading of the plan, with no simulation, found six more cases. They are
    * - S1
      - A rising GATE hold on dlclkp_2 judged by "both GCLK edges within 10%" fails for a safe late edge (no pulse) and passes an early edge that enables the clock, so the search finds the setup boundary instead.
      - Hold is judged by the old GATE value. A rising GATE passes while GCLK stays below 10% of VPWR; a falling GATE passes while both GCLK edges lie within 10% of their reference delays.
-     - Not built yet: ``scope:constraint:sky130_fd_sc_hd__dlclkp_2/GATE`` carries the rule.
+     - ``ConstraintBench.moves`` and ``tests/test_criterion.py::test_outcomes_follow_the_acted_value`` (rising GATE: setup passes the pulse, hold blocks it; falling GATE the reverse), and the same tests as R5.
    * - S2
      - Playback held to 3 standard errors at n = 100 accepts a std dev 15% high, a flipped skewness of 0.3 and a dropped 6 ps mean shift.
      - Playback runs on the reference seeds, so that sampling error cancels, against the specification's 5% or 2 ps, and every JSON value is read back against the moments.
@@ -99,7 +99,7 @@ A second reading of the plan, with no simulation, found six more cases. They are
 Review of the fit plan
 ----------------------
 
-The plan for the sensitivity fit was read again once clock to output had landed on all six cells. Findings T1 and T2 of that review come from fits on the committed reference tables and are numbered as there.
+The plan for the sensitivity fit and for setup and hold was read again once clock to output had landed on all six cells. Findings T1 and T2 of that review come from fits on the committed reference tables, and T3 and T4 from nominal probes on the kit's plain netlist. They are numbered as there.
 
 .. list-table::
    :header-rows: 1
@@ -117,3 +117,11 @@ The plan for the sensitivity fit was read again once clock to output had landed 
      - Interpolated sensitivities could not be held to 1% of the simulated ones, because some change sign across the grid (dlclkp_2 CLK to GCLK fall, ``x9`` threshold).
      - The pre-check compares the std dev and mean computed from interpolated and simulated sensitivities within a fifth of the gate's bound (0.2 ps), at every point outside training. Positions 3 and 5 stay out of training.
      - ``sensitivity.precheck`` in ``make views`` on the committed one-sigma decks of all six cells, worst point per arc in each ``reports/tt/<cell>.md``. It misses at 377 of 2072 comparisons (worst -1.06 ps of std dev, dlclkp_2 delay rise at g53), and added training points cannot close it: on dfxtp_4 with every grid position of both axes trained, the unseen points still miss by 0.39 ps. So the fit regresses, and interpolates, only what each point's simulated linear sensitivities leave, and the misses stand in ``signoff/pending`` as ``scope:fit:precheck:<cell>``. ``tests/test_fit_data.py`` checks the sign change on dlclkp_2 (``x9`` at load position 0: +0.20, -1.35 and -8.65 ps per sigma at transition positions 3, 5 and 6) and that the pre-check judges it in ps; that the dlclkp_2 fall pre-check passes is a listed miss (``xfail``).
+   * - T3
+     - The SCE and DE side states come in two polarities with setup times about 100 ps apart, and a table on the faster one fails sign-off.
+     - Nominal searches every polarity at every point and edge and the table takes the larger; the Monte Carlo searches that polarity. As built, the stored value is a polarity too where either value lets the pin decide (D, SCD, SCE): hold judged on a staying output alone came out 10 to 22 ps too early, and sign-off failed six hold tables of dfxtp_4 and sdfxtp_1 on their first nominal run.
+     - ``tests/test_setuphold.py``: the SCE table takes the slower polarity with unequal values in both orders, every committed table equals the largest polarity, and the SCE polarities differ by more than 50 ps at g00. The polarity tables of ``reports/tt/*.constraints.md``. Sign-off's ``arcs`` check on every constraint table.
+   * - T4
+     - Near the boundary the output slows and then does not move at all, so a secant on the delay has no value on the failing side, and the search needs 10 to 12 transients.
+     - The search works on the output's crossing time clipped to the window's end, less the criterion's limit (or the excursion from the rail for a staying output), with an Illinois step that falls back to bisection where it would leave the middle half of the bracket or where the end figures differ tenfold, at most 16 transients. The budget is measured on the first pin.
+     - ``tests/test_search.py``: figures with a flat failing side, a cliff (a staying output), a root outside the first bracket, no bracket, and too few transients, run in ngspice through the same control lines. ``tests/test_criterion.py`` on synthetic waveforms. Transients per search and the budget in the README.

@@ -26,6 +26,7 @@ class Written:
     capacitances: dict
     text: str
     path: Path
+    constraints: tuple = ()
 
     @property
     def library(self):
@@ -42,18 +43,20 @@ def moment_inputs(cell, kit):
     return testbench, nominal, reference
 
 
-def write(testbench, nominal, reference, moment_list, folder):
+def write(testbench, nominal, reference, moment_list, folder, constraints=()):
     text, capacitances = cli.cell_liberty(testbench, "tt", decks.load_config("samples.toml"), nominal, reference,
-                                          moment_list)
+                                          moment_list, constraints)
     path = Path(folder) / f"{testbench.cell}.lib"
     path.write_text(text)
-    return Written(testbench, nominal, reference, moment_list, capacitances, text, path)
+    return Written(testbench, nominal, reference, moment_list, capacitances, text, path, tuple(constraints))
 
 
 def write_from_data(cell, kit, folder):
     testbench, nominal, reference = moment_inputs(cell, kit)
-    moment_list = cli.moment_tables(testbench, decks.load_config("samples.toml"), nominal, reference)
-    return write(testbench, nominal, reference, moment_list, folder)
+    samples = decks.load_config("samples.toml")
+    moment_list = cli.moment_tables(testbench, samples, nominal, reference)
+    constraints, _ = cli.cell_constraints(testbench, "tt", samples)
+    return write(testbench, nominal, reference, moment_list, folder, constraints)
 
 
 @pytest.fixture(scope="module")
@@ -180,6 +183,9 @@ def test_views_write_the_committed_sample_only_when_asked(kit, tmp_path, monkeyp
     testbench, nominal, reference = moment_inputs(CELL, kit)
     root, build = tmp_path / "root", tmp_path / "build"
     shutil.copytree(ROOT / "config", root / "config")
+    (root / "build").mkdir()
+    (root / "build" / "extracted").symlink_to(ROOT / "build" / "extracted")
+    (root / "templates").symlink_to(ROOT / "templates")
     monkeypatch.setattr(cli, "BUILD", build)
     monkeypatch.setattr(decks, "ROOT", root)
     monkeypatch.setattr(cli, "histogram", lambda *arguments: None)

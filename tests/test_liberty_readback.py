@@ -1,6 +1,7 @@
 import copy
 
 import numpy as np
+import pandas as pd
 import pytest
 from liberty.parser import parse_liberty
 from scipy import stats
@@ -28,7 +29,7 @@ def table_of(timing, name, sigma_type=None):
 def test_every_written_figure_reads_back(name, written):
     ours = written(name)
     assert liberty.readback_problems(ours.text, ours.testbench, ours.nominal, ours.moment_list,
-                                     ours.capacitances) == []
+                                     ours.capacitances, ours.constraints) == []
 
 
 def hand_moments(reference, nominal, column):
@@ -257,3 +258,44 @@ def test_writer_refuses_a_header_with_cells(written):
     testbench.kit = dict(testbench.kit, header=liberty.merge([ours.path], "x"))
     with pytest.raises(ValueError, match="header"):
         liberty.cell_library(testbench, "tt", ours.nominal, ours.moment_list, ours.capacitances, [(3, 3)], "c")
+
+
+def test_one_constraint_point_by_hand(written):
+    """D rise setup of dfxtp_4 at 0.5 ns on both pins, from the reference samples by a path of its own."""
+    from jetskew import dataset, setuphold
+
+    ours = written(CELL)
+    key = f"{CELL}/D"
+    reference = dataset.read_frame(setuphold.data_path("tt", "reference", key))
+    nominal = dataset.read_frame(setuphold.data_path("tt", "nominal", key))
+    table = dict(zip(nominal["measure"], nominal["value"]))
+    pin = ours.library.get_groups("cell")[0].get_groups("pin", "D")[0]
+    timings = {liberty.unquoted(t["timing_type"]): t for t in pin.get_groups("timing")}
+    setup = timings["setup_rising"]
+
+    def by_hand(edge):
+        # the nominal of the polarity the table takes: the larger of the two stored values
+        nominal_value = max(table[f"d_setup_{edge}_g11_qold"], table[f"d_setup_{edge}_g11_qinv"])
+        frame = pd.DataFrame({"measure": [f"x_{edge}"], "value": [nominal_value]})
+        return hand_moments(reference.rename(columns={f"d_setup_{edge}_g11": f"x_{edge}"}), frame, f"x_{edge}")
+
+    rise, fall = by_hand("rise"), by_hand("fall")
+    # 0.5 ns on the LVF axes, which hold an added value below it
+    lvf = [g for g in setup.groups if g.group_name == "ocv_std_dev_rise_constraint"][0]
+    at = (liberty.numbers_of(lvf, "index_1")[0].index(0.5), liberty.numbers_of(lvf, "index_2")[0].index(0.5))
+    read = {
+        "nominal": table_of(setup, "rise_constraint")[1, 1],
+        "std_dev": table_of(setup, "ocv_std_dev_rise_constraint")[at],
+        "mean_shift": table_of(setup, "ocv_mean_shift_rise_constraint")[at],
+        "skewness": table_of(setup, "ocv_skewness_rise_constraint")[at],
+        "early": table_of(setup, "ocv_sigma_rise_constraint", "early")[at],
+        "late": table_of(setup, "ocv_sigma_rise_constraint", "late")[at],
+    }
+    for figure, value in read.items():
+        assert liberty.near(value, rise[figure]), figure
+
+    # rise from fall, a factor of 2 and ns from ps all read differently here
+    for figure in ("nominal", "std_dev", "early", "late"):
+        assert not liberty.near(read[figure], fall[figure]), figure
+        assert not liberty.near(read[figure], 2 * rise[figure]), figure
+        assert not liberty.near(read[figure], rise[figure] * 1e3), figure

@@ -84,7 +84,7 @@ def use_row(copy, group, sigma_type, mode, how, moved):
 
 
 def arc_read(rows, baselines=None, formulas=()):
-    return ArcRead(ARC, TRANSITION, LOAD, {}, "clock", baselines or {}, rows, list(formulas), {}, {})
+    return ArcRead(ARC, (TRANSITION, LOAD), {}, "clock", baselines or {}, rows, list(formulas), {}, {})
 
 
 def test_group_is_used_when_any_perturbation_moves_it():
@@ -306,7 +306,7 @@ def test_end_to_end_unused_groups(end_to_end):
     assert unused == set()
     text = (folder / "sta_read.md").read_text()
     assert "| ocv_sigma_cell_rise | late | no | no | no | no | nominal_sigma | no |" in text
-    assert "Every written group moved a result in at least one copy and mode." in text
+    assert "Every written group moved a result in at least one copy and mode, and OpenSTA warned about none." in text
 
 
 def test_buffer_with_sigma_only_and_a_stale_pending_row(tmp_path):

@@ -156,8 +156,9 @@ def write_views(cell, corner, testbench, samples, nominal, reference, run_name, 
             table.excluded[row["point"]] = (f"LVF {row['figure']} between points {row['error_ps']:+.2f} ps "
                                             f"({row['error_pct']:+.1f}%), bound {row['bound_ps']:.2f} ps")
 
-    library, pin_capacitances = cell_liberty(testbench, corner, samples, nominal, reference, moment_list)
-    problems = liberty.readback_problems(library, testbench, nominal, moment_list, pin_capacitances)
+    constraints, constraint_pins = cell_constraints(testbench, corner, samples)
+    library, pin_capacitances = cell_liberty(testbench, corner, samples, nominal, reference, moment_list, constraints)
+    problems = liberty.readback_problems(library, testbench, nominal, moment_list, pin_capacitances, constraints)
     if problems:
         raise liberty.ReadbackError(f"{cell}: the written Liberty does not read back: {'; '.join(problems[:5])}")
 
@@ -177,16 +178,44 @@ def write_views(cell, corner, testbench, samples, nominal, reference, run_name, 
     report_path = decks.ROOT / "reports" / corner / f"{cell}.md"
     report_path.parent.mkdir(parents=True, exist_ok=True)
     report_path.write_text(report)
-    return moment_list, off_grid, cell_fit
+    if constraint_pins:
+        from .report import constraint_report
+
+        (report_path.parent / f"{cell}.constraints.md").write_text(
+            constraint_report(cell, corner, constraint_pins, samples, run_name))
+    return moment_list, off_grid, cell_fit, constraint_pins
 
 
-def cell_liberty(testbench, corner, samples, nominal, reference, moment_list):
+def cell_liberty(testbench, corner, samples, nominal, reference, moment_list, constraints=()):
     """The cell's library text and the pin capacitances written into it."""
     pin_capacitances = capacitances(nominal, testbench)
     shapes = liberty.slice_shapes(decks.load_config("cells.toml"), samples)
     text = liberty.cell_library(testbench, corner, nominal, moment_list, pin_capacitances, shapes,
-                                liberty.provenance(testbench.cell, corner, reference))
+                                liberty.provenance(testbench.cell, corner, reference), constraints)
     return text, pin_capacitances
+
+
+def cell_constraints(testbench, corner, samples):
+    """Setup and hold of the cell's constrained pins from the committed sets, with what the report shows of each pin."""
+    from . import setuphold
+    from .constraint_decks import ConstraintBench
+
+    config = decks.load_config("constraints.toml")
+    arcs, pins = [], []
+    for key in setuphold.pin_keys(config):
+        if key.split("/")[0] != testbench.cell:
+            continue
+        bench = ConstraintBench(key, testbench.kit, config)
+        nominal = dataset.read_frame(setuphold.data_path(corner, "nominal", key))
+        reference = committed_or_none(setuphold.data_path(corner, "reference", key))
+        pin_arcs = setuphold.constraint_arcs(bench, nominal, reference)
+        errors = None
+        if reference is not None:
+            errors = setuphold.lvf_errors(bench, samples, pin_arcs, nominal, reference)
+            setuphold.exclude_misses(pin_arcs, errors)
+        arcs += pin_arcs
+        pins.append({"bench": bench, "nominal": nominal, "reference": reference, "arcs": pin_arcs, "lvf_errors": errors})
+    return arcs, pins
 
 
 def state_lines(testbench, nominal, choice):
@@ -208,9 +237,10 @@ def state_lines(testbench, nominal, choice):
     return lines
 
 
-def check_gates(cell, off_grid, moment_list, reference, cell_fit):
+def check_gates(cell, off_grid, moment_list, reference, cell_fit, constraint_pins=()):
     """The off-grid gate fails the run. Exclusions must stand in signoff/pending."""
     problems = fitcheck.fit_problems(cell, cell_fit, pending_keys())
+    problems += constraint_problems(constraint_pins, pending_keys())
     misses = off_grid[~off_grid["pass"]]
     for row in misses.itertuples():
         problems.append(f"{cell} off-grid {row.quantity} {row.edge} at {row.point}: "
@@ -226,6 +256,33 @@ def check_gates(cell, off_grid, moment_list, reference, cell_fit):
         key = f"scope:runs:{cell}/reference"
         if key not in pending:
             problems.append(f"reference seed {row.seed} failed ({row.failures}) and {key} is not in signoff/pending")
+    return problems
+
+
+def constraint_problems(constraint_pins, pending):
+    """A constrained pin stays in signoff/pending until its moments are written and pass, and leaves it then."""
+    problems = []
+    for pin in constraint_pins:
+        key = f"scope:constraint:{pin['bench'].key}"
+        failed = pin["nominal"][pin["nominal"]["failures"] != ""]
+        for row in failed.itertuples():
+            problems.append(f"{pin['bench'].key}: nominal search {row.measure} failed ({row.failures})")
+        complete = pin["reference"] is not None and all(
+            table.complete for arc in pin["arcs"] for table in arc.moments.values())
+        for arc in pin["arcs"]:
+            for edge, table in arc.moments.items():
+                lvf_key = f"scope:lvf:{pin['bench'].cell}/{pin['bench'].pin.lower()}_{arc.check}_{edge}"
+                if not table.complete and lvf_key not in pending:
+                    problems.append(f"{lvf_key} is left out of the library ({table.excluded}) and not in signoff/pending")
+        if pin["reference"] is not None:
+            failed = pin["reference"][pin["reference"]["failures"] != ""]
+            if len(failed) and f"scope:runs:{pin['bench'].key}/reference" not in pending:
+                problems.append(f"{pin['bench'].key}: {len(failed)} reference samples failed, first seed "
+                                f"{int(failed['seed'].iloc[0])} ({failed['failures'].iloc[0][:120]})")
+        if complete and key in pending:
+            problems.append(f"{key} stands in signoff/pending, but its moments are written and pass")
+        if not complete and key not in pending:
+            problems.append(f"{key} has no complete moments and is not in signoff/pending")
     return problems
 
 
@@ -253,9 +310,9 @@ def command_library(arguments):
             dataset.write_frame(dataset.merge_samples(committed, fresh), path)
         reference = dataset.read_frame(path)
         run_fit_sets(testbench, readback, samples, arguments)
-        moment_list, off_grid, cell_fit = write_views(cell, arguments.corner, testbench, samples, nominal, reference,
-                                                      arguments.run_name, committed_sample=True)
-        failures += check_gates(cell, off_grid, moment_list, reference, cell_fit)
+        moment_list, off_grid, cell_fit, constraint_pins = write_views(
+            cell, arguments.corner, testbench, samples, nominal, reference, arguments.run_name, committed_sample=True)
+        failures += check_gates(cell, off_grid, moment_list, reference, cell_fit, constraint_pins)
     if command_merge(arguments):
         failures.append("the merged library was not written")
     return finish(failures)
@@ -340,7 +397,60 @@ def command_resim(arguments):
             problems += compare_samples(cell, committed, fresh, tolerance_ns, set_name)
             counts.append(f"{len(seeds)} {set_name} samples")
         print(f"{cell}: {len(nominal)} nominal values, {' and '.join(counts)} simulated again")
+    problems += resim_constraints(kit, samples, arguments, tolerance_ns)
     return finish(problems)
+
+
+def resim_constraints(kit, samples, arguments, tolerance_ns):
+    """Nominal constraint grids of every pin and one search per table of each reference set, simulated again."""
+    from . import setuphold
+    from .constraint_decks import ConstraintBench
+
+    config = decks.load_config("constraints.toml")
+    problems = []
+    for key in setuphold.pin_keys(config):
+        if key.split("/")[0] not in arguments.cells:
+            continue
+        bench = ConstraintBench(key, kit, config)
+        nominal = dataset.read_frame(setuphold.data_path(arguments.corner, "nominal", key))
+        reference = committed_or_none(setuphold.data_path(arguments.corner, "reference", key))
+        if config["pins"][key].get("reference") and reference is None:
+            problems.append(f"{key}: the reference set is missing")
+        problems += setuphold.hash_problems(bench, samples, nominal, reference)
+
+        grid = [d for d in setuphold.nominal_decks(bench, samples) if d.name.endswith(".grid")]
+        forget(grid)
+        fresh = dataset.constraint_nominal_frame(runner.run_decks(grid, executor_for(arguments), arguments.workers))
+        committed = nominal[nominal["deck"].isin([d.name for d in grid])]
+        problems += compare_searches(key, "nominal", committed.set_index("measure")["value"],
+                                     fresh.set_index("measure")["value"], tolerance_ns)
+        done = f"{len(fresh)} nominal searches"
+        if reference is not None:
+            seed = samples["ci"]["constraint_seed"]
+            deck = setuphold.reference_deck(bench, samples, nominal, seed, setuphold.subset_cases(samples))
+            forget([deck])
+            result = runner.run_decks([deck], executor_for(arguments), arguments.workers, progress=False)[0]
+            searches = dataset.search_rows(result)
+            row = reference[reference["seed"] == seed]
+            if len(row) != 1:
+                problems.append(f"{key}: reference seed {seed} is not committed once")
+            else:
+                committed = pd.Series({name: row.iloc[0][name] for name in searches})
+                problems += compare_searches(key, f"reference seed {seed}", committed,
+                                             pd.Series({n: s["value"] for n, s in searches.items()}), tolerance_ns)
+            done += f" and {len(searches)} searches of reference seed {seed}"
+        print(f"{key}: {done} simulated again")
+    return problems
+
+
+def compare_searches(key, what, committed, fresh, tolerance_ns):
+    problems = []
+    if set(committed.index) != set(fresh.index):
+        problems.append(f"{key}: {what} searches differ: {sorted(set(committed.index) ^ set(fresh.index))}")
+    for name in sorted(set(committed.index) & set(fresh.index)):
+        if not abs(float(committed[name]) - float(fresh[name])) <= tolerance_ns:
+            problems.append(f"{key}: {what} {name} committed {committed[name]}, now {fresh[name]}")
+    return problems
 
 
 def compare_nominal(cell, committed, fresh, tolerance_ns):
@@ -383,9 +493,9 @@ def command_views(arguments):
         testbench = decks.testbench(cell, kit)
         nominal, _ = run_nominal(testbench, samples, arguments)
         reference = dataset.read_frame(dataset.data_path(arguments.corner, "reference", cell))
-        moment_list, off_grid, cell_fit = write_views(cell, arguments.corner, testbench, samples, nominal, reference,
-                                                      arguments.run_name)
-        failures += check_gates(cell, off_grid, moment_list, reference, cell_fit)
+        moment_list, off_grid, cell_fit, constraint_pins = write_views(cell, arguments.corner, testbench, samples,
+                                                                       nominal, reference, arguments.run_name)
+        failures += check_gates(cell, off_grid, moment_list, reference, cell_fit, constraint_pins)
     if command_merge(arguments):
         failures.append("the merged library was not written")
     return finish(failures)
@@ -477,6 +587,48 @@ def command_fitbench(arguments):
     return 0
 
 
+def command_constraints(arguments):
+    """Nominal setup and hold of every constrained pin, then the reference sets that config/constraints.toml asks for.
+
+    A reference set is written back after every batch of samples, so that a stopped run resumes from data/.
+    """
+    from . import setuphold
+    from .constraint_decks import ConstraintBench
+
+    config = decks.load_config("constraints.toml")
+    keys = [k for k in setuphold.pin_keys(config) if k.split("/")[0] in arguments.cells]
+    kit, samples = setup(sorted({k.split("/")[0] for k in keys}), arguments.corner)
+    executor = executor_for(arguments)
+    benches = {key: ConstraintBench(key, kit, config) for key in keys}
+
+    # every pin's nominal decks in one pool
+    wanted = {key: setuphold.nominal_decks(bench, samples) for key, bench in benches.items()}
+    results = runner.run_decks([d for chosen in wanted.values() for d in chosen], executor, arguments.workers)
+    nominal, readback = {}, {}
+    for key in keys:
+        own, results = results[:len(wanted[key])], results[len(wanted[key]):]
+        nominal[key] = dataset.constraint_nominal_frame(own)
+        readback[key] = dataset.nominal_readback(own)
+        dataset.write_frame(nominal[key], setuphold.data_path(arguments.corner, "nominal", key))
+        failed = nominal[key][nominal[key]["failures"] != ""]
+        print(f"{key}: {len(nominal[key])} nominal searches, {len(failed)} failed")
+
+    for key in keys:
+        if "reference" not in arguments.sets or not config["pins"][key].get("reference"):
+            continue
+        path = setuphold.data_path(arguments.corner, "reference", key)
+        seeds = decks.set_seeds(samples, "reference")
+        batch = 4 * (arguments.workers or 8)
+        for first in range(0, len(seeds), batch):
+            committed = committed_or_none(path)
+            fresh = setuphold.run_reference(benches[key], samples, nominal[key], readback[key],
+                                            seeds[first:first + batch], executor, arguments.workers, committed)
+            if fresh is not None:
+                dataset.write_frame(dataset.merge_samples(committed, fresh), path)
+                print(f"{key}: reference seeds {seeds[first]} to {seeds[min(first + batch, len(seeds)) - 1]} written")
+    return 0
+
+
 def command_figures(arguments):
     """The README's table of figures, from the last views and sign-off runs."""
     from .report import figures_table, fit_figures_table
@@ -498,20 +650,23 @@ def finish(problems):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="jetskew")
     parser.add_argument("command", choices=["library", "resim", "views", "merge", "bench", "figures", "training",
-                                            "fitbench"])
+                                            "fitbench", "constraints"])
     parser.add_argument("--cells", nargs="+", default=DEFAULT_CELLS)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--workers", type=int, default=None)
     parser.add_argument("--scheduler", default=None, help="tcp://HOST:PORT of a Dask scheduler")
     parser.add_argument("--samples", type=int, default=5, help="bench: samples to time")
     parser.add_argument("--run-name", default=None, help="names the run in the report")
-    parser.add_argument("--sets", nargs="+", default=["sensitivity", "training"], choices=["sensitivity", "training"],
-                        help="training: which of the fit's sets to run")
+    parser.add_argument("--sets", nargs="+", default=None, choices=["sensitivity", "training", "nominal", "reference"],
+                        help="training: which of the fit's sets to run; constraints: nominal alone, or also reference")
     arguments = parser.parse_args(argv)
     arguments.run_name = arguments.run_name or f"make {arguments.command}"
+    if arguments.sets is None:
+        arguments.sets = ["nominal", "reference"] if arguments.command == "constraints" else ["sensitivity", "training"]
     command = {"library": command_library, "resim": command_resim, "views": command_views,
                "merge": command_merge, "bench": command_bench, "figures": command_figures,
-               "training": command_training, "fitbench": command_fitbench}[arguments.command]
+               "training": command_training, "fitbench": command_fitbench,
+               "constraints": command_constraints}[arguments.command]
     return command(arguments)
 
 

@@ -118,3 +118,53 @@ def merge_samples(committed, fresh):
         return fresh
     kept = committed[~committed["seed"].isin(fresh["seed"])]
     return pd.concat([kept, fresh], ignore_index=True).sort_values("seed").reset_index(drop=True)
+
+
+# Setup and hold searches print their offset and the transients they took
+
+TRANSIENTS = "_transients"
+
+
+def search_rows(result):
+    """Offset in ns, transient count and failure of every search of one constraint deck."""
+    rows = {}
+    for measure, value in result["values"].items():
+        if measure.endswith(TRANSIENTS):
+            rows.setdefault(measure.removesuffix(TRANSIENTS), {})["transients"] = int(round(value))
+        else:
+            rows.setdefault(measure, {})["value"] = value * 1e9
+    for measure, reason in result["failures"].items():
+        if measure.startswith("js_") and not measure.endswith(TRANSIENTS):
+            rows.setdefault(measure, {})["failure"] = reason
+    for row in rows.values():
+        row.setdefault("transients", np.nan)
+        row.setdefault("value", np.nan)
+        row.setdefault("failure", "")
+    return {column(measure): row for measure, row in rows.items()}
+
+
+def constraint_nominal_frame(results):
+    rows = []
+    for result in results:
+        deck_failures = {k: v for k, v in result["failures"].items() if not k.startswith("js_")}
+        if deck_failures:
+            raise RuntimeError(f"nominal deck {result['name']} failed: {deck_failures}")
+        for measure, row in search_rows(result).items():
+            rows.append({"measure": measure, "value": row["value"], "transients": row["transients"],
+                         "failures": row["failure"], "deck": result["name"], "deck_hash": result["hash"]})
+    return pd.DataFrame(rows)
+
+
+def constraint_sample_frame(results, nominal_readback, devices, constants):
+    """One row per sample: offsets in ns, transient counts, z values, failures and the deck's core-seconds."""
+    rows = []
+    for result in results:
+        row = {"seed": result["seed"], "deck_hash": result["hash"], "core_seconds": round(result["core_seconds"], 2)}
+        for measure, search in search_rows(result).items():
+            row[measure] = search["value"]
+            row[measure + TRANSIENTS] = search["transients"]
+        row["failures"] = "; ".join(f"{k}: {v}" for k, v in sorted(result["failures"].items()))
+        if not any(k.startswith("readback:") or k in ("parse", "ngspice") for k in result["failures"]):
+            row.update(z_values(result["readback"], nominal_readback, devices, constants))
+        rows.append(row)
+    return pd.DataFrame(rows).sort_values("seed").reset_index(drop=True)

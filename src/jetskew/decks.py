@@ -56,12 +56,16 @@ STATE_KEYS = {"name": None, "data": None, "side": None}
 CELL_KEYS = {"template": None, "stimulus": None, "arc": None, "related": None, "output": None, "data": None,
              "side": None, "timing_type": None, "timing_sense": None, "capacitance_pins": None,
              "lvf_transitions": None, "lvf_loads": None, "states": [STATE_KEYS]}
+POLARITY_KEYS = {"name": None, "side": None}
+PIN_KEYS = {"related": None, "output": None, "setup": None, "hold": None, "reference": None, "lvf_added": None, "polarities": [POLARITY_KEYS]}
 CONFIG_KEYS = {
     "cells.toml": {"cells": {"*": CELL_KEYS}},
+    "constraints.toml": {"pins": {"*": PIN_KEYS}},
     "samples.toml": {"sets": {"*": {"first_seed": None, "count": None}},
                      "fit": {"draws": None, "numpy_seed": None, "interpolation": None, "anchor": None},
-                     "points": {"slice": None, "unseen": None, "training": None},
-                     "ci": {"reference_samples": None, "training_samples": None, "tolerance_ps": None}},
+                     "points": {"slice": None, "unseen": None, "training": None, "constraint_unseen": None},
+                     "ci": {"reference_samples": None, "training_samples": None, "tolerance_ps": None,
+                            "constraint_seed": None, "constraint_point": None}},
 }
 
 
@@ -266,9 +270,9 @@ class Testbench:
             nodes[port] = SUPPLY_NODES.get(port, port.lower())
         return nodes
 
-    def render(self, purpose, section, seed, points_text, sources, readback=True):
+    def render(self, purpose, section, seed, points_text, sources, readback=True, template=None):
         nodes = self.nodes()
-        text = Template((ROOT / "templates" / self.config["template"]).read_text()).substitute(
+        text = Template((ROOT / "templates" / (template or self.config["template"])).read_text()).substitute(
             cell=self.cell,
             purpose=purpose,
             models="$PDK_ROOT/" + str(Path(self.kit["paths"]["models"]).relative_to(Path(self.kit["paths"]["pdk"]).parent)),

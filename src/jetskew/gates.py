@@ -137,7 +137,7 @@ def direct_figures(reference, nominal_value, name):
             "early_sigma": early, "late_sigma": late, "skewness": moments["skewness"]}
 
 
-def tables_by_arc(arc, moment_tables):
+def tables_by_arc(arc, moment_tables, quantities=QUANTITIES):
     found = {}
     for table in moment_tables:
         if table.arc != arc:
@@ -146,7 +146,7 @@ def tables_by_arc(arc, moment_tables):
         if key in found:
             raise ValueError(f"two moment tables for {arc} {table.quantity} {table.edge}")
         found[key] = table
-    wanted = {(q, e) for q in QUANTITIES for e in EDGES}
+    wanted = {(q, e) for q in quantities for e in EDGES}
     if set(found) != wanted:
         raise ValueError(f"moment tables for {arc} missing: {sorted(wanted - set(found))}")
     return found
@@ -162,13 +162,17 @@ def table_figure(table, figure):
     return values
 
 
-def lvf_off_grid_errors(reference, nominal, arc, moment_tables, unseen_points):
-    """LVF tables interpolated at the unseen points against the sample moments taken there."""
+def lvf_off_grid_errors(reference, nominal, arc, moment_tables, unseen_points, quantities=QUANTITIES):
+    """LVF tables interpolated at the unseen points against the sample moments taken there.
+
+    For constraint tables the quantities are the checks, and a point's transition and load are the
+    related and constrained pin transitions.
+    """
     nominal_values = nominal_lookup(nominal)
-    tables = tables_by_arc(arc, moment_tables)
+    tables = tables_by_arc(arc, moment_tables, quantities)
     rows = []
     for point in unseen_points:
-        for quantity in QUANTITIES:
+        for quantity in quantities:
             for edge in EDGES:
                 table = tables[(quantity, edge)]
                 if not table.complete:

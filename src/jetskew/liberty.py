@@ -68,6 +68,45 @@ def lvf_template(rows, columns):
     ])
 
 
+def constraint_template_name(rows, columns):
+    return f"lvf_constraint_{rows}x{columns}"
+
+
+def lvf_constraint_template(rows, columns):
+    """A constraint LVF template that fixes the axes and the shape; every table gives its own indices."""
+    return Group("lu_table_template", [quoted(constraint_template_name(rows, columns))], attributes=[
+        Attribute("variable_1", quoted("related_pin_transition")),
+        Attribute("variable_2", quoted("constrained_pin_transition")),
+        Attribute("index_1", [joined(range(1, rows + 1), "{}")]),
+        Attribute("index_2", [joined(range(1, columns + 1), "{}")]),
+    ])
+
+
+def constraint_shapes(constraints_config):
+    """Shapes of the LVF tables of the pins with a reference set: the shipped 3 by 3 grid and the values each adds."""
+    return sorted({(3 + len(entry.get("lvf_added", [])),) * 2 for entry in constraints_config["pins"].values()
+                   if entry.get("reference")})
+
+
+def constraint_timing_group(arc):
+    """Setup or hold of one pin: the nominal tables on the shipped grid, and LVF where its moment tables are complete."""
+    tables = [table_group(f"{edge}_constraint", arc.template, arc.index_1, arc.index_2, arc.nominal[edge])
+              for edge in EDGES]
+    for edge in EDGES:
+        table = arc.moments.get(edge)
+        if table is None or not table.complete:
+            continue
+        template = constraint_template_name(len(table.index_1), len(table.index_2))
+        for kind, column, sigma_type in LVF_GROUPS:
+            tables.append(table_group(f"ocv_{kind}_{edge}_constraint", template, table.index_1,
+                                      table.index_2, matrix(table, column), sigma_type))
+    return Group("timing", [], attributes=[
+        Attribute("related_pin", quoted(arc.related)),
+        Attribute("timing_type", quoted(arc.timing_type)),
+        Attribute("violation_delay_degrade_pct", number(10.0)),
+    ], groups=tables)
+
+
 def slice_shapes(cells_config, samples):
     shapes = set()
     for entry in cells_config["cells"].values():
@@ -129,7 +168,7 @@ def timing_group(config, facts, nominal, grid, moment_tables):
     ], groups=tables)
 
 
-def pin_group(pin, entry, config, facts, nominal, grid, moment_tables, capacitances):
+def pin_group(pin, entry, config, facts, nominal, grid, moment_tables, capacitances, constraints=()):
     attributes = [Attribute("direction", quoted(entry["direction"]))]
     for flag in ("clock_gate_clock_pin", "clock_gate_enable_pin", "clock_gate_out_pin"):
         if flag in entry:
@@ -153,10 +192,11 @@ def pin_group(pin, entry, config, facts, nominal, grid, moment_tables, capacitan
         ]
     attributes += [Attribute("related_ground_pin", quoted("VGND")), Attribute("related_power_pin", quoted("VPWR"))]
     groups = [timing_group(config, facts, nominal, grid, moment_tables)] if pin == config["output"] else []
+    groups += [constraint_timing_group(arc) for arc in constraints if arc.pin == pin]
     return Group("pin", [quoted(pin)], attributes=attributes, groups=groups)
 
 
-def cell_group(cell, config, facts, nominal, grid, moment_tables, capacitances):
+def cell_group(cell, config, facts, nominal, grid, moment_tables, capacitances, constraints=()):
     """A cell group. Structure (pins, functions, storage) is the kit's; every number is ours."""
     attributes = [Attribute("area", number(facts["area"]))]
     if facts.get("footprint"):
@@ -171,7 +211,7 @@ def cell_group(cell, config, facts, nominal, grid, moment_tables, capacitances):
         groups.append(Group("pg_pin", [quoted(name)], attributes=[
             Attribute(k, v if k == "physical_connection" else quoted(v)) for k, v in pg_attributes.items()]))
     for pin, entry in facts["pins"].items():
-        groups.append(pin_group(pin, entry, config, facts, nominal, grid, moment_tables, capacitances))
+        groups.append(pin_group(pin, entry, config, facts, nominal, grid, moment_tables, capacitances, constraints))
     return Group("cell", [quoted(cell)], attributes=attributes, groups=groups)
 
 
@@ -191,7 +231,7 @@ def provenance(cell, corner, reference):
             f"{int(reference['seed'].max())}, {failed} failed")
 
 
-def cell_library(testbench, corner, nominal, moment_tables, capacitances, shapes, comment):
+def cell_library(testbench, corner, nominal, moment_tables, capacitances, shapes, comment, constraints=()):
     """Header from the shipped library, the LVF templates of every slice shape in use, then the cell.
 
     Every per-cell file carries the templates of all cells, so that their headers agree and merge.
@@ -202,8 +242,10 @@ def cell_library(testbench, corner, nominal, moment_tables, capacitances, shapes
     library.args = [quoted(library_name(corner, testbench.cell))]
     library["comment"] = quoted(comment)
     library.groups += [lvf_template(rows, columns) for rows, columns in sorted(set(shapes))]
+    library.groups += [lvf_constraint_template(rows, columns)
+                       for rows, columns in constraint_shapes(decks.load_config("constraints.toml"))]
     library.groups.append(cell_group(testbench.cell, testbench.config, testbench.facts, nominal, testbench.grid,
-                                     moment_tables, capacitances))
+                                     moment_tables, capacitances, constraints))
     return str(library) + "\n"
 
 
@@ -251,7 +293,38 @@ def table_problems(groups, name, sigma_type, index_1, index_2, values):
         return [f"{where}: {error}"]
 
 
-def readback_problems(text, testbench, nominal, moment_tables, capacitances):
+READBACK_CONSTRAINT = {"rise": "rise_constraint", "fall": "fall_constraint"}
+
+
+def constraint_readback_problems(pins, constraints):
+    """Every written constraint table against the arc it was written from."""
+    problems = []
+    for arc in constraints:
+        pin = pins.get(arc.pin)
+        timings = [t for t in (pin.get_groups("timing") if pin is not None else [])
+                   if unquoted(t.get("timing_type") or "") == arc.timing_type
+                   and unquoted(t.get("related_pin") or "") == arc.related]
+        where = f"{arc.pin} {arc.timing_type}"
+        if len(timings) != 1:
+            problems.append(f"{where}: {len(timings)} timing groups")
+            continue
+        groups = timings[0].groups
+        expected_names = set()
+        for edge, name in READBACK_CONSTRAINT.items():
+            problems += [f"{where} {p}" for p in table_problems(groups, name, None, arc.index_1, arc.index_2, arc.nominal[edge])]
+            table = arc.moments.get(edge)
+            if table is None or not table.complete:
+                continue
+            for pattern, sigma_type, column in READBACK_LVF:
+                expected_names.add(pattern.format(name))
+                problems += [f"{where} {p}" for p in table_problems(groups, pattern.format(name), sigma_type,
+                                                                    table.index_1, table.index_2, matrix(table, column))]
+        unexpected = sorted({g.group_name for g in groups if g.group_name.startswith("ocv_")} - expected_names)
+        problems += [f"{where} {name} is written but no complete moment table gives it" for name in unexpected]
+    return problems
+
+
+def readback_problems(text, testbench, nominal, moment_tables, capacitances, constraints=()):
     """Every written NLDM, LVF and capacitance figure against what it was written from, read back with liberty-parser."""
     try:
         library = parse_liberty(text)
@@ -303,7 +376,7 @@ def readback_problems(text, testbench, nominal, moment_tables, capacitances):
             problems += table_problems(groups, name, sigma_type, table.index_1, table.index_2, matrix(table, column))
     unexpected = sorted({g.group_name for g in groups if g.group_name.startswith("ocv_")} - expected_names)
     problems += [f"{name} is written but no complete moment table gives it" for name in unexpected]
-    return problems
+    return problems + constraint_readback_problems(pins, constraints)
 
 
 # Merge

@@ -148,3 +148,46 @@ def histogram(values, nominal, path, title):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path, dpi=100, bbox_inches="tight")
+
+
+# Path and constraint sigma of one timing check. The constraint varies apart from the path, so the two add
+# as a statistical sum (Accurate Signoff with Advanced Variation Methodology, the slides on constraint
+# variation). A larger setup or hold time always eats slack, so both checks take the constraint's late sigma.
+
+CHECK_SIDES = {"setup": ("late", "early"), "hold": ("early", "late")}
+
+
+def _sigma(value, name):
+    value = float(value)
+    if not np.isfinite(value) or value < 0:
+        raise ValueError(f"{name} sigma must be finite and not negative, got {value}")
+    return value
+
+
+def statistical_sum(path_sigma, constraint_sigma):
+    return float(np.hypot(_sigma(path_sigma, "path"), _sigma(constraint_sigma, "constraint")))
+
+
+def linear_sum(path_sigma, constraint_sigma):
+    return _sigma(path_sigma, "path") + _sigma(constraint_sigma, "constraint")
+
+
+def linear_sum_pessimism(path_sigma, constraint_sigma):
+    """How much the linear sum overstates the statistical one, as a share of the statistical sum."""
+    statistical = statistical_sum(path_sigma, constraint_sigma)
+    if statistical == 0:
+        raise ValueError("both sigmas are zero")
+    return (linear_sum(path_sigma, constraint_sigma) - statistical) / statistical
+
+
+def check_sigma(check, launch, capture, constraint):
+    """Slack sigma of a setup or hold check.
+
+    launch, capture and constraint map "early" and "late" to sigmas. Setup takes the late launch and the
+    early capture path, hold the reverse, and the path sigma is their statistical sum.
+    """
+    if check not in CHECK_SIDES:
+        raise ValueError(f"unknown check {check!r}")
+    launch_side, capture_side = CHECK_SIDES[check]
+    path = float(np.hypot(_sigma(launch[launch_side], "launch"), _sigma(capture[capture_side], "capture")))
+    return statistical_sum(path, constraint["late"])

@@ -213,3 +213,94 @@ def fit_figures_table(cells, corner, build):
             lines.append(f"| {cell.split('__')[-1]} | {arc} | {quantity} | {edge} | " + " | ".join(cells_text)
                          + f" | {share:.2f} | {result} |")
     return "\n".join(lines)
+
+
+def constraint_report(cell, corner, pins, samples, run_name):
+    """Setup and hold of a cell's constrained pins: nominal tables, polarities, searches and, where sampled, moments."""
+    from .setuphold import budget, chosen_nominal, polarity_choice
+
+    lines = [
+        f"# {cell} at {corner}: setup and hold",
+        "",
+        f"Made by `{run_name}` from the committed nominal searches and reference samples named below. A setup or "
+        "hold time is the least offset of the constrained pin's 50% crossing from the related clock's at which the "
+        "cell still does what the value it acts on asks, by the criterion of the README (Setup and hold), found to "
+        "0.5 ps. Times are in ps, rows are the related pin's transition and columns the constrained pin's, in ns. "
+        "Where a pin has two polarities of its side pins, each table takes the larger value.",
+    ]
+    for pin in pins:
+        bench, nominal, reference = pin["bench"], pin["nominal"], pin["reference"]
+        grid = bench.grid
+        chosen = chosen_nominal(bench, nominal).set_index("measure")
+        failed = int((nominal["failures"] != "").sum())
+        counts = nominal["transients"].to_numpy(float)
+        lines += ["", f"## {bench.pin}, related {bench.related}", "",
+                  f"Nominal: {len(nominal)} searches in data/{corner}/nominal/{cell}.{bench.pin}.csv, {failed} failed, "
+                  f"{counts.mean():.1f} transients per search on average and {int(counts.max())} at most.", ""]
+        if bench.polarities[0].name:
+            lines.append("Side pins of each polarity: " + "; ".join(
+                f"{p.name}: " + ", ".join(f"{k} {'high' if v else 'low'}" for k, v in p.side.items())
+                for p in bench.polarities) + ".")
+            lines.append("")
+        header = " | ".join(f"{v:g}" for v in grid["index_2"])
+        for arc in pin["arcs"]:
+            for edge in ("rise", "fall"):
+                lines += [f"{arc.check} ({arc.timing_type}), {bench.pin} {edge}:", "",
+                          f"| related \\ constrained | {header} |", "|---|" + "---|" * len(grid["index_2"])]
+                for i, related in enumerate(grid["index_1"]):
+                    cells = []
+                    for j in range(len(grid["index_2"])):
+                        value = f"{arc.nominal[edge][i, j] * 1e3:.2f}"
+                        polarity = arc.polarity.get((edge, f"g{i}{j}"))
+                        cells.append(f"{value} ({polarity})" if polarity else value)
+                    lines.append(f"| {related:g} | " + " | ".join(cells) + " |")
+                lines.append("")
+        if bench.polarities[0].name and len(bench.polarities) > 1:
+            table = dict(zip(nominal["measure"], nominal["value"]))
+            names = [p.name for p in bench.polarities]
+            lines += ["Both polarities at every point, the larger taken:", "",
+                      f"| check | edge | point | {' | '.join(names)} | taken | difference |", "|---|---|---|" + "---|" * (len(names) + 2)]
+            for (check, edge, label), polarity in sorted(polarity_choice(bench, nominal).items()):
+                stem = f"{bench.pin.lower()}_{check}_{edge}_{label}"
+                values = [table[f"{stem}_{n}"] * 1e3 for n in names]
+                lines.append(f"| {check} | {edge} | {label} | " + " | ".join(f"{v:.2f}" for v in values)
+                             + f" | {polarity.name} | {max(values) - min(values):.2f} |")
+            lines.append("")
+        if reference is None:
+            lines += ["No reference set yet, so no moments and no LVF tables are written for this pin.", ""]
+            continue
+
+        failed = int((reference["failures"] != "").sum())
+        spent = budget(reference)
+        lines += [f"Reference: {len(reference)} samples (seeds {int(reference['seed'].min())} to "
+                  f"{int(reference['seed'].max())}) in data/{corner}/reference/{cell}.{bench.pin}.csv.gz, {failed} failed. "
+                  f"Each sample's deck searched every point in the polarity its table takes, its first bracket the "
+                  f"nominal value plus and minus 200 ps. A figure written as x ± e carries its standard error e.", "",
+                  "| check | edge | point | related (ns) | constrained (ns) | nominal | mean | mean shift | std dev | skewness | early sigma | late sigma |",
+                  "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+        for arc in pin["arcs"]:
+            for edge, table in arc.moments.items():
+                for row in table.frame.itertuples():
+                    if row.failed:
+                        lines.append(f"| {arc.check} | {edge} | {row.point} | {row.transition:g} | {row.load:g} "
+                                     f"| {row.failed} samples failed | | | | | | |")
+                        continue
+                    lines.append(f"| {arc.check} | {edge} | {row.point} | {row.transition:g} | {row.load:g} "
+                                 f"| {_ps(row.nominal)} | {_ps(row.mean)} | {_se(row.mean_shift, row.mean_shift_se)} "
+                                 f"| {_se(row.std_dev, row.std_dev_se)} | {_se(row.skewness, row.skewness_se, 1, 3)} "
+                                 f"| {_se(row.early_sigma, row.early_sigma_se)} | {_se(row.late_sigma, row.late_sigma_se)} |")
+        errors = pin["lvf_errors"]
+        lines += ["", "LVF tables interpolated at the four unseen points against the moments of the same samples "
+                  "there, bound 5% or 2 ps:", "",
+                  "| point | check | edge | figure | direct | table | error (ps) | bound (ps) | result |",
+                  "|---|---|---|---|---|---|---|---|---|"]
+        for row in errors[errors["gated"]].to_dict("records"):
+            lines.append(f"| {row['point']} | {row['quantity']} | {row['edge']} | {row['figure']} "
+                         f"| {_se(row['direct'], row['direct_se'])} | {_ps(row['table'])} | {row['error_ps']:+.2f} "
+                         f"| {row['bound_ps']:.2f} | {'pass' if row['pass'] else 'miss'} |")
+        left_out = [f"{arc.check} {edge}" for arc in pin["arcs"] for edge, t in arc.moments.items() if not t.complete]
+        lines += ["", f"LVF tables left out: {', '.join(left_out) if left_out else 'none'}.", "",
+                  f"Search cost: {spent['searches']} searches, {spent['transients_mean']:.2f} transients per search on "
+                  f"average and {spent['transients_worst']} at most; {spent['core_seconds_mean']:.1f} core-seconds per "
+                  f"sample, {spent['core_seconds_total']:.0f} for the set.", ""]
+    return "\n".join(lines).rstrip() + "\n"

@@ -76,8 +76,12 @@ class MomentTable:
         return not self.excluded
 
 
-def moment_table(samples, nominal, arc, quantity, edge, grid, slice_positions, column_positions=None):
-    """Moments and early and late sigma at every slice point of one arc, quantity and edge."""
+def moment_table(samples, nominal, arc, quantity, edge, grid, slice_positions, column_positions=None, labels=None):
+    """Moments and early and late sigma at every slice point of one arc, quantity and edge.
+
+    labels maps positions to point labels where they are not g<i><j> (constraint tables with added values).
+    """
+    labels = labels or {}
     if column_positions is None:
         column_positions = slice_positions
     table = nominal_lookup(nominal)
@@ -85,7 +89,7 @@ def moment_table(samples, nominal, arc, quantity, edge, grid, slice_positions, c
     excluded = {}
     for i in slice_positions:
         for j in column_positions:
-            label = f"g{i}{j}"
+            label = labels.get((i, j), f"g{i}{j}")
             name = measure_name(arc, quantity, edge, label)
             if name not in samples:
                 raise KeyError(f"sample column {name} missing")
@@ -107,8 +111,8 @@ def moment_table(samples, nominal, arc, quantity, edge, grid, slice_positions, c
             rows.append(row)
     index_1 = [grid["index_1"][i] for i in slice_positions]
     index_2 = [grid["index_2"][j] for j in column_positions]
-    labels = [f"g{i}{j}" for i in slice_positions for j in column_positions]
-    return MomentTable(arc, quantity, edge, labels, index_1, index_2, pd.DataFrame(rows), excluded)
+    names = [labels.get((i, j), f"g{i}{j}") for i in slice_positions for j in column_positions]
+    return MomentTable(arc, quantity, edge, names, index_1, index_2, pd.DataFrame(rows), excluded)
 
 
 def matrix(table, column):
@@ -152,6 +156,26 @@ def off_grid_row(point, quantity, edge, direct, interpolated):
             "quantity": quantity, "edge": edge, "direct_ns": direct, "table_ns": interpolated,
             "error_ps": error_ps, "error_pct": error_pct, "bound_ps": bound_ps,
             "pass": abs(error_ps) <= bound_ps}
+
+
+@dataclass
+class ConstraintArc:
+    """Setup or hold of one constrained pin: nominal tables per edge of that pin, and moment tables where sampled."""
+    pin: str
+    related: str
+    check: str
+    timing_type: str
+    template: str
+    index_1: list
+    index_2: list
+    nominal: dict
+    moments: dict
+    polarity: dict
+
+
+def constraint_grid(nominal, pin, check, edge, grid):
+    """Nominal values of one constraint table; a point without one raises KeyError."""
+    return grid_table(nominal, pin.lower(), check, edge, grid)
 
 
 def slowest_states(nominal, state_arcs):

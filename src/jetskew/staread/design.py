@@ -42,6 +42,11 @@ def input_pins(cell):
     return [name_of(pin) for pin in cell.get_groups("pin") if attribute(pin, "direction") == "input"]
 
 
+def live_pins(arc):
+    """Pins that the design drives: the related pin, and the constrained pin of a check."""
+    return {arc.related, arc.output} if arc.check else {arc.related}
+
+
 def side_levels(library, arc):
     """Levels that keep the arc live: its when condition true, clear and preset inactive, a clock gate enabled."""
     cell = cell_groups(library)[arc.cell]
@@ -55,10 +60,11 @@ def side_levels(library, arc):
                 expression = attribute(storage, key)
                 if expression is not None:
                     wanted.append((expression, False))
+    live = live_pins(arc)
     fixed = {name_of(pin): 1 for pin in cell.get_groups("pin")
-             if attribute(pin, "clock_gate_enable_pin", "").lower() == "true"}
-    # a condition on the related pin itself belongs to another arc, such as the clear arc of its own pin
-    wanted = [(expression, value) for expression, value in wanted if arc.related not in names(expression)]
+             if attribute(pin, "clock_gate_enable_pin", "").lower() == "true" and name_of(pin) not in live}
+    # a condition on a driven pin itself belongs to another arc, such as the clear arc of its own pin
+    wanted = [(expression, value) for expression, value in wanted if not live & names(expression)]
     free = sorted(set().union(*(names(expression) for expression, _ in wanted)) - set(fixed)) if wanted else []
     unknown = [name for name in free if name not in inputs]
     if unknown:
@@ -73,19 +79,24 @@ def side_levels(library, arc):
 # Netlist and launch
 
 def netlist(library, arc, levels):
+    """The cell on ports. A check leaves the outputs open, as only its constrained input is timed."""
     cell = cell_groups(library)[arc.cell]
     inputs = input_pins(cell)
+    if arc.check and arc.output not in inputs:
+        raise StaReadError(f"{arc.cell} {arc.name}: constrained pin {arc.output} is not an input")
     ports = [pin for pin in inputs if pin not in levels]
+    outputs = [] if arc.check else [arc.output]
     connections = []
     for pin in cell.get_groups("pin"):
         name = name_of(pin)
         if name in levels:
             connections.append(f".{name}(1'b{levels[name]})")
-        elif name in inputs or name == arc.output:
+        elif name in inputs or name in outputs:
             connections.append(f".{name}({name})")
-    lines = [f"module {TOP} ({', '.join(ports + [arc.output])});"]
+    lines = [f"module {TOP} ({', '.join(ports + outputs)});"]
     lines += [f"  input {port};" for port in ports]
-    lines += [f"  output {arc.output};", f"  {arc.cell} {INSTANCE} ({', '.join(connections)});", "endmodule", ""]
+    lines += [f"  output {output};" for output in outputs]
+    lines += [f"  {arc.cell} {INSTANCE} ({', '.join(connections)});", "endmodule", ""]
     return "\n".join(lines)
 
 

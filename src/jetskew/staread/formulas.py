@@ -1,4 +1,4 @@
-"""What each reading of the written groups predicts for a delay or slew."""
+"""What each reading of the written groups predicts for a delay, slew, or setup or hold time."""
 
 import re
 
@@ -17,21 +17,28 @@ FORMULAS = {
 }
 
 
+# OpenSTA times a setup check on the late side and a hold check on the early side
+CHECK_SIDES = {"setup": "late", "hold": "early"}
+
+
 def base_of(quantity, edge):
-    return f"cell_{edge}" if quantity == "delay" else f"{edge}_transition"
+    return {"delay": f"cell_{edge}", "slew": f"{edge}_transition", "constraint": f"{edge}_constraint"}[quantity]
 
 
 def own_figure(group):
-    """The quantity and edge that a delay or slew group gives, or (None, None) for any other group."""
-    match = re.search(r"(?:cell_(rise|fall)|(rise|fall)_transition)$", group)
+    """The quantity and edge that a delay, slew or constraint group gives, or (None, None) for any other group."""
+    match = re.search(r"(?:cell_(rise|fall)|(rise|fall)_transition|(rise|fall)_constraint)$", group)
     if not match:
         return None, None
-    return ("delay", match.group(1)) if match.group(1) else ("slew", match.group(2))
+    delay, slew, constraint = match.groups()
+    return ("delay", delay) if delay else ("slew", slew) if slew else ("constraint", constraint)
 
 
-def predictions(tables, quantity, edge, side, quantile, transition, load):
+def predictions(tables, quantity, edge, side, quantile, first, second):
     """What each formula gives from the written groups at the point.
 
+    The point is (transition, load) of a delay arc or (related, constrained transition) of a check. A setup or hold
+    time takes the sigma of its side and the + sign on both sides, as the larger check is the pessimistic one.
     A formula whose std dev or sigma is not written is left out.
     """
     base = base_of(quantity, edge)
@@ -42,12 +49,12 @@ def predictions(tables, quantity, edge, side, quantile, transition, load):
     for kind in ("std_dev", "mean_shift", "skewness"):
         table = tables.get((f"ocv_{kind}_{base}", ""))
         if table is not None:
-            value[kind] = table.at(transition, load)
+            value[kind] = table.at(first, second)
     sigma = tables.get((f"ocv_sigma_{base}", side)) or tables.get((f"ocv_sigma_{base}", ""))
     if sigma is not None:
-        value["sigma"] = sigma.at(transition, load)
-    nominal = nominal_table.at(transition, load)
-    sign = 1 if side == "late" else -1
+        value["sigma"] = sigma.at(first, second)
+    nominal = nominal_table.at(first, second)
+    sign = 1 if side == "late" or quantity == "constraint" else -1
     q = quantile
     result = {"nominal": nominal}
     if "std_dev" in value:

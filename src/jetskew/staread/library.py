@@ -10,6 +10,7 @@ from ..liberty import LibraryTextError, parse_library
 
 DELAY_TYPES = {"rising_edge", "falling_edge", "combinational", "combinational_rise", "combinational_fall",
                "clear", "preset"}
+CHECK_TYPES = {"setup_rising": "setup", "hold_rising": "hold"}
 MOMENT_KINDS = ("std_dev", "mean_shift", "skewness")
 SCALE = 2.0
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -68,6 +69,7 @@ def is_table(group):
 # Arcs
 
 class Arc(NamedTuple):
+    """A delay arc to an output pin, or a setup or hold check, whose output field then names the constrained input."""
     cell: str
     related: str
     output: str
@@ -76,8 +78,14 @@ class Arc(NamedTuple):
     ordinal: int
 
     @property
+    def check(self):
+        return CHECK_TYPES.get(self.timing_type)
+
+    @property
     def name(self):
         base = f"{self.related}_{self.output}".lower()
+        if self.check:
+            base += f"_{self.check}"
         return base if self.ordinal == 0 else f"{base}_{self.ordinal}"
 
 
@@ -91,11 +99,23 @@ def timing_groups(cell):
             yield pin, timing
 
 
-def _delay_timings(cell):
+def timing_type_of(timing):
+    return attribute(timing, "timing_type", "combinational")
+
+
+def _timed_timings(cell):
+    """Delay and check timing groups. One of any other type that holds a table cannot be decided, so it raises."""
     for pin, timing in timing_groups(cell):
-        timing_type = attribute(timing, "timing_type", "combinational")
-        if timing_type in DELAY_TYPES:
+        timing_type = timing_type_of(timing)
+        if timing_type in DELAY_TYPES or timing_type in CHECK_TYPES:
             yield pin, timing, timing_type
+        elif any(is_table(child) for child in timing.groups):
+            raise StaReadError(f"{name_of(cell)} pin {name_of(pin)}: timing type {timing_type} is not timed here, "
+                               "so its tables cannot be decided")
+
+
+def _arc_key(related, pin, timing_type):
+    return related, pin, CHECK_TYPES.get(timing_type)
 
 
 def arcs(library, cells=None):
@@ -104,18 +124,18 @@ def arcs(library, cells=None):
         if cells and name not in cells:
             continue
         seen = {}
-        for pin, timing, timing_type in _delay_timings(cell):
+        for pin, timing, timing_type in _timed_timings(cell):
             for related in attribute(timing, "related_pin", "").split():
-                key = (related, name_of(pin))
+                key = _arc_key(related, name_of(pin), timing_type)
                 ordinal = seen.get(key, -1) + 1
                 seen[key] = ordinal
                 found.append(Arc(name, related, name_of(pin), timing_type, attribute(timing, "when", ""), ordinal))
     if cells:
         missing = set(cells) - {arc.cell for arc in found}
         if missing:
-            raise StaReadError(f"no delay arc in the library for {', '.join(sorted(missing))}")
+            raise StaReadError(f"no delay arc or check in the library for {', '.join(sorted(missing))}")
     if not found:
-        raise StaReadError("no delay arc in the library")
+        raise StaReadError("no delay arc or check in the library")
     return found
 
 
@@ -123,8 +143,10 @@ def timing_of(library, arc):
     cell = cell_groups(library).get(arc.cell)
     if cell is None:
         raise StaReadError(f"cell {arc.cell} is not in the library")
-    matches = [timing for pin, timing, _ in _delay_timings(cell)
-               if name_of(pin) == arc.output and arc.related in attribute(timing, "related_pin", "").split()]
+    wanted = _arc_key(arc.related, arc.output, arc.timing_type)
+    matches = [timing for pin, timing, timing_type in _timed_timings(cell)
+               if arc.related in attribute(timing, "related_pin", "").split()
+               and _arc_key(arc.related, name_of(pin), timing_type) == wanted]
     if arc.ordinal >= len(matches):
         raise StaReadError(f"{arc.cell} {arc.name}: timing group not found")
     return matches[arc.ordinal]
@@ -198,3 +220,23 @@ def rows(raw, group):
     if not isinstance(raw, list):
         raw = [raw]
     return [_row(item, group) for item in raw]
+
+
+# OpenSTA 3.1.0 looks constraint LVF up under this misspelling, found in the strings of its binary.
+OPENSTA_CONSTRAINT = "_constraiint"
+
+
+def constraint_lvf(timing):
+    return [child for child in timing.groups
+            if is_table(child) and child.group_name.startswith("ocv_") and child.group_name.endswith("_constraint")]
+
+
+def opensta_spelling(library, arc):
+    """A copy in which the check's ocv_*_constraint groups carry the names that OpenSTA 3.1.0 looks up."""
+    changed = copy.deepcopy(library)
+    groups = constraint_lvf(timing_of(changed, arc))
+    if not groups:
+        raise StaReadError(f"{arc.cell} {arc.name}: no constraint LVF group to respell")
+    for group in groups:
+        group.group_name = group.group_name.removesuffix("_constraint") + OPENSTA_CONSTRAINT
+    return changed

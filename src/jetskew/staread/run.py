@@ -1,4 +1,4 @@
-"""The staread command: every delay arc of a library, its tables, the report and the signoff/pending comparison."""
+"""The staread command: every arc and check of a library, its tables, the report and the signoff/pending check."""
 
 import argparse
 import sys
@@ -17,6 +17,9 @@ def main(argv=None):
     parser.add_argument("--cells", nargs="+", default=None)
     parser.add_argument("--transition", type=float, default=None, help="ns; with --load, instead of the slice middle")
     parser.add_argument("--load", type=float, default=None, help="pF")
+    parser.add_argument("--check-point", type=float, nargs=2, default=None, metavar=("RELATED", "CONSTRAINED"),
+                        help="ns; the related and constrained pin transitions of every check, instead of halfway "
+                             "along the first related and the last constrained interval of its grid")
     parser.add_argument("--quantile", type=float, default=3.0)
     parser.add_argument("--out", type=Path, default=None, help="default build/sta_read/<corner>")
     parser.add_argument("--report", type=Path, default=None, help="default reports/<corner>/sta_read.md")
@@ -35,7 +38,8 @@ def main(argv=None):
         reads = []
         for arc in arcs(library, arguments.cells):
             print(f"{arc.cell} {arc.name}")
-            result = read_arc(library, arc, folder / arc.cell / arc.name, point, arguments.quantile)
+            where = arguments.check_point if arc.check else point
+            result = read_arc(library, arc, folder / arc.cell / arc.name, where, arguments.quantile)
             write_csv(folder / f"{arc.cell}.{arc.name}.use.csv", result.rows)
             write_csv(folder / f"{arc.cell}.{arc.name}.formulas.csv", result.formulas)
             reads.append(result)

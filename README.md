@@ -13,6 +13,8 @@ Six cells are characterised at tt, each on its clock to output arc, rise and fal
 | dlxtp_1 | GATE to Q | none; D moves while GATE is low | 0, 3, 5, 6 by 0, 3, 5, 6 |
 | dlclkp_2 | CLK to GCLK (combinational, as the shipped library has it) | GATE high | 0, 3, 5, 6 by 0, 3, 5, 6 |
 
+Setup and hold of the six constrained pins of the specification (D on dfxtp_4, D, SCD and SCE on sdfxtp_1, DE on edfxtp_1, GATE on dlclkp_2) are written as nominal `rise_constraint` and `fall_constraint` tables on the shipped 3 by 3 grid. D on dfxtp_4 also has its 200-sample reference set, its moments and its constraint LVF groups; the other five pins' reference sets are not run yet and stand in `signoff/pending` (Setup and hold, below).
+
 The nominal NLDM tables cover the full shipped grid. The LVF tables hold the slice. The sensitivity fit of use case 2 predicts the moments of every arc on the full grid from 60 training samples and one-sigma nominal decks, and is held to the reference sets at the points that no training sample measured (Sensitivity fit, below). On the 3 by 3 slice three cells missed the LVF check between points: dlclkp_2 (fall delay late sigma +2.7 ps at u3), dfrtp_1 (rise delay std dev +3.9 ps at u3 and +2.0 ps at u0) and sdfxtp_1 (rise delay late sigma +6.01 ps at u3). These cells and the two run after them (edfxtp_1, dlxtp_1) take position 5 of both axes as well, and their reference sets were run on that slice. dfxtp_4 passes on 3 by 3.
 
 ## Set-up
@@ -35,7 +37,7 @@ The tests, as CI runs them:
 | `signoff` | the project's sign-off; `make test` ends with `signoff run signoff/jetskew.toml` on the merged library and again with `-D variant=cells` on the six per-cell files |
 | OpenSTA 3.1.0 | `make staread`, and read by `signoff` |
 | Yosys | read by `signoff` |
-| Python 3.11 | numpy, scipy, pandas, scikit-learn, liberty-parser (with its lark and sympy, which the OpenSTA study imports), matplotlib, tqdm, pytest; Dask distributed (extra `cluster`) for `--scheduler tcp://HOST:PORT` |
+| Python 3.11 | numpy, scipy, pandas, scikit-learn, liberty-parser (with its lark and sympy, which the OpenSTA study and the constraint decks import), matplotlib, tqdm, pytest; Dask distributed (extra `cluster`) for `--scheduler tcp://HOST:PORT` |
 
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means every failing item stands in `signoff/pending`.
 
@@ -51,13 +53,41 @@ A flip-flop captures 1, 0 and 1 on three rising clock edges, and the second and 
 
 A Liberty arc without `when` must carry the slowest legal side state. On sdfxtp_1 both SCE levels are legal, so the sample deck times both with the same mismatch draw, and each point and edge takes the state with the larger nominal delay (delay and slew from the same state). The report names the state taken per edge. The two states differ by less than 0.3 ps, because the scan multiplexer sits ahead of the master latch.
 
+## Setup and hold
+
+Setup and hold are found per sample by a search inside the deck's control block, so that the models and the cell load once per sample. Six pins are characterised: D on dfxtp_4, D, SCD and SCE on sdfxtp_1, DE on edfxtp_1 and GATE on dlclkp_2, each against its rising clock on the shipped 3 by 3 grid (`vio_3_3_1`, related pin transition by constrained pin transition, 0.01, 0.5 and 1.5 ns), rise and fall of the constrained pin, plus four unseen points at the geometric middles of the intervals ([0, 1], [1, 0], [1, 1] and [0, 0]). Every figure is the offset between the 50% crossings of the constrained and the related pin, and setup counts before the clock edge, hold after it.
+
+The shipped library states the criterion (`violation_delay_degrade_pct` 10), and we write it into each constraint group. Setup acts on the new value of the constrained pin and hold on the old one, and the outcome that the test must produce follows from that value and the value the cell holds.
+
+| expected outcome | passes while |
+|---|---|
+| the output moves | the clock to output delay is at most 10% above its value with the constrained edge 2 ns away, and the output ends within 10% of VPWR of its new rail |
+| the output stays | the output stays within 10% of VPWR of its rail from the capturing edge to the end of the window |
+| dlclkp_2 passes the pulse (GATE high acted on) | both GCLK edges lie within 10% of their delays with GATE 2 ns away, and GCLK reaches its rail and returns |
+| dlclkp_2 blocks the pulse (GATE low acted on) | GCLK stays below 10% of VPWR |
+
+Each transient first stores a value with a fast preset clock pulse, then sets the side pins and the constrained pin's old level at 0.6 ns, and starts both the constrained edge and the capturing edge no earlier than 0.5 ns after that. The capturing edge is placed as early as the offset allows, so that every transient simulates only the window around it, and the window ends 1 ns after the edge (dlclkp_2: after the clock's fall). Edges are linear ramps by the library's slew thresholds and derate, the output carries the first load of the cell's output axis (0.0005 pF), and the time step is 2.5 ps, which moved the values of dfxtp_4 D by at most 0.27 ps against a 1 ps step at five grid points.
+
+A pin decides what is stored only with its side pins at suitable levels. The stored value is chosen from the cell's `next_state` so that the old and new levels of the pin store different values. Where either stored value serves (D, SCD and SCE), both are searched. With the value that the old level stores (`qold`) hold is judged on a staying output, and with the inverse (`qinv`) on a moving one, which is the larger hold by 10 to 40 ps. The first nominal tables used only `qold`, and sign-off failed six hold tables of dfxtp_4 and sdfxtp_1 by up to 20 ps. The side pins come in polarities as well (SCD on D, D on SCD, D and SCD at opposite levels on SCE, D opposite the stored Q on DE), and the nominal run searches every polarity at every point and edge. Each table takes the larger value, and `reports/tt/<cell>.constraints.md` names the polarity per point and edge. The Monte Carlo searches the polarity that each table takes.
+
+The search works on a figure that is zero or less when the test passes: the output's crossing time less the criterion's limit, clipped at the window's end when the output never crosses, or the output's excursion from its rail less 10% of VPWR. The first bracket is the nominal value plus and minus 200 ps (0 plus and minus 200 ps for the nominal run). While both ends agree, the end that agrees moves outward by the bracket's width, at most five times, and then the search fails with its reason. Inside the bracket a regula falsi step with the Illinois halving is taken where it lies in the middle half of the bracket and the end figures are within a factor of 10 of each other, and bisection otherwise, because the figure has a cliff and a flat failing side near the boundary. The search stops when the passing and failing ends are within 0.5 ps, at most 16 transients, and reports the passing end. A failed search prints its reason, is recorded as a failure, and never gets a value.
+
+### Setup and hold budget
+
+@@BUDGET@@
+
+### Path and constraint sigma
+
+A setup or hold time varies apart from the path that it checks, so a timing engine adds the two sigmas as a statistical sum, sqrt(sigma_path² + sigma_H²), where the path's own sigma is the statistical sum of its launch and capture sides (Accurate Signoff with Advanced Variation Methodology, the slides on statistical constraint variation). The linear sum sigma_path + sigma_H overstates it most when the two are equal, by sqrt(2) - 1 = 41.4%, which the slides round to 40%. `moments.check_sigma` gives the slack sigma of a check: setup takes the late launch and early capture sigmas, hold the early launch and late capture, and both take the constraint's late sigma, because a larger setup or hold time always eats slack. `tests/test_check_sigma.py` recomputes the largest pessimism and holds every side to unequal early and late inputs in both orders.
+
 ## Flow
 
 | target | what it does |
 |---|---|
-| `make library` | kit facts, nominal grids, reference samples, the fit's sensitivity decks and training samples, moments, the fit, reports, Liberty (also the committed samples in `lib/tt/`), merge |
+| `make library` | kit facts, nominal setup and hold of the six constrained pins and their reference sets where `config/constraints.toml` asks, nominal grids, reference samples, the fit's sensitivity decks and training samples, moments, the fit, reports, Liberty (also the committed samples in `lib/tt/`), merge |
+| `make constraints` | nominal setup and hold of every constrained pin, and the reference sets, resumed from `data/tt/`, a batch of samples written at a time |
 | `make training` | the fit's sensitivity decks and training samples alone, resumed from `data/tt/` |
-| `make resim` | simulates the nominal tables, reference samples 1 to 4 and training samples 10001 and 10002 of every cell again and holds them to the committed values within 0.1 ps; makes the deck of every committed nominal, reference, training and sensitivity row and compares its hash |
+| `make resim` | simulates the nominal tables, reference samples 1 to 4 and training samples 10001 and 10002 of every cell again and holds them to the committed values within 0.1 ps, and likewise the nominal constraint grids of all six pins in every polarity and one search per constraint table of each reference set (seed 1 at g11); makes the deck of every committed nominal, reference, training, sensitivity and constraint row and compares its hash |
 | `make views` | moments with their standard errors, the sensitivity fit and its gates, reports and Liberty under `build/` from the committed samples and fresh nominal runs, the read-back of every written figure, then the gates between grid points |
 | `make merge` | joins `build/lib/tt/cells/*.lib` into `build/lib/tt/merged/jetskew__tt.lib` |
 | `make staread` | times a one-arc design per arc in OpenSTA's `scalar`, `normal` and `skew_normal` modes and records which written groups change the result (`reports/tt/sta_read.md`) |
@@ -82,6 +112,8 @@ Two gates compare tables with direct runs at four unseen points per arc, which l
 | sigma-only | nominal | late: nominal + q late sigma, early: nominal - q early sigma | nominal |
 
 OpenSTA therefore uses every written group in some copy and mode. The early and late sigmas reach the arrival only where an arc has no std dev group, and then they are read as distances from nominal, as we write them. On dfxtp_4 CLK to Q at 0.122 ns and 0.0165 pF the sigma-only copy in `normal` mode gives a late rise of 417.001 ps, which is 381.802 + 3 × 11.733 ps, and an early rise of 356.689 ps, which is 381.802 - 3 × 8.371 ps. In `skew_normal` the early arrival of the library as written comes out with the skew term of the wrong sign (design review R9).
+
+Setup and hold checks are timed the same way (`tcl/sta_check.tcl`): one instance, the related pin on a 2 ns clock, the constrained pin from a port with an input delay on that clock, the setup check as the max path and the hold check as the min path, and each group doubled and removed in turn. OpenSTA 3.1.0 reads `rise_constraint` and `fall_constraint` in every mode and uses none of the constraint LVF groups (`ocv_sigma_*_constraint` early and late, `ocv_std_dev_*_constraint`, `ocv_mean_shift_*_constraint`, `ocv_skewness_*_constraint`) in any mode or copy, and it prints no warning about them. Its binary looks them up as `ocv_*_constraiint`. Timed with the groups renamed to that spelling, as a control that decides nothing, `normal` mode adds 3 std devs to the setup or hold time and `skew_normal` adds the mean shift and the skewed term, so the checks would see the groups under that name. We write Liberty's names. The eight constraint LVF groups stand in `signoff/pending` as `scope:json:*` until the JSON and its playback take them.
 
 ## Early and late sigma
 

@@ -2,7 +2,9 @@
 
 Made by `python3 -m jetskew.staread --lib build/lib/tt/merged/jetskew__tt.lib --corner tt` with OpenSTA 3.1.0, quantile 3. The tables behind it are in `build/sta_read/tt`.
 
-Each arc was timed alone: one instance of the cell, the related pin driven from a port with a clock (or an input delay), the output on a port with a load, at one point of the LVF slice. Every mode ran in its own `sta` process. The arc was timed on two copies of its cell's library, both written back by liberty-parser. The copy as written holds every group that jetskew writes. The sigma-only copy is the same library with every `ocv_std_dev_*`, `ocv_mean_shift_*` and `ocv_skewness_*` group taken out of each timing group of the cell, so that an arc keeps only its NLDM tables and its early and late `ocv_sigma_*` tables. In the copy as written each table group was doubled, and each LVF group removed, and the arc was timed again. In the sigma-only copy the same was done to each `ocv_sigma_*` group. A group counts as used in a copy and mode when either change moved a delay, slew or arrival moment that OpenSTA reports for the output (by more than 0.002 fs). Only a group used in no copy and no mode is listed as unused.
+Each arc was timed alone: one instance of the cell, the related pin driven from a port with a clock (or an input delay), the output on a port with a load, at one point of the LVF slice. Every mode ran in its own `sta` process. The arc was timed on two copies of its cell's library, both written back by liberty-parser. The copy as written holds every group that jetskew writes. The sigma-only copy is the same library with every `ocv_std_dev_*`, `ocv_mean_shift_*` and `ocv_skewness_*` group taken out of each timing group of the cell, so that an arc keeps only its NLDM tables and its early and late `ocv_sigma_*` tables. In the copy as written each table group was doubled, and each LVF group removed, and the arc was timed again. In the sigma-only copy the same was done to each `ocv_sigma_*` group. A group counts as used in a copy and mode when either change moved a delay, slew or arrival moment that OpenSTA reports for the output (by more than 0.002 fs). A group used in no copy and no mode is listed as unused, and so is a group that OpenSTA warns about, by name or by a warning that goes away when the group is removed. The study stops on a table that is zero at the point, as neither change could show its use there.
+
+Each setup and hold check was timed alone in the same way: one instance of the cell, the related pin on a port with a 2 ns clock, the constrained pin driven from a port with an input delay of 0 on that clock, and the outputs left open. Unless a point is given, it lies halfway between grid points, so that a table written as zero at a grid point still shows when doubled. A setup check is the max path and a hold check the min path to the constrained pin, read from its library setup or hold time line together with the required time and the slack, and `report_required -report_variance` gave the figures that OpenSTA keeps for the required time. The same two copies were made and perturbed, and a group counts as used when a change moved a setup or hold time, a required time, a slack or one of those figures. Where a check holds `ocv_*_constraint` groups, both copies were also timed unperturbed with those groups renamed to `ocv_*_constraiint`, the name under which OpenSTA 3.1.0 looks them up. These controls show whether the design sees a constraint LVF group that OpenSTA reads. They decide no group.
 
 ## sky130_fd_sc_hd__dfrtp_1 CLK to Q (rising_edge)
 
@@ -133,6 +135,90 @@ Removing one group moved these results. The formulas are those that give the gro
 | as written | none |
 | sigma-only | none |
 
+## sky130_fd_sc_hd__dfxtp_4 D setup to CLK (setup_rising)
+
+Point: CLK transition 0.255 ns, D transition 1 ns. Side pins held: none.
+
+Where each group was used, with the formulas that give its own setup time both as timed and with the group doubled. A group marked used moved a result that no formula gives. Absent means that the copy does not hold the group, and the sigma-only copy perturbs only its `ocv_sigma_*` groups.
+
+| group | sigma type | as written scalar | as written normal | as written skew_normal | sigma-only scalar | sigma-only normal | sigma-only skew_normal |
+|---|---|---|---|---|---|---|---|
+| rise_constraint |  | nominal | nominal | nominal | not perturbed | not perturbed | not perturbed |
+| fall_constraint |  | nominal | nominal | nominal | not perturbed | not perturbed | not perturbed |
+
+Setup times, required times and slacks that OpenSTA reported on each copy, in ps, with the figures that it printed in brackets after the required time, and the formulas that give the setup time within 1 fs:
+
+| copy | mode | edge | setup time | required | slack | in brackets after the required time | formulas that give it |
+|---|---|---|---|---|---|---|---|
+| as written | scalar | rise | 173.312 | 1826.688 | 1826.688 | none | nominal |
+| as written | scalar | fall | 439.142 | 1560.858 | 1560.858 | none | nominal |
+| as written | normal | rise | 173.312 | 1826.688 | 1826.688 | [0.000000000] | nominal |
+| as written | normal | fall | 439.142 | 1560.858 | 1560.858 | [0.000000000] | nominal |
+| as written | skew_normal | rise | 173.312 | 1826.688 | 1826.688 | [0.000000000, 0.000000000, 0.000000000] | nominal |
+| as written | skew_normal | fall | 439.142 | 1560.858 | 1560.858 | [0.000000000, 0.000000000, 0.000000000] | nominal |
+| sigma-only | scalar | rise | 173.312 | 1826.688 | 1826.688 | none | nominal |
+| sigma-only | scalar | fall | 439.142 | 1560.858 | 1560.858 | none | nominal |
+| sigma-only | normal | rise | 173.312 | 1826.688 | 1826.688 | [0.000000000] | nominal |
+| sigma-only | normal | fall | 439.142 | 1560.858 | 1560.858 | [0.000000000] | nominal |
+| sigma-only | skew_normal | rise | 173.312 | 1826.688 | 1826.688 | [0.000000000, 0.000000000, 0.000000000] | nominal |
+| sigma-only | skew_normal | fall | 439.142 | 1560.858 | 1560.858 | [0.000000000, 0.000000000, 0.000000000] | nominal |
+
+| copy | mode | formulas that give every setup time above that has LVF groups |
+|---|---|---|
+| as written | scalar | no LVF group |
+| as written | normal | no LVF group |
+| as written | skew_normal | no LVF group |
+| sigma-only | scalar | no LVF group |
+| sigma-only | normal | no LVF group |
+| sigma-only | skew_normal | no LVF group |
+
+| copy | OpenSTA warnings in its runs |
+|---|---|
+| as written | none |
+| sigma-only | none |
+
+## sky130_fd_sc_hd__dfxtp_4 D hold to CLK (hold_rising)
+
+Point: CLK transition 0.255 ns, D transition 1 ns. Side pins held: none.
+
+Where each group was used, with the formulas that give its own hold time both as timed and with the group doubled. A group marked used moved a result that no formula gives. Absent means that the copy does not hold the group, and the sigma-only copy perturbs only its `ocv_sigma_*` groups.
+
+| group | sigma type | as written scalar | as written normal | as written skew_normal | sigma-only scalar | sigma-only normal | sigma-only skew_normal |
+|---|---|---|---|---|---|---|---|
+| rise_constraint |  | nominal | nominal | nominal | not perturbed | not perturbed | not perturbed |
+| fall_constraint |  | nominal | nominal | nominal | not perturbed | not perturbed | not perturbed |
+
+Hold times, required times and slacks that OpenSTA reported on each copy, in ps, with the figures that it printed in brackets after the required time, and the formulas that give the hold time within 1 fs:
+
+| copy | mode | edge | hold time | required | slack | in brackets after the required time | formulas that give it |
+|---|---|---|---|---|---|---|---|
+| as written | scalar | rise | -118.423 | -118.423 | 118.423 | none | nominal |
+| as written | scalar | fall | -324.039 | -324.039 | 324.039 | none | nominal |
+| as written | normal | rise | -118.423 | -118.423 | 118.423 | [0.000000000] | nominal |
+| as written | normal | fall | -324.039 | -324.039 | 324.039 | [0.000000000] | nominal |
+| as written | skew_normal | rise | -118.423 | -118.423 | 118.423 | [0.000000000, 0.000000000, 0.000000000] | nominal |
+| as written | skew_normal | fall | -324.039 | -324.039 | 324.039 | [0.000000000, 0.000000000, 0.000000000] | nominal |
+| sigma-only | scalar | rise | -118.423 | -118.423 | 118.423 | none | nominal |
+| sigma-only | scalar | fall | -324.039 | -324.039 | 324.039 | none | nominal |
+| sigma-only | normal | rise | -118.423 | -118.423 | 118.423 | [0.000000000] | nominal |
+| sigma-only | normal | fall | -324.039 | -324.039 | 324.039 | [0.000000000] | nominal |
+| sigma-only | skew_normal | rise | -118.423 | -118.423 | 118.423 | [0.000000000, 0.000000000, 0.000000000] | nominal |
+| sigma-only | skew_normal | fall | -324.039 | -324.039 | 324.039 | [0.000000000, 0.000000000, 0.000000000] | nominal |
+
+| copy | mode | formulas that give every hold time above that has LVF groups |
+|---|---|---|
+| as written | scalar | no LVF group |
+| as written | normal | no LVF group |
+| as written | skew_normal | no LVF group |
+| sigma-only | scalar | no LVF group |
+| sigma-only | normal | no LVF group |
+| sigma-only | skew_normal | no LVF group |
+
+| copy | OpenSTA warnings in its runs |
+|---|---|
+| as written | none |
+| sigma-only | none |
+
 ## sky130_fd_sc_hd__dfxtp_4 CLK to Q (rising_edge)
 
 Point: input transition 0.122474 ns, load 0.0165315 pF. Side pins held: none. Related pin launched by a clock.
@@ -256,6 +342,90 @@ Removing one group moved these results. The formulas are those that give the gro
 | sigma-only | ocv_sigma_rise_transition | late | normal | nominal | nominal_sigma |
 | sigma-only | ocv_sigma_fall_transition | early | normal | nominal_sigma | nominal |
 | sigma-only | ocv_sigma_fall_transition | late | normal | nominal | nominal_sigma |
+
+| copy | OpenSTA warnings in its runs |
+|---|---|
+| as written | none |
+| sigma-only | none |
+
+## sky130_fd_sc_hd__dlclkp_2 GATE setup to CLK (setup_rising)
+
+Point: CLK transition 0.255 ns, GATE transition 1 ns. Side pins held: none.
+
+Where each group was used, with the formulas that give its own setup time both as timed and with the group doubled. A group marked used moved a result that no formula gives. Absent means that the copy does not hold the group, and the sigma-only copy perturbs only its `ocv_sigma_*` groups.
+
+| group | sigma type | as written scalar | as written normal | as written skew_normal | sigma-only scalar | sigma-only normal | sigma-only skew_normal |
+|---|---|---|---|---|---|---|---|
+| rise_constraint |  | nominal | nominal | nominal | not perturbed | not perturbed | not perturbed |
+| fall_constraint |  | nominal | nominal | nominal | not perturbed | not perturbed | not perturbed |
+
+Setup times, required times and slacks that OpenSTA reported on each copy, in ps, with the figures that it printed in brackets after the required time, and the formulas that give the setup time within 1 fs:
+
+| copy | mode | edge | setup time | required | slack | in brackets after the required time | formulas that give it |
+|---|---|---|---|---|---|---|---|
+| as written | scalar | rise | 257.845 | 1742.155 | 1742.155 | none | nominal |
+| as written | scalar | fall | 389.848 | 1610.152 | 1610.152 | none | nominal |
+| as written | normal | rise | 257.845 | 1742.155 | 1742.155 | [0.000000000] | nominal |
+| as written | normal | fall | 389.848 | 1610.152 | 1610.152 | [0.000000000] | nominal |
+| as written | skew_normal | rise | 257.845 | 1742.155 | 1742.155 | [0.000000000, 0.000000000, 0.000000000] | nominal |
+| as written | skew_normal | fall | 389.848 | 1610.152 | 1610.152 | [0.000000000, 0.000000000, 0.000000000] | nominal |
+| sigma-only | scalar | rise | 257.845 | 1742.155 | 1742.155 | none | nominal |
+| sigma-only | scalar | fall | 389.848 | 1610.152 | 1610.152 | none | nominal |
+| sigma-only | normal | rise | 257.845 | 1742.155 | 1742.155 | [0.000000000] | nominal |
+| sigma-only | normal | fall | 389.848 | 1610.152 | 1610.152 | [0.000000000] | nominal |
+| sigma-only | skew_normal | rise | 257.845 | 1742.155 | 1742.155 | [0.000000000, 0.000000000, 0.000000000] | nominal |
+| sigma-only | skew_normal | fall | 389.848 | 1610.152 | 1610.152 | [0.000000000, 0.000000000, 0.000000000] | nominal |
+
+| copy | mode | formulas that give every setup time above that has LVF groups |
+|---|---|---|
+| as written | scalar | no LVF group |
+| as written | normal | no LVF group |
+| as written | skew_normal | no LVF group |
+| sigma-only | scalar | no LVF group |
+| sigma-only | normal | no LVF group |
+| sigma-only | skew_normal | no LVF group |
+
+| copy | OpenSTA warnings in its runs |
+|---|---|
+| as written | none |
+| sigma-only | none |
+
+## sky130_fd_sc_hd__dlclkp_2 GATE hold to CLK (hold_rising)
+
+Point: CLK transition 0.255 ns, GATE transition 1 ns. Side pins held: none.
+
+Where each group was used, with the formulas that give its own hold time both as timed and with the group doubled. A group marked used moved a result that no formula gives. Absent means that the copy does not hold the group, and the sigma-only copy perturbs only its `ocv_sigma_*` groups.
+
+| group | sigma type | as written scalar | as written normal | as written skew_normal | sigma-only scalar | sigma-only normal | sigma-only skew_normal |
+|---|---|---|---|---|---|---|---|
+| rise_constraint |  | nominal | nominal | nominal | not perturbed | not perturbed | not perturbed |
+| fall_constraint |  | nominal | nominal | nominal | not perturbed | not perturbed | not perturbed |
+
+Hold times, required times and slacks that OpenSTA reported on each copy, in ps, with the figures that it printed in brackets after the required time, and the formulas that give the hold time within 1 fs:
+
+| copy | mode | edge | hold time | required | slack | in brackets after the required time | formulas that give it |
+|---|---|---|---|---|---|---|---|
+| as written | scalar | rise | -169.674 | -169.674 | 169.674 | none | nominal |
+| as written | scalar | fall | -366.566 | -366.566 | 366.566 | none | nominal |
+| as written | normal | rise | -169.674 | -169.674 | 169.674 | [0.000000000] | nominal |
+| as written | normal | fall | -366.566 | -366.566 | 366.566 | [0.000000000] | nominal |
+| as written | skew_normal | rise | -169.674 | -169.674 | 169.674 | [0.000000000, 0.000000000, 0.000000000] | nominal |
+| as written | skew_normal | fall | -366.566 | -366.566 | 366.566 | [0.000000000, 0.000000000, 0.000000000] | nominal |
+| sigma-only | scalar | rise | -169.674 | -169.674 | 169.674 | none | nominal |
+| sigma-only | scalar | fall | -366.566 | -366.566 | 366.566 | none | nominal |
+| sigma-only | normal | rise | -169.674 | -169.674 | 169.674 | [0.000000000] | nominal |
+| sigma-only | normal | fall | -366.566 | -366.566 | 366.566 | [0.000000000] | nominal |
+| sigma-only | skew_normal | rise | -169.674 | -169.674 | 169.674 | [0.000000000, 0.000000000, 0.000000000] | nominal |
+| sigma-only | skew_normal | fall | -366.566 | -366.566 | 366.566 | [0.000000000, 0.000000000, 0.000000000] | nominal |
+
+| copy | mode | formulas that give every hold time above that has LVF groups |
+|---|---|---|
+| as written | scalar | no LVF group |
+| as written | normal | no LVF group |
+| as written | skew_normal | no LVF group |
+| sigma-only | scalar | no LVF group |
+| sigma-only | normal | no LVF group |
+| sigma-only | skew_normal | no LVF group |
 
 | copy | OpenSTA warnings in its runs |
 |---|---|
@@ -520,6 +690,90 @@ Removing one group moved these results. The formulas are those that give the gro
 | as written | none |
 | sigma-only | none |
 
+## sky130_fd_sc_hd__edfxtp_1 DE setup to CLK (setup_rising)
+
+Point: CLK transition 0.255 ns, DE transition 1 ns. Side pins held: none.
+
+Where each group was used, with the formulas that give its own setup time both as timed and with the group doubled. A group marked used moved a result that no formula gives. Absent means that the copy does not hold the group, and the sigma-only copy perturbs only its `ocv_sigma_*` groups.
+
+| group | sigma type | as written scalar | as written normal | as written skew_normal | sigma-only scalar | sigma-only normal | sigma-only skew_normal |
+|---|---|---|---|---|---|---|---|
+| rise_constraint |  | nominal | nominal | nominal | not perturbed | not perturbed | not perturbed |
+| fall_constraint |  | nominal | nominal | nominal | not perturbed | not perturbed | not perturbed |
+
+Setup times, required times and slacks that OpenSTA reported on each copy, in ps, with the figures that it printed in brackets after the required time, and the formulas that give the setup time within 1 fs:
+
+| copy | mode | edge | setup time | required | slack | in brackets after the required time | formulas that give it |
+|---|---|---|---|---|---|---|---|
+| as written | scalar | rise | 378.003 | 1621.997 | 1621.997 | none | nominal |
+| as written | scalar | fall | 509.549 | 1490.451 | 1490.451 | none | nominal |
+| as written | normal | rise | 378.003 | 1621.997 | 1621.997 | [0.000000000] | nominal |
+| as written | normal | fall | 509.549 | 1490.451 | 1490.451 | [0.000000000] | nominal |
+| as written | skew_normal | rise | 378.003 | 1621.997 | 1621.997 | [0.000000000, 0.000000000, 0.000000000] | nominal |
+| as written | skew_normal | fall | 509.549 | 1490.451 | 1490.451 | [0.000000000, 0.000000000, 0.000000000] | nominal |
+| sigma-only | scalar | rise | 378.003 | 1621.997 | 1621.997 | none | nominal |
+| sigma-only | scalar | fall | 509.549 | 1490.451 | 1490.451 | none | nominal |
+| sigma-only | normal | rise | 378.003 | 1621.997 | 1621.997 | [0.000000000] | nominal |
+| sigma-only | normal | fall | 509.549 | 1490.451 | 1490.451 | [0.000000000] | nominal |
+| sigma-only | skew_normal | rise | 378.003 | 1621.997 | 1621.997 | [0.000000000, 0.000000000, 0.000000000] | nominal |
+| sigma-only | skew_normal | fall | 509.549 | 1490.451 | 1490.451 | [0.000000000, 0.000000000, 0.000000000] | nominal |
+
+| copy | mode | formulas that give every setup time above that has LVF groups |
+|---|---|---|
+| as written | scalar | no LVF group |
+| as written | normal | no LVF group |
+| as written | skew_normal | no LVF group |
+| sigma-only | scalar | no LVF group |
+| sigma-only | normal | no LVF group |
+| sigma-only | skew_normal | no LVF group |
+
+| copy | OpenSTA warnings in its runs |
+|---|---|
+| as written | none |
+| sigma-only | none |
+
+## sky130_fd_sc_hd__edfxtp_1 DE hold to CLK (hold_rising)
+
+Point: CLK transition 0.255 ns, DE transition 1 ns. Side pins held: none.
+
+Where each group was used, with the formulas that give its own hold time both as timed and with the group doubled. A group marked used moved a result that no formula gives. Absent means that the copy does not hold the group, and the sigma-only copy perturbs only its `ocv_sigma_*` groups.
+
+| group | sigma type | as written scalar | as written normal | as written skew_normal | sigma-only scalar | sigma-only normal | sigma-only skew_normal |
+|---|---|---|---|---|---|---|---|
+| rise_constraint |  | nominal | nominal | nominal | not perturbed | not perturbed | not perturbed |
+| fall_constraint |  | nominal | nominal | nominal | not perturbed | not perturbed | not perturbed |
+
+Hold times, required times and slacks that OpenSTA reported on each copy, in ps, with the figures that it printed in brackets after the required time, and the formulas that give the hold time within 1 fs:
+
+| copy | mode | edge | hold time | required | slack | in brackets after the required time | formulas that give it |
+|---|---|---|---|---|---|---|---|
+| as written | scalar | rise | -259.104 | -259.104 | 259.104 | none | nominal |
+| as written | scalar | fall | -430.325 | -430.325 | 430.325 | none | nominal |
+| as written | normal | rise | -259.104 | -259.104 | 259.104 | [0.000000000] | nominal |
+| as written | normal | fall | -430.325 | -430.325 | 430.325 | [0.000000000] | nominal |
+| as written | skew_normal | rise | -259.104 | -259.104 | 259.104 | [0.000000000, 0.000000000, 0.000000000] | nominal |
+| as written | skew_normal | fall | -430.325 | -430.325 | 430.325 | [0.000000000, 0.000000000, 0.000000000] | nominal |
+| sigma-only | scalar | rise | -259.104 | -259.104 | 259.104 | none | nominal |
+| sigma-only | scalar | fall | -430.325 | -430.325 | 430.325 | none | nominal |
+| sigma-only | normal | rise | -259.104 | -259.104 | 259.104 | [0.000000000] | nominal |
+| sigma-only | normal | fall | -430.325 | -430.325 | 430.325 | [0.000000000] | nominal |
+| sigma-only | skew_normal | rise | -259.104 | -259.104 | 259.104 | [0.000000000, 0.000000000, 0.000000000] | nominal |
+| sigma-only | skew_normal | fall | -430.325 | -430.325 | 430.325 | [0.000000000, 0.000000000, 0.000000000] | nominal |
+
+| copy | mode | formulas that give every hold time above that has LVF groups |
+|---|---|---|
+| as written | scalar | no LVF group |
+| as written | normal | no LVF group |
+| as written | skew_normal | no LVF group |
+| sigma-only | scalar | no LVF group |
+| sigma-only | normal | no LVF group |
+| sigma-only | skew_normal | no LVF group |
+
+| copy | OpenSTA warnings in its runs |
+|---|---|
+| as written | none |
+| sigma-only | none |
+
 ## sky130_fd_sc_hd__edfxtp_1 CLK to Q (rising_edge)
 
 Point: input transition 0.650743 ns, load 0.0647307 pF. Side pins held: none. Related pin launched by a clock.
@@ -643,6 +897,90 @@ Removing one group moved these results. The formulas are those that give the gro
 | sigma-only | ocv_sigma_rise_transition | late | normal | nominal | nominal_sigma |
 | sigma-only | ocv_sigma_fall_transition | early | normal | nominal_sigma | nominal |
 | sigma-only | ocv_sigma_fall_transition | late | normal | nominal | nominal_sigma |
+
+| copy | OpenSTA warnings in its runs |
+|---|---|
+| as written | none |
+| sigma-only | none |
+
+## sky130_fd_sc_hd__sdfxtp_1 D setup to CLK (setup_rising)
+
+Point: CLK transition 0.255 ns, D transition 1 ns. Side pins held: none.
+
+Where each group was used, with the formulas that give its own setup time both as timed and with the group doubled. A group marked used moved a result that no formula gives. Absent means that the copy does not hold the group, and the sigma-only copy perturbs only its `ocv_sigma_*` groups.
+
+| group | sigma type | as written scalar | as written normal | as written skew_normal | sigma-only scalar | sigma-only normal | sigma-only skew_normal |
+|---|---|---|---|---|---|---|---|
+| rise_constraint |  | nominal | nominal | nominal | not perturbed | not perturbed | not perturbed |
+| fall_constraint |  | nominal | nominal | nominal | not perturbed | not perturbed | not perturbed |
+
+Setup times, required times and slacks that OpenSTA reported on each copy, in ps, with the figures that it printed in brackets after the required time, and the formulas that give the setup time within 1 fs:
+
+| copy | mode | edge | setup time | required | slack | in brackets after the required time | formulas that give it |
+|---|---|---|---|---|---|---|---|
+| as written | scalar | rise | 282.079 | 1717.921 | 1717.921 | none | nominal |
+| as written | scalar | fall | 515.328 | 1484.672 | 1484.672 | none | nominal |
+| as written | normal | rise | 282.079 | 1717.921 | 1717.921 | [0.000000000] | nominal |
+| as written | normal | fall | 515.328 | 1484.672 | 1484.672 | [0.000000000] | nominal |
+| as written | skew_normal | rise | 282.079 | 1717.921 | 1717.921 | [0.000000000, 0.000000000, 0.000000000] | nominal |
+| as written | skew_normal | fall | 515.328 | 1484.672 | 1484.672 | [0.000000000, 0.000000000, 0.000000000] | nominal |
+| sigma-only | scalar | rise | 282.079 | 1717.921 | 1717.921 | none | nominal |
+| sigma-only | scalar | fall | 515.328 | 1484.672 | 1484.672 | none | nominal |
+| sigma-only | normal | rise | 282.079 | 1717.921 | 1717.921 | [0.000000000] | nominal |
+| sigma-only | normal | fall | 515.328 | 1484.672 | 1484.672 | [0.000000000] | nominal |
+| sigma-only | skew_normal | rise | 282.079 | 1717.921 | 1717.921 | [0.000000000, 0.000000000, 0.000000000] | nominal |
+| sigma-only | skew_normal | fall | 515.328 | 1484.672 | 1484.672 | [0.000000000, 0.000000000, 0.000000000] | nominal |
+
+| copy | mode | formulas that give every setup time above that has LVF groups |
+|---|---|---|
+| as written | scalar | no LVF group |
+| as written | normal | no LVF group |
+| as written | skew_normal | no LVF group |
+| sigma-only | scalar | no LVF group |
+| sigma-only | normal | no LVF group |
+| sigma-only | skew_normal | no LVF group |
+
+| copy | OpenSTA warnings in its runs |
+|---|---|
+| as written | none |
+| sigma-only | none |
+
+## sky130_fd_sc_hd__sdfxtp_1 D hold to CLK (hold_rising)
+
+Point: CLK transition 0.255 ns, D transition 1 ns. Side pins held: none.
+
+Where each group was used, with the formulas that give its own hold time both as timed and with the group doubled. A group marked used moved a result that no formula gives. Absent means that the copy does not hold the group, and the sigma-only copy perturbs only its `ocv_sigma_*` groups.
+
+| group | sigma type | as written scalar | as written normal | as written skew_normal | sigma-only scalar | sigma-only normal | sigma-only skew_normal |
+|---|---|---|---|---|---|---|---|
+| rise_constraint |  | nominal | nominal | nominal | not perturbed | not perturbed | not perturbed |
+| fall_constraint |  | nominal | nominal | nominal | not perturbed | not perturbed | not perturbed |
+
+Hold times, required times and slacks that OpenSTA reported on each copy, in ps, with the figures that it printed in brackets after the required time, and the formulas that give the hold time within 1 fs:
+
+| copy | mode | edge | hold time | required | slack | in brackets after the required time | formulas that give it |
+|---|---|---|---|---|---|---|---|
+| as written | scalar | rise | -217.385 | -217.385 | 217.385 | none | nominal |
+| as written | scalar | fall | -367.376 | -367.376 | 367.376 | none | nominal |
+| as written | normal | rise | -217.385 | -217.385 | 217.385 | [0.000000000] | nominal |
+| as written | normal | fall | -367.376 | -367.376 | 367.376 | [0.000000000] | nominal |
+| as written | skew_normal | rise | -217.385 | -217.385 | 217.385 | [0.000000000, 0.000000000, 0.000000000] | nominal |
+| as written | skew_normal | fall | -367.376 | -367.376 | 367.376 | [0.000000000, 0.000000000, 0.000000000] | nominal |
+| sigma-only | scalar | rise | -217.385 | -217.385 | 217.385 | none | nominal |
+| sigma-only | scalar | fall | -367.376 | -367.376 | 367.376 | none | nominal |
+| sigma-only | normal | rise | -217.385 | -217.385 | 217.385 | [0.000000000] | nominal |
+| sigma-only | normal | fall | -367.376 | -367.376 | 367.376 | [0.000000000] | nominal |
+| sigma-only | skew_normal | rise | -217.385 | -217.385 | 217.385 | [0.000000000, 0.000000000, 0.000000000] | nominal |
+| sigma-only | skew_normal | fall | -367.376 | -367.376 | 367.376 | [0.000000000, 0.000000000, 0.000000000] | nominal |
+
+| copy | mode | formulas that give every hold time above that has LVF groups |
+|---|---|---|
+| as written | scalar | no LVF group |
+| as written | normal | no LVF group |
+| as written | skew_normal | no LVF group |
+| sigma-only | scalar | no LVF group |
+| sigma-only | normal | no LVF group |
+| sigma-only | skew_normal | no LVF group |
 
 | copy | OpenSTA warnings in its runs |
 |---|---|
@@ -778,9 +1116,177 @@ Removing one group moved these results. The formulas are those that give the gro
 | as written | none |
 | sigma-only | none |
 
+## sky130_fd_sc_hd__sdfxtp_1 SCD setup to CLK (setup_rising)
+
+Point: CLK transition 0.255 ns, SCD transition 1 ns. Side pins held: none.
+
+Where each group was used, with the formulas that give its own setup time both as timed and with the group doubled. A group marked used moved a result that no formula gives. Absent means that the copy does not hold the group, and the sigma-only copy perturbs only its `ocv_sigma_*` groups.
+
+| group | sigma type | as written scalar | as written normal | as written skew_normal | sigma-only scalar | sigma-only normal | sigma-only skew_normal |
+|---|---|---|---|---|---|---|---|
+| rise_constraint |  | nominal | nominal | nominal | not perturbed | not perturbed | not perturbed |
+| fall_constraint |  | nominal | nominal | nominal | not perturbed | not perturbed | not perturbed |
+
+Setup times, required times and slacks that OpenSTA reported on each copy, in ps, with the figures that it printed in brackets after the required time, and the formulas that give the setup time within 1 fs:
+
+| copy | mode | edge | setup time | required | slack | in brackets after the required time | formulas that give it |
+|---|---|---|---|---|---|---|---|
+| as written | scalar | rise | 307.926 | 1692.074 | 1692.074 | none | nominal |
+| as written | scalar | fall | 555.055 | 1444.944 | 1444.944 | none | nominal |
+| as written | normal | rise | 307.926 | 1692.074 | 1692.074 | [0.000000000] | nominal |
+| as written | normal | fall | 555.055 | 1444.944 | 1444.944 | [0.000000000] | nominal |
+| as written | skew_normal | rise | 307.926 | 1692.074 | 1692.074 | [0.000000000, 0.000000000, 0.000000000] | nominal |
+| as written | skew_normal | fall | 555.055 | 1444.944 | 1444.944 | [0.000000000, 0.000000000, 0.000000000] | nominal |
+| sigma-only | scalar | rise | 307.926 | 1692.074 | 1692.074 | none | nominal |
+| sigma-only | scalar | fall | 555.055 | 1444.944 | 1444.944 | none | nominal |
+| sigma-only | normal | rise | 307.926 | 1692.074 | 1692.074 | [0.000000000] | nominal |
+| sigma-only | normal | fall | 555.055 | 1444.944 | 1444.944 | [0.000000000] | nominal |
+| sigma-only | skew_normal | rise | 307.926 | 1692.074 | 1692.074 | [0.000000000, 0.000000000, 0.000000000] | nominal |
+| sigma-only | skew_normal | fall | 555.055 | 1444.944 | 1444.944 | [0.000000000, 0.000000000, 0.000000000] | nominal |
+
+| copy | mode | formulas that give every setup time above that has LVF groups |
+|---|---|---|
+| as written | scalar | no LVF group |
+| as written | normal | no LVF group |
+| as written | skew_normal | no LVF group |
+| sigma-only | scalar | no LVF group |
+| sigma-only | normal | no LVF group |
+| sigma-only | skew_normal | no LVF group |
+
+| copy | OpenSTA warnings in its runs |
+|---|---|
+| as written | none |
+| sigma-only | none |
+
+## sky130_fd_sc_hd__sdfxtp_1 SCD hold to CLK (hold_rising)
+
+Point: CLK transition 0.255 ns, SCD transition 1 ns. Side pins held: none.
+
+Where each group was used, with the formulas that give its own hold time both as timed and with the group doubled. A group marked used moved a result that no formula gives. Absent means that the copy does not hold the group, and the sigma-only copy perturbs only its `ocv_sigma_*` groups.
+
+| group | sigma type | as written scalar | as written normal | as written skew_normal | sigma-only scalar | sigma-only normal | sigma-only skew_normal |
+|---|---|---|---|---|---|---|---|
+| rise_constraint |  | nominal | nominal | nominal | not perturbed | not perturbed | not perturbed |
+| fall_constraint |  | nominal | nominal | nominal | not perturbed | not perturbed | not perturbed |
+
+Hold times, required times and slacks that OpenSTA reported on each copy, in ps, with the figures that it printed in brackets after the required time, and the formulas that give the hold time within 1 fs:
+
+| copy | mode | edge | hold time | required | slack | in brackets after the required time | formulas that give it |
+|---|---|---|---|---|---|---|---|
+| as written | scalar | rise | -238.528 | -238.528 | 238.528 | none | nominal |
+| as written | scalar | fall | -389.497 | -389.497 | 389.497 | none | nominal |
+| as written | normal | rise | -238.528 | -238.528 | 238.528 | [0.000000000] | nominal |
+| as written | normal | fall | -389.497 | -389.497 | 389.497 | [0.000000000] | nominal |
+| as written | skew_normal | rise | -238.528 | -238.528 | 238.528 | [0.000000000, 0.000000000, 0.000000000] | nominal |
+| as written | skew_normal | fall | -389.497 | -389.497 | 389.497 | [0.000000000, 0.000000000, 0.000000000] | nominal |
+| sigma-only | scalar | rise | -238.528 | -238.528 | 238.528 | none | nominal |
+| sigma-only | scalar | fall | -389.497 | -389.497 | 389.497 | none | nominal |
+| sigma-only | normal | rise | -238.528 | -238.528 | 238.528 | [0.000000000] | nominal |
+| sigma-only | normal | fall | -389.497 | -389.497 | 389.497 | [0.000000000] | nominal |
+| sigma-only | skew_normal | rise | -238.528 | -238.528 | 238.528 | [0.000000000, 0.000000000, 0.000000000] | nominal |
+| sigma-only | skew_normal | fall | -389.497 | -389.497 | 389.497 | [0.000000000, 0.000000000, 0.000000000] | nominal |
+
+| copy | mode | formulas that give every hold time above that has LVF groups |
+|---|---|---|
+| as written | scalar | no LVF group |
+| as written | normal | no LVF group |
+| as written | skew_normal | no LVF group |
+| sigma-only | scalar | no LVF group |
+| sigma-only | normal | no LVF group |
+| sigma-only | skew_normal | no LVF group |
+
+| copy | OpenSTA warnings in its runs |
+|---|---|
+| as written | none |
+| sigma-only | none |
+
+## sky130_fd_sc_hd__sdfxtp_1 SCE setup to CLK (setup_rising)
+
+Point: CLK transition 0.255 ns, SCE transition 1 ns. Side pins held: none.
+
+Where each group was used, with the formulas that give its own setup time both as timed and with the group doubled. A group marked used moved a result that no formula gives. Absent means that the copy does not hold the group, and the sigma-only copy perturbs only its `ocv_sigma_*` groups.
+
+| group | sigma type | as written scalar | as written normal | as written skew_normal | sigma-only scalar | sigma-only normal | sigma-only skew_normal |
+|---|---|---|---|---|---|---|---|
+| rise_constraint |  | nominal | nominal | nominal | not perturbed | not perturbed | not perturbed |
+| fall_constraint |  | nominal | nominal | nominal | not perturbed | not perturbed | not perturbed |
+
+Setup times, required times and slacks that OpenSTA reported on each copy, in ps, with the figures that it printed in brackets after the required time, and the formulas that give the setup time within 1 fs:
+
+| copy | mode | edge | setup time | required | slack | in brackets after the required time | formulas that give it |
+|---|---|---|---|---|---|---|---|
+| as written | scalar | rise | 337.488 | 1662.512 | 1662.512 | none | nominal |
+| as written | scalar | fall | 492.022 | 1507.978 | 1507.978 | none | nominal |
+| as written | normal | rise | 337.488 | 1662.512 | 1662.512 | [0.000000000] | nominal |
+| as written | normal | fall | 492.022 | 1507.978 | 1507.978 | [0.000000000] | nominal |
+| as written | skew_normal | rise | 337.488 | 1662.512 | 1662.512 | [0.000000000, 0.000000000, 0.000000000] | nominal |
+| as written | skew_normal | fall | 492.022 | 1507.978 | 1507.978 | [0.000000000, 0.000000000, 0.000000000] | nominal |
+| sigma-only | scalar | rise | 337.488 | 1662.512 | 1662.512 | none | nominal |
+| sigma-only | scalar | fall | 492.022 | 1507.978 | 1507.978 | none | nominal |
+| sigma-only | normal | rise | 337.488 | 1662.512 | 1662.512 | [0.000000000] | nominal |
+| sigma-only | normal | fall | 492.022 | 1507.978 | 1507.978 | [0.000000000] | nominal |
+| sigma-only | skew_normal | rise | 337.488 | 1662.512 | 1662.512 | [0.000000000, 0.000000000, 0.000000000] | nominal |
+| sigma-only | skew_normal | fall | 492.022 | 1507.978 | 1507.978 | [0.000000000, 0.000000000, 0.000000000] | nominal |
+
+| copy | mode | formulas that give every setup time above that has LVF groups |
+|---|---|---|
+| as written | scalar | no LVF group |
+| as written | normal | no LVF group |
+| as written | skew_normal | no LVF group |
+| sigma-only | scalar | no LVF group |
+| sigma-only | normal | no LVF group |
+| sigma-only | skew_normal | no LVF group |
+
+| copy | OpenSTA warnings in its runs |
+|---|---|
+| as written | none |
+| sigma-only | none |
+
+## sky130_fd_sc_hd__sdfxtp_1 SCE hold to CLK (hold_rising)
+
+Point: CLK transition 0.255 ns, SCE transition 1 ns. Side pins held: none.
+
+Where each group was used, with the formulas that give its own hold time both as timed and with the group doubled. A group marked used moved a result that no formula gives. Absent means that the copy does not hold the group, and the sigma-only copy perturbs only its `ocv_sigma_*` groups.
+
+| group | sigma type | as written scalar | as written normal | as written skew_normal | sigma-only scalar | sigma-only normal | sigma-only skew_normal |
+|---|---|---|---|---|---|---|---|
+| rise_constraint |  | nominal | nominal | nominal | not perturbed | not perturbed | not perturbed |
+| fall_constraint |  | nominal | nominal | nominal | not perturbed | not perturbed | not perturbed |
+
+Hold times, required times and slacks that OpenSTA reported on each copy, in ps, with the figures that it printed in brackets after the required time, and the formulas that give the hold time within 1 fs:
+
+| copy | mode | edge | hold time | required | slack | in brackets after the required time | formulas that give it |
+|---|---|---|---|---|---|---|---|
+| as written | scalar | rise | -203.755 | -203.755 | 203.755 | none | nominal |
+| as written | scalar | fall | -342.823 | -342.823 | 342.823 | none | nominal |
+| as written | normal | rise | -203.755 | -203.755 | 203.755 | [0.000000000] | nominal |
+| as written | normal | fall | -342.823 | -342.823 | 342.823 | [0.000000000] | nominal |
+| as written | skew_normal | rise | -203.755 | -203.755 | 203.755 | [0.000000000, 0.000000000, 0.000000000] | nominal |
+| as written | skew_normal | fall | -342.823 | -342.823 | 342.823 | [0.000000000, 0.000000000, 0.000000000] | nominal |
+| sigma-only | scalar | rise | -203.755 | -203.755 | 203.755 | none | nominal |
+| sigma-only | scalar | fall | -342.823 | -342.823 | 342.823 | none | nominal |
+| sigma-only | normal | rise | -203.755 | -203.755 | 203.755 | [0.000000000] | nominal |
+| sigma-only | normal | fall | -342.823 | -342.823 | 342.823 | [0.000000000] | nominal |
+| sigma-only | skew_normal | rise | -203.755 | -203.755 | 203.755 | [0.000000000, 0.000000000, 0.000000000] | nominal |
+| sigma-only | skew_normal | fall | -342.823 | -342.823 | 342.823 | [0.000000000, 0.000000000, 0.000000000] | nominal |
+
+| copy | mode | formulas that give every hold time above that has LVF groups |
+|---|---|---|
+| as written | scalar | no LVF group |
+| as written | normal | no LVF group |
+| as written | skew_normal | no LVF group |
+| sigma-only | scalar | no LVF group |
+| sigma-only | normal | no LVF group |
+| sigma-only | skew_normal | no LVF group |
+
+| copy | OpenSTA warnings in its runs |
+|---|---|
+| as written | none |
+| sigma-only | none |
+
 ## Formulas
 
-q is the quantile, the sign is + for late and - for early.
+q is the quantile, the sign is + for late and - for early. A setup or hold time takes the + sign on both sides, with the late sigma for setup and the early sigma for hold.
 
 | name | formula |
 |---|---|
@@ -795,6 +1301,6 @@ q is the quantile, the sign is + for late and - for early.
 
 ## Groups used in no copy and no mode
 
-Every written group moved a result in at least one copy and mode.
+Every written group moved a result in at least one copy and mode, and OpenSTA warned about none.
 
-Constraint arcs were not timed. Only the one point above was timed for each arc.
+Only the one point above was timed for each arc and check.
