@@ -21,7 +21,7 @@ The plan was reviewed before design work against the requirements. The findings 
      - A fixed bisection bracket of nominal plus and minus 200 ps covers only 2 to 3 sigma of setup at 1.5 ns related transition.
      - high
      - Bracket centred on the sample's own prediction, stepped outward, Illinois search to 0.5 ps. As built (T4 below), the bracket is the nominal value plus and minus 200 ps and moves outward by its width up to five times.
-     - ``tests/test_search.py``: a root 650 ps above and 900 ps below the first bracket is found, and a figure that never brackets fails after five outward steps. The dfxtp_4 D reference set at (1.5 ns, 1.5 ns): REFSET_FAILED.
+     - ``tests/test_search.py``: a root 650 ps above and 900 ps below the first bracket is found, and a figure that never brackets fails after five outward steps. The dfxtp_4 D reference set: 0 of its 16,000 searches failed, none at (1.5 ns, 1.5 ns), where the setup rise std dev is 108.4 ps.
    * - R3
      - CI could not rebuild the views or gates from an empty cache.
      - high

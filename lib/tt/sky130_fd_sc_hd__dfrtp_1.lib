@@ -230,6 +230,16 @@ library ("jetskew__tt__dfrtp_1") {
       "1, 2, 3, 4" \
     );
   }
+  lu_table_template ("lvf_constraint_4x4") {
+    variable_1 : "related_pin_transition";
+    variable_2 : "constrained_pin_transition";
+    index_1 ( \
+      "1, 2, 3, 4" \
+    );
+    index_2 ( \
+      "1, 2, 3, 4" \
+    );
+  }
   cell ("sky130_fd_sc_hd__dfrtp_1") {
     area : 25.024000;
     cell_footprint : "sky130_fd_sc_hd__dfrtp";

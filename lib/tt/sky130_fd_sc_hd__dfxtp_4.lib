@@ -230,6 +230,16 @@ library ("jetskew__tt__dfxtp_4") {
       "1, 2, 3, 4" \
     );
   }
+  lu_table_template ("lvf_constraint_4x4") {
+    variable_1 : "related_pin_transition";
+    variable_2 : "constrained_pin_transition";
+    index_1 ( \
+      "1, 2, 3, 4" \
+    );
+    index_2 ( \
+      "1, 2, 3, 4" \
+    );
+  }
   cell ("sky130_fd_sc_hd__dfxtp_4") {
     area : 23.772800;
     cell_footprint : "sky130_fd_sc_hd__dfxtp";
@@ -276,6 +286,356 @@ library ("jetskew__tt__dfxtp_4") {
       max_transition : 1.500000;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
+      timing () {
+        related_pin : "CLK";
+        timing_type : "setup_rising";
+        violation_delay_degrade_pct : 10.000000;
+        rise_constraint ("vio_3_3_1") {
+          index_1 ( \
+            "0.0100000, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "0.072716, 0.183584, 0.254481", \
+            "0.000000, 0.098900, 0.156284", \
+            "-0.005880, 0.087891, 0.138509" \
+          );
+        }
+        fall_constraint ("vio_3_3_1") {
+          index_1 ( \
+            "0.0100000, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "0.109738, 0.331000, 0.657060", \
+            "0.008727, 0.223945, 0.544564", \
+            "-0.053125, 0.159345, 0.474610" \
+          );
+        }
+        ocv_sigma_rise_constraint ("lvf_constraint_4x4") {
+          sigma_type : "early";
+          index_1 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "0.006230, 0.009492, 0.028534, 0.077474", \
+            "0.009774, 0.011977, 0.029505, 0.077842", \
+            "0.032958, 0.034129, 0.043244, 0.083600", \
+            "0.091883, 0.092903, 0.098205, 0.120919" \
+          );
+        }
+        ocv_sigma_rise_constraint ("lvf_constraint_4x4") {
+          sigma_type : "late";
+          index_1 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "0.005135, 0.008636, 0.028021, 0.078788", \
+            "0.007064, 0.009856, 0.028535, 0.078935", \
+            "0.020387, 0.021444, 0.034201, 0.081226", \
+            "0.055160, 0.055520, 0.061174, 0.096130" \
+          );
+        }
+        ocv_std_dev_rise_constraint ("lvf_constraint_4x4") {
+          index_1 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "0.005680, 0.009064, 0.028277, 0.078132", \
+            "0.008409, 0.010911, 0.029019, 0.078389", \
+            "0.026593, 0.027705, 0.038694, 0.082412", \
+            "0.073260, 0.073939, 0.079435, 0.108441" \
+          );
+        }
+        ocv_mean_shift_rise_constraint ("lvf_constraint_4x4") {
+          index_1 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "-0.000267, -0.000325, 0.000509, 0.003665", \
+            "-0.000853, -0.000519, 0.000249, 0.003242", \
+            "-0.003005, -0.002563, -0.001627, 0.000952", \
+            "-0.007601, -0.007433, -0.006530, -0.003453" \
+          );
+        }
+        ocv_skewness_rise_constraint ("lvf_constraint_4x4") {
+          index_1 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "-0.181819, -0.079410, -0.033914, -0.016267", \
+            "-0.287257, -0.183235, -0.044039, -0.015331", \
+            "-0.450187, -0.448776, -0.231804, -0.041074", \
+            "-0.490130, -0.497604, -0.466244, -0.233727" \
+          );
+        }
+        ocv_sigma_fall_constraint ("lvf_constraint_4x4") {
+          sigma_type : "early";
+          index_1 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "0.009415, 0.009829, 0.013129, 0.028240", \
+            "0.011930, 0.012350, 0.015115, 0.028783", \
+            "0.033498, 0.033456, 0.034646, 0.041194", \
+            "0.091934, 0.092055, 0.092465, 0.094622" \
+          );
+        }
+        ocv_sigma_fall_constraint ("lvf_constraint_4x4") {
+          sigma_type : "late";
+          index_1 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "0.008816, 0.009063, 0.011561, 0.026144", \
+            "0.009401, 0.009783, 0.012540, 0.026958", \
+            "0.022129, 0.022241, 0.024560, 0.036200", \
+            "0.056653, 0.056734, 0.058199, 0.066390" \
+          );
+        }
+        ocv_std_dev_fall_constraint ("lvf_constraint_4x4") {
+          index_1 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "0.009115, 0.009446, 0.012343, 0.027191", \
+            "0.010658, 0.011059, 0.013823, 0.027870", \
+            "0.027750, 0.027787, 0.029560, 0.038692", \
+            "0.074055, 0.074155, 0.075116, 0.080383" \
+          );
+        }
+        ocv_mean_shift_fall_constraint ("lvf_constraint_4x4") {
+          index_1 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "-0.000288, -0.000353, -0.000607, -0.000956", \
+            "-0.000612, -0.000618, -0.000992, -0.001130", \
+            "-0.002364, -0.002480, -0.002528, -0.002635", \
+            "-0.007142, -0.007091, -0.007294, -0.007401" \
+          );
+        }
+        ocv_skewness_fall_constraint ("lvf_constraint_4x4") {
+          index_1 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "-0.050140, -0.063290, -0.106055, -0.060390", \
+            "-0.224308, -0.219661, -0.155824, -0.043257", \
+            "-0.399197, -0.389108, -0.320840, -0.094178", \
+            "-0.467097, -0.467619, -0.443325, -0.327253" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : "hold_rising";
+        violation_delay_degrade_pct : 10.000000;
+        rise_constraint ("vio_3_3_1") {
+          index_1 ( \
+            "0.0100000, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "-0.030859, -0.128543, -0.169979", \
+            "0.022954, -0.067683, -0.107488", \
+            "0.023438, -0.065234, -0.105305" \
+          );
+        }
+        fall_constraint ("vio_3_3_1") {
+          index_1 ( \
+            "0.0100000, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "-0.035487, -0.236923, -0.492081", \
+            "0.060198, -0.144534, -0.422620", \
+            "0.114053, -0.088324, -0.368649" \
+          );
+        }
+        ocv_sigma_rise_constraint ("lvf_constraint_4x4") {
+          sigma_type : "early";
+          index_1 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "0.003592, 0.007727, 0.027774, 0.077890", \
+            "0.006037, 0.009191, 0.028312, 0.078087", \
+            "0.019294, 0.020420, 0.033414, 0.080485", \
+            "0.051651, 0.051838, 0.057415, 0.092774" \
+          );
+        }
+        ocv_sigma_rise_constraint ("lvf_constraint_4x4") {
+          sigma_type : "late";
+          index_1 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "0.003352, 0.007706, 0.027513, 0.075615", \
+            "0.008820, 0.011224, 0.028541, 0.076126", \
+            "0.031717, 0.032895, 0.041789, 0.081415", \
+            "0.088273, 0.089154, 0.093803, 0.115249" \
+          );
+        }
+        ocv_std_dev_rise_constraint ("lvf_constraint_4x4") {
+          index_1 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "0.003472, 0.007717, 0.027643, 0.076753", \
+            "0.007414, 0.010203, 0.028427, 0.077107", \
+            "0.025420, 0.026572, 0.037576, 0.080950", \
+            "0.069684, 0.070206, 0.075345, 0.103940" \
+          );
+        }
+        ocv_mean_shift_rise_constraint ("lvf_constraint_4x4") {
+          index_1 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "0.000028, -0.000064, -0.001037, -0.003957", \
+            "0.000524, 0.000502, -0.000634, -0.003450", \
+            "0.002630, 0.002279, 0.001544, -0.001699", \
+            "0.007389, 0.007366, 0.006204, 0.003010" \
+          );
+        }
+        ocv_skewness_rise_constraint ("lvf_constraint_4x4") {
+          index_1 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "-0.083635, 0.003108, 0.017522, 0.005313", \
+            "0.371151, 0.187513, 0.025814, 0.004942", \
+            "0.475878, 0.467331, 0.220268, 0.028667", \
+            "0.516418, 0.524196, 0.485469, 0.221917" \
+          );
+        }
+        ocv_sigma_fall_constraint ("lvf_constraint_4x4") {
+          sigma_type : "early";
+          index_1 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "0.004121, 0.004594, 0.009497, 0.024741", \
+            "0.006325, 0.006597, 0.011066, 0.025850", \
+            "0.019326, 0.019351, 0.021518, 0.033500", \
+            "0.051339, 0.051336, 0.051667, 0.057648" \
+          );
+        }
+        ocv_sigma_fall_constraint ("lvf_constraint_4x4") {
+          sigma_type : "late";
+          index_1 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "0.005299, 0.005761, 0.010210, 0.026270", \
+            "0.009020, 0.009315, 0.012349, 0.026608", \
+            "0.030842, 0.030905, 0.031100, 0.036252", \
+            "0.086802, 0.086891, 0.086261, 0.084602" \
+          );
+        }
+        ocv_std_dev_fall_constraint ("lvf_constraint_4x4") {
+          index_1 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "0.004707, 0.005175, 0.009853, 0.025503", \
+            "0.007659, 0.007945, 0.011707, 0.026229", \
+            "0.025010, 0.025053, 0.026266, 0.034876", \
+            "0.068806, 0.068850, 0.068718, 0.070996" \
+          );
+        }
+        ocv_mean_shift_fall_constraint ("lvf_constraint_4x4") {
+          index_1 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "0.000446, 0.000417, 0.000398, -0.000899", \
+            "0.000422, 0.000802, 0.000910, 0.000062", \
+            "0.002353, 0.002439, 0.002692, 0.002258", \
+            "0.007036, 0.007216, 0.007355, 0.006925" \
+          );
+        }
+        ocv_skewness_fall_constraint ("lvf_constraint_4x4") {
+          index_1 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "0.210974, 0.193635, 0.051152, 0.093910", \
+            "0.356171, 0.310251, 0.065016, 0.030755", \
+            "0.450612, 0.448891, 0.334794, 0.040226", \
+            "0.507596, 0.506801, 0.490092, 0.355477" \
+          );
+        }
+      }
     }
     pin ("Q") {
       direction : "output";

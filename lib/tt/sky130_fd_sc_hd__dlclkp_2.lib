@@ -230,6 +230,16 @@ library ("jetskew__tt__dlclkp_2") {
       "1, 2, 3, 4" \
     );
   }
+  lu_table_template ("lvf_constraint_4x4") {
+    variable_1 : "related_pin_transition";
+    variable_2 : "constrained_pin_transition";
+    index_1 ( \
+      "1, 2, 3, 4" \
+    );
+    index_2 ( \
+      "1, 2, 3, 4" \
+    );
+  }
   cell ("sky130_fd_sc_hd__dlclkp_2") {
     area : 18.768000;
     cell_footprint : "sky130_fd_sc_hd__dlclkp";
@@ -278,6 +288,68 @@ library ("jetskew__tt__dlclkp_2") {
       max_transition : 1.500000;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
+      timing () {
+        related_pin : "CLK";
+        timing_type : "setup_rising";
+        violation_delay_degrade_pct : 10.000000;
+        rise_constraint ("vio_3_3_1") {
+          index_1 ( \
+            "0.0100000, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "0.141906, 0.248681, 0.327076", \
+            "0.088684, 0.191719, 0.263903", \
+            "0.175781, 0.274401, 0.343078" \
+          );
+        }
+        fall_constraint ("vio_3_3_1") {
+          index_1 ( \
+            "0.0100000, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "0.155064, 0.316273, 0.553540", \
+            "0.063281, 0.224931, 0.464648", \
+            "0.007373, 0.173095, 0.414760" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : "hold_rising";
+        violation_delay_degrade_pct : 10.000000;
+        rise_constraint ("vio_3_3_1") {
+          index_1 ( \
+            "0.0100000, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "-0.057031, -0.161634, -0.230078", \
+            "-0.025000, -0.114844, -0.172138", \
+            "-0.055078, -0.139063, -0.188806" \
+          );
+        }
+        fall_constraint ("vio_3_3_1") {
+          index_1 ( \
+            "0.0100000, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "-0.134925, -0.294534, -0.523438", \
+            "-0.041797, -0.204297, -0.443995", \
+            "0.007911, -0.157624, -0.397528" \
+          );
+        }
+      }
     }
     pin ("GCLK") {
       direction : "output";

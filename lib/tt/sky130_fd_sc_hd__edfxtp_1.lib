@@ -230,6 +230,16 @@ library ("jetskew__tt__edfxtp_1") {
       "1, 2, 3, 4" \
     );
   }
+  lu_table_template ("lvf_constraint_4x4") {
+    variable_1 : "related_pin_transition";
+    variable_2 : "constrained_pin_transition";
+    index_1 ( \
+      "1, 2, 3, 4" \
+    );
+    index_2 ( \
+      "1, 2, 3, 4" \
+    );
+  }
   cell ("sky130_fd_sc_hd__edfxtp_1") {
     area : 30.028800;
     cell_footprint : "sky130_fd_sc_hd__edfxtp";
@@ -286,6 +296,68 @@ library ("jetskew__tt__edfxtp_1") {
       max_transition : 1.500000;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
+      timing () {
+        related_pin : "CLK";
+        timing_type : "setup_rising";
+        violation_delay_degrade_pct : 10.000000;
+        rise_constraint ("vio_3_3_1") {
+          index_1 ( \
+            "0.0100000, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "0.347731, 0.427045, 0.447086", \
+            "0.230114, 0.308931, 0.328951", \
+            "0.157011, 0.236110, 0.293360" \
+          );
+        }
+        fall_constraint ("vio_3_3_1") {
+          index_1 ( \
+            "0.0100000, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "0.227829, 0.409588, 0.714063", \
+            "0.121875, 0.303497, 0.611046", \
+            "0.118359, 0.296875, 0.539453" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : "hold_rising";
+        violation_delay_degrade_pct : 10.000000;
+        rise_constraint ("vio_3_3_1") {
+          index_1 ( \
+            "0.0100000, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "-0.115234, -0.235938, -0.353125", \
+            "-0.062500, -0.181337, -0.266015", \
+            "-0.060937, -0.174213, -0.193762" \
+          );
+        }
+        fall_constraint ("vio_3_3_1") {
+          index_1 ( \
+            "0.0100000, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "-0.155719, -0.353841, -0.564040", \
+            "-0.113511, -0.294967, -0.508451", \
+            "-0.041975, -0.225000, -0.502828" \
+          );
+        }
+      }
     }
     pin ("Q") {
       direction : "output";

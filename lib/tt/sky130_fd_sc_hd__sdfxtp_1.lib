@@ -230,6 +230,16 @@ library ("jetskew__tt__sdfxtp_1") {
       "1, 2, 3, 4" \
     );
   }
+  lu_table_template ("lvf_constraint_4x4") {
+    variable_1 : "related_pin_transition";
+    variable_2 : "constrained_pin_transition";
+    index_1 ( \
+      "1, 2, 3, 4" \
+    );
+    index_2 ( \
+      "1, 2, 3, 4" \
+    );
+  }
   cell ("sky130_fd_sc_hd__sdfxtp_1") {
     area : 26.275200;
     cell_footprint : "sky130_fd_sc_hd__sdfxtp";
@@ -276,6 +286,68 @@ library ("jetskew__tt__sdfxtp_1") {
       max_transition : 1.500000;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
+      timing () {
+        related_pin : "CLK";
+        timing_type : "setup_rising";
+        violation_delay_degrade_pct : 10.000000;
+        rise_constraint ("vio_3_3_1") {
+          index_1 ( \
+            "0.0100000, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "0.135329, 0.271086, 0.388526", \
+            "0.055327, 0.182494, 0.286210", \
+            "0.052865, 0.176226, 0.271711" \
+          );
+        }
+        fall_constraint ("vio_3_3_1") {
+          index_1 ( \
+            "0.0100000, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "0.207294, 0.406983, 0.732459", \
+            "0.099609, 0.299019, 0.622851", \
+            "0.031727, 0.231604, 0.551822" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : "hold_rising";
+        violation_delay_degrade_pct : 10.000000;
+        rise_constraint ("vio_3_3_1") {
+          index_1 ( \
+            "0.0100000, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "-0.065903, -0.201562, -0.286154", \
+            "-0.026076, -0.146484, -0.235340", \
+            "-0.029297, -0.148839, -0.234375" \
+          );
+        }
+        fall_constraint ("vio_3_3_1") {
+          index_1 ( \
+            "0.0100000, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "-0.091325, -0.277928, -0.506726", \
+            "-0.007043, -0.201172, -0.483679", \
+            "0.051255, -0.146484, -0.437859" \
+          );
+        }
+      }
     }
     pin ("Q") {
       direction : "output";
@@ -655,6 +727,68 @@ library ("jetskew__tt__sdfxtp_1") {
       max_transition : 1.500000;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
+      timing () {
+        related_pin : "CLK";
+        timing_type : "setup_rising";
+        violation_delay_degrade_pct : 10.000000;
+        rise_constraint ("vio_3_3_1") {
+          index_1 ( \
+            "0.0100000, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "0.163197, 0.287891, 0.416915", \
+            "0.082615, 0.204016, 0.322882", \
+            "0.079520, 0.200781, 0.316317" \
+          );
+        }
+        fall_constraint ("vio_3_3_1") {
+          index_1 ( \
+            "0.0100000, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "0.273820, 0.454313, 0.762948", \
+            "0.166314, 0.347265, 0.655696", \
+            "0.102215, 0.282193, 0.588941" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : "hold_rising";
+        violation_delay_degrade_pct : 10.000000;
+        rise_constraint ("vio_3_3_1") {
+          index_1 ( \
+            "0.0100000, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "-0.079022, -0.209563, -0.311491", \
+            "-0.048517, -0.162890, -0.270169", \
+            "-0.053540, -0.170025, -0.275391" \
+          );
+        }
+        fall_constraint ("vio_3_3_1") {
+          index_1 ( \
+            "0.0100000, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "-0.124956, -0.295780, -0.528223", \
+            "-0.055936, -0.231364, -0.502621", \
+            "-0.008890, -0.186956, -0.468442" \
+          );
+        }
+      }
     }
     pin ("SCE") {
       direction : "input";
@@ -665,6 +799,68 @@ library ("jetskew__tt__sdfxtp_1") {
       max_transition : 1.500000;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
+      timing () {
+        related_pin : "CLK";
+        timing_type : "setup_rising";
+        violation_delay_degrade_pct : 10.000000;
+        rise_constraint ("vio_3_3_1") {
+          index_1 ( \
+            "0.0100000, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "0.275391, 0.357985, 0.420961", \
+            "0.168046, 0.250781, 0.320225", \
+            "0.102109, 0.199610, 0.308313" \
+          );
+        }
+        fall_constraint ("vio_3_3_1") {
+          index_1 ( \
+            "0.0100000, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "0.218191, 0.397468, 0.680933", \
+            "0.131894, 0.316592, 0.573096", \
+            "0.128460, 0.312688, 0.533632" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : "hold_rising";
+        violation_delay_degrade_pct : 10.000000;
+        rise_constraint ("vio_3_3_1") {
+          index_1 ( \
+            "0.0100000, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "-0.074609, -0.215936, -0.260518", \
+            "-0.037891, -0.155781, -0.182783", \
+            "-0.018617, -0.103125, -0.130674" \
+          );
+        }
+        fall_constraint ("vio_3_3_1") {
+          index_1 ( \
+            "0.0100000, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "-0.098047, -0.264609, -0.482835", \
+            "-0.012891, -0.183950, -0.439897", \
+            "0.046097, -0.129174, -0.390595" \
+          );
+        }
+      }
     }
   }
 }

@@ -238,10 +238,14 @@ def constraint_report(cell, corner, pins, samples, run_name):
                   f"Nominal: {len(nominal)} searches in data/{corner}/nominal/{cell}.{bench.pin}.csv, {failed} failed, "
                   f"{counts.mean():.1f} transients per search on average and {int(counts.max())} at most.", ""]
         if bench.polarities[0].name:
-            lines.append("Side pins of each polarity: " + "; ".join(
-                f"{p.name}: " + ", ".join(f"{k} {'high' if v else 'low'}" for k, v in p.side.items())
-                for p in bench.polarities) + ".")
-            lines.append("")
+            stored = {"old": "the output holds what the old level stores", "inverse": "the output holds the inverse"}
+            described = []
+            for polarity in bench.polarities:
+                parts = [f"{k} {'high' if v else 'low'}" for k, v in polarity.side.items()]
+                if polarity.stored:
+                    parts.append(stored[polarity.stored])
+                described.append(f"{polarity.name}: {', '.join(parts)}")
+            lines += ["Polarities: " + "; ".join(described) + ".", ""]
         header = " | ".join(f"{v:g}" for v in grid["index_2"])
         for arc in pin["arcs"]:
             for edge in ("rise", "fall"):

@@ -74,7 +74,19 @@ The search works on a figure that is zero or less when the test passes: the outp
 
 ### Setup and hold budget
 
-@@BUDGET@@
+The reference set of D on dfxtp_4 (seeds 1 to 200, `python3 -m jetskew.cli constraints --cells sky130_fd_sc_hd__dfxtp_4 --workers 8`, 2026-12-23) measured the search and its cost. Each sample measures 20 points: the 9 of the grid, 7 that the added LVF value makes and the 4 unseen points, 80 searches in all.
+
+| figure | value |
+|---|---|
+| failed searches | 0 of 16,000 |
+| transients per search | 12.10 on average, 14 at the 99th percentile, 15 at most (16 allowed) |
+| core-seconds per sample | 252.3 on average, 3.15 per search with its reference transient |
+| the set | 50,460 core-seconds (14.0 core-hours), 1 h 50 min on 8 workers |
+| nominal searches, six pins in every polarity | 940 in 36 decks, 12.64 transients on average and 16 at most, 3,750 core-seconds |
+
+A pin whose LVF tables hold the shipped grid alone measures 13 points, about 164 core-seconds per sample and 9.1 core-hours for its 200 samples. A pin that needs the added value as D on dfxtp_4 did takes 14.0 core-hours. On eight cores that is 1.1 to 1.8 hours per pin, so the other five pins take 46 to 70 core-hours, one or two pins per working session. Each sample's deck also shares its mismatch draw with the clock to output reference sample of the same seed: the z values of all 200 dfxtp_4 D samples equal those of the dfxtp_4 CLK to Q set.
+
+The first LVF grid was the shipped 3 by 3. On it the first 32 samples missed the bound between points at u3 (0.07 ns on both pins) in all four tables, by up to 1.6 ps of setup rise early sigma, so both LVF axes take the shipped transition index 0.1224745 ns as well (`lvf_added` in `config/constraints.toml`). On the 4 by 4 grid every figure passes at all four unseen points. The closest is hold rise late sigma at u2 (0.87 ns on both pins), +3.31 ps against a bound of 3.48 ps, and the largest std dev of the tables is 108.4 ps (setup rise at 1.5 ns on both pins), with mean shifts from -7.6 to +7.4 ps and skewness from -0.50 to +0.52 (`reports/tt/sky130_fd_sc_hd__dfxtp_4.constraints.md`).
 
 ### Path and constraint sigma
 
@@ -224,6 +236,8 @@ Kit median error from `signoff run` (jetskew, PASS): 4.2683 % (at most 10), the 
 | one deck per point against one deck per sample | 3.95 times the core-seconds (332.5 s against 84.2 s), values equal | `make bench`, dfxtp_4, 5 samples of 13 points, 2026-12-22, 8 workers |
 | the fit's sets against the reference set, one run | 1.42 times the core-seconds: training 60 decks of 16 points, 1025 s, plus 76 one-sigma decks of 53 points, 3000 s, against 200 reference decks of 13 points, 2831 s (from 14.2, 17.1 and 39.5 s per deck). The fit covers 53 points per arc and the reference set 13; a reference set on the same 53 points would take about 11,600 s at the same cost per point | `make fitbench`, dfxtp_4, 4 decks of each kind in one pool, 6 workers, 2026-12-23 |
 | one-sigma decks and training sets of all six cells | 18,566 and 6,744 core-seconds (sdfxtp_1 6,317 and 1,808 in both select states) | `python3 -m jetskew.cli training` with 7 workers, the per-deck core-seconds of the run's cache entries, 2026-12-23 |
+| dfxtp_4 D setup and hold reference set, 200 samples of 20 points, 80 searches each | 1 h 50 min on 8 workers, 50,460 core-seconds, 0 failed | `python3 -m jetskew.cli constraints --cells sky130_fd_sc_hd__dfxtp_4 --workers 8`, 2026-12-23 |
+| nominal setup and hold, six pins, every polarity | 940 searches in 36 decks, 3,750 core-seconds, 0 failed | `python3 -m jetskew.cli constraints --sets nominal --workers 8`, 2026-12-23 |
 | dlxtp_1 reference set, 200 samples of 20 points | 10 min 47 s on 6 workers, 3640 core-seconds | `make library CELLS=sky130_fd_sc_hd__dlxtp_1 WORKERS=6`, 2026-12-22 |
 | sdfxtp_1 reference set, 200 samples of 20 points in both select states | 22 min 1 s on 6 workers, 7385 core-seconds | `make library CELLS=sky130_fd_sc_hd__sdfxtp_1 WORKERS=6`, 2026-12-22 |
 

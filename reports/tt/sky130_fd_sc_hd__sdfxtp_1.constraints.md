@@ -1,12 +1,12 @@
 # sky130_fd_sc_hd__sdfxtp_1 at tt: setup and hold
 
-Made by `make views` from the committed nominal searches and reference samples named below. A setup or hold time is the least offset of the constrained pin's 50% crossing from the related clock's at which the cell still does what the value it acts on asks, by the criterion of the README (Setup and hold), found to 0.5 ps. Times are in ps, rows are the related pin's transition and columns the constrained pin's, in ns. Where a pin has two polarities of its side pins, each table takes the larger value.
+Made by `make library` from the committed nominal searches and reference samples named below. A setup or hold time is the least offset of the constrained pin's 50% crossing from the related clock's at which the cell still does what the value it acts on asks, by the criterion of the README (Setup and hold), found to 0.5 ps. Times are in ps, rows are the related pin's transition and columns the constrained pin's, in ns. Where a pin has two polarities of its side pins, each table takes the larger value.
 
 ## D, related CLK
 
 Nominal: 208 searches in data/tt/nominal/sky130_fd_sc_hd__sdfxtp_1.D.csv, 0 failed, 12.6 transients per search on average and 15 at most.
 
-Side pins of each polarity: scd0_qold: SCE low, SCD low; scd0_qinv: SCE low, SCD low; scd1_qold: SCE low, SCD high; scd1_qinv: SCE low, SCD high.
+Polarities: scd0_qold: SCE low, SCD low, the output holds what the old level stores; scd0_qinv: SCE low, SCD low, the output holds the inverse; scd1_qold: SCE low, SCD high, the output holds what the old level stores; scd1_qinv: SCE low, SCD high, the output holds the inverse.
 
 setup (setup_rising), D rise:
 
@@ -104,7 +104,7 @@ No reference set yet, so no moments and no LVF tables are written for this pin.
 
 Nominal: 208 searches in data/tt/nominal/sky130_fd_sc_hd__sdfxtp_1.SCD.csv, 0 failed, 12.8 transients per search on average and 15 at most.
 
-Side pins of each polarity: d0_qold: SCE high, D low; d0_qinv: SCE high, D low; d1_qold: SCE high, D high; d1_qinv: SCE high, D high.
+Polarities: d0_qold: SCE high, D low, the output holds what the old level stores; d0_qinv: SCE high, D low, the output holds the inverse; d1_qold: SCE high, D high, the output holds what the old level stores; d1_qinv: SCE high, D high, the output holds the inverse.
 
 setup (setup_rising), SCD rise:
 
@@ -202,7 +202,7 @@ No reference set yet, so no moments and no LVF tables are written for this pin.
 
 Nominal: 208 searches in data/tt/nominal/sky130_fd_sc_hd__sdfxtp_1.SCE.csv, 0 failed, 12.8 transients per search on average and 16 at most.
 
-Side pins of each polarity: d0scd1_qold: D low, SCD high; d0scd1_qinv: D low, SCD high; d1scd0_qold: D high, SCD low; d1scd0_qinv: D high, SCD low.
+Polarities: d0scd1_qold: D low, SCD high, the output holds what the old level stores; d0scd1_qinv: D low, SCD high, the output holds the inverse; d1scd0_qold: D high, SCD low, the output holds what the old level stores; d1scd0_qinv: D high, SCD low, the output holds the inverse.
 
 setup (setup_rising), SCE rise:
 

@@ -137,7 +137,7 @@ Removing one group moved these results. The formulas are those that give the gro
 
 ## sky130_fd_sc_hd__dfxtp_4 D setup to CLK (setup_rising)
 
-Point: CLK transition 0.255 ns, D transition 1 ns. Side pins held: none.
+Point: CLK transition 0.0662372 ns, D transition 1 ns. Side pins held: none.
 
 Where each group was used, with the formulas that give its own setup time both as timed and with the group doubled. A group marked used moved a result that no formula gives. Absent means that the copy does not hold the group, and the sigma-only copy perturbs only its `ocv_sigma_*` groups.
 
@@ -145,41 +145,71 @@ Where each group was used, with the formulas that give its own setup time both a
 |---|---|---|---|---|---|---|---|
 | rise_constraint |  | nominal | nominal | nominal | not perturbed | not perturbed | not perturbed |
 | fall_constraint |  | nominal | nominal | nominal | not perturbed | not perturbed | not perturbed |
+| ocv_sigma_rise_constraint | early | no | no | no | no | no | no |
+| ocv_sigma_rise_constraint | late | no | no | no | no | no | no |
+| ocv_std_dev_rise_constraint |  | no | no | no | absent | absent | absent |
+| ocv_mean_shift_rise_constraint |  | no | no | no | absent | absent | absent |
+| ocv_skewness_rise_constraint |  | no | no | no | absent | absent | absent |
+| ocv_sigma_fall_constraint | early | no | no | no | no | no | no |
+| ocv_sigma_fall_constraint | late | no | no | no | no | no | no |
+| ocv_std_dev_fall_constraint |  | no | no | no | absent | absent | absent |
+| ocv_mean_shift_fall_constraint |  | no | no | no | absent | absent | absent |
+| ocv_skewness_fall_constraint |  | no | no | no | absent | absent | absent |
 
 Setup times, required times and slacks that OpenSTA reported on each copy, in ps, with the figures that it printed in brackets after the required time, and the formulas that give the setup time within 1 fs:
 
 | copy | mode | edge | setup time | required | slack | in brackets after the required time | formulas that give it |
 |---|---|---|---|---|---|---|---|
-| as written | scalar | rise | 173.312 | 1826.688 | 1826.688 | none | nominal |
-| as written | scalar | fall | 439.142 | 1560.858 | 1560.858 | none | nominal |
-| as written | normal | rise | 173.312 | 1826.688 | 1826.688 | [0.000000000] | nominal |
-| as written | normal | fall | 439.142 | 1560.858 | 1560.858 | [0.000000000] | nominal |
-| as written | skew_normal | rise | 173.312 | 1826.688 | 1826.688 | [0.000000000, 0.000000000, 0.000000000] | nominal |
-| as written | skew_normal | fall | 439.142 | 1560.858 | 1560.858 | [0.000000000, 0.000000000, 0.000000000] | nominal |
-| sigma-only | scalar | rise | 173.312 | 1826.688 | 1826.688 | none | nominal |
-| sigma-only | scalar | fall | 439.142 | 1560.858 | 1560.858 | none | nominal |
-| sigma-only | normal | rise | 173.312 | 1826.688 | 1826.688 | [0.000000000] | nominal |
-| sigma-only | normal | fall | 439.142 | 1560.858 | 1560.858 | [0.000000000] | nominal |
-| sigma-only | skew_normal | rise | 173.312 | 1826.688 | 1826.688 | [0.000000000, 0.000000000, 0.000000000] | nominal |
-| sigma-only | skew_normal | fall | 439.142 | 1560.858 | 1560.858 | [0.000000000, 0.000000000, 0.000000000] | nominal |
+| as written | scalar | rise | 208.538 | 1791.462 | 1791.462 | none | nominal |
+| as written | scalar | fall | 481.431 | 1518.569 | 1518.569 | none | nominal |
+| as written | normal | rise | 208.538 | 1791.462 | 1791.462 | [0.000000000] | nominal |
+| as written | normal | fall | 481.431 | 1518.569 | 1518.569 | [0.000000000] | nominal |
+| as written | skew_normal | rise | 208.538 | 1791.462 | 1791.462 | [0.000000000, 0.000000000, 0.000000000] | nominal |
+| as written | skew_normal | fall | 481.431 | 1518.569 | 1518.569 | [0.000000000, 0.000000000, 0.000000000] | nominal |
+| sigma-only | scalar | rise | 208.538 | 1791.462 | 1791.462 | none | nominal |
+| sigma-only | scalar | fall | 481.431 | 1518.569 | 1518.569 | none | nominal |
+| sigma-only | normal | rise | 208.538 | 1791.462 | 1791.462 | [0.000000000] | nominal |
+| sigma-only | normal | fall | 481.431 | 1518.569 | 1518.569 | [0.000000000] | nominal |
+| sigma-only | skew_normal | rise | 208.538 | 1791.462 | 1791.462 | [0.000000000, 0.000000000, 0.000000000] | nominal |
+| sigma-only | skew_normal | fall | 481.431 | 1518.569 | 1518.569 | [0.000000000, 0.000000000, 0.000000000] | nominal |
+| as written, OpenSTA's spelling | scalar | rise | 208.538 | 1791.462 | 1791.462 | none | nominal |
+| as written, OpenSTA's spelling | scalar | fall | 481.431 | 1518.569 | 1518.569 | none | nominal |
+| as written, OpenSTA's spelling | normal | rise | 368.901 | 1631.099 | 1631.099 | [0.053454254] | nominal_std_dev |
+| as written, OpenSTA's spelling | normal | fall | 542.351 | 1457.649 | 1457.649 | [0.020306749] | nominal_std_dev |
+| as written, OpenSTA's spelling | skew_normal | rise | 368.865 | 1631.135 | 1631.135 | [-0.001916250, 0.053454254, -0.027387749] | skew_symmetric skew_cornish_fisher |
+| as written, OpenSTA's spelling | skew_normal | fall | 538.956 | 1461.044 | 1461.044 | [0.000921250, 0.020306749, -0.091381498] | skew_symmetric skew_cornish_fisher |
+| sigma-only, OpenSTA's spelling | scalar | rise | 208.538 | 1791.462 | 1791.462 | none | nominal |
+| sigma-only, OpenSTA's spelling | scalar | fall | 481.431 | 1518.569 | 1518.569 | none | nominal |
+| sigma-only, OpenSTA's spelling | normal | rise | 369.247 | 1630.753 | 1630.753 | [0.053569749] | nominal_sigma |
+| sigma-only, OpenSTA's spelling | normal | fall | 539.333 | 1460.667 | 1460.667 | [0.019300750] | nominal_sigma |
+| sigma-only, OpenSTA's spelling | skew_normal | rise | 208.538 | 1791.462 | 1791.462 | [0.000000000, 0.000000000, 0.000000000] | nominal |
+| sigma-only, OpenSTA's spelling | skew_normal | fall | 481.431 | 1518.569 | 1518.569 | [0.000000000, 0.000000000, 0.000000000] | nominal |
 
 | copy | mode | formulas that give every setup time above that has LVF groups |
 |---|---|---|
-| as written | scalar | no LVF group |
-| as written | normal | no LVF group |
-| as written | skew_normal | no LVF group |
-| sigma-only | scalar | no LVF group |
-| sigma-only | normal | no LVF group |
-| sigma-only | skew_normal | no LVF group |
+| as written | scalar | nominal |
+| as written | normal | nominal |
+| as written | skew_normal | nominal |
+| sigma-only | scalar | nominal |
+| sigma-only | normal | nominal |
+| sigma-only | skew_normal | nominal |
+| as written, OpenSTA's spelling | scalar | nominal |
+| as written, OpenSTA's spelling | normal | nominal_std_dev |
+| as written, OpenSTA's spelling | skew_normal | skew_symmetric skew_cornish_fisher |
+| sigma-only, OpenSTA's spelling | scalar | nominal |
+| sigma-only, OpenSTA's spelling | normal | nominal_sigma |
+| sigma-only, OpenSTA's spelling | skew_normal | nominal |
 
 | copy | OpenSTA warnings in its runs |
 |---|---|
 | as written | none |
 | sigma-only | none |
+| as written, OpenSTA's spelling | none |
+| sigma-only, OpenSTA's spelling | none |
 
 ## sky130_fd_sc_hd__dfxtp_4 D hold to CLK (hold_rising)
 
-Point: CLK transition 0.255 ns, D transition 1 ns. Side pins held: none.
+Point: CLK transition 0.0662372 ns, D transition 1 ns. Side pins held: none.
 
 Where each group was used, with the formulas that give its own hold time both as timed and with the group doubled. A group marked used moved a result that no formula gives. Absent means that the copy does not hold the group, and the sigma-only copy perturbs only its `ocv_sigma_*` groups.
 
@@ -187,37 +217,67 @@ Where each group was used, with the formulas that give its own hold time both as
 |---|---|---|---|---|---|---|---|
 | rise_constraint |  | nominal | nominal | nominal | not perturbed | not perturbed | not perturbed |
 | fall_constraint |  | nominal | nominal | nominal | not perturbed | not perturbed | not perturbed |
+| ocv_sigma_rise_constraint | early | no | no | no | no | no | no |
+| ocv_sigma_rise_constraint | late | no | no | no | no | no | no |
+| ocv_std_dev_rise_constraint |  | no | no | no | absent | absent | absent |
+| ocv_mean_shift_rise_constraint |  | no | no | no | absent | absent | absent |
+| ocv_skewness_rise_constraint |  | no | no | no | absent | absent | absent |
+| ocv_sigma_fall_constraint | early | no | no | no | no | no | no |
+| ocv_sigma_fall_constraint | late | no | no | no | no | no | no |
+| ocv_std_dev_fall_constraint |  | no | no | no | absent | absent | absent |
+| ocv_mean_shift_fall_constraint |  | no | no | no | absent | absent | absent |
+| ocv_skewness_fall_constraint |  | no | no | no | absent | absent | absent |
 
 Hold times, required times and slacks that OpenSTA reported on each copy, in ps, with the figures that it printed in brackets after the required time, and the formulas that give the hold time within 1 fs:
 
 | copy | mode | edge | hold time | required | slack | in brackets after the required time | formulas that give it |
 |---|---|---|---|---|---|---|---|
-| as written | scalar | rise | -118.423 | -118.423 | 118.423 | none | nominal |
-| as written | scalar | fall | -324.039 | -324.039 | 324.039 | none | nominal |
-| as written | normal | rise | -118.423 | -118.423 | 118.423 | [0.000000000] | nominal |
-| as written | normal | fall | -324.039 | -324.039 | 324.039 | [0.000000000] | nominal |
-| as written | skew_normal | rise | -118.423 | -118.423 | 118.423 | [0.000000000, 0.000000000, 0.000000000] | nominal |
-| as written | skew_normal | fall | -324.039 | -324.039 | 324.039 | [0.000000000, 0.000000000, 0.000000000] | nominal |
-| sigma-only | scalar | rise | -118.423 | -118.423 | 118.423 | none | nominal |
-| sigma-only | scalar | fall | -324.039 | -324.039 | 324.039 | none | nominal |
-| sigma-only | normal | rise | -118.423 | -118.423 | 118.423 | [0.000000000] | nominal |
-| sigma-only | normal | fall | -324.039 | -324.039 | 324.039 | [0.000000000] | nominal |
-| sigma-only | skew_normal | rise | -118.423 | -118.423 | 118.423 | [0.000000000, 0.000000000, 0.000000000] | nominal |
-| sigma-only | skew_normal | fall | -324.039 | -324.039 | 324.039 | [0.000000000, 0.000000000, 0.000000000] | nominal |
+| as written | scalar | rise | -142.183 | -142.183 | 142.183 | none | nominal |
+| as written | scalar | fall | -355.214 | -355.214 | 355.214 | none | nominal |
+| as written | normal | rise | -142.183 | -142.183 | 142.183 | [0.000000000] | nominal |
+| as written | normal | fall | -355.214 | -355.214 | 355.214 | [0.000000000] | nominal |
+| as written | skew_normal | rise | -142.183 | -142.183 | 142.183 | [0.000000000, 0.000000000, 0.000000000] | nominal |
+| as written | skew_normal | fall | -355.214 | -355.214 | 355.214 | [0.000000000, 0.000000000, 0.000000000] | nominal |
+| sigma-only | scalar | rise | -142.183 | -142.183 | 142.183 | none | nominal |
+| sigma-only | scalar | fall | -355.214 | -355.214 | 355.214 | none | nominal |
+| sigma-only | normal | rise | -142.183 | -142.183 | 142.183 | [0.000000000] | nominal |
+| sigma-only | normal | fall | -355.214 | -355.214 | 355.214 | [0.000000000] | nominal |
+| sigma-only | skew_normal | rise | -142.183 | -142.183 | 142.183 | [0.000000000, 0.000000000, 0.000000000] | nominal |
+| sigma-only | skew_normal | fall | -355.214 | -355.214 | 355.214 | [0.000000000, 0.000000000, 0.000000000] | nominal |
+| as written, OpenSTA's spelling | scalar | rise | -142.183 | -142.183 | 142.183 | none | nominal |
+| as written, OpenSTA's spelling | scalar | fall | -355.214 | -355.214 | 355.214 | none | nominal |
+| as written, OpenSTA's spelling | normal | rise | 15.265 | 15.265 | -15.265 | [0.052482501] | nominal_std_dev |
+| as written, OpenSTA's spelling | normal | fall | -300.245 | -300.245 | 300.245 | [0.018323001] | nominal_std_dev |
+| as written, OpenSTA's spelling | skew_normal | rise | 13.933 | 13.933 | -13.933 | [-0.002269500, 0.052482501, 0.013397750] | skew_symmetric skew_cornish_fisher |
+| as written, OpenSTA's spelling | skew_normal | fall | -298.657 | -298.657 | 298.657 | [0.000117750, 0.018323001, 0.060208250] | skew_symmetric skew_cornish_fisher |
+| sigma-only, OpenSTA's spelling | scalar | rise | -142.183 | -142.183 | 142.183 | none | nominal |
+| sigma-only, OpenSTA's spelling | scalar | fall | -355.214 | -355.214 | 355.214 | none | nominal |
+| sigma-only, OpenSTA's spelling | normal | rise | 16.865 | 16.865 | -16.865 | [0.053015754] | nominal_sigma |
+| sigma-only, OpenSTA's spelling | normal | fall | -301.849 | -301.849 | 301.849 | [0.017788500] | nominal_sigma |
+| sigma-only, OpenSTA's spelling | skew_normal | rise | -142.183 | -142.183 | 142.183 | [0.000000000, 0.000000000, 0.000000000] | nominal |
+| sigma-only, OpenSTA's spelling | skew_normal | fall | -355.214 | -355.214 | 355.214 | [0.000000000, 0.000000000, 0.000000000] | nominal |
 
 | copy | mode | formulas that give every hold time above that has LVF groups |
 |---|---|---|
-| as written | scalar | no LVF group |
-| as written | normal | no LVF group |
-| as written | skew_normal | no LVF group |
-| sigma-only | scalar | no LVF group |
-| sigma-only | normal | no LVF group |
-| sigma-only | skew_normal | no LVF group |
+| as written | scalar | nominal |
+| as written | normal | nominal |
+| as written | skew_normal | nominal |
+| sigma-only | scalar | nominal |
+| sigma-only | normal | nominal |
+| sigma-only | skew_normal | nominal |
+| as written, OpenSTA's spelling | scalar | nominal |
+| as written, OpenSTA's spelling | normal | nominal_std_dev |
+| as written, OpenSTA's spelling | skew_normal | skew_symmetric skew_cornish_fisher |
+| sigma-only, OpenSTA's spelling | scalar | nominal |
+| sigma-only, OpenSTA's spelling | normal | nominal_sigma |
+| sigma-only, OpenSTA's spelling | skew_normal | nominal |
 
 | copy | OpenSTA warnings in its runs |
 |---|---|
 | as written | none |
 | sigma-only | none |
+| as written, OpenSTA's spelling | none |
+| sigma-only, OpenSTA's spelling | none |
 
 ## sky130_fd_sc_hd__dfxtp_4 CLK to Q (rising_edge)
 
@@ -1301,6 +1361,27 @@ q is the quantile, the sign is + for late and - for early. A setup or hold time 
 
 ## Groups used in no copy and no mode
 
-Every written group moved a result in at least one copy and mode, and OpenSTA warned about none.
+| cell | arc | group | sigma type | why |
+|---|---|---|---|---|
+| sky130_fd_sc_hd__dfxtp_4 | clk_d_hold | ocv_mean_shift_fall_constraint |  | moved nothing |
+| sky130_fd_sc_hd__dfxtp_4 | clk_d_hold | ocv_mean_shift_rise_constraint |  | moved nothing |
+| sky130_fd_sc_hd__dfxtp_4 | clk_d_hold | ocv_sigma_fall_constraint | early | moved nothing |
+| sky130_fd_sc_hd__dfxtp_4 | clk_d_hold | ocv_sigma_fall_constraint | late | moved nothing |
+| sky130_fd_sc_hd__dfxtp_4 | clk_d_hold | ocv_sigma_rise_constraint | early | moved nothing |
+| sky130_fd_sc_hd__dfxtp_4 | clk_d_hold | ocv_sigma_rise_constraint | late | moved nothing |
+| sky130_fd_sc_hd__dfxtp_4 | clk_d_hold | ocv_skewness_fall_constraint |  | moved nothing |
+| sky130_fd_sc_hd__dfxtp_4 | clk_d_hold | ocv_skewness_rise_constraint |  | moved nothing |
+| sky130_fd_sc_hd__dfxtp_4 | clk_d_hold | ocv_std_dev_fall_constraint |  | moved nothing |
+| sky130_fd_sc_hd__dfxtp_4 | clk_d_hold | ocv_std_dev_rise_constraint |  | moved nothing |
+| sky130_fd_sc_hd__dfxtp_4 | clk_d_setup | ocv_mean_shift_fall_constraint |  | moved nothing |
+| sky130_fd_sc_hd__dfxtp_4 | clk_d_setup | ocv_mean_shift_rise_constraint |  | moved nothing |
+| sky130_fd_sc_hd__dfxtp_4 | clk_d_setup | ocv_sigma_fall_constraint | early | moved nothing |
+| sky130_fd_sc_hd__dfxtp_4 | clk_d_setup | ocv_sigma_fall_constraint | late | moved nothing |
+| sky130_fd_sc_hd__dfxtp_4 | clk_d_setup | ocv_sigma_rise_constraint | early | moved nothing |
+| sky130_fd_sc_hd__dfxtp_4 | clk_d_setup | ocv_sigma_rise_constraint | late | moved nothing |
+| sky130_fd_sc_hd__dfxtp_4 | clk_d_setup | ocv_skewness_fall_constraint |  | moved nothing |
+| sky130_fd_sc_hd__dfxtp_4 | clk_d_setup | ocv_skewness_rise_constraint |  | moved nothing |
+| sky130_fd_sc_hd__dfxtp_4 | clk_d_setup | ocv_std_dev_fall_constraint |  | moved nothing |
+| sky130_fd_sc_hd__dfxtp_4 | clk_d_setup | ocv_std_dev_rise_constraint |  | moved nothing |
 
 Only the one point above was timed for each arc and check.
