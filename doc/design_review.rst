@@ -119,7 +119,7 @@ The plan for the sensitivity fit and for setup and hold was read again once cloc
      - ``sensitivity.precheck`` in ``make views`` on the committed one-sigma decks of all six cells, worst point per arc in each ``reports/tt/<cell>.md``. It misses at 377 of 2072 comparisons (worst -1.06 ps of std dev, dlclkp_2 delay rise at g53), and added training points cannot close it: on dfxtp_4 with every grid position of both axes trained, the unseen points still miss by 0.39 ps. So the fit regresses, and interpolates, only what each point's simulated linear sensitivities leave, and the misses stand in ``signoff/pending`` as ``scope:fit:precheck:<cell>``. ``tests/test_fit_data.py`` checks the sign change on dlclkp_2 (``x9`` at load position 0: +0.20, -1.35 and -8.65 ps per sigma at transition positions 3, 5 and 6) and that the pre-check judges it in ps; that the dlclkp_2 fall pre-check passes is a listed miss (``xfail``).
    * - T3
      - The SCE and DE side states come in two polarities with setup times about 100 ps apart, and a table on the faster one fails sign-off.
-     - Nominal searches every polarity at every point and edge and the table takes the larger; the Monte Carlo searches that polarity. As built, the stored value is a polarity too where either value lets the pin decide (D, SCD, SCE): hold judged on a staying output alone came out 10 to 22 ps too early, and sign-off failed six hold tables of dfxtp_4 and sdfxtp_1 on their first nominal run.
+     - Nominal searches every polarity at every point and edge and the table takes the larger; the Monte Carlo searches that polarity. As built, the stored value is a polarity too where either value lets the pin decide (D, SCD, SCE): hold judged on a staying output alone came out 4 to 206 ps below the hold of a moving output across the grid, and sign-off failed six hold tables of dfxtp_4 and sdfxtp_1 on their first nominal run, by 10 to 22 ps at the point it simulates.
      - ``tests/test_setuphold.py``: the SCE table takes the slower polarity with unequal values in both orders, every committed table equals the largest polarity, and the SCE polarities differ by more than 50 ps at g00. The polarity tables of ``reports/tt/*.constraints.md``. Sign-off's ``arcs`` check on every constraint table.
    * - T4
      - Near the boundary the output slows and then does not move at all, so a secant on the delay has no value on the failing side, and the search needs 10 to 12 transients.

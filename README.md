@@ -66,9 +66,9 @@ The shipped library states the criterion (`violation_delay_degrade_pct` 10), and
 | dlclkp_2 passes the pulse (GATE high acted on) | both GCLK edges lie within 10% of their delays with GATE 2 ns away, and GCLK reaches its rail and returns |
 | dlclkp_2 blocks the pulse (GATE low acted on) | GCLK stays below 10% of VPWR |
 
-Each transient first stores a value with a fast preset clock pulse, then sets the side pins and the constrained pin's old level at 0.6 ns, and starts both the constrained edge and the capturing edge no earlier than 0.5 ns after that. The capturing edge is placed as early as the offset allows, so that every transient simulates only the window around it, and the window ends 1 ns after the edge (dlclkp_2: after the clock's fall). Edges are linear ramps by the library's slew thresholds and derate, the output carries the first load of the cell's output axis (0.0005 pF), and the time step is 2.5 ps, which moved the values of dfxtp_4 D by at most 0.27 ps against a 1 ps step at five grid points.
+Each transient first stores a value with a fast preset clock pulse, then sets the side pins and the constrained pin's old level at 0.6 ns, and starts both the constrained edge and the capturing edge no earlier than 0.5 ns after that. The capturing edge is placed as early as the offset allows, so that every transient simulates only the window around it, and the window ends 1 ns after the edge (dlclkp_2: after the clock's fall). Edges are linear ramps by the library's slew thresholds and derate, the output carries the first load of the cell's output axis (0.0005 pF), and the time step is 2.5 ps. Against a 1 ps step it moved the values of dfxtp_4 D by at most 0.27 ps at five grid points, in a probe made before the 0.5 ns settling was added.
 
-A pin decides what is stored only with its side pins at suitable levels. The stored value is chosen from the cell's `next_state` so that the old and new levels of the pin store different values. Where either stored value serves (D, SCD and SCE), both are searched. With the value that the old level stores (`qold`) hold is judged on a staying output, and with the inverse (`qinv`) on a moving one, which is the larger hold by 10 to 40 ps. The first nominal tables used only `qold`, and sign-off failed six hold tables of dfxtp_4 and sdfxtp_1 by up to 20 ps. The side pins come in polarities as well (SCD on D, D on SCD, D and SCD at opposite levels on SCE, D opposite the stored Q on DE), and the nominal run searches every polarity at every point and edge. Each table takes the larger value, and `reports/tt/<cell>.constraints.md` names the polarity per point and edge. The Monte Carlo searches the polarity that each table takes.
+A pin decides what is stored only with its side pins at suitable levels. The stored value is chosen from the cell's `next_state` so that the old and new levels of the pin store different values. Where either stored value serves (D, SCD and SCE), both are searched. With the value that the old level stores (`qold`) hold is judged on a staying output, and with the inverse (`qinv`) on a moving one, which gives the larger hold at every point, by 4 to 206 ps over the four pins. The first nominal tables used only `qold`, and sign-off failed six hold tables of dfxtp_4 and sdfxtp_1, by 10 to 22 ps at the point it simulates. The side pins come in polarities as well (SCD on D, D on SCD, D and SCD at opposite levels on SCE, D opposite the stored Q on DE), and the nominal run searches every polarity at every point and edge. Each table takes the larger value, and `reports/tt/<cell>.constraints.md` names the polarity per point and edge. The Monte Carlo searches the polarity that each table takes.
 
 The search works on a figure that is zero or less when the test passes: the output's crossing time less the criterion's limit, clipped at the window's end when the output never crosses, or the output's excursion from its rail less 10% of VPWR. The first bracket is the nominal value plus and minus 200 ps (0 plus and minus 200 ps for the nominal run). While both ends agree, the end that agrees moves outward by the bracket's width, at most five times, and then the search fails with its reason. Inside the bracket a regula falsi step with the Illinois halving is taken where it lies in the middle half of the bracket and the end figures are within a factor of 10 of each other, and bisection otherwise, because the figure has a cliff and a flat failing side near the boundary. The search stops when the passing and failing ends are within 0.5 ps, at most 16 transients, and reports the passing end. A failed search prints its reason, is recorded as a failure, and never gets a value.
 
@@ -232,7 +232,7 @@ Kit median error from `signoff run` (jetskew, PASS): 4.2683 % (at most 10), the 
 | figure | value | run |
 |---|---|---|
 | sign-off | SIGNOFF PASS (lock, liberty, rebuilt, reference, logic, arcs, faults) on the merged library and on the six per-cell files | `make test`, 8 workers, 8 min 23 s, 2026-12-22 |
-| `.ci/run` on two cores | 13 min 7 s, green, 261 tests, both sign-off runs SIGNOFF PASS (lock N/A in the clone), with the Python packages already installed | clean clone, empty HOME, `taskset -c 0,1`, 2026-12-22 |
+| `.ci/run` on two cores | 45 min 12 s, green, 477 passed and 1 listed miss, both sign-off runs SIGNOFF PASS (lock N/A in the clone), with the Python packages already installed. The specification allows 60 minutes; the plan's 45 is passed by 12 s. About 20 minutes of it are the nominal constraint grids, simulated again one pin at a time, so a pin with one or two decks leaves a core idle | clean clone of commit 0799bf2, empty HOME, `taskset -c 0,1`, 2026-12-23 |
 | one deck per point against one deck per sample | 3.95 times the core-seconds (332.5 s against 84.2 s), values equal | `make bench`, dfxtp_4, 5 samples of 13 points, 2026-12-22, 8 workers |
 | the fit's sets against the reference set, one run | 1.42 times the core-seconds: training 60 decks of 16 points, 1025 s, plus 76 one-sigma decks of 53 points, 3000 s, against 200 reference decks of 13 points, 2831 s (from 14.2, 17.1 and 39.5 s per deck). The fit covers 53 points per arc and the reference set 13; a reference set on the same 53 points would take about 11,600 s at the same cost per point | `make fitbench`, dfxtp_4, 4 decks of each kind in one pool, 6 workers, 2026-12-23 |
 | one-sigma decks and training sets of all six cells | 18,566 and 6,744 core-seconds (sdfxtp_1 6,317 and 1,808 in both select states) | `python3 -m jetskew.cli training` with 7 workers, the per-deck core-seconds of the run's cache entries, 2026-12-23 |
