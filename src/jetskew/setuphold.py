@@ -94,15 +94,6 @@ def reference_deck(bench, samples, nominal, seed, cases=None):
                       polarity_names=False)
 
 
-def run_nominal(bench, samples, executor=None, workers=None, fresh=False):
-    wanted = nominal_decks(bench, samples)
-    if fresh:
-        for deck in wanted:
-            (runner.cache_folder() / f"{runner.cache_key(deck.text)}.json").unlink(missing_ok=True)
-    results = runner.run_decks(wanted, executor, workers)
-    return dataset.constraint_nominal_frame(results), dataset.nominal_readback(results)
-
-
 def run_reference(bench, samples, nominal, readback, seeds, executor=None, workers=None, committed=None):
     """The samples whose committed row is missing or was made by another deck."""
     wanted = [reference_deck(bench, samples, nominal, seed) for seed in seeds]
