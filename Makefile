@@ -1,19 +1,27 @@
 # jetskew flow. CELLS and CORNER select what is characterised.
 PYTHON ?= python3
+# this checkout's own sources, whichever checkout pip installed
+export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 CELLS ?= sky130_fd_sc_hd__dfxtp_4 sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__sdfxtp_1 \
 	sky130_fd_sc_hd__edfxtp_1 sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__dlclkp_2
 CORNER ?= tt
 WORKERS ?=
+# constrained pins as CELL/PIN keys of config/constraints.toml; empty takes every pin of CELLS
+PINS ?=
 JETSKEW = $(PYTHON) -m jetskew.cli --cells $(CELLS) --corner $(CORNER) $(if $(WORKERS),--workers $(WORKERS))
 
-.PHONY: library merge views resim staread unit test signoff bench fitbench training extract figures constraints
+.PHONY: library merge views resim staread unit test signoff bench fitbench training extract figures constraints names
 
-extract:
+# an unknown cell, pin or corner is refused before any work
+names:
+	$(JETSKEW) names $(if $(PINS),--pins $(PINS))
+
+extract: names
 	signoff extract signoff/jetskew.toml
 
 # new samples and views, and the committed Liberty samples in lib/
 library: extract
-	$(JETSKEW) constraints
+	$(JETSKEW) constraints $(if $(PINS),--pins $(PINS))
 	$(JETSKEW) library
 
 # views from the committed data, with Liberty under build/ only
@@ -29,14 +37,14 @@ training: extract
 
 # nominal setup and hold of every constrained pin, and the reference sets, resumed from data/
 constraints: extract
-	$(JETSKEW) constraints
+	$(JETSKEW) constraints $(if $(PINS),--pins $(PINS))
 
 resim: extract
 	$(JETSKEW) resim
 
 # which written LVF groups OpenSTA uses, on the merged library
 staread:
-	$(PYTHON) -m jetskew.staread --lib build/lib/$(CORNER)/merged/jetskew__$(CORNER).lib --corner $(CORNER)
+	$(PYTHON) -m jetskew.checks.staread --lib build/lib/$(CORNER)/merged/jetskew__$(CORNER).lib --corner $(CORNER)
 
 unit: extract
 	$(PYTHON) -m pytest -q

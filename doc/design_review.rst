@@ -16,7 +16,7 @@ The plan was reviewed before design work against the requirements. The findings 
      - The fit gate judged the noise of a 200-sample direct estimate. CLK to Q on dfxtp_4 has a std dev of 73 to 75 ps at 1.5 ns clock transition (``reports/tt/sky130_fd_sc_hd__dfxtp_4.md``), so the standard error of the direct mean is about 5 ps against a 1 ps bound.
      - high
      - The gate is paired: the fit is evaluated at each reference sample's own z vector, which the reference set stores beside its values.
-     - ``fitcheck.fit_cell`` in ``make views`` on the committed sets, at every slice point with position 3 or 5 in either axis and the four unseen points; the "Paired gate" table of each ``reports/tt/<cell>.md``. The constraint fit is not built yet (``scope:check:fit:constraints``).
+     - ``checks.fit.fit_cell`` in ``make views`` on the committed sets, at every slice point with position 3 or 5 in either axis and the four unseen points; the "Paired gate" table of each ``reports/tt/<cell>.md``. The constraint fit is not built yet (``scope:check:fit:constraints``).
    * - R2
      - A fixed bisection bracket of nominal plus and minus 200 ps covers only 2 to 3 sigma of setup at 1.5 ns related transition.
      - high
@@ -82,11 +82,11 @@ A second reading of the plan, with no simulation, found six more cases. They are
    * - S3
      - The LVF tables hold only the 3 by 3 slice and were never checked between their points.
      - The LVF tables are interpolated bilinearly at the four unseen points and compared with the moments of the same 200 samples measured there, within 5% or 2 ps for std dev, mean shift and the early and late sigmas. A table that misses is left out of the library and must stand in ``signoff/pending``. Skewness has no time bound and is reported.
-     - ``gates.lvf_off_grid_errors`` with ``tests/test_gates.py``; the tables in ``reports/tt/*.md``. On the 3 by 3 slice, dlclkp_2, dfrtp_1 and sdfxtp_1 missed. dlclkp_2, dfrtp_1, sdfxtp_1, edfxtp_1 and dlxtp_1 were run on positions 0, 3, 5 and 6 of both axes and pass.
+     - ``checks.between_points.lvf_errors`` with ``tests/test_gates.py``; the tables in ``reports/tt/*.md``. On the 3 by 3 slice, dlclkp_2, dfrtp_1 and sdfxtp_1 missed. dlclkp_2, dfrtp_1, sdfxtp_1, edfxtp_1 and dlxtp_1 were run on positions 0, 3, 5 and 6 of both axes and pass.
    * - S4
      - CI computed moments from committed samples that the current decks might no longer produce, because the row hashes were not compared.
      - ``make resim`` makes the deck text of every committed nominal and reference row without simulating it and fails on any hash that differs and on any seed that is missing, repeated or outside its set.
-     - ``gates.committed_hash_problems`` and ``gates.nominal_hash_problems`` with ``tests/test_gates.py``; ``make resim`` in CI.
+     - ``checks.hashes.committed_hash_problems`` and ``checks.hashes.nominal_hash_problems`` with ``tests/test_gates.py``; ``make resim`` in CI.
    * - S5
      - Three training transitions (indices 0, 3 and 6) cannot interpolate a sensitivity that follows the square root of slew within 1 ps at 0.65 ns.
      - Before the training runs, the interpolation is tried on nominal sensitivities over the full grid, and training transitions are added until it holds.
@@ -94,7 +94,7 @@ A second reading of the plan, with no simulation, found six more cases. They are
    * - S6
      - The 20,000-draw predictions had no acceptance limit, so a draw generator that scaled z by 1.2 would pass.
      - The paired gate stays. The 20,000-draw mean, std dev and skewness are also compared with the exact moments of the fitted quadratic for independent standard normal z, within a quarter of the paired gate's bound (T1 below).
-     - The draws gate in ``fitcheck.fit_cell`` at every grid and unseen point, in ``make views``; ``tests/test_fit.py::test_draws_scaled_by_a_fifth_fail_the_draws_check`` applies ``tests/cases/draws_scaled.patch`` (z scaled by 1.2) to a copy, where the check fails on the std dev.
+     - The draws gate in ``checks.fit.fit_cell`` at every grid and unseen point, in ``make views``; ``tests/test_fit.py::test_draws_scaled_by_a_fifth_fail_the_draws_check`` applies ``tests/cases/draws_scaled.patch`` (z scaled by 1.2) to a copy, where the check fails on the std dev.
 
 Review of the fit plan
 ----------------------

@@ -1,17 +1,7 @@
-# One setup or hold check of one cell timed in one pocv mode; jetskew.staread sets the STA_READ_ variables and reads the output.
+# One setup or hold check of one cell timed in one pocv mode. jetskew.checks.staread sets the STA_READ_
+# variables and reads the output.
 
-proc setting {name} {
-  if {![info exists ::env(STA_READ_$name)]} {
-    error "STA_READ_$name is not set"
-  }
-  return $::env(STA_READ_$name)
-}
-
-# The mode is set before anything is read. OpenSTA 3.1.0 crashed with a
-# segmentation fault when sta_pocv_mode changed after a timing update.
-set sta_pocv_mode [setting MODE]
-set sta_pocv_quantile [setting QUANTILE]
-puts "sta_read mode $sta_pocv_mode quantile $sta_pocv_quantile"
+source [file join [file dirname [info script]] sta_setting.tcl]
 
 read_liberty [setting LIBERTY]
 read_verilog [setting NETLIST]

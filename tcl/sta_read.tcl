@@ -1,18 +1,9 @@
-# One arc of one cell timed in one pocv mode; jetskew.staread sets the STA_READ_ variables and reads the output.
+# One arc of one cell timed in one pocv mode. jetskew.checks.staread sets the STA_READ_ variables and
+# reads the output.
 
-proc setting {name} {
-  if {![info exists ::env(STA_READ_$name)]} {
-    error "STA_READ_$name is not set"
-  }
-  return $::env(STA_READ_$name)
-}
+source [file join [file dirname [info script]] sta_setting.tcl]
 
-# The mode is set before anything is read. OpenSTA 3.1.0 crashed with a
-# segmentation fault when sta_pocv_mode changed after a timing update.
-set sta_pocv_mode [setting MODE]
-set sta_pocv_quantile [setting QUANTILE]
-puts "sta_read mode $sta_pocv_mode quantile $sta_pocv_quantile"
-# OpenSTA leaves clear and preset arcs out unless asked; they are arcs like any other here.
+# OpenSTA leaves clear and preset arcs out unless asked, and the study times them like any other arc.
 set sta_preset_clear_arcs_enabled 1
 
 read_liberty [setting LIBERTY]

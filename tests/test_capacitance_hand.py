@@ -1,4 +1,4 @@
-"""Hand-built pin charge decks against the committed pin capacitances and the written Liberty samples."""
+"""Hand-built pin charge decks against the committed pin capacitances and the Liberty written from them."""
 
 import csv
 import re
@@ -8,6 +8,12 @@ import pytest
 from liberty.parser import parse_liberty
 
 from handdecks import run_hand_deck
+from jetskew import config
+from jetskew.decks.testbench import cell_testbench
+from jetskew.kit import load_kit
+from jetskew.runs import dataset
+from jetskew.stats import tables
+from jetskew.views import liberty, write
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -25,7 +31,7 @@ WINDOWS = {"rise": (0.5, 4.5), "fall": (4.5, 9.0)}
 
 # hand value against ours
 RELATIVE = 0.02
-# written Liberty against ours, pF: the sample is written to 6 decimals
+# written Liberty against ours, pF: capacitances are written to 6 decimals
 LIBERTY = 1e-6
 # measured 20-80 slew of the hand-built ramp against the grid transition
 STIMULUS = 0.001
@@ -138,12 +144,29 @@ def test_hand_charge_agrees_with_nominal(cell, tmp_path):
     assert not problems, f"{deck.name}:\n" + "\n".join(problems)
 
 
+@pytest.fixture(scope="module")
+def kit():
+    return load_kit(config.BUILD, list(CELLS), corner="tt")
+
+
+def write_library(cell, kit, folder):
+    """The cell's library written from the committed nominal and reference tables, as the views write it."""
+    bench = cell_testbench(cell, kit)
+    samples = config.load_config("samples.toml")
+    nominal = dataset.read_frame(dataset.data_path("tt", "nominal", cell))
+    reference = dataset.read_frame(dataset.data_path("tt", "reference", cell))
+    nominal, reference, _ = tables.compose_slowest(nominal, reference, bench.arc, bench.arcs)
+    moment_list = tables.moment_tables(bench, samples, nominal, reference)
+    text, _ = write.cell_liberty(bench, "tt", samples, nominal, reference, moment_list)
+    path = Path(folder) / f"{cell}.lib"
+    path.write_text(text)
+    return path
+
+
 @pytest.mark.parametrize("cell", CELLS, ids=cell_id)
-def test_liberty_sample_carries_nominal(cell):
+def test_written_liberty_carries_nominal(cell, kit, tmp_path):
     ours = read_charges(cell)
-    path = ROOT / "lib" / "tt" / f"{cell}.lib"
-    if not path.exists():
-        pytest.fail(f"{path.relative_to(ROOT)} is missing")
+    path = write_library(cell, kit, tmp_path)
     groups = [g for g in parse_liberty(path.read_text()).get_groups("cell") if str(g.args[0]).strip('"') == cell]
     assert len(groups) == 1, f"{path.name}: {len(groups)} cell groups named {cell}"
     pins = {str(p.args[0]).strip('"'): p for p in groups[0].get_groups("pin")}
@@ -160,4 +183,16 @@ def test_liberty_sample_carries_nominal(cell):
                 problems.append(f"{pin}: no {edge}_capacitance")
             elif abs(float(written) - our) > LIBERTY:
                 problems.append(f"{pin}: {edge}_capacitance {float(written):.6f} pF, ours {our:.9g} pF")
+        larger = max(ours[f"charge_{pin.lower()}_{edge}"] for edge in EDGES)
+        written = pins[pin].get("capacitance")
+        if written is None or abs(float(written) - larger) > LIBERTY:
+            problems.append(f"{pin}: capacitance {written}, the larger edge is {larger:.9g} pF")
     assert not problems, f"{path.name}:\n" + "\n".join(problems)
+
+
+@pytest.mark.parametrize("rise, fall", [(0.002, 0.003), (0.003, 0.002), (0.002, 0.002)])
+def test_pin_capacitance_is_the_larger_edge(rise, fall):
+    group = liberty.pin_group("D", {"direction": "input"}, {"output": "Q"}, {}, None, {"index_1": [0.01, 1.5]}, [],
+                              {"D": (rise, fall)})
+    written = {a.name: float(a.value) for a in group.attributes if a.name.endswith("capacitance")}
+    assert written == {"capacitance": max(rise, fall), "rise_capacitance": rise, "fall_capacitance": fall}

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from jetskew.moments import check_sigma, linear_sum, linear_sum_pessimism, statistical_sum
+from jetskew.stats.moments import check_sigma, linear_sum, linear_sum_pessimism, statistical_sum
 
 
 def test_statistical_sum_is_below_the_linear_sum():
@@ -18,8 +18,6 @@ def test_largest_pessimism_is_root_two_less_one_at_equal_sigmas():
     best = ratios[int(np.argmax(pessimism))]
     assert best == pytest.approx(1.0, abs=0.01)
     assert max(pessimism) == pytest.approx(math.sqrt(2) - 1, abs=1e-6)
-    # the slides round it to 40%
-    assert round(100 * (math.sqrt(2) - 1), -1) == 40
     assert linear_sum_pessimism(7.0, 7.0) == pytest.approx(math.sqrt(2) - 1, rel=1e-12)
 
 

@@ -3,7 +3,9 @@
 import pytest
 from dask.distributed import Client, LocalCluster
 
-from jetskew import cli, decks, runner
+from jetskew.decks.points import grid_points, unseen_points
+from jetskew.decks.testbench import cell_testbench
+from jetskew.runs import runner, sets
 
 CELL = "sky130_fd_sc_hd__dfxtp_4"
 COMPARED = ("name", "hash", "values", "readback", "failures")
@@ -11,9 +13,9 @@ COMPARED = ("name", "hash", "values", "readback", "failures")
 
 @pytest.fixture(scope="module")
 def small_decks():
-    kit, samples = cli.setup([CELL], "tt")
-    testbench = decks.testbench(CELL, kit)
-    points = [decks.grid_points(testbench.grid)[0], decks.unseen_points(testbench.grid, samples["points"]["unseen"])[0]]
+    kit, samples = sets.setup([CELL], "tt")
+    testbench = cell_testbench(CELL, kit)
+    points = [grid_points(testbench.grid)[0], unseen_points(testbench.grid, samples["points"]["unseen"])[0]]
     section = kit["nominal_section"]
     return [testbench.deck(f"{CELL}.cluster.{p.label}", [p], section, 1, f"cluster test, {p.label}") for p in points]
 
@@ -21,7 +23,7 @@ def small_decks():
 def run_fresh(deck_list, executor=None):
     # Workers read the shared cache folder, so a monkeypatched cache_folder would not reach them.
     # Drop the entries instead; an entry that exists after the run was written by ngspice.
-    cli.forget(deck_list)
+    runner.forget(deck_list)
     results = runner.run_decks(deck_list, executor, workers=2, progress=False)
     for deck in deck_list:
         assert (runner.cache_folder() / f"{runner.cache_key(deck.text)}.json").exists()
@@ -36,7 +38,7 @@ def test_dask_executor_matches_process_pool(small_decks):
                           dashboard_address=None) as cluster, Client(cluster) as client:
             clustered = run_fresh(small_decks, client.get_executor())
     finally:
-        cli.forget(small_decks)
+        runner.forget(small_decks)
     assert all(result["failures"] == {} for result in pooled)
     assert all(result["values"] for result in pooled)
     assert clustered == pooled

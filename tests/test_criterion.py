@@ -1,8 +1,8 @@
 import pytest
 
-from jetskew import cli, runner
-from jetskew.constraint_decks import GATE_HIGH, RAIL_SHARE, ConstraintBench, constraint_points
-from jetskew.decks import Deck
+from jetskew.decks.constraint import GATE_HIGH, RAIL_SHARE, ConstraintBench, constraint_points
+from jetskew.decks.netlist import Deck
+from jetskew.runs import runner, sets
 
 MIDDLE = 1e-9
 START = 0.9e-9
@@ -15,7 +15,7 @@ LIMIT_RISE = MIDDLE + 1.1 * REFERENCE_RISE
 @pytest.fixture(scope="module")
 def benches():
     keys = ["sky130_fd_sc_hd__dfxtp_4/D", "sky130_fd_sc_hd__dlclkp_2/GATE"]
-    kit, _ = cli.setup(sorted({k.split("/")[0] for k in keys}), "tt")
+    kit, _ = sets.setup(sorted({k.split("/")[0] for k in keys}), "tt")
     return {key.split("__")[1]: ConstraintBench(key, kit) for key in keys}
 
 

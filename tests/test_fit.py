@@ -10,9 +10,12 @@ import pandas as pd
 import pytest
 import scipy.stats
 
-from jetskew import fit, fitcheck, sensitivity
-from jetskew.moments import skewness_standard_error, standard_errors
-from jetskew.tables import bilinear
+from jetskew import config
+from jetskew.checks import fit as fitcheck
+from jetskew.decks import points
+from jetskew.stats import fit, sensitivity
+from jetskew.stats.moments import skewness_standard_error, standard_errors
+from jetskew.checks.between_points import interpolate
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -105,10 +108,10 @@ def test_anchored_fit_adds_the_sensitivity_model():
     assert np.diag(whole.B).tolist() == pytest.approx([0.3, -0.2])
     assert whole.exact_moments()["mean_shift"] == pytest.approx(0.1 + 0.3 - 0.2)
 
-
 DRAWS_CHECK = """
 import numpy as np
-from jetskew import fit, fitcheck
+from jetskew.checks import fit as fitcheck
+from jetskew.stats import fit
 B = np.array([[0.3, 0.05], [0.05, -0.2]]) * 1e-3
 quadratic = fit.QuadraticFit(("z:a", "z:b"), 1e-3, np.array([20e-3, -5e-3]), B, 0.25e-6)
 drawn = fit.draw_moments(quadratic, fit.normal_draws(20000, 3, 50001))
@@ -270,11 +273,11 @@ def test_coefficients_interpolate_bilinearly_off_the_grid():
     # inside the last interval of both axes, and inside the first of one and the last of the other
     for transition, load in ((0.9, 0.3), (0.05, 0.2)):
         at = grid.at(transition, load)
-        expected = bilinear(transitions, loads, c0, transition, load)
+        expected = interpolate(transitions, loads, c0, transition, load)
         assert at.c0 == pytest.approx(expected, rel=1e-12)
         assert at.a[0] == pytest.approx(10 * expected, rel=1e-12)
         assert at.B[0, 0] == pytest.approx(expected / 2, rel=1e-12)
-        assert at.residual_var == pytest.approx(bilinear(transitions, loads, (c0 / 4) ** 2, transition, load),
+        assert at.residual_var == pytest.approx(interpolate(transitions, loads, (c0 / 4) ** 2, transition, load),
                                                 rel=1e-12)
     with pytest.raises(ValueError):
         grid.at(2.0, 0.01)
@@ -360,7 +363,7 @@ def test_sensitivity_rows_missing_or_garbled_fail():
 
 
 def test_precheck_interpolates_bilinearly_off_the_grid_in_the_last_interval():
-    from jetskew.decks import Point, TrainingGrid
+    from jetskew.decks.points import Point, TrainingGrid
 
     transitions, loads = [0.01, 0.2, 1.5], [0.001, 0.01, 0.5]
     sensitivities = np.array([[1.0, 2.0, 4.0], [3.0, 5.0, 9.0], [6.0, 11.0, 17.0]]) * 1e-3
@@ -383,7 +386,7 @@ def test_precheck_interpolates_bilinearly_off_the_grid_in_the_last_interval():
         rows.append(entry)
     points = [Point(label, transitions[i], loads[j]) for i, row in enumerate(labels) for j, label in enumerate(row)]
     checks = sensitivity.precheck(pd.DataFrame(rows), nominal, "clk_q", training, None, points + [point], BOUND)
-    expected = bilinear(transitions, loads, sensitivities, 0.9, 0.3) * 1e3
+    expected = interpolate(transitions, loads, sensitivities, 0.9, 0.3) * 1e3
     std_dev = checks[(checks.figure == "std_dev") & (checks.quantity == "delay") & (checks.edge == "rise")].iloc[0]
     assert std_dev["point"] == "u0"
     assert std_dev["interpolated_ps"] == pytest.approx(expected, rel=1e-9)
@@ -413,14 +416,12 @@ def test_restricted_pairing_keeps_each_stratum_and_removes_the_pairing_error():
 def test_training_grid_refuses_a_held_out_position():
     from types import SimpleNamespace
 
-    from jetskew import decks
-
     testbench = SimpleNamespace(grid={"index_1": [0.01 * 2 ** k for k in range(7)],
                                       "index_2": [0.001 * 3 ** k for k in range(7)]})
-    grid = decks.training_grid(testbench, {"points": {"training": [0, 2, 4, 6]}})
+    grid = points.training_grid(testbench, {"points": {"training": [0, 2, 4, 6]}})
     assert grid.labels[1] == ["g20", "g22", "g24", "g26"] and grid.transitions[3] == pytest.approx(0.64)
     for positions in ([0, 2, 3, 6], [0, 2, 5, 6]):
-        with pytest.raises(decks.ConfigError, match="held out"):
-            decks.training_grid(testbench, {"points": {"training": positions}})
-    with pytest.raises(decks.ConfigError, match="must increase"):
-        decks.training_grid(testbench, {"points": {"training": [0, 4, 2, 6]}})
+        with pytest.raises(config.ConfigError, match="held out"):
+            points.training_grid(testbench, {"points": {"training": positions}})
+    with pytest.raises(config.ConfigError, match="must increase"):
+        points.training_grid(testbench, {"points": {"training": [0, 4, 2, 6]}})

@@ -4,9 +4,13 @@ import numpy as np
 import pytest
 import scipy.stats
 
-from jetskew import cli, dataset, decks, fit, fitcheck, runner, sensitivity
-from jetskew.kit import mismatch_sigma
-from jetskew.tables import nominal_lookup
+from jetskew import cli, config
+from jetskew.checks import fit as fitcheck
+from jetskew.decks import netlist, points
+from jetskew.decks.testbench import cell_testbench
+from jetskew.runs import dataset, runner, sets
+from jetskew.stats import fit, sensitivity
+from jetskew.stats.tables import nominal_lookup
 
 CELL = "sky130_fd_sc_hd__dfxtp_4"
 SPLIT_POINT = "g63"
@@ -21,11 +25,11 @@ def committed(cell, set_name):
 
 @pytest.fixture(scope="module")
 def dfxtp_4():
-    kit, samples = cli.setup([CELL], "tt")
-    testbench = decks.testbench(CELL, kit)
+    kit, samples = sets.setup([CELL], "tt")
+    testbench = cell_testbench(CELL, kit)
     return {"testbench": testbench, "samples": samples, "nominal": nominal_lookup(committed(CELL, "nominal")),
             "reference": committed(CELL, "reference"), "training": committed(CELL, "training"),
-            "sensitivity": committed(CELL, "sensitivity"), "parameters": fitcheck.parameters_of(testbench)}
+            "sensitivity": committed(CELL, "sensitivity"), "parameters": fitcheck.z_columns(testbench)}
 
 
 def model(data, measure, anchor=None):
@@ -65,16 +69,16 @@ def test_split_of_the_reference_set(dfxtp_4, split, measure):
 
 def test_dlclkp_2_fall_sensitivity_changes_sign_and_the_precheck_judges_it_in_ps():
     cell = "sky130_fd_sc_hd__dlclkp_2"
-    kit, samples = cli.setup([cell], "tt")
-    testbench = decks.testbench(cell, kit)
+    kit, samples = sets.setup([cell], "tt")
+    testbench = cell_testbench(cell, kit)
     nominal, frame = nominal_lookup(committed(cell, "nominal")), committed(cell, "sensitivity")
     column = {}
     for i in range(7):
         names, a, _ = sensitivity.sensitivities(frame, nominal, f"clk_gclk_delay_fall_g{i}0")
         column[i] = a[names.index("x9.delvto")] * 1e3
     assert column[3] > 0.1 and column[5] < -1.0 and column[6] < -5.0
-    checks = sensitivity.precheck(frame, nominal, "clk_gclk", decks.training_grid(testbench, samples),
-                                  testbench.grid, decks.sensitivity_points(testbench, samples), 1e-3)
+    checks = sensitivity.precheck(frame, nominal, "clk_gclk", points.training_grid(testbench, samples),
+                                  testbench.grid, points.sensitivity_points(testbench, samples), 1e-3)
     fall = checks[(checks.quantity == "delay") & (checks.edge == "fall")]
     assert len(fall) == 2 * (49 - 16 + 4)
     assert (fall["bound_ps"] == 0.2).all()
@@ -85,11 +89,11 @@ def test_dlclkp_2_fall_sensitivity_changes_sign_and_the_precheck_judges_it_in_ps
                    "from positions 0, 2, 4 and 6 misses 0.2 ps at some held-out points (design review T2)")
 def test_dlclkp_2_fall_precheck_passes():
     cell = "sky130_fd_sc_hd__dlclkp_2"
-    kit, samples = cli.setup([cell], "tt")
-    testbench = decks.testbench(cell, kit)
+    kit, samples = sets.setup([cell], "tt")
+    testbench = cell_testbench(cell, kit)
     checks = sensitivity.precheck(committed(cell, "sensitivity"), nominal_lookup(committed(cell, "nominal")),
-                                  "clk_gclk", decks.training_grid(testbench, samples), testbench.grid,
-                                  decks.sensitivity_points(testbench, samples), 1e-3)
+                                  "clk_gclk", points.training_grid(testbench, samples), testbench.grid,
+                                  points.sensitivity_points(testbench, samples), 1e-3)
     fall = checks[(checks.quantity == "delay") & (checks.edge == "fall")]
     assert fall["pass"].all(), fall.loc[fall["error_ps"].abs().idxmax()].to_dict()
 
@@ -98,11 +102,10 @@ def test_dlclkp_2_fall_precheck_passes():
 
 
 def one_point_offset_deck(testbench, samples, nominal_readback, device, parameter, sign, label):
-    sigma = mismatch_sigma(decks.READBACK[device.model][0], parameter, device.width, device.length,
-                           testbench.kit["mismatch_constants"])
+    sigma = netlist.parameter_sigma(device, parameter, testbench.kit["mismatch_constants"])
     value = nominal_readback[f"{device.instance}.{parameter}"] + sign * sigma
-    point = [p for p in decks.grid_points(testbench.grid) if p.label == label]
-    prelude = "\n".join(decks.offset_lines(device, parameter, value))
+    point = [p for p in points.grid_points(testbench.grid) if p.label == label]
+    prelude = "\n".join(netlist.offset_lines(device, parameter, value))
     return testbench.deck(f"test.offset.{sign}", point, testbench.kit["nominal_section"], 1, "second simulation",
                           prelude=prelude)
 
@@ -119,7 +122,7 @@ def test_fitted_linear_sensitivity_against_a_second_simulation(dfxtp_4, tmp_path
     instance, parameter = dfxtp_4["parameters"][leading].removeprefix("z:").split(".")
     device = next(d for d in testbench.devices if d.instance == instance)
 
-    point = [p for p in decks.grid_points(testbench.grid) if p.label == label]
+    point = [p for p in points.grid_points(testbench.grid) if p.label == label]
     plain = runner.run_deck(testbench.deck("test.nominal", point, testbench.kit["nominal_section"], 1, "nominal"),
                             cache=tmp_path)
     assert not plain["failures"], plain["failures"]
@@ -140,9 +143,9 @@ def test_fitted_linear_sensitivity_against_a_second_simulation(dfxtp_4, tmp_path
 
 @pytest.mark.parametrize("cell", cli.DEFAULT_CELLS)
 def test_committed_fit_sets_are_whole(cell):
-    samples = decks.load_config("samples.toml")
+    samples = config.load_config("samples.toml")
     training = committed(cell, "training")
-    assert list(training["seed"]) == decks.set_seeds(samples, "training")
+    assert list(training["seed"]) == config.set_seeds(samples, "training")
     assert (training["failures"] == "").all()
     frame = committed(cell, "sensitivity")
     z_columns = [c for c in training.columns if c.startswith("z:")]

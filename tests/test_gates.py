@@ -5,10 +5,14 @@ import numpy as np
 import pandas as pd
 import pytest
 
-from jetskew import cli, dataset, decks, gates, runner
-from jetskew.decks import Point
-from jetskew.moments import early_late_sigma, sample_moments
-from jetskew.tables import EDGES, QUANTITIES, MomentTable, bilinear, matrix
+from jetskew.checks import between_points, hashes
+from jetskew.decks import points
+from jetskew.decks.points import Point
+from jetskew.decks.testbench import cell_testbench, sample_deck
+from jetskew.runs import dataset, runner, sets
+from jetskew.stats import tables
+from jetskew.stats.moments import early_late_sigma, sample_moments
+from jetskew.stats.tables import EDGES, QUANTITIES, MomentTable
 
 CASES = Path(__file__).resolve().parent / "cases"
 CELL = "sky130_fd_sc_hd__dfxtp_4"
@@ -19,8 +23,8 @@ CELL = "sky130_fd_sc_hd__dfxtp_4"
 
 @pytest.fixture(scope="module")
 def setup():
-    kit, samples = cli.setup([CELL], "tt")
-    return decks.testbench(CELL, kit), samples
+    kit, samples = sets.setup([CELL], "tt")
+    return cell_testbench(CELL, kit), samples
 
 
 @pytest.fixture(scope="module")
@@ -44,13 +48,13 @@ def first_twenty(setup, reference):
 
 def test_committed_data_matches_current_decks(setup, reference, nominal):
     testbench, samples = setup
-    assert gates.committed_hash_problems(testbench, samples, "reference", reference) == []
-    assert gates.nominal_hash_problems(testbench, samples, nominal) == []
+    assert hashes.committed_hash_problems(testbench, samples, "reference", reference) == []
+    assert hashes.nominal_hash_problems(testbench, samples, nominal) == []
 
 
 def test_remembered_walk_gives_the_walked_key(setup):
     testbench, samples = setup
-    texts = [decks.sample_deck(testbench, samples, "reference", seed).text for seed in (1, 2)]
+    texts = [sample_deck(testbench, samples, "reference", seed).text for seed in (1, 2)]
     remembered = [runner.cache_key(text) for text in texts]
     runner.forget_files()
     assert [runner.cache_key(text) for text in texts] == remembered
@@ -58,38 +62,38 @@ def test_remembered_walk_gives_the_walked_key(setup):
 
 def test_changed_hash_fails(first_twenty):
     testbench, samples, frame = first_twenty
-    assert gates.committed_hash_problems(testbench, samples, "reference", frame) == []
+    assert hashes.committed_hash_problems(testbench, samples, "reference", frame) == []
     frame.loc[7, "deck_hash"] = "0" * 64
-    problems = gates.committed_hash_problems(testbench, samples, "reference", frame)
+    problems = hashes.committed_hash_problems(testbench, samples, "reference", frame)
     assert len(problems) == 1 and "seed 8 " in problems[0]
 
 
 def test_missing_duplicate_and_extra_seeds_fail(first_twenty):
     testbench, samples, frame = first_twenty
     missing = frame.drop(index=4)
-    problems = gates.committed_hash_problems(testbench, samples, "reference", missing)
+    problems = hashes.committed_hash_problems(testbench, samples, "reference", missing)
     assert len(problems) == 1 and problems == ["reference: no row for seeds 5"]
 
     duplicated = pd.concat([frame, frame.iloc[[2]]], ignore_index=True)
-    problems = gates.committed_hash_problems(testbench, samples, "reference", duplicated)
+    problems = hashes.committed_hash_problems(testbench, samples, "reference", duplicated)
     assert problems == ["reference: seed 3 has 2 rows"]
 
     extra = pd.concat([frame, frame.iloc[[0]].assign(seed=21)], ignore_index=True)
-    problems = gates.committed_hash_problems(testbench, samples, "reference", extra)
+    problems = hashes.committed_hash_problems(testbench, samples, "reference", extra)
     assert problems == ["reference: rows for seeds outside the set: 21"]
 
 
 def test_empty_or_garbled_sample_frame_raises(first_twenty):
     testbench, samples, frame = first_twenty
     with pytest.raises(ValueError):
-        gates.committed_hash_problems(testbench, samples, "reference", frame.iloc[:0])
+        hashes.committed_hash_problems(testbench, samples, "reference", frame.iloc[:0])
     with pytest.raises(ValueError, match="deck_hash"):
-        gates.committed_hash_problems(testbench, samples, "reference", frame.drop(columns="deck_hash"))
+        hashes.committed_hash_problems(testbench, samples, "reference", frame.drop(columns="deck_hash"))
     garbled = dataset.read_frame(CASES / "gates_reference_without_deck_hash.csv")
     with pytest.raises(ValueError, match="deck_hash"):
-        gates.committed_hash_problems(testbench, samples, "reference", garbled)
+        hashes.committed_hash_problems(testbench, samples, "reference", garbled)
     with pytest.raises(ValueError, match="whole numbers"):
-        gates.committed_hash_problems(testbench, samples, "reference", frame.assign(seed=frame["seed"] + 0.5))
+        hashes.committed_hash_problems(testbench, samples, "reference", frame.assign(seed=frame["seed"] + 0.5))
 
 
 def test_nominal_changed_missing_or_extra_deck_fails(setup, nominal):
@@ -97,20 +101,20 @@ def test_nominal_changed_missing_or_extra_deck_fails(setup, nominal):
     row = f"{CELL}.nominal.row3"
     changed = nominal.copy()
     changed.loc[changed["deck"] == row, "deck_hash"] = "0" * 64
-    problems = gates.nominal_hash_problems(testbench, samples, changed)
+    problems = hashes.nominal_hash_problems(testbench, samples, changed)
     assert len(problems) == 1 and row in problems[0]
 
-    problems = gates.nominal_hash_problems(testbench, samples, nominal[nominal["deck"] != f"{CELL}.capacitance"])
+    problems = hashes.nominal_hash_problems(testbench, samples, nominal[nominal["deck"] != f"{CELL}.capacitance"])
     assert problems == [f"nominal: deck {CELL}.capacitance has no rows"]
 
     extra = pd.concat([nominal, nominal.iloc[[0]].assign(deck=f"{CELL}.nominal.row7")], ignore_index=True)
-    problems = gates.nominal_hash_problems(testbench, samples, extra)
+    problems = hashes.nominal_hash_problems(testbench, samples, extra)
     assert problems == [f"nominal: deck {CELL}.nominal.row7 is not made by the current code"]
 
     with pytest.raises(ValueError):
-        gates.nominal_hash_problems(testbench, samples, nominal.drop(columns="deck_hash"))
+        hashes.nominal_hash_problems(testbench, samples, nominal.drop(columns="deck_hash"))
     with pytest.raises(ValueError):
-        gates.nominal_hash_problems(testbench, samples, nominal.iloc[:0])
+        hashes.nominal_hash_problems(testbench, samples, nominal.iloc[:0])
 
 
 # LVF between grid points, synthetic
@@ -175,7 +179,7 @@ def test_tables_read_off_the_grid_in_both_axes_and_last_interval():
     values = planes(SCALES)
     for array in values.values():
         assert len(set(array.ravel())) == 9
-    errors = gates.lvf_off_grid_errors(reference, nominal, ARC, moment_tables(values), POINTS)
+    errors = between_points.lvf_errors(reference, nominal, ARC, moment_tables(values), POINTS)
     assert len(errors) == len(POINTS) * 4 * 5
     for row in errors.to_dict("records"):
         # a bilinear surface is reproduced exactly by bilinear interpolation
@@ -199,7 +203,7 @@ def table_hitting(reference, point, quantity, edge, figure, offset_ns):
     return moment_tables(per_key)
 
 
-@pytest.mark.parametrize("figure", gates.TIME_FIGURES)
+@pytest.mark.parametrize("figure", between_points.TIME_FIGURES)
 @pytest.mark.parametrize("quantity, edge, percent_bound", [("delay", "rise", True), ("slew", "fall", False)])
 @pytest.mark.parametrize("sign", [1, -1])
 def test_bound_just_inside_passes_and_just_past_fails(figure, quantity, edge, percent_bound, sign):
@@ -210,7 +214,7 @@ def test_bound_just_inside_passes_and_just_past_fails(figure, quantity, edge, pe
     assert (bound_ps > 2.0) == percent_bound
     for factor, passes in ((0.99, True), (1.01, False)):
         tables = table_hitting(reference, point, quantity, edge, figure, sign * factor * bound_ps * 1e-3)
-        errors = gates.lvf_off_grid_errors(reference, nominal, ARC, tables, [point])
+        errors = between_points.lvf_errors(reference, nominal, ARC, tables, [point])
         chosen = (errors["quantity"] == quantity) & (errors["edge"] == edge) & (errors["figure"] == figure)
         row = errors[chosen].iloc[0]
         assert row["bound_ps"] == pytest.approx(bound_ps, rel=1e-12)
@@ -218,19 +222,20 @@ def test_bound_just_inside_passes_and_just_past_fails(figure, quantity, edge, pe
         assert bool(row["pass"]) is passes
         others = errors[~chosen & errors["gated"]]
         assert others["pass"].all() and (others["error_ps"].abs() < 1e-9).all()
-        assert len(gates.lvf_off_grid_problems(CELL, errors)) == (0 if passes else 1)
+        misses = errors[errors["gated"] & ~errors["pass"].fillna(False).astype(bool)]
+        assert len(misses) == (0 if passes else 1)
 
 
 def test_skewness_is_reported_not_gated():
     point = POINTS[0]
     reference, nominal = synthetic_samples([point])
     tables = table_hitting(reference, point, "delay", "fall", "skewness", 3.0)
-    errors = gates.lvf_off_grid_errors(reference, nominal, ARC, tables, [point])
+    errors = between_points.lvf_errors(reference, nominal, ARC, tables, [point])
     skewness = errors[errors["figure"] == "skewness"]
     assert not skewness["gated"].any() and skewness["pass"].isna().all()
     row = skewness[(skewness["quantity"] == "delay") & (skewness["edge"] == "fall")].iloc[0]
     assert row["difference"] == pytest.approx(3.0, rel=1e-9)
-    assert gates.lvf_off_grid_problems(CELL, errors) == []
+    assert not (errors["gated"] & ~errors["pass"].fillna(False).astype(bool)).any()
 
 
 def test_missing_or_nan_input_raises():
@@ -239,19 +244,19 @@ def test_missing_or_nan_input_raises():
     tables = moment_tables(planes(SCALES))
     name = f"{ARC}_slew_rise_{point.label}"
     with pytest.raises(KeyError, match=name):
-        gates.lvf_off_grid_errors(reference.drop(columns=name), nominal, ARC, tables, [point])
+        between_points.lvf_errors(reference.drop(columns=name), nominal, ARC, tables, [point])
     with pytest.raises(KeyError, match=name):
-        gates.lvf_off_grid_errors(reference, nominal[nominal["measure"] != name], ARC, tables, [point])
+        between_points.lvf_errors(reference, nominal[nominal["measure"] != name], ARC, tables, [point])
     holed = reference.copy()
     holed.loc[17, name] = np.nan
     with pytest.raises(ValueError, match="NaN"):
-        gates.lvf_off_grid_errors(holed, nominal, ARC, tables, [point])
+        between_points.lvf_errors(holed, nominal, ARC, tables, [point])
     excluded = moment_tables(planes(SCALES))
     excluded[0].frame.loc[4, "late_sigma"] = np.nan
     with pytest.raises(ValueError, match="NaN"):
-        gates.lvf_off_grid_errors(reference, nominal, ARC, excluded, [point])
+        between_points.lvf_errors(reference, nominal, ARC, excluded, [point])
     with pytest.raises(ValueError, match="missing"):
-        gates.lvf_off_grid_errors(reference, nominal, ARC, tables[1:], [point])
+        between_points.lvf_errors(reference, nominal, ARC, tables[1:], [point])
 
 
 # LVF between grid points, committed dfxtp_4 data by hand
@@ -259,9 +264,9 @@ def test_missing_or_nan_input_raises():
 
 def test_std_dev_at_u0_by_hand(setup, nominal, reference):
     testbench, samples = setup
-    tables = cli.moment_tables(testbench, samples, nominal, reference)
-    unseen = decks.unseen_points(testbench.grid, samples["points"]["unseen"])
-    errors = gates.lvf_off_grid_errors(reference, nominal, testbench.arc, tables, unseen)
+    moment_list = tables.moment_tables(testbench, samples, nominal, reference)
+    unseen = points.unseen_points(testbench.grid, samples["points"]["unseen"])
+    errors = between_points.lvf_errors(reference, nominal, testbench.arc, moment_list, unseen)
 
     # u0 lies between slice rows g0 and g3 and slice columns g3 and g6
     u0 = unseen[0]

@@ -23,3 +23,33 @@ def test_mismatch_sigma_by_hand():
     assert kit.mismatch_sigma("special_nfet_01v8", "voff", 0.36, 0.15, constants) == pytest.approx(30.123e-3, rel=1e-4)
     with pytest.raises(kit.KitError):
         kit.mismatch_sigma("nfet_05v0", "delvto", 1.0, 0.5, constants)
+
+
+def test_one_pushout_for_every_constraint_arc():
+    cells = {"a": {"violation_delay_degrade_pct": [10.0]}, "b": {"violation_delay_degrade_pct": [10.0]},
+             "c": {"violation_delay_degrade_pct": []}}
+    assert kit.degrade_pct(cells) == 10.0
+    for first, second in ((10.0, 20.0), (20.0, 10.0)):
+        with pytest.raises(kit.KitError, match="not one value"):
+            kit.degrade_pct({"a": {"violation_delay_degrade_pct": [first]},
+                             "b": {"violation_delay_degrade_pct": [second]}})
+    with pytest.raises(kit.KitError, match="not one value"):
+        kit.degrade_pct({"c": {"violation_delay_degrade_pct": []}})
+
+
+def test_shipped_pushout_reaches_the_criterion_and_the_library():
+    from jetskew.config import BUILD
+    from jetskew.decks.constraint import ConstraintBench
+
+    facts = kit.load_kit(BUILD, ["sky130_fd_sc_hd__dfxtp_4"])
+    assert facts["violation_delay_degrade_pct"] == 10.0
+    bench = ConstraintBench("sky130_fd_sc_hd__dfxtp_4/D", facts)
+    assert bench.pushout == "1.1"
+    lines = "\n".join(bench.figure_lines(bench.cases(bench_points(bench))[0]))
+    assert "sh_rise - 1.1 * ($js_ref_rise)" in lines
+
+
+def bench_points(bench):
+    from jetskew.decks.constraint import constraint_points
+
+    return [p for p in constraint_points(bench.grid, []) if p.label == "g11"]

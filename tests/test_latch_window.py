@@ -4,7 +4,10 @@ from dataclasses import replace
 
 import pytest
 
-from jetskew import cli, decks, runner
+from jetskew.config import load_config
+from jetskew.decks.points import grid_points
+from jetskew.decks.testbench import Testbench as CellTestbench, cell_testbench
+from jetskew.runs import runner, sets
 
 CELL = "sky130_fd_sc_hd__dlxtp_1"
 LABELS = ("g00", "g03")
@@ -13,7 +16,7 @@ EARLIER_NS = 2.0
 LIMIT = 1e-4
 
 
-class EarlierData(decks.Testbench):
+class EarlierData(CellTestbench):
     """D moves 2 ns further ahead of the second and third GATE rises; the low phase grows to make room."""
 
     def window(self, point):
@@ -23,14 +26,14 @@ class EarlierData(decks.Testbench):
 
 @pytest.fixture(scope="module")
 def delays(tmp_path_factory):
-    kit, samples = cli.setup([CELL], "tt")
-    cells = decks.load_config("cells.toml")
-    points = [p for p in decks.grid_points(decks.testbench(CELL, kit).grid) if p.label in LABELS]
+    kit, samples = sets.setup([CELL], "tt")
+    cells = load_config("cells.toml")
+    points = [p for p in grid_points(cell_testbench(CELL, kit).grid) if p.label in LABELS]
     section = kit["nominal_section"]
     cache = tmp_path_factory.mktemp("latch_cache")
     results = {}
-    for name, testbench in (("shipped", decks.Testbench(CELL, kit, cells)), ("earlier", EarlierData(CELL, kit, cells))):
-        deck = testbench.deck(f"{CELL}.latch_window.{name}", points, section, 1, f"latch data lead, {name}")
+    for name, bench in (("shipped", CellTestbench(CELL, kit, cells)), ("earlier", EarlierData(CELL, kit, cells))):
+        deck = bench.deck(f"{CELL}.latch_window.{name}", points, section, 1, f"latch data lead, {name}")
         result = runner.run_deck(deck, cache=cache)
         assert result["failures"] == {}, result["failures"]
         results[name] = result["values"]
@@ -38,10 +41,10 @@ def delays(tmp_path_factory):
 
 
 def test_earlier_data_edge_is_really_earlier():
-    kit, _ = cli.setup([CELL], "tt")
-    cells = decks.load_config("cells.toml")
-    point = decks.grid_points(decks.testbench(CELL, kit).grid)[0]
-    shipped = decks.Testbench(CELL, kit, cells).window(point)
+    kit, _ = sets.setup([CELL], "tt")
+    cells = load_config("cells.toml")
+    point = grid_points(cell_testbench(CELL, kit).grid)[0]
+    shipped = CellTestbench(CELL, kit, cells).window(point)
     earlier = EarlierData(CELL, kit, cells).window(point)
     assert earlier.second - earlier.data_edge == pytest.approx(shipped.second - shipped.data_edge + EARLIER_NS)
     assert earlier.third - (earlier.data_edge + earlier.period) == pytest.approx(

@@ -1,4 +1,3 @@
-import shutil
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -7,8 +6,12 @@ import pandas as pd
 import pytest
 from liberty.parser import parse_liberty
 
-from jetskew import cli, dataset, decks, liberty, tables
+from jetskew import config
+from jetskew.decks.testbench import cell_testbench
 from jetskew.kit import kit_paths, load_kit, parse_shipped_liberty
+from jetskew.runs import dataset
+from jetskew.stats import tables
+from jetskew.views import liberty, reports, write
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = sorted(tomllib.loads((ROOT / "config" / "cells.toml").read_text())["cells"])
@@ -35,16 +38,16 @@ class Written:
 
 def moment_inputs(cell, kit):
     """The writer's inputs from the committed data, as write_views makes them, with no ngspice run."""
-    testbench = decks.testbench(cell, kit)
-    samples = decks.load_config("samples.toml")
+    testbench = cell_testbench(cell, kit)
+    samples = config.load_config("samples.toml")
     nominal = dataset.read_frame(dataset.data_path("tt", "nominal", cell))
     reference = dataset.read_frame(dataset.data_path("tt", "reference", cell))
     nominal, reference, _ = tables.compose_slowest(nominal, reference, testbench.arc, testbench.arcs)
     return testbench, nominal, reference
 
 
-def write(testbench, nominal, reference, moment_list, folder, constraints=()):
-    text, capacitances = cli.cell_liberty(testbench, "tt", decks.load_config("samples.toml"), nominal, reference,
+def write_library(testbench, nominal, reference, moment_list, folder, constraints=()):
+    text, capacitances = write.cell_liberty(testbench, "tt", config.load_config("samples.toml"), nominal, reference,
                                           moment_list, constraints)
     path = Path(folder) / f"{testbench.cell}.lib"
     path.write_text(text)
@@ -53,15 +56,16 @@ def write(testbench, nominal, reference, moment_list, folder, constraints=()):
 
 def write_from_data(cell, kit, folder):
     testbench, nominal, reference = moment_inputs(cell, kit)
-    samples = decks.load_config("samples.toml")
-    moment_list = cli.moment_tables(testbench, samples, nominal, reference)
-    constraints, _ = cli.cell_constraints(testbench, "tt", samples)
-    return write(testbench, nominal, reference, moment_list, folder, constraints)
+    samples = config.load_config("samples.toml")
+    moment_list = tables.moment_tables(testbench, samples, nominal, reference)
+    pins = write.read_inputs([cell], "tt", kit)[cell].pins
+    constraints = write.cell_constraints(pins, samples)
+    return write_library(testbench, nominal, reference, moment_list, folder, constraints)
 
 
 @pytest.fixture(scope="module")
 def kit():
-    return load_kit(cli.BUILD, CELLS, corner="tt")
+    return load_kit(config.BUILD, CELLS, corner="tt")
 
 
 @pytest.fixture(scope="module")
@@ -167,11 +171,11 @@ def test_lvf_groups_written(name, written):
 
 def test_left_out_table_is_not_written(kit, tmp_path):
     testbench, nominal, reference = moment_inputs(CELL, kit)
-    moment_list = cli.moment_tables(testbench, decks.load_config("samples.toml"), nominal, reference)
+    moment_list = tables.moment_tables(testbench, config.load_config("samples.toml"), nominal, reference)
     left_out = [t for t in moment_list if (t.quantity, t.edge) == ("delay", "rise")]
     assert len(left_out) == 1
     left_out[0].excluded["g66"] = "LVF late_sigma between points +6.01 ps (+12.1%), bound 2.49 ps"
-    ours = write(testbench, nominal, reference, moment_list, tmp_path)
+    ours = write_library(testbench, nominal, reference, moment_list, tmp_path)
     timing = ours.library.get_groups("cell")[0].get_groups("pin", "Q")[0].get_groups("timing")[0]
     names = {name for name, _ in lvf_names(timing)}
     assert not any(name.endswith("_cell_rise") for name in names)
@@ -180,23 +184,20 @@ def test_left_out_table_is_not_written(kit, tmp_path):
 
 
 def test_views_write_the_committed_sample_only_when_asked(kit, tmp_path, monkeypatch):
-    testbench, nominal, reference = moment_inputs(CELL, kit)
     root, build = tmp_path / "root", tmp_path / "build"
-    shutil.copytree(ROOT / "config", root / "config")
-    (root / "build").mkdir()
-    (root / "build" / "extracted").symlink_to(ROOT / "build" / "extracted")
-    (root / "templates").symlink_to(ROOT / "templates")
-    monkeypatch.setattr(cli, "BUILD", build)
-    monkeypatch.setattr(decks, "ROOT", root)
-    monkeypatch.setattr(cli, "histogram", lambda *arguments: None)
-    samples = decks.load_config("samples.toml")
+    monkeypatch.setattr(write, "BUILD", build)
+    monkeypatch.setattr(write, "ROOT", root)
+    monkeypatch.setattr(reports, "histogram", lambda *arguments: None)
+    samples = config.load_config("samples.toml")
+    inputs = write.read_inputs([CELL], "tt", kit)[CELL]
+    nominal = dataset.read_frame(dataset.data_path("tt", "nominal", CELL))
 
-    cli.write_views(CELL, "tt", testbench, samples, nominal, reference, "make views")
+    write.write(write.cell_views(inputs, "tt", samples, nominal))
     built = build / "lib" / "tt" / "cells" / f"{CELL}.lib"
     assert built.exists()
     assert not (root / "lib").exists()
 
-    cli.write_views(CELL, "tt", testbench, samples, nominal, reference, "make library", committed_sample=True)
+    write.write(write.cell_views(inputs, "tt", samples, nominal, committed_sample=True))
     assert (root / "lib" / "tt" / f"{CELL}.lib").read_text() == built.read_text()
 
 

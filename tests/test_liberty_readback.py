@@ -6,8 +6,11 @@ import pytest
 from liberty.parser import parse_liberty
 from scipy import stats
 
-from jetskew import cli, decks, liberty
-from test_liberty import CELL, CELLS, kit, moment_inputs, write, written  # noqa: F401 (fixtures)
+from jetskew import config
+from jetskew.runs import dataset
+from jetskew.stats import tables
+from jetskew.views import liberty
+from test_liberty import CELL, CELLS, kit, moment_inputs, write_library, written  # noqa: F401 (fixtures)
 
 # CLK to Q at 1.5 ns and 0.0005 pF, position 2 by 0 of the 3 by 3 slice
 POINT = "g60"
@@ -77,8 +80,8 @@ def test_mean_reads_back_as_nominal_plus_shift(kit, tmp_path):
     reference = reference.copy()
     spread = reference[column] - reference[column].mean()
     reference[column] = 0.051 + spread
-    moment_list = cli.moment_tables(testbench, decks.load_config("samples.toml"), nominal, reference)
-    ours = write(testbench, nominal, reference, moment_list, tmp_path)
+    moment_list = tables.moment_tables(testbench, config.load_config("samples.toml"), nominal, reference)
+    ours = write_library(testbench, nominal, reference, moment_list, tmp_path)
 
     timing = timing_of(ours.library)
     written_nominal = table_of(timing, "cell_rise")[0, 0]
@@ -116,7 +119,7 @@ def test_readback_flags_a_value_just_past_its_bound(written, tmp_path, factor, c
     # std dev here is 72.9 ps, so the share (0.073 ps) sets the bound
     bound = liberty.READBACK_SHARE * std_dev
     assert bound > liberty.READBACK_FLOOR
-    faulty = write(ours.testbench, ours.nominal, ours.reference,
+    faulty = write_library(ours.testbench, ours.nominal, ours.reference,
                    shifted(ours.moment_list, "delay", "rise", "std_dev", factor * bound), tmp_path)
     problems = liberty.readback_problems(faulty.text, ours.testbench, ours.nominal, ours.moment_list, ours.capacitances)
     if caught:
@@ -128,7 +131,7 @@ def test_readback_flags_a_value_just_past_its_bound(written, tmp_path, factor, c
 @pytest.mark.parametrize("factor, caught", [(0.8, False), (1.2, True)])
 def test_readback_floor_holds_a_small_shift(written, tmp_path, factor, caught):
     ours = written(CELL)
-    faulty = write(ours.testbench, ours.nominal, ours.reference,
+    faulty = write_library(ours.testbench, ours.nominal, ours.reference,
                    shifted(ours.moment_list, "slew", "fall", "mean_shift", factor * liberty.READBACK_FLOOR), tmp_path)
     problems = liberty.readback_problems(faulty.text, ours.testbench, ours.nominal, ours.moment_list, ours.capacitances)
     assert bool(problems) is caught
@@ -163,7 +166,7 @@ def slip(moment_list, name):
                                   "mean_shift_dropped", "rise_fall_swapped"])
 def test_readback_catches_slips(written, tmp_path, name):
     ours = written(CELL)
-    faulty = write(ours.testbench, ours.nominal, ours.reference, slip(ours.moment_list, name), tmp_path)
+    faulty = write_library(ours.testbench, ours.nominal, ours.reference, slip(ours.moment_list, name), tmp_path)
     problems = liberty.readback_problems(faulty.text, ours.testbench, ours.nominal, ours.moment_list, ours.capacitances)
     assert problems
 
@@ -216,14 +219,14 @@ def test_writer_refuses_a_moment_table_without_a_column(written, tmp_path):
     broken = copy.deepcopy(ours.moment_list)
     broken[1].frame = broken[1].frame.drop(columns="skewness")
     with pytest.raises(KeyError, match="skewness"):
-        write(ours.testbench, ours.nominal, ours.reference, broken, tmp_path)
+        write_library(ours.testbench, ours.nominal, ours.reference, broken, tmp_path)
 
 
 def test_writer_refuses_a_moment_that_is_not_a_number(written, tmp_path):
     ours = written(CELL)
     broken = shifted(ours.moment_list, "slew", "rise", "late_sigma", np.nan)
     with pytest.raises(ValueError, match=r"ocv_sigma_rise_transition: values that are not finite at \[\[2, 0\]\]"):
-        write(ours.testbench, ours.nominal, ours.reference, broken, tmp_path)
+        write_library(ours.testbench, ours.nominal, ours.reference, broken, tmp_path)
 
 
 def test_writer_refuses_a_table_of_the_wrong_size(written, tmp_path):
@@ -231,18 +234,18 @@ def test_writer_refuses_a_table_of_the_wrong_size(written, tmp_path):
     broken = copy.deepcopy(ours.moment_list)
     broken[0].frame = broken[0].frame.iloc[:-1]
     with pytest.raises(ValueError):
-        write(ours.testbench, ours.nominal, ours.reference, broken, tmp_path)
+        write_library(ours.testbench, ours.nominal, ours.reference, broken, tmp_path)
 
 
 def test_writer_refuses_a_nominal_frame_without_a_grid_value(written, tmp_path):
     ours = written(CELL)
     nominal = ours.nominal[ours.nominal.measure != "clk_q_slew_fall_g33"]
     with pytest.raises(KeyError, match="clk_q_slew_fall_g33 missing"):
-        write(ours.testbench, nominal, ours.reference, ours.moment_list, tmp_path)
+        write_library(ours.testbench, nominal, ours.reference, ours.moment_list, tmp_path)
     nominal = ours.nominal.copy()
     nominal.loc[nominal.measure == "clk_q_delay_fall_g45", "value"] = np.nan
     with pytest.raises(ValueError, match="cell_fall: values that are not finite"):
-        write(ours.testbench, nominal, ours.reference, ours.moment_list, tmp_path)
+        write_library(ours.testbench, nominal, ours.reference, ours.moment_list, tmp_path)
 
 
 def test_writer_refuses_a_pin_without_capacitance(written):
@@ -262,12 +265,10 @@ def test_writer_refuses_a_header_with_cells(written):
 
 def test_one_constraint_point_by_hand(written):
     """D rise setup of dfxtp_4 at 0.5 ns on both pins, from the reference samples by a path of its own."""
-    from jetskew import dataset, setuphold
-
     ours = written(CELL)
     key = f"{CELL}/D"
-    reference = dataset.read_frame(setuphold.data_path("tt", "reference", key))
-    nominal = dataset.read_frame(setuphold.data_path("tt", "nominal", key))
+    reference = dataset.read_frame(dataset.pin_data_path("tt", "reference", key))
+    nominal = dataset.read_frame(dataset.pin_data_path("tt", "nominal", key))
     table = dict(zip(nominal["measure"], nominal["value"]))
     pin = ours.library.get_groups("cell")[0].get_groups("pin", "D")[0]
     timings = {liberty.unquoted(t["timing_type"]): t for t in pin.get_groups("timing")}

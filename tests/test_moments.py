@@ -4,16 +4,15 @@ import pytest
 import scipy.stats
 from scipy.optimize import brentq
 
-from jetskew.moments import (
+from jetskew.stats.moments import (
     HIGH_TAIL,
     LOW_TAIL,
     NonPositiveSigma,
     early_late_sigma,
-    histogram,
     sample_moments,
 )
-from jetskew.report import cell_report
-from jetskew.tables import moment_table
+from jetskew.stats.tables import moment_table
+from jetskew.views.reports import cell_report, histogram
 
 NOMINAL = 100.0
 STD_DEV = 4.0
@@ -74,7 +73,7 @@ def test_reported_mean_is_nominal_plus_shift():
 
     frame = table.frame.assign(arc="clk_q", quantity="delay", edge="rise")
     report = cell_report("cell", "tt", frame, pd.DataFrame(), pd.DataFrame({"seed": [1, 2, 3], "failures": ""}),
-                         [table], {}, "test")
+                         [table], {}, ("tt", "tt_mm"))
     assert "| 45.00 | 51.00 | 6.00 ± " in report
 
 

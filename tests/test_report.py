@@ -3,7 +3,7 @@ import json
 import pandas as pd
 import pytest
 
-from jetskew.report import figures_table
+from jetskew.views.reports import figures_table
 
 CELL = "sky130_fd_sc_hd__dfxtp_4"
 

@@ -1,6 +1,6 @@
 import pandas as pd
 
-from jetskew.cli import compare_nominal, compare_samples
+from jetskew.checks.resim import compare_nominal, compare_samples
 
 TOLERANCE_NS = 0.1e-3
 

@@ -4,8 +4,9 @@ from pathlib import Path
 
 import pytest
 
-from jetskew import decks, runner
-from jetskew.decks import Deck, Device
+from jetskew.decks import netlist
+from jetskew.runs import runner
+from jetskew.decks.netlist import Deck, Device
 
 CASES = Path(__file__).parent / "cases"
 MEASURES = ["js_clk_q_delay_fall_g00", "js_clk_q_delay_rise_g00"]
@@ -63,8 +64,8 @@ def test_cache_key_does_not_depend_on_checkout_folder(tmp_path, monkeypatch):
         root = tmp_path / folder
         (root / "build").mkdir(parents=True)
         (root / "build" / "cell.spice").write_text("* cell netlist\n")
-        monkeypatch.setattr(decks, "ROOT", root)
-        monkeypatch.setattr(decks, "pdk_root", lambda: kit_root)
+        monkeypatch.setattr(netlist, "ROOT", root)
+        monkeypatch.setattr(netlist, "pdk_root", lambda: kit_root)
         keys.append(runner.cache_key(deck))
     runner.forget_files()
     assert keys[0] == keys[1]
@@ -119,7 +120,7 @@ def test_threads_of_one_process_keep_their_own_decks(tmp_path, monkeypatch):
 
 @pytest.mark.parametrize("stdout, reason", [("Error: measure js_a failed\n", "js_a"), ("js_a = garbled\n", "parse")])
 def test_failed_deck_and_log_are_kept(tmp_path, monkeypatch, stdout, reason):
-    monkeypatch.setattr(runner, "ROOT", tmp_path)
+    monkeypatch.setattr(runner, "BUILD", tmp_path / "build")
     monkeypatch.setattr(runner.subprocess, "run",
                         lambda *a, **k: type("P", (), {"stdout": stdout, "stderr": "", "returncode": 0})())
     failing = Deck("cell.reference.7", "cell", "* failing sample\n.end\n", ["js_a"])

@@ -2,9 +2,9 @@ import shutil
 
 import pytest
 
-from jetskew import runner
-from jetskew.decks import Deck
-from jetskew.search import MOST_TRANSIENTS, TOLERANCE, Search, search_lines
+from jetskew.runs import runner
+from jetskew.decks.netlist import Deck
+from jetskew.decks.search import MOST_TRANSIENTS, TOLERANCE, Search, search_lines
 
 pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
 

@@ -5,9 +5,13 @@ import numpy as np
 import pandas as pd
 import pytest
 
-from jetskew import cli, dataset, decks, setuphold
-from jetskew.constraint_decks import ConstraintBench
-from jetskew.search import MOST_TRANSIENTS
+from jetskew import config
+from jetskew.checks import pending
+from jetskew.decks import constraint, netlist
+from jetskew.decks.constraint import ConstraintBench
+from jetskew.decks.search import MOST_TRANSIENTS
+from jetskew.runs import dataset, sets
+from jetskew.stats import tables
 
 KEYS = ["sky130_fd_sc_hd__dfxtp_4/D", "sky130_fd_sc_hd__sdfxtp_1/D", "sky130_fd_sc_hd__sdfxtp_1/SCD",
         "sky130_fd_sc_hd__sdfxtp_1/SCE", "sky130_fd_sc_hd__edfxtp_1/DE", "sky130_fd_sc_hd__dlclkp_2/GATE"]
@@ -15,18 +19,18 @@ KEYS = ["sky130_fd_sc_hd__dfxtp_4/D", "sky130_fd_sc_hd__sdfxtp_1/D", "sky130_fd_
 
 @pytest.fixture(scope="module")
 def benches():
-    kit, samples = cli.setup(sorted({k.split("/")[0] for k in KEYS}), "tt")
+    kit, samples = sets.setup(sorted({k.split("/")[0] for k in KEYS}), "tt")
     return {key: ConstraintBench(key, kit) for key in KEYS}, samples, kit
 
 
 def committed_nominal(key):
-    return dataset.read_frame(setuphold.data_path("tt", "nominal", key))
+    return dataset.read_frame(dataset.pin_data_path("tt", "nominal", key))
 
 
 def synthetic_nominal(bench, values):
     """A nominal frame with one value per polarity at every point, check and edge, each polarity's from values."""
     rows = []
-    for case in bench.cases(setuphold.points(bench, decks.load_config("samples.toml"))):
+    for case in bench.cases(constraint.points(bench, config.load_config("samples.toml"))):
         name = bench.measure_name(case).removeprefix("js_")
         rows.append({"measure": name, "value": values[case.polarity.name], "transients": 12, "failures": ""})
     return pd.DataFrame(rows)
@@ -38,7 +42,7 @@ def test_the_table_takes_the_larger_polarity_in_both_orders(benches):
     assert names == ["d0scd1_qold", "d0scd1_qinv", "d1scd0_qold", "d1scd0_qinv"]
     for slow in (names[0], names[2]):
         values = {name: (0.173 if name == slow else 0.075) for name in names}
-        chosen = setuphold.chosen_nominal(bench, synthetic_nominal(bench, values))
+        chosen = constraint.chosen_nominal(bench, synthetic_nominal(bench, values))
         assert set(chosen["polarity"]) == {slow}
         assert np.allclose(chosen["value"], 0.173)
 
@@ -49,14 +53,14 @@ def test_a_failed_nominal_search_leaves_its_table_out(benches):
     failed = frame.index[frame.measure == "d_setup_rise_g11_qold"]
     frame.loc[failed, "value"] = np.nan
     frame.loc[failed, "failures"] = "search js_d_setup_rise_g11_qold failed: no bracket after 5 outward steps"
-    assert ("setup", "rise", "g11") not in setuphold.polarity_choice(bench, frame)
+    assert ("setup", "rise", "g11") not in constraint.polarity_choice(bench, frame)
     with pytest.raises(KeyError, match="d_setup_rise_g11"):
-        setuphold.constraint_arcs(bench, frame)
+        tables.constraint_arcs(bench, frame)
 
 
 def test_stored_values_give_both_hold_outcomes(benches):
     bench = benches[0]["sky130_fd_sc_hd__dfxtp_4/D"]
-    point = setuphold.points(bench, decks.load_config("samples.toml"))[0]
+    point = constraint.points(bench, config.load_config("samples.toml"))[0]
     outcomes = {(c.polarity.name, c.check, c.edge): bench.moves(c) for c in bench.cases([point])}
     assert outcomes[("qold", "setup", "rise")] and not outcomes[("qold", "hold", "rise")]
     assert outcomes[("qinv", "hold", "rise")] and not outcomes[("qinv", "setup", "rise")]
@@ -71,10 +75,10 @@ def test_committed_nominal_searches(benches, key):
     assert (nominal["failures"] == "").all()
     assert nominal["value"].notna().all()
     assert (nominal["transients"] <= MOST_TRANSIENTS).all()
-    points = setuphold.points(bench, decks.load_config("samples.toml"))
+    points = constraint.points(bench, config.load_config("samples.toml"))
     assert len(nominal) == 4 * len(points) * len(bench.polarities)
     table = dict(zip(nominal["measure"], nominal["value"]))
-    for row in setuphold.chosen_nominal(bench, nominal).itertuples():
+    for row in constraint.chosen_nominal(bench, nominal).itertuples():
         others = [table[f"{row.measure}_{p.name}" if p.name else row.measure] for p in bench.polarities]
         assert row.value == max(others)
 
@@ -135,9 +139,9 @@ def test_one_nominal_setup_against_a_sweep_of_its_own(benches, tmp_path):
     offsets = np.round(np.arange(setup * 1e3 - 9, setup * 1e3 + 11, 2.0), 3)
     runs = [sweep_run("reference", clock - 2.0, ramp, stop)]
     runs += [sweep_run(f"o{k}", clock - offset * 1e-3, ramp, stop) for k, offset in enumerate(offsets)]
-    ports, _ = decks.read_netlist(bench.cell)
+    ports, _ = netlist.read_netlist(bench.cell)
     nodes = {"VGND": "vgnd", "VNB": "vgnd", "VPWR": "vpwr", "VPB": "vpwr"}
-    text = SWEEP_DECK.format(models=f"{kit['paths']['models']}", netlist=decks.resolve(decks.netlist_path(bench.cell)),
+    text = SWEEP_DECK.format(models=f"{kit['paths']['models']}", netlist=netlist.resolve(netlist.netlist_path(bench.cell)),
                              clock_start=f"{clock - ramp / 2:.6f}", clock_end=f"{clock + ramp / 2:.6f}", load=bench.load,
                              connections=" ".join(nodes.get(p, p.lower()) for p in ports),
                              runs="\n".join(runs))
@@ -165,7 +169,7 @@ def test_one_nominal_setup_against_a_sweep_of_its_own(benches, tmp_path):
 
 
 def test_added_lvf_values_make_their_own_points():
-    from jetskew.constraint_decks import constraint_points, lvf_axes
+    from jetskew.decks.constraint import constraint_points, lvf_axes
 
     grid = {"index_1": [0.01, 0.5, 1.5], "index_2": [0.01, 0.5, 1.5]}
     rows, columns, labels = lvf_axes(grid, [0.1224745])
@@ -200,15 +204,15 @@ def test_the_pending_row_of_a_pin_follows_its_moments(benches):
     lvf_key = "scope:lvf:sky130_fd_sc_hd__dfxtp_4/d_setup_rise"
     reference = pd.DataFrame({"seed": [1], "failures": [""]})
     # complete and still listed: the row must go
-    assert cli.constraint_problems([pin(bench, reference, True)], {key}) != []
-    assert cli.constraint_problems([pin(bench, reference, True)], set()) == []
+    assert pending.constraint_problems([pin(bench, reference, True)], {key}) != []
+    assert pending.constraint_problems([pin(bench, reference, True)], set()) == []
     # a table left out must stand by name, and the pin stays listed
-    assert len(cli.constraint_problems([pin(bench, reference, False)], {key})) == 1
-    assert cli.constraint_problems([pin(bench, reference, False)], {key, lvf_key}) == []
+    assert len(pending.constraint_problems([pin(bench, reference, False)], {key})) == 1
+    assert pending.constraint_problems([pin(bench, reference, False)], {key, lvf_key}) == []
     # no reference set yet: listed, or it fails
-    assert cli.constraint_problems([pin(bench, None, True)], set()) != []
-    assert cli.constraint_problems([pin(bench, None, True)], {key}) == []
+    assert pending.constraint_problems([pin(bench, None, True)], set()) != []
+    assert pending.constraint_problems([pin(bench, None, True)], {key}) == []
     # a failed nominal search always fails
     failed = pin(bench, None, True)
     failed["nominal"].loc[0, "failures"] = "search js_d_setup_rise_g00_qold failed: no bracket"
-    assert cli.constraint_problems([failed], {key}) != []
+    assert pending.constraint_problems([failed], {key}) != []

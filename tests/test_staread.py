@@ -4,14 +4,16 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty as parse_with_liberty_parser
 
-from jetskew.staread import library, opensta, study
-from jetskew.staread.formulas import MATCH_TOLERANCE_NS, matching
-from jetskew.staread.library import Arc, StaReadError
-from jetskew.staread.opensta import EDGES, MODES, MOVE_TOLERANCE_NS, SIDES, PathFigures, Reading
-from jetskew.staread.run import main
-from jetskew.staread.study import ArcRead, WrittenGroup
-from jetskew.staread.tables import tables_of
+from jetskew.checks.pending import pending_keys
+from jetskew.checks.staread import library, opensta, report, study
+from jetskew.checks.staread.formulas import FORMULAS, MATCH_TOLERANCE_NS, matching
+from jetskew.checks.staread.library import Arc, StaReadError
+from jetskew.checks.staread.opensta import EDGES, MODES, MOVE_TOLERANCE_NS, SIDES, PathFigures, Reading
+from jetskew.checks.staread.run import main
+from jetskew.checks.staread.study import ArcRead, WrittenGroup
+from jetskew.checks.staread.tables import tables_of
 
+ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
 LIBRARY = CASES / "sta_read_dfxtp_4_tt.lib"
 BUFFER = CASES / "sta_read_buffer_sigma.lib"
@@ -263,7 +265,7 @@ def hand_table(name, sigma_type=None):
 def test_end_to_end_against_hand_values(end_to_end):
     status, folder, delays, _, _ = end_to_end
     assert status == 0
-    assert "python3 -m jetskew.staread --lib" in (folder / "sta_read.md").read_text()
+    assert "python3 -m jetskew.checks.staread --lib" in (folder / "sta_read.md").read_text()
     rise, fall = hand_table("cell_rise"), hand_table("cell_fall")
     # a swap of rise and fall, or a factor of 2 on any spread, is far outside 1 fs
     assert abs(rise - fall) > 1e-3
@@ -304,9 +306,87 @@ def test_end_to_end_unused_groups(end_to_end):
                           if row["copy"] == "sigma_only" and row["moved"] == "True"}
     assert used_in_sigma_only == {(group, side, "normal") for group, side in SIGMA_GROUPS}
     assert unused == set()
-    text = (folder / "sta_read.md").read_text()
-    assert "| ocv_sigma_cell_rise | late | no | no | no | no | nominal_sigma | no |" in text
-    assert "Every written group moved a result in at least one copy and mode, and OpenSTA warned about none." in text
+    assert "| ocv_sigma_cell_rise | late | no | no | no | no | nominal_sigma | no |" \
+        in (folder / f"{CELL}.clk_q.md").read_text()
+    assert "Every written group moved a result in at least one copy and mode, and OpenSTA warned about none." \
+        in (folder / "sta_read.md").read_text()
+
+
+def test_report_opens_with_its_result(end_to_end):
+    _, folder, _, _, _ = end_to_end
+    lines = (folder / "sta_read.md").read_text().splitlines()
+    assert [line for line in lines if line.startswith("## ")][:3] == [
+        "## Copy by mode", "## Groups used in no copy and no mode", "## Arcs"]
+    table = next(n for n, line in enumerate(lines) if line.startswith("|"))
+    arc = next(n for n, line in enumerate(lines) if line.startswith(f"| {CELL} | clk_q |"))
+    assert table < lines.index("## Groups used in no copy and no mode") < arc
+    assert lines[table:table + 4] == [
+        "| arcs | copy | scalar | normal | skew_normal |", "|---|---|---|---|---|",
+        f"| 1 delay arc with LVF groups | as written | nominal | {FORMULAS['nominal_std_dev']} "
+        f"| {FORMULAS['skew_symmetric']} |",
+        f"| 1 delay arc with LVF groups | sigma-only | nominal | {FORMULAS['nominal_sigma']} | nominal |"]
+    assert lines[arc] == (f"| {CELL} | clk_q | rising_edge | {TRANSITION:g} ns, {LOAD:g} pF | none "
+                          "| 24 of 24 groups used, readings as in copy by mode, no warning |")
+    # the tables of each arc go to its own file
+    assert not any(line.startswith("| group | sigma type |") for line in lines)
+    section = (folder / f"{CELL}.clk_q.md").read_text()
+    assert section.startswith(f"# {CELL} CLK to Q (rising_edge)\n")
+    for heading in ("| group | sigma type | as written scalar |", "| copy | mode | quantity | side | edge | reported |",
+                    "| copy | OpenSTA warnings in its runs |", "| name | formula |"):
+        assert heading in section
+
+
+def test_committed_report_opens_with_its_result():
+    lines = (ROOT / "reports" / "tt" / "sta_read.md").read_text().splitlines()
+    assert len(lines) < 150
+    assert lines[0] == "# OpenSTA read of the written Liberty groups"
+    assert lines[2].startswith("`python3 -m jetskew.checks.staread --lib build/lib/tt/merged/jetskew__tt.lib "
+                               "--corner tt` timed ")
+    assert [line for line in lines if line.startswith("## ")][:3] == [
+        "## Copy by mode", "## Groups used in no copy and no mode", "## Arcs"]
+    assert next(line for line in lines if line.startswith("|")) == "| arcs | copy | scalar | normal | skew_normal |"
+
+
+def formula_row(copy, mode, matches, lvf=True):
+    row = {"copy": copy, "mode": mode, "matches": matches, **{f"{name}_ns": "" for name in FORMULAS}}
+    row["nominal_ns"] = 0.4
+    if lvf:
+        row["nominal_std_dev_ns"] = 0.43
+    return row
+
+
+def test_copy_by_mode_keeps_what_the_arcs_share():
+    baselines = {copy: {mode: reading(0.4) for mode in MODES} for copy in study.COPIES}
+    groups = [use_row("written", "ocv_std_dev_cell_rise", "", "normal", "x2", True)]
+    first = arc_read(groups, baselines, [
+        formula_row("written", "normal", "nominal_std_dev skew_symmetric"),
+        formula_row("written", "normal", "nominal_std_dev"),
+        formula_row("written", "skew_normal", "skew_symmetric"),
+        # judged on its LVF figures only, as the arc holds LVF groups
+        formula_row("sigma_only", "skew_normal", "shift", lvf=False)])
+    second = arc_read(groups, baselines, [formula_row("written", "normal", "nominal_std_dev skew_symmetric"),
+                                          formula_row("written", "skew_normal", "shift")])
+    second.arc = ARC._replace(cell="sky130_fd_sc_hd__dfrtp_1")
+    assert report.copy_by_mode([first, second])[2:] == [
+        f"| 2 delay arcs with LVF groups | as written | no LVF group | {FORMULAS['nominal_std_dev']} "
+        "| differs by arc |",
+        "| 2 delay arcs with LVF groups | sigma-only | no LVF group | no LVF group | no LVF group |"]
+    lines = report.arc_lines([first, second], set())
+    assert lines[2].endswith("| 1 of 1 groups used, readings skew_symmetric in as written skew_normal, no warning |")
+    assert lines[3].endswith("| 1 of 1 groups used, readings nominal_std_dev skew_symmetric in as written normal "
+                             "and shift in as written skew_normal, no warning |")
+
+
+def test_report_is_the_same_for_the_same_results():
+    rows = [use_row("written", group, "late", mode, "x2", False) for group in ("ocv_sigma_cell_rise",
+                                                                             "ocv_sigma_cell_fall") for mode in MODES]
+    read = arc_read(rows)
+    unused = study.unused_groups([read])
+    text = report.report([read], unused, "command", "3.1.0", 3.0, "folder")
+    assert text == report.report([read], set(reversed(sorted(unused))), "command", "3.1.0", 3.0, "folder")
+    assert text.index("| sky130_fd_sc_hd__dfxtp_4 | ocv_sigma_cell_fall | late | clk_q | moved nothing |") \
+        < text.index("| sky130_fd_sc_hd__dfxtp_4 | ocv_sigma_cell_rise | late | clk_q | moved nothing |") \
+        < text.index("## Arcs")
 
 
 def test_buffer_with_sigma_only_and_a_stale_pending_row(tmp_path):
@@ -321,7 +401,7 @@ def test_buffer_with_sigma_only_and_a_stale_pending_row(tmp_path):
             assert delays[(copy, "scalar", "late", edge)] == pytest.approx(1.0, abs=1e-6)
     assert read_csv(tmp_path / "unused.csv") == []
     assert "| ocv_sigma_cell_rise | early | no | nominal_sigma | no | no | nominal_sigma | no |" \
-        in (tmp_path / "sta_read.md").read_text()
+        in (tmp_path / "buffer.a_y.md").read_text()
 
 
 def test_unused_groups_must_stand_in_pending_and_only_they():
@@ -335,8 +415,8 @@ def test_unused_groups_must_stand_in_pending_and_only_they():
 
 
 def test_missing_pending_file_fails(tmp_path):
-    with pytest.raises(StaReadError):
-        study.pending_keys(tmp_path / "pending")
+    with pytest.raises(FileNotFoundError):
+        pending_keys(tmp_path / "pending")
 
 
 def test_move_and_match_limits():

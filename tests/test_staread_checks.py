@@ -5,13 +5,14 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty as parse_with_liberty_parser
 
-from jetskew.staread import design, library, opensta, report, study
-from jetskew.staread.formulas import MATCH_TOLERANCE_NS, predictions
-from jetskew.staread.library import Arc, ParseError, StaReadError
-from jetskew.staread.opensta import EDGES, MODES, MOVE_TOLERANCE_NS, SUM_TOLERANCE_NS, CheckFigures, CheckReading
-from jetskew.staread.run import main
-from jetskew.staread.study import ArcRead, WrittenGroup
-from jetskew.staread.tables import default_check_point, tables_of, zero_tables
+from jetskew.checks.pending import pending_keys
+from jetskew.checks.staread import design, library, opensta, report, study
+from jetskew.checks.staread.formulas import FORMULAS, MATCH_TOLERANCE_NS, predictions
+from jetskew.checks.staread.library import Arc, ParseError, StaReadError
+from jetskew.checks.staread.opensta import EDGES, MODES, MOVE_TOLERANCE_NS, SUM_TOLERANCE_NS, CheckFigures, CheckReading
+from jetskew.checks.staread.run import main
+from jetskew.checks.staread.study import ArcRead, WrittenGroup
+from jetskew.checks.staread.tables import default_check_point, tables_of, zero_tables
 
 CASES = Path(__file__).parent / "cases"
 LIBRARY = CASES / "sta_read_dfxtp_4_constraints.lib"
@@ -375,9 +376,12 @@ def test_a_group_that_opensta_warns_about_is_unused():
                                            (("ocv_std_dev_rise_constraint", ""), ("fall_constraint", ""),
                                             ("ocv_sigma_rise_constraint", "early"))}
     text = report.report([read], study.unused_groups([read]), "command", "3.1.0", 3.0, "folder")
-    assert ("| sky130_fd_sc_hd__dfxtp_4 | clk_d_hold | ocv_std_dev_rise_constraint |  | OpenSTA warns: Warning: "
+    assert ("| sky130_fd_sc_hd__dfxtp_4 | ocv_std_dev_rise_constraint |  | clk_d_hold | OpenSTA warns: Warning: "
             "/x/written.timed.lib line 300, group ocv_std_dev_rise_constraint ignored. |") in text
-    assert "| sky130_fd_sc_hd__dfxtp_4 | clk_d_hold | ocv_sigma_rise_constraint | early | moved nothing |" in text
+    assert ("| sky130_fd_sc_hd__dfxtp_4 | fall_constraint |  | clk_d_hold | OpenSTA warns: Warning: "
+            "/x/written.timed.lib line 12, table is not monotonic. |") in text
+    assert "| sky130_fd_sc_hd__dfxtp_4 | ocv_sigma_rise_constraint | early | clk_d_hold | moved nothing |" in text
+    assert "| 2 of 5 groups used, readings as in copy by mode, 3 OpenSTA warnings |" in text
 
 
 def test_warnings_that_go_away_with_a_removed_group():
@@ -487,7 +491,7 @@ def test_end_to_end_checks_against_hand_values(checks):
     swapped = bilinear((CONSTRAINED, RELATED), [0.01, 0.5, 1.5], [0.01, 0.5, 1.5],
                        [[0.0612, 0.1347, 0.2981], [0.0418, 0.1125, 0.2703], [0.0233, 0.0871, 0.2396]])
     assert abs(swapped - hand("setup_rising", "rise_constraint")) > 1e-3
-    assert "python3 -m jetskew.staread --lib" in (folder / "sta_read.md").read_text()
+    assert "python3 -m jetskew.checks.staread --lib" in (folder / "sta_read.md").read_text()
 
 
 def test_end_to_end_controls_read_the_lvf_of_their_spelling(checks):
@@ -521,9 +525,45 @@ def test_end_to_end_constraint_lvf_is_unused(checks):
         assert {(row["group"], row["sigma_type"]) for row in uses} == NLDM | LVF
     unused = {(row["arc"], row["group"], row["sigma_type"]) for row in read_csv(folder / "unused.csv")}
     assert unused == {(arc, group, sigma_type) for arc in ("clk_d_setup", "clk_d_hold") for group, sigma_type in LVF}
+    for arc in ("clk_d_setup", "clk_d_hold"):
+        assert "| ocv_sigma_rise_constraint | late | no | no | no | no | no | no |" \
+            in (folder / f"{CELL}.{arc}.md").read_text()
     text = (folder / "sta_read.md").read_text()
-    assert "| ocv_sigma_rise_constraint | late | no | no | no | no | no | no |" in text
-    assert "| sky130_fd_sc_hd__dfxtp_4 | clk_d_setup | ocv_std_dev_rise_constraint |  | moved nothing |" in text
+    assert ("| sky130_fd_sc_hd__dfxtp_4 | ocv_std_dev_rise_constraint |  | clk_d_hold, clk_d_setup | moved nothing, "
+            "read when renamed to `ocv_std_dev_rise_constraiint` (as written normal and skew_normal) |") in text
+    # a setup check reads the late sigma and a hold check the early one
+    assert ("| sky130_fd_sc_hd__dfxtp_4 | ocv_sigma_fall_constraint | early | clk_d_hold | moved nothing, read when "
+            "renamed to `ocv_sigma_fall_constraiint` (sigma-only normal) |") in text
+    assert "| sky130_fd_sc_hd__dfxtp_4 | ocv_sigma_fall_constraint | early | clk_d_setup | moved nothing |" in text
     groups = {WrittenGroup(CELL, *row) for row in unused}
-    missing = study.pending_problems(groups, study.pending_keys(CASES / "sta_read_pending_without_json"))
+    missing = study.pending_problems(groups, pending_keys(CASES / "sta_read_pending_without_json"))
     assert len(missing) == 8 and all("not in signoff/pending" in problem for problem in missing)
+
+
+def test_end_to_end_report_opens_with_the_copy_by_mode_table(checks):
+    _, folder, _ = checks
+    lines = (folder / "sta_read.md").read_text().splitlines()
+    table = lines.index("| arcs | copy | scalar | normal | skew_normal |")
+    unused = lines.index("## Groups used in no copy and no mode")
+    first_arc = min(n for n, line in enumerate(lines) if line.startswith(f"| {CELL} | clk_"))
+    assert table < unused < first_arc
+    assert not any(line.startswith("|") for line in lines[:table])
+    skewed = " or ".join(FORMULAS[name] for name in ("skew_symmetric", "skew_cornish_fisher"))
+    assert lines[table + 2:table + 8] == [
+        f"| 1 delay arc with LVF groups | as written | nominal | {FORMULAS['nominal_std_dev']} "
+        f"| {FORMULAS['skew_symmetric']} |",
+        f"| 1 delay arc with LVF groups | sigma-only | nominal | {FORMULAS['nominal_sigma']} | nominal |",
+        "| 2 checks with LVF groups | as written | nominal | nominal | nominal |",
+        "| 2 checks with LVF groups | sigma-only | nominal | nominal | nominal |",
+        f"| 2 checks with LVF groups | as written, OpenSTA's spelling | nominal | {FORMULAS['nominal_std_dev']} "
+        f"| {skewed} |",
+        f"| 2 checks with LVF groups | sigma-only, OpenSTA's spelling | nominal | {FORMULAS['nominal_sigma']} "
+        "| nominal |"]
+    assert lines[unused + 6].startswith(f"| {CELL} | ocv_mean_shift_fall_constraint |  | clk_d_hold, clk_d_setup |")
+    assert lines[first_arc] == (f"| {CELL} | clk_d_setup | setup_rising | CLK {RELATED:g} ns, D {CONSTRAINED:g} ns "
+                                "| none | 2 of 12 groups used, readings as in copy by mode, no warning |")
+    for arc in ("clk_d_setup", "clk_d_hold", "clk_q"):
+        section = (folder / f"{CELL}.{arc}.md").read_text()
+        assert section.startswith(f"# {CELL} ")
+        assert "| copy | OpenSTA warnings in its runs |" in section
+    assert "in brackets after the required time" in (folder / f"{CELL}.clk_d_hold.md").read_text()

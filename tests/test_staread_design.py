@@ -1,7 +1,7 @@
 import pytest
 
-from jetskew.staread import design, library
-from jetskew.staread.library import StaReadError
+from jetskew.checks.staread import design, library
+from jetskew.checks.staread.library import StaReadError
 
 FLOP = """library (x) {
   cell (flop) {

@@ -1,8 +1,8 @@
 import pytest
 
-from jetskew.staread import library
-from jetskew.staread.library import Arc, StaReadError
-from jetskew.staread.tables import default_point, tables_of, units
+from jetskew.checks.staread import library
+from jetskew.checks.staread.library import Arc, StaReadError
+from jetskew.checks.staread.tables import default_point, tables_of, units
 
 ARC = Arc("cell", "A", "Y", "combinational", "", 0)
 TRANSITIONS = "0.01, 0.1, 1.0"

@@ -30,6 +30,10 @@ HEADER_GROUPS = (
 )
 
 
+# bumped whenever read_kit gives other facts, so that an older build/kit cache is read again
+FACTS_VERSION = 2
+
+
 class KitError(Exception):
     pass
 
@@ -92,6 +96,7 @@ def _cell_facts(cell_group, lef_path):
     name = str(cell_group.args[0]).strip('"')
     pins = {}
     grids = {}
+    degrade = set()
     for pin in cell_group.get_groups("pin"):
         pin_name = str(pin.args[0]).strip('"')
         entry = {"direction": str(pin["direction"]).strip('"')}
@@ -103,6 +108,8 @@ def _cell_facts(cell_group, lef_path):
         for timing in pin.get_groups("timing"):
             related = str(timing["related_pin"]).strip('"')
             timing_type = str(timing.get("timing_type", "combinational")).strip('"')
+            if timing.get("violation_delay_degrade_pct") is not None:
+                degrade.add(_number(timing["violation_delay_degrade_pct"]))
             for table in timing.groups:
                 if table.get("index_1") is None:
                     continue
@@ -131,6 +138,7 @@ def _cell_facts(cell_group, lef_path):
         "grids": grids,
         "footprint": str(cell_group.get("cell_footprint", "")).strip('"'),
         "clock_gating_integrated_cell": str(cell_group.get("clock_gating_integrated_cell", "")).strip('"'),
+        "violation_delay_degrade_pct": sorted(degrade),
     }
 
 
@@ -218,11 +226,21 @@ def read_kit(cells, kit="sky130hd", corner="tt"):
         "driver_waveform": str(waveform[0].get("driver_waveform_name", "")).strip('"') if waveform else "",
         "mismatch_constants": mismatch_constants(paths),
         "cells": dict(_cell_facts(group, paths["lef"]) for group in library.get_groups("cell")),
+        "version": FACTS_VERSION,
     }
+    facts["violation_delay_degrade_pct"] = degrade_pct(facts["cells"])
     if facts["time_unit"] != "1ns":
         raise KitError(f"time unit {facts['time_unit']} is not handled")
     facts["header"] = header_text(library, "jetskew__" + corner)
     return facts
+
+
+def degrade_pct(cells):
+    """The pushout of every constraint arc of the cells, which must be one value."""
+    values = sorted({value for facts in cells.values() for value in facts["violation_delay_degrade_pct"]})
+    if len(values) != 1:
+        raise KitError(f"the constraint arcs give violation_delay_degrade_pct {values}, not one value")
+    return values[0]
 
 
 def load_kit(build, cells, kit="sky130hd", corner="tt"):
@@ -231,10 +249,11 @@ def load_kit(build, cells, kit="sky130hd", corner="tt"):
     wanted = set(cells)
     if path.exists():
         facts = json.loads(path.read_text())
-        if wanted <= set(facts["cells"]) and facts["kit"] == kit:
+        current = facts.get("version") == FACTS_VERSION and facts["kit"] == kit
+        if current and wanted <= set(facts["cells"]):
             return facts
         # keep the cells already read, so that runs of different cells do not undo each other
-        if facts["kit"] == kit:
+        if current:
             wanted |= set(facts["cells"])
     facts = read_kit(sorted(wanted), kit, corner)
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -1,6 +1,5 @@
 # side misspelt in the second state
 [cells.sky130_fd_sc_hd__sdfxtp_1]
-template = "flop_clk_to_q.sp"
 arc = "clk_q"
 related = "CLK"
 output = "Q"

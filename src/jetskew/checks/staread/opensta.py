@@ -6,10 +6,10 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+from ...config import ROOT
 from .design import INSTANCE
 from .library import NUMBER, ParseError, StaReadError
 
-ROOT = Path(__file__).resolve().parents[3]
 SCRIPT = ROOT / "tcl" / "sta_read.tcl"
 CHECK_SCRIPT = ROOT / "tcl" / "sta_check.tcl"
 TIMEOUT_S = 120

@@ -1,19 +1,33 @@
 """Committed per-sample tables: measured values in ns and pF, mismatch z values and deck hashes."""
 
+import gzip
+import zlib
 from pathlib import Path
 
 import numpy as np
 import pandas as pd
 
-from .decks import READBACK, ROOT
-from .kit import mismatch_sigma
+from ..config import ROOT
+from ..decks.netlist import READBACK, parameter_sigma
 
 GZIP = {"method": "gzip", "mtime": 0}
+# the columns that hold words; every other column holds numbers, empty where a run failed
+TEXT_COLUMNS = ("deck_hash", "failures", "deck", "parameter", "measure", "polarity")
+
+
+class DataError(ValueError):
+    """A committed table that cannot be read, or holds a value of the wrong kind."""
 
 
 def data_path(corner, set_name, cell):
     suffix = "csv" if set_name == "nominal" else "csv.gz"
     return ROOT / "data" / corner / set_name / f"{cell}.{suffix}"
+
+
+def pin_data_path(corner, set_name, key):
+    """The table of a constrained pin, named <cell>.<pin>."""
+    cell, pin = key.split("/")
+    return data_path(corner, set_name, f"{cell}.{pin}")
 
 
 def column(measure):
@@ -30,11 +44,9 @@ def to_library_units(measure, value, vdd):
 def z_values(readback, nominal_readback, devices, constants):
     z = {}
     for device in devices:
-        short, parameters = READBACK[device.model]
-        for parameter in parameters:
+        for parameter in READBACK[device.model][1]:
             key = f"{device.instance}.{parameter}"
-            sigma = mismatch_sigma(short, parameter, device.width, device.length, constants)
-            z[f"z:{key}"] = (readback[key] - nominal_readback[key]) / sigma
+            z[f"z:{key}"] = (readback[key] - nominal_readback[key]) / parameter_sigma(device, parameter, constants)
     return z
 
 
@@ -103,13 +115,44 @@ def write_frame(frame, path):
 
 
 def read_frame(path):
+    """A committed table, every number column checked; an error names the file, the row and the column."""
     path = Path(path)
     if not path.exists():
         raise FileNotFoundError(f"committed data missing: {path}")
-    frame = pd.read_csv(path, keep_default_na=True)
+    try:
+        frame = pd.read_csv(path, keep_default_na=True, dtype={name: object for name in TEXT_COLUMNS})
+    except (EOFError, gzip.BadGzipFile, zlib.error, UnicodeDecodeError, pd.errors.ParserError,
+            pd.errors.EmptyDataError) as error:
+        raise DataError(f"{path}: cannot be read ({type(error).__name__}: {error})") from None
+    if frame.empty:
+        raise DataError(f"{path}: no rows")
+    for name in frame.columns:
+        if name in TEXT_COLUMNS:
+            continue
+        values = pd.to_numeric(frame[name], errors="coerce")
+        bad = values.isna() & frame[name].notna()
+        if bad.any():
+            row = int(np.argmax(bad.to_numpy()))
+            raise DataError(f"{path}: {row_name(frame, row)}, column {name}: {frame[name].iloc[row]!r} is not a number")
+        frame[name] = values
+    if "seed" in frame:
+        seeds = frame["seed"].to_numpy(float)
+        whole = np.isfinite(seeds) & (seeds == np.round(seeds))
+        if not whole.all():
+            row = int(np.argmax(~whole))
+            raise DataError(f"{path}: line {row + 2}, column seed: {seeds[row]:g} is not a whole number")
+        frame["seed"] = frame["seed"].astype(int)
     if "failures" in frame:
         frame["failures"] = frame["failures"].astype(object).where(frame["failures"].notna(), "")
     return frame
+
+
+def row_name(frame, row):
+    """A row by its seed, measure or deck where the table has one, else by its line in the file."""
+    for key in ("seed", "measure", "deck"):
+        if key in frame and pd.notna(frame[key].iloc[row]):
+            return f"{key} {frame[key].iloc[row]}"
+    return f"line {row + 2}"
 
 
 def merge_samples(committed, fresh):

@@ -1,27 +1,25 @@
 """Checks on the committed reference sets."""
 
 import re
-import tomllib
-from pathlib import Path
 
 import numpy as np
 import pytest
 from scipy import stats
 
-from jetskew import dataset
-from jetskew.moments import early_late_sigma, sample_moments
+from jetskew import config
+from jetskew.runs import dataset
+from jetskew.stats.moments import early_late_sigma, sample_moments
 
-ROOT = Path(__file__).resolve().parents[1]
 CELL = "sky130_fd_sc_hd__dfxtp_4"
-CONFIG = tomllib.loads((ROOT / "config" / "cells.toml").read_text())["cells"]
-SLICE = tomllib.loads((ROOT / "config" / "samples.toml").read_text())["points"]["slice"]
+CONFIG = config.load_config("cells.toml")["cells"]
+SLICE = config.load_config("samples.toml")["points"]["slice"]
 TIMING = re.compile(r"_(delay|slew)_(rise|fall)_(g\d\d|u\d)$")
 
 
 def arcs_of(cell):
-    config = CONFIG[cell]
-    states = config.get("states")
-    return [f"{config['arc']}_{s['name']}" for s in states] if states else [config["arc"]]
+    entry = CONFIG[cell]
+    states = entry.get("states")
+    return [f"{entry['arc']}_{s['name']}" for s in states] if states else [entry["arc"]]
 
 
 def labels_of(cell):

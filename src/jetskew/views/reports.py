@@ -1,6 +1,21 @@
-"""Short per-cell report of the moments, committed beside the data."""
+"""Per-cell reports of the moments, the fit and setup and hold, the histograms, and the README's figures."""
 
+import json
 from pathlib import Path
+
+import numpy as np
+import pandas as pd
+
+from ..checks.between_points import BOUND_PCT, BOUND_PS
+from ..config import ROOT
+from ..checks.fit import BOUNDS, DRAWS_SHARE
+from ..decks.constraint import HALF_BRACKET, chosen_nominal, polarity_choice
+from ..decks.search import TOLERANCE
+from ..runs.dataset import TRANSIENTS, data_path
+from ..stats.moments import BOOTSTRAP_RESAMPLES, BOOTSTRAP_SEED, finite_array, sample_moments
+from ..stats.sensitivity import worst_per_arc
+
+SHARES = {0.25: "a quarter", 0.2: "a fifth", 1 / 3: "a third", 0.5: "half"}
 
 
 def _ps(value):
@@ -11,17 +26,23 @@ def _se(value, error, scale=1e3, digits=2):
     return f"{value * scale:.{digits}f} ± {error * scale:.{digits}f}"
 
 
-def cell_report(cell, corner, moments, off_grid, reference, moment_list, capacitances, run_name, states=(),
-                lvf_errors=None, cell_fit=None, fit_run=None):
+def _bound():
+    return f"{BOUND_PCT:g}% or {BOUND_PS:g} ps"
+
+
+def cell_report(cell, corner, moments, off_grid, reference, moment_list, capacitances, sections, states=(),
+                lvf_errors=None, cell_fit=None, fit_origin=None, draws=None):
     failed = int((reference["failures"] != "").sum())
     lines = [
         f"# {cell} at {corner}: clock to output moments",
         "",
-        f"Made by `{run_name}` from {len(reference)} reference samples (seeds "
+        f"From {len(reference)} reference samples in `{data_path(corner, 'reference', cell).relative_to(ROOT)}` (seeds "
         f"{int(reference['seed'].min())} to {int(reference['seed'].max())}), {failed} failed.",
-        "Nominal values come from the `tt` section and samples from `tt_mm` of the kit's combined model library.",
+        f"Nominal values come from the `{sections[0]}` section and samples from `{sections[1]}` of the kit's combined "
+        "model library.",
         "Times are in ps. Skewness is G1. A figure written as x ± e carries its standard error e: s / sqrt(n) for "
-        "the mean shift, and for the others the bootstrap's (2000 resamples, numpy seed 70001).",
+        f"the mean shift, and for the others the bootstrap's ({BOOTSTRAP_RESAMPLES} resamples, numpy seed "
+        f"{BOOTSTRAP_SEED}).",
         "",
         *(["## Side states", "", *(f"- {line}" for line in states), "", "## Moments", ""] if states else []),
         "| arc | quantity | edge | point | transition (ns) | load (pF) | nominal | mean | mean shift | std dev | skewness | early sigma | late sigma |",
@@ -32,8 +53,6 @@ def cell_report(cell, corner, moments, off_grid, reference, moment_list, capacit
             lines.append(f"| {row.arc} | {row.quantity} | {row.edge} | {row.point} | {row.transition:g} | {row.load:g} "
                          f"| {row.failed} samples failed | | | | | | |")
             continue
-        early = _ps(row.early_sigma) if row.early_sigma == row.early_sigma else "refused"
-        late = _ps(row.late_sigma) if row.late_sigma == row.late_sigma else "refused"
         early = _se(row.early_sigma, row.early_sigma_se) if row.early_sigma == row.early_sigma else "refused"
         late = _se(row.late_sigma, row.late_sigma_se) if row.late_sigma == row.late_sigma else "refused"
         lines.append(f"| {row.arc} | {row.quantity} | {row.edge} | {row.point} | {row.transition:g} | {row.load:g} "
@@ -42,7 +61,7 @@ def cell_report(cell, corner, moments, off_grid, reference, moment_list, capacit
                      f"| {early} | {late} |")
     lines += ["", "## Off-grid check", "",
               "Nominal tables interpolated bilinearly at points that no table holds, against direct nominal runs there.",
-              "The bound is 5% or 2 ps, whichever is larger.", "",
+              f"The bound is {_bound()}, whichever is larger.", "",
               "| point | transition (ns) | load (pF) | quantity | edge | direct | table | error (ps) | error (%) | result |",
               "|---|---|---|---|---|---|---|---|---|---|"]
     for row in off_grid.to_dict("records"):
@@ -52,8 +71,8 @@ def cell_report(cell, corner, moments, off_grid, reference, moment_list, capacit
     if lvf_errors is not None:
         lines += ["", "## LVF between grid points", "",
                   "The LVF tables hold the slice points only. Interpolated bilinearly at the unseen points, they are "
-                  "compared with the moments of the same 200 samples measured there. The bound is 5% or 2 ps, "
-                  "whichever is larger. Skewness has no time bound and is shown without a result.", "",
+                  f"compared with the moments of the same {len(reference)} samples measured there. The bound is "
+                  f"{_bound()}, whichever is larger. Skewness has no time bound and is shown without a result.", "",
                   "| point | quantity | edge | figure | direct | table | error (ps) | error (%) | result |",
                   "|---|---|---|---|---|---|---|---|---|"]
         for row in lvf_errors.to_dict("records"):
@@ -65,7 +84,7 @@ def cell_report(cell, corner, moments, off_grid, reference, moment_list, capacit
                 lines.append(f"| {row['point']} | {row['quantity']} | {row['edge']} | {row['figure']} "
                              f"| {_se(row['direct'], row['direct_se'], 1, 3)} | {row['table']:.3f} | | | |")
     if cell_fit is not None:
-        lines += fit_section(cell_fit, fit_run)
+        lines += fit_section(cell_fit, fit_origin, len(reference), draws)
     lines += ["", "## Input capacitance", "", "| pin | rise (pF) | fall (pF) |", "|---|---|---|"]
     for pin, (rise, fall) in capacitances.items():
         lines.append(f"| {pin} | {rise:.6f} | {fall:.6f} |")
@@ -76,17 +95,16 @@ def _figure(value, figure):
     return f"{value:.3f}" if figure == "skewness" else f"{value:.2f}"
 
 
-def fit_section(cell_fit, run):
+def fit_section(cell_fit, origin, reference_count, draws_count):
     """Pre-check, sizing and the two gates of the sensitivity fit (use case 2)."""
-    lines = ["", "## Sensitivity fit", "", run, "",
+    drawn = f"{draws_count:,}"
+    lines = ["", "## Sensitivity fit", "", origin, "",
              "### Pre-check of the interpolation", "",
              "Linear std dev and the curvature's mean shift from the one-sigma sensitivity decks, interpolated from "
              "the training points, against the same figures simulated at every point outside training. The worst "
              "point per arc, quantity and edge:", "",
              "| arc | quantity | edge | point | figure | simulated | interpolated | error (ps) | bound (ps) | result |",
              "|---|---|---|---|---|---|---|---|---|---|"]
-    from .sensitivity import worst_per_arc
-
     for row in worst_per_arc(cell_fit.precheck).to_dict("records"):
         lines.append(f"| {row['arc']} | {row['quantity']} | {row['edge']} | {row['point']} | {row['figure']} "
                      f"| {row['simulated_ps']:.3f} | {row['interpolated_ps']:.3f} | {row['error_ps']:+.3f} "
@@ -97,7 +115,7 @@ def fit_section(cell_fit, run):
               "terms from its own one-sigma decks and interpolates only what it fits (README, Sensitivity fit).", "",
               "### Fits at the training points", "",
               "Kept quadratic parameters and the leave-one-out residual of each fit. The sizing rule keeps the "
-              "residual over the square root of the training count within a third of the 1 ps bound "
+              f"residual over the square root of the training count within a third of the {BOUNDS['std_dev'] * 1e3:g} ps bound "
               f"(residual at most {cell_fit.sizing['limit_ps'].iloc[0]:.2f} ps).", "",
               "| arc | quantity | edge | point | quadratic parameters | residual (ps) | rule |",
               "|---|---|---|---|---|---|---|"]
@@ -105,10 +123,10 @@ def fit_section(cell_fit, run):
         lines.append(f"| {row['arc']} | {row['quantity']} | {row['edge']} | {row['point']} | {row['quadratic']} "
                      f"| {row['cv_residual_ps']:.3f} | {'met' if row['rule_met'] else 'not met'} |")
     lines += ["", "### Paired gate", "",
-              "The fit at each reference sample's own z, with the residual variance added, against the 200 direct "
+              f"The fit at each reference sample's own z, with the residual variance added, against the {reference_count} direct "
               "values at the points that no training sample measured. Direct figures carry their standard error. "
-              "The 20,000-draw prediction is shown beside and is not gated against the direct figure.", "",
-              "| arc | quantity | edge | point | figure | direct | fitted (paired) | 20,000 draws | error | bound | result |",
+              f"The {drawn}-draw prediction is shown beside and is not gated against the direct figure.", "",
+              f"| arc | quantity | edge | point | figure | direct | fitted (paired) | {drawn} draws | error | bound | result |",
               "|---|---|---|---|---|---|---|---|---|---|---|"]
     for row in cell_fit.paired.to_dict("records"):
         digits = 3 if row["figure"] == "skewness" else 2
@@ -120,10 +138,10 @@ def fit_section(cell_fit, run):
     ratio = draws["error"].abs() / draws["bound"]
     worst = draws.loc[ratio.groupby([draws["arc"], draws["quantity"], draws["edge"]]).idxmax().to_numpy()]
     lines += ["", "### Draws gate", "",
-              "The 20,000-draw mean shift, std dev and skewness against the fitted quadratic's exact moments, at every "
-              f"point of the full grid and the unseen points, within a quarter of the bound. {int(draws['pass'].sum())} "
+              f"The {drawn}-draw mean shift, std dev and skewness against the fitted quadratic's exact moments, at every "
+              f"point of the full grid and the unseen points, within {SHARES[DRAWS_SHARE]} of the bound. {int(draws['pass'].sum())} "
               f"of {len(draws)} comparisons pass; the worst per arc, quantity and edge:", "",
-              "| arc | quantity | edge | point | figure | exact | 20,000 draws | error | bound | result |",
+              f"| arc | quantity | edge | point | figure | exact | {drawn} draws | error | bound | result |",
               "|---|---|---|---|---|---|---|---|---|---|"]
     for row in worst.to_dict("records"):
         lines.append(f"| {row['arc']} | {row['quantity']} | {row['edge']} | {row['point']} | {row['figure']} "
@@ -135,9 +153,9 @@ def fit_section(cell_fit, run):
     return lines
 
 
-def fit_grid_report(cell, corner, table, run, quantities=("delay",)):
+def fit_grid_report(cell, corner, table, origin, quantities=("delay",)):
     """The fitted moments on the full grid as 7 by 7 tables, transitions down and loads across."""
-    lines = [f"# {cell} at {corner}: fitted moments on the full grid", "", run, "",
+    lines = [f"# {cell} at {corner}: fitted moments on the full grid", "", origin, "",
              "Rows are the clock transition (ns) and columns the output load (pF).", ""]
     for (arc, quantity, edge), rows in table.groupby(["arc", "quantity", "edge"], sort=True):
         if quantity not in quantities:
@@ -159,10 +177,6 @@ def fit_grid_report(cell, corner, table, run, quantities=("delay",)):
 
 def figures_table(cells, corner, build, data_frames, signoff_report):
     """README rows per cell: samples, failed runs, worst nominal and LVF error between points, and the kit median."""
-    import json
-
-    import pandas as pd
-
     lines = ["| cell | arc | samples | failed runs | LVF points | nominal between points, worst | "
              "LVF between points, worst | LVF tables left out |",
              "|---|---|---|---|---|---|---|---|"]
@@ -193,8 +207,6 @@ def figures_table(cells, corner, build, data_frames, signoff_report):
 
 def fit_figures_table(cells, corner, build):
     """README rows per arc: the worst paired error of each figure, and the worst draws error against its bound."""
-    import pandas as pd
-
     lines = ["| cell | arc | quantity | edge | mean shift, worst (ps) | std dev, worst (ps) | skewness, worst "
              "| draws, worst share of bound | result |",
              "|---|---|---|---|---|---|---|---|---|"]
@@ -215,17 +227,24 @@ def fit_figures_table(cells, corner, build):
     return "\n".join(lines)
 
 
-def constraint_report(cell, corner, pins, samples, run_name):
-    """Setup and hold of a cell's constrained pins: nominal tables, polarities, searches and, where sampled, moments."""
-    from .setuphold import budget, chosen_nominal, polarity_choice
+def budget(reference):
+    """Transients per search and core-seconds per sample of a reference set."""
+    counts = reference[[c for c in reference.columns if c.endswith(TRANSIENTS)]].to_numpy(float)
+    seconds = reference["core_seconds"].to_numpy(float)
+    return {"samples": len(reference), "searches": int(np.isfinite(counts).sum()),
+            "transients_mean": float(np.nanmean(counts)), "transients_worst": int(np.nanmax(counts)),
+            "core_seconds_mean": float(seconds.mean()), "core_seconds_total": float(seconds.sum())}
 
+
+def constraint_report(cell, corner, pins):
+    """Setup and hold of a cell's constrained pins: nominal tables, polarities, searches and, where sampled, moments."""
     lines = [
         f"# {cell} at {corner}: setup and hold",
         "",
-        f"Made by `{run_name}` from the committed nominal searches and reference samples named below. A setup or "
+        "From the committed nominal searches and reference samples named below. A setup or "
         "hold time is the least offset of the constrained pin's 50% crossing from the related clock's at which the "
         "cell still does what the value it acts on asks, by the criterion of the README (Setup and hold), found to "
-        "0.5 ps. Times are in ps, rows are the related pin's transition and columns the constrained pin's, in ns. "
+        f"{TOLERANCE * 1e12:g} ps. Times are in ps, rows are the related pin's transition and columns the constrained pin's, in ns. "
         "Where a pin has two polarities of its side pins, each table takes the larger value.",
     ]
     for pin in pins:
@@ -279,7 +298,7 @@ def constraint_report(cell, corner, pins, samples, run_name):
         lines += [f"Reference: {len(reference)} samples (seeds {int(reference['seed'].min())} to "
                   f"{int(reference['seed'].max())}) in data/{corner}/reference/{cell}.{bench.pin}.csv.gz, {failed} failed. "
                   f"Each sample's deck searched every point in the polarity its table takes, its first bracket the "
-                  f"nominal value plus and minus 200 ps. A figure written as x ± e carries its standard error e.", "",
+                  f"nominal value plus and minus {HALF_BRACKET * 1e12:g} ps. A figure written as x ± e carries its standard error e.", "",
                   "| check | edge | point | related (ns) | constrained (ns) | nominal | mean | mean shift | std dev | skewness | early sigma | late sigma |",
                   "|---|---|---|---|---|---|---|---|---|---|---|---|"]
         for arc in pin["arcs"]:
@@ -295,7 +314,7 @@ def constraint_report(cell, corner, pins, samples, run_name):
                                  f"| {_se(row.early_sigma, row.early_sigma_se)} | {_se(row.late_sigma, row.late_sigma_se)} |")
         errors = pin["lvf_errors"]
         lines += ["", "LVF tables interpolated at the four unseen points against the moments of the same samples "
-                  "there, bound 5% or 2 ps:", "",
+                  f"there, bound {_bound()}:", "",
                   "| point | check | edge | figure | direct | table | error (ps) | bound (ps) | result |",
                   "|---|---|---|---|---|---|---|---|---|"]
         for row in errors[errors["gated"]].to_dict("records"):
@@ -308,3 +327,30 @@ def constraint_report(cell, corner, pins, samples, run_name):
                   f"average and {spent['transients_worst']} at most; {spent['core_seconds_mean']:.1f} core-seconds per "
                   f"sample, {spent['core_seconds_total']:.0f} for the set.", ""]
     return "\n".join(lines).rstrip() + "\n"
+
+
+def histogram(values, nominal, path, title):
+    """Samples in ps with the nominal and the mean as two lines, and the std dev and skewness stated."""
+    from matplotlib.backends.backend_agg import FigureCanvasAgg
+    from matplotlib.figure import Figure
+
+    # plot
+    values = finite_array(values, "values")
+    moments = sample_moments(values, nominal)
+    figure = Figure(figsize=(6, 4))
+    FigureCanvasAgg(figure)
+    axes = figure.add_subplot()
+    axes.hist(values, bins="auto", color="0.7", edgecolor="0.4")
+    axes.axvline(nominal, color="tab:blue", label=f"nominal {nominal:.2f}")
+    axes.axvline(moments["mean"], color="tab:red", linestyle="--", label=f"mean {moments['mean']:.2f}")
+    axes.text(0.98, 0.80, f"std dev {moments['std_dev']:.2f}\nskewness {moments['skewness']:+.3f}\n"
+              f"{moments['n']} samples", transform=axes.transAxes, ha="right", va="top")
+    axes.set_title(title)
+    axes.set_xlabel("value (ps)")
+    axes.set_ylabel("samples")
+    axes.legend(loc="upper right")
+
+    # write
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=100, bbox_inches="tight")

@@ -1,39 +1,16 @@
-"""Timing tables: nominal grids, moment tables at the slice, and the off-grid gate."""
+"""Timing tables of an arc: nominal grids, the state each point takes, and moment tables on the LVF grid."""
 
 from dataclasses import dataclass
 
 import numpy as np
 import pandas as pd
 
+from ..decks.constraint import CHECKS, chosen_nominal, lvf_axes, polarity_choice
+from ..decks.points import lvf_slice
 from .moments import NonPositiveSigma, early_late_sigma, sample_moments, standard_errors
 
 QUANTITIES = {"delay": "cell", "slew": "transition"}
 EDGES = ("rise", "fall")
-
-# off-grid bound, the specification's: 5% or 2 ps, whichever is larger
-OFF_GRID_PCT = 5.0
-OFF_GRID_PS = 2.0
-
-
-def bilinear(index_1, index_2, values, x, y):
-    """Table lookup as OpenSTA does it: bilinear between the bracketing points, linear beyond the ends."""
-    index_1 = np.asarray(index_1, float)
-    index_2 = np.asarray(index_2, float)
-    values = np.asarray(values, float)
-    if values.shape != (len(index_1), len(index_2)):
-        raise ValueError(f"table shape {values.shape} does not match its indices")
-    if len(index_1) < 2 or len(index_2) < 2:
-        raise ValueError("a 2-D lookup needs at least two points on each axis")
-    if not (np.all(np.diff(index_1) > 0) and np.all(np.diff(index_2) > 0)):
-        raise ValueError("table indices must increase")
-    i = int(np.clip(np.searchsorted(index_1, x) - 1, 0, len(index_1) - 2))
-    j = int(np.clip(np.searchsorted(index_2, y) - 1, 0, len(index_2) - 2))
-    u = (x - index_1[i]) / (index_1[i + 1] - index_1[i])
-    v = (y - index_2[j]) / (index_2[j + 1] - index_2[j])
-    return float(
-        (1 - u) * (1 - v) * values[i, j] + u * (1 - v) * values[i + 1, j]
-        + (1 - u) * v * values[i, j + 1] + u * v * values[i + 1, j + 1]
-    )
 
 
 def measure_name(arc, quantity, edge, label):
@@ -120,42 +97,11 @@ def matrix(table, column):
     return table.frame[column].to_numpy(float).reshape(size, len(table.index_2))
 
 
-def off_grid_errors(nominal, arc, grid, unseen):
-    """Nominal tables interpolated at the unseen points against direct nominal runs there."""
-    table = nominal_lookup(nominal)
-    rows = []
-    for point in unseen:
-        for quantity in QUANTITIES:
-            for edge in EDGES:
-                values = grid_table(nominal, arc, quantity, edge, grid)
-                direct = table[measure_name(arc, quantity, edge, point.label)]
-                interpolated = bilinear(grid["index_1"], grid["index_2"], values, point.transition, point.load)
-                rows.append(off_grid_row(point, quantity, edge, direct, interpolated))
-    return pd.DataFrame(rows)
-
-
-def between_points_bound_ps(direct):
-    """Bound of a table value between grid points, in ps, for a direct value in ns."""
-    return max(OFF_GRID_PS, OFF_GRID_PCT / 100.0 * abs(direct) * 1e3)
-
-
-def table_error(interpolated, direct):
-    """Table minus direct, in ps and in percent of the direct value's magnitude.
-
-    The magnitude keeps the percent's sign that of the error for a negative mean shift too.
-    """
-    difference = interpolated - direct
-    percent = 100.0 * difference / abs(direct) if direct != 0 else float("nan")
-    return difference * 1e3, percent
-
-
-def off_grid_row(point, quantity, edge, direct, interpolated):
-    error_ps, error_pct = table_error(interpolated, direct)
-    bound_ps = between_points_bound_ps(direct)
-    return {"point": point.label, "transition": point.transition, "load": point.load,
-            "quantity": quantity, "edge": edge, "direct_ns": direct, "table_ns": interpolated,
-            "error_ps": error_ps, "error_pct": error_pct, "bound_ps": bound_ps,
-            "pass": abs(error_ps) <= bound_ps}
+def moment_tables(bench, samples_config, nominal, reference):
+    """Every quantity and edge of a clock to output arc on its LVF slice."""
+    rows, columns = lvf_slice(bench.config, samples_config)
+    return [moment_table(reference, nominal, bench.arc, quantity, edge, bench.grid, rows, columns)
+            for quantity in QUANTITIES for edge in EDGES]
 
 
 @dataclass
@@ -171,11 +117,34 @@ class ConstraintArc:
     nominal: dict
     moments: dict
     polarity: dict
+    degrade_pct: float
 
 
 def constraint_grid(nominal, pin, check, edge, grid):
     """Nominal values of one constraint table; a point without one raises KeyError."""
     return grid_table(nominal, pin.lower(), check, edge, grid)
+
+
+def constraint_arcs(bench, nominal, reference=None):
+    """Setup and hold of one pin as written: nominal tables from the larger polarity, moments where sampled."""
+    chosen = chosen_nominal(bench, nominal)
+    choice = polarity_choice(bench, nominal)
+    grid = bench.grid
+    rows, columns, labels = lvf_axes(grid, bench.added)
+    lvf_grid = {"index_1": rows, "index_2": columns}
+    arcs = []
+    for check in CHECKS:
+        tables = {edge: constraint_grid(chosen, bench.pin, check, edge, grid) for edge in EDGES}
+        moments = {}
+        if reference is not None:
+            for edge in EDGES:
+                moments[edge] = moment_table(reference, chosen, bench.pin.lower(), check, edge, lvf_grid,
+                                             list(range(len(rows))), list(range(len(columns))), labels)
+        template = bench.facts["grids"][f"{bench.related}->{bench.pin}:{bench.entry[check]}:rise_constraint"]["template"]
+        polarity = {(edge, label): p.name for (c, edge, label), p in choice.items() if c == check}
+        arcs.append(ConstraintArc(bench.pin, bench.related, check, bench.entry[check], template, grid["index_1"],
+                                  grid["index_2"], tables, moments, polarity, bench.degrade_pct))
+    return arcs
 
 
 def slowest_states(nominal, state_arcs):

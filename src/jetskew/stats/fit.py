@@ -1,13 +1,4 @@
-"""Sensitivity fit of use case 2: one quadratic per training point, quantity and edge.
-
-The model of a value at one point is
-
-    y - nominal = c0 + a.z + z'Bz + e
-
-in the normalised mismatch draws z, with e an independent normal term that carries the
-cross-validated residual variance. fit_point regresses it with every linear term and the squares
-and cross products of the two or three parameters that carry the most linear variance.
-"""
+"""The quadratic of use case 2 in the mismatch draws z, fitted per training point, interpolated and drawn."""
 
 from dataclasses import dataclass, field
 

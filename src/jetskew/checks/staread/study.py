@@ -334,10 +334,3 @@ def pending_problems(unused, pending):
                 for key in sorted(wanted - listed)]
     problems += [f"{key} stands in signoff/pending but OpenSTA uses that group" for key in sorted(listed - wanted)]
     return problems
-
-
-def pending_keys(path):
-    if not Path(path).exists():
-        raise StaReadError(f"{path} is missing")
-    return {line.split()[0] for line in Path(path).read_text().splitlines()
-            if line.strip() and not line.lstrip().startswith("#")}

@@ -1,11 +1,4 @@
-"""Nominal sensitivities and the pre-check of the fit's interpolation.
-
-Each mismatch parameter is offset by one sigma up and one sigma down in a nominal deck over the full
-shipped grid and the unseen points. The central difference is the linear sensitivity a_k and half the
-second difference the curvature b_kk, both in ns per sigma. Interpolated from the training points,
-they must give the linear std dev sqrt(sum a_k^2) and the curvature's mean shift sum b_kk within a
-fifth of the fit gate's bound at every point outside training.
-"""
+"""One-sigma sensitivities of every mismatch parameter, and the pre-check of their interpolation."""
 
 import numpy as np
 import pandas as pd
@@ -50,8 +43,9 @@ def sensitivities(frame, nominal_table, measure):
 def precheck(frame, nominal_table, arc, training, grid, points, bound_ns, method="linear"):
     """Linear std dev and curvature mean shift, simulated and interpolated, at every point outside training.
 
-    training is a decks.TrainingGrid whose points all lie on the shipped grid; points are the decks.Point
-    list of the sensitivity decks.
+    Interpolated from the training points, the central differences a_k and the curvatures b_kk must give
+    sqrt(sum a_k^2) and sum b_kk within a fifth of the fit's bound. training is a decks.points.TrainingGrid
+    whose points all lie on the shipped grid.
     """
     labels = {label for row in training.labels for label in row}
     rows = []

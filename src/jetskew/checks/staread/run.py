@@ -4,14 +4,16 @@ import argparse
 import sys
 from pathlib import Path
 
+from ...config import ROOT
+from ..pending import pending_keys
 from .library import StaReadError, arcs, read
-from .opensta import ROOT, sta_version
-from .report import report, write_csv
-from .study import WrittenGroup, pending_keys, pending_problems, read_arc, unused_groups
+from .opensta import sta_version
+from .report import arc_file, report, write_csv
+from .study import WrittenGroup, pending_problems, read_arc, unused_groups
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m jetskew.staread")
+    parser = argparse.ArgumentParser(prog="python3 -m jetskew.checks.staread")
     parser.add_argument("--lib", required=True, type=Path)
     parser.add_argument("--corner", required=True)
     parser.add_argument("--cells", nargs="+", default=None)
@@ -27,7 +29,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     if (arguments.transition is None) != (arguments.load is None):
         parser.error("--transition and --load go together")
-    command = "python3 -m jetskew.staread " + " ".join(sys.argv[1:] if argv is None else argv)
+    command = "python3 -m jetskew.checks.staread " + " ".join(sys.argv[1:] if argv is None else argv)
     folder = arguments.out or ROOT / "build" / "sta_read" / arguments.corner
     destination = arguments.report or ROOT / "reports" / arguments.corner / "sta_read.md"
     point = None if arguments.transition is None else (arguments.transition, arguments.load)
@@ -42,6 +44,7 @@ def main(argv=None):
             result = read_arc(library, arc, folder / arc.cell / arc.name, where, arguments.quantile)
             write_csv(folder / f"{arc.cell}.{arc.name}.use.csv", result.rows)
             write_csv(folder / f"{arc.cell}.{arc.name}.formulas.csv", result.formulas)
+            (folder / f"{arc.cell}.{arc.name}.md").write_text(arc_file(result))
             reads.append(result)
         unused = unused_groups(reads)
         write_csv(folder / "unused.csv", [g._asdict() for g in sorted(unused)], list(WrittenGroup._fields))

@@ -1,18 +1,23 @@
-"""Setup and hold decks: stimulus, pass criterion and one search per point, edge and check."""
+"""Setup and hold decks: stimulus, criterion, one search per case, and the polarity each table takes."""
 
 import itertools
 from dataclasses import dataclass
 
+import numpy as np
+import pandas as pd
 import sympy
 from liberty.boolean_functions import parse_boolean_function
 
-from .decks import Deck, Testbench, interval_middle, load_config
+from ..config import load_config, nominal_seed
+from .netlist import Deck
+from .points import Point, interval_middle
 from .search import Search, search_lines
+from .testbench import Testbench
 
 CHECKS = ("setup", "hold")
 EDGES = ("rise", "fall")
 
-# share of VPWR and pushout of the criterion; the shipped library gives violation_delay_degrade_pct
+# share of VPWR that a staying output may move; the pushout is the kit's violation_delay_degrade_pct
 RAIL_SHARE = 0.1
 REFERENCE_OFFSET = 2e-9
 
@@ -102,11 +107,9 @@ def constraint_points(grid, unseen, added=()):
 
 
 class ConstraintBench:
-    """Setup and hold of one constrained pin against its related clock pin.
-
-    A flip-flop first stores a value chosen so that the constrained pin decides the outcome, then the
+    """A flip-flop first stores a value chosen so that the constrained pin decides the outcome, then the
     pin moves from its old to its new level near the capturing edge. Setup acts on the new level and
-    hold on the old one; the test passes while the output does what that level asks.
+    hold on the old one, and the test passes while the output does what that level asks.
     """
 
     def __init__(self, key, kit, config=None):
@@ -141,6 +144,9 @@ class ConstraintBench:
                 raise ValueError(f"{key}: added LVF value {value} ns is not inside the grid between its points")
         self.ramp_scale = self.bench.ramp_scale
         self.thresholds = kit["thresholds"]
+        self.degrade_pct = kit["violation_delay_degrade_pct"]
+        # the limit of a moving output, as a factor on its delay with the constrained edge far away
+        self.pushout = f"{1 + self.degrade_pct / 100:.9g}"
 
     # logic of the stored value
 
@@ -316,11 +322,13 @@ class ConstraintBench:
                 lines.append('set js_ref_fall = "$&sh_fall"')
             return lines
 
-        # pushout past 10% of the reference delay
-        lines.append("let js_t = sh_rise - 1.1 * ($js_ref_rise)")
+        # pushout past the reference delay
+        pushout = self.pushout
+        lines.append(f"let js_t = sh_rise - {pushout} * ($js_ref_rise)")
         if self.gate:
-            lines += ["if sh_fall - 1.1 * ($js_ref_fall) > js_t", "let js_t = sh_fall - 1.1 * ($js_ref_fall)", "end"]
-        lines += [f"if sh_reach > {rail:.9g}", f"let js_t = {self.tail(point):.9g} - 1.1 * ($js_ref_rise)", "end",
+            lines += [f"if sh_fall - {pushout} * ($js_ref_fall) > js_t", f"let js_t = sh_fall - {pushout} * ($js_ref_fall)",
+                      "end"]
+        lines += [f"if sh_reach > {rail:.9g}", f"let js_t = {self.tail(point):.9g} - {pushout} * ($js_ref_rise)", "end",
                   'set js_fig = "$&js_t"']
         return lines
 
@@ -348,9 +356,6 @@ class ConstraintBench:
                          "destroy all", "if $js_ready eq 0",
                          f"echo search {search.name} failed: the output does not switch with the edge 2 ns away", "end"]
         return lines + search_lines(search, reference), search.measures()
-
-    def case(self, check, edge, polarity, point):
-        return Case(check, edge, polarity, point)
 
     def cases(self, points, polarities=None):
         polarities = polarities or self.polarities
@@ -387,3 +392,92 @@ def _vector_lines(source, parameter, values):
               for index, value in enumerate(values)]
     lines.append(f"alter @{source}[{parameter}] = js_pwl")
     return lines
+
+
+# Sets of one pin
+
+def points(bench, samples):
+    return constraint_points(bench.grid, samples["points"]["constraint_unseen"], bench.added)
+
+
+def unseen_points(bench, samples):
+    """The unseen points as the LVF check reads them: transition is the related pin's, load the constrained pin's."""
+    return [Point(p.label, p.related, p.constrained) for p in points(bench, samples) if p.label.startswith("u")]
+
+
+def nominal_decks(bench, samples):
+    """Per polarity, one deck over the grid and one over the unseen points."""
+    section = bench.kit["nominal_section"]
+    seed = nominal_seed(samples)
+    every = points(bench, samples)
+    groups = {"grid": [p for p in every if p.label.startswith("g")], "added": [p for p in every if p.label.startswith("a")],
+              "unseen": [p for p in every if p.label.startswith("u")]}
+    groups = {group: chosen for group, chosen in groups.items() if chosen}
+    result = []
+    for polarity in bench.polarities:
+        for group, chosen in groups.items():
+            tag = ".".join(part for part in (bench.pin, "nominal", polarity.name, group) if part)
+            result.append(bench.deck(f"{bench.cell}.{tag}", bench.cases(chosen, [polarity]), section, seed,
+                                     f"{bench.pin} setup and hold, nominal, {group}"
+                                     + (f", polarity {polarity.name}" if polarity.name else "")))
+    return result
+
+
+def measure(bench, check, edge, label):
+    return f"{bench.pin.lower()}_{check}_{edge}_{label}"
+
+
+def polarity_choice(bench, nominal):
+    """Per check, edge and point, the polarity whose nominal value is the larger; the first wins a tie.
+
+    A point where any polarity failed has no choice and stays out of the tables.
+    """
+    table = dict(zip(nominal["measure"], nominal["value"]))
+    labels = sorted({name.split("_")[3] for name in table})
+    choice = {}
+    for check in CHECKS:
+        for edge in EDGES:
+            for label in labels:
+                stem = measure(bench, check, edge, label)
+                values = [table.get(f"{stem}_{p.name}" if p.name else stem, np.nan) for p in bench.polarities]
+                if np.all(np.isfinite(values)):
+                    choice[(check, edge, label)] = bench.polarities[max(range(len(values)), key=lambda k: (values[k], -k))]
+    return choice
+
+
+def chosen_nominal(bench, nominal):
+    """The nominal rows of the written tables, each from the polarity the table takes."""
+    table = nominal.set_index("measure")
+    rows = []
+    for (check, edge, label), polarity in sorted(polarity_choice(bench, nominal).items()):
+        stem = measure(bench, check, edge, label)
+        source = table.loc[f"{stem}_{polarity.name}" if polarity.name else stem]
+        rows.append({"measure": stem, "value": source["value"], "polarity": polarity.name,
+                     "transients": source["transients"]})
+    return pd.DataFrame(rows, columns=["measure", "value", "polarity", "transients"])
+
+
+def reference_deck(bench, samples, nominal, seed, cases=None):
+    """One sample: every point, check and edge in the polarity its table takes, bracketed about nominal."""
+    choice = polarity_choice(bench, nominal)
+    chosen = chosen_nominal(bench, nominal)
+    centres = dict(zip("js_" + chosen["measure"], chosen["value"] * 1e-9))
+    wanted = []
+    for point in points(bench, samples):
+        for check in CHECKS:
+            for edge in EDGES:
+                key = (check, edge, point.label)
+                if key not in choice:
+                    raise ValueError(f"{bench.key}: no nominal value at {check} {edge} {point.label}")
+                wanted.append(Case(check, edge, choice[key], point))
+    if cases is not None:
+        wanted = [case for case in wanted if (case.check, case.edge, case.point.label) in cases]
+    return bench.deck(f"{bench.cell}.{bench.pin}.reference.{seed}", wanted, bench.kit["mismatch_section"], seed,
+                      f"{bench.pin} setup and hold, reference sample, seed {seed}", centres=centres,
+                      polarity_names=False)
+
+
+def subset_cases(samples):
+    """One search per table: setup and hold, rise and fall, at the CI point."""
+    label = samples["ci"]["constraint_point"]
+    return {(check, edge, label) for check in CHECKS for edge in EDGES}

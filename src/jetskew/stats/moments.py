@@ -1,7 +1,5 @@
 """Moments and early/late sigmas of Monte Carlo timing samples."""
 
-from pathlib import Path
-
 import numpy as np
 from scipy import stats
 from scipy.stats import norm, pearson3
@@ -15,7 +13,7 @@ class NonPositiveSigma(ValueError):
     """An early or late distance from nominal that is zero or negative."""
 
 
-def _finite_array(values, name):
+def finite_array(values, name):
     array = np.asarray(values)
     if array.dtype.kind not in "iuf":
         raise ValueError(f"{name} must be numeric, got dtype {array.dtype}")
@@ -31,8 +29,8 @@ def sample_moments(values, nominal):
     Positive skewness means a longer slow (late) tail.
     """
     # input checks
-    values = _finite_array(values, "values")
-    nominal = float(_finite_array(nominal, "nominal"))
+    values = finite_array(values, "values")
+    nominal = float(finite_array(nominal, "nominal"))
     if values.ndim != 1:
         raise ValueError(f"values must be 1-D, got shape {values.shape}")
     count = values.size
@@ -67,7 +65,7 @@ def early_late_sigma(nominal, mean, std_dev, skewness):
     monotone for any skewness.
     """
     # input checks
-    inputs = _finite_array([nominal, mean, std_dev, skewness], "inputs")
+    inputs = finite_array([nominal, mean, std_dev, skewness], "inputs")
     nominal, mean, std_dev, skewness = (float(value) for value in inputs)
     if std_dev <= 0:
         raise ValueError(f"std_dev must be positive, got {std_dev:.6g}")
@@ -107,7 +105,7 @@ def standard_errors(values, nominal, resamples=BOOTSTRAP_RESAMPLES, seed=BOOTSTR
     Std dev, skewness and the early and late sigmas take the bootstrap's, because their analytic
     forms assume a normal distribution.
     """
-    values = _finite_array(values, "values")
+    values = finite_array(values, "values")
     if values.ndim != 1 or values.size < 3:
         raise ValueError(f"need a 1-D sample of at least 3 values, got shape {values.shape}")
     nominal = float(nominal)
@@ -125,29 +123,6 @@ def standard_errors(values, nominal, resamples=BOOTSTRAP_RESAMPLES, seed=BOOTSTR
     std_dev, skewness, early, late = (float(v) for v in result.standard_error)
     return {"mean_shift": float(values.std(ddof=1) / np.sqrt(values.size)), "std_dev": std_dev,
             "skewness": skewness, "early_sigma": early, "late_sigma": late}
-
-
-def histogram(values, nominal, path, title):
-    from matplotlib.backends.backend_agg import FigureCanvasAgg
-    from matplotlib.figure import Figure
-
-    # plot
-    values = _finite_array(values, "values")
-    figure = Figure(figsize=(6, 4))
-    FigureCanvasAgg(figure)
-    axes = figure.add_subplot()
-    axes.hist(values, bins="auto", color="0.7", edgecolor="0.4")
-    axes.axvline(nominal, color="tab:blue", label="nominal")
-    axes.axvline(values.mean(), color="tab:red", linestyle="--", label="mean")
-    axes.set_title(title)
-    axes.set_xlabel("value")
-    axes.set_ylabel("samples")
-    axes.legend()
-
-    # write
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, dpi=100, bbox_inches="tight")
 
 
 # Path and constraint sigma of one timing check. The constraint varies apart from the path, so the two add

@@ -12,7 +12,8 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from functools import lru_cache
 from pathlib import Path
 
-from .decks import ROOT, resolve, symbolic
+from ..config import BUILD
+from ..decks.netlist import parameters_of, resolve, symbolic
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 RESULT_LINE = re.compile(rf"^(js_\w+)\s*=\s*({NUMBER})(?:\s+(?:targ|trig|from|to)=\s*{NUMBER})*\s*$")
@@ -125,8 +126,7 @@ def parse_output(output, measures, devices=()):
             reasons = [l.strip() for l in output.splitlines() if name in l and not l.strip().startswith("meas")]
             failures[name] = reasons[0] if reasons else "no value printed"
     for device in devices:
-        from .decks import READBACK
-        for parameter in READBACK[device.model][1]:
+        for parameter in parameters_of(device):
             key = f"{device.instance}.{parameter}"
             if key not in readback:
                 failures[f"readback:{key}"] = "mismatch parameter not printed"
@@ -134,7 +134,21 @@ def parse_output(output, measures, devices=()):
 
 
 def cache_folder():
-    return ROOT / "build" / "cache"
+    return BUILD / "cache"
+
+
+def forget(decks):
+    """Drop the cache entries of decks that must be simulated again."""
+    for deck in decks:
+        (cache_folder() / f"{cache_key(deck.text)}.json").unlink(missing_ok=True)
+
+
+def still_to_run(decks, committed, column, key):
+    """The decks whose committed row is missing or was made by another deck; key(deck) is the row's value in column."""
+    if committed is None:
+        return list(decks)
+    hashes = dict(zip(committed[column], committed["deck_hash"]))
+    return [deck for deck in decks if hashes.get(key(deck)) != cache_key(deck.text)]
 
 
 def run_deck(deck, cache=None, keep=False):
@@ -146,7 +160,7 @@ def run_deck(deck, cache=None, keep=False):
         return json.loads(entry.read_text())
 
     # Keep one folder per thread: a Dask worker runs decks on several threads of one process.
-    folder = ROOT / "build" / "runs" / f"worker{os.getpid()}.{threading.get_native_id()}"
+    folder = BUILD / "runs" / f"worker{os.getpid()}.{threading.get_native_id()}"
     folder.mkdir(parents=True, exist_ok=True)
     deck_path = folder / "deck.sp"
     deck_path.write_text(resolve(deck.text))
@@ -184,6 +198,21 @@ def keep_failed(name, folder):
     for file in ("deck.sp", "deck.log"):
         shutil.copyfile(folder / file, kept / file)
     return kept
+
+
+CLIENTS = {}
+
+
+def executor_for(scheduler):
+    """A Dask client's executor for tcp://HOST:PORT, or None for the local process pool."""
+    if not scheduler:
+        return None
+    from dask.distributed import Client
+
+    if scheduler not in CLIENTS:
+        CLIENTS[scheduler] = Client(scheduler)
+    # Dask would answer a repeated equal call from memory; a deck that was forgotten must run again
+    return CLIENTS[scheduler].get_executor(pure=False)
 
 
 def run_decks(decks, executor=None, workers=None, progress=True):

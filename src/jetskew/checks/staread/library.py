@@ -6,7 +6,7 @@ from typing import NamedTuple
 
 from liberty.types import EscapedString, Group
 
-from ..liberty import LibraryTextError, parse_library
+from ...views.liberty import LibraryTextError, parse_library
 
 DELAY_TYPES = {"rising_edge", "falling_edge", "combinational", "combinational_rise", "combinational_fall",
                "clear", "preset"}

@@ -1,43 +1,34 @@
-"""Use case 2 for one cell: fits at the training points, the prediction on the full grid, and the
-paired and draws gates at the points that the fit never trained on.
+"""The sensitivity fit of one cell, predicted on the full grid and judged where no training sample ran."""
 
-Every point of the grid and every unseen point has its simulated nominal value and its one-sigma
-sensitivities: the linear term a_k and the curvature b_k of each parameter. At a training point the
-fit regresses what the configured part of that model leaves (fit.anchor in config/samples.toml); with
-"linear",
-
-    y - nominal - sum_k a_k z_k
-
-so the fitted linear coefficients are corrections, and the curvature, cross terms and residual are the
-fit's own. Only the fitted coefficients are interpolated between training points. Interpolating the
-sensitivities themselves misses by up to 1 ps of std dev at position 5, because the transition axis
-is geometric and the sensitivities curve along it (the pre-check). The curvature of a one-sigma
-difference is left to the fit because on slews into large loads it carries the time step's noise.
-"""
+# At a training point the fit regresses what the configured part of the one-sigma model leaves
+# (fit.anchor in config/samples.toml). With "linear" that is y - nominal - sum_k a_k z_k, so the
+# fitted linear coefficients are corrections, and only the fitted coefficients are interpolated.
 
 from dataclasses import dataclass
 
 import numpy as np
 import pandas as pd
 
-from . import decks, fit, sensitivity
-from .moments import sample_moments, standard_errors
-from .tables import EDGES, QUANTITIES, measure_name, nominal_lookup
+from ..config import set_seeds
+from ..decks.netlist import parameters_of
+from ..decks.points import HELD_OUT_POSITIONS, grid_points, lvf_slice, sensitivity_points, training_grid, unseen_points
+from ..stats import fit, sensitivity
+from ..stats.moments import sample_moments, standard_errors
+from ..stats.tables import EDGES, QUANTITIES, measure_name, nominal_lookup
 
 # the specification's bounds for the fit on clock to output arcs (use case 2), times in ns
 BOUNDS = {"mean_shift": 1e-3, "std_dev": 1e-3, "skewness": 0.4}
 FIGURES = ("mean_shift", "std_dev", "skewness")
 # the draws are held to the fitted quadratic's exact moments within this share of the bound
 DRAWS_SHARE = 0.25
-HELD_OUT_POSITIONS = decks.HELD_OUT_POSITIONS
 
 
 class TrainingDataError(ValueError):
     pass
 
 
-def parameters_of(testbench):
-    return [f"z:{d.instance}.{p}" for d in testbench.devices for p in decks.READBACK[d.model][1]]
+def z_columns(bench):
+    return [f"z:{device.instance}.{parameter}" for device in bench.devices for parameter in parameters_of(device)]
 
 
 def check_samples(frame, seeds, parameters, measures, set_name):
@@ -90,10 +81,10 @@ def sensitivity_model(frame, nominal_table, parameters, measure, anchor):
 
 def held_out_points(testbench, samples):
     """Slice points with a held-out position in either axis, then the unseen points."""
-    rows, columns = decks.lvf_slice(testbench.config, samples)
-    points = [p for p in decks.grid_points(testbench.grid, rows, columns)
+    rows, columns = lvf_slice(testbench.config, samples)
+    points = [p for p in grid_points(testbench.grid, rows, columns)
               if int(p.label[1]) in HELD_OUT_POSITIONS or int(p.label[2]) in HELD_OUT_POSITIONS]
-    return points + decks.unseen_points(testbench.grid, samples["points"]["unseen"])
+    return points + unseen_points(testbench.grid, samples["points"]["unseen"])
 
 
 @dataclass
@@ -118,18 +109,19 @@ def gate_row(kind, arc, quantity, edge, point, figure, value, reference, bound):
 
 def fit_cell(testbench, samples, nominal, training, reference, sensitivities):
     """Fits, prediction and gates of one cell; times in the frames are ps, skewness plain."""
-    parameters = parameters_of(testbench)
+    parameters = z_columns(testbench)
     nominal_table = nominal_lookup(nominal)
-    tgrid = decks.training_grid(testbench, samples)
+    training_axes = training_grid(testbench, samples)
     method = samples["fit"]["interpolation"]
     held_out = held_out_points(testbench, samples)
-    every_point = decks.sensitivity_points(testbench, samples)
-    measures = lambda points, arc: [measure_name(arc, q, e, p.label) for p in points for q in QUANTITIES for e in EDGES]
+    every_point = sensitivity_points(testbench, samples)
 
-    training_rows = [p for p in tgrid.points()]
-    training = check_samples(training, decks.set_seeds(samples, "training"), parameters,
-                             [m for arc in testbench.arcs for m in measures(training_rows, arc)], "training")
-    reference = check_samples(reference, decks.set_seeds(samples, "reference"), parameters,
+    def measures(points, arc):
+        return [measure_name(arc, q, e, p.label) for p in points for q in QUANTITIES for e in EDGES]
+
+    training = check_samples(training, set_seeds(samples, "training"), parameters,
+                             [m for arc in testbench.arcs for m in measures(training_axes.points(), arc)], "training")
+    reference = check_samples(reference, set_seeds(samples, "reference"), parameters,
                               [m for arc in testbench.arcs for m in measures(held_out, arc)], "reference")
     z_training = training[parameters].to_numpy(float)
     z_reference = reference[parameters].to_numpy(float)
@@ -142,12 +134,12 @@ def fit_cell(testbench, samples, nominal, training, reference, sensitivities):
 
     sizing, paired, drawn, predicted, prechecks, grids = [], [], [], [], [], {}
     for arc in testbench.arcs:
-        prechecks.append(sensitivity.precheck(sensitivities, nominal_table, arc, tgrid, testbench.grid, every_point,
-                                              BOUNDS["std_dev"], method))
+        prechecks.append(sensitivity.precheck(sensitivities, nominal_table, arc, training_axes, testbench.grid,
+                                              every_point, BOUNDS["std_dev"], method))
         for quantity in QUANTITIES:
             for edge in EDGES:
                 fits = []
-                for labels in tgrid.labels:
+                for labels in training_axes.labels:
                     row = []
                     for label in labels:
                         name = measure_name(arc, quantity, edge, label)
@@ -166,7 +158,7 @@ def fit_cell(testbench, samples, nominal, training, reference, sensitivities):
                                        "rule_met": met})
                         row.append(point_fit)
                     fits.append(row)
-                grid = fit.CoefficientGrid(tgrid.transitions, tgrid.loads, fits, method)
+                grid = fit.CoefficientGrid(training_axes.transitions, training_axes.loads, fits, method)
                 grids[(arc, quantity, edge)] = grid
 
                 for point in every_point:

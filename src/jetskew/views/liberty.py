@@ -6,8 +6,10 @@ import numpy as np
 from liberty.parser import LibertyParserError, parse_liberty
 from liberty.types import Attribute, EscapedString, Group
 
-from . import dataset, decks
-from .tables import EDGES, QUANTITIES, grid_table, matrix
+from ..config import ROOT, load_config
+from ..decks.points import lvf_slice
+from ..runs.dataset import data_path
+from ..stats.tables import EDGES, QUANTITIES, grid_table, matrix
 
 # times in ns and loads in pF, written to 1 fs and 1 aF
 VALUE_FORMAT = "{:.6f}"
@@ -103,14 +105,14 @@ def constraint_timing_group(arc):
     return Group("timing", [], attributes=[
         Attribute("related_pin", quoted(arc.related)),
         Attribute("timing_type", quoted(arc.timing_type)),
-        Attribute("violation_delay_degrade_pct", number(10.0)),
+        Attribute("violation_delay_degrade_pct", number(arc.degrade_pct)),
     ], groups=tables)
 
 
 def slice_shapes(cells_config, samples):
     shapes = set()
     for entry in cells_config["cells"].values():
-        rows, columns = decks.lvf_slice(entry, samples)
+        rows, columns = lvf_slice(entry, samples)
         shapes.add((len(rows), len(columns)))
     return sorted(shapes)
 
@@ -224,8 +226,8 @@ def provenance(cell, corner, reference):
     if reference.empty:
         raise ValueError(f"{cell}: no reference samples")
     failed = int((reference["failures"] != "").sum())
-    nominal_path = dataset.data_path(corner, "nominal", cell).relative_to(dataset.ROOT)
-    reference_path = dataset.data_path(corner, "reference", cell).relative_to(dataset.ROOT)
+    nominal_path = data_path(corner, "nominal", cell).relative_to(ROOT)
+    reference_path = data_path(corner, "reference", cell).relative_to(ROOT)
     return (f"Written by jetskew library or jetskew views from the nominal decks of {nominal_path} and the samples "
             f"of {reference_path}, {len(reference)} samples, seeds {int(reference['seed'].min())} to "
             f"{int(reference['seed'].max())}, {failed} failed")
@@ -243,7 +245,7 @@ def cell_library(testbench, corner, nominal, moment_tables, capacitances, shapes
     library["comment"] = quoted(comment)
     library.groups += [lvf_template(rows, columns) for rows, columns in sorted(set(shapes))]
     library.groups += [lvf_constraint_template(rows, columns)
-                       for rows, columns in constraint_shapes(decks.load_config("constraints.toml"))]
+                       for rows, columns in constraint_shapes(load_config("constraints.toml"))]
     library.groups.append(cell_group(testbench.cell, testbench.config, testbench.facts, nominal, testbench.grid,
                                      moment_tables, capacitances, constraints))
     return str(library) + "\n"

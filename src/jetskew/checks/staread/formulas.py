@@ -16,6 +16,17 @@ FORMULAS = {
     "skew_cornish_fisher": "nominal + mean shift + std dev (±q + (q² - 1) G1 / 6)",
 }
 
+# LVF kinds that each formula reads
+FORMULA_KINDS = {
+    "nominal": (),
+    "nominal_std_dev": ("std_dev",),
+    "nominal_sigma": ("sigma",),
+    "shift": ("mean_shift",),
+    "shift_std_dev": ("mean_shift", "std_dev"),
+    "shift_sigma": ("mean_shift", "sigma"),
+    "skew_symmetric": ("mean_shift", "std_dev", "skewness"),
+    "skew_cornish_fisher": ("mean_shift", "std_dev", "skewness"),
+}
 
 # OpenSTA times a setup check on the late side and a hold check on the early side
 CHECK_SIDES = {"setup": "late", "hold": "early"}
@@ -32,6 +43,12 @@ def own_figure(group):
         return None, None
     delay, slew, constraint = match.groups()
     return ("delay", delay) if delay else ("slew", slew) if slew else ("constraint", constraint)
+
+
+def kind_of(group):
+    """std_dev, mean_shift, skewness or sigma for an LVF group, None for any other group."""
+    match = re.match(r"ocv_(std_dev|mean_shift|skewness|sigma)_", group)
+    return match.group(1) if match else None
 
 
 def predictions(tables, quantity, edge, side, quantile, first, second):

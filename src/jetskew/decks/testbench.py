@@ -1,181 +1,18 @@
-"""ngspice decks made from the templates: points, stimulus windows and mismatch read-back."""
+"""The clock to output testbench: capture 1, 0, 1 on three related-pin edges and time the last two."""
 
-import math
-import tomllib
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 from string import Template
 
-from .kit import pdk_root
+from ..config import ROOT, load_config, nominal_seed, set_seeds
+from .netlist import (READBACK, SUPPLY_NODES, Deck, netlist_path, offset_lines, parameter_sigma, read_netlist,
+                      readback_block)
+from .points import grid_points, set_points, sensitivity_points, unseen_points
 
-ROOT = Path(__file__).resolve().parents[2]
+TEMPLATE = ROOT / "templates" / "testbench.sp"
 
 # extra low phase of a latch's gate, ns
 LATCH_LEAD = 4.0
-
-SUPPLY_NODES = {"VGND": "vgnd", "VNB": "vgnd", "VPWR": "vpwr", "VPB": "vpwr"}
-
-# devices whose mismatch the decks read back, and how
-READBACK = {
-    "sky130_fd_pr__nfet_01v8": ("nfet_01v8", ["delvto"]),
-    "sky130_fd_pr__pfet_01v8_hvt": ("pfet_01v8_hvt", ["delvto"]),
-    "sky130_fd_pr__special_nfet_01v8": ("special_nfet_01v8", ["vth0", "toxe", "voff"]),
-}
-
-
-@dataclass
-class Point:
-    label: str
-    transition: float
-    load: float
-
-
-@dataclass
-class Device:
-    instance: str
-    model: str
-    width: float
-    length: float
-
-
-@dataclass
-class Deck:
-    name: str
-    cell: str
-    text: str
-    measures: list
-    devices: list = field(default_factory=list)
-    seed: int = 0
-    # a sensitivity deck's offset parameter ("x0.delvto") and its sign
-    parameter: str = ""
-    offset: int = 0
-
-
-# keys each configuration file may hold; "*" stands for any name, None for a value of any shape
-STATE_KEYS = {"name": None, "data": None, "side": None}
-CELL_KEYS = {"template": None, "stimulus": None, "arc": None, "related": None, "output": None, "data": None,
-             "side": None, "timing_type": None, "timing_sense": None, "capacitance_pins": None,
-             "lvf_transitions": None, "lvf_loads": None, "states": [STATE_KEYS]}
-POLARITY_KEYS = {"name": None, "side": None}
-PIN_KEYS = {"related": None, "output": None, "setup": None, "hold": None, "reference": None, "lvf_added": None, "polarities": [POLARITY_KEYS]}
-CONFIG_KEYS = {
-    "cells.toml": {"cells": {"*": CELL_KEYS}},
-    "constraints.toml": {"pins": {"*": PIN_KEYS}},
-    "samples.toml": {"sets": {"*": {"first_seed": None, "count": None}},
-                     "fit": {"draws": None, "numpy_seed": None, "interpolation": None, "anchor": None},
-                     "points": {"slice": None, "unseen": None, "training": None, "constraint_unseen": None},
-                     "ci": {"reference_samples": None, "training_samples": None, "tolerance_ps": None,
-                            "constraint_seed": None, "constraint_point": None}},
-}
-
-
-class ConfigError(ValueError):
-    pass
-
-
-def check_keys(table, allowed, where):
-    """Refuse any key the schema does not name, so that a misspelt key cannot fall back to a default."""
-    if allowed is None:
-        return
-    if isinstance(allowed, list):
-        if not isinstance(table, list):
-            raise ConfigError(f"{where} must be an array of tables")
-        for number, entry in enumerate(table):
-            check_keys(entry, allowed[0], f"{where}[{number}]")
-        return
-    if not isinstance(table, dict):
-        raise ConfigError(f"{where} must be a table")
-    for key, value in table.items():
-        if key not in allowed and "*" not in allowed:
-            raise ConfigError(f"unknown key '{key}' in {where}")
-        check_keys(value, allowed.get(key, allowed.get("*")), f"{where}.{key}")
-
-
-def load_config(name, folder=None):
-    path = Path(folder or ROOT / "config") / name
-    if name not in CONFIG_KEYS:
-        raise ConfigError(f"no schema for configuration file {name}")
-    with open(path, "rb") as handle:
-        config = tomllib.load(handle)
-    check_keys(config, CONFIG_KEYS[name], name)
-    return config
-
-
-def netlist_path(cell):
-    return f"$ROOT/build/extracted/{cell}.spice"
-
-
-def resolve(text):
-    """Decks are hashed with symbolic roots and run with real ones."""
-    return text.replace("$PDK_ROOT", str(pdk_root())).replace("$ROOT", str(ROOT))
-
-
-def symbolic(path):
-    """A file's path with the kit and repository roots written symbolically, as in the decks."""
-    text = str(path)
-    for root, name in ((pdk_root(), "$PDK_ROOT"), (ROOT, "$ROOT")):
-        for form in {str(Path(root)), str(Path(root).resolve())}:
-            if text == form or text.startswith(form + "/"):
-                return name + text[len(form):]
-    return text
-
-
-def read_netlist(cell):
-    """Port order and transistors of the extracted netlist."""
-    path = Path(resolve(netlist_path(cell)))
-    if not path.exists():
-        raise FileNotFoundError(f"{path} is missing; run 'signoff extract signoff/jetskew.toml'")
-    ports = None
-    devices = []
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt" and words[1] == cell:
-            ports = words[2:]
-        elif words[0][0] in "Xx" and len(words) > 5 and words[5] in READBACK:
-            sizes = dict(w.split("=") for w in words[6:] if "=" in w)
-            devices.append(Device(words[0].lower(), words[5], float(sizes["w"]), float(sizes["l"])))
-    if ports is None:
-        raise ValueError(f"no .subckt {cell} in {path}")
-    return ports, devices
-
-
-def grid_points(grid, slice_positions=None, column_positions=None):
-    """Points of the grid, or of a slice given by its row positions and (if they differ) column positions."""
-    rows, columns = grid["index_1"], grid["index_2"]
-    if column_positions is None:
-        column_positions = slice_positions
-    positions = range(len(rows)) if slice_positions is None else slice_positions
-    columns_used = range(len(columns)) if column_positions is None else column_positions
-    return [Point(f"g{i}{j}", rows[i], columns[j]) for i in positions for j in columns_used]
-
-
-def unseen_points(grid, intervals):
-    rows, columns = grid["index_1"], grid["index_2"]
-    points = []
-    for number, (i, j) in enumerate(intervals):
-        points.append(Point(f"u{number}", interval_middle(rows, i), interval_middle(columns, j)))
-    return points
-
-
-def interval_middle(axis, i):
-    """Geometric middle of the interval from position i to i + 1 of an axis."""
-    return round(math.sqrt(axis[i] * axis[i + 1]), 7)
-
-
-def readback_block(devices):
-    lines = []
-    for device in devices:
-        short, parameters = READBACK[device.model]
-        path = f"m.xdut.{device.instance}.m{device.model}"
-        if short == "special_nfet_01v8":
-            lines.append(f"echo js_model {device.instance}")
-            lines.append(f"showmod {path} : {' '.join(parameters)}")
-        else:
-            lines.append(f"let js_mm_{device.instance}_delvto = @{path}[delvto]")
-            lines.append(f"print js_mm_{device.instance}_delvto")
-    return "\n".join(lines)
 
 
 def _ns(value):
@@ -211,9 +48,7 @@ class State:
 
 
 class Testbench:
-    """Capture 1, 0, 1 on three related-pin edges and time the last two.
-
-    A flip-flop's data moves while the clock is high, a latch's while its gate is low. A clock
+    """A flip-flop's data moves while the clock is high, a latch's while its gate is low. A clock
     gate (stimulus "gate") holds its enable and passes two clock pulses; the second is timed.
     """
 
@@ -270,9 +105,9 @@ class Testbench:
             nodes[port] = SUPPLY_NODES.get(port, port.lower())
         return nodes
 
-    def render(self, purpose, section, seed, points_text, sources, readback=True, template=None):
+    def render(self, purpose, section, seed, points_text, sources, readback=True):
         nodes = self.nodes()
-        text = Template((ROOT / "templates" / (template or self.config["template"])).read_text()).substitute(
+        text = Template(TEMPLATE.read_text()).substitute(
             cell=self.cell,
             purpose=purpose,
             models="$PDK_ROOT/" + str(Path(self.kit["paths"]["models"]).relative_to(Path(self.kit["paths"]["pdk"]).parent)),
@@ -373,13 +208,13 @@ class Testbench:
     def measures(self, point, state, related, output, fall_from, rise_from, fall_trigger):
         """Output fall timed after fall_from from the related pin's fall_trigger edge, output rise after rise_from."""
         vdd = self.vdd
-        t = self.thresholds
-        trigger_level = vdd * t[f"input_threshold_pct_{fall_trigger}"]
-        rise_in = vdd * t["input_threshold_pct_rise"]
-        fall_level = vdd * t["output_threshold_pct_fall"]
-        rise_level = vdd * t["output_threshold_pct_rise"]
-        low_fall, high_fall = vdd * t["slew_lower_threshold_pct_fall"], vdd * t["slew_upper_threshold_pct_fall"]
-        low_rise, high_rise = vdd * t["slew_lower_threshold_pct_rise"], vdd * t["slew_upper_threshold_pct_rise"]
+        thresholds = self.thresholds
+        trigger_level = vdd * thresholds[f"input_threshold_pct_{fall_trigger}"]
+        rise_in = vdd * thresholds["input_threshold_pct_rise"]
+        fall_level = vdd * thresholds["output_threshold_pct_fall"]
+        rise_level = vdd * thresholds["output_threshold_pct_rise"]
+        low_fall, high_fall = vdd * thresholds["slew_lower_threshold_pct_fall"], vdd * thresholds["slew_upper_threshold_pct_fall"]
+        low_rise, high_rise = vdd * thresholds["slew_lower_threshold_pct_rise"], vdd * thresholds["slew_upper_threshold_pct_rise"]
         delay_fall, delay_rise, slew_fall, slew_rise = self.measure_names(point, state)
         fall_td, rise_td = _ns(fall_from), _ns(rise_from)
         return [
@@ -398,7 +233,7 @@ class Testbench:
         measures = [m for s in self.states for p in points for m in self.measure_names(p, s)]
         return Deck(name, self.cell, text, measures, self.devices, seed)
 
-    def capacitance_deck(self, transition):
+    def capacitance_deck(self, transition, seed):
         """Charge over swing on each input pin, one transient per pin, the others at their side levels."""
         vdd = self.vdd
         ramp = transition * self.ramp_scale
@@ -422,82 +257,30 @@ class Testbench:
             block.append(f"meas tran js_charge_{pin}_fall integ i(v{pin}) from={_ns(fall_start)} to={_ns(fall_start + ramp + 0.5)}")
             measures += [f"js_charge_{pin}_rise", f"js_charge_{pin}_fall"]
             blocks.append("\n".join(block))
-        text = self.render("input capacitance, nominal", self.kit["nominal_section"], 1, "\n\n".join(blocks), self.sources())
-        return Deck(f"{self.cell}.capacitance", self.cell, text, measures, self.devices, 1)
+        text = self.render("input capacitance, nominal", self.kit["nominal_section"], seed, "\n\n".join(blocks),
+                           self.sources())
+        return Deck(f"{self.cell}.capacitance", self.cell, text, measures, self.devices, seed)
 
 
-def testbench(cell, kit):
+def cell_testbench(cell, kit):
     cells = load_config("cells.toml")
     if cell not in cells["cells"]:
         raise KeyError(f"cell {cell} is not in config/cells.toml")
     return Testbench(cell, kit, cells)
 
 
-def sample_points(testbench, samples_config):
-    rows, columns = lvf_slice(testbench.config, samples_config)
-    return grid_points(testbench.grid, rows, columns) + unseen_points(testbench.grid, samples_config["points"]["unseen"])
-
-
-@dataclass
-class TrainingGrid:
-    """Axes and labels of the fit's training points, a regular grid of shipped positions."""
-    transitions: list
-    loads: list
-    labels: list
-
-    def points(self):
-        return [Point(self.labels[i][j], t, c) for i, t in enumerate(self.transitions) for j, c in enumerate(self.loads)]
-
-
-# slice positions that no training point may hold, so that the fit is judged there
-HELD_OUT_POSITIONS = (3, 5)
-
-
-def training_grid(testbench, samples_config):
-    """The training positions of samples.toml on both shipped axes.
-
-    Training points off the grid were planned for where the sensitivities do not interpolate; they
-    cannot close that gap (README, Sensitivity fit), so the grid holds shipped positions only.
-    """
-    positions = list(samples_config["points"]["training"])
-    held = sorted(set(positions) & set(HELD_OUT_POSITIONS))
-    if held:
-        raise ConfigError(f"positions {held} are held out and may not be trained")
-    if positions != sorted(set(positions)):
-        raise ConfigError(f"training positions {positions} must increase")
-    rows, columns = testbench.grid["index_1"], testbench.grid["index_2"]
-    labels = [[f"g{i}{j}" for j in positions] for i in positions]
-    return TrainingGrid([rows[i] for i in positions], [columns[j] for j in positions], labels)
-
-
-def training_points(testbench, samples_config):
-    return training_grid(testbench, samples_config).points()
-
-
-def set_points(testbench, samples_config, set_name):
-    """The points that one sample of a set measures."""
-    if set_name == "training":
-        return training_points(testbench, samples_config)
-    return sample_points(testbench, samples_config)
-
-
-def lvf_slice(cell_config, samples_config):
-    """Row and column positions of a cell's LVF tables: the common slice unless the cell adds points."""
-    common = samples_config["points"]["slice"]
-    return cell_config.get("lvf_transitions", common), cell_config.get("lvf_loads", common)
-
-
 def nominal_decks(testbench, samples_config):
     """The full shipped grid, one deck per input transition, plus the unseen points and the pin charges."""
     section = testbench.kit["nominal_section"]
+    seed = nominal_seed(samples_config)
     decks = []
     rows = testbench.grid["index_1"]
     for i in range(len(rows)):
         points = [p for p in grid_points(testbench.grid) if p.label.startswith(f"g{i}")]
-        decks.append(testbench.deck(f"{testbench.cell}.nominal.row{i}", points, section, 1, f"nominal grid row {i}"))
+        decks.append(testbench.deck(f"{testbench.cell}.nominal.row{i}", points, section, seed, f"nominal grid row {i}"))
     points = unseen_points(testbench.grid, samples_config["points"]["unseen"])
-    decks.append(testbench.deck(f"{testbench.cell}.nominal.unseen", points, section, 1, "nominal unseen points"))
-    decks.append(testbench.capacitance_deck(rows[len(rows) // 2]))
+    decks.append(testbench.deck(f"{testbench.cell}.nominal.unseen", points, section, seed, "nominal unseen points"))
+    decks.append(testbench.capacitance_deck(rows[len(rows) // 2], seed))
     return decks
 
 
@@ -507,50 +290,29 @@ def sample_deck(testbench, samples_config, set_name, seed):
     return testbench.deck(f"{testbench.cell}.{set_name}.{seed}", points, section, seed, f"{set_name} sample, seed {seed}")
 
 
-def set_seeds(samples_config, set_name):
-    entry = samples_config["sets"][set_name]
-    return list(range(entry["first_seed"], entry["first_seed"] + entry["count"]))
+def sample_decks(testbench, samples_config, set_name, seeds=None):
+    seeds = set_seeds(samples_config, set_name) if seeds is None else seeds
+    return [sample_deck(testbench, samples_config, set_name, seed) for seed in seeds]
 
 
-
-def offset_lines(device, parameter, value):
-    """Set one mismatch parameter of one transistor in a nominal deck, then print it back.
-
-    nfet_01v8 and pfet_01v8_hvt carry their mismatch as the instance's delvto. A special_nfet_01v8
-    instance has its own copy of its model, so altermod changes that transistor alone.
-    """
-    short, parameters = READBACK[device.model]
-    if parameter not in parameters:
-        raise ValueError(f"{device.instance} ({device.model}) has no mismatch parameter {parameter}")
-    path = f"m.xdut.{device.instance}.m{device.model}"
-    if short == "special_nfet_01v8":
-        return [f"altermod {path} {parameter} = {value:.9g}", f"echo js_model {device.instance}",
-                f"showmod {path} : {parameter}"]
-    return [f"alter @{path}[{parameter}] = {value:.9g}",
-            f"let js_mm_{device.instance}_{parameter} = @{path}[{parameter}]", f"print js_mm_{device.instance}_{parameter}"]
-
-
-def sensitivity_points(testbench, samples_config):
-    """The full shipped grid and the unseen points."""
-    return grid_points(testbench.grid) + unseen_points(testbench.grid, samples_config["points"]["unseen"])
-
-
-def sensitivity_decks(testbench, samples_config, nominal_readback, sigma):
+def sensitivity_decks(testbench, samples_config, nominal_readback):
     """Per mismatch parameter, a nominal deck with that parameter one sigma up and one sigma down.
 
-    sigma(device, parameter) gives one standard deviation; nominal_readback holds the value that the
-    nominal deck reads back. The read-back after the offset lets the table check the z of each deck.
+    nominal_readback holds the value that the nominal deck reads back. The read-back after the offset
+    lets the table check the z of each deck.
     """
+    constants = testbench.kit["mismatch_constants"]
     points = sensitivity_points(testbench, samples_config)
     section = testbench.kit["nominal_section"]
+    seed = nominal_seed(samples_config)
     result = []
     for device in testbench.devices:
         for parameter in READBACK[device.model][1]:
             key = f"{device.instance}.{parameter}"
             for sign, tag in ((1, "up"), (-1, "down")):
-                value = nominal_readback[key] + sign * sigma(device, parameter)
+                value = nominal_readback[key] + sign * parameter_sigma(device, parameter, constants)
                 prelude = "* offset " + f"{key} by {sign:+d} sigma\n" + "\n".join(offset_lines(device, parameter, value))
-                deck = testbench.deck(f"{testbench.cell}.sensitivity.{key}.{tag}", points, section, 1,
+                deck = testbench.deck(f"{testbench.cell}.sensitivity.{key}.{tag}", points, section, seed,
                                       f"nominal, {key} {sign:+d} sigma", prelude=prelude)
                 deck.parameter, deck.offset = key, sign
                 result.append(deck)

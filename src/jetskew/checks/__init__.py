@@ -1,0 +1,1 @@
+"""Gates and checks that the project owns beside sign-off."""

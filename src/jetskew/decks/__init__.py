@@ -1,0 +1,1 @@
+"""ngspice decks of every set, made from the templates under templates/."""

@@ -1,0 +1,1 @@
+"""ngspice runs through the pool and the cache, and the per-sample tables they fill."""

@@ -1,0 +1,1 @@
+"""Moments, sensitivities and the fit, computed from the per-sample tables."""

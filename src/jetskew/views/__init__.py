@@ -1,0 +1,1 @@
+"""What the user reads: Liberty per cell and merged, reports and histograms."""

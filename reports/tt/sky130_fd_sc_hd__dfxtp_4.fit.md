@@ -1,6 +1,6 @@
 # sky130_fd_sc_hd__dfxtp_4 at tt: fitted moments on the full grid
 
-Made by `make library` from training seeds 10001 to 10060 at 4 by 4 training points (transitions 0.01, 0.0531329, 0.282311, 1.5 ns; loads 0.0005, 0.00515068, 0.053059, 0.54658 pF), 76 one-sigma sensitivity decks, linear interpolation of the fitted coefficients (anchor linear), and 20,000 Latin hypercube draws (seed 50001). Times in ps.
+Fitted from training seeds 10001 to 10060 at 4 by 4 training points (transitions 0.01, 0.0531329, 0.282311, 1.5 ns; loads 0.0005, 0.00515068, 0.053059, 0.54658 pF), 76 one-sigma sensitivity decks, linear interpolation of the fitted coefficients (anchor linear), and 20,000 Latin hypercube draws (seed 50001). Times in ps.
 
 Rows are the clock transition (ns) and columns the output load (pF).
 

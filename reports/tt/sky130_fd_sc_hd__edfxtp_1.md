@@ -1,6 +1,6 @@
 # sky130_fd_sc_hd__edfxtp_1 at tt: clock to output moments
 
-Made by `make library` from 200 reference samples (seeds 1 to 200), 0 failed.
+From 200 reference samples in `data/tt/reference/sky130_fd_sc_hd__edfxtp_1.csv.gz` (seeds 1 to 200), 0 failed.
 Nominal values come from the `tt` section and samples from `tt_mm` of the kit's combined model library.
 Times are in ps. Skewness is G1. A figure written as x ± e carries its standard error e: s / sqrt(n) for the mean shift, and for the others the bootstrap's (2000 resamples, numpy seed 70001).
 
@@ -190,7 +190,7 @@ The LVF tables hold the slice points only. Interpolated bilinearly at the unseen
 
 ## Sensitivity fit
 
-Made by `make library` from training seeds 10001 to 10060 at 4 by 4 training points (transitions 0.01, 0.0531329, 0.282311, 1.5 ns; loads 0.0005, 0.00349805, 0.0244727, 0.171214 pF), 84 one-sigma sensitivity decks, linear interpolation of the fitted coefficients (anchor linear), and 20,000 Latin hypercube draws (seed 50001). Times in ps.
+Fitted from training seeds 10001 to 10060 at 4 by 4 training points (transitions 0.01, 0.0531329, 0.282311, 1.5 ns; loads 0.0005, 0.00349805, 0.0244727, 0.171214 pF), 84 one-sigma sensitivity decks, linear interpolation of the fitted coefficients (anchor linear), and 20,000 Latin hypercube draws (seed 50001). Times in ps.
 
 ### Pre-check of the interpolation
 

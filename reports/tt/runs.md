@@ -1,0 +1,66 @@
+# Runs at tt
+
+This record is kept by hand, and no make target writes it. It holds the run-by-run detail that the README no longer carries: which command ran which set, on how many workers, when and for how long, and the probes and comparisons that led to the present design. Every entry below was moved from the README as it stood at commit 2b934ce, with its figures unchanged. Where the README gave no command or date, the entry names the commit that first recorded it.
+
+## Clock to output reference sets
+
+The reference samples of the six cells were run on this machine by the steps of `make library` (`run_nominal` and `run_samples`, then in `src/jetskew/cli.py` and now in `src/jetskew/runs/sets.py`), seeds 1 to 200 for every cell, 0 failed. dfxtp_4, dfrtp_1, edfxtp_1 and dlclkp_2 were run with 2 workers, one cell after another. sdfxtp_1 was run again on the 4 by 4 slice and dlxtp_1 again with the longer GATE low phase, each with `make library CELLS=... WORKERS=6`.
+
+| run | result | command and date |
+|---|---|---|
+| dlxtp_1 reference set, 200 samples of 20 points | 10 min 47 s on 6 workers, 3640 core-seconds | `make library CELLS=sky130_fd_sc_hd__dlxtp_1 WORKERS=6`, 2026-12-22 |
+| sdfxtp_1 reference set, 200 samples of 20 points in both select states | 22 min 1 s on 6 workers, 7385 core-seconds | `make library CELLS=sky130_fd_sc_hd__sdfxtp_1 WORKERS=6`, 2026-12-22 |
+| sign-off | SIGNOFF PASS (lock, liberty, rebuilt, reference, logic, arcs, faults) on the merged library and on the six per-cell files | `make test`, 8 workers, 8 min 23 s, 2026-12-22 |
+
+## LVF slice
+
+The first slice was 3 by 3 (positions 0, 3 and 6 of both axes). On it three cells missed the LVF check between points: dlclkp_2 (fall delay late sigma +2.7 ps at u3), dfrtp_1 (rise delay std dev +3.9 ps at u3 and +2.0 ps at u0) and sdfxtp_1 (rise delay late sigma +6.01 ps at u3). These cells and the two run after them (edfxtp_1, dlxtp_1) take position 5 of both axes as well, and their reference sets were run on that slice. dfxtp_4 passes on 3 by 3. These misses were recorded on 2026-12-22 (commits 6bc247a and e97df40).
+
+## Stimulus probes
+
+| probe | result | recorded in |
+|---|---|---|
+| dlxtp_1 data lead | with D only 0.25 ns ahead of the GATE rise, GATE to Q rise came out 0.45 ps faster at g00 than with D 2.25 ns ahead, which is why the GATE low phase is 4 ns longer than the high phase | commit e97df40, 2026-12-22 |
+| time step of the setup and hold transients | against a 1 ps step, the 2.5 ps step moved the values of dfxtp_4 D by at most 0.27 ps at five grid points, in a probe made before the 0.5 ns settling was added | commit d5a59fb, 2026-12-23 |
+
+## Setup and hold
+
+The first nominal tables used only the stored value that the old level stores (`qold`), and sign-off failed six hold tables of dfxtp_4 and sdfxtp_1, by 10 to 22 ps at the point it simulates (commit 5027af5). Both stored values are searched now (README, Setup and hold).
+
+The first constraint LVF grid of dfxtp_4 D was the shipped 3 by 3. On it the first 32 samples missed the bound between points at u3 (0.07 ns on both pins) in all four tables, by up to 1.6 ps of setup rise early sigma, so both LVF axes take the shipped transition index 0.1224745 ns as well. On the 4 by 4 grid every figure passes at all four unseen points. The closest is hold rise late sigma at u2 (0.87 ns on both pins), +3.31 ps against a bound of 3.48 ps, and the largest std dev of the tables is 108.4 ps (setup rise at 1.5 ns on both pins), with mean shifts from -7.6 to +7.4 ps and skewness from -0.50 to +0.52 (`reports/tt/sky130_fd_sc_hd__dfxtp_4.constraints.md`, commit 0799bf2, 2026-12-23).
+
+The dfxtp_4 D reference set and the nominal searches of the six pins, with their commands and costs, stand in the README's setup and hold budget.
+
+## Sensitivity fit
+
+| run | result | command and date |
+|---|---|---|
+| the fit's sets against the reference set, one run | 1.42 times the core-seconds: training 60 decks of 16 points, 1025 s, plus 76 one-sigma decks of 53 points, 3000 s, against 200 reference decks of 13 points, 2831 s (from 14.2, 17.1 and 39.5 s per deck). The fit covers 53 points per arc and the reference set 13, and a reference set on the same 53 points would take about 11,600 s at the same cost per point | `make fitbench`, dfxtp_4, 4 decks of each kind in one pool, 6 workers, 2026-12-23 |
+| one-sigma decks and training sets of all six cells | 18,566 and 6,744 core-seconds (sdfxtp_1 6,317 and 1,808 in both select states) | `python3 -m jetskew.cli training` with 7 workers, the per-deck core-seconds of the run's cache entries, 2026-12-23 |
+
+The following probes and results were recorded with the fit in commit 0a11a92 (2026-12-23). The README gave no separate command for them.
+
+- A nominal deck whose every parameter is set to a sample's read-back values reproduces that sample's delays within 0.0001 ps (dfxtp_4 at g63, seed 1), so the offset decks move the same parameters as the kit's mismatch.
+- Two quadratic parameters served at every training point (largest residual 2.55 ps, dlclkp_2).
+- Without the restricted pairing, the 20,000-draw std dev missed the draws gate at g66 on edfxtp_1 (+0.38 ps) and dlclkp_2 (-0.25 ps). The cross products of two parameters that both carry variance (78 and 32 ps on edfxtp_1) kept the sampling error of plain random draws.
+- Interpolated bilinearly from the training points, the sensitivities gave the linear std dev and the curvature's mean shift within 0.2 ps at only 1695 of 2072 comparisons outside training. The worst was -1.31 ps on the slew fall mean shift of edfxtp_1 at g55, and -1.06 ps on a std dev (dlclkp_2 delay rise at g53).
+- Training points off the grid did not close that gap. On dfxtp_4, with every position of both axes trained, the unseen points still missed by 0.39 ps.
+- The corrections that the fit interpolates have a norm of at most 0.80 ps (edfxtp_1), against std devs of up to 84 ps over the training points.
+
+All three settings of `[fit] anchor` in `config/samples.toml` were run through both gates on the committed sets (`make views`, 2026-12-23). `linear` was chosen on these results, so the gates do not test the choice independently.
+
+| anchor | what comes from the one-sigma decks | paired misses | worst std dev error | worst mean shift error |
+|---|---|---|---|---|
+| `linear` (written) | linear terms | 0 of 1260 | +0.38 ps (dlxtp_1 delay fall at g65) | -0.57 ps (edfxtp_1 slew fall at g55) |
+| `sensitivity` | linear terms and curvatures | 0 of 1260 | +0.41 ps (dfrtp_1 slew fall) | +0.68 ps (edfxtp_1 delay fall) |
+| `none` | nothing, the fitted coefficients are interpolated, as the first design had it | 3, all edfxtp_1 | -1.25 ps (edfxtp_1 delay fall at g53) | -0.73 ps (edfxtp_1 slew fall) |
+
+The curvatures carry the time step's noise on slews into large loads. On dfxtp_4 the sum of b_k for the slew fall jumps between +0.68 and -0.39 ps across neighbouring points of load positions 4 to 6, where the delay's is smooth.
+
+## Early and late sigma
+
+Of the 356 points in the written tables, 52 have the mean shift outweigh the skew, so that the early and late sigmas rank against the skew. 35 have a positive skew with early the larger, and 17 a negative skew with late the larger (`make views` on the committed data, 2026-12-22).
+
+## OpenSTA
+
+On dfxtp_4 CLK to Q at 0.122 ns and 0.0165 pF, the sigma-only copy in `normal` mode gave a late rise of 417.001 ps, which is 381.802 + 3 × 11.733 ps, and an early rise of 356.689 ps, which is 381.802 - 3 × 8.371 ps (`make staread`, recorded in commit e97df40, 2026-12-22). Those rows stood in `reports/tt/sta_read.md` as committed at 2b934ce. The study now writes its tables per arc under `build/sta_read/tt/`.
