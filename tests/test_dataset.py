@@ -136,3 +136,14 @@ def test_a_missing_file_is_named(tmp_path):
     with pytest.raises(FileNotFoundError) as error:
         read_frame(path)
     assert str(path) in str(error.value)
+
+
+def test_a_plain_table_cut_within_its_last_row_is_refused(tmp_path):
+    whole = written(nominal(), tmp_path, "whole.csv").read_text()
+    path = tmp_path / "sky130_fd_sc_hd__dfxtp_4.csv"
+    path.write_text(whole[:whole.rindex(",0.00169391111") + len(",0.00169391111")] + "\n")
+    message = refused(path)
+    assert "measure charge_d_rise" in message and "column deck_hash" in message
+    # the same file with its last row whole is read
+    path.write_text(whole)
+    assert len(read_frame(path)) == 3

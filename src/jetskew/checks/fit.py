@@ -1,9 +1,5 @@
 """The sensitivity fit of one cell, predicted on the full grid and judged where no training sample ran."""
 
-# At a training point the fit regresses what the configured part of the one-sigma model leaves
-# (fit.anchor in config/samples.toml). With "linear" that is y - nominal - sum_k a_k z_k, so the
-# fitted linear coefficients are corrections, and only the fitted coefficients are interpolated.
-
 from dataclasses import dataclass
 
 import numpy as np
@@ -108,7 +104,12 @@ def gate_row(kind, arc, quantity, edge, point, figure, value, reference, bound):
 
 
 def fit_cell(testbench, samples, nominal, training, reference, sensitivities):
-    """Fits, prediction and gates of one cell; times in the frames are ps, skewness plain."""
+    """Fits, prediction and gates of one cell; times in the frames are ps, skewness plain.
+
+    At a training point the fit regresses what the configured part of the one-sigma model leaves
+    (fit.anchor). With "linear" that is y - nominal - sum_k a_k z_k, so the fitted linear coefficients are
+    corrections, and only the fitted coefficients are interpolated between training points.
+    """
     parameters = z_columns(testbench)
     nominal_table = nominal_lookup(nominal)
     training_axes = training_grid(testbench, samples)

@@ -135,6 +135,11 @@ def read_frame(path):
             row = int(np.argmax(bad.to_numpy()))
             raise DataError(f"{path}: {row_name(frame, row)}, column {name}: {frame[name].iloc[row]!r} is not a number")
         frame[name] = values
+    # a row cut short loses its last columns, the deck hash among them
+    if "deck_hash" in frame and frame["deck_hash"].isna().any():
+        row = int(np.argmax(frame["deck_hash"].isna().to_numpy()))
+        raise DataError(f"{path}: {row_name(frame, row)}, column deck_hash: empty, so the row was cut short or "
+                        "never made by a deck")
     if "seed" in frame:
         seeds = frame["seed"].to_numpy(float)
         whole = np.isfinite(seeds) & (seeds == np.round(seeds))

@@ -117,7 +117,7 @@ The committed per-sample tables under `data/<corner>/<set>/` are the durable rec
 
 A clock to output value column such as `clk_q_delay_rise_g36` names the arc (`clk_q`, `gate_q`, `clk_gclk`, and `clk_q_sce0` or `clk_q_sce1` for the select states of sdfxtp_1), the quantity (`delay` or `slew`), the output edge and the point. `g<i><j>` is position i of the input transition axis and j of the load axis of the shipped grid, and `u<n>` is unseen point n. A constraint column such as `d_setup_rise_g11` names the pin in lower case, the check, the edge of the constrained pin and the point, where `g<i><j>` lies on the shipped 3 by 3 grid (related by constrained transition), `a<i><j>` on the LVF grid with the added values and `u<n>` between grid points. The `z:` columns hold the normalised mismatch draws (`z:x28.delvto`). `failures` is empty when the sample passed. Otherwise it lists each failed measure with its reason, and that measure's value is left empty.
 
-Every committed table that the views use is read and checked before any view is written. A value that is not a number fails with the file, the row (by seed, deck or measure) and the column, and a truncated or unreadable file fails with its name. The command then exits with status 2.
+Every committed table that the views use is read and checked before any view is written. A value that is not a number fails with the file, the row (by seed, measure or deck) and the column, and a truncated or unreadable file or a row without its deck hash fails with its name. The command then exits with status 2.
 
 | output | where |
 |---|---|
