@@ -99,7 +99,7 @@ A second reading of the plan, with no simulation, found six more cases. They are
 Review of the fit plan
 ----------------------
 
-The plan for the sensitivity fit and for setup and hold was read again once clock to output had landed on all six cells. Findings T1 and T2 of that review come from fits on the committed reference tables, and T3 and T4 from nominal probes on the kit's plain netlist. They are numbered as there.
+The plan for the sensitivity fit and for setup and hold was read again once clock to output had landed on all six cells. Findings T1 and T2 of that review come from fits on the committed reference tables, T3 and T4 from nominal probes on the kit's plain netlist, and T5 from reading the playback plan. They are numbered as there.
 
 .. list-table::
    :header-rows: 1
@@ -125,3 +125,92 @@ The plan for the sensitivity fit and for setup and hold was read again once cloc
      - Near the boundary the output slows and then does not move at all, so a secant on the delay has no value on the failing side, and the search needs 10 to 12 transients.
      - The search works on the output's crossing time clipped to the window's end, less the criterion's limit (or the excursion from the rail for a staying output), with an Illinois step that falls back to bisection where it would leave the middle half of the bracket or where the end figures differ tenfold, at most 16 transients. The budget is measured on the first pin.
      - ``tests/test_search.py``: figures with a flat failing side, a cliff (a staying output), a root outside the first bracket, no bracket, and too few transients, run in ngspice through the same control lines. ``tests/test_criterion.py`` on synthetic waveforms. Transients per search and the budget in the README.
+   * - T5
+     - Playback on the reference seeds at the JSON's own points runs the very decks that made the JSON, so each value is compared with itself and the check cannot fail.
+     - Playback simulates the unseen points, which no JSON table holds, in decks of their own on the reference seeds, and holds the JSON tables interpolated there to the moments of those runs within 5% or 2 ps. The JSON values are read back against the moments apart from that, and the fresh-seed playback set is a reported score.
+     - The playback report and a patched copy with one JSON table shifted by 6%. Not built yet: ``scope:check:playback``.
+
+Review after the fit and the first constraint pin
+-------------------------------------------------
+
+The revised plan for the search, the fit, the JSON and CI was read again once the fit and the first constraint pin had landed. Findings U1 to U5 come from models and fits run on the committed data, with no new simulation, and are numbered as there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - A search replayed in a deck of its own starts from nominal plus and minus 200 ps, but in the sample deck from a predicted bracket, and bisection can then end in another 0.5 ps interval. In a bisection model 63% of 20,000 replays differed by more than 0.1 ps, which would fail the 216 replays in CI on every run. The prediction also scaled the previous point's deviation by an unsigned ratio of std devs, while setup and hold of one sample correlate at -0.89 to -1.00, and this gave 10 transients per search instead of 8.
+     - high
+     - Bracket ends lie on a fixed 0.5 ps lattice and half-widths are 0.5 ps times a power of two. Any first bracket then returns the same least passing lattice value, and a replay must match it exactly. A prediction is carried only within one figure (setup or hold, rise or fall).
+     - A sample searched from two first brackets must give equal values, and 20 committed dfxtp_4 D samples searched again must agree with the old search within 1 ps. Replays in CI are held to equality. Not built yet. The issue "The setup and hold search as one readable control loop with a predicted bracket, proven on dfxtp_4 D, and CI in one pool" builds it.
+   * - U2
+     - With the linear terms interpolated from the 16 training points, edfxtp_1 delay fall at g35 passed the 1 ps std dev bound at 0.998 ps, and it missed in 19 of 19 resamples of the 60 training rows (1.00 to 1.17 ps). Interpolation bias and fit noise each used part of the bound, and nothing limited their sum.
+     - high
+     - The bound is split. The interpolation error, measured by leave-one-position-out cross-validation on the training points, may take at most half of it, and the fit noise at most a third. Where the cross-validation takes more than half, training points are added (shipped positions other than 3 and 5, or off-grid values at least 20% from every judged value). An arc that still misses is left out and listed.
+     - The cross-validation table per arc, and the paired gate on the committed reference sets, run after the interpolation is chosen. Not built yet. The issue "The fit judged at points it never saw: training-point data only, the interpolation chosen by cross-validation" builds it.
+   * - U3
+     - Constraint training on 0.01, 0.1224745 and 1.5 ns has one inner value per axis. Leaving it out in cross-validation leaves a straight line, which tests the 0.01 to 1.5 ns span instead of the interval that holds 0.5 and 0.866 ns. With 200-sample sensitivities as a best case, the judged std dev errors reached -1.70 ps of the 2 ps bound.
+     - high
+     - Training takes five values per axis (0.01, 0.1224745, 0.3, 0.65 and 1.5 ns). That is 25 points and 100 searches per training sample, about 4 core-hours per pin.
+     - The cross-validation and the paired gate of the constraint fit. Not built yet. The issue "The fit judged at points it never saw: training-point data only, the interpolation chosen by cross-validation" builds it, and the constraint fit stands in ``signoff/pending`` as ``scope:check:fit:constraints``.
+   * - U4
+     - With five more pins, CI on two cores came to about 864 constraint searches and 48 minutes before any path sample (nominal tables, one search per reference table, two playback seeds and two training samples of every set). Replays of whole samples would exceed the specification's 60 minutes.
+     - medium
+     - The constraint replay is counted in the design at about 360 searches (216 nominal in the polarity each table takes, 24 reference, 96 playback searches of seed 1, 24 training), all in one process pool. Every other committed row is held by its deck hash.
+     - The two-core CI time in the README, which must stay under 45 minutes. Not built yet. The issue "The setup and hold search as one readable control loop with a predicted bracket, proven on dfxtp_4 D, and CI in one pool" builds it.
+   * - U5
+     - The JSON gave one index set per quantity and edge, while the nominal table (7 by 7, or the shipped 3 by 3) and the moment tables (the slice, or 4 by 4) lie on different grids. A reader that took the slice's indices for the nominal was 37 ps (8%) off at u2 of dfxtp_4 CLK to Q, and neither the read-back nor playback would have seen it.
+     - medium
+     - Each JSON table carries its own indices, and the nominal table stays on its full grid.
+     - The JSON reader test, which interpolates the JSON at the unseen points and holds nominal plus mean shift to the direct mean within 5% or 2 ps. Not built yet. The JSON stands in ``signoff/pending`` as ``scope:check:playback``.
+
+Review of the control-variate moments and the timed paths
+---------------------------------------------------------
+
+The plan was read again after the control-variate moments and the timed-path check had been added to it. Findings V1 to V6 come from the committed data, Pearson III sampling and OpenSTA on the committed libraries, with no new ngspice run, and are numbered as there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The relative standard error of a 3-sigma distance from 200 path samples is 9 to 11%. Against the 10% path bound a perfect model fails about a third of the comparisons and a model 10% off passes about half. A regression on raw z cannot be made, because a path of dlclkp_2 and five dfxtp_4 has 214 mismatch parameters.
+     - high
+     - The path moments use one control variate per stage, the stage cell's model evaluated at that instance's z. The gate's standard error is stated and must be at most a third of the bound, or the path takes more samples.
+     - The standard error column of the path report. Not built yet. The timed paths stand in ``signoff/pending`` as ``scope:check:timed_paths``.
+   * - V2
+     - The plan did not state which estimator the Liberty carries. Direct and regression moments differ by more than 10% in the 3-sigma distance at 68 of 266 delay rows, and later checks would measure draw noise. Regression moments differ from the direct unseen-point moments beyond 5% or 2 ps at 25 of 112 comparisons (edfxtp_1 delay fall u3, -9.02 against +1.82 ps), which would fail the check between points even with perfect interpolation.
+     - high
+     - Liberty and JSON carry the control-variate moments, and each check that compares written moments uses the same estimator on both sides. The direct moments stay in the reports and the JSON under their own names, held by the scipy.stats check.
+     - The read-back and between-points checks on the control-variate tables, and an independent recomputation of them, with the 1,000-seed runs as the second simulation. Not built yet, and no open issue builds the control-variate moments yet.
+   * - V3
+     - An ideal clock at the start of the path drops the dlclkp_2 stage from OpenSTA's path (arrival 0.357 ns against 0.843 ns with a propagated clock) and gives the flip-flop a clock slew of zero, below the first index.
+     - medium
+     - Clocks are propagated through the cells (``set_propagated_clock``). The check fails unless OpenSTA's path lists one cell per stage of the deck.
+     - A path test that counts the stages. Not built yet. The timed paths stand in ``signoff/pending`` as ``scope:check:timed_paths``.
+   * - V4
+     - The closed-form skewness of the fitted quadratic leaves out the residual's third moment and the cross terms. It gave 0.141 ± 0.016 against 0.180 ± 0.017 at edfxtp_1 CLK to Q fall g03, and +0.020 against +0.062 at dfxtp_4 delay rise g06. The quoted standard errors were those of the 1,000-seed study, not of 200 samples.
+     - medium
+     - Each moment is the direct moment, less the model's moment over the samples' z, plus the model's exact moment, with a bootstrap that chooses the leading parameters again in each resample. The quoted errors are the 200-sample ones (about ±0.04 ps and ±0.004 at g60).
+     - A synthetic sample with a skewed residual, and the comparison with the 1,000 seeds at dfxtp_4 g60 and g55. Not built yet, and no open issue builds the control-variate moments yet.
+   * - V5
+     - CI already took 45 min 12 s on two cores, and the plan added path samples and control-variate standard errors without counting them. A 2,000-resample bootstrap of every regression moment would cost about 49 core-minutes.
+     - medium
+     - About 200 resamples, or analytic errors. The path samples, their nominal decks and their OpenSTA runs are counted in the CI budget before they are added.
+     - The two-core CI time in the README, held as for U4. Not built yet. The timed paths stand in ``signoff/pending`` as ``scope:check:timed_paths``.
+   * - V6
+     - No reader's early arrival was judged. The OpenSTA ``skew_normal`` early distance is sd (3 + 4 G1 / 3), 9% too long at G1 0.1 and 56% at 0.5, and an early side judged on the Monte Carlo's own quantile is compared with itself.
+     - medium
+     - The early side is judged in ``normal`` mode on the sigma-only copy of the library, at nominal minus 3 early sigmas. The ``skew_normal`` early comparison is still reported, and a miss stands in ``signoff/pending`` by path as a named miss of the reader.
+     - The path report and its rows in ``signoff/pending``. Not built yet. The timed paths stand in ``signoff/pending`` as ``scope:check:timed_paths``.
