@@ -99,7 +99,7 @@ A second reading of the plan, with no simulation, found six more cases. They are
 Review of the fit plan
 ----------------------
 
-The plan for the sensitivity fit and for setup and hold was read again once clock to output had landed on all six cells. Findings T1 and T2 of that review come from fits on the committed reference tables, T3 and T4 from nominal probes on the kit's plain netlist, and T5 from reading the playback plan. They are numbered as there.
+The plan for the sensitivity fit and for setup and hold was read again once clock to output had landed on all six cells. Findings T1 and T2 of that review come from fits on the committed reference tables, and T3 and T4 from nominal probes on the kit's plain netlist. T5 concerns the playback plan. They are numbered as there.
 
 .. list-table::
    :header-rows: 1
