@@ -64,3 +64,11 @@ Of the 356 points in the written tables, 52 have the mean shift outweigh the ske
 ## OpenSTA
 
 On dfxtp_4 CLK to Q at 0.122 ns and 0.0165 pF, the sigma-only copy in `normal` mode gave a late rise of 417.001 ps, which is 381.802 + 3 × 11.733 ps, and an early rise of 356.689 ps, which is 381.802 - 3 × 8.371 ps (`make staread`, recorded in commit e97df40, 2026-12-22). Those rows stood in `reports/tt/sta_read.md` as committed at 2b934ce. The study now writes its tables per arc under `build/sta_read/tt/`.
+
+## CI and the main job
+
+| run | result | command and date |
+|---|---|---|
+| `.ci/run` on two cores, before the package was laid out by stage | 45 min 12 s, green, 477 passed and 1 listed miss | clean clone of commit 0799bf2, empty HOME, `taskset -c 0,1`, 2026-12-23 |
+| `.ci/run` on two cores | 40 min 2 s, green, 524 passed and 1 listed miss, the clone unchanged afterwards | clean clone of commit a4fa2bf, empty HOME, `taskset -c 0,1`, 2026-12-23 |
+| `make library` on three workers | 24 min 53 s, every committed file unchanged, no sample simulated again | clean clone of commit a4fa2bf, `make library WORKERS=3`, `taskset -c 2,3,4`, empty HOME, 2026-12-23 |
