@@ -94,3 +94,23 @@ def test_known_names_pass():
 def test_a_near_miss_is_unknown(cells, pins, corner):
     with pytest.raises(ConfigError, match="unknown"):
         refuse_unknown(cells, pins, corner, list(CORNERS))
+
+
+def test_a_failed_run_exits_one_with_its_message(monkeypatch, capsys):
+    from jetskew import cli
+
+    def failing(*arguments, **keywords):
+        raise RuntimeError("2 sensitivity decks failed, first x0.delvto.up")
+
+    monkeypatch.setattr(cli.sets, "clock_output_sets", failing)
+    assert cli.main(["training", "--cells", "sky130_fd_sc_hd__dfxtp_4"]) == 1
+    assert "FAIL jetskew training: 2 sensitivity decks failed" in capsys.readouterr().err
+
+
+def test_training_leaves_the_nominal_tables_alone(monkeypatch):
+    from jetskew import cli
+
+    calls = []
+    monkeypatch.setattr(cli.sets, "clock_output_sets", lambda *arguments, **keywords: calls.append(keywords) or 0)
+    assert cli.main(["training", "--cells", "sky130_fd_sc_hd__dfxtp_4"]) == 0
+    assert calls == [{"write_nominal": False}]

@@ -137,3 +137,15 @@ def test_failed_deck_and_log_are_kept(tmp_path, monkeypatch, stdout, reason):
     assert runner.run_deck(passing, cache=tmp_path / "cache")["failures"] == {}
     assert (kept / "deck.sp").read_text() == "* failing sample\n.end\n"
     assert sorted(p.name for p in kept.parent.iterdir()) == ["cell.reference.7"]
+
+
+def test_only_decks_without_a_matching_committed_row_run_again():
+    import pandas as pd
+
+    decks = [Deck(f"cell.reference.{seed}", "cell", f"* seed {seed}\n.end\n", ["js_a"], seed=seed) for seed in (1, 2, 3)]
+    assert runner.still_to_run(decks, None, "seed", lambda deck: deck.seed) == decks
+    committed = pd.DataFrame({"seed": [1, 2], "deck_hash": [runner.cache_key(decks[0].text), "another deck"]})
+    left = runner.still_to_run(decks, committed, "seed", lambda deck: deck.seed)
+    assert [deck.seed for deck in left] == [2, 3]
+    by_name = committed.assign(deck=[decks[0].name, decks[1].name])
+    assert runner.still_to_run(decks, by_name, "deck", lambda deck: deck.name) == decks[1:]

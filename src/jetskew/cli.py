@@ -32,7 +32,8 @@ def constraints(arguments, pool):
 
 
 def training(arguments, pool):
-    return sets.training(arguments.cells, arguments.corner, pool, arguments.sets)
+    # the fit's sets alone leave the committed nominal tables as they are
+    return sets.clock_output_sets(arguments.cells, arguments.corner, pool, arguments.sets, write_nominal=False)
 
 
 def views(arguments, pool):
@@ -92,6 +93,10 @@ def main(argv=None):
     except (ConfigError, DataError, KitError, FileNotFoundError) as error:
         print(f"jetskew {arguments.command}: {error}", file=sys.stderr)
         return 2
+    except RuntimeError as error:
+        # a failed run, named in the message
+        print(f"FAIL jetskew {arguments.command}: {error}", file=sys.stderr)
+        return 1
 
 
 if __name__ == "__main__":

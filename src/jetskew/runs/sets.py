@@ -88,24 +88,14 @@ def resume_set(bench, samples_config, set_name, corner, nominal_readback, pool):
     print(f"{bench.cell}: {set_name} {'written' if fresh is not None else 'unchanged'} in {path.relative_to(ROOT)}")
 
 
-def clock_output_sets(cells, corner, pool, sets):
-    """Nominal tables of every cell, then each named set resumed from data/."""
+def clock_output_sets(cells, corner, pool, sets, write_nominal=True):
+    """Nominal tables of every cell, written unless asked not to, then each named set resumed from data/."""
     kit, samples_config = setup(cells, corner)
     for cell in cells:
         bench = testbench.cell_testbench(cell, kit)
         nominal, readback = run_nominal(bench, samples_config, pool)
-        dataset.write_frame(nominal, dataset.data_path(corner, "nominal", cell))
-        for set_name in sets:
-            resume_set(bench, samples_config, set_name, corner, readback, pool)
-    return 0
-
-
-def training(cells, corner, pool, sets):
-    """The fit's sensitivity decks and training samples alone; the nominal table is not written."""
-    kit, samples_config = setup(cells, corner)
-    for cell in cells:
-        bench = testbench.cell_testbench(cell, kit)
-        _, readback = run_nominal(bench, samples_config, pool)
+        if write_nominal:
+            dataset.write_frame(nominal, dataset.data_path(corner, "nominal", cell))
         for set_name in sets:
             resume_set(bench, samples_config, set_name, corner, readback, pool)
     return 0
