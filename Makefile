@@ -10,7 +10,7 @@ WORKERS ?=
 PINS ?=
 JETSKEW = $(PYTHON) -m jetskew.cli --cells $(CELLS) --corner $(CORNER) $(if $(WORKERS),--workers $(WORKERS))
 
-.PHONY: library merge views resim staread unit test signoff bench fitbench training extract figures constraints names
+.PHONY: library merge views resim staread unit test signoff bench fitbench searchbench training extract figures constraints names
 
 # an unknown cell, pin or corner is refused before any work
 names:
@@ -63,6 +63,9 @@ bench: extract
 # core-seconds of the fit's sets against the reference set's, four decks of each kind in one run
 fitbench: extract
 	$(JETSKEW) fitbench --samples 4
+
+searchbench: extract
+	$(JETSKEW) searchbench --samples 4 $(if $(PINS),--pins $(PINS))
 
 # the README's table of figures, after make test
 figures:

@@ -20,8 +20,8 @@ The plan was reviewed before design work against the requirements. The findings 
    * - R2
      - A fixed bisection bracket of nominal plus and minus 200 ps covers only 2 to 3 sigma of setup at 1.5 ns related transition.
      - high
-     - Bracket centred on the sample's own prediction, stepped outward, Illinois search to 0.5 ps. As built (T4 below), the bracket is the nominal value plus and minus 200 ps and moves outward by its width up to five times.
-     - ``tests/test_search.py``: a root 650 ps above and 900 ps below the first bracket is found, and a figure that never brackets fails after five outward steps. The dfxtp_4 D reference set: 0 of its 16,000 searches failed, none at (1.5 ns, 1.5 ns), where the setup rise std dev is 108.4 ps.
+     - Bracket centred on the sample's own prediction, stepped outward, Illinois search to 0.5 ps. As built after U1, the first search of each figure in a sample is its nominal value plus and minus 256 ps and a later one the sample's own prediction plus and minus 4 ps, and an end that agrees moves outward with the half-width doubled, up to 4 ns either side.
+     - ``tests/test_search.py``: roots 1 ns beyond the prediction are found by doubling, and a figure with no sign change within 4 ns fails with its reason. The dfxtp_4 D reference set of the search on the lattice: 0 of its 16,000 searches failed, none at (1.5 ns, 1.5 ns), where the setup rise std dev is 108.4 ps.
    * - R3
      - CI could not rebuild the views or gates from an empty cache.
      - high
@@ -123,8 +123,8 @@ The plan for the sensitivity fit and for setup and hold was read again once cloc
      - ``tests/test_setuphold.py``: the SCE table takes the slower polarity with unequal values in both orders, every committed table equals the largest polarity, and the SCE polarities differ by more than 50 ps at g00. The polarity tables of ``reports/tt/*.constraints.md``. Sign-off's ``arcs`` check on every constraint table.
    * - T4
      - Near the boundary the output slows and then does not move at all, so a secant on the delay has no value on the failing side, and the search needs 10 to 12 transients.
-     - The search works on the output's crossing time clipped to the window's end, less the criterion's limit (or the excursion from the rail for a staying output), with an Illinois step that falls back to bisection where it would leave the middle half of the bracket or where the end figures differ tenfold, at most 16 transients. The budget is measured on the first pin.
-     - ``tests/test_search.py``: figures with a flat failing side, a cliff (a staying output), a root outside the first bracket, no bracket, and too few transients, run in ngspice through the same control lines. ``tests/test_criterion.py`` on synthetic waveforms. Transients per search and the budget in the README.
+     - The search works on the output's crossing time clipped to the window's end, less the criterion's limit (or the excursion from the rail for a staying output). The Illinois step of the first version saved nothing on the dfxtp_4 D set (12.1 transients per search), so the search on the lattice bisects and narrows the first bracket by a prediction instead (U1). The budget is measured on the first pin.
+     - ``tests/test_search.py``: figures with a flat failing side, a cliff (a staying output), a root outside the first bracket, no sign change, and too few transients, run in ngspice through the loop of ``templates/search.sp``. ``tests/test_criterion.py`` on synthetic waveforms through ``templates/criterion.sp``. Transients per search and the budget in the README.
    * - T5
      - Playback on the reference seeds at the JSON's own points runs the very decks that made the JSON, so each value is compared with itself and the check cannot fail.
      - Playback simulates the unseen points, which no JSON table holds, in decks of their own on the reference seeds, and holds the JSON tables interpolated there to the moments of those runs within 5% or 2 ps. The JSON values are read back against the moments apart from that, and the fresh-seed playback set is a reported score.
@@ -148,7 +148,7 @@ The revised plan for the search, the fit, the JSON and CI was read again once th
      - A search replayed in a deck of its own starts from nominal plus and minus 200 ps, but in the sample deck from a predicted bracket, and bisection can then end in another 0.5 ps interval. In a bisection model 63% of 20,000 replays differed by more than 0.1 ps, which would fail the 216 replays in CI on every run. The prediction also scaled the previous point's deviation by an unsigned ratio of std devs, while setup and hold of one sample correlate at -0.89 to -1.00, and this gave 10 transients per search instead of 8.
      - high
      - Bracket ends lie on a fixed 0.5 ps lattice and half-widths are 0.5 ps times a power of two. Any first bracket then returns the same least passing lattice value, and a replay must match it exactly. A prediction is carried only within one figure (setup or hold, rise or fall).
-     - A sample searched from two first brackets must give equal values, and 20 committed dfxtp_4 D samples searched again must agree with the old search within 1 ps. Replays in CI are held to equality. Not built yet. The issue "The setup and hold search as one readable control loop with a predicted bracket, proven on dfxtp_4 D, and CI in one pool" builds it.
+     - ``tests/test_constraint_deck.py``: one dfxtp_4 D sample searched at g11 from nominal plus and minus 256 ps and from the prediction made at a21 gives exactly equal values. ``tests/test_search.py``: one root found from three first brackets is the same lattice value, and the predicted centre with std dev ratios of 2 and 0.5. The dfxtp_4 D reference set searched again with the new decks agrees with every one of the first search's 16,000 values within 0.5 ps, one lattice step, and none lies beyond 1 ps (README, Setup and hold budget). ``make resim`` holds the constraint replays to the committed values exactly.
    * - U2
      - With the linear terms interpolated from the 16 training points, edfxtp_1 delay fall at g35 passed the 1 ps std dev bound at 0.998 ps, and it missed in 19 of 19 resamples of the 60 training rows (1.00 to 1.17 ps). Interpolation bias and fit noise each used part of the bound, and nothing limited their sum.
      - high
@@ -163,7 +163,7 @@ The revised plan for the search, the fit, the JSON and CI was read again once th
      - With five more pins, CI on two cores came to about 864 constraint searches and 48 minutes before any path sample (nominal tables, one search per reference table, two playback seeds and two training samples of every set). Replays of whole samples would exceed the specification's 60 minutes.
      - medium
      - The constraint replay is counted in the design at about 360 searches (216 nominal in the polarity each table takes, 24 reference, 96 playback searches of seed 1, 24 training), all in one process pool. Every other committed row is held by its deck hash.
-     - The two-core CI time in the README, which must stay under 45 minutes. Not built yet. The issue "The setup and hold search as one readable control loop with a predicted bracket, proven on dfxtp_4 D, and CI in one pool" builds it.
+     - The two-core CI time in the README, which must stay under 45 minutes: CITIME on a clean clone of COMMIT with every re-simulated deck in one pool and the nominal constraint grids in the polarity each table takes.
    * - U5
      - The JSON gave one index set per quantity and edge, while the nominal table (7 by 7, or the shipped 3 by 3) and the moment tables (the slice, or 4 by 4) lie on different grids. A reader that took the slice's indices for the nominal was 37 ps (8%) off at u2 of dfxtp_4 CLK to Q, and neither the read-back nor playback would have seen it.
      - medium

@@ -38,18 +38,12 @@ def test_one_pushout_for_every_constraint_arc():
 
 
 def test_shipped_pushout_reaches_the_criterion_and_the_library():
-    from jetskew.config import BUILD
-    from jetskew.decks.constraint import ConstraintBench
+    from jetskew.config import BUILD, load_config
+    from jetskew.decks import constraint
 
     facts = kit.load_kit(BUILD, ["sky130_fd_sc_hd__dfxtp_4"])
     assert facts["violation_delay_degrade_pct"] == 10.0
-    bench = ConstraintBench("sky130_fd_sc_hd__dfxtp_4/D", facts)
+    bench = constraint.ConstraintBench("sky130_fd_sc_hd__dfxtp_4/D", facts)
     assert bench.pushout == "1.1"
-    lines = "\n".join(bench.figure_lines(bench.cases(bench_points(bench))[0]))
-    assert "sh_rise - 1.1 * ($js_ref_rise)" in lines
-
-
-def bench_points(bench):
-    from jetskew.decks.constraint import constraint_points
-
-    return [p for p in constraint_points(bench.grid, []) if p.label == "g11"]
+    deck = constraint.nominal_decks(bench, load_config("samples.toml"))[0]
+    assert "let pushout = 1.1" in deck.text.splitlines()

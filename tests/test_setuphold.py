@@ -9,7 +9,7 @@ from jetskew import config
 from jetskew.checks import pending
 from jetskew.decks import constraint, netlist
 from jetskew.decks.constraint import ConstraintBench
-from jetskew.decks.search import MOST_TRANSIENTS
+from jetskew.decks import search
 from jetskew.runs import dataset, sets
 from jetskew.stats import tables
 
@@ -52,7 +52,7 @@ def test_a_failed_nominal_search_leaves_its_table_out(benches):
     frame = synthetic_nominal(bench, {"qold": 0.1, "qinv": 0.05})
     failed = frame.index[frame.measure == "d_setup_rise_g11_qold"]
     frame.loc[failed, "value"] = np.nan
-    frame.loc[failed, "failures"] = "search js_d_setup_rise_g11_qold failed: no bracket after 5 outward steps"
+    frame.loc[failed, "failures"] = "search js_d_setup_rise_g11_qold failed: no sign change after 4 doublings of the half-width with its ends at -8192 and -4096 lattice steps"
     assert ("setup", "rise", "g11") not in constraint.polarity_choice(bench, frame)
     with pytest.raises(KeyError, match="d_setup_rise_g11"):
         tables.constraint_arcs(bench, frame)
@@ -74,7 +74,8 @@ def test_committed_nominal_searches(benches, key):
     nominal = committed_nominal(key)
     assert (nominal["failures"] == "").all()
     assert nominal["value"].notna().all()
-    assert (nominal["transients"] <= MOST_TRANSIENTS).all()
+    _, limits = search.limits(config.load_config("constraints.toml"))
+    assert (nominal["transients"] <= limits["most_transients"]).all()
     points = constraint.points(bench, config.load_config("samples.toml"))
     assert len(nominal) == 4 * len(points) * len(bench.polarities)
     table = dict(zip(nominal["measure"], nominal["value"]))

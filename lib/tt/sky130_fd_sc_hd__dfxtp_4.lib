@@ -298,9 +298,9 @@ library ("jetskew__tt__dfxtp_4") {
             "0.0100000, 0.5000000, 1.5000000" \
           );
           values ( \
-            "0.072716, 0.183584, 0.254481", \
-            "0.000000, 0.098900, 0.156284", \
-            "-0.005880, 0.087891, 0.138509" \
+            "0.073000, 0.183500, 0.254500", \
+            "0.000000, 0.099000, 0.156000", \
+            "-0.005500, 0.088000, 0.139000" \
           );
         }
         fall_constraint ("vio_3_3_1") {
@@ -311,9 +311,9 @@ library ("jetskew__tt__dfxtp_4") {
             "0.0100000, 0.5000000, 1.5000000" \
           );
           values ( \
-            "0.109738, 0.331000, 0.657060", \
-            "0.008727, 0.223945, 0.544564", \
-            "-0.053125, 0.159345, 0.474610" \
+            "0.110000, 0.331000, 0.657500", \
+            "0.009000, 0.224000, 0.545000", \
+            "-0.053000, 0.159500, 0.475000" \
           );
         }
         ocv_sigma_rise_constraint ("lvf_constraint_4x4") {
@@ -325,10 +325,10 @@ library ("jetskew__tt__dfxtp_4") {
             "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
           );
           values ( \
-            "0.006230, 0.009492, 0.028534, 0.077474", \
-            "0.009774, 0.011977, 0.029505, 0.077842", \
-            "0.032958, 0.034129, 0.043244, 0.083600", \
-            "0.091883, 0.092903, 0.098205, 0.120919" \
+            "0.006292, 0.009410, 0.028458, 0.077468", \
+            "0.009773, 0.012051, 0.029395, 0.077743", \
+            "0.032925, 0.034262, 0.043216, 0.083472", \
+            "0.091967, 0.092952, 0.098154, 0.121041" \
           );
         }
         ocv_sigma_rise_constraint ("lvf_constraint_4x4") {
@@ -340,10 +340,10 @@ library ("jetskew__tt__dfxtp_4") {
             "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
           );
           values ( \
-            "0.005135, 0.008636, 0.028021, 0.078788", \
-            "0.007064, 0.009856, 0.028535, 0.078935", \
-            "0.020387, 0.021444, 0.034201, 0.081226", \
-            "0.055160, 0.055520, 0.061174, 0.096130" \
+            "0.005081, 0.008723, 0.028076, 0.078833", \
+            "0.007073, 0.009776, 0.028658, 0.079044", \
+            "0.020440, 0.021324, 0.034234, 0.081353", \
+            "0.055063, 0.055449, 0.061151, 0.095957" \
           );
         }
         ocv_std_dev_rise_constraint ("lvf_constraint_4x4") {
@@ -354,10 +354,10 @@ library ("jetskew__tt__dfxtp_4") {
             "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
           );
           values ( \
-            "0.005680, 0.009064, 0.028277, 0.078132", \
-            "0.008409, 0.010911, 0.029019, 0.078389", \
-            "0.026593, 0.027705, 0.038694, 0.082412", \
-            "0.073260, 0.073939, 0.079435, 0.108441" \
+            "0.005684, 0.009066, 0.028267, 0.078151", \
+            "0.008412, 0.010908, 0.029026, 0.078394", \
+            "0.026603, 0.027711, 0.038696, 0.082411", \
+            "0.073253, 0.073928, 0.079398, 0.108416" \
           );
         }
         ocv_mean_shift_rise_constraint ("lvf_constraint_4x4") {
@@ -368,10 +368,10 @@ library ("jetskew__tt__dfxtp_4") {
             "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
           );
           values ( \
-            "-0.000267, -0.000325, 0.000509, 0.003665", \
-            "-0.000853, -0.000519, 0.000249, 0.003242", \
-            "-0.003005, -0.002563, -0.001627, 0.000952", \
-            "-0.007601, -0.007433, -0.006530, -0.003453" \
+            "-0.000420, -0.000215, 0.000737, 0.003770", \
+            "-0.000760, -0.000738, 0.000588, 0.003530", \
+            "-0.002893, -0.002885, -0.001595, 0.001332", \
+            "-0.007880, -0.007607, -0.006553, -0.003853" \
           );
         }
         ocv_skewness_rise_constraint ("lvf_constraint_4x4") {
@@ -382,10 +382,10 @@ library ("jetskew__tt__dfxtp_4") {
             "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
           );
           values ( \
-            "-0.181819, -0.079410, -0.033914, -0.016267", \
-            "-0.287257, -0.183235, -0.044039, -0.015331", \
-            "-0.450187, -0.448776, -0.231804, -0.041074", \
-            "-0.490130, -0.497604, -0.466244, -0.233727" \
+            "-0.184509, -0.067485, -0.034772, -0.016538", \
+            "-0.294178, -0.184124, -0.043735, -0.015100", \
+            "-0.449531, -0.450292, -0.230625, -0.041058", \
+            "-0.490086, -0.497733, -0.465845, -0.234068" \
           );
         }
         ocv_sigma_fall_constraint ("lvf_constraint_4x4") {
@@ -397,10 +397,10 @@ library ("jetskew__tt__dfxtp_4") {
             "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
           );
           values ( \
-            "0.009415, 0.009829, 0.013129, 0.028240", \
-            "0.011930, 0.012350, 0.015115, 0.028783", \
-            "0.033498, 0.033456, 0.034646, 0.041194", \
-            "0.091934, 0.092055, 0.092465, 0.094622" \
+            "0.009476, 0.009846, 0.013068, 0.028324", \
+            "0.011959, 0.012353, 0.015181, 0.028746", \
+            "0.033535, 0.033419, 0.034619, 0.041303", \
+            "0.091946, 0.092002, 0.092440, 0.094709" \
           );
         }
         ocv_sigma_fall_constraint ("lvf_constraint_4x4") {
@@ -412,10 +412,10 @@ library ("jetskew__tt__dfxtp_4") {
             "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
           );
           values ( \
-            "0.008816, 0.009063, 0.011561, 0.026144", \
-            "0.009401, 0.009783, 0.012540, 0.026958", \
-            "0.022129, 0.022241, 0.024560, 0.036200", \
-            "0.056653, 0.056734, 0.058199, 0.066390" \
+            "0.008779, 0.009029, 0.011604, 0.026076", \
+            "0.009401, 0.009775, 0.012460, 0.026979", \
+            "0.022114, 0.022262, 0.024574, 0.036082", \
+            "0.056610, 0.056752, 0.058219, 0.066298" \
           );
         }
         ocv_std_dev_fall_constraint ("lvf_constraint_4x4") {
@@ -426,10 +426,10 @@ library ("jetskew__tt__dfxtp_4") {
             "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
           );
           values ( \
-            "0.009115, 0.009446, 0.012343, 0.027191", \
-            "0.010658, 0.011059, 0.013823, 0.027870", \
-            "0.027750, 0.027787, 0.029560, 0.038692", \
-            "0.074055, 0.074155, 0.075116, 0.080383" \
+            "0.009128, 0.009437, 0.012334, 0.027199", \
+            "0.010673, 0.011056, 0.013815, 0.027862", \
+            "0.027761, 0.027781, 0.029553, 0.038688", \
+            "0.074038, 0.074138, 0.075114, 0.080381" \
           );
         }
         ocv_mean_shift_fall_constraint ("lvf_constraint_4x4") {
@@ -440,10 +440,10 @@ library ("jetskew__tt__dfxtp_4") {
             "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
           );
           values ( \
-            "-0.000288, -0.000353, -0.000607, -0.000956", \
-            "-0.000612, -0.000618, -0.000992, -0.001130", \
-            "-0.002364, -0.002480, -0.002528, -0.002635", \
-            "-0.007142, -0.007091, -0.007294, -0.007401" \
+            "-0.000422, -0.000573, -0.000455, -0.001253", \
+            "-0.000687, -0.000577, -0.001087, -0.000997", \
+            "-0.002507, -0.002517, -0.002415, -0.002938", \
+            "-0.007140, -0.006993, -0.007295, -0.007638" \
           );
         }
         ocv_skewness_fall_constraint ("lvf_constraint_4x4") {
@@ -454,10 +454,10 @@ library ("jetskew__tt__dfxtp_4") {
             "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
           );
           values ( \
-            "-0.050140, -0.063290, -0.106055, -0.060390", \
-            "-0.224308, -0.219661, -0.155824, -0.043257", \
-            "-0.399197, -0.389108, -0.320840, -0.094178", \
-            "-0.467097, -0.467619, -0.443325, -0.327253" \
+            "-0.051226, -0.051785, -0.105894, -0.058439", \
+            "-0.221656, -0.223573, -0.162643, -0.044497", \
+            "-0.397204, -0.385786, -0.322251, -0.094901", \
+            "-0.468082, -0.467648, -0.442646, -0.327564" \
           );
         }
       }
@@ -473,9 +473,9 @@ library ("jetskew__tt__dfxtp_4") {
             "0.0100000, 0.5000000, 1.5000000" \
           );
           values ( \
-            "-0.030859, -0.128543, -0.169979", \
-            "0.022954, -0.067683, -0.107488", \
-            "0.023438, -0.065234, -0.105305" \
+            "-0.031000, -0.128500, -0.170000", \
+            "0.023000, -0.067500, -0.107500", \
+            "0.023500, -0.065000, -0.105000" \
           );
         }
         fall_constraint ("vio_3_3_1") {
@@ -486,9 +486,9 @@ library ("jetskew__tt__dfxtp_4") {
             "0.0100000, 0.5000000, 1.5000000" \
           );
           values ( \
-            "-0.035487, -0.236923, -0.492081", \
-            "0.060198, -0.144534, -0.422620", \
-            "0.114053, -0.088324, -0.368649" \
+            "-0.035500, -0.237000, -0.492000", \
+            "0.060500, -0.144500, -0.422500", \
+            "0.114000, -0.088000, -0.368500" \
           );
         }
         ocv_sigma_rise_constraint ("lvf_constraint_4x4") {
@@ -500,10 +500,10 @@ library ("jetskew__tt__dfxtp_4") {
             "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
           );
           values ( \
-            "0.003592, 0.007727, 0.027774, 0.077890", \
-            "0.006037, 0.009191, 0.028312, 0.078087", \
-            "0.019294, 0.020420, 0.033414, 0.080485", \
-            "0.051651, 0.051838, 0.057415, 0.092774" \
+            "0.003491, 0.007619, 0.027755, 0.077846", \
+            "0.005983, 0.009252, 0.028179, 0.078142", \
+            "0.019263, 0.020362, 0.033421, 0.080385", \
+            "0.051617, 0.051962, 0.057434, 0.092884" \
           );
         }
         ocv_sigma_rise_constraint ("lvf_constraint_4x4") {
@@ -515,10 +515,10 @@ library ("jetskew__tt__dfxtp_4") {
             "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
           );
           values ( \
-            "0.003352, 0.007706, 0.027513, 0.075615", \
-            "0.008820, 0.011224, 0.028541, 0.076126", \
-            "0.031717, 0.032895, 0.041789, 0.081415", \
-            "0.088273, 0.089154, 0.093803, 0.115249" \
+            "0.003497, 0.007794, 0.027585, 0.075648", \
+            "0.008912, 0.011147, 0.028680, 0.076075", \
+            "0.031766, 0.032960, 0.041774, 0.081474", \
+            "0.088255, 0.089079, 0.093810, 0.115188" \
           );
         }
         ocv_std_dev_rise_constraint ("lvf_constraint_4x4") {
@@ -529,10 +529,10 @@ library ("jetskew__tt__dfxtp_4") {
             "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
           );
           values ( \
-            "0.003472, 0.007717, 0.027643, 0.076753", \
-            "0.007414, 0.010203, 0.028427, 0.077107", \
-            "0.025420, 0.026572, 0.037576, 0.080950", \
-            "0.069684, 0.070206, 0.075345, 0.103940" \
+            "0.003494, 0.007706, 0.027670, 0.076747", \
+            "0.007433, 0.010195, 0.028429, 0.077109", \
+            "0.025429, 0.026575, 0.037572, 0.080930", \
+            "0.069658, 0.070231, 0.075357, 0.103965" \
           );
         }
         ocv_mean_shift_rise_constraint ("lvf_constraint_4x4") {
@@ -543,10 +543,10 @@ library ("jetskew__tt__dfxtp_4") {
             "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
           );
           values ( \
-            "0.000028, -0.000064, -0.001037, -0.003957", \
-            "0.000524, 0.000502, -0.000634, -0.003450", \
-            "0.002630, 0.002279, 0.001544, -0.001699", \
-            "0.007389, 0.007366, 0.006204, 0.003010" \
+            "0.000270, 0.000187, -0.000960, -0.003785", \
+            "0.000750, 0.000340, -0.000340, -0.003525", \
+            "0.002695, 0.002433, 0.001455, -0.001548", \
+            "0.007430, 0.007087, 0.006077, 0.002842" \
           );
         }
         ocv_skewness_rise_constraint ("lvf_constraint_4x4") {
@@ -557,10 +557,10 @@ library ("jetskew__tt__dfxtp_4") {
             "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
           );
           values ( \
-            "-0.083635, 0.003108, 0.017522, 0.005313", \
-            "0.371151, 0.187513, 0.025814, 0.004942", \
-            "0.475878, 0.467331, 0.220268, 0.028667", \
-            "0.516418, 0.524196, 0.485469, 0.221917" \
+            "-0.056019, 0.007370, 0.019090, 0.004776", \
+            "0.369392, 0.184224, 0.028781, 0.004122", \
+            "0.477398, 0.468196, 0.221432, 0.029480", \
+            "0.516431, 0.523784, 0.486488, 0.221207" \
           );
         }
         ocv_sigma_fall_constraint ("lvf_constraint_4x4") {
@@ -572,10 +572,10 @@ library ("jetskew__tt__dfxtp_4") {
             "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
           );
           values ( \
-            "0.004121, 0.004594, 0.009497, 0.024741", \
-            "0.006325, 0.006597, 0.011066, 0.025850", \
-            "0.019326, 0.019351, 0.021518, 0.033500", \
-            "0.051339, 0.051336, 0.051667, 0.057648" \
+            "0.004136, 0.004607, 0.009436, 0.024666", \
+            "0.006196, 0.006643, 0.010993, 0.025831", \
+            "0.019340, 0.019250, 0.021445, 0.033514", \
+            "0.051303, 0.051331, 0.051717, 0.057656" \
           );
         }
         ocv_sigma_fall_constraint ("lvf_constraint_4x4") {
@@ -587,10 +587,10 @@ library ("jetskew__tt__dfxtp_4") {
             "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
           );
           values ( \
-            "0.005299, 0.005761, 0.010210, 0.026270", \
-            "0.009020, 0.009315, 0.012349, 0.026608", \
-            "0.030842, 0.030905, 0.031100, 0.036252", \
-            "0.086802, 0.086891, 0.086261, 0.084602" \
+            "0.005339, 0.005771, 0.010290, 0.026319", \
+            "0.009137, 0.009288, 0.012368, 0.026634", \
+            "0.030822, 0.031002, 0.031148, 0.036254", \
+            "0.086854, 0.086930, 0.086191, 0.084640" \
           );
         }
         ocv_std_dev_fall_constraint ("lvf_constraint_4x4") {
@@ -601,10 +601,10 @@ library ("jetskew__tt__dfxtp_4") {
             "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
           );
           values ( \
-            "0.004707, 0.005175, 0.009853, 0.025503", \
-            "0.007659, 0.007945, 0.011707, 0.026229", \
-            "0.025010, 0.025053, 0.026266, 0.034876", \
-            "0.068806, 0.068850, 0.068718, 0.070996" \
+            "0.004735, 0.005186, 0.009863, 0.025489", \
+            "0.007653, 0.007955, 0.011680, 0.026232", \
+            "0.025005, 0.025051, 0.026254, 0.034884", \
+            "0.068815, 0.068868, 0.068709, 0.071019" \
           );
         }
         ocv_mean_shift_fall_constraint ("lvf_constraint_4x4") {
@@ -615,10 +615,10 @@ library ("jetskew__tt__dfxtp_4") {
             "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
           );
           values ( \
-            "0.000446, 0.000417, 0.000398, -0.000899", \
-            "0.000422, 0.000802, 0.000910, 0.000062", \
-            "0.002353, 0.002439, 0.002692, 0.002258", \
-            "0.007036, 0.007216, 0.007355, 0.006925" \
+            "0.000607, 0.000368, 0.000608, -0.000848", \
+            "0.000850, 0.000743, 0.000980, 0.000207", \
+            "0.002187, 0.002688, 0.002787, 0.002235", \
+            "0.007215, 0.007362, 0.007175, 0.006902" \
           );
         }
         ocv_skewness_fall_constraint ("lvf_constraint_4x4") {
@@ -629,10 +629,10 @@ library ("jetskew__tt__dfxtp_4") {
             "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
           );
           values ( \
-            "0.210974, 0.193635, 0.051152, 0.093910", \
-            "0.356171, 0.310251, 0.065016, 0.030755", \
-            "0.450612, 0.448891, 0.334794, 0.040226", \
-            "0.507596, 0.506801, 0.490092, 0.355477" \
+            "0.189975, 0.199654, 0.051247, 0.097923", \
+            "0.350572, 0.304947, 0.069563, 0.028493", \
+            "0.454122, 0.450433, 0.337455, 0.040324", \
+            "0.507016, 0.505758, 0.490157, 0.356088" \
           );
         }
       }

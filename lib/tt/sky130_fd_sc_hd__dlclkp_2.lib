@@ -300,9 +300,9 @@ library ("jetskew__tt__dlclkp_2") {
             "0.0100000, 0.5000000, 1.5000000" \
           );
           values ( \
-            "0.141906, 0.248681, 0.327076", \
-            "0.088684, 0.191719, 0.263903", \
-            "0.175781, 0.274401, 0.343078" \
+            "0.142000, 0.249000, 0.327000", \
+            "0.089000, 0.192000, 0.264000", \
+            "0.175500, 0.274500, 0.343000" \
           );
         }
         fall_constraint ("vio_3_3_1") {
@@ -313,9 +313,9 @@ library ("jetskew__tt__dlclkp_2") {
             "0.0100000, 0.5000000, 1.5000000" \
           );
           values ( \
-            "0.155064, 0.316273, 0.553540", \
-            "0.063281, 0.224931, 0.464648", \
-            "0.007373, 0.173095, 0.414760" \
+            "0.155000, 0.316500, 0.553500", \
+            "0.063500, 0.225000, 0.465000", \
+            "0.007000, 0.173500, 0.415000" \
           );
         }
       }
@@ -331,9 +331,9 @@ library ("jetskew__tt__dlclkp_2") {
             "0.0100000, 0.5000000, 1.5000000" \
           );
           values ( \
-            "-0.057031, -0.161634, -0.230078", \
-            "-0.025000, -0.114844, -0.172138", \
-            "-0.055078, -0.139063, -0.188806" \
+            "-0.057000, -0.161500, -0.230000", \
+            "-0.025000, -0.114500, -0.172000", \
+            "-0.055000, -0.139000, -0.188500" \
           );
         }
         fall_constraint ("vio_3_3_1") {
@@ -344,9 +344,9 @@ library ("jetskew__tt__dlclkp_2") {
             "0.0100000, 0.5000000, 1.5000000" \
           );
           values ( \
-            "-0.134925, -0.294534, -0.523438", \
-            "-0.041797, -0.204297, -0.443995", \
-            "0.007911, -0.157624, -0.397528" \
+            "-0.135000, -0.294500, -0.523500", \
+            "-0.041500, -0.204500, -0.444000", \
+            "0.008000, -0.157500, -0.397500" \
           );
         }
       }

@@ -308,9 +308,9 @@ library ("jetskew__tt__edfxtp_1") {
             "0.0100000, 0.5000000, 1.5000000" \
           );
           values ( \
-            "0.347731, 0.427045, 0.447086", \
-            "0.230114, 0.308931, 0.328951", \
-            "0.157011, 0.236110, 0.293360" \
+            "0.348000, 0.427000, 0.447000", \
+            "0.230000, 0.309000, 0.329000", \
+            "0.157500, 0.236500, 0.293500" \
           );
         }
         fall_constraint ("vio_3_3_1") {
@@ -321,9 +321,9 @@ library ("jetskew__tt__edfxtp_1") {
             "0.0100000, 0.5000000, 1.5000000" \
           );
           values ( \
-            "0.227829, 0.409588, 0.714063", \
-            "0.121875, 0.303497, 0.611046", \
-            "0.118359, 0.296875, 0.539453" \
+            "0.228000, 0.409500, 0.714000", \
+            "0.122000, 0.303500, 0.611500", \
+            "0.118500, 0.297000, 0.539500" \
           );
         }
       }
@@ -339,9 +339,9 @@ library ("jetskew__tt__edfxtp_1") {
             "0.0100000, 0.5000000, 1.5000000" \
           );
           values ( \
-            "-0.115234, -0.235938, -0.353125", \
-            "-0.062500, -0.181337, -0.266015", \
-            "-0.060937, -0.174213, -0.193762" \
+            "-0.115000, -0.236000, -0.353000", \
+            "-0.062500, -0.181000, -0.266000", \
+            "-0.060500, -0.174000, -0.194000" \
           );
         }
         fall_constraint ("vio_3_3_1") {
@@ -352,9 +352,9 @@ library ("jetskew__tt__edfxtp_1") {
             "0.0100000, 0.5000000, 1.5000000" \
           );
           values ( \
-            "-0.155719, -0.353841, -0.564040", \
-            "-0.113511, -0.294967, -0.508451", \
-            "-0.041975, -0.225000, -0.502828" \
+            "-0.155500, -0.353500, -0.564000", \
+            "-0.113500, -0.295000, -0.508500", \
+            "-0.042000, -0.225000, -0.503000" \
           );
         }
       }

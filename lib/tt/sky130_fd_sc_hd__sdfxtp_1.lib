@@ -298,9 +298,9 @@ library ("jetskew__tt__sdfxtp_1") {
             "0.0100000, 0.5000000, 1.5000000" \
           );
           values ( \
-            "0.135329, 0.271086, 0.388526", \
-            "0.055327, 0.182494, 0.286210", \
-            "0.052865, 0.176226, 0.271711" \
+            "0.135500, 0.271500, 0.388500", \
+            "0.055500, 0.182500, 0.286500", \
+            "0.053000, 0.176000, 0.272000" \
           );
         }
         fall_constraint ("vio_3_3_1") {
@@ -311,9 +311,9 @@ library ("jetskew__tt__sdfxtp_1") {
             "0.0100000, 0.5000000, 1.5000000" \
           );
           values ( \
-            "0.207294, 0.406983, 0.732459", \
-            "0.099609, 0.299019, 0.622851", \
-            "0.031727, 0.231604, 0.551822" \
+            "0.207500, 0.407000, 0.732500", \
+            "0.099500, 0.299500, 0.623000", \
+            "0.032000, 0.231500, 0.552000" \
           );
         }
       }
@@ -329,9 +329,9 @@ library ("jetskew__tt__sdfxtp_1") {
             "0.0100000, 0.5000000, 1.5000000" \
           );
           values ( \
-            "-0.065903, -0.201562, -0.286154", \
-            "-0.026076, -0.146484, -0.235340", \
-            "-0.029297, -0.148839, -0.234375" \
+            "-0.066000, -0.201500, -0.286000", \
+            "-0.026000, -0.146500, -0.235000", \
+            "-0.029500, -0.148500, -0.234500" \
           );
         }
         fall_constraint ("vio_3_3_1") {
@@ -342,9 +342,9 @@ library ("jetskew__tt__sdfxtp_1") {
             "0.0100000, 0.5000000, 1.5000000" \
           );
           values ( \
-            "-0.091325, -0.277928, -0.506726", \
-            "-0.007043, -0.201172, -0.483679", \
-            "0.051255, -0.146484, -0.437859" \
+            "-0.091000, -0.278000, -0.507000", \
+            "-0.007000, -0.201000, -0.483500", \
+            "0.051500, -0.146500, -0.437500" \
           );
         }
       }
@@ -739,9 +739,9 @@ library ("jetskew__tt__sdfxtp_1") {
             "0.0100000, 0.5000000, 1.5000000" \
           );
           values ( \
-            "0.163197, 0.287891, 0.416915", \
-            "0.082615, 0.204016, 0.322882", \
-            "0.079520, 0.200781, 0.316317" \
+            "0.163000, 0.288000, 0.417000", \
+            "0.083000, 0.204000, 0.323000", \
+            "0.079500, 0.201000, 0.316000" \
           );
         }
         fall_constraint ("vio_3_3_1") {
@@ -752,9 +752,9 @@ library ("jetskew__tt__sdfxtp_1") {
             "0.0100000, 0.5000000, 1.5000000" \
           );
           values ( \
-            "0.273820, 0.454313, 0.762948", \
-            "0.166314, 0.347265, 0.655696", \
-            "0.102215, 0.282193, 0.588941" \
+            "0.274000, 0.454500, 0.763000", \
+            "0.166500, 0.347000, 0.656000", \
+            "0.102000, 0.282500, 0.589000" \
           );
         }
       }
@@ -770,9 +770,9 @@ library ("jetskew__tt__sdfxtp_1") {
             "0.0100000, 0.5000000, 1.5000000" \
           );
           values ( \
-            "-0.079022, -0.209563, -0.311491", \
-            "-0.048517, -0.162890, -0.270169", \
-            "-0.053540, -0.170025, -0.275391" \
+            "-0.079000, -0.209500, -0.311000", \
+            "-0.048500, -0.163000, -0.270000", \
+            "-0.053500, -0.170000, -0.275500" \
           );
         }
         fall_constraint ("vio_3_3_1") {
@@ -783,9 +783,9 @@ library ("jetskew__tt__sdfxtp_1") {
             "0.0100000, 0.5000000, 1.5000000" \
           );
           values ( \
-            "-0.124956, -0.295780, -0.528223", \
-            "-0.055936, -0.231364, -0.502621", \
-            "-0.008890, -0.186956, -0.468442" \
+            "-0.125000, -0.295500, -0.528000", \
+            "-0.056000, -0.231000, -0.502500", \
+            "-0.009000, -0.186500, -0.468500" \
           );
         }
       }
@@ -811,9 +811,9 @@ library ("jetskew__tt__sdfxtp_1") {
             "0.0100000, 0.5000000, 1.5000000" \
           );
           values ( \
-            "0.275391, 0.357985, 0.420961", \
-            "0.168046, 0.250781, 0.320225", \
-            "0.102109, 0.199610, 0.308313" \
+            "0.275500, 0.358000, 0.421000", \
+            "0.168000, 0.251000, 0.320500", \
+            "0.102000, 0.199500, 0.308500" \
           );
         }
         fall_constraint ("vio_3_3_1") {
@@ -824,9 +824,9 @@ library ("jetskew__tt__sdfxtp_1") {
             "0.0100000, 0.5000000, 1.5000000" \
           );
           values ( \
-            "0.218191, 0.397468, 0.680933", \
-            "0.131894, 0.316592, 0.573096", \
-            "0.128460, 0.312688, 0.533632" \
+            "0.218500, 0.397500, 0.681000", \
+            "0.132000, 0.316500, 0.573500", \
+            "0.128500, 0.312500, 0.533500" \
           );
         }
       }
@@ -842,9 +842,9 @@ library ("jetskew__tt__sdfxtp_1") {
             "0.0100000, 0.5000000, 1.5000000" \
           );
           values ( \
-            "-0.074609, -0.215936, -0.260518", \
-            "-0.037891, -0.155781, -0.182783", \
-            "-0.018617, -0.103125, -0.130674" \
+            "-0.074500, -0.216000, -0.260500", \
+            "-0.037500, -0.155500, -0.182500", \
+            "-0.018500, -0.103000, -0.130500" \
           );
         }
         fall_constraint ("vio_3_3_1") {
@@ -855,9 +855,9 @@ library ("jetskew__tt__sdfxtp_1") {
             "0.0100000, 0.5000000, 1.5000000" \
           );
           values ( \
-            "-0.098047, -0.264609, -0.482835", \
-            "-0.012891, -0.183950, -0.439897", \
-            "0.046097, -0.129174, -0.390595" \
+            "-0.098000, -0.264500, -0.482500", \
+            "-0.013000, -0.184000, -0.439500", \
+            "0.046000, -0.129000, -0.390500" \
           );
         }
       }

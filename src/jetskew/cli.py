@@ -12,7 +12,8 @@ from .views import write
 
 DEFAULT_CELLS = ["sky130_fd_sc_hd__dfxtp_4", "sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__sdfxtp_1",
                  "sky130_fd_sc_hd__edfxtp_1", "sky130_fd_sc_hd__dlxtp_1", "sky130_fd_sc_hd__dlclkp_2"]
-COMMANDS = ("library", "constraints", "training", "views", "merge", "resim", "bench", "fitbench", "figures", "names")
+COMMANDS = ("library", "constraints", "training", "views", "merge", "resim", "bench", "fitbench", "figures", "names",
+            "brackets", "searchbench")
 SETS = {"constraints": ["nominal", "reference"], "training": ["sensitivity", "training"]}
 
 
@@ -56,6 +57,10 @@ def fit_bench(arguments, pool):
     return bench.fit_sets(arguments.cells[0], arguments.corner, pool, arguments.samples)
 
 
+def search_bench(arguments, pool):
+    return bench.search_cost(arguments.cells, arguments.corner, pool, arguments.samples, arguments.pins)
+
+
 def figures(arguments, pool):
     return write.figures(arguments.cells, arguments.corner)
 
@@ -64,8 +69,13 @@ def names(arguments, pool):
     return 0
 
 
+def brackets(arguments, pool):
+    return sets.write_brackets(arguments.cells, arguments.corner, arguments.pins)
+
+
 RUN = {"names": names, "library": library, "constraints": constraints, "training": training, "views": views,
-       "merge": merge, "resim": resimulate, "bench": deck_bench, "fitbench": fit_bench, "figures": figures}
+       "merge": merge, "resim": resimulate, "bench": deck_bench, "fitbench": fit_bench, "figures": figures,
+       "brackets": brackets, "searchbench": search_bench}
 
 
 def parser():
@@ -76,7 +86,7 @@ def parser():
     result.add_argument("--corner", default="tt")
     result.add_argument("--workers", type=int, default=None)
     result.add_argument("--scheduler", default=None, help="tcp://HOST:PORT of a Dask scheduler")
-    result.add_argument("--samples", type=int, default=5, help="bench and fitbench: decks of each kind to time")
+    result.add_argument("--samples", type=int, default=5, help="bench, fitbench and searchbench: decks of each kind to time")
     result.add_argument("--sets", nargs="+", default=None, choices=["sensitivity", "training", "nominal", "reference"],
                         help="training: which of the fit's sets to run; constraints: nominal alone, or also reference")
     return result
@@ -90,7 +100,7 @@ def main(argv=None):
         load_config("samples.toml")
         pool = sets.Pool(runner.executor_for(arguments.scheduler), arguments.workers)
         return RUN[arguments.command](arguments, pool)
-    except (ConfigError, DataError, KitError, FileNotFoundError) as error:
+    except (ConfigError, DataError, KitError, FileNotFoundError, FileExistsError) as error:
         print(f"jetskew {arguments.command}: {error}", file=sys.stderr)
         return 2
     except RuntimeError as error:

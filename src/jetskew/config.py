@@ -14,10 +14,12 @@ CELL_KEYS = {"stimulus": None, "arc": None, "related": None, "output": None, "da
 POLARITY_KEYS = {"name": None, "side": None}
 PIN_KEYS = {"related": None, "output": None, "setup": None, "hold": None, "reference": None, "lvf_added": None,
             "polarities": [POLARITY_KEYS]}
+SEARCH_KEYS = {"lattice_ps": None, "first_half": None, "first_doublings": None, "predicted_half": None,
+               "predicted_doublings": None, "most_transients": None}
 SET_KEYS = {"first_seed": None, "count": None}
 CONFIG_KEYS = {
     "cells.toml": {"cells": {"*": CELL_KEYS}},
-    "constraints.toml": {"pins": {"*": PIN_KEYS}},
+    "constraints.toml": {"search": SEARCH_KEYS, "pins": {"*": PIN_KEYS}},
     "samples.toml": {"sets": {"nominal": SET_KEYS, "reference": SET_KEYS, "training": SET_KEYS},
                      "fit": {"draws": None, "numpy_seed": None, "interpolation": None, "anchor": None},
                      "points": {"slice": None, "unseen": None, "training": None, "constraint_unseen": None},

@@ -34,27 +34,30 @@ def required_columns(frame, columns, what):
         raise ValueError(f"{what} has no rows")
 
 
-def committed_hash_problems(bench, samples_config, set_name, frame):
-    """Every committed row of a per-sample set against the deck the current code makes for its seed."""
+def seed_problems(frame, expected, set_name):
+    """The frame's seeds as whole numbers, and every seed of the set missing, outside it or repeated."""
     required_columns(frame, ["seed", "deck_hash"], f"{set_name} frame")
     seeds = pd.to_numeric(frame["seed"], errors="coerce").to_numpy(float)
     if not (np.all(np.isfinite(seeds)) and np.all(seeds == np.round(seeds))):
         raise ValueError(f"{set_name} frame has seeds that are not whole numbers")
     seeds = [int(s) for s in seeds]
-
-    # seeds against the set
-    expected = set_seeds(samples_config, set_name)
     counts = Counter(seeds)
     problems = []
     missing = set(expected) - set(counts)
     extra = set(counts) - set(expected)
-    repeated = {s for s, n in counts.items() if n > 1}
     if missing:
         problems.append(f"{set_name}: no row for seeds {seed_ranges(missing)}")
     if extra:
         problems.append(f"{set_name}: rows for seeds outside the set: {seed_ranges(extra)}")
-    for seed in sorted(repeated):
+    for seed in sorted(s for s, n in counts.items() if n > 1):
         problems.append(f"{set_name}: seed {seed} has {counts[seed]} rows")
+    return seeds, problems
+
+
+def committed_hash_problems(bench, samples_config, set_name, frame):
+    """Every committed row of a per-sample set against the deck the current code makes for its seed."""
+    seeds, problems = seed_problems(frame, set_seeds(samples_config, set_name), set_name)
+    expected = set_seeds(samples_config, set_name)
 
     # hashes
     keys = {}
@@ -120,16 +123,30 @@ def nominal_hash_problems(bench, samples_config, frame):
 
 def constraint_hash_problems(bench, samples_config, nominal, reference=None):
     """Every committed row of one constrained pin against the deck that the current sources make for it."""
+    required_columns(nominal, ["measure", "deck", "deck_hash"], f"{bench.key} nominal frame")
     problems = []
-    keys = {deck.name: runner.cache_key(deck.text) for deck in constraint.nominal_decks(bench, samples_config)}
-    for name, hashes in nominal.groupby("deck")["deck_hash"]:
+    decks = {deck.name: deck for deck in constraint.nominal_decks(bench, samples_config)}
+    keys = {name: runner.cache_key(deck.text) for name, deck in decks.items()}
+    for name, rows in nominal.groupby("deck"):
         if name not in keys:
             problems.append(f"{bench.key}: nominal deck {name} is no longer made")
-        elif set(hashes) != {keys[name]}:
+            continue
+        if set(rows["deck_hash"]) != {keys[name]}:
             problems.append(f"{bench.key}: nominal deck {name} was committed from another deck")
+
+        # one row per search of the deck
+        counts = Counter(rows["measure"])
+        wanted = {dataset.column(m) for m in decks[name].measures if not m.endswith(dataset.TRANSIENTS)}
+        if set(counts) != wanted:
+            problems.append(f"{bench.key}: nominal deck {name} rows differ from its searches: "
+                            f"{sorted(set(counts) ^ wanted, key=str)[:3]}")
+        problems += [f"{bench.key}: nominal deck {name} has {n} rows of {measure}"
+                     for measure, n in sorted(counts.items(), key=str) if n > 1]
     missing = sorted(set(keys) - set(nominal["deck"]))
     problems += [f"{bench.key}: nominal deck {name} has no committed row" for name in missing]
     if reference is not None:
+        _, wrong = seed_problems(reference, set_seeds(samples_config, "reference"), "reference")
+        problems += [f"{bench.key}: {problem}" for problem in wrong]
         for row in reference[["seed", "deck_hash"]].itertuples():
             deck = constraint.reference_deck(bench, samples_config, nominal, int(row.seed))
             if runner.cache_key(deck.text) != row.deck_hash:

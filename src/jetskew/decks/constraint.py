@@ -2,16 +2,17 @@
 
 import itertools
 from dataclasses import dataclass
+from string import Template
 
 import numpy as np
 import pandas as pd
 import sympy
 from liberty.boolean_functions import parse_boolean_function
 
-from ..config import load_config, nominal_seed
+from ..config import ROOT, load_config, nominal_seed
 from .netlist import Deck
 from .points import Point, interval_middle
-from .search import Search, search_lines
+from . import search
 from .testbench import Testbench
 
 CHECKS = ("setup", "hold")
@@ -26,15 +27,17 @@ PRESET_RISE = 0.1e-9
 PRESET_FALL = 0.5e-9
 SIDE_MOVE = 0.6e-9
 FAST_RAMP = 10e-12
+# Both edges start this long after the side pins and the constrained pin's old level settle. A hold judged
+# before the old level had settled found a false boundary (sdfxtp_1 D rise hold at 0.01 and 0.5 ns came
+# out 40 ps late with only 50 ps between the two edges).
 SIDE_SETUP = 0.5e-9
-# widest offset a search may try, the settling after the capturing edge, and the time step
-MOST_OFFSET = 5e-9
+# the settling after the capturing edge, and the time step
 SETTLE = 1.0e-9
 STEP = 2.5e-12
 # a clock gate's pulse stays high this long after its rising ramp
 GATE_HIGH = 0.8e-9
-# first bracket of a search without a nominal value, s
-HALF_BRACKET = 200e-12
+# suffix of a search's transient count
+TRANSIENTS = "_transients"
 
 
 @dataclass
@@ -117,6 +120,7 @@ class ConstraintBench:
         if key not in config["pins"]:
             raise KeyError(f"constrained pin {key} is not in config/constraints.toml")
         self.key = key
+        self.config = config
         self.cell, self.pin = key.split("/")
         self.entry = config["pins"][key]
         self.bench = Testbench(self.cell, kit, load_config("cells.toml"))
@@ -134,6 +138,7 @@ class ConstraintBench:
                 raise ValueError(f"{key}: polarity {polarity.name or 'default'} drives {sorted(driven)}, "
                                  f"the cell's inputs are {sorted(self.inputs)}")
         if not self.gate:
+            self.known_next = {}
             self.next_state = parse_boolean_function(self.facts["storage"]["ff"]["attributes"]["next_state"])
             self.polarities = [variant for p in self.polarities for variant in self.stored_variants(p)]
         self.grid = self.facts["grids"][f"{self.related}->{self.pin}:{self.entry['setup']}:rise_constraint"]
@@ -151,9 +156,12 @@ class ConstraintBench:
     # logic of the stored value
 
     def next_of(self, levels, stored):
-        values = {sympy.Symbol(pin): bool(level) for pin, level in levels.items()}
-        values[sympy.Symbol("IQ")] = bool(stored)
-        return int(bool(self.next_state.subs(values)))
+        key = (tuple(sorted((pin, bool(level)) for pin, level in levels.items())), bool(stored))
+        if key not in self.known_next:
+            values = {sympy.Symbol(pin): level for pin, level in key[0]}
+            values[sympy.Symbol("IQ")] = key[1]
+            self.known_next[key] = int(bool(self.next_state.subs(values)))
+        return self.known_next[key]
 
     def levels(self, case, constrained):
         return {**case.polarity.side, self.pin: constrained}
@@ -217,66 +225,7 @@ class ConstraintBench:
     def ramps(self, point):
         return point.related * 1e-9 * self.ramp_scale, point.constrained * 1e-9 * self.ramp_scale
 
-    def earliest(self, point):
-        """Earliest middle of the capturing edge and of the constrained edge after the side pins move.
-
-        Both edges start SIDE_SETUP after the move. The constrained pin also moves there, from its preset level
-        to its old one, and a hold that is judged before the old level has settled finds a false boundary
-        (sdfxtp_1 D rise hold at 0.01 and 0.5 ns came out 40 ps late with only 50 ps between the two edges).
-        """
-        related, constrained = self.ramps(point)
-        settled = SIDE_MOVE + FAST_RAMP + SIDE_SETUP
-        return settled + related / 2, settled + constrained / 2
-
-    def tail(self, point):
-        """Simulated time after the middle of the capturing edge."""
-        related, _ = self.ramps(point)
-        tail = related / 2 + SETTLE
-        if self.gate:
-            tail += related + GATE_HIGH
-        return tail
-
-    # control lines
-
-    def stimulus_lines(self, case, offset):
-        """Related and constrained sources for one transient with the constrained edge at offset (an expression).
-
-        The capturing edge is placed as early as the offset allows, so that each transient simulates only
-        the window around it. Its middle is kept in js_edge, and the window's ends in js_start and js_stop.
-        """
-        point = case.point
-        related, ramp = self.ramps(point)
-        vdd = self.vdd
-        clock_first, data_first = self.earliest(point)
-        sign = "-" if case.check == "setup" else "+"
-        lines = [f"let js_edge = {data_first:.9g} {'+' if case.check == 'setup' else '-'} ({offset})",
-                 f"if js_edge < {clock_first:.9g}", f"let js_edge = {clock_first:.9g}", "end"]
-        clock = [0, 0, PRESET_RISE, 0, PRESET_RISE + FAST_RAMP, vdd, PRESET_FALL, vdd, PRESET_FALL + FAST_RAMP, 0,
-                 f"js_edge - {related / 2:.9g}", 0, f"js_edge + {related / 2:.9g}", vdd]
-        if self.gate:
-            clock += [f"js_edge + {related / 2 + GATE_HIGH:.9g}", vdd, f"js_edge + {related * 1.5 + GATE_HIGH:.9g}", 0]
-        clock += [1e-6, clock[-1]]
-        lines += _vector_lines(f"v{self.related.lower()}", "pwl", clock)
-
-        preset = self.preset(case).get(self.pin, case.old) if not self.gate else case.old
-        middle = f"js_edge {sign} ({offset})"
-        data = [0, preset * vdd, SIDE_MOVE, preset * vdd, SIDE_MOVE + FAST_RAMP, case.old * vdd,
-                f"{middle} - {ramp / 2:.9g}", case.old * vdd, f"{middle} + {ramp / 2:.9g}", case.new * vdd,
-                1e-6, case.new * vdd]
-        lines += _vector_lines(f"v{self.pin.lower()}", "pwl", data)
-        lines += ['set js_middle = "$&js_edge"', f"let js_t = js_edge - {related / 2:.9g}", 'set js_start = "$&js_t"',
-                  f"let js_t = js_edge + {self.tail(point):.9g}", 'set js_stop = "$&js_t"']
-        return lines
-
-    def side_lines(self, case):
-        lines = []
-        preset = self.preset(case) if not self.gate else {}
-        for pin, level in case.polarity.side.items():
-            start = preset.get(pin, level)
-            times = [0, start * self.vdd, SIDE_MOVE, start * self.vdd, SIDE_MOVE + FAST_RAMP, level * self.vdd,
-                     1e-6, level * self.vdd]
-            lines += _vector_lines(f"v{pin.lower()}", "pwl", times)
-        return lines
+    # the deck
 
     def output_level(self, case):
         """The output's rail before the capturing edge and the rail it must reach."""
@@ -285,77 +234,98 @@ class ConstraintBench:
         stored = self.stored(case)
         return stored, self.next_of(self.levels(case, case.acted), stored)
 
-    def figure_lines(self, case, reference=False):
-        """One transient and the criterion's figure in js_fig (reference: the delays in js_ref_rise, js_ref_fall)."""
-        point = case.point
-        related, _ = self.ramps(point)
-        vdd = self.vdd
-        output = self.output.lower()
-        lines = [f"tran {STEP:.9g} $js_stop"]
-        before, after = self.output_level(case)
-        rail = RAIL_SHARE * vdd
-        if not self.moves(case):
-            kind = "max" if before == 0 else "min"
-            lines += [f"meas tran sh_peak {kind} v({output}) from=$js_start to=$js_stop",
-                      f"let js_t = abs(sh_peak - {before * vdd:.9g}) - {rail:.9g}", 'set js_fig = "$&js_t"']
-            return lines
+    def sides(self):
+        return sorted({pin for polarity in self.polarities for pin in polarity.side})
 
-        # crossing times from the middle of each clock edge, or the window's end where the output never crosses
-        direction = "rise" if after == 1 else "fall"
-        edges = [("sh_rise", 0.0, direction)]
-        if self.gate:
-            edges.append(("sh_fall", related + GATE_HIGH, "fall"))
-        for vector, delay, edge_direction in edges:
-            level = vdd * self.thresholds[f"output_threshold_pct_{edge_direction}"]
-            lines += [f"let js_t = ($js_start) + {delay:.9g}", 'set js_from = "$&js_t"', f"let {vector} = $js_stop",
-                      f"meas tran {vector} when v({output})={level:.9g} {edge_direction}=1 td=$js_from",
-                      f"let {vector} = {vector} - ($js_middle) - {delay:.9g}"]
-        far = "max" if after == 1 else "min"
-        lines += [f"meas tran sh_far {far} v({output}) from=$js_start to=$js_stop",
-                  f"let sh_reach = abs(sh_far - {after * vdd:.9g})"]
-        if self.gate:
-            lines += [f"meas tran sh_end find v({output}) at=$js_stop",
-                      "if abs(sh_end) > sh_reach", "let sh_reach = abs(sh_end)", "end"]
-        if reference:
-            lines += [f"if sh_reach > {rail:.9g}", "set js_ready = 0", "end", 'set js_ref_rise = "$&sh_rise"']
-            if self.gate:
-                lines.append('set js_ref_fall = "$&sh_fall"')
-            return lines
+    def columns(self, cases):
+        """The deck's vector of each case column (see the cases section of templates/constraint.sp)."""
+        columns = {name: [] for name in ("sense", "related", "ramp", "preset", "old", "new", "moves", "before", "after")}
+        for pin in self.sides():
+            columns[f"preset_{pin.lower()}"] = []
+            columns[f"side_{pin.lower()}"] = []
+        for case in cases:
+            related, ramp = self.ramps(case.point)
+            before, after = self.output_level(case)
+            preset = {} if self.gate else self.preset(case)
+            columns["sense"].append(1 if case.check == "setup" else -1)
+            columns["related"].append(related)
+            columns["ramp"].append(ramp)
+            columns["preset"].append(preset.get(self.pin, case.old))
+            columns["old"].append(case.old)
+            columns["new"].append(case.new)
+            columns["moves"].append(int(self.moves(case)))
+            columns["before"].append(before)
+            columns["after"].append(after)
+            for pin in self.sides():
+                level = case.polarity.side[pin]
+                columns[f"preset_{pin.lower()}"].append(preset.get(pin, level))
+                columns[f"side_{pin.lower()}"].append(level)
+        return columns
 
-        # pushout past the reference delay
-        pushout = self.pushout
-        lines.append(f"let js_t = sh_rise - {pushout} * ($js_ref_rise)")
-        if self.gate:
-            lines += [f"if sh_fall - {pushout} * ($js_ref_fall) > js_t", f"let js_t = sh_fall - {pushout} * ($js_ref_fall)",
-                      "end"]
-        lines += [f"if sh_reach > {rail:.9g}", f"let js_t = {self.tail(point):.9g} - {pushout} * ($js_ref_rise)", "end",
-                  'set js_fig = "$&js_t"']
-        return lines
+    def in_search_order(self, cases):
+        """Points in search order (a neighbour before each grid point), and per point setup and hold, rise and fall."""
+        points = search.search_order(list({id(c.point): c.point for c in cases}.values()))
+        rank = {id(p): n for n, p in enumerate(points)}
+        polarity = {p.name: n for n, p in enumerate(self.polarities)}
+        return sorted(cases, key=lambda c: (rank[id(c.point)], CHECKS.index(c.check), EDGES.index(c.edge),
+                                            polarity.get(c.polarity.name, -1)))
+
+    def deck(self, name, cases, section, seed, purpose, nominal=None, spread=None, polarity_names=True):
+        """One deck over the cases in search order. nominal (s, by measure name) centres the first search of
+        each figure, else zero; spread (std dev by measure name) scales a predicted deviation, else 1."""
+        lattice, limits = search.limits(self.config)
+        if len(cases) < 2:
+            # compose makes a one-value list a scalar, which the loop cannot index
+            raise ValueError(f"{self.key}: a search deck needs at least two cases, {name} has {len(cases)}")
+        cases = self.in_search_order(cases)
+        names = [self.measure_name(case, polarity_names) for case in cases]
+        figure = lambda case: (case.check, case.edge, case.polarity.name)
+        # a nominal deck has no nominal value to take a deviation from, so each of its searches is a first one
+        previous = search.previous_cases(cases, figure) if nominal is not None else [-1] * len(cases)
+        columns = self.columns(cases)
+        if nominal is not None:
+            missing = [n for n in names if n not in nominal]
+            if missing:
+                raise KeyError(f"{self.key}: no nominal value for {', '.join(missing)}")
+        columns["nominal"] = [nominal[n] if nominal is not None else 0.0 for n in names]
+        columns["previous"] = previous
+        ratios = []
+        for index, before in enumerate(previous):
+            ratio = 1.0
+            if spread is not None and before >= 0:
+                ratio = spread[names[index]] / spread[names[before]]
+                if not (np.isfinite(ratio) and ratio > 0):
+                    raise ValueError(f"{self.key}: std dev ratio {ratio} of {names[index]} to {names[before]}")
+            ratios.append(ratio)
+        columns["ratio"] = ratios
+        lines = [f"set cases = ( {' '.join(names)} )",
+                 f"set sides = ( {' '.join(pin.lower() for pin in self.sides())} )".replace("(  )", "( )")]
+        # compose reads a list of numbers as one expression, so a negative number stands in parentheses
+        lines += [f"compose {column} values {' '.join(_number(v) if v >= 0 else f'({_number(v)})' for v in values)}"
+                  for column, values in columns.items()]
+
+        fields = dict(self.bench.fields(purpose, section, seed), pin=self.pin.lower(), related=self.related.lower(),
+                      output=self.output.lower(), load=f"{self.load:.7g}", sources=self.sources(),
+                      step=_number(STEP), preset_rise=_number(PRESET_RISE),
+                      preset_fall=_number(PRESET_FALL), side_move=_number(SIDE_MOVE), fast_ramp=_number(FAST_RAMP),
+                      settled=_number(SIDE_MOVE + FAST_RAMP + SIDE_SETUP), settle=_number(SETTLE),
+                      reference_offset=_number(REFERENCE_OFFSET), reference_ns=f"{REFERENCE_OFFSET * 1e9:g}",
+                      rail=_number(RAIL_SHARE), pushout=self.pushout,
+                      threshold_rise=_number(self.vdd * self.thresholds["output_threshold_pct_rise"]),
+                      threshold_fall=_number(self.vdd * self.thresholds["output_threshold_pct_fall"]),
+                      gate=int(self.gate), gate_high=_number(GATE_HIGH), clock_points=20 if self.gate else 16,
+                      count=len(cases), cases="\n".join(lines))
+        criterion = _template("criterion.sp").substitute(fields)
+        transient = _template("constraint_transient.sp").substitute(fields, criterion=criterion)
+        loop = search.loop(len(cases), lattice, limits, _template("constraint_case.sp").substitute(fields), transient,
+                           fields["reference_ns"])
+        text = _template("constraint.sp").substitute(fields, search=loop.rstrip("\n"))
+        measures = [m for n in names for m in (n, n + TRANSIENTS)]
+        return Deck(name, self.cell, text, measures, self.bench.devices, seed)
 
     def measure_name(self, case, polarity=True):
         suffix = f"_{case.polarity.name}" if case.polarity.name and polarity else ""
         return f"js_{self.pin.lower()}_{case.check}_{case.edge}_{case.point.label}{suffix}"
-
-    def search(self, case, centre=0.0, half=HALF_BRACKET, polarity=True):
-        name = self.measure_name(case, polarity)
-        evaluate = [f"if abs($js_x) > {MOST_OFFSET:.9g}",
-                    f"echo search {name} failed: offset $js_x is outside the stimulus window",
-                    "set js_failed = 1", "break", "end",
-                    *self.stimulus_lines(case, "$js_x"), *self.figure_lines(case)]
-        return Search(name, centre - half, centre + half, evaluate)
-
-    def case_lines(self, case, centre=0.0, half=HALF_BRACKET, polarity=True):
-        point = case.point
-        title = (f"* {case.check} {self.pin} {case.edge}, {point.label}: related {point.related:g} ns, "
-                 f"constrained {point.constrained:g} ns" + (f", polarity {case.polarity.name}" if case.polarity.name else ""))
-        lines = [title, *self.side_lines(case)]
-        search = self.search(case, centre, half, polarity)
-        reference = []
-        if self.moves(case):
-            reference = [*self.stimulus_lines(case, f"{REFERENCE_OFFSET:.9g}"), *self.figure_lines(case, reference=True),
-                         "destroy all", "if $js_ready eq 0",
-                         f"echo search {search.name} failed: the output does not switch with the edge 2 ns away", "end"]
-        return lines + search_lines(search, reference), search.measures()
 
     def cases(self, points, polarities=None):
         polarities = polarities or self.polarities
@@ -368,30 +338,13 @@ class ConstraintBench:
             lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl(0 0 1u 0)")
         return "\n".join(lines)
 
-    def deck(self, name, cases, section, seed, purpose, centres=None, polarity_names=True):
-        """One deck over the cases; centres (s, by measure name) place each first bracket, else about zero."""
-        blocks = [f"alter cload = {self.load:.7g}p",
-                  f"save v({self.output.lower()}) v({self.related.lower()}) v({self.pin.lower()})"]
-        measures = []
-        for case in cases:
-            centre = 0.0
-            if centres is not None:
-                if self.measure_name(case, polarity_names) not in centres:
-                    raise KeyError(f"{self.key}: no bracket centre for {self.measure_name(case, polarity_names)}")
-                centre = centres[self.measure_name(case, polarity_names)]
-            lines, names = self.case_lines(case, centre, polarity=polarity_names)
-            blocks.append("\n".join(lines))
-            measures += names
-        text = self.bench.render(purpose, section, seed, "\n\n".join(blocks), self.sources())
-        return Deck(name, self.cell, text, measures, self.bench.devices, seed)
+
+def _number(value):
+    return format(value, ".9g") if isinstance(value, float) else str(value)
 
 
-def _vector_lines(source, parameter, values):
-    lines = [f"let js_pwl = vector({len(values)})"]
-    lines += [f"let js_pwl[{index}] = {value if isinstance(value, str) else format(value, '.9g')}"
-              for index, value in enumerate(values)]
-    lines.append(f"alter @{source}[{parameter}] = js_pwl")
-    return lines
+def _template(name):
+    return Template((ROOT / "templates" / name).read_text())
 
 
 # Sets of one pin
@@ -458,10 +411,15 @@ def chosen_nominal(bench, nominal):
 
 
 def reference_deck(bench, samples, nominal, seed, cases=None):
-    """One sample: every point, check and edge in the polarity its table takes, bracketed about nominal."""
+    """One sample: every point, check and edge in the polarity its table takes. The first search of each
+    figure is bracketed about its nominal value, and the pin's bracket spread, where it has one, scales the
+    predictions of the later ones."""
     choice = polarity_choice(bench, nominal)
     chosen = chosen_nominal(bench, nominal)
     centres = dict(zip("js_" + chosen["measure"], chosen["value"] * 1e-9))
+    spread = bracket_spread(bench)
+    if spread is not None:
+        spread = {f"js_{name}": value for name, value in spread.items()}
     wanted = []
     for point in points(bench, samples):
         for check in CHECKS:
@@ -473,8 +431,53 @@ def reference_deck(bench, samples, nominal, seed, cases=None):
     if cases is not None:
         wanted = [case for case in wanted if (case.check, case.edge, case.point.label) in cases]
     return bench.deck(f"{bench.cell}.{bench.pin}.reference.{seed}", wanted, bench.kit["mismatch_section"], seed,
-                      f"{bench.pin} setup and hold, reference sample, seed {seed}", centres=centres,
-                      polarity_names=False)
+                      f"{bench.pin} setup and hold, reference sample, seed {seed}", nominal=centres,
+                      spread=spread, polarity_names=False)
+
+
+def brackets_path(bench):
+    return ROOT / "config" / "brackets" / bench.kit["corner"] / f"{bench.cell}.{bench.pin}.csv"
+
+
+def bracket_spread(bench):
+    """Std dev (ns) by measure that scales a predicted deviation, from config/brackets, or None where the pin
+    has no earlier set. The file is frozen: the reference decks carry its ratios, so a new one changes them."""
+    path = brackets_path(bench)
+    if not path.exists():
+        return None
+    frame = pd.read_csv(path, comment="#")
+    if list(frame.columns) != ["measure", "std_dev_ns"] or frame["measure"].duplicated().any():
+        raise ValueError(f"{path}: expected one row per measure with columns measure, std_dev_ns")
+    values = pd.to_numeric(frame["std_dev_ns"], errors="coerce")
+    if not (np.isfinite(values) & (values > 0)).all():
+        raise ValueError(f"{path}: std_dev_ns must be positive numbers")
+    return dict(zip(frame["measure"], values))
+
+
+def replay_cases(bench, samples, nominal):
+    """Each check and edge at every grid point in the polarity its table takes, and the (check, edge, point)
+    that take none because a committed search failed."""
+    choice = polarity_choice(bench, nominal)
+    cases, untaken = [], []
+    for point in points(bench, samples):
+        if not point.label.startswith("g"):
+            continue
+        for check in CHECKS:
+            for edge in EDGES:
+                polarity = choice.get((check, edge, point.label))
+                if polarity is None:
+                    untaken.append((check, edge, point.label))
+                else:
+                    cases.append(Case(check, edge, polarity, point))
+    return cases, untaken
+
+
+def nominal_replay_deck(bench, samples, cases):
+    """One nominal deck over the given cases. Its measures keep the polarity suffix, so they name the
+    committed rows of the polarity decks."""
+    return bench.deck(f"{bench.cell}.{bench.pin}.nominal.replay", cases, bench.kit["nominal_section"],
+                      nominal_seed(samples), f"{bench.pin} setup and hold, nominal, grid, "
+                      "in the polarity each table takes")
 
 
 def subset_cases(samples):

@@ -105,9 +105,10 @@ class Testbench:
             nodes[port] = SUPPLY_NODES.get(port, port.lower())
         return nodes
 
-    def render(self, purpose, section, seed, points_text, sources, readback=True):
+    def fields(self, purpose, section, seed, readback=True):
+        """What every deck of the cell states: title, models, netlist, seed, temperature, supply and read-back."""
         nodes = self.nodes()
-        text = Template(TEMPLATE.read_text()).substitute(
+        return dict(
             cell=self.cell,
             purpose=purpose,
             models="$PDK_ROOT/" + str(Path(self.kit["paths"]["models"]).relative_to(Path(self.kit["paths"]["pdk"]).parent)),
@@ -116,13 +117,14 @@ class Testbench:
             seed=seed,
             temp=f"{self.kit['temperature']:g}",
             vdd=f"{self.vdd:g}",
-            sources=sources,
-            output_node=nodes[self.config["output"]],
             connections=" ".join(nodes[p] for p in self.ports),
             readback=readback_block(self.devices) if readback else "",
-            points=points_text,
         )
-        return text
+
+    def render(self, purpose, section, seed, points_text, sources, readback=True):
+        return Template(TEMPLATE.read_text()).substitute(
+            self.fields(purpose, section, seed, readback), sources=sources,
+            output_node=self.nodes()[self.config["output"]], points=points_text)
 
     def level(self, logic):
         if logic not in (0, 1):

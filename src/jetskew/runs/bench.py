@@ -1,10 +1,12 @@
-"""Core-seconds of deck layouts and of the fit's sets, measured on a few decks of one cell."""
+"""Core-seconds of deck layouts, of the fit's sets and of the setup and hold search, measured on a few decks."""
+
+import numpy as np
 
 from ..config import set_seeds
-from ..decks import testbench
+from ..decks import constraint, testbench
 from ..decks.points import sample_points
-from . import runner
-from .sets import run_nominal, setup
+from . import dataset, runner
+from .sets import constraint_benches, run_nominal, setup
 
 
 def fresh_results(decks, pool):
@@ -21,7 +23,7 @@ def fresh_results(decks, pool):
 def deck_layouts(cell, corner, pool, count):
     """One deck per sample against one deck per point, same seeds."""
     kit, samples_config = setup([cell], corner)
-    bench = testbench.testbench(cell, kit)
+    bench = testbench.cell_testbench(cell, kit)
     seeds = set_seeds(samples_config, "reference")[:count]
     points = sample_points(bench, samples_config)
     section = kit["mismatch_section"]
@@ -47,7 +49,7 @@ def deck_layouts(cell, corner, pool, count):
 def fit_sets(cell, corner, pool, count):
     """Core-seconds of the fit's sets against the reference set's, from decks of each kind run in one pool."""
     kit, samples_config = setup([cell], corner)
-    bench = testbench.testbench(cell, kit)
+    bench = testbench.cell_testbench(cell, kit)
     _, readback = run_nominal(bench, samples_config, pool)
     every_sensitivity = testbench.sensitivity_decks(bench, samples_config, readback)
     kinds = {name: (testbench.sample_decks(bench, samples_config, name)[:count], len(set_seeds(samples_config, name)))
@@ -65,4 +67,30 @@ def fit_sets(cell, corner, pool, count):
         print(f"{kind}: {each:.1f} core-seconds per deck, {total} decks, {estimate[kind]:.0f} core-seconds for the set")
     ratio = (estimate["training"] + estimate["sensitivity"]) / estimate["reference"]
     print(f"ratio (training + sensitivity) / reference: {ratio:.2f}")
+    return 0
+
+
+def search_cost(cells, corner, pool, count, pins=None):
+    """Transients per search and core-seconds per sample of the first reference seeds of each constrained
+    pin, and what its whole reference set would take at that rate."""
+    benches, samples_config = constraint_benches(cells, corner, pins)
+    seeds = set_seeds(samples_config, "reference")
+    decks = {}
+    for key, bench in benches.items():
+        nominal = dataset.read_frame(dataset.pin_data_path(corner, "nominal", key))
+        decks[key] = [constraint.reference_deck(bench, samples_config, nominal, seed) for seed in seeds[:count]]
+    results = fresh_results([deck for own in decks.values() for deck in own], pool)
+
+    print(f"{count} reference samples per pin (seeds {seeds[0]} to {seeds[count - 1]}), {pool.workers or 'all'} workers")
+    print("| pin | searches per sample | transients per search, mean | 99th percentile | worst "
+          "| core-seconds per sample | core-hours for the set |")
+    print("|---|---|---|---|---|---|---|")
+    for key, own in decks.items():
+        mine, results = results[:len(own)], results[len(own):]
+        counts = np.array([row["transients"] for result in mine for row in dataset.search_rows(result).values()],
+                          float)
+        seconds = np.mean([result["core_seconds"] for result in mine])
+        searches = len(counts) // len(mine)
+        print(f"| {key} | {searches} | {counts.mean():.2f} | {np.percentile(counts, 99):g} | {int(counts.max())} "
+              f"| {seconds:.1f} | {seconds * len(seeds) / 3600:.1f} |")
     return 0

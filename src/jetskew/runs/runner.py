@@ -17,6 +17,8 @@ from ..decks.netlist import parameters_of, resolve, symbolic
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 RESULT_LINE = re.compile(rf"^(js_\w+)\s*=\s*({NUMBER})(?:\s+(?:targ|trig|from|to)=\s*{NUMBER})*\s*$")
+# a search's transient count; the control language cannot join a variable's value to a suffix
+COUNT_LINE = re.compile(rf"^(js_\w+) transients = ({NUMBER})$")
 # .lib with a path and a section pulls a file in; .lib with one word opens a section
 INCLUDE_LINE = re.compile(r"^\s*\.(?:include|inc\s|lib\s+(?=\S+\s+\S))\s*\"?([^\s\"]+)\"?", re.I)
 
@@ -106,6 +108,9 @@ def parse_output(output, measures, devices=()):
             readback[f"{model}.{words[0]}"] = float(words[1])
             continue
         if stripped.startswith("js_"):
+            count = COUNT_LINE.match(stripped)
+            if count:
+                stripped = f"{count.group(1)}_transients = {count.group(2)}"
             match = RESULT_LINE.match(stripped)
             if not match:
                 raise ParseError(f"garbled result line: {line!r}")

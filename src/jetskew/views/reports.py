@@ -9,8 +9,9 @@ import pandas as pd
 from ..checks.between_points import BOUND_PCT, BOUND_PS
 from ..config import ROOT
 from ..checks.fit import BOUNDS, DRAWS_SHARE
-from ..decks.constraint import HALF_BRACKET, chosen_nominal, polarity_choice
-from ..decks.search import TOLERANCE
+from ..config import load_config
+from ..decks import search
+from ..decks.constraint import chosen_nominal, polarity_choice
 from ..runs.dataset import TRANSIENTS, data_path
 from ..stats.moments import BOOTSTRAP_RESAMPLES, BOOTSTRAP_SEED, finite_array, sample_moments
 from ..stats.sensitivity import worst_per_arc
@@ -233,18 +234,20 @@ def budget(reference):
     seconds = reference["core_seconds"].to_numpy(float)
     return {"samples": len(reference), "searches": int(np.isfinite(counts).sum()),
             "transients_mean": float(np.nanmean(counts)), "transients_worst": int(np.nanmax(counts)),
+            "transients_p99": float(np.nanpercentile(counts, 99)),
             "core_seconds_mean": float(seconds.mean()), "core_seconds_total": float(seconds.sum())}
 
 
 def constraint_report(cell, corner, pins):
     """Setup and hold of a cell's constrained pins: nominal tables, polarities, searches and, where sampled, moments."""
+    lattice, limits = search.limits(load_config("constraints.toml"))
     lines = [
         f"# {cell} at {corner}: setup and hold",
         "",
         "From the committed nominal searches and reference samples named below. A setup or "
         "hold time is the least offset of the constrained pin's 50% crossing from the related clock's at which the "
-        "cell still does what the value it acts on asks, by the criterion of the README (Setup and hold), found to "
-        f"{TOLERANCE * 1e12:g} ps. Times are in ps, rows are the related pin's transition and columns the constrained pin's, in ns. "
+        "cell still does what the value it acts on asks, by the criterion of the README (Setup and hold), as the least "
+        f"passing multiple of {lattice * 1e12:g} ps. Times are in ps, rows are the related pin's transition and columns the constrained pin's, in ns. "
         "Where a pin has two polarities of its side pins, each table takes the larger value.",
     ]
     for pin in pins:
@@ -297,8 +300,11 @@ def constraint_report(cell, corner, pins):
         spent = budget(reference)
         lines += [f"Reference: {len(reference)} samples (seeds {int(reference['seed'].min())} to "
                   f"{int(reference['seed'].max())}) in data/{corner}/reference/{cell}.{bench.pin}.csv.gz, {failed} failed. "
-                  f"Each sample's deck searched every point in the polarity its table takes, its first bracket the "
-                  f"nominal value plus and minus {HALF_BRACKET * 1e12:g} ps. A figure written as x ± e carries its standard error e.", "",
+                  f"Each sample's deck searched every point in the polarity its table takes. The first search of each "
+                  f"figure started at its nominal value plus and minus {limits['first_half'] * lattice * 1e12:g} ps, a later "
+                  f"one at its nominal value plus the deviation found at the previous point, scaled by the pin's bracket "
+                  f"spread where it has one, plus and minus {limits['predicted_half'] * lattice * 1e12:g} ps. "
+                  "A figure written as x ± e carries its standard error e.", "",
                   "| check | edge | point | related (ns) | constrained (ns) | nominal | mean | mean shift | std dev | skewness | early sigma | late sigma |",
                   "|---|---|---|---|---|---|---|---|---|---|---|---|"]
         for arc in pin["arcs"]:
@@ -324,7 +330,8 @@ def constraint_report(cell, corner, pins):
         left_out = [f"{arc.check} {edge}" for arc in pin["arcs"] for edge, t in arc.moments.items() if not t.complete]
         lines += ["", f"LVF tables left out: {', '.join(left_out) if left_out else 'none'}.", "",
                   f"Search cost: {spent['searches']} searches, {spent['transients_mean']:.2f} transients per search on "
-                  f"average and {spent['transients_worst']} at most; {spent['core_seconds_mean']:.1f} core-seconds per "
+                  f"average, {spent['transients_p99']:g} at the 99th percentile and {spent['transients_worst']} at most, "
+                  f"besides one reference transient per search whose output moves; {spent['core_seconds_mean']:.1f} core-seconds per "
                   f"sample, {spent['core_seconds_total']:.0f} for the set.", ""]
     return "\n".join(lines).rstrip() + "\n"
 

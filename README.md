@@ -29,7 +29,7 @@ The tests, as CI runs them:
 
 The Makefile puts the checkout's own `src/` first on `PYTHONPATH`, so make runs this checkout's code and writes only into it, whichever checkout pip installed. CI runs `.ci/run`, which checks for the tools, installs the package with both extras and runs `make test` with one worker per core.
 
-`make library` resumes from the committed per-sample tables. On a clean clone it checks the names, extracts the netlists and simulates the nominal setup and hold searches of the six pins in every polarity and the nominal clock to output decks of the six cells. Every committed sample whose row carries the hash of the deck that the current sources make is skipped. It then writes the moments, the fit, the gates, the reports and the Liberty, and merges the library. `make library` on a clean clone took 24 min 53 s on three workers and left every committed file unchanged (`make library WORKERS=3` on a clean clone of commit a4fa2bf, `taskset -c 2,3,4`, empty HOME, 2026-12-23).
+`make library` resumes from the committed tables. On a clean clone it checks the names, extracts the netlists and simulates the nominal clock to output decks of the six cells. Every committed nominal setup and hold search and every committed sample whose rows carry the hash of the deck that the current sources make is skipped. It then writes the moments, the fit, the gates, the reports and the Liberty, and merges the library. `make library` on a clean clone took 24 min 53 s on three workers and left every committed file unchanged (`make library WORKERS=3` on a clean clone of commit a4fa2bf, `taskset -c 2,3,4`, empty HOME, 2026-12-23).
 
 Note that the deck hash covers the ngspice version line and every file the deck includes (the kit's models and the extracted netlist) as well as the deck text. Another ngspice version or a different extraction makes the committed rows stale, and `make library` then simulates all sets again.
 
@@ -61,12 +61,13 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN 
 | `make library` | nominal setup and hold of the constrained pins (PINS, or all pins of CELLS) and their reference sets where `config/constraints.toml` asks, nominal grids, reference samples, the fit's sensitivity decks and training samples, moments, the fit, reports, Liberty (also the committed samples in `lib/tt/`), merge |
 | `make constraints` | the constraints step alone, resumed from `data/tt/`, writing a batch of samples at a time |
 | `make training` | the fit's sensitivity decks and training samples alone, resumed from `data/tt/` |
-| `make resim` | simulates the subset in `[ci]` of `config/samples.toml` again and holds it to the committed values within 0.1 ps (nominal tables, reference samples 1 to 4 and training samples 10001 and 10002 of every cell, the nominal constraint grids of every pin in every polarity, and one search per constraint table of each reference set at seed 1, g11), and compares the hash of each committed row with the deck that the current sources make |
+| `make resim` | simulates the subset in `[ci]` of `config/samples.toml` again in one process pool and holds it to the committed values, within 0.1 ps for clock to output (nominal tables, reference samples 1 to 4 and training samples 10001 and 10002 of every cell) and exactly for setup and hold (the nominal constraint grid of every pin in the polarity each table takes, and one search per constraint table of each reference set at seed 1, g11), and compares the hash of each committed row with the deck that the current sources make |
 | `make views` | moments with their standard errors, the fit and its gates, the gates between grid points, reports, and Liberty under `build/` with the read-back of every written figure, from the committed samples and the cached nominal runs |
 | `make merge` | joins `build/lib/tt/cells/*.lib` into `build/lib/tt/merged/jetskew__tt.lib` |
 | `make staread` | runs `python3 -m jetskew.checks.staread` on the merged library, which times a one-arc design per arc and check in OpenSTA's `scalar`, `normal` and `skew_normal` modes and records which written groups change the result (`reports/tt/sta_read.md`, tables per arc under `build/sta_read/tt/`) |
 | `make bench` | core-seconds of one deck per sample against one deck per point, five samples of the first cell |
 | `make fitbench` | core-seconds of the fit's sets against the reference set's, four decks of each kind of the first cell |
+| `make searchbench` | transients per search and core-seconds per sample of four reference samples of each constrained pin (PINS, or all pins of CELLS), and the core-hours of its whole set at that rate |
 | `make figures` | prints the two tables of Figures, from the last `make views` and sign-off run |
 | `make test` | unit tests, `resim`, `views`, `staread`, `signoff` |
 
@@ -80,7 +81,7 @@ The package under `src/jetskew/` is laid out by stage.
 |---|---|---|
 | kit | `kit.py` | thresholds, units, templates, conditions, pin functions and areas from the shipped tt Liberty and the kit's LEF, cached in `build/kit/<corner>.json` |
 | configuration | `config.py` | roots of the checkout, reading and validation of `config/*.toml` |
-| decks | `decks/` | `netlist.py` (extracted netlist, mismatch read-back), `points.py` (slice, unseen and training points), `testbench.py` (clock to output), `constraint.py` (setup and hold), `search.py`, and the one deck template `templates/testbench.sp` |
+| decks | `decks/` | `netlist.py` (extracted netlist, mismatch read-back), `points.py` (slice, unseen and training points), `testbench.py` (clock to output), `constraint.py` (setup and hold), `search.py` (the search's limits and case order). The clock to output decks are made from `templates/testbench.sp`, the setup and hold decks from `templates/constraint.sp` with its case, transient and criterion parts and the search loop `templates/search.sp` |
 | runs | `runs/` | `runner.py` (ngspice and the cache), `dataset.py` (per-sample tables), `sets.py` (the sets, resumed by deck hash), `bench.py` |
 | statistics | `stats/` | `moments.py`, `tables.py`, `sensitivity.py`, `fit.py` |
 | views | `views/` | `liberty.py`, `reports.py` (reports and histograms), `write.py` (reads and checks the committed tables, then writes all views) |
@@ -97,6 +98,8 @@ The package under `src/jetskew/` is laid out by stage.
 | which constrained pins have a reference set | `config/constraints.toml`, `reference = true` under the pin, with the seeds of `sets.reference` |
 | LVF slice of a cell | `config/cells.toml`, `lvf_transitions` and `lvf_loads` (positions of the shipped grid), or else `[points] slice` of `config/samples.toml` |
 | LVF values added to a pin's constraint grid | `config/constraints.toml`, `lvf_added` (ns) |
+| lattice and limits of the setup and hold search | `config/constraints.toml` `[search]`, counts of lattice steps, doublings and transients |
+| std devs that scale a predicted bracket | `config/brackets/<corner>/<cell>.<pin>.csv`, written once by `jetskew brackets` |
 | unseen points and training positions | `config/samples.toml` `[points]` |
 | draws, seed, interpolation and anchor of the fit | `config/samples.toml` `[fit]` |
 | the subset that CI simulates again | `config/samples.toml` `[ci]` |
@@ -163,23 +166,38 @@ Each transient first stores a value with a fast preset clock pulse, then sets th
 
 The stored value is chosen from the cell's `next_state` so that the old and new levels of the pin store different values. Where either stored value serves (D, SCD and SCE), both are searched. With the value that the old level stores (`qold`) hold is judged on a staying output, and with the inverse (`qinv`) on a moving one. In the committed nominal tables (`python3 -m jetskew.cli constraints --sets nominal`, 2026-12-23) `qinv` gives the larger hold at every point, by 4 to 206 ps over the four pins. The side pins come in polarities as well (SCD on D, D on SCD, D and SCD at opposite levels on SCE, D opposite the stored Q on DE), and the nominal run searches each polarity at each point and edge. Each table takes the larger value, and `reports/tt/<cell>.constraints.md` names the polarity per point and edge. The Monte Carlo searches the polarity that each table takes.
 
-The search works on a figure that is zero or less when the test passes (the output's crossing time less the criterion's limit, clipped at the window's end, or the output's excursion from its rail less 10% of VPWR). The first bracket is the nominal value plus and minus 200 ps (0 plus and minus 200 ps for the nominal run). While both ends agree, the end that agrees moves outward by the bracket's width, at most five times, and then the search fails with its reason. Inside the bracket a regula falsi step with the Illinois halving is taken where it lies in the middle half of the bracket and the end figures are within a factor of 10 of each other, and bisection otherwise, because the figure has a cliff and a flat failing side near the boundary. The search stops when the passing and failing ends are within 0.5 ps, at most 16 transients, and reports the passing end. A failed search is recorded with its reason and gets no value.
+The search works on a figure that is zero or less when the test passes (the output's crossing time less the criterion's limit, clipped at the window's end, or the output's excursion from its rail less 10% of VPWR). It is one control-language loop, `templates/search.sp`, over the cases that the deck lists as vectors (`templates/constraint.sp`), so a dfxtp_4 D sample deck of 80 searches is 433 lines. Each transient of a case sets only the PWL points that move with the offset. Near the boundary the output first slows down and then does not move at all, so the figure has a cliff and a flat failing side, and the search bisects.
+
+Every bracket end is a multiple of 0.5 ps and every half-width is 0.5 ps times a power of two. Bisection therefore ends at the least passing multiple of 0.5 ps whatever the first bracket was, and a search replayed in a deck of its own must give exactly the committed value (design review U1). The first search of each figure (setup or hold, rise or fall) in a sample deck starts at its nominal value, rounded onto the lattice, plus and minus 256 ps. A later search of the same figure starts at its nominal value plus the deviation that the same sample showed at the nearest point searched before it, scaled by the ratio of the two points' std devs, plus and minus 4 ps. Setup and hold of one sample correlate at -0.89 to -1.00, so a prediction is never carried from one figure to another. While both ends agree, the agreeing end moves outward and the half-width doubles, up to 4 ns either side (4 doublings from 256 ps, 10 from 4 ps), and then the search fails with its reason. The nominal decks have no nominal value to predict from, so each of their searches starts at 0 plus and minus 256 ps. A failed search is recorded with its reason and gets no value. The limits are counts in `[search]` of `config/constraints.toml`.
+
+The std devs of the prediction come from `config/brackets/<corner>/<cell>.<pin>.csv`, which `python3 -m jetskew.cli brackets --pins <cell>/<pin>` writes once from the pin's committed reference set. The file is frozen, because the sample decks carry its ratios and a new one would change every deck hash, and the command refuses to overwrite it. A pin without the file takes a ratio of 1. The dfxtp_4 D file was written from the reference set of the earlier search (regula falsi from plus and minus 200 ps), before it was replaced. The 4 ps half-width was chosen with a model of this search run on that set's values in a probe that is not kept in the tree (2026-12-23, each later point predicted from the one before it in the deck's order): 2, 4 and 8 ps gave 7.0, 7.1 and 7.6 transients per search with the ratios and 8.2, 8.0 and 8.1 without them, and 4 ps has the smaller 99th percentile (12 against 13).
 
 Both LVF axes of D on dfxtp_4 take the shipped transition index 0.1224745 ns as well (`lvf_added`), because on the shipped 3 by 3 grid the constraint LVF tables missed the bound between points at u3 (0.07 ns on both pins). A reference sample of that pin therefore measures 20 points, the 9 of the grid, 7 that the added value makes and the 4 unseen points, which is 80 searches. Its moments and gates are in `reports/tt/sky130_fd_sc_hd__dfxtp_4.constraints.md`.
 
 ### Setup and hold budget
 
-Each pin's reference set is its own resumable job, which writes its rows to `data/` in batches as they finish.
+Each pin's reference set is its own resumable job, which writes its rows to `data/` in batches as they finish. The dfxtp_4 D set was run again with the new decks (seeds 1 to 200, the same 20 points), and every one of its 16,000 values was compared with the committed set of the first search (commit 31ad1c8) before the new set was committed. The z values of every sample are unchanged.
 
 | figure | value | run |
 |---|---|---|
-| failed searches | 0 of 16,000 | dfxtp_4 D reference set, seeds 1 to 200, `python3 -m jetskew.cli constraints --cells sky130_fd_sc_hd__dfxtp_4 --workers 8`, 2026-12-23 |
-| transients per search | 12.10 on average, 14 at the 99th percentile, 15 at most (16 allowed) | the same |
-| core-seconds | 3.15 per search with its reference transient, 252.3 per sample of 20 points | the same |
-| the set | 50,460 core-seconds (14.0 core-hours), 1 h 50 min on 8 workers | the same |
-| nominal searches, six pins in every polarity | 940 in 36 decks, 12.64 transients on average and 16 at most, 3,750 core-seconds, 0 failed | `python3 -m jetskew.cli constraints --sets nominal --workers 8`, 2026-12-23 |
+| failed searches | 0 of 16,000 | dfxtp_4 D reference set, seeds 1 to 200, `python3 -m jetskew.cli constraints --cells sky130_fd_sc_hd__dfxtp_4 --pins sky130_fd_sc_hd__dfxtp_4/D --workers 7`, 2026-12-23 |
+| against the first search | largest difference 0.500 ps, none beyond 1 ps (twice the resolution), none beyond 0.5 ps; the new value is the larger in 12,114 searches, the smaller in 3,855, equal in 31, +0.13 ps on average | the same set against the committed set of commit 31ad1c8 |
+| transients per search | 7.22 on average, 12 at the 99th percentile, 14 at most (24 allowed), besides one reference transient per search whose output moves. 67% of the searches took 6, with the value inside the predicted bracket, and the first search of each figure 12 | the same |
+| core-seconds | 1.95 per search with its reference transient, 156.3 per sample of 20 points | the same |
+| the set | 31,253 core-seconds (8.7 core-hours), 1 h 20 min on 7 workers | the same |
+| nominal searches, six pins in every polarity | 940 in 36 decks, 12.16 transients on average and 14 at most, 3,399 core-seconds, 0 failed, each within 0.491 ps of the first search | `python3 -m jetskew.cli constraints --sets nominal --workers 8`, 2026-12-23 |
 
-The other pins are scheduled from those figures, and these are estimates, not runs. A pin whose LVF tables hold the shipped grid alone measures 13 points, about 164 core-seconds per sample and 9.1 core-hours for its 200 samples. A pin that needs the added value as D on dfxtp_4 did takes 14.0 core-hours. On eight cores that is 1.1 to 1.8 hours per pin, so the other five pins take 46 to 70 core-hours.
+The largest difference is one lattice step and follows from the two stopping rules. The first search reported a passing end within 0.5 ps of the boundary, and the new one reports the least passing multiple of 0.5 ps, which also lies within 0.5 ps above it, so the two differ by at most 0.5 ps wherever the figure changes sign once.
+
+The five other pins are budgeted from four samples each (seeds 1 to 4) of their own reference decks, which measure the 9 points of the shipped grid and the 4 unseen points, 52 searches per sample (`python3 -m jetskew.cli searchbench --cells sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__edfxtp_1 sky130_fd_sc_hd__dlclkp_2 --samples 4 --workers 7`, 2026-12-23). None of them has a bracket file yet, so their predictions take a ratio of 1. On dfxtp_4 D a single probe sample without the ratios took 8.68 transients per search (`reports/tt/runs.md`), against 7.22 for the set with them. The five sets together come to about 38 core-hours, against the 46 to 70 estimated for the first search.
+
+| pin | transients per search, mean | 99th percentile | worst | core-seconds per sample | core-hours for 200 samples |
+|---|---|---|---|---|---|
+| sdfxtp_1 D | 9.23 | 14 | 14 | 138.9 | 7.7 |
+| sdfxtp_1 SCD | 8.42 | 14 | 14 | 125.9 | 7.0 |
+| sdfxtp_1 SCE | 9.78 | 15.9 | 16 | 139.9 | 7.8 |
+| edfxtp_1 DE | 9.96 | 14 | 14 | 148.0 | 8.2 |
+| dlclkp_2 GATE | 9.41 | 14 | 14 | 124.3 | 6.9 |
 
 ### Path and constraint sigma
 

@@ -29,7 +29,28 @@ The first nominal tables used only the stored value that the old level stores (`
 
 The first constraint LVF grid of dfxtp_4 D was the shipped 3 by 3. On it the first 32 samples missed the bound between points at u3 (0.07 ns on both pins) in all four tables, by up to 1.6 ps of setup rise early sigma, so both LVF axes take the shipped transition index 0.1224745 ns as well. On the 4 by 4 grid every figure passes at all four unseen points. The closest is hold rise late sigma at u2 (0.87 ns on both pins), +3.31 ps against a bound of 3.48 ps, and the largest std dev of the tables is 108.4 ps (setup rise at 1.5 ns on both pins), with mean shifts from -7.6 to +7.4 ps and skewness from -0.50 to +0.52 (`reports/tt/sky130_fd_sc_hd__dfxtp_4.constraints.md`, commit 0799bf2, 2026-12-23).
 
-The dfxtp_4 D reference set and the nominal searches of the six pins, with their commands and costs, stand in the README's setup and hold budget.
+### The first search
+
+The first search started at the nominal value plus and minus 200 ps (0 plus and minus 200 ps in the nominal decks). While both ends agreed, the agreeing end moved outward by the bracket's width, at most five times. Inside the bracket it took a regula falsi step with the Illinois halving where the step lay in the middle half of the bracket and the end figures were within a factor of 10 of each other, and bisection otherwise. It stopped when the passing and failing ends were within 0.5 ps, at most 16 transients, and reported the passing end. Its body was written out once per case, so one dfxtp_4 D sample deck was 19,521 lines. These figures stood in the README's setup and hold budget up to commit 31ad1c8.
+
+| run | result | command and date |
+|---|---|---|
+| dfxtp_4 D reference set, seeds 1 to 200 | 0 of 16,000 searches failed, 12.10 transients per search on average, 14 at the 99th percentile and 15 at most, 3.15 core-seconds per search with its reference transient, 252.3 per sample of 20 points, 50,460 core-seconds (14.0 core-hours), 1 h 50 min on 8 workers | `python3 -m jetskew.cli constraints --cells sky130_fd_sc_hd__dfxtp_4 --workers 8`, 2026-12-23 |
+| nominal searches, six pins in every polarity | 940 in 36 decks, 12.64 transients on average and 16 at most, 3,750 core-seconds, 0 failed | `python3 -m jetskew.cli constraints --sets nominal --workers 8`, 2026-12-23 |
+
+### The search on the lattice
+
+Three things about the ngspice 45 control language shaped `templates/search.sp`, each found with a probe deck on 2026-12-23. A vector made by `let` belongs to the plot that is current, and every `tran` makes a new plot, so the search keeps its state in vectors of the const plot, which `destroy all` leaves alone. A `continue` inside a `while` that is nested in a `foreach` goes on with the next item of the `foreach`, so the loop has no `continue` and decides its next step with nested `if` blocks. `compose` reads a minus sign in its list as a subtraction (`compose a values 1 1 -1 -1` gave the two values 1 and -1), so the deck writes a negative number in parentheses.
+
+Before the runs, single dfxtp_4 D samples were searched with the new deck by a probe script (not kept). Seed 1 with the std dev ratios took 7.35 transients per search and 159 core-seconds, seed 2 without them 8.68 transients and 189 core-seconds, and both agreed with the first search's values within 0.46 ps.
+
+The nominal searches of the six pins were run again with the new decks (`python3 -m jetskew.cli constraints --sets nominal --workers 8`, 2026-12-23): 940 searches in 36 decks, 0 failed, 12.16 transients on average and 14 at most, 3,399 core-seconds. Every value lies within 0.491 ps of the first search's. Each search of a nominal deck starts at 0 plus and minus 256 ps. The polarity that a table takes changed at 8 points, 7 of sdfxtp_1 D and 1 of SCD, where the two polarities lie within 0.5 ps of each other.
+
+| run | result | command and date |
+|---|---|---|
+| dfxtp_4 D reference set, seeds 1 to 200, the bracket ratios from `config/brackets/tt/sky130_fd_sc_hd__dfxtp_4.D.csv` (written from the first search's set) | 0 of 16,000 searches failed, 7.22 transients per search on average, 12 at the 99th percentile and 14 at most, 156.3 core-seconds per sample, 31,253 core-seconds, 1 h 20 min on 7 workers. Against the first search's committed values: largest difference 0.500 ps, none beyond 0.5 ps, 12,114 larger, 3,855 smaller, 31 equal, z values unchanged | `python3 -m jetskew.cli constraints --cells sky130_fd_sc_hd__dfxtp_4 --pins sky130_fd_sc_hd__dfxtp_4/D --workers 7`, 2026-12-23 |
+| four samples of each other pin, no bracket file | 8.42 to 9.96 transients per search, 124 to 148 core-seconds per sample | `python3 -m jetskew.cli searchbench --cells sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__edfxtp_1 sky130_fd_sc_hd__dlclkp_2 --samples 4 --workers 7`, 2026-12-23 |
+
 
 ## Sensitivity fit
 
