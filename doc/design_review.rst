@@ -163,7 +163,7 @@ The revised plan for the search, the fit, the JSON and CI was read again once th
      - With five more pins, CI on two cores came to about 864 constraint searches and 48 minutes before any path sample (nominal tables, one search per reference table, two playback seeds and two training samples of every set). Replays of whole samples would exceed the specification's 60 minutes.
      - medium
      - The constraint replay is counted in the design at about 360 searches (216 nominal in the polarity each table takes, 24 reference, 96 playback searches of seed 1, 24 training), all in one process pool. Every other committed row is held by its deck hash.
-     - The two-core CI time in the README, which must stay under 45 minutes: CITIME on a clean clone of COMMIT with every re-simulated deck in one pool and the nominal constraint grids in the polarity each table takes.
+     - The two-core CI time in the README, which must stay under 45 minutes: 25 min 58 s on a clean clone of commit 4778417, with the 97 re-simulated decks in one pool and the nominal constraint grids in the polarity each table takes.
    * - U5
      - The JSON gave one index set per quantity and edge, while the nominal table (7 by 7, or the shipped 3 by 3) and the moment tables (the slice, or 4 by 4) lie on different grids. A reader that took the slice's indices for the nominal was 37 ps (8%) off at u2 of dfxtp_4 CLK to Q, and neither the read-back nor playback would have seen it.
      - medium

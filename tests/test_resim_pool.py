@@ -67,7 +67,7 @@ def test_resim_sends_every_deck_in_one_run_and_splits_the_results_back(monkeypat
     sample_decks = [d.name for set_name in ("reference", "training")
                     for d in testbench.sample_decks(bench, samples_config, set_name, ci[f"{set_name}_samples"])]
     pin = [f"{CELL}.D.nominal.replay", f"{CELL}.D.reference.{ci['constraint_seed']}"]
-    assert pool.runs == [nominal_decks + sample_decks + pin]
+    assert pool.runs == [pin + nominal_decks + sample_decks]
 
     assert seen["nominal"] == sorted(nominal_decks)
     assert seen["reference"] == ci["reference_samples"]

@@ -56,8 +56,8 @@ def seed_problems(frame, expected, set_name):
 
 def committed_hash_problems(bench, samples_config, set_name, frame):
     """Every committed row of a per-sample set against the deck the current code makes for its seed."""
-    seeds, problems = seed_problems(frame, set_seeds(samples_config, set_name), set_name)
     expected = set_seeds(samples_config, set_name)
+    seeds, problems = seed_problems(frame, expected, set_name)
 
     # hashes
     keys = {}

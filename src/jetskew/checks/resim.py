@@ -25,16 +25,13 @@ class Replay:
 def resim(cells, corner, pool):
     kit, samples_config = setup(cells, corner)
     tolerance_ns = samples_config["ci"]["tolerance_ps"] * 1e-3
-    problems, replays = [], []
+    problems, replays = constraint_replays(kit, samples_config, cells, corner)
     for cell in cells:
         found, replay = cell_replay(cell, kit, samples_config, corner, tolerance_ns)
         problems += found
         replays.append(replay)
-    found, pins = constraint_replays(kit, samples_config, cells, corner)
-    problems += found
-    replays += pins
 
-    # every deck in one pool
+    # every deck in one pool, the long setup and hold decks first so that no worker waits on one at the end
     decks = [deck for replay in replays for deck in replay.decks]
     runner.forget(decks)
     results = pool.run(decks)

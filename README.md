@@ -29,7 +29,7 @@ The tests, as CI runs them:
 
 The Makefile puts the checkout's own `src/` first on `PYTHONPATH`, so make runs this checkout's code and writes only into it, whichever checkout pip installed. CI runs `.ci/run`, which checks for the tools, installs the package with both extras and runs `make test` with one worker per core.
 
-`make library` resumes from the committed tables. On a clean clone it checks the names, extracts the netlists and simulates the nominal clock to output decks of the six cells. Every committed nominal setup and hold search and every committed sample whose rows carry the hash of the deck that the current sources make is skipped. It then writes the moments, the fit, the gates, the reports and the Liberty, and merges the library. `make library` on a clean clone took 24 min 53 s on three workers and left every committed file unchanged (`make library WORKERS=3` on a clean clone of commit a4fa2bf, `taskset -c 2,3,4`, empty HOME, 2026-12-23).
+`make library` resumes from the committed tables. On a clean clone it checks the names, extracts the netlists and simulates the nominal clock to output decks of the six cells. Every committed nominal setup and hold search and every committed sample whose rows carry the hash of the deck that the current sources make is skipped. It then writes the moments, the fit, the gates, the reports and the Liberty, and merges the library. `make library` on a clean clone took 5 min 26 s on three workers, ran no nominal setup and hold deck and no sample, and left every committed file unchanged (`make library WORKERS=3` on a clean clone of commit 4778417, `taskset -c 2,3,4`, empty HOME, 2026-12-23). Before the nominal setup and hold searches resumed it took 24 min 53 s (commit a4fa2bf).
 
 Note that the deck hash covers the ngspice version line and every file the deck includes (the kit's models and the extracted netlist) as well as the deck text. Another ngspice version or a different extraction makes the committed rows stale, and `make library` then simulates all sets again.
 
@@ -316,6 +316,6 @@ The worst paired error of the sensitivity fit per arc, from `make views` on the 
 
 | figure | value | run |
 |---|---|---|
-| `.ci/run` on two cores | 40 min 2 s, green, 524 passed and 1 listed miss, both sign-off runs SIGNOFF PASS (lock N/A in the clone), with the Python packages already installed, and the clone unchanged afterwards. The specification allows 60 minutes and the design 45. The nominal constraint grids are still simulated again one pin at a time, so a pin with one or two decks leaves a core idle | clean clone of commit a4fa2bf, empty HOME, `taskset -c 0,1`, 2026-12-23 |
+| `.ci/run` on two cores | 25 min 58 s, green, 626 passed and 3 listed misses, both sign-off runs SIGNOFF PASS (lock N/A in the clone), with the Python packages already installed, and the clone unchanged afterwards. `make resim` sent its 97 decks to one pool, with the nominal constraint grids in the polarity each table takes. The specification allows 60 minutes and the design 45 | clean clone of commit 4778417, empty HOME, `taskset -c 0,1`, 2026-12-23 |
 
 The runs behind the committed sets and the probes behind the design choices, with their commands, workers, dates and times, are kept by hand in `reports/tt/runs.md`, which no make target writes.

@@ -92,4 +92,6 @@ On dfxtp_4 CLK to Q at 0.122 ns and 0.0165 pF, the sigma-only copy in `normal` m
 |---|---|---|
 | `.ci/run` on two cores, before the package was laid out by stage | 45 min 12 s, green, 477 passed and 1 listed miss | clean clone of commit 0799bf2, empty HOME, `taskset -c 0,1`, 2026-12-23 |
 | `.ci/run` on two cores | 40 min 2 s, green, 524 passed and 1 listed miss, the clone unchanged afterwards | clean clone of commit a4fa2bf, empty HOME, `taskset -c 0,1`, 2026-12-23 |
+| `.ci/run` on two cores, `make resim` in one pool with the nominal constraint grids in the polarity each table takes | 25 min 58 s, green, 626 passed and 3 listed misses, the clone unchanged afterwards | clean clone of commit 4778417, empty HOME, `taskset -c 0,1`, 2026-12-23 |
 | `make library` on three workers | 24 min 53 s, every committed file unchanged, no sample simulated again | clean clone of commit a4fa2bf, `make library WORKERS=3`, `taskset -c 2,3,4`, empty HOME, 2026-12-23 |
+| `make library` on three workers, the nominal setup and hold searches resumed by deck hash | 5 min 26 s, every committed file unchanged, no nominal setup and hold deck and no sample simulated again | clean clone of commit 4778417, `make library WORKERS=3`, `taskset -c 2,3,4`, empty HOME, 2026-12-23 |
