@@ -7,6 +7,7 @@ from jetskew.decks import constraint, testbench
 from jetskew.runs import runner, sets
 
 from test_resume_nominal import FakePool, canned
+from test_setuphold import synthetic_nominal
 
 CELL = "sky130_fd_sc_hd__dfxtp_4"
 LATTICE_NS = 0.0005
@@ -17,15 +18,6 @@ def benches():
     keys = ["sky130_fd_sc_hd__dfxtp_4/D", "sky130_fd_sc_hd__sdfxtp_1/SCE"]
     kit, samples = sets.setup(sorted({k.split("/")[0] for k in keys}), "tt")
     return {key: constraint.ConstraintBench(key, kit) for key in keys}, samples
-
-
-def synthetic_nominal(bench, samples, value):
-    """A nominal frame with a value at every point, check, edge and polarity, value(case) in ns."""
-    rows = []
-    for case in bench.cases(constraint.points(bench, samples)):
-        rows.append({"measure": bench.measure_name(case).removeprefix("js_"), "value": value(case),
-                     "transients": 12, "failures": ""})
-    return pd.DataFrame(rows)
 
 
 def searches(deck):
@@ -87,7 +79,7 @@ def test_the_replay_takes_the_larger_polarity_per_check(benches, order):
     bench = benches[0]["sky130_fd_sc_hd__dfxtp_4/D"]
     samples = benches[1]
     larger = dict(zip(("setup", "hold"), ("qold", "qinv") if order.startswith("qold") else ("qinv", "qold")))
-    nominal = synthetic_nominal(bench, samples, lambda c: 0.12 if c.polarity.name == larger[c.check] else 0.05)
+    nominal = synthetic_nominal(bench, lambda c: 0.12 if c.polarity.name == larger[c.check] else 0.05)
     cases, untaken = constraint.replay_cases(bench, samples, nominal)
     grid = [p.label for p in constraint.points(bench, samples) if p.label.startswith("g")]
     assert untaken == []
@@ -106,7 +98,7 @@ def test_the_replay_takes_the_larger_of_four_polarities(benches, slow):
     bench = benches[0]["sky130_fd_sc_hd__sdfxtp_1/SCE"]
     samples = benches[1]
     names = [p.name for p in bench.polarities]
-    nominal = synthetic_nominal(bench, samples, lambda c: 0.173 if c.polarity.name == names[slow] else 0.075)
+    nominal = synthetic_nominal(bench, lambda c: 0.173 if c.polarity.name == names[slow] else 0.075)
     cases, untaken = constraint.replay_cases(bench, samples, nominal)
     assert untaken == [] and cases
     assert {c.polarity.name for c in cases} == {names[slow]}
@@ -117,7 +109,7 @@ def test_the_replay_takes_the_larger_of_four_polarities(benches, slow):
 def test_a_failed_nominal_search_leaves_its_case_out_and_is_named(benches):
     bench = benches[0]["sky130_fd_sc_hd__dfxtp_4/D"]
     samples = benches[1]
-    nominal = synthetic_nominal(bench, samples, lambda c: 0.1)
+    nominal = synthetic_nominal(bench, lambda c: 0.1)
     nominal.loc[nominal["measure"] == "d_hold_fall_g02_qinv", "value"] = np.nan
     cases, untaken = constraint.replay_cases(bench, samples, nominal)
     assert untaken == [("hold", "fall", "g02")]
@@ -148,7 +140,7 @@ def test_off_the_lattice_failed_or_missing_searches_are_problems():
 def test_a_replayed_deck_one_step_off_fails_its_pin(benches):
     bench = benches[0]["sky130_fd_sc_hd__dfxtp_4/D"]
     samples = benches[1]
-    nominal = synthetic_nominal(bench, samples, lambda c: 0.0725)
+    nominal = synthetic_nominal(bench, lambda c: 0.0725)
     nominal["deck"], nominal["deck_hash"] = "deck", "hash"
     cases, _ = constraint.replay_cases(bench, samples, nominal)
     deck = constraint.nominal_replay_deck(bench, samples, cases)

@@ -27,12 +27,12 @@ def committed_nominal(key):
     return dataset.read_frame(dataset.pin_data_path("tt", "nominal", key))
 
 
-def synthetic_nominal(bench, values):
-    """A nominal frame with one value per polarity at every point, check and edge, each polarity's from values."""
+def synthetic_nominal(bench, value):
+    """A nominal frame with a value at every point, check, edge and polarity, value(case) in ns."""
     rows = []
     for case in bench.cases(constraint.points(bench, config.load_config("samples.toml"))):
         name = bench.measure_name(case).removeprefix("js_")
-        rows.append({"measure": name, "value": values[case.polarity.name], "transients": 12, "failures": ""})
+        rows.append({"measure": name, "value": value(case), "transients": 12, "failures": ""})
     return pd.DataFrame(rows)
 
 
@@ -42,14 +42,14 @@ def test_the_table_takes_the_larger_polarity_in_both_orders(benches):
     assert names == ["d0scd1_qold", "d0scd1_qinv", "d1scd0_qold", "d1scd0_qinv"]
     for slow in (names[0], names[2]):
         values = {name: (0.173 if name == slow else 0.075) for name in names}
-        chosen = constraint.chosen_nominal(bench, synthetic_nominal(bench, values))
+        chosen = constraint.chosen_nominal(bench, synthetic_nominal(bench, lambda case: values[case.polarity.name]))
         assert set(chosen["polarity"]) == {slow}
         assert np.allclose(chosen["value"], 0.173)
 
 
 def test_a_failed_nominal_search_leaves_its_table_out(benches):
     bench = benches[0]["sky130_fd_sc_hd__dfxtp_4/D"]
-    frame = synthetic_nominal(bench, {"qold": 0.1, "qinv": 0.05})
+    frame = synthetic_nominal(bench, lambda case: {"qold": 0.1, "qinv": 0.05}[case.polarity.name])
     failed = frame.index[frame.measure == "d_setup_rise_g11_qold"]
     frame.loc[failed, "value"] = np.nan
     frame.loc[failed, "failures"] = "search js_d_setup_rise_g11_qold failed: no sign change after 4 doublings of the half-width with its ends at -8192 and -4096 lattice steps"
