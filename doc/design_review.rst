@@ -120,7 +120,7 @@ The plan for the sensitivity fit and for setup and hold was read again once cloc
    * - T3
      - The SCE and DE side states come in two polarities with setup times about 100 ps apart, and a table on the faster one fails sign-off.
      - Nominal searches every polarity at every point and edge and the table takes the larger; the Monte Carlo searches that polarity. As built, the stored value is a polarity too where either value lets the pin decide (D, SCD, SCE): hold judged on a staying output alone came out 4 to 206 ps below the hold of a moving output across the grid, and sign-off failed six hold tables of dfxtp_4 and sdfxtp_1 on their first nominal run, by 10 to 22 ps at the point it simulates.
-     - ``tests/test_setuphold.py``: the SCE table takes the slower polarity with unequal values in both orders, every committed table equals the largest polarity, and the SCE polarities differ by more than 50 ps at g00. The polarity tables of ``reports/tt/*.constraints.md``. Sign-off's ``arcs`` check on every constraint table.
+     - ``tests/test_setuphold.py``: the SCE table takes the slower polarity with unequal values in both orders, every committed table equals the largest polarity, and the SCE polarities differ by more than 50 ps at g00. ``tests/test_scan_constraints.py``: every case of the D, SCD and SCE reference decks reads back the side levels and stored value of the polarity its table takes, again with unequal values in both orders. The polarity of each point in ``reports/tt/*.constraints.md``, both polarities at every point in ``build/reports/tt/*.constraints.md``. Sign-off's ``arcs`` check on every constraint table.
    * - T4
      - Near the boundary the output slows and then does not move at all, so a secant on the delay has no value on the failing side, and the search needs 10 to 12 transients.
      - The search works on the output's crossing time clipped to the window's end, less the criterion's limit (or the excursion from the rail for a staying output). The Illinois step of the first version saved nothing on the dfxtp_4 D set (12.1 transients per search), so the search on the lattice bisects and narrows the first bracket by a prediction instead (U1). The budget is measured on the first pin.

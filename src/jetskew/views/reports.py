@@ -7,7 +7,7 @@ import numpy as np
 import pandas as pd
 
 from ..checks.between_points import BOUND_PCT, BOUND_PS
-from ..config import ROOT
+from ..config import BUILD, ROOT
 from ..checks.fit import BOUNDS, DRAWS_SHARE
 from ..config import load_config
 from ..decks import search
@@ -176,6 +176,9 @@ def fit_grid_report(cell, corner, table, origin, quantities=("delay",)):
     return "\n".join(lines)
 
 
+CONSTRAINT_GOAL = "kit_median_error_tt_constraints_pct"
+
+
 def figures_table(cells, corner, build, data_frames, signoff_report):
     """README rows per cell: samples, failed runs, worst nominal and LVF error between points, and the kit median."""
     lines = ["| cell | arc | samples | failed runs | LVF points | nominal between points, worst | "
@@ -202,7 +205,12 @@ def figures_table(cells, corner, build, data_frames, signoff_report):
             f"{closest['figure']}, bound {closest['bound_ps']:.2f} ps | {', '.join(left_out) or 'none'} |")
     report = json.loads(Path(signoff_report).read_text())
     item = report["checks"]["reference"]["items"][0]
-    lines += ["", f"Kit median error from `signoff run` ({report['name']}, {report['verdict']}): {item['text']}."]
+    goal = [g for g in report["checks"]["goals"]["items"] if g["name"] == CONSTRAINT_GOAL]
+    if len(goal) != 1:
+        raise KeyError(f"{signoff_report}: no goal {CONSTRAINT_GOAL}")
+    lines += ["", f"Kit median error from `signoff run` ({report['name']}, {report['verdict']}): {item['text']}. "
+              f"The constraint tables against the kit's, a goal of the same run: {goal[0]['text']} "
+              f"({goal[0]['status']})."]
     return "\n".join(lines)
 
 
@@ -238,102 +246,291 @@ def budget(reference):
             "core_seconds_mean": float(seconds.mean()), "core_seconds_total": float(seconds.sum())}
 
 
-def constraint_report(cell, corner, pins):
-    """Setup and hold of a cell's constrained pins: nominal tables, polarities, searches and, where sampled, moments."""
-    lattice, limits = search.limits(load_config("constraints.toml"))
-    lines = [
-        f"# {cell} at {corner}: setup and hold",
-        "",
-        "From the committed nominal searches and reference samples named below. A setup or "
-        "hold time is the least offset of the constrained pin's 50% crossing from the related clock's at which the "
-        "cell still does what the value it acts on asks, by the criterion of the README (Setup and hold), as the least "
-        f"passing multiple of {lattice * 1e12:g} ps. Times are in ps, rows are the related pin's transition and columns the constrained pin's, in ns. "
-        "Where a pin has two polarities of its side pins, each table takes the larger value.",
-    ]
-    for pin in pins:
-        bench, nominal, reference = pin["bench"], pin["nominal"], pin["reference"]
-        grid = bench.grid
-        chosen = chosen_nominal(bench, nominal).set_index("measure")
-        failed = int((nominal["failures"] != "").sum())
-        counts = nominal["transients"].to_numpy(float)
-        lines += ["", f"## {bench.pin}, related {bench.related}", "",
-                  f"Nominal: {len(nominal)} searches in data/{corner}/nominal/{cell}.{bench.pin}.csv, {failed} failed, "
-                  f"{counts.mean():.1f} transients per search on average and {int(counts.max())} at most.", ""]
-        if bench.polarities[0].name:
-            stored = {"old": "the output holds what the old level stores", "inverse": "the output holds the inverse"}
-            described = []
-            for polarity in bench.polarities:
-                parts = [f"{k} {'high' if v else 'low'}" for k, v in polarity.side.items()]
-                if polarity.stored:
-                    parts.append(stored[polarity.stored])
-                described.append(f"{polarity.name}: {', '.join(parts)}")
-            lines += ["Polarities: " + "; ".join(described) + ".", ""]
-        header = " | ".join(f"{v:g}" for v in grid["index_2"])
-        for arc in pin["arcs"]:
-            for edge in ("rise", "fall"):
-                lines += [f"{arc.check} ({arc.timing_type}), {bench.pin} {edge}:", "",
-                          f"| related \\ constrained | {header} |", "|---|" + "---|" * len(grid["index_2"])]
-                for i, related in enumerate(grid["index_1"]):
-                    cells = []
-                    for j in range(len(grid["index_2"])):
-                        value = f"{arc.nominal[edge][i, j] * 1e3:.2f}"
-                        polarity = arc.polarity.get((edge, f"g{i}{j}"))
-                        cells.append(f"{value} ({polarity})" if polarity else value)
-                    lines.append(f"| {related:g} | " + " | ".join(cells) + " |")
-                lines.append("")
-        if bench.polarities[0].name and len(bench.polarities) > 1:
-            table = dict(zip(nominal["measure"], nominal["value"]))
-            names = [p.name for p in bench.polarities]
-            lines += ["Both polarities at every point, the larger taken:", "",
-                      f"| check | edge | point | {' | '.join(names)} | taken | difference |", "|---|---|---|" + "---|" * (len(names) + 2)]
-            for (check, edge, label), polarity in sorted(polarity_choice(bench, nominal).items()):
-                stem = f"{bench.pin.lower()}_{check}_{edge}_{label}"
-                values = [table[f"{stem}_{n}"] * 1e3 for n in names]
-                lines.append(f"| {check} | {edge} | {label} | " + " | ".join(f"{v:.2f}" for v in values)
-                             + f" | {polarity.name} | {max(values) - min(values):.2f} |")
-            lines.append("")
-        if reference is None:
-            lines += ["No reference set yet, so no moments and no LVF tables are written for this pin.", ""]
-            continue
+STORED = {"old": "what the old level stores", "inverse": "the inverse of what the old level stores",
+          None: "the one value the pin decides"}
+LVF_FIGURES = (("std_dev", "Std dev (ps)"), ("mean_shift", "Mean shift (ps)"), ("skewness", "Skewness"),
+               ("early_sigma", "Early sigma (ps)"), ("late_sigma", "Late sigma (ps)"))
+NO_REFERENCE = "No reference set yet, so no moments and no LVF tables are written for this pin."
 
-        failed = int((reference["failures"] != "").sum())
-        spent = budget(reference)
-        lines += [f"Reference: {len(reference)} samples (seeds {int(reference['seed'].min())} to "
-                  f"{int(reference['seed'].max())}) in data/{corner}/reference/{cell}.{bench.pin}.csv.gz, {failed} failed. "
-                  f"Each sample's deck searched every point in the polarity its table takes. The first search of each "
-                  f"figure started at its nominal value plus and minus {limits['first_half'] * lattice * 1e12:g} ps, a later "
-                  f"one at its nominal value plus the deviation found at the previous point, scaled by the pin's bracket "
-                  f"spread where it has one, plus and minus {limits['predicted_half'] * lattice * 1e12:g} ps. "
-                  "A figure written as x ± e carries its standard error e.", "",
-                  "| check | edge | point | related (ns) | constrained (ns) | nominal | mean | mean shift | std dev | skewness | early sigma | late sigma |",
-                  "|---|---|---|---|---|---|---|---|---|---|---|---|"]
-        for arc in pin["arcs"]:
-            for edge, table in arc.moments.items():
-                for row in table.frame.itertuples():
-                    if row.failed:
-                        lines.append(f"| {arc.check} | {edge} | {row.point} | {row.transition:g} | {row.load:g} "
-                                     f"| {row.failed} samples failed | | | | | | |")
-                        continue
-                    lines.append(f"| {arc.check} | {edge} | {row.point} | {row.transition:g} | {row.load:g} "
-                                 f"| {_ps(row.nominal)} | {_ps(row.mean)} | {_se(row.mean_shift, row.mean_shift_se)} "
-                                 f"| {_se(row.std_dev, row.std_dev_se)} | {_se(row.skewness, row.skewness_se, 1, 3)} "
-                                 f"| {_se(row.early_sigma, row.early_sigma_se)} | {_se(row.late_sigma, row.late_sigma_se)} |")
-        errors = pin["lvf_errors"]
-        lines += ["", "LVF tables interpolated at the four unseen points against the moments of the same samples "
-                  f"there, bound {_bound()}:", "",
-                  "| point | check | edge | figure | direct | table | error (ps) | bound (ps) | result |",
-                  "|---|---|---|---|---|---|---|---|---|"]
-        for row in errors[errors["gated"]].to_dict("records"):
-            lines.append(f"| {row['point']} | {row['quantity']} | {row['edge']} | {row['figure']} "
-                         f"| {_se(row['direct'], row['direct_se'])} | {_ps(row['table'])} | {row['error_ps']:+.2f} "
-                         f"| {row['bound_ps']:.2f} | {'pass' if row['pass'] else 'miss'} |")
-        left_out = [f"{arc.check} {edge}" for arc in pin["arcs"] for edge, t in arc.moments.items() if not t.complete]
-        lines += ["", f"LVF tables left out: {', '.join(left_out) if left_out else 'none'}.", "",
-                  f"Search cost: {spent['searches']} searches, {spent['transients_mean']:.2f} transients per search on "
-                  f"average, {spent['transients_p99']:g} at the 99th percentile and {spent['transients_worst']} at most, "
-                  f"besides one reference transient per search whose output moves; {spent['core_seconds_mean']:.1f} core-seconds per "
-                  f"sample, {spent['core_seconds_total']:.0f} for the set.", ""]
+
+def constraint_report(cell, corner, pins):
+    """The committed setup and hold report: per pin the nominal tables and, where sampled, one table per LVF figure."""
+    detail = BUILD / "reports" / corner / f"{cell}.constraints.md"
+    lines = [f"# {cell} at {corner}: setup and hold", "", *_opening(pins), "", _definition(), "",
+             f"Every point's moments, both polarities at every point and every LVF comparison between points are in "
+             f"`{detail.relative_to(ROOT)}`, written by the views and not committed."]
+    for pin in pins:
+        lines += _pin_nominal(cell, corner, pin)
+        if pin["reference"] is None:
+            lines += [NO_REFERENCE, ""]
+            continue
+        lines += [_reference_line(cell, corner, pin), "", *_lvf_summary(pin), *_lvf_figures(pin),
+                  _search_cost(pin["reference"]), ""]
     return "\n".join(lines).rstrip() + "\n"
+
+
+def constraint_detail(cell, corner, pins):
+    """The long form under build/: every point's moments, both polarities at every point and every LVF row."""
+    committed = Path("reports") / corner / f"{cell}.constraints.md"
+    lines = [f"Detail of `{committed}`, written with the views under build/ and not committed.", "",
+             f"# {cell} at {corner}: setup and hold", "", _definition()]
+    for pin in pins:
+        lines += _pin_nominal(cell, corner, pin)
+        lines += _both_polarities(pin["bench"], pin["nominal"])
+        if pin["reference"] is None:
+            lines += [NO_REFERENCE, ""]
+            continue
+        lines += [_reference_line(cell, corner, pin), "", *_moment_rows(pin), *_lvf_rows(pin["lvf_errors"]), "",
+                  f"LVF tables left out: {', '.join(_left_out(pin)) or 'none'}.", "",
+                  _search_cost(pin["reference"]), ""]
+    return "\n".join(lines).rstrip() + "\n"
+
+
+def _definition():
+    lattice, _ = search.limits(load_config("constraints.toml"))
+    return ("From the committed nominal searches and reference samples named below. A setup or "
+            "hold time is the least offset of the constrained pin's 50% crossing from the related clock's at which the "
+            "cell still does what the value it acts on asks, by the criterion of the README (Setup and hold), as the least "
+            f"passing multiple of {lattice * 1e12:g} ps. Times are in ps, rows are the related pin's transition and columns "
+            "the constrained pin's, in ns. Where a pin has two polarities of its side pins, each table takes the larger value.")
+
+
+def _tables(pin):
+    return [(arc.check, edge, table) for arc in pin["arcs"] for edge, table in arc.moments.items()]
+
+
+def _left_out(pin):
+    return [f"{check} {edge}" for check, edge, table in _tables(pin) if not table.complete]
+
+
+def worst_lvf(errors, check=None, edge=None):
+    """The gated LVF row with the largest error against its bound, of one check and edge or of the whole pin."""
+    rows = errors[errors["gated"].astype(bool)]
+    if check is not None:
+        rows = rows[(rows["quantity"] == check) & (rows["edge"] == edge)]
+    if rows.empty:
+        return None
+    return rows.loc[(rows["error_ps"].abs() / rows["bound_ps"]).idxmax()].to_dict()
+
+
+def _worst_text(row):
+    if row is None:
+        return "none checked"
+    return (f"{row['quantity']} {row['edge']} {row['figure'].replace('_', ' ')} at {row['point']}, "
+            f"{row['error_ps']:+.2f} ps against {row['bound_ps']:.2f} ps, {'pass' if row['pass'] else 'miss'}")
+
+
+def _opening(pins):
+    lines = [f"LVF tables of each constrained pin, and the worst LVF figure between points against its bound of {_bound()}:",
+             "", "| pin | reference | LVF tables written | LVF tables left out | worst LVF figure between points |",
+             "|---|---|---|---|---|"]
+    for pin in pins:
+        reference = pin["reference"]
+        if reference is None:
+            lines.append(f"| {pin['bench'].pin} | nominal only, no reference set yet | | | |")
+            continue
+        failed = int((reference["failures"] != "").sum())
+        left_out = _left_out(pin)
+        written = [f"{check} {edge}" for check, edge, _ in _tables(pin) if f"{check} {edge}" not in left_out]
+        lines.append(f"| {pin['bench'].pin} | {len(reference)} samples, {failed} failed | {', '.join(written) or 'none'} "
+                     f"| {', '.join(left_out) or 'none'} | {_worst_text(worst_lvf(pin['lvf_errors']))} |")
+    return lines
+
+
+def _pin_nominal(cell, corner, pin):
+    """The nominal line, the polarities and the four nominal tables with the polarity of each point."""
+    bench, nominal = pin["bench"], pin["nominal"]
+    grid = bench.grid
+    failed = int((nominal["failures"] != "").sum())
+    counts = nominal["transients"].to_numpy(float)
+    lines = ["", f"## {bench.pin}, related {bench.related}", "",
+             f"Nominal: {len(nominal)} searches in data/{corner}/nominal/{cell}.{bench.pin}.csv, {failed} failed, "
+             f"{counts.mean():.1f} transients per search on average and {int(counts.max())} at most.", ""]
+    if bench.polarities[0].name:
+        stored = {"old": "the output holds what the old level stores", "inverse": "the output holds the inverse"}
+        described = []
+        for polarity in bench.polarities:
+            parts = [f"{k} {'high' if v else 'low'}" for k, v in polarity.side.items()]
+            if polarity.stored:
+                parts.append(stored[polarity.stored])
+            described.append(f"{polarity.name}: {', '.join(parts)}")
+        lines += ["Polarities: " + "; ".join(described) + ".", ""]
+    header = " | ".join(f"{v:g}" for v in grid["index_2"])
+    for arc in pin["arcs"]:
+        for edge in ("rise", "fall"):
+            lines += [f"{arc.check} ({arc.timing_type}), {bench.pin} {edge}:", "",
+                      f"| related \\ constrained | {header} |", "|---|" + "---|" * len(grid["index_2"])]
+            for i, related in enumerate(grid["index_1"]):
+                cells = []
+                for j in range(len(grid["index_2"])):
+                    value = f"{arc.nominal[edge][i, j] * 1e3:.2f}"
+                    polarity = arc.polarity.get((edge, f"g{i}{j}"))
+                    cells.append(f"{value} ({polarity})" if polarity else value)
+                lines.append(f"| {related:g} | " + " | ".join(cells) + " |")
+            lines.append("")
+    return lines
+
+
+def _both_polarities(bench, nominal):
+    if not (bench.polarities[0].name and len(bench.polarities) > 1):
+        return []
+    table = dict(zip(nominal["measure"], nominal["value"]))
+    names = [p.name for p in bench.polarities]
+    lines = ["Both polarities at every point, the larger taken:", "",
+             f"| check | edge | point | {' | '.join(names)} | taken | difference |", "|---|---|---|" + "---|" * (len(names) + 2)]
+    for (check, edge, label), polarity in sorted(polarity_choice(bench, nominal).items()):
+        stem = f"{bench.pin.lower()}_{check}_{edge}_{label}"
+        values = [table[f"{stem}_{n}"] * 1e3 for n in names]
+        lines.append(f"| {check} | {edge} | {label} | " + " | ".join(f"{v:.2f}" for v in values)
+                     + f" | {polarity.name} | {max(values) - min(values):.2f} |")
+    return lines + [""]
+
+
+def _reference_line(cell, corner, pin):
+    lattice, limits = search.limits(load_config("constraints.toml"))
+    reference = pin["reference"]
+    failed = int((reference["failures"] != "").sum())
+    return (f"Reference: {len(reference)} samples (seeds {int(reference['seed'].min())} to "
+            f"{int(reference['seed'].max())}) in data/{corner}/reference/{cell}.{pin['bench'].pin}.csv.gz, {failed} failed. "
+            f"Each sample's deck searched every point in the polarity its table takes. The first search of each "
+            f"figure started at its nominal value plus and minus {limits['first_half'] * lattice * 1e12:g} ps, a later "
+            f"one at its nominal value plus the deviation found at the previous point, scaled by the pin's bracket "
+            f"spread where it has one, plus and minus {limits['predicted_half'] * lattice * 1e12:g} ps. "
+            "A figure written as x ± e carries its standard error e.")
+
+
+def _moment_rows(pin):
+    lines = ["| check | edge | point | related (ns) | constrained (ns) | nominal | mean | mean shift | std dev | skewness | early sigma | late sigma |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for check, edge, table in _tables(pin):
+        for row in table.frame.itertuples():
+            if row.failed:
+                lines.append(f"| {check} | {edge} | {row.point} | {row.transition:g} | {row.load:g} "
+                             f"| {row.failed} samples failed | | | | | | |")
+                continue
+            lines.append(f"| {check} | {edge} | {row.point} | {row.transition:g} | {row.load:g} "
+                         f"| {_ps(row.nominal)} | {_ps(row.mean)} | {_se(row.mean_shift, row.mean_shift_se)} "
+                         f"| {_se(row.std_dev, row.std_dev_se)} | {_se(row.skewness, row.skewness_se, 1, 3)} "
+                         f"| {_se(row.early_sigma, row.early_sigma_se)} | {_se(row.late_sigma, row.late_sigma_se)} |")
+    return lines
+
+
+def _lvf_rows(errors):
+    lines = ["", "LVF tables interpolated at the four unseen points against the moments of the same samples "
+             f"there, bound {_bound()}:", "",
+             "| point | check | edge | figure | direct | table | error (ps) | bound (ps) | result |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for row in errors[errors["gated"]].to_dict("records"):
+        lines.append(f"| {row['point']} | {row['quantity']} | {row['edge']} | {row['figure']} "
+                     f"| {_se(row['direct'], row['direct_se'])} | {_ps(row['table'])} | {row['error_ps']:+.2f} "
+                     f"| {row['bound_ps']:.2f} | {'pass' if row['pass'] else 'miss'} |")
+    return lines
+
+
+def _polarity_counts(arc, edge, table):
+    """Points of the LVF grid and unseen points per polarity taken, the most used first."""
+    labels = list(table.labels) + sorted(label for (e, label) in arc.polarity if e == edge and label.startswith("u"))
+    counts = {}
+    for label in labels:
+        name = arc.polarity.get((edge, label))
+        counts[name] = counts.get(name, 0) + 1
+    return sorted(counts.items(), key=lambda item: (-item[1], item[0] or ""))
+
+
+def _stored_text(bench, counts):
+    stored = {p.name: p.stored for p in bench.polarities}
+    texts = {}
+    for name, count in counts:
+        key = STORED[stored.get(name)]
+        texts[key] = texts.get(key, 0) + count
+    if len(texts) == 1:
+        return next(iter(texts))
+    return ", ".join(f"{text} at {count}" for text, count in texts.items())
+
+
+def _exclusion(table):
+    if table.complete:
+        return "written"
+    reasons = list(table.excluded.values())
+    failed = sum("samples failed" in reason for reason in reasons)
+    missed = sum(reason.startswith("LVF") for reason in reasons)
+    refused = len(reasons) - failed - missed
+    parts = []
+    if failed:
+        parts.append(f"samples failed at {_points(failed)}")
+    if missed:
+        parts.append(f"misses the bound at {missed} of the unseen points")
+    if refused:
+        parts.append(f"no early or late sigma at {_points(refused)}")
+    return "left out, " + ", ".join(parts)
+
+
+def _points(count):
+    return f"{count} point" if count == 1 else f"{count} points"
+
+
+def _lvf_summary(pin):
+    """Per LVF table the polarity taken, the stored value it names and the worst figure between points."""
+    bench, errors = pin["bench"], pin["lvf_errors"]
+    lines = [f"LVF tables of {bench.pin}. The polarity is counted over the points of the LVF grid and the unseen "
+             f"points, and the worst figure is the largest error between points against its bound of {_bound()}.", "",
+             "| check | edge | polarity taken | output holds | worst figure | point | error (ps) | bound (ps) | result | table |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    for arc in pin["arcs"]:
+        for edge, table in arc.moments.items():
+            counts = _polarity_counts(arc, edge, table)
+            taken = ", ".join(f"{name or 'default'} {count}" for name, count in counts)
+            row = worst_lvf(errors, arc.check, edge)
+            worst = "not checked | | | | |"
+            if row is not None:
+                worst = (f"{row['figure'].replace('_', ' ')} | {row['point']} | {row['error_ps']:+.2f} "
+                         f"| {row['bound_ps']:.2f} | {'pass' if row['pass'] else 'miss'} |")
+            lines.append(f"| {arc.check} | {edge} | {taken} | {_stored_text(bench, counts)} | {worst} {_exclusion(table)} |")
+    return lines + [""]
+
+
+def _figure_cell(table, label, figure):
+    row = table.frame.set_index("point").loc[label]
+    if row["failed"]:
+        return f"{int(row['failed'])} failed"
+    if row.get(figure) != row.get(figure):
+        return "refused"
+    if figure == "skewness":
+        return _se(row[figure], row[f"{figure}_se"], 1, 3)
+    return _se(row[figure], row[f"{figure}_se"])
+
+
+def _point_table(title, tables, value):
+    """Rows the points of the LVF grid, columns the four tables, each cell value(check, edge, table, label)."""
+    first = tables[0][2]
+    if any(list(table.labels) != list(first.labels) for _, _, table in tables):
+        raise ValueError("the LVF tables of one pin do not share their points")
+    points = first.frame.set_index("point")
+    lines = [f"{title}:", "",
+             "| related (ns) | constrained (ns) | " + " | ".join(f"{check} {edge}" for check, edge, _ in tables) + " |",
+             "|---|---|" + "---|" * len(tables)]
+    for label in first.labels:
+        cells = [value(check, edge, table, label) for check, edge, table in tables]
+        lines.append(f"| {points.loc[label, 'transition']:g} | {points.loc[label, 'load']:g} | "
+                     + " | ".join(cells) + " |")
+    return lines + [""]
+
+
+def _lvf_figures(pin):
+    """One table per LVF figure over the points of the LVF grid."""
+    tables = _tables(pin)
+    lines = []
+    for figure, title in LVF_FIGURES:
+        lines += _point_table(title, tables, lambda check, edge, table, label: _figure_cell(table, label, figure))
+    return lines
+
+
+def _search_cost(reference):
+    spent = budget(reference)
+    return (f"Search cost: {spent['searches']} searches, {spent['transients_mean']:.2f} transients per search on "
+            f"average, {spent['transients_p99']:g} at the 99th percentile and {spent['transients_worst']} at most, "
+            f"besides one reference transient per search whose output moves; {spent['core_seconds_mean']:.1f} core-seconds per "
+            f"sample, {spent['core_seconds_total']:.0f} for the set.")
 
 
 def histogram(values, nominal, path, title):

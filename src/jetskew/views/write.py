@@ -181,6 +181,8 @@ def cell_views(inputs, corner, samples_config, nominal, committed_sample=False):
     if inputs.pins:
         views.files[ROOT / "reports" / corner / f"{cell}.constraints.md"] = reports.constraint_report(
             cell, corner, inputs.pins)
+        views.files[BUILD / "reports" / corner / f"{cell}.constraints.md"] = reports.constraint_detail(
+            cell, corner, inputs.pins)
     views.problems = cell_problems(cell, off_grid, moment_list, reference, cell_fit, inputs.pins, pending_keys())
     return views
 
