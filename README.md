@@ -132,6 +132,7 @@ Every committed table that the views use is read and checked before any view is 
 | histograms | `build/reports/<corner>/<cell>/<arc>_<quantity>_<edge>_<point>.png` |
 | Liberty | `build/lib/<corner>/cells/<cell>.lib`, `build/lib/<corner>/merged/jetskew__<corner>.lib`, and the committed samples `lib/<corner>/<cell>.lib` from `make library` |
 | reports | `reports/<corner>/<cell>.md`, `<cell>.constraints.md`, `sky130_fd_sc_hd__dfxtp_4.fit.md`, `sta_read.md` |
+| setup and hold per point, both polarities and every LVF comparison between points | `build/reports/<corner>/<cell>.constraints.md` |
 
 A histogram shows a point's reference samples in ps with the nominal and the mean as two lines, and states the std dev, the skewness and the sample count. The reports name the data files they came from, so `make views` leaves the committed reports unchanged while `data/` is unchanged.
 
@@ -172,7 +173,13 @@ Every bracket end is a multiple of 0.5 ps and every half-width is 0.5 ps times a
 
 The std devs of the prediction come from `config/brackets/<corner>/<cell>.<pin>.csv`, which `python3 -m jetskew.cli brackets --pins <cell>/<pin>` writes once from the pin's committed reference set. The file is frozen, because the sample decks carry its ratios and a new one would change every deck hash, and the command refuses to overwrite it. A pin without the file takes a ratio of 1. The dfxtp_4 D file was written from the reference set of the earlier search (regula falsi from plus and minus 200 ps), before it was replaced. The 4 ps half-width was chosen with a model of this search run on that set's values in a probe that is not kept in the tree (2026-12-23, each later point predicted from the one before it in the deck's order): 2, 4 and 8 ps gave 7.0, 7.1 and 7.6 transients per search with the ratios and 8.2, 8.0 and 8.1 without them, and 4 ps has the smaller 99th percentile (12 against 13).
 
-Both LVF axes of D on dfxtp_4 take the shipped transition index 0.1224745 ns as well (`lvf_added`), because on the shipped 3 by 3 grid the constraint LVF tables missed the bound between points at u3 (0.07 ns on both pins). A reference sample of that pin therefore measures 20 points, the 9 of the grid, 7 that the added value makes and the 4 unseen points, which is 80 searches. Its moments and gates are in `reports/tt/sky130_fd_sc_hd__dfxtp_4.constraints.md`.
+Both LVF axes of D on dfxtp_4 take the shipped transition index 0.1224745 ns as well (`lvf_added`), because on the shipped 3 by 3 grid the constraint LVF tables missed the bound between points at u3 (0.07 ns on both pins). A reference sample of that pin therefore measures 20 points, the 9 of the grid, 7 that the added value makes and the 4 unseen points, which is 80 searches. D, SCD and SCE on sdfxtp_1 take the same 4 by 4 LVF grid, and the reference sets of D and SCD are run. Their setup fall and hold fall LVF passes between points and is written. Setup rise and hold rise miss at u2, the middle of the last interval of both axes (0.866 ns), where the early or late sigma of the table lies 3.5 to 4.4 ps above the samples' against bounds of 3.0 to 3.3 ps. Those four tables are left out and stand in `signoff/pending` with their errors, and a value inside the last interval of both axes is the next step. The SCE set is not run to its end yet. The moments and gates are in `reports/tt/<cell>.constraints.md`, with the per-point detail in `build/reports/tt/<cell>.constraints.md`.
+
+A constraint sample deck is run with the same seed as the clock to output sample of its cell, so both draw the same mismatch (`tests/test_scan_constraints.py` holds the z values equal). The side pins of the scan flip-flop are read back from each rendered deck: SCE low with SCD at the level the table takes when D is searched, SCE high when SCD is, and D and SCD at opposite levels when SCE is.
+
+### Against the kit
+
+Sign-off compares every written constraint table with the kit's and reports the median distance as `kit_median_error_tt_constraints_pct`, without a bound of its own. We bound it at 20% with a `[[goal]]` in `signoff/jetskew.toml`, so a miss fails sign-off and CI, and it never stands in `signoff/pending`. The bound is one class bound for all constraints, twice the specification's 10% for delays and slews on extracted netlists, and it rests on a measurement. A study of dfxtp_4 D with an independent testbench (2026-12-23) found no constraint definition that closes the gap: output load, a farther reference edge, 5% or 20% pushout, the 50% crossing alone and other readings of the ramp each left the 1.5 ns clock row 18 to 55 ps off. The kit's own CLK to Q table is 32 ps slower than ours at 1.5 ns clock transition, which points at the clock input stage rather than the criterion. Sign-off's goal check does the comparison, so the project has no test of its own for it.
 
 ### Setup and hold budget
 
@@ -189,15 +196,20 @@ Each pin's reference set is its own resumable job, which writes its rows to `dat
 
 The largest difference is one lattice step and follows from the two stopping rules. The first search reported a passing end within 0.5 ps of the boundary, and the new one reports the least passing multiple of 0.5 ps, which also lies within 0.5 ps above it, so the two differ by at most 0.5 ps wherever the figure changes sign once.
 
-The five other pins are budgeted from four samples each (seeds 1 to 4) of their own reference decks, which measure the 9 points of the shipped grid and the 4 unseen points, 52 searches per sample (`python3 -m jetskew.cli searchbench --cells sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__edfxtp_1 sky130_fd_sc_hd__dlclkp_2 --samples 4 --workers 7`, 2026-12-23). None of them has a bracket file yet, so their predictions take a ratio of 1. On dfxtp_4 D a single probe sample without the ratios took 8.68 transients per search (`reports/tt/runs.md`), against 7.22 for the set with them. The five sets together come to about 38 core-hours, against the 46 to 70 estimated for the first search.
+The sdfxtp_1 D and SCD sets ran next, on the 4 by 4 LVF grid, so each sample measures 20 points and 80 searches like dfxtp_4 D. Neither pin has a bracket file, so their predictions take a ratio of 1. Each sample is one deck run with the seed of the sdfxtp_1 clock to output sample, so the two share their mismatch draw.
 
-| pin | transients per search, mean | 99th percentile | worst | core-seconds per sample | core-hours for 200 samples |
-|---|---|---|---|---|---|
-| sdfxtp_1 D | 9.23 | 14 | 14 | 138.9 | 7.7 |
-| sdfxtp_1 SCD | 8.42 | 14 | 14 | 125.9 | 7.0 |
-| sdfxtp_1 SCE | 9.78 | 15.9 | 16 | 139.9 | 7.8 |
-| edfxtp_1 DE | 9.96 | 14 | 14 | 148.0 | 8.2 |
-| dlclkp_2 GATE | 9.41 | 14 | 14 | 124.3 | 6.9 |
+| pin | failed searches | transients per search, mean | 99th percentile | worst | core-seconds per search | core-seconds per sample | the set | run |
+|---|---|---|---|---|---|---|---|---|
+| sdfxtp_1 D | 0 of 16,000 | 8.50 | 14 | 16 | 2.31 | 184.9 | 36,982 core-seconds (10.3 core-hours) | `python3 -m jetskew.cli constraints --cells sky130_fd_sc_hd__sdfxtp_1 --pins sky130_fd_sc_hd__sdfxtp_1/D sky130_fd_sc_hd__sdfxtp_1/SCD sky130_fd_sc_hd__sdfxtp_1/SCE --workers 8`, 2026-12-24 (seeds 1 to 28 on 7 workers) |
+| sdfxtp_1 SCD | 0 of 16,000 | 8.31 | 14 | 16 | 2.28 | 182.2 | 36,433 core-seconds (10.1 core-hours) | the same |
+
+A sample costs less than the bench's 13-point sample scaled to 20 points (214 and 194 core-seconds), because the added points lie near the points searched before them, so D took 8.50 transients per search on the set against 9.23 on the bench. The SCD set took 1 h 21 min on 8 workers, and D 1 h 26 min, of which its first 28 samples ran on 7. The remaining sets are estimated below on the same 4 by 4 grid from the bench's 13-point samples, times 1.39, the mean ratio of the D and SCD sets to the bench.
+
+| pin | search bench, core-seconds per 13-point sample | estimate, core-seconds per 20-point sample | estimate, core-hours for 200 samples |
+|---|---|---|---|
+| sdfxtp_1 SCE | 139.9 | 194 | 10.8 |
+| edfxtp_1 DE | 148.0 | 206 | 11.4 |
+| dlclkp_2 GATE | 124.3 | 173 | 9.6 |
 
 ### Path and constraint sigma
 

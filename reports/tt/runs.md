@@ -29,6 +29,17 @@ The first nominal tables used only the stored value that the old level stores (`
 
 The first constraint LVF grid of dfxtp_4 D was the shipped 3 by 3. On it the first 32 samples missed the bound between points at u3 (0.07 ns on both pins) in all four tables, by up to 1.6 ps of setup rise early sigma, so both LVF axes take the shipped transition index 0.1224745 ns as well. On the 4 by 4 grid every figure passes at all four unseen points. The closest is hold rise late sigma at u2 (0.87 ns on both pins), +3.31 ps against a bound of 3.48 ps, and the largest std dev of the tables is 108.4 ps (setup rise at 1.5 ns on both pins), with mean shifts from -7.6 to +7.4 ps and skewness from -0.50 to +0.52 (`reports/tt/sky130_fd_sc_hd__dfxtp_4.constraints.md`, commit 0799bf2, 2026-12-23).
 
+### sdfxtp_1 reference sets
+
+| run | result | command and date |
+|---|---|---|
+| nominal searches of D, SCD and SCE at the points that 0.1224745 ns adds | 12 decks, 0 failed, 2 min 56 s on 8 workers | `python3 -m jetskew.cli constraints --cells sky130_fd_sc_hd__sdfxtp_1 --pins sky130_fd_sc_hd__sdfxtp_1/D sky130_fd_sc_hd__sdfxtp_1/SCD sky130_fd_sc_hd__sdfxtp_1/SCE --sets nominal --workers 8`, 2026-12-24 |
+| D reference set, seeds 1 to 200 | 0 of 16,000 searches failed, 184.9 core-seconds per sample, 00:59 to 02:26. Seeds 1 to 28 ran on 7 workers, then the job was stopped at its batch boundary and resumed on 8 | the same with `--sets nominal reference`, first `--workers 7`, then `--workers 8`, 2026-12-24 |
+| SCD reference set, seeds 1 to 200 | 0 of 16,000 searches failed, 182.2 core-seconds per sample, 02:26 to 03:47 on 8 workers | the same run, 2026-12-24 |
+| SCE reference set | started at 03:47 on 6 workers and not finished in the session; its rows are not committed | `python3 -m jetskew.cli constraints --cells sky130_fd_sc_hd__sdfxtp_1 --pins sky130_fd_sc_hd__sdfxtp_1/SCE --workers 6`, 2026-12-24 |
+
+The LVF check between points of the D set was first read on its first 28 samples, where setup rise and hold rise missed at u2 by +5.0 and +5.5 ps against 2.0 ps. On the 200 samples they still miss there, by +4.35 ps of late sigma against 3.30 ps and +4.15 ps of early sigma against 3.20 ps, and SCD's rise tables miss at the same point. The setup spread of D is almost all in two devices: a linear fit of the g11 setup rise values in the 40 z values leaves 0.6 ps of 41.5 ps (R² 0.9998), with 27.4 ps per sigma on the delvto of x30 and x31 and opposite signs. The first 28 samples happened to draw little of that pair, 22.6 ps of predicted spread against 43.6 ps in the other 172.
+
 ### The first search
 
 The first search started at the nominal value plus and minus 200 ps (0 plus and minus 200 ps in the nominal decks). While both ends agreed, the agreeing end moved outward by the bracket's width, at most five times. Inside the bracket it took a regula falsi step with the Illinois halving where the step lay in the middle half of the bracket and the end figures were within a factor of 10 of each other, and bisection otherwise. It stopped when the passing and failing ends were within 0.5 ps, at most 16 transients, and reported the passing end. Its body was written out once per case, so one dfxtp_4 D sample deck was 19,521 lines. These figures stood in the README's setup and hold budget up to commit 31ad1c8.
