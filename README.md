@@ -291,7 +291,7 @@ Per cell, from `make test` on the committed data, 2026-12-22 (printed by `make f
 | dlxtp_1 | gate_q | 200 | 0 | 4 by 4 | -4.42 ps (-1.16%) at u2, delay fall, bound 19.02 ps | +0.63 ps at u0, delay rise early_sigma, bound 2.00 ps | none |
 | dlclkp_2 | clk_gclk | 200 | 0 | 4 by 4 | -7.16 ps (-2.18%) at u2, delay fall, bound 16.40 ps | +1.05 ps at u3, delay fall late_sigma, bound 2.00 ps | none |
 
-Kit median error from `signoff run` (jetskew, PASS): 4.2683 % (at most 10), the median of 1176 entries; sky130_fd_sc_hd__dfrtp_1 is furthest, at 7.14%.
+Kit median error from `signoff run` (jetskew, PASS): 4.2683 % (at most 10), the median of 1176 entries; sky130_fd_sc_hd__dfrtp_1 is furthest, at 7.14%. The constraint tables against the kit's, a goal of the same run: 15.281 (at most 20) (pass). From `.ci/run` on a clean clone of commit 3e3c834, 2026-12-24.
 
 The worst paired error of the sensitivity fit per arc, from `make views` on the committed sets, 2026-12-23 (printed by `make figures`). Every arc passes both gates and no arc is left out.
 
@@ -328,6 +328,6 @@ The worst paired error of the sensitivity fit per arc, from `make views` on the 
 
 | figure | value | run |
 |---|---|---|
-| `.ci/run` on two cores | 25 min 58 s, green, 626 passed and 3 listed misses, both sign-off runs SIGNOFF PASS (lock N/A in the clone), with the Python packages already installed, and the clone unchanged afterwards. `make resim` sent its 97 decks to one pool, with the nominal constraint grids in the polarity each table takes. The specification allows 60 minutes and the design 45 | clean clone of commit 4778417, empty HOME, `taskset -c 0,1`, 2026-12-23 |
+| `.ci/run` on two cores | 29 min 42 s, green, 645 passed and 3 listed misses, both sign-off runs SIGNOFF PASS (lock N/A in the clone), with the Python packages already installed. `make resim` sent its 99 decks to one pool, with the nominal constraint grids in the polarity each table takes and one search per table of the dfxtp_4 D, sdfxtp_1 D and SCD reference sets. `make staread` wrote `reports/tt/sta_read.md` again with the new sdfxtp_1 constraint LVF groups, which was committed afterwards. The specification allows 60 minutes and the design 45 | clean clone of commit 3e3c834, empty HOME, `taskset -c 0,1`, 2026-12-24 |
 
 The runs behind the committed sets and the probes behind the design choices, with their commands, workers, dates and times, are kept by hand in `reports/tt/runs.md`, which no make target writes.
