@@ -329,5 +329,6 @@ The worst paired error of the sensitivity fit per arc, from `make views` on the 
 | figure | value | run |
 |---|---|---|
 | `.ci/run` on two cores | 29 min 42 s, green, 645 passed and 3 listed misses, both sign-off runs SIGNOFF PASS (lock N/A in the clone), with the Python packages already installed. `make resim` sent its 99 decks to one pool, with the nominal constraint grids in the polarity each table takes and one search per table of the dfxtp_4 D, sdfxtp_1 D and SCD reference sets. `make staread` wrote `reports/tt/sta_read.md` again with the new sdfxtp_1 constraint LVF groups, which was committed afterwards. The specification allows 60 minutes and the design 45 | clean clone of commit 3e3c834, empty HOME, `taskset -c 0,1`, 2026-12-24 |
+| `.ci/run` on two cores, again | 30 min 13 s, green, 645 passed and 3 listed misses, both sign-off runs SIGNOFF PASS (lock N/A in the clone), and the clone unchanged afterwards | clean clone of commit 7ce752c, empty HOME, `taskset -c 0,1`, 2026-12-24, with the SCE reference job running on the other six cores |
 
 The runs behind the committed sets and the probes behind the design choices, with their commands, workers, dates and times, are kept by hand in `reports/tt/runs.md`, which no make target writes.
