@@ -11,6 +11,7 @@ from jetskew.decks.constraint import ConstraintBench
 from jetskew.runs import dataset, sets
 from jetskew.stats import tables
 
+from test_constraint_deck import listed_cases
 from test_setuphold import synthetic_nominal
 
 CELL = "sky130_fd_sc_hd__sdfxtp_1"
@@ -27,11 +28,6 @@ def composed(text):
     """Each case column of a rendered deck as numbers, negatives written in parentheses."""
     return {line.split()[1]: [float(v.strip("()")) for v in line.split()[3:]]
             for line in text.splitlines() if line.startswith("compose ")}
-
-
-def listed_cases(text):
-    line = [line for line in text.splitlines() if line.startswith("set cases = (")][0]
-    return line.split("(", 1)[1].rsplit(")", 1)[0].split()
 
 
 def read_back(deck_text):
@@ -147,8 +143,7 @@ def plane(related, constrained, scale):
 def synthetic_reference(bench, samples, nominal, offset_ns, where):
     """Samples whose std dev is a bilinear plane in both transitions, so the tables read it back exactly
     between points, except the one check, edge and unseen point of where, which is offset_ns wider."""
-    chosen = dict(zip(constraint.chosen_nominal(bench, nominal)["measure"],
-                      constraint.chosen_nominal(bench, nominal)["value"]))
+    chosen = constraint.chosen_nominal(bench, nominal).set_index("measure")["value"]
     draw = standard_draw(200, 7)
     columns = {"seed": np.arange(1, 201), "failures": [""] * 200}
     for point in constraint.points(bench, samples):

@@ -347,12 +347,11 @@ def _pin_nominal(cell, corner, pin):
              f"Nominal: {len(nominal)} searches in data/{corner}/nominal/{cell}.{bench.pin}.csv, {failed} failed, "
              f"{counts.mean():.1f} transients per search on average and {int(counts.max())} at most.", ""]
     if bench.polarities[0].name:
-        stored = {"old": "the output holds what the old level stores", "inverse": "the output holds the inverse"}
         described = []
         for polarity in bench.polarities:
             parts = [f"{k} {'high' if v else 'low'}" for k, v in polarity.side.items()]
             if polarity.stored:
-                parts.append(stored[polarity.stored])
+                parts.append(f"the output holds {STORED[polarity.stored]}")
             described.append(f"{polarity.name}: {', '.join(parts)}")
         lines += ["Polarities: " + "; ".join(described) + ".", ""]
     header = " | ".join(f"{v:g}" for v in grid["index_2"])

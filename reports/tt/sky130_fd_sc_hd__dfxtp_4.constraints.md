@@ -14,7 +14,7 @@ Every point's moments, both polarities at every point and every LVF comparison b
 
 Nominal: 160 searches in data/tt/nominal/sky130_fd_sc_hd__dfxtp_4.D.csv, 0 failed, 12.1 transients per search on average and 14 at most.
 
-Polarities: qold: the output holds what the old level stores; qinv: the output holds the inverse.
+Polarities: qold: the output holds what the old level stores; qinv: the output holds the inverse of what the old level stores.
 
 setup (setup_rising), D rise:
 
