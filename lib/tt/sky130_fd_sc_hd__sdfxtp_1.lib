@@ -1117,6 +1117,78 @@ library ("jetskew__tt__sdfxtp_1") {
             "0.128500, 0.312500, 0.533500" \
           );
         }
+        ocv_sigma_fall_constraint ("lvf_constraint_4x4") {
+          sigma_type : "early";
+          index_1 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "0.009531, 0.009388, 0.011660, 0.019188", \
+            "0.011208, 0.011391, 0.012579, 0.020513", \
+            "0.029594, 0.029499, 0.030554, 0.033612", \
+            "0.078312, 0.078146, 0.079017, 0.082362" \
+          );
+        }
+        ocv_sigma_fall_constraint ("lvf_constraint_4x4") {
+          sigma_type : "late";
+          index_1 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "0.012340, 0.011860, 0.016093, 0.029020", \
+            "0.014189, 0.014430, 0.016427, 0.029471", \
+            "0.029123, 0.029219, 0.030288, 0.043202", \
+            "0.075860, 0.075910, 0.075891, 0.079826" \
+          );
+        }
+        ocv_std_dev_fall_constraint ("lvf_constraint_4x4") {
+          index_1 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "0.010932, 0.010617, 0.013859, 0.024071", \
+            "0.012696, 0.012907, 0.014497, 0.024969", \
+            "0.029356, 0.029356, 0.030418, 0.038394", \
+            "0.077078, 0.077020, 0.077443, 0.081083" \
+          );
+        }
+        ocv_mean_shift_fall_constraint ("lvf_constraint_4x4") {
+          index_1 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "0.001927, 0.000730, 0.001227, 0.004785", \
+            "0.002430, 0.002345, 0.002583, 0.004870", \
+            "0.002565, 0.002943, 0.003082, 0.006458", \
+            "0.005478, 0.005720, 0.005893, 0.007030" \
+          );
+        }
+        ocv_skewness_fall_constraint ("lvf_constraint_4x4") {
+          index_1 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "0.156977, 0.210769, 0.294308, 0.311415", \
+            "0.120671, 0.128643, 0.165199, 0.257911", \
+            "-0.083615, -0.085931, -0.085841, 0.154993", \
+            "-0.089112, -0.088374, -0.102524, -0.100253" \
+          );
+        }
       }
       timing () {
         related_pin : "CLK";
@@ -1146,6 +1218,78 @@ library ("jetskew__tt__sdfxtp_1") {
             "-0.098000, -0.264500, -0.482500", \
             "-0.013000, -0.184000, -0.439500", \
             "0.046000, -0.129000, -0.390500" \
+          );
+        }
+        ocv_sigma_fall_constraint ("lvf_constraint_4x4") {
+          sigma_type : "early";
+          index_1 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "0.004906, 0.004972, 0.008146, 0.022958", \
+            "0.008947, 0.009281, 0.011828, 0.024710", \
+            "0.026518, 0.026704, 0.028519, 0.036671", \
+            "0.068897, 0.069038, 0.069247, 0.072747" \
+          );
+        }
+        ocv_sigma_fall_constraint ("lvf_constraint_4x4") {
+          sigma_type : "late";
+          index_1 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "0.003669, 0.004201, 0.007331, 0.019366", \
+            "0.006731, 0.007040, 0.008993, 0.019306", \
+            "0.024013, 0.023976, 0.024372, 0.028566", \
+            "0.070644, 0.070528, 0.070224, 0.070330" \
+          );
+        }
+        ocv_std_dev_fall_constraint ("lvf_constraint_4x4") {
+          index_1 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "0.004286, 0.004586, 0.007739, 0.021162", \
+            "0.007834, 0.008156, 0.010407, 0.022005", \
+            "0.025266, 0.025339, 0.026443, 0.032609", \
+            "0.069764, 0.069777, 0.069730, 0.071537" \
+          );
+        }
+        ocv_mean_shift_fall_constraint ("lvf_constraint_4x4") {
+          index_1 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "-0.000875, -0.000632, -0.001415, -0.005045", \
+            "-0.001122, -0.001178, -0.001913, -0.004972", \
+            "-0.002433, -0.002515, -0.003242, -0.005842", \
+            "-0.004925, -0.005085, -0.005485, -0.007695" \
+          );
+        }
+        ocv_skewness_fall_constraint ("lvf_constraint_4x4") {
+          index_1 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "-0.171853, -0.085678, 0.018659, -0.012171", \
+            "-0.211137, -0.201117, -0.168817, -0.106885", \
+            "-0.039324, -0.046715, -0.084487, -0.145351", \
+            "0.081131, 0.078690, 0.074771, 0.042665" \
           );
         }
       }

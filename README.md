@@ -15,7 +15,7 @@ Six cells are characterised at tt, each on its clock to output arc, rise and fal
 
 The nominal NLDM tables cover the full shipped grid, and the LVF tables hold the slice. A slice starts from positions 0, 3 and 6 of both axes and takes position 5 as well where the 3 by 3 slice misses the LVF check between points. The sensitivity fit of use case 2 predicts the moments of every clock to output arc on the full grid from 60 training samples and one-sigma nominal decks, and is held to the reference sets at the points that no training sample measured (Sensitivity fit, below).
 
-Setup and hold of the six constrained pins of the specification (D on dfxtp_4, D, SCD and SCE on sdfxtp_1, DE on edfxtp_1, GATE on dlclkp_2) are written as nominal `rise_constraint` and `fall_constraint` tables on the shipped 3 by 3 grid. D on dfxtp_4 also has its 200-sample reference set, its moments and its constraint LVF groups. The other five pins' reference sets are not run yet and stand in `signoff/pending`.
+Setup and hold of the six constrained pins of the specification (D on dfxtp_4, D, SCD and SCE on sdfxtp_1, DE on edfxtp_1, GATE on dlclkp_2) are written as nominal `rise_constraint` and `fall_constraint` tables on the shipped 3 by 3 grid. D on dfxtp_4 and D, SCD and SCE on sdfxtp_1 also have their 200-sample reference sets, moments and constraint LVF groups, except the sdfxtp_1 tables that miss between points (README, Setup and hold). The reference sets of DE and GATE are not run yet and stand in `signoff/pending`.
 
 ## Set-up
 
@@ -173,7 +173,7 @@ Every bracket end is a multiple of 0.5 ps and every half-width is 0.5 ps times a
 
 The std devs of the prediction come from `config/brackets/<corner>/<cell>.<pin>.csv`, which `python3 -m jetskew.cli brackets --pins <cell>/<pin>` writes once from the pin's committed reference set. The file is frozen, because the sample decks carry its ratios and a new one would change every deck hash, and the command refuses to overwrite it. A pin without the file takes a ratio of 1. The dfxtp_4 D file was written from the reference set of the earlier search (regula falsi from plus and minus 200 ps), before it was replaced. The 4 ps half-width was chosen with a model of this search run on that set's values in a probe that is not kept in the tree (2026-12-23, each later point predicted from the one before it in the deck's order): 2, 4 and 8 ps gave 7.0, 7.1 and 7.6 transients per search with the ratios and 8.2, 8.0 and 8.1 without them, and 4 ps has the smaller 99th percentile (12 against 13).
 
-Both LVF axes of D on dfxtp_4 take the shipped transition index 0.1224745 ns as well (`lvf_added`), because on the shipped 3 by 3 grid the constraint LVF tables missed the bound between points at u3 (0.07 ns on both pins). A reference sample of that pin therefore measures 20 points, the 9 of the grid, 7 that the added value makes and the 4 unseen points, which is 80 searches. D, SCD and SCE on sdfxtp_1 take the same 4 by 4 LVF grid, and the reference sets of D and SCD are run. Their setup fall and hold fall LVF passes between points and is written. Setup rise and hold rise miss at u2, the middle of the last interval of both axes (0.866 ns), where the early or late sigma of the table lies 3.5 to 4.4 ps above the samples' against bounds of 3.0 to 3.3 ps. Those four tables are left out and stand in `signoff/pending` with their errors, and a value inside the last interval of both axes is the next step. The SCE set is not run to its end yet. The moments and gates are in `reports/tt/<cell>.constraints.md`, with the per-point detail in `build/reports/tt/<cell>.constraints.md`.
+Both LVF axes of D on dfxtp_4 take the shipped transition index 0.1224745 ns as well (`lvf_added`), because on the shipped 3 by 3 grid the constraint LVF tables missed the bound between points at u3 (0.07 ns on both pins). A reference sample of that pin therefore measures 20 points, the 9 of the grid, 7 that the added value makes and the 4 unseen points, which is 80 searches. D, SCD and SCE on sdfxtp_1 take the same 4 by 4 LVF grid, and the reference sets of all three are run. Their setup fall and hold fall LVF passes between points and is written. Setup rise and hold rise miss at u2, the middle of the last interval of both axes (0.866 ns), where the early or late sigma of the table lies 3.5 to 4.8 ps above the samples' against bounds of 2.8 to 3.6 ps, and SCE's setup rise also misses at u0 (0.866 ns of SCE transition), by +3.35 ps of late sigma against 2.59 ps. Those six tables are left out and stand in `signoff/pending` with their errors, and a value inside the last interval of both axes is the next step. The moments and gates are in `reports/tt/<cell>.constraints.md`, with the per-point detail in `build/reports/tt/<cell>.constraints.md`.
 
 A constraint sample deck is run with the same seed as the clock to output sample of its cell, so both draw the same mismatch (`tests/test_scan_constraints.py` holds the z values equal). The side pins of the scan flip-flop are read back from each rendered deck: SCE low with SCD at the level the table takes when D is searched, SCE high when SCD is, and D and SCD at opposite levels when SCE is.
 
@@ -196,18 +196,18 @@ Each pin's reference set is its own resumable job, which writes its rows to `dat
 
 The largest difference is one lattice step and follows from the two stopping rules. The first search reported a passing end within 0.5 ps of the boundary, and the new one reports the least passing multiple of 0.5 ps, which also lies within 0.5 ps above it, so the two differ by at most 0.5 ps wherever the figure changes sign once.
 
-The sdfxtp_1 D and SCD sets ran next, on the 4 by 4 LVF grid, so each sample measures 20 points and 80 searches like dfxtp_4 D. Neither pin has a bracket file, so their predictions take a ratio of 1. Each sample is one deck run with the seed of the sdfxtp_1 clock to output sample, so the two share their mismatch draw.
+The sdfxtp_1 D, SCD and SCE sets ran next, on the 4 by 4 LVF grid, so each sample measures 20 points and 80 searches like dfxtp_4 D. No pin of sdfxtp_1 has a bracket file, so their predictions take a ratio of 1. Each sample is one deck run with the seed of the sdfxtp_1 clock to output sample, so the two share their mismatch draw.
 
 | pin | failed searches | transients per search, mean | 99th percentile | worst | core-seconds per search | core-seconds per sample | the set | run |
 |---|---|---|---|---|---|---|---|---|
 | sdfxtp_1 D | 0 of 16,000 | 8.50 | 14 | 16 | 2.31 | 184.9 | 36,982 core-seconds (10.3 core-hours) | `python3 -m jetskew.cli constraints --cells sky130_fd_sc_hd__sdfxtp_1 --pins sky130_fd_sc_hd__sdfxtp_1/D sky130_fd_sc_hd__sdfxtp_1/SCD sky130_fd_sc_hd__sdfxtp_1/SCE --workers 8`, 2026-12-24 (seeds 1 to 28 on 7 workers) |
 | sdfxtp_1 SCD | 0 of 16,000 | 8.31 | 14 | 16 | 2.28 | 182.2 | 36,433 core-seconds (10.1 core-hours) | the same |
+| sdfxtp_1 SCE | 0 of 16,000 | 8.36 | 14 | 16 | 2.68 | 214.5 | 42,897 core-seconds (11.9 core-hours) | seeds 1 to 120 with `--pins sky130_fd_sc_hd__sdfxtp_1/SCE --workers 6`, 2026-12-24, and seeds 121 to 200 resumed with `--sets nominal reference --workers 8` the same day |
 
-A sample costs less than the bench's 13-point sample scaled to 20 points (214 and 194 core-seconds), because the added points lie near the points searched before them, so D took 8.50 transients per search on the set against 9.23 on the bench. The SCD set took 1 h 21 min on 8 workers, and D 1 h 26 min, of which its first 28 samples ran on 7. The remaining sets are estimated below on the same 4 by 4 grid from the bench's 13-point samples, times 1.39, the mean ratio of the D and SCD sets to the bench.
+A D or SCD sample costs less than the bench's 13-point sample scaled to 20 points (214 and 194 core-seconds), because the added points lie near the points searched before them, so D took 8.50 transients per search on the set against 9.23 on the bench. The SCD set took 1 h 21 min on 8 workers, and D 1 h 26 min, of which its first 28 samples ran on 7. SCE cost more than its estimate of 10.8 core-hours: 205.5 core-seconds per sample over seeds 1 to 120, which ran alone on 6 workers, and 228.0 over seeds 121 to 200, which ran on 8 workers beside the fit's training job, where the CPU time of each run grows although SCE took fewer transients per search there (8.26 against 8.43). The remaining sets are estimated below on the same 4 by 4 grid from the bench's 13-point samples, times 1.39, the mean ratio of the D and SCD sets to the bench; SCE's first 120 samples came to 1.47 times its bench figure.
 
 | pin | search bench, core-seconds per 13-point sample | estimate, core-seconds per 20-point sample | estimate, core-hours for 200 samples |
 |---|---|---|---|
-| sdfxtp_1 SCE | 139.9 | 194 | 10.8 |
 | edfxtp_1 DE | 148.0 | 206 | 11.4 |
 | dlclkp_2 GATE | 124.3 | 173 | 9.6 |
 

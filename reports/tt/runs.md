@@ -36,7 +36,8 @@ The first constraint LVF grid of dfxtp_4 D was the shipped 3 by 3. On it the fir
 | nominal searches of D, SCD and SCE at the points that 0.1224745 ns adds | 12 decks, 0 failed, 2 min 56 s on 8 workers | `python3 -m jetskew.cli constraints --cells sky130_fd_sc_hd__sdfxtp_1 --pins sky130_fd_sc_hd__sdfxtp_1/D sky130_fd_sc_hd__sdfxtp_1/SCD sky130_fd_sc_hd__sdfxtp_1/SCE --sets nominal --workers 8`, 2026-12-24 |
 | D reference set, seeds 1 to 200 | 0 of 16,000 searches failed, 184.9 core-seconds per sample, 00:59 to 02:26. Seeds 1 to 28 ran on 7 workers, then the job was stopped at its batch boundary and resumed on 8 | the same with `--sets nominal reference`, first `--workers 7`, then `--workers 8`, 2026-12-24 |
 | SCD reference set, seeds 1 to 200 | 0 of 16,000 searches failed, 182.2 core-seconds per sample, 02:26 to 03:47 on 8 workers | the same run, 2026-12-24 |
-| SCE reference set | started at 03:47 on 6 workers and not finished in the session; its rows are not committed | `python3 -m jetskew.cli constraints --cells sky130_fd_sc_hd__sdfxtp_1 --pins sky130_fd_sc_hd__sdfxtp_1/SCE --workers 6`, 2026-12-24 |
+| SCE reference set, seeds 1 to 120 | 0 failed, 205.5 core-seconds per sample, 03:47 to 04:58 on 6 workers; the job was stopped there, with SCE's `reference = true` taken out of `config/constraints.toml` until the set was whole | `python3 -m jetskew.cli constraints --cells sky130_fd_sc_hd__sdfxtp_1 --pins sky130_fd_sc_hd__sdfxtp_1/SCE --workers 6`, 2026-12-24 |
+| SCE reference set, seeds 121 to 200 | resumed from the rows of seeds 1 to 120 by seed and deck hash; of its first batch of 32 seeds (97 to 128) only the 8 without a row ran. 0 of 16,000 searches failed over the set, 8.36 transients per search, 228.0 core-seconds per sample for seeds 121 to 200, 05:38 to 06:48 on 8 workers beside the fit's training job (`python3 -m jetskew.cli training --workers 8` from 05:59) | `python3 -m jetskew.cli constraints --cells sky130_fd_sc_hd__sdfxtp_1 --pins sky130_fd_sc_hd__sdfxtp_1/SCE --sets nominal reference --workers 8`, 2026-12-24 |
 
 The LVF check between points of the D set was first read on its first 28 samples, where setup rise and hold rise missed at u2 by +5.0 and +5.5 ps against 2.0 ps. On the 200 samples they still miss there, by +4.35 ps of late sigma against 3.30 ps and +4.15 ps of early sigma against 3.20 ps, and SCD's rise tables miss at the same point. The setup spread of D is almost all in two devices: a linear fit of the g11 setup rise values in the 40 z values leaves 0.6 ps of 41.5 ps (R² 0.9998), with 27.4 ps per sigma on the delvto of x30 and x31 and opposite signs. The first 28 samples happened to draw little of that pair, 22.6 ps of predicted spread against 43.6 ps in the other 172.
 
