@@ -291,7 +291,7 @@ Per cell, from `make test` on the committed data, 2026-12-22 (printed by `make f
 | dlxtp_1 | gate_q | 200 | 0 | 4 by 4 | -4.42 ps (-1.16%) at u2, delay fall, bound 19.02 ps | +0.63 ps at u0, delay rise early_sigma, bound 2.00 ps | none |
 | dlclkp_2 | clk_gclk | 200 | 0 | 4 by 4 | -7.16 ps (-2.18%) at u2, delay fall, bound 16.40 ps | +1.05 ps at u3, delay fall late_sigma, bound 2.00 ps | none |
 
-Kit median error from `signoff run` (jetskew, PASS): 4.2683 % (at most 10), the median of 1176 entries; sky130_fd_sc_hd__dfrtp_1 is furthest, at 7.14%. The constraint tables against the kit's, a goal of the same run: 15.281 (at most 20) (pass). From `.ci/run` on a clean clone of commit 3e3c834, 2026-12-24.
+Kit median error from `signoff run` (jetskew, PASS): 4.2683 % (at most 10), the median of 1176 entries; sky130_fd_sc_hd__dfrtp_1 is furthest, at 7.14%. The constraint tables against the kit's, a goal of the same run: 15.281 (at most 20) (pass). From `.ci/run` on a clean clone of commit c55838d, 2026-12-24.
 
 The worst paired error of the sensitivity fit per arc, from `make views` on the committed sets, 2026-12-23 (printed by `make figures`). Every arc passes both gates and no arc is left out.
 
@@ -330,5 +330,6 @@ The worst paired error of the sensitivity fit per arc, from `make views` on the 
 |---|---|---|
 | `.ci/run` on two cores | 29 min 42 s, green, 645 passed and 3 listed misses, both sign-off runs SIGNOFF PASS (lock N/A in the clone), with the Python packages already installed. `make resim` sent its 99 decks to one pool, with the nominal constraint grids in the polarity each table takes and one search per table of the dfxtp_4 D, sdfxtp_1 D and SCD reference sets. `make staread` wrote `reports/tt/sta_read.md` again with the new sdfxtp_1 constraint LVF groups, which was committed afterwards. The specification allows 60 minutes and the design 45 | clean clone of commit 3e3c834, empty HOME, `taskset -c 0,1`, 2026-12-24 |
 | `.ci/run` on two cores, again | 30 min 13 s, green, 645 passed and 3 listed misses, both sign-off runs SIGNOFF PASS (lock N/A in the clone), and the clone unchanged afterwards | clean clone of commit 7ce752c, empty HOME, `taskset -c 0,1`, 2026-12-24, with the SCE reference job running on the other six cores |
+| `.ci/run` on two cores, with the SCE reference set | 30 min 25 s, green, 646 passed and 3 listed misses, both sign-off runs SIGNOFF PASS (lock N/A in the clone), the constraint goal at 15.281% against 20, `make resim` with 100 decks in one pool, and the clone unchanged afterwards | clean clone of commit c55838d, empty HOME, `taskset -c 0,1`, 2026-12-24, with the fit's training job (`python3 -m jetskew.cli training --workers 8`) on cores 2 to 7 |
 
 The runs behind the committed sets and the probes behind the design choices, with their commands, workers, dates and times, are kept by hand in `reports/tt/runs.md`, which no make target writes.
