@@ -10,7 +10,7 @@ WORKERS ?=
 PINS ?=
 JETSKEW = $(PYTHON) -m jetskew.cli --cells $(CELLS) --corner $(CORNER) $(if $(WORKERS),--workers $(WORKERS))
 
-.PHONY: library merge views resim staread unit test signoff bench fitbench searchbench training extract figures constraints names
+.PHONY: library merge views resim staread unit test signoff bench fitbench stepbench searchbench training extract figures constraints names
 
 # an unknown cell, pin or corner is refused before any work
 names:
@@ -63,6 +63,10 @@ bench: extract
 # core-seconds of the fit's sets against the reference set's, four decks of each kind in one run
 fitbench: extract
 	$(JETSKEW) fitbench --samples 4
+
+# nominal and one parameter's a_k of the first cell at g55, g66 and g22, with the transient step over 1, 2 and 4
+stepbench: extract
+	$(JETSKEW) stepbench
 
 searchbench: extract
 	$(JETSKEW) searchbench --samples 4 $(if $(PINS),--pins $(PINS))

@@ -90,7 +90,7 @@ A second reading of the plan, with no simulation, found six more cases. They are
    * - S5
      - Three training transitions (indices 0, 3 and 6) cannot interpolate a sensitivity that follows the square root of slew within 1 ps at 0.65 ns.
      - Before the training runs, the interpolation is tried on nominal sensitivities over the full grid, and training transitions are added until it holds.
-     - Covered by what covers T2 below: the pre-check ran on all six cells. Added training transitions do not make it hold, so the fit interpolates only its corrections to each point's simulated sensitivities.
+     - Covered by what covers U2 below: the cross-validation on the training points, which decides where training positions are added. As built, positions 3.6 and 4.75 are added on both axes.
    * - S6
      - The 20,000-draw predictions had no acceptance limit, so a draw generator that scaled z by 1.2 would pass.
      - The paired gate stays. The 20,000-draw mean, std dev and skewness are also compared with the exact moments of the fitted quadratic for independent standard normal z, within a quarter of the paired gate's bound (T1 below).
@@ -115,8 +115,8 @@ The plan for the sensitivity fit and for setup and hold was read again once cloc
      - ``tests/test_fit_data.py::test_split_of_the_reference_set``: 20 fixed splits (numpy seeds 0 to 19) at dfxtp_4 g63, delay and slew, rise and fall, each a test case; 0 of the 80 miss, the worst errors are 0.18 ps of mean shift, 0.21 ps of std dev and 0.04 of skewness (``pytest -s``, 2026-12-23). The draws gate as for S6; ``tests/test_fit.py`` also holds the pairing to a case where the plain Latin hypercube misses. The draws gate as for S6.
    * - T2
      - Interpolated sensitivities could not be held to 1% of the simulated ones, because some change sign across the grid (dlclkp_2 CLK to GCLK fall, ``x9`` threshold).
-     - The pre-check compares the std dev and mean computed from interpolated and simulated sensitivities within a fifth of the gate's bound (0.2 ps), at every point outside training. Positions 3 and 5 stay out of training.
-     - ``sensitivity.precheck`` in ``make views`` on the committed one-sigma decks of all six cells, worst point per arc in each ``reports/tt/<cell>.md``. It misses at 377 of 2072 comparisons (worst -1.06 ps of std dev, dlclkp_2 delay rise at g53), and added training points cannot close it: on dfxtp_4 with every grid position of both axes trained, the unseen points still miss by 0.39 ps. So the fit regresses, and interpolates, only what each point's simulated linear sensitivities leave, and the misses stand in ``signoff/pending`` as ``scope:fit:precheck:<cell>``. ``tests/test_fit_data.py`` checks the sign change on dlclkp_2 (``x9`` at load position 0: +0.20, -1.35 and -8.65 ps per sigma at transition positions 3, 5 and 6) and that the pre-check judges it in ps; that the dlclkp_2 fall pre-check passes is a listed miss (``xfail``).
+     - The first fix was a pre-check of the interpolated sensitivities against each point's own one-sigma decks within a fifth of the bound, with the fit taking every point's own linear terms. That put the judged points' own decks in the model (W1 below) and is no longer part of the design. The sensitivities are judged as part of the fit's cross-validation on the training points instead (U2).
+     - ``tests/test_fit_data.py`` checks the sign change of ``x9`` along the training rows at load position 0 and that the cross-validation judges dlclkp_2 delay fall in ps against half the bound. On the 6 by 6 training grid dlclkp_2 delay fall takes 0.68 of its cross-validation limit (``linear``, ``bilinear``) and passes both gates (README, Figures, 2026-12-24).
    * - T3
      - The SCE and DE side states come in two polarities with setup times about 100 ps apart, and a table on the faster one fails sign-off.
      - Nominal searches every polarity at every point and edge and the table takes the larger; the Monte Carlo searches that polarity. As built, the stored value is a polarity too where either value lets the pin decide (D, SCD, SCE): hold judged on a staying output alone came out 4 to 206 ps below the hold of a moving output across the grid, and sign-off failed six hold tables of dfxtp_4 and sdfxtp_1 on their first nominal run, by 10 to 22 ps at the point it simulates.
@@ -153,7 +153,7 @@ The revised plan for the search, the fit, the JSON and CI was read again once th
      - With the linear terms interpolated from the 16 training points, edfxtp_1 delay fall at g35 passed the 1 ps std dev bound at 0.998 ps, and it missed in 19 of 19 resamples of the 60 training rows (1.00 to 1.17 ps). Interpolation bias and fit noise each used part of the bound, and nothing limited their sum.
      - high
      - The bound is split. The interpolation error, measured by leave-one-position-out cross-validation on the training points, may take at most half of it, and the fit noise at most a third. Where the cross-validation takes more than half, training points are added (shipped positions other than 3 and 5, or off-grid values at least 20% from every judged value). An arc that still misses is left out and listed.
-     - The cross-validation table per arc, and the paired gate on the committed reference sets, run after the interpolation is chosen. Not built yet. The issue "The fit judged at points it never saw: training-point data only, the interpolation chosen by cross-validation" builds it.
+     - ``checks.fit.choose`` and ``stats.crossval`` in ``make views``: the cross-validation table per arc in each ``reports/tt/<cell>.md``, with every candidate's worst share, and the paired gate run after the choice. On the committed sets with positions 3.6 and 4.75 added to both axes (36 training points), 21 of 28 arcs meet the split and 7 miss it by up to 0.77 ps of std dev against 0.5 ps and stand in ``signoff/pending`` as ``scope:fit`` rows; every arc passes both gates (README, Figures, 2026-12-24). ``tests/test_crossval.py`` holds the split just under and just over half the bound and a third, the surfaces on synthetic grids, and the 20% clearance of an added training value.
    * - U3
      - Constraint training on 0.01, 0.1224745 and 1.5 ns has one inner value per axis. Leaving it out in cross-validation leaves a straight line, which tests the 0.01 to 1.5 ns span instead of the interval that holds 0.5 and 0.866 ns. With 200-sample sensitivities as a best case, the judged std dev errors reached -1.70 ps of the 2 ps bound.
      - high
@@ -214,3 +214,24 @@ The plan was read again after the control-variate moments and the timed-path che
      - medium
      - The early side is judged in ``normal`` mode on the sigma-only copy of the library, at nominal minus 3 early sigmas. The ``skew_normal`` early comparison is still reported, and a miss stands in ``signoff/pending`` by path as a named miss of the reader.
      - The path report and its rows in ``signoff/pending``. Not built yet. The timed paths stand in ``signoff/pending`` as ``scope:check:timed_paths``.
+
+Findings of the project's own probes
+------------------------------------
+
+The sensitivity fit was tried as a user would check its acceptance, on the committed data (architecture, Sensitivity fit, 2026-12-23).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - At every judged point the model read that point's own one-sigma decks: ``fitcheck.fit_cell`` took the linear terms from ``sensitivity_model`` at the judged label, and the interpolated training fits added only corrections of at most 0.80 ps against std devs of 14 to 84 ps. The gate tested the interpolation of the corrections, not a prediction at a point that nothing had simulated.
+     - high
+     - The model reads the training samples, the one-sigma decks and the nominal values at the training points and nothing else that was simulated with mismatch or an offset. The one-sigma decks run at the training points only, and what is carried between them, and how, is chosen by cross-validation on the training points (U2).
+     - ``tests/test_fit_data.py::test_no_judged_point_reaches_the_fit`` removes every column of a point outside training from the one-sigma, training and nominal inputs of dfxtp_4 and gets the same choice and predicted moments at every judged point to the last digit. ``tests/test_step_study.py`` holds the one-sigma decks to the training points alone. The gate run of README, Figures (2026-12-24): every arc passes the paired and draws gates at the judged points.
+

@@ -180,32 +180,6 @@ def test_unlisted_and_stale_pending_rows():
         f"{stale} stands in signoff/pending but its fit passes"]
 
 
-def test_precheck_miss_must_be_listed_and_a_passing_one_not():
-    passing = fitcheck.CellFit(None, None, None, pd.DataFrame({"arc": ["clk_q"]}), precheck_frame([("g30", 0.19)]), {})
-    missing = fitcheck.CellFit(None, None, None, pd.DataFrame({"arc": ["clk_q"]}),
-                               precheck_frame([("g30", 0.19), ("g53", -0.21)]), {})
-    key = "scope:fit:precheck:cell"
-    assert fitcheck.fit_problems("cell", passing, set()) == []
-    assert fitcheck.fit_problems("cell", passing, {key}) == [f"{key} stands in signoff/pending but the pre-check passes"]
-    problems = fitcheck.fit_problems("cell", missing, set())
-    assert len(problems) == 1 and "1 of 2 comparisons (worst -0.210 ps, delay fall std_dev at g53)" in problems[0]
-    assert fitcheck.fit_problems("cell", missing, {key}) == []
-
-
-def precheck_frame(errors):
-    return pd.DataFrame([{"arc": "clk_q", "quantity": "delay", "edge": "fall", "point": point, "figure": "std_dev",
-                          "error_ps": error, "bound_ps": 0.2, "pass": abs(error) <= 0.2} for point, error in errors])
-
-
-def test_precheck_worst_point_in_both_orders():
-    first = [("g30", 0.1), ("g53", -0.9), ("u3", 0.3)]
-    for errors in (first, first[::-1]):
-        assert sensitivity.worst_per_arc(precheck_frame(errors))["point"].tolist() == ["g53"]
-
-
-# missing, garbled or short training data
-
-
 def training_frame(count=60):
     parameters = ["z:x0.delvto", "z:x1.vth0"]
     rng = np.random.default_rng(3)
@@ -269,7 +243,7 @@ def test_coefficients_interpolate_bilinearly_off_the_grid():
     c0 = np.array([[1.0, 2.0, 4.0], [3.0, 5.0, 9.0], [6.0, 11.0, 17.0]]) * 1e-3
     fits = [[fit.QuadraticFit(("z:a",), c0[i, j], np.array([c0[i, j] * 10]), np.array([[c0[i, j] / 2]]),
                               (c0[i, j] / 4) ** 2) for j in range(3)] for i in range(3)]
-    grid = fit.CoefficientGrid(transitions, loads, fits, "linear")
+    grid = fit.CoefficientGrid(transitions, loads, fits, "bilinear")
     # inside the last interval of both axes, and inside the first of one and the last of the other
     for transition, load in ((0.9, 0.3), (0.05, 0.2)):
         at = grid.at(transition, load)
@@ -338,8 +312,9 @@ def test_sensitivities_by_hand_in_every_anchor():
     assert names == ["x0.delvto", "x1.vth0"]
     assert a == pytest.approx([0.03, 0.001]) and b == pytest.approx([-0.01, 0.0], abs=1e-15)
     parameters = ["z:x1.vth0", "z:x0.delvto"]
-    a, b = fitcheck.sensitivity_model(sensitivity_rows(), nominal, parameters, "clk_q_delay_rise_g33", "sensitivity")
-    assert a == pytest.approx([0.001, 0.03]) and b == pytest.approx([0.0, -0.01], abs=1e-15)
+    # the curvatures are not carried: the one-sigma decks run at another step than the nominal deck
+    with pytest.raises(ValueError, match="anchor must be one of"):
+        fitcheck.sensitivity_model(sensitivity_rows(), nominal, parameters, "clk_q_delay_rise_g33", "sensitivity")
     a, b = fitcheck.sensitivity_model(sensitivity_rows(), nominal, parameters, "clk_q_delay_rise_g33", "linear")
     assert a == pytest.approx([0.001, 0.03]) and not b.any()
     a, b = fitcheck.sensitivity_model(sensitivity_rows(), nominal, parameters, "clk_q_delay_rise_g33", "none")
@@ -358,42 +333,8 @@ def test_sensitivity_rows_missing_or_garbled_fail():
         sensitivity.sensitivities(sensitivity_rows(up=np.nan), nominal, "clk_q_delay_rise_g33")
     with pytest.raises(sensitivity.SensitivityError, match="missing"):
         sensitivity.sensitivities(sensitivity_rows(), nominal, "clk_q_delay_fall_g33")
-    with pytest.raises(fitcheck.TrainingDataError, match="no sensitivity decks"):
+    with pytest.raises(fitcheck.TrainingDataError, match="no one-sigma decks"):
         fitcheck.sensitivity_model(sensitivity_rows(), nominal, ["z:x2.delvto"], "clk_q_delay_rise_g33", "linear")
-
-
-def test_precheck_interpolates_bilinearly_off_the_grid_in_the_last_interval():
-    from jetskew.decks.points import Point, TrainingGrid
-
-    transitions, loads = [0.01, 0.2, 1.5], [0.001, 0.01, 0.5]
-    sensitivities = np.array([[1.0, 2.0, 4.0], [3.0, 5.0, 9.0], [6.0, 11.0, 17.0]]) * 1e-3
-    labels = [[f"g{i}{j}" for j in (0, 2, 4)] for i in (0, 2, 4)]
-    training = TrainingGrid(transitions, loads, labels)
-    point = Point("u0", 0.9, 0.3)
-    rows, nominal = [], {}
-    for quantity in ("delay", "slew"):
-        for edge in ("rise", "fall"):
-            for row in labels:
-                for label in row:
-                    nominal[f"clk_q_{quantity}_{edge}_{label}"] = 0.5
-            nominal[f"clk_q_{quantity}_{edge}_u0"] = 0.5
-    at = {label: sensitivities[i, j] for i, row in enumerate(labels) for j, label in enumerate(row)}
-    at["u0"] = 13.0e-3
-    for offset in (1, -1):
-        entry = {"parameter": "x0.delvto", "offset": offset, "z": float(offset)}
-        for name in nominal:
-            entry[name] = 0.5 + offset * at[name.rsplit("_", 1)[1]]
-        rows.append(entry)
-    points = [Point(label, transitions[i], loads[j]) for i, row in enumerate(labels) for j, label in enumerate(row)]
-    checks = sensitivity.precheck(pd.DataFrame(rows), nominal, "clk_q", training, None, points + [point], BOUND)
-    expected = interpolate(transitions, loads, sensitivities, 0.9, 0.3) * 1e3
-    std_dev = checks[(checks.figure == "std_dev") & (checks.quantity == "delay") & (checks.edge == "rise")].iloc[0]
-    assert std_dev["point"] == "u0"
-    assert std_dev["interpolated_ps"] == pytest.approx(expected, rel=1e-9)
-    assert std_dev["simulated_ps"] == pytest.approx(13.0, rel=1e-9)
-    assert std_dev["error_ps"] == pytest.approx(expected - 13.0, rel=1e-9)
-    assert not std_dev["pass"]
-    assert len(checks) == 4 * 2
 
 
 def test_restricted_pairing_keeps_each_stratum_and_removes_the_pairing_error():
@@ -413,15 +354,18 @@ def test_restricted_pairing_keeps_each_stratum_and_removes_the_pairing_error():
     assert abs((paired @ a).std(ddof=1) - exact) < 0.05e-3
 
 
+UNSEEN = [[0, 4], [2, 1], [4, 2], [5, 5]]
+
+
 def test_training_grid_refuses_a_held_out_position():
     from types import SimpleNamespace
 
     testbench = SimpleNamespace(grid={"index_1": [0.01 * 2 ** k for k in range(7)],
                                       "index_2": [0.001 * 3 ** k for k in range(7)]})
-    grid = points.training_grid(testbench, {"points": {"training": [0, 2, 4, 6]}})
+    grid = points.training_grid(testbench, {"points": {"training": [0, 2, 4, 6], "unseen": UNSEEN}})
     assert grid.labels[1] == ["g20", "g22", "g24", "g26"] and grid.transitions[3] == pytest.approx(0.64)
     for positions in ([0, 2, 3, 6], [0, 2, 5, 6]):
         with pytest.raises(config.ConfigError, match="held out"):
-            points.training_grid(testbench, {"points": {"training": positions}})
+            points.training_grid(testbench, {"points": {"training": positions, "unseen": UNSEEN}})
     with pytest.raises(config.ConfigError, match="must increase"):
-        points.training_grid(testbench, {"points": {"training": [0, 4, 2, 6]}})
+        points.training_grid(testbench, {"points": {"training": [0, 4, 2, 6], "unseen": UNSEEN}})

@@ -13,7 +13,8 @@ from jetskew.stats import fit, sensitivity
 from jetskew.stats.tables import nominal_lookup
 
 CELL = "sky130_fd_sc_hd__dfxtp_4"
-SPLIT_POINT = "g63"
+# a point of both the training grid and the reference slice, where the one-sigma decks run
+SPLIT_POINT = "g66"
 SPLITS = range(20)
 # splits of design review T1 that miss the paired bounds, as (split, measure): none so far
 KNOWN_SPLIT_MISSES = set()
@@ -32,13 +33,12 @@ def dfxtp_4():
             "sensitivity": committed(CELL, "sensitivity"), "parameters": fitcheck.z_columns(testbench)}
 
 
-def model(data, measure, anchor=None):
-    """The sensitivity model of one measure as the configured fit uses it."""
-    return fitcheck.sensitivity_model(data["sensitivity"], data["nominal"], data["parameters"], measure,
-                                      anchor or data["samples"]["fit"]["anchor"])
+def model(data, measure, anchor="linear"):
+    """The one-sigma model of one measure at a training point."""
+    return fitcheck.sensitivity_model(data["sensitivity"], data["nominal"], data["parameters"], measure, anchor)
 
 
-# design review T1: fit on 60 reference samples, paired check on the other 140, at dfxtp_4 g63
+# design review T1: fit on 60 reference samples, paired check on the other 140, at dfxtp_4 g66
 
 
 @pytest.mark.parametrize("measure", [f"clk_q_{q}_{e}_{SPLIT_POINT}" for q in ("delay", "slew") for e in ("rise", "fall")])
@@ -64,38 +64,38 @@ def test_split_of_the_reference_set(dfxtp_4, split, measure):
         assert abs(error) <= fitcheck.BOUNDS[figure], figure
 
 
+@pytest.fixture(scope="module")
+def dlclkp_2_models():
+    cell = "sky130_fd_sc_hd__dlclkp_2"
+    kit, samples = sets.setup([cell], "tt")
+    return fitcheck.arc_models(cell_testbench(cell, kit), samples, nominal_lookup(committed(cell, "nominal")),
+                               committed(cell, "training"), committed(cell, "sensitivity"))
+
+
 # design review T2: a sensitivity that changes sign across the grid
 
 
-def test_dlclkp_2_fall_sensitivity_changes_sign_and_the_precheck_judges_it_in_ps():
+def test_dlclkp_2_fall_sensitivity_changes_sign_and_the_crossval_judges_it_in_ps(dlclkp_2_models):
+    """Design review T2: the x9 sensitivity of dlclkp_2 delay fall changes sign along the training rows
+    at load position 0, and the cross-validation of that arc is in ps against half the 1 ps bound."""
     cell = "sky130_fd_sc_hd__dlclkp_2"
     kit, samples = sets.setup([cell], "tt")
     testbench = cell_testbench(cell, kit)
     nominal, frame = nominal_lookup(committed(cell, "nominal")), committed(cell, "sensitivity")
-    column = {}
-    for i in range(7):
-        names, a, _ = sensitivity.sensitivities(frame, nominal, f"clk_gclk_delay_fall_g{i}0")
-        column[i] = a[names.index("x9.delvto")] * 1e3
-    assert column[3] > 0.1 and column[5] < -1.0 and column[6] < -5.0
-    checks = sensitivity.precheck(frame, nominal, "clk_gclk", points.training_grid(testbench, samples),
-                                  testbench.grid, points.sensitivity_points(testbench, samples), 1e-3)
-    fall = checks[(checks.quantity == "delay") & (checks.edge == "fall")]
-    assert len(fall) == 2 * (49 - 16 + 4)
-    assert (fall["bound_ps"] == 0.2).all()
-    assert (fall["pass"] == (fall["error_ps"].abs() <= 0.2)).all()
+    axes = points.training_grid(testbench, samples)
+    column = []
+    for row in axes.labels:
+        names, a, _ = sensitivity.sensitivities(frame, nominal, f"clk_gclk_delay_fall_{row[0]}")
+        column.append(a[names.index("x9.delvto")] * 1e3)
+    assert max(column) > 0.1 and min(column) < -5.0
+    rows = [r for r in dlclkp_2_models[("clk_gclk", "delay", "fall")].crossval if r["figure"] == "std_dev"]
+    assert rows and all(r["limit"] == 0.5 for r in rows)
+    assert all(r["pass"] == (abs(r["error"]) <= 0.5) for r in rows)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: bilinear interpolation of the dlclkp_2 fall sensitivities "
-                   "from positions 0, 2, 4 and 6 misses 0.2 ps at some held-out points (design review T2)")
-def test_dlclkp_2_fall_precheck_passes():
-    cell = "sky130_fd_sc_hd__dlclkp_2"
-    kit, samples = sets.setup([cell], "tt")
-    testbench = cell_testbench(cell, kit)
-    checks = sensitivity.precheck(committed(cell, "sensitivity"), nominal_lookup(committed(cell, "nominal")),
-                                  "clk_gclk", points.training_grid(testbench, samples), testbench.grid,
-                                  points.sensitivity_points(testbench, samples), 1e-3)
-    fall = checks[(checks.quantity == "delay") & (checks.edge == "fall")]
-    assert fall["pass"].all(), fall.loc[fall["error_ps"].abs().idxmax()].to_dict()
+def test_dlclkp_2_fall_crossval_passes(dlclkp_2_models):
+    models = dlclkp_2_models
+    assert models[("clk_gclk", "delay", "fall")].reason is None, models[("clk_gclk", "delay", "fall")].reason
 
 
 # one fitted linear sensitivity against a second simulation
@@ -137,7 +137,7 @@ def test_fitted_linear_sensitivity_against_a_second_simulation(dfxtp_4, tmp_path
     assert abs(alone.a[leading]) > 10e-3
     # a factor of 2 or a swapped sign lies far outside 5%
     assert alone.a[leading] == pytest.approx(simulated, rel=0.05)
-    anchored = model(dfxtp_4, measure, "sensitivity")[0][leading]
+    anchored = model(dfxtp_4, measure, "linear")[0][leading]
     assert anchored == pytest.approx(simulated, rel=1e-3)
 
 
@@ -154,38 +154,74 @@ def test_committed_fit_sets_are_whole(cell):
     assert np.allclose(frame["z"], frame["offset"], atol=1e-3)
 
 
+def training_only(frame, labels):
+    """The frame without any measure column of a point outside training."""
+    keep = [c for c in frame.columns if not c.startswith("clk_q_") or c.rsplit("_", 1)[1] in labels]
+    return frame[keep]
+
+
+def test_no_judged_point_reaches_the_fit(dfxtp_4):
+    """Every column of a point outside training removed from the one-sigma, training and nominal inputs:
+    the same choice and the same predicted moments at every judged point, to the last digit."""
+    testbench, samples = dfxtp_4["testbench"], dfxtp_4["samples"]
+    labels = {label for row in points.training_grid(testbench, samples).labels for label in row}
+    judged = fitcheck.held_out_points(testbench, samples)
+    nominal = {k: v for k, v in dfxtp_4["nominal"].items() if not k.startswith("clk_q_") or k.rsplit("_", 1)[1] in labels}
+    assert len(nominal) < len(dfxtp_4["nominal"]) and not any(p.label in labels for p in judged)
+    full = fitcheck.arc_models(testbench, samples, dfxtp_4["nominal"], dfxtp_4["training"], dfxtp_4["sensitivity"])
+    alone = fitcheck.arc_models(testbench, samples, nominal, training_only(dfxtp_4["training"], labels),
+                                training_only(dfxtp_4["sensitivity"], labels))
+    draws = fit.normal_draws(2000, len(dfxtp_4["parameters"]) + 1, samples["fit"]["numpy_seed"])
+    assert sorted(full) == sorted(alone) and len(full) == 4
+    for key in full:
+        assert full[key].choice == alone[key].choice
+        for point in judged:
+            one, other = (m[key].grid.at(point.transition, point.load) for m in (full, alone))
+            assert one.exact_moments() == other.exact_moments()
+            assert fit.draw_moments(one, draws) == fit.draw_moments(other, draws)
+
+
 def test_one_paired_std_dev_by_hand(dfxtp_4):
-    """dfxtp_4 delay rise at g33, between training positions 2 and 4 of both axes: the corrections of the four
-    surrounding training fits weighted by hand, the sensitivities added, evaluated at the reference z."""
+    """The std dev at g33 of the first dfxtp_4 arc that takes the bilinear surface, rebuilt by hand: the weights of the four
+    surrounding training fits (linear terms of their one-sigma decks plus the fitted corrections),
+    evaluated at the reference z."""
     testbench, samples = dfxtp_4["testbench"], dfxtp_4["samples"]
     nominal_frame = committed(CELL, "nominal")
     cell_fit = fitcheck.fit_cell(testbench, samples, nominal_frame, dfxtp_4["training"], dfxtp_4["reference"],
                                  dfxtp_4["sensitivity"])
-    row = cell_fit.paired[(cell_fit.paired.quantity == "delay") & (cell_fit.paired.edge == "rise")
+    bilinear = cell_fit.choice[(cell_fit.choice.surface == "bilinear") & (cell_fit.choice["axes"] == "linear")]
+    assert len(bilinear), "no dfxtp_4 arc takes the bilinear surface on linear axes"
+    choice = bilinear.iloc[0]
+    quantity, edge = choice["quantity"], choice["edge"]
+    row = cell_fit.paired[(cell_fit.paired.quantity == quantity) & (cell_fit.paired.edge == edge)
                           & (cell_fit.paired.point == "g33") & (cell_fit.paired.figure == "std_dev")].iloc[0]
 
-    rows, columns = testbench.grid["index_1"], testbench.grid["index_2"]
-    u = (rows[3] - rows[2]) / (rows[4] - rows[2])
-    v = (columns[3] - columns[2]) / (columns[4] - columns[2])
-    weights = {"g22": (1 - u) * (1 - v), "g24": (1 - u) * v, "g42": u * (1 - v), "g44": u * v}
+    axes = points.training_grid(testbench, samples)
+    t, c = testbench.grid["index_1"][3], testbench.grid["index_2"][3]
+    i = max(k for k, v in enumerate(axes.transitions) if v <= t)
+    j = max(k for k, v in enumerate(axes.loads) if v <= c)
+    u = (t - axes.transitions[i]) / (axes.transitions[i + 1] - axes.transitions[i])
+    v = (c - axes.loads[j]) / (axes.loads[j + 1] - axes.loads[j])
+    weights = {axes.labels[i][j]: (1 - u) * (1 - v), axes.labels[i][j + 1]: (1 - u) * v,
+               axes.labels[i + 1][j]: u * (1 - v), axes.labels[i + 1][j + 1]: u * v}
     z_train = dfxtp_4["training"][dfxtp_4["parameters"]].to_numpy(float)
     c0 = residual = 0.0
     a_sum = np.zeros(len(dfxtp_4["parameters"]))
     B_sum = np.zeros((len(a_sum), len(a_sum)))
     for label, weight in weights.items():
-        measure = f"clk_q_delay_rise_{label}"
-        a, b = model(dfxtp_4, measure)
+        measure = f"clk_q_{quantity}_{edge}_{label}"
+        a, b = model(dfxtp_4, measure, choice["anchor"])
         y = dfxtp_4["training"][measure].to_numpy(float) - dfxtp_4["nominal"][measure]
         correction, _ = fit.fit_point(z_train, y - z_train @ a - z_train ** 2 @ b, dfxtp_4["parameters"],
-                                      fitcheck.BOUNDS["std_dev"], weights=a ** 2)
+                                      fitcheck.BOUNDS["std_dev"], minimum=len(z_train),
+                                      weights=None if choice["anchor"] == "none" else a ** 2)
         c0 += weight * correction.c0
-        a_sum += weight * correction.a
-        B_sum += weight * correction.B
+        a_sum += weight * (correction.a + a)
+        B_sum += weight * (correction.B + np.diag(b))
         residual += weight * correction.residual_var
-    a, b = model(dfxtp_4, "clk_q_delay_rise_g33")
     z = dfxtp_4["reference"][dfxtp_4["parameters"]].to_numpy(float)
-    values = c0 + z @ (a + a_sum) + np.einsum("ij,jk,ik->i", z, B_sum + np.diag(b), z)
+    values = c0 + z @ a_sum + np.einsum("ij,jk,ik->i", z, B_sum, z)
     by_hand = np.sqrt(values.var(ddof=1) + residual) * 1e3
     assert row["value"] == pytest.approx(by_hand, rel=1e-6)
-    direct = dfxtp_4["reference"]["clk_q_delay_rise_g33"].std(ddof=1) * 1e3
+    direct = dfxtp_4["reference"][f"clk_q_{quantity}_{edge}_g33"].std(ddof=1) * 1e3
     assert row["reference"] == pytest.approx(direct, rel=1e-9)

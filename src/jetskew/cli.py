@@ -13,7 +13,7 @@ from .views import write
 DEFAULT_CELLS = ["sky130_fd_sc_hd__dfxtp_4", "sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__sdfxtp_1",
                  "sky130_fd_sc_hd__edfxtp_1", "sky130_fd_sc_hd__dlxtp_1", "sky130_fd_sc_hd__dlclkp_2"]
 COMMANDS = ("library", "constraints", "training", "views", "merge", "resim", "bench", "fitbench", "figures", "names",
-            "brackets", "searchbench")
+            "brackets", "searchbench", "stepbench")
 SETS = {"constraints": ["nominal", "reference"], "training": ["sensitivity", "training"]}
 
 
@@ -57,6 +57,10 @@ def fit_bench(arguments, pool):
     return bench.fit_sets(arguments.cells[0], arguments.corner, pool, arguments.samples)
 
 
+def step_bench(arguments, pool):
+    return bench.step_study(arguments.cells[0], arguments.corner, pool)
+
+
 def search_bench(arguments, pool):
     return bench.search_cost(arguments.cells, arguments.corner, pool, arguments.samples, arguments.pins)
 
@@ -75,7 +79,7 @@ def brackets(arguments, pool):
 
 RUN = {"names": names, "library": library, "constraints": constraints, "training": training, "views": views,
        "merge": merge, "resim": resimulate, "bench": deck_bench, "fitbench": fit_bench, "figures": figures,
-       "brackets": brackets, "searchbench": search_bench}
+       "brackets": brackets, "searchbench": search_bench, "stepbench": step_bench}
 
 
 def parser():

@@ -21,10 +21,12 @@ CONFIG_KEYS = {
     "cells.toml": {"cells": {"*": CELL_KEYS}},
     "constraints.toml": {"search": SEARCH_KEYS, "pins": {"*": PIN_KEYS}},
     "samples.toml": {"sets": {"nominal": SET_KEYS, "reference": SET_KEYS, "training": SET_KEYS},
-                     "fit": {"draws": None, "numpy_seed": None, "interpolation": None, "anchor": None},
-                     "points": {"slice": None, "unseen": None, "training": None, "constraint_unseen": None},
+                     "fit": {"draws": None, "numpy_seed": None},
+                     "points": {"slice": None, "unseen": None, "training": None, "constraint_unseen": None,
+                                "training_added": None},
                      "ci": {"reference_samples": None, "training_samples": None, "tolerance_ps": None,
-                            "constraint_seed": None, "constraint_point": None}},
+                            "constraint_seed": None, "constraint_point": None},
+                     "sensitivity": {"step_divisor": None}},
 }
 
 

@@ -53,9 +53,15 @@ def sensitivity_points(testbench, samples_config):
     return grid_points(testbench.grid) + unseen_points(testbench.grid, samples_config["points"]["unseen"])
 
 
+# an added training value lies at least this factor away from every judged value of its axis
+ADDED_CLEARANCE = 1.2
+# tokens of added values that lie off the shipped axis, in increasing order
+OFF_GRID_TOKENS = "abcdefgh"
+
+
 @dataclass
 class TrainingGrid:
-    """Axes and labels of the fit's training points, a regular grid of shipped positions."""
+    """Axes and labels of the fit's training points, a regular grid of shipped positions and added values."""
     transitions: list
     loads: list
     labels: list
@@ -64,21 +70,87 @@ class TrainingGrid:
         return [Point(self.labels[i][j], t, c) for i, t in enumerate(self.transitions) for j, c in enumerate(self.loads)]
 
 
-def training_grid(testbench, samples_config):
-    """The training positions of samples.toml on both shipped axes.
+def judged_values(testbench, samples_config, axis):
+    """Values of one axis (0 transition, 1 load) at the held-out positions and at the unseen points."""
+    shipped = testbench.grid[("index_1", "index_2")[axis]]
+    unseen = unseen_points(testbench.grid, samples_config["points"]["unseen"])
+    return sorted({shipped[p] for p in HELD_OUT_POSITIONS} | {(u.transition, u.load)[axis] for u in unseen})
 
-    Training points off the grid were planned for where the sensitivities do not interpolate; they
-    cannot close that gap (README, Sensitivity fit), so the grid holds shipped positions only.
+
+def position_value(axis, position):
+    """The axis value at a position; between shipped positions i and i + 1 the geometric blend of the two."""
+    if not 0 <= position <= len(axis) - 1:
+        raise ConfigError(f"position {position:g} lies outside the shipped axis of {len(axis)} values")
+    i = min(int(math.floor(position)), len(axis) - 2)
+    fraction = position - i
+    if fraction == 0:
+        return axis[i]
+    if fraction == 1:
+        return axis[i + 1]
+    return round(axis[i] * (axis[i + 1] / axis[i]) ** fraction, 7)
+
+
+def added_token(value, shipped, judged, name):
+    """The label token of an added training value: its shipped position, or None for a value off the grid.
+
+    A shipped value must not sit at a held-out position. A value off the grid must lie at least 20% away,
+    as a ratio, from every judged value of its axis, so that no judged point is trained on.
     """
+    if value in shipped:
+        position = shipped.index(value)
+        if position in HELD_OUT_POSITIONS:
+            raise ConfigError(f"{name} {value:g} is shipped position {position}, which is held out")
+        return str(position)
+    if not shipped[0] < value < shipped[-1]:
+        raise ConfigError(f"{name} {value:g} lies outside the shipped axis {shipped[0]:g} to {shipped[-1]:g}")
+    near = [j for j in judged if max(value / j, j / value) < ADDED_CLEARANCE]
+    if near:
+        raise ConfigError(f"{name} {value:g} lies within 20% of the judged value {near[0]:g}")
+    return None
+
+
+def training_axis(testbench, samples_config, axis):
+    """Values and label tokens of one axis of the training grid, increasing."""
     positions = list(samples_config["points"]["training"])
     held = sorted(set(positions) & set(HELD_OUT_POSITIONS))
     if held:
         raise ConfigError(f"positions {held} are held out and may not be trained")
     if positions != sorted(set(positions)):
         raise ConfigError(f"training positions {positions} must increase")
-    rows, columns = testbench.grid["index_1"], testbench.grid["index_2"]
-    labels = [[f"g{i}{j}" for j in positions] for i in positions]
-    return TrainingGrid([rows[i] for i in positions], [columns[j] for j in positions], labels)
+    shipped = list(testbench.grid[("index_1", "index_2")[axis]])
+    added = list(samples_config["points"].get("training_added", []))
+    if added != sorted(set(added)):
+        raise ConfigError(f"training_added {added} must increase")
+    judged = judged_values(testbench, samples_config, axis)
+    entries = {shipped[p]: str(p) for p in positions}
+    off_grid = []
+    name = f"training_added on the {('transition', 'load')[axis]} axis:"
+    for position in added:
+        value = position_value(shipped, position)
+        if value in entries:
+            raise ConfigError(f"{name} {value:g} is already a training position")
+        token = added_token(value, shipped, judged, name)
+        if token is None:
+            off_grid.append(value)
+        else:
+            entries[value] = token
+    if len(off_grid) > len(OFF_GRID_TOKENS):
+        raise ConfigError(f"training_added holds more than {len(OFF_GRID_TOKENS)} positions off the grid")
+    entries.update(zip(off_grid, OFF_GRID_TOKENS))
+    values = sorted(entries)
+    return values, [entries[v] for v in values]
+
+
+def training_grid(testbench, samples_config):
+    """The training positions of samples.toml on both shipped axes, with the values added to each.
+
+    A point whose two values are shipped is labelled g<row><column> as on the grid, one with a value
+    off the grid x<token><token>, the off-grid token a letter in increasing order of the added values.
+    """
+    transitions, rows = training_axis(testbench, samples_config, 0)
+    loads, columns = training_axis(testbench, samples_config, 1)
+    labels = [[("g" if r.isdigit() and c.isdigit() else "x") + r + c for c in columns] for r in rows]
+    return TrainingGrid(transitions, loads, labels)
 
 
 def set_points(testbench, samples_config, set_name):

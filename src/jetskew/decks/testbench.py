@@ -1,13 +1,14 @@
 """The clock to output testbench: capture 1, 0, 1 on three related-pin edges and time the last two."""
 
+import copy
 from dataclasses import dataclass
 from pathlib import Path
 from string import Template
 
-from ..config import ROOT, load_config, nominal_seed, set_seeds
+from ..config import ROOT, ConfigError, load_config, nominal_seed, set_seeds
 from .netlist import (READBACK, SUPPLY_NODES, Deck, netlist_path, offset_lines, parameter_sigma, read_netlist,
                       readback_block)
-from .points import grid_points, set_points, sensitivity_points, unseen_points
+from .points import grid_points, set_points, training_grid, unseen_points
 
 TEMPLATE = ROOT / "templates" / "testbench.sp"
 
@@ -50,10 +51,12 @@ class State:
 class Testbench:
     """A flip-flop's data moves while the clock is high, a latch's while its gate is low. A clock
     gate (stimulus "gate") holds its enable and passes two clock pulses; the second is timed.
+    The transient step of every point is the window's step over step_divisor.
     """
 
-    def __init__(self, cell, kit, cells_config):
+    def __init__(self, cell, kit, cells_config, step_divisor=1):
         self.cell = cell
+        self.step_divisor = checked_divisor(step_divisor, f"{cell}: step divisor")
         self.kit = kit
         self.config = cells_config["cells"][cell]
         self.facts = kit["cells"][cell]
@@ -95,6 +98,12 @@ class Testbench:
         if len({s.name for s in states}) != len(states):
             raise ValueError(f"{self.cell}: state names repeat")
         return states
+
+    def stepped(self, divisor):
+        """A copy of the testbench whose transient step is the window's over divisor."""
+        result = copy.copy(self)
+        result.step_divisor = checked_divisor(divisor, f"{self.cell}: step divisor")
+        return result
 
     def arc_of(self, state):
         return f"{self.arc}_{state.name}" if state.name else self.arc
@@ -165,7 +174,7 @@ class Testbench:
         period = 2 * high
         start = 0.5
         output_estimate = 0.02 + point.load * self.settle_per_pf / 3
-        step = min(max(min(ramp, output_estimate) / 20, 0.001), 0.02)
+        step = min(max(min(ramp, output_estimate) / 20, 0.001), 0.02) / self.step_divisor
         if self.kind == "gate":
             return Window(start, ramp, high, period, None, start + 2 * period, step)
         if self.kind == "latch":
@@ -264,6 +273,19 @@ class Testbench:
         return Deck(f"{self.cell}.capacitance", self.cell, text, measures, self.devices, seed)
 
 
+def checked_divisor(value, where):
+    # bool is an int in Python, and True would pass for 1
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise ConfigError(f"{where} must be a positive integer, not {value!r}")
+    return value
+
+
+def sensitivity_step_divisor(samples_config):
+    """The step divisor of the one-sigma decks, [sensitivity] step_divisor of samples.toml, 1 if absent."""
+    value = samples_config.get("sensitivity", {}).get("step_divisor", 1)
+    return checked_divisor(value, "sensitivity.step_divisor in samples.toml")
+
+
 def cell_testbench(cell, kit):
     cells = load_config("cells.toml")
     if cell not in cells["cells"]:
@@ -272,7 +294,8 @@ def cell_testbench(cell, kit):
 
 
 def nominal_decks(testbench, samples_config):
-    """The full shipped grid, one deck per input transition, plus the unseen points and the pin charges."""
+    """The full shipped grid, one deck per input transition, plus the unseen points, the pin charges and the
+    training points off the grid."""
     section = testbench.kit["nominal_section"]
     seed = nominal_seed(samples_config)
     decks = []
@@ -283,6 +306,11 @@ def nominal_decks(testbench, samples_config):
     points = unseen_points(testbench.grid, samples_config["points"]["unseen"])
     decks.append(testbench.deck(f"{testbench.cell}.nominal.unseen", points, section, seed, "nominal unseen points"))
     decks.append(testbench.capacitance_deck(rows[len(rows) // 2], seed))
+    # the fit subtracts the nominal value at each training point, also where a training value is off the grid
+    off_grid = [p for p in training_grid(testbench, samples_config).points() if not p.label.startswith("g")]
+    if off_grid:
+        decks.append(testbench.deck(f"{testbench.cell}.nominal.training", off_grid, section, seed,
+                                    "nominal training points off the grid"))
     return decks
 
 
@@ -297,25 +325,30 @@ def sample_decks(testbench, samples_config, set_name, seeds=None):
     return [sample_deck(testbench, samples_config, set_name, seed) for seed in seeds]
 
 
-def sensitivity_decks(testbench, samples_config, nominal_readback):
-    """Per mismatch parameter, a nominal deck with that parameter one sigma up and one sigma down.
+def offset_decks(testbench, device, parameter, points, seed, nominal_readback):
+    """A nominal deck over the points with one parameter of one device one sigma up, and one with it down.
 
     nominal_readback holds the value that the nominal deck reads back. The read-back after the offset
     lets the table check the z of each deck.
     """
     constants = testbench.kit["mismatch_constants"]
-    points = sensitivity_points(testbench, samples_config)
     section = testbench.kit["nominal_section"]
-    seed = nominal_seed(samples_config)
+    key = f"{device.instance}.{parameter}"
     result = []
-    for device in testbench.devices:
-        for parameter in READBACK[device.model][1]:
-            key = f"{device.instance}.{parameter}"
-            for sign, tag in ((1, "up"), (-1, "down")):
-                value = nominal_readback[key] + sign * parameter_sigma(device, parameter, constants)
-                prelude = "* offset " + f"{key} by {sign:+d} sigma\n" + "\n".join(offset_lines(device, parameter, value))
-                deck = testbench.deck(f"{testbench.cell}.sensitivity.{key}.{tag}", points, section, seed,
-                                      f"nominal, {key} {sign:+d} sigma", prelude=prelude)
-                deck.parameter, deck.offset = key, sign
-                result.append(deck)
+    for sign, tag in ((1, "up"), (-1, "down")):
+        value = nominal_readback[key] + sign * parameter_sigma(device, parameter, constants)
+        prelude = "* offset " + f"{key} by {sign:+d} sigma\n" + "\n".join(offset_lines(device, parameter, value))
+        deck = testbench.deck(f"{testbench.cell}.sensitivity.{key}.{tag}", points, section, seed,
+                              f"nominal, {key} {sign:+d} sigma", prelude=prelude)
+        deck.parameter, deck.offset = key, sign
+        result.append(deck)
     return result
+
+
+def sensitivity_decks(testbench, samples_config, nominal_readback):
+    """Per mismatch parameter, the up and down one-sigma decks over the fit's training points."""
+    bench = testbench.stepped(sensitivity_step_divisor(samples_config))
+    points = training_grid(bench, samples_config).points()
+    seed = nominal_seed(samples_config)
+    return [deck for device in bench.devices for parameter in READBACK[device.model][1]
+            for deck in offset_decks(bench, device, parameter, points, seed, nominal_readback)]

@@ -1,10 +1,16 @@
-"""Core-seconds of deck layouts, of the fit's sets and of the setup and hold search, measured on a few decks."""
+"""Core-seconds of deck layouts, of the fit's sets and of the setup and hold search, measured on a few decks,
+and the transient step's effect on the clock to output values."""
+
+import math
+from dataclasses import dataclass
 
 import numpy as np
 
-from ..config import set_seeds
+from ..config import nominal_seed, set_seeds
 from ..decks import constraint, testbench
-from ..decks.points import sample_points
+from ..decks.points import grid_points, sample_points, unseen_points
+from ..stats import sensitivity
+from ..stats.tables import measure_name, nominal_lookup
 from . import dataset, runner
 from .sets import constraint_benches, run_nominal, setup
 
@@ -47,16 +53,23 @@ def deck_layouts(cell, corner, pool, count):
 
 
 def fit_sets(cell, corner, pool, count):
-    """Core-seconds of the fit's sets against the reference set's, from decks of each kind run in one pool."""
+    """Core-seconds of the fit's sets (training samples and one-sigma decks at the training points) against
+    the reference set's, and against a reference set on the full 7 by 7 grid that the fit covers, from
+    decks of each kind run in one pool."""
     kit, samples_config = setup([cell], corner)
     bench = testbench.cell_testbench(cell, kit)
     _, readback = run_nominal(bench, samples_config, pool)
     every_sensitivity = testbench.sensitivity_decks(bench, samples_config, readback)
+    seeds = set_seeds(samples_config, "reference")
     kinds = {name: (testbench.sample_decks(bench, samples_config, name)[:count], len(set_seeds(samples_config, name)))
              for name in ("reference", "training")}
     # spread over the cell's transistors, up and down
     kinds["sensitivity"] = (every_sensitivity[:: max(1, len(every_sensitivity) // count)][:count],
                             len(every_sensitivity))
+    full = grid_points(bench.grid)
+    kinds["full grid"] = ([bench.deck(f"{cell}.bench.full.{seed}", full, kit["mismatch_section"], seed,
+                                      f"reference sample on the full grid, seed {seed}") for seed in seeds[:count]],
+                          len(seeds))
     results = fresh_results([deck for chosen, _ in kinds.values() for deck in chosen], pool)
     seconds = {r["name"]: r["core_seconds"] for r in results}
     estimate = {}
@@ -64,9 +77,12 @@ def fit_sets(cell, corner, pool, count):
     for kind, (chosen, total) in kinds.items():
         each = sum(seconds[d.name] for d in chosen) / len(chosen)
         estimate[kind] = each * total
-        print(f"{kind}: {each:.1f} core-seconds per deck, {total} decks, {estimate[kind]:.0f} core-seconds for the set")
-    ratio = (estimate["training"] + estimate["sensitivity"]) / estimate["reference"]
-    print(f"ratio (training + sensitivity) / reference: {ratio:.2f}")
+        points = len(chosen[0].measures) // (4 * len(bench.states))
+        print(f"{kind}: {points} points, {each:.1f} core-seconds per deck, {total} decks, "
+              f"{estimate[kind]:.0f} core-seconds for the set")
+    fit_cost = estimate["training"] + estimate["sensitivity"]
+    print(f"ratio (training + sensitivity) / reference: {fit_cost / estimate['reference']:.2f}")
+    print(f"ratio (training + sensitivity) / reference on the full grid: {fit_cost / estimate['full grid']:.2f}")
     return 0
 
 
@@ -93,4 +109,167 @@ def search_cost(cells, corner, pool, count, pins=None):
         searches = len(counts) // len(mine)
         print(f"| {key} | {searches} | {counts.mean():.2f} | {np.percentile(counts, 99):g} | {int(counts.max())} "
               f"| {seconds:.1f} | {seconds * len(seeds) / 3600:.1f} |")
+    return 0
+
+
+# Transient step
+
+# the parameter of the study is the one with the largest |a_k| for delay fall at this point
+LEADING_POINT = "g66"
+KINDS = ("nominal", "up", "down")
+
+
+class StepStudyError(RuntimeError):
+    """A study that cannot be tabled, such as a measure that is missing or not finite at one divisor."""
+
+
+@dataclass
+class StepRow:
+    """One measure of one point: nominal and a_k in ps per divisor, and each one's change against the finest step."""
+    point: str
+    measure: str
+    nominal: dict
+    linear: dict
+    nominal_change: dict
+    linear_change: dict
+
+
+def step_value(values, divisor, kind, measure):
+    value = values.get(divisor, {}).get(kind, {}).get(measure)
+    if value is None:
+        raise StepStudyError(f"{measure} at step divisor {divisor}: no {kind} value")
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise StepStudyError(f"{measure} at step divisor {divisor}: {kind} value {value!r} is not a number") from None
+    if not math.isfinite(value):
+        raise StepStudyError(f"{measure} at step divisor {divisor}: {kind} value {value!r} is not finite")
+    return value
+
+
+def step_rows(values, measures, divisors):
+    """Nominal and a_k = (up - down) / 2 in ps for every measure and divisor, and their changes against the
+    finest step (the largest divisor).
+
+    values[divisor][kind][measure] is in ns for kind nominal, up and down; measures maps each point label
+    to its measure names.
+    """
+    if len(divisors) < 2 or len(set(divisors)) != len(divisors):
+        raise StepStudyError(f"step divisors {list(divisors)} must be two or more distinct values")
+    finest = max(divisors)
+    rows = []
+    for point, names in measures.items():
+        for measure in names:
+            nominal, linear = {}, {}
+            for divisor in divisors:
+                up, down = (step_value(values, divisor, kind, measure) for kind in ("up", "down"))
+                nominal[divisor] = step_value(values, divisor, "nominal", measure) * 1e3
+                linear[divisor] = (up - down) / 2 * 1e3
+            others = [d for d in divisors if d != finest]
+            rows.append(StepRow(point, measure, nominal, linear,
+                                {d: nominal[d] - nominal[finest] for d in others},
+                                {d: linear[d] - linear[finest] for d in others}))
+    return rows
+
+
+def worst_change(rows, field, divisor):
+    """The row whose change of field ("nominal_change" or "linear_change") at divisor is largest in size."""
+    if not rows:
+        raise StepStudyError("no rows")
+    return max(rows, key=lambda row: abs(getattr(row, field)[divisor]))
+
+
+def step_report(cell, corner, parameter, points, divisors, rows, seconds):
+    """The study as markdown: the result first, then one table per point. points maps each label to its
+    Point and its step at divisor 1 in ns; seconds maps each divisor to its core-seconds."""
+    coarse, finest = min(divisors), max(divisors)
+    nominal = worst_change(rows, "nominal_change", coarse)
+    linear = worst_change(rows, "linear_change", coarse)
+    lines = [
+        f"# Transient step, {cell}, {corner}",
+        "",
+        f"From step divisor {coarse} to {finest} the nominal value changes by at most "
+        f"{abs(nominal.nominal_change[coarse]):.3f} ps ({nominal.point}, {nominal.measure}) and a_k of {parameter} "
+        f"by at most {abs(linear.linear_change[coarse]):.3f} ps ({linear.point}, {linear.measure}).",
+        "",
+        f"Each point's transient step is the window's step over the divisor. a_k is half the difference of the "
+        f"nominal decks with {parameter} one sigma up and down, the parameter with the largest |a_k| for delay fall "
+        f"at {LEADING_POINT} in the committed one-sigma decks. Every deck was simulated afresh, none answered from "
+        f"the cache. A change is the value at that divisor less the value at divisor {finest}. Times in ps.",
+        "",
+        "Core-seconds of the nominal, up and down decks: "
+        + ", ".join(f"divisor {d} {seconds[d]:.1f}" for d in divisors) + ".",
+    ]
+    others = [d for d in divisors if d != finest]
+    header = (["measure"] + [f"nominal /{d}" for d in divisors] + [f"a_k /{d}" for d in divisors]
+              + [f"nominal change /{d}" for d in others] + [f"a_k change /{d}" for d in others])
+    for label, (point, step) in points.items():
+        lines += ["", f"## {label}", "",
+                  f"Transition {point.transition:g} ns, load {point.load:g} pF, step {step * 1e3:g} ps at divisor 1.",
+                  "", "| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+        for row in (r for r in rows if r.point == label):
+            cells = ([f"{row.nominal[d]:.3f}" for d in divisors] + [f"{row.linear[d]:.3f}" for d in divisors]
+                     + [f"{row.nominal_change[d]:+.3f}" for d in others]
+                     + [f"{row.linear_change[d]:+.3f}" for d in others])
+            lines.append(f"| {row.measure} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def leading_parameter(bench, corner):
+    """The parameter with the largest |a_k| for the first arc's delay fall at LEADING_POINT, from the committed
+    one-sigma decks."""
+    frame = dataset.read_frame(dataset.data_path(corner, "sensitivity", bench.cell))
+    nominal = nominal_lookup(dataset.read_frame(dataset.data_path(corner, "nominal", bench.cell)))
+    names, linear, _ = sensitivity.sensitivities(frame, nominal, measure_name(bench.arcs[0], "delay", "fall",
+                                                                              LEADING_POINT))
+    return names[int(np.argmax(np.abs(linear)))]
+
+
+def step_study(cell, corner, pool, points=("g55", "g66", "g22"), divisors=(1, 2, 4)):
+    """Nominal and one parameter's a_k at the given points with the window's step over each divisor, printed
+    as a markdown report."""
+    kit, samples_config = setup([cell], corner)
+    bench = testbench.cell_testbench(cell, kit)
+    known = {p.label: p for p in grid_points(bench.grid) + unseen_points(bench.grid, samples_config["points"]["unseen"])}
+    unknown = [label for label in points if label not in known]
+    if unknown:
+        raise StepStudyError(f"unknown points {unknown}; known: {', '.join(known)}")
+    chosen = [known[label] for label in points]
+    benches = {d: bench.stepped(d) for d in divisors}
+    parameter = leading_parameter(bench, corner)
+    instance, name = parameter.split(".")
+    device = next(d for d in bench.devices if d.instance == instance)
+    section, seed = kit["nominal_section"], nominal_seed(samples_config)
+
+    # nominal decks first, for the read-back that the offsets start from
+    nominal_decks = [benches[d].deck(f"{cell}.step{d}.nominal", chosen, section, seed, f"step study, step over {d}")
+                     for d in divisors]
+    nominal_results = fresh_results(nominal_decks, pool)
+    readback = dataset.nominal_readback(nominal_results[:1])
+    offset_decks = {}
+    for d in divisors:
+        offset_decks[d] = testbench.offset_decks(benches[d], device, name, chosen, seed, readback)
+        for deck in offset_decks[d]:
+            deck.name = f"{cell}.step{d}.{parameter}.{'up' if deck.offset > 0 else 'down'}"
+    offset_results = fresh_results([deck for d in divisors for deck in offset_decks[d]], pool)
+
+    # values in ns; the offset rows check that each deck moved its own parameter alone
+    values, seconds = {}, {}
+    for d, result in zip(divisors, nominal_results):
+        values[d] = {"nominal": {dataset.column(m): dataset.to_library_units(m, v, bench.vdd)
+                                 for m, v in result["values"].items()}}
+        seconds[d] = result["core_seconds"]
+    for number, d in enumerate(divisors):
+        own = offset_results[2 * number:2 * number + 2]
+        frame = dataset.sensitivity_frame(offset_decks[d], own, readback, bench.devices, kit["mismatch_constants"],
+                                          bench.vdd)
+        for row in frame.to_dict("records"):
+            values[d]["up" if row["offset"] > 0 else "down"] = row
+        seconds[d] += sum(r["core_seconds"] for r in own)
+
+    measures = {p.label: [dataset.column(m) for state in bench.states for m in bench.measure_names(p, state)]
+                for p in chosen}
+    rows = step_rows(values, measures, divisors)
+    print(step_report(cell, corner, parameter, {p.label: (p, bench.window(p).step) for p in chosen}, divisors, rows,
+                      seconds))
     return 0

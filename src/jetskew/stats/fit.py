@@ -3,8 +3,8 @@
 from dataclasses import dataclass, field
 
 import numpy as np
-from scipy import stats
-from scipy.interpolate import RegularGridInterpolator
+from scipy import linalg, stats
+from scipy.interpolate import CubicSpline, RegularGridInterpolator
 from scipy.stats import qmc
 from sklearn.linear_model import RidgeCV
 
@@ -126,21 +126,96 @@ def fit_point(z, y, parameters, bound, minimum=60, weights=None):
     return result, False
 
 
+SURFACES = ("bilinear", "smooth", "spline")
+AXES = ("linear", "log")
+# degree of the smooth surface in each axis; with one fewer point than that it interpolates
+SMOOTH_DEGREE = 2
+
+
+class Surface:
+    """Values on a regular grid of transition and load carried to any point inside it.
+
+    "bilinear" interpolates between the four neighbours; "smooth" is the least-squares polynomial of
+    degree 2 in each axis over the whole grid; "spline" the natural cubic spline through every grid value
+    in each axis. Both are linear in the grid values, so interpolating a
+    sum is the sum of the interpolations. axes "log" takes both axes on a logarithmic scale.
+    """
+
+    def __init__(self, transitions, loads, values, kind="bilinear", axes="linear"):
+        if kind not in SURFACES:
+            raise FitError(f"surface must be one of {SURFACES}, not {kind!r}")
+        if axes not in AXES:
+            raise FitError(f"axes must be one of {AXES}, not {axes!r}")
+        self.kind, self.axes = kind, axes
+        self.transitions, self.loads = np.asarray(transitions, float), np.asarray(loads, float)
+        values = np.asarray(values, float)
+        if values.shape[:2] != (len(self.transitions), len(self.loads)):
+            raise FitError(f"values of shape {values.shape} on a {len(self.transitions)} by {len(self.loads)} grid")
+        for axis in (self.transitions, self.loads):
+            if len(axis) < 2 or np.any(np.diff(axis) <= 0) or (axes == "log" and axis[0] <= 0):
+                raise FitError(f"axis {axis.tolist()} must hold two or more increasing values")
+        if not np.all(np.isfinite(values)):
+            raise FitError("grid values hold NaN or inf")
+        self.shape = values.shape[2:]
+        u, v = self._scaled(self.transitions, 0), self._scaled(self.loads, 1)
+        flat = values.reshape(len(u), len(v), -1)
+        if kind == "bilinear":
+            self._interpolator = RegularGridInterpolator((u, v), flat, method="linear", bounds_error=True)
+        elif kind == "spline":
+            # the tensor-product natural cubic spline is linear in the grid values: its weights at a point are
+            # the cardinal splines of each axis, the splines through the columns of the identity
+            self._cardinal = (CubicSpline(u, np.eye(len(u)), bc_type="natural"),
+                              CubicSpline(v, np.eye(len(v)), bc_type="natural"))
+            self._flat = flat
+        else:
+            # scipy's bivariate splines fit one scalar surface at a time and the fit carries hundreds of
+            # coefficients, so the same tensor-product least-squares polynomial is solved for all at once
+            design = self._design(*np.meshgrid(u, v, indexing="ij"))
+            self._coefficients = linalg.lstsq(design, flat.reshape(len(u) * len(v), -1))[0]
+
+    def _scaled(self, values, axis):
+        """Axis values mapped onto 0 to 1 of the grid's own span, on the chosen scale."""
+        grid = (self.transitions, self.loads)[axis]
+        if self.axes == "log":
+            values, grid = np.log(values), np.log(grid)
+        return (np.asarray(values, float) - grid[0]) / (grid[-1] - grid[0])
+
+    def _design(self, u, v):
+        du = min(SMOOTH_DEGREE, len(self.transitions) - 1)
+        dv = min(SMOOTH_DEGREE, len(self.loads) - 1)
+        u, v = np.ravel(u), np.ravel(v)
+        return np.column_stack([u ** i * v ** j for i in range(du + 1) for j in range(dv + 1)])
+
+    def __call__(self, transition, load):
+        inside = (self.transitions[0] <= transition <= self.transitions[-1]
+                  and self.loads[0] <= load <= self.loads[-1])
+        if not inside:
+            raise FitError(f"point ({transition:g}, {load:g}) lies outside the training grid")
+        u, v = self._scaled(transition, 0), self._scaled(load, 1)
+        if self.kind == "bilinear":
+            flat = self._interpolator(np.array([[u, v]]))[0]
+        elif self.kind == "spline":
+            flat = np.einsum("i,j,ijk->k", self._cardinal[0](u), self._cardinal[1](v), self._flat)
+        else:
+            flat = (self._design(u, v) @ self._coefficients)[0]
+        return flat.reshape(self.shape)
+
+
 @dataclass
 class CoefficientGrid:
-    """Fits on a regular training grid, interpolated to any point inside it."""
+    """Fits on a regular training grid, carried to any point inside it by one surface."""
     transitions: list
     loads: list
     fits: list  # fits[i][j] at transitions[i], loads[j]
-    method: str = "linear"
-    _interpolators: dict = field(default_factory=dict, repr=False)
+    surface: str = "bilinear"
+    axes: str = "linear"
+    _surfaces: dict = field(default_factory=dict, repr=False)
 
     def __post_init__(self):
         parameters = {f.parameters for row in self.fits for f in row}
         if len(parameters) != 1:
             raise FitError("the training fits do not share one parameter list")
         self.parameters = parameters.pop()
-        axes = (np.asarray(self.transitions, float), np.asarray(self.loads, float))
         stack = {
             "c0": np.array([[f.c0 for f in row] for row in self.fits]),
             "a": np.array([[f.a for f in row] for row in self.fits]),
@@ -148,13 +223,12 @@ class CoefficientGrid:
             "residual_var": np.array([[f.residual_var for f in row] for row in self.fits]),
         }
         for name, values in stack.items():
-            # a variance stays positive only under linear weights
-            method = "linear" if name == "residual_var" else self.method
-            self._interpolators[name] = RegularGridInterpolator(axes, values, method=method, bounds_error=True)
+            # a variance stays positive only under bilinear weights
+            kind = "bilinear" if name == "residual_var" else self.surface
+            self._surfaces[name] = Surface(self.transitions, self.loads, values, kind, self.axes)
 
     def at(self, transition, load):
-        point = np.array([[transition, load]])
-        values = {name: f(point)[0] for name, f in self._interpolators.items()}
+        values = {name: surface(transition, load) for name, surface in self._surfaces.items()}
         B = (values["B"] + values["B"].T) / 2
         return QuadraticFit(self.parameters, float(values["c0"]), values["a"], B,
                             max(float(values["residual_var"]), 0.0))

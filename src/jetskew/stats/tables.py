@@ -151,7 +151,8 @@ def slowest_states(nominal, state_arcs):
     """Per edge and point, the state whose nominal delay is the larger; the first state wins a tie."""
     table = nominal_lookup(nominal)
     prefix = f"{state_arcs[0]}_delay_"
-    labels = sorted({name.rsplit("_", 1)[1] for name in table if name.startswith(prefix)})
+    labels = sorted(label for label in {name.rsplit("_", 1)[1] for name in table if name.startswith(prefix)}
+                    if label[0] in "gu")  # grid and unseen points; training points off the grid are not written
     if not labels:
         raise KeyError(f"no nominal delay of {state_arcs[0]}")
     choice = {}

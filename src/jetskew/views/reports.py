@@ -8,13 +8,12 @@ import pandas as pd
 
 from ..checks.between_points import BOUND_PCT, BOUND_PS
 from ..config import BUILD, ROOT
-from ..checks.fit import BOUNDS, DRAWS_SHARE
+from ..checks.fit import BOUNDS, DRAWS_SHARE, INTERPOLATION_SHARE, NOISE_SHARE
 from ..config import load_config
 from ..decks import search
 from ..decks.constraint import chosen_nominal, polarity_choice
 from ..runs.dataset import TRANSIENTS, data_path
 from ..stats.moments import BOOTSTRAP_RESAMPLES, BOOTSTRAP_SEED, finite_array, sample_moments
-from ..stats.sensitivity import worst_per_arc
 
 SHARES = {0.25: "a quarter", 0.2: "a fifth", 1 / 3: "a third", 0.5: "half"}
 
@@ -96,33 +95,56 @@ def _figure(value, figure):
     return f"{value:.3f}" if figure == "skewness" else f"{value:.2f}"
 
 
+def _crossval_cell(choice, figure):
+    digits = 3 if figure == "skewness" else 2
+    return f"{choice[f'cv_{figure}']:+.{digits}f} at {choice[f'cv_{figure}_point']}"
+
+
 def fit_section(cell_fit, origin, reference_count, draws_count):
-    """Pre-check, sizing and the two gates of the sensitivity fit (use case 2)."""
+    """Choice of the interpolation, sizing and the two gates of the sensitivity fit (use case 2)."""
     drawn = f"{draws_count:,}"
+    choice, crossval, sizing = cell_fit.choice, cell_fit.crossval, cell_fit.sizing
+    limits = {f: BOUNDS[f] * INTERPOLATION_SHARE * (1 if f == "skewness" else 1e3) for f in BOUNDS}
     lines = ["", "## Sensitivity fit", "", origin, "",
-             "### Pre-check of the interpolation", "",
-             "Linear std dev and the curvature's mean shift from the one-sigma sensitivity decks, interpolated from "
-             "the training points, against the same figures simulated at every point outside training. The worst "
-             "point per arc, quantity and edge:", "",
-             "| arc | quantity | edge | point | figure | simulated | interpolated | error (ps) | bound (ps) | result |",
-             "|---|---|---|---|---|---|---|---|---|---|"]
-    for row in worst_per_arc(cell_fit.precheck).to_dict("records"):
-        lines.append(f"| {row['arc']} | {row['quantity']} | {row['edge']} | {row['point']} | {row['figure']} "
-                     f"| {row['simulated_ps']:.3f} | {row['interpolated_ps']:.3f} | {row['error_ps']:+.3f} "
-                     f"| {row['bound_ps']:.2f} | {'pass' if row['pass'] else 'miss'} |")
-    checks = cell_fit.precheck
-    lines += ["", f"{int(checks['pass'].sum())} of {len(checks)} pre-check comparisons pass. Where they miss, the "
-              "sensitivities do not interpolate within the bound, which is why the fit takes each point's linear "
-              "terms from its own one-sigma decks and interpolates only what it fits (README, Sensitivity fit).", "",
+             "### Choice of the interpolation", "",
+             "Leave-one-position-out cross-validation on the training points alone: each inner training row and "
+             "column is left out in turn, the fits at the other training points are carried to it, and its "
+             "moments are compared with those of its own fit. Every candidate (what is carried, the surface and "
+             "the axes' scale) is scored and the one with the least worst share of its limit is taken. The limit is "
+             f"{SHARES[INTERPOLATION_SHARE]} of the bound ({limits['std_dev']:.1f} ps on mean shift and std dev, "
+             f"{limits['skewness']:.1f} on skewness), and the fit's noise, the residual over the square root of the "
+             f"training count, may take {SHARES[NOISE_SHARE]} (design review U2). The gates below ran after the choice. "
+             "The worst left-out point of each figure:", "",
+             "| arc | quantity | edge | chosen | mean shift (ps) | std dev (ps) | skewness | noise (ps) | result |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for row in choice.to_dict("records"):
+        key = (row["arc"], row["quantity"], row["edge"])
+        reason = cell_fit.excluded.get(key, "")
+        split = "miss" if reason.startswith(("cross-validation", "fit noise")) else "pass"
+        lines.append(f"| {row['arc']} | {row['quantity']} | {row['edge']} | {row['anchor']}, {row['surface']}, "
+                     f"{row['axes']} axes | {_crossval_cell(row, 'mean_shift')} | {_crossval_cell(row, 'std_dev')} "
+                     f"| {_crossval_cell(row, 'skewness')} | {row['noise_ps']:.3f} at {row['noise_point']} | {split} |")
+    shares = crossval.assign(share=crossval["error"].abs() / crossval["limit"])
+    worst = shares.groupby(["anchor", "surface", "axes", "arc", "quantity", "edge"], sort=False)["share"].max()
+    per_candidate = worst.groupby(level=[0, 1, 2], sort=False).agg(["max", lambda v: int((v <= 1).sum()), "size"])
+    lines += ["", "Every candidate over the cell's arcs, as the worst share of the limit (1 is the limit):", "",
+              "| carried | surface | axes | arcs within the limit | worst share |", "|---|---|---|---|---|"]
+    for (anchor, surface, axes), row in per_candidate.iterrows():
+        lines.append(f"| {anchor} | {surface} | {axes} | {int(row.iloc[1])} of {int(row.iloc[2])} | {row.iloc[0]:.2f} |")
+    lines += ["", "`linear` carries the linear terms of the one-sigma decks at the training points plus the fitted "
+              "corrections, and `none` the fitted coefficients alone.", "",
               "### Fits at the training points", "",
-              "Kept quadratic parameters and the leave-one-out residual of each fit. The sizing rule keeps the "
-              f"residual over the square root of the training count within a third of the {BOUNDS['std_dev'] * 1e3:g} ps bound "
-              f"(residual at most {cell_fit.sizing['limit_ps'].iloc[0]:.2f} ps).", "",
-              "| arc | quantity | edge | point | quadratic parameters | residual (ps) | rule |",
+              "Per arc, the fits of the chosen model: the kept quadratic parameters are the fewest that keep the "
+              f"leave-one-out residual over the square root of the training count within {SHARES[NOISE_SHARE]} of the "
+              f"{BOUNDS['std_dev'] * 1e3:g} ps bound (residual at most {sizing['limit_ps'].iloc[0]:.2f} ps).", "",
+              "| arc | quantity | edge | points | rule met | largest residual (ps) | quadratic parameters there |",
               "|---|---|---|---|---|---|---|"]
-    for row in cell_fit.sizing.to_dict("records"):
-        lines.append(f"| {row['arc']} | {row['quantity']} | {row['edge']} | {row['point']} | {row['quadratic']} "
-                     f"| {row['cv_residual_ps']:.3f} | {'met' if row['rule_met'] else 'not met'} |")
+    for row in choice.to_dict("records"):
+        own = sizing[(sizing["arc"] == row["arc"]) & (sizing["quantity"] == row["quantity"])
+                     & (sizing["edge"] == row["edge"]) & (sizing["anchor"] == row["anchor"])]
+        largest = own.loc[own["cv_residual_ps"].idxmax()]
+        lines.append(f"| {row['arc']} | {row['quantity']} | {row['edge']} | {len(own)} | {int(own['rule_met'].sum())} "
+                     f"| {largest['cv_residual_ps']:.3f} at {largest['point']} | {largest['quadratic']} |")
     lines += ["", "### Paired gate", "",
               f"The fit at each reference sample's own z, with the residual variance added, against the {reference_count} direct "
               "values at the points that no training sample measured. Direct figures carry their standard error. "
@@ -215,23 +237,31 @@ def figures_table(cells, corner, build, data_frames, signoff_report):
 
 
 def fit_figures_table(cells, corner, build):
-    """README rows per arc: the worst paired error of each figure, and the worst draws error against its bound."""
-    lines = ["| cell | arc | quantity | edge | mean shift, worst (ps) | std dev, worst (ps) | skewness, worst "
-             "| draws, worst share of bound | result |",
-             "|---|---|---|---|---|---|---|---|---|"]
+    """README rows per arc: the chosen interpolation and its cross-validation, the worst paired error of each
+    figure, and the worst draws error against its bound."""
+    lines = ["| cell | arc | quantity | edge | chosen | cross-validation, worst share of half the bound "
+             "| mean shift, worst (ps) | std dev, worst (ps) | skewness, worst | draws, worst share of bound | result |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
     for cell in cells:
         paired = pd.read_csv(build / "fit" / corner / f"{cell}.paired.csv")
         draws = pd.read_csv(build / "fit" / corner / f"{cell}.draws.csv")
+        choice = pd.read_csv(build / "fit" / corner / f"{cell}.choice.csv")
         for (arc, quantity, edge), rows in paired.groupby(["arc", "quantity", "edge"], sort=True):
+            chosen = choice[(choice["arc"] == arc) & (choice["quantity"] == quantity) & (choice["edge"] == edge)]
+            if len(chosen) != 1:
+                raise KeyError(f"{cell}: {len(chosen)} choice rows for {arc} {quantity} {edge}")
+            chosen = chosen.iloc[0]
             cells_text = []
             for figure, digits in (("mean_shift", 2), ("std_dev", 2), ("skewness", 3)):
-                chosen = rows[rows["figure"] == figure]
-                worst = chosen.loc[chosen["error"].abs().idxmax()]
+                own = rows[rows["figure"] == figure]
+                worst = own.loc[own["error"].abs().idxmax()]
                 cells_text.append(f"{worst['error']:+.{digits}f} at {worst['point']}")
             mine = draws[(draws["arc"] == arc) & (draws["quantity"] == quantity) & (draws["edge"] == edge)]
             share = (mine["error"].abs() / mine["bound"]).max()
-            result = "pass" if rows["pass"].all() and mine["pass"].all() else "miss"
-            lines.append(f"| {cell.split('__')[-1]} | {arc} | {quantity} | {edge} | " + " | ".join(cells_text)
+            split = chosen["share"] <= 1 and chosen["noise_ps"] <= chosen["noise_limit_ps"]
+            result = "pass" if split and rows["pass"].all() and mine["pass"].all() else "miss"
+            lines.append(f"| {cell.split('__')[-1]} | {arc} | {quantity} | {edge} | {chosen['anchor']}, "
+                         f"{chosen['surface']}, {chosen['axes']} | {chosen['share']:.2f} | " + " | ".join(cells_text)
                          + f" | {share:.2f} | {result} |")
     return "\n".join(lines)
 

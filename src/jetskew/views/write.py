@@ -61,9 +61,10 @@ def fit_origin(bench, samples_config, sensitivity):
     fit = samples_config["fit"]
     return (f"Fitted from training seeds {seeds[0]} to {seeds[-1]} at {len(axes.transitions)} by "
             f"{len(axes.loads)} training points (transitions {', '.join(f'{v:g}' for v in axes.transitions)} ns; "
-            f"loads {', '.join(f'{v:g}' for v in axes.loads)} pF), {len(sensitivity)} one-sigma sensitivity decks, "
-            f"{fit['interpolation']} interpolation of the fitted coefficients (anchor {fit['anchor']}), and "
-            f"{fit['draws']:,} Latin hypercube draws (seed {fit['numpy_seed']}). Times in ps.")
+            f"loads {', '.join(f'{v:g}' for v in axes.loads)} pF) and {len(sensitivity)} one-sigma sensitivity decks "
+            f"there, nothing else simulated with mismatch or an offset; the interpolation of each arc chosen by "
+            f"cross-validation on those points; {fit['draws']:,} Latin hypercube draws (seed {fit['numpy_seed']}). "
+            f"Times in ps.")
 
 
 def capacitances(nominal, bench):
@@ -125,7 +126,7 @@ def cell_views(inputs, corner, samples_config, nominal, committed_sample=False):
     cell_fit = fit_check.fit_cell(bench, samples_config, nominal, inputs.training, reference, inputs.sensitivity)
     written_fit = fit_check.written_table(cell_fit)
     views.frames[fit_folder / f"{cell}.csv"] = (written_fit, "%.6g")
-    for name in ("sizing", "paired", "draws", "precheck"):
+    for name in ("sizing", "crossval", "choice", "paired", "draws"):
         views.frames[fit_folder / f"{cell}.{name}.csv"] = (getattr(cell_fit, name), "%.6g")
     origin = fit_origin(bench, samples_config, inputs.sensitivity)
     fit_report = reports.fit_grid_report(cell, corner, written_fit, origin)

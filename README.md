@@ -66,7 +66,8 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN 
 | `make merge` | joins `build/lib/tt/cells/*.lib` into `build/lib/tt/merged/jetskew__tt.lib` |
 | `make staread` | runs `python3 -m jetskew.checks.staread` on the merged library, which times a one-arc design per arc and check in OpenSTA's `scalar`, `normal` and `skew_normal` modes and records which written groups change the result (`reports/tt/sta_read.md`, tables per arc under `build/sta_read/tt/`) |
 | `make bench` | core-seconds of one deck per sample against one deck per point, five samples of the first cell |
-| `make fitbench` | core-seconds of the fit's sets against the reference set's, four decks of each kind of the first cell |
+| `make fitbench` | core-seconds of the fit's sets (training samples and one-sigma decks at the training points) against the reference set's and against a reference set on the full 7 by 7 grid, four decks of each kind of the first cell in one pool |
+| `make stepbench` | the nominal values and one parameter's linear term at g55, g66 and g22 of the first cell at the window's transient step, half of it and a quarter of it (README, Sensitivity fit, Time step) |
 | `make searchbench` | transients per search and core-seconds per sample of four reference samples of each constrained pin (PINS, or all pins of CELLS), and the core-hours of its whole set at that rate |
 | `make figures` | prints the two tables of Figures, from the last `make views` and sign-off run |
 | `make test` | unit tests, `resim`, `views`, `staread`, `signoff` |
@@ -83,7 +84,7 @@ The package under `src/jetskew/` is laid out by stage.
 | configuration | `config.py` | roots of the checkout, reading and validation of `config/*.toml` |
 | decks | `decks/` | `netlist.py` (extracted netlist, mismatch read-back), `points.py` (slice, unseen and training points), `testbench.py` (clock to output), `constraint.py` (setup and hold), `search.py` (the search's limits and case order). The clock to output decks are made from `templates/testbench.sp`, the setup and hold decks from `templates/constraint.sp` with its case, transient and criterion parts and the search loop `templates/search.sp` |
 | runs | `runs/` | `runner.py` (ngspice and the cache), `dataset.py` (per-sample tables), `sets.py` (the sets, resumed by deck hash), `bench.py` |
-| statistics | `stats/` | `moments.py`, `tables.py`, `sensitivity.py`, `fit.py` |
+| statistics | `stats/` | `moments.py`, `tables.py`, `sensitivity.py`, `fit.py` (the quadratic, its surfaces and draws), `crossval.py` (leave-one-position-out on the training grid) |
 | views | `views/` | `liberty.py`, `reports.py` (reports and histograms), `write.py` (reads and checks the committed tables, then writes all views) |
 | checks | `checks/` | `between_points.py`, `hashes.py`, `fit.py`, `pending.py`, `resim.py`, and the OpenSTA study in `staread/` |
 | command line | `cli.py` | parses the arguments and calls one function per command |
@@ -100,8 +101,9 @@ The package under `src/jetskew/` is laid out by stage.
 | LVF values added to a pin's constraint grid | `config/constraints.toml`, `lvf_added` (ns) |
 | lattice and limits of the setup and hold search | `config/constraints.toml` `[search]`, counts of lattice steps, doublings and transients |
 | std devs that scale a predicted bracket | `config/brackets/<corner>/<cell>.<pin>.csv`, written once by `jetskew brackets` |
-| unseen points and training positions | `config/samples.toml` `[points]` |
-| draws, seed, interpolation and anchor of the fit | `config/samples.toml` `[fit]` |
+| unseen points, training positions and the positions added to the training grid | `config/samples.toml` `[points]` |
+| draws and seed of the fit | `config/samples.toml` `[fit]` |
+| transient step of the one-sigma decks, as a divisor of the window's | `config/samples.toml` `[sensitivity]` |
 | the subset that CI simulates again | `config/samples.toml` `[ci]` |
 
 A constrained pin's sample of a given seed draws the same mismatch as the clock to output sample of that seed. The z values of all 200 dfxtp_4 D samples equal those of the dfxtp_4 CLK to Q set.
@@ -118,7 +120,7 @@ The committed per-sample tables under `data/<corner>/<set>/` are the durable rec
 | `reference/<cell>.<pin>.csv.gz` | sample deck | `seed`, `deck_hash`, `core_seconds`, `<pin>_<check>_<edge>_<point>` with a `_transients` column per search, `failures`, `z:<instance>.<parameter>` |
 | `sensitivity/<cell>.csv.gz` | one-sigma deck | `parameter`, `offset`, `z`, `deck`, `deck_hash`, `<arc>_<quantity>_<edge>_<point>` |
 
-A clock to output value column such as `clk_q_delay_rise_g36` names the arc (`clk_q`, `gate_q`, `clk_gclk`, and `clk_q_sce0` or `clk_q_sce1` for the select states of sdfxtp_1), the quantity (`delay` or `slew`), the output edge and the point. `g<i><j>` is position i of the input transition axis and j of the load axis of the shipped grid, and `u<n>` is unseen point n. A constraint column such as `d_setup_rise_g11` names the pin in lower case, the check, the edge of the constrained pin and the point, where `g<i><j>` lies on the shipped 3 by 3 grid (related by constrained transition), `a<i><j>` on the LVF grid with the added values and `u<n>` between grid points. The `z:` columns hold the normalised mismatch draws (`z:x28.delvto`). `failures` is empty when the sample passed. Otherwise it lists each failed measure with its reason, and that measure's value is left empty.
+A clock to output value column such as `clk_q_delay_rise_g36` names the arc (`clk_q`, `gate_q`, `clk_gclk`, and `clk_q_sce0` or `clk_q_sce1` for the select states of sdfxtp_1), the quantity (`delay` or `slew`), the output edge and the point. `g<i><j>` is position i of the input transition axis and j of the load axis of the shipped grid, `x<i><j>` a training point with an added position on either axis (a letter, README, Sensitivity fit), and `u<n>` is unseen point n. A constraint column such as `d_setup_rise_g11` names the pin in lower case, the check, the edge of the constrained pin and the point, where `g<i><j>` lies on the shipped 3 by 3 grid (related by constrained transition), `a<i><j>` on the LVF grid with the added values and `u<n>` between grid points. The `z:` columns hold the normalised mismatch draws (`z:x28.delvto`). `failures` is empty when the sample passed. Otherwise it lists each failed measure with its reason, and that measure's value is left empty.
 
 Every committed table that the views use is read and checked before any view is written. A value that is not a number fails with the file, the row (by seed, measure or deck) and the column, and a truncated or unreadable file or a row without its deck hash fails with its name. The command then exits with status 2.
 
@@ -128,7 +130,7 @@ Every committed table that the views use is read and checked before any view is 
 | cache, and failed decks with their logs | `build/cache/<hash>.json`, `build/runs/failed/<deck>/` |
 | moment tables (ns) | `build/moments/<corner>/<cell>.csv` |
 | gates between points | `build/moments/<corner>/<cell>.off_grid.csv` (nominal) and `.lvf_off_grid.csv` (LVF) |
-| fit tables (ps) | `build/fit/<corner>/<cell>.csv` and `.md` (predicted moments), `.paired.csv`, `.draws.csv`, `.precheck.csv`, `.sizing.csv` |
+| fit tables (ps) | `build/fit/<corner>/<cell>.csv` and `.md` (predicted moments), `.paired.csv`, `.draws.csv`, `.sizing.csv`, `.crossval.csv` (every candidate at every left-out point), `.choice.csv` (the chosen candidate per arc) |
 | histograms | `build/reports/<corner>/<cell>/<arc>_<quantity>_<edge>_<point>.png` |
 | Liberty | `build/lib/<corner>/cells/<cell>.lib`, `build/lib/<corner>/merged/jetskew__<corner>.lib`, and the committed samples `lib/<corner>/<cell>.lib` from `make library` |
 | reports | `reports/<corner>/<cell>.md`, `<cell>.constraints.md`, `sky130_fd_sc_hd__dfxtp_4.fit.md`, `sta_read.md` |
@@ -235,31 +237,66 @@ The specification bounds the fit's skewness error at 0.4 and asks for the reason
 
 ## Sensitivity fit
 
-Use case 2 predicts the moments of every clock to output arc at points where no Monte Carlo sample ran, from 60 training samples. It is built on all six cells, rise and fall, delay and slew, in both select states of sdfxtp_1.
+Use case 2 predicts the moments of every clock to output arc at points where nothing was simulated with mismatch or with a parameter offset, from 60 training samples. It is built on all six cells, rise and fall, delay and slew, in both select states of sdfxtp_1.
 
 | set | decks | points | committed in |
 |---|---|---|---|
-| training | seeds 10001 to 10060, one deck per sample, with the z read-back | positions 0, 2, 4 and 6 of both shipped axes (16 points) | `data/tt/training/` |
-| sensitivity | two nominal decks per mismatch parameter, the parameter one sigma up and one sigma down (`alter` of the instance's `delvto`, `altermod` of a special_nfet_01v8 instance's own model), the offset read back | the 49 grid points and the 4 unseen points | `data/tt/sensitivity/` |
+| training | seeds 10001 to 10060, one deck per sample, with the z read-back | the training grid: positions 0, 2, 4 and 6 of both shipped axes and the added positions 3.6 and 4.75 (36 points) | `data/tt/training/` |
+| sensitivity | two nominal decks per mismatch parameter, the parameter one sigma up and one sigma down (`alter` of the instance's `delvto`, `altermod` of a special_nfet_01v8 instance's own model), the offset read back, at half the window's transient step | the same 36 training points | `data/tt/sensitivity/` |
 
 Each one-sigma deck reads the mismatch back, and a deck that moved any parameter but its own fails.
 
-The one-sigma decks give each parameter's linear sensitivity a_k (half the difference of the two decks) and its curvature b_k (half their second difference) at every point. At each training point, quantity and edge, scikit-learn's `RidgeCV` fits what the linear sensitivities leave, y - nominal - sum_k a_k z_k, on all linear terms plus the squares and cross products of the two or three parameters with the largest a_k². The count is the smallest that keeps the leave-one-out residual over sqrt(60) within a third of the 1 ps bound (`build/fit/tt/<cell>.sizing.csv`). The fitted coefficients and the residual variance are interpolated bilinearly between training points. At any point the model is the simulated nominal, the simulated linear sensitivities and the interpolated fit, with the residual as an independent normal term. 20,000 Latin hypercube draws (`scipy.stats.qmc.LatinHypercube`, seed 50001) give the predicted moments on the full grid and at the unseen points, in `build/fit/tt/<cell>.csv` and `.md` (committed for dfxtp_4 as `reports/tt/sky130_fd_sc_hd__dfxtp_4.fit.md`).
+A position between shipped positions i and i + 1 is the geometric blend of their values, so 3.6 is 0.2021 ns of transition and 4.75 is 0.5281 ns on every cell; on the load axis the values follow each cell's own axis. A training point with an added value is labelled `x<row><column>`, with `a` for 3.6 and `b` for 4.75 (`xa4`, `x4b`). An added value must lie at least 20% away, as a ratio, from every judged value of its axis (positions 3 and 5 and the unseen points' values), and positions 3 and 5 are refused (`config/samples.toml` `[points]`).
+
+### What the fit reads
+
+The prediction at any point reads the training samples, the one-sigma decks at the training points and the nominal values at the training points, and nothing else that was simulated with mismatch or an offset. The judged points are the slice points with position 3 or 5 in either axis and the four unseen points. The nominal value at a judged point is not part of the model, because the fit predicts y - nominal. `tests/test_fit_data.py::test_no_judged_point_reaches_the_fit` removes every column of a point outside training from the one-sigma, training and nominal inputs of dfxtp_4 and gets the same choice and the same predicted moments at every judged point, to the last digit.
+
+At each training point, quantity and edge, scikit-learn's `RidgeCV` fits y - nominal less the part that the one-sigma decks give, on all linear terms plus the squares and cross products of the two or three parameters with the largest a_k². The count is the smallest that keeps the leave-one-out residual over sqrt(60) within a third of the 1 ps bound (`build/fit/tt/<cell>.sizing.csv`). a_k is half the difference of a parameter's two one-sigma decks. What the fit carries between training points is one of two:
+
+| carried | the model at a training point |
+|---|---|
+| `linear` | a_k z_k of the one-sigma decks plus the fitted corrections |
+| `none` | the fitted coefficients alone |
+
+The curvature of the one-sigma decks (half their second difference) is not carried, because the decks run at half the step of the nominal deck that it would be taken against, and the step moves a nominal value by up to 1.1 ps (Time step below).
+
+Each is carried as one quadratic in z (its constant, linear terms, B and residual variance), by a surface over transition and load: `bilinear`; `smooth`, the least-squares polynomial of degree 2 in each axis over the whole training grid (solved with `scipy.linalg.lstsq`); or `spline`, the natural cubic spline through every training value in each axis (`scipy.interpolate.CubicSpline`). Each takes the axes on a linear or a logarithmic scale. The residual variance is always carried bilinearly, so it stays positive. At any point the model is that quadratic, with the residual as an independent normal term. 20,000 Latin hypercube draws (`scipy.stats.qmc.LatinHypercube`, seed 50001) give the predicted moments on the full grid and at the unseen points, in `build/fit/tt/<cell>.csv` and `.md` (committed for dfxtp_4 as `reports/tt/sky130_fd_sc_hd__dfxtp_4.fit.md`).
 
 The draws are paired by rank after the Latin hypercube (Iman and Conover's restricted pairing, `restricted_pairing` in `src/jetskew/stats/fit.py`), which permutes each column so that no two correlate and keeps one value per stratum in each column. A Latin hypercube alone pairs the parameters at random, so the cross products of two parameters that both carry variance keep the sampling error of plain random draws.
 
-The linear terms come from each point's own one-sigma decks because the sensitivities themselves do not interpolate within the bound. A pre-check interpolates them from the training points and holds the linear std dev and the curvature's mean shift outside training to the simulated ones within 0.2 ps (a fifth of the bound), and its misses stand in `signoff/pending` as `scope:fit:precheck:<cell>`. The clock-input threshold of dfxtp_4 (`x28`) moves CLK to Q by 16.4 ps per sigma at 0.28 ns, 35.7 ps at 0.65 ns and 76.9 ps at 1.5 ns (committed sensitivity decks), so a straight line between positions 4 and 6 is 0.9 ps short at position 5. Training points off the grid do not close that gap, as the probe in `reports/tt/runs.md` shows. So the fit interpolates only its corrections. The points where the fit is judged have no training sample, but their nominal and one-sigma decks are part of the model.
+### Choice by cross-validation
 
-`[fit] anchor` in `config/samples.toml` selects what the fit corrects. `linear`, which is written, takes each parameter's linear term from the one-sigma decks and fits the rest, `sensitivity` also takes their curvature, and `none` interpolates the fitted coefficients themselves. All three were run through both gates on the committed sets and `linear` was chosen on those results (`reports/tt/runs.md`), so the gates do not test the choice independently.
+What is carried, the surface and the axes' scale (12 candidates) are chosen per arc on the training points alone (`src/jetskew/stats/crossval.py`). Each inner row and each inner column of the training grid is left out in turn, the fits at the other training points are carried to it, and the exact moments of the carried model there are compared with those of the left-out point's own fit. The candidate with the least worst share of its limit is taken. The bound is split (design review U2): the cross-validation error may take half of it (0.5 ps of mean shift and std dev, 0.2 of skewness), and the fit's noise, the residual over sqrt(60), a third. An arc that misses either share is left out of the fitted table and stands in `signoff/pending` as `scope:fit:<cell>/<arc>_<quantity>_<edge>` with the cross-validation figure as its reason. A left-out row spans two intervals of the training grid, so the cross-validation judges a wider step than any the model bridges.
 
-Two gates hold the prediction, at every slice point with position 3 or 5 in either axis and at the four unseen points:
+With positions 0, 2, 4 and 6 alone, every delay arc of the six cells missed half the bound when position 2 or 4 of one axis was left out (by up to 1.32 ps of std dev on edfxtp_1 delay fall, with transition 0.28 ns left out), and edfxtp_1 slew fall by 1.82 ps with load position 4 left out (`python3` on the committed 16-point sets in the session of 2026-12-24, not kept). The sensitivities bend between 0.05 and 0.5 ns of transition and at the lower loads, so positions 3.6 and 4.75 were added on both axes, where a straight line between the shipped training positions bends most. Position 1 was not taken: with the committed one-sigma decks at positions 0, 1, 2, 4 and 6, leaving out position 1 changed the linear std dev by at most 0.09 ps on any arc. A first run with positions 1, 3.6, 4.75 and 5.25 added (64 points) was stopped after about 26 one-sigma decks of dfxtp_4, because at 96 core-seconds a deck the two sets would have taken about 22 core-hours.
+
+On the 6 by 6 training grid (36 points) 21 of the 28 arcs meet the split and 7 do not: dfrtp_1 delay fall, both select states of sdfxtp_1 delay fall, edfxtp_1 delay fall and slew fall, dlxtp_1 delay rise and dlclkp_2 slew fall. They are left out of the fitted table and stand in `signoff/pending` with their cross-validation figure. Four of them miss with transition 0.528 ns (position 4.75) left out, where the fold spans 0.28 to 1.5 ns, by up to 0.77 ps of std dev against 0.5, and three with a load left out. Every arc meets the noise share; the closest is dlclkp_2 at 0.329 ps of residual over sqrt(60) against 0.333. The `spline` surface was added to the candidates after the cross-validation of dfxtp_4 and dfrtp_1 on this grid, where `bilinear` and `smooth` missed on every delay arc with the top row left out; the scratch runs that showed that also printed those two cells' paired gate, which passed. The choice per arc is in Figures and in `reports/tt/<cell>.md`.
+
+The scratch runs on the committed 16-point sets, before positions 3.6 and 4.75 were added, computed the paired gate of all six cells beside the cross-validation (dfxtp_4 paired std dev worst +0.86 ps at g30). The added positions were chosen from the cross-validation and the linear terms at the training positions, not from that gate. A probe of the committed data (architecture, Sensitivity fit, 2026-12-23) had already scored 14 variants of the interpolation on the reference sets before this design: the linear terms of each judged point's own one-sigma decks (worst paired std dev 0.38 ps), the linear terms of the 16 training points' decks interpolated bilinearly (`linear`, `bilinear`, linear axes here; worst 0.998 ps, edfxtp_1 delay fall at g35), the fitted coefficients alone (`none`; two edfxtp_1 arcs missed, std dev -1.25 ps at g53 and skewness -0.402 at g30), a cubic through the four training positions (856 ps against 18 ps at u3), and logarithmic axes (2.6 to 12 ps high). So for those candidates the gates below are not an independent test of the reference sets.
+
+### Gates
+
+Two gates hold the prediction, at every slice point with position 3 or 5 in either axis and at the four unseen points, after the choice is fixed:
 
 | gate | compares | bound |
 |---|---|---|
 | paired | the fit at each reference sample's own z, with the residual variance added, against the 200 direct values of the same samples | std dev and mean shift 1 ps, skewness 0.4 (the specification's) |
 | draws | the 20,000-draw mean shift, std dev and skewness against the fitted quadratic's exact moments (mean c0 + tr B, variance a·a + 2 tr B² plus the residual, third central moment 6 aᵀBa + 8 tr B³), at every grid and unseen point | a quarter of the paired bound |
 
-An arc whose fit misses either gate is left out of the fitted table and must stand in `signoff/pending` as `scope:fit:<cell>/<arc>_<quantity>_<edge>`. `make views` fails on a miss that is not listed and on a listed arc that passes.
+An arc whose fit misses either gate is left out of the fitted table and must stand in `signoff/pending` as `scope:fit:<cell>/<arc>_<quantity>_<edge>`. `make views` fails on a miss that is not listed and on a listed arc that passes. The cross-validation of each arc, every candidate's worst share, the fits at the training points and both gates are in `reports/tt/<cell>.md`.
+
+### Cost
+
+`make fitbench` ran 4 decks of each kind for dfxtp_4 in one pool of 4 workers (2026-12-24): a reference deck of 13 points took 13.1 core-seconds, a training deck of the 36 training points 22.3, a one-sigma deck of the same points at half the step 40.5, and a Monte Carlo deck of the full 7 by 7 grid 34.2. The fit's sets (60 training decks and 76 one-sigma decks, 4,416 core-seconds) cost 1.69 times the reference set of 200 samples (2,621) and 0.65 times a reference set of 200 samples on the full 7 by 7 grid that the fit covers (6,831). On all six cells the training and one-sigma sets took 10,635 and 22,023 core-seconds (`reports/tt/runs.md`). The one-sigma decks run at the training points only; on the 53 points of the former design they took 18,566 core-seconds at the window's step.
+
+### Time step
+
+The clock to output decks take their transient step from the window: a twentieth of the shorter of the clock ramp and an estimate of the output's, between 1 and 20 ps. `make stepbench` simulates, at g55, g66 and g22 of dfxtp_4, the nominal deck and the decks with `x28.delvto` one sigma up and down (the parameter with the largest linear term of delay fall at g66), at the window's step, half of it and a quarter of it.
+
+From the window's step to a quarter of it, the nominal delay at g55 falls by 1.11 ps on the output fall and 0.58 ps on the rise, at g66 by 0.65 and 0.49 ps, and at g22 by at most 0.01 ps; the nominal slews move by at most 0.38 ps. The linear term of `x28.delvto` moves by at most 0.058 ps on a delay (g66 delay fall, 76.2 ps per sigma) and by 0.112 ps on the slew fall at g55, a term that is itself 0.112 ps at the window's step and 0.000 at a quarter of it. At half the step no linear term lies more than 0.011 ps from its value at a quarter. The one-sigma decks therefore run at half the window's step (`[sensitivity] step_divisor = 2` in `config/samples.toml`); at the three points the nine decks took 16.0, 17.9 and 22.5 core-seconds at the three steps (`make stepbench` on dfxtp_4 with 2 workers, 2026-12-24).
+
+The reference, training and nominal decks keep the window's step, and a change there would make new sets. Their nominal delays are up to 1.11 ps slow at g55, where the between-points gate allows 32 ps (5% of 646 ps), and the kit's comparison 10%. A linear term moves by at most 0.058 ps on a delay, within a tenth of the fit's 1 ps bound, and the 0.112 ps slew term adds its square to a variance, so it moves a std dev by far less. Both lie within a tenth of the gates' bounds, so the step of those sets is left to a later issue.
 
 ## OpenSTA and the LVF groups
 
@@ -293,38 +330,38 @@ Per cell, from `make test` on the committed data, 2026-12-22 (printed by `make f
 
 Kit median error from `signoff run` (jetskew, PASS): 4.2683 % (at most 10), the median of 1176 entries; sky130_fd_sc_hd__dfrtp_1 is furthest, at 7.14%. The constraint tables against the kit's, a goal of the same run: 15.281 (at most 20) (pass). From `.ci/run` on a clean clone of commit c55838d, 2026-12-24.
 
-The worst paired error of the sensitivity fit per arc, from `make views` on the committed sets, 2026-12-23 (printed by `make figures`). Every arc passes both gates and no arc is left out.
+The sensitivity fit per arc, from `make library WORKERS=8` and `python3 -m jetskew.cli views --workers 8` on the committed sets with the 6 by 6 training grid, 2026-12-24 (printed by `make figures`): the chosen candidate, its worst cross-validation share of half the bound, the worst paired error of each figure and the worst draws error against its bound. Every arc passes both gates; the 7 marked miss fail the cross-validation, are left out of the fitted table and stand in `signoff/pending`.
 
-| cell | arc | quantity | edge | mean shift, worst (ps) | std dev, worst (ps) | skewness, worst | draws, worst share of bound | result |
-|---|---|---|---|---|---|---|---|---|
-| dfxtp_4 | clk_q | delay | fall | -0.05 at g36 | +0.29 at g63 | -0.062 at u1 | 0.16 | pass |
-| dfxtp_4 | clk_q | delay | rise | -0.17 at u0 | +0.15 at g63 | -0.058 at g36 | 0.16 | pass |
-| dfxtp_4 | clk_q | slew | fall | -0.07 at g63 | -0.12 at u3 | -0.114 at u0 | 0.20 | pass |
-| dfxtp_4 | clk_q | slew | rise | -0.08 at u3 | -0.03 at g36 | -0.077 at g63 | 0.20 | pass |
-| dfrtp_1 | clk_q | delay | fall | -0.37 at g65 | +0.21 at g63 | -0.088 at g03 | 0.28 | pass |
-| dfrtp_1 | clk_q | delay | rise | +0.22 at g56 | +0.25 at g63 | -0.099 at g03 | 0.29 | pass |
-| dfrtp_1 | clk_q | slew | fall | +0.11 at g55 | -0.10 at g65 | +0.272 at g30 | 0.12 | pass |
-| dfrtp_1 | clk_q | slew | rise | -0.05 at g65 | +0.03 at g36 | -0.050 at u1 | 0.03 | pass |
-| sdfxtp_1 | clk_q_sce0 | delay | fall | +0.15 at g56 | +0.18 at g65 | -0.033 at g03 | 0.11 | pass |
-| sdfxtp_1 | clk_q_sce0 | delay | rise | -0.13 at g36 | +0.21 at g65 | -0.112 at g03 | 0.26 | pass |
-| sdfxtp_1 | clk_q_sce0 | slew | fall | -0.10 at u3 | +0.17 at g65 | -0.157 at u1 | 0.32 | pass |
-| sdfxtp_1 | clk_q_sce0 | slew | rise | +0.03 at g55 | -0.03 at g65 | -0.018 at g53 | 0.06 | pass |
-| sdfxtp_1 | clk_q_sce1 | delay | fall | +0.14 at g56 | +0.17 at g63 | -0.032 at u1 | 0.11 | pass |
-| sdfxtp_1 | clk_q_sce1 | delay | rise | -0.13 at g36 | +0.21 at g65 | -0.113 at g03 | 0.26 | pass |
-| sdfxtp_1 | clk_q_sce1 | slew | fall | -0.10 at u3 | +0.17 at g65 | -0.132 at g50 | 0.13 | pass |
-| sdfxtp_1 | clk_q_sce1 | slew | rise | +0.03 at g55 | -0.03 at g65 | -0.016 at g53 | 0.06 | pass |
-| edfxtp_1 | clk_q | delay | fall | +0.33 at g30 | -0.20 at g56 | -0.127 at g03 | 0.27 | pass |
-| edfxtp_1 | clk_q | delay | rise | -0.09 at g36 | +0.28 at g63 | -0.062 at g03 | 0.12 | pass |
-| edfxtp_1 | clk_q | slew | fall | -0.57 at g55 | +0.26 at g33 | -0.287 at g30 | 0.26 | pass |
-| edfxtp_1 | clk_q | slew | rise | +0.04 at g55 | -0.04 at g65 | -0.018 at g50 | 0.17 | pass |
-| dlxtp_1 | gate_q | delay | fall | -0.28 at g65 | +0.38 at g65 | +0.057 at g30 | 0.42 | pass |
-| dlxtp_1 | gate_q | delay | rise | +0.42 at u3 | +0.34 at g65 | -0.091 at g03 | 0.26 | pass |
-| dlxtp_1 | gate_q | slew | fall | +0.12 at g65 | -0.08 at g36 | +0.121 at g30 | 0.09 | pass |
-| dlxtp_1 | gate_q | slew | rise | -0.03 at g55 | -0.02 at g56 | -0.015 at u1 | 0.09 | pass |
-| dlclkp_2 | clk_gclk | delay | fall | +0.36 at g56 | -0.06 at g63 | -0.054 at u0 | 0.32 | pass |
-| dlclkp_2 | clk_gclk | delay | rise | +0.20 at g50 | +0.03 at g53 | -0.055 at g36 | 0.20 | pass |
-| dlclkp_2 | clk_gclk | slew | fall | +0.14 at g65 | -0.08 at g55 | +0.131 at g63 | 0.34 | pass |
-| dlclkp_2 | clk_gclk | slew | rise | -0.08 at g65 | -0.05 at g55 | -0.126 at g30 | 0.21 | pass |
+| cell | arc | quantity | edge | chosen | cross-validation, worst share of half the bound | mean shift, worst (ps) | std dev, worst (ps) | skewness, worst | draws, worst share of bound | result |
+|---|---|---|---|---|---|---|---|---|---|---|
+| dfxtp_4 | clk_q | delay | fall | none, spline, linear | 0.70 | -0.68 at u3 | +0.33 at g63 | -0.025 at u1 | 0.18 | pass |
+| dfxtp_4 | clk_q | delay | rise | linear, spline, linear | 0.43 | +0.25 at u3 | +0.14 at g63 | -0.056 at g03 | 0.16 | pass |
+| dfxtp_4 | clk_q | slew | fall | none, smooth, linear | 0.41 | -0.09 at g63 | -0.34 at u3 | +0.189 at g30 | 0.20 | pass |
+| dfxtp_4 | clk_q | slew | rise | linear, bilinear, linear | 0.35 | -0.07 at u3 | -0.03 at g36 | -0.072 at u0 | 0.20 | pass |
+| dfrtp_1 | clk_q | delay | fall | linear, bilinear, linear | 1.42 | -0.16 at g65 | +0.45 at g30 | -0.100 at g03 | 0.28 | miss |
+| dfrtp_1 | clk_q | delay | rise | linear, spline, linear | 0.74 | +0.18 at g56 | +0.32 at g65 | -0.101 at g03 | 0.29 | pass |
+| dfrtp_1 | clk_q | slew | fall | none, smooth, linear | 0.93 | +0.24 at g55 | -0.52 at u3 | +0.090 at g30 | 0.09 | pass |
+| dfrtp_1 | clk_q | slew | rise | linear, bilinear, linear | 0.10 | -0.10 at g65 | +0.02 at g56 | -0.048 at u1 | 0.03 | pass |
+| sdfxtp_1 | clk_q_sce0 | delay | fall | none, spline, linear | 1.16 | -0.78 at u3 | +0.23 at g33 | -0.023 at g03 | 0.11 | miss |
+| sdfxtp_1 | clk_q_sce0 | delay | rise | linear, spline, linear | 0.59 | -0.25 at g36 | -0.37 at u3 | -0.098 at u0 | 0.26 | pass |
+| sdfxtp_1 | clk_q_sce0 | slew | fall | linear, bilinear, linear | 0.37 | -0.15 at g55 | +0.04 at g56 | -0.124 at u1 | 0.32 | pass |
+| sdfxtp_1 | clk_q_sce0 | slew | rise | linear, bilinear, linear | 0.20 | -0.03 at g55 | -0.03 at g56 | -0.024 at g53 | 0.05 | pass |
+| sdfxtp_1 | clk_q_sce1 | delay | fall | none, spline, linear | 1.14 | -0.74 at u3 | -0.22 at u3 | -0.033 at g03 | 0.11 | miss |
+| sdfxtp_1 | clk_q_sce1 | delay | rise | linear, spline, linear | 0.59 | -0.25 at g36 | -0.37 at u3 | -0.098 at u0 | 0.26 | pass |
+| sdfxtp_1 | clk_q_sce1 | slew | fall | linear, bilinear, linear | 0.38 | -0.16 at g55 | +0.04 at g56 | -0.110 at g50 | 0.13 | pass |
+| sdfxtp_1 | clk_q_sce1 | slew | rise | none, bilinear, linear | 0.20 | -0.03 at g55 | -0.03 at g63 | +0.019 at g50 | 0.05 | pass |
+| edfxtp_1 | clk_q | delay | fall | none, bilinear, linear | 1.24 | +0.20 at g50 | -0.68 at g53 | -0.150 at g03 | 0.27 | miss |
+| edfxtp_1 | clk_q | delay | rise | linear, spline, linear | 0.76 | +0.19 at u3 | +0.35 at g63 | -0.065 at g03 | 0.12 | pass |
+| edfxtp_1 | clk_q | slew | fall | none, bilinear, linear | 1.49 | -0.43 at g55 | -0.54 at g33 | -0.395 at g30 | 0.28 | miss |
+| edfxtp_1 | clk_q | slew | rise | none, bilinear, linear | 0.18 | -0.07 at g56 | -0.04 at g03 | +0.022 at g63 | 0.18 | pass |
+| dlxtp_1 | gate_q | delay | fall | linear, spline, linear | 0.85 | -0.21 at g65 | +0.32 at g63 | +0.037 at g30 | 0.42 | pass |
+| dlxtp_1 | gate_q | delay | rise | none, bilinear, linear | 1.53 | -0.24 at g35 | -0.49 at u3 | -0.091 at g03 | 0.26 | miss |
+| dlxtp_1 | gate_q | slew | fall | none, bilinear, linear | 0.45 | +0.22 at g65 | -0.07 at u3 | +0.165 at g30 | 0.07 | pass |
+| dlxtp_1 | gate_q | slew | rise | linear, bilinear, linear | 0.15 | +0.04 at g63 | -0.03 at g53 | -0.051 at g50 | 0.09 | pass |
+| dlclkp_2 | clk_gclk | delay | fall | linear, bilinear, linear | 0.68 | +0.20 at u3 | -0.08 at g50 | -0.071 at g35 | 0.32 | pass |
+| dlclkp_2 | clk_gclk | delay | rise | linear, spline, linear | 0.50 | -0.13 at g63 | -0.39 at u3 | -0.093 at g05 | 0.20 | pass |
+| dlclkp_2 | clk_gclk | slew | fall | linear, bilinear, linear | 1.28 | -0.11 at u3 | -0.18 at u3 | +0.206 at g53 | 0.34 | miss |
+| dlclkp_2 | clk_gclk | slew | rise | linear, bilinear, linear | 0.59 | +0.10 at g55 | -0.07 at g30 | -0.116 at g30 | 0.21 | pass |
 
 | figure | value | run |
 |---|---|---|

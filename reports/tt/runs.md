@@ -80,7 +80,7 @@ The following probes and results were recorded with the fit in commit 0a11a92 (2
 - Training points off the grid did not close that gap. On dfxtp_4, with every position of both axes trained, the unseen points still missed by 0.39 ps.
 - The corrections that the fit interpolates have a norm of at most 0.80 ps (edfxtp_1), against std devs of up to 84 ps over the training points.
 
-All three settings of `[fit] anchor` in `config/samples.toml` were run through both gates on the committed sets (`make views`, 2026-12-23). `linear` was chosen on these results, so the gates do not test the choice independently.
+All three settings of the former `[fit] anchor` in `config/samples.toml` were run through both gates on the committed 16-point sets, with each judged point's own one-sigma decks in the model (`make views`, 2026-12-23). That design was replaced, see Sensitivity fit on the training points alone.
 
 | anchor | what comes from the one-sigma decks | paired misses | worst std dev error | worst mean shift error |
 |---|---|---|---|---|
@@ -89,6 +89,18 @@ All three settings of `[fit] anchor` in `config/samples.toml` were run through b
 | `none` | nothing, the fitted coefficients are interpolated, as the first design had it | 3, all edfxtp_1 | -1.25 ps (edfxtp_1 delay fall at g53) | -0.73 ps (edfxtp_1 slew fall) |
 
 The curvatures carry the time step's noise on slews into large loads. On dfxtp_4 the sum of b_k for the slew fall jumps between +0.68 and -0.39 ps across neighbouring points of load positions 4 to 6, where the delay's is smooth.
+
+## Sensitivity fit on the training points alone
+
+| run | result | command and date |
+|---|---|---|
+| one-sigma decks and training sets of all six cells on the 6 by 6 training grid (positions 0, 2, 3.6, 4, 4.75 and 6 of both axes), the one-sigma decks at half the window's step | 408 one-sigma decks, 22,023 core-seconds, and 360 training decks, 10,635 core-seconds, 0 failed (sdfxtp_1 7,223 and 3,057 in both select states), 06:10 to 07:46 on 8 workers, beside the SCE reference job until 06:48 and with cores 0 and 1 given to a CI run from 06:54 to 07:25, so part of the CPU time ran on shared cores | `python3 -m jetskew.cli training --workers 8`, 2026-12-24, the per-deck core-seconds of the run's cache entries |
+| the same with positions 1, 3.6, 4.75 and 5.25 added (8 by 8, 64 points) | stopped after about 26 one-sigma decks of dfxtp_4, at 96 core-seconds a deck beside the SCE job; the sets would have taken about 22 core-hours | the same, 05:59 to 06:10, 2026-12-24 |
+| nominal decks of the training points off the grid, and the views | one deck of 20 points per cell, 0 failed; 7 arcs miss the cross-validation, every arc passes both gates | `make library WORKERS=8`, then `python3 -m jetskew.cli views --workers 8` after the `scope:fit` rows were listed, 2026-12-24 |
+| time step | `make stepbench` on dfxtp_4, README, Sensitivity fit, Time step | `python3 -m jetskew.cli stepbench --cells sky130_fd_sc_hd__dfxtp_4 --workers 2`, 2026-12-24 |
+| cross-validation on the 16-point sets, before the added positions | every delay arc missed half the bound with position 2 or 4 of one axis left out, by up to 1.32 ps of std dev (edfxtp_1 delay fall), and edfxtp_1 slew fall by 1.82 ps with load position 4 left out | a scratch script calling `checks.fit.fit_cell` on the committed 16-point sets, 2026-12-24, not kept |
+
+`make fitbench` (`python3 -m jetskew.cli fitbench --cells sky130_fd_sc_hd__dfxtp_4 --samples 4 --workers 4`, cores 0 to 3, 2026-12-24): reference 13.1, training 22.3, one-sigma 40.5 and full-grid Monte Carlo 34.2 core-seconds per deck; the fit's sets 1.69 times the reference set and 0.65 times a reference set on the full 7 by 7 grid.
 
 ## Early and late sigma
 

@@ -190,91 +190,48 @@ The LVF tables hold the slice points only. Interpolated bilinearly at the unseen
 
 ## Sensitivity fit
 
-Fitted from training seeds 10001 to 10060 at 4 by 4 training points (transitions 0.01, 0.0531329, 0.282311, 1.5 ns; loads 0.0005, 0.00352281, 0.0248204, 0.174876 pF), 72 one-sigma sensitivity decks, linear interpolation of the fitted coefficients (anchor linear), and 20,000 Latin hypercube draws (seed 50001). Times in ps.
+Fitted from training seeds 10001 to 10060 at 6 by 6 training points (transitions 0.01, 0.0531329, 0.202141, 0.282311, 0.528128, 1.5 ns; loads 0.0005, 0.00352281, 0.0167967, 0.0248204, 0.0516154, 0.174876 pF) and 72 one-sigma sensitivity decks there, nothing else simulated with mismatch or an offset; the interpolation of each arc chosen by cross-validation on those points; 20,000 Latin hypercube draws (seed 50001). Times in ps.
 
-### Pre-check of the interpolation
+### Choice of the interpolation
 
-Linear std dev and the curvature's mean shift from the one-sigma sensitivity decks, interpolated from the training points, against the same figures simulated at every point outside training. The worst point per arc, quantity and edge:
+Leave-one-position-out cross-validation on the training points alone: each inner training row and column is left out in turn, the fits at the other training points are carried to it, and its moments are compared with those of its own fit. Every candidate (what is carried, the surface and the axes' scale) is scored and the one with the least worst share of its limit is taken. The limit is half of the bound (0.5 ps on mean shift and std dev, 0.2 on skewness), and the fit's noise, the residual over the square root of the training count, may take a third (design review U2). The gates below ran after the choice. The worst left-out point of each figure:
 
-| arc | quantity | edge | point | figure | simulated | interpolated | error (ps) | bound (ps) | result |
-|---|---|---|---|---|---|---|---|---|---|
-| clk_q | delay | fall | u3 | std_dev | 55.712 | 54.796 | -0.915 | 0.20 | miss |
-| clk_q | delay | rise | g53 | std_dev | 37.536 | 36.680 | -0.856 | 0.20 | miss |
-| clk_q | slew | fall | g34 | mean_shift | -0.267 | 0.291 | +0.558 | 0.20 | miss |
-| clk_q | slew | rise | g65 | mean_shift | 0.592 | 0.319 | -0.272 | 0.20 | miss |
+| arc | quantity | edge | chosen | mean shift (ps) | std dev (ps) | skewness | noise (ps) | result |
+|---|---|---|---|---|---|---|---|---|
+| clk_q | delay | rise | linear, spline, linear axes | +0.07 at xa4 | +0.37 at xbb | -0.017 at xbb | 0.164 at g66 | pass |
+| clk_q | delay | fall | linear, bilinear, linear axes | +0.41 at xab | -0.71 at xb0 | -0.045 at x2a | 0.138 at g66 | miss |
+| clk_q | slew | rise | linear, bilinear, linear axes | +0.05 at x6b | -0.05 at xab | +0.010 at xaa | 0.015 at xa6 | pass |
+| clk_q | slew | fall | none, smooth, linear axes | +0.39 at xab | -0.46 at x6b | +0.155 at g22 | 0.035 at g00 | pass |
 
-249 of 296 pre-check comparisons pass. Where they miss, the sensitivities do not interpolate within the bound, which is why the fit takes each point's linear terms from its own one-sigma decks and interpolates only what it fits (README, Sensitivity fit).
+Every candidate over the cell's arcs, as the worst share of the limit (1 is the limit):
+
+| carried | surface | axes | arcs within the limit | worst share |
+|---|---|---|---|---|
+| linear | bilinear | linear | 2 of 4 | 1.42 |
+| linear | bilinear | log | 0 of 4 | 19.07 |
+| linear | smooth | linear | 2 of 4 | 4.67 |
+| linear | smooth | log | 0 of 4 | 17.49 |
+| linear | spline | linear | 2 of 4 | 2.92 |
+| linear | spline | log | 0 of 4 | 7.26 |
+| none | bilinear | linear | 1 of 4 | 1.44 |
+| none | bilinear | log | 0 of 4 | 18.98 |
+| none | smooth | linear | 2 of 4 | 4.64 |
+| none | smooth | log | 0 of 4 | 17.24 |
+| none | spline | linear | 1 of 4 | 2.90 |
+| none | spline | log | 0 of 4 | 7.23 |
+
+`linear` carries the linear terms of the one-sigma decks at the training points plus the fitted corrections, and `none` the fitted coefficients alone.
 
 ### Fits at the training points
 
-Kept quadratic parameters and the leave-one-out residual of each fit. The sizing rule keeps the residual over the square root of the training count within a third of the 1 ps bound (residual at most 2.58 ps).
+Per arc, the fits of the chosen model: the kept quadratic parameters are the fewest that keep the leave-one-out residual over the square root of the training count within a third of the 1 ps bound (residual at most 2.58 ps).
 
-| arc | quantity | edge | point | quadratic parameters | residual (ps) | rule |
+| arc | quantity | edge | points | rule met | largest residual (ps) | quadratic parameters there |
 |---|---|---|---|---|---|---|
-| clk_q | delay | rise | g00 | x2.delvto x26.delvto | 0.511 | met |
-| clk_q | delay | rise | g02 | x2.delvto x26.delvto | 0.531 | met |
-| clk_q | delay | rise | g04 | x2.delvto x26.delvto | 0.571 | met |
-| clk_q | delay | rise | g06 | x6.delvto x2.delvto | 0.748 | met |
-| clk_q | delay | rise | g20 | x2.delvto x26.delvto | 0.509 | met |
-| clk_q | delay | rise | g22 | x2.delvto x26.delvto | 0.529 | met |
-| clk_q | delay | rise | g24 | x2.delvto x26.delvto | 0.570 | met |
-| clk_q | delay | rise | g26 | x6.delvto x2.delvto | 0.739 | met |
-| clk_q | delay | rise | g40 | x26.delvto x2.delvto | 0.489 | met |
-| clk_q | delay | rise | g42 | x26.delvto x2.delvto | 0.509 | met |
-| clk_q | delay | rise | g44 | x26.delvto x2.delvto | 0.549 | met |
-| clk_q | delay | rise | g46 | x6.delvto x26.delvto | 1.002 | met |
-| clk_q | delay | rise | g60 | x26.delvto x2.delvto | 1.025 | met |
-| clk_q | delay | rise | g62 | x26.delvto x2.delvto | 1.037 | met |
-| clk_q | delay | rise | g64 | x26.delvto x2.delvto | 1.063 | met |
-| clk_q | delay | rise | g66 | x26.delvto x6.delvto | 1.272 | met |
-| clk_q | delay | fall | g00 | x26.delvto x17.delvto | 0.357 | met |
-| clk_q | delay | fall | g02 | x26.delvto x17.delvto | 0.415 | met |
-| clk_q | delay | fall | g04 | x22.delvto x17.delvto | 0.621 | met |
-| clk_q | delay | fall | g06 | x22.delvto x17.delvto | 0.739 | met |
-| clk_q | delay | fall | g20 | x26.delvto x17.delvto | 0.342 | met |
-| clk_q | delay | fall | g22 | x26.delvto x17.delvto | 0.404 | met |
-| clk_q | delay | fall | g24 | x22.delvto x26.delvto | 0.451 | met |
-| clk_q | delay | fall | g26 | x22.delvto x26.delvto | 0.477 | met |
-| clk_q | delay | fall | g40 | x26.delvto x17.delvto | 0.296 | met |
-| clk_q | delay | fall | g42 | x26.delvto x17.delvto | 0.354 | met |
-| clk_q | delay | fall | g44 | x26.delvto x22.delvto | 0.437 | met |
-| clk_q | delay | fall | g46 | x22.delvto x26.delvto | 0.524 | met |
-| clk_q | delay | fall | g60 | x26.delvto x17.delvto | 0.881 | met |
-| clk_q | delay | fall | g62 | x26.delvto x17.delvto | 0.896 | met |
-| clk_q | delay | fall | g64 | x26.delvto x22.delvto | 0.968 | met |
-| clk_q | delay | fall | g66 | x26.delvto x22.delvto | 1.069 | met |
-| clk_q | slew | rise | g00 | x2.delvto x12.delvto | 0.039 | met |
-| clk_q | slew | rise | g02 | x6.delvto x2.delvto | 0.047 | met |
-| clk_q | slew | rise | g04 | x6.delvto x12.delvto | 0.034 | met |
-| clk_q | slew | rise | g06 | x6.delvto x2.delvto | 0.103 | met |
-| clk_q | slew | rise | g20 | x2.delvto x12.delvto | 0.040 | met |
-| clk_q | slew | rise | g22 | x6.delvto x2.delvto | 0.047 | met |
-| clk_q | slew | rise | g24 | x6.delvto x12.delvto | 0.033 | met |
-| clk_q | slew | rise | g26 | x6.delvto x2.delvto | 0.105 | met |
-| clk_q | slew | rise | g40 | x2.delvto x12.delvto | 0.036 | met |
-| clk_q | slew | rise | g42 | x6.delvto x2.delvto | 0.047 | met |
-| clk_q | slew | rise | g44 | x6.delvto x12.delvto | 0.046 | met |
-| clk_q | slew | rise | g46 | x6.delvto x12.delvto | 0.087 | met |
-| clk_q | slew | rise | g60 | x2.delvto x12.delvto | 0.037 | met |
-| clk_q | slew | rise | g62 | x6.delvto x2.delvto | 0.049 | met |
-| clk_q | slew | rise | g64 | x6.delvto x2.delvto | 0.048 | met |
-| clk_q | slew | rise | g66 | x6.delvto x12.delvto | 0.093 | met |
-| clk_q | slew | fall | g00 | x17.delvto x22.delvto | 0.247 | met |
-| clk_q | slew | fall | g02 | x17.delvto x22.delvto | 0.167 | met |
-| clk_q | slew | fall | g04 | x22.delvto x17.delvto | 0.050 | met |
-| clk_q | slew | fall | g06 | x22.delvto x17.delvto | 0.097 | met |
-| clk_q | slew | fall | g20 | x17.delvto x22.delvto | 0.243 | met |
-| clk_q | slew | fall | g22 | x17.delvto x22.delvto | 0.178 | met |
-| clk_q | slew | fall | g24 | x22.delvto x17.delvto | 0.049 | met |
-| clk_q | slew | fall | g26 | x22.delvto x17.delvto | 0.097 | met |
-| clk_q | slew | fall | g40 | x17.delvto x22.delvto | 0.237 | met |
-| clk_q | slew | fall | g42 | x17.delvto x22.delvto | 0.159 | met |
-| clk_q | slew | fall | g44 | x22.delvto x17.delvto | 0.107 | met |
-| clk_q | slew | fall | g46 | x22.delvto x17.delvto | 0.100 | met |
-| clk_q | slew | fall | g60 | x17.delvto x22.delvto | 0.226 | met |
-| clk_q | slew | fall | g62 | x17.delvto x22.delvto | 0.142 | met |
-| clk_q | slew | fall | g64 | x22.delvto x17.delvto | 0.116 | met |
-| clk_q | slew | fall | g66 | x22.delvto x17.delvto | 0.110 | met |
+| clk_q | delay | rise | 36 | 36 | 1.274 at g66 | x26.delvto x6.delvto |
+| clk_q | delay | fall | 36 | 36 | 1.070 at g66 | x26.delvto x22.delvto |
+| clk_q | slew | rise | 36 | 36 | 0.116 at xa6 | x6.delvto x2.delvto |
+| clk_q | slew | fall | 36 | 36 | 0.274 at g00 | x17.delvto x22.delvto |
 
 ### Paired gate
 
@@ -282,198 +239,198 @@ The fit at each reference sample's own z, with the residual variance added, agai
 
 | arc | quantity | edge | point | figure | direct | fitted (paired) | 20,000 draws | error | bound | result |
 |---|---|---|---|---|---|---|---|---|---|---|
-| clk_q | delay | rise | g03 | mean_shift | 0.67 ± 0.89 | 0.75 | 1.27 | +0.081 | 1.00 | pass |
-| clk_q | delay | rise | g03 | std_dev | 12.58 ± 0.62 | 12.45 | 12.26 | -0.126 | 1.00 | pass |
-| clk_q | delay | rise | g03 | skewness | 0.223 ± 0.155 | 0.123 | 0.111 | -0.0995 | 0.400 | pass |
-| clk_q | delay | rise | g05 | mean_shift | 0.66 ± 1.20 | 0.75 | 1.53 | +0.097 | 1.00 | pass |
-| clk_q | delay | rise | g05 | std_dev | 16.93 ± 0.94 | 16.82 | 17.20 | -0.119 | 1.00 | pass |
-| clk_q | delay | rise | g05 | skewness | 0.183 ± 0.227 | 0.115 | 0.071 | -0.0680 | 0.400 | pass |
-| clk_q | delay | rise | g30 | mean_shift | 0.24 ± 0.93 | 0.34 | 1.09 | +0.105 | 1.00 | pass |
-| clk_q | delay | rise | g30 | std_dev | 13.13 ± 0.63 | 13.02 | 13.36 | -0.110 | 1.00 | pass |
-| clk_q | delay | rise | g30 | skewness | 0.133 ± 0.141 | 0.071 | 0.087 | -0.0621 | 0.400 | pass |
-| clk_q | delay | rise | g33 | mean_shift | 0.30 ± 0.97 | 0.40 | 1.19 | +0.102 | 1.00 | pass |
-| clk_q | delay | rise | g33 | std_dev | 13.72 ± 0.66 | 13.62 | 13.92 | -0.106 | 1.00 | pass |
-| clk_q | delay | rise | g33 | skewness | 0.153 ± 0.143 | 0.079 | 0.078 | -0.0744 | 0.400 | pass |
-| clk_q | delay | rise | g35 | mean_shift | 0.30 ± 1.26 | 0.40 | 1.46 | +0.099 | 1.00 | pass |
-| clk_q | delay | rise | g35 | std_dev | 17.83 ± 0.96 | 17.73 | 18.44 | -0.101 | 1.00 | pass |
-| clk_q | delay | rise | g35 | skewness | 0.149 ± 0.211 | 0.086 | 0.051 | -0.0637 | 0.400 | pass |
-| clk_q | delay | rise | g36 | mean_shift | 0.24 ± 2.35 | 0.36 | 1.92 | +0.121 | 1.00 | pass |
-| clk_q | delay | rise | g36 | std_dev | 33.19 ± 1.71 | 33.11 | 34.15 | -0.074 | 1.00 | pass |
-| clk_q | delay | rise | g36 | skewness | 0.127 ± 0.189 | 0.098 | 0.088 | -0.0297 | 0.400 | pass |
-| clk_q | delay | rise | g50 | mean_shift | -2.02 ± 2.36 | -1.93 | 1.21 | +0.095 | 1.00 | pass |
-| clk_q | delay | rise | g50 | std_dev | 33.42 ± 1.58 | 33.46 | 37.38 | +0.043 | 1.00 | pass |
-| clk_q | delay | rise | g50 | skewness | -0.054 ± 0.140 | -0.071 | 0.019 | -0.0170 | 0.400 | pass |
-| clk_q | delay | rise | g53 | mean_shift | -1.97 ± 2.38 | -1.88 | 1.31 | +0.083 | 1.00 | pass |
-| clk_q | delay | rise | g53 | std_dev | 33.68 ± 1.57 | 33.72 | 37.59 | +0.038 | 1.00 | pass |
-| clk_q | delay | rise | g53 | skewness | -0.040 ± 0.136 | -0.057 | 0.017 | -0.0164 | 0.400 | pass |
-| clk_q | delay | rise | g55 | mean_shift | -1.98 ± 2.52 | -1.85 | 1.60 | +0.125 | 1.00 | pass |
-| clk_q | delay | rise | g55 | std_dev | 35.64 ± 1.58 | 35.68 | 39.47 | +0.039 | 1.00 | pass |
-| clk_q | delay | rise | g55 | skewness | 0.008 ± 0.115 | -0.010 | 0.009 | -0.0177 | 0.400 | pass |
-| clk_q | delay | rise | g56 | mean_shift | -2.04 ± 3.22 | -1.82 | 2.14 | +0.222 | 1.00 | pass |
-| clk_q | delay | rise | g56 | std_dev | 45.48 ± 2.10 | 45.46 | 48.77 | -0.018 | 1.00 | pass |
-| clk_q | delay | rise | g56 | skewness | 0.087 ± 0.127 | 0.071 | 0.030 | -0.0157 | 0.400 | pass |
-| clk_q | delay | rise | g63 | mean_shift | -4.79 ± 4.94 | -4.88 | 1.91 | -0.093 | 1.00 | pass |
-| clk_q | delay | rise | g63 | std_dev | 69.83 ± 3.30 | 70.08 | 78.29 | +0.250 | 1.00 | pass |
-| clk_q | delay | rise | g63 | skewness | -0.068 ± 0.138 | -0.104 | 0.034 | -0.0354 | 0.400 | pass |
-| clk_q | delay | rise | g65 | mean_shift | -4.77 ± 5.01 | -4.85 | 2.20 | -0.081 | 1.00 | pass |
-| clk_q | delay | rise | g65 | std_dev | 70.89 ± 3.23 | 71.13 | 79.20 | +0.239 | 1.00 | pass |
-| clk_q | delay | rise | g65 | skewness | -0.041 ± 0.129 | -0.074 | 0.029 | -0.0338 | 0.400 | pass |
-| clk_q | delay | rise | u0 | mean_shift | 0.66 ± 1.02 | 0.76 | 1.43 | +0.100 | 1.00 | pass |
-| clk_q | delay | rise | u0 | std_dev | 14.38 ± 0.78 | 14.26 | 14.43 | -0.124 | 1.00 | pass |
-| clk_q | delay | rise | u0 | skewness | 0.209 ± 0.206 | 0.121 | 0.078 | -0.0873 | 0.400 | pass |
-| clk_q | delay | rise | u1 | mean_shift | 0.45 ± 0.90 | 0.52 | 1.16 | +0.075 | 1.00 | pass |
-| clk_q | delay | rise | u1 | std_dev | 12.77 ± 0.61 | 12.66 | 12.75 | -0.110 | 1.00 | pass |
-| clk_q | delay | rise | u1 | skewness | 0.169 ± 0.144 | 0.089 | 0.100 | -0.0799 | 0.400 | pass |
-| clk_q | delay | rise | u2 | mean_shift | -1.12 ± 1.71 | -1.04 | 1.12 | +0.087 | 1.00 | pass |
-| clk_q | delay | rise | u2 | std_dev | 24.22 ± 1.13 | 24.21 | 26.75 | -0.011 | 1.00 | pass |
-| clk_q | delay | rise | u2 | skewness | -0.015 ± 0.133 | -0.031 | 0.011 | -0.0166 | 0.400 | pass |
-| clk_q | delay | rise | u3 | mean_shift | -3.21 ± 3.66 | -3.08 | 2.04 | +0.134 | 1.00 | pass |
-| clk_q | delay | rise | u3 | std_dev | 51.82 ± 2.28 | 51.92 | 57.32 | +0.097 | 1.00 | pass |
-| clk_q | delay | rise | u3 | skewness | 0.009 ± 0.116 | -0.011 | 0.018 | -0.0206 | 0.400 | pass |
-| clk_q | delay | fall | g03 | mean_shift | -0.49 ± 0.65 | -0.43 | 0.45 | +0.055 | 1.00 | pass |
-| clk_q | delay | fall | g03 | std_dev | 9.18 ± 0.50 | 9.20 | 9.29 | +0.023 | 1.00 | pass |
-| clk_q | delay | fall | g03 | skewness | 0.000 ± 0.220 | -0.087 | 0.110 | -0.0878 | 0.400 | pass |
-| clk_q | delay | fall | g05 | mean_shift | -0.45 ± 1.04 | -0.42 | 0.78 | +0.027 | 1.00 | pass |
-| clk_q | delay | fall | g05 | std_dev | 14.64 ± 0.74 | 14.69 | 14.63 | +0.053 | 1.00 | pass |
-| clk_q | delay | fall | g05 | skewness | 0.043 ± 0.181 | -0.014 | 0.133 | -0.0574 | 0.400 | pass |
-| clk_q | delay | fall | g30 | mean_shift | -0.68 ± 0.75 | -0.59 | 0.46 | +0.093 | 1.00 | pass |
-| clk_q | delay | fall | g30 | std_dev | 10.65 ± 0.57 | 10.68 | 10.77 | +0.026 | 1.00 | pass |
-| clk_q | delay | fall | g30 | skewness | -0.080 ± 0.204 | -0.124 | 0.119 | -0.0442 | 0.400 | pass |
-| clk_q | delay | fall | g33 | mean_shift | -0.87 ± 0.80 | -0.78 | 0.41 | +0.093 | 1.00 | pass |
-| clk_q | delay | fall | g33 | std_dev | 11.35 ± 0.61 | 11.31 | 11.33 | -0.043 | 1.00 | pass |
-| clk_q | delay | fall | g33 | skewness | -0.068 ± 0.202 | -0.106 | 0.111 | -0.0381 | 0.400 | pass |
-| clk_q | delay | fall | g35 | mean_shift | -0.81 ± 1.15 | -0.75 | 0.78 | +0.060 | 1.00 | pass |
-| clk_q | delay | fall | g35 | std_dev | 16.28 ± 0.83 | 16.16 | 15.95 | -0.124 | 1.00 | pass |
-| clk_q | delay | fall | g35 | skewness | -0.015 ± 0.181 | -0.027 | 0.139 | -0.0118 | 0.400 | pass |
-| clk_q | delay | fall | g36 | mean_shift | -0.68 ± 2.12 | -0.57 | 1.50 | +0.110 | 1.00 | pass |
-| clk_q | delay | fall | g36 | std_dev | 29.93 ± 1.47 | 29.75 | 29.07 | -0.187 | 1.00 | pass |
-| clk_q | delay | fall | g36 | skewness | 0.132 ± 0.189 | 0.129 | 0.197 | -0.0033 | 0.400 | pass |
-| clk_q | delay | fall | g50 | mean_shift | -2.86 ± 2.40 | -2.80 | 0.65 | +0.059 | 1.00 | pass |
-| clk_q | delay | fall | g50 | std_dev | 33.99 ± 1.66 | 34.05 | 36.29 | +0.059 | 1.00 | pass |
-| clk_q | delay | fall | g50 | skewness | -0.145 ± 0.146 | -0.166 | 0.058 | -0.0211 | 0.400 | pass |
-| clk_q | delay | fall | g53 | mean_shift | -3.06 ± 2.43 | -3.00 | 0.61 | +0.062 | 1.00 | pass |
-| clk_q | delay | fall | g53 | std_dev | 34.41 ± 1.69 | 34.45 | 36.48 | +0.040 | 1.00 | pass |
-| clk_q | delay | fall | g53 | skewness | -0.142 ± 0.148 | -0.163 | 0.058 | -0.0213 | 0.400 | pass |
-| clk_q | delay | fall | g55 | mean_shift | -2.93 ± 2.61 | -2.88 | 1.03 | +0.047 | 1.00 | pass |
-| clk_q | delay | fall | g55 | std_dev | 36.97 ± 1.83 | 36.77 | 37.93 | -0.198 | 1.00 | pass |
-| clk_q | delay | fall | g55 | skewness | -0.161 ± 0.152 | -0.184 | 0.068 | -0.0227 | 0.400 | pass |
-| clk_q | delay | fall | g56 | mean_shift | -2.81 ± 3.23 | -2.59 | 1.86 | +0.219 | 1.00 | pass |
-| clk_q | delay | fall | g56 | std_dev | 45.68 ± 2.25 | 45.50 | 45.11 | -0.179 | 1.00 | pass |
-| clk_q | delay | fall | g56 | skewness | -0.111 ± 0.169 | -0.127 | 0.102 | -0.0161 | 0.400 | pass |
-| clk_q | delay | fall | g63 | mean_shift | -5.78 ± 5.02 | -5.90 | 1.31 | -0.117 | 1.00 | pass |
-| clk_q | delay | fall | g63 | std_dev | 71.04 ± 3.43 | 71.24 | 77.22 | +0.206 | 1.00 | pass |
-| clk_q | delay | fall | g63 | skewness | -0.125 ± 0.139 | -0.160 | 0.063 | -0.0341 | 0.400 | pass |
-| clk_q | delay | fall | g65 | mean_shift | -5.48 ± 5.15 | -5.85 | 1.71 | -0.372 | 1.00 | pass |
-| clk_q | delay | fall | g65 | std_dev | 72.79 ± 3.53 | 72.93 | 77.98 | +0.144 | 1.00 | pass |
-| clk_q | delay | fall | g65 | skewness | -0.145 ± 0.142 | -0.179 | 0.067 | -0.0333 | 0.400 | pass |
-| clk_q | delay | fall | u0 | mean_shift | -0.50 ± 0.85 | -0.45 | 0.63 | +0.046 | 1.00 | pass |
-| clk_q | delay | fall | u0 | std_dev | 11.95 ± 0.62 | 12.00 | 12.01 | +0.051 | 1.00 | pass |
-| clk_q | delay | fall | u0 | skewness | 0.007 ± 0.189 | -0.067 | 0.107 | -0.0733 | 0.400 | pass |
-| clk_q | delay | fall | u1 | mean_shift | -0.61 ± 0.69 | -0.53 | 0.43 | +0.084 | 1.00 | pass |
-| clk_q | delay | fall | u1 | std_dev | 9.77 ± 0.53 | 9.77 | 9.83 | -0.004 | 1.00 | pass |
-| clk_q | delay | fall | u1 | skewness | -0.038 ± 0.212 | -0.100 | 0.129 | -0.0620 | 0.400 | pass |
-| clk_q | delay | fall | u2 | mean_shift | -2.20 ± 1.72 | -2.15 | 0.40 | +0.047 | 1.00 | pass |
-| clk_q | delay | fall | u2 | std_dev | 24.26 ± 1.21 | 24.28 | 25.34 | +0.020 | 1.00 | pass |
-| clk_q | delay | fall | u2 | skewness | -0.143 ± 0.156 | -0.167 | 0.054 | -0.0241 | 0.400 | pass |
-| clk_q | delay | fall | u3 | mean_shift | -3.89 ± 3.79 | -4.04 | 1.62 | -0.150 | 1.00 | pass |
-| clk_q | delay | fall | u3 | std_dev | 53.64 ± 2.62 | 53.68 | 55.73 | +0.034 | 1.00 | pass |
-| clk_q | delay | fall | u3 | skewness | -0.165 ± 0.149 | -0.186 | 0.073 | -0.0217 | 0.400 | pass |
-| clk_q | slew | rise | g03 | mean_shift | 0.05 ± 0.17 | 0.06 | 0.13 | +0.011 | 1.00 | pass |
-| clk_q | slew | rise | g03 | std_dev | 2.41 ± 0.11 | 2.40 | 2.41 | -0.006 | 1.00 | pass |
-| clk_q | slew | rise | g03 | skewness | 0.074 ± 0.150 | 0.069 | 0.139 | -0.0052 | 0.400 | pass |
-| clk_q | slew | rise | g05 | mean_shift | -0.04 ± 1.11 | -0.02 | 0.40 | +0.017 | 1.00 | pass |
-| clk_q | slew | rise | g05 | std_dev | 15.70 ± 0.68 | 15.70 | 15.84 | +0.005 | 1.00 | pass |
-| clk_q | slew | rise | g05 | skewness | 0.096 ± 0.120 | 0.096 | 0.143 | +0.0008 | 0.400 | pass |
-| clk_q | slew | rise | g30 | mean_shift | 0.07 ± 0.06 | 0.08 | 0.10 | +0.006 | 1.00 | pass |
-| clk_q | slew | rise | g30 | std_dev | 0.83 ± 0.05 | 0.83 | 0.78 | +0.001 | 1.00 | pass |
-| clk_q | slew | rise | g30 | skewness | 0.498 ± 0.177 | 0.472 | 0.261 | -0.0262 | 0.400 | pass |
-| clk_q | slew | rise | g33 | mean_shift | 0.04 ± 0.17 | 0.06 | 0.13 | +0.018 | 1.00 | pass |
-| clk_q | slew | rise | g33 | std_dev | 2.41 ± 0.11 | 2.41 | 2.41 | +0.002 | 1.00 | pass |
-| clk_q | slew | rise | g33 | skewness | 0.075 ± 0.150 | 0.068 | 0.139 | -0.0078 | 0.400 | pass |
-| clk_q | slew | rise | g35 | mean_shift | -0.05 ± 1.11 | -0.03 | 0.40 | +0.014 | 1.00 | pass |
-| clk_q | slew | rise | g35 | std_dev | 15.70 ± 0.68 | 15.70 | 15.83 | -0.001 | 1.00 | pass |
+| clk_q | delay | rise | g03 | mean_shift | 0.67 ± 0.89 | 0.79 | 1.31 | +0.119 | 1.00 | pass |
+| clk_q | delay | rise | g03 | std_dev | 12.58 ± 0.62 | 12.55 | 12.33 | -0.028 | 1.00 | pass |
+| clk_q | delay | rise | g03 | skewness | 0.223 ± 0.155 | 0.121 | 0.107 | -0.1013 | 0.400 | pass |
+| clk_q | delay | rise | g05 | mean_shift | 0.66 ± 1.20 | 0.77 | 1.51 | +0.113 | 1.00 | pass |
+| clk_q | delay | rise | g05 | std_dev | 16.93 ± 0.94 | 16.78 | 17.21 | -0.158 | 1.00 | pass |
+| clk_q | delay | rise | g05 | skewness | 0.183 ± 0.227 | 0.133 | 0.072 | -0.0496 | 0.400 | pass |
+| clk_q | delay | rise | g30 | mean_shift | 0.24 ± 0.93 | 0.29 | 1.06 | +0.057 | 1.00 | pass |
+| clk_q | delay | rise | g30 | std_dev | 13.13 ± 0.63 | 13.14 | 13.53 | +0.017 | 1.00 | pass |
+| clk_q | delay | rise | g30 | skewness | 0.133 ± 0.141 | 0.066 | 0.080 | -0.0669 | 0.400 | pass |
+| clk_q | delay | rise | g33 | mean_shift | 0.30 ± 0.97 | 0.38 | 1.20 | +0.086 | 1.00 | pass |
+| clk_q | delay | rise | g33 | std_dev | 13.72 ± 0.66 | 13.82 | 14.14 | +0.097 | 1.00 | pass |
+| clk_q | delay | rise | g33 | skewness | 0.153 ± 0.143 | 0.076 | 0.072 | -0.0774 | 0.400 | pass |
+| clk_q | delay | rise | g35 | mean_shift | 0.30 ± 1.26 | 0.38 | 1.44 | +0.077 | 1.00 | pass |
+| clk_q | delay | rise | g35 | std_dev | 17.83 ± 0.96 | 17.80 | 18.53 | -0.038 | 1.00 | pass |
+| clk_q | delay | rise | g35 | skewness | 0.149 ± 0.211 | 0.082 | 0.035 | -0.0670 | 0.400 | pass |
+| clk_q | delay | rise | g36 | mean_shift | 0.24 ± 2.35 | 0.34 | 1.91 | +0.097 | 1.00 | pass |
+| clk_q | delay | rise | g36 | std_dev | 33.19 ± 1.71 | 33.15 | 34.19 | -0.042 | 1.00 | pass |
+| clk_q | delay | rise | g36 | skewness | 0.127 ± 0.189 | 0.097 | 0.086 | -0.0309 | 0.400 | pass |
+| clk_q | delay | rise | g50 | mean_shift | -2.02 ± 2.36 | -1.97 | 1.15 | +0.048 | 1.00 | pass |
+| clk_q | delay | rise | g50 | std_dev | 33.42 ± 1.58 | 33.45 | 37.35 | +0.035 | 1.00 | pass |
+| clk_q | delay | rise | g50 | skewness | -0.054 ± 0.140 | -0.076 | 0.012 | -0.0220 | 0.400 | pass |
+| clk_q | delay | rise | g53 | mean_shift | -1.97 ± 2.38 | -1.90 | 1.29 | +0.071 | 1.00 | pass |
+| clk_q | delay | rise | g53 | std_dev | 33.68 ± 1.57 | 33.74 | 37.59 | +0.061 | 1.00 | pass |
+| clk_q | delay | rise | g53 | skewness | -0.040 ± 0.136 | -0.060 | 0.012 | -0.0193 | 0.400 | pass |
+| clk_q | delay | rise | g55 | mean_shift | -1.98 ± 2.52 | -1.91 | 1.57 | +0.074 | 1.00 | pass |
+| clk_q | delay | rise | g55 | std_dev | 35.64 ± 1.58 | 35.57 | 39.36 | -0.072 | 1.00 | pass |
+| clk_q | delay | rise | g55 | skewness | 0.008 ± 0.115 | -0.005 | 0.016 | -0.0128 | 0.400 | pass |
+| clk_q | delay | rise | g56 | mean_shift | -2.04 ± 3.22 | -1.86 | 2.09 | +0.178 | 1.00 | pass |
+| clk_q | delay | rise | g56 | std_dev | 45.48 ± 2.10 | 45.40 | 48.69 | -0.086 | 1.00 | pass |
+| clk_q | delay | rise | g56 | skewness | 0.087 ± 0.127 | 0.073 | 0.033 | -0.0139 | 0.400 | pass |
+| clk_q | delay | rise | g63 | mean_shift | -4.79 ± 4.94 | -4.85 | 1.94 | -0.062 | 1.00 | pass |
+| clk_q | delay | rise | g63 | std_dev | 69.83 ± 3.30 | 70.10 | 78.30 | +0.265 | 1.00 | pass |
+| clk_q | delay | rise | g63 | skewness | -0.068 ± 0.138 | -0.103 | 0.034 | -0.0348 | 0.400 | pass |
+| clk_q | delay | rise | g65 | mean_shift | -4.77 ± 5.01 | -4.80 | 2.25 | -0.033 | 1.00 | pass |
+| clk_q | delay | rise | g65 | std_dev | 70.89 ± 3.23 | 71.21 | 79.24 | +0.324 | 1.00 | pass |
+| clk_q | delay | rise | g65 | skewness | -0.041 ± 0.129 | -0.083 | 0.018 | -0.0421 | 0.400 | pass |
+| clk_q | delay | rise | u0 | mean_shift | 0.66 ± 1.02 | 0.77 | 1.43 | +0.112 | 1.00 | pass |
+| clk_q | delay | rise | u0 | std_dev | 14.38 ± 0.78 | 14.27 | 14.45 | -0.112 | 1.00 | pass |
+| clk_q | delay | rise | u0 | skewness | 0.209 ± 0.206 | 0.122 | 0.072 | -0.0864 | 0.400 | pass |
+| clk_q | delay | rise | u1 | mean_shift | 0.45 ± 0.90 | 0.51 | 1.16 | +0.069 | 1.00 | pass |
+| clk_q | delay | rise | u1 | std_dev | 12.77 ± 0.61 | 12.67 | 12.77 | -0.107 | 1.00 | pass |
+| clk_q | delay | rise | u1 | skewness | 0.169 ± 0.144 | 0.088 | 0.099 | -0.0806 | 0.400 | pass |
+| clk_q | delay | rise | u2 | mean_shift | -1.12 ± 1.71 | -1.05 | 1.11 | +0.076 | 1.00 | pass |
+| clk_q | delay | rise | u2 | std_dev | 24.22 ± 1.13 | 24.24 | 26.77 | +0.022 | 1.00 | pass |
+| clk_q | delay | rise | u2 | skewness | -0.015 ± 0.133 | -0.034 | 0.006 | -0.0190 | 0.400 | pass |
+| clk_q | delay | rise | u3 | mean_shift | -3.21 ± 3.66 | -3.05 | 2.08 | +0.162 | 1.00 | pass |
+| clk_q | delay | rise | u3 | std_dev | 51.82 ± 2.28 | 51.66 | 57.03 | -0.163 | 1.00 | pass |
+| clk_q | delay | rise | u3 | skewness | 0.009 ± 0.116 | -0.010 | 0.020 | -0.0191 | 0.400 | pass |
+| clk_q | delay | fall | g03 | mean_shift | -0.49 ± 0.65 | -0.42 | 0.45 | +0.070 | 1.00 | pass |
+| clk_q | delay | fall | g03 | std_dev | 9.18 ± 0.50 | 9.16 | 9.24 | -0.013 | 1.00 | pass |
+| clk_q | delay | fall | g03 | skewness | 0.000 ± 0.220 | -0.099 | 0.103 | -0.0999 | 0.400 | pass |
+| clk_q | delay | fall | g05 | mean_shift | -0.45 ± 1.04 | -0.41 | 0.79 | +0.043 | 1.00 | pass |
+| clk_q | delay | fall | g05 | std_dev | 14.64 ± 0.74 | 14.72 | 14.65 | +0.080 | 1.00 | pass |
+| clk_q | delay | fall | g05 | skewness | 0.043 ± 0.181 | -0.022 | 0.124 | -0.0656 | 0.400 | pass |
+| clk_q | delay | fall | g30 | mean_shift | -0.68 ± 0.75 | -0.66 | 0.43 | +0.021 | 1.00 | pass |
+| clk_q | delay | fall | g30 | std_dev | 10.65 ± 0.57 | 11.10 | 11.20 | +0.448 | 1.00 | pass |
+| clk_q | delay | fall | g30 | skewness | -0.080 ± 0.204 | -0.136 | 0.108 | -0.0556 | 0.400 | pass |
+| clk_q | delay | fall | g33 | mean_shift | -0.87 ± 0.80 | -0.85 | 0.38 | +0.022 | 1.00 | pass |
+| clk_q | delay | fall | g33 | std_dev | 11.35 ± 0.61 | 11.77 | 11.80 | +0.416 | 1.00 | pass |
+| clk_q | delay | fall | g33 | skewness | -0.068 ± 0.202 | -0.121 | 0.103 | -0.0528 | 0.400 | pass |
+| clk_q | delay | fall | g35 | mean_shift | -0.81 ± 1.15 | -0.92 | 0.66 | -0.109 | 1.00 | pass |
+| clk_q | delay | fall | g35 | std_dev | 16.28 ± 0.83 | 16.54 | 16.29 | +0.259 | 1.00 | pass |
+| clk_q | delay | fall | g35 | skewness | -0.015 ± 0.181 | -0.045 | 0.130 | -0.0304 | 0.400 | pass |
+| clk_q | delay | fall | g36 | mean_shift | -0.68 ± 2.12 | -0.80 | 1.31 | -0.116 | 1.00 | pass |
+| clk_q | delay | fall | g36 | std_dev | 29.93 ± 1.47 | 29.96 | 29.23 | +0.024 | 1.00 | pass |
+| clk_q | delay | fall | g36 | skewness | 0.132 ± 0.189 | 0.124 | 0.199 | -0.0081 | 0.400 | pass |
+| clk_q | delay | fall | g50 | mean_shift | -2.86 ± 2.40 | -2.80 | 0.63 | +0.065 | 1.00 | pass |
+| clk_q | delay | fall | g50 | std_dev | 33.99 ± 1.66 | 33.81 | 36.02 | -0.179 | 1.00 | pass |
+| clk_q | delay | fall | g50 | skewness | -0.145 ± 0.146 | -0.170 | 0.054 | -0.0254 | 0.400 | pass |
+| clk_q | delay | fall | g53 | mean_shift | -3.06 ± 2.43 | -2.98 | 0.58 | +0.077 | 1.00 | pass |
+| clk_q | delay | fall | g53 | std_dev | 34.41 ± 1.69 | 34.18 | 36.20 | -0.225 | 1.00 | pass |
+| clk_q | delay | fall | g53 | skewness | -0.142 ± 0.148 | -0.168 | 0.054 | -0.0266 | 0.400 | pass |
+| clk_q | delay | fall | g55 | mean_shift | -2.93 ± 2.61 | -3.00 | 0.92 | -0.070 | 1.00 | pass |
+| clk_q | delay | fall | g55 | std_dev | 36.97 ± 1.83 | 36.79 | 37.93 | -0.173 | 1.00 | pass |
+| clk_q | delay | fall | g55 | skewness | -0.161 ± 0.152 | -0.187 | 0.060 | -0.0256 | 0.400 | pass |
+| clk_q | delay | fall | g56 | mean_shift | -2.81 ± 3.23 | -2.89 | 1.56 | -0.080 | 1.00 | pass |
+| clk_q | delay | fall | g56 | std_dev | 45.68 ± 2.25 | 45.45 | 45.04 | -0.229 | 1.00 | pass |
+| clk_q | delay | fall | g56 | skewness | -0.111 ± 0.169 | -0.123 | 0.101 | -0.0118 | 0.400 | pass |
+| clk_q | delay | fall | g63 | mean_shift | -5.78 ± 5.02 | -5.88 | 1.32 | -0.102 | 1.00 | pass |
+| clk_q | delay | fall | g63 | std_dev | 71.04 ± 3.43 | 71.23 | 77.22 | +0.189 | 1.00 | pass |
+| clk_q | delay | fall | g63 | skewness | -0.125 ± 0.139 | -0.161 | 0.063 | -0.0352 | 0.400 | pass |
+| clk_q | delay | fall | g65 | mean_shift | -5.48 ± 5.15 | -5.64 | 1.91 | -0.156 | 1.00 | pass |
+| clk_q | delay | fall | g65 | std_dev | 72.79 ± 3.53 | 72.97 | 78.02 | +0.187 | 1.00 | pass |
+| clk_q | delay | fall | g65 | skewness | -0.145 ± 0.142 | -0.180 | 0.066 | -0.0347 | 0.400 | pass |
+| clk_q | delay | fall | u0 | mean_shift | -0.50 ± 0.85 | -0.44 | 0.64 | +0.057 | 1.00 | pass |
+| clk_q | delay | fall | u0 | std_dev | 11.95 ± 0.62 | 12.02 | 12.02 | +0.064 | 1.00 | pass |
+| clk_q | delay | fall | u0 | skewness | 0.007 ± 0.189 | -0.072 | 0.102 | -0.0784 | 0.400 | pass |
+| clk_q | delay | fall | u1 | mean_shift | -0.61 ± 0.69 | -0.56 | 0.42 | +0.053 | 1.00 | pass |
+| clk_q | delay | fall | u1 | std_dev | 9.77 ± 0.53 | 10.00 | 10.06 | +0.230 | 1.00 | pass |
+| clk_q | delay | fall | u1 | skewness | -0.038 ± 0.212 | -0.107 | 0.126 | -0.0692 | 0.400 | pass |
+| clk_q | delay | fall | u2 | mean_shift | -2.20 ± 1.72 | -2.15 | 0.38 | +0.046 | 1.00 | pass |
+| clk_q | delay | fall | u2 | std_dev | 24.26 ± 1.21 | 24.20 | 25.25 | -0.061 | 1.00 | pass |
+| clk_q | delay | fall | u2 | skewness | -0.143 ± 0.156 | -0.172 | 0.050 | -0.0291 | 0.400 | pass |
+| clk_q | delay | fall | u3 | mean_shift | -3.89 ± 3.79 | -4.01 | 1.56 | -0.118 | 1.00 | pass |
+| clk_q | delay | fall | u3 | std_dev | 53.64 ± 2.62 | 53.19 | 55.16 | -0.447 | 1.00 | pass |
+| clk_q | delay | fall | u3 | skewness | -0.165 ± 0.149 | -0.189 | 0.070 | -0.0247 | 0.400 | pass |
+| clk_q | slew | rise | g03 | mean_shift | 0.05 ± 0.17 | 0.06 | 0.13 | +0.008 | 1.00 | pass |
+| clk_q | slew | rise | g03 | std_dev | 2.41 ± 0.11 | 2.42 | 2.43 | +0.010 | 1.00 | pass |
+| clk_q | slew | rise | g03 | skewness | 0.074 ± 0.150 | 0.073 | 0.132 | -0.0008 | 0.400 | pass |
+| clk_q | slew | rise | g05 | mean_shift | -0.04 ± 1.11 | -0.04 | 0.39 | +0.001 | 1.00 | pass |
+| clk_q | slew | rise | g05 | std_dev | 15.70 ± 0.68 | 15.70 | 15.83 | +0.002 | 1.00 | pass |
+| clk_q | slew | rise | g05 | skewness | 0.096 ± 0.120 | 0.097 | 0.144 | +0.0012 | 0.400 | pass |
+| clk_q | slew | rise | g30 | mean_shift | 0.07 ± 0.06 | 0.08 | 0.10 | +0.009 | 1.00 | pass |
+| clk_q | slew | rise | g30 | std_dev | 0.83 ± 0.05 | 0.84 | 0.78 | +0.001 | 1.00 | pass |
+| clk_q | slew | rise | g30 | skewness | 0.498 ± 0.177 | 0.484 | 0.265 | -0.0139 | 0.400 | pass |
+| clk_q | slew | rise | g33 | mean_shift | 0.04 ± 0.17 | 0.05 | 0.12 | +0.012 | 1.00 | pass |
+| clk_q | slew | rise | g33 | std_dev | 2.41 ± 0.11 | 2.42 | 2.43 | +0.014 | 1.00 | pass |
+| clk_q | slew | rise | g33 | skewness | 0.075 ± 0.150 | 0.073 | 0.130 | -0.0028 | 0.400 | pass |
+| clk_q | slew | rise | g35 | mean_shift | -0.05 ± 1.11 | -0.04 | 0.39 | +0.008 | 1.00 | pass |
+| clk_q | slew | rise | g35 | std_dev | 15.70 ± 0.68 | 15.70 | 15.84 | +0.006 | 1.00 | pass |
 | clk_q | slew | rise | g35 | skewness | 0.096 ± 0.120 | 0.097 | 0.144 | +0.0012 | 0.400 | pass |
-| clk_q | slew | rise | g36 | mean_shift | -0.12 ± 2.91 | -0.13 | 0.99 | -0.006 | 1.00 | pass |
-| clk_q | slew | rise | g36 | std_dev | 41.18 ± 1.80 | 41.21 | 41.57 | +0.026 | 1.00 | pass |
-| clk_q | slew | rise | g36 | skewness | 0.096 ± 0.120 | 0.097 | 0.143 | +0.0011 | 0.400 | pass |
-| clk_q | slew | rise | g50 | mean_shift | 0.07 ± 0.06 | 0.08 | 0.10 | +0.013 | 1.00 | pass |
-| clk_q | slew | rise | g50 | std_dev | 0.83 ± 0.05 | 0.84 | 0.78 | +0.009 | 1.00 | pass |
-| clk_q | slew | rise | g50 | skewness | 0.502 ± 0.177 | 0.469 | 0.263 | -0.0327 | 0.400 | pass |
-| clk_q | slew | rise | g53 | mean_shift | 0.04 ± 0.17 | 0.06 | 0.13 | +0.020 | 1.00 | pass |
-| clk_q | slew | rise | g53 | std_dev | 2.41 ± 0.11 | 2.42 | 2.43 | +0.016 | 1.00 | pass |
-| clk_q | slew | rise | g53 | skewness | 0.072 ± 0.150 | 0.065 | 0.139 | -0.0073 | 0.400 | pass |
-| clk_q | slew | rise | g55 | mean_shift | -0.06 ± 1.11 | -0.05 | 0.39 | +0.010 | 1.00 | pass |
-| clk_q | slew | rise | g55 | std_dev | 15.70 ± 0.68 | 15.68 | 15.81 | -0.018 | 1.00 | pass |
-| clk_q | slew | rise | g55 | skewness | 0.095 ± 0.120 | 0.098 | 0.144 | +0.0022 | 0.400 | pass |
-| clk_q | slew | rise | g56 | mean_shift | -0.09 ± 2.91 | -0.12 | 1.01 | -0.025 | 1.00 | pass |
-| clk_q | slew | rise | g56 | std_dev | 41.18 ± 1.80 | 41.20 | 41.56 | +0.019 | 1.00 | pass |
-| clk_q | slew | rise | g56 | skewness | 0.096 ± 0.120 | 0.098 | 0.144 | +0.0019 | 0.400 | pass |
-| clk_q | slew | rise | g63 | mean_shift | 0.05 ± 0.17 | 0.05 | 0.12 | -0.001 | 1.00 | pass |
-| clk_q | slew | rise | g63 | std_dev | 2.41 ± 0.11 | 2.41 | 2.41 | +0.005 | 1.00 | pass |
-| clk_q | slew | rise | g63 | skewness | 0.071 ± 0.150 | 0.067 | 0.138 | -0.0039 | 0.400 | pass |
-| clk_q | slew | rise | g65 | mean_shift | 0.01 ± 1.11 | -0.04 | 0.38 | -0.051 | 1.00 | pass |
-| clk_q | slew | rise | g65 | std_dev | 15.69 ± 0.68 | 15.67 | 15.81 | -0.022 | 1.00 | pass |
-| clk_q | slew | rise | g65 | skewness | 0.096 ± 0.120 | 0.096 | 0.143 | -0.0002 | 0.400 | pass |
-| clk_q | slew | rise | u0 | mean_shift | -0.02 ± 0.69 | -0.00 | 0.26 | +0.015 | 1.00 | pass |
-| clk_q | slew | rise | u0 | std_dev | 9.74 ± 0.43 | 9.74 | 9.82 | +0.001 | 1.00 | pass |
-| clk_q | slew | rise | u0 | skewness | 0.094 ± 0.121 | 0.095 | 0.144 | +0.0006 | 0.400 | pass |
+| clk_q | slew | rise | g36 | mean_shift | -0.12 ± 2.91 | -0.13 | 0.99 | -0.011 | 1.00 | pass |
+| clk_q | slew | rise | g36 | std_dev | 41.18 ± 1.80 | 41.20 | 41.56 | +0.017 | 1.00 | pass |
+| clk_q | slew | rise | g36 | skewness | 0.096 ± 0.120 | 0.097 | 0.143 | +0.0009 | 0.400 | pass |
+| clk_q | slew | rise | g50 | mean_shift | 0.07 ± 0.06 | 0.08 | 0.10 | +0.010 | 1.00 | pass |
+| clk_q | slew | rise | g50 | std_dev | 0.83 ± 0.05 | 0.83 | 0.78 | +0.001 | 1.00 | pass |
+| clk_q | slew | rise | g50 | skewness | 0.502 ± 0.177 | 0.478 | 0.263 | -0.0231 | 0.400 | pass |
+| clk_q | slew | rise | g53 | mean_shift | 0.04 ± 0.17 | 0.06 | 0.13 | +0.016 | 1.00 | pass |
+| clk_q | slew | rise | g53 | std_dev | 2.41 ± 0.11 | 2.42 | 2.43 | +0.013 | 1.00 | pass |
+| clk_q | slew | rise | g53 | skewness | 0.072 ± 0.150 | 0.077 | 0.135 | +0.0047 | 0.400 | pass |
+| clk_q | slew | rise | g55 | mean_shift | -0.06 ± 1.11 | -0.06 | 0.36 | -0.004 | 1.00 | pass |
+| clk_q | slew | rise | g55 | std_dev | 15.70 ± 0.68 | 15.71 | 15.84 | +0.012 | 1.00 | pass |
+| clk_q | slew | rise | g55 | skewness | 0.095 ± 0.120 | 0.095 | 0.141 | -0.0006 | 0.400 | pass |
+| clk_q | slew | rise | g56 | mean_shift | -0.09 ± 2.91 | -0.13 | 0.99 | -0.034 | 1.00 | pass |
+| clk_q | slew | rise | g56 | std_dev | 41.18 ± 1.80 | 41.20 | 41.56 | +0.022 | 1.00 | pass |
+| clk_q | slew | rise | g56 | skewness | 0.096 ± 0.120 | 0.097 | 0.143 | +0.0011 | 0.400 | pass |
+| clk_q | slew | rise | g63 | mean_shift | 0.05 ± 0.17 | 0.06 | 0.14 | +0.010 | 1.00 | pass |
+| clk_q | slew | rise | g63 | std_dev | 2.41 ± 0.11 | 2.42 | 2.43 | +0.013 | 1.00 | pass |
+| clk_q | slew | rise | g63 | skewness | 0.071 ± 0.150 | 0.074 | 0.131 | +0.0026 | 0.400 | pass |
+| clk_q | slew | rise | g65 | mean_shift | 0.01 ± 1.11 | -0.08 | 0.34 | -0.095 | 1.00 | pass |
+| clk_q | slew | rise | g65 | std_dev | 15.69 ± 0.68 | 15.70 | 15.83 | +0.007 | 1.00 | pass |
+| clk_q | slew | rise | g65 | skewness | 0.096 ± 0.120 | 0.094 | 0.141 | -0.0018 | 0.400 | pass |
+| clk_q | slew | rise | u0 | mean_shift | -0.02 ± 0.69 | -0.01 | 0.25 | +0.005 | 1.00 | pass |
+| clk_q | slew | rise | u0 | std_dev | 9.74 ± 0.43 | 9.73 | 9.81 | -0.006 | 1.00 | pass |
+| clk_q | slew | rise | u0 | skewness | 0.094 ± 0.121 | 0.095 | 0.145 | +0.0007 | 0.400 | pass |
 | clk_q | slew | rise | u1 | mean_shift | 0.07 ± 0.07 | 0.07 | 0.10 | +0.002 | 1.00 | pass |
-| clk_q | slew | rise | u1 | std_dev | 1.02 ± 0.06 | 1.03 | 0.98 | +0.003 | 1.00 | pass |
-| clk_q | slew | rise | u1 | skewness | 0.319 ± 0.223 | 0.268 | 0.137 | -0.0501 | 0.400 | pass |
-| clk_q | slew | rise | u2 | mean_shift | 0.07 ± 0.11 | 0.08 | 0.13 | +0.010 | 1.00 | pass |
-| clk_q | slew | rise | u2 | std_dev | 1.62 ± 0.08 | 1.63 | 1.61 | +0.006 | 1.00 | pass |
-| clk_q | slew | rise | u2 | skewness | 0.099 ± 0.191 | 0.080 | 0.125 | -0.0196 | 0.400 | pass |
-| clk_q | slew | rise | u3 | mean_shift | -0.04 ± 1.80 | -0.07 | 0.62 | -0.035 | 1.00 | pass |
-| clk_q | slew | rise | u3 | std_dev | 25.39 ± 1.11 | 25.39 | 25.61 | +0.001 | 1.00 | pass |
-| clk_q | slew | rise | u3 | skewness | 0.096 ± 0.120 | 0.097 | 0.144 | +0.0014 | 0.400 | pass |
-| clk_q | slew | fall | g03 | mean_shift | -0.12 ± 0.12 | -0.15 | 0.01 | -0.039 | 1.00 | pass |
-| clk_q | slew | fall | g03 | std_dev | 1.70 ± 0.09 | 1.72 | 1.80 | +0.022 | 1.00 | pass |
-| clk_q | slew | fall | g03 | skewness | 0.172 ± 0.204 | 0.150 | 0.215 | -0.0217 | 0.400 | pass |
-| clk_q | slew | fall | g05 | mean_shift | 0.07 ± 0.88 | 0.05 | 0.52 | -0.019 | 1.00 | pass |
-| clk_q | slew | fall | g05 | std_dev | 12.39 ± 0.62 | 12.38 | 12.12 | -0.013 | 1.00 | pass |
-| clk_q | slew | fall | g05 | skewness | 0.306 ± 0.181 | 0.294 | 0.248 | -0.0123 | 0.400 | pass |
-| clk_q | slew | fall | g30 | mean_shift | -0.39 ± 0.05 | -0.40 | -0.28 | -0.011 | 1.00 | pass |
-| clk_q | slew | fall | g30 | std_dev | 0.73 ± 0.04 | 0.81 | 0.87 | +0.079 | 1.00 | pass |
-| clk_q | slew | fall | g30 | skewness | 0.170 ± 0.140 | 0.442 | 0.368 | +0.2718 | 0.400 | pass |
-| clk_q | slew | fall | g33 | mean_shift | -0.11 ± 0.12 | -0.15 | 0.00 | -0.042 | 1.00 | pass |
-| clk_q | slew | fall | g33 | std_dev | 1.68 ± 0.09 | 1.73 | 1.82 | +0.044 | 1.00 | pass |
-| clk_q | slew | fall | g33 | skewness | 0.181 ± 0.205 | 0.103 | 0.168 | -0.0779 | 0.400 | pass |
-| clk_q | slew | fall | g35 | mean_shift | 0.05 ± 0.88 | 0.07 | 0.54 | +0.024 | 1.00 | pass |
-| clk_q | slew | fall | g35 | std_dev | 12.39 ± 0.62 | 12.39 | 12.13 | +0.004 | 1.00 | pass |
-| clk_q | slew | fall | g35 | skewness | 0.306 ± 0.181 | 0.291 | 0.244 | -0.0148 | 0.400 | pass |
-| clk_q | slew | fall | g36 | mean_shift | 0.22 ± 2.37 | 0.20 | 1.34 | -0.022 | 1.00 | pass |
-| clk_q | slew | fall | g36 | std_dev | 33.56 ± 1.66 | 33.51 | 32.68 | -0.048 | 1.00 | pass |
-| clk_q | slew | fall | g36 | skewness | 0.303 ± 0.178 | 0.296 | 0.243 | -0.0060 | 0.400 | pass |
-| clk_q | slew | fall | g50 | mean_shift | -0.34 ± 0.05 | -0.39 | -0.28 | -0.055 | 1.00 | pass |
-| clk_q | slew | fall | g50 | std_dev | 0.72 ± 0.04 | 0.78 | 0.83 | +0.057 | 1.00 | pass |
-| clk_q | slew | fall | g50 | skewness | 0.238 ± 0.154 | 0.424 | 0.345 | +0.1860 | 0.400 | pass |
-| clk_q | slew | fall | g53 | mean_shift | -0.12 ± 0.12 | -0.14 | 0.03 | -0.023 | 1.00 | pass |
-| clk_q | slew | fall | g53 | std_dev | 1.69 ± 0.09 | 1.73 | 1.81 | +0.039 | 1.00 | pass |
-| clk_q | slew | fall | g53 | skewness | 0.174 ± 0.206 | 0.130 | 0.191 | -0.0443 | 0.400 | pass |
-| clk_q | slew | fall | g55 | mean_shift | -0.02 ± 0.87 | 0.09 | 0.56 | +0.112 | 1.00 | pass |
-| clk_q | slew | fall | g55 | std_dev | 12.37 ± 0.62 | 12.33 | 12.07 | -0.039 | 1.00 | pass |
-| clk_q | slew | fall | g55 | skewness | 0.310 ± 0.181 | 0.294 | 0.246 | -0.0159 | 0.400 | pass |
-| clk_q | slew | fall | g56 | mean_shift | 0.21 ± 2.37 | 0.19 | 1.32 | -0.022 | 1.00 | pass |
-| clk_q | slew | fall | g56 | std_dev | 33.55 ± 1.66 | 33.53 | 32.71 | -0.021 | 1.00 | pass |
-| clk_q | slew | fall | g56 | skewness | 0.303 ± 0.178 | 0.296 | 0.243 | -0.0069 | 0.400 | pass |
-| clk_q | slew | fall | g63 | mean_shift | -0.12 ± 0.12 | -0.16 | -0.00 | -0.041 | 1.00 | pass |
-| clk_q | slew | fall | g63 | std_dev | 1.69 ± 0.09 | 1.69 | 1.77 | -0.001 | 1.00 | pass |
-| clk_q | slew | fall | g63 | skewness | 0.178 ± 0.205 | 0.167 | 0.216 | -0.0104 | 0.400 | pass |
-| clk_q | slew | fall | g65 | mean_shift | -0.01 ± 0.87 | -0.02 | 0.44 | -0.008 | 1.00 | pass |
-| clk_q | slew | fall | g65 | std_dev | 12.36 ± 0.61 | 12.27 | 12.01 | -0.097 | 1.00 | pass |
-| clk_q | slew | fall | g65 | skewness | 0.305 ± 0.180 | 0.308 | 0.260 | +0.0025 | 0.400 | pass |
-| clk_q | slew | fall | u0 | mean_shift | 0.01 ± 0.52 | 0.00 | 0.32 | -0.010 | 1.00 | pass |
-| clk_q | slew | fall | u0 | std_dev | 7.36 ± 0.37 | 7.36 | 7.26 | -0.005 | 1.00 | pass |
-| clk_q | slew | fall | u0 | skewness | 0.301 ± 0.186 | 0.286 | 0.251 | -0.0155 | 0.400 | pass |
-| clk_q | slew | fall | u1 | mean_shift | -0.32 ± 0.06 | -0.30 | -0.18 | +0.021 | 1.00 | pass |
-| clk_q | slew | fall | u1 | std_dev | 0.81 ± 0.04 | 0.85 | 0.92 | +0.036 | 1.00 | pass |
-| clk_q | slew | fall | u1 | skewness | 0.089 ± 0.135 | 0.172 | 0.179 | +0.0828 | 0.400 | pass |
-| clk_q | slew | fall | u2 | mean_shift | -0.13 ± 0.08 | -0.18 | -0.02 | -0.052 | 1.00 | pass |
-| clk_q | slew | fall | u2 | std_dev | 1.18 ± 0.06 | 1.20 | 1.29 | +0.022 | 1.00 | pass |
-| clk_q | slew | fall | u2 | skewness | 0.104 ± 0.184 | 0.049 | 0.136 | -0.0544 | 0.400 | pass |
-| clk_q | slew | fall | u3 | mean_shift | 0.08 ± 1.45 | 0.11 | 0.82 | +0.025 | 1.00 | pass |
-| clk_q | slew | fall | u3 | std_dev | 20.52 ± 1.02 | 20.46 | 19.97 | -0.056 | 1.00 | pass |
-| clk_q | slew | fall | u3 | skewness | 0.305 ± 0.179 | 0.297 | 0.245 | -0.0079 | 0.400 | pass |
+| clk_q | slew | rise | u1 | std_dev | 1.02 ± 0.06 | 1.01 | 0.97 | -0.016 | 1.00 | pass |
+| clk_q | slew | rise | u1 | skewness | 0.319 ± 0.223 | 0.271 | 0.138 | -0.0476 | 0.400 | pass |
+| clk_q | slew | rise | u2 | mean_shift | 0.07 ± 0.11 | 0.07 | 0.12 | +0.007 | 1.00 | pass |
+| clk_q | slew | rise | u2 | std_dev | 1.62 ± 0.08 | 1.63 | 1.62 | +0.009 | 1.00 | pass |
+| clk_q | slew | rise | u2 | skewness | 0.099 ± 0.191 | 0.093 | 0.122 | -0.0065 | 0.400 | pass |
+| clk_q | slew | rise | u3 | mean_shift | -0.04 ± 1.80 | -0.09 | 0.60 | -0.053 | 1.00 | pass |
+| clk_q | slew | rise | u3 | std_dev | 25.39 ± 1.11 | 25.40 | 25.62 | +0.011 | 1.00 | pass |
+| clk_q | slew | rise | u3 | skewness | 0.096 ± 0.120 | 0.096 | 0.142 | +0.0001 | 0.400 | pass |
+| clk_q | slew | fall | g03 | mean_shift | -0.12 ± 0.12 | -0.20 | -0.04 | -0.080 | 1.00 | pass |
+| clk_q | slew | fall | g03 | std_dev | 1.70 ± 0.09 | 1.75 | 1.82 | +0.047 | 1.00 | pass |
+| clk_q | slew | fall | g03 | skewness | 0.172 ± 0.204 | 0.154 | 0.202 | -0.0178 | 0.400 | pass |
+| clk_q | slew | fall | g05 | mean_shift | 0.07 ± 0.88 | 0.18 | 0.64 | +0.104 | 1.00 | pass |
+| clk_q | slew | fall | g05 | std_dev | 12.39 ± 0.62 | 12.11 | 11.88 | -0.281 | 1.00 | pass |
+| clk_q | slew | fall | g05 | skewness | 0.306 ± 0.181 | 0.301 | 0.258 | -0.0054 | 0.400 | pass |
+| clk_q | slew | fall | g30 | mean_shift | -0.39 ± 0.05 | -0.28 | -0.17 | +0.109 | 1.00 | pass |
+| clk_q | slew | fall | g30 | std_dev | 0.73 ± 0.04 | 0.82 | 0.85 | +0.089 | 1.00 | pass |
+| clk_q | slew | fall | g30 | skewness | 0.170 ± 0.140 | 0.260 | 0.229 | +0.0899 | 0.400 | pass |
+| clk_q | slew | fall | g33 | mean_shift | -0.11 ± 0.12 | -0.19 | -0.04 | -0.087 | 1.00 | pass |
+| clk_q | slew | fall | g33 | std_dev | 1.68 ± 0.09 | 1.75 | 1.82 | +0.066 | 1.00 | pass |
+| clk_q | slew | fall | g33 | skewness | 0.181 ± 0.205 | 0.156 | 0.203 | -0.0243 | 0.400 | pass |
+| clk_q | slew | fall | g35 | mean_shift | 0.05 ± 0.88 | 0.19 | 0.66 | +0.142 | 1.00 | pass |
+| clk_q | slew | fall | g35 | std_dev | 12.39 ± 0.62 | 12.10 | 11.86 | -0.290 | 1.00 | pass |
+| clk_q | slew | fall | g35 | skewness | 0.306 ± 0.181 | 0.302 | 0.259 | -0.0042 | 0.400 | pass |
+| clk_q | slew | fall | g36 | mean_shift | 0.22 ± 2.37 | 0.19 | 1.32 | -0.033 | 1.00 | pass |
+| clk_q | slew | fall | g36 | std_dev | 33.56 ± 1.66 | 33.50 | 32.68 | -0.052 | 1.00 | pass |
+| clk_q | slew | fall | g36 | skewness | 0.303 ± 0.178 | 0.297 | 0.244 | -0.0059 | 0.400 | pass |
+| clk_q | slew | fall | g50 | mean_shift | -0.34 ± 0.05 | -0.28 | -0.17 | +0.055 | 1.00 | pass |
+| clk_q | slew | fall | g50 | std_dev | 0.72 ± 0.04 | 0.83 | 0.86 | +0.106 | 1.00 | pass |
+| clk_q | slew | fall | g50 | skewness | 0.238 ± 0.154 | 0.275 | 0.232 | +0.0374 | 0.400 | pass |
+| clk_q | slew | fall | g53 | mean_shift | -0.12 ± 0.12 | -0.19 | -0.04 | -0.075 | 1.00 | pass |
+| clk_q | slew | fall | g53 | std_dev | 1.69 ± 0.09 | 1.74 | 1.82 | +0.047 | 1.00 | pass |
+| clk_q | slew | fall | g53 | skewness | 0.174 ± 0.206 | 0.168 | 0.209 | -0.0065 | 0.400 | pass |
+| clk_q | slew | fall | g55 | mean_shift | -0.02 ± 0.87 | 0.21 | 0.68 | +0.236 | 1.00 | pass |
+| clk_q | slew | fall | g55 | std_dev | 12.37 ± 0.62 | 12.05 | 11.81 | -0.317 | 1.00 | pass |
+| clk_q | slew | fall | g55 | skewness | 0.310 ± 0.181 | 0.308 | 0.265 | -0.0020 | 0.400 | pass |
+| clk_q | slew | fall | g56 | mean_shift | 0.21 ± 2.37 | 0.16 | 1.29 | -0.051 | 1.00 | pass |
+| clk_q | slew | fall | g56 | std_dev | 33.55 ± 1.66 | 33.51 | 32.69 | -0.045 | 1.00 | pass |
+| clk_q | slew | fall | g56 | skewness | 0.303 ± 0.178 | 0.296 | 0.244 | -0.0064 | 0.400 | pass |
+| clk_q | slew | fall | g63 | mean_shift | -0.12 ± 0.12 | -0.21 | -0.06 | -0.091 | 1.00 | pass |
+| clk_q | slew | fall | g63 | std_dev | 1.69 ± 0.09 | 1.74 | 1.82 | +0.047 | 1.00 | pass |
+| clk_q | slew | fall | g63 | skewness | 0.178 ± 0.205 | 0.184 | 0.220 | +0.0058 | 0.400 | pass |
+| clk_q | slew | fall | g65 | mean_shift | -0.01 ± 0.87 | 0.07 | 0.52 | +0.078 | 1.00 | pass |
+| clk_q | slew | fall | g65 | std_dev | 12.36 ± 0.61 | 12.06 | 11.83 | -0.299 | 1.00 | pass |
+| clk_q | slew | fall | g65 | skewness | 0.305 ± 0.180 | 0.319 | 0.271 | +0.0140 | 0.400 | pass |
+| clk_q | slew | fall | u0 | mean_shift | 0.01 ± 0.52 | 0.04 | 0.36 | +0.027 | 1.00 | pass |
+| clk_q | slew | fall | u0 | std_dev | 7.36 ± 0.37 | 7.34 | 7.25 | -0.023 | 1.00 | pass |
+| clk_q | slew | fall | u0 | skewness | 0.301 ± 0.186 | 0.294 | 0.260 | -0.0077 | 0.400 | pass |
+| clk_q | slew | fall | u1 | mean_shift | -0.32 ± 0.06 | -0.26 | -0.15 | +0.062 | 1.00 | pass |
+| clk_q | slew | fall | u1 | std_dev | 0.81 ± 0.04 | 0.85 | 0.91 | +0.032 | 1.00 | pass |
+| clk_q | slew | fall | u1 | skewness | 0.089 ± 0.135 | 0.137 | 0.168 | +0.0480 | 0.400 | pass |
+| clk_q | slew | fall | u2 | mean_shift | -0.13 ± 0.08 | -0.23 | -0.09 | -0.102 | 1.00 | pass |
+| clk_q | slew | fall | u2 | std_dev | 1.18 ± 0.06 | 1.20 | 1.29 | +0.020 | 1.00 | pass |
+| clk_q | slew | fall | u2 | skewness | 0.104 ± 0.184 | 0.078 | 0.160 | -0.0257 | 0.400 | pass |
+| clk_q | slew | fall | u3 | mean_shift | 0.08 ± 1.45 | 0.29 | 0.99 | +0.205 | 1.00 | pass |
+| clk_q | slew | fall | u3 | std_dev | 20.52 ± 1.02 | 20.00 | 19.54 | -0.515 | 1.00 | pass |
+| clk_q | slew | fall | u3 | skewness | 0.305 ± 0.179 | 0.308 | 0.259 | +0.0029 | 0.400 | pass |
 
 ### Draws gate
 
@@ -481,10 +438,14 @@ The 20,000-draw mean shift, std dev and skewness against the fitted quadratic's 
 
 | arc | quantity | edge | point | figure | exact | 20,000 draws | error | bound | result |
 |---|---|---|---|---|---|---|---|---|---|
-| clk_q | delay | fall | g32 | skewness | 0.088 | 0.116 | +0.0285 | 0.100 | pass |
+| clk_q | delay | fall | u1 | skewness | 0.098 | 0.126 | +0.0283 | 0.100 | pass |
 | clk_q | delay | rise | g44 | skewness | 0.037 | 0.008 | -0.0289 | 0.100 | pass |
-| clk_q | slew | fall | g62 | skewness | 0.106 | 0.094 | -0.0123 | 0.100 | pass |
-| clk_q | slew | rise | g51 | skewness | 0.184 | 0.186 | +0.0025 | 0.100 | pass |
+| clk_q | slew | fall | g63 | skewness | 0.229 | 0.220 | -0.0090 | 0.100 | pass |
+| clk_q | slew | rise | g61 | skewness | 0.194 | 0.197 | +0.0026 | 0.100 | pass |
+
+Arcs whose fit misses are left out of the fitted table and stand in `signoff/pending`:
+
+- clk_q delay fall: cross-validation std_dev at xb0 (transition 0.528128 left out, linear bilinear linear): -0.711 ps, limit 0.500 ps
 
 ## Input capacitance
 

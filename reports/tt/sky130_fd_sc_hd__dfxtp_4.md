@@ -162,91 +162,48 @@ The LVF tables hold the slice points only. Interpolated bilinearly at the unseen
 
 ## Sensitivity fit
 
-Fitted from training seeds 10001 to 10060 at 4 by 4 training points (transitions 0.01, 0.0531329, 0.282311, 1.5 ns; loads 0.0005, 0.00515068, 0.053059, 0.54658 pF), 76 one-sigma sensitivity decks, linear interpolation of the fitted coefficients (anchor linear), and 20,000 Latin hypercube draws (seed 50001). Times in ps.
+Fitted from training seeds 10001 to 10060 at 6 by 6 training points (transitions 0.01, 0.0531329, 0.202141, 0.282311, 0.528128, 1.5 ns; loads 0.0005, 0.00515068, 0.0332798, 0.053059, 0.127232, 0.54658 pF) and 76 one-sigma sensitivity decks there, nothing else simulated with mismatch or an offset; the interpolation of each arc chosen by cross-validation on those points; 20,000 Latin hypercube draws (seed 50001). Times in ps.
 
-### Pre-check of the interpolation
+### Choice of the interpolation
 
-Linear std dev and the curvature's mean shift from the one-sigma sensitivity decks, interpolated from the training points, against the same figures simulated at every point outside training. The worst point per arc, quantity and edge:
+Leave-one-position-out cross-validation on the training points alone: each inner training row and column is left out in turn, the fits at the other training points are carried to it, and its moments are compared with those of its own fit. Every candidate (what is carried, the surface and the axes' scale) is scored and the one with the least worst share of its limit is taken. The limit is half of the bound (0.5 ps on mean shift and std dev, 0.2 on skewness), and the fit's noise, the residual over the square root of the training count, may take a third (design review U2). The gates below ran after the choice. The worst left-out point of each figure:
 
-| arc | quantity | edge | point | figure | simulated | interpolated | error (ps) | bound (ps) | result |
-|---|---|---|---|---|---|---|---|---|---|
-| clk_q | delay | fall | g53 | std_dev | 35.781 | 34.853 | -0.928 | 0.20 | miss |
-| clk_q | delay | rise | g53 | std_dev | 36.514 | 35.612 | -0.902 | 0.20 | miss |
-| clk_q | slew | fall | g56 | mean_shift | -0.197 | 0.457 | +0.655 | 0.20 | miss |
-| clk_q | slew | rise | g55 | mean_shift | 0.508 | -0.009 | -0.517 | 0.20 | miss |
+| arc | quantity | edge | chosen | mean shift (ps) | std dev (ps) | skewness | noise (ps) | result |
+|---|---|---|---|---|---|---|---|---|
+| clk_q | delay | rise | linear, spline, linear axes | -0.20 at xb6 | +0.21 at g20 | -0.052 at xb6 | 0.110 at g66 | pass |
+| clk_q | delay | fall | none, spline, linear axes | -0.35 at xb6 | +0.34 at xbb | +0.063 at xa6 | 0.140 at g60 | pass |
+| clk_q | slew | rise | linear, bilinear, linear axes | -0.12 at xbb | -0.05 at xbb | -0.071 at xb2 | 0.029 at g46 | pass |
+| clk_q | slew | fall | none, smooth, linear axes | +0.12 at xbb | -0.20 at x4b | +0.083 at xb4 | 0.083 at g66 | pass |
 
-244 of 296 pre-check comparisons pass. Where they miss, the sensitivities do not interpolate within the bound, which is why the fit takes each point's linear terms from its own one-sigma decks and interpolates only what it fits (README, Sensitivity fit).
+Every candidate over the cell's arcs, as the worst share of the limit (1 is the limit):
+
+| carried | surface | axes | arcs within the limit | worst share |
+|---|---|---|---|---|
+| linear | bilinear | linear | 2 of 4 | 1.55 |
+| linear | bilinear | log | 0 of 4 | 19.14 |
+| linear | smooth | linear | 2 of 4 | 4.33 |
+| linear | smooth | log | 0 of 4 | 16.72 |
+| linear | spline | linear | 4 of 4 | 0.90 |
+| linear | spline | log | 0 of 4 | 7.39 |
+| none | bilinear | linear | 2 of 4 | 1.54 |
+| none | bilinear | log | 0 of 4 | 19.09 |
+| none | smooth | linear | 2 of 4 | 4.42 |
+| none | smooth | log | 0 of 4 | 16.67 |
+| none | spline | linear | 4 of 4 | 0.93 |
+| none | spline | log | 0 of 4 | 7.37 |
+
+`linear` carries the linear terms of the one-sigma decks at the training points plus the fitted corrections, and `none` the fitted coefficients alone.
 
 ### Fits at the training points
 
-Kept quadratic parameters and the leave-one-out residual of each fit. The sizing rule keeps the residual over the square root of the training count within a third of the 1 ps bound (residual at most 2.58 ps).
+Per arc, the fits of the chosen model: the kept quadratic parameters are the fewest that keep the leave-one-out residual over the square root of the training count within a third of the 1 ps bound (residual at most 2.58 ps).
 
-| arc | quantity | edge | point | quadratic parameters | residual (ps) | rule |
+| arc | quantity | edge | points | rule met | largest residual (ps) | quadratic parameters there |
 |---|---|---|---|---|---|---|
-| clk_q | delay | rise | g00 | x17.delvto x28.delvto | 0.253 | met |
-| clk_q | delay | rise | g02 | x17.delvto x28.delvto | 0.255 | met |
-| clk_q | delay | rise | g04 | x17.delvto x28.delvto | 0.253 | met |
-| clk_q | delay | rise | g06 | x17.delvto x0.delvto | 0.473 | met |
-| clk_q | delay | rise | g20 | x28.delvto x17.delvto | 0.250 | met |
-| clk_q | delay | rise | g22 | x28.delvto x17.delvto | 0.251 | met |
-| clk_q | delay | rise | g24 | x17.delvto x28.delvto | 0.249 | met |
-| clk_q | delay | rise | g26 | x17.delvto x0.delvto | 0.460 | met |
-| clk_q | delay | rise | g40 | x28.delvto x17.delvto | 0.223 | met |
-| clk_q | delay | rise | g42 | x28.delvto x17.delvto | 0.224 | met |
-| clk_q | delay | rise | g44 | x28.delvto x17.delvto | 0.228 | met |
-| clk_q | delay | rise | g46 | x28.delvto x17.delvto | 0.293 | met |
-| clk_q | delay | rise | g60 | x28.delvto x17.delvto | 0.821 | met |
-| clk_q | delay | rise | g62 | x28.delvto x17.delvto | 0.820 | met |
-| clk_q | delay | rise | g64 | x28.delvto x17.delvto | 0.821 | met |
-| clk_q | delay | rise | g66 | x28.delvto x17.delvto | 0.858 | met |
-| clk_q | delay | fall | g00 | x28.delvto x24.delvto | 0.256 | met |
-| clk_q | delay | fall | g02 | x28.delvto x24.delvto | 0.235 | met |
-| clk_q | delay | fall | g04 | x28.delvto x24.delvto | 0.208 | met |
-| clk_q | delay | fall | g06 | x10.delvto x16.delvto | 0.548 | met |
-| clk_q | delay | fall | g20 | x28.delvto x24.delvto | 0.247 | met |
-| clk_q | delay | fall | g22 | x28.delvto x24.delvto | 0.227 | met |
-| clk_q | delay | fall | g24 | x28.delvto x24.delvto | 0.203 | met |
-| clk_q | delay | fall | g26 | x28.delvto x10.delvto | 0.379 | met |
-| clk_q | delay | fall | g40 | x28.delvto x24.delvto | 0.199 | met |
-| clk_q | delay | fall | g42 | x28.delvto x24.delvto | 0.187 | met |
-| clk_q | delay | fall | g44 | x28.delvto x24.delvto | 0.175 | met |
-| clk_q | delay | fall | g46 | x28.delvto x19.delvto | 0.380 | met |
-| clk_q | delay | fall | g60 | x28.delvto x21.delvto | 0.884 | met |
-| clk_q | delay | fall | g62 | x28.delvto x21.delvto | 0.882 | met |
-| clk_q | delay | fall | g64 | x28.delvto x24.delvto | 0.890 | met |
-| clk_q | delay | fall | g66 | x28.delvto x10.delvto | 0.825 | met |
-| clk_q | slew | rise | g00 | x17.delvto x15.delvto | 0.014 | met |
-| clk_q | slew | rise | g02 | x17.delvto x15.delvto | 0.012 | met |
-| clk_q | slew | rise | g04 | x0.delvto x18.delvto | 0.024 | met |
-| clk_q | slew | rise | g06 | x0.delvto x18.delvto | 0.219 | met |
-| clk_q | slew | rise | g20 | x17.delvto x15.delvto | 0.012 | met |
-| clk_q | slew | rise | g22 | x17.delvto x15.delvto | 0.017 | met |
-| clk_q | slew | rise | g24 | x0.delvto x18.delvto | 0.025 | met |
-| clk_q | slew | rise | g26 | x0.delvto x18.delvto | 0.218 | met |
-| clk_q | slew | rise | g40 | x17.delvto x15.delvto | 0.015 | met |
-| clk_q | slew | rise | g42 | x17.delvto x15.delvto | 0.017 | met |
-| clk_q | slew | rise | g44 | x0.delvto x18.delvto | 0.044 | met |
-| clk_q | slew | rise | g46 | x0.delvto x18.delvto | 0.221 | met |
-| clk_q | slew | rise | g60 | x17.delvto x15.delvto | 0.014 | met |
-| clk_q | slew | rise | g62 | x17.delvto x15.delvto | 0.017 | met |
-| clk_q | slew | rise | g64 | x0.delvto x18.delvto | 0.048 | met |
-| clk_q | slew | rise | g66 | x0.delvto x18.delvto | 0.218 | met |
-| clk_q | slew | fall | g00 | x24.delvto x10.delvto | 0.096 | met |
-| clk_q | slew | fall | g02 | x24.delvto x8.delvto | 0.084 | met |
-| clk_q | slew | fall | g04 | x24.delvto x10.delvto | 0.050 | met |
-| clk_q | slew | fall | g06 | x10.delvto x16.delvto | 0.348 | met |
-| clk_q | slew | fall | g20 | x24.delvto x10.delvto | 0.101 | met |
-| clk_q | slew | fall | g22 | x24.delvto x8.delvto | 0.096 | met |
-| clk_q | slew | fall | g24 | x24.delvto x10.delvto | 0.062 | met |
-| clk_q | slew | fall | g26 | x10.delvto x16.delvto | 0.347 | met |
-| clk_q | slew | fall | g40 | x24.delvto x10.delvto | 0.097 | met |
-| clk_q | slew | fall | g42 | x24.delvto x8.delvto | 0.087 | met |
-| clk_q | slew | fall | g44 | x24.delvto x10.delvto | 0.107 | met |
-| clk_q | slew | fall | g46 | x10.delvto x16.delvto | 0.353 | met |
-| clk_q | slew | fall | g60 | x24.delvto x10.delvto | 0.096 | met |
-| clk_q | slew | fall | g62 | x24.delvto x8.delvto | 0.085 | met |
-| clk_q | slew | fall | g64 | x10.delvto x16.delvto | 0.107 | met |
-| clk_q | slew | fall | g66 | x10.delvto x22.delvto | 0.330 | met |
+| clk_q | delay | rise | 36 | 36 | 0.855 at g66 | x28.delvto x17.delvto |
+| clk_q | delay | fall | 36 | 36 | 1.082 at g60 | x28.delvto x24.delvto |
+| clk_q | slew | rise | 36 | 36 | 0.222 at g46 | x0.delvto x18.delvto |
+| clk_q | slew | fall | 36 | 36 | 0.639 at g66 | x19.delvto x16.delvto |
 
 ### Paired gate
 
@@ -254,114 +211,114 @@ The fit at each reference sample's own z, with the residual variance added, agai
 
 | arc | quantity | edge | point | figure | direct | fitted (paired) | 20,000 draws | error | bound | result |
 |---|---|---|---|---|---|---|---|---|---|---|
-| clk_q | delay | rise | g03 | mean_shift | 0.97 ± 0.59 | 0.80 | 0.58 | -0.167 | 1.00 | pass |
-| clk_q | delay | rise | g03 | std_dev | 8.37 ± 0.36 | 8.30 | 8.99 | -0.067 | 1.00 | pass |
-| clk_q | delay | rise | g03 | skewness | 0.190 ± 0.116 | 0.135 | 0.082 | -0.0550 | 0.400 | pass |
-| clk_q | delay | rise | g30 | mean_shift | 1.08 ± 0.69 | 0.99 | 0.50 | -0.087 | 1.00 | pass |
-| clk_q | delay | rise | g30 | std_dev | 9.80 ± 0.45 | 9.75 | 10.91 | -0.049 | 1.00 | pass |
-| clk_q | delay | rise | g30 | skewness | 0.330 ± 0.131 | 0.310 | 0.070 | -0.0191 | 0.400 | pass |
-| clk_q | delay | rise | g33 | mean_shift | 1.11 ± 0.71 | 1.01 | 0.52 | -0.100 | 1.00 | pass |
-| clk_q | delay | rise | g33 | std_dev | 10.04 ± 0.45 | 9.99 | 11.13 | -0.049 | 1.00 | pass |
-| clk_q | delay | rise | g33 | skewness | 0.295 ± 0.130 | 0.276 | 0.069 | -0.0192 | 0.400 | pass |
-| clk_q | delay | rise | g36 | mean_shift | 2.08 ± 1.19 | 1.92 | 0.60 | -0.168 | 1.00 | pass |
-| clk_q | delay | rise | g36 | std_dev | 16.89 ± 0.87 | 16.82 | 16.53 | -0.074 | 1.00 | pass |
-| clk_q | delay | rise | g36 | skewness | -0.103 ± 0.153 | -0.161 | 0.009 | -0.0580 | 0.400 | pass |
-| clk_q | delay | rise | g63 | mean_shift | 7.43 ± 5.15 | 7.30 | 1.50 | -0.136 | 1.00 | pass |
-| clk_q | delay | rise | g63 | std_dev | 72.89 ± 3.94 | 73.03 | 77.37 | +0.146 | 1.00 | pass |
-| clk_q | delay | rise | g63 | skewness | 0.518 ± 0.156 | 0.516 | 0.082 | -0.0015 | 0.400 | pass |
-| clk_q | delay | rise | u0 | mean_shift | 1.11 ± 0.63 | 0.94 | 0.60 | -0.169 | 1.00 | pass |
-| clk_q | delay | rise | u0 | std_dev | 8.93 ± 0.38 | 8.87 | 9.40 | -0.064 | 1.00 | pass |
-| clk_q | delay | rise | u0 | skewness | 0.069 ± 0.117 | 0.016 | 0.072 | -0.0528 | 0.400 | pass |
-| clk_q | delay | rise | u1 | mean_shift | 1.06 ± 0.64 | 0.90 | 0.54 | -0.157 | 1.00 | pass |
-| clk_q | delay | rise | u1 | std_dev | 9.04 ± 0.40 | 8.97 | 9.94 | -0.066 | 1.00 | pass |
-| clk_q | delay | rise | u1 | skewness | 0.287 ± 0.125 | 0.250 | 0.083 | -0.0374 | 0.400 | pass |
-| clk_q | delay | rise | u2 | mean_shift | 2.34 ± 1.63 | 2.29 | 0.52 | -0.050 | 1.00 | pass |
-| clk_q | delay | rise | u2 | std_dev | 23.09 ± 1.19 | 23.11 | 25.40 | +0.016 | 1.00 | pass |
-| clk_q | delay | rise | u2 | skewness | 0.474 ± 0.146 | 0.469 | 0.029 | -0.0042 | 0.400 | pass |
-| clk_q | delay | rise | u3 | mean_shift | 5.49 ± 3.58 | 5.42 | 1.08 | -0.071 | 1.00 | pass |
-| clk_q | delay | rise | u3 | std_dev | 50.58 ± 2.63 | 50.68 | 53.48 | +0.102 | 1.00 | pass |
-| clk_q | delay | rise | u3 | skewness | 0.440 ± 0.150 | 0.445 | 0.065 | +0.0047 | 0.400 | pass |
-| clk_q | delay | fall | g03 | mean_shift | 0.17 ± 0.46 | 0.13 | 0.45 | -0.037 | 1.00 | pass |
-| clk_q | delay | fall | g03 | std_dev | 6.51 ± 0.34 | 6.52 | 6.78 | +0.008 | 1.00 | pass |
-| clk_q | delay | fall | g03 | skewness | 0.212 ± 0.219 | 0.166 | 0.131 | -0.0462 | 0.400 | pass |
-| clk_q | delay | fall | g30 | mean_shift | 0.35 ± 0.62 | 0.37 | 0.35 | +0.029 | 1.00 | pass |
-| clk_q | delay | fall | g30 | std_dev | 8.82 ± 0.48 | 8.80 | 9.25 | -0.019 | 1.00 | pass |
-| clk_q | delay | fall | g30 | skewness | 0.286 ± 0.217 | 0.253 | 0.096 | -0.0325 | 0.400 | pass |
-| clk_q | delay | fall | g33 | mean_shift | 0.31 ± 0.63 | 0.33 | 0.38 | +0.015 | 1.00 | pass |
-| clk_q | delay | fall | g33 | std_dev | 8.98 ± 0.49 | 8.99 | 9.40 | +0.013 | 1.00 | pass |
-| clk_q | delay | fall | g33 | skewness | 0.258 ± 0.217 | 0.242 | 0.103 | -0.0157 | 0.400 | pass |
-| clk_q | delay | fall | g36 | mean_shift | -0.14 ± 1.05 | -0.19 | 0.56 | -0.054 | 1.00 | pass |
-| clk_q | delay | fall | g36 | std_dev | 14.84 ± 0.62 | 14.88 | 14.27 | +0.040 | 1.00 | pass |
-| clk_q | delay | fall | g36 | skewness | -0.084 ± 0.125 | -0.118 | 0.041 | -0.0335 | 0.400 | pass |
-| clk_q | delay | fall | g63 | mean_shift | 6.70 ± 5.18 | 6.75 | 1.51 | +0.046 | 1.00 | pass |
-| clk_q | delay | fall | g63 | std_dev | 73.29 ± 4.06 | 73.59 | 76.55 | +0.294 | 1.00 | pass |
-| clk_q | delay | fall | g63 | skewness | 0.475 ± 0.171 | 0.473 | 0.093 | -0.0021 | 0.400 | pass |
-| clk_q | delay | fall | u0 | mean_shift | 0.10 ± 0.51 | 0.07 | 0.53 | -0.029 | 1.00 | pass |
-| clk_q | delay | fall | u0 | std_dev | 7.26 ± 0.36 | 7.27 | 7.44 | +0.007 | 1.00 | pass |
-| clk_q | delay | fall | u0 | skewness | 0.133 ± 0.194 | 0.092 | 0.103 | -0.0411 | 0.400 | pass |
-| clk_q | delay | fall | u1 | mean_shift | 0.29 ± 0.54 | 0.26 | 0.38 | -0.023 | 1.00 | pass |
-| clk_q | delay | fall | u1 | std_dev | 7.70 ± 0.42 | 7.70 | 8.06 | -0.001 | 1.00 | pass |
-| clk_q | delay | fall | u1 | skewness | 0.286 ± 0.223 | 0.224 | 0.118 | -0.0621 | 0.400 | pass |
-| clk_q | delay | fall | u2 | mean_shift | 1.61 ± 1.65 | 1.63 | 0.40 | +0.023 | 1.00 | pass |
-| clk_q | delay | fall | u2 | std_dev | 23.40 ± 1.29 | 23.47 | 24.59 | +0.072 | 1.00 | pass |
-| clk_q | delay | fall | u2 | skewness | 0.381 ± 0.181 | 0.377 | 0.051 | -0.0041 | 0.400 | pass |
-| clk_q | delay | fall | u3 | mean_shift | 4.12 ± 3.59 | 4.10 | 1.15 | -0.022 | 1.00 | pass |
-| clk_q | delay | fall | u3 | std_dev | 50.71 ± 2.79 | 50.89 | 52.75 | +0.184 | 1.00 | pass |
-| clk_q | delay | fall | u3 | skewness | 0.364 ± 0.179 | 0.370 | 0.082 | +0.0056 | 0.400 | pass |
-| clk_q | slew | rise | g03 | mean_shift | 0.06 ± 0.05 | 0.06 | 0.04 | -0.001 | 1.00 | pass |
-| clk_q | slew | rise | g03 | std_dev | 0.69 ± 0.03 | 0.69 | 0.66 | +0.002 | 1.00 | pass |
-| clk_q | slew | rise | g03 | skewness | -0.033 ± 0.150 | -0.075 | 0.068 | -0.0420 | 0.400 | pass |
-| clk_q | slew | rise | g30 | mean_shift | 0.03 ± 0.04 | 0.03 | 0.03 | -0.007 | 1.00 | pass |
-| clk_q | slew | rise | g30 | std_dev | 0.50 ± 0.02 | 0.52 | 0.51 | +0.011 | 1.00 | pass |
-| clk_q | slew | rise | g30 | skewness | 0.180 ± 0.125 | 0.131 | 0.166 | -0.0487 | 0.400 | pass |
-| clk_q | slew | rise | g33 | mean_shift | 0.09 ± 0.05 | 0.07 | 0.05 | -0.023 | 1.00 | pass |
-| clk_q | slew | rise | g33 | std_dev | 0.69 ± 0.03 | 0.69 | 0.65 | -0.008 | 1.00 | pass |
-| clk_q | slew | rise | g33 | skewness | -0.031 ± 0.150 | -0.084 | 0.071 | -0.0525 | 0.400 | pass |
-| clk_q | slew | rise | g36 | mean_shift | 1.33 ± 1.20 | 1.26 | 0.18 | -0.069 | 1.00 | pass |
-| clk_q | slew | rise | g36 | std_dev | 16.99 ± 0.85 | 16.96 | 16.19 | -0.034 | 1.00 | pass |
-| clk_q | slew | rise | g36 | skewness | 0.041 ± 0.163 | -0.028 | 0.025 | -0.0689 | 0.400 | pass |
-| clk_q | slew | rise | g63 | mean_shift | 0.08 ± 0.05 | 0.04 | 0.03 | -0.040 | 1.00 | pass |
-| clk_q | slew | rise | g63 | std_dev | 0.69 ± 0.03 | 0.68 | 0.65 | -0.013 | 1.00 | pass |
-| clk_q | slew | rise | g63 | skewness | -0.036 ± 0.150 | -0.114 | 0.072 | -0.0775 | 0.400 | pass |
-| clk_q | slew | rise | u0 | mean_shift | 0.24 ± 0.22 | 0.23 | 0.04 | -0.010 | 1.00 | pass |
-| clk_q | slew | rise | u0 | std_dev | 3.05 ± 0.15 | 3.04 | 2.90 | -0.005 | 1.00 | pass |
-| clk_q | slew | rise | u0 | skewness | 0.032 ± 0.164 | -0.038 | 0.025 | -0.0692 | 0.400 | pass |
-| clk_q | slew | rise | u1 | mean_shift | 0.03 ± 0.04 | 0.04 | 0.04 | +0.012 | 1.00 | pass |
-| clk_q | slew | rise | u1 | std_dev | 0.53 ± 0.02 | 0.54 | 0.53 | +0.008 | 1.00 | pass |
-| clk_q | slew | rise | u1 | skewness | 0.180 ± 0.121 | 0.134 | 0.177 | -0.0460 | 0.400 | pass |
-| clk_q | slew | rise | u2 | mean_shift | 0.05 ± 0.04 | 0.05 | 0.05 | -0.005 | 1.00 | pass |
-| clk_q | slew | rise | u2 | std_dev | 0.58 ± 0.03 | 0.57 | 0.55 | -0.009 | 1.00 | pass |
-| clk_q | slew | rise | u2 | skewness | 0.075 ± 0.127 | 0.024 | 0.140 | -0.0507 | 0.400 | pass |
-| clk_q | slew | rise | u3 | mean_shift | 0.78 ± 0.67 | 0.70 | 0.09 | -0.082 | 1.00 | pass |
-| clk_q | slew | rise | u3 | std_dev | 9.54 ± 0.48 | 9.54 | 9.11 | -0.000 | 1.00 | pass |
-| clk_q | slew | rise | u3 | skewness | 0.040 ± 0.163 | -0.030 | 0.025 | -0.0700 | 0.400 | pass |
-| clk_q | slew | fall | g03 | mean_shift | -0.01 ± 0.05 | -0.04 | 0.07 | -0.023 | 1.00 | pass |
-| clk_q | slew | fall | g03 | std_dev | 0.73 ± 0.03 | 0.72 | 0.67 | -0.010 | 1.00 | pass |
-| clk_q | slew | fall | g03 | skewness | 0.393 ± 0.135 | 0.310 | 0.072 | -0.0829 | 0.400 | pass |
-| clk_q | slew | fall | g30 | mean_shift | -0.05 ± 0.04 | -0.06 | 0.03 | -0.012 | 1.00 | pass |
-| clk_q | slew | fall | g30 | std_dev | 0.54 ± 0.03 | 0.55 | 0.53 | +0.009 | 1.00 | pass |
-| clk_q | slew | fall | g30 | skewness | 0.333 ± 0.152 | 0.307 | 0.127 | -0.0252 | 0.400 | pass |
-| clk_q | slew | fall | g33 | mean_shift | 0.01 ± 0.05 | -0.05 | 0.05 | -0.066 | 1.00 | pass |
-| clk_q | slew | fall | g33 | std_dev | 0.73 ± 0.03 | 0.70 | 0.65 | -0.034 | 1.00 | pass |
-| clk_q | slew | fall | g33 | skewness | 0.399 ± 0.137 | 0.299 | 0.062 | -0.1007 | 0.400 | pass |
-| clk_q | slew | fall | g36 | mean_shift | -0.61 ± 0.99 | -0.65 | 0.23 | -0.042 | 1.00 | pass |
-| clk_q | slew | fall | g36 | std_dev | 13.99 ± 0.64 | 13.96 | 12.73 | -0.027 | 1.00 | pass |
-| clk_q | slew | fall | g36 | skewness | 0.164 ± 0.130 | 0.055 | -0.018 | -0.1091 | 0.400 | pass |
-| clk_q | slew | fall | g63 | mean_shift | -0.01 ± 0.05 | -0.08 | 0.03 | -0.070 | 1.00 | pass |
-| clk_q | slew | fall | g63 | std_dev | 0.73 ± 0.03 | 0.73 | 0.68 | +0.002 | 1.00 | pass |
-| clk_q | slew | fall | g63 | skewness | 0.390 ± 0.137 | 0.285 | 0.044 | -0.1049 | 0.400 | pass |
-| clk_q | slew | fall | u0 | mean_shift | -0.13 ± 0.17 | -0.13 | 0.09 | -0.001 | 1.00 | pass |
-| clk_q | slew | fall | u0 | std_dev | 2.35 ± 0.11 | 2.34 | 2.13 | -0.005 | 1.00 | pass |
-| clk_q | slew | fall | u0 | skewness | 0.212 ± 0.125 | 0.098 | -0.016 | -0.1141 | 0.400 | pass |
-| clk_q | slew | fall | u1 | mean_shift | -0.05 ± 0.04 | -0.05 | 0.04 | +0.007 | 1.00 | pass |
-| clk_q | slew | fall | u1 | std_dev | 0.57 ± 0.03 | 0.57 | 0.53 | -0.004 | 1.00 | pass |
-| clk_q | slew | fall | u1 | skewness | 0.361 ± 0.132 | 0.367 | 0.125 | +0.0055 | 0.400 | pass |
-| clk_q | slew | fall | u2 | mean_shift | -0.02 ± 0.05 | -0.05 | 0.04 | -0.032 | 1.00 | pass |
-| clk_q | slew | fall | u2 | std_dev | 0.66 ± 0.03 | 0.65 | 0.61 | -0.009 | 1.00 | pass |
-| clk_q | slew | fall | u2 | skewness | 0.442 ± 0.136 | 0.367 | 0.079 | -0.0747 | 0.400 | pass |
-| clk_q | slew | fall | u3 | mean_shift | -0.39 ± 0.55 | -0.38 | 0.12 | +0.016 | 1.00 | pass |
-| clk_q | slew | fall | u3 | std_dev | 7.78 ± 0.35 | 7.66 | 6.98 | -0.116 | 1.00 | pass |
-| clk_q | slew | fall | u3 | skewness | 0.167 ± 0.129 | 0.058 | -0.012 | -0.1089 | 0.400 | pass |
+| clk_q | delay | rise | g03 | mean_shift | 0.97 ± 0.59 | 0.81 | 0.59 | -0.161 | 1.00 | pass |
+| clk_q | delay | rise | g03 | std_dev | 8.37 ± 0.36 | 8.35 | 9.04 | -0.023 | 1.00 | pass |
+| clk_q | delay | rise | g03 | skewness | 0.190 ± 0.116 | 0.134 | 0.083 | -0.0556 | 0.400 | pass |
+| clk_q | delay | rise | g30 | mean_shift | 1.08 ± 0.69 | 0.98 | 0.46 | -0.095 | 1.00 | pass |
+| clk_q | delay | rise | g30 | std_dev | 9.80 ± 0.45 | 9.91 | 11.11 | +0.108 | 1.00 | pass |
+| clk_q | delay | rise | g30 | skewness | 0.330 ± 0.131 | 0.307 | 0.054 | -0.0227 | 0.400 | pass |
+| clk_q | delay | rise | g33 | mean_shift | 1.11 ± 0.71 | 1.01 | 0.49 | -0.100 | 1.00 | pass |
+| clk_q | delay | rise | g33 | std_dev | 10.04 ± 0.45 | 10.18 | 11.37 | +0.136 | 1.00 | pass |
+| clk_q | delay | rise | g33 | skewness | 0.295 ± 0.130 | 0.269 | 0.053 | -0.0257 | 0.400 | pass |
+| clk_q | delay | rise | g36 | mean_shift | 2.08 ± 1.19 | 1.93 | 0.59 | -0.159 | 1.00 | pass |
+| clk_q | delay | rise | g36 | std_dev | 16.89 ± 0.87 | 16.93 | 16.65 | +0.034 | 1.00 | pass |
+| clk_q | delay | rise | g36 | skewness | -0.103 ± 0.153 | -0.157 | 0.009 | -0.0540 | 0.400 | pass |
+| clk_q | delay | rise | g63 | mean_shift | 7.43 ± 5.15 | 7.30 | 1.50 | -0.137 | 1.00 | pass |
+| clk_q | delay | rise | g63 | std_dev | 72.89 ± 3.94 | 73.03 | 77.37 | +0.143 | 1.00 | pass |
+| clk_q | delay | rise | g63 | skewness | 0.518 ± 0.156 | 0.517 | 0.082 | -0.0014 | 0.400 | pass |
+| clk_q | delay | rise | u0 | mean_shift | 1.11 ± 0.63 | 0.93 | 0.61 | -0.181 | 1.00 | pass |
+| clk_q | delay | rise | u0 | std_dev | 8.93 ± 0.38 | 8.88 | 9.41 | -0.047 | 1.00 | pass |
+| clk_q | delay | rise | u0 | skewness | 0.069 ± 0.117 | 0.023 | 0.083 | -0.0456 | 0.400 | pass |
+| clk_q | delay | rise | u1 | mean_shift | 1.06 ± 0.64 | 0.90 | 0.53 | -0.154 | 1.00 | pass |
+| clk_q | delay | rise | u1 | std_dev | 9.04 ± 0.40 | 9.02 | 10.01 | -0.015 | 1.00 | pass |
+| clk_q | delay | rise | u1 | skewness | 0.287 ± 0.125 | 0.255 | 0.083 | -0.0325 | 0.400 | pass |
+| clk_q | delay | rise | u2 | mean_shift | 2.34 ± 1.63 | 2.23 | 0.49 | -0.109 | 1.00 | pass |
+| clk_q | delay | rise | u2 | std_dev | 23.09 ± 1.19 | 23.10 | 25.39 | +0.004 | 1.00 | pass |
+| clk_q | delay | rise | u2 | skewness | 0.474 ± 0.146 | 0.473 | 0.032 | -0.0010 | 0.400 | pass |
+| clk_q | delay | rise | u3 | mean_shift | 5.49 ± 3.58 | 5.75 | 1.37 | +0.253 | 1.00 | pass |
+| clk_q | delay | rise | u3 | std_dev | 50.58 ± 2.63 | 50.47 | 53.16 | -0.101 | 1.00 | pass |
+| clk_q | delay | rise | u3 | skewness | 0.440 ± 0.150 | 0.465 | 0.085 | +0.0244 | 0.400 | pass |
+| clk_q | delay | fall | g03 | mean_shift | 0.17 ± 0.46 | 0.11 | 0.45 | -0.057 | 1.00 | pass |
+| clk_q | delay | fall | g03 | std_dev | 6.51 ± 0.34 | 6.57 | 6.81 | +0.058 | 1.00 | pass |
+| clk_q | delay | fall | g03 | skewness | 0.212 ± 0.219 | 0.190 | 0.148 | -0.0223 | 0.400 | pass |
+| clk_q | delay | fall | g30 | mean_shift | 0.35 ± 0.62 | 0.36 | 0.33 | +0.014 | 1.00 | pass |
+| clk_q | delay | fall | g30 | std_dev | 8.82 ± 0.48 | 9.05 | 9.49 | +0.231 | 1.00 | pass |
+| clk_q | delay | fall | g30 | skewness | 0.286 ± 0.217 | 0.276 | 0.111 | -0.0097 | 0.400 | pass |
+| clk_q | delay | fall | g33 | mean_shift | 0.31 ± 0.63 | 0.29 | 0.34 | -0.020 | 1.00 | pass |
+| clk_q | delay | fall | g33 | std_dev | 8.98 ± 0.49 | 9.26 | 9.68 | +0.287 | 1.00 | pass |
+| clk_q | delay | fall | g33 | skewness | 0.258 ± 0.217 | 0.253 | 0.106 | -0.0054 | 0.400 | pass |
+| clk_q | delay | fall | g36 | mean_shift | -0.14 ± 1.05 | -0.08 | 0.70 | +0.054 | 1.00 | pass |
+| clk_q | delay | fall | g36 | std_dev | 14.84 ± 0.62 | 15.09 | 14.53 | +0.258 | 1.00 | pass |
+| clk_q | delay | fall | g36 | skewness | -0.084 ± 0.125 | -0.074 | 0.081 | +0.0108 | 0.400 | pass |
+| clk_q | delay | fall | g63 | mean_shift | 6.70 ± 5.18 | 6.73 | 1.51 | +0.030 | 1.00 | pass |
+| clk_q | delay | fall | g63 | std_dev | 73.29 ± 4.06 | 73.62 | 76.49 | +0.330 | 1.00 | pass |
+| clk_q | delay | fall | g63 | skewness | 0.475 ± 0.171 | 0.481 | 0.102 | +0.0064 | 0.400 | pass |
+| clk_q | delay | fall | u0 | mean_shift | 0.10 ± 0.51 | 0.06 | 0.53 | -0.038 | 1.00 | pass |
+| clk_q | delay | fall | u0 | std_dev | 7.26 ± 0.36 | 7.33 | 7.49 | +0.069 | 1.00 | pass |
+| clk_q | delay | fall | u0 | skewness | 0.133 ± 0.194 | 0.120 | 0.124 | -0.0124 | 0.400 | pass |
+| clk_q | delay | fall | u1 | mean_shift | 0.29 ± 0.54 | 0.26 | 0.38 | -0.025 | 1.00 | pass |
+| clk_q | delay | fall | u1 | std_dev | 7.70 ± 0.42 | 7.82 | 8.16 | +0.117 | 1.00 | pass |
+| clk_q | delay | fall | u1 | skewness | 0.286 ± 0.223 | 0.261 | 0.143 | -0.0248 | 0.400 | pass |
+| clk_q | delay | fall | u2 | mean_shift | 1.61 ± 1.65 | 1.60 | 0.37 | -0.012 | 1.00 | pass |
+| clk_q | delay | fall | u2 | std_dev | 23.40 ± 1.29 | 23.54 | 24.65 | +0.140 | 1.00 | pass |
+| clk_q | delay | fall | u2 | skewness | 0.381 ± 0.181 | 0.381 | 0.056 | -0.0003 | 0.400 | pass |
+| clk_q | delay | fall | u3 | mean_shift | 4.12 ± 3.59 | 3.45 | 0.59 | -0.676 | 1.00 | pass |
+| clk_q | delay | fall | u3 | std_dev | 50.71 ± 2.79 | 50.83 | 52.68 | +0.126 | 1.00 | pass |
+| clk_q | delay | fall | u3 | skewness | 0.364 ± 0.179 | 0.353 | 0.069 | -0.0116 | 0.400 | pass |
+| clk_q | slew | rise | g03 | mean_shift | 0.06 ± 0.05 | 0.06 | 0.03 | -0.004 | 1.00 | pass |
+| clk_q | slew | rise | g03 | std_dev | 0.69 ± 0.03 | 0.70 | 0.67 | +0.008 | 1.00 | pass |
+| clk_q | slew | rise | g03 | skewness | -0.033 ± 0.150 | -0.084 | 0.055 | -0.0512 | 0.400 | pass |
+| clk_q | slew | rise | g30 | mean_shift | 0.03 ± 0.04 | 0.03 | 0.04 | -0.006 | 1.00 | pass |
+| clk_q | slew | rise | g30 | std_dev | 0.50 ± 0.02 | 0.51 | 0.51 | +0.006 | 1.00 | pass |
+| clk_q | slew | rise | g30 | skewness | 0.180 ± 0.125 | 0.114 | 0.164 | -0.0663 | 0.400 | pass |
+| clk_q | slew | rise | g33 | mean_shift | 0.09 ± 0.05 | 0.06 | 0.03 | -0.030 | 1.00 | pass |
+| clk_q | slew | rise | g33 | std_dev | 0.69 ± 0.03 | 0.70 | 0.67 | +0.007 | 1.00 | pass |
+| clk_q | slew | rise | g33 | skewness | -0.031 ± 0.150 | -0.085 | 0.054 | -0.0538 | 0.400 | pass |
+| clk_q | slew | rise | g36 | mean_shift | 1.33 ± 1.20 | 1.27 | 0.18 | -0.063 | 1.00 | pass |
+| clk_q | slew | rise | g36 | std_dev | 16.99 ± 0.85 | 16.96 | 16.20 | -0.033 | 1.00 | pass |
+| clk_q | slew | rise | g36 | skewness | 0.041 ± 0.163 | -0.028 | 0.025 | -0.0686 | 0.400 | pass |
+| clk_q | slew | rise | g63 | mean_shift | 0.08 ± 0.05 | 0.05 | 0.03 | -0.033 | 1.00 | pass |
+| clk_q | slew | rise | g63 | std_dev | 0.69 ± 0.03 | 0.70 | 0.66 | +0.007 | 1.00 | pass |
+| clk_q | slew | rise | g63 | skewness | -0.036 ± 0.150 | -0.087 | 0.053 | -0.0510 | 0.400 | pass |
+| clk_q | slew | rise | u0 | mean_shift | 0.24 ± 0.22 | 0.23 | 0.04 | -0.012 | 1.00 | pass |
+| clk_q | slew | rise | u0 | std_dev | 3.05 ± 0.15 | 3.04 | 2.90 | -0.011 | 1.00 | pass |
+| clk_q | slew | rise | u0 | skewness | 0.032 ± 0.164 | -0.041 | 0.025 | -0.0724 | 0.400 | pass |
+| clk_q | slew | rise | u1 | mean_shift | 0.03 ± 0.04 | 0.04 | 0.04 | +0.007 | 1.00 | pass |
+| clk_q | slew | rise | u1 | std_dev | 0.53 ± 0.02 | 0.52 | 0.52 | -0.003 | 1.00 | pass |
+| clk_q | slew | rise | u1 | skewness | 0.180 ± 0.121 | 0.124 | 0.180 | -0.0559 | 0.400 | pass |
+| clk_q | slew | rise | u2 | mean_shift | 0.05 ± 0.04 | 0.05 | 0.04 | -0.005 | 1.00 | pass |
+| clk_q | slew | rise | u2 | std_dev | 0.58 ± 0.03 | 0.58 | 0.56 | +0.004 | 1.00 | pass |
+| clk_q | slew | rise | u2 | skewness | 0.075 ± 0.127 | 0.029 | 0.128 | -0.0460 | 0.400 | pass |
+| clk_q | slew | rise | u3 | mean_shift | 0.78 ± 0.67 | 0.71 | 0.10 | -0.073 | 1.00 | pass |
+| clk_q | slew | rise | u3 | std_dev | 9.54 ± 0.48 | 9.52 | 9.09 | -0.017 | 1.00 | pass |
+| clk_q | slew | rise | u3 | skewness | 0.040 ± 0.163 | -0.028 | 0.025 | -0.0687 | 0.400 | pass |
+| clk_q | slew | fall | g03 | mean_shift | -0.01 ± 0.05 | -0.06 | 0.05 | -0.050 | 1.00 | pass |
+| clk_q | slew | fall | g03 | std_dev | 0.73 ± 0.03 | 0.70 | 0.64 | -0.029 | 1.00 | pass |
+| clk_q | slew | fall | g03 | skewness | 0.393 ± 0.135 | 0.252 | 0.161 | -0.1407 | 0.400 | pass |
+| clk_q | slew | fall | g30 | mean_shift | -0.05 ± 0.04 | -0.05 | 0.04 | -0.008 | 1.00 | pass |
+| clk_q | slew | fall | g30 | std_dev | 0.54 ± 0.03 | 0.56 | 0.53 | +0.019 | 1.00 | pass |
+| clk_q | slew | fall | g30 | skewness | 0.333 ± 0.152 | 0.522 | 0.319 | +0.1895 | 0.400 | pass |
+| clk_q | slew | fall | g33 | mean_shift | 0.01 ± 0.05 | -0.06 | 0.05 | -0.075 | 1.00 | pass |
+| clk_q | slew | fall | g33 | std_dev | 0.73 ± 0.03 | 0.70 | 0.64 | -0.028 | 1.00 | pass |
+| clk_q | slew | fall | g33 | skewness | 0.399 ± 0.137 | 0.253 | 0.154 | -0.1462 | 0.400 | pass |
+| clk_q | slew | fall | g36 | mean_shift | -0.61 ± 0.99 | -0.62 | 0.26 | -0.013 | 1.00 | pass |
+| clk_q | slew | fall | g36 | std_dev | 13.99 ± 0.64 | 13.93 | 12.72 | -0.055 | 1.00 | pass |
+| clk_q | slew | fall | g36 | skewness | 0.164 ± 0.130 | 0.067 | -0.007 | -0.0976 | 0.400 | pass |
+| clk_q | slew | fall | g63 | mean_shift | -0.01 ± 0.05 | -0.09 | 0.02 | -0.088 | 1.00 | pass |
+| clk_q | slew | fall | g63 | std_dev | 0.73 ± 0.03 | 0.70 | 0.64 | -0.030 | 1.00 | pass |
+| clk_q | slew | fall | g63 | skewness | 0.390 ± 0.137 | 0.265 | 0.145 | -0.1251 | 0.400 | pass |
+| clk_q | slew | fall | u0 | mean_shift | -0.13 ± 0.17 | -0.13 | 0.09 | -0.002 | 1.00 | pass |
+| clk_q | slew | fall | u0 | std_dev | 2.35 ± 0.11 | 2.34 | 2.13 | -0.008 | 1.00 | pass |
+| clk_q | slew | fall | u0 | skewness | 0.212 ± 0.125 | 0.122 | 0.003 | -0.0903 | 0.400 | pass |
+| clk_q | slew | fall | u1 | mean_shift | -0.05 ± 0.04 | -0.05 | 0.04 | -0.001 | 1.00 | pass |
+| clk_q | slew | fall | u1 | std_dev | 0.57 ± 0.03 | 0.57 | 0.54 | +0.001 | 1.00 | pass |
+| clk_q | slew | fall | u1 | skewness | 0.361 ± 0.132 | 0.481 | 0.308 | +0.1195 | 0.400 | pass |
+| clk_q | slew | fall | u2 | mean_shift | -0.02 ± 0.05 | -0.06 | 0.04 | -0.046 | 1.00 | pass |
+| clk_q | slew | fall | u2 | std_dev | 0.66 ± 0.03 | 0.61 | 0.57 | -0.043 | 1.00 | pass |
+| clk_q | slew | fall | u2 | skewness | 0.442 ± 0.136 | 0.371 | 0.219 | -0.0702 | 0.400 | pass |
+| clk_q | slew | fall | u3 | mean_shift | -0.39 ± 0.55 | -0.35 | 0.18 | +0.043 | 1.00 | pass |
+| clk_q | slew | fall | u3 | std_dev | 7.78 ± 0.35 | 7.43 | 6.79 | -0.342 | 1.00 | pass |
+| clk_q | slew | fall | u3 | skewness | 0.167 ± 0.129 | 0.082 | -0.008 | -0.0854 | 0.400 | pass |
 
 ### Draws gate
 
@@ -369,10 +326,10 @@ The 20,000-draw mean shift, std dev and skewness against the fitted quadratic's 
 
 | arc | quantity | edge | point | figure | exact | 20,000 draws | error | bound | result |
 |---|---|---|---|---|---|---|---|---|---|
-| clk_q | delay | fall | g02 | skewness | 0.152 | 0.136 | -0.0164 | 0.100 | pass |
-| clk_q | delay | rise | g30 | skewness | 0.086 | 0.070 | -0.0162 | 0.100 | pass |
-| clk_q | slew | fall | g45 | skewness | 0.001 | -0.019 | -0.0196 | 0.100 | pass |
-| clk_q | slew | rise | g14 | skewness | 0.007 | 0.027 | +0.0197 | 0.100 | pass |
+| clk_q | delay | fall | g00 | skewness | 0.180 | 0.162 | -0.0175 | 0.100 | pass |
+| clk_q | delay | rise | g30 | skewness | 0.071 | 0.054 | -0.0163 | 0.100 | pass |
+| clk_q | slew | fall | g05 | skewness | 0.022 | 0.002 | -0.0202 | 0.100 | pass |
+| clk_q | slew | rise | g04 | skewness | 0.006 | 0.026 | +0.0196 | 0.100 | pass |
 
 ## Input capacitance
 

@@ -190,91 +190,48 @@ The LVF tables hold the slice points only. Interpolated bilinearly at the unseen
 
 ## Sensitivity fit
 
-Fitted from training seeds 10001 to 10060 at 4 by 4 training points (transitions 0.01, 0.0531329, 0.282311, 1.5 ns; loads 0.0005, 0.00419704, 0.0352302, 0.295725 pF), 48 one-sigma sensitivity decks, linear interpolation of the fitted coefficients (anchor linear), and 20,000 Latin hypercube draws (seed 50001). Times in ps.
+Fitted from training seeds 10001 to 10060 at 6 by 6 training points (transitions 0.01, 0.0531329, 0.202141, 0.282311, 0.528128, 1.5 ns; loads 0.0005, 0.00419704, 0.0230208, 0.0352302, 0.0782358, 0.295725 pF) and 48 one-sigma sensitivity decks there, nothing else simulated with mismatch or an offset; the interpolation of each arc chosen by cross-validation on those points; 20,000 Latin hypercube draws (seed 50001). Times in ps.
 
-### Pre-check of the interpolation
+### Choice of the interpolation
 
-Linear std dev and the curvature's mean shift from the one-sigma sensitivity decks, interpolated from the training points, against the same figures simulated at every point outside training. The worst point per arc, quantity and edge:
+Leave-one-position-out cross-validation on the training points alone: each inner training row and column is left out in turn, the fits at the other training points are carried to it, and its moments are compared with those of its own fit. Every candidate (what is carried, the surface and the axes' scale) is scored and the one with the least worst share of its limit is taken. The limit is half of the bound (0.5 ps on mean shift and std dev, 0.2 on skewness), and the fit's noise, the residual over the square root of the training count, may take a third (design review U2). The gates below ran after the choice. The worst left-out point of each figure:
 
-| arc | quantity | edge | point | figure | simulated | interpolated | error (ps) | bound (ps) | result |
-|---|---|---|---|---|---|---|---|---|---|
-| clk_gclk | delay | fall | g55 | std_dev | 11.535 | 11.884 | +0.349 | 0.20 | miss |
-| clk_gclk | delay | rise | g53 | std_dev | 35.958 | 34.897 | -1.060 | 0.20 | miss |
-| clk_gclk | slew | fall | g65 | mean_shift | -0.319 | 0.216 | +0.535 | 0.20 | miss |
-| clk_gclk | slew | rise | g65 | mean_shift | 0.398 | -0.001 | -0.399 | 0.20 | miss |
+| arc | quantity | edge | chosen | mean shift (ps) | std dev (ps) | skewness | noise (ps) | result |
+|---|---|---|---|---|---|---|---|---|
+| clk_gclk | delay | rise | linear, spline, linear axes | -0.13 at x6b | -0.25 at xb4 | -0.091 at x2b | 0.156 at g66 | pass |
+| clk_gclk | delay | fall | linear, bilinear, linear axes | +0.18 at xb6 | +0.34 at g42 | +0.041 at x2b | 0.329 at g66 | pass |
+| clk_gclk | slew | rise | linear, bilinear, linear axes | -0.15 at x6b | -0.15 at x6b | +0.119 at xa2 | 0.016 at g60 | pass |
+| clk_gclk | slew | fall | linear, bilinear, linear axes | +0.27 at x6b | -0.23 at g62 | -0.255 at xb2 | 0.038 at x6a | miss |
 
-255 of 296 pre-check comparisons pass. Where they miss, the sensitivities do not interpolate within the bound, which is why the fit takes each point's linear terms from its own one-sigma decks and interpolates only what it fits (README, Sensitivity fit).
+Every candidate over the cell's arcs, as the worst share of the limit (1 is the limit):
+
+| carried | surface | axes | arcs within the limit | worst share |
+|---|---|---|---|---|
+| linear | bilinear | linear | 2 of 4 | 1.56 |
+| linear | bilinear | log | 0 of 4 | 19.40 |
+| linear | smooth | linear | 0 of 4 | 3.00 |
+| linear | smooth | log | 0 of 4 | 17.57 |
+| linear | spline | linear | 1 of 4 | 1.98 |
+| linear | spline | log | 0 of 4 | 7.40 |
+| none | bilinear | linear | 2 of 4 | 1.86 |
+| none | bilinear | log | 0 of 4 | 19.37 |
+| none | smooth | linear | 0 of 4 | 3.01 |
+| none | smooth | log | 0 of 4 | 17.55 |
+| none | spline | linear | 1 of 4 | 2.97 |
+| none | spline | log | 0 of 4 | 7.40 |
+
+`linear` carries the linear terms of the one-sigma decks at the training points plus the fitted corrections, and `none` the fitted coefficients alone.
 
 ### Fits at the training points
 
-Kept quadratic parameters and the leave-one-out residual of each fit. The sizing rule keeps the residual over the square root of the training count within a third of the 1 ps bound (residual at most 2.58 ps).
+Per arc, the fits of the chosen model: the kept quadratic parameters are the fewest that keep the leave-one-out residual over the square root of the training count within a third of the 1 ps bound (residual at most 2.58 ps).
 
-| arc | quantity | edge | point | quadratic parameters | residual (ps) | rule |
+| arc | quantity | edge | points | rule met | largest residual (ps) | quadratic parameters there |
 |---|---|---|---|---|---|---|
-| clk_gclk | delay | rise | g00 | x5.delvto x9.delvto | 0.084 | met |
-| clk_gclk | delay | rise | g02 | x5.delvto x9.delvto | 0.094 | met |
-| clk_gclk | delay | rise | g04 | x5.delvto x9.delvto | 0.161 | met |
-| clk_gclk | delay | rise | g06 | x7.delvto x8.delvto | 0.684 | met |
-| clk_gclk | delay | rise | g20 | x9.delvto x5.delvto | 0.082 | met |
-| clk_gclk | delay | rise | g22 | x9.delvto x5.delvto | 0.091 | met |
-| clk_gclk | delay | rise | g24 | x9.delvto x5.delvto | 0.155 | met |
-| clk_gclk | delay | rise | g26 | x7.delvto x8.delvto | 0.654 | met |
-| clk_gclk | delay | rise | g40 | x9.delvto x5.delvto | 0.100 | met |
-| clk_gclk | delay | rise | g42 | x9.delvto x5.delvto | 0.099 | met |
-| clk_gclk | delay | rise | g44 | x9.delvto x5.delvto | 0.143 | met |
-| clk_gclk | delay | rise | g46 | x9.delvto x7.delvto | 0.586 | met |
-| clk_gclk | delay | rise | g60 | x9.delvto x5.delvto | 1.047 | met |
-| clk_gclk | delay | rise | g62 | x9.delvto x5.delvto | 0.996 | met |
-| clk_gclk | delay | rise | g64 | x9.delvto x5.delvto | 0.991 | met |
-| clk_gclk | delay | rise | g66 | x9.delvto x7.delvto | 1.211 | met |
-| clk_gclk | delay | fall | g00 | x13.delvto x12.delvto | 0.076 | met |
-| clk_gclk | delay | fall | g02 | x13.delvto x12.delvto | 0.062 | met |
-| clk_gclk | delay | fall | g04 | x13.delvto x12.delvto | 0.115 | met |
-| clk_gclk | delay | fall | g06 | x12.delvto x15.delvto | 0.171 | met |
-| clk_gclk | delay | fall | g20 | x13.delvto x12.delvto | 0.078 | met |
-| clk_gclk | delay | fall | g22 | x13.delvto x12.delvto | 0.064 | met |
-| clk_gclk | delay | fall | g24 | x13.delvto x12.delvto | 0.116 | met |
-| clk_gclk | delay | fall | g26 | x12.delvto x15.delvto | 0.172 | met |
-| clk_gclk | delay | fall | g40 | x13.delvto x12.delvto | 0.164 | met |
-| clk_gclk | delay | fall | g42 | x13.delvto x12.delvto | 0.151 | met |
-| clk_gclk | delay | fall | g44 | x13.delvto x12.delvto | 0.176 | met |
-| clk_gclk | delay | fall | g46 | x12.delvto x15.delvto | 0.231 | met |
-| clk_gclk | delay | fall | g60 | x13.delvto x9.delvto | 0.635 | met |
-| clk_gclk | delay | fall | g62 | x13.delvto x9.delvto | 0.612 | met |
-| clk_gclk | delay | fall | g64 | x13.delvto x9.delvto | 0.413 | met |
-| clk_gclk | delay | fall | g66 | x13.delvto x12.delvto | 2.545 | met |
-| clk_gclk | slew | rise | g00 | x5.delvto x9.delvto | 0.032 | met |
-| clk_gclk | slew | rise | g02 | x5.delvto x9.delvto | 0.036 | met |
-| clk_gclk | slew | rise | g04 | x7.delvto x8.delvto | 0.063 | met |
-| clk_gclk | slew | rise | g06 | x7.delvto x8.delvto | 0.037 | met |
-| clk_gclk | slew | rise | g20 | x5.delvto x9.delvto | 0.030 | met |
-| clk_gclk | slew | rise | g22 | x5.delvto x9.delvto | 0.037 | met |
-| clk_gclk | slew | rise | g24 | x7.delvto x8.delvto | 0.063 | met |
-| clk_gclk | slew | rise | g26 | x7.delvto x8.delvto | 0.037 | met |
-| clk_gclk | slew | rise | g40 | x5.delvto x9.delvto | 0.055 | met |
-| clk_gclk | slew | rise | g42 | x5.delvto x8.delvto | 0.053 | met |
-| clk_gclk | slew | rise | g44 | x7.delvto x8.delvto | 0.095 | met |
-| clk_gclk | slew | rise | g46 | x7.delvto x8.delvto | 0.044 | met |
-| clk_gclk | slew | rise | g60 | x9.delvto x5.delvto | 0.125 | met |
-| clk_gclk | slew | rise | g62 | x9.delvto x5.delvto | 0.076 | met |
-| clk_gclk | slew | rise | g64 | x8.delvto x7.delvto | 0.077 | met |
-| clk_gclk | slew | rise | g66 | x7.delvto x8.delvto | 0.036 | met |
-| clk_gclk | slew | fall | g00 | x13.delvto x5.delvto | 0.043 | met |
-| clk_gclk | slew | fall | g02 | x13.delvto x15.delvto | 0.053 | met |
-| clk_gclk | slew | fall | g04 | x15.delvto x12.delvto | 0.035 | met |
-| clk_gclk | slew | fall | g06 | x12.delvto x15.delvto | 0.079 | met |
-| clk_gclk | slew | fall | g20 | x13.delvto x5.delvto | 0.044 | met |
-| clk_gclk | slew | fall | g22 | x13.delvto x5.delvto | 0.061 | met |
-| clk_gclk | slew | fall | g24 | x15.delvto x12.delvto | 0.040 | met |
-| clk_gclk | slew | fall | g26 | x12.delvto x15.delvto | 0.080 | met |
-| clk_gclk | slew | fall | g40 | x5.delvto x13.delvto | 0.064 | met |
-| clk_gclk | slew | fall | g42 | x13.delvto x5.delvto | 0.072 | met |
-| clk_gclk | slew | fall | g44 | x15.delvto x12.delvto | 0.094 | met |
-| clk_gclk | slew | fall | g46 | x12.delvto x15.delvto | 0.091 | met |
-| clk_gclk | slew | fall | g60 | x9.delvto x5.delvto | 0.240 | met |
-| clk_gclk | slew | fall | g62 | x9.delvto x5.delvto | 0.257 | met |
-| clk_gclk | slew | fall | g64 | x9.delvto x12.delvto | 0.217 | met |
-| clk_gclk | slew | fall | g66 | x15.delvto x12.delvto | 0.078 | met |
+| clk_gclk | delay | rise | 36 | 36 | 1.212 at g66 | x9.delvto x7.delvto |
+| clk_gclk | delay | fall | 36 | 36 | 2.545 at g66 | x13.delvto x12.delvto |
+| clk_gclk | slew | rise | 36 | 36 | 0.125 at g60 | x9.delvto x5.delvto |
+| clk_gclk | slew | fall | 36 | 36 | 0.291 at x6a | x9.delvto x13.delvto |
 
 ### Paired gate
 
@@ -282,198 +239,198 @@ The fit at each reference sample's own z, with the residual variance added, agai
 
 | arc | quantity | edge | point | figure | direct | fitted (paired) | 20,000 draws | error | bound | result |
 |---|---|---|---|---|---|---|---|---|---|---|
-| clk_gclk | delay | rise | g03 | mean_shift | 1.32 ± 0.44 | 1.32 | 0.64 | -0.001 | 1.00 | pass |
-| clk_gclk | delay | rise | g03 | std_dev | 6.27 ± 0.31 | 6.26 | 6.39 | -0.005 | 1.00 | pass |
-| clk_gclk | delay | rise | g03 | skewness | 0.015 ± 0.141 | -0.002 | 0.277 | -0.0173 | 0.400 | pass |
-| clk_gclk | delay | rise | g05 | mean_shift | 1.47 ± 0.65 | 1.47 | 0.77 | +0.004 | 1.00 | pass |
-| clk_gclk | delay | rise | g05 | std_dev | 9.17 ± 0.44 | 9.14 | 9.37 | -0.030 | 1.00 | pass |
-| clk_gclk | delay | rise | g05 | skewness | 0.044 ± 0.123 | -0.006 | 0.075 | -0.0496 | 0.400 | pass |
-| clk_gclk | delay | rise | g30 | mean_shift | 1.07 ± 0.58 | 1.10 | 0.48 | +0.022 | 1.00 | pass |
-| clk_gclk | delay | rise | g30 | std_dev | 8.16 ± 0.42 | 8.16 | 8.64 | +0.001 | 1.00 | pass |
-| clk_gclk | delay | rise | g30 | skewness | 0.048 ± 0.177 | 0.049 | 0.114 | +0.0005 | 0.400 | pass |
-| clk_gclk | delay | rise | g33 | mean_shift | 1.24 ± 0.63 | 1.23 | 0.55 | -0.010 | 1.00 | pass |
-| clk_gclk | delay | rise | g33 | std_dev | 8.84 ± 0.46 | 8.84 | 9.36 | -0.001 | 1.00 | pass |
-| clk_gclk | delay | rise | g33 | skewness | 0.054 ± 0.175 | 0.039 | 0.117 | -0.0150 | 0.400 | pass |
-| clk_gclk | delay | rise | g35 | mean_shift | 1.37 ± 0.79 | 1.37 | 0.68 | -0.001 | 1.00 | pass |
-| clk_gclk | delay | rise | g35 | std_dev | 11.20 ± 0.51 | 11.19 | 11.70 | -0.007 | 1.00 | pass |
-| clk_gclk | delay | rise | g35 | skewness | 0.005 ± 0.132 | -0.029 | 0.045 | -0.0342 | 0.400 | pass |
-| clk_gclk | delay | rise | g36 | mean_shift | 1.55 ± 1.50 | 1.54 | 0.87 | -0.009 | 1.00 | pass |
-| clk_gclk | delay | rise | g36 | std_dev | 21.19 ± 1.03 | 21.19 | 20.94 | +0.004 | 1.00 | pass |
-| clk_gclk | delay | rise | g36 | skewness | 0.059 ± 0.144 | 0.004 | 0.012 | -0.0552 | 0.400 | pass |
-| clk_gclk | delay | rise | g50 | mean_shift | 1.69 ± 2.34 | 1.89 | 0.73 | +0.200 | 1.00 | pass |
-| clk_gclk | delay | rise | g50 | std_dev | 33.06 ± 1.62 | 33.10 | 35.60 | +0.034 | 1.00 | pass |
-| clk_gclk | delay | rise | g50 | skewness | 0.090 ± 0.152 | 0.097 | 0.068 | +0.0062 | 0.400 | pass |
-| clk_gclk | delay | rise | g53 | mean_shift | 1.81 ± 2.36 | 1.96 | 0.76 | +0.150 | 1.00 | pass |
-| clk_gclk | delay | rise | g53 | std_dev | 33.41 ± 1.64 | 33.44 | 35.97 | +0.035 | 1.00 | pass |
-| clk_gclk | delay | rise | g53 | skewness | 0.089 ± 0.153 | 0.094 | 0.068 | +0.0057 | 0.400 | pass |
-| clk_gclk | delay | rise | g55 | mean_shift | 1.93 ± 2.41 | 2.09 | 0.89 | +0.165 | 1.00 | pass |
-| clk_gclk | delay | rise | g55 | std_dev | 34.08 ± 1.63 | 34.11 | 36.66 | +0.027 | 1.00 | pass |
-| clk_gclk | delay | rise | g55 | skewness | 0.044 ± 0.152 | 0.049 | 0.061 | +0.0053 | 0.400 | pass |
-| clk_gclk | delay | rise | g56 | mean_shift | 2.09 ± 2.72 | 2.27 | 1.10 | +0.173 | 1.00 | pass |
-| clk_gclk | delay | rise | g56 | std_dev | 38.51 ± 1.71 | 38.53 | 40.62 | +0.020 | 1.00 | pass |
-| clk_gclk | delay | rise | g56 | skewness | -0.029 ± 0.138 | -0.040 | 0.031 | -0.0106 | 0.400 | pass |
-| clk_gclk | delay | rise | g63 | mean_shift | 3.90 ± 5.07 | 3.81 | 1.55 | -0.093 | 1.00 | pass |
-| clk_gclk | delay | rise | g63 | std_dev | 71.68 ± 3.50 | 71.70 | 77.11 | +0.027 | 1.00 | pass |
-| clk_gclk | delay | rise | g63 | skewness | 0.128 ± 0.150 | 0.114 | 0.084 | -0.0143 | 0.400 | pass |
-| clk_gclk | delay | rise | g65 | mean_shift | 4.02 ± 5.11 | 3.94 | 1.67 | -0.076 | 1.00 | pass |
-| clk_gclk | delay | rise | g65 | std_dev | 72.22 ± 3.49 | 72.24 | 77.73 | +0.024 | 1.00 | pass |
-| clk_gclk | delay | rise | g65 | skewness | 0.109 ± 0.151 | 0.093 | 0.081 | -0.0164 | 0.400 | pass |
-| clk_gclk | delay | rise | u0 | mean_shift | 1.42 ± 0.53 | 1.43 | 0.72 | +0.009 | 1.00 | pass |
-| clk_gclk | delay | rise | u0 | std_dev | 7.55 ± 0.36 | 7.53 | 7.80 | -0.025 | 1.00 | pass |
-| clk_gclk | delay | rise | u0 | skewness | 0.017 ± 0.122 | -0.015 | 0.155 | -0.0311 | 0.400 | pass |
-| clk_gclk | delay | rise | u1 | mean_shift | 1.17 ± 0.51 | 1.18 | 0.53 | +0.011 | 1.00 | pass |
-| clk_gclk | delay | rise | u1 | std_dev | 7.15 ± 0.37 | 7.15 | 7.47 | +0.001 | 1.00 | pass |
-| clk_gclk | delay | rise | u1 | skewness | 0.040 ± 0.177 | 0.028 | 0.166 | -0.0124 | 0.400 | pass |
-| clk_gclk | delay | rise | u2 | mean_shift | 1.38 ± 1.61 | 1.46 | 0.55 | +0.079 | 1.00 | pass |
-| clk_gclk | delay | rise | u2 | std_dev | 22.70 ± 1.12 | 22.71 | 24.43 | +0.013 | 1.00 | pass |
-| clk_gclk | delay | rise | u2 | skewness | 0.074 ± 0.155 | 0.080 | 0.057 | +0.0059 | 0.400 | pass |
-| clk_gclk | delay | rise | u3 | mean_shift | 2.77 ± 3.56 | 2.91 | 1.28 | +0.143 | 1.00 | pass |
-| clk_gclk | delay | rise | u3 | std_dev | 50.33 ± 2.38 | 50.35 | 54.06 | +0.024 | 1.00 | pass |
-| clk_gclk | delay | rise | u3 | skewness | 0.050 ± 0.150 | 0.046 | 0.066 | -0.0038 | 0.400 | pass |
-| clk_gclk | delay | fall | g03 | mean_shift | 0.13 ± 0.28 | 0.13 | 0.07 | -0.000 | 1.00 | pass |
-| clk_gclk | delay | fall | g03 | std_dev | 3.99 ± 0.18 | 3.99 | 4.00 | +0.005 | 1.00 | pass |
-| clk_gclk | delay | fall | g03 | skewness | -0.107 ± 0.136 | -0.156 | 0.099 | -0.0491 | 0.400 | pass |
-| clk_gclk | delay | fall | g05 | mean_shift | 0.23 ± 0.54 | 0.23 | 0.21 | +0.003 | 1.00 | pass |
-| clk_gclk | delay | fall | g05 | std_dev | 7.66 ± 0.36 | 7.67 | 7.43 | +0.009 | 1.00 | pass |
-| clk_gclk | delay | fall | g05 | skewness | 0.055 ± 0.143 | 0.019 | 0.094 | -0.0364 | 0.400 | pass |
-| clk_gclk | delay | fall | g30 | mean_shift | 0.10 ± 0.27 | 0.11 | 0.02 | +0.011 | 1.00 | pass |
-| clk_gclk | delay | fall | g30 | std_dev | 3.76 ± 0.17 | 3.78 | 3.78 | +0.012 | 1.00 | pass |
-| clk_gclk | delay | fall | g30 | skewness | -0.099 ± 0.133 | -0.151 | 0.084 | -0.0526 | 0.400 | pass |
-| clk_gclk | delay | fall | g33 | mean_shift | 0.17 ± 0.31 | 0.18 | 0.08 | +0.004 | 1.00 | pass |
-| clk_gclk | delay | fall | g33 | std_dev | 4.38 ± 0.19 | 4.38 | 4.39 | +0.003 | 1.00 | pass |
-| clk_gclk | delay | fall | g33 | skewness | -0.105 ± 0.135 | -0.157 | 0.085 | -0.0525 | 0.400 | pass |
-| clk_gclk | delay | fall | g35 | mean_shift | 0.28 ± 0.56 | 0.29 | 0.24 | +0.006 | 1.00 | pass |
-| clk_gclk | delay | fall | g35 | std_dev | 7.92 ± 0.37 | 7.93 | 7.67 | +0.007 | 1.00 | pass |
-| clk_gclk | delay | fall | g35 | skewness | 0.039 ± 0.145 | 0.001 | 0.089 | -0.0381 | 0.400 | pass |
-| clk_gclk | delay | fall | g36 | mean_shift | 0.39 ± 1.22 | 0.42 | 0.50 | +0.033 | 1.00 | pass |
-| clk_gclk | delay | fall | g36 | std_dev | 17.27 ± 0.81 | 17.28 | 16.51 | +0.017 | 1.00 | pass |
-| clk_gclk | delay | fall | g36 | skewness | 0.173 ± 0.140 | 0.170 | 0.142 | -0.0031 | 0.400 | pass |
-| clk_gclk | delay | fall | g50 | mean_shift | 0.49 ± 0.66 | 0.70 | 0.47 | +0.210 | 1.00 | pass |
-| clk_gclk | delay | fall | g50 | std_dev | 9.35 ± 0.41 | 9.38 | 9.56 | +0.031 | 1.00 | pass |
-| clk_gclk | delay | fall | g50 | skewness | -0.170 ± 0.130 | -0.190 | 0.038 | -0.0201 | 0.400 | pass |
-| clk_gclk | delay | fall | g53 | mean_shift | 0.56 ± 0.67 | 0.74 | 0.53 | +0.178 | 1.00 | pass |
-| clk_gclk | delay | fall | g53 | std_dev | 9.45 ± 0.41 | 9.45 | 9.67 | +0.005 | 1.00 | pass |
-| clk_gclk | delay | fall | g53 | skewness | -0.165 ± 0.129 | -0.179 | 0.048 | -0.0138 | 0.400 | pass |
-| clk_gclk | delay | fall | g55 | mean_shift | 0.67 ± 0.82 | 0.89 | 0.71 | +0.225 | 1.00 | pass |
-| clk_gclk | delay | fall | g55 | std_dev | 11.57 ± 0.52 | 11.58 | 11.56 | +0.011 | 1.00 | pass |
-| clk_gclk | delay | fall | g55 | skewness | -0.195 ± 0.133 | -0.212 | 0.057 | -0.0168 | 0.400 | pass |
-| clk_gclk | delay | fall | g56 | mean_shift | 0.79 ± 1.38 | 1.14 | 1.06 | +0.357 | 1.00 | pass |
-| clk_gclk | delay | fall | g56 | std_dev | 19.55 ± 0.91 | 19.58 | 19.01 | +0.026 | 1.00 | pass |
-| clk_gclk | delay | fall | g56 | skewness | 0.037 ± 0.137 | 0.008 | 0.083 | -0.0288 | 0.400 | pass |
-| clk_gclk | delay | fall | g63 | mean_shift | 1.83 ± 1.43 | 1.75 | 1.46 | -0.086 | 1.00 | pass |
-| clk_gclk | delay | fall | g63 | std_dev | 20.28 ± 0.86 | 20.23 | 21.29 | -0.055 | 1.00 | pass |
-| clk_gclk | delay | fall | g63 | skewness | -0.127 ± 0.122 | -0.138 | 0.042 | -0.0107 | 0.400 | pass |
-| clk_gclk | delay | fall | g65 | mean_shift | 1.95 ± 1.50 | 2.02 | 1.69 | +0.067 | 1.00 | pass |
-| clk_gclk | delay | fall | g65 | std_dev | 21.22 ± 0.91 | 21.19 | 22.06 | -0.031 | 1.00 | pass |
-| clk_gclk | delay | fall | g65 | skewness | -0.209 ± 0.121 | -0.215 | 0.041 | -0.0061 | 0.400 | pass |
-| clk_gclk | delay | fall | u0 | mean_shift | 0.20 ± 0.41 | 0.20 | 0.16 | +0.005 | 1.00 | pass |
-| clk_gclk | delay | fall | u0 | std_dev | 5.86 ± 0.27 | 5.87 | 5.74 | +0.006 | 1.00 | pass |
-| clk_gclk | delay | fall | u0 | skewness | -0.028 ± 0.144 | -0.082 | 0.076 | -0.0541 | 0.400 | pass |
-| clk_gclk | delay | fall | u1 | mean_shift | 0.11 ± 0.27 | 0.12 | 0.04 | +0.011 | 1.00 | pass |
-| clk_gclk | delay | fall | u1 | std_dev | 3.76 ± 0.17 | 3.77 | 3.77 | +0.008 | 1.00 | pass |
-| clk_gclk | delay | fall | u1 | skewness | -0.097 ± 0.134 | -0.141 | 0.098 | -0.0446 | 0.400 | pass |
-| clk_gclk | delay | fall | u2 | mean_shift | 0.31 ± 0.47 | 0.43 | 0.27 | +0.121 | 1.00 | pass |
-| clk_gclk | delay | fall | u2 | std_dev | 6.66 ± 0.29 | 6.66 | 6.76 | +0.003 | 1.00 | pass |
-| clk_gclk | delay | fall | u2 | skewness | -0.167 ± 0.130 | -0.179 | 0.056 | -0.0122 | 0.400 | pass |
-| clk_gclk | delay | fall | u3 | mean_shift | 1.18 ± 1.23 | 1.49 | 1.26 | +0.306 | 1.00 | pass |
-| clk_gclk | delay | fall | u3 | std_dev | 17.40 ± 0.78 | 17.42 | 17.50 | +0.022 | 1.00 | pass |
-| clk_gclk | delay | fall | u3 | skewness | -0.208 ± 0.130 | -0.226 | 0.050 | -0.0171 | 0.400 | pass |
-| clk_gclk | slew | rise | g03 | mean_shift | 0.18 ± 0.09 | 0.18 | 0.11 | +0.000 | 1.00 | pass |
-| clk_gclk | slew | rise | g03 | std_dev | 1.30 ± 0.06 | 1.29 | 1.31 | -0.006 | 1.00 | pass |
-| clk_gclk | slew | rise | g03 | skewness | 0.064 ± 0.132 | 0.029 | 0.064 | -0.0350 | 0.400 | pass |
-| clk_gclk | slew | rise | g05 | mean_shift | 0.17 ± 0.65 | 0.20 | 0.19 | +0.022 | 1.00 | pass |
-| clk_gclk | slew | rise | g05 | std_dev | 9.16 ± 0.48 | 9.16 | 8.67 | -0.001 | 1.00 | pass |
-| clk_gclk | slew | rise | g05 | skewness | 0.115 ± 0.158 | 0.104 | 0.094 | -0.0116 | 0.400 | pass |
-| clk_gclk | slew | rise | g30 | mean_shift | 0.20 ± 0.05 | 0.17 | 0.09 | -0.022 | 1.00 | pass |
-| clk_gclk | slew | rise | g30 | std_dev | 0.72 ± 0.04 | 0.74 | 0.76 | +0.012 | 1.00 | pass |
-| clk_gclk | slew | rise | g30 | skewness | 0.075 ± 0.141 | -0.051 | 0.287 | -0.1258 | 0.400 | pass |
-| clk_gclk | slew | rise | g33 | mean_shift | 0.19 ± 0.09 | 0.18 | 0.11 | -0.007 | 1.00 | pass |
-| clk_gclk | slew | rise | g33 | std_dev | 1.29 ± 0.06 | 1.27 | 1.28 | -0.021 | 1.00 | pass |
-| clk_gclk | slew | rise | g33 | skewness | 0.065 ± 0.133 | 0.030 | 0.058 | -0.0351 | 0.400 | pass |
-| clk_gclk | slew | rise | g35 | mean_shift | 0.19 ± 0.65 | 0.21 | 0.21 | +0.018 | 1.00 | pass |
-| clk_gclk | slew | rise | g35 | std_dev | 9.16 ± 0.48 | 9.15 | 8.67 | -0.003 | 1.00 | pass |
-| clk_gclk | slew | rise | g35 | skewness | 0.115 ± 0.158 | 0.105 | 0.095 | -0.0105 | 0.400 | pass |
-| clk_gclk | slew | rise | g36 | mean_shift | 0.43 ± 1.86 | 0.43 | 0.46 | -0.002 | 1.00 | pass |
-| clk_gclk | slew | rise | g36 | std_dev | 26.24 ± 1.37 | 26.24 | 24.80 | +0.001 | 1.00 | pass |
-| clk_gclk | slew | rise | g36 | skewness | 0.115 ± 0.158 | 0.112 | 0.102 | -0.0024 | 0.400 | pass |
-| clk_gclk | slew | rise | g50 | mean_shift | 0.03 ± 0.02 | 0.04 | 0.03 | +0.014 | 1.00 | pass |
-| clk_gclk | slew | rise | g50 | std_dev | 0.29 ± 0.01 | 0.28 | 0.30 | -0.008 | 1.00 | pass |
-| clk_gclk | slew | rise | g50 | skewness | -0.116 ± 0.191 | -0.014 | 0.067 | +0.1021 | 0.400 | pass |
-| clk_gclk | slew | rise | g53 | mean_shift | 0.16 ± 0.08 | 0.14 | 0.09 | -0.023 | 1.00 | pass |
-| clk_gclk | slew | rise | g53 | std_dev | 1.10 ± 0.05 | 1.10 | 1.10 | +0.001 | 1.00 | pass |
-| clk_gclk | slew | rise | g53 | skewness | 0.110 ± 0.138 | 0.045 | 0.037 | -0.0646 | 0.400 | pass |
-| clk_gclk | slew | rise | g55 | mean_shift | 0.13 ± 0.65 | 0.19 | 0.20 | +0.058 | 1.00 | pass |
-| clk_gclk | slew | rise | g55 | std_dev | 9.14 ± 0.48 | 9.09 | 8.60 | -0.046 | 1.00 | pass |
-| clk_gclk | slew | rise | g55 | skewness | 0.118 ± 0.157 | 0.106 | 0.096 | -0.0113 | 0.400 | pass |
-| clk_gclk | slew | rise | g56 | mean_shift | 0.44 ± 1.86 | 0.44 | 0.47 | +0.001 | 1.00 | pass |
-| clk_gclk | slew | rise | g56 | std_dev | 26.24 ± 1.37 | 26.21 | 24.77 | -0.030 | 1.00 | pass |
-| clk_gclk | slew | rise | g56 | skewness | 0.115 ± 0.158 | 0.112 | 0.102 | -0.0025 | 0.400 | pass |
-| clk_gclk | slew | rise | g63 | mean_shift | 0.07 ± 0.08 | 0.04 | 0.00 | -0.030 | 1.00 | pass |
-| clk_gclk | slew | rise | g63 | std_dev | 1.07 ± 0.05 | 1.08 | 1.10 | +0.011 | 1.00 | pass |
-| clk_gclk | slew | rise | g63 | skewness | -0.117 ± 0.138 | -0.100 | -0.047 | +0.0161 | 0.400 | pass |
-| clk_gclk | slew | rise | g65 | mean_shift | 0.23 ± 0.65 | 0.15 | 0.15 | -0.084 | 1.00 | pass |
-| clk_gclk | slew | rise | g65 | std_dev | 9.12 ± 0.48 | 9.12 | 8.64 | +0.001 | 1.00 | pass |
-| clk_gclk | slew | rise | g65 | skewness | 0.116 ± 0.158 | 0.109 | 0.098 | -0.0080 | 0.400 | pass |
-| clk_gclk | slew | rise | u0 | mean_shift | 0.14 ± 0.38 | 0.15 | 0.14 | +0.018 | 1.00 | pass |
-| clk_gclk | slew | rise | u0 | std_dev | 5.42 ± 0.28 | 5.42 | 5.15 | +0.001 | 1.00 | pass |
-| clk_gclk | slew | rise | u0 | skewness | 0.116 ± 0.157 | 0.095 | 0.086 | -0.0201 | 0.400 | pass |
-| clk_gclk | slew | rise | u1 | mean_shift | 0.20 ± 0.06 | 0.19 | 0.10 | -0.017 | 1.00 | pass |
-| clk_gclk | slew | rise | u1 | std_dev | 0.83 ± 0.04 | 0.82 | 0.85 | -0.011 | 1.00 | pass |
-| clk_gclk | slew | rise | u1 | skewness | -0.020 ± 0.139 | -0.037 | 0.235 | -0.0169 | 0.400 | pass |
-| clk_gclk | slew | rise | u2 | mean_shift | 0.19 ± 0.06 | 0.16 | 0.11 | -0.027 | 1.00 | pass |
-| clk_gclk | slew | rise | u2 | std_dev | 0.79 ± 0.04 | 0.78 | 0.80 | -0.001 | 1.00 | pass |
-| clk_gclk | slew | rise | u2 | skewness | 0.059 ± 0.123 | -0.015 | 0.047 | -0.0736 | 0.400 | pass |
-| clk_gclk | slew | rise | u3 | mean_shift | 0.26 ± 1.09 | 0.27 | 0.28 | +0.009 | 1.00 | pass |
-| clk_gclk | slew | rise | u3 | std_dev | 15.47 ± 0.81 | 15.43 | 14.59 | -0.043 | 1.00 | pass |
-| clk_gclk | slew | rise | u3 | skewness | 0.117 ± 0.158 | 0.112 | 0.101 | -0.0049 | 0.400 | pass |
-| clk_gclk | slew | fall | g03 | mean_shift | 0.09 ± 0.07 | 0.09 | 0.09 | +0.003 | 1.00 | pass |
-| clk_gclk | slew | fall | g03 | std_dev | 0.94 ± 0.04 | 0.95 | 0.92 | +0.004 | 1.00 | pass |
-| clk_gclk | slew | fall | g03 | skewness | 0.023 ± 0.147 | 0.013 | 0.144 | -0.0099 | 0.400 | pass |
-| clk_gclk | slew | fall | g05 | mean_shift | 0.12 ± 0.50 | 0.14 | 0.22 | +0.012 | 1.00 | pass |
-| clk_gclk | slew | fall | g05 | std_dev | 7.02 ± 0.32 | 7.04 | 6.72 | +0.013 | 1.00 | pass |
-| clk_gclk | slew | fall | g05 | skewness | 0.207 ± 0.138 | 0.213 | 0.173 | +0.0054 | 0.400 | pass |
-| clk_gclk | slew | fall | g30 | mean_shift | 0.06 ± 0.03 | 0.06 | 0.06 | +0.002 | 1.00 | pass |
-| clk_gclk | slew | fall | g30 | std_dev | 0.48 ± 0.02 | 0.48 | 0.51 | -0.001 | 1.00 | pass |
-| clk_gclk | slew | fall | g30 | skewness | 0.150 ± 0.121 | 0.088 | 0.081 | -0.0623 | 0.400 | pass |
-| clk_gclk | slew | fall | g33 | mean_shift | 0.07 ± 0.07 | 0.09 | 0.08 | +0.018 | 1.00 | pass |
+| clk_gclk | delay | rise | g03 | mean_shift | 1.32 ± 0.44 | 1.36 | 0.67 | +0.039 | 1.00 | pass |
+| clk_gclk | delay | rise | g03 | std_dev | 6.27 ± 0.31 | 6.35 | 6.48 | +0.084 | 1.00 | pass |
+| clk_gclk | delay | rise | g03 | skewness | 0.015 ± 0.141 | 0.008 | 0.286 | -0.0070 | 0.400 | pass |
+| clk_gclk | delay | rise | g05 | mean_shift | 1.47 ± 0.65 | 1.51 | 0.78 | +0.045 | 1.00 | pass |
+| clk_gclk | delay | rise | g05 | std_dev | 9.17 ± 0.44 | 9.15 | 9.33 | -0.015 | 1.00 | pass |
+| clk_gclk | delay | rise | g05 | skewness | 0.044 ± 0.123 | -0.049 | 0.004 | -0.0931 | 0.400 | pass |
+| clk_gclk | delay | rise | g30 | mean_shift | 1.07 ± 0.58 | 1.08 | 0.44 | +0.007 | 1.00 | pass |
+| clk_gclk | delay | rise | g30 | std_dev | 8.16 ± 0.42 | 8.32 | 8.81 | +0.163 | 1.00 | pass |
+| clk_gclk | delay | rise | g30 | skewness | 0.048 ± 0.177 | 0.029 | 0.091 | -0.0196 | 0.400 | pass |
+| clk_gclk | delay | rise | g33 | mean_shift | 1.24 ± 0.63 | 1.24 | 0.53 | -0.003 | 1.00 | pass |
+| clk_gclk | delay | rise | g33 | std_dev | 8.84 ± 0.46 | 8.92 | 9.44 | +0.073 | 1.00 | pass |
+| clk_gclk | delay | rise | g33 | skewness | 0.054 ± 0.175 | 0.027 | 0.105 | -0.0269 | 0.400 | pass |
+| clk_gclk | delay | rise | g35 | mean_shift | 1.37 ± 0.79 | 1.31 | 0.64 | -0.064 | 1.00 | pass |
+| clk_gclk | delay | rise | g35 | std_dev | 11.20 ± 0.51 | 11.17 | 11.68 | -0.021 | 1.00 | pass |
+| clk_gclk | delay | rise | g35 | skewness | 0.005 ± 0.132 | -0.007 | 0.075 | -0.0119 | 0.400 | pass |
+| clk_gclk | delay | rise | g36 | mean_shift | 1.55 ± 1.50 | 1.53 | 0.85 | -0.020 | 1.00 | pass |
+| clk_gclk | delay | rise | g36 | std_dev | 21.19 ± 1.03 | 21.21 | 20.95 | +0.022 | 1.00 | pass |
+| clk_gclk | delay | rise | g36 | skewness | 0.059 ± 0.144 | 0.018 | 0.023 | -0.0407 | 0.400 | pass |
+| clk_gclk | delay | rise | g50 | mean_shift | 1.69 ± 2.34 | 1.62 | 0.45 | -0.072 | 1.00 | pass |
+| clk_gclk | delay | rise | g50 | std_dev | 33.06 ± 1.62 | 33.05 | 35.54 | -0.016 | 1.00 | pass |
+| clk_gclk | delay | rise | g50 | skewness | 0.090 ± 0.152 | 0.083 | 0.053 | -0.0074 | 0.400 | pass |
+| clk_gclk | delay | rise | g53 | mean_shift | 1.81 ± 2.36 | 1.76 | 0.56 | -0.057 | 1.00 | pass |
+| clk_gclk | delay | rise | g53 | std_dev | 33.41 ± 1.64 | 33.40 | 35.91 | -0.014 | 1.00 | pass |
+| clk_gclk | delay | rise | g53 | skewness | 0.089 ± 0.153 | 0.085 | 0.057 | -0.0036 | 0.400 | pass |
+| clk_gclk | delay | rise | g55 | mean_shift | 1.93 ± 2.41 | 1.92 | 0.71 | -0.007 | 1.00 | pass |
+| clk_gclk | delay | rise | g55 | std_dev | 34.08 ± 1.63 | 33.97 | 36.47 | -0.120 | 1.00 | pass |
+| clk_gclk | delay | rise | g55 | skewness | 0.044 ± 0.152 | 0.034 | 0.044 | -0.0100 | 0.400 | pass |
+| clk_gclk | delay | rise | g56 | mean_shift | 2.09 ± 2.72 | 2.09 | 0.90 | -0.003 | 1.00 | pass |
+| clk_gclk | delay | rise | g56 | std_dev | 38.51 ± 1.71 | 38.49 | 40.58 | -0.022 | 1.00 | pass |
+| clk_gclk | delay | rise | g56 | skewness | -0.029 ± 0.138 | -0.048 | 0.019 | -0.0192 | 0.400 | pass |
+| clk_gclk | delay | rise | g63 | mean_shift | 3.90 ± 5.07 | 3.77 | 1.52 | -0.128 | 1.00 | pass |
+| clk_gclk | delay | rise | g63 | std_dev | 71.68 ± 3.50 | 71.77 | 77.17 | +0.092 | 1.00 | pass |
+| clk_gclk | delay | rise | g63 | skewness | 0.128 ± 0.150 | 0.114 | 0.084 | -0.0139 | 0.400 | pass |
+| clk_gclk | delay | rise | g65 | mean_shift | 4.02 ± 5.11 | 4.09 | 1.81 | +0.075 | 1.00 | pass |
+| clk_gclk | delay | rise | g65 | std_dev | 72.22 ± 3.49 | 72.13 | 77.65 | -0.092 | 1.00 | pass |
+| clk_gclk | delay | rise | g65 | skewness | 0.109 ± 0.151 | 0.086 | 0.075 | -0.0229 | 0.400 | pass |
+| clk_gclk | delay | rise | u0 | mean_shift | 1.42 ± 0.53 | 1.44 | 0.73 | +0.024 | 1.00 | pass |
+| clk_gclk | delay | rise | u0 | std_dev | 7.55 ± 0.36 | 7.53 | 7.80 | -0.024 | 1.00 | pass |
+| clk_gclk | delay | rise | u0 | skewness | 0.017 ± 0.122 | -0.035 | 0.126 | -0.0519 | 0.400 | pass |
+| clk_gclk | delay | rise | u1 | mean_shift | 1.17 ± 0.51 | 1.17 | 0.52 | +0.004 | 1.00 | pass |
+| clk_gclk | delay | rise | u1 | std_dev | 7.15 ± 0.37 | 7.17 | 7.49 | +0.018 | 1.00 | pass |
+| clk_gclk | delay | rise | u1 | skewness | 0.040 ± 0.177 | 0.023 | 0.161 | -0.0169 | 0.400 | pass |
+| clk_gclk | delay | rise | u2 | mean_shift | 1.38 ± 1.61 | 1.38 | 0.47 | +0.006 | 1.00 | pass |
+| clk_gclk | delay | rise | u2 | std_dev | 22.70 ± 1.12 | 22.78 | 24.50 | +0.079 | 1.00 | pass |
+| clk_gclk | delay | rise | u2 | skewness | 0.074 ± 0.155 | 0.074 | 0.050 | +0.0004 | 0.400 | pass |
+| clk_gclk | delay | rise | u3 | mean_shift | 2.77 ± 3.56 | 2.83 | 1.20 | +0.064 | 1.00 | pass |
+| clk_gclk | delay | rise | u3 | std_dev | 50.33 ± 2.38 | 49.94 | 53.61 | -0.387 | 1.00 | pass |
+| clk_gclk | delay | rise | u3 | skewness | 0.050 ± 0.150 | 0.033 | 0.053 | -0.0165 | 0.400 | pass |
+| clk_gclk | delay | fall | g03 | mean_shift | 0.13 ± 0.28 | 0.13 | 0.07 | +0.003 | 1.00 | pass |
+| clk_gclk | delay | fall | g03 | std_dev | 3.99 ± 0.18 | 3.95 | 3.96 | -0.033 | 1.00 | pass |
+| clk_gclk | delay | fall | g03 | skewness | -0.107 ± 0.136 | -0.155 | 0.100 | -0.0472 | 0.400 | pass |
+| clk_gclk | delay | fall | g05 | mean_shift | 0.23 ± 0.54 | 0.24 | 0.22 | +0.014 | 1.00 | pass |
+| clk_gclk | delay | fall | g05 | std_dev | 7.66 ± 0.36 | 7.68 | 7.43 | +0.017 | 1.00 | pass |
+| clk_gclk | delay | fall | g05 | skewness | 0.055 ± 0.143 | 0.028 | 0.096 | -0.0270 | 0.400 | pass |
+| clk_gclk | delay | fall | g30 | mean_shift | 0.10 ± 0.27 | 0.13 | 0.03 | +0.024 | 1.00 | pass |
+| clk_gclk | delay | fall | g30 | std_dev | 3.76 ± 0.17 | 3.78 | 3.79 | +0.018 | 1.00 | pass |
+| clk_gclk | delay | fall | g30 | skewness | -0.099 ± 0.133 | -0.147 | 0.095 | -0.0479 | 0.400 | pass |
+| clk_gclk | delay | fall | g33 | mean_shift | 0.17 ± 0.31 | 0.19 | 0.10 | +0.013 | 1.00 | pass |
+| clk_gclk | delay | fall | g33 | std_dev | 4.38 ± 0.19 | 4.35 | 4.35 | -0.033 | 1.00 | pass |
+| clk_gclk | delay | fall | g33 | skewness | -0.105 ± 0.135 | -0.154 | 0.095 | -0.0488 | 0.400 | pass |
+| clk_gclk | delay | fall | g35 | mean_shift | 0.28 ± 0.56 | 0.29 | 0.25 | +0.010 | 1.00 | pass |
+| clk_gclk | delay | fall | g35 | std_dev | 7.92 ± 0.37 | 7.94 | 7.69 | +0.024 | 1.00 | pass |
+| clk_gclk | delay | fall | g35 | skewness | 0.039 ± 0.145 | -0.031 | 0.057 | -0.0705 | 0.400 | pass |
+| clk_gclk | delay | fall | g36 | mean_shift | 0.39 ± 1.22 | 0.42 | 0.50 | +0.028 | 1.00 | pass |
+| clk_gclk | delay | fall | g36 | std_dev | 17.27 ± 0.81 | 17.29 | 16.52 | +0.022 | 1.00 | pass |
+| clk_gclk | delay | fall | g36 | skewness | 0.173 ± 0.140 | 0.168 | 0.142 | -0.0043 | 0.400 | pass |
+| clk_gclk | delay | fall | g50 | mean_shift | 0.49 ± 0.66 | 0.62 | 0.37 | +0.134 | 1.00 | pass |
+| clk_gclk | delay | fall | g50 | std_dev | 9.35 ± 0.41 | 9.26 | 9.51 | -0.082 | 1.00 | pass |
+| clk_gclk | delay | fall | g50 | skewness | -0.170 ± 0.130 | -0.178 | 0.039 | -0.0074 | 0.400 | pass |
+| clk_gclk | delay | fall | g53 | mean_shift | 0.56 ± 0.67 | 0.67 | 0.43 | +0.107 | 1.00 | pass |
+| clk_gclk | delay | fall | g53 | std_dev | 9.45 ± 0.41 | 9.41 | 9.67 | -0.035 | 1.00 | pass |
+| clk_gclk | delay | fall | g53 | skewness | -0.165 ± 0.129 | -0.182 | 0.045 | -0.0169 | 0.400 | pass |
+| clk_gclk | delay | fall | g55 | mean_shift | 0.67 ± 0.82 | 0.77 | 0.58 | +0.102 | 1.00 | pass |
+| clk_gclk | delay | fall | g55 | std_dev | 11.57 ± 0.52 | 11.55 | 11.58 | -0.024 | 1.00 | pass |
+| clk_gclk | delay | fall | g55 | skewness | -0.195 ± 0.133 | -0.228 | 0.047 | -0.0330 | 0.400 | pass |
+| clk_gclk | delay | fall | g56 | mean_shift | 0.79 ± 1.38 | 0.98 | 0.91 | +0.197 | 1.00 | pass |
+| clk_gclk | delay | fall | g56 | std_dev | 19.55 ± 0.91 | 19.53 | 19.00 | -0.020 | 1.00 | pass |
+| clk_gclk | delay | fall | g56 | skewness | 0.037 ± 0.137 | 0.010 | 0.091 | -0.0262 | 0.400 | pass |
+| clk_gclk | delay | fall | g63 | mean_shift | 1.83 ± 1.43 | 1.76 | 1.46 | -0.079 | 1.00 | pass |
+| clk_gclk | delay | fall | g63 | std_dev | 20.28 ± 0.86 | 20.24 | 21.30 | -0.042 | 1.00 | pass |
+| clk_gclk | delay | fall | g63 | skewness | -0.127 ± 0.122 | -0.138 | 0.044 | -0.0107 | 0.400 | pass |
+| clk_gclk | delay | fall | g65 | mean_shift | 1.95 ± 1.50 | 1.98 | 1.67 | +0.029 | 1.00 | pass |
+| clk_gclk | delay | fall | g65 | std_dev | 21.22 ± 0.91 | 21.30 | 22.15 | +0.077 | 1.00 | pass |
+| clk_gclk | delay | fall | g65 | skewness | -0.209 ± 0.121 | -0.226 | 0.037 | -0.0167 | 0.400 | pass |
+| clk_gclk | delay | fall | u0 | mean_shift | 0.20 ± 0.41 | 0.21 | 0.16 | +0.010 | 1.00 | pass |
+| clk_gclk | delay | fall | u0 | std_dev | 5.86 ± 0.27 | 5.86 | 5.74 | +0.004 | 1.00 | pass |
+| clk_gclk | delay | fall | u0 | skewness | -0.028 ± 0.144 | -0.081 | 0.069 | -0.0538 | 0.400 | pass |
+| clk_gclk | delay | fall | u1 | mean_shift | 0.11 ± 0.27 | 0.12 | 0.04 | +0.015 | 1.00 | pass |
+| clk_gclk | delay | fall | u1 | std_dev | 3.76 ± 0.17 | 3.76 | 3.76 | -0.004 | 1.00 | pass |
+| clk_gclk | delay | fall | u1 | skewness | -0.097 ± 0.134 | -0.141 | 0.103 | -0.0442 | 0.400 | pass |
+| clk_gclk | delay | fall | u2 | mean_shift | 0.31 ± 0.47 | 0.39 | 0.20 | +0.079 | 1.00 | pass |
+| clk_gclk | delay | fall | u2 | std_dev | 6.66 ± 0.29 | 6.69 | 6.81 | +0.039 | 1.00 | pass |
+| clk_gclk | delay | fall | u2 | skewness | -0.167 ± 0.130 | -0.182 | 0.050 | -0.0152 | 0.400 | pass |
+| clk_gclk | delay | fall | u3 | mean_shift | 1.18 ± 1.23 | 1.38 | 1.17 | +0.197 | 1.00 | pass |
+| clk_gclk | delay | fall | u3 | std_dev | 17.40 ± 0.78 | 17.38 | 17.55 | -0.017 | 1.00 | pass |
+| clk_gclk | delay | fall | u3 | skewness | -0.208 ± 0.130 | -0.233 | 0.047 | -0.0247 | 0.400 | pass |
+| clk_gclk | slew | rise | g03 | mean_shift | 0.18 ± 0.09 | 0.18 | 0.11 | -0.003 | 1.00 | pass |
+| clk_gclk | slew | rise | g03 | std_dev | 1.30 ± 0.06 | 1.30 | 1.31 | -0.001 | 1.00 | pass |
+| clk_gclk | slew | rise | g03 | skewness | 0.064 ± 0.132 | 0.016 | 0.043 | -0.0478 | 0.400 | pass |
+| clk_gclk | slew | rise | g05 | mean_shift | 0.17 ± 0.65 | 0.18 | 0.18 | +0.008 | 1.00 | pass |
+| clk_gclk | slew | rise | g05 | std_dev | 9.16 ± 0.48 | 9.16 | 8.67 | -0.003 | 1.00 | pass |
+| clk_gclk | slew | rise | g05 | skewness | 0.115 ± 0.158 | 0.111 | 0.100 | -0.0044 | 0.400 | pass |
+| clk_gclk | slew | rise | g30 | mean_shift | 0.20 ± 0.05 | 0.15 | 0.07 | -0.050 | 1.00 | pass |
+| clk_gclk | slew | rise | g30 | std_dev | 0.72 ± 0.04 | 0.65 | 0.66 | -0.074 | 1.00 | pass |
+| clk_gclk | slew | rise | g30 | skewness | 0.075 ± 0.141 | -0.041 | 0.310 | -0.1158 | 0.400 | pass |
+| clk_gclk | slew | rise | g33 | mean_shift | 0.19 ± 0.09 | 0.18 | 0.12 | -0.009 | 1.00 | pass |
+| clk_gclk | slew | rise | g33 | std_dev | 1.29 ± 0.06 | 1.25 | 1.25 | -0.038 | 1.00 | pass |
+| clk_gclk | slew | rise | g33 | skewness | 0.065 ± 0.133 | 0.019 | 0.030 | -0.0452 | 0.400 | pass |
+| clk_gclk | slew | rise | g35 | mean_shift | 0.19 ± 0.65 | 0.17 | 0.17 | -0.019 | 1.00 | pass |
+| clk_gclk | slew | rise | g35 | std_dev | 9.16 ± 0.48 | 9.15 | 8.66 | -0.007 | 1.00 | pass |
+| clk_gclk | slew | rise | g35 | skewness | 0.115 ± 0.158 | 0.107 | 0.097 | -0.0077 | 0.400 | pass |
+| clk_gclk | slew | rise | g36 | mean_shift | 0.43 ± 1.86 | 0.43 | 0.46 | -0.006 | 1.00 | pass |
+| clk_gclk | slew | rise | g36 | std_dev | 26.24 ± 1.37 | 26.24 | 24.81 | +0.004 | 1.00 | pass |
+| clk_gclk | slew | rise | g36 | skewness | 0.115 ± 0.158 | 0.112 | 0.102 | -0.0025 | 0.400 | pass |
+| clk_gclk | slew | rise | g50 | mean_shift | 0.03 ± 0.02 | 0.06 | 0.04 | +0.031 | 1.00 | pass |
+| clk_gclk | slew | rise | g50 | std_dev | 0.29 ± 0.01 | 0.32 | 0.34 | +0.037 | 1.00 | pass |
+| clk_gclk | slew | rise | g50 | skewness | -0.116 ± 0.191 | -0.001 | 0.040 | +0.1149 | 0.400 | pass |
+| clk_gclk | slew | rise | g53 | mean_shift | 0.16 ± 0.08 | 0.13 | 0.09 | -0.028 | 1.00 | pass |
+| clk_gclk | slew | rise | g53 | std_dev | 1.10 ± 0.05 | 1.11 | 1.10 | +0.009 | 1.00 | pass |
+| clk_gclk | slew | rise | g53 | skewness | 0.110 ± 0.138 | 0.044 | 0.048 | -0.0656 | 0.400 | pass |
+| clk_gclk | slew | rise | g55 | mean_shift | 0.13 ± 0.65 | 0.24 | 0.24 | +0.103 | 1.00 | pass |
+| clk_gclk | slew | rise | g55 | std_dev | 9.14 ± 0.48 | 9.12 | 8.63 | -0.022 | 1.00 | pass |
+| clk_gclk | slew | rise | g55 | skewness | 0.118 ± 0.157 | 0.114 | 0.101 | -0.0037 | 0.400 | pass |
+| clk_gclk | slew | rise | g56 | mean_shift | 0.44 ± 1.86 | 0.43 | 0.46 | -0.010 | 1.00 | pass |
+| clk_gclk | slew | rise | g56 | std_dev | 26.24 ± 1.37 | 26.24 | 24.80 | -0.001 | 1.00 | pass |
+| clk_gclk | slew | rise | g56 | skewness | 0.115 ± 0.158 | 0.112 | 0.101 | -0.0031 | 0.400 | pass |
+| clk_gclk | slew | rise | g63 | mean_shift | 0.07 ± 0.08 | 0.02 | 0.01 | -0.041 | 1.00 | pass |
+| clk_gclk | slew | rise | g63 | std_dev | 1.07 ± 0.05 | 1.11 | 1.12 | +0.048 | 1.00 | pass |
+| clk_gclk | slew | rise | g63 | skewness | -0.117 ± 0.138 | -0.083 | -0.022 | +0.0332 | 0.400 | pass |
+| clk_gclk | slew | rise | g65 | mean_shift | 0.23 ± 0.65 | 0.29 | 0.28 | +0.057 | 1.00 | pass |
+| clk_gclk | slew | rise | g65 | std_dev | 9.12 ± 0.48 | 9.08 | 8.60 | -0.043 | 1.00 | pass |
+| clk_gclk | slew | rise | g65 | skewness | 0.116 ± 0.158 | 0.108 | 0.098 | -0.0081 | 0.400 | pass |
+| clk_gclk | slew | rise | u0 | mean_shift | 0.14 ± 0.38 | 0.15 | 0.13 | +0.011 | 1.00 | pass |
+| clk_gclk | slew | rise | u0 | std_dev | 5.42 ± 0.28 | 5.42 | 5.14 | -0.006 | 1.00 | pass |
+| clk_gclk | slew | rise | u0 | skewness | 0.116 ± 0.157 | 0.103 | 0.092 | -0.0123 | 0.400 | pass |
+| clk_gclk | slew | rise | u1 | mean_shift | 0.20 ± 0.06 | 0.18 | 0.10 | -0.025 | 1.00 | pass |
+| clk_gclk | slew | rise | u1 | std_dev | 0.83 ± 0.04 | 0.77 | 0.80 | -0.061 | 1.00 | pass |
+| clk_gclk | slew | rise | u1 | skewness | -0.020 ± 0.139 | -0.039 | 0.233 | -0.0184 | 0.400 | pass |
+| clk_gclk | slew | rise | u2 | mean_shift | 0.19 ± 0.06 | 0.17 | 0.11 | -0.025 | 1.00 | pass |
+| clk_gclk | slew | rise | u2 | std_dev | 0.79 ± 0.04 | 0.77 | 0.78 | -0.016 | 1.00 | pass |
+| clk_gclk | slew | rise | u2 | skewness | 0.059 ± 0.123 | -0.005 | 0.059 | -0.0639 | 0.400 | pass |
+| clk_gclk | slew | rise | u3 | mean_shift | 0.26 ± 1.09 | 0.32 | 0.33 | +0.059 | 1.00 | pass |
+| clk_gclk | slew | rise | u3 | std_dev | 15.47 ± 0.81 | 15.44 | 14.60 | -0.030 | 1.00 | pass |
+| clk_gclk | slew | rise | u3 | skewness | 0.117 ± 0.158 | 0.112 | 0.101 | -0.0046 | 0.400 | pass |
+| clk_gclk | slew | fall | g03 | mean_shift | 0.09 ± 0.07 | 0.09 | 0.08 | -0.004 | 1.00 | pass |
+| clk_gclk | slew | fall | g03 | std_dev | 0.94 ± 0.04 | 0.94 | 0.91 | -0.007 | 1.00 | pass |
+| clk_gclk | slew | fall | g03 | skewness | 0.023 ± 0.147 | 0.017 | 0.145 | -0.0060 | 0.400 | pass |
+| clk_gclk | slew | fall | g05 | mean_shift | 0.12 ± 0.50 | 0.13 | 0.21 | +0.007 | 1.00 | pass |
+| clk_gclk | slew | fall | g05 | std_dev | 7.02 ± 0.32 | 7.01 | 6.69 | -0.017 | 1.00 | pass |
+| clk_gclk | slew | fall | g05 | skewness | 0.207 ± 0.138 | 0.215 | 0.176 | +0.0080 | 0.400 | pass |
+| clk_gclk | slew | fall | g30 | mean_shift | 0.06 ± 0.03 | 0.06 | 0.06 | +0.001 | 1.00 | pass |
+| clk_gclk | slew | fall | g30 | std_dev | 0.48 ± 0.02 | 0.47 | 0.50 | -0.011 | 1.00 | pass |
+| clk_gclk | slew | fall | g30 | skewness | 0.150 ± 0.121 | 0.104 | 0.085 | -0.0464 | 0.400 | pass |
+| clk_gclk | slew | fall | g33 | mean_shift | 0.07 ± 0.07 | 0.09 | 0.09 | +0.021 | 1.00 | pass |
 | clk_gclk | slew | fall | g33 | std_dev | 0.93 ± 0.04 | 0.93 | 0.91 | -0.004 | 1.00 | pass |
-| clk_gclk | slew | fall | g33 | skewness | 0.016 ± 0.146 | -0.035 | 0.112 | -0.0509 | 0.400 | pass |
-| clk_gclk | slew | fall | g35 | mean_shift | 0.16 ± 0.50 | 0.14 | 0.22 | -0.023 | 1.00 | pass |
-| clk_gclk | slew | fall | g35 | std_dev | 7.02 ± 0.32 | 7.04 | 6.72 | +0.024 | 1.00 | pass |
-| clk_gclk | slew | fall | g35 | skewness | 0.208 ± 0.138 | 0.210 | 0.169 | +0.0015 | 0.400 | pass |
-| clk_gclk | slew | fall | g36 | mean_shift | 0.27 ± 1.45 | 0.30 | 0.57 | +0.036 | 1.00 | pass |
-| clk_gclk | slew | fall | g36 | std_dev | 20.45 ± 0.94 | 20.48 | 19.58 | +0.034 | 1.00 | pass |
-| clk_gclk | slew | fall | g36 | skewness | 0.194 ± 0.138 | 0.199 | 0.167 | +0.0056 | 0.400 | pass |
-| clk_gclk | slew | fall | g50 | mean_shift | 0.02 ± 0.03 | 0.02 | 0.03 | -0.007 | 1.00 | pass |
-| clk_gclk | slew | fall | g50 | std_dev | 0.44 ± 0.02 | 0.49 | 0.48 | +0.048 | 1.00 | pass |
-| clk_gclk | slew | fall | g50 | skewness | -0.047 ± 0.125 | -0.094 | -0.090 | -0.0479 | 0.400 | pass |
-| clk_gclk | slew | fall | g53 | mean_shift | 0.09 ± 0.02 | 0.07 | 0.07 | -0.024 | 1.00 | pass |
-| clk_gclk | slew | fall | g53 | std_dev | 0.31 ± 0.02 | 0.34 | 0.35 | +0.030 | 1.00 | pass |
-| clk_gclk | slew | fall | g53 | skewness | -0.022 ± 0.208 | -0.029 | -0.144 | -0.0067 | 0.400 | pass |
-| clk_gclk | slew | fall | g55 | mean_shift | 0.06 ± 0.48 | 0.12 | 0.20 | +0.061 | 1.00 | pass |
-| clk_gclk | slew | fall | g55 | std_dev | 6.75 ± 0.31 | 6.67 | 6.37 | -0.084 | 1.00 | pass |
-| clk_gclk | slew | fall | g55 | skewness | 0.216 ± 0.139 | 0.201 | 0.165 | -0.0153 | 0.400 | pass |
-| clk_gclk | slew | fall | g56 | mean_shift | 0.29 ± 1.44 | 0.34 | 0.61 | +0.048 | 1.00 | pass |
-| clk_gclk | slew | fall | g56 | std_dev | 20.42 ± 0.94 | 20.41 | 19.51 | -0.005 | 1.00 | pass |
-| clk_gclk | slew | fall | g56 | skewness | 0.194 ± 0.138 | 0.201 | 0.170 | +0.0066 | 0.400 | pass |
-| clk_gclk | slew | fall | g63 | mean_shift | 0.06 ± 0.09 | 0.03 | 0.00 | -0.035 | 1.00 | pass |
-| clk_gclk | slew | fall | g63 | std_dev | 1.26 ± 0.07 | 1.30 | 1.41 | +0.035 | 1.00 | pass |
-| clk_gclk | slew | fall | g63 | skewness | -0.469 ± 0.149 | -0.338 | -0.300 | +0.1305 | 0.400 | pass |
-| clk_gclk | slew | fall | g65 | mean_shift | 0.00 ± 0.44 | 0.14 | 0.18 | +0.137 | 1.00 | pass |
-| clk_gclk | slew | fall | g65 | std_dev | 6.16 ± 0.29 | 6.08 | 5.77 | -0.078 | 1.00 | pass |
-| clk_gclk | slew | fall | g65 | skewness | 0.259 ± 0.144 | 0.223 | 0.170 | -0.0360 | 0.400 | pass |
-| clk_gclk | slew | fall | u0 | mean_shift | 0.10 ± 0.29 | 0.11 | 0.15 | +0.010 | 1.00 | pass |
-| clk_gclk | slew | fall | u0 | std_dev | 4.06 ± 0.19 | 4.07 | 3.88 | +0.013 | 1.00 | pass |
-| clk_gclk | slew | fall | u0 | skewness | 0.219 ± 0.137 | 0.227 | 0.183 | +0.0085 | 0.400 | pass |
-| clk_gclk | slew | fall | u1 | mean_shift | 0.08 ± 0.04 | 0.07 | 0.07 | -0.011 | 1.00 | pass |
+| clk_gclk | slew | fall | g33 | skewness | 0.016 ± 0.146 | 0.033 | 0.162 | +0.0168 | 0.400 | pass |
+| clk_gclk | slew | fall | g35 | mean_shift | 0.16 ± 0.50 | 0.11 | 0.20 | -0.049 | 1.00 | pass |
+| clk_gclk | slew | fall | g35 | std_dev | 7.02 ± 0.32 | 7.00 | 6.68 | -0.020 | 1.00 | pass |
+| clk_gclk | slew | fall | g35 | skewness | 0.208 ± 0.138 | 0.209 | 0.169 | +0.0009 | 0.400 | pass |
+| clk_gclk | slew | fall | g36 | mean_shift | 0.27 ± 1.45 | 0.29 | 0.55 | +0.021 | 1.00 | pass |
+| clk_gclk | slew | fall | g36 | std_dev | 20.45 ± 0.94 | 20.46 | 19.56 | +0.017 | 1.00 | pass |
+| clk_gclk | slew | fall | g36 | skewness | 0.194 ± 0.138 | 0.199 | 0.166 | +0.0048 | 0.400 | pass |
+| clk_gclk | slew | fall | g50 | mean_shift | 0.02 ± 0.03 | 0.01 | 0.02 | -0.015 | 1.00 | pass |
+| clk_gclk | slew | fall | g50 | std_dev | 0.44 ± 0.02 | 0.46 | 0.47 | +0.025 | 1.00 | pass |
+| clk_gclk | slew | fall | g50 | skewness | -0.047 ± 0.125 | -0.039 | -0.028 | +0.0073 | 0.400 | pass |
+| clk_gclk | slew | fall | g53 | mean_shift | 0.09 ± 0.02 | 0.08 | 0.09 | -0.008 | 1.00 | pass |
+| clk_gclk | slew | fall | g53 | std_dev | 0.31 ± 0.02 | 0.41 | 0.42 | +0.108 | 1.00 | pass |
+| clk_gclk | slew | fall | g53 | skewness | -0.022 ± 0.208 | 0.184 | 0.097 | +0.2063 | 0.400 | pass |
+| clk_gclk | slew | fall | g55 | mean_shift | 0.06 ± 0.48 | 0.05 | 0.13 | -0.011 | 1.00 | pass |
+| clk_gclk | slew | fall | g55 | std_dev | 6.75 ± 0.31 | 6.70 | 6.39 | -0.047 | 1.00 | pass |
+| clk_gclk | slew | fall | g55 | skewness | 0.216 ± 0.139 | 0.197 | 0.154 | -0.0189 | 0.400 | pass |
+| clk_gclk | slew | fall | g56 | mean_shift | 0.29 ± 1.44 | 0.34 | 0.61 | +0.054 | 1.00 | pass |
+| clk_gclk | slew | fall | g56 | std_dev | 20.42 ± 0.94 | 20.42 | 19.52 | +0.004 | 1.00 | pass |
+| clk_gclk | slew | fall | g56 | skewness | 0.194 ± 0.138 | 0.200 | 0.169 | +0.0057 | 0.400 | pass |
+| clk_gclk | slew | fall | g63 | mean_shift | 0.06 ± 0.09 | 0.03 | 0.01 | -0.037 | 1.00 | pass |
+| clk_gclk | slew | fall | g63 | std_dev | 1.26 ± 0.07 | 1.19 | 1.30 | -0.071 | 1.00 | pass |
+| clk_gclk | slew | fall | g63 | skewness | -0.469 ± 0.149 | -0.365 | -0.373 | +0.1035 | 0.400 | pass |
+| clk_gclk | slew | fall | g65 | mean_shift | 0.00 ± 0.44 | -0.08 | -0.02 | -0.082 | 1.00 | pass |
+| clk_gclk | slew | fall | g65 | std_dev | 6.16 ± 0.29 | 6.07 | 5.74 | -0.095 | 1.00 | pass |
+| clk_gclk | slew | fall | g65 | skewness | 0.259 ± 0.144 | 0.256 | 0.198 | -0.0028 | 0.400 | pass |
+| clk_gclk | slew | fall | u0 | mean_shift | 0.10 ± 0.29 | 0.10 | 0.14 | +0.005 | 1.00 | pass |
+| clk_gclk | slew | fall | u0 | std_dev | 4.06 ± 0.19 | 4.08 | 3.89 | +0.023 | 1.00 | pass |
+| clk_gclk | slew | fall | u0 | skewness | 0.219 ± 0.137 | 0.227 | 0.184 | +0.0087 | 0.400 | pass |
+| clk_gclk | slew | fall | u1 | mean_shift | 0.08 ± 0.04 | 0.07 | 0.07 | -0.009 | 1.00 | pass |
 | clk_gclk | slew | fall | u1 | std_dev | 0.54 ± 0.02 | 0.53 | 0.55 | -0.011 | 1.00 | pass |
-| clk_gclk | slew | fall | u1 | skewness | 0.042 ± 0.120 | -0.018 | 0.089 | -0.0602 | 0.400 | pass |
-| clk_gclk | slew | fall | u2 | mean_shift | 0.12 ± 0.02 | 0.08 | 0.09 | -0.033 | 1.00 | pass |
-| clk_gclk | slew | fall | u2 | std_dev | 0.22 ± 0.01 | 0.23 | 0.24 | +0.010 | 1.00 | pass |
-| clk_gclk | slew | fall | u2 | skewness | 0.197 ± 0.146 | 0.117 | 0.131 | -0.0807 | 0.400 | pass |
-| clk_gclk | slew | fall | u3 | mean_shift | 0.23 ± 0.83 | 0.20 | 0.34 | -0.032 | 1.00 | pass |
-| clk_gclk | slew | fall | u3 | std_dev | 11.78 ± 0.54 | 11.85 | 11.32 | +0.070 | 1.00 | pass |
-| clk_gclk | slew | fall | u3 | skewness | 0.204 ± 0.139 | 0.200 | 0.166 | -0.0037 | 0.400 | pass |
+| clk_gclk | slew | fall | u1 | skewness | 0.042 ± 0.120 | -0.015 | 0.106 | -0.0567 | 0.400 | pass |
+| clk_gclk | slew | fall | u2 | mean_shift | 0.12 ± 0.02 | 0.08 | 0.09 | -0.032 | 1.00 | pass |
+| clk_gclk | slew | fall | u2 | std_dev | 0.22 ± 0.01 | 0.29 | 0.31 | +0.073 | 1.00 | pass |
+| clk_gclk | slew | fall | u2 | skewness | 0.197 ± 0.146 | 0.069 | 0.166 | -0.1281 | 0.400 | pass |
+| clk_gclk | slew | fall | u3 | mean_shift | 0.23 ± 0.83 | 0.12 | 0.27 | -0.108 | 1.00 | pass |
+| clk_gclk | slew | fall | u3 | std_dev | 11.78 ± 0.54 | 11.60 | 11.06 | -0.182 | 1.00 | pass |
+| clk_gclk | slew | fall | u3 | skewness | 0.204 ± 0.139 | 0.207 | 0.170 | +0.0039 | 0.400 | pass |
 
 ### Draws gate
 
@@ -481,10 +438,14 @@ The 20,000-draw mean shift, std dev and skewness against the fitted quadratic's 
 
 | arc | quantity | edge | point | figure | exact | 20,000 draws | error | bound | result |
 |---|---|---|---|---|---|---|---|---|---|
-| clk_gclk | delay | fall | g03 | skewness | 0.066 | 0.099 | +0.0325 | 0.100 | pass |
+| clk_gclk | delay | fall | g03 | skewness | 0.068 | 0.100 | +0.0323 | 0.100 | pass |
 | clk_gclk | delay | rise | g46 | skewness | 0.016 | -0.004 | -0.0203 | 0.100 | pass |
-| clk_gclk | slew | fall | g62 | skewness | -0.329 | -0.295 | +0.0340 | 0.100 | pass |
-| clk_gclk | slew | rise | g40 | skewness | 0.519 | 0.499 | -0.0206 | 0.100 | pass |
+| clk_gclk | slew | fall | g62 | skewness | -0.325 | -0.291 | +0.0340 | 0.100 | pass |
+| clk_gclk | slew | rise | g40 | skewness | 0.518 | 0.498 | -0.0206 | 0.100 | pass |
+
+Arcs whose fit misses are left out of the fitted table and stand in `signoff/pending`:
+
+- clk_gclk slew fall: cross-validation skewness at xb2 (load 0.00419704 left out, linear bilinear linear): -0.255, limit 0.200
 
 ## Input capacitance
 

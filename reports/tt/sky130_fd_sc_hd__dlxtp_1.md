@@ -190,91 +190,48 @@ The LVF tables hold the slice points only. Interpolated bilinearly at the unseen
 
 ## Sensitivity fit
 
-Fitted from training seeds 10001 to 10060 at 4 by 4 training points (transitions 0.01, 0.0531329, 0.282311, 1.5 ns; loads 0.0005, 0.00342157, 0.0234143, 0.160227 pF), 48 one-sigma sensitivity decks, linear interpolation of the fitted coefficients (anchor linear), and 20,000 Latin hypercube draws (seed 50001). Times in ps.
+Fitted from training seeds 10001 to 10060 at 6 by 6 training points (transitions 0.01, 0.0531329, 0.202141, 0.282311, 0.528128, 1.5 ns; loads 0.0005, 0.00342157, 0.0159379, 0.0234143, 0.0481617, 0.160227 pF) and 48 one-sigma sensitivity decks there, nothing else simulated with mismatch or an offset; the interpolation of each arc chosen by cross-validation on those points; 20,000 Latin hypercube draws (seed 50001). Times in ps.
 
-### Pre-check of the interpolation
+### Choice of the interpolation
 
-Linear std dev and the curvature's mean shift from the one-sigma sensitivity decks, interpolated from the training points, against the same figures simulated at every point outside training. The worst point per arc, quantity and edge:
+Leave-one-position-out cross-validation on the training points alone: each inner training row and column is left out in turn, the fits at the other training points are carried to it, and its moments are compared with those of its own fit. Every candidate (what is carried, the surface and the axes' scale) is scored and the one with the least worst share of its limit is taken. The limit is half of the bound (0.5 ps on mean shift and std dev, 0.2 on skewness), and the fit's noise, the residual over the square root of the training count, may take a third (design review U2). The gates below ran after the choice. The worst left-out point of each figure:
 
-| arc | quantity | edge | point | figure | simulated | interpolated | error (ps) | bound (ps) | result |
-|---|---|---|---|---|---|---|---|---|---|
-| gate_q | delay | fall | g52 | std_dev | 34.928 | 33.907 | -1.021 | 0.20 | miss |
-| gate_q | delay | rise | u3 | mean_shift | 0.454 | 1.521 | +1.068 | 0.20 | miss |
-| gate_q | slew | fall | g63 | mean_shift | -0.509 | 0.226 | +0.736 | 0.20 | miss |
-| gate_q | slew | rise | g54 | mean_shift | 0.202 | -0.040 | -0.241 | 0.20 | miss |
+| arc | quantity | edge | chosen | mean shift (ps) | std dev (ps) | skewness | noise (ps) | result |
+|---|---|---|---|---|---|---|---|---|
+| gate_q | delay | rise | none, bilinear, linear axes | +0.50 at xbb | -0.77 at xb4 | -0.062 at g22 | 0.148 at x6b | miss |
+| gate_q | delay | fall | linear, spline, linear axes | -0.32 at xb4 | +0.42 at g20 | -0.070 at xbb | 0.116 at g66 | pass |
+| gate_q | slew | rise | linear, bilinear, linear axes | -0.07 at x4b | -0.03 at x0a | -0.030 at xa2 | 0.009 at xbb | pass |
+| gate_q | slew | fall | none, bilinear, linear axes | +0.22 at x4b | -0.12 at xbb | -0.082 at g22 | 0.022 at x4b | pass |
 
-245 of 296 pre-check comparisons pass. Where they miss, the sensitivities do not interpolate within the bound, which is why the fit takes each point's linear terms from its own one-sigma decks and interpolates only what it fits (README, Sensitivity fit).
+Every candidate over the cell's arcs, as the worst share of the limit (1 is the limit):
+
+| carried | surface | axes | arcs within the limit | worst share |
+|---|---|---|---|---|
+| linear | bilinear | linear | 2 of 4 | 1.61 |
+| linear | bilinear | log | 0 of 4 | 18.42 |
+| linear | smooth | linear | 2 of 4 | 2.83 |
+| linear | smooth | log | 0 of 4 | 16.91 |
+| linear | spline | linear | 2 of 4 | 2.76 |
+| linear | spline | log | 0 of 4 | 7.05 |
+| none | bilinear | linear | 2 of 4 | 1.55 |
+| none | bilinear | log | 0 of 4 | 18.47 |
+| none | smooth | linear | 2 of 4 | 2.86 |
+| none | smooth | log | 0 of 4 | 17.05 |
+| none | spline | linear | 2 of 4 | 2.67 |
+| none | spline | log | 0 of 4 | 7.13 |
+
+`linear` carries the linear terms of the one-sigma decks at the training points plus the fitted corrections, and `none` the fitted coefficients alone.
 
 ### Fits at the training points
 
-Kept quadratic parameters and the leave-one-out residual of each fit. The sizing rule keeps the residual over the square root of the training count within a third of the 1 ps bound (residual at most 2.58 ps).
+Per arc, the fits of the chosen model: the kept quadratic parameters are the fewest that keep the leave-one-out residual over the square root of the training count within a third of the 1 ps bound (residual at most 2.58 ps).
 
-| arc | quantity | edge | point | quadratic parameters | residual (ps) | rule |
+| arc | quantity | edge | points | rule met | largest residual (ps) | quadratic parameters there |
 |---|---|---|---|---|---|---|
-| gate_q | delay | rise | g00 | x7.delvto x16.delvto | 0.265 | met |
-| gate_q | delay | rise | g02 | x7.delvto x16.delvto | 0.270 | met |
-| gate_q | delay | rise | g04 | x7.delvto x16.delvto | 0.316 | met |
-| gate_q | delay | rise | g06 | x12.delvto x7.delvto | 0.441 | met |
-| gate_q | delay | rise | g20 | x7.delvto x17.delvto | 0.315 | met |
-| gate_q | delay | rise | g22 | x7.delvto x17.delvto | 0.320 | met |
-| gate_q | delay | rise | g24 | x7.delvto x17.delvto | 0.347 | met |
-| gate_q | delay | rise | g26 | x12.delvto x7.delvto | 0.431 | met |
-| gate_q | delay | rise | g40 | x17.delvto x7.delvto | 0.283 | met |
-| gate_q | delay | rise | g42 | x17.delvto x7.delvto | 0.288 | met |
-| gate_q | delay | rise | g44 | x17.delvto x7.delvto | 0.345 | met |
-| gate_q | delay | rise | g46 | x12.delvto x17.delvto | 0.616 | met |
-| gate_q | delay | rise | g60 | x17.delvto x16.delvto | 0.675 | met |
-| gate_q | delay | rise | g62 | x17.delvto x16.delvto | 0.676 | met |
-| gate_q | delay | rise | g64 | x17.delvto x16.delvto | 0.712 | met |
-| gate_q | delay | rise | g66 | x17.delvto x12.delvto | 1.024 | met |
-| gate_q | delay | fall | g00 | x17.delvto x11.delvto | 0.199 | met |
-| gate_q | delay | fall | g02 | x17.delvto x3.delvto | 0.241 | met |
-| gate_q | delay | fall | g04 | x3.delvto x17.delvto | 0.251 | met |
-| gate_q | delay | fall | g06 | x3.delvto x17.delvto | 0.282 | met |
-| gate_q | delay | fall | g20 | x17.delvto x11.delvto | 0.198 | met |
-| gate_q | delay | fall | g22 | x17.delvto x3.delvto | 0.240 | met |
-| gate_q | delay | fall | g24 | x3.delvto x17.delvto | 0.251 | met |
-| gate_q | delay | fall | g26 | x3.delvto x17.delvto | 0.282 | met |
-| gate_q | delay | fall | g40 | x17.delvto x11.delvto | 0.221 | met |
-| gate_q | delay | fall | g42 | x17.delvto x3.delvto | 0.259 | met |
-| gate_q | delay | fall | g44 | x17.delvto x3.delvto | 0.273 | met |
-| gate_q | delay | fall | g46 | x3.delvto x17.delvto | 0.401 | met |
-| gate_q | delay | fall | g60 | x17.delvto x11.delvto | 0.891 | met |
-| gate_q | delay | fall | g62 | x17.delvto x11.delvto | 0.890 | met |
-| gate_q | delay | fall | g64 | x17.delvto x3.delvto | 0.896 | met |
-| gate_q | delay | fall | g66 | x17.delvto x3.delvto | 0.902 | met |
-| gate_q | slew | rise | g00 | x12.delvto x7.delvto | 0.019 | met |
-| gate_q | slew | rise | g02 | x12.delvto x7.delvto | 0.011 | met |
-| gate_q | slew | rise | g04 | x12.delvto x16.delvto | 0.012 | met |
-| gate_q | slew | rise | g06 | x12.delvto x7.delvto | 0.037 | met |
-| gate_q | slew | rise | g20 | x12.delvto x7.delvto | 0.019 | met |
-| gate_q | slew | rise | g22 | x12.delvto x7.delvto | 0.015 | met |
-| gate_q | slew | rise | g24 | x12.delvto x16.delvto | 0.009 | met |
-| gate_q | slew | rise | g26 | x12.delvto x7.delvto | 0.036 | met |
-| gate_q | slew | rise | g40 | x12.delvto x7.delvto | 0.020 | met |
-| gate_q | slew | rise | g42 | x12.delvto x7.delvto | 0.015 | met |
-| gate_q | slew | rise | g44 | x12.delvto x17.delvto | 0.035 | met |
-| gate_q | slew | rise | g46 | x12.delvto x7.delvto | 0.043 | met |
-| gate_q | slew | rise | g60 | x12.delvto x7.delvto | 0.019 | met |
-| gate_q | slew | rise | g62 | x12.delvto x7.delvto | 0.013 | met |
-| gate_q | slew | rise | g64 | x12.delvto x5.delvto | 0.046 | met |
-| gate_q | slew | rise | g66 | x12.delvto x7.delvto | 0.040 | met |
-| gate_q | slew | fall | g00 | x10.delvto x3.delvto | 0.042 | met |
-| gate_q | slew | fall | g02 | x3.delvto x10.delvto | 0.027 | met |
-| gate_q | slew | fall | g04 | x3.delvto x10.delvto | 0.019 | met |
-| gate_q | slew | fall | g06 | x3.delvto x10.delvto | 0.118 | met |
-| gate_q | slew | fall | g20 | x10.delvto x3.delvto | 0.039 | met |
-| gate_q | slew | fall | g22 | x3.delvto x10.delvto | 0.034 | met |
-| gate_q | slew | fall | g24 | x3.delvto x10.delvto | 0.024 | met |
-| gate_q | slew | fall | g26 | x3.delvto x10.delvto | 0.119 | met |
-| gate_q | slew | fall | g40 | x10.delvto x3.delvto | 0.039 | met |
-| gate_q | slew | fall | g42 | x3.delvto x10.delvto | 0.031 | met |
-| gate_q | slew | fall | g44 | x3.delvto x1.toxe | 0.116 | met |
-| gate_q | slew | fall | g46 | x3.delvto x10.delvto | 0.128 | met |
-| gate_q | slew | fall | g60 | x10.delvto x3.delvto | 0.039 | met |
-| gate_q | slew | fall | g62 | x3.delvto x10.delvto | 0.029 | met |
-| gate_q | slew | fall | g64 | x3.delvto x10.delvto | 0.117 | met |
-| gate_q | slew | fall | g66 | x3.delvto x17.delvto | 0.108 | met |
+| gate_q | delay | rise | 36 | 36 | 1.144 at x6b | x17.delvto x12.delvto |
+| gate_q | delay | fall | 36 | 36 | 0.901 at g66 | x17.delvto x3.delvto |
+| gate_q | slew | rise | 36 | 36 | 0.071 at xbb | x12.delvto x7.delvto |
+| gate_q | slew | fall | 36 | 36 | 0.169 at x4b | x3.delvto x4.delvto |
 
 ### Paired gate
 
@@ -282,198 +239,198 @@ The fit at each reference sample's own z, with the residual variance added, agai
 
 | arc | quantity | edge | point | figure | direct | fitted (paired) | 20,000 draws | error | bound | result |
 |---|---|---|---|---|---|---|---|---|---|---|
-| gate_q | delay | rise | g03 | mean_shift | 1.05 ± 0.58 | 0.96 | 0.42 | -0.092 | 1.00 | pass |
-| gate_q | delay | rise | g03 | std_dev | 8.27 ± 0.45 | 8.23 | 8.34 | -0.037 | 1.00 | pass |
-| gate_q | delay | rise | g03 | skewness | 0.262 ± 0.205 | 0.171 | 0.048 | -0.0913 | 0.400 | pass |
-| gate_q | delay | rise | g05 | mean_shift | 1.20 ± 0.97 | 1.13 | 0.63 | -0.077 | 1.00 | pass |
-| gate_q | delay | rise | g05 | std_dev | 13.67 ± 0.74 | 13.63 | 13.86 | -0.038 | 1.00 | pass |
-| gate_q | delay | rise | g05 | skewness | 0.184 ± 0.185 | 0.141 | 0.071 | -0.0437 | 0.400 | pass |
-| gate_q | delay | rise | g30 | mean_shift | 0.75 ± 0.74 | 0.84 | 0.40 | +0.091 | 1.00 | pass |
-| gate_q | delay | rise | g30 | std_dev | 10.52 ± 0.54 | 10.49 | 10.49 | -0.034 | 1.00 | pass |
-| gate_q | delay | rise | g30 | skewness | 0.111 ± 0.182 | 0.072 | 0.033 | -0.0390 | 0.400 | pass |
-| gate_q | delay | rise | g33 | mean_shift | 0.77 ± 0.76 | 0.89 | 0.46 | +0.126 | 1.00 | pass |
-| gate_q | delay | rise | g33 | std_dev | 10.81 ± 0.56 | 10.77 | 10.73 | -0.040 | 1.00 | pass |
-| gate_q | delay | rise | g33 | skewness | 0.127 ± 0.182 | 0.087 | 0.035 | -0.0400 | 0.400 | pass |
-| gate_q | delay | rise | g35 | mean_shift | 1.10 ± 1.09 | 1.05 | 0.66 | -0.057 | 1.00 | pass |
-| gate_q | delay | rise | g35 | std_dev | 15.39 ± 0.78 | 15.34 | 15.40 | -0.054 | 1.00 | pass |
-| gate_q | delay | rise | g35 | skewness | 0.176 ± 0.171 | 0.130 | 0.063 | -0.0464 | 0.400 | pass |
-| gate_q | delay | rise | g36 | mean_shift | 1.40 ± 2.10 | 1.21 | 0.93 | -0.187 | 1.00 | pass |
-| gate_q | delay | rise | g36 | std_dev | 29.64 ± 1.54 | 29.60 | 30.37 | -0.039 | 1.00 | pass |
-| gate_q | delay | rise | g36 | skewness | 0.130 ± 0.172 | 0.108 | 0.113 | -0.0218 | 0.400 | pass |
-| gate_q | delay | rise | g50 | mean_shift | 0.30 ± 2.54 | 0.32 | 0.68 | +0.018 | 1.00 | pass |
-| gate_q | delay | rise | g50 | std_dev | 35.98 ± 1.74 | 36.07 | 35.75 | +0.094 | 1.00 | pass |
-| gate_q | delay | rise | g50 | skewness | -0.015 ± 0.158 | -0.032 | 0.059 | -0.0162 | 0.400 | pass |
-| gate_q | delay | rise | g53 | mean_shift | 0.32 ± 2.55 | 0.41 | 0.78 | +0.092 | 1.00 | pass |
-| gate_q | delay | rise | g53 | std_dev | 36.10 ± 1.74 | 36.18 | 35.83 | +0.087 | 1.00 | pass |
-| gate_q | delay | rise | g53 | skewness | -0.014 ± 0.155 | -0.028 | 0.060 | -0.0144 | 0.400 | pass |
-| gate_q | delay | rise | g55 | mean_shift | 0.19 ± 2.67 | 0.60 | 1.01 | +0.406 | 1.00 | pass |
-| gate_q | delay | rise | g55 | std_dev | 37.78 ± 1.74 | 37.86 | 37.43 | +0.085 | 1.00 | pass |
-| gate_q | delay | rise | g55 | skewness | 0.010 ± 0.132 | -0.002 | 0.064 | -0.0117 | 0.400 | pass |
-| gate_q | delay | rise | g56 | mean_shift | 0.49 ± 3.23 | 0.55 | 1.07 | +0.060 | 1.00 | pass |
-| gate_q | delay | rise | g56 | std_dev | 45.71 ± 2.02 | 45.79 | 45.69 | +0.079 | 1.00 | pass |
-| gate_q | delay | rise | g56 | skewness | 0.083 ± 0.128 | 0.068 | 0.075 | -0.0151 | 0.400 | pass |
-| gate_q | delay | rise | g63 | mean_shift | 0.07 ± 5.37 | -0.04 | 1.56 | -0.112 | 1.00 | pass |
-| gate_q | delay | rise | g63 | std_dev | 75.90 ± 3.68 | 76.19 | 75.63 | +0.294 | 1.00 | pass |
-| gate_q | delay | rise | g63 | skewness | 0.013 ± 0.154 | -0.004 | 0.085 | -0.0169 | 0.400 | pass |
-| gate_q | delay | rise | g65 | mean_shift | -0.03 ± 5.43 | 0.16 | 1.82 | +0.185 | 1.00 | pass |
-| gate_q | delay | rise | g65 | std_dev | 76.79 ± 3.64 | 77.12 | 76.43 | +0.339 | 1.00 | pass |
-| gate_q | delay | rise | g65 | skewness | 0.016 ± 0.144 | 0.002 | 0.086 | -0.0146 | 0.400 | pass |
-| gate_q | delay | rise | u0 | mean_shift | 1.13 ± 0.76 | 1.06 | 0.54 | -0.070 | 1.00 | pass |
-| gate_q | delay | rise | u0 | std_dev | 10.78 ± 0.59 | 10.74 | 10.85 | -0.042 | 1.00 | pass |
-| gate_q | delay | rise | u0 | skewness | 0.230 ± 0.202 | 0.164 | 0.048 | -0.0665 | 0.400 | pass |
-| gate_q | delay | rise | u1 | mean_shift | 0.90 ± 0.65 | 0.92 | 0.42 | +0.020 | 1.00 | pass |
-| gate_q | delay | rise | u1 | std_dev | 9.20 ± 0.48 | 9.15 | 9.22 | -0.048 | 1.00 | pass |
-| gate_q | delay | rise | u1 | skewness | 0.189 ± 0.186 | 0.120 | 0.033 | -0.0686 | 0.400 | pass |
-| gate_q | delay | rise | u2 | mean_shift | 0.46 ± 1.78 | 0.51 | 0.53 | +0.045 | 1.00 | pass |
-| gate_q | delay | rise | u2 | std_dev | 25.18 ± 1.22 | 25.21 | 24.94 | +0.035 | 1.00 | pass |
-| gate_q | delay | rise | u2 | skewness | -0.016 ± 0.160 | -0.038 | 0.042 | -0.0225 | 0.400 | pass |
-| gate_q | delay | rise | u3 | mean_shift | -0.05 ± 3.91 | 0.37 | 1.35 | +0.422 | 1.00 | pass |
-| gate_q | delay | rise | u3 | std_dev | 55.25 ± 2.52 | 55.48 | 54.93 | +0.227 | 1.00 | pass |
-| gate_q | delay | rise | u3 | skewness | 0.024 ± 0.129 | 0.008 | 0.073 | -0.0156 | 0.400 | pass |
-| gate_q | delay | fall | g03 | mean_shift | 0.46 ± 0.39 | 0.47 | 0.67 | +0.013 | 1.00 | pass |
-| gate_q | delay | fall | g03 | std_dev | 5.49 ± 0.27 | 5.52 | 6.10 | +0.025 | 1.00 | pass |
-| gate_q | delay | fall | g03 | skewness | 0.229 ± 0.165 | 0.210 | 0.055 | -0.0190 | 0.400 | pass |
-| gate_q | delay | fall | g05 | mean_shift | 0.70 ± 0.75 | 0.71 | 0.97 | +0.005 | 1.00 | pass |
-| gate_q | delay | fall | g05 | std_dev | 10.56 ± 0.57 | 10.53 | 11.34 | -0.035 | 1.00 | pass |
-| gate_q | delay | fall | g05 | skewness | 0.316 ± 0.169 | 0.289 | 0.133 | -0.0271 | 0.400 | pass |
-| gate_q | delay | fall | g30 | mean_shift | 0.14 ± 0.59 | 0.27 | 0.56 | +0.125 | 1.00 | pass |
-| gate_q | delay | fall | g30 | std_dev | 8.31 ± 0.38 | 8.36 | 8.72 | +0.045 | 1.00 | pass |
-| gate_q | delay | fall | g30 | skewness | 0.044 ± 0.150 | 0.101 | 0.092 | +0.0574 | 0.400 | pass |
-| gate_q | delay | fall | g33 | mean_shift | 0.21 ± 0.61 | 0.32 | 0.62 | +0.108 | 1.00 | pass |
-| gate_q | delay | fall | g33 | std_dev | 8.58 ± 0.39 | 8.59 | 8.99 | +0.005 | 1.00 | pass |
-| gate_q | delay | fall | g33 | skewness | 0.083 ± 0.151 | 0.134 | 0.067 | +0.0502 | 0.400 | pass |
-| gate_q | delay | fall | g35 | mean_shift | 0.43 ± 0.88 | 0.54 | 0.89 | +0.102 | 1.00 | pass |
-| gate_q | delay | fall | g35 | std_dev | 12.50 ± 0.66 | 12.45 | 13.08 | -0.047 | 1.00 | pass |
-| gate_q | delay | fall | g35 | skewness | 0.234 ± 0.166 | 0.233 | 0.093 | -0.0008 | 0.400 | pass |
-| gate_q | delay | fall | g36 | mean_shift | 0.89 ± 1.70 | 0.98 | 1.43 | +0.089 | 1.00 | pass |
-| gate_q | delay | fall | g36 | std_dev | 24.04 ± 1.33 | 23.92 | 25.24 | -0.125 | 1.00 | pass |
-| gate_q | delay | fall | g36 | skewness | 0.316 ± 0.176 | 0.293 | 0.171 | -0.0228 | 0.400 | pass |
-| gate_q | delay | fall | g50 | mean_shift | -0.25 ± 2.46 | -0.22 | 0.84 | +0.030 | 1.00 | pass |
-| gate_q | delay | fall | g50 | std_dev | 34.85 ± 1.64 | 34.99 | 35.00 | +0.143 | 1.00 | pass |
-| gate_q | delay | fall | g50 | skewness | -0.001 ± 0.143 | -0.002 | 0.065 | -0.0004 | 0.400 | pass |
-| gate_q | delay | fall | g53 | mean_shift | -0.18 ± 2.47 | -0.18 | 0.89 | +0.005 | 1.00 | pass |
-| gate_q | delay | fall | g53 | std_dev | 34.93 ± 1.64 | 35.05 | 35.07 | +0.122 | 1.00 | pass |
-| gate_q | delay | fall | g53 | skewness | 0.004 ± 0.142 | 0.004 | 0.062 | +0.0001 | 0.400 | pass |
-| gate_q | delay | fall | g55 | mean_shift | -0.12 ± 2.56 | 0.03 | 1.13 | +0.148 | 1.00 | pass |
-| gate_q | delay | fall | g55 | std_dev | 36.27 ± 1.71 | 36.22 | 36.17 | -0.044 | 1.00 | pass |
-| gate_q | delay | fall | g55 | skewness | 0.025 ± 0.146 | 0.022 | 0.054 | -0.0022 | 0.400 | pass |
-| gate_q | delay | fall | g56 | mean_shift | 0.33 ± 2.97 | 0.47 | 1.66 | +0.136 | 1.00 | pass |
-| gate_q | delay | fall | g56 | std_dev | 42.01 ± 2.08 | 41.84 | 42.05 | -0.171 | 1.00 | pass |
-| gate_q | delay | fall | g56 | skewness | 0.071 ± 0.155 | 0.068 | 0.064 | -0.0037 | 0.400 | pass |
-| gate_q | delay | fall | g63 | mean_shift | -0.29 ± 5.26 | -0.49 | 1.71 | -0.197 | 1.00 | pass |
-| gate_q | delay | fall | g63 | std_dev | 74.41 ± 3.57 | 74.74 | 74.50 | +0.328 | 1.00 | pass |
-| gate_q | delay | fall | g63 | skewness | 0.025 ± 0.147 | 0.011 | 0.083 | -0.0144 | 0.400 | pass |
-| gate_q | delay | fall | g65 | mean_shift | -0.02 ± 5.32 | -0.29 | 1.95 | -0.275 | 1.00 | pass |
-| gate_q | delay | fall | g65 | std_dev | 75.18 ± 3.59 | 75.56 | 75.17 | +0.376 | 1.00 | pass |
-| gate_q | delay | fall | g65 | skewness | 0.029 ± 0.147 | 0.017 | 0.080 | -0.0114 | 0.400 | pass |
-| gate_q | delay | fall | u0 | mean_shift | 0.59 ± 0.57 | 0.60 | 0.84 | +0.008 | 1.00 | pass |
-| gate_q | delay | fall | u0 | std_dev | 8.00 ± 0.42 | 7.99 | 8.67 | -0.011 | 1.00 | pass |
-| gate_q | delay | fall | u0 | skewness | 0.296 ± 0.168 | 0.270 | 0.093 | -0.0254 | 0.400 | pass |
-| gate_q | delay | fall | u1 | mean_shift | 0.30 ± 0.47 | 0.36 | 0.59 | +0.056 | 1.00 | pass |
-| gate_q | delay | fall | u1 | std_dev | 6.65 ± 0.31 | 6.67 | 7.12 | +0.018 | 1.00 | pass |
-| gate_q | delay | fall | u1 | skewness | 0.129 ± 0.160 | 0.153 | 0.090 | +0.0248 | 0.400 | pass |
-| gate_q | delay | fall | u2 | mean_shift | -0.09 ± 1.69 | -0.08 | 0.67 | +0.016 | 1.00 | pass |
-| gate_q | delay | fall | u2 | std_dev | 23.90 ± 1.11 | 23.95 | 24.06 | +0.056 | 1.00 | pass |
-| gate_q | delay | fall | u2 | skewness | -0.002 ± 0.141 | 0.002 | 0.049 | +0.0038 | 0.400 | pass |
-| gate_q | delay | fall | u3 | mean_shift | -0.09 ± 3.77 | 0.06 | 1.66 | +0.145 | 1.00 | pass |
-| gate_q | delay | fall | u3 | std_dev | 53.33 ± 2.53 | 53.45 | 53.21 | +0.114 | 1.00 | pass |
-| gate_q | delay | fall | u3 | skewness | 0.028 ± 0.147 | 0.023 | 0.067 | -0.0050 | 0.400 | pass |
-| gate_q | slew | rise | g03 | mean_shift | 0.05 ± 0.16 | 0.06 | 0.07 | +0.009 | 1.00 | pass |
-| gate_q | slew | rise | g03 | std_dev | 2.27 ± 0.12 | 2.27 | 2.38 | -0.001 | 1.00 | pass |
-| gate_q | slew | rise | g03 | skewness | 0.059 ± 0.196 | 0.056 | 0.147 | -0.0023 | 0.400 | pass |
-| gate_q | slew | rise | g05 | mean_shift | 0.27 ± 0.99 | 0.28 | 0.37 | +0.012 | 1.00 | pass |
-| gate_q | slew | rise | g05 | std_dev | 14.07 ± 0.74 | 14.06 | 14.73 | -0.004 | 1.00 | pass |
-| gate_q | slew | rise | g05 | skewness | 0.053 ± 0.195 | 0.052 | 0.144 | -0.0008 | 0.400 | pass |
-| gate_q | slew | rise | g30 | mean_shift | 0.04 ± 0.02 | 0.05 | 0.04 | +0.017 | 1.00 | pass |
-| gate_q | slew | rise | g30 | std_dev | 0.34 ± 0.02 | 0.34 | 0.36 | +0.003 | 1.00 | pass |
-| gate_q | slew | rise | g30 | skewness | 0.212 ± 0.190 | 0.209 | 0.143 | -0.0036 | 0.400 | pass |
-| gate_q | slew | rise | g33 | mean_shift | 0.04 ± 0.16 | 0.05 | 0.06 | +0.015 | 1.00 | pass |
-| gate_q | slew | rise | g33 | std_dev | 2.27 ± 0.12 | 2.29 | 2.40 | +0.018 | 1.00 | pass |
-| gate_q | slew | rise | g33 | skewness | 0.053 ± 0.195 | 0.049 | 0.140 | -0.0040 | 0.400 | pass |
-| gate_q | slew | rise | g35 | mean_shift | 0.26 ± 0.99 | 0.26 | 0.35 | -0.005 | 1.00 | pass |
-| gate_q | slew | rise | g35 | std_dev | 14.07 ± 0.74 | 14.06 | 14.73 | -0.002 | 1.00 | pass |
-| gate_q | slew | rise | g35 | skewness | 0.053 ± 0.195 | 0.052 | 0.144 | -0.0011 | 0.400 | pass |
-| gate_q | slew | rise | g36 | mean_shift | 0.68 ± 2.57 | 0.68 | 0.91 | +0.002 | 1.00 | pass |
+| gate_q | delay | rise | g03 | mean_shift | 1.05 ± 0.58 | 0.92 | 0.40 | -0.129 | 1.00 | pass |
+| gate_q | delay | rise | g03 | std_dev | 8.27 ± 0.45 | 8.21 | 8.31 | -0.056 | 1.00 | pass |
+| gate_q | delay | rise | g03 | skewness | 0.262 ± 0.205 | 0.171 | 0.055 | -0.0911 | 0.400 | pass |
+| gate_q | delay | rise | g05 | mean_shift | 1.20 ± 0.97 | 1.10 | 0.62 | -0.105 | 1.00 | pass |
+| gate_q | delay | rise | g05 | std_dev | 13.67 ± 0.74 | 13.61 | 13.82 | -0.060 | 1.00 | pass |
+| gate_q | delay | rise | g05 | skewness | 0.184 ± 0.185 | 0.184 | 0.107 | -0.0007 | 0.400 | pass |
+| gate_q | delay | rise | g30 | mean_shift | 0.75 ± 0.74 | 0.84 | 0.42 | +0.096 | 1.00 | pass |
+| gate_q | delay | rise | g30 | std_dev | 10.52 ± 0.54 | 10.84 | 10.84 | +0.320 | 1.00 | pass |
+| gate_q | delay | rise | g30 | skewness | 0.111 ± 0.182 | 0.142 | 0.107 | +0.0310 | 0.400 | pass |
+| gate_q | delay | rise | g33 | mean_shift | 0.77 ± 0.76 | 0.89 | 0.46 | +0.121 | 1.00 | pass |
+| gate_q | delay | rise | g33 | std_dev | 10.81 ± 0.56 | 11.12 | 11.07 | +0.309 | 1.00 | pass |
+| gate_q | delay | rise | g33 | skewness | 0.127 ± 0.182 | 0.159 | 0.113 | +0.0312 | 0.400 | pass |
+| gate_q | delay | rise | g35 | mean_shift | 1.10 ± 1.09 | 0.86 | 0.53 | -0.241 | 1.00 | pass |
+| gate_q | delay | rise | g35 | std_dev | 15.39 ± 0.78 | 15.55 | 15.59 | +0.158 | 1.00 | pass |
+| gate_q | delay | rise | g35 | skewness | 0.176 ± 0.171 | 0.166 | 0.100 | -0.0099 | 0.400 | pass |
+| gate_q | delay | rise | g36 | mean_shift | 1.40 ± 2.10 | 1.22 | 0.98 | -0.181 | 1.00 | pass |
+| gate_q | delay | rise | g36 | std_dev | 29.64 ± 1.54 | 29.65 | 30.41 | +0.016 | 1.00 | pass |
+| gate_q | delay | rise | g36 | skewness | 0.130 ± 0.172 | 0.135 | 0.143 | +0.0058 | 0.400 | pass |
+| gate_q | delay | rise | g50 | mean_shift | 0.30 ± 2.54 | 0.29 | 0.68 | -0.009 | 1.00 | pass |
+| gate_q | delay | rise | g50 | std_dev | 35.98 ± 1.74 | 35.78 | 35.45 | -0.194 | 1.00 | pass |
+| gate_q | delay | rise | g50 | skewness | -0.015 ± 0.158 | -0.023 | 0.069 | -0.0080 | 0.400 | pass |
+| gate_q | delay | rise | g53 | mean_shift | 0.32 ± 2.55 | 0.32 | 0.70 | +0.001 | 1.00 | pass |
+| gate_q | delay | rise | g53 | std_dev | 36.10 ± 1.74 | 35.90 | 35.53 | -0.194 | 1.00 | pass |
+| gate_q | delay | rise | g53 | skewness | -0.014 ± 0.155 | -0.021 | 0.070 | -0.0073 | 0.400 | pass |
+| gate_q | delay | rise | g55 | mean_shift | 0.19 ± 2.67 | 0.10 | 0.56 | -0.098 | 1.00 | pass |
+| gate_q | delay | rise | g55 | std_dev | 37.78 ± 1.74 | 37.51 | 37.09 | -0.268 | 1.00 | pass |
+| gate_q | delay | rise | g55 | skewness | 0.010 ± 0.132 | 0.008 | 0.081 | -0.0015 | 0.400 | pass |
+| gate_q | delay | rise | g56 | mean_shift | 0.49 ± 3.23 | 0.37 | 0.94 | -0.114 | 1.00 | pass |
+| gate_q | delay | rise | g56 | std_dev | 45.71 ± 2.02 | 45.46 | 45.38 | -0.252 | 1.00 | pass |
+| gate_q | delay | rise | g56 | skewness | 0.083 ± 0.128 | 0.089 | 0.101 | +0.0054 | 0.400 | pass |
+| gate_q | delay | rise | g63 | mean_shift | 0.07 ± 5.37 | 0.01 | 1.60 | -0.061 | 1.00 | pass |
+| gate_q | delay | rise | g63 | std_dev | 75.90 ± 3.68 | 76.19 | 75.64 | +0.291 | 1.00 | pass |
+| gate_q | delay | rise | g63 | skewness | 0.013 ± 0.154 | 0.010 | 0.100 | -0.0030 | 0.400 | pass |
+| gate_q | delay | rise | g65 | mean_shift | -0.03 ± 5.43 | -0.02 | 1.65 | +0.014 | 1.00 | pass |
+| gate_q | delay | rise | g65 | std_dev | 76.79 ± 3.64 | 76.97 | 76.31 | +0.188 | 1.00 | pass |
+| gate_q | delay | rise | g65 | skewness | 0.016 ± 0.144 | 0.016 | 0.107 | -0.0001 | 0.400 | pass |
+| gate_q | delay | rise | u0 | mean_shift | 1.13 ± 0.76 | 1.03 | 0.53 | -0.101 | 1.00 | pass |
+| gate_q | delay | rise | u0 | std_dev | 10.78 ± 0.59 | 10.74 | 10.84 | -0.041 | 1.00 | pass |
+| gate_q | delay | rise | u0 | skewness | 0.230 ± 0.202 | 0.193 | 0.070 | -0.0370 | 0.400 | pass |
+| gate_q | delay | rise | u1 | mean_shift | 0.90 ± 0.65 | 0.95 | 0.46 | +0.047 | 1.00 | pass |
+| gate_q | delay | rise | u1 | std_dev | 9.20 ± 0.48 | 9.44 | 9.50 | +0.244 | 1.00 | pass |
+| gate_q | delay | rise | u1 | skewness | 0.189 ± 0.186 | 0.202 | 0.118 | +0.0135 | 0.400 | pass |
+| gate_q | delay | rise | u2 | mean_shift | 0.46 ± 1.78 | 0.46 | 0.50 | -0.002 | 1.00 | pass |
+| gate_q | delay | rise | u2 | std_dev | 25.18 ± 1.22 | 25.12 | 24.84 | -0.062 | 1.00 | pass |
+| gate_q | delay | rise | u2 | skewness | -0.016 ± 0.160 | -0.020 | 0.062 | -0.0049 | 0.400 | pass |
+| gate_q | delay | rise | u3 | mean_shift | -0.05 ± 3.91 | 0.16 | 1.15 | +0.213 | 1.00 | pass |
+| gate_q | delay | rise | u3 | std_dev | 55.25 ± 2.52 | 54.76 | 54.23 | -0.494 | 1.00 | pass |
+| gate_q | delay | rise | u3 | skewness | 0.024 ± 0.129 | 0.026 | 0.097 | +0.0021 | 0.400 | pass |
+| gate_q | delay | fall | g03 | mean_shift | 0.46 ± 0.39 | 0.49 | 0.68 | +0.025 | 1.00 | pass |
+| gate_q | delay | fall | g03 | std_dev | 5.49 ± 0.27 | 5.50 | 6.09 | +0.010 | 1.00 | pass |
+| gate_q | delay | fall | g03 | skewness | 0.229 ± 0.165 | 0.207 | 0.042 | -0.0218 | 0.400 | pass |
+| gate_q | delay | fall | g05 | mean_shift | 0.70 ± 0.75 | 0.71 | 0.97 | +0.006 | 1.00 | pass |
+| gate_q | delay | fall | g05 | std_dev | 10.56 ± 0.57 | 10.53 | 11.34 | -0.032 | 1.00 | pass |
+| gate_q | delay | fall | g05 | skewness | 0.316 ± 0.169 | 0.289 | 0.134 | -0.0266 | 0.400 | pass |
+| gate_q | delay | fall | g30 | mean_shift | 0.14 ± 0.59 | 0.22 | 0.51 | +0.079 | 1.00 | pass |
+| gate_q | delay | fall | g30 | std_dev | 8.31 ± 0.38 | 8.38 | 8.73 | +0.061 | 1.00 | pass |
+| gate_q | delay | fall | g30 | skewness | 0.044 ± 0.150 | 0.081 | 0.069 | +0.0374 | 0.400 | pass |
+| gate_q | delay | fall | g33 | mean_shift | 0.21 ± 0.61 | 0.30 | 0.59 | +0.090 | 1.00 | pass |
+| gate_q | delay | fall | g33 | std_dev | 8.58 ± 0.39 | 8.58 | 8.99 | +0.003 | 1.00 | pass |
+| gate_q | delay | fall | g33 | skewness | 0.083 ± 0.151 | 0.120 | 0.044 | +0.0370 | 0.400 | pass |
+| gate_q | delay | fall | g35 | mean_shift | 0.43 ± 0.88 | 0.56 | 0.91 | +0.121 | 1.00 | pass |
+| gate_q | delay | fall | g35 | std_dev | 12.50 ± 0.66 | 12.51 | 13.13 | +0.006 | 1.00 | pass |
+| gate_q | delay | fall | g35 | skewness | 0.234 ± 0.166 | 0.235 | 0.096 | +0.0010 | 0.400 | pass |
+| gate_q | delay | fall | g36 | mean_shift | 0.89 ± 1.70 | 1.02 | 1.47 | +0.133 | 1.00 | pass |
+| gate_q | delay | fall | g36 | std_dev | 24.04 ± 1.33 | 23.96 | 25.28 | -0.081 | 1.00 | pass |
+| gate_q | delay | fall | g36 | skewness | 0.316 ± 0.176 | 0.295 | 0.172 | -0.0208 | 0.400 | pass |
+| gate_q | delay | fall | g50 | mean_shift | -0.25 ± 2.46 | -0.30 | 0.76 | -0.055 | 1.00 | pass |
+| gate_q | delay | fall | g50 | std_dev | 34.85 ± 1.64 | 34.96 | 34.97 | +0.109 | 1.00 | pass |
+| gate_q | delay | fall | g50 | skewness | -0.001 ± 0.143 | -0.010 | 0.055 | -0.0089 | 0.400 | pass |
+| gate_q | delay | fall | g53 | mean_shift | -0.18 ± 2.47 | -0.25 | 0.83 | -0.068 | 1.00 | pass |
+| gate_q | delay | fall | g53 | std_dev | 34.93 ± 1.64 | 35.04 | 35.05 | +0.115 | 1.00 | pass |
+| gate_q | delay | fall | g53 | skewness | 0.004 ± 0.142 | -0.010 | 0.049 | -0.0135 | 0.400 | pass |
+| gate_q | delay | fall | g55 | mean_shift | -0.12 ± 2.56 | -0.26 | 0.85 | -0.132 | 1.00 | pass |
+| gate_q | delay | fall | g55 | std_dev | 36.27 ± 1.71 | 36.25 | 36.21 | -0.021 | 1.00 | pass |
+| gate_q | delay | fall | g55 | skewness | 0.025 ± 0.146 | 0.024 | 0.057 | -0.0001 | 0.400 | pass |
+| gate_q | delay | fall | g56 | mean_shift | 0.33 ± 2.97 | 0.35 | 1.56 | +0.025 | 1.00 | pass |
+| gate_q | delay | fall | g56 | std_dev | 42.01 ± 2.08 | 41.94 | 42.17 | -0.066 | 1.00 | pass |
+| gate_q | delay | fall | g56 | skewness | 0.071 ± 0.155 | 0.072 | 0.069 | +0.0006 | 0.400 | pass |
+| gate_q | delay | fall | g63 | mean_shift | -0.29 ± 5.26 | -0.50 | 1.70 | -0.203 | 1.00 | pass |
+| gate_q | delay | fall | g63 | std_dev | 74.41 ± 3.57 | 74.73 | 74.50 | +0.323 | 1.00 | pass |
+| gate_q | delay | fall | g63 | skewness | 0.025 ± 0.147 | 0.011 | 0.082 | -0.0143 | 0.400 | pass |
+| gate_q | delay | fall | g65 | mean_shift | -0.02 ± 5.32 | -0.23 | 2.00 | -0.215 | 1.00 | pass |
+| gate_q | delay | fall | g65 | std_dev | 75.18 ± 3.59 | 75.39 | 75.00 | +0.207 | 1.00 | pass |
+| gate_q | delay | fall | g65 | skewness | 0.029 ± 0.147 | 0.018 | 0.081 | -0.0105 | 0.400 | pass |
+| gate_q | delay | fall | u0 | mean_shift | 0.59 ± 0.57 | 0.60 | 0.84 | +0.010 | 1.00 | pass |
+| gate_q | delay | fall | u0 | std_dev | 8.00 ± 0.42 | 7.98 | 8.67 | -0.017 | 1.00 | pass |
+| gate_q | delay | fall | u0 | skewness | 0.296 ± 0.168 | 0.271 | 0.092 | -0.0249 | 0.400 | pass |
+| gate_q | delay | fall | u1 | mean_shift | 0.30 ± 0.47 | 0.34 | 0.58 | +0.042 | 1.00 | pass |
+| gate_q | delay | fall | u1 | std_dev | 6.65 ± 0.31 | 6.77 | 7.21 | +0.113 | 1.00 | pass |
+| gate_q | delay | fall | u1 | skewness | 0.129 ± 0.160 | 0.146 | 0.084 | +0.0179 | 0.400 | pass |
+| gate_q | delay | fall | u2 | mean_shift | -0.09 ± 1.69 | -0.10 | 0.66 | -0.005 | 1.00 | pass |
+| gate_q | delay | fall | u2 | std_dev | 23.90 ± 1.11 | 23.96 | 24.07 | +0.061 | 1.00 | pass |
+| gate_q | delay | fall | u2 | skewness | -0.002 ± 0.141 | -0.001 | 0.046 | +0.0011 | 0.400 | pass |
+| gate_q | delay | fall | u3 | mean_shift | -0.09 ± 3.77 | -0.30 | 1.28 | -0.208 | 1.00 | pass |
+| gate_q | delay | fall | u3 | std_dev | 53.33 ± 2.53 | 53.14 | 52.92 | -0.194 | 1.00 | pass |
+| gate_q | delay | fall | u3 | skewness | 0.028 ± 0.147 | 0.033 | 0.077 | +0.0050 | 0.400 | pass |
+| gate_q | slew | rise | g03 | mean_shift | 0.05 ± 0.16 | 0.06 | 0.07 | +0.007 | 1.00 | pass |
+| gate_q | slew | rise | g03 | std_dev | 2.27 ± 0.12 | 2.25 | 2.36 | -0.026 | 1.00 | pass |
+| gate_q | slew | rise | g03 | skewness | 0.059 ± 0.196 | 0.058 | 0.148 | -0.0011 | 0.400 | pass |
+| gate_q | slew | rise | g05 | mean_shift | 0.27 ± 0.99 | 0.27 | 0.36 | +0.003 | 1.00 | pass |
+| gate_q | slew | rise | g05 | std_dev | 14.07 ± 0.74 | 14.06 | 14.73 | -0.003 | 1.00 | pass |
+| gate_q | slew | rise | g05 | skewness | 0.053 ± 0.195 | 0.052 | 0.144 | -0.0004 | 0.400 | pass |
+| gate_q | slew | rise | g30 | mean_shift | 0.04 ± 0.02 | 0.05 | 0.04 | +0.015 | 1.00 | pass |
+| gate_q | slew | rise | g30 | std_dev | 0.34 ± 0.02 | 0.34 | 0.35 | +0.001 | 1.00 | pass |
+| gate_q | slew | rise | g30 | skewness | 0.212 ± 0.190 | 0.173 | 0.121 | -0.0388 | 0.400 | pass |
+| gate_q | slew | rise | g33 | mean_shift | 0.04 ± 0.16 | 0.06 | 0.07 | +0.021 | 1.00 | pass |
+| gate_q | slew | rise | g33 | std_dev | 2.27 ± 0.12 | 2.25 | 2.35 | -0.025 | 1.00 | pass |
+| gate_q | slew | rise | g33 | skewness | 0.053 ± 0.195 | 0.056 | 0.144 | +0.0027 | 0.400 | pass |
+| gate_q | slew | rise | g35 | mean_shift | 0.26 ± 0.99 | 0.26 | 0.34 | -0.006 | 1.00 | pass |
+| gate_q | slew | rise | g35 | std_dev | 14.07 ± 0.74 | 14.06 | 14.73 | -0.004 | 1.00 | pass |
+| gate_q | slew | rise | g35 | skewness | 0.053 ± 0.195 | 0.051 | 0.144 | -0.0013 | 0.400 | pass |
+| gate_q | slew | rise | g36 | mean_shift | 0.68 ± 2.57 | 0.68 | 0.91 | +0.001 | 1.00 | pass |
 | gate_q | slew | rise | g36 | std_dev | 36.35 ± 1.91 | 36.34 | 38.07 | -0.009 | 1.00 | pass |
 | gate_q | slew | rise | g36 | skewness | 0.053 ± 0.195 | 0.052 | 0.144 | -0.0005 | 0.400 | pass |
-| gate_q | slew | rise | g50 | mean_shift | 0.05 ± 0.02 | 0.05 | 0.03 | +0.002 | 1.00 | pass |
-| gate_q | slew | rise | g50 | std_dev | 0.34 ± 0.02 | 0.34 | 0.35 | +0.002 | 1.00 | pass |
-| gate_q | slew | rise | g50 | skewness | 0.214 ± 0.190 | 0.209 | 0.145 | -0.0050 | 0.400 | pass |
-| gate_q | slew | rise | g53 | mean_shift | 0.04 ± 0.16 | 0.05 | 0.06 | +0.005 | 1.00 | pass |
-| gate_q | slew | rise | g53 | std_dev | 2.28 ± 0.12 | 2.28 | 2.39 | +0.008 | 1.00 | pass |
-| gate_q | slew | rise | g53 | skewness | 0.060 ± 0.195 | 0.053 | 0.144 | -0.0078 | 0.400 | pass |
+| gate_q | slew | rise | g50 | mean_shift | 0.05 ± 0.02 | 0.05 | 0.04 | +0.005 | 1.00 | pass |
+| gate_q | slew | rise | g50 | std_dev | 0.34 ± 0.02 | 0.34 | 0.35 | +0.001 | 1.00 | pass |
+| gate_q | slew | rise | g50 | skewness | 0.214 ± 0.190 | 0.163 | 0.112 | -0.0513 | 0.400 | pass |
+| gate_q | slew | rise | g53 | mean_shift | 0.04 ± 0.16 | 0.08 | 0.08 | +0.034 | 1.00 | pass |
+| gate_q | slew | rise | g53 | std_dev | 2.28 ± 0.12 | 2.25 | 2.35 | -0.029 | 1.00 | pass |
+| gate_q | slew | rise | g53 | skewness | 0.060 ± 0.195 | 0.054 | 0.142 | -0.0065 | 0.400 | pass |
 | gate_q | slew | rise | g55 | mean_shift | 0.27 ± 0.99 | 0.24 | 0.33 | -0.030 | 1.00 | pass |
-| gate_q | slew | rise | g55 | std_dev | 14.06 ± 0.74 | 14.06 | 14.72 | -0.007 | 1.00 | pass |
-| gate_q | slew | rise | g55 | skewness | 0.052 ± 0.195 | 0.053 | 0.144 | +0.0004 | 0.400 | pass |
-| gate_q | slew | rise | g56 | mean_shift | 0.67 ± 2.57 | 0.68 | 0.90 | +0.007 | 1.00 | pass |
-| gate_q | slew | rise | g56 | std_dev | 36.35 ± 1.91 | 36.33 | 38.06 | -0.018 | 1.00 | pass |
-| gate_q | slew | rise | g56 | skewness | 0.053 ± 0.195 | 0.052 | 0.144 | -0.0006 | 0.400 | pass |
-| gate_q | slew | rise | g63 | mean_shift | 0.04 ± 0.16 | 0.06 | 0.07 | +0.026 | 1.00 | pass |
-| gate_q | slew | rise | g63 | std_dev | 2.27 ± 0.12 | 2.26 | 2.37 | -0.011 | 1.00 | pass |
-| gate_q | slew | rise | g63 | skewness | 0.056 ± 0.195 | 0.060 | 0.150 | +0.0031 | 0.400 | pass |
-| gate_q | slew | rise | g65 | mean_shift | 0.28 ± 0.99 | 0.25 | 0.34 | -0.026 | 1.00 | pass |
-| gate_q | slew | rise | g65 | std_dev | 14.07 ± 0.74 | 14.06 | 14.72 | -0.011 | 1.00 | pass |
-| gate_q | slew | rise | g65 | skewness | 0.053 ± 0.196 | 0.053 | 0.145 | +0.0004 | 0.400 | pass |
-| gate_q | slew | rise | u0 | mean_shift | 0.16 ± 0.62 | 0.18 | 0.23 | +0.018 | 1.00 | pass |
-| gate_q | slew | rise | u0 | std_dev | 8.80 ± 0.46 | 8.80 | 9.22 | -0.003 | 1.00 | pass |
-| gate_q | slew | rise | u0 | skewness | 0.053 ± 0.195 | 0.052 | 0.144 | -0.0010 | 0.400 | pass |
+| gate_q | slew | rise | g55 | std_dev | 14.06 ± 0.74 | 14.06 | 14.73 | -0.003 | 1.00 | pass |
+| gate_q | slew | rise | g55 | skewness | 0.052 ± 0.195 | 0.048 | 0.140 | -0.0039 | 0.400 | pass |
+| gate_q | slew | rise | g56 | mean_shift | 0.67 ± 2.57 | 0.71 | 0.94 | +0.041 | 1.00 | pass |
+| gate_q | slew | rise | g56 | std_dev | 36.35 ± 1.91 | 36.34 | 38.06 | -0.013 | 1.00 | pass |
+| gate_q | slew | rise | g56 | skewness | 0.053 ± 0.195 | 0.052 | 0.145 | -0.0003 | 0.400 | pass |
+| gate_q | slew | rise | g63 | mean_shift | 0.04 ± 0.16 | 0.08 | 0.09 | +0.043 | 1.00 | pass |
+| gate_q | slew | rise | g63 | std_dev | 2.27 ± 0.12 | 2.25 | 2.35 | -0.026 | 1.00 | pass |
+| gate_q | slew | rise | g63 | skewness | 0.056 ± 0.195 | 0.053 | 0.141 | -0.0032 | 0.400 | pass |
+| gate_q | slew | rise | g65 | mean_shift | 0.28 ± 0.99 | 0.26 | 0.35 | -0.021 | 1.00 | pass |
+| gate_q | slew | rise | g65 | std_dev | 14.07 ± 0.74 | 14.06 | 14.73 | -0.006 | 1.00 | pass |
+| gate_q | slew | rise | g65 | skewness | 0.053 ± 0.196 | 0.057 | 0.149 | +0.0043 | 0.400 | pass |
+| gate_q | slew | rise | u0 | mean_shift | 0.16 ± 0.62 | 0.18 | 0.23 | +0.012 | 1.00 | pass |
+| gate_q | slew | rise | u0 | std_dev | 8.80 ± 0.46 | 8.80 | 9.22 | -0.001 | 1.00 | pass |
+| gate_q | slew | rise | u0 | skewness | 0.053 ± 0.195 | 0.052 | 0.144 | -0.0005 | 0.400 | pass |
 | gate_q | slew | rise | u1 | mean_shift | 0.05 ± 0.05 | 0.05 | 0.04 | -0.002 | 1.00 | pass |
-| gate_q | slew | rise | u1 | std_dev | 0.67 ± 0.04 | 0.68 | 0.71 | +0.005 | 1.00 | pass |
-| gate_q | slew | rise | u1 | skewness | 0.102 ± 0.190 | 0.087 | 0.140 | -0.0148 | 0.400 | pass |
-| gate_q | slew | rise | u2 | mean_shift | 0.06 ± 0.10 | 0.04 | 0.04 | -0.021 | 1.00 | pass |
-| gate_q | slew | rise | u2 | std_dev | 1.48 ± 0.08 | 1.48 | 1.55 | +0.005 | 1.00 | pass |
-| gate_q | slew | rise | u2 | skewness | 0.064 ± 0.195 | 0.059 | 0.146 | -0.0051 | 0.400 | pass |
-| gate_q | slew | rise | u3 | mean_shift | 0.44 ± 1.60 | 0.42 | 0.55 | -0.018 | 1.00 | pass |
-| gate_q | slew | rise | u3 | std_dev | 22.58 ± 1.19 | 22.57 | 23.63 | -0.015 | 1.00 | pass |
-| gate_q | slew | rise | u3 | skewness | 0.053 ± 0.195 | 0.053 | 0.144 | -0.0003 | 0.400 | pass |
-| gate_q | slew | fall | g03 | mean_shift | 0.08 ± 0.11 | 0.09 | 0.11 | +0.010 | 1.00 | pass |
-| gate_q | slew | fall | g03 | std_dev | 1.56 ± 0.08 | 1.56 | 1.68 | -0.002 | 1.00 | pass |
-| gate_q | slew | fall | g03 | skewness | 0.334 ± 0.163 | 0.318 | 0.268 | -0.0162 | 0.400 | pass |
-| gate_q | slew | fall | g05 | mean_shift | 0.39 ± 0.77 | 0.39 | 0.48 | -0.005 | 1.00 | pass |
-| gate_q | slew | fall | g05 | std_dev | 10.93 ± 0.59 | 10.91 | 11.57 | -0.028 | 1.00 | pass |
-| gate_q | slew | fall | g05 | skewness | 0.396 ± 0.173 | 0.378 | 0.234 | -0.0183 | 0.400 | pass |
-| gate_q | slew | fall | g30 | mean_shift | 0.06 ± 0.02 | 0.05 | 0.06 | -0.003 | 1.00 | pass |
-| gate_q | slew | fall | g30 | std_dev | 0.25 ± 0.01 | 0.26 | 0.29 | +0.010 | 1.00 | pass |
-| gate_q | slew | fall | g30 | skewness | -0.017 ± 0.155 | 0.104 | 0.130 | +0.1205 | 0.400 | pass |
-| gate_q | slew | fall | g33 | mean_shift | 0.06 ± 0.11 | 0.10 | 0.12 | +0.042 | 1.00 | pass |
-| gate_q | slew | fall | g33 | std_dev | 1.55 ± 0.08 | 1.59 | 1.71 | +0.039 | 1.00 | pass |
-| gate_q | slew | fall | g33 | skewness | 0.331 ± 0.163 | 0.327 | 0.263 | -0.0041 | 0.400 | pass |
-| gate_q | slew | fall | g35 | mean_shift | 0.40 ± 0.77 | 0.40 | 0.49 | +0.005 | 1.00 | pass |
-| gate_q | slew | fall | g35 | std_dev | 10.93 ± 0.59 | 10.90 | 11.56 | -0.029 | 1.00 | pass |
-| gate_q | slew | fall | g35 | skewness | 0.397 ± 0.173 | 0.378 | 0.235 | -0.0188 | 0.400 | pass |
-| gate_q | slew | fall | g36 | mean_shift | 1.01 ± 2.00 | 1.00 | 1.22 | -0.006 | 1.00 | pass |
-| gate_q | slew | fall | g36 | std_dev | 28.31 ± 1.53 | 28.24 | 29.94 | -0.076 | 1.00 | pass |
-| gate_q | slew | fall | g36 | skewness | 0.396 ± 0.173 | 0.378 | 0.233 | -0.0180 | 0.400 | pass |
-| gate_q | slew | fall | g50 | mean_shift | 0.05 ± 0.02 | 0.05 | 0.06 | -0.007 | 1.00 | pass |
-| gate_q | slew | fall | g50 | std_dev | 0.25 ± 0.01 | 0.25 | 0.28 | +0.009 | 1.00 | pass |
-| gate_q | slew | fall | g50 | skewness | -0.022 ± 0.153 | 0.078 | 0.112 | +0.1003 | 0.400 | pass |
-| gate_q | slew | fall | g53 | mean_shift | 0.05 ± 0.11 | 0.11 | 0.13 | +0.052 | 1.00 | pass |
-| gate_q | slew | fall | g53 | std_dev | 1.55 ± 0.08 | 1.54 | 1.66 | -0.010 | 1.00 | pass |
-| gate_q | slew | fall | g53 | skewness | 0.328 ± 0.162 | 0.291 | 0.260 | -0.0371 | 0.400 | pass |
-| gate_q | slew | fall | g55 | mean_shift | 0.51 ± 0.77 | 0.44 | 0.53 | -0.075 | 1.00 | pass |
-| gate_q | slew | fall | g55 | std_dev | 10.93 ± 0.59 | 10.93 | 11.58 | +0.000 | 1.00 | pass |
-| gate_q | slew | fall | g55 | skewness | 0.398 ± 0.173 | 0.378 | 0.233 | -0.0205 | 0.400 | pass |
-| gate_q | slew | fall | g56 | mean_shift | 1.07 ± 2.00 | 1.02 | 1.24 | -0.053 | 1.00 | pass |
-| gate_q | slew | fall | g56 | std_dev | 28.31 ± 1.53 | 28.24 | 29.94 | -0.072 | 1.00 | pass |
-| gate_q | slew | fall | g56 | skewness | 0.396 ± 0.173 | 0.379 | 0.234 | -0.0169 | 0.400 | pass |
-| gate_q | slew | fall | g63 | mean_shift | 0.03 ± 0.11 | 0.11 | 0.13 | +0.085 | 1.00 | pass |
-| gate_q | slew | fall | g63 | std_dev | 1.55 ± 0.08 | 1.58 | 1.70 | +0.028 | 1.00 | pass |
-| gate_q | slew | fall | g63 | skewness | 0.335 ± 0.164 | 0.333 | 0.270 | -0.0015 | 0.400 | pass |
-| gate_q | slew | fall | g65 | mean_shift | 0.31 ± 0.77 | 0.43 | 0.52 | +0.116 | 1.00 | pass |
-| gate_q | slew | fall | g65 | std_dev | 10.93 ± 0.59 | 10.99 | 11.65 | +0.064 | 1.00 | pass |
-| gate_q | slew | fall | g65 | skewness | 0.396 ± 0.172 | 0.378 | 0.233 | -0.0179 | 0.400 | pass |
-| gate_q | slew | fall | u0 | mean_shift | 0.25 ± 0.48 | 0.25 | 0.31 | -0.002 | 1.00 | pass |
-| gate_q | slew | fall | u0 | std_dev | 6.76 ± 0.36 | 6.74 | 7.16 | -0.017 | 1.00 | pass |
-| gate_q | slew | fall | u0 | skewness | 0.395 ± 0.172 | 0.376 | 0.238 | -0.0191 | 0.400 | pass |
-| gate_q | slew | fall | u1 | mean_shift | 0.06 ± 0.03 | 0.06 | 0.07 | +0.002 | 1.00 | pass |
-| gate_q | slew | fall | u1 | std_dev | 0.45 ± 0.02 | 0.46 | 0.51 | +0.009 | 1.00 | pass |
-| gate_q | slew | fall | u1 | skewness | 0.178 ± 0.141 | 0.089 | 0.218 | -0.0894 | 0.400 | pass |
-| gate_q | slew | fall | u2 | mean_shift | 0.06 ± 0.07 | 0.08 | 0.10 | +0.024 | 1.00 | pass |
-| gate_q | slew | fall | u2 | std_dev | 0.98 ± 0.05 | 0.98 | 1.06 | -0.009 | 1.00 | pass |
-| gate_q | slew | fall | u2 | skewness | 0.282 ± 0.159 | 0.246 | 0.265 | -0.0361 | 0.400 | pass |
-| gate_q | slew | fall | u3 | mean_shift | 0.58 ± 1.24 | 0.65 | 0.79 | +0.067 | 1.00 | pass |
-| gate_q | slew | fall | u3 | std_dev | 17.60 ± 0.95 | 17.60 | 18.66 | -0.001 | 1.00 | pass |
-| gate_q | slew | fall | u3 | skewness | 0.396 ± 0.173 | 0.378 | 0.233 | -0.0177 | 0.400 | pass |
+| gate_q | slew | rise | u1 | std_dev | 0.67 ± 0.04 | 0.67 | 0.71 | +0.004 | 1.00 | pass |
+| gate_q | slew | rise | u1 | skewness | 0.102 ± 0.190 | 0.081 | 0.137 | -0.0213 | 0.400 | pass |
+| gate_q | slew | rise | u2 | mean_shift | 0.06 ± 0.10 | 0.05 | 0.05 | -0.010 | 1.00 | pass |
+| gate_q | slew | rise | u2 | std_dev | 1.48 ± 0.08 | 1.46 | 1.53 | -0.017 | 1.00 | pass |
+| gate_q | slew | rise | u2 | skewness | 0.064 ± 0.195 | 0.060 | 0.145 | -0.0044 | 0.400 | pass |
+| gate_q | slew | rise | u3 | mean_shift | 0.44 ± 1.60 | 0.42 | 0.56 | -0.015 | 1.00 | pass |
+| gate_q | slew | rise | u3 | std_dev | 22.58 ± 1.19 | 22.57 | 23.64 | -0.008 | 1.00 | pass |
+| gate_q | slew | rise | u3 | skewness | 0.053 ± 0.195 | 0.052 | 0.144 | -0.0008 | 0.400 | pass |
+| gate_q | slew | fall | g03 | mean_shift | 0.08 ± 0.11 | 0.09 | 0.11 | +0.009 | 1.00 | pass |
+| gate_q | slew | fall | g03 | std_dev | 1.56 ± 0.08 | 1.59 | 1.70 | +0.025 | 1.00 | pass |
+| gate_q | slew | fall | g03 | skewness | 0.334 ± 0.163 | 0.323 | 0.270 | -0.0112 | 0.400 | pass |
+| gate_q | slew | fall | g05 | mean_shift | 0.39 ± 0.77 | 0.38 | 0.47 | -0.012 | 1.00 | pass |
+| gate_q | slew | fall | g05 | std_dev | 10.93 ± 0.59 | 10.88 | 11.54 | -0.050 | 1.00 | pass |
+| gate_q | slew | fall | g05 | skewness | 0.396 ± 0.173 | 0.380 | 0.238 | -0.0159 | 0.400 | pass |
+| gate_q | slew | fall | g30 | mean_shift | 0.06 ± 0.02 | 0.05 | 0.07 | -0.002 | 1.00 | pass |
+| gate_q | slew | fall | g30 | std_dev | 0.25 ± 0.01 | 0.26 | 0.29 | +0.013 | 1.00 | pass |
+| gate_q | slew | fall | g30 | skewness | -0.017 ± 0.155 | 0.148 | 0.162 | +0.1650 | 0.400 | pass |
+| gate_q | slew | fall | g33 | mean_shift | 0.06 ± 0.11 | 0.09 | 0.11 | +0.035 | 1.00 | pass |
+| gate_q | slew | fall | g33 | std_dev | 1.55 ± 0.08 | 1.58 | 1.70 | +0.030 | 1.00 | pass |
+| gate_q | slew | fall | g33 | skewness | 0.331 ± 0.163 | 0.334 | 0.278 | +0.0033 | 0.400 | pass |
+| gate_q | slew | fall | g35 | mean_shift | 0.40 ± 0.77 | 0.42 | 0.51 | +0.021 | 1.00 | pass |
+| gate_q | slew | fall | g35 | std_dev | 10.93 ± 0.59 | 10.87 | 11.53 | -0.055 | 1.00 | pass |
+| gate_q | slew | fall | g35 | skewness | 0.397 ± 0.173 | 0.377 | 0.235 | -0.0195 | 0.400 | pass |
+| gate_q | slew | fall | g36 | mean_shift | 1.01 ± 2.00 | 0.97 | 1.19 | -0.040 | 1.00 | pass |
+| gate_q | slew | fall | g36 | std_dev | 28.31 ± 1.53 | 28.25 | 29.95 | -0.060 | 1.00 | pass |
+| gate_q | slew | fall | g36 | skewness | 0.396 ± 0.173 | 0.380 | 0.234 | -0.0156 | 0.400 | pass |
+| gate_q | slew | fall | g50 | mean_shift | 0.05 ± 0.02 | 0.05 | 0.06 | -0.004 | 1.00 | pass |
+| gate_q | slew | fall | g50 | std_dev | 0.25 ± 0.01 | 0.26 | 0.29 | +0.013 | 1.00 | pass |
+| gate_q | slew | fall | g50 | skewness | -0.022 ± 0.153 | 0.132 | 0.137 | +0.1541 | 0.400 | pass |
+| gate_q | slew | fall | g53 | mean_shift | 0.05 ± 0.11 | 0.10 | 0.12 | +0.043 | 1.00 | pass |
+| gate_q | slew | fall | g53 | std_dev | 1.55 ± 0.08 | 1.58 | 1.70 | +0.024 | 1.00 | pass |
+| gate_q | slew | fall | g53 | skewness | 0.328 ± 0.162 | 0.324 | 0.275 | -0.0040 | 0.400 | pass |
+| gate_q | slew | fall | g55 | mean_shift | 0.51 ± 0.77 | 0.49 | 0.58 | -0.022 | 1.00 | pass |
+| gate_q | slew | fall | g55 | std_dev | 10.93 ± 0.59 | 10.90 | 11.55 | -0.028 | 1.00 | pass |
+| gate_q | slew | fall | g55 | skewness | 0.398 ± 0.173 | 0.380 | 0.238 | -0.0181 | 0.400 | pass |
+| gate_q | slew | fall | g56 | mean_shift | 1.07 ± 2.00 | 0.93 | 1.16 | -0.136 | 1.00 | pass |
+| gate_q | slew | fall | g56 | std_dev | 28.31 ± 1.53 | 28.25 | 29.95 | -0.059 | 1.00 | pass |
+| gate_q | slew | fall | g56 | skewness | 0.396 ± 0.173 | 0.380 | 0.234 | -0.0166 | 0.400 | pass |
+| gate_q | slew | fall | g63 | mean_shift | 0.03 ± 0.11 | 0.12 | 0.14 | +0.094 | 1.00 | pass |
+| gate_q | slew | fall | g63 | std_dev | 1.55 ± 0.08 | 1.59 | 1.70 | +0.035 | 1.00 | pass |
+| gate_q | slew | fall | g63 | skewness | 0.335 ± 0.164 | 0.350 | 0.289 | +0.0155 | 0.400 | pass |
+| gate_q | slew | fall | g65 | mean_shift | 0.31 ± 0.77 | 0.53 | 0.62 | +0.217 | 1.00 | pass |
+| gate_q | slew | fall | g65 | std_dev | 10.93 ± 0.59 | 10.86 | 11.53 | -0.065 | 1.00 | pass |
+| gate_q | slew | fall | g65 | skewness | 0.396 ± 0.172 | 0.372 | 0.231 | -0.0243 | 0.400 | pass |
+| gate_q | slew | fall | u0 | mean_shift | 0.25 ± 0.48 | 0.24 | 0.30 | -0.006 | 1.00 | pass |
+| gate_q | slew | fall | u0 | std_dev | 6.76 ± 0.36 | 6.74 | 7.15 | -0.026 | 1.00 | pass |
+| gate_q | slew | fall | u0 | skewness | 0.395 ± 0.172 | 0.378 | 0.242 | -0.0175 | 0.400 | pass |
+| gate_q | slew | fall | u1 | mean_shift | 0.06 ± 0.03 | 0.06 | 0.08 | +0.006 | 1.00 | pass |
+| gate_q | slew | fall | u1 | std_dev | 0.45 ± 0.02 | 0.46 | 0.51 | +0.013 | 1.00 | pass |
+| gate_q | slew | fall | u1 | skewness | 0.178 ± 0.141 | 0.127 | 0.248 | -0.0511 | 0.400 | pass |
+| gate_q | slew | fall | u2 | mean_shift | 0.06 ± 0.07 | 0.07 | 0.09 | +0.010 | 1.00 | pass |
+| gate_q | slew | fall | u2 | std_dev | 0.98 ± 0.05 | 1.00 | 1.09 | +0.015 | 1.00 | pass |
+| gate_q | slew | fall | u2 | skewness | 0.282 ± 0.159 | 0.270 | 0.281 | -0.0118 | 0.400 | pass |
+| gate_q | slew | fall | u3 | mean_shift | 0.58 ± 1.24 | 0.67 | 0.81 | +0.087 | 1.00 | pass |
+| gate_q | slew | fall | u3 | std_dev | 17.60 ± 0.95 | 17.52 | 18.58 | -0.075 | 1.00 | pass |
+| gate_q | slew | fall | u3 | skewness | 0.396 ± 0.173 | 0.379 | 0.235 | -0.0170 | 0.400 | pass |
 
 ### Draws gate
 
@@ -482,9 +439,13 @@ The 20,000-draw mean shift, std dev and skewness against the fitted quadratic's 
 | arc | quantity | edge | point | figure | exact | 20,000 draws | error | bound | result |
 |---|---|---|---|---|---|---|---|---|---|
 | gate_q | delay | fall | g02 | skewness | 0.102 | 0.060 | -0.0419 | 0.100 | pass |
-| gate_q | delay | rise | g56 | skewness | 0.049 | 0.075 | +0.0258 | 0.100 | pass |
-| gate_q | slew | fall | g51 | skewness | 0.161 | 0.170 | +0.0095 | 0.100 | pass |
-| gate_q | slew | rise | g30 | skewness | 0.134 | 0.143 | +0.0087 | 0.100 | pass |
+| gate_q | delay | rise | g56 | skewness | 0.075 | 0.101 | +0.0264 | 0.100 | pass |
+| gate_q | slew | fall | g01 | skewness | 0.173 | 0.180 | +0.0072 | 0.100 | pass |
+| gate_q | slew | rise | g00 | skewness | 0.104 | 0.112 | +0.0086 | 0.100 | pass |
+
+Arcs whose fit misses are left out of the fitted table and stand in `signoff/pending`:
+
+- gate_q delay rise: cross-validation std_dev at xb4 (transition 0.528128 left out, none bilinear linear): -0.767 ps, limit 0.500 ps
 
 ## Input capacitance
 

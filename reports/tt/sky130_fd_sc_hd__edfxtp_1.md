@@ -190,91 +190,48 @@ The LVF tables hold the slice points only. Interpolated bilinearly at the unseen
 
 ## Sensitivity fit
 
-Fitted from training seeds 10001 to 10060 at 4 by 4 training points (transitions 0.01, 0.0531329, 0.282311, 1.5 ns; loads 0.0005, 0.00349805, 0.0244727, 0.171214 pF), 84 one-sigma sensitivity decks, linear interpolation of the fitted coefficients (anchor linear), and 20,000 Latin hypercube draws (seed 50001). Times in ps.
+Fitted from training seeds 10001 to 10060 at 6 by 6 training points (transitions 0.01, 0.0531329, 0.202141, 0.282311, 0.528128, 1.5 ns; loads 0.0005, 0.00349805, 0.0165848, 0.0244727, 0.0507578, 0.171214 pF) and 84 one-sigma sensitivity decks there, nothing else simulated with mismatch or an offset; the interpolation of each arc chosen by cross-validation on those points; 20,000 Latin hypercube draws (seed 50001). Times in ps.
 
-### Pre-check of the interpolation
+### Choice of the interpolation
 
-Linear std dev and the curvature's mean shift from the one-sigma sensitivity decks, interpolated from the training points, against the same figures simulated at every point outside training. The worst point per arc, quantity and edge:
+Leave-one-position-out cross-validation on the training points alone: each inner training row and column is left out in turn, the fits at the other training points are carried to it, and its moments are compared with those of its own fit. Every candidate (what is carried, the surface and the axes' scale) is scored and the one with the least worst share of its limit is taken. The limit is half of the bound (0.5 ps on mean shift and std dev, 0.2 on skewness), and the fit's noise, the residual over the square root of the training count, may take a third (design review U2). The gates below ran after the choice. The worst left-out point of each figure:
 
-| arc | quantity | edge | point | figure | simulated | interpolated | error (ps) | bound (ps) | result |
-|---|---|---|---|---|---|---|---|---|---|
-| clk_q | delay | fall | g30 | std_dev | 13.809 | 14.938 | +1.129 | 0.20 | miss |
-| clk_q | delay | rise | g53 | std_dev | 36.439 | 35.588 | -0.851 | 0.20 | miss |
-| clk_q | slew | fall | g55 | mean_shift | 1.510 | 0.201 | -1.309 | 0.20 | miss |
-| clk_q | slew | rise | g65 | mean_shift | 0.300 | 0.705 | +0.405 | 0.20 | miss |
+| arc | quantity | edge | chosen | mean shift (ps) | std dev (ps) | skewness | noise (ps) | result |
+|---|---|---|---|---|---|---|---|---|
+| clk_q | delay | rise | linear, spline, linear axes | -0.37 at x6b | +0.38 at xbb | +0.023 at xaa | 0.114 at g66 | pass |
+| clk_q | delay | fall | none, bilinear, linear axes | +0.28 at g04 | +0.62 at x0b | -0.084 at g20 | 0.218 at g62 | miss |
+| clk_q | slew | rise | none, bilinear, linear axes | +0.09 at x6b | +0.03 at x4b | -0.012 at g62 | 0.022 at xb6 | pass |
+| clk_q | slew | fall | none, bilinear, linear axes | -0.57 at x4b | -0.75 at g02 | -0.252 at g02 | 0.163 at x2a | miss |
 
-212 of 296 pre-check comparisons pass. Where they miss, the sensitivities do not interpolate within the bound, which is why the fit takes each point's linear terms from its own one-sigma decks and interpolates only what it fits (README, Sensitivity fit).
+Every candidate over the cell's arcs, as the worst share of the limit (1 is the limit):
+
+| carried | surface | axes | arcs within the limit | worst share |
+|---|---|---|---|---|
+| linear | bilinear | linear | 1 of 4 | 1.77 |
+| linear | bilinear | log | 0 of 4 | 19.54 |
+| linear | smooth | linear | 1 of 4 | 5.37 |
+| linear | smooth | log | 0 of 4 | 18.20 |
+| linear | spline | linear | 2 of 4 | 1.52 |
+| linear | spline | log | 0 of 4 | 7.36 |
+| none | bilinear | linear | 1 of 4 | 1.49 |
+| none | bilinear | log | 0 of 4 | 19.59 |
+| none | smooth | linear | 1 of 4 | 5.35 |
+| none | smooth | log | 0 of 4 | 18.21 |
+| none | spline | linear | 1 of 4 | 1.80 |
+| none | spline | log | 0 of 4 | 7.46 |
+
+`linear` carries the linear terms of the one-sigma decks at the training points plus the fitted corrections, and `none` the fitted coefficients alone.
 
 ### Fits at the training points
 
-Kept quadratic parameters and the leave-one-out residual of each fit. The sizing rule keeps the residual over the square root of the training count within a third of the 1 ps bound (residual at most 2.58 ps).
+Per arc, the fits of the chosen model: the kept quadratic parameters are the fewest that keep the leave-one-out residual over the square root of the training count within a third of the 1 ps bound (residual at most 2.58 ps).
 
-| arc | quantity | edge | point | quadratic parameters | residual (ps) | rule |
+| arc | quantity | edge | points | rule met | largest residual (ps) | quadratic parameters there |
 |---|---|---|---|---|---|---|
-| clk_q | delay | rise | g00 | x31.delvto x22.delvto | 0.366 | met |
-| clk_q | delay | rise | g02 | x31.delvto x22.delvto | 0.403 | met |
-| clk_q | delay | rise | g04 | x31.delvto x6.delvto | 0.512 | met |
-| clk_q | delay | rise | g06 | x6.delvto x31.delvto | 0.637 | met |
-| clk_q | delay | rise | g20 | x31.delvto x22.delvto | 0.370 | met |
-| clk_q | delay | rise | g22 | x31.delvto x22.delvto | 0.406 | met |
-| clk_q | delay | rise | g24 | x31.delvto x6.delvto | 0.512 | met |
-| clk_q | delay | rise | g26 | x6.delvto x31.delvto | 0.644 | met |
-| clk_q | delay | rise | g40 | x31.delvto x22.delvto | 0.308 | met |
-| clk_q | delay | rise | g42 | x31.delvto x22.delvto | 0.345 | met |
-| clk_q | delay | rise | g44 | x31.delvto x6.delvto | 0.426 | met |
-| clk_q | delay | rise | g46 | x6.delvto x31.delvto | 0.605 | met |
-| clk_q | delay | rise | g60 | x31.delvto x22.delvto | 0.666 | met |
-| clk_q | delay | rise | g62 | x31.delvto x22.delvto | 0.692 | met |
-| clk_q | delay | rise | g64 | x31.delvto x6.delvto | 0.806 | met |
-| clk_q | delay | rise | g66 | x31.delvto x6.delvto | 0.883 | met |
-| clk_q | delay | fall | g00 | x18.delvto x13.delvto | 0.860 | met |
-| clk_q | delay | fall | g02 | x18.delvto x13.delvto | 0.831 | met |
-| clk_q | delay | fall | g04 | x18.delvto x13.delvto | 0.806 | met |
-| clk_q | delay | fall | g06 | x18.delvto x13.delvto | 0.901 | met |
-| clk_q | delay | fall | g20 | x18.delvto x31.delvto | 0.847 | met |
-| clk_q | delay | fall | g22 | x18.delvto x13.delvto | 0.856 | met |
-| clk_q | delay | fall | g24 | x18.delvto x13.delvto | 0.777 | met |
-| clk_q | delay | fall | g26 | x18.delvto x13.delvto | 0.882 | met |
-| clk_q | delay | fall | g40 | x31.delvto x18.delvto | 0.613 | met |
-| clk_q | delay | fall | g42 | x31.delvto x18.delvto | 0.625 | met |
-| clk_q | delay | fall | g44 | x31.delvto x18.delvto | 0.528 | met |
-| clk_q | delay | fall | g46 | x18.delvto x31.delvto | 0.466 | met |
-| clk_q | delay | fall | g60 | x31.delvto x18.delvto | 0.962 | met |
-| clk_q | delay | fall | g62 | x31.delvto x18.delvto | 0.999 | met |
-| clk_q | delay | fall | g64 | x31.delvto x18.delvto | 0.825 | met |
-| clk_q | delay | fall | g66 | x31.delvto x18.delvto | 0.902 | met |
-| clk_q | slew | rise | g00 | x10.delvto x6.delvto | 0.028 | met |
-| clk_q | slew | rise | g02 | x6.delvto x10.delvto | 0.029 | met |
-| clk_q | slew | rise | g04 | x6.delvto x10.delvto | 0.021 | met |
-| clk_q | slew | rise | g06 | x6.delvto x10.delvto | 0.126 | met |
-| clk_q | slew | rise | g20 | x10.delvto x6.delvto | 0.026 | met |
-| clk_q | slew | rise | g22 | x6.delvto x10.delvto | 0.031 | met |
-| clk_q | slew | rise | g24 | x6.delvto x10.delvto | 0.024 | met |
-| clk_q | slew | rise | g26 | x6.delvto x10.delvto | 0.126 | met |
-| clk_q | slew | rise | g40 | x10.delvto x6.delvto | 0.028 | met |
-| clk_q | slew | rise | g42 | x6.delvto x10.delvto | 0.028 | met |
-| clk_q | slew | rise | g44 | x6.delvto x10.delvto | 0.063 | met |
-| clk_q | slew | rise | g46 | x6.delvto x10.delvto | 0.119 | met |
-| clk_q | slew | rise | g60 | x10.delvto x6.delvto | 0.027 | met |
-| clk_q | slew | rise | g62 | x6.delvto x10.delvto | 0.028 | met |
-| clk_q | slew | rise | g64 | x6.delvto x10.delvto | 0.061 | met |
-| clk_q | slew | rise | g66 | x6.delvto x10.delvto | 0.118 | met |
-| clk_q | slew | fall | g00 | x1.delvto x13.delvto | 0.356 | met |
-| clk_q | slew | fall | g02 | x1.delvto x18.delvto | 0.251 | met |
-| clk_q | slew | fall | g04 | x18.delvto x13.delvto | 0.561 | met |
-| clk_q | slew | fall | g06 | x18.delvto x8.delvto | 0.227 | met |
-| clk_q | slew | fall | g20 | x18.delvto x13.delvto | 0.288 | met |
-| clk_q | slew | fall | g22 | x1.delvto x18.delvto | 0.144 | met |
-| clk_q | slew | fall | g24 | x18.delvto x13.delvto | 0.559 | met |
-| clk_q | slew | fall | g26 | x18.delvto x8.delvto | 0.224 | met |
-| clk_q | slew | fall | g40 | x1.delvto x13.delvto | 0.101 | met |
-| clk_q | slew | fall | g42 | x1.delvto x18.delvto | 0.132 | met |
-| clk_q | slew | fall | g44 | x18.delvto x13.delvto | 0.551 | met |
-| clk_q | slew | fall | g46 | x18.delvto x8.delvto | 0.215 | met |
-| clk_q | slew | fall | g60 | x1.delvto x13.delvto | 0.116 | met |
-| clk_q | slew | fall | g62 | x1.delvto x18.delvto | 0.145 | met |
-| clk_q | slew | fall | g64 | x18.delvto x13.delvto | 0.575 | met |
-| clk_q | slew | fall | g66 | x18.delvto x1.delvto | 0.172 | met |
+| clk_q | delay | rise | 36 | 36 | 0.880 at g66 | x31.delvto x6.delvto |
+| clk_q | delay | fall | 36 | 36 | 1.688 at g62 | x31.delvto x18.delvto |
+| clk_q | slew | rise | 36 | 36 | 0.172 at xb6 | x6.delvto x0.delvto |
+| clk_q | slew | fall | 36 | 36 | 1.265 at x2a | x18.delvto x13.delvto |
 
 ### Paired gate
 
@@ -282,198 +239,198 @@ The fit at each reference sample's own z, with the residual variance added, agai
 
 | arc | quantity | edge | point | figure | direct | fitted (paired) | 20,000 draws | error | bound | result |
 |---|---|---|---|---|---|---|---|---|---|---|
-| clk_q | delay | rise | g03 | mean_shift | 0.18 ± 0.60 | 0.12 | 0.75 | -0.060 | 1.00 | pass |
-| clk_q | delay | rise | g03 | std_dev | 8.54 ± 0.40 | 8.62 | 8.30 | +0.080 | 1.00 | pass |
-| clk_q | delay | rise | g03 | skewness | 0.128 ± 0.129 | 0.066 | 0.091 | -0.0619 | 0.400 | pass |
+| clk_q | delay | rise | g03 | mean_shift | 0.18 ± 0.60 | 0.13 | 0.77 | -0.046 | 1.00 | pass |
+| clk_q | delay | rise | g03 | std_dev | 8.54 ± 0.40 | 8.66 | 8.34 | +0.119 | 1.00 | pass |
+| clk_q | delay | rise | g03 | skewness | 0.128 ± 0.129 | 0.063 | 0.089 | -0.0653 | 0.400 | pass |
 | clk_q | delay | rise | g05 | mean_shift | 0.26 ± 1.11 | 0.19 | 0.98 | -0.073 | 1.00 | pass |
-| clk_q | delay | rise | g05 | std_dev | 15.71 ± 0.79 | 15.74 | 14.53 | +0.039 | 1.00 | pass |
-| clk_q | delay | rise | g05 | skewness | 0.182 ± 0.155 | 0.170 | 0.086 | -0.0125 | 0.400 | pass |
-| clk_q | delay | rise | g30 | mean_shift | -0.42 ± 0.73 | -0.45 | 0.62 | -0.024 | 1.00 | pass |
-| clk_q | delay | rise | g30 | std_dev | 10.35 ± 0.51 | 10.39 | 10.21 | +0.043 | 1.00 | pass |
-| clk_q | delay | rise | g30 | skewness | 0.070 ± 0.141 | 0.039 | 0.096 | -0.0316 | 0.400 | pass |
-| clk_q | delay | rise | g33 | mean_shift | -0.37 ± 0.77 | -0.41 | 0.68 | -0.043 | 1.00 | pass |
-| clk_q | delay | rise | g33 | std_dev | 10.89 ± 0.54 | 10.95 | 10.64 | +0.058 | 1.00 | pass |
-| clk_q | delay | rise | g33 | skewness | 0.073 ± 0.144 | 0.039 | 0.086 | -0.0342 | 0.400 | pass |
-| clk_q | delay | rise | g35 | mean_shift | -0.27 ± 1.21 | -0.35 | 0.90 | -0.082 | 1.00 | pass |
-| clk_q | delay | rise | g35 | std_dev | 17.08 ± 0.86 | 17.12 | 16.01 | +0.046 | 1.00 | pass |
-| clk_q | delay | rise | g35 | skewness | 0.144 ± 0.158 | 0.135 | 0.081 | -0.0092 | 0.400 | pass |
-| clk_q | delay | rise | g36 | mean_shift | -0.16 ± 2.46 | -0.26 | 1.33 | -0.095 | 1.00 | pass |
-| clk_q | delay | rise | g36 | std_dev | 34.72 ± 1.76 | 34.73 | 32.41 | +0.006 | 1.00 | pass |
-| clk_q | delay | rise | g36 | skewness | 0.187 ± 0.160 | 0.179 | 0.109 | -0.0071 | 0.400 | pass |
-| clk_q | delay | rise | g50 | mean_shift | -4.12 ± 2.56 | -4.06 | 0.84 | +0.061 | 1.00 | pass |
-| clk_q | delay | rise | g50 | std_dev | 36.16 ± 1.66 | 36.27 | 36.37 | +0.117 | 1.00 | pass |
-| clk_q | delay | rise | g50 | skewness | 0.037 ± 0.138 | 0.036 | 0.061 | -0.0008 | 0.400 | pass |
-| clk_q | delay | rise | g53 | mean_shift | -4.06 ± 2.57 | -4.03 | 0.89 | +0.031 | 1.00 | pass |
-| clk_q | delay | rise | g53 | std_dev | 36.30 ± 1.68 | 36.42 | 36.49 | +0.118 | 1.00 | pass |
-| clk_q | delay | rise | g53 | skewness | 0.036 ± 0.140 | 0.036 | 0.063 | -0.0004 | 0.400 | pass |
-| clk_q | delay | rise | g55 | mean_shift | -3.96 ± 2.72 | -3.99 | 1.08 | -0.035 | 1.00 | pass |
-| clk_q | delay | rise | g55 | std_dev | 38.48 ± 1.83 | 38.56 | 38.37 | +0.082 | 1.00 | pass |
-| clk_q | delay | rise | g55 | skewness | 0.027 ± 0.150 | 0.032 | 0.069 | +0.0052 | 0.400 | pass |
-| clk_q | delay | rise | g56 | mean_shift | -3.84 ± 3.45 | -3.89 | 1.51 | -0.048 | 1.00 | pass |
-| clk_q | delay | rise | g56 | std_dev | 48.78 ± 2.38 | 48.81 | 47.61 | +0.034 | 1.00 | pass |
-| clk_q | delay | rise | g56 | skewness | 0.064 ± 0.157 | 0.072 | 0.078 | +0.0083 | 0.400 | pass |
-| clk_q | delay | rise | g63 | mean_shift | -9.05 ± 5.44 | -9.06 | 1.70 | -0.013 | 1.00 | pass |
-| clk_q | delay | rise | g63 | std_dev | 76.99 ± 3.44 | 77.27 | 77.93 | +0.280 | 1.00 | pass |
-| clk_q | delay | rise | g63 | skewness | 0.068 ± 0.133 | 0.059 | 0.081 | -0.0089 | 0.400 | pass |
-| clk_q | delay | rise | g65 | mean_shift | -8.97 ± 5.51 | -9.04 | 1.87 | -0.063 | 1.00 | pass |
-| clk_q | delay | rise | g65 | std_dev | 77.98 ± 3.55 | 78.15 | 78.75 | +0.170 | 1.00 | pass |
-| clk_q | delay | rise | g65 | skewness | 0.058 ± 0.138 | 0.052 | 0.087 | -0.0056 | 0.400 | pass |
-| clk_q | delay | rise | u0 | mean_shift | 0.21 ± 0.85 | 0.14 | 0.87 | -0.070 | 1.00 | pass |
-| clk_q | delay | rise | u0 | std_dev | 12.03 ± 0.60 | 12.08 | 11.22 | +0.054 | 1.00 | pass |
-| clk_q | delay | rise | u0 | skewness | 0.161 ± 0.150 | 0.139 | 0.074 | -0.0223 | 0.400 | pass |
-| clk_q | delay | rise | u1 | mean_shift | -0.15 ± 0.66 | -0.21 | 0.68 | -0.060 | 1.00 | pass |
-| clk_q | delay | rise | u1 | std_dev | 9.37 ± 0.46 | 9.45 | 9.25 | +0.080 | 1.00 | pass |
-| clk_q | delay | rise | u1 | skewness | 0.108 ± 0.135 | 0.052 | 0.108 | -0.0560 | 0.400 | pass |
-| clk_q | delay | rise | u2 | mean_shift | -2.63 ± 1.78 | -2.63 | 0.67 | +0.001 | 1.00 | pass |
-| clk_q | delay | rise | u2 | std_dev | 25.16 ± 1.19 | 25.26 | 25.17 | +0.096 | 1.00 | pass |
-| clk_q | delay | rise | u2 | skewness | 0.023 ± 0.143 | 0.018 | 0.049 | -0.0049 | 0.400 | pass |
-| clk_q | delay | rise | u3 | mean_shift | -5.99 ± 4.00 | -6.01 | 1.56 | -0.023 | 1.00 | pass |
-| clk_q | delay | rise | u3 | std_dev | 56.50 ± 2.66 | 56.60 | 56.56 | +0.103 | 1.00 | pass |
-| clk_q | delay | rise | u3 | skewness | 0.036 ± 0.148 | 0.041 | 0.080 | +0.0047 | 0.400 | pass |
-| clk_q | delay | fall | g03 | mean_shift | -1.59 ± 1.07 | -1.63 | 0.92 | -0.045 | 1.00 | pass |
-| clk_q | delay | fall | g03 | std_dev | 15.07 ± 0.73 | 15.09 | 14.93 | +0.021 | 1.00 | pass |
-| clk_q | delay | fall | g03 | skewness | 0.547 ± 0.140 | 0.420 | 0.014 | -0.1268 | 0.400 | pass |
-| clk_q | delay | fall | g05 | mean_shift | -2.30 ± 1.40 | -2.35 | 1.00 | -0.046 | 1.00 | pass |
-| clk_q | delay | fall | g05 | std_dev | 19.81 ± 1.01 | 19.81 | 19.55 | -0.000 | 1.00 | pass |
-| clk_q | delay | fall | g05 | skewness | 0.507 ± 0.145 | 0.435 | 0.059 | -0.0723 | 0.400 | pass |
-| clk_q | delay | fall | g30 | mean_shift | -2.07 ± 1.00 | -1.74 | 0.93 | +0.332 | 1.00 | pass |
-| clk_q | delay | fall | g30 | std_dev | 14.19 ± 0.68 | 14.00 | 13.77 | -0.182 | 1.00 | pass |
-| clk_q | delay | fall | g30 | skewness | 0.400 ± 0.146 | 0.323 | 0.016 | -0.0766 | 0.400 | pass |
-| clk_q | delay | fall | g33 | mean_shift | -2.19 ± 1.16 | -2.11 | 0.88 | +0.080 | 1.00 | pass |
-| clk_q | delay | fall | g33 | std_dev | 16.46 ± 0.78 | 16.42 | 16.16 | -0.038 | 1.00 | pass |
-| clk_q | delay | fall | g33 | skewness | 0.455 ± 0.144 | 0.380 | 0.001 | -0.0746 | 0.400 | pass |
-| clk_q | delay | fall | g35 | mean_shift | -2.81 ± 1.50 | -2.90 | 0.93 | -0.088 | 1.00 | pass |
-| clk_q | delay | fall | g35 | std_dev | 21.18 ± 1.07 | 21.13 | 20.70 | -0.044 | 1.00 | pass |
-| clk_q | delay | fall | g35 | skewness | 0.502 ± 0.148 | 0.442 | 0.048 | -0.0610 | 0.400 | pass |
-| clk_q | delay | fall | g36 | mean_shift | -3.64 ± 2.38 | -3.64 | 1.73 | -0.002 | 1.00 | pass |
-| clk_q | delay | fall | g36 | std_dev | 33.62 ± 1.91 | 33.48 | 32.86 | -0.142 | 1.00 | pass |
-| clk_q | delay | fall | g36 | skewness | 0.577 ± 0.178 | 0.518 | 0.120 | -0.0591 | 0.400 | pass |
-| clk_q | delay | fall | g50 | mean_shift | -5.82 ± 2.67 | -5.65 | 1.02 | +0.172 | 1.00 | pass |
-| clk_q | delay | fall | g50 | std_dev | 37.77 ± 1.66 | 37.76 | 37.70 | -0.009 | 1.00 | pass |
-| clk_q | delay | fall | g50 | skewness | 0.080 ± 0.131 | 0.064 | 0.024 | -0.0160 | 0.400 | pass |
-| clk_q | delay | fall | g53 | mean_shift | -6.01 ± 2.75 | -5.95 | 1.01 | +0.052 | 1.00 | pass |
-| clk_q | delay | fall | g53 | std_dev | 38.84 ± 1.71 | 38.79 | 38.61 | -0.053 | 1.00 | pass |
-| clk_q | delay | fall | g53 | skewness | 0.106 ± 0.131 | 0.093 | 0.024 | -0.0132 | 0.400 | pass |
-| clk_q | delay | fall | g55 | mean_shift | -6.56 ± 2.93 | -6.66 | 1.12 | -0.095 | 1.00 | pass |
-| clk_q | delay | fall | g55 | std_dev | 41.41 ± 1.86 | 41.29 | 40.64 | -0.122 | 1.00 | pass |
-| clk_q | delay | fall | g55 | skewness | 0.191 ± 0.137 | 0.187 | 0.037 | -0.0044 | 0.400 | pass |
-| clk_q | delay | fall | g56 | mean_shift | -7.39 ± 3.52 | -7.39 | 1.94 | -0.000 | 1.00 | pass |
-| clk_q | delay | fall | g56 | std_dev | 49.74 ± 2.47 | 49.54 | 47.99 | -0.200 | 1.00 | pass |
-| clk_q | delay | fall | g56 | skewness | 0.397 ± 0.163 | 0.388 | 0.060 | -0.0086 | 0.400 | pass |
-| clk_q | delay | fall | g63 | mean_shift | -11.23 ± 5.57 | -11.26 | 1.74 | -0.034 | 1.00 | pass |
-| clk_q | delay | fall | g63 | std_dev | 78.75 ± 3.42 | 78.80 | 79.19 | +0.055 | 1.00 | pass |
-| clk_q | delay | fall | g63 | skewness | 0.081 ± 0.126 | 0.061 | 0.056 | -0.0202 | 0.400 | pass |
-| clk_q | delay | fall | g65 | mean_shift | -11.95 ± 5.68 | -11.99 | 1.82 | -0.041 | 1.00 | pass |
-| clk_q | delay | fall | g65 | std_dev | 80.37 ± 3.49 | 80.33 | 80.22 | -0.040 | 1.00 | pass |
-| clk_q | delay | fall | g65 | skewness | 0.113 ± 0.127 | 0.102 | 0.065 | -0.0117 | 0.400 | pass |
-| clk_q | delay | fall | u0 | mean_shift | -2.22 ± 1.23 | -2.20 | 0.81 | +0.017 | 1.00 | pass |
-| clk_q | delay | fall | u0 | std_dev | 17.46 ± 0.85 | 17.50 | 17.28 | +0.034 | 1.00 | pass |
-| clk_q | delay | fall | u0 | skewness | 0.485 ± 0.137 | 0.411 | 0.033 | -0.0743 | 0.400 | pass |
-| clk_q | delay | fall | u1 | mean_shift | -1.71 ± 1.01 | -1.61 | 1.01 | +0.094 | 1.00 | pass |
-| clk_q | delay | fall | u1 | std_dev | 14.22 ± 0.68 | 14.23 | 14.00 | +0.008 | 1.00 | pass |
-| clk_q | delay | fall | u1 | skewness | 0.495 ± 0.143 | 0.369 | 0.017 | -0.1263 | 0.400 | pass |
-| clk_q | delay | fall | u2 | mean_shift | -4.41 ± 1.98 | -4.32 | 0.87 | +0.083 | 1.00 | pass |
-| clk_q | delay | fall | u2 | std_dev | 27.96 ± 1.25 | 27.89 | 27.62 | -0.066 | 1.00 | pass |
-| clk_q | delay | fall | u2 | skewness | 0.150 ± 0.137 | 0.126 | 0.002 | -0.0238 | 0.400 | pass |
-| clk_q | delay | fall | u3 | mean_shift | -9.02 ± 4.17 | -9.09 | 1.70 | -0.076 | 1.00 | pass |
-| clk_q | delay | fall | u3 | std_dev | 59.04 ± 2.63 | 59.02 | 58.10 | -0.020 | 1.00 | pass |
-| clk_q | delay | fall | u3 | skewness | 0.191 ± 0.135 | 0.185 | 0.050 | -0.0061 | 0.400 | pass |
-| clk_q | slew | rise | g03 | mean_shift | 0.06 ± 0.19 | 0.06 | 0.10 | +0.000 | 1.00 | pass |
-| clk_q | slew | rise | g03 | std_dev | 2.70 ± 0.14 | 2.71 | 2.52 | +0.004 | 1.00 | pass |
-| clk_q | slew | rise | g03 | skewness | 0.188 ± 0.165 | 0.188 | 0.143 | +0.0004 | 0.400 | pass |
-| clk_q | slew | rise | g05 | mean_shift | 0.11 ± 1.16 | 0.12 | 0.38 | +0.007 | 1.00 | pass |
-| clk_q | slew | rise | g05 | std_dev | 16.43 ± 0.81 | 16.42 | 15.53 | -0.004 | 1.00 | pass |
-| clk_q | slew | rise | g05 | skewness | 0.188 ± 0.162 | 0.191 | 0.146 | +0.0033 | 0.400 | pass |
-| clk_q | slew | rise | g30 | mean_shift | 0.05 ± 0.05 | 0.06 | 0.05 | +0.002 | 1.00 | pass |
-| clk_q | slew | rise | g30 | std_dev | 0.65 ± 0.03 | 0.65 | 0.61 | +0.004 | 1.00 | pass |
-| clk_q | slew | rise | g30 | skewness | 0.180 ± 0.153 | 0.172 | 0.178 | -0.0074 | 0.400 | pass |
-| clk_q | slew | rise | g33 | mean_shift | 0.05 ± 0.19 | 0.06 | 0.09 | +0.006 | 1.00 | pass |
-| clk_q | slew | rise | g33 | std_dev | 2.70 ± 0.14 | 2.71 | 2.53 | +0.011 | 1.00 | pass |
-| clk_q | slew | rise | g33 | skewness | 0.188 ± 0.165 | 0.193 | 0.143 | +0.0049 | 0.400 | pass |
-| clk_q | slew | rise | g35 | mean_shift | 0.11 ± 1.16 | 0.12 | 0.38 | +0.008 | 1.00 | pass |
-| clk_q | slew | rise | g35 | std_dev | 16.43 ± 0.81 | 16.42 | 15.53 | -0.005 | 1.00 | pass |
-| clk_q | slew | rise | g35 | skewness | 0.188 ± 0.162 | 0.192 | 0.146 | +0.0036 | 0.400 | pass |
-| clk_q | slew | rise | g36 | mean_shift | 0.26 ± 3.04 | 0.28 | 0.98 | +0.019 | 1.00 | pass |
-| clk_q | slew | rise | g36 | std_dev | 43.02 ± 2.11 | 43.02 | 40.68 | -0.007 | 1.00 | pass |
-| clk_q | slew | rise | g36 | skewness | 0.187 ± 0.161 | 0.189 | 0.144 | +0.0029 | 0.400 | pass |
+| clk_q | delay | rise | g05 | std_dev | 15.71 ± 0.79 | 15.73 | 14.53 | +0.030 | 1.00 | pass |
+| clk_q | delay | rise | g05 | skewness | 0.182 ± 0.155 | 0.171 | 0.087 | -0.0115 | 0.400 | pass |
+| clk_q | delay | rise | g30 | mean_shift | -0.42 ± 0.73 | -0.51 | 0.59 | -0.088 | 1.00 | pass |
+| clk_q | delay | rise | g30 | std_dev | 10.35 ± 0.51 | 10.61 | 10.41 | +0.260 | 1.00 | pass |
+| clk_q | delay | rise | g30 | skewness | 0.070 ± 0.141 | 0.027 | 0.084 | -0.0435 | 0.400 | pass |
+| clk_q | delay | rise | g33 | mean_shift | -0.37 ± 0.77 | -0.46 | 0.67 | -0.089 | 1.00 | pass |
+| clk_q | delay | rise | g33 | std_dev | 10.89 ± 0.54 | 11.18 | 10.86 | +0.283 | 1.00 | pass |
+| clk_q | delay | rise | g33 | skewness | 0.073 ± 0.144 | 0.026 | 0.073 | -0.0470 | 0.400 | pass |
+| clk_q | delay | rise | g35 | mean_shift | -0.27 ± 1.21 | -0.39 | 0.88 | -0.122 | 1.00 | pass |
+| clk_q | delay | rise | g35 | std_dev | 17.08 ± 0.86 | 17.19 | 16.09 | +0.112 | 1.00 | pass |
+| clk_q | delay | rise | g35 | skewness | 0.144 ± 0.158 | 0.129 | 0.079 | -0.0151 | 0.400 | pass |
+| clk_q | delay | rise | g36 | mean_shift | -0.16 ± 2.46 | -0.30 | 1.32 | -0.135 | 1.00 | pass |
+| clk_q | delay | rise | g36 | std_dev | 34.72 ± 1.76 | 34.76 | 32.45 | +0.034 | 1.00 | pass |
+| clk_q | delay | rise | g36 | skewness | 0.187 ± 0.160 | 0.177 | 0.108 | -0.0092 | 0.400 | pass |
+| clk_q | delay | rise | g50 | mean_shift | -4.12 ± 2.56 | -4.14 | 0.75 | -0.025 | 1.00 | pass |
+| clk_q | delay | rise | g50 | std_dev | 36.16 ± 1.66 | 36.25 | 36.34 | +0.098 | 1.00 | pass |
+| clk_q | delay | rise | g50 | skewness | 0.037 ± 0.138 | 0.028 | 0.052 | -0.0085 | 0.400 | pass |
+| clk_q | delay | rise | g53 | mean_shift | -4.06 ± 2.57 | -4.08 | 0.82 | -0.024 | 1.00 | pass |
+| clk_q | delay | rise | g53 | std_dev | 36.30 ± 1.68 | 36.43 | 36.46 | +0.127 | 1.00 | pass |
+| clk_q | delay | rise | g53 | skewness | 0.036 ± 0.140 | 0.020 | 0.044 | -0.0161 | 0.400 | pass |
+| clk_q | delay | rise | g55 | mean_shift | -3.96 ± 2.72 | -3.92 | 1.13 | +0.038 | 1.00 | pass |
+| clk_q | delay | rise | g55 | std_dev | 38.48 ± 1.83 | 38.42 | 38.19 | -0.061 | 1.00 | pass |
+| clk_q | delay | rise | g55 | skewness | 0.027 ± 0.150 | 0.026 | 0.064 | -0.0006 | 0.400 | pass |
+| clk_q | delay | rise | g56 | mean_shift | -3.84 ± 3.45 | -3.87 | 1.53 | -0.024 | 1.00 | pass |
+| clk_q | delay | rise | g56 | std_dev | 48.78 ± 2.38 | 48.69 | 47.49 | -0.090 | 1.00 | pass |
+| clk_q | delay | rise | g56 | skewness | 0.064 ± 0.157 | 0.073 | 0.081 | +0.0088 | 0.400 | pass |
+| clk_q | delay | rise | g63 | mean_shift | -9.05 ± 5.44 | -9.01 | 1.76 | +0.043 | 1.00 | pass |
+| clk_q | delay | rise | g63 | std_dev | 76.99 ± 3.44 | 77.35 | 77.98 | +0.354 | 1.00 | pass |
+| clk_q | delay | rise | g63 | skewness | 0.068 ± 0.133 | 0.058 | 0.079 | -0.0102 | 0.400 | pass |
+| clk_q | delay | rise | g65 | mean_shift | -8.97 ± 5.51 | -8.94 | 1.98 | +0.032 | 1.00 | pass |
+| clk_q | delay | rise | g65 | std_dev | 77.98 ± 3.55 | 78.25 | 78.83 | +0.278 | 1.00 | pass |
+| clk_q | delay | rise | g65 | skewness | 0.058 ± 0.138 | 0.049 | 0.082 | -0.0086 | 0.400 | pass |
+| clk_q | delay | rise | u0 | mean_shift | 0.21 ± 0.85 | 0.15 | 0.88 | -0.066 | 1.00 | pass |
+| clk_q | delay | rise | u0 | std_dev | 12.03 ± 0.60 | 12.09 | 11.23 | +0.064 | 1.00 | pass |
+| clk_q | delay | rise | u0 | skewness | 0.161 ± 0.150 | 0.136 | 0.073 | -0.0258 | 0.400 | pass |
+| clk_q | delay | rise | u1 | mean_shift | -0.15 ± 0.66 | -0.22 | 0.68 | -0.071 | 1.00 | pass |
+| clk_q | delay | rise | u1 | std_dev | 9.37 ± 0.46 | 9.50 | 9.30 | +0.128 | 1.00 | pass |
+| clk_q | delay | rise | u1 | skewness | 0.108 ± 0.135 | 0.051 | 0.107 | -0.0573 | 0.400 | pass |
+| clk_q | delay | rise | u2 | mean_shift | -2.63 ± 1.78 | -2.68 | 0.62 | -0.043 | 1.00 | pass |
+| clk_q | delay | rise | u2 | std_dev | 25.16 ± 1.19 | 25.27 | 25.16 | +0.106 | 1.00 | pass |
+| clk_q | delay | rise | u2 | skewness | 0.023 ± 0.143 | 0.007 | 0.036 | -0.0156 | 0.400 | pass |
+| clk_q | delay | rise | u3 | mean_shift | -5.99 ± 4.00 | -5.80 | 1.72 | +0.194 | 1.00 | pass |
+| clk_q | delay | rise | u3 | std_dev | 56.50 ± 2.66 | 56.27 | 56.15 | -0.226 | 1.00 | pass |
+| clk_q | delay | rise | u3 | skewness | 0.036 ± 0.148 | 0.036 | 0.076 | -0.0002 | 0.400 | pass |
+| clk_q | delay | fall | g03 | mean_shift | -1.59 ± 1.07 | -1.62 | 0.89 | -0.035 | 1.00 | pass |
+| clk_q | delay | fall | g03 | std_dev | 15.07 ± 0.73 | 14.58 | 14.38 | -0.488 | 1.00 | pass |
+| clk_q | delay | fall | g03 | skewness | 0.547 ± 0.140 | 0.397 | -0.005 | -0.1497 | 0.400 | pass |
+| clk_q | delay | fall | g05 | mean_shift | -2.30 ± 1.40 | -2.30 | 1.00 | -0.002 | 1.00 | pass |
+| clk_q | delay | fall | g05 | std_dev | 19.81 ± 1.01 | 19.79 | 19.50 | -0.013 | 1.00 | pass |
+| clk_q | delay | fall | g05 | skewness | 0.507 ± 0.145 | 0.464 | 0.068 | -0.0428 | 0.400 | pass |
+| clk_q | delay | fall | g30 | mean_shift | -2.07 ± 1.00 | -1.96 | 0.89 | +0.111 | 1.00 | pass |
+| clk_q | delay | fall | g30 | std_dev | 14.19 ± 0.68 | 14.59 | 14.42 | +0.401 | 1.00 | pass |
+| clk_q | delay | fall | g30 | skewness | 0.400 ± 0.146 | 0.336 | 0.041 | -0.0639 | 0.400 | pass |
+| clk_q | delay | fall | g33 | mean_shift | -2.19 ± 1.16 | -2.26 | 0.83 | -0.067 | 1.00 | pass |
+| clk_q | delay | fall | g33 | std_dev | 16.46 ± 0.78 | 16.38 | 16.16 | -0.083 | 1.00 | pass |
+| clk_q | delay | fall | g33 | skewness | 0.455 ± 0.144 | 0.379 | 0.022 | -0.0763 | 0.400 | pass |
+| clk_q | delay | fall | g35 | mean_shift | -2.81 ± 1.50 | -2.97 | 0.94 | -0.160 | 1.00 | pass |
+| clk_q | delay | fall | g35 | std_dev | 21.18 ± 1.07 | 21.37 | 20.92 | +0.187 | 1.00 | pass |
+| clk_q | delay | fall | g35 | skewness | 0.502 ± 0.148 | 0.460 | 0.053 | -0.0429 | 0.400 | pass |
+| clk_q | delay | fall | g36 | mean_shift | -3.64 ± 2.38 | -3.76 | 1.68 | -0.129 | 1.00 | pass |
+| clk_q | delay | fall | g36 | std_dev | 33.62 ± 1.91 | 33.62 | 32.96 | -0.007 | 1.00 | pass |
+| clk_q | delay | fall | g36 | skewness | 0.577 ± 0.178 | 0.559 | 0.146 | -0.0179 | 0.400 | pass |
+| clk_q | delay | fall | g50 | mean_shift | -5.82 ± 2.67 | -5.63 | 1.03 | +0.198 | 1.00 | pass |
+| clk_q | delay | fall | g50 | std_dev | 37.77 ± 1.66 | 37.26 | 37.27 | -0.515 | 1.00 | pass |
+| clk_q | delay | fall | g50 | skewness | 0.080 ± 0.131 | 0.074 | 0.035 | -0.0062 | 0.400 | pass |
+| clk_q | delay | fall | g53 | mean_shift | -6.01 ± 2.75 | -5.92 | 1.02 | +0.089 | 1.00 | pass |
+| clk_q | delay | fall | g53 | std_dev | 38.84 ± 1.71 | 38.16 | 38.07 | -0.680 | 1.00 | pass |
+| clk_q | delay | fall | g53 | skewness | 0.106 ± 0.131 | 0.100 | 0.036 | -0.0061 | 0.400 | pass |
+| clk_q | delay | fall | g55 | mean_shift | -6.56 ± 2.93 | -6.56 | 1.22 | -0.002 | 1.00 | pass |
+| clk_q | delay | fall | g55 | std_dev | 41.41 ± 1.86 | 41.00 | 40.40 | -0.408 | 1.00 | pass |
+| clk_q | delay | fall | g55 | skewness | 0.191 ± 0.137 | 0.196 | 0.040 | +0.0049 | 0.400 | pass |
+| clk_q | delay | fall | g56 | mean_shift | -7.39 ± 3.52 | -7.36 | 1.94 | +0.025 | 1.00 | pass |
+| clk_q | delay | fall | g56 | std_dev | 49.74 ± 2.47 | 49.24 | 47.72 | -0.495 | 1.00 | pass |
+| clk_q | delay | fall | g56 | skewness | 0.397 ± 0.163 | 0.394 | 0.062 | -0.0029 | 0.400 | pass |
+| clk_q | delay | fall | g63 | mean_shift | -11.23 ± 5.57 | -11.13 | 1.91 | +0.101 | 1.00 | pass |
+| clk_q | delay | fall | g63 | std_dev | 78.75 ± 3.42 | 78.55 | 79.08 | -0.196 | 1.00 | pass |
+| clk_q | delay | fall | g63 | skewness | 0.081 ± 0.126 | 0.076 | 0.076 | -0.0057 | 0.400 | pass |
+| clk_q | delay | fall | g65 | mean_shift | -11.95 ± 5.68 | -11.92 | 1.95 | +0.032 | 1.00 | pass |
+| clk_q | delay | fall | g65 | std_dev | 80.37 ± 3.49 | 80.37 | 80.30 | +0.000 | 1.00 | pass |
+| clk_q | delay | fall | g65 | skewness | 0.113 ± 0.127 | 0.109 | 0.073 | -0.0038 | 0.400 | pass |
+| clk_q | delay | fall | u0 | mean_shift | -2.22 ± 1.23 | -2.24 | 0.73 | -0.026 | 1.00 | pass |
+| clk_q | delay | fall | u0 | std_dev | 17.46 ± 0.85 | 17.43 | 17.18 | -0.028 | 1.00 | pass |
+| clk_q | delay | fall | u0 | skewness | 0.485 ± 0.137 | 0.432 | 0.033 | -0.0538 | 0.400 | pass |
+| clk_q | delay | fall | u1 | mean_shift | -1.71 ± 1.01 | -1.68 | 1.00 | +0.030 | 1.00 | pass |
+| clk_q | delay | fall | u1 | std_dev | 14.22 ± 0.68 | 14.15 | 14.00 | -0.076 | 1.00 | pass |
+| clk_q | delay | fall | u1 | skewness | 0.495 ± 0.143 | 0.391 | 0.050 | -0.1041 | 0.400 | pass |
+| clk_q | delay | fall | u2 | mean_shift | -4.41 ± 1.98 | -4.32 | 0.88 | +0.091 | 1.00 | pass |
+| clk_q | delay | fall | u2 | std_dev | 27.96 ± 1.25 | 27.56 | 27.36 | -0.404 | 1.00 | pass |
+| clk_q | delay | fall | u2 | skewness | 0.150 ± 0.137 | 0.134 | 0.015 | -0.0158 | 0.400 | pass |
+| clk_q | delay | fall | u3 | mean_shift | -9.02 ± 4.17 | -8.99 | 1.79 | +0.028 | 1.00 | pass |
+| clk_q | delay | fall | u3 | std_dev | 59.04 ± 2.63 | 58.49 | 57.60 | -0.550 | 1.00 | pass |
+| clk_q | delay | fall | u3 | skewness | 0.191 ± 0.135 | 0.197 | 0.056 | +0.0056 | 0.400 | pass |
+| clk_q | slew | rise | g03 | mean_shift | 0.06 ± 0.19 | 0.06 | 0.10 | -0.003 | 1.00 | pass |
+| clk_q | slew | rise | g03 | std_dev | 2.70 ± 0.14 | 2.66 | 2.48 | -0.040 | 1.00 | pass |
+| clk_q | slew | rise | g03 | skewness | 0.188 ± 0.165 | 0.200 | 0.150 | +0.0126 | 0.400 | pass |
+| clk_q | slew | rise | g05 | mean_shift | 0.11 ± 1.16 | 0.10 | 0.37 | -0.009 | 1.00 | pass |
+| clk_q | slew | rise | g05 | std_dev | 16.43 ± 0.81 | 16.41 | 15.51 | -0.022 | 1.00 | pass |
+| clk_q | slew | rise | g05 | skewness | 0.188 ± 0.162 | 0.192 | 0.146 | +0.0038 | 0.400 | pass |
+| clk_q | slew | rise | g30 | mean_shift | 0.05 ± 0.05 | 0.06 | 0.05 | +0.004 | 1.00 | pass |
+| clk_q | slew | rise | g30 | std_dev | 0.65 ± 0.03 | 0.65 | 0.61 | +0.005 | 1.00 | pass |
+| clk_q | slew | rise | g30 | skewness | 0.180 ± 0.153 | 0.174 | 0.187 | -0.0051 | 0.400 | pass |
+| clk_q | slew | rise | g33 | mean_shift | 0.05 ± 0.19 | 0.06 | 0.09 | +0.005 | 1.00 | pass |
+| clk_q | slew | rise | g33 | std_dev | 2.70 ± 0.14 | 2.66 | 2.48 | -0.038 | 1.00 | pass |
+| clk_q | slew | rise | g33 | skewness | 0.188 ± 0.165 | 0.204 | 0.153 | +0.0158 | 0.400 | pass |
+| clk_q | slew | rise | g35 | mean_shift | 0.11 ± 1.16 | 0.11 | 0.38 | +0.002 | 1.00 | pass |
+| clk_q | slew | rise | g35 | std_dev | 16.43 ± 0.81 | 16.40 | 15.51 | -0.024 | 1.00 | pass |
+| clk_q | slew | rise | g35 | skewness | 0.188 ± 0.162 | 0.192 | 0.146 | +0.0038 | 0.400 | pass |
+| clk_q | slew | rise | g36 | mean_shift | 0.26 ± 3.04 | 0.24 | 0.95 | -0.017 | 1.00 | pass |
+| clk_q | slew | rise | g36 | std_dev | 43.02 ± 2.11 | 43.02 | 40.70 | -0.002 | 1.00 | pass |
+| clk_q | slew | rise | g36 | skewness | 0.187 ± 0.161 | 0.191 | 0.145 | +0.0040 | 0.400 | pass |
 | clk_q | slew | rise | g50 | mean_shift | 0.06 ± 0.05 | 0.05 | 0.05 | -0.003 | 1.00 | pass |
-| clk_q | slew | rise | g50 | std_dev | 0.64 ± 0.03 | 0.64 | 0.61 | +0.001 | 1.00 | pass |
-| clk_q | slew | rise | g50 | skewness | 0.182 ± 0.152 | 0.165 | 0.177 | -0.0179 | 0.400 | pass |
-| clk_q | slew | rise | g53 | mean_shift | 0.07 ± 0.19 | 0.07 | 0.10 | -0.006 | 1.00 | pass |
-| clk_q | slew | rise | g53 | std_dev | 2.70 ± 0.14 | 2.72 | 2.53 | +0.017 | 1.00 | pass |
-| clk_q | slew | rise | g53 | skewness | 0.188 ± 0.165 | 0.195 | 0.147 | +0.0063 | 0.400 | pass |
-| clk_q | slew | rise | g55 | mean_shift | 0.08 ± 1.16 | 0.12 | 0.39 | +0.042 | 1.00 | pass |
-| clk_q | slew | rise | g55 | std_dev | 16.43 ± 0.81 | 16.43 | 15.53 | +0.003 | 1.00 | pass |
-| clk_q | slew | rise | g55 | skewness | 0.188 ± 0.162 | 0.193 | 0.147 | +0.0045 | 0.400 | pass |
-| clk_q | slew | rise | g56 | mean_shift | 0.30 ± 3.04 | 0.28 | 0.97 | -0.027 | 1.00 | pass |
-| clk_q | slew | rise | g56 | std_dev | 43.02 ± 2.11 | 43.01 | 40.67 | -0.016 | 1.00 | pass |
-| clk_q | slew | rise | g56 | skewness | 0.187 ± 0.161 | 0.189 | 0.144 | +0.0024 | 0.400 | pass |
-| clk_q | slew | rise | g63 | mean_shift | 0.09 ± 0.19 | 0.08 | 0.12 | -0.011 | 1.00 | pass |
-| clk_q | slew | rise | g63 | std_dev | 2.70 ± 0.14 | 2.69 | 2.51 | -0.007 | 1.00 | pass |
-| clk_q | slew | rise | g63 | skewness | 0.186 ± 0.165 | 0.192 | 0.148 | +0.0065 | 0.400 | pass |
-| clk_q | slew | rise | g65 | mean_shift | 0.11 ± 1.16 | 0.14 | 0.42 | +0.035 | 1.00 | pass |
-| clk_q | slew | rise | g65 | std_dev | 16.43 ± 0.81 | 16.39 | 15.51 | -0.035 | 1.00 | pass |
-| clk_q | slew | rise | g65 | skewness | 0.188 ± 0.162 | 0.190 | 0.146 | +0.0027 | 0.400 | pass |
-| clk_q | slew | rise | u0 | mean_shift | 0.07 ± 0.72 | 0.08 | 0.25 | +0.010 | 1.00 | pass |
-| clk_q | slew | rise | u0 | std_dev | 10.19 ± 0.50 | 10.18 | 9.62 | -0.002 | 1.00 | pass |
-| clk_q | slew | rise | u0 | skewness | 0.187 ± 0.162 | 0.193 | 0.147 | +0.0059 | 0.400 | pass |
-| clk_q | slew | rise | u1 | mean_shift | 0.07 ± 0.07 | 0.06 | 0.06 | -0.008 | 1.00 | pass |
-| clk_q | slew | rise | u1 | std_dev | 0.99 ± 0.05 | 0.99 | 0.92 | -0.000 | 1.00 | pass |
-| clk_q | slew | rise | u1 | skewness | 0.181 ± 0.158 | 0.169 | 0.145 | -0.0117 | 0.400 | pass |
-| clk_q | slew | rise | u2 | mean_shift | 0.06 ± 0.13 | 0.06 | 0.08 | +0.002 | 1.00 | pass |
-| clk_q | slew | rise | u2 | std_dev | 1.81 ± 0.09 | 1.83 | 1.70 | +0.020 | 1.00 | pass |
-| clk_q | slew | rise | u2 | skewness | 0.191 ± 0.164 | 0.192 | 0.143 | +0.0009 | 0.400 | pass |
-| clk_q | slew | rise | u3 | mean_shift | 0.18 ± 1.88 | 0.19 | 0.61 | +0.005 | 1.00 | pass |
-| clk_q | slew | rise | u3 | std_dev | 26.58 ± 1.30 | 26.57 | 25.12 | -0.012 | 1.00 | pass |
-| clk_q | slew | rise | u3 | skewness | 0.187 ± 0.161 | 0.190 | 0.145 | +0.0032 | 0.400 | pass |
-| clk_q | slew | fall | g03 | mean_shift | -0.63 ± 0.24 | -0.40 | 0.04 | +0.231 | 1.00 | pass |
-| clk_q | slew | fall | g03 | std_dev | 3.46 ± 0.14 | 3.66 | 3.70 | +0.199 | 1.00 | pass |
-| clk_q | slew | fall | g03 | skewness | 0.143 ± 0.111 | 0.350 | 0.024 | +0.2064 | 0.400 | pass |
-| clk_q | slew | fall | g05 | mean_shift | -0.49 ± 0.75 | -0.89 | 0.33 | -0.410 | 1.00 | pass |
-| clk_q | slew | fall | g05 | std_dev | 10.60 ± 0.65 | 10.52 | 10.36 | -0.085 | 1.00 | pass |
-| clk_q | slew | fall | g05 | skewness | 0.511 ± 0.212 | 0.410 | 0.227 | -0.1011 | 0.400 | pass |
-| clk_q | slew | fall | g30 | mean_shift | -0.01 ± 0.16 | -0.15 | 0.10 | -0.140 | 1.00 | pass |
-| clk_q | slew | fall | g30 | std_dev | 2.21 ± 0.10 | 2.18 | 2.17 | -0.033 | 1.00 | pass |
-| clk_q | slew | fall | g30 | skewness | 0.519 ± 0.128 | 0.232 | 0.016 | -0.2874 | 0.400 | pass |
-| clk_q | slew | fall | g33 | mean_shift | -0.35 ± 0.24 | -0.32 | 0.12 | +0.026 | 1.00 | pass |
-| clk_q | slew | fall | g33 | std_dev | 3.45 ± 0.15 | 3.71 | 3.74 | +0.259 | 1.00 | pass |
-| clk_q | slew | fall | g33 | skewness | 0.324 ± 0.115 | 0.386 | 0.036 | +0.0614 | 0.400 | pass |
-| clk_q | slew | fall | g35 | mean_shift | -0.46 ± 0.75 | -0.90 | 0.33 | -0.442 | 1.00 | pass |
-| clk_q | slew | fall | g35 | std_dev | 10.60 ± 0.65 | 10.51 | 10.35 | -0.091 | 1.00 | pass |
-| clk_q | slew | fall | g35 | skewness | 0.511 ± 0.212 | 0.409 | 0.227 | -0.1022 | 0.400 | pass |
-| clk_q | slew | fall | g36 | mean_shift | -1.91 ± 2.22 | -1.92 | 1.42 | -0.015 | 1.00 | pass |
-| clk_q | slew | fall | g36 | std_dev | 31.33 ± 1.94 | 31.22 | 31.14 | -0.113 | 1.00 | pass |
-| clk_q | slew | fall | g36 | skewness | 0.475 ± 0.224 | 0.460 | 0.249 | -0.0154 | 0.400 | pass |
-| clk_q | slew | fall | g50 | mean_shift | -0.13 ± 0.14 | -0.12 | 0.08 | +0.004 | 1.00 | pass |
-| clk_q | slew | fall | g50 | std_dev | 1.96 ± 0.08 | 1.95 | 1.93 | -0.012 | 1.00 | pass |
-| clk_q | slew | fall | g50 | skewness | 0.320 ± 0.117 | 0.174 | 0.024 | -0.1458 | 0.400 | pass |
-| clk_q | slew | fall | g53 | mean_shift | -0.44 ± 0.23 | -0.27 | 0.11 | +0.171 | 1.00 | pass |
-| clk_q | slew | fall | g53 | std_dev | 3.26 ± 0.14 | 3.44 | 3.48 | +0.180 | 1.00 | pass |
-| clk_q | slew | fall | g53 | skewness | 0.217 ± 0.113 | 0.365 | 0.036 | +0.1480 | 0.400 | pass |
-| clk_q | slew | fall | g55 | mean_shift | -0.34 ± 0.75 | -0.92 | 0.32 | -0.572 | 1.00 | pass |
-| clk_q | slew | fall | g55 | std_dev | 10.57 ± 0.65 | 10.55 | 10.39 | -0.013 | 1.00 | pass |
-| clk_q | slew | fall | g55 | skewness | 0.512 ± 0.212 | 0.410 | 0.228 | -0.1022 | 0.400 | pass |
-| clk_q | slew | fall | g56 | mean_shift | -1.90 ± 2.22 | -1.92 | 1.42 | -0.021 | 1.00 | pass |
-| clk_q | slew | fall | g56 | std_dev | 31.33 ± 1.94 | 31.26 | 31.19 | -0.064 | 1.00 | pass |
-| clk_q | slew | fall | g56 | skewness | 0.475 ± 0.224 | 0.462 | 0.251 | -0.0132 | 0.400 | pass |
-| clk_q | slew | fall | g63 | mean_shift | -0.42 ± 0.23 | -0.25 | 0.13 | +0.168 | 1.00 | pass |
-| clk_q | slew | fall | g63 | std_dev | 3.20 ± 0.14 | 3.39 | 3.43 | +0.191 | 1.00 | pass |
-| clk_q | slew | fall | g63 | skewness | 0.227 ± 0.113 | 0.378 | 0.039 | +0.1511 | 0.400 | pass |
-| clk_q | slew | fall | g65 | mean_shift | -0.60 ± 0.75 | -0.88 | 0.34 | -0.282 | 1.00 | pass |
-| clk_q | slew | fall | g65 | std_dev | 10.55 ± 0.65 | 10.40 | 10.25 | -0.151 | 1.00 | pass |
-| clk_q | slew | fall | g65 | skewness | 0.509 ± 0.212 | 0.428 | 0.238 | -0.0807 | 0.400 | pass |
-| clk_q | slew | fall | u0 | mean_shift | -0.57 ± 0.44 | -0.70 | 0.08 | -0.129 | 1.00 | pass |
-| clk_q | slew | fall | u0 | std_dev | 6.25 ± 0.37 | 6.22 | 6.11 | -0.026 | 1.00 | pass |
-| clk_q | slew | fall | u0 | skewness | 0.488 ± 0.213 | 0.307 | 0.162 | -0.1803 | 0.400 | pass |
-| clk_q | slew | fall | u1 | mean_shift | -0.14 ± 0.20 | -0.15 | 0.16 | -0.016 | 1.00 | pass |
-| clk_q | slew | fall | u1 | std_dev | 2.80 ± 0.12 | 2.76 | 2.75 | -0.043 | 1.00 | pass |
-| clk_q | slew | fall | u1 | skewness | 0.406 ± 0.120 | 0.254 | 0.027 | -0.1518 | 0.400 | pass |
-| clk_q | slew | fall | u2 | mean_shift | -0.13 ± 0.22 | -0.15 | 0.15 | -0.022 | 1.00 | pass |
-| clk_q | slew | fall | u2 | std_dev | 3.08 ± 0.13 | 3.11 | 3.14 | +0.031 | 1.00 | pass |
-| clk_q | slew | fall | u2 | skewness | 0.340 ± 0.120 | 0.311 | 0.031 | -0.0290 | 0.400 | pass |
-| clk_q | slew | fall | u3 | mean_shift | -1.00 ± 1.30 | -1.27 | 0.74 | -0.275 | 1.00 | pass |
-| clk_q | slew | fall | u3 | std_dev | 18.44 ± 1.14 | 18.31 | 18.21 | -0.128 | 1.00 | pass |
-| clk_q | slew | fall | u3 | skewness | 0.499 ± 0.220 | 0.458 | 0.248 | -0.0416 | 0.400 | pass |
+| clk_q | slew | rise | g50 | std_dev | 0.64 ± 0.03 | 0.65 | 0.61 | +0.005 | 1.00 | pass |
+| clk_q | slew | rise | g50 | skewness | 0.182 ± 0.152 | 0.173 | 0.192 | -0.0094 | 0.400 | pass |
+| clk_q | slew | rise | g53 | mean_shift | 0.07 ± 0.19 | 0.05 | 0.09 | -0.021 | 1.00 | pass |
+| clk_q | slew | rise | g53 | std_dev | 2.70 ± 0.14 | 2.66 | 2.48 | -0.036 | 1.00 | pass |
+| clk_q | slew | rise | g53 | skewness | 0.188 ± 0.165 | 0.204 | 0.153 | +0.0162 | 0.400 | pass |
+| clk_q | slew | rise | g55 | mean_shift | 0.08 ± 1.16 | 0.10 | 0.36 | +0.015 | 1.00 | pass |
+| clk_q | slew | rise | g55 | std_dev | 16.43 ± 0.81 | 16.41 | 15.52 | -0.017 | 1.00 | pass |
+| clk_q | slew | rise | g55 | skewness | 0.188 ± 0.162 | 0.191 | 0.147 | +0.0034 | 0.400 | pass |
+| clk_q | slew | rise | g56 | mean_shift | 0.30 ± 3.04 | 0.23 | 0.94 | -0.073 | 1.00 | pass |
+| clk_q | slew | rise | g56 | std_dev | 43.02 ± 2.11 | 43.02 | 40.70 | -0.003 | 1.00 | pass |
+| clk_q | slew | rise | g56 | skewness | 0.187 ± 0.161 | 0.190 | 0.145 | +0.0034 | 0.400 | pass |
+| clk_q | slew | rise | g63 | mean_shift | 0.09 ± 0.19 | 0.07 | 0.11 | -0.017 | 1.00 | pass |
+| clk_q | slew | rise | g63 | std_dev | 2.70 ± 0.14 | 2.66 | 2.48 | -0.037 | 1.00 | pass |
+| clk_q | slew | rise | g63 | skewness | 0.186 ± 0.165 | 0.208 | 0.157 | +0.0216 | 0.400 | pass |
+| clk_q | slew | rise | g65 | mean_shift | 0.11 ± 1.16 | 0.06 | 0.33 | -0.048 | 1.00 | pass |
+| clk_q | slew | rise | g65 | std_dev | 16.43 ± 0.81 | 16.42 | 15.53 | -0.005 | 1.00 | pass |
+| clk_q | slew | rise | g65 | skewness | 0.188 ± 0.162 | 0.193 | 0.147 | +0.0049 | 0.400 | pass |
+| clk_q | slew | rise | u0 | mean_shift | 0.07 ± 0.72 | 0.08 | 0.24 | +0.002 | 1.00 | pass |
+| clk_q | slew | rise | u0 | std_dev | 10.19 ± 0.50 | 10.20 | 9.63 | +0.009 | 1.00 | pass |
+| clk_q | slew | rise | u0 | skewness | 0.187 ± 0.162 | 0.193 | 0.147 | +0.0056 | 0.400 | pass |
+| clk_q | slew | rise | u1 | mean_shift | 0.07 ± 0.07 | 0.06 | 0.06 | -0.011 | 1.00 | pass |
+| clk_q | slew | rise | u1 | std_dev | 0.99 ± 0.05 | 0.99 | 0.92 | -0.002 | 1.00 | pass |
+| clk_q | slew | rise | u1 | skewness | 0.181 ± 0.158 | 0.186 | 0.151 | +0.0051 | 0.400 | pass |
+| clk_q | slew | rise | u2 | mean_shift | 0.06 ± 0.13 | 0.06 | 0.08 | -0.004 | 1.00 | pass |
+| clk_q | slew | rise | u2 | std_dev | 1.81 ± 0.09 | 1.81 | 1.67 | -0.005 | 1.00 | pass |
+| clk_q | slew | rise | u2 | skewness | 0.191 ± 0.164 | 0.197 | 0.148 | +0.0063 | 0.400 | pass |
+| clk_q | slew | rise | u3 | mean_shift | 0.18 ± 1.88 | 0.14 | 0.57 | -0.044 | 1.00 | pass |
+| clk_q | slew | rise | u3 | std_dev | 26.58 ± 1.30 | 26.55 | 25.11 | -0.034 | 1.00 | pass |
+| clk_q | slew | rise | u3 | skewness | 0.187 ± 0.161 | 0.191 | 0.146 | +0.0039 | 0.400 | pass |
+| clk_q | slew | fall | g03 | mean_shift | -0.63 ± 0.24 | -0.54 | -0.17 | +0.087 | 1.00 | pass |
+| clk_q | slew | fall | g03 | std_dev | 3.46 ± 0.14 | 2.96 | 2.96 | -0.497 | 1.00 | pass |
+| clk_q | slew | fall | g03 | skewness | 0.143 ± 0.111 | 0.362 | 0.086 | +0.2181 | 0.400 | pass |
+| clk_q | slew | fall | g05 | mean_shift | -0.49 ± 0.75 | -0.65 | 0.61 | -0.166 | 1.00 | pass |
+| clk_q | slew | fall | g05 | std_dev | 10.60 ± 0.65 | 10.69 | 10.49 | +0.084 | 1.00 | pass |
+| clk_q | slew | fall | g05 | skewness | 0.511 ± 0.212 | 0.467 | 0.261 | -0.0444 | 0.400 | pass |
+| clk_q | slew | fall | g30 | mean_shift | -0.01 ± 0.16 | -0.16 | 0.09 | -0.151 | 1.00 | pass |
+| clk_q | slew | fall | g30 | std_dev | 2.21 ± 0.10 | 2.18 | 2.17 | -0.038 | 1.00 | pass |
+| clk_q | slew | fall | g30 | skewness | 0.519 ± 0.128 | 0.124 | -0.067 | -0.3953 | 0.400 | pass |
+| clk_q | slew | fall | g33 | mean_shift | -0.35 ± 0.24 | -0.42 | -0.07 | -0.079 | 1.00 | pass |
+| clk_q | slew | fall | g33 | std_dev | 3.45 ± 0.15 | 2.91 | 2.91 | -0.536 | 1.00 | pass |
+| clk_q | slew | fall | g33 | skewness | 0.324 ± 0.115 | 0.344 | 0.076 | +0.0194 | 0.400 | pass |
+| clk_q | slew | fall | g35 | mean_shift | -0.46 ± 0.75 | -0.68 | 0.58 | -0.219 | 1.00 | pass |
+| clk_q | slew | fall | g35 | std_dev | 10.60 ± 0.65 | 10.68 | 10.48 | +0.079 | 1.00 | pass |
+| clk_q | slew | fall | g35 | skewness | 0.511 ± 0.212 | 0.467 | 0.260 | -0.0446 | 0.400 | pass |
+| clk_q | slew | fall | g36 | mean_shift | -1.91 ± 2.22 | -1.89 | 1.43 | +0.013 | 1.00 | pass |
+| clk_q | slew | fall | g36 | std_dev | 31.33 ± 1.94 | 31.28 | 31.17 | -0.055 | 1.00 | pass |
+| clk_q | slew | fall | g36 | skewness | 0.475 ± 0.224 | 0.471 | 0.254 | -0.0041 | 0.400 | pass |
+| clk_q | slew | fall | g50 | mean_shift | -0.13 ± 0.14 | -0.14 | 0.06 | -0.012 | 1.00 | pass |
+| clk_q | slew | fall | g50 | std_dev | 1.96 ± 0.08 | 1.92 | 1.92 | -0.037 | 1.00 | pass |
+| clk_q | slew | fall | g50 | skewness | 0.320 ± 0.117 | 0.150 | 0.017 | -0.1702 | 0.400 | pass |
+| clk_q | slew | fall | g53 | mean_shift | -0.44 ± 0.23 | -0.42 | -0.10 | +0.023 | 1.00 | pass |
+| clk_q | slew | fall | g53 | std_dev | 3.26 ± 0.14 | 2.74 | 2.75 | -0.513 | 1.00 | pass |
+| clk_q | slew | fall | g53 | skewness | 0.217 ± 0.113 | 0.320 | 0.056 | +0.1032 | 0.400 | pass |
+| clk_q | slew | fall | g55 | mean_shift | -0.34 ± 0.75 | -0.77 | 0.49 | -0.425 | 1.00 | pass |
+| clk_q | slew | fall | g55 | std_dev | 10.57 ± 0.65 | 10.65 | 10.46 | +0.086 | 1.00 | pass |
+| clk_q | slew | fall | g55 | skewness | 0.512 ± 0.212 | 0.461 | 0.259 | -0.0514 | 0.400 | pass |
+| clk_q | slew | fall | g56 | mean_shift | -1.90 ± 2.22 | -1.91 | 1.42 | -0.008 | 1.00 | pass |
+| clk_q | slew | fall | g56 | std_dev | 31.33 ± 1.94 | 31.28 | 31.18 | -0.048 | 1.00 | pass |
+| clk_q | slew | fall | g56 | skewness | 0.475 ± 0.224 | 0.471 | 0.253 | -0.0049 | 0.400 | pass |
+| clk_q | slew | fall | g63 | mean_shift | -0.42 ± 0.23 | -0.40 | -0.08 | +0.020 | 1.00 | pass |
+| clk_q | slew | fall | g63 | std_dev | 3.20 ± 0.14 | 2.70 | 2.70 | -0.500 | 1.00 | pass |
+| clk_q | slew | fall | g63 | skewness | 0.227 ± 0.113 | 0.328 | 0.062 | +0.1008 | 0.400 | pass |
+| clk_q | slew | fall | g65 | mean_shift | -0.60 ± 0.75 | -0.59 | 0.66 | +0.004 | 1.00 | pass |
+| clk_q | slew | fall | g65 | std_dev | 10.55 ± 0.65 | 10.63 | 10.44 | +0.078 | 1.00 | pass |
+| clk_q | slew | fall | g65 | skewness | 0.509 ± 0.212 | 0.483 | 0.272 | -0.0260 | 0.400 | pass |
+| clk_q | slew | fall | u0 | mean_shift | -0.57 ± 0.44 | -0.61 | 0.19 | -0.040 | 1.00 | pass |
+| clk_q | slew | fall | u0 | std_dev | 6.25 ± 0.37 | 6.33 | 6.22 | +0.085 | 1.00 | pass |
+| clk_q | slew | fall | u0 | skewness | 0.488 ± 0.213 | 0.393 | 0.210 | -0.0951 | 0.400 | pass |
+| clk_q | slew | fall | u1 | mean_shift | -0.14 ± 0.20 | -0.16 | 0.14 | -0.022 | 1.00 | pass |
+| clk_q | slew | fall | u1 | std_dev | 2.80 ± 0.12 | 2.66 | 2.66 | -0.140 | 1.00 | pass |
+| clk_q | slew | fall | u1 | skewness | 0.406 ± 0.120 | 0.234 | 0.024 | -0.1721 | 0.400 | pass |
+| clk_q | slew | fall | u2 | mean_shift | -0.13 ± 0.22 | -0.23 | 0.05 | -0.098 | 1.00 | pass |
+| clk_q | slew | fall | u2 | std_dev | 3.08 ± 0.13 | 2.66 | 2.66 | -0.421 | 1.00 | pass |
+| clk_q | slew | fall | u2 | skewness | 0.340 ± 0.120 | 0.308 | 0.079 | -0.0322 | 0.400 | pass |
+| clk_q | slew | fall | u3 | mean_shift | -1.00 ± 1.30 | -1.16 | 0.89 | -0.159 | 1.00 | pass |
+| clk_q | slew | fall | u3 | std_dev | 18.44 ± 1.14 | 18.43 | 18.26 | -0.012 | 1.00 | pass |
+| clk_q | slew | fall | u3 | skewness | 0.499 ± 0.220 | 0.475 | 0.263 | -0.0239 | 0.400 | pass |
 
 ### Draws gate
 
@@ -481,10 +438,15 @@ The 20,000-draw mean shift, std dev and skewness against the fitted quadratic's 
 
 | arc | quantity | edge | point | figure | exact | 20,000 draws | error | bound | result |
 |---|---|---|---|---|---|---|---|---|---|
-| clk_q | delay | fall | g43 | skewness | 0.014 | -0.013 | -0.0272 | 0.100 | pass |
-| clk_q | delay | rise | g05 | skewness | 0.097 | 0.086 | -0.0117 | 0.100 | pass |
-| clk_q | slew | fall | g62 | skewness | 0.063 | 0.037 | -0.0259 | 0.100 | pass |
-| clk_q | slew | rise | g50 | skewness | 0.194 | 0.177 | -0.0172 | 0.100 | pass |
+| clk_q | delay | fall | g44 | skewness | 0.049 | 0.022 | -0.0266 | 0.100 | pass |
+| clk_q | delay | rise | g05 | skewness | 0.099 | 0.087 | -0.0117 | 0.100 | pass |
+| clk_q | slew | fall | g54 | skewness | 0.047 | 0.075 | +0.0277 | 0.100 | pass |
+| clk_q | slew | rise | g50 | skewness | 0.210 | 0.192 | -0.0179 | 0.100 | pass |
+
+Arcs whose fit misses are left out of the fitted table and stand in `signoff/pending`:
+
+- clk_q delay fall: cross-validation std_dev at x0b (load 0.0507578 left out, none bilinear linear): +0.618 ps, limit 0.500 ps
+- clk_q slew fall: cross-validation std_dev at g02 (load 0.00349805 left out, none bilinear linear): -0.747 ps, limit 0.500 ps
 
 ## Input capacitance
 

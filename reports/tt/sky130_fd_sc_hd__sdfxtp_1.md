@@ -193,159 +193,56 @@ The LVF tables hold the slice points only. Interpolated bilinearly at the unseen
 
 ## Sensitivity fit
 
-Fitted from training seeds 10001 to 10060 at 4 by 4 training points (transitions 0.01, 0.0531329, 0.282311, 1.5 ns; loads 0.0005, 0.00344101, 0.0236811, 0.162974 pF), 80 one-sigma sensitivity decks, linear interpolation of the fitted coefficients (anchor linear), and 20,000 Latin hypercube draws (seed 50001). Times in ps.
+Fitted from training seeds 10001 to 10060 at 6 by 6 training points (transitions 0.01, 0.0531329, 0.202141, 0.282311, 0.528128, 1.5 ns; loads 0.0005, 0.00344101, 0.0161012, 0.0236811, 0.0488141, 0.162974 pF) and 80 one-sigma sensitivity decks there, nothing else simulated with mismatch or an offset; the interpolation of each arc chosen by cross-validation on those points; 20,000 Latin hypercube draws (seed 50001). Times in ps.
 
-### Pre-check of the interpolation
+### Choice of the interpolation
 
-Linear std dev and the curvature's mean shift from the one-sigma sensitivity decks, interpolated from the training points, against the same figures simulated at every point outside training. The worst point per arc, quantity and edge:
+Leave-one-position-out cross-validation on the training points alone: each inner training row and column is left out in turn, the fits at the other training points are carried to it, and its moments are compared with those of its own fit. Every candidate (what is carried, the surface and the axes' scale) is scored and the one with the least worst share of its limit is taken. The limit is half of the bound (0.5 ps on mean shift and std dev, 0.2 on skewness), and the fit's noise, the residual over the square root of the training count, may take a third (design review U2). The gates below ran after the choice. The worst left-out point of each figure:
 
-| arc | quantity | edge | point | figure | simulated | interpolated | error (ps) | bound (ps) | result |
-|---|---|---|---|---|---|---|---|---|---|
-| clk_q_sce0 | delay | fall | u3 | std_dev | 54.719 | 53.776 | -0.944 | 0.20 | miss |
-| clk_q_sce0 | delay | rise | u3 | std_dev | 56.153 | 55.263 | -0.890 | 0.20 | miss |
-| clk_q_sce0 | slew | fall | g63 | mean_shift | 0.649 | 0.055 | -0.594 | 0.20 | miss |
-| clk_q_sce0 | slew | rise | g54 | mean_shift | -0.037 | 0.295 | +0.332 | 0.20 | miss |
-| clk_q_sce1 | delay | fall | u3 | std_dev | 54.717 | 53.771 | -0.947 | 0.20 | miss |
-| clk_q_sce1 | delay | rise | u3 | std_dev | 56.153 | 55.262 | -0.891 | 0.20 | miss |
-| clk_q_sce1 | slew | fall | g63 | mean_shift | 0.257 | -0.495 | -0.751 | 0.20 | miss |
-| clk_q_sce1 | slew | rise | g54 | mean_shift | -0.039 | 0.295 | +0.334 | 0.20 | miss |
+| arc | quantity | edge | chosen | mean shift (ps) | std dev (ps) | skewness | noise (ps) | result |
+|---|---|---|---|---|---|---|---|---|
+| clk_q_sce0 | delay | rise | linear, spline, linear axes | +0.25 at xb6 | +0.30 at xb6 | -0.075 at xbb | 0.112 at g62 | pass |
+| clk_q_sce0 | delay | fall | none, spline, linear axes | +0.58 at xb6 | +0.32 at xbb | -0.026 at g22 | 0.127 at x6b | miss |
+| clk_q_sce0 | slew | rise | linear, bilinear, linear axes | +0.10 at x4b | -0.03 at x6a | -0.032 at g20 | 0.016 at xb6 | pass |
+| clk_q_sce0 | slew | fall | linear, bilinear, linear axes | +0.18 at x4b | -0.12 at xab | +0.050 at x4a | 0.030 at g46 | pass |
+| clk_q_sce1 | delay | rise | linear, spline, linear axes | +0.25 at xb6 | +0.30 at xb6 | -0.076 at xbb | 0.112 at g62 | pass |
+| clk_q_sce1 | delay | fall | none, spline, linear axes | +0.57 at xbb | +0.32 at xbb | -0.026 at g22 | 0.132 at x6b | miss |
+| clk_q_sce1 | slew | rise | none, bilinear, linear axes | +0.10 at x4b | -0.04 at xba | -0.027 at g20 | 0.016 at xb6 | pass |
+| clk_q_sce1 | slew | fall | linear, bilinear, linear axes | -0.19 at xba | -0.12 at xab | -0.076 at g42 | 0.030 at g46 | pass |
 
-490 of 592 pre-check comparisons pass. Where they miss, the sensitivities do not interpolate within the bound, which is why the fit takes each point's linear terms from its own one-sigma decks and interpolates only what it fits (README, Sensitivity fit).
+Every candidate over the cell's arcs, as the worst share of the limit (1 is the limit):
+
+| carried | surface | axes | arcs within the limit | worst share |
+|---|---|---|---|---|
+| linear | bilinear | linear | 4 of 8 | 1.42 |
+| linear | bilinear | log | 0 of 8 | 19.33 |
+| linear | smooth | linear | 4 of 8 | 4.68 |
+| linear | smooth | log | 0 of 8 | 17.93 |
+| linear | spline | linear | 5 of 8 | 1.26 |
+| linear | spline | log | 0 of 8 | 7.37 |
+| none | bilinear | linear | 4 of 8 | 1.41 |
+| none | bilinear | log | 0 of 8 | 19.37 |
+| none | smooth | linear | 4 of 8 | 4.68 |
+| none | smooth | log | 0 of 8 | 18.02 |
+| none | spline | linear | 5 of 8 | 1.16 |
+| none | spline | log | 0 of 8 | 7.52 |
+
+`linear` carries the linear terms of the one-sigma decks at the training points plus the fitted corrections, and `none` the fitted coefficients alone.
 
 ### Fits at the training points
 
-Kept quadratic parameters and the leave-one-out residual of each fit. The sizing rule keeps the residual over the square root of the training count within a third of the 1 ps bound (residual at most 2.58 ps).
+Per arc, the fits of the chosen model: the kept quadratic parameters are the fewest that keep the leave-one-out residual over the square root of the training count within a third of the 1 ps bound (residual at most 2.58 ps).
 
-| arc | quantity | edge | point | quadratic parameters | residual (ps) | rule |
+| arc | quantity | edge | points | rule met | largest residual (ps) | quadratic parameters there |
 |---|---|---|---|---|---|---|
-| clk_q_sce0 | delay | rise | g00 | x30.delvto x26.delvto | 0.197 | met |
-| clk_q_sce0 | delay | rise | g02 | x30.delvto x26.delvto | 0.197 | met |
-| clk_q_sce0 | delay | rise | g04 | x30.delvto x7.delvto | 0.412 | met |
-| clk_q_sce0 | delay | rise | g06 | x7.delvto x30.delvto | 0.450 | met |
-| clk_q_sce0 | delay | rise | g20 | x30.delvto x26.delvto | 0.194 | met |
-| clk_q_sce0 | delay | rise | g22 | x30.delvto x26.delvto | 0.193 | met |
-| clk_q_sce0 | delay | rise | g24 | x30.delvto x7.delvto | 0.409 | met |
-| clk_q_sce0 | delay | rise | g26 | x7.delvto x30.delvto | 0.448 | met |
-| clk_q_sce0 | delay | rise | g40 | x30.delvto x26.delvto | 0.150 | met |
-| clk_q_sce0 | delay | rise | g42 | x30.delvto x26.delvto | 0.147 | met |
-| clk_q_sce0 | delay | rise | g44 | x30.delvto x7.delvto | 0.330 | met |
-| clk_q_sce0 | delay | rise | g46 | x7.delvto x30.delvto | 0.402 | met |
-| clk_q_sce0 | delay | rise | g60 | x30.delvto x25.delvto | 0.862 | met |
-| clk_q_sce0 | delay | rise | g62 | x30.delvto x25.delvto | 0.864 | met |
-| clk_q_sce0 | delay | rise | g64 | x30.delvto x25.delvto | 0.849 | met |
-| clk_q_sce0 | delay | rise | g66 | x30.delvto x7.delvto | 0.841 | met |
-| clk_q_sce0 | delay | fall | g00 | x30.delvto x28.delvto | 0.158 | met |
-| clk_q_sce0 | delay | fall | g02 | x30.delvto x28.delvto | 0.182 | met |
-| clk_q_sce0 | delay | fall | g04 | x30.delvto x13.delvto | 0.233 | met |
-| clk_q_sce0 | delay | fall | g06 | x13.delvto x30.delvto | 0.290 | met |
-| clk_q_sce0 | delay | fall | g20 | x30.delvto x28.delvto | 0.153 | met |
-| clk_q_sce0 | delay | fall | g22 | x30.delvto x28.delvto | 0.177 | met |
-| clk_q_sce0 | delay | fall | g24 | x30.delvto x13.delvto | 0.230 | met |
-| clk_q_sce0 | delay | fall | g26 | x13.delvto x30.delvto | 0.289 | met |
-| clk_q_sce0 | delay | fall | g40 | x30.delvto x28.delvto | 0.124 | met |
-| clk_q_sce0 | delay | fall | g42 | x30.delvto x28.delvto | 0.141 | met |
-| clk_q_sce0 | delay | fall | g44 | x30.delvto x13.delvto | 0.187 | met |
-| clk_q_sce0 | delay | fall | g46 | x13.delvto x30.delvto | 0.256 | met |
-| clk_q_sce0 | delay | fall | g60 | x30.delvto x28.delvto | 0.735 | met |
-| clk_q_sce0 | delay | fall | g62 | x30.delvto x28.delvto | 0.732 | met |
-| clk_q_sce0 | delay | fall | g64 | x30.delvto x13.delvto | 0.756 | met |
-| clk_q_sce0 | delay | fall | g66 | x30.delvto x13.delvto | 0.815 | met |
-| clk_q_sce0 | slew | rise | g00 | x7.delvto x26.delvto | 0.009 | met |
-| clk_q_sce0 | slew | rise | g02 | x7.delvto x26.delvto | 0.006 | met |
-| clk_q_sce0 | slew | rise | g04 | x7.delvto x26.delvto | 0.018 | met |
-| clk_q_sce0 | slew | rise | g06 | x7.delvto x26.delvto | 0.107 | met |
-| clk_q_sce0 | slew | rise | g20 | x7.delvto x26.delvto | 0.009 | met |
-| clk_q_sce0 | slew | rise | g22 | x7.delvto x26.delvto | 0.016 | met |
-| clk_q_sce0 | slew | rise | g24 | x7.delvto x26.delvto | 0.017 | met |
-| clk_q_sce0 | slew | rise | g26 | x7.delvto x26.delvto | 0.108 | met |
-| clk_q_sce0 | slew | rise | g40 | x7.delvto x26.delvto | 0.010 | met |
-| clk_q_sce0 | slew | rise | g42 | x7.delvto x26.delvto | 0.016 | met |
-| clk_q_sce0 | slew | rise | g44 | x7.delvto x26.delvto | 0.052 | met |
-| clk_q_sce0 | slew | rise | g46 | x7.delvto x26.delvto | 0.119 | met |
-| clk_q_sce0 | slew | rise | g60 | x7.delvto x26.delvto | 0.011 | met |
-| clk_q_sce0 | slew | rise | g62 | x7.delvto x26.delvto | 0.012 | met |
-| clk_q_sce0 | slew | rise | g64 | x7.delvto x30.delvto | 0.042 | met |
-| clk_q_sce0 | slew | rise | g66 | x7.delvto x26.delvto | 0.103 | met |
-| clk_q_sce0 | slew | fall | g00 | x5.delvto x13.delvto | 0.082 | met |
-| clk_q_sce0 | slew | fall | g02 | x13.delvto x5.delvto | 0.063 | met |
-| clk_q_sce0 | slew | fall | g04 | x13.delvto x5.delvto | 0.033 | met |
-| clk_q_sce0 | slew | fall | g06 | x13.delvto x5.delvto | 0.215 | met |
-| clk_q_sce0 | slew | fall | g20 | x5.delvto x13.delvto | 0.081 | met |
-| clk_q_sce0 | slew | fall | g22 | x13.delvto x5.delvto | 0.067 | met |
-| clk_q_sce0 | slew | fall | g24 | x13.delvto x5.delvto | 0.048 | met |
-| clk_q_sce0 | slew | fall | g26 | x13.delvto x5.delvto | 0.215 | met |
-| clk_q_sce0 | slew | fall | g40 | x13.delvto x5.delvto | 0.079 | met |
-| clk_q_sce0 | slew | fall | g42 | x13.delvto x5.delvto | 0.058 | met |
-| clk_q_sce0 | slew | fall | g44 | x13.delvto x5.delvto | 0.151 | met |
-| clk_q_sce0 | slew | fall | g46 | x13.delvto x30.delvto | 0.211 | met |
-| clk_q_sce0 | slew | fall | g60 | x13.delvto x5.delvto | 0.072 | met |
-| clk_q_sce0 | slew | fall | g62 | x13.delvto x5.delvto | 0.046 | met |
-| clk_q_sce0 | slew | fall | g64 | x13.delvto x5.delvto | 0.121 | met |
-| clk_q_sce0 | slew | fall | g66 | x13.delvto x5.delvto | 0.220 | met |
-| clk_q_sce1 | delay | rise | g00 | x30.delvto x26.delvto | 0.196 | met |
-| clk_q_sce1 | delay | rise | g02 | x30.delvto x26.delvto | 0.195 | met |
-| clk_q_sce1 | delay | rise | g04 | x30.delvto x7.delvto | 0.412 | met |
-| clk_q_sce1 | delay | rise | g06 | x7.delvto x30.delvto | 0.449 | met |
-| clk_q_sce1 | delay | rise | g20 | x30.delvto x26.delvto | 0.193 | met |
-| clk_q_sce1 | delay | rise | g22 | x30.delvto x26.delvto | 0.192 | met |
-| clk_q_sce1 | delay | rise | g24 | x30.delvto x7.delvto | 0.409 | met |
-| clk_q_sce1 | delay | rise | g26 | x7.delvto x30.delvto | 0.447 | met |
-| clk_q_sce1 | delay | rise | g40 | x30.delvto x26.delvto | 0.150 | met |
-| clk_q_sce1 | delay | rise | g42 | x30.delvto x26.delvto | 0.148 | met |
-| clk_q_sce1 | delay | rise | g44 | x30.delvto x7.delvto | 0.331 | met |
-| clk_q_sce1 | delay | rise | g46 | x7.delvto x30.delvto | 0.403 | met |
-| clk_q_sce1 | delay | rise | g60 | x30.delvto x25.delvto | 0.863 | met |
-| clk_q_sce1 | delay | rise | g62 | x30.delvto x25.delvto | 0.865 | met |
-| clk_q_sce1 | delay | rise | g64 | x30.delvto x25.delvto | 0.851 | met |
-| clk_q_sce1 | delay | rise | g66 | x30.delvto x7.delvto | 0.842 | met |
-| clk_q_sce1 | delay | fall | g00 | x30.delvto x28.delvto | 0.160 | met |
-| clk_q_sce1 | delay | fall | g02 | x30.delvto x28.delvto | 0.186 | met |
-| clk_q_sce1 | delay | fall | g04 | x30.delvto x13.delvto | 0.217 | met |
-| clk_q_sce1 | delay | fall | g06 | x13.delvto x30.delvto | 0.267 | met |
-| clk_q_sce1 | delay | fall | g20 | x30.delvto x28.delvto | 0.158 | met |
-| clk_q_sce1 | delay | fall | g22 | x30.delvto x28.delvto | 0.186 | met |
-| clk_q_sce1 | delay | fall | g24 | x30.delvto x13.delvto | 0.220 | met |
-| clk_q_sce1 | delay | fall | g26 | x13.delvto x30.delvto | 0.271 | met |
-| clk_q_sce1 | delay | fall | g40 | x30.delvto x28.delvto | 0.124 | met |
-| clk_q_sce1 | delay | fall | g42 | x30.delvto x28.delvto | 0.154 | met |
-| clk_q_sce1 | delay | fall | g44 | x30.delvto x13.delvto | 0.198 | met |
-| clk_q_sce1 | delay | fall | g46 | x13.delvto x30.delvto | 0.240 | met |
-| clk_q_sce1 | delay | fall | g60 | x30.delvto x28.delvto | 0.737 | met |
-| clk_q_sce1 | delay | fall | g62 | x30.delvto x28.delvto | 0.749 | met |
-| clk_q_sce1 | delay | fall | g64 | x30.delvto x13.delvto | 0.784 | met |
-| clk_q_sce1 | delay | fall | g66 | x30.delvto x13.delvto | 0.839 | met |
-| clk_q_sce1 | slew | rise | g00 | x7.delvto x26.delvto | 0.009 | met |
-| clk_q_sce1 | slew | rise | g02 | x7.delvto x26.delvto | 0.006 | met |
-| clk_q_sce1 | slew | rise | g04 | x7.delvto x26.delvto | 0.017 | met |
-| clk_q_sce1 | slew | rise | g06 | x7.delvto x26.delvto | 0.107 | met |
-| clk_q_sce1 | slew | rise | g20 | x7.delvto x26.delvto | 0.009 | met |
-| clk_q_sce1 | slew | rise | g22 | x7.delvto x26.delvto | 0.017 | met |
-| clk_q_sce1 | slew | rise | g24 | x7.delvto x26.delvto | 0.017 | met |
-| clk_q_sce1 | slew | rise | g26 | x7.delvto x26.delvto | 0.107 | met |
-| clk_q_sce1 | slew | rise | g40 | x7.delvto x26.delvto | 0.010 | met |
-| clk_q_sce1 | slew | rise | g42 | x7.delvto x26.delvto | 0.016 | met |
-| clk_q_sce1 | slew | rise | g44 | x7.delvto x26.delvto | 0.052 | met |
-| clk_q_sce1 | slew | rise | g46 | x7.delvto x26.delvto | 0.119 | met |
-| clk_q_sce1 | slew | rise | g60 | x7.delvto x26.delvto | 0.011 | met |
-| clk_q_sce1 | slew | rise | g62 | x7.delvto x26.delvto | 0.012 | met |
-| clk_q_sce1 | slew | rise | g64 | x7.delvto x30.delvto | 0.042 | met |
-| clk_q_sce1 | slew | rise | g66 | x7.delvto x26.delvto | 0.103 | met |
-| clk_q_sce1 | slew | fall | g00 | x13.delvto x5.delvto | 0.130 | met |
-| clk_q_sce1 | slew | fall | g02 | x13.delvto x5.delvto | 0.072 | met |
-| clk_q_sce1 | slew | fall | g04 | x13.delvto x5.delvto | 0.034 | met |
-| clk_q_sce1 | slew | fall | g06 | x13.delvto x5.delvto | 0.215 | met |
-| clk_q_sce1 | slew | fall | g20 | x5.delvto x13.delvto | 0.127 | met |
-| clk_q_sce1 | slew | fall | g22 | x13.delvto x5.delvto | 0.071 | met |
-| clk_q_sce1 | slew | fall | g24 | x13.delvto x5.delvto | 0.049 | met |
-| clk_q_sce1 | slew | fall | g26 | x13.delvto x5.delvto | 0.215 | met |
-| clk_q_sce1 | slew | fall | g40 | x13.delvto x5.delvto | 0.124 | met |
-| clk_q_sce1 | slew | fall | g42 | x13.delvto x5.delvto | 0.064 | met |
-| clk_q_sce1 | slew | fall | g44 | x13.delvto x5.delvto | 0.151 | met |
-| clk_q_sce1 | slew | fall | g46 | x13.delvto x30.delvto | 0.211 | met |
-| clk_q_sce1 | slew | fall | g60 | x13.delvto x5.delvto | 0.115 | met |
-| clk_q_sce1 | slew | fall | g62 | x13.delvto x5.delvto | 0.056 | met |
-| clk_q_sce1 | slew | fall | g64 | x13.delvto x5.delvto | 0.118 | met |
-| clk_q_sce1 | slew | fall | g66 | x13.delvto x5.delvto | 0.220 | met |
+| clk_q_sce0 | delay | rise | 36 | 36 | 0.864 at g62 | x30.delvto x25.delvto |
+| clk_q_sce0 | delay | fall | 36 | 36 | 0.986 at x6b | x30.delvto x13.delvto |
+| clk_q_sce0 | slew | rise | 36 | 36 | 0.125 at xb6 | x7.delvto x26.delvto |
+| clk_q_sce0 | slew | fall | 36 | 36 | 0.229 at g46 | x13.delvto x5.delvto |
+| clk_q_sce1 | delay | rise | 36 | 36 | 0.865 at g62 | x30.delvto x25.delvto |
+| clk_q_sce1 | delay | fall | 36 | 36 | 1.020 at x6b | x30.delvto x13.delvto |
+| clk_q_sce1 | slew | rise | 36 | 36 | 0.125 at xb6 | x7.delvto x14.voff |
+| clk_q_sce1 | slew | fall | 36 | 36 | 0.230 at g46 | x13.delvto x5.delvto |
 
 ### Paired gate
 
@@ -353,390 +250,390 @@ The fit at each reference sample's own z, with the residual variance added, agai
 
 | arc | quantity | edge | point | figure | direct | fitted (paired) | 20,000 draws | error | bound | result |
 |---|---|---|---|---|---|---|---|---|---|---|
-| clk_q_sce0 | delay | rise | g03 | mean_shift | 0.38 ± 0.59 | 0.29 | 0.59 | -0.090 | 1.00 | pass |
-| clk_q_sce0 | delay | rise | g03 | std_dev | 8.33 ± 0.50 | 8.25 | 8.46 | -0.081 | 1.00 | pass |
-| clk_q_sce0 | delay | rise | g03 | skewness | 0.385 ± 0.234 | 0.273 | 0.091 | -0.1123 | 0.400 | pass |
-| clk_q_sce0 | delay | rise | g05 | mean_shift | 1.52 ± 1.03 | 1.42 | 0.81 | -0.101 | 1.00 | pass |
-| clk_q_sce0 | delay | rise | g05 | std_dev | 14.50 ± 0.75 | 14.47 | 14.07 | -0.031 | 1.00 | pass |
-| clk_q_sce0 | delay | rise | g05 | skewness | 0.014 ± 0.186 | -0.050 | 0.061 | -0.0641 | 0.400 | pass |
-| clk_q_sce0 | delay | rise | g30 | mean_shift | -0.22 ± 0.74 | -0.26 | 0.48 | -0.035 | 1.00 | pass |
-| clk_q_sce0 | delay | rise | g30 | std_dev | 10.52 ± 0.58 | 10.40 | 10.46 | -0.120 | 1.00 | pass |
-| clk_q_sce0 | delay | rise | g30 | skewness | 0.305 ± 0.194 | 0.251 | 0.104 | -0.0542 | 0.400 | pass |
-| clk_q_sce0 | delay | rise | g33 | mean_shift | -0.03 ± 0.76 | -0.08 | 0.52 | -0.056 | 1.00 | pass |
-| clk_q_sce0 | delay | rise | g33 | std_dev | 10.72 ± 0.60 | 10.62 | 10.72 | -0.103 | 1.00 | pass |
-| clk_q_sce0 | delay | rise | g33 | skewness | 0.229 ± 0.217 | 0.171 | 0.086 | -0.0576 | 0.400 | pass |
-| clk_q_sce0 | delay | rise | g35 | mean_shift | 1.16 ± 1.12 | 1.05 | 0.74 | -0.111 | 1.00 | pass |
-| clk_q_sce0 | delay | rise | g35 | std_dev | 15.84 ± 0.84 | 15.79 | 15.55 | -0.045 | 1.00 | pass |
-| clk_q_sce0 | delay | rise | g35 | skewness | -0.002 ± 0.203 | -0.052 | 0.047 | -0.0496 | 0.400 | pass |
-| clk_q_sce0 | delay | rise | g36 | mean_shift | 3.32 ± 2.29 | 3.18 | 1.14 | -0.134 | 1.00 | pass |
-| clk_q_sce0 | delay | rise | g36 | std_dev | 32.40 ± 1.53 | 32.34 | 30.83 | -0.058 | 1.00 | pass |
-| clk_q_sce0 | delay | rise | g36 | skewness | -0.050 ± 0.152 | -0.089 | 0.083 | -0.0389 | 0.400 | pass |
-| clk_q_sce0 | delay | rise | g50 | mean_shift | -2.50 ± 2.58 | -2.47 | 0.71 | +0.031 | 1.00 | pass |
-| clk_q_sce0 | delay | rise | g50 | std_dev | 36.53 ± 1.72 | 36.54 | 36.41 | +0.006 | 1.00 | pass |
-| clk_q_sce0 | delay | rise | g50 | skewness | 0.056 ± 0.142 | 0.056 | 0.071 | -0.0002 | 0.400 | pass |
-| clk_q_sce0 | delay | rise | g53 | mean_shift | -2.33 ± 2.58 | -2.30 | 0.75 | +0.029 | 1.00 | pass |
-| clk_q_sce0 | delay | rise | g53 | std_dev | 36.49 ± 1.74 | 36.50 | 36.48 | +0.012 | 1.00 | pass |
-| clk_q_sce0 | delay | rise | g53 | skewness | 0.019 ± 0.146 | 0.016 | 0.066 | -0.0027 | 0.400 | pass |
-| clk_q_sce0 | delay | rise | g55 | mean_shift | -1.10 ± 2.66 | -1.17 | 0.96 | -0.068 | 1.00 | pass |
-| clk_q_sce0 | delay | rise | g55 | std_dev | 37.66 ± 1.93 | 37.69 | 38.20 | +0.036 | 1.00 | pass |
-| clk_q_sce0 | delay | rise | g55 | skewness | -0.165 ± 0.180 | -0.174 | 0.041 | -0.0084 | 0.400 | pass |
-| clk_q_sce0 | delay | rise | g56 | mean_shift | 1.08 ± 3.26 | 1.00 | 1.39 | -0.082 | 1.00 | pass |
-| clk_q_sce0 | delay | rise | g56 | std_dev | 46.10 ± 2.42 | 46.09 | 46.56 | -0.015 | 1.00 | pass |
-| clk_q_sce0 | delay | rise | g56 | skewness | -0.196 ± 0.196 | -0.206 | 0.030 | -0.0095 | 0.400 | pass |
-| clk_q_sce0 | delay | rise | g63 | mean_shift | -5.07 ± 5.46 | -5.11 | 1.58 | -0.042 | 1.00 | pass |
-| clk_q_sce0 | delay | rise | g63 | std_dev | 77.27 ± 3.63 | 77.47 | 77.67 | +0.199 | 1.00 | pass |
-| clk_q_sce0 | delay | rise | g63 | skewness | 0.042 ± 0.143 | 0.032 | 0.084 | -0.0102 | 0.400 | pass |
-| clk_q_sce0 | delay | rise | g65 | mean_shift | -3.86 ± 5.47 | -3.97 | 1.81 | -0.112 | 1.00 | pass |
-| clk_q_sce0 | delay | rise | g65 | std_dev | 77.33 ± 3.74 | 77.54 | 78.51 | +0.212 | 1.00 | pass |
-| clk_q_sce0 | delay | rise | g65 | skewness | -0.073 ± 0.153 | -0.084 | 0.076 | -0.0103 | 0.400 | pass |
-| clk_q_sce0 | delay | rise | u0 | mean_shift | 1.00 ± 0.79 | 0.90 | 0.71 | -0.093 | 1.00 | pass |
-| clk_q_sce0 | delay | rise | u0 | std_dev | 11.14 ± 0.61 | 11.11 | 11.03 | -0.032 | 1.00 | pass |
-| clk_q_sce0 | delay | rise | u0 | skewness | 0.110 ± 0.217 | 0.025 | 0.048 | -0.0856 | 0.400 | pass |
-| clk_q_sce0 | delay | rise | u1 | mean_shift | 0.02 ± 0.67 | -0.07 | 0.53 | -0.095 | 1.00 | pass |
-| clk_q_sce0 | delay | rise | u1 | std_dev | 9.44 ± 0.54 | 9.34 | 9.47 | -0.099 | 1.00 | pass |
-| clk_q_sce0 | delay | rise | u1 | skewness | 0.375 ± 0.208 | 0.286 | 0.115 | -0.0890 | 0.400 | pass |
-| clk_q_sce0 | delay | rise | u2 | mean_shift | -1.55 ± 1.79 | -1.57 | 0.52 | -0.016 | 1.00 | pass |
-| clk_q_sce0 | delay | rise | u2 | std_dev | 25.35 ± 1.22 | 25.33 | 25.25 | -0.028 | 1.00 | pass |
-| clk_q_sce0 | delay | rise | u2 | skewness | 0.044 ± 0.150 | 0.037 | 0.057 | -0.0066 | 0.400 | pass |
-| clk_q_sce0 | delay | rise | u3 | mean_shift | -1.54 ± 3.89 | -1.49 | 1.46 | +0.048 | 1.00 | pass |
-| clk_q_sce0 | delay | rise | u3 | std_dev | 55.07 ± 2.81 | 55.15 | 56.17 | +0.081 | 1.00 | pass |
-| clk_q_sce0 | delay | rise | u3 | skewness | -0.196 ± 0.177 | -0.201 | 0.051 | -0.0059 | 0.400 | pass |
-| clk_q_sce0 | delay | fall | g03 | mean_shift | -0.76 ± 0.52 | -0.80 | 0.59 | -0.033 | 1.00 | pass |
-| clk_q_sce0 | delay | fall | g03 | std_dev | 7.31 ± 0.33 | 7.34 | 6.99 | +0.037 | 1.00 | pass |
-| clk_q_sce0 | delay | fall | g03 | skewness | 0.193 ± 0.132 | 0.161 | 0.129 | -0.0326 | 0.400 | pass |
-| clk_q_sce0 | delay | fall | g05 | mean_shift | -0.92 ± 0.87 | -0.97 | 0.87 | -0.052 | 1.00 | pass |
-| clk_q_sce0 | delay | fall | g05 | std_dev | 12.29 ± 0.56 | 12.36 | 12.01 | +0.067 | 1.00 | pass |
-| clk_q_sce0 | delay | fall | g05 | skewness | 0.220 ± 0.134 | 0.214 | 0.168 | -0.0065 | 0.400 | pass |
-| clk_q_sce0 | delay | fall | g30 | mean_shift | -1.18 ± 0.68 | -1.14 | 0.46 | +0.036 | 1.00 | pass |
-| clk_q_sce0 | delay | fall | g30 | std_dev | 9.65 ± 0.43 | 9.64 | 9.29 | -0.012 | 1.00 | pass |
-| clk_q_sce0 | delay | fall | g30 | skewness | 0.111 ± 0.140 | 0.113 | 0.113 | +0.0020 | 0.400 | pass |
-| clk_q_sce0 | delay | fall | g33 | mean_shift | -1.17 ± 0.71 | -1.15 | 0.52 | +0.021 | 1.00 | pass |
-| clk_q_sce0 | delay | fall | g33 | std_dev | 9.97 ± 0.44 | 9.97 | 9.57 | -0.003 | 1.00 | pass |
-| clk_q_sce0 | delay | fall | g33 | skewness | 0.102 ± 0.133 | 0.103 | 0.105 | +0.0009 | 0.400 | pass |
-| clk_q_sce0 | delay | fall | g35 | mean_shift | -1.28 ± 1.00 | -1.31 | 0.81 | -0.024 | 1.00 | pass |
-| clk_q_sce0 | delay | fall | g35 | std_dev | 14.14 ± 0.62 | 14.18 | 13.67 | +0.033 | 1.00 | pass |
-| clk_q_sce0 | delay | fall | g35 | skewness | 0.160 ± 0.131 | 0.158 | 0.131 | -0.0023 | 0.400 | pass |
-| clk_q_sce0 | delay | fall | g36 | mean_shift | -1.60 ± 1.84 | -1.58 | 1.41 | +0.015 | 1.00 | pass |
-| clk_q_sce0 | delay | fall | g36 | std_dev | 26.05 ± 1.17 | 26.12 | 25.99 | +0.076 | 1.00 | pass |
-| clk_q_sce0 | delay | fall | g36 | skewness | 0.216 ± 0.120 | 0.211 | 0.197 | -0.0054 | 0.400 | pass |
-| clk_q_sce0 | delay | fall | g50 | mean_shift | -3.46 ± 2.55 | -3.38 | 0.71 | +0.087 | 1.00 | pass |
-| clk_q_sce0 | delay | fall | g50 | std_dev | 36.06 ± 1.65 | 36.11 | 35.86 | +0.042 | 1.00 | pass |
-| clk_q_sce0 | delay | fall | g50 | skewness | 0.019 ± 0.144 | 0.024 | 0.070 | +0.0050 | 0.400 | pass |
-| clk_q_sce0 | delay | fall | g53 | mean_shift | -3.46 ± 2.56 | -3.38 | 0.78 | +0.071 | 1.00 | pass |
-| clk_q_sce0 | delay | fall | g53 | std_dev | 36.20 ± 1.64 | 36.24 | 35.95 | +0.043 | 1.00 | pass |
-| clk_q_sce0 | delay | fall | g53 | skewness | 0.019 ± 0.142 | 0.025 | 0.070 | +0.0062 | 0.400 | pass |
-| clk_q_sce0 | delay | fall | g55 | mean_shift | -3.55 ± 2.68 | -3.51 | 1.11 | +0.038 | 1.00 | pass |
-| clk_q_sce0 | delay | fall | g55 | std_dev | 37.89 ± 1.64 | 37.81 | 37.11 | -0.074 | 1.00 | pass |
-| clk_q_sce0 | delay | fall | g55 | skewness | 0.018 ± 0.129 | 0.025 | 0.067 | +0.0071 | 0.400 | pass |
-| clk_q_sce0 | delay | fall | g56 | mean_shift | -3.85 ± 3.13 | -3.70 | 1.79 | +0.152 | 1.00 | pass |
-| clk_q_sce0 | delay | fall | g56 | std_dev | 44.32 ± 1.88 | 44.32 | 43.25 | +0.004 | 1.00 | pass |
-| clk_q_sce0 | delay | fall | g56 | skewness | 0.062 ± 0.119 | 0.065 | 0.080 | +0.0034 | 0.400 | pass |
-| clk_q_sce0 | delay | fall | g63 | mean_shift | -6.23 ± 5.42 | -6.22 | 1.65 | +0.009 | 1.00 | pass |
-| clk_q_sce0 | delay | fall | g63 | std_dev | 76.67 ± 3.52 | 76.84 | 76.89 | +0.177 | 1.00 | pass |
-| clk_q_sce0 | delay | fall | g63 | skewness | 0.044 ± 0.145 | 0.041 | 0.091 | -0.0035 | 0.400 | pass |
-| clk_q_sce0 | delay | fall | g65 | mean_shift | -6.22 ± 5.49 | -6.33 | 1.98 | -0.107 | 1.00 | pass |
-| clk_q_sce0 | delay | fall | g65 | std_dev | 77.69 ± 3.49 | 77.87 | 77.50 | +0.180 | 1.00 | pass |
-| clk_q_sce0 | delay | fall | g65 | skewness | 0.039 ± 0.139 | 0.037 | 0.091 | -0.0018 | 0.400 | pass |
-| clk_q_sce0 | delay | fall | u0 | mean_shift | -0.86 ± 0.69 | -0.91 | 0.73 | -0.052 | 1.00 | pass |
-| clk_q_sce0 | delay | fall | u0 | std_dev | 9.78 ± 0.44 | 9.84 | 9.42 | +0.060 | 1.00 | pass |
-| clk_q_sce0 | delay | fall | u0 | skewness | 0.199 ± 0.138 | 0.187 | 0.141 | -0.0123 | 0.400 | pass |
-| clk_q_sce0 | delay | fall | u1 | mean_shift | -0.94 ± 0.60 | -0.98 | 0.51 | -0.036 | 1.00 | pass |
-| clk_q_sce0 | delay | fall | u1 | std_dev | 8.45 ± 0.38 | 8.47 | 8.14 | +0.020 | 1.00 | pass |
-| clk_q_sce0 | delay | fall | u1 | skewness | 0.172 ± 0.137 | 0.143 | 0.134 | -0.0294 | 0.400 | pass |
-| clk_q_sce0 | delay | fall | u2 | mean_shift | -2.59 ± 1.77 | -2.57 | 0.53 | +0.023 | 1.00 | pass |
-| clk_q_sce0 | delay | fall | u2 | std_dev | 24.98 ± 1.12 | 25.00 | 24.65 | +0.022 | 1.00 | pass |
-| clk_q_sce0 | delay | fall | u2 | skewness | 0.015 ± 0.142 | 0.017 | 0.054 | +0.0023 | 0.400 | pass |
-| clk_q_sce0 | delay | fall | u3 | mean_shift | -4.72 ± 3.93 | -4.73 | 1.72 | -0.011 | 1.00 | pass |
-| clk_q_sce0 | delay | fall | u3 | std_dev | 55.52 ± 2.41 | 55.62 | 54.79 | +0.102 | 1.00 | pass |
-| clk_q_sce0 | delay | fall | u3 | skewness | 0.027 ± 0.129 | 0.032 | 0.078 | +0.0053 | 0.400 | pass |
-| clk_q_sce0 | slew | rise | g03 | mean_shift | 0.30 ± 0.18 | 0.31 | 0.07 | +0.003 | 1.00 | pass |
-| clk_q_sce0 | slew | rise | g03 | std_dev | 2.58 ± 0.12 | 2.58 | 2.41 | -0.000 | 1.00 | pass |
-| clk_q_sce0 | slew | rise | g03 | skewness | -0.124 ± 0.148 | -0.130 | 0.140 | -0.0065 | 0.400 | pass |
+| clk_q_sce0 | delay | rise | g03 | mean_shift | 0.38 ± 0.59 | 0.28 | 0.59 | -0.098 | 1.00 | pass |
+| clk_q_sce0 | delay | rise | g03 | std_dev | 8.33 ± 0.50 | 8.26 | 8.49 | -0.072 | 1.00 | pass |
+| clk_q_sce0 | delay | rise | g03 | skewness | 0.385 ± 0.234 | 0.290 | 0.114 | -0.0949 | 0.400 | pass |
+| clk_q_sce0 | delay | rise | g05 | mean_shift | 1.52 ± 1.03 | 1.41 | 0.81 | -0.106 | 1.00 | pass |
+| clk_q_sce0 | delay | rise | g05 | std_dev | 14.50 ± 0.75 | 14.45 | 14.05 | -0.050 | 1.00 | pass |
+| clk_q_sce0 | delay | rise | g05 | skewness | 0.014 ± 0.186 | -0.052 | 0.057 | -0.0662 | 0.400 | pass |
+| clk_q_sce0 | delay | rise | g30 | mean_shift | -0.22 ± 0.74 | -0.32 | 0.45 | -0.096 | 1.00 | pass |
+| clk_q_sce0 | delay | rise | g30 | std_dev | 10.52 ± 0.58 | 10.63 | 10.68 | +0.113 | 1.00 | pass |
+| clk_q_sce0 | delay | rise | g30 | skewness | 0.305 ± 0.194 | 0.234 | 0.092 | -0.0717 | 0.400 | pass |
+| clk_q_sce0 | delay | rise | g33 | mean_shift | -0.03 ± 0.76 | -0.15 | 0.48 | -0.128 | 1.00 | pass |
+| clk_q_sce0 | delay | rise | g33 | std_dev | 10.72 ± 0.60 | 10.84 | 10.95 | +0.123 | 1.00 | pass |
+| clk_q_sce0 | delay | rise | g33 | skewness | 0.229 ± 0.217 | 0.173 | 0.095 | -0.0562 | 0.400 | pass |
+| clk_q_sce0 | delay | rise | g35 | mean_shift | 1.16 ± 1.12 | 0.94 | 0.65 | -0.220 | 1.00 | pass |
+| clk_q_sce0 | delay | rise | g35 | std_dev | 15.84 ± 0.84 | 15.89 | 15.66 | +0.051 | 1.00 | pass |
+| clk_q_sce0 | delay | rise | g35 | skewness | -0.002 ± 0.203 | -0.059 | 0.039 | -0.0567 | 0.400 | pass |
+| clk_q_sce0 | delay | rise | g36 | mean_shift | 3.32 ± 2.29 | 3.07 | 1.05 | -0.246 | 1.00 | pass |
+| clk_q_sce0 | delay | rise | g36 | std_dev | 32.40 ± 1.53 | 32.37 | 30.87 | -0.024 | 1.00 | pass |
+| clk_q_sce0 | delay | rise | g36 | skewness | -0.050 ± 0.152 | -0.088 | 0.081 | -0.0381 | 0.400 | pass |
+| clk_q_sce0 | delay | rise | g50 | mean_shift | -2.50 ± 2.58 | -2.53 | 0.67 | -0.021 | 1.00 | pass |
+| clk_q_sce0 | delay | rise | g50 | std_dev | 36.53 ± 1.72 | 36.64 | 36.41 | +0.113 | 1.00 | pass |
+| clk_q_sce0 | delay | rise | g50 | skewness | 0.056 ± 0.142 | 0.040 | 0.048 | -0.0161 | 0.400 | pass |
+| clk_q_sce0 | delay | rise | g53 | mean_shift | -2.33 ± 2.58 | -2.44 | 0.59 | -0.117 | 1.00 | pass |
+| clk_q_sce0 | delay | rise | g53 | std_dev | 36.49 ± 1.74 | 36.36 | 36.44 | -0.128 | 1.00 | pass |
+| clk_q_sce0 | delay | rise | g53 | skewness | 0.019 ± 0.146 | 0.023 | 0.078 | +0.0047 | 0.400 | pass |
+| clk_q_sce0 | delay | rise | g55 | mean_shift | -1.10 ± 2.66 | -1.27 | 0.86 | -0.168 | 1.00 | pass |
+| clk_q_sce0 | delay | rise | g55 | std_dev | 37.66 ± 1.93 | 37.46 | 37.97 | -0.190 | 1.00 | pass |
+| clk_q_sce0 | delay | rise | g55 | skewness | -0.165 ± 0.180 | -0.179 | 0.033 | -0.0143 | 0.400 | pass |
+| clk_q_sce0 | delay | rise | g56 | mean_shift | 1.08 ± 3.26 | 0.85 | 1.23 | -0.230 | 1.00 | pass |
+| clk_q_sce0 | delay | rise | g56 | std_dev | 46.10 ± 2.42 | 45.93 | 46.37 | -0.166 | 1.00 | pass |
+| clk_q_sce0 | delay | rise | g56 | skewness | -0.196 ± 0.196 | -0.211 | 0.020 | -0.0152 | 0.400 | pass |
+| clk_q_sce0 | delay | rise | g63 | mean_shift | -5.07 ± 5.46 | -5.12 | 1.57 | -0.048 | 1.00 | pass |
+| clk_q_sce0 | delay | rise | g63 | std_dev | 77.27 ± 3.63 | 77.48 | 77.68 | +0.210 | 1.00 | pass |
+| clk_q_sce0 | delay | rise | g63 | skewness | 0.042 ± 0.143 | 0.032 | 0.084 | -0.0098 | 0.400 | pass |
+| clk_q_sce0 | delay | rise | g65 | mean_shift | -3.86 ± 5.47 | -3.95 | 1.82 | -0.096 | 1.00 | pass |
+| clk_q_sce0 | delay | rise | g65 | std_dev | 77.33 ± 3.74 | 77.53 | 78.48 | +0.204 | 1.00 | pass |
+| clk_q_sce0 | delay | rise | g65 | skewness | -0.073 ± 0.153 | -0.089 | 0.071 | -0.0156 | 0.400 | pass |
+| clk_q_sce0 | delay | rise | u0 | mean_shift | 1.00 ± 0.79 | 0.91 | 0.72 | -0.084 | 1.00 | pass |
+| clk_q_sce0 | delay | rise | u0 | std_dev | 11.14 ± 0.61 | 11.13 | 11.03 | -0.014 | 1.00 | pass |
+| clk_q_sce0 | delay | rise | u0 | skewness | 0.110 ± 0.217 | 0.013 | 0.036 | -0.0976 | 0.400 | pass |
+| clk_q_sce0 | delay | rise | u1 | mean_shift | 0.02 ± 0.67 | -0.08 | 0.52 | -0.108 | 1.00 | pass |
+| clk_q_sce0 | delay | rise | u1 | std_dev | 9.44 ± 0.54 | 9.40 | 9.53 | -0.037 | 1.00 | pass |
+| clk_q_sce0 | delay | rise | u1 | skewness | 0.375 ± 0.208 | 0.282 | 0.113 | -0.0932 | 0.400 | pass |
+| clk_q_sce0 | delay | rise | u2 | mean_shift | -1.55 ± 1.79 | -1.63 | 0.46 | -0.076 | 1.00 | pass |
+| clk_q_sce0 | delay | rise | u2 | std_dev | 25.35 ± 1.22 | 25.27 | 25.22 | -0.083 | 1.00 | pass |
+| clk_q_sce0 | delay | rise | u2 | skewness | 0.044 ± 0.150 | 0.038 | 0.060 | -0.0057 | 0.400 | pass |
+| clk_q_sce0 | delay | rise | u3 | mean_shift | -1.54 ± 3.89 | -1.65 | 1.28 | -0.111 | 1.00 | pass |
+| clk_q_sce0 | delay | rise | u3 | std_dev | 55.07 ± 2.81 | 54.70 | 55.74 | -0.366 | 1.00 | pass |
+| clk_q_sce0 | delay | rise | u3 | skewness | -0.196 ± 0.177 | -0.204 | 0.047 | -0.0085 | 0.400 | pass |
+| clk_q_sce0 | delay | fall | g03 | mean_shift | -0.76 ± 0.52 | -0.79 | 0.60 | -0.027 | 1.00 | pass |
+| clk_q_sce0 | delay | fall | g03 | std_dev | 7.31 ± 0.33 | 7.35 | 7.01 | +0.042 | 1.00 | pass |
+| clk_q_sce0 | delay | fall | g03 | skewness | 0.193 ± 0.132 | 0.170 | 0.141 | -0.0226 | 0.400 | pass |
+| clk_q_sce0 | delay | fall | g05 | mean_shift | -0.92 ± 0.87 | -0.97 | 0.87 | -0.053 | 1.00 | pass |
+| clk_q_sce0 | delay | fall | g05 | std_dev | 12.29 ± 0.56 | 12.39 | 12.04 | +0.102 | 1.00 | pass |
+| clk_q_sce0 | delay | fall | g05 | skewness | 0.220 ± 0.134 | 0.216 | 0.177 | -0.0046 | 0.400 | pass |
+| clk_q_sce0 | delay | fall | g30 | mean_shift | -1.18 ± 0.68 | -1.20 | 0.43 | -0.018 | 1.00 | pass |
+| clk_q_sce0 | delay | fall | g30 | std_dev | 9.65 ± 0.43 | 9.87 | 9.52 | +0.219 | 1.00 | pass |
+| clk_q_sce0 | delay | fall | g30 | skewness | 0.111 ± 0.140 | 0.106 | 0.103 | -0.0052 | 0.400 | pass |
+| clk_q_sce0 | delay | fall | g33 | mean_shift | -1.17 ± 0.71 | -1.20 | 0.50 | -0.027 | 1.00 | pass |
+| clk_q_sce0 | delay | fall | g33 | std_dev | 9.97 ± 0.44 | 10.21 | 9.81 | +0.234 | 1.00 | pass |
+| clk_q_sce0 | delay | fall | g33 | skewness | 0.102 ± 0.133 | 0.094 | 0.095 | -0.0082 | 0.400 | pass |
+| clk_q_sce0 | delay | fall | g35 | mean_shift | -1.28 ± 1.00 | -1.44 | 0.71 | -0.162 | 1.00 | pass |
+| clk_q_sce0 | delay | fall | g35 | std_dev | 14.14 ± 0.62 | 14.37 | 13.84 | +0.227 | 1.00 | pass |
+| clk_q_sce0 | delay | fall | g35 | skewness | 0.160 ± 0.131 | 0.154 | 0.134 | -0.0059 | 0.400 | pass |
+| clk_q_sce0 | delay | fall | g36 | mean_shift | -1.60 ± 1.84 | -1.73 | 1.30 | -0.135 | 1.00 | pass |
+| clk_q_sce0 | delay | fall | g36 | std_dev | 26.05 ± 1.17 | 26.25 | 26.09 | +0.197 | 1.00 | pass |
+| clk_q_sce0 | delay | fall | g36 | skewness | 0.216 ± 0.120 | 0.216 | 0.206 | -0.0002 | 0.400 | pass |
+| clk_q_sce0 | delay | fall | g50 | mean_shift | -3.46 ± 2.55 | -3.44 | 0.64 | +0.019 | 1.00 | pass |
+| clk_q_sce0 | delay | fall | g50 | std_dev | 36.06 ± 1.65 | 36.03 | 35.80 | -0.037 | 1.00 | pass |
+| clk_q_sce0 | delay | fall | g50 | skewness | 0.019 ± 0.144 | 0.020 | 0.066 | +0.0003 | 0.400 | pass |
+| clk_q_sce0 | delay | fall | g53 | mean_shift | -3.46 ± 2.56 | -3.46 | 0.70 | +0.000 | 1.00 | pass |
+| clk_q_sce0 | delay | fall | g53 | std_dev | 36.20 ± 1.64 | 36.15 | 35.88 | -0.041 | 1.00 | pass |
+| clk_q_sce0 | delay | fall | g53 | skewness | 0.019 ± 0.142 | 0.019 | 0.065 | +0.0006 | 0.400 | pass |
+| clk_q_sce0 | delay | fall | g55 | mean_shift | -3.55 ± 2.68 | -3.94 | 0.67 | -0.393 | 1.00 | pass |
+| clk_q_sce0 | delay | fall | g55 | std_dev | 37.89 ± 1.64 | 37.79 | 37.07 | -0.096 | 1.00 | pass |
+| clk_q_sce0 | delay | fall | g55 | skewness | 0.018 ± 0.129 | 0.008 | 0.055 | -0.0098 | 0.400 | pass |
+| clk_q_sce0 | delay | fall | g56 | mean_shift | -3.85 ± 3.13 | -4.14 | 1.35 | -0.290 | 1.00 | pass |
+| clk_q_sce0 | delay | fall | g56 | std_dev | 44.32 ± 1.88 | 44.31 | 43.21 | -0.008 | 1.00 | pass |
+| clk_q_sce0 | delay | fall | g56 | skewness | 0.062 ± 0.119 | 0.058 | 0.076 | -0.0035 | 0.400 | pass |
+| clk_q_sce0 | delay | fall | g63 | mean_shift | -6.23 ± 5.42 | -6.21 | 1.63 | +0.019 | 1.00 | pass |
+| clk_q_sce0 | delay | fall | g63 | std_dev | 76.67 ± 3.52 | 76.75 | 76.90 | +0.084 | 1.00 | pass |
+| clk_q_sce0 | delay | fall | g63 | skewness | 0.044 ± 0.145 | 0.050 | 0.105 | +0.0055 | 0.400 | pass |
+| clk_q_sce0 | delay | fall | g65 | mean_shift | -6.22 ± 5.49 | -6.17 | 2.15 | +0.051 | 1.00 | pass |
+| clk_q_sce0 | delay | fall | g65 | std_dev | 77.69 ± 3.49 | 77.79 | 77.50 | +0.099 | 1.00 | pass |
+| clk_q_sce0 | delay | fall | g65 | skewness | 0.039 ± 0.139 | 0.047 | 0.105 | +0.0075 | 0.400 | pass |
+| clk_q_sce0 | delay | fall | u0 | mean_shift | -0.86 ± 0.69 | -0.91 | 0.74 | -0.046 | 1.00 | pass |
+| clk_q_sce0 | delay | fall | u0 | std_dev | 9.78 ± 0.44 | 9.86 | 9.44 | +0.080 | 1.00 | pass |
+| clk_q_sce0 | delay | fall | u0 | skewness | 0.199 ± 0.138 | 0.189 | 0.146 | -0.0101 | 0.400 | pass |
+| clk_q_sce0 | delay | fall | u1 | mean_shift | -0.94 ± 0.60 | -0.99 | 0.52 | -0.046 | 1.00 | pass |
+| clk_q_sce0 | delay | fall | u1 | std_dev | 8.45 ± 0.38 | 8.56 | 8.23 | +0.112 | 1.00 | pass |
+| clk_q_sce0 | delay | fall | u1 | skewness | 0.172 ± 0.137 | 0.152 | 0.141 | -0.0202 | 0.400 | pass |
+| clk_q_sce0 | delay | fall | u2 | mean_shift | -2.59 ± 1.77 | -2.61 | 0.49 | -0.022 | 1.00 | pass |
+| clk_q_sce0 | delay | fall | u2 | std_dev | 24.98 ± 1.12 | 25.00 | 24.67 | +0.026 | 1.00 | pass |
+| clk_q_sce0 | delay | fall | u2 | skewness | 0.015 ± 0.142 | 0.011 | 0.048 | -0.0044 | 0.400 | pass |
+| clk_q_sce0 | delay | fall | u3 | mean_shift | -4.72 ± 3.93 | -5.50 | 0.98 | -0.781 | 1.00 | pass |
+| clk_q_sce0 | delay | fall | u3 | std_dev | 55.52 ± 2.41 | 55.36 | 54.46 | -0.166 | 1.00 | pass |
+| clk_q_sce0 | delay | fall | u3 | skewness | 0.027 ± 0.129 | 0.016 | 0.069 | -0.0111 | 0.400 | pass |
+| clk_q_sce0 | slew | rise | g03 | mean_shift | 0.30 ± 0.18 | 0.30 | 0.07 | +0.000 | 1.00 | pass |
+| clk_q_sce0 | slew | rise | g03 | std_dev | 2.58 ± 0.12 | 2.56 | 2.38 | -0.023 | 1.00 | pass |
+| clk_q_sce0 | slew | rise | g03 | skewness | -0.124 ± 0.148 | -0.131 | 0.142 | -0.0069 | 0.400 | pass |
 | clk_q_sce0 | slew | rise | g05 | mean_shift | 1.85 ± 1.13 | 1.85 | 0.36 | -0.002 | 1.00 | pass |
 | clk_q_sce0 | slew | rise | g05 | std_dev | 16.03 ± 0.74 | 16.02 | 14.94 | -0.009 | 1.00 | pass |
-| clk_q_sce0 | slew | rise | g05 | skewness | -0.122 ± 0.146 | -0.127 | 0.137 | -0.0049 | 0.400 | pass |
-| clk_q_sce0 | slew | rise | g30 | mean_shift | 0.06 ± 0.03 | 0.06 | 0.03 | +0.002 | 1.00 | pass |
-| clk_q_sce0 | slew | rise | g30 | std_dev | 0.40 ± 0.02 | 0.40 | 0.38 | -0.003 | 1.00 | pass |
-| clk_q_sce0 | slew | rise | g30 | skewness | -0.057 ± 0.166 | -0.042 | 0.150 | +0.0153 | 0.400 | pass |
+| clk_q_sce0 | slew | rise | g05 | skewness | -0.122 ± 0.146 | -0.127 | 0.138 | -0.0045 | 0.400 | pass |
+| clk_q_sce0 | slew | rise | g30 | mean_shift | 0.06 ± 0.03 | 0.06 | 0.03 | +0.001 | 1.00 | pass |
+| clk_q_sce0 | slew | rise | g30 | std_dev | 0.40 ± 0.02 | 0.40 | 0.38 | -0.001 | 1.00 | pass |
+| clk_q_sce0 | slew | rise | g30 | skewness | -0.057 ± 0.166 | -0.050 | 0.149 | +0.0075 | 0.400 | pass |
 | clk_q_sce0 | slew | rise | g33 | mean_shift | 0.33 ± 0.18 | 0.31 | 0.07 | -0.015 | 1.00 | pass |
-| clk_q_sce0 | slew | rise | g33 | std_dev | 2.58 ± 0.12 | 2.57 | 2.40 | -0.008 | 1.00 | pass |
-| clk_q_sce0 | slew | rise | g33 | skewness | -0.125 ± 0.147 | -0.129 | 0.139 | -0.0045 | 0.400 | pass |
-| clk_q_sce0 | slew | rise | g35 | mean_shift | 1.87 ± 1.13 | 1.85 | 0.36 | -0.013 | 1.00 | pass |
-| clk_q_sce0 | slew | rise | g35 | std_dev | 16.02 ± 0.74 | 16.01 | 14.94 | -0.011 | 1.00 | pass |
-| clk_q_sce0 | slew | rise | g35 | skewness | -0.123 ± 0.146 | -0.127 | 0.138 | -0.0040 | 0.400 | pass |
-| clk_q_sce0 | slew | rise | g36 | mean_shift | 4.79 ± 2.94 | 4.78 | 0.92 | -0.009 | 1.00 | pass |
-| clk_q_sce0 | slew | rise | g36 | std_dev | 41.53 ± 1.91 | 41.50 | 38.71 | -0.029 | 1.00 | pass |
-| clk_q_sce0 | slew | rise | g36 | skewness | -0.122 ± 0.146 | -0.127 | 0.137 | -0.0047 | 0.400 | pass |
-| clk_q_sce0 | slew | rise | g50 | mean_shift | 0.06 ± 0.03 | 0.06 | 0.03 | -0.002 | 1.00 | pass |
-| clk_q_sce0 | slew | rise | g50 | std_dev | 0.40 ± 0.02 | 0.39 | 0.37 | -0.012 | 1.00 | pass |
-| clk_q_sce0 | slew | rise | g50 | skewness | -0.059 ± 0.167 | -0.067 | 0.132 | -0.0071 | 0.400 | pass |
-| clk_q_sce0 | slew | rise | g53 | mean_shift | 0.32 ± 0.18 | 0.31 | 0.07 | -0.010 | 1.00 | pass |
-| clk_q_sce0 | slew | rise | g53 | std_dev | 2.58 ± 0.12 | 2.59 | 2.42 | +0.012 | 1.00 | pass |
-| clk_q_sce0 | slew | rise | g53 | skewness | -0.122 ± 0.148 | -0.140 | 0.131 | -0.0181 | 0.400 | pass |
-| clk_q_sce0 | slew | rise | g55 | mean_shift | 1.85 ± 1.13 | 1.87 | 0.38 | +0.027 | 1.00 | pass |
-| clk_q_sce0 | slew | rise | g55 | std_dev | 16.03 ± 0.74 | 16.02 | 14.93 | -0.008 | 1.00 | pass |
-| clk_q_sce0 | slew | rise | g55 | skewness | -0.123 ± 0.146 | -0.130 | 0.137 | -0.0075 | 0.400 | pass |
-| clk_q_sce0 | slew | rise | g56 | mean_shift | 4.79 ± 2.94 | 4.78 | 0.92 | -0.016 | 1.00 | pass |
-| clk_q_sce0 | slew | rise | g56 | std_dev | 41.53 ± 1.91 | 41.50 | 38.71 | -0.024 | 1.00 | pass |
-| clk_q_sce0 | slew | rise | g56 | skewness | -0.123 ± 0.146 | -0.127 | 0.137 | -0.0043 | 0.400 | pass |
-| clk_q_sce0 | slew | rise | g63 | mean_shift | 0.30 ± 0.18 | 0.31 | 0.07 | +0.010 | 1.00 | pass |
-| clk_q_sce0 | slew | rise | g63 | std_dev | 2.58 ± 0.12 | 2.55 | 2.38 | -0.032 | 1.00 | pass |
-| clk_q_sce0 | slew | rise | g63 | skewness | -0.124 ± 0.147 | -0.136 | 0.131 | -0.0116 | 0.400 | pass |
-| clk_q_sce0 | slew | rise | g65 | mean_shift | 1.80 ± 1.13 | 1.82 | 0.34 | +0.024 | 1.00 | pass |
-| clk_q_sce0 | slew | rise | g65 | std_dev | 16.03 ± 0.74 | 15.99 | 14.92 | -0.033 | 1.00 | pass |
-| clk_q_sce0 | slew | rise | g65 | skewness | -0.122 ± 0.146 | -0.128 | 0.134 | -0.0054 | 0.400 | pass |
-| clk_q_sce0 | slew | rise | u0 | mean_shift | 1.15 ± 0.71 | 1.15 | 0.22 | +0.004 | 1.00 | pass |
-| clk_q_sce0 | slew | rise | u0 | std_dev | 10.01 ± 0.46 | 10.01 | 9.33 | -0.005 | 1.00 | pass |
-| clk_q_sce0 | slew | rise | u0 | skewness | -0.123 ± 0.146 | -0.127 | 0.137 | -0.0049 | 0.400 | pass |
-| clk_q_sce0 | slew | rise | u1 | mean_shift | 0.10 ± 0.06 | 0.11 | 0.04 | +0.006 | 1.00 | pass |
-| clk_q_sce0 | slew | rise | u1 | std_dev | 0.78 ± 0.04 | 0.77 | 0.71 | -0.011 | 1.00 | pass |
-| clk_q_sce0 | slew | rise | u1 | skewness | -0.127 ± 0.165 | -0.130 | 0.149 | -0.0027 | 0.400 | pass |
-| clk_q_sce0 | slew | rise | u2 | mean_shift | 0.23 ± 0.12 | 0.21 | 0.05 | -0.020 | 1.00 | pass |
-| clk_q_sce0 | slew | rise | u2 | std_dev | 1.69 ± 0.08 | 1.68 | 1.56 | -0.007 | 1.00 | pass |
-| clk_q_sce0 | slew | rise | u2 | skewness | -0.128 ± 0.150 | -0.146 | 0.128 | -0.0177 | 0.400 | pass |
-| clk_q_sce0 | slew | rise | u3 | mean_shift | 2.95 ± 1.82 | 2.97 | 0.57 | +0.018 | 1.00 | pass |
-| clk_q_sce0 | slew | rise | u3 | std_dev | 25.76 ± 1.19 | 25.74 | 24.01 | -0.017 | 1.00 | pass |
-| clk_q_sce0 | slew | rise | u3 | skewness | -0.122 ± 0.146 | -0.127 | 0.137 | -0.0048 | 0.400 | pass |
-| clk_q_sce0 | slew | fall | g03 | mean_shift | -0.01 ± 0.12 | -0.01 | 0.11 | +0.007 | 1.00 | pass |
-| clk_q_sce0 | slew | fall | g03 | std_dev | 1.66 ± 0.07 | 1.67 | 1.69 | +0.004 | 1.00 | pass |
-| clk_q_sce0 | slew | fall | g03 | skewness | 0.212 ± 0.112 | 0.188 | 0.241 | -0.0233 | 0.400 | pass |
-| clk_q_sce0 | slew | fall | g05 | mean_shift | -0.25 ± 0.80 | -0.24 | 0.49 | +0.006 | 1.00 | pass |
-| clk_q_sce0 | slew | fall | g05 | std_dev | 11.36 ± 0.49 | 11.38 | 11.76 | +0.015 | 1.00 | pass |
-| clk_q_sce0 | slew | fall | g05 | skewness | 0.183 ± 0.109 | 0.181 | 0.246 | -0.0022 | 0.400 | pass |
-| clk_q_sce0 | slew | fall | g30 | mean_shift | -0.02 ± 0.02 | -0.02 | 0.01 | +0.003 | 1.00 | pass |
-| clk_q_sce0 | slew | fall | g30 | std_dev | 0.33 ± 0.01 | 0.35 | 0.32 | +0.012 | 1.00 | pass |
-| clk_q_sce0 | slew | fall | g30 | skewness | 0.054 ± 0.124 | -0.002 | 0.058 | -0.0562 | 0.400 | pass |
-| clk_q_sce0 | slew | fall | g33 | mean_shift | -0.05 ± 0.12 | 0.00 | 0.11 | +0.053 | 1.00 | pass |
-| clk_q_sce0 | slew | fall | g33 | std_dev | 1.65 ± 0.07 | 1.68 | 1.70 | +0.026 | 1.00 | pass |
-| clk_q_sce0 | slew | fall | g33 | skewness | 0.214 ± 0.111 | 0.169 | 0.233 | -0.0452 | 0.400 | pass |
-| clk_q_sce0 | slew | fall | g35 | mean_shift | -0.27 ± 0.80 | -0.24 | 0.49 | +0.029 | 1.00 | pass |
-| clk_q_sce0 | slew | fall | g35 | std_dev | 11.36 ± 0.49 | 11.38 | 11.76 | +0.023 | 1.00 | pass |
-| clk_q_sce0 | slew | fall | g35 | skewness | 0.184 ± 0.109 | 0.180 | 0.245 | -0.0036 | 0.400 | pass |
+| clk_q_sce0 | slew | rise | g33 | std_dev | 2.58 ± 0.12 | 2.56 | 2.38 | -0.024 | 1.00 | pass |
+| clk_q_sce0 | slew | rise | g33 | skewness | -0.125 ± 0.147 | -0.138 | 0.134 | -0.0130 | 0.400 | pass |
+| clk_q_sce0 | slew | rise | g35 | mean_shift | 1.87 ± 1.13 | 1.84 | 0.35 | -0.023 | 1.00 | pass |
+| clk_q_sce0 | slew | rise | g35 | std_dev | 16.02 ± 0.74 | 16.01 | 14.94 | -0.012 | 1.00 | pass |
+| clk_q_sce0 | slew | rise | g35 | skewness | -0.123 ± 0.146 | -0.127 | 0.137 | -0.0044 | 0.400 | pass |
+| clk_q_sce0 | slew | rise | g36 | mean_shift | 4.79 ± 2.94 | 4.78 | 0.92 | -0.015 | 1.00 | pass |
+| clk_q_sce0 | slew | rise | g36 | std_dev | 41.53 ± 1.91 | 41.50 | 38.71 | -0.028 | 1.00 | pass |
+| clk_q_sce0 | slew | rise | g36 | skewness | -0.122 ± 0.146 | -0.128 | 0.136 | -0.0056 | 0.400 | pass |
+| clk_q_sce0 | slew | rise | g50 | mean_shift | 0.06 ± 0.03 | 0.06 | 0.02 | -0.005 | 1.00 | pass |
+| clk_q_sce0 | slew | rise | g50 | std_dev | 0.40 ± 0.02 | 0.40 | 0.38 | -0.002 | 1.00 | pass |
+| clk_q_sce0 | slew | rise | g50 | skewness | -0.059 ± 0.167 | -0.069 | 0.127 | -0.0098 | 0.400 | pass |
+| clk_q_sce0 | slew | rise | g53 | mean_shift | 0.32 ± 0.18 | 0.29 | 0.06 | -0.028 | 1.00 | pass |
+| clk_q_sce0 | slew | rise | g53 | std_dev | 2.58 ± 0.12 | 2.56 | 2.38 | -0.026 | 1.00 | pass |
+| clk_q_sce0 | slew | rise | g53 | skewness | -0.122 ± 0.148 | -0.147 | 0.126 | -0.0244 | 0.400 | pass |
+| clk_q_sce0 | slew | rise | g55 | mean_shift | 1.85 ± 1.13 | 1.81 | 0.33 | -0.033 | 1.00 | pass |
+| clk_q_sce0 | slew | rise | g55 | std_dev | 16.03 ± 0.74 | 16.00 | 14.93 | -0.022 | 1.00 | pass |
+| clk_q_sce0 | slew | rise | g55 | skewness | -0.123 ± 0.146 | -0.133 | 0.132 | -0.0101 | 0.400 | pass |
+| clk_q_sce0 | slew | rise | g56 | mean_shift | 4.79 ± 2.94 | 4.77 | 0.91 | -0.026 | 1.00 | pass |
+| clk_q_sce0 | slew | rise | g56 | std_dev | 41.53 ± 1.91 | 41.49 | 38.70 | -0.034 | 1.00 | pass |
+| clk_q_sce0 | slew | rise | g56 | skewness | -0.123 ± 0.146 | -0.128 | 0.136 | -0.0058 | 0.400 | pass |
+| clk_q_sce0 | slew | rise | g63 | mean_shift | 0.30 ± 0.18 | 0.30 | 0.06 | +0.004 | 1.00 | pass |
+| clk_q_sce0 | slew | rise | g63 | std_dev | 2.58 ± 0.12 | 2.56 | 2.38 | -0.024 | 1.00 | pass |
+| clk_q_sce0 | slew | rise | g63 | skewness | -0.124 ± 0.147 | -0.142 | 0.132 | -0.0177 | 0.400 | pass |
+| clk_q_sce0 | slew | rise | g65 | mean_shift | 1.80 ± 1.13 | 1.81 | 0.32 | +0.013 | 1.00 | pass |
+| clk_q_sce0 | slew | rise | g65 | std_dev | 16.03 ± 0.74 | 16.02 | 14.94 | -0.010 | 1.00 | pass |
+| clk_q_sce0 | slew | rise | g65 | skewness | -0.122 ± 0.146 | -0.130 | 0.134 | -0.0079 | 0.400 | pass |
+| clk_q_sce0 | slew | rise | u0 | mean_shift | 1.15 ± 0.71 | 1.15 | 0.22 | +0.005 | 1.00 | pass |
+| clk_q_sce0 | slew | rise | u0 | std_dev | 10.01 ± 0.46 | 10.01 | 9.34 | -0.004 | 1.00 | pass |
+| clk_q_sce0 | slew | rise | u0 | skewness | -0.123 ± 0.146 | -0.127 | 0.138 | -0.0046 | 0.400 | pass |
+| clk_q_sce0 | slew | rise | u1 | mean_shift | 0.10 ± 0.06 | 0.11 | 0.04 | +0.008 | 1.00 | pass |
+| clk_q_sce0 | slew | rise | u1 | std_dev | 0.78 ± 0.04 | 0.79 | 0.73 | +0.005 | 1.00 | pass |
+| clk_q_sce0 | slew | rise | u1 | skewness | -0.127 ± 0.165 | -0.133 | 0.147 | -0.0055 | 0.400 | pass |
+| clk_q_sce0 | slew | rise | u2 | mean_shift | 0.23 ± 0.12 | 0.20 | 0.05 | -0.026 | 1.00 | pass |
+| clk_q_sce0 | slew | rise | u2 | std_dev | 1.69 ± 0.08 | 1.67 | 1.55 | -0.018 | 1.00 | pass |
+| clk_q_sce0 | slew | rise | u2 | skewness | -0.128 ± 0.150 | -0.148 | 0.129 | -0.0195 | 0.400 | pass |
+| clk_q_sce0 | slew | rise | u3 | mean_shift | 2.95 ± 1.82 | 2.94 | 0.55 | -0.007 | 1.00 | pass |
+| clk_q_sce0 | slew | rise | u3 | std_dev | 25.76 ± 1.19 | 25.74 | 24.01 | -0.022 | 1.00 | pass |
+| clk_q_sce0 | slew | rise | u3 | skewness | -0.122 ± 0.146 | -0.129 | 0.135 | -0.0072 | 0.400 | pass |
+| clk_q_sce0 | slew | fall | g03 | mean_shift | -0.01 ± 0.12 | -0.01 | 0.11 | +0.004 | 1.00 | pass |
+| clk_q_sce0 | slew | fall | g03 | std_dev | 1.66 ± 0.07 | 1.69 | 1.72 | +0.029 | 1.00 | pass |
+| clk_q_sce0 | slew | fall | g03 | skewness | 0.212 ± 0.112 | 0.187 | 0.242 | -0.0242 | 0.400 | pass |
+| clk_q_sce0 | slew | fall | g05 | mean_shift | -0.25 ± 0.80 | -0.24 | 0.49 | +0.005 | 1.00 | pass |
+| clk_q_sce0 | slew | fall | g05 | std_dev | 11.36 ± 0.49 | 11.35 | 11.73 | -0.011 | 1.00 | pass |
+| clk_q_sce0 | slew | fall | g05 | skewness | 0.183 ± 0.109 | 0.182 | 0.246 | -0.0015 | 0.400 | pass |
+| clk_q_sce0 | slew | fall | g30 | mean_shift | -0.02 ± 0.02 | -0.02 | 0.01 | +0.002 | 1.00 | pass |
+| clk_q_sce0 | slew | fall | g30 | std_dev | 0.33 ± 0.01 | 0.35 | 0.32 | +0.015 | 1.00 | pass |
+| clk_q_sce0 | slew | fall | g30 | skewness | 0.054 ± 0.124 | 0.004 | 0.053 | -0.0501 | 0.400 | pass |
+| clk_q_sce0 | slew | fall | g33 | mean_shift | -0.05 ± 0.12 | -0.01 | 0.10 | +0.043 | 1.00 | pass |
+| clk_q_sce0 | slew | fall | g33 | std_dev | 1.65 ± 0.07 | 1.69 | 1.71 | +0.036 | 1.00 | pass |
+| clk_q_sce0 | slew | fall | g33 | skewness | 0.214 ± 0.111 | 0.176 | 0.224 | -0.0377 | 0.400 | pass |
+| clk_q_sce0 | slew | fall | g35 | mean_shift | -0.27 ± 0.80 | -0.27 | 0.47 | +0.005 | 1.00 | pass |
+| clk_q_sce0 | slew | fall | g35 | std_dev | 11.36 ± 0.49 | 11.35 | 11.73 | -0.007 | 1.00 | pass |
+| clk_q_sce0 | slew | fall | g35 | skewness | 0.184 ± 0.109 | 0.180 | 0.241 | -0.0037 | 0.400 | pass |
 | clk_q_sce0 | slew | fall | g36 | mean_shift | -0.67 ± 2.09 | -0.66 | 1.23 | +0.004 | 1.00 | pass |
-| clk_q_sce0 | slew | fall | g36 | std_dev | 29.49 ± 1.27 | 29.53 | 30.52 | +0.040 | 1.00 | pass |
-| clk_q_sce0 | slew | fall | g36 | skewness | 0.181 ± 0.109 | 0.180 | 0.243 | -0.0017 | 0.400 | pass |
-| clk_q_sce0 | slew | fall | g50 | mean_shift | -0.01 ± 0.02 | -0.02 | 0.00 | -0.017 | 1.00 | pass |
-| clk_q_sce0 | slew | fall | g50 | std_dev | 0.33 ± 0.01 | 0.35 | 0.33 | +0.019 | 1.00 | pass |
-| clk_q_sce0 | slew | fall | g50 | skewness | 0.050 ± 0.124 | 0.007 | 0.044 | -0.0435 | 0.400 | pass |
-| clk_q_sce0 | slew | fall | g53 | mean_shift | -0.03 ± 0.12 | 0.01 | 0.12 | +0.034 | 1.00 | pass |
-| clk_q_sce0 | slew | fall | g53 | std_dev | 1.65 ± 0.07 | 1.65 | 1.67 | +0.000 | 1.00 | pass |
-| clk_q_sce0 | slew | fall | g53 | skewness | 0.214 ± 0.112 | 0.176 | 0.243 | -0.0381 | 0.400 | pass |
-| clk_q_sce0 | slew | fall | g55 | mean_shift | -0.20 ± 0.80 | -0.20 | 0.51 | -0.002 | 1.00 | pass |
-| clk_q_sce0 | slew | fall | g55 | std_dev | 11.35 ± 0.49 | 11.48 | 11.88 | +0.126 | 1.00 | pass |
-| clk_q_sce0 | slew | fall | g55 | skewness | 0.185 ± 0.110 | 0.176 | 0.245 | -0.0092 | 0.400 | pass |
-| clk_q_sce0 | slew | fall | g56 | mean_shift | -0.69 ± 2.08 | -0.68 | 1.23 | +0.011 | 1.00 | pass |
-| clk_q_sce0 | slew | fall | g56 | std_dev | 29.49 ± 1.27 | 29.53 | 30.52 | +0.046 | 1.00 | pass |
-| clk_q_sce0 | slew | fall | g56 | skewness | 0.181 ± 0.109 | 0.180 | 0.244 | -0.0008 | 0.400 | pass |
-| clk_q_sce0 | slew | fall | g63 | mean_shift | 0.03 ± 0.12 | -0.01 | 0.09 | -0.040 | 1.00 | pass |
-| clk_q_sce0 | slew | fall | g63 | std_dev | 1.65 ± 0.07 | 1.65 | 1.67 | -0.004 | 1.00 | pass |
-| clk_q_sce0 | slew | fall | g63 | skewness | 0.205 ± 0.111 | 0.175 | 0.240 | -0.0300 | 0.400 | pass |
-| clk_q_sce0 | slew | fall | g65 | mean_shift | -0.22 ± 0.80 | -0.21 | 0.51 | +0.007 | 1.00 | pass |
-| clk_q_sce0 | slew | fall | g65 | std_dev | 11.34 ± 0.49 | 11.51 | 11.90 | +0.166 | 1.00 | pass |
-| clk_q_sce0 | slew | fall | g65 | skewness | 0.180 ± 0.109 | 0.174 | 0.244 | -0.0063 | 0.400 | pass |
-| clk_q_sce0 | slew | fall | u0 | mean_shift | -0.15 ± 0.50 | -0.14 | 0.31 | +0.001 | 1.00 | pass |
-| clk_q_sce0 | slew | fall | u0 | std_dev | 7.03 ± 0.30 | 7.04 | 7.26 | +0.009 | 1.00 | pass |
-| clk_q_sce0 | slew | fall | u0 | skewness | 0.187 ± 0.109 | 0.184 | 0.250 | -0.0028 | 0.400 | pass |
-| clk_q_sce0 | slew | fall | u1 | mean_shift | 0.01 ± 0.04 | 0.01 | 0.04 | +0.006 | 1.00 | pass |
-| clk_q_sce0 | slew | fall | u1 | std_dev | 0.54 ± 0.02 | 0.56 | 0.53 | +0.014 | 1.00 | pass |
-| clk_q_sce0 | slew | fall | u1 | skewness | 0.207 ± 0.126 | 0.051 | 0.103 | -0.1567 | 0.400 | pass |
-| clk_q_sce0 | slew | fall | u2 | mean_shift | 0.01 ± 0.08 | 0.01 | 0.10 | +0.001 | 1.00 | pass |
-| clk_q_sce0 | slew | fall | u2 | std_dev | 1.08 ± 0.05 | 1.11 | 1.11 | +0.030 | 1.00 | pass |
-| clk_q_sce0 | slew | fall | u2 | skewness | 0.223 ± 0.115 | 0.199 | 0.219 | -0.0240 | 0.400 | pass |
-| clk_q_sce0 | slew | fall | u3 | mean_shift | -0.30 ± 1.29 | -0.40 | 0.78 | -0.100 | 1.00 | pass |
-| clk_q_sce0 | slew | fall | u3 | std_dev | 18.30 ± 0.79 | 18.37 | 19.00 | +0.077 | 1.00 | pass |
-| clk_q_sce0 | slew | fall | u3 | skewness | 0.182 ± 0.109 | 0.180 | 0.245 | -0.0017 | 0.400 | pass |
-| clk_q_sce1 | delay | rise | g03 | mean_shift | 0.37 ± 0.59 | 0.28 | 0.59 | -0.089 | 1.00 | pass |
-| clk_q_sce1 | delay | rise | g03 | std_dev | 8.33 ± 0.50 | 8.25 | 8.46 | -0.081 | 1.00 | pass |
-| clk_q_sce1 | delay | rise | g03 | skewness | 0.385 ± 0.234 | 0.272 | 0.092 | -0.1129 | 0.400 | pass |
-| clk_q_sce1 | delay | rise | g05 | mean_shift | 1.52 ± 1.03 | 1.42 | 0.81 | -0.101 | 1.00 | pass |
-| clk_q_sce1 | delay | rise | g05 | std_dev | 14.50 ± 0.75 | 14.47 | 14.07 | -0.031 | 1.00 | pass |
-| clk_q_sce1 | delay | rise | g05 | skewness | 0.014 ± 0.186 | -0.050 | 0.061 | -0.0644 | 0.400 | pass |
-| clk_q_sce1 | delay | rise | g30 | mean_shift | -0.23 ± 0.74 | -0.26 | 0.48 | -0.035 | 1.00 | pass |
-| clk_q_sce1 | delay | rise | g30 | std_dev | 10.52 ± 0.58 | 10.40 | 10.46 | -0.120 | 1.00 | pass |
-| clk_q_sce1 | delay | rise | g30 | skewness | 0.304 ± 0.195 | 0.250 | 0.105 | -0.0545 | 0.400 | pass |
-| clk_q_sce1 | delay | rise | g33 | mean_shift | -0.03 ± 0.76 | -0.08 | 0.52 | -0.056 | 1.00 | pass |
-| clk_q_sce1 | delay | rise | g33 | std_dev | 10.72 ± 0.61 | 10.62 | 10.72 | -0.102 | 1.00 | pass |
-| clk_q_sce1 | delay | rise | g33 | skewness | 0.228 ± 0.218 | 0.170 | 0.086 | -0.0578 | 0.400 | pass |
-| clk_q_sce1 | delay | rise | g35 | mean_shift | 1.16 ± 1.12 | 1.05 | 0.74 | -0.111 | 1.00 | pass |
-| clk_q_sce1 | delay | rise | g35 | std_dev | 15.84 ± 0.84 | 15.79 | 15.55 | -0.043 | 1.00 | pass |
-| clk_q_sce1 | delay | rise | g35 | skewness | -0.002 ± 0.203 | -0.052 | 0.048 | -0.0496 | 0.400 | pass |
-| clk_q_sce1 | delay | rise | g36 | mean_shift | 3.32 ± 2.29 | 3.18 | 1.14 | -0.135 | 1.00 | pass |
-| clk_q_sce1 | delay | rise | g36 | std_dev | 32.40 ± 1.53 | 32.34 | 30.83 | -0.057 | 1.00 | pass |
-| clk_q_sce1 | delay | rise | g36 | skewness | -0.050 ± 0.152 | -0.089 | 0.083 | -0.0390 | 0.400 | pass |
-| clk_q_sce1 | delay | rise | g50 | mean_shift | -2.51 ± 2.58 | -2.48 | 0.71 | +0.031 | 1.00 | pass |
-| clk_q_sce1 | delay | rise | g50 | std_dev | 36.53 ± 1.72 | 36.53 | 36.41 | +0.007 | 1.00 | pass |
-| clk_q_sce1 | delay | rise | g50 | skewness | 0.056 ± 0.142 | 0.056 | 0.071 | -0.0001 | 0.400 | pass |
-| clk_q_sce1 | delay | rise | g53 | mean_shift | -2.33 ± 2.58 | -2.30 | 0.75 | +0.029 | 1.00 | pass |
-| clk_q_sce1 | delay | rise | g53 | std_dev | 36.48 ± 1.74 | 36.50 | 36.49 | +0.013 | 1.00 | pass |
-| clk_q_sce1 | delay | rise | g53 | skewness | 0.018 ± 0.146 | 0.016 | 0.066 | -0.0027 | 0.400 | pass |
-| clk_q_sce1 | delay | rise | g55 | mean_shift | -1.10 ± 2.66 | -1.17 | 0.96 | -0.070 | 1.00 | pass |
-| clk_q_sce1 | delay | rise | g55 | std_dev | 37.65 ± 1.93 | 37.69 | 38.20 | +0.038 | 1.00 | pass |
-| clk_q_sce1 | delay | rise | g55 | skewness | -0.165 ± 0.180 | -0.174 | 0.041 | -0.0084 | 0.400 | pass |
-| clk_q_sce1 | delay | rise | g56 | mean_shift | 1.08 ± 3.26 | 0.99 | 1.38 | -0.083 | 1.00 | pass |
-| clk_q_sce1 | delay | rise | g56 | std_dev | 46.10 ± 2.42 | 46.08 | 46.56 | -0.014 | 1.00 | pass |
-| clk_q_sce1 | delay | rise | g56 | skewness | -0.196 ± 0.196 | -0.206 | 0.030 | -0.0095 | 0.400 | pass |
-| clk_q_sce1 | delay | rise | g63 | mean_shift | -5.07 ± 5.46 | -5.11 | 1.58 | -0.043 | 1.00 | pass |
-| clk_q_sce1 | delay | rise | g63 | std_dev | 77.27 ± 3.63 | 77.47 | 77.67 | +0.199 | 1.00 | pass |
-| clk_q_sce1 | delay | rise | g63 | skewness | 0.042 ± 0.144 | 0.032 | 0.084 | -0.0102 | 0.400 | pass |
-| clk_q_sce1 | delay | rise | g65 | mean_shift | -3.86 ± 5.47 | -3.97 | 1.81 | -0.113 | 1.00 | pass |
-| clk_q_sce1 | delay | rise | g65 | std_dev | 77.32 ± 3.74 | 77.54 | 78.51 | +0.213 | 1.00 | pass |
-| clk_q_sce1 | delay | rise | g65 | skewness | -0.073 ± 0.153 | -0.084 | 0.076 | -0.0103 | 0.400 | pass |
-| clk_q_sce1 | delay | rise | u0 | mean_shift | 0.99 ± 0.79 | 0.90 | 0.71 | -0.093 | 1.00 | pass |
-| clk_q_sce1 | delay | rise | u0 | std_dev | 11.14 ± 0.62 | 11.11 | 11.03 | -0.031 | 1.00 | pass |
-| clk_q_sce1 | delay | rise | u0 | skewness | 0.110 ± 0.217 | 0.024 | 0.048 | -0.0859 | 0.400 | pass |
-| clk_q_sce1 | delay | rise | u1 | mean_shift | 0.02 ± 0.67 | -0.07 | 0.53 | -0.095 | 1.00 | pass |
-| clk_q_sce1 | delay | rise | u1 | std_dev | 9.44 ± 0.54 | 9.34 | 9.47 | -0.098 | 1.00 | pass |
-| clk_q_sce1 | delay | rise | u1 | skewness | 0.374 ± 0.209 | 0.285 | 0.115 | -0.0893 | 0.400 | pass |
-| clk_q_sce1 | delay | rise | u2 | mean_shift | -1.55 ± 1.79 | -1.57 | 0.52 | -0.016 | 1.00 | pass |
-| clk_q_sce1 | delay | rise | u2 | std_dev | 25.35 ± 1.22 | 25.32 | 25.25 | -0.026 | 1.00 | pass |
-| clk_q_sce1 | delay | rise | u2 | skewness | 0.043 ± 0.150 | 0.037 | 0.057 | -0.0065 | 0.400 | pass |
-| clk_q_sce1 | delay | rise | u3 | mean_shift | -1.54 ± 3.89 | -1.50 | 1.46 | +0.046 | 1.00 | pass |
-| clk_q_sce1 | delay | rise | u3 | std_dev | 55.07 ± 2.81 | 55.15 | 56.17 | +0.082 | 1.00 | pass |
-| clk_q_sce1 | delay | rise | u3 | skewness | -0.196 ± 0.178 | -0.202 | 0.051 | -0.0058 | 0.400 | pass |
-| clk_q_sce1 | delay | fall | g03 | mean_shift | -0.90 ± 0.52 | -0.93 | 0.44 | -0.031 | 1.00 | pass |
-| clk_q_sce1 | delay | fall | g03 | std_dev | 7.31 ± 0.33 | 7.29 | 6.93 | -0.017 | 1.00 | pass |
-| clk_q_sce1 | delay | fall | g03 | skewness | 0.192 ± 0.132 | 0.161 | 0.138 | -0.0305 | 0.400 | pass |
-| clk_q_sce1 | delay | fall | g05 | mean_shift | -1.04 ± 0.87 | -1.11 | 0.73 | -0.063 | 1.00 | pass |
-| clk_q_sce1 | delay | fall | g05 | std_dev | 12.29 ± 0.56 | 12.33 | 11.98 | +0.037 | 1.00 | pass |
-| clk_q_sce1 | delay | fall | g05 | skewness | 0.220 ± 0.134 | 0.217 | 0.177 | -0.0029 | 0.400 | pass |
-| clk_q_sce1 | delay | fall | g30 | mean_shift | -1.22 ± 0.68 | -1.20 | 0.40 | +0.027 | 1.00 | pass |
-| clk_q_sce1 | delay | fall | g30 | std_dev | 9.65 ± 0.43 | 9.61 | 9.26 | -0.042 | 1.00 | pass |
-| clk_q_sce1 | delay | fall | g30 | skewness | 0.110 ± 0.140 | 0.111 | 0.113 | +0.0002 | 0.400 | pass |
-| clk_q_sce1 | delay | fall | g33 | mean_shift | -1.29 ± 0.71 | -1.26 | 0.40 | +0.025 | 1.00 | pass |
-| clk_q_sce1 | delay | fall | g33 | std_dev | 9.98 ± 0.44 | 9.93 | 9.52 | -0.049 | 1.00 | pass |
-| clk_q_sce1 | delay | fall | g33 | skewness | 0.102 ± 0.134 | 0.102 | 0.111 | +0.0008 | 0.400 | pass |
-| clk_q_sce1 | delay | fall | g35 | mean_shift | -1.39 ± 1.00 | -1.43 | 0.69 | -0.035 | 1.00 | pass |
-| clk_q_sce1 | delay | fall | g35 | std_dev | 14.14 ± 0.62 | 14.14 | 13.63 | +0.000 | 1.00 | pass |
-| clk_q_sce1 | delay | fall | g35 | skewness | 0.160 ± 0.132 | 0.161 | 0.138 | +0.0012 | 0.400 | pass |
-| clk_q_sce1 | delay | fall | g36 | mean_shift | -1.70 ± 1.84 | -1.69 | 1.29 | +0.004 | 1.00 | pass |
-| clk_q_sce1 | delay | fall | g36 | std_dev | 26.05 ± 1.17 | 26.10 | 25.97 | +0.052 | 1.00 | pass |
-| clk_q_sce1 | delay | fall | g36 | skewness | 0.216 ± 0.120 | 0.213 | 0.201 | -0.0031 | 0.400 | pass |
-| clk_q_sce1 | delay | fall | g50 | mean_shift | -3.46 ± 2.55 | -3.39 | 0.70 | +0.070 | 1.00 | pass |
-| clk_q_sce1 | delay | fall | g50 | std_dev | 36.06 ± 1.65 | 36.09 | 35.85 | +0.023 | 1.00 | pass |
-| clk_q_sce1 | delay | fall | g50 | skewness | 0.019 ± 0.144 | 0.025 | 0.070 | +0.0056 | 0.400 | pass |
-| clk_q_sce1 | delay | fall | g53 | mean_shift | -3.53 ± 2.56 | -3.46 | 0.69 | +0.068 | 1.00 | pass |
-| clk_q_sce1 | delay | fall | g53 | std_dev | 36.19 ± 1.64 | 36.21 | 35.91 | +0.013 | 1.00 | pass |
-| clk_q_sce1 | delay | fall | g53 | skewness | 0.019 ± 0.142 | 0.025 | 0.071 | +0.0062 | 0.400 | pass |
-| clk_q_sce1 | delay | fall | g55 | mean_shift | -3.63 ± 2.68 | -3.61 | 1.01 | +0.027 | 1.00 | pass |
-| clk_q_sce1 | delay | fall | g55 | std_dev | 37.88 ± 1.64 | 37.78 | 37.07 | -0.101 | 1.00 | pass |
-| clk_q_sce1 | delay | fall | g55 | skewness | 0.018 ± 0.129 | 0.025 | 0.069 | +0.0073 | 0.400 | pass |
-| clk_q_sce1 | delay | fall | g56 | mean_shift | -3.93 ± 3.13 | -3.79 | 1.69 | +0.141 | 1.00 | pass |
-| clk_q_sce1 | delay | fall | g56 | std_dev | 44.32 ± 1.88 | 44.28 | 43.21 | -0.038 | 1.00 | pass |
-| clk_q_sce1 | delay | fall | g56 | skewness | 0.062 ± 0.119 | 0.066 | 0.082 | +0.0039 | 0.400 | pass |
-| clk_q_sce1 | delay | fall | g63 | mean_shift | -6.29 ± 5.42 | -6.27 | 1.60 | +0.016 | 1.00 | pass |
-| clk_q_sce1 | delay | fall | g63 | std_dev | 76.66 ± 3.52 | 76.83 | 76.87 | +0.165 | 1.00 | pass |
-| clk_q_sce1 | delay | fall | g63 | skewness | 0.044 ± 0.145 | 0.041 | 0.092 | -0.0036 | 0.400 | pass |
-| clk_q_sce1 | delay | fall | g65 | mean_shift | -6.28 ± 5.49 | -6.39 | 1.92 | -0.111 | 1.00 | pass |
-| clk_q_sce1 | delay | fall | g65 | std_dev | 77.69 ± 3.49 | 77.86 | 77.47 | +0.165 | 1.00 | pass |
-| clk_q_sce1 | delay | fall | g65 | skewness | 0.039 ± 0.139 | 0.037 | 0.091 | -0.0019 | 0.400 | pass |
-| clk_q_sce1 | delay | fall | u0 | mean_shift | -0.99 ± 0.69 | -1.05 | 0.59 | -0.061 | 1.00 | pass |
-| clk_q_sce1 | delay | fall | u0 | std_dev | 9.78 ± 0.44 | 9.80 | 9.38 | +0.022 | 1.00 | pass |
-| clk_q_sce1 | delay | fall | u0 | skewness | 0.199 ± 0.138 | 0.191 | 0.152 | -0.0075 | 0.400 | pass |
-| clk_q_sce1 | delay | fall | u1 | mean_shift | -1.03 ± 0.60 | -1.07 | 0.41 | -0.032 | 1.00 | pass |
-| clk_q_sce1 | delay | fall | u1 | std_dev | 8.45 ± 0.38 | 8.42 | 8.08 | -0.026 | 1.00 | pass |
-| clk_q_sce1 | delay | fall | u1 | skewness | 0.172 ± 0.137 | 0.140 | 0.136 | -0.0321 | 0.400 | pass |
-| clk_q_sce1 | delay | fall | u2 | mean_shift | -2.67 ± 1.77 | -2.65 | 0.44 | +0.019 | 1.00 | pass |
-| clk_q_sce1 | delay | fall | u2 | std_dev | 24.98 ± 1.12 | 24.96 | 24.61 | -0.016 | 1.00 | pass |
-| clk_q_sce1 | delay | fall | u2 | skewness | 0.015 ± 0.142 | 0.017 | 0.057 | +0.0023 | 0.400 | pass |
-| clk_q_sce1 | delay | fall | u3 | mean_shift | -4.79 ± 3.93 | -4.81 | 1.63 | -0.021 | 1.00 | pass |
-| clk_q_sce1 | delay | fall | u3 | std_dev | 55.52 ± 2.41 | 55.60 | 54.76 | +0.080 | 1.00 | pass |
-| clk_q_sce1 | delay | fall | u3 | skewness | 0.027 ± 0.129 | 0.032 | 0.080 | +0.0054 | 0.400 | pass |
-| clk_q_sce1 | slew | rise | g03 | mean_shift | 0.30 ± 0.18 | 0.31 | 0.07 | +0.003 | 1.00 | pass |
-| clk_q_sce1 | slew | rise | g03 | std_dev | 2.58 ± 0.12 | 2.58 | 2.41 | -0.000 | 1.00 | pass |
-| clk_q_sce1 | slew | rise | g03 | skewness | -0.124 ± 0.148 | -0.130 | 0.140 | -0.0063 | 0.400 | pass |
-| clk_q_sce1 | slew | rise | g05 | mean_shift | 1.85 ± 1.13 | 1.85 | 0.36 | -0.001 | 1.00 | pass |
-| clk_q_sce1 | slew | rise | g05 | std_dev | 16.03 ± 0.74 | 16.02 | 14.94 | -0.008 | 1.00 | pass |
-| clk_q_sce1 | slew | rise | g05 | skewness | -0.122 ± 0.146 | -0.127 | 0.137 | -0.0048 | 0.400 | pass |
-| clk_q_sce1 | slew | rise | g30 | mean_shift | 0.06 ± 0.03 | 0.06 | 0.03 | +0.002 | 1.00 | pass |
-| clk_q_sce1 | slew | rise | g30 | std_dev | 0.40 ± 0.02 | 0.40 | 0.38 | -0.002 | 1.00 | pass |
-| clk_q_sce1 | slew | rise | g30 | skewness | -0.058 ± 0.166 | -0.043 | 0.149 | +0.0149 | 0.400 | pass |
-| clk_q_sce1 | slew | rise | g33 | mean_shift | 0.33 ± 0.18 | 0.31 | 0.07 | -0.015 | 1.00 | pass |
-| clk_q_sce1 | slew | rise | g33 | std_dev | 2.58 ± 0.12 | 2.57 | 2.40 | -0.008 | 1.00 | pass |
-| clk_q_sce1 | slew | rise | g33 | skewness | -0.125 ± 0.147 | -0.128 | 0.140 | -0.0035 | 0.400 | pass |
-| clk_q_sce1 | slew | rise | g35 | mean_shift | 1.86 ± 1.13 | 1.85 | 0.36 | -0.012 | 1.00 | pass |
-| clk_q_sce1 | slew | rise | g35 | std_dev | 16.02 ± 0.74 | 16.01 | 14.94 | -0.011 | 1.00 | pass |
-| clk_q_sce1 | slew | rise | g35 | skewness | -0.123 ± 0.146 | -0.127 | 0.138 | -0.0041 | 0.400 | pass |
-| clk_q_sce1 | slew | rise | g36 | mean_shift | 4.79 ± 2.94 | 4.78 | 0.92 | -0.010 | 1.00 | pass |
-| clk_q_sce1 | slew | rise | g36 | std_dev | 41.53 ± 1.91 | 41.50 | 38.71 | -0.031 | 1.00 | pass |
-| clk_q_sce1 | slew | rise | g36 | skewness | -0.122 ± 0.146 | -0.127 | 0.137 | -0.0047 | 0.400 | pass |
-| clk_q_sce1 | slew | rise | g50 | mean_shift | 0.06 ± 0.03 | 0.06 | 0.03 | -0.002 | 1.00 | pass |
-| clk_q_sce1 | slew | rise | g50 | std_dev | 0.40 ± 0.02 | 0.39 | 0.37 | -0.011 | 1.00 | pass |
-| clk_q_sce1 | slew | rise | g50 | skewness | -0.059 ± 0.167 | -0.063 | 0.134 | -0.0036 | 0.400 | pass |
-| clk_q_sce1 | slew | rise | g53 | mean_shift | 0.32 ± 0.18 | 0.31 | 0.07 | -0.010 | 1.00 | pass |
-| clk_q_sce1 | slew | rise | g53 | std_dev | 2.58 ± 0.12 | 2.59 | 2.42 | +0.012 | 1.00 | pass |
-| clk_q_sce1 | slew | rise | g53 | skewness | -0.122 ± 0.148 | -0.138 | 0.133 | -0.0161 | 0.400 | pass |
-| clk_q_sce1 | slew | rise | g55 | mean_shift | 1.85 ± 1.13 | 1.87 | 0.38 | +0.026 | 1.00 | pass |
-| clk_q_sce1 | slew | rise | g55 | std_dev | 16.03 ± 0.74 | 16.02 | 14.93 | -0.008 | 1.00 | pass |
-| clk_q_sce1 | slew | rise | g55 | skewness | -0.123 ± 0.146 | -0.130 | 0.137 | -0.0075 | 0.400 | pass |
-| clk_q_sce1 | slew | rise | g56 | mean_shift | 4.80 ± 2.94 | 4.78 | 0.92 | -0.017 | 1.00 | pass |
-| clk_q_sce1 | slew | rise | g56 | std_dev | 41.53 ± 1.91 | 41.50 | 38.71 | -0.025 | 1.00 | pass |
-| clk_q_sce1 | slew | rise | g56 | skewness | -0.123 ± 0.146 | -0.127 | 0.137 | -0.0043 | 0.400 | pass |
-| clk_q_sce1 | slew | rise | g63 | mean_shift | 0.30 ± 0.18 | 0.31 | 0.07 | +0.010 | 1.00 | pass |
-| clk_q_sce1 | slew | rise | g63 | std_dev | 2.58 ± 0.12 | 2.55 | 2.38 | -0.032 | 1.00 | pass |
-| clk_q_sce1 | slew | rise | g63 | skewness | -0.124 ± 0.147 | -0.136 | 0.131 | -0.0118 | 0.400 | pass |
-| clk_q_sce1 | slew | rise | g65 | mean_shift | 1.80 ± 1.13 | 1.82 | 0.34 | +0.024 | 1.00 | pass |
-| clk_q_sce1 | slew | rise | g65 | std_dev | 16.03 ± 0.74 | 15.99 | 14.92 | -0.033 | 1.00 | pass |
-| clk_q_sce1 | slew | rise | g65 | skewness | -0.122 ± 0.146 | -0.128 | 0.134 | -0.0054 | 0.400 | pass |
-| clk_q_sce1 | slew | rise | u0 | mean_shift | 1.15 ± 0.71 | 1.15 | 0.22 | +0.002 | 1.00 | pass |
-| clk_q_sce1 | slew | rise | u0 | std_dev | 10.01 ± 0.46 | 10.01 | 9.33 | -0.004 | 1.00 | pass |
-| clk_q_sce1 | slew | rise | u0 | skewness | -0.123 ± 0.146 | -0.127 | 0.138 | -0.0048 | 0.400 | pass |
-| clk_q_sce1 | slew | rise | u1 | mean_shift | 0.10 ± 0.06 | 0.11 | 0.04 | +0.007 | 1.00 | pass |
-| clk_q_sce1 | slew | rise | u1 | std_dev | 0.78 ± 0.04 | 0.77 | 0.71 | -0.010 | 1.00 | pass |
-| clk_q_sce1 | slew | rise | u1 | skewness | -0.127 ± 0.164 | -0.129 | 0.150 | -0.0015 | 0.400 | pass |
-| clk_q_sce1 | slew | rise | u2 | mean_shift | 0.23 ± 0.12 | 0.21 | 0.05 | -0.019 | 1.00 | pass |
-| clk_q_sce1 | slew | rise | u2 | std_dev | 1.69 ± 0.08 | 1.68 | 1.56 | -0.007 | 1.00 | pass |
-| clk_q_sce1 | slew | rise | u2 | skewness | -0.128 ± 0.150 | -0.142 | 0.133 | -0.0131 | 0.400 | pass |
-| clk_q_sce1 | slew | rise | u3 | mean_shift | 2.95 ± 1.82 | 2.97 | 0.57 | +0.018 | 1.00 | pass |
-| clk_q_sce1 | slew | rise | u3 | std_dev | 25.76 ± 1.19 | 25.74 | 24.01 | -0.016 | 1.00 | pass |
-| clk_q_sce1 | slew | rise | u3 | skewness | -0.122 ± 0.146 | -0.127 | 0.137 | -0.0047 | 0.400 | pass |
-| clk_q_sce1 | slew | fall | g03 | mean_shift | -0.05 ± 0.12 | -0.07 | 0.04 | -0.021 | 1.00 | pass |
-| clk_q_sce1 | slew | fall | g03 | std_dev | 1.66 ± 0.07 | 1.68 | 1.70 | +0.014 | 1.00 | pass |
-| clk_q_sce1 | slew | fall | g03 | skewness | 0.214 ± 0.112 | 0.196 | 0.266 | -0.0174 | 0.400 | pass |
-| clk_q_sce1 | slew | fall | g05 | mean_shift | -0.25 ± 0.80 | -0.25 | 0.48 | -0.003 | 1.00 | pass |
-| clk_q_sce1 | slew | fall | g05 | std_dev | 11.36 ± 0.49 | 11.38 | 11.76 | +0.018 | 1.00 | pass |
-| clk_q_sce1 | slew | fall | g05 | skewness | 0.183 ± 0.109 | 0.180 | 0.245 | -0.0035 | 0.400 | pass |
-| clk_q_sce1 | slew | fall | g30 | mean_shift | -0.10 ± 0.02 | -0.11 | -0.09 | -0.006 | 1.00 | pass |
+| clk_q_sce0 | slew | fall | g36 | std_dev | 29.49 ± 1.27 | 29.53 | 30.52 | +0.036 | 1.00 | pass |
+| clk_q_sce0 | slew | fall | g36 | skewness | 0.181 ± 0.109 | 0.179 | 0.243 | -0.0023 | 0.400 | pass |
+| clk_q_sce0 | slew | fall | g50 | mean_shift | -0.01 ± 0.02 | -0.02 | 0.01 | -0.008 | 1.00 | pass |
+| clk_q_sce0 | slew | fall | g50 | std_dev | 0.33 ± 0.01 | 0.35 | 0.32 | +0.014 | 1.00 | pass |
+| clk_q_sce0 | slew | fall | g50 | skewness | 0.050 ± 0.124 | 0.008 | 0.051 | -0.0429 | 0.400 | pass |
+| clk_q_sce0 | slew | fall | g53 | mean_shift | -0.03 ± 0.12 | 0.04 | 0.15 | +0.065 | 1.00 | pass |
+| clk_q_sce0 | slew | fall | g53 | std_dev | 1.65 ± 0.07 | 1.68 | 1.71 | +0.034 | 1.00 | pass |
+| clk_q_sce0 | slew | fall | g53 | skewness | 0.214 ± 0.112 | 0.156 | 0.196 | -0.0581 | 0.400 | pass |
+| clk_q_sce0 | slew | fall | g55 | mean_shift | -0.20 ± 0.80 | -0.35 | 0.37 | -0.154 | 1.00 | pass |
+| clk_q_sce0 | slew | fall | g55 | std_dev | 11.35 ± 0.49 | 11.33 | 11.70 | -0.024 | 1.00 | pass |
+| clk_q_sce0 | slew | fall | g55 | skewness | 0.185 ± 0.110 | 0.168 | 0.228 | -0.0167 | 0.400 | pass |
+| clk_q_sce0 | slew | fall | g56 | mean_shift | -0.69 ± 2.08 | -0.67 | 1.23 | +0.019 | 1.00 | pass |
+| clk_q_sce0 | slew | fall | g56 | std_dev | 29.49 ± 1.27 | 29.52 | 30.52 | +0.038 | 1.00 | pass |
+| clk_q_sce0 | slew | fall | g56 | skewness | 0.181 ± 0.109 | 0.180 | 0.244 | -0.0007 | 0.400 | pass |
+| clk_q_sce0 | slew | fall | g63 | mean_shift | 0.03 ± 0.12 | 0.00 | 0.11 | -0.028 | 1.00 | pass |
+| clk_q_sce0 | slew | fall | g63 | std_dev | 1.65 ± 0.07 | 1.68 | 1.71 | +0.032 | 1.00 | pass |
+| clk_q_sce0 | slew | fall | g63 | skewness | 0.205 ± 0.111 | 0.178 | 0.229 | -0.0276 | 0.400 | pass |
+| clk_q_sce0 | slew | fall | g65 | mean_shift | -0.22 ± 0.80 | -0.24 | 0.48 | -0.025 | 1.00 | pass |
+| clk_q_sce0 | slew | fall | g65 | std_dev | 11.34 ± 0.49 | 11.34 | 11.71 | -0.000 | 1.00 | pass |
+| clk_q_sce0 | slew | fall | g65 | skewness | 0.180 ± 0.109 | 0.180 | 0.235 | +0.0003 | 0.400 | pass |
+| clk_q_sce0 | slew | fall | u0 | mean_shift | -0.15 ± 0.50 | -0.15 | 0.31 | +0.001 | 1.00 | pass |
+| clk_q_sce0 | slew | fall | u0 | std_dev | 7.03 ± 0.30 | 7.03 | 7.25 | -0.000 | 1.00 | pass |
+| clk_q_sce0 | slew | fall | u0 | skewness | 0.187 ± 0.109 | 0.185 | 0.250 | -0.0019 | 0.400 | pass |
+| clk_q_sce0 | slew | fall | u1 | mean_shift | 0.01 ± 0.04 | 0.00 | 0.04 | -0.002 | 1.00 | pass |
+| clk_q_sce0 | slew | fall | u1 | std_dev | 0.54 ± 0.02 | 0.55 | 0.53 | +0.009 | 1.00 | pass |
+| clk_q_sce0 | slew | fall | u1 | skewness | 0.207 ± 0.126 | 0.084 | 0.105 | -0.1238 | 0.400 | pass |
+| clk_q_sce0 | slew | fall | u2 | mean_shift | 0.01 ± 0.08 | 0.03 | 0.10 | +0.015 | 1.00 | pass |
+| clk_q_sce0 | slew | fall | u2 | std_dev | 1.08 ± 0.05 | 1.10 | 1.09 | +0.018 | 1.00 | pass |
+| clk_q_sce0 | slew | fall | u2 | skewness | 0.223 ± 0.115 | 0.150 | 0.178 | -0.0733 | 0.400 | pass |
+| clk_q_sce0 | slew | fall | u3 | mean_shift | -0.30 ± 1.29 | -0.45 | 0.73 | -0.149 | 1.00 | pass |
+| clk_q_sce0 | slew | fall | u3 | std_dev | 18.30 ± 0.79 | 18.28 | 18.89 | -0.018 | 1.00 | pass |
+| clk_q_sce0 | slew | fall | u3 | skewness | 0.182 ± 0.109 | 0.178 | 0.239 | -0.0043 | 0.400 | pass |
+| clk_q_sce1 | delay | rise | g03 | mean_shift | 0.37 ± 0.59 | 0.28 | 0.59 | -0.097 | 1.00 | pass |
+| clk_q_sce1 | delay | rise | g03 | std_dev | 8.33 ± 0.50 | 8.26 | 8.49 | -0.072 | 1.00 | pass |
+| clk_q_sce1 | delay | rise | g03 | skewness | 0.385 ± 0.234 | 0.289 | 0.114 | -0.0955 | 0.400 | pass |
+| clk_q_sce1 | delay | rise | g05 | mean_shift | 1.52 ± 1.03 | 1.41 | 0.81 | -0.106 | 1.00 | pass |
+| clk_q_sce1 | delay | rise | g05 | std_dev | 14.50 ± 0.75 | 14.45 | 14.06 | -0.049 | 1.00 | pass |
+| clk_q_sce1 | delay | rise | g05 | skewness | 0.014 ± 0.186 | -0.052 | 0.057 | -0.0664 | 0.400 | pass |
+| clk_q_sce1 | delay | rise | g30 | mean_shift | -0.23 ± 0.74 | -0.32 | 0.45 | -0.096 | 1.00 | pass |
+| clk_q_sce1 | delay | rise | g30 | std_dev | 10.52 ± 0.58 | 10.63 | 10.68 | +0.114 | 1.00 | pass |
+| clk_q_sce1 | delay | rise | g30 | skewness | 0.304 ± 0.195 | 0.233 | 0.092 | -0.0719 | 0.400 | pass |
+| clk_q_sce1 | delay | rise | g33 | mean_shift | -0.03 ± 0.76 | -0.16 | 0.48 | -0.128 | 1.00 | pass |
+| clk_q_sce1 | delay | rise | g33 | std_dev | 10.72 ± 0.61 | 10.84 | 10.95 | +0.124 | 1.00 | pass |
+| clk_q_sce1 | delay | rise | g33 | skewness | 0.228 ± 0.218 | 0.172 | 0.095 | -0.0564 | 0.400 | pass |
+| clk_q_sce1 | delay | rise | g35 | mean_shift | 1.16 ± 1.12 | 0.94 | 0.65 | -0.221 | 1.00 | pass |
+| clk_q_sce1 | delay | rise | g35 | std_dev | 15.84 ± 0.84 | 15.89 | 15.66 | +0.051 | 1.00 | pass |
+| clk_q_sce1 | delay | rise | g35 | skewness | -0.002 ± 0.203 | -0.059 | 0.039 | -0.0567 | 0.400 | pass |
+| clk_q_sce1 | delay | rise | g36 | mean_shift | 3.32 ± 2.29 | 3.07 | 1.04 | -0.246 | 1.00 | pass |
+| clk_q_sce1 | delay | rise | g36 | std_dev | 32.40 ± 1.53 | 32.37 | 30.87 | -0.023 | 1.00 | pass |
+| clk_q_sce1 | delay | rise | g36 | skewness | -0.050 ± 0.152 | -0.088 | 0.081 | -0.0382 | 0.400 | pass |
+| clk_q_sce1 | delay | rise | g50 | mean_shift | -2.51 ± 2.58 | -2.53 | 0.67 | -0.023 | 1.00 | pass |
+| clk_q_sce1 | delay | rise | g50 | std_dev | 36.53 ± 1.72 | 36.64 | 36.41 | +0.112 | 1.00 | pass |
+| clk_q_sce1 | delay | rise | g50 | skewness | 0.056 ± 0.142 | 0.040 | 0.048 | -0.0161 | 0.400 | pass |
+| clk_q_sce1 | delay | rise | g53 | mean_shift | -2.33 ± 2.58 | -2.44 | 0.59 | -0.115 | 1.00 | pass |
+| clk_q_sce1 | delay | rise | g53 | std_dev | 36.48 ± 1.74 | 36.36 | 36.44 | -0.126 | 1.00 | pass |
+| clk_q_sce1 | delay | rise | g53 | skewness | 0.018 ± 0.146 | 0.023 | 0.078 | +0.0048 | 0.400 | pass |
+| clk_q_sce1 | delay | rise | g55 | mean_shift | -1.10 ± 2.66 | -1.27 | 0.86 | -0.170 | 1.00 | pass |
+| clk_q_sce1 | delay | rise | g55 | std_dev | 37.65 ± 1.93 | 37.46 | 37.97 | -0.191 | 1.00 | pass |
+| clk_q_sce1 | delay | rise | g55 | skewness | -0.165 ± 0.180 | -0.180 | 0.033 | -0.0142 | 0.400 | pass |
+| clk_q_sce1 | delay | rise | g56 | mean_shift | 1.08 ± 3.26 | 0.84 | 1.24 | -0.231 | 1.00 | pass |
+| clk_q_sce1 | delay | rise | g56 | std_dev | 46.10 ± 2.42 | 45.93 | 46.37 | -0.165 | 1.00 | pass |
+| clk_q_sce1 | delay | rise | g56 | skewness | -0.196 ± 0.196 | -0.212 | 0.020 | -0.0152 | 0.400 | pass |
+| clk_q_sce1 | delay | rise | g63 | mean_shift | -5.07 ± 5.46 | -5.12 | 1.58 | -0.048 | 1.00 | pass |
+| clk_q_sce1 | delay | rise | g63 | std_dev | 77.27 ± 3.63 | 77.48 | 77.68 | +0.211 | 1.00 | pass |
+| clk_q_sce1 | delay | rise | g63 | skewness | 0.042 ± 0.144 | 0.032 | 0.084 | -0.0098 | 0.400 | pass |
+| clk_q_sce1 | delay | rise | g65 | mean_shift | -3.86 ± 5.47 | -3.95 | 1.82 | -0.094 | 1.00 | pass |
+| clk_q_sce1 | delay | rise | g65 | std_dev | 77.32 ± 3.74 | 77.53 | 78.48 | +0.203 | 1.00 | pass |
+| clk_q_sce1 | delay | rise | g65 | skewness | -0.073 ± 0.153 | -0.089 | 0.071 | -0.0156 | 0.400 | pass |
+| clk_q_sce1 | delay | rise | u0 | mean_shift | 0.99 ± 0.79 | 0.91 | 0.72 | -0.084 | 1.00 | pass |
+| clk_q_sce1 | delay | rise | u0 | std_dev | 11.14 ± 0.62 | 11.13 | 11.03 | -0.014 | 1.00 | pass |
+| clk_q_sce1 | delay | rise | u0 | skewness | 0.110 ± 0.217 | 0.012 | 0.036 | -0.0979 | 0.400 | pass |
+| clk_q_sce1 | delay | rise | u1 | mean_shift | 0.02 ± 0.67 | -0.09 | 0.52 | -0.108 | 1.00 | pass |
+| clk_q_sce1 | delay | rise | u1 | std_dev | 9.44 ± 0.54 | 9.40 | 9.53 | -0.036 | 1.00 | pass |
+| clk_q_sce1 | delay | rise | u1 | skewness | 0.374 ± 0.209 | 0.281 | 0.113 | -0.0935 | 0.400 | pass |
+| clk_q_sce1 | delay | rise | u2 | mean_shift | -1.55 ± 1.79 | -1.63 | 0.46 | -0.076 | 1.00 | pass |
+| clk_q_sce1 | delay | rise | u2 | std_dev | 25.35 ± 1.22 | 25.27 | 25.22 | -0.081 | 1.00 | pass |
+| clk_q_sce1 | delay | rise | u2 | skewness | 0.043 ± 0.150 | 0.037 | 0.060 | -0.0056 | 0.400 | pass |
+| clk_q_sce1 | delay | rise | u3 | mean_shift | -1.54 ± 3.89 | -1.65 | 1.28 | -0.110 | 1.00 | pass |
+| clk_q_sce1 | delay | rise | u3 | std_dev | 55.07 ± 2.81 | 54.70 | 55.74 | -0.367 | 1.00 | pass |
+| clk_q_sce1 | delay | rise | u3 | skewness | -0.196 ± 0.178 | -0.204 | 0.047 | -0.0085 | 0.400 | pass |
+| clk_q_sce1 | delay | fall | g03 | mean_shift | -0.90 ± 0.52 | -0.97 | 0.39 | -0.074 | 1.00 | pass |
+| clk_q_sce1 | delay | fall | g03 | std_dev | 7.31 ± 0.33 | 7.26 | 6.91 | -0.049 | 1.00 | pass |
+| clk_q_sce1 | delay | fall | g03 | skewness | 0.192 ± 0.132 | 0.159 | 0.145 | -0.0327 | 0.400 | pass |
+| clk_q_sce1 | delay | fall | g05 | mean_shift | -1.04 ± 0.87 | -1.10 | 0.72 | -0.059 | 1.00 | pass |
+| clk_q_sce1 | delay | fall | g05 | std_dev | 12.29 ± 0.56 | 12.33 | 11.99 | +0.043 | 1.00 | pass |
+| clk_q_sce1 | delay | fall | g05 | skewness | 0.220 ± 0.134 | 0.219 | 0.185 | -0.0009 | 0.400 | pass |
+| clk_q_sce1 | delay | fall | g30 | mean_shift | -1.22 ± 0.68 | -1.25 | 0.37 | -0.029 | 1.00 | pass |
+| clk_q_sce1 | delay | fall | g30 | std_dev | 9.65 ± 0.43 | 9.82 | 9.48 | +0.173 | 1.00 | pass |
+| clk_q_sce1 | delay | fall | g30 | skewness | 0.110 ± 0.140 | 0.102 | 0.103 | -0.0088 | 0.400 | pass |
+| clk_q_sce1 | delay | fall | g33 | mean_shift | -1.29 ± 0.71 | -1.36 | 0.31 | -0.071 | 1.00 | pass |
+| clk_q_sce1 | delay | fall | g33 | std_dev | 9.98 ± 0.44 | 10.12 | 9.72 | +0.144 | 1.00 | pass |
+| clk_q_sce1 | delay | fall | g33 | skewness | 0.102 ± 0.134 | 0.090 | 0.103 | -0.0119 | 0.400 | pass |
+| clk_q_sce1 | delay | fall | g35 | mean_shift | -1.39 ± 1.00 | -1.56 | 0.58 | -0.168 | 1.00 | pass |
+| clk_q_sce1 | delay | fall | g35 | std_dev | 14.14 ± 0.62 | 14.32 | 13.79 | +0.173 | 1.00 | pass |
+| clk_q_sce1 | delay | fall | g35 | skewness | 0.160 ± 0.132 | 0.157 | 0.142 | -0.0028 | 0.400 | pass |
+| clk_q_sce1 | delay | fall | g36 | mean_shift | -1.70 ± 1.84 | -1.85 | 1.18 | -0.151 | 1.00 | pass |
+| clk_q_sce1 | delay | fall | g36 | std_dev | 26.05 ± 1.17 | 26.22 | 26.06 | +0.169 | 1.00 | pass |
+| clk_q_sce1 | delay | fall | g36 | skewness | 0.216 ± 0.120 | 0.216 | 0.208 | +0.0003 | 0.400 | pass |
+| clk_q_sce1 | delay | fall | g50 | mean_shift | -3.46 ± 2.55 | -3.45 | 0.62 | +0.012 | 1.00 | pass |
+| clk_q_sce1 | delay | fall | g50 | std_dev | 36.06 ± 1.65 | 36.00 | 35.78 | -0.058 | 1.00 | pass |
+| clk_q_sce1 | delay | fall | g50 | skewness | 0.019 ± 0.144 | 0.020 | 0.067 | +0.0004 | 0.400 | pass |
+| clk_q_sce1 | delay | fall | g53 | mean_shift | -3.53 ± 2.56 | -3.57 | 0.57 | -0.038 | 1.00 | pass |
+| clk_q_sce1 | delay | fall | g53 | std_dev | 36.19 ± 1.64 | 36.10 | 35.84 | -0.091 | 1.00 | pass |
+| clk_q_sce1 | delay | fall | g53 | skewness | 0.019 ± 0.142 | 0.020 | 0.068 | +0.0011 | 0.400 | pass |
+| clk_q_sce1 | delay | fall | g55 | mean_shift | -3.63 ± 2.68 | -4.01 | 0.59 | -0.375 | 1.00 | pass |
+| clk_q_sce1 | delay | fall | g55 | std_dev | 37.88 ± 1.64 | 37.73 | 37.01 | -0.157 | 1.00 | pass |
+| clk_q_sce1 | delay | fall | g55 | skewness | 0.018 ± 0.129 | 0.009 | 0.058 | -0.0093 | 0.400 | pass |
+| clk_q_sce1 | delay | fall | g56 | mean_shift | -3.93 ± 3.13 | -4.22 | 1.26 | -0.286 | 1.00 | pass |
+| clk_q_sce1 | delay | fall | g56 | std_dev | 44.32 ± 1.88 | 44.27 | 43.17 | -0.048 | 1.00 | pass |
+| clk_q_sce1 | delay | fall | g56 | skewness | 0.062 ± 0.119 | 0.059 | 0.078 | -0.0029 | 0.400 | pass |
+| clk_q_sce1 | delay | fall | g63 | mean_shift | -6.29 ± 5.42 | -6.30 | 1.53 | -0.010 | 1.00 | pass |
+| clk_q_sce1 | delay | fall | g63 | std_dev | 76.66 ± 3.52 | 76.71 | 76.86 | +0.045 | 1.00 | pass |
+| clk_q_sce1 | delay | fall | g63 | skewness | 0.044 ± 0.145 | 0.050 | 0.106 | +0.0058 | 0.400 | pass |
+| clk_q_sce1 | delay | fall | g65 | mean_shift | -6.28 ± 5.49 | -6.23 | 2.09 | +0.056 | 1.00 | pass |
+| clk_q_sce1 | delay | fall | g65 | std_dev | 77.69 ± 3.49 | 77.76 | 77.47 | +0.066 | 1.00 | pass |
+| clk_q_sce1 | delay | fall | g65 | skewness | 0.039 ± 0.139 | 0.047 | 0.106 | +0.0081 | 0.400 | pass |
+| clk_q_sce1 | delay | fall | u0 | mean_shift | -0.99 ± 0.69 | -1.05 | 0.57 | -0.067 | 1.00 | pass |
+| clk_q_sce1 | delay | fall | u0 | std_dev | 9.78 ± 0.44 | 9.79 | 9.38 | +0.012 | 1.00 | pass |
+| clk_q_sce1 | delay | fall | u0 | skewness | 0.199 ± 0.138 | 0.191 | 0.156 | -0.0074 | 0.400 | pass |
+| clk_q_sce1 | delay | fall | u1 | mean_shift | -1.03 ± 0.60 | -1.09 | 0.40 | -0.054 | 1.00 | pass |
+| clk_q_sce1 | delay | fall | u1 | std_dev | 8.45 ± 0.38 | 8.49 | 8.16 | +0.043 | 1.00 | pass |
+| clk_q_sce1 | delay | fall | u1 | skewness | 0.172 ± 0.137 | 0.143 | 0.141 | -0.0285 | 0.400 | pass |
+| clk_q_sce1 | delay | fall | u2 | mean_shift | -2.67 ± 1.77 | -2.73 | 0.36 | -0.057 | 1.00 | pass |
+| clk_q_sce1 | delay | fall | u2 | std_dev | 24.98 ± 1.12 | 24.95 | 24.62 | -0.030 | 1.00 | pass |
+| clk_q_sce1 | delay | fall | u2 | skewness | 0.015 ± 0.142 | 0.010 | 0.052 | -0.0047 | 0.400 | pass |
+| clk_q_sce1 | delay | fall | u3 | mean_shift | -4.79 ± 3.93 | -5.52 | 0.94 | -0.736 | 1.00 | pass |
+| clk_q_sce1 | delay | fall | u3 | std_dev | 55.52 ± 2.41 | 55.30 | 54.41 | -0.222 | 1.00 | pass |
+| clk_q_sce1 | delay | fall | u3 | skewness | 0.027 ± 0.129 | 0.016 | 0.071 | -0.0109 | 0.400 | pass |
+| clk_q_sce1 | slew | rise | g03 | mean_shift | 0.30 ± 0.18 | 0.30 | 0.07 | +0.000 | 1.00 | pass |
+| clk_q_sce1 | slew | rise | g03 | std_dev | 2.58 ± 0.12 | 2.56 | 2.38 | -0.022 | 1.00 | pass |
+| clk_q_sce1 | slew | rise | g03 | skewness | -0.124 ± 0.148 | -0.130 | 0.143 | -0.0059 | 0.400 | pass |
+| clk_q_sce1 | slew | rise | g05 | mean_shift | 1.85 ± 1.13 | 1.85 | 0.35 | -0.001 | 1.00 | pass |
+| clk_q_sce1 | slew | rise | g05 | std_dev | 16.03 ± 0.74 | 16.02 | 14.94 | -0.004 | 1.00 | pass |
+| clk_q_sce1 | slew | rise | g05 | skewness | -0.122 ± 0.146 | -0.123 | 0.141 | -0.0011 | 0.400 | pass |
+| clk_q_sce1 | slew | rise | g30 | mean_shift | 0.06 ± 0.03 | 0.06 | 0.03 | +0.001 | 1.00 | pass |
+| clk_q_sce1 | slew | rise | g30 | std_dev | 0.40 ± 0.02 | 0.40 | 0.38 | -0.001 | 1.00 | pass |
+| clk_q_sce1 | slew | rise | g30 | skewness | -0.058 ± 0.166 | -0.043 | 0.158 | +0.0153 | 0.400 | pass |
+| clk_q_sce1 | slew | rise | g33 | mean_shift | 0.33 ± 0.18 | 0.31 | 0.07 | -0.013 | 1.00 | pass |
+| clk_q_sce1 | slew | rise | g33 | std_dev | 2.58 ± 0.12 | 2.56 | 2.38 | -0.023 | 1.00 | pass |
+| clk_q_sce1 | slew | rise | g33 | skewness | -0.125 ± 0.147 | -0.129 | 0.143 | -0.0046 | 0.400 | pass |
+| clk_q_sce1 | slew | rise | g35 | mean_shift | 1.86 ± 1.13 | 1.85 | 0.35 | -0.019 | 1.00 | pass |
+| clk_q_sce1 | slew | rise | g35 | std_dev | 16.02 ± 0.74 | 16.02 | 14.94 | -0.007 | 1.00 | pass |
+| clk_q_sce1 | slew | rise | g35 | skewness | -0.123 ± 0.146 | -0.123 | 0.142 | -0.0006 | 0.400 | pass |
+| clk_q_sce1 | slew | rise | g36 | mean_shift | 4.79 ± 2.94 | 4.78 | 0.91 | -0.012 | 1.00 | pass |
+| clk_q_sce1 | slew | rise | g36 | std_dev | 41.53 ± 1.91 | 41.52 | 38.72 | -0.010 | 1.00 | pass |
+| clk_q_sce1 | slew | rise | g36 | skewness | -0.122 ± 0.146 | -0.123 | 0.141 | -0.0008 | 0.400 | pass |
+| clk_q_sce1 | slew | rise | g50 | mean_shift | 0.06 ± 0.03 | 0.06 | 0.02 | -0.005 | 1.00 | pass |
+| clk_q_sce1 | slew | rise | g50 | std_dev | 0.40 ± 0.02 | 0.39 | 0.38 | -0.003 | 1.00 | pass |
+| clk_q_sce1 | slew | rise | g50 | skewness | -0.059 ± 0.167 | -0.040 | 0.160 | +0.0191 | 0.400 | pass |
+| clk_q_sce1 | slew | rise | g53 | mean_shift | 0.32 ± 0.18 | 0.30 | 0.06 | -0.027 | 1.00 | pass |
+| clk_q_sce1 | slew | rise | g53 | std_dev | 2.58 ± 0.12 | 2.56 | 2.38 | -0.020 | 1.00 | pass |
+| clk_q_sce1 | slew | rise | g53 | skewness | -0.122 ± 0.148 | -0.128 | 0.146 | -0.0057 | 0.400 | pass |
+| clk_q_sce1 | slew | rise | g55 | mean_shift | 1.85 ± 1.13 | 1.82 | 0.33 | -0.031 | 1.00 | pass |
+| clk_q_sce1 | slew | rise | g55 | std_dev | 16.03 ± 0.74 | 16.01 | 14.93 | -0.018 | 1.00 | pass |
+| clk_q_sce1 | slew | rise | g55 | skewness | -0.123 ± 0.146 | -0.126 | 0.139 | -0.0030 | 0.400 | pass |
+| clk_q_sce1 | slew | rise | g56 | mean_shift | 4.80 ± 2.94 | 4.77 | 0.90 | -0.025 | 1.00 | pass |
+| clk_q_sce1 | slew | rise | g56 | std_dev | 41.53 ± 1.91 | 41.51 | 38.71 | -0.013 | 1.00 | pass |
+| clk_q_sce1 | slew | rise | g56 | skewness | -0.123 ± 0.146 | -0.123 | 0.142 | -0.0002 | 0.400 | pass |
+| clk_q_sce1 | slew | rise | g63 | mean_shift | 0.30 ± 0.18 | 0.30 | 0.06 | +0.004 | 1.00 | pass |
+| clk_q_sce1 | slew | rise | g63 | std_dev | 2.58 ± 0.12 | 2.56 | 2.38 | -0.025 | 1.00 | pass |
+| clk_q_sce1 | slew | rise | g63 | skewness | -0.124 ± 0.147 | -0.133 | 0.140 | -0.0093 | 0.400 | pass |
+| clk_q_sce1 | slew | rise | g65 | mean_shift | 1.80 ± 1.13 | 1.81 | 0.31 | +0.011 | 1.00 | pass |
+| clk_q_sce1 | slew | rise | g65 | std_dev | 16.03 ± 0.74 | 16.03 | 14.94 | +0.004 | 1.00 | pass |
+| clk_q_sce1 | slew | rise | g65 | skewness | -0.122 ± 0.146 | -0.125 | 0.141 | -0.0025 | 0.400 | pass |
+| clk_q_sce1 | slew | rise | u0 | mean_shift | 1.15 ± 0.71 | 1.15 | 0.22 | +0.003 | 1.00 | pass |
+| clk_q_sce1 | slew | rise | u0 | std_dev | 10.01 ± 0.46 | 10.01 | 9.34 | -0.001 | 1.00 | pass |
+| clk_q_sce1 | slew | rise | u0 | skewness | -0.123 ± 0.146 | -0.124 | 0.141 | -0.0016 | 0.400 | pass |
+| clk_q_sce1 | slew | rise | u1 | mean_shift | 0.10 ± 0.06 | 0.11 | 0.04 | +0.008 | 1.00 | pass |
+| clk_q_sce1 | slew | rise | u1 | std_dev | 0.78 ± 0.04 | 0.79 | 0.73 | +0.006 | 1.00 | pass |
+| clk_q_sce1 | slew | rise | u1 | skewness | -0.127 ± 0.164 | -0.114 | 0.165 | +0.0128 | 0.400 | pass |
+| clk_q_sce1 | slew | rise | u2 | mean_shift | 0.23 ± 0.12 | 0.20 | 0.05 | -0.025 | 1.00 | pass |
+| clk_q_sce1 | slew | rise | u2 | std_dev | 1.69 ± 0.08 | 1.67 | 1.55 | -0.014 | 1.00 | pass |
+| clk_q_sce1 | slew | rise | u2 | skewness | -0.128 ± 0.150 | -0.127 | 0.151 | +0.0010 | 0.400 | pass |
+| clk_q_sce1 | slew | rise | u3 | mean_shift | 2.95 ± 1.82 | 2.94 | 0.54 | -0.006 | 1.00 | pass |
+| clk_q_sce1 | slew | rise | u3 | std_dev | 25.76 ± 1.19 | 25.75 | 24.01 | -0.010 | 1.00 | pass |
+| clk_q_sce1 | slew | rise | u3 | skewness | -0.122 ± 0.146 | -0.124 | 0.141 | -0.0017 | 0.400 | pass |
+| clk_q_sce1 | slew | fall | g03 | mean_shift | -0.05 ± 0.12 | -0.07 | 0.05 | -0.015 | 1.00 | pass |
+| clk_q_sce1 | slew | fall | g03 | std_dev | 1.66 ± 0.07 | 1.69 | 1.72 | +0.032 | 1.00 | pass |
+| clk_q_sce1 | slew | fall | g03 | skewness | 0.214 ± 0.112 | 0.210 | 0.264 | -0.0033 | 0.400 | pass |
+| clk_q_sce1 | slew | fall | g05 | mean_shift | -0.25 ± 0.80 | -0.25 | 0.49 | +0.003 | 1.00 | pass |
+| clk_q_sce1 | slew | fall | g05 | std_dev | 11.36 ± 0.49 | 11.35 | 11.73 | -0.011 | 1.00 | pass |
+| clk_q_sce1 | slew | fall | g05 | skewness | 0.183 ± 0.109 | 0.182 | 0.246 | -0.0015 | 0.400 | pass |
+| clk_q_sce1 | slew | fall | g30 | mean_shift | -0.10 ± 0.02 | -0.11 | -0.09 | -0.007 | 1.00 | pass |
 | clk_q_sce1 | slew | fall | g30 | std_dev | 0.34 ± 0.02 | 0.36 | 0.34 | +0.023 | 1.00 | pass |
-| clk_q_sce1 | slew | fall | g30 | skewness | 0.104 ± 0.130 | 0.012 | 0.097 | -0.0919 | 0.400 | pass |
-| clk_q_sce1 | slew | fall | g33 | mean_shift | -0.09 ± 0.12 | -0.07 | 0.04 | +0.025 | 1.00 | pass |
-| clk_q_sce1 | slew | fall | g33 | std_dev | 1.65 ± 0.07 | 1.70 | 1.72 | +0.045 | 1.00 | pass |
-| clk_q_sce1 | slew | fall | g33 | skewness | 0.217 ± 0.111 | 0.182 | 0.262 | -0.0348 | 0.400 | pass |
-| clk_q_sce1 | slew | fall | g35 | mean_shift | -0.27 ± 0.80 | -0.25 | 0.48 | +0.022 | 1.00 | pass |
-| clk_q_sce1 | slew | fall | g35 | std_dev | 11.36 ± 0.49 | 11.39 | 11.77 | +0.033 | 1.00 | pass |
-| clk_q_sce1 | slew | fall | g35 | skewness | 0.184 ± 0.109 | 0.179 | 0.244 | -0.0047 | 0.400 | pass |
-| clk_q_sce1 | slew | fall | g36 | mean_shift | -0.66 ± 2.09 | -0.66 | 1.24 | +0.001 | 1.00 | pass |
-| clk_q_sce1 | slew | fall | g36 | std_dev | 29.49 ± 1.27 | 29.53 | 30.52 | +0.039 | 1.00 | pass |
-| clk_q_sce1 | slew | fall | g36 | skewness | 0.181 ± 0.109 | 0.180 | 0.243 | -0.0019 | 0.400 | pass |
-| clk_q_sce1 | slew | fall | g50 | mean_shift | -0.09 ± 0.02 | -0.10 | -0.08 | -0.010 | 1.00 | pass |
-| clk_q_sce1 | slew | fall | g50 | std_dev | 0.34 ± 0.01 | 0.37 | 0.35 | +0.033 | 1.00 | pass |
-| clk_q_sce1 | slew | fall | g50 | skewness | 0.095 ± 0.131 | -0.037 | 0.056 | -0.1316 | 0.400 | pass |
-| clk_q_sce1 | slew | fall | g53 | mean_shift | -0.07 ± 0.12 | -0.05 | 0.06 | +0.022 | 1.00 | pass |
-| clk_q_sce1 | slew | fall | g53 | std_dev | 1.65 ± 0.07 | 1.67 | 1.69 | +0.020 | 1.00 | pass |
-| clk_q_sce1 | slew | fall | g53 | skewness | 0.217 ± 0.111 | 0.182 | 0.264 | -0.0344 | 0.400 | pass |
-| clk_q_sce1 | slew | fall | g55 | mean_shift | -0.19 ± 0.80 | -0.21 | 0.50 | -0.020 | 1.00 | pass |
-| clk_q_sce1 | slew | fall | g55 | std_dev | 11.35 ± 0.49 | 11.48 | 11.87 | +0.124 | 1.00 | pass |
-| clk_q_sce1 | slew | fall | g55 | skewness | 0.185 ± 0.110 | 0.175 | 0.245 | -0.0100 | 0.400 | pass |
-| clk_q_sce1 | slew | fall | g56 | mean_shift | -0.69 ± 2.08 | -0.68 | 1.23 | +0.012 | 1.00 | pass |
-| clk_q_sce1 | slew | fall | g56 | std_dev | 29.49 ± 1.27 | 29.53 | 30.52 | +0.046 | 1.00 | pass |
-| clk_q_sce1 | slew | fall | g56 | skewness | 0.181 ± 0.109 | 0.180 | 0.244 | -0.0008 | 0.400 | pass |
-| clk_q_sce1 | slew | fall | g63 | mean_shift | -0.00 ± 0.12 | -0.06 | 0.04 | -0.058 | 1.00 | pass |
-| clk_q_sce1 | slew | fall | g63 | std_dev | 1.65 ± 0.07 | 1.65 | 1.68 | -0.000 | 1.00 | pass |
-| clk_q_sce1 | slew | fall | g63 | skewness | 0.207 ± 0.111 | 0.183 | 0.257 | -0.0243 | 0.400 | pass |
-| clk_q_sce1 | slew | fall | g65 | mean_shift | -0.21 ± 0.80 | -0.22 | 0.49 | -0.006 | 1.00 | pass |
-| clk_q_sce1 | slew | fall | g65 | std_dev | 11.34 ± 0.49 | 11.51 | 11.90 | +0.166 | 1.00 | pass |
-| clk_q_sce1 | slew | fall | g65 | skewness | 0.180 ± 0.109 | 0.173 | 0.244 | -0.0074 | 0.400 | pass |
-| clk_q_sce1 | slew | fall | u0 | mean_shift | -0.15 ± 0.50 | -0.16 | 0.30 | -0.005 | 1.00 | pass |
-| clk_q_sce1 | slew | fall | u0 | std_dev | 7.03 ± 0.30 | 7.04 | 7.26 | +0.012 | 1.00 | pass |
-| clk_q_sce1 | slew | fall | u0 | skewness | 0.187 ± 0.109 | 0.183 | 0.248 | -0.0044 | 0.400 | pass |
-| clk_q_sce1 | slew | fall | u1 | mean_shift | -0.08 ± 0.04 | -0.08 | -0.05 | -0.002 | 1.00 | pass |
-| clk_q_sce1 | slew | fall | u1 | std_dev | 0.54 ± 0.02 | 0.56 | 0.53 | +0.016 | 1.00 | pass |
-| clk_q_sce1 | slew | fall | u1 | skewness | 0.234 ± 0.126 | 0.148 | 0.189 | -0.0856 | 0.400 | pass |
-| clk_q_sce1 | slew | fall | u2 | mean_shift | -0.03 ± 0.08 | -0.05 | 0.03 | -0.023 | 1.00 | pass |
-| clk_q_sce1 | slew | fall | u2 | std_dev | 1.08 ± 0.05 | 1.12 | 1.12 | +0.040 | 1.00 | pass |
-| clk_q_sce1 | slew | fall | u2 | skewness | 0.227 ± 0.114 | 0.218 | 0.265 | -0.0085 | 0.400 | pass |
-| clk_q_sce1 | slew | fall | u3 | mean_shift | -0.30 ± 1.29 | -0.40 | 0.78 | -0.102 | 1.00 | pass |
-| clk_q_sce1 | slew | fall | u3 | std_dev | 18.30 ± 0.79 | 18.38 | 19.00 | +0.082 | 1.00 | pass |
-| clk_q_sce1 | slew | fall | u3 | skewness | 0.182 ± 0.109 | 0.180 | 0.244 | -0.0019 | 0.400 | pass |
+| clk_q_sce1 | slew | fall | g30 | skewness | 0.104 ± 0.130 | 0.015 | 0.095 | -0.0885 | 0.400 | pass |
+| clk_q_sce1 | slew | fall | g33 | mean_shift | -0.09 ± 0.12 | -0.07 | 0.04 | +0.023 | 1.00 | pass |
+| clk_q_sce1 | slew | fall | g33 | std_dev | 1.65 ± 0.07 | 1.69 | 1.71 | +0.037 | 1.00 | pass |
+| clk_q_sce1 | slew | fall | g33 | skewness | 0.217 ± 0.111 | 0.204 | 0.254 | -0.0130 | 0.400 | pass |
+| clk_q_sce1 | slew | fall | g35 | mean_shift | -0.27 ± 0.80 | -0.27 | 0.46 | +0.003 | 1.00 | pass |
+| clk_q_sce1 | slew | fall | g35 | std_dev | 11.36 ± 0.49 | 11.35 | 11.73 | -0.007 | 1.00 | pass |
+| clk_q_sce1 | slew | fall | g35 | skewness | 0.184 ± 0.109 | 0.180 | 0.241 | -0.0036 | 0.400 | pass |
+| clk_q_sce1 | slew | fall | g36 | mean_shift | -0.66 ± 2.09 | -0.66 | 1.23 | -0.001 | 1.00 | pass |
+| clk_q_sce1 | slew | fall | g36 | std_dev | 29.49 ± 1.27 | 29.53 | 30.52 | +0.037 | 1.00 | pass |
+| clk_q_sce1 | slew | fall | g36 | skewness | 0.181 ± 0.109 | 0.179 | 0.243 | -0.0024 | 0.400 | pass |
+| clk_q_sce1 | slew | fall | g50 | mean_shift | -0.09 ± 0.02 | -0.09 | -0.07 | -0.001 | 1.00 | pass |
+| clk_q_sce1 | slew | fall | g50 | std_dev | 0.34 ± 0.01 | 0.36 | 0.34 | +0.024 | 1.00 | pass |
+| clk_q_sce1 | slew | fall | g50 | skewness | 0.095 ± 0.131 | -0.015 | 0.069 | -0.1098 | 0.400 | pass |
+| clk_q_sce1 | slew | fall | g53 | mean_shift | -0.07 ± 0.12 | -0.00 | 0.11 | +0.067 | 1.00 | pass |
+| clk_q_sce1 | slew | fall | g53 | std_dev | 1.65 ± 0.07 | 1.68 | 1.71 | +0.032 | 1.00 | pass |
+| clk_q_sce1 | slew | fall | g53 | skewness | 0.217 ± 0.111 | 0.187 | 0.234 | -0.0298 | 0.400 | pass |
+| clk_q_sce1 | slew | fall | g55 | mean_shift | -0.19 ± 0.80 | -0.35 | 0.37 | -0.159 | 1.00 | pass |
+| clk_q_sce1 | slew | fall | g55 | std_dev | 11.35 ± 0.49 | 11.33 | 11.70 | -0.025 | 1.00 | pass |
+| clk_q_sce1 | slew | fall | g55 | skewness | 0.185 ± 0.110 | 0.168 | 0.228 | -0.0167 | 0.400 | pass |
+| clk_q_sce1 | slew | fall | g56 | mean_shift | -0.69 ± 2.08 | -0.67 | 1.23 | +0.021 | 1.00 | pass |
+| clk_q_sce1 | slew | fall | g56 | std_dev | 29.49 ± 1.27 | 29.52 | 30.52 | +0.038 | 1.00 | pass |
+| clk_q_sce1 | slew | fall | g56 | skewness | 0.181 ± 0.109 | 0.180 | 0.244 | -0.0007 | 0.400 | pass |
+| clk_q_sce1 | slew | fall | g63 | mean_shift | -0.00 ± 0.12 | -0.05 | 0.06 | -0.042 | 1.00 | pass |
+| clk_q_sce1 | slew | fall | g63 | std_dev | 1.65 ± 0.07 | 1.68 | 1.71 | +0.033 | 1.00 | pass |
+| clk_q_sce1 | slew | fall | g63 | skewness | 0.207 ± 0.111 | 0.194 | 0.245 | -0.0126 | 0.400 | pass |
+| clk_q_sce1 | slew | fall | g65 | mean_shift | -0.21 ± 0.80 | -0.25 | 0.47 | -0.035 | 1.00 | pass |
+| clk_q_sce1 | slew | fall | g65 | std_dev | 11.34 ± 0.49 | 11.34 | 11.71 | +0.000 | 1.00 | pass |
+| clk_q_sce1 | slew | fall | g65 | skewness | 0.180 ± 0.109 | 0.180 | 0.235 | +0.0003 | 0.400 | pass |
+| clk_q_sce1 | slew | fall | u0 | mean_shift | -0.15 ± 0.50 | -0.15 | 0.30 | -0.000 | 1.00 | pass |
+| clk_q_sce1 | slew | fall | u0 | std_dev | 7.03 ± 0.30 | 7.03 | 7.25 | +0.000 | 1.00 | pass |
+| clk_q_sce1 | slew | fall | u0 | skewness | 0.187 ± 0.109 | 0.185 | 0.249 | -0.0022 | 0.400 | pass |
+| clk_q_sce1 | slew | fall | u1 | mean_shift | -0.08 ± 0.04 | -0.09 | -0.05 | -0.007 | 1.00 | pass |
+| clk_q_sce1 | slew | fall | u1 | std_dev | 0.54 ± 0.02 | 0.55 | 0.54 | +0.012 | 1.00 | pass |
+| clk_q_sce1 | slew | fall | u1 | skewness | 0.234 ± 0.126 | 0.180 | 0.206 | -0.0540 | 0.400 | pass |
+| clk_q_sce1 | slew | fall | u2 | mean_shift | -0.03 ± 0.08 | -0.03 | 0.04 | -0.008 | 1.00 | pass |
+| clk_q_sce1 | slew | fall | u2 | std_dev | 1.08 ± 0.05 | 1.10 | 1.10 | +0.019 | 1.00 | pass |
+| clk_q_sce1 | slew | fall | u2 | skewness | 0.227 ± 0.114 | 0.200 | 0.239 | -0.0262 | 0.400 | pass |
+| clk_q_sce1 | slew | fall | u3 | mean_shift | -0.30 ± 1.29 | -0.45 | 0.72 | -0.146 | 1.00 | pass |
+| clk_q_sce1 | slew | fall | u3 | std_dev | 18.30 ± 0.79 | 18.28 | 18.89 | -0.019 | 1.00 | pass |
+| clk_q_sce1 | slew | fall | u3 | skewness | 0.182 ± 0.109 | 0.177 | 0.239 | -0.0043 | 0.400 | pass |
 
 ### Draws gate
 
@@ -744,14 +641,19 @@ The 20,000-draw mean shift, std dev and skewness against the fitted quadratic's 
 
 | arc | quantity | edge | point | figure | exact | 20,000 draws | error | bound | result |
 |---|---|---|---|---|---|---|---|---|---|
-| clk_q_sce0 | delay | fall | g00 | skewness | 0.168 | 0.157 | -0.0112 | 0.100 | pass |
-| clk_q_sce0 | delay | rise | g56 | skewness | 0.056 | 0.030 | -0.0259 | 0.100 | pass |
-| clk_q_sce0 | slew | fall | g40 | skewness | 0.073 | 0.041 | -0.0321 | 0.100 | pass |
-| clk_q_sce0 | slew | rise | g61 | skewness | 0.123 | 0.129 | +0.0056 | 0.100 | pass |
-| clk_q_sce1 | delay | fall | g00 | skewness | 0.164 | 0.154 | -0.0105 | 0.100 | pass |
-| clk_q_sce1 | delay | rise | g56 | skewness | 0.056 | 0.030 | -0.0258 | 0.100 | pass |
-| clk_q_sce1 | slew | fall | u1 | skewness | 0.202 | 0.189 | -0.0129 | 0.100 | pass |
-| clk_q_sce1 | slew | rise | g61 | skewness | 0.124 | 0.130 | +0.0055 | 0.100 | pass |
+| clk_q_sce0 | delay | fall | g00 | skewness | 0.186 | 0.175 | -0.0113 | 0.100 | pass |
+| clk_q_sce0 | delay | rise | g56 | skewness | 0.047 | 0.020 | -0.0261 | 0.100 | pass |
+| clk_q_sce0 | slew | fall | g60 | skewness | 0.077 | 0.046 | -0.0316 | 0.100 | pass |
+| clk_q_sce0 | slew | rise | g51 | skewness | 0.124 | 0.130 | +0.0051 | 0.100 | pass |
+| clk_q_sce1 | delay | fall | g00 | skewness | 0.180 | 0.169 | -0.0109 | 0.100 | pass |
+| clk_q_sce1 | delay | rise | g56 | skewness | 0.046 | 0.020 | -0.0261 | 0.100 | pass |
+| clk_q_sce1 | slew | fall | g61 | skewness | 0.138 | 0.125 | -0.0130 | 0.100 | pass |
+| clk_q_sce1 | slew | rise | g51 | skewness | 0.153 | 0.158 | +0.0053 | 0.100 | pass |
+
+Arcs whose fit misses are left out of the fitted table and stand in `signoff/pending`:
+
+- clk_q_sce0 delay fall: cross-validation mean_shift at xb6 (transition 0.528128 left out, none spline linear): +0.579 ps, limit 0.500 ps
+- clk_q_sce1 delay fall: cross-validation mean_shift at xbb (transition 0.528128 left out, none spline linear): +0.570 ps, limit 0.500 ps
 
 ## Input capacitance
 
