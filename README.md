@@ -368,5 +368,6 @@ The sensitivity fit per arc, from `make library WORKERS=8` and `python3 -m jetsk
 | `.ci/run` on two cores | 29 min 42 s, green, 645 passed and 3 listed misses, both sign-off runs SIGNOFF PASS (lock N/A in the clone), with the Python packages already installed. `make resim` sent its 99 decks to one pool, with the nominal constraint grids in the polarity each table takes and one search per table of the dfxtp_4 D, sdfxtp_1 D and SCD reference sets. `make staread` wrote `reports/tt/sta_read.md` again with the new sdfxtp_1 constraint LVF groups, which was committed afterwards. The specification allows 60 minutes and the design 45 | clean clone of commit 3e3c834, empty HOME, `taskset -c 0,1`, 2026-12-24 |
 | `.ci/run` on two cores, again | 30 min 13 s, green, 645 passed and 3 listed misses, both sign-off runs SIGNOFF PASS (lock N/A in the clone), and the clone unchanged afterwards | clean clone of commit 7ce752c, empty HOME, `taskset -c 0,1`, 2026-12-24, with the SCE reference job running on the other six cores |
 | `.ci/run` on two cores, with the SCE reference set | 30 min 25 s, green, 646 passed and 3 listed misses, both sign-off runs SIGNOFF PASS (lock N/A in the clone), the constraint goal at 15.281% against 20, `make resim` with 100 decks in one pool, and the clone unchanged afterwards | clean clone of commit c55838d, empty HOME, `taskset -c 0,1`, 2026-12-24, with the fit's training job (`python3 -m jetskew.cli training --workers 8`) on cores 2 to 7 |
+| `.ci/run` on two cores, with the fit on the training points alone | 28 min 40 s, green, 789 passed and 2 listed misses, both sign-off runs SIGNOFF PASS (lock N/A in the clone), `make resim` with 106 decks in one pool (training samples 10001 and 10002 on the 36 training points, and the nominal decks of the training points off the grid), and the clone unchanged afterwards | clean clone of commit d4522de, empty HOME, `taskset -c 0,1`, 2026-12-24, the other six cores idle |
 
 The runs behind the committed sets and the probes behind the design choices, with their commands, workers, dates and times, are kept by hand in `reports/tt/runs.md`, which no make target writes.
