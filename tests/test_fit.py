@@ -315,10 +315,10 @@ def test_sensitivities_by_hand_in_every_anchor():
     # the curvatures are not carried: the one-sigma decks run at another step than the nominal deck
     with pytest.raises(ValueError, match="anchor must be one of"):
         fitcheck.sensitivity_model(sensitivity_rows(), nominal, parameters, "clk_q_delay_rise_g33", "sensitivity")
-    a, b = fitcheck.sensitivity_model(sensitivity_rows(), nominal, parameters, "clk_q_delay_rise_g33", "linear")
-    assert a == pytest.approx([0.001, 0.03]) and not b.any()
-    a, b = fitcheck.sensitivity_model(sensitivity_rows(), nominal, parameters, "clk_q_delay_rise_g33", "none")
-    assert not a.any() and not b.any()
+    a = fitcheck.sensitivity_model(sensitivity_rows(), nominal, parameters, "clk_q_delay_rise_g33", "linear")
+    assert a == pytest.approx([0.001, 0.03])
+    a = fitcheck.sensitivity_model(sensitivity_rows(), nominal, parameters, "clk_q_delay_rise_g33", "none")
+    assert not a.any()
     with pytest.raises(ValueError):
         fitcheck.sensitivity_model(sensitivity_rows(), nominal, parameters, "clk_q_delay_rise_g33", "nokit")
 

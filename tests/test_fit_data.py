@@ -34,7 +34,7 @@ def dfxtp_4():
 
 
 def model(data, measure, anchor="linear"):
-    """The one-sigma model of one measure at a training point."""
+    """The one-sigma linear terms of one measure at a training point."""
     return fitcheck.sensitivity_model(data["sensitivity"], data["nominal"], data["parameters"], measure, anchor)
 
 
@@ -48,12 +48,12 @@ def test_split_of_the_reference_set(dfxtp_4, split, measure):
         pytest.xfail("listed miss of design review T1")
     z = dfxtp_4["reference"][dfxtp_4["parameters"]].to_numpy(float)
     y = dfxtp_4["reference"][measure].to_numpy(float) - dfxtp_4["nominal"][measure]
-    a, b = model(dfxtp_4, measure)
+    a = model(dfxtp_4, measure)
     order = np.random.default_rng(split).permutation(len(y))
     train, held = order[:60], order[60:]
-    correction, _ = fit.fit_point(z[train], y[train] - z[train] @ a - z[train] ** 2 @ b, dfxtp_4["parameters"],
+    correction, _ = fit.fit_point(z[train], y[train] - z[train] @ a, dfxtp_4["parameters"],
                                   fitcheck.BOUNDS["std_dev"], weights=a ** 2)
-    whole = correction.anchored(a, b)
+    whole = correction.anchored(a, np.zeros(len(a)))
     fitted = fit.paired_moments(whole.evaluate(z[held]), whole.residual_var, 0.0)
     direct = {"mean_shift": y[held].mean(), "std_dev": y[held].std(ddof=1),
               "skewness": scipy.stats.skew(y[held], bias=False)}
@@ -137,7 +137,7 @@ def test_fitted_linear_sensitivity_against_a_second_simulation(dfxtp_4, tmp_path
     assert abs(alone.a[leading]) > 10e-3
     # a factor of 2 or a swapped sign lies far outside 5%
     assert alone.a[leading] == pytest.approx(simulated, rel=0.05)
-    anchored = model(dfxtp_4, measure, "linear")[0][leading]
+    anchored = model(dfxtp_4, measure, "linear")[leading]
     assert anchored == pytest.approx(simulated, rel=1e-3)
 
 
@@ -210,14 +210,14 @@ def test_one_paired_std_dev_by_hand(dfxtp_4):
     B_sum = np.zeros((len(a_sum), len(a_sum)))
     for label, weight in weights.items():
         measure = f"clk_q_{quantity}_{edge}_{label}"
-        a, b = model(dfxtp_4, measure, choice["anchor"])
+        a = model(dfxtp_4, measure, choice["anchor"])
         y = dfxtp_4["training"][measure].to_numpy(float) - dfxtp_4["nominal"][measure]
-        correction, _ = fit.fit_point(z_train, y - z_train @ a - z_train ** 2 @ b, dfxtp_4["parameters"],
+        correction, _ = fit.fit_point(z_train, y - z_train @ a, dfxtp_4["parameters"],
                                       fitcheck.BOUNDS["std_dev"], minimum=len(z_train),
                                       weights=None if choice["anchor"] == "none" else a ** 2)
         c0 += weight * correction.c0
         a_sum += weight * (correction.a + a)
-        B_sum += weight * (correction.B + np.diag(b))
+        B_sum += weight * correction.B
         residual += weight * correction.residual_var
     z = dfxtp_4["reference"][dfxtp_4["parameters"]].to_numpy(float)
     values = c0 + z @ a_sum + np.einsum("ij,jk,ik->i", z, B_sum, z)

@@ -145,3 +145,44 @@ def test_failed_samples_show_as_a_count_and_leave_the_table_out(pins):
     assert "| not checked | | | | | left out, samples failed at 1 point |" in report
     assert report.count("| 0.5 | 0.5 |") == len(LVF_FIGURES)
     assert report.count(" | 2 failed |") == len(LVF_FIGURES)
+
+
+def write_fit_build(folder, std_devs, choice=True, share=0.42):
+    """One cell's fit tables: two paired std dev rows with the given errors, one draws row, one choice row."""
+    fit_folder = folder / "fit" / "tt"
+    fit_folder.mkdir(parents=True)
+    key = {"arc": "clk_q", "quantity": "delay", "edge": "rise"}
+    paired = [{**key, "point": point, "figure": figure, "error": error, "bound": 1.0 if figure != "skewness" else 0.4,
+               "pass": True} for point, error in std_devs for figure in ("mean_shift", "std_dev", "skewness")]
+    pd.DataFrame(paired).to_csv(fit_folder / "cell.paired.csv", index=False)
+    pd.DataFrame([{**key, "point": "g33", "figure": "std_dev", "error": 0.05, "bound": 0.25, "pass": True}]).to_csv(
+        fit_folder / "cell.draws.csv", index=False)
+    rows = [{**key, "anchor": "linear", "surface": "spline", "axes": "linear", "share": share, "noise_ps": 0.1,
+             "noise_limit_ps": 1 / 3}] if choice else []
+    pd.DataFrame(rows, columns=[*key, "anchor", "surface", "axes", "share", "noise_ps", "noise_limit_ps"]).to_csv(
+        fit_folder / "cell.choice.csv", index=False)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_fit_figures_take_the_largest_paired_error_in_either_order(tmp_path, order):
+    from jetskew.views.reports import fit_figures_table
+
+    write_fit_build(tmp_path, [("g30", 0.2), ("u3", -0.6)][::order])
+    row = fit_figures_table(["cell"], "tt", tmp_path).splitlines()[-1]
+    assert "| linear, spline, linear | 0.42 | -0.60 at u3 | -0.60 at u3 | -0.600 at u3 | 0.20 | pass |" in row
+
+
+def test_fit_figures_without_the_choice_row_fail(tmp_path):
+    from jetskew.views.reports import fit_figures_table
+
+    write_fit_build(tmp_path, [("g30", 0.2)], choice=False)
+    with pytest.raises(KeyError, match="0 choice rows for clk_q delay rise"):
+        fit_figures_table(["cell"], "tt", tmp_path)
+
+
+@pytest.mark.parametrize("share, result", [(1.0, "pass"), (1.001, "miss")])
+def test_fit_figures_miss_just_past_the_cross_validation_limit(tmp_path, share, result):
+    from jetskew.views.reports import fit_figures_table
+
+    write_fit_build(tmp_path, [("g30", 0.2)], share=share)
+    assert fit_figures_table(["cell"], "tt", tmp_path).splitlines()[-1].endswith(f"| {result} |")

@@ -66,7 +66,7 @@ NOISE_SHARE = 1 / 3
 
 
 def sensitivity_model(frame, nominal_table, parameters, measure, anchor):
-    """The linear terms a that the fit corrects, and zero curvatures, in the order of parameters.
+    """The linear terms a that the fit corrects, in the order of parameters; zero for "none".
 
     Only a training point's measure may be asked for: the one-sigma decks run nowhere else.
     """
@@ -76,11 +76,9 @@ def sensitivity_model(frame, nominal_table, parameters, measure, anchor):
     missing = [p for p in parameters if p.removeprefix("z:") not in names]
     if missing:
         raise TrainingDataError(f"{measure}: no one-sigma decks for {missing[:3]}")
-    order = [names.index(p.removeprefix("z:")) for p in parameters]
-    zero = np.zeros(len(parameters))
     if anchor == "none":
-        return zero, zero.copy()
-    return a[order], zero
+        return np.zeros(len(parameters))
+    return a[[names.index(p.removeprefix("z:")) for p in parameters]]
 
 
 def held_out_points(testbench, samples):
@@ -137,8 +135,8 @@ def training_fits(training, z, nominal_table, sensitivities, parameters, axes, a
         row = []
         for label in labels:
             name = measure_name(arc, quantity, edge, label)
-            a, b = sensitivity_model(sensitivities, nominal_table, parameters, name, anchor)
-            left = training[name].to_numpy(float) - nominal_table[name] - z @ a - (z ** 2) @ b
+            a = sensitivity_model(sensitivities, nominal_table, parameters, name, anchor)
+            left = training[name].to_numpy(float) - nominal_table[name] - z @ a
             point_fit, met = fit.fit_point(z, left, parameters, BOUNDS["std_dev"], minimum=len(z),
                                            weights=None if anchor == "none" else a ** 2)
             noise = point_fit.cv_residual / len(z) ** 0.5
@@ -150,7 +148,7 @@ def training_fits(training, z, nominal_table, sensitivities, parameters, axes, a
                            "limit_ps": BOUNDS["std_dev"] * NOISE_SHARE * len(z) ** 0.5 * 1e3,
                            "noise_ps": noise * 1e3, "noise_limit_ps": BOUNDS["std_dev"] * NOISE_SHARE * 1e3,
                            "rule_met": met})
-            row.append(point_fit.anchored(a, b))
+            row.append(point_fit.anchored(a, np.zeros(len(a))))
         fits.append(row)
     return fits, sizing
 
