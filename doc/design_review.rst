@@ -218,7 +218,7 @@ The plan was read again after the control-variate moments and the timed-path che
 Findings of the project's own probes
 ------------------------------------
 
-The sensitivity fit was tried as a user would check its acceptance, on the committed data (architecture, Sensitivity fit, 2026-12-23).
+The sensitivity fit was tried as a user would check its acceptance, on the committed data (architecture, Sensitivity fit, 2026-12-23), and the clock gate's hold against an ordinary history of its clock.
 
 .. list-table::
    :header-rows: 1
@@ -234,4 +234,8 @@ The sensitivity fit was tried as a user would check its acceptance, on the commi
      - high
      - The model reads the training samples, the one-sigma decks and the nominal values at the training points and nothing else that was simulated with mismatch or an offset. The one-sigma decks run at the training points only, and what is carried between them, and how, is chosen by cross-validation on the training points (U2).
      - ``tests/test_fit_data.py::test_no_judged_point_reaches_the_fit`` removes every column of a point outside training from the one-sigma, training and nominal inputs of dfxtp_4 and gets the same choice and predicted moments at every judged point to the last digit. ``tests/test_step_study.py`` holds the one-sigma decks to the training points alone. The gate run of README, Figures (2026-12-24): every arc passes the paired and draws gates at the judged points.
-
+   * - W2
+     - dlclkp_2 GATE was searched after one history. After a one-cycle enable, hold fall at CLK 0.5 ns, GATE 0.01 ns is -31.5 ps, written -41.5 ps.
+     - high
+     - Both GATE histories searched on a running clock, the larger taken.
+     - ``tests/test_gate_history.py``

@@ -86,8 +86,6 @@ POINTS = [("fall", 0.5, 0.01), ("fall", 1.5, 0.01), ("fall", 0.5, 0.5), ("fall",
           ("rise", 0.5, 0.01), ("rise", 1.5, 0.01)]
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss scope:history:sky130_fd_sc_hd__dlclkp_2/GATE: the GATE tables "
-                   "are searched after GATE sat at its old level through the preset pulse only")
 @pytest.mark.parametrize("edge, clock, gate", POINTS)
 def test_gate_hold_after_a_one_cycle_history(tmp_path, edge, clock, gate):
     written = library_hold(edge, clock, gate)

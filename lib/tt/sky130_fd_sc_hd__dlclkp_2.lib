@@ -300,7 +300,7 @@ library ("jetskew__tt__dlclkp_2") {
             "0.0100000, 0.5000000, 1.5000000" \
           );
           values ( \
-            "0.142000, 0.249000, 0.327000", \
+            "0.146500, 0.252500, 0.330000", \
             "0.089000, 0.192000, 0.264000", \
             "0.175500, 0.274500, 0.343000" \
           );
@@ -313,9 +313,9 @@ library ("jetskew__tt__dlclkp_2") {
             "0.0100000, 0.5000000, 1.5000000" \
           );
           values ( \
-            "0.155000, 0.316500, 0.553500", \
-            "0.063500, 0.225000, 0.465000", \
-            "0.007000, 0.173500, 0.415000" \
+            "0.155000, 0.316000, 0.553500", \
+            "0.063000, 0.225000, 0.465000", \
+            "0.007000, 0.173000, 0.414500" \
           );
         }
       }
@@ -331,9 +331,9 @@ library ("jetskew__tt__dlclkp_2") {
             "0.0100000, 0.5000000, 1.5000000" \
           );
           values ( \
-            "-0.057000, -0.161500, -0.230000", \
-            "-0.025000, -0.114500, -0.172000", \
-            "-0.055000, -0.139000, -0.188500" \
+            "-0.054500, -0.158000, -0.225000", \
+            "-0.022000, -0.111000, -0.167000", \
+            "-0.052000, -0.134500, -0.184500" \
           );
         }
         fall_constraint ("vio_3_3_1") {
@@ -344,9 +344,9 @@ library ("jetskew__tt__dlclkp_2") {
             "0.0100000, 0.5000000, 1.5000000" \
           );
           values ( \
-            "-0.135000, -0.294500, -0.523500", \
-            "-0.041500, -0.204500, -0.444000", \
-            "0.008000, -0.157500, -0.397500" \
+            "-0.128500, -0.286000, -0.515500", \
+            "-0.031500, -0.192000, -0.435000", \
+            "0.017000, -0.147000, -0.385500" \
           );
         }
       }

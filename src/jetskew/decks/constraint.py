@@ -36,6 +36,13 @@ SETTLE = 1.0e-9
 STEP = 2.5e-12
 # a clock gate's pulse stays high this long after its rising ramp
 GATE_HIGH = 0.8e-9
+# A clock gate's boundary depends on what GATE did at the previous clock edge, so its decks run one earlier
+# clock cycle at the case's ramp, with each phase this much longer than the ramp, and GATE reaches its old
+# level this long after that cycle's rise (a one-cycle enable from a flip-flop on the same clock).
+HISTORY_PHASE = 2e-9
+HISTORY_MOVE = 0.3e-9
+# the histories of a clock gate's GATE: held at the old level, or moved there after the previous rise
+HISTORIES = ("held", "moved")
 # suffix of a search's transient count
 TRANSIENTS = "_transients"
 
@@ -53,10 +60,13 @@ class Polarity:
 
     stored "old" holds what the pin's old level stores, so hold is judged on a staying output; "inverse"
     holds the other value, so hold is judged on a moving one. None leaves the one deciding value.
+    history, on a clock gate only, is "held" where GATE sat at its old level through the previous clock
+    rise and "moved" where it sat at the other level and moved to the old one after that rise.
     """
     name: str
     side: dict
     stored: str = None
+    history: str = None
 
 
 @dataclass
@@ -137,7 +147,9 @@ class ConstraintBench:
             if driven != set(self.inputs):
                 raise ValueError(f"{key}: polarity {polarity.name or 'default'} drives {sorted(driven)}, "
                                  f"the cell's inputs are {sorted(self.inputs)}")
-        if not self.gate:
+        if self.gate:
+            self.polarities = [variant for p in self.polarities for variant in self.history_variants(p)]
+        else:
             self.known_next = {}
             self.next_state = parse_boolean_function(self.facts["storage"]["ff"]["attributes"]["next_state"])
             self.polarities = [variant for p in self.polarities for variant in self.stored_variants(p)]
@@ -189,6 +201,12 @@ class ConstraintBench:
         prefix = f"{polarity.name}_" if polarity.name else ""
         return [Polarity(f"{prefix}qold", polarity.side, "old"), Polarity(f"{prefix}qinv", polarity.side, "inverse")]
 
+    @staticmethod
+    def history_variants(polarity):
+        """A clock gate's polarity becomes one per GATE history, and each table takes the larger value."""
+        prefix = f"{polarity.name}_" if polarity.name else ""
+        return [Polarity(f"{prefix}{history}", polarity.side, history=history) for history in HISTORIES]
+
     def stored(self, case):
         """The stored value of the case's polarity, the one the old levels store unless it asks for the inverse."""
         if self.gate:
@@ -199,7 +217,10 @@ class ConstraintBench:
         return (natural or deciding)[0]
 
     def preset(self, case):
-        """Input levels at the preset edge: those nearest the test levels that store the wanted value."""
+        """Input levels at the preset edge: those nearest the test levels that store the wanted value. On a
+        clock gate, GATE's level through the earlier clock rise that its history names."""
+        if self.gate:
+            return {self.pin: case.new if case.polarity.history == "moved" else case.old}
         stored = self.stored(case)
         test = self.levels(case, case.old)
         pins = sorted(test)
@@ -246,7 +267,7 @@ class ConstraintBench:
         for case in cases:
             related, ramp = self.ramps(case.point)
             before, after = self.output_level(case)
-            preset = {} if self.gate else self.preset(case)
+            preset = self.preset(case)
             columns["sense"].append(1 if case.check == "setup" else -1)
             columns["related"].append(related)
             columns["ramp"].append(ramp)
@@ -314,11 +335,15 @@ class ConstraintBench:
                       threshold_rise=_number(self.vdd * self.thresholds["output_threshold_pct_rise"]),
                       threshold_fall=_number(self.vdd * self.thresholds["output_threshold_pct_fall"]),
                       gate=int(self.gate), gate_high=_number(GATE_HIGH), clock_points=20 if self.gate else 16,
-                      count=len(cases), cases="\n".join(lines))
+                      history_phase=_number(HISTORY_PHASE), history_phase_ns=f"{HISTORY_PHASE * 1e9:g}",
+                      history_move=_number(HISTORY_MOVE), history_move_ns=f"{HISTORY_MOVE * 1e9:g}",
+                      side_setup=_number(SIDE_SETUP), count=len(cases), cases="\n".join(lines))
         criterion = _template("criterion.sp").substitute(fields)
         transient = _template("constraint_transient.sp").substitute(fields, criterion=criterion)
-        loop = search.loop(len(cases), lattice, limits, _template("constraint_case.sp").substitute(fields), transient,
-                           fields["reference_ns"])
+        case = _template("constraint_case.sp").substitute(fields)
+        if self.gate:
+            case += _template("gate_history.sp").substitute(fields)
+        loop = search.loop(len(cases), lattice, limits, case, transient, fields["reference_ns"])
         text = _template("constraint.sp").substitute(fields, search=loop.rstrip("\n"))
         measures = [m for n in names for m in (n, n + TRANSIENTS)]
         return Deck(name, self.cell, text, measures, self.bench.devices, seed)

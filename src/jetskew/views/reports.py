@@ -11,7 +11,7 @@ from ..config import BUILD, ROOT
 from ..checks.fit import BOUNDS, DRAWS_SHARE, INTERPOLATION_SHARE, NOISE_SHARE
 from ..config import load_config
 from ..decks import search
-from ..decks.constraint import chosen_nominal, polarity_choice
+from ..decks.constraint import HISTORY_MOVE, chosen_nominal, polarity_choice
 from ..runs.dataset import TRANSIENTS, data_path
 from ..stats.moments import BOOTSTRAP_RESAMPLES, BOOTSTRAP_SEED, finite_array, sample_moments
 
@@ -278,6 +278,9 @@ def budget(reference):
 
 STORED = {"old": "what the old level stores", "inverse": "the inverse of what the old level stores",
           None: "the one value the pin decides"}
+HISTORY = {"held": "GATE at its old level through the earlier clock cycle",
+           "moved": f"GATE at the other level through the earlier clock rise and at its old level from "
+                    f"{HISTORY_MOVE * 1e9:g} ns after it"}
 LVF_FIGURES = (("std_dev", "Std dev (ps)"), ("mean_shift", "Mean shift (ps)"), ("skewness", "Skewness"),
                ("early_sigma", "Early sigma (ps)"), ("late_sigma", "Late sigma (ps)"))
 NO_REFERENCE = "No reference set yet, so no moments and no LVF tables are written for this pin."
@@ -322,7 +325,8 @@ def _definition():
             "hold time is the least offset of the constrained pin's 50% crossing from the related clock's at which the "
             "cell still does what the value it acts on asks, by the criterion of the README (Setup and hold), as the least "
             f"passing multiple of {lattice * 1e12:g} ps. Times are in ps, rows are the related pin's transition and columns "
-            "the constrained pin's, in ns. Where a pin has two polarities of its side pins, each table takes the larger value.")
+            "the constrained pin's, in ns. Where a pin has more than one polarity (levels of its side pins, the value "
+            "the output holds, or a clock gate's GATE history), each table takes the larger value.")
 
 
 def _tables(pin):
@@ -382,6 +386,8 @@ def _pin_nominal(cell, corner, pin):
             parts = [f"{k} {'high' if v else 'low'}" for k, v in polarity.side.items()]
             if polarity.stored:
                 parts.append(f"the output holds {STORED[polarity.stored]}")
+            if polarity.history:
+                parts.append(HISTORY[polarity.history])
             described.append(f"{polarity.name}: {', '.join(parts)}")
         lines += ["Polarities: " + "; ".join(described) + ".", ""]
     header = " | ".join(f"{v:g}" for v in grid["index_2"])

@@ -82,7 +82,7 @@ The package under `src/jetskew/` is laid out by stage.
 |---|---|---|
 | kit | `kit.py` | thresholds, units, templates, conditions, pin functions and areas from the shipped tt Liberty and the kit's LEF, cached in `build/kit/<corner>.json` |
 | configuration | `config.py` | roots of the checkout, reading and validation of `config/*.toml` |
-| decks | `decks/` | `netlist.py` (extracted netlist, mismatch read-back), `points.py` (slice, unseen and training points), `testbench.py` (clock to output), `constraint.py` (setup and hold), `search.py` (the search's limits and case order). The clock to output decks are made from `templates/testbench.sp`, the setup and hold decks from `templates/constraint.sp` with its case, transient and criterion parts and the search loop `templates/search.sp` |
+| decks | `decks/` | `netlist.py` (extracted netlist, mismatch read-back), `points.py` (slice, unseen and training points), `testbench.py` (clock to output), `constraint.py` (setup and hold), `search.py` (the search's limits and case order). The clock to output decks are made from `templates/testbench.sp`, the setup and hold decks from `templates/constraint.sp` with its case, transient and criterion parts (and `templates/gate_history.sp`, the clock gate's earlier clock cycle) and the search loop `templates/search.sp` |
 | runs | `runs/` | `runner.py` (ngspice and the cache), `dataset.py` (per-sample tables), `sets.py` (the sets, resumed by deck hash), `bench.py` |
 | statistics | `stats/` | `moments.py`, `tables.py`, `sensitivity.py`, `fit.py` (the quadratic, its surfaces and draws), `crossval.py` (leave-one-position-out on the training grid) |
 | views | `views/` | `liberty.py`, `reports.py` (reports and histograms), `write.py` (reads and checks the committed tables, then writes all views) |
@@ -167,6 +167,8 @@ The pushout limit is the kit's `violation_delay_degrade_pct`, which is 10 in the
 
 Each transient first stores a value with a fast preset clock pulse, then sets the side pins and the constrained pin's old level at 0.6 ns. Both edges start at least 0.5 ns later, the capturing edge as early as the offset allows, and the window ends 1 ns after it (for dlclkp_2, after the clock's fall). Edges are linear ramps by the library's slew thresholds and derate, the output carries the first load of its axis (0.0005 pF), and the time step is 2.5 ps.
 
+The clock gate is searched with its clock running, because its boundary depends on what GATE did at the previous clock edge. In a dlclkp_2 deck the preset pulse is one earlier clock cycle at the point's CLK transition, with each phase 2 ns longer than the ramp, and the checked CLK rise comes after that cycle's low phase. GATE is searched in two histories, which take the place of polarities. In `held` it sits at its old level through the earlier cycle, and in `moved` it sits at the other level through the earlier rise and takes its old level 0.3 ns after that rise's 50% crossing (a one-cycle enable or disable from a flip-flop on the same clock). Each table takes the larger value, and `reports/tt/sky130_fd_sc_hd__dlclkp_2.constraints.md` names the history per point and edge. In the committed nominal searches (`python3 -m jetskew.cli constraints --cells sky130_fd_sc_hd__dlclkp_2 --pins sky130_fd_sc_hd__dlclkp_2/GATE --sets nominal --workers 4`, 2026-12-25) `moved` gives the larger hold at every point, by 6.5 to 12.5 ps on a falling GATE and 2.5 to 5.0 ps on a rising one, and the larger setup rise at CLK 0.01 ns (by 2.5 to 4.5 ps), while `held` is within 1 ps of the earlier tables, which were searched after a fast preset pulse alone. `tests/test_gate_history.py` holds six hold values of the written library (hold fall at CLK 0.5 and 1.5 ns with GATE 0.01 and 0.5 ns, hold rise at CLK 0.5 and 1.5 ns with GATE 0.01 ns) to a hand-built deck with three earlier clock cycles, GATE moved on its own ramp and a bisection of its own, within 5% or 2 ps.
+
 The stored value is chosen from the cell's `next_state` so that the old and new levels of the pin store different values. Where either stored value serves (D, SCD and SCE), both are searched. With the value that the old level stores (`qold`) hold is judged on a staying output, and with the inverse (`qinv`) on a moving one. In the committed nominal tables (`python3 -m jetskew.cli constraints --sets nominal`, 2026-12-23) `qinv` gives the larger hold at every point, by 4 to 206 ps over the four pins. The side pins come in polarities as well (SCD on D, D on SCD, D and SCD at opposite levels on SCE, D opposite the stored Q on DE), and the nominal run searches each polarity at each point and edge. Each table takes the larger value, and `reports/tt/<cell>.constraints.md` names the polarity per point and edge. The Monte Carlo searches the polarity that each table takes.
 
 The search works on a figure that is zero or less when the test passes (the output's crossing time less the criterion's limit, clipped at the window's end, or the output's excursion from its rail less 10% of VPWR). It is one control-language loop, `templates/search.sp`, over the cases that the deck lists as vectors (`templates/constraint.sp`), so a dfxtp_4 D sample deck of 80 searches is 433 lines. Each transient of a case sets only the PWL points that move with the offset. Near the boundary the output first slows down and then does not move at all, so the figure has a cliff and a flat failing side, and the search bisects.
@@ -211,7 +213,9 @@ A D or SCD sample costs less than the bench's 13-point sample scaled to 20 point
 | pin | search bench, core-seconds per 13-point sample | estimate, core-seconds per 20-point sample | estimate, core-hours for 200 samples |
 |---|---|---|---|
 | edfxtp_1 DE | 148.0 | 206 | 11.4 |
-| dlclkp_2 GATE | 124.3 | 173 | 9.6 |
+| dlclkp_2 GATE | 268.1 | 373 | 20.7 |
+
+The dlclkp_2 GATE bench ran its decks with the running clock of the GATE histories (`python3 -m jetskew.cli searchbench --cells sky130_fd_sc_hd__dlclkp_2 --pins sky130_fd_sc_hd__dlclkp_2/GATE --samples 4 --workers 4`, 2026-12-25, beside `make library` on the other four cores), at 9.59 transients per search. Its transients simulate about twice the time of the other pins', because each starts with a whole clock cycle at the point's CLK transition.
 
 ### Path and constraint sigma
 
