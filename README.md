@@ -332,7 +332,7 @@ Per cell, from `make test` on the committed data, 2026-12-22 (printed by `make f
 | dlxtp_1 | gate_q | 200 | 0 | 4 by 4 | -4.42 ps (-1.16%) at u2, delay fall, bound 19.02 ps | +0.63 ps at u0, delay rise early_sigma, bound 2.00 ps | none |
 | dlclkp_2 | clk_gclk | 200 | 0 | 4 by 4 | -7.16 ps (-2.18%) at u2, delay fall, bound 16.40 ps | +1.05 ps at u3, delay fall late_sigma, bound 2.00 ps | none |
 
-Kit median error from `signoff run` (jetskew, PASS): 4.2683 % (at most 10), the median of 1176 entries; sky130_fd_sc_hd__dfrtp_1 is furthest, at 7.14%. The constraint tables against the kit's, a goal of the same run: 15.281 (at most 20) (pass). From `.ci/run` on a clean clone of commit c55838d, 2026-12-24.
+Kit median error from `signoff run` (jetskew, PASS): 4.2683 % (at most 10), the median of 1176 entries; sky130_fd_sc_hd__dfrtp_1 is furthest, at 7.14%. The constraint tables against the kit's, a goal of the same run: 14.892 (at most 20) (pass). From `.ci/run` on a clean clone of commit 32a7eed, 2026-12-25.
 
 The sensitivity fit per arc, from `make library WORKERS=8` and `python3 -m jetskew.cli views --workers 8` on the committed sets with the 6 by 6 training grid, 2026-12-24 (printed by `make figures`): the chosen candidate, its worst cross-validation share of half the bound, the worst paired error of each figure and the worst draws error against its bound. Every arc passes both gates; the 7 marked miss fail the cross-validation, are left out of the fitted table and stand in `signoff/pending`.
 
@@ -373,5 +373,6 @@ The sensitivity fit per arc, from `make library WORKERS=8` and `python3 -m jetsk
 | `.ci/run` on two cores, again | 30 min 13 s, green, 645 passed and 3 listed misses, both sign-off runs SIGNOFF PASS (lock N/A in the clone), and the clone unchanged afterwards | clean clone of commit 7ce752c, empty HOME, `taskset -c 0,1`, 2026-12-24, with the SCE reference job running on the other six cores |
 | `.ci/run` on two cores, with the SCE reference set | 30 min 25 s, green, 646 passed and 3 listed misses, both sign-off runs SIGNOFF PASS (lock N/A in the clone), the constraint goal at 15.281% against 20, `make resim` with 100 decks in one pool, and the clone unchanged afterwards | clean clone of commit c55838d, empty HOME, `taskset -c 0,1`, 2026-12-24, with the fit's training job (`python3 -m jetskew.cli training --workers 8`) on cores 2 to 7 |
 | `.ci/run` on two cores, with the fit on the training points alone | 28 min 40 s, green, 789 passed and 2 listed misses, both sign-off runs SIGNOFF PASS (lock N/A in the clone), `make resim` with 106 decks in one pool (training samples 10001 and 10002 on the 36 training points, and the nominal decks of the training points off the grid), and the clone unchanged afterwards | clean clone of commit d4522de, empty HOME, `taskset -c 0,1`, 2026-12-24, the other six cores idle |
+| `.ci/run` on two cores, with both GATE histories | 39 min 53 s, green, 805 passed and 2 listed misses, both sign-off runs SIGNOFF PASS (lock N/A in the clone), the constraint goal at 14.892% against 20, `make resim` with 106 decks in one pool (the dlclkp_2 GATE nominal grid in the history each table takes, whose transients each simulate a clock cycle first), and the clone unchanged afterwards | clean clone of commit 32a7eed, empty HOME, `taskset -c 0,1`, 2026-12-25 |
 
 The runs behind the committed sets and the probes behind the design choices, with their commands, workers, dates and times, are kept by hand in `reports/tt/runs.md`, which no make target writes.

@@ -110,6 +110,15 @@ Of the 356 points in the written tables, 52 have the mean shift outweigh the ske
 
 On dfxtp_4 CLK to Q at 0.122 ns and 0.0165 pF, the sigma-only copy in `normal` mode gave a late rise of 417.001 ps, which is 381.802 + 3 × 11.733 ps, and an early rise of 356.689 ps, which is 381.802 - 3 × 8.371 ps (`make staread`, recorded in commit e97df40, 2026-12-22). Those rows stood in `reports/tt/sta_read.md` as committed at 2b934ce. The study now writes its tables per arc under `build/sta_read/tt/`.
 
+## GATE histories of the clock gate
+
+| run | result | command and date |
+|---|---|---|
+| earlier clock cycles and phases, dlclkp_2 GATE hold fall at CLK 0.5 ns, GATE 0.01 ns, scanned in 0.5 ps steps | GATE held: -42.0 ps with one, two or three earlier cycles and with phases of 2 or 4 ns; GATE moved after the last earlier rise: -31.5 ps with one or two earlier cycles and with phases of 2 or 4 ns | a scratch script with its own PWL decks, not kept in the tree, 2026-12-25 |
+| nominal searches of dlclkp_2 GATE in both histories | 104 searches in 4 decks, 0 failed, 12.1 transients per search on average and 14 at most, 674 core-seconds | `python3 -m jetskew.cli constraints --cells sky130_fd_sc_hd__dlclkp_2 --pins sky130_fd_sc_hd__dlclkp_2/GATE --sets nominal --workers 4`, 2026-12-25 |
+| search bench of dlclkp_2 GATE with the running clock | 52 searches per sample, 9.59 transients per search, 14 at most, 268.1 core-seconds per sample, 14.9 core-hours for 200 samples of 13 points | `python3 -m jetskew.cli searchbench --cells sky130_fd_sc_hd__dlclkp_2 --pins sky130_fd_sc_hd__dlclkp_2/GATE --samples 4 --workers 4`, beside `make library WORKERS=4` on the other four cores, 2026-12-25 |
+| views and the Liberty samples | the dlclkp_2 Liberty sample and the four constraint reports written again, no sample simulated | `make library WORKERS=4`, 6 min 56 s, 2026-12-25 |
+
 ## CI and the main job
 
 | run | result | command and date |
@@ -119,3 +128,4 @@ On dfxtp_4 CLK to Q at 0.122 ns and 0.0165 pF, the sigma-only copy in `normal` m
 | `.ci/run` on two cores, `make resim` in one pool with the nominal constraint grids in the polarity each table takes | 25 min 58 s, green, 626 passed and 3 listed misses, the clone unchanged afterwards | clean clone of commit 4778417, empty HOME, `taskset -c 0,1`, 2026-12-23 |
 | `make library` on three workers | 24 min 53 s, every committed file unchanged, no sample simulated again | clean clone of commit a4fa2bf, `make library WORKERS=3`, `taskset -c 2,3,4`, empty HOME, 2026-12-23 |
 | `make library` on three workers, the nominal setup and hold searches resumed by deck hash | 5 min 26 s, every committed file unchanged, no nominal setup and hold deck and no sample simulated again | clean clone of commit 4778417, `make library WORKERS=3`, `taskset -c 2,3,4`, empty HOME, 2026-12-23 |
+| `.ci/run` on two cores, with both GATE histories | 39 min 53 s, green, 805 passed and 2 listed misses, the clone unchanged afterwards | clean clone of commit 32a7eed, empty HOME, `taskset -c 0,1`, 2026-12-25 |
