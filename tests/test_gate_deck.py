@@ -6,7 +6,6 @@ import subprocess
 import numpy as np
 import pytest
 
-from jetskew.config import load_config
 from jetskew.decks import constraint
 from jetskew.decks.netlist import resolve
 from jetskew.runs import sets

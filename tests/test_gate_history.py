@@ -8,7 +8,6 @@ by itself in its control block, so nothing of templates/ or src/jetskew/decks re
 import re
 from string import Template
 
-import numpy as np
 import pytest
 
 from handdecks import run_hand_deck
