@@ -13,7 +13,8 @@ import pytest
 from handdecks import run_hand_deck
 from jetskew.checks.between_points import bound_ps
 from jetskew.config import ROOT
-from jetskew.views.liberty import numbers_of, read_library, unquoted
+from jetskew.checks.staread.library import attribute, cell_groups, name_of, timing_groups, timing_type_of
+from jetskew.views.liberty import numbers_of, read_library
 
 CELL = "sky130_fd_sc_hd__dlclkp_2"
 DECK = ROOT / "tests" / "cases" / "gate_history_hold.sp"
@@ -29,13 +30,11 @@ BRACKET = 32e-12
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
-def library_hold(edge, clock, gate):
+def library_hold(edge, clock, gate, path=LIBRARY):
     """The written hold_rising table of GATE at a grid point, ns."""
-    library = read_library(LIBRARY)
-    cell = [g for g in library.get_groups("cell") if unquoted(g.args[0]) == CELL][0]
-    pin = [g for g in cell.get_groups("pin") if unquoted(g.args[0]) == "GATE"][0]
-    timing = [g for g in pin.get_groups("timing")
-              if unquoted(g.get("related_pin")) == "CLK" and unquoted(g.get("timing_type")) == "hold_rising"]
+    cell = cell_groups(read_library(path))[CELL]
+    timing = [t for pin, t in timing_groups(cell) if name_of(pin) == "GATE" and attribute(t, "related_pin") == "CLK"
+              and timing_type_of(t) == "hold_rising"]
     assert len(timing) == 1, f"{len(timing)} hold_rising groups on GATE"
     table = timing[0].get_groups(f"{edge}_constraint")[0]
     rows, columns = numbers_of(table, "index_1")[0], numbers_of(table, "index_2")[0]
@@ -96,6 +95,16 @@ def test_gate_hold_after_a_one_cycle_history(tmp_path, edge, clock, gate):
         f"bound {bound_ps(direct):.2f} ps")
 
 
-def test_the_deck_refuses_a_bracket_that_misses(tmp_path):
-    with pytest.raises(AssertionError, match="fails at the high end"):
-        one_cycle_hold("fall", 0.5, 0.01, -0.2, tmp_path)
+@pytest.mark.parametrize("centre, says", [(-0.2, "fails at the high end"), (0.2, "passes at the low end")])
+def test_the_deck_gives_no_value_when_its_bracket_misses(tmp_path, centre, says):
+    with pytest.raises(AssertionError, match=says):
+        one_cycle_hold("fall", 0.5, 0.01, centre, tmp_path)
+
+
+def test_a_library_without_the_gate_hold_fails(tmp_path):
+    text = LIBRARY.read_text()
+    assert text.count('timing_type : "hold_rising";') == 1
+    copy = tmp_path / LIBRARY.name
+    copy.write_text(text.replace('timing_type : "hold_rising";', 'timing_type : "setup_rising";'))
+    with pytest.raises(AssertionError, match="0 hold_rising groups on GATE"):
+        library_hold("fall", 0.5, 0.01, copy)
