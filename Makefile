@@ -10,7 +10,7 @@ WORKERS ?=
 PINS ?=
 JETSKEW = $(PYTHON) -m jetskew.cli --cells $(CELLS) --corner $(CORNER) $(if $(WORKERS),--workers $(WORKERS))
 
-.PHONY: library merge views resim staread unit test signoff bench fitbench stepbench searchbench training extract figures constraints names
+.PHONY: library merge views resim staread unit test signoff bench fitbench stepbench searchbench settlebench training extract figures constraints names
 
 # an unknown cell, pin or corner is refused before any work
 names:
@@ -70,6 +70,10 @@ stepbench: extract
 
 searchbench: extract
 	$(JETSKEW) searchbench --samples 4 $(if $(PINS),--pins $(PINS))
+
+# nominal setup and hold of the constrained pins with the decks' settle time and with twice it, reports/$(CORNER)/settle.md
+settlebench: extract
+	$(JETSKEW) settlebench $(if $(PINS),--pins $(PINS))
 
 # the README's table of figures, after make test
 figures:

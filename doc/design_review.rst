@@ -239,3 +239,8 @@ The sensitivity fit was tried as a user would check its acceptance, on the commi
      - high
      - Both GATE histories searched on a running clock, the larger taken.
      - ``tests/test_gate_history.py``
+   * - W3
+     - sdfxtp_1 and edfxtp_1 hold at 0.01 ns edges, searched 0.5 ns after the old level moved: 11 to 20 ps pessimistic.
+     - high
+     - Settle time 1.5 ns; 23 SCD and SCE searches still drift 1 ps per doubling (listed).
+     - ``tests/test_settle_time.py``, ``reports/tt/settle.md``

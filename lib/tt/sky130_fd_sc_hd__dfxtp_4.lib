@@ -300,7 +300,7 @@ library ("jetskew__tt__dfxtp_4") {
           values ( \
             "0.073000, 0.183500, 0.254500", \
             "0.000000, 0.099000, 0.156000", \
-            "-0.005500, 0.088000, 0.139000" \
+            "-0.005500, 0.088000, 0.138500" \
           );
         }
         fall_constraint ("vio_3_3_1") {
@@ -325,10 +325,10 @@ library ("jetskew__tt__dfxtp_4") {
             "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
           );
           values ( \
-            "0.006292, 0.009410, 0.028458, 0.077468", \
-            "0.009773, 0.012051, 0.029395, 0.077743", \
-            "0.032925, 0.034262, 0.043216, 0.083472", \
-            "0.091967, 0.092952, 0.098154, 0.121041" \
+            "0.006293, 0.009400, 0.028456, 0.077445", \
+            "0.009759, 0.012023, 0.029531, 0.077742", \
+            "0.032927, 0.034268, 0.043220, 0.083472", \
+            "0.092000, 0.092948, 0.098163, 0.120873" \
           );
         }
         ocv_sigma_rise_constraint ("lvf_constraint_4x4") {
@@ -340,10 +340,10 @@ library ("jetskew__tt__dfxtp_4") {
             "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
           );
           values ( \
-            "0.005081, 0.008723, 0.028076, 0.078833", \
-            "0.007073, 0.009776, 0.028658, 0.079044", \
-            "0.020440, 0.021324, 0.034234, 0.081353", \
-            "0.055063, 0.055449, 0.061151, 0.095957" \
+            "0.005136, 0.008721, 0.028080, 0.078840", \
+            "0.007096, 0.009812, 0.028498, 0.079041", \
+            "0.020442, 0.021321, 0.034235, 0.081353", \
+            "0.055045, 0.055451, 0.061151, 0.096130" \
           );
         }
         ocv_std_dev_rise_constraint ("lvf_constraint_4x4") {
@@ -354,10 +354,10 @@ library ("jetskew__tt__dfxtp_4") {
             "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
           );
           values ( \
-            "0.005684, 0.009066, 0.028267, 0.078151", \
-            "0.008412, 0.010908, 0.029026, 0.078394", \
-            "0.026603, 0.027711, 0.038696, 0.082411", \
-            "0.073253, 0.073928, 0.079398, 0.108416" \
+            "0.005711, 0.009060, 0.028268, 0.078143", \
+            "0.008417, 0.010913, 0.029014, 0.078392", \
+            "0.026605, 0.027711, 0.038699, 0.082411", \
+            "0.073260, 0.073927, 0.079403, 0.108419" \
           );
         }
         ocv_mean_shift_rise_constraint ("lvf_constraint_4x4") {
@@ -368,10 +368,10 @@ library ("jetskew__tt__dfxtp_4") {
             "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
           );
           values ( \
-            "-0.000420, -0.000215, 0.000737, 0.003770", \
-            "-0.000760, -0.000738, 0.000588, 0.003530", \
-            "-0.002893, -0.002885, -0.001595, 0.001332", \
-            "-0.007880, -0.007607, -0.006553, -0.003853" \
+            "-0.000317, -0.000147, 0.000762, 0.003787", \
+            "-0.000735, -0.000700, 0.000105, 0.003532", \
+            "-0.002890, -0.002880, -0.001590, 0.001332", \
+            "-0.007888, -0.007615, -0.006560, -0.003360" \
           );
         }
         ocv_skewness_rise_constraint ("lvf_constraint_4x4") {
@@ -382,10 +382,10 @@ library ("jetskew__tt__dfxtp_4") {
             "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
           );
           values ( \
-            "-0.184509, -0.067485, -0.034772, -0.016538", \
-            "-0.294178, -0.184124, -0.043735, -0.015100", \
-            "-0.449531, -0.450292, -0.230625, -0.041058", \
-            "-0.490086, -0.497733, -0.465845, -0.234068" \
+            "-0.186435, -0.072157, -0.035184, -0.016269", \
+            "-0.291176, -0.180045, -0.042774, -0.015155", \
+            "-0.449512, -0.450781, -0.230805, -0.041058", \
+            "-0.490777, -0.497562, -0.465871, -0.233929" \
           );
         }
         ocv_sigma_fall_constraint ("lvf_constraint_4x4") {
@@ -397,10 +397,10 @@ library ("jetskew__tt__dfxtp_4") {
             "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
           );
           values ( \
-            "0.009476, 0.009846, 0.013068, 0.028324", \
-            "0.011959, 0.012353, 0.015181, 0.028746", \
-            "0.033535, 0.033419, 0.034619, 0.041303", \
-            "0.091946, 0.092002, 0.092440, 0.094709" \
+            "0.009464, 0.009848, 0.013071, 0.028326", \
+            "0.011959, 0.012337, 0.015156, 0.028742", \
+            "0.033537, 0.033413, 0.034612, 0.041311", \
+            "0.091907, 0.091996, 0.092441, 0.094710" \
           );
         }
         ocv_sigma_fall_constraint ("lvf_constraint_4x4") {
@@ -412,10 +412,10 @@ library ("jetskew__tt__dfxtp_4") {
             "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
           );
           values ( \
-            "0.008779, 0.009029, 0.011604, 0.026076", \
-            "0.009401, 0.009775, 0.012460, 0.026979", \
-            "0.022114, 0.022262, 0.024574, 0.036082", \
-            "0.056610, 0.056752, 0.058219, 0.066298" \
+            "0.008811, 0.009028, 0.011602, 0.026080", \
+            "0.009423, 0.009792, 0.012471, 0.026978", \
+            "0.022100, 0.022269, 0.024587, 0.036071", \
+            "0.056620, 0.056764, 0.058224, 0.066291" \
           );
         }
         ocv_std_dev_fall_constraint ("lvf_constraint_4x4") {
@@ -426,10 +426,10 @@ library ("jetskew__tt__dfxtp_4") {
             "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
           );
           values ( \
-            "0.009128, 0.009437, 0.012334, 0.027199", \
-            "0.010673, 0.011056, 0.013815, 0.027862", \
-            "0.027761, 0.027781, 0.029553, 0.038688", \
-            "0.074038, 0.074138, 0.075114, 0.080381" \
+            "0.009137, 0.009437, 0.012334, 0.027202", \
+            "0.010684, 0.011057, 0.013809, 0.027859", \
+            "0.027755, 0.027781, 0.029556, 0.038686", \
+            "0.074024, 0.074141, 0.075116, 0.080378" \
           );
         }
         ocv_mean_shift_fall_constraint ("lvf_constraint_4x4") {
@@ -440,10 +440,10 @@ library ("jetskew__tt__dfxtp_4") {
             "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
           );
           values ( \
-            "-0.000422, -0.000573, -0.000455, -0.001253", \
-            "-0.000687, -0.000577, -0.001087, -0.000997", \
-            "-0.002507, -0.002517, -0.002415, -0.002938", \
-            "-0.007140, -0.006993, -0.007295, -0.007638" \
+            "-0.000407, -0.000553, -0.000453, -0.001250", \
+            "-0.000668, -0.000560, -0.001080, -0.000995", \
+            "-0.002480, -0.002505, -0.002408, -0.002927", \
+            "-0.007122, -0.006978, -0.007277, -0.007625" \
           );
         }
         ocv_skewness_fall_constraint ("lvf_constraint_4x4") {
@@ -454,10 +454,10 @@ library ("jetskew__tt__dfxtp_4") {
             "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
           );
           values ( \
-            "-0.051226, -0.051785, -0.105894, -0.058439", \
-            "-0.221656, -0.223573, -0.162643, -0.044497", \
-            "-0.397204, -0.385786, -0.322251, -0.094901", \
-            "-0.468082, -0.467648, -0.442646, -0.327564" \
+            "-0.046966, -0.053845, -0.106477, -0.058415", \
+            "-0.220514, -0.221337, -0.160197, -0.044460", \
+            "-0.398724, -0.385602, -0.321609, -0.095653", \
+            "-0.467600, -0.467505, -0.442752, -0.327812" \
           );
         }
       }
@@ -473,9 +473,9 @@ library ("jetskew__tt__dfxtp_4") {
             "0.0100000, 0.5000000, 1.5000000" \
           );
           values ( \
-            "-0.031000, -0.128500, -0.170000", \
+            "-0.032000, -0.128500, -0.170000", \
             "0.023000, -0.067500, -0.107500", \
-            "0.023500, -0.065000, -0.105000" \
+            "0.023500, -0.065500, -0.105500" \
           );
         }
         fall_constraint ("vio_3_3_1") {
@@ -486,9 +486,9 @@ library ("jetskew__tt__dfxtp_4") {
             "0.0100000, 0.5000000, 1.5000000" \
           );
           values ( \
-            "-0.035500, -0.237000, -0.492000", \
-            "0.060500, -0.144500, -0.422500", \
-            "0.114000, -0.088000, -0.368500" \
+            "-0.035500, -0.237000, -0.493000", \
+            "0.060000, -0.144500, -0.422500", \
+            "0.114000, -0.088000, -0.369000" \
           );
         }
         ocv_sigma_rise_constraint ("lvf_constraint_4x4") {
@@ -500,10 +500,10 @@ library ("jetskew__tt__dfxtp_4") {
             "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
           );
           values ( \
-            "0.003491, 0.007619, 0.027755, 0.077846", \
-            "0.005983, 0.009252, 0.028179, 0.078142", \
-            "0.019263, 0.020362, 0.033421, 0.080385", \
-            "0.051617, 0.051962, 0.057434, 0.092884" \
+            "0.003652, 0.007715, 0.027842, 0.077871", \
+            "0.006046, 0.009188, 0.028218, 0.078144", \
+            "0.019295, 0.020415, 0.033451, 0.080385", \
+            "0.051616, 0.051983, 0.057258, 0.092724" \
           );
         }
         ocv_sigma_rise_constraint ("lvf_constraint_4x4") {
@@ -515,10 +515,10 @@ library ("jetskew__tt__dfxtp_4") {
             "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
           );
           values ( \
-            "0.003497, 0.007794, 0.027585, 0.075648", \
-            "0.008912, 0.011147, 0.028680, 0.076075", \
-            "0.031766, 0.032960, 0.041774, 0.081474", \
-            "0.088255, 0.089079, 0.093810, 0.115188" \
+            "0.003438, 0.007720, 0.027471, 0.075633", \
+            "0.008942, 0.011203, 0.028607, 0.076077", \
+            "0.031714, 0.032918, 0.041721, 0.081477", \
+            "0.088233, 0.089067, 0.093983, 0.115295" \
           );
         }
         ocv_std_dev_rise_constraint ("lvf_constraint_4x4") {
@@ -529,10 +529,10 @@ library ("jetskew__tt__dfxtp_4") {
             "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
           );
           values ( \
-            "0.003494, 0.007706, 0.027670, 0.076747", \
-            "0.007433, 0.010195, 0.028429, 0.077109", \
-            "0.025429, 0.026575, 0.037572, 0.080930", \
-            "0.069658, 0.070231, 0.075357, 0.103965" \
+            "0.003545, 0.007718, 0.027657, 0.076752", \
+            "0.007479, 0.010190, 0.028412, 0.077111", \
+            "0.025419, 0.026581, 0.037560, 0.080931", \
+            "0.069646, 0.070236, 0.075356, 0.103939" \
           );
         }
         ocv_mean_shift_rise_constraint ("lvf_constraint_4x4") {
@@ -543,10 +543,10 @@ library ("jetskew__tt__dfxtp_4") {
             "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
           );
           values ( \
-            "0.000270, 0.000187, -0.000960, -0.003785", \
-            "0.000750, 0.000340, -0.000340, -0.003525", \
-            "0.002695, 0.002433, 0.001455, -0.001548", \
-            "0.007430, 0.007087, 0.006077, 0.002842" \
+            "0.000000, -0.000020, -0.001078, -0.003830", \
+            "0.000677, 0.000513, -0.000460, -0.003527", \
+            "0.002630, 0.002363, 0.001305, -0.001550", \
+            "0.007405, 0.007050, 0.006563, 0.003310" \
           );
         }
         ocv_skewness_rise_constraint ("lvf_constraint_4x4") {
@@ -557,10 +557,10 @@ library ("jetskew__tt__dfxtp_4") {
             "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
           );
           values ( \
-            "-0.056019, 0.007370, 0.019090, 0.004776", \
-            "0.369392, 0.184224, 0.028781, 0.004122", \
-            "0.477398, 0.468196, 0.221432, 0.029480", \
-            "0.516431, 0.523784, 0.486488, 0.221207" \
+            "-0.067843, 0.002699, 0.014120, 0.004634", \
+            "0.369401, 0.184903, 0.027549, 0.004161", \
+            "0.475664, 0.465986, 0.222027, 0.029542", \
+            "0.516441, 0.523607, 0.486897, 0.220782" \
           );
         }
         ocv_sigma_fall_constraint ("lvf_constraint_4x4") {
@@ -572,10 +572,10 @@ library ("jetskew__tt__dfxtp_4") {
             "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
           );
           values ( \
-            "0.004136, 0.004607, 0.009436, 0.024666", \
-            "0.006196, 0.006643, 0.010993, 0.025831", \
-            "0.019340, 0.019250, 0.021445, 0.033514", \
-            "0.051303, 0.051331, 0.051717, 0.057656" \
+            "0.004130, 0.004650, 0.009495, 0.024520", \
+            "0.006204, 0.006665, 0.011040, 0.025779", \
+            "0.019248, 0.019285, 0.021501, 0.033572", \
+            "0.051294, 0.051331, 0.051702, 0.057485" \
           );
         }
         ocv_sigma_fall_constraint ("lvf_constraint_4x4") {
@@ -587,10 +587,10 @@ library ("jetskew__tt__dfxtp_4") {
             "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
           );
           values ( \
-            "0.005339, 0.005771, 0.010290, 0.026319", \
-            "0.009137, 0.009288, 0.012368, 0.026634", \
-            "0.030822, 0.031002, 0.031148, 0.036254", \
-            "0.086854, 0.086930, 0.086191, 0.084640" \
+            "0.005317, 0.005694, 0.010217, 0.026470", \
+            "0.009133, 0.009225, 0.012379, 0.026682", \
+            "0.030920, 0.030944, 0.031084, 0.036208", \
+            "0.086858, 0.086927, 0.086188, 0.084774" \
           );
         }
         ocv_std_dev_fall_constraint ("lvf_constraint_4x4") {
@@ -601,10 +601,10 @@ library ("jetskew__tt__dfxtp_4") {
             "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
           );
           values ( \
-            "0.004735, 0.005186, 0.009863, 0.025489", \
-            "0.007653, 0.007955, 0.011680, 0.026232", \
-            "0.025005, 0.025051, 0.026254, 0.034884", \
-            "0.068815, 0.068868, 0.068709, 0.071019" \
+            "0.004721, 0.005169, 0.009856, 0.025492", \
+            "0.007655, 0.007935, 0.011709, 0.026231", \
+            "0.025010, 0.025041, 0.026251, 0.034889", \
+            "0.068811, 0.068866, 0.068699, 0.071000" \
           );
         }
         ocv_mean_shift_fall_constraint ("lvf_constraint_4x4") {
@@ -615,10 +615,10 @@ library ("jetskew__tt__dfxtp_4") {
             "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
           );
           values ( \
-            "0.000607, 0.000368, 0.000608, -0.000848", \
-            "0.000850, 0.000743, 0.000980, 0.000207", \
-            "0.002187, 0.002688, 0.002787, 0.002235", \
-            "0.007215, 0.007362, 0.007175, 0.006902" \
+            "0.000528, 0.000268, 0.000435, -0.000348", \
+            "0.000790, 0.000687, 0.000853, 0.000435", \
+            "0.002638, 0.002630, 0.002750, 0.002138", \
+            "0.007200, 0.007328, 0.007137, 0.007345" \
           );
         }
         ocv_skewness_fall_constraint ("lvf_constraint_4x4") {
@@ -629,10 +629,10 @@ library ("jetskew__tt__dfxtp_4") {
             "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
           );
           values ( \
-            "0.189975, 0.199654, 0.051247, 0.097923", \
-            "0.350572, 0.304947, 0.069563, 0.028493", \
-            "0.454122, 0.450433, 0.337455, 0.040324", \
-            "0.507016, 0.505758, 0.490157, 0.356088" \
+            "0.199328, 0.188672, 0.049329, 0.096289", \
+            "0.354467, 0.298957, 0.074097, 0.026305", \
+            "0.449016, 0.448106, 0.333416, 0.039048", \
+            "0.507413, 0.506115, 0.490839, 0.356344" \
           );
         }
       }

@@ -300,7 +300,7 @@ library ("jetskew__tt__dlclkp_2") {
             "0.0100000, 0.5000000, 1.5000000" \
           );
           values ( \
-            "0.146500, 0.252500, 0.330000", \
+            "0.146500, 0.252500, 0.330500", \
             "0.089000, 0.192000, 0.264000", \
             "0.175500, 0.274500, 0.343000" \
           );

@@ -308,8 +308,8 @@ library ("jetskew__tt__edfxtp_1") {
             "0.0100000, 0.5000000, 1.5000000" \
           );
           values ( \
-            "0.348000, 0.427000, 0.447000", \
-            "0.230000, 0.309000, 0.329000", \
+            "0.348500, 0.427500, 0.447500", \
+            "0.230500, 0.309500, 0.329500", \
             "0.157500, 0.236500, 0.293500" \
           );
         }
@@ -321,9 +321,9 @@ library ("jetskew__tt__edfxtp_1") {
             "0.0100000, 0.5000000, 1.5000000" \
           );
           values ( \
-            "0.228000, 0.409500, 0.714000", \
-            "0.122000, 0.303500, 0.611500", \
-            "0.118500, 0.297000, 0.539500" \
+            "0.229000, 0.410500, 0.714500", \
+            "0.125000, 0.304000, 0.611500", \
+            "0.118500, 0.297000, 0.540000" \
           );
         }
       }
@@ -339,9 +339,9 @@ library ("jetskew__tt__edfxtp_1") {
             "0.0100000, 0.5000000, 1.5000000" \
           );
           values ( \
-            "-0.115000, -0.236000, -0.353000", \
-            "-0.062500, -0.181000, -0.266000", \
-            "-0.060500, -0.174000, -0.194000" \
+            "-0.115500, -0.236500, -0.353500", \
+            "-0.062500, -0.181500, -0.266500", \
+            "-0.061000, -0.174500, -0.194000" \
           );
         }
         fall_constraint ("vio_3_3_1") {
@@ -352,9 +352,9 @@ library ("jetskew__tt__edfxtp_1") {
             "0.0100000, 0.5000000, 1.5000000" \
           );
           values ( \
-            "-0.155500, -0.353500, -0.564000", \
-            "-0.113500, -0.295000, -0.508500", \
-            "-0.042000, -0.225000, -0.503000" \
+            "-0.175500, -0.354000, -0.564000", \
+            "-0.114000, -0.296000, -0.508500", \
+            "-0.042000, -0.225500, -0.503000" \
           );
         }
       }

@@ -299,7 +299,7 @@ library ("jetskew__tt__sdfxtp_1") {
           );
           values ( \
             "0.135500, 0.271500, 0.388500", \
-            "0.055500, 0.182500, 0.286500", \
+            "0.055500, 0.183000, 0.286500", \
             "0.053000, 0.176000, 0.272000" \
           );
         }
@@ -316,78 +316,6 @@ library ("jetskew__tt__sdfxtp_1") {
             "0.032000, 0.231500, 0.552000" \
           );
         }
-        ocv_sigma_fall_constraint ("lvf_constraint_4x4") {
-          sigma_type : "early";
-          index_1 ( \
-            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
-          );
-          index_2 ( \
-            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
-          );
-          values ( \
-            "0.009584, 0.009716, 0.011135, 0.024073", \
-            "0.011130, 0.011421, 0.012386, 0.023679", \
-            "0.028176, 0.028259, 0.028434, 0.031800", \
-            "0.076421, 0.076312, 0.075873, 0.074983" \
-          );
-        }
-        ocv_sigma_fall_constraint ("lvf_constraint_4x4") {
-          sigma_type : "late";
-          index_1 ( \
-            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
-          );
-          index_2 ( \
-            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
-          );
-          values ( \
-            "0.012100, 0.012254, 0.012919, 0.022094", \
-            "0.014060, 0.014065, 0.014831, 0.023816", \
-            "0.033384, 0.033469, 0.034099, 0.040760", \
-            "0.082047, 0.082006, 0.082847, 0.087996" \
-          );
-        }
-        ocv_std_dev_fall_constraint ("lvf_constraint_4x4") {
-          index_1 ( \
-            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
-          );
-          index_2 ( \
-            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
-          );
-          values ( \
-            "0.010840, 0.010983, 0.012027, 0.023071", \
-            "0.012592, 0.012741, 0.013607, 0.023745", \
-            "0.030777, 0.030861, 0.031261, 0.036266", \
-            "0.079234, 0.079160, 0.079360, 0.081479" \
-          );
-        }
-        ocv_mean_shift_fall_constraint ("lvf_constraint_4x4") {
-          index_1 ( \
-            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
-          );
-          index_2 ( \
-            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
-          );
-          values ( \
-            "0.001838, 0.002035, 0.002325, 0.003053", \
-            "0.002435, 0.002153, 0.002223, 0.003290", \
-            "0.004058, 0.004185, 0.003853, 0.005310", \
-            "0.007277, 0.007560, 0.007792, 0.008833" \
-          );
-        }
-        ocv_skewness_fall_constraint ("lvf_constraint_4x4") {
-          index_1 ( \
-            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
-          );
-          index_2 ( \
-            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
-          );
-          values ( \
-            "0.134045, 0.121047, 0.021829, -0.195979", \
-            "0.116811, 0.106809, 0.079671, -0.097442", \
-            "0.091543, 0.088231, 0.111501, 0.168302", \
-            "0.011004, 0.009296, 0.025226, 0.098403" \
-          );
-        }
       }
       timing () {
         related_pin : "CLK";
@@ -401,8 +329,8 @@ library ("jetskew__tt__sdfxtp_1") {
             "0.0100000, 0.5000000, 1.5000000" \
           );
           values ( \
-            "-0.066000, -0.201500, -0.286000", \
-            "-0.026000, -0.146500, -0.235000", \
+            "-0.077000, -0.203000, -0.286000", \
+            "-0.027000, -0.148000, -0.235000", \
             "-0.029500, -0.148500, -0.234500" \
           );
         }
@@ -414,81 +342,9 @@ library ("jetskew__tt__sdfxtp_1") {
             "0.0100000, 0.5000000, 1.5000000" \
           );
           values ( \
-            "-0.091000, -0.278000, -0.507000", \
-            "-0.007000, -0.201000, -0.483500", \
+            "-0.091500, -0.278500, -0.508500", \
+            "-0.007000, -0.201500, -0.484000", \
             "0.051500, -0.146500, -0.437500" \
-          );
-        }
-        ocv_sigma_fall_constraint ("lvf_constraint_4x4") {
-          sigma_type : "early";
-          index_1 ( \
-            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
-          );
-          index_2 ( \
-            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
-          );
-          values ( \
-            "0.004819, 0.005028, 0.007666, 0.023668", \
-            "0.008882, 0.009154, 0.011304, 0.023365", \
-            "0.026758, 0.026869, 0.028180, 0.035139", \
-            "0.069782, 0.069733, 0.069603, 0.072370" \
-          );
-        }
-        ocv_sigma_fall_constraint ("lvf_constraint_4x4") {
-          sigma_type : "late";
-          index_1 ( \
-            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
-          );
-          index_2 ( \
-            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
-          );
-          values ( \
-            "0.003598, 0.003967, 0.007056, 0.022232", \
-            "0.006720, 0.006940, 0.008152, 0.021811", \
-            "0.024085, 0.024134, 0.023650, 0.026094", \
-            "0.070611, 0.070729, 0.069949, 0.066102" \
-          );
-        }
-        ocv_std_dev_fall_constraint ("lvf_constraint_4x4") {
-          index_1 ( \
-            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
-          );
-          index_2 ( \
-            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
-          );
-          values ( \
-            "0.004207, 0.004496, 0.007361, 0.022949", \
-            "0.007797, 0.008043, 0.009721, 0.022588", \
-            "0.025421, 0.025501, 0.025911, 0.030594", \
-            "0.070192, 0.070226, 0.069772, 0.069236" \
-          );
-        }
-        ocv_mean_shift_fall_constraint ("lvf_constraint_4x4") {
-          index_1 ( \
-            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
-          );
-          index_2 ( \
-            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
-          );
-          values ( \
-            "-0.001030, -0.000738, -0.001190, -0.004055", \
-            "-0.001192, -0.001230, -0.001795, -0.003763", \
-            "-0.002553, -0.002627, -0.003218, -0.004280", \
-            "-0.005352, -0.005622, -0.005338, -0.006393" \
-          );
-        }
-        ocv_skewness_fall_constraint ("lvf_constraint_4x4") {
-          index_1 ( \
-            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
-          );
-          index_2 ( \
-            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
-          );
-          values ( \
-            "-0.142851, -0.142633, 0.028058, 0.062136", \
-            "-0.197519, -0.195227, -0.226652, 0.047548", \
-            "-0.043014, -0.043404, -0.103553, -0.228080", \
-            "0.070491, 0.076024, 0.062965, -0.032604" \
           );
         }
       }
@@ -883,8 +739,8 @@ library ("jetskew__tt__sdfxtp_1") {
             "0.0100000, 0.5000000, 1.5000000" \
           );
           values ( \
-            "0.163000, 0.288000, 0.417000", \
-            "0.083000, 0.204000, 0.323000", \
+            "0.163500, 0.288000, 0.417000", \
+            "0.083000, 0.204500, 0.323000", \
             "0.079500, 0.201000, 0.316000" \
           );
         }
@@ -901,78 +757,6 @@ library ("jetskew__tt__sdfxtp_1") {
             "0.102000, 0.282500, 0.589000" \
           );
         }
-        ocv_sigma_fall_constraint ("lvf_constraint_4x4") {
-          sigma_type : "early";
-          index_1 ( \
-            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
-          );
-          index_2 ( \
-            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
-          );
-          values ( \
-            "0.011322, 0.011714, 0.013627, 0.024849", \
-            "0.013013, 0.013316, 0.014902, 0.025038", \
-            "0.030107, 0.030285, 0.030773, 0.036448", \
-            "0.077944, 0.077895, 0.078098, 0.080278" \
-          );
-        }
-        ocv_sigma_fall_constraint ("lvf_constraint_4x4") {
-          sigma_type : "late";
-          index_1 ( \
-            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
-          );
-          index_2 ( \
-            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
-          );
-          values ( \
-            "0.013953, 0.014181, 0.015207, 0.023451", \
-            "0.015318, 0.015502, 0.016576, 0.024754", \
-            "0.033474, 0.033615, 0.034435, 0.039641", \
-            "0.081522, 0.081558, 0.082492, 0.086226" \
-          );
-        }
-        ocv_std_dev_fall_constraint ("lvf_constraint_4x4") {
-          index_1 ( \
-            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
-          );
-          index_2 ( \
-            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
-          );
-          values ( \
-            "0.012636, 0.012947, 0.014417, 0.024143", \
-            "0.014165, 0.014409, 0.015739, 0.024892", \
-            "0.031791, 0.031950, 0.032604, 0.038045", \
-            "0.079733, 0.079726, 0.080296, 0.083252" \
-          );
-        }
-        ocv_mean_shift_fall_constraint ("lvf_constraint_4x4") {
-          index_1 ( \
-            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
-          );
-          index_2 ( \
-            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
-          );
-          values ( \
-            "0.002342, 0.002378, 0.002282, 0.002620", \
-            "0.002495, 0.002570, 0.002598, 0.003370", \
-            "0.004170, 0.004110, 0.004293, 0.004692", \
-            "0.007608, 0.007335, 0.007458, 0.008448" \
-          );
-        }
-        ocv_skewness_fall_constraint ("lvf_constraint_4x4") {
-          index_1 ( \
-            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
-          );
-          index_2 ( \
-            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
-          );
-          values ( \
-            "0.095194, 0.076621, 0.004487, -0.146623", \
-            "0.051006, 0.036895, -0.004127, -0.114421", \
-            "0.020780, 0.020776, 0.027625, 0.001934", \
-            "-0.021073, -0.017319, -0.008101, 0.004272" \
-          );
-        }
       }
       timing () {
         related_pin : "CLK";
@@ -986,9 +770,9 @@ library ("jetskew__tt__sdfxtp_1") {
             "0.0100000, 0.5000000, 1.5000000" \
           );
           values ( \
-            "-0.079000, -0.209500, -0.311000", \
-            "-0.048500, -0.163000, -0.270000", \
-            "-0.053500, -0.170000, -0.275500" \
+            "-0.098500, -0.213000, -0.312000", \
+            "-0.050500, -0.166500, -0.270500", \
+            "-0.053500, -0.170000, -0.276000" \
           );
         }
         fall_constraint ("vio_3_3_1") {
@@ -999,81 +783,9 @@ library ("jetskew__tt__sdfxtp_1") {
             "0.0100000, 0.5000000, 1.5000000" \
           );
           values ( \
-            "-0.125000, -0.295500, -0.528000", \
-            "-0.056000, -0.231000, -0.502500", \
-            "-0.009000, -0.186500, -0.468500" \
-          );
-        }
-        ocv_sigma_fall_constraint ("lvf_constraint_4x4") {
-          sigma_type : "early";
-          index_1 ( \
-            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
-          );
-          index_2 ( \
-            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
-          );
-          values ( \
-            "0.004643, 0.004966, 0.007818, 0.018780", \
-            "0.008688, 0.008970, 0.010935, 0.020028", \
-            "0.025827, 0.025972, 0.027220, 0.031833", \
-            "0.068313, 0.068335, 0.068605, 0.069539" \
-          );
-        }
-        ocv_sigma_fall_constraint ("lvf_constraint_4x4") {
-          sigma_type : "late";
-          index_1 ( \
-            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
-          );
-          index_2 ( \
-            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
-          );
-          values ( \
-            "0.004586, 0.004865, 0.007796, 0.020808", \
-            "0.007932, 0.008172, 0.009880, 0.021138", \
-            "0.025006, 0.025047, 0.025610, 0.030516", \
-            "0.071648, 0.071537, 0.071241, 0.072525" \
-          );
-        }
-        ocv_std_dev_fall_constraint ("lvf_constraint_4x4") {
-          index_1 ( \
-            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
-          );
-          index_2 ( \
-            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
-          );
-          values ( \
-            "0.004613, 0.004915, 0.007806, 0.019779", \
-            "0.008310, 0.008571, 0.010407, 0.020576", \
-            "0.025416, 0.025509, 0.026415, 0.031174", \
-            "0.069970, 0.069925, 0.069913, 0.071022" \
-          );
-        }
-        ocv_mean_shift_fall_constraint ("lvf_constraint_4x4") {
-          index_1 ( \
-            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
-          );
-          index_2 ( \
-            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
-          );
-          values ( \
-            "-0.000925, -0.000778, -0.001110, -0.002968", \
-            "-0.001363, -0.001300, -0.001402, -0.002592", \
-            "-0.002697, -0.002628, -0.002947, -0.003493", \
-            "-0.005168, -0.005340, -0.005500, -0.005320" \
-          );
-        }
-        ocv_skewness_fall_constraint ("lvf_constraint_4x4") {
-          index_1 ( \
-            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
-          );
-          index_2 ( \
-            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
-          );
-          values ( \
-            "0.136633, 0.095522, 0.103541, 0.228270", \
-            "0.020555, 0.008999, -0.012914, 0.155335", \
-            "0.043257, 0.036484, 0.015128, 0.036531", \
-            "0.109059, 0.108842, 0.101453, 0.103505" \
+            "-0.126500, -0.297500, -0.530500", \
+            "-0.057000, -0.232500, -0.503500", \
+            "-0.009500, -0.187500, -0.469000" \
           );
         }
       }
@@ -1112,81 +824,9 @@ library ("jetskew__tt__sdfxtp_1") {
             "0.0100000, 0.5000000, 1.5000000" \
           );
           values ( \
-            "0.218500, 0.397500, 0.681000", \
-            "0.132000, 0.316500, 0.573500", \
+            "0.218500, 0.398000, 0.681000", \
+            "0.132000, 0.317000, 0.573500", \
             "0.128500, 0.312500, 0.533500" \
-          );
-        }
-        ocv_sigma_fall_constraint ("lvf_constraint_4x4") {
-          sigma_type : "early";
-          index_1 ( \
-            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
-          );
-          index_2 ( \
-            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
-          );
-          values ( \
-            "0.009531, 0.009388, 0.011660, 0.019188", \
-            "0.011208, 0.011391, 0.012579, 0.020513", \
-            "0.029594, 0.029499, 0.030554, 0.033612", \
-            "0.078312, 0.078146, 0.079017, 0.082362" \
-          );
-        }
-        ocv_sigma_fall_constraint ("lvf_constraint_4x4") {
-          sigma_type : "late";
-          index_1 ( \
-            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
-          );
-          index_2 ( \
-            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
-          );
-          values ( \
-            "0.012340, 0.011860, 0.016093, 0.029020", \
-            "0.014189, 0.014430, 0.016427, 0.029471", \
-            "0.029123, 0.029219, 0.030288, 0.043202", \
-            "0.075860, 0.075910, 0.075891, 0.079826" \
-          );
-        }
-        ocv_std_dev_fall_constraint ("lvf_constraint_4x4") {
-          index_1 ( \
-            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
-          );
-          index_2 ( \
-            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
-          );
-          values ( \
-            "0.010932, 0.010617, 0.013859, 0.024071", \
-            "0.012696, 0.012907, 0.014497, 0.024969", \
-            "0.029356, 0.029356, 0.030418, 0.038394", \
-            "0.077078, 0.077020, 0.077443, 0.081083" \
-          );
-        }
-        ocv_mean_shift_fall_constraint ("lvf_constraint_4x4") {
-          index_1 ( \
-            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
-          );
-          index_2 ( \
-            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
-          );
-          values ( \
-            "0.001927, 0.000730, 0.001227, 0.004785", \
-            "0.002430, 0.002345, 0.002583, 0.004870", \
-            "0.002565, 0.002943, 0.003082, 0.006458", \
-            "0.005478, 0.005720, 0.005893, 0.007030" \
-          );
-        }
-        ocv_skewness_fall_constraint ("lvf_constraint_4x4") {
-          index_1 ( \
-            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
-          );
-          index_2 ( \
-            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
-          );
-          values ( \
-            "0.156977, 0.210769, 0.294308, 0.311415", \
-            "0.120671, 0.128643, 0.165199, 0.257911", \
-            "-0.083615, -0.085931, -0.085841, 0.154993", \
-            "-0.089112, -0.088374, -0.102524, -0.100253" \
           );
         }
       }
@@ -1202,8 +842,8 @@ library ("jetskew__tt__sdfxtp_1") {
             "0.0100000, 0.5000000, 1.5000000" \
           );
           values ( \
-            "-0.074500, -0.216000, -0.260500", \
-            "-0.037500, -0.155500, -0.182500", \
+            "-0.086500, -0.217500, -0.261000", \
+            "-0.038500, -0.156000, -0.182500", \
             "-0.018500, -0.103000, -0.130500" \
           );
         }
@@ -1215,81 +855,9 @@ library ("jetskew__tt__sdfxtp_1") {
             "0.0100000, 0.5000000, 1.5000000" \
           );
           values ( \
-            "-0.098000, -0.264500, -0.482500", \
-            "-0.013000, -0.184000, -0.439500", \
-            "0.046000, -0.129000, -0.390500" \
-          );
-        }
-        ocv_sigma_fall_constraint ("lvf_constraint_4x4") {
-          sigma_type : "early";
-          index_1 ( \
-            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
-          );
-          index_2 ( \
-            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
-          );
-          values ( \
-            "0.004906, 0.004972, 0.008146, 0.022958", \
-            "0.008947, 0.009281, 0.011828, 0.024710", \
-            "0.026518, 0.026704, 0.028519, 0.036671", \
-            "0.068897, 0.069038, 0.069247, 0.072747" \
-          );
-        }
-        ocv_sigma_fall_constraint ("lvf_constraint_4x4") {
-          sigma_type : "late";
-          index_1 ( \
-            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
-          );
-          index_2 ( \
-            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
-          );
-          values ( \
-            "0.003669, 0.004201, 0.007331, 0.019366", \
-            "0.006731, 0.007040, 0.008993, 0.019306", \
-            "0.024013, 0.023976, 0.024372, 0.028566", \
-            "0.070644, 0.070528, 0.070224, 0.070330" \
-          );
-        }
-        ocv_std_dev_fall_constraint ("lvf_constraint_4x4") {
-          index_1 ( \
-            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
-          );
-          index_2 ( \
-            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
-          );
-          values ( \
-            "0.004286, 0.004586, 0.007739, 0.021162", \
-            "0.007834, 0.008156, 0.010407, 0.022005", \
-            "0.025266, 0.025339, 0.026443, 0.032609", \
-            "0.069764, 0.069777, 0.069730, 0.071537" \
-          );
-        }
-        ocv_mean_shift_fall_constraint ("lvf_constraint_4x4") {
-          index_1 ( \
-            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
-          );
-          index_2 ( \
-            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
-          );
-          values ( \
-            "-0.000875, -0.000632, -0.001415, -0.005045", \
-            "-0.001122, -0.001178, -0.001913, -0.004972", \
-            "-0.002433, -0.002515, -0.003242, -0.005842", \
-            "-0.004925, -0.005085, -0.005485, -0.007695" \
-          );
-        }
-        ocv_skewness_fall_constraint ("lvf_constraint_4x4") {
-          index_1 ( \
-            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
-          );
-          index_2 ( \
-            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
-          );
-          values ( \
-            "-0.171853, -0.085678, 0.018659, -0.012171", \
-            "-0.211137, -0.201117, -0.168817, -0.106885", \
-            "-0.039324, -0.046715, -0.084487, -0.145351", \
-            "0.081131, 0.078690, 0.074771, 0.042665" \
+            "-0.099500, -0.266000, -0.484500", \
+            "-0.013500, -0.185000, -0.440500", \
+            "0.046000, -0.129500, -0.391000" \
           );
         }
       }

@@ -13,7 +13,7 @@ from .views import write
 DEFAULT_CELLS = ["sky130_fd_sc_hd__dfxtp_4", "sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__sdfxtp_1",
                  "sky130_fd_sc_hd__edfxtp_1", "sky130_fd_sc_hd__dlxtp_1", "sky130_fd_sc_hd__dlclkp_2"]
 COMMANDS = ("library", "constraints", "training", "views", "merge", "resim", "bench", "fitbench", "figures", "names",
-            "brackets", "searchbench", "stepbench")
+            "brackets", "searchbench", "stepbench", "settlebench")
 SETS = {"constraints": ["nominal", "reference"], "training": ["sensitivity", "training"]}
 
 
@@ -65,6 +65,10 @@ def search_bench(arguments, pool):
     return bench.search_cost(arguments.cells, arguments.corner, pool, arguments.samples, arguments.pins)
 
 
+def settle_bench(arguments, pool):
+    return bench.settle_study(arguments.cells, arguments.corner, pool, arguments.pins)
+
+
 def figures(arguments, pool):
     return write.figures(arguments.cells, arguments.corner)
 
@@ -79,7 +83,8 @@ def brackets(arguments, pool):
 
 RUN = {"names": names, "library": library, "constraints": constraints, "training": training, "views": views,
        "merge": merge, "resim": resimulate, "bench": deck_bench, "fitbench": fit_bench, "figures": figures,
-       "brackets": brackets, "searchbench": search_bench, "stepbench": step_bench}
+       "brackets": brackets, "searchbench": search_bench, "stepbench": step_bench,
+       "settlebench": settle_bench}
 
 
 def parser():

@@ -27,10 +27,10 @@ PRESET_RISE = 0.1e-9
 PRESET_FALL = 0.5e-9
 SIDE_MOVE = 0.6e-9
 FAST_RAMP = 10e-12
-# Both edges start this long after the side pins and the constrained pin's old level settle. A hold judged
-# before the old level had settled found a false boundary (sdfxtp_1 D rise hold at 0.01 and 0.5 ns came
-# out 40 ps late with only 50 ps between the two edges).
-SIDE_SETUP = 0.5e-9
+# Both edges start this long after the side pins and the constrained pin's old level have moved. Doubling it
+# moves no nominal search by more than one lattice step, except 23 searches of sdfxtp_1 SCD and SCE that drift
+# by 0.5 to 1 ps per doubling (reports/tt/settle.md).
+SIDE_SETUP = 1.5e-9
 # the settling after the capturing edge, and the time step
 SETTLE = 1.0e-9
 STEP = 2.5e-12
@@ -125,12 +125,14 @@ class ConstraintBench:
     hold on the old one, and the test passes while the output does what that level asks.
     """
 
-    def __init__(self, key, kit, config=None):
+    def __init__(self, key, kit, config=None, side_setup=None):
         config = config or load_config("constraints.toml")
         if key not in config["pins"]:
             raise KeyError(f"constrained pin {key} is not in config/constraints.toml")
         self.key = key
         self.config = config
+        # the settle time of the decks, s; only the settle time study sets another than SIDE_SETUP
+        self.side_setup = SIDE_SETUP if side_setup is None else side_setup
         self.cell, self.pin = key.split("/")
         self.entry = config["pins"][key]
         self.bench = Testbench(self.cell, kit, load_config("cells.toml"))
@@ -329,7 +331,7 @@ class ConstraintBench:
                       output=self.output.lower(), load=f"{self.load:.7g}", sources=self.sources(),
                       step=_number(STEP), preset_rise=_number(PRESET_RISE),
                       preset_fall=_number(PRESET_FALL), side_move=_number(SIDE_MOVE), fast_ramp=_number(FAST_RAMP),
-                      settled=_number(SIDE_MOVE + FAST_RAMP + SIDE_SETUP), settle=_number(SETTLE),
+                      settled=_number(SIDE_MOVE + FAST_RAMP + self.side_setup), settle=_number(SETTLE),
                       reference_offset=_number(REFERENCE_OFFSET), reference_ns=f"{REFERENCE_OFFSET * 1e9:g}",
                       rail=_number(RAIL_SHARE), pushout=self.pushout,
                       threshold_rise=_number(self.vdd * self.thresholds["output_threshold_pct_rise"]),
@@ -337,7 +339,7 @@ class ConstraintBench:
                       gate=int(self.gate), gate_high=_number(GATE_HIGH), clock_points=20 if self.gate else 16,
                       history_phase=_number(HISTORY_PHASE), history_phase_ns=f"{HISTORY_PHASE * 1e9:g}",
                       history_move=_number(HISTORY_MOVE), history_move_ns=f"{HISTORY_MOVE * 1e9:g}",
-                      side_setup=_number(SIDE_SETUP), count=len(cases), cases="\n".join(lines))
+                      side_setup=_number(self.side_setup), count=len(cases), cases="\n".join(lines))
         criterion = _template("criterion.sp").substitute(fields)
         transient = _template("constraint_transient.sp").substitute(fields, criterion=criterion)
         case = _template("constraint_case.sp").substitute(fields)

@@ -1,13 +1,13 @@
 """Core-seconds of deck layouts, of the fit's sets and of the setup and hold search, measured on a few decks,
-and the transient step's effect on the clock to output values."""
+the transient step's effect on the clock to output values, and the settle time's on setup and hold."""
 
 import math
 from dataclasses import dataclass
 
 import numpy as np
 
-from ..config import nominal_seed, set_seeds
-from ..decks import constraint, testbench
+from ..config import ROOT, load_config, nominal_seed, set_seeds
+from ..decks import constraint, search, testbench
 from ..decks.points import grid_points, sample_points, unseen_points
 from ..stats import sensitivity
 from ..stats.tables import measure_name, nominal_lookup
@@ -273,3 +273,129 @@ def step_study(cell, corner, pool, points=("g55", "g66", "g22"), divisors=(1, 2,
     print(step_report(cell, corner, parameter, {p.label: (p, bench.window(p).step) for p in chosen}, divisors, rows,
                       seconds))
     return 0
+
+
+# Settle time of the setup and hold decks
+
+class SettleStudyError(RuntimeError):
+    """A study that cannot be judged: a failed search, a value missing at one settle time, or one off the lattice."""
+
+
+@dataclass
+class SettleRow:
+    """One nominal search at the deck's settle time and at twice it, ps, and the change in lattice steps."""
+    pin: str
+    measure: str
+    short: float
+    long: float
+    steps: int
+
+
+def settle_values(frame, pin):
+    """Value (ns) by measure of one pin's nominal searches at one settle time; a failed or missing one refuses."""
+    if frame is None or len(frame) == 0:
+        raise SettleStudyError(f"{pin}: no nominal searches")
+    failed = frame[frame["failures"].fillna("") != ""]
+    if len(failed):
+        raise SettleStudyError(f"{pin}: {len(failed)} nominal searches failed, first {failed['measure'].iloc[0]}: "
+                               f"{failed['failures'].iloc[0]}")
+    values = {}
+    for measure, value in zip(frame["measure"], frame["value"]):
+        try:
+            value = float(value)
+        except (TypeError, ValueError):
+            raise SettleStudyError(f"{pin} {measure}: value {value!r} is not a number") from None
+        if not math.isfinite(value):
+            raise SettleStudyError(f"{pin} {measure}: value {value!r} is not finite")
+        values[measure] = value
+    return values
+
+
+def settle_rows(short, long, lattice_ps):
+    """Every search of every pin at both settle times, and its change from the short to the long one in
+    lattice steps. short and long map each pin to its values (ns) by measure; both must hold the same
+    searches, and every value must lie on the lattice, as the search returns it."""
+    if set(short) != set(long) or not short:
+        raise SettleStudyError(f"pins {sorted(short)} at the deck's settle time against {sorted(long)} at twice it")
+    rows = []
+    for pin in short:
+        if set(short[pin]) != set(long[pin]):
+            missing = sorted(set(short[pin]) ^ set(long[pin]))
+            raise SettleStudyError(f"{pin}: searches at one settle time only: {', '.join(missing[:4])}")
+        for measure in short[pin]:
+            first, second = short[pin][measure] * 1e3, long[pin][measure] * 1e3
+            for value in (first, second):
+                if abs(value / lattice_ps - round(value / lattice_ps)) > 1e-6:
+                    raise SettleStudyError(f"{pin} {measure}: {value!r} ps is not on the {lattice_ps:g} ps lattice")
+            rows.append(SettleRow(pin, measure, first, second, round((second - first) / lattice_ps)))
+    return rows
+
+
+def worst_settle(rows):
+    """The row that moves most, in either sense; the first of equals."""
+    if not rows:
+        raise SettleStudyError("no rows")
+    return max(rows, key=lambda row: abs(row.steps))
+
+
+def settle_report(corner, side_setup, lattice_ps, rows, seconds):
+    """The study as markdown, the result first. seconds maps each settle time (s) to its core-seconds."""
+    worst = worst_settle(rows)
+    held = abs(worst.steps) <= 1
+    long = 2 * side_setup
+    lines = [
+        f"# Settle time of the setup and hold decks, {corner}",
+        "",
+        f"{'PASS' if held else 'MISS'}: doubling the settle time from {side_setup * 1e9:g} ns to {long * 1e9:g} ns "
+        f"moves a nominal setup or hold search by at most {abs(worst.steps)} lattice step"
+        f"{'' if abs(worst.steps) == 1 else 's'} ({abs(worst.steps) * lattice_ps:g} ps), against a limit of one "
+        f"step ({lattice_ps:g} ps). The largest move is {worst.pin} {worst.measure}, {worst.short:.2f} ps to "
+        f"{worst.long:.2f} ps.",
+        "",
+        f"Written by `make settlebench` (src/jetskew/runs/bench.py, "
+        f"settle_study). It runs the nominal decks of every constrained pin, every polarity, stored value and "
+        f"history, on the grid, the added LVF points and the unseen points, once with the decks' settle time "
+        f"(SIDE_SETUP in src/jetskew/decks/constraint.py) and once with twice it. The settle time runs from the "
+        f"end of the side pins' and the old level's move to the start of both edges. A search returns the least "
+        f"passing value on the {lattice_ps:g} ps lattice, so a move is a whole number of steps. Core-seconds: "
+        + ", ".join(f"{t * 1e9:g} ns {s:,.0f}" for t, s in seconds.items()) + ".",
+        "",
+        "| pin | searches | moved by one step | moved by more | largest move | at | ps, short | ps, long |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for pin in dict.fromkeys(row.pin for row in rows):
+        own = [row for row in rows if row.pin == pin]
+        most = worst_settle(own)
+        lines.append(f"| {pin} | {len(own)} | {sum(abs(r.steps) == 1 for r in own)} "
+                     f"| {sum(abs(r.steps) > 1 for r in own)} | {most.steps * lattice_ps:+g} | {most.measure} "
+                     f"| {most.short:.2f} | {most.long:.2f} |")
+    beyond = [row for row in rows if abs(row.steps) > 1]
+    if beyond:
+        lines += ["", "Searches that move by more than one step:", "",
+                  "| pin | search | ps, short | ps, long | steps |", "|---|---|---|---|---|"]
+        lines += [f"| {row.pin} | {row.measure} | {row.short:.2f} | {row.long:.2f} | {row.steps:+d} |" for row in beyond]
+    return "\n".join(lines) + "\n", held
+
+
+def settle_study(cells, corner, pool, pins=None):
+    """Nominal setup and hold of every constrained pin with the decks' settle time and with twice it, written
+    to reports/<corner>/settle.md. Returns 1 where a search moves by more than one lattice step."""
+    config = load_config("constraints.toml")
+    lattice, _ = search.limits(config)
+    benches, samples_config = constraint_benches(cells, corner, pins)
+    times = (constraint.SIDE_SETUP, 2 * constraint.SIDE_SETUP)
+    decks = {(time, key): constraint.nominal_decks(constraint.ConstraintBench(key, bench.kit, config, time),
+                                                   samples_config)
+             for time in times for key, bench in benches.items()}
+    results = pool.run([deck for own in decks.values() for deck in own])
+    values, seconds = {time: {} for time in times}, {time: 0.0 for time in times}
+    for (time, key), own in decks.items():
+        mine, results = results[:len(own)], results[len(own):]
+        values[time][key] = settle_values(dataset.constraint_nominal_frame(mine), key)
+        seconds[time] += sum(result["core_seconds"] for result in mine)
+    rows = settle_rows(values[times[0]], values[times[1]], lattice * 1e12)
+    text, held = settle_report(corner, times[0], lattice * 1e12, rows, seconds)
+    target = ROOT / "reports" / corner / "settle.md"
+    target.write_text(text)
+    print(text)
+    return 0 if held else 1

@@ -15,7 +15,7 @@ Six cells are characterised at tt, each on its clock to output arc, rise and fal
 
 The nominal NLDM tables cover the full shipped grid, and the LVF tables hold the slice. A slice starts from positions 0, 3 and 6 of both axes and takes position 5 as well where the 3 by 3 slice misses the LVF check between points. The sensitivity fit of use case 2 predicts the moments of every clock to output arc on the full grid from 60 training samples and one-sigma nominal decks, and is held to the reference sets at the points that no training sample measured (Sensitivity fit, below).
 
-Setup and hold of the six constrained pins of the specification (D on dfxtp_4, D, SCD and SCE on sdfxtp_1, DE on edfxtp_1, GATE on dlclkp_2) are written as nominal `rise_constraint` and `fall_constraint` tables on the shipped 3 by 3 grid. D on dfxtp_4 and D, SCD and SCE on sdfxtp_1 also have their 200-sample reference sets, moments and constraint LVF groups, except the sdfxtp_1 tables that miss between points (README, Setup and hold). The reference sets of DE and GATE are not run yet and stand in `signoff/pending`.
+Setup and hold of the six constrained pins of the specification (D on dfxtp_4, D, SCD and SCE on sdfxtp_1, DE on edfxtp_1, GATE on dlclkp_2) are written as nominal `rise_constraint` and `fall_constraint` tables on the shipped 3 by 3 grid. D on dfxtp_4 also has its 200-sample reference set, moments and constraint LVF groups. The reference sets of D, SCD and SCE on sdfxtp_1 are not run yet with the present decks (the settle time, README, Setup and hold), and those of DE and GATE are not run yet; all five stand in `signoff/pending`.
 
 ## Set-up
 
@@ -69,6 +69,7 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN 
 | `make fitbench` | core-seconds of the fit's sets (training samples and one-sigma decks at the training points) against the reference set's and against a reference set on the full 7 by 7 grid, four decks of each kind of the first cell in one pool |
 | `make stepbench` | the nominal values and one parameter's linear term at g55, g66 and g22 of the first cell at the window's transient step, half of it and a quarter of it (README, Sensitivity fit, Time step) |
 | `make searchbench` | transients per search and core-seconds per sample of four reference samples of each constrained pin (PINS, or all pins of CELLS), and the core-hours of its whole set at that rate |
+| `make settlebench` | nominal setup and hold of every constrained pin (PINS, or all pins of CELLS) with the decks' settle time and with twice it, every search's move in lattice steps, `reports/tt/settle.md` (README, Setup and hold) |
 | `make figures` | prints the two tables of Figures, from the last `make views` and sign-off run |
 | `make test` | unit tests, `resim`, `views`, `staread`, `signoff` |
 
@@ -165,7 +166,9 @@ The pushout limit is the kit's `violation_delay_degrade_pct`, which is 10 in the
 | dlclkp_2 passes the pulse (GATE high acted on) | both GCLK edges lie within 10% of their delays with GATE 2 ns away, and GCLK reaches its rail and returns |
 | dlclkp_2 blocks the pulse (GATE low acted on) | GCLK stays below 10% of VPWR |
 
-Each transient first stores a value with a fast preset clock pulse, then sets the side pins and the constrained pin's old level at 0.6 ns. Both edges start at least 0.5 ns later, the capturing edge as early as the offset allows, and the window ends 1 ns after it (for dlclkp_2, after the clock's fall). Edges are linear ramps by the library's slew thresholds and derate, the output carries the first load of its axis (0.0005 pF), and the time step is 2.5 ps.
+Each transient first stores a value with a fast preset clock pulse, then sets the side pins and the constrained pin's old level at 0.6 ns. Both edges start at least 1.5 ns later (the settle time, `SIDE_SETUP` in `src/jetskew/decks/constraint.py`), the capturing edge as early as the offset allows, and the window ends 1 ns after it (for dlclkp_2, after the clock's fall). Edges are linear ramps by the library's slew thresholds and derate, the output carries the first load of its axis (0.0005 pF), and the time step is 2.5 ps.
+
+`make settlebench` searches every nominal point of the six pins with the settle time and with twice it (`reports/tt/settle.md`). Doubling 1.5 ns moves 1,305 of the 1,328 searches by at most one lattice step (0.5 ps). The other 23, on sdfxtp_1 SCD and SCE with the inverse stored value and a falling pin, move by two steps (1 ps), and stand in `signoff/pending`. They do not settle at any practical time: SCD hold fall at CLK and SCD 0.5 ns (d0, qinv) is -232.5, -233.5, -234.0, -234.5, -235.5 and -236.0 ps with 1.5, 3, 6, 12, 24 and 48 ns to settle, 0.5 to 1 ps per doubling, inside the bound of 5% (11.6 ps there) (a probe not kept in the tree, `reports/tt/runs.md`). `tests/test_settle_time.py` holds sdfxtp_1 D hold rise at CLK and D 0.01 ns, where the old level settles last, searched with the settle time to a search with 2 ns within 5% or 2 ps, and to the committed table.
 
 The clock gate is searched with its clock running, because its boundary depends on what GATE did at the previous clock edge. In a dlclkp_2 deck the preset pulse is one earlier clock cycle at the point's CLK transition, with each phase 2 ns longer than the ramp, and the checked CLK rise comes after that cycle's low phase. GATE is searched in two histories, which take the place of polarities. In `held` it sits at its old level through the earlier cycle, and in `moved` it sits at the other level through the earlier rise and takes its old level 0.3 ns after that rise's 50% crossing (a one-cycle enable or disable from a flip-flop on the same clock). Each table takes the larger value, and `reports/tt/sky130_fd_sc_hd__dlclkp_2.constraints.md` names the history per point and edge. In the committed nominal searches (`python3 -m jetskew.cli constraints --cells sky130_fd_sc_hd__dlclkp_2 --pins sky130_fd_sc_hd__dlclkp_2/GATE --sets nominal --workers 4`, 2026-12-25) `moved` gives the larger hold at every point, by 6.5 to 12.5 ps on a falling GATE and 2.5 to 5.0 ps on a rising one, and the larger setup rise at CLK 0.01 ns (by 2.5 to 4.5 ps), while `held` is within 1 ps of the earlier tables, which were searched after a fast preset pulse alone. `tests/test_gate_history.py` holds six hold values of the written library (hold fall at CLK 0.5 and 1.5 ns with GATE 0.01 and 0.5 ns, hold rise at CLK 0.5 and 1.5 ns with GATE 0.01 ns) to a hand-built deck with three earlier clock cycles, GATE moved on its own ramp and a bisection of its own, within 5% or 2 ps.
 
@@ -177,7 +180,7 @@ Every bracket end is a multiple of 0.5 ps and every half-width is 0.5 ps times a
 
 The std devs of the prediction come from `config/brackets/<corner>/<cell>.<pin>.csv`, which `python3 -m jetskew.cli brackets --pins <cell>/<pin>` writes once from the pin's committed reference set. The file is frozen, because the sample decks carry its ratios and a new one would change every deck hash, and the command refuses to overwrite it. A pin without the file takes a ratio of 1. The dfxtp_4 D file was written from the reference set of the earlier search (regula falsi from plus and minus 200 ps), before it was replaced. The 4 ps half-width was chosen with a model of this search run on that set's values in a probe that is not kept in the tree (2026-12-23, each later point predicted from the one before it in the deck's order): 2, 4 and 8 ps gave 7.0, 7.1 and 7.6 transients per search with the ratios and 8.2, 8.0 and 8.1 without them, and 4 ps has the smaller 99th percentile (12 against 13).
 
-Both LVF axes of D on dfxtp_4 take the shipped transition index 0.1224745 ns as well (`lvf_added`), because on the shipped 3 by 3 grid the constraint LVF tables missed the bound between points at u3 (0.07 ns on both pins). A reference sample of that pin therefore measures 20 points, the 9 of the grid, 7 that the added value makes and the 4 unseen points, which is 80 searches. D, SCD and SCE on sdfxtp_1 take the same 4 by 4 LVF grid, and the reference sets of all three are run. Their setup fall and hold fall LVF passes between points and is written. Setup rise and hold rise miss at u2, the middle of the last interval of both axes (0.866 ns), where the early or late sigma of the table lies 3.5 to 4.8 ps above the samples' against bounds of 2.8 to 3.6 ps, and SCE's setup rise also misses at u0 (0.866 ns of SCE transition), by +3.35 ps of late sigma against 2.59 ps. Those six tables are left out and stand in `signoff/pending` with their errors, and a value inside the last interval of both axes is the next step. The moments and gates are in `reports/tt/<cell>.constraints.md`, with the per-point detail in `build/reports/tt/<cell>.constraints.md`.
+Both LVF axes of D on dfxtp_4 take the shipped transition index 0.1224745 ns as well (`lvf_added`), because on the shipped 3 by 3 grid the constraint LVF tables missed the bound between points at u3 (0.07 ns on both pins). A reference sample of that pin therefore measures 20 points, the 9 of the grid, 7 that the added value makes and the 4 unseen points, which is 80 searches. D, SCD and SCE on sdfxtp_1 take the same 4 by 4 LVF grid. Their reference sets are not run with the present decks, so they have no constraint LVF. The sets of the 0.5 ns decks (commit 9661e7f) passed setup fall and hold fall between points and missed setup rise and hold rise at u2, the middle of the last interval of both axes (0.866 ns), by 3.5 to 4.8 ps of early or late sigma against bounds of 2.8 to 3.6 ps, so a value inside the last interval of both axes is due with the new sets (`signoff/pending`). The moments and gates are in `reports/tt/<cell>.constraints.md`, with the per-point detail in `build/reports/tt/<cell>.constraints.md`.
 
 A constraint sample deck is run with the same seed as the clock to output sample of its cell, so both draw the same mismatch (`tests/test_scan_constraints.py` holds the z values equal). The side pins of the scan flip-flop are read back from each rendered deck: SCE low with SCD at the level the table takes when D is searched, SCE high when SCD is, and D and SCD at opposite levels when SCE is.
 
@@ -187,20 +190,18 @@ Sign-off compares every written constraint table with the kit's and reports the 
 
 ### Setup and hold budget
 
-Each pin's reference set is its own resumable job, which writes its rows to `data/` in batches as they finish. The dfxtp_4 D set was run again with the new decks (seeds 1 to 200, the same 20 points), and every one of its 16,000 values was compared with the committed set of the first search (commit 31ad1c8) before the new set was committed. The z values of every sample are unchanged.
+Each pin's reference set is its own resumable job, which writes its rows to `data/` in batches as they finish. The dfxtp_4 D set was run again with the 1.5 ns settle time (seeds 1 to 200, the same 20 points), and its values were compared with the set of the 0.5 ns decks (commit 9661e7f) before it was committed. The z values of every sample are unchanged.
 
 | figure | value | run |
 |---|---|---|
-| failed searches | 0 of 16,000 | dfxtp_4 D reference set, seeds 1 to 200, `python3 -m jetskew.cli constraints --cells sky130_fd_sc_hd__dfxtp_4 --pins sky130_fd_sc_hd__dfxtp_4/D --workers 7`, 2026-12-23 |
-| against the first search | largest difference 0.500 ps, none beyond 1 ps (twice the resolution), none beyond 0.5 ps; the new value is the larger in 12,114 searches, the smaller in 3,855, equal in 31, +0.13 ps on average | the same set against the committed set of commit 31ad1c8 |
-| transients per search | 7.22 on average, 12 at the 99th percentile, 14 at most (24 allowed), besides one reference transient per search whose output moves. 67% of the searches took 6, with the value inside the predicted bracket, and the first search of each figure 12 | the same |
-| core-seconds | 1.95 per search with its reference transient, 156.3 per sample of 20 points | the same |
-| the set | 31,253 core-seconds (8.7 core-hours), 1 h 20 min on 7 workers | the same |
-| nominal searches, six pins in every polarity | 940 in 36 decks, 12.16 transients on average and 14 at most, 3,399 core-seconds, 0 failed, each within 0.491 ps of the first search | `python3 -m jetskew.cli constraints --sets nominal --workers 8`, 2026-12-23 |
+| failed searches | 0 of 16,000 | dfxtp_4 D reference set, seeds 1 to 200, `python3 -m jetskew.cli constraints --cells sky130_fd_sc_hd__dfxtp_4 sky130_fd_sc_hd__sdfxtp_1 --pins sky130_fd_sc_hd__dfxtp_4/D sky130_fd_sc_hd__sdfxtp_1/D sky130_fd_sc_hd__sdfxtp_1/SCD sky130_fd_sc_hd__sdfxtp_1/SCE --sets nominal reference --workers 7`, 2026-12-25, stopped and resumed once at a batch boundary |
+| against the set of the 0.5 ns decks | 0.08 ps lower on average; 708 values differ by more than one lattice step, 142 by more than 1 ps, none by more than 2 ps. The largest mean move is hold rise at g00 (CLK and D 0.01 ns), -1.27 ps | the same set against commit 9661e7f |
+| transients per search | 7.22 on average, 12 at the 99th percentile, 14 at most (24 allowed), besides one reference transient per search whose output moves | the same |
+| core-seconds | 2.40 per search with its reference transient, 191.9 per sample of 20 points, 1.23 times the 156.3 of the 0.5 ns decks | the same, beside other runs for part of it |
+| the set | 38,370 core-seconds (10.7 core-hours), 1 h 50 min on 7 workers | the same |
+| nominal searches, six pins in every polarity | 1,328 in 50 decks, 12.15 transients on average and 14 at most, 6,081 core-seconds, 0 failed | the 1.5 ns half of `make settlebench`, 2026-12-25 (reports/tt/runs.md) |
 
-The largest difference is one lattice step and follows from the two stopping rules. The first search reported a passing end within 0.5 ps of the boundary, and the new one reports the least passing multiple of 0.5 ps, which also lies within 0.5 ps above it, so the two differ by at most 0.5 ps wherever the figure changes sign once.
-
-The sdfxtp_1 D, SCD and SCE sets ran next, on the 4 by 4 LVF grid, so each sample measures 20 points and 80 searches like dfxtp_4 D. No pin of sdfxtp_1 has a bracket file, so their predictions take a ratio of 1. Each sample is one deck run with the seed of the sdfxtp_1 clock to output sample, so the two share their mismatch draw.
+The sdfxtp_1 D, SCD and SCE sets of the 0.5 ns decks (commit 9661e7f, removed since) ran on the 4 by 4 LVF grid, so each sample measured 20 points and 80 searches like dfxtp_4 D. Their sets with the 1.5 ns decks are estimated at 1.23 times these figures, about 40 core-hours for the three. No pin of sdfxtp_1 has a bracket file, so their predictions take a ratio of 1. Each sample is one deck run with the seed of the sdfxtp_1 clock to output sample, so the two share their mismatch draw.
 
 | pin | failed searches | transients per search, mean | 99th percentile | worst | core-seconds per search | core-seconds per sample | the set | run |
 |---|---|---|---|---|---|---|---|---|
@@ -214,6 +215,8 @@ A D or SCD sample costs less than the bench's 13-point sample scaled to 20 point
 |---|---|---|---|
 | edfxtp_1 DE | 148.0 | 206 | 11.4 |
 | dlclkp_2 GATE | 268.1 | 373 | 20.7 |
+
+The bench figures and these estimates are of the 0.5 ns decks; with 1.5 ns they grow about 1.23 times, as the dfxtp_4 D set did.
 
 The dlclkp_2 GATE bench ran its decks with the running clock of the GATE histories (`python3 -m jetskew.cli searchbench --cells sky130_fd_sc_hd__dlclkp_2 --pins sky130_fd_sc_hd__dlclkp_2/GATE --samples 4 --workers 4`, 2026-12-25, beside `make library` on the other four cores), at 9.59 transients per search. Its transients simulate about twice the time of the other pins', because each starts with a whole clock cycle at the point's CLK transition.
 

@@ -119,6 +119,18 @@ On dfxtp_4 CLK to Q at 0.122 ns and 0.0165 pF, the sigma-only copy in `normal` m
 | search bench of dlclkp_2 GATE with the running clock | 52 searches per sample, 9.59 transients per search, 14 at most, 268.1 core-seconds per sample, 14.9 core-hours for 200 samples of 13 points | `python3 -m jetskew.cli searchbench --cells sky130_fd_sc_hd__dlclkp_2 --pins sky130_fd_sc_hd__dlclkp_2/GATE --samples 4 --workers 4`, beside `make library WORKERS=4` on the other four cores, 2026-12-25 |
 | views and the Liberty samples | the dlclkp_2 Liberty sample and the four constraint reports written again, no sample simulated | `make library WORKERS=4`, 6 min 56 s, 2026-12-25 |
 
+## Settle time of the setup and hold decks
+
+| run | result | command and date |
+|---|---|---|
+| nominal decks of the six pins with 1 and 2 ns to settle | 100 decks, 0 failed, 11,476 core-seconds, 25 min 44 s on 8 workers. Doubling 1 ns moved 31 of 1,328 searches by 2 lattice steps | a scratch script that builds the product's nominal decks with `ConstraintBench(..., side_setup=...)` and runs them through `runner.run_decks`, not kept in the tree, 2026-12-25 |
+| the same with 1.5 and 3 ns | 100 decks, 0 failed, 13,437 core-seconds, 30 min 7 s on 8 workers. Doubling 1.5 ns moves 23 searches by 2 steps, all on sdfxtp_1 SCD and SCE with the inverse stored value and a falling pin | the same script, 2026-12-25 |
+| `reports/tt/settle.md` | written from the cache of the two runs above, which hold the same deck texts, with no deck simulated again | `python3 -m jetskew.cli settlebench`, 2026-12-25 |
+| sdfxtp_1 SCD hold fall and setup fall at CLK and SCD 0.5 ns (d0, qinv), 1.5 to 48 ns to settle | hold -232.5, -233.5, -234.0, -234.5, -235.5, -236.0 ps and setup 291.5, 292.0, 293.0, 294.0, 294.5, 295.5 ps with 1.5, 3, 6, 12, 24 and 48 ns. The drift goes on at 0.5 to 1 ps per doubling and does not settle within any settle time the decks could afford | a scratch script with one product deck per settle time, not kept in the tree, 2026-12-25 |
+| nominal tables of the six pins with 1.5 ns | 1,328 searches, 0 failed, written from the cache of the 1.5 ns run | `python3 -m jetskew.cli constraints --sets nominal --workers 8`, 2026-12-25 |
+| dfxtp_4 D reference set with 1.5 ns, seeds 1 to 200 | 0 of 16,000 searches failed, 7.22 transients per search, 191.9 core-seconds per sample, 38,370 core-seconds. Seeds 1 to 28 ran in the main work tree from 04:03, the job was stopped at that batch boundary and resumed in a second work tree at 04:19 with the finished decks answered from the shared cache, and seed 200 was written at 05:53. CI on two cores and a views and sign-off run on two cores ran beside it for part of the time. The job went on to sdfxtp_1 D there | `python3 -m jetskew.cli constraints --cells sky130_fd_sc_hd__dfxtp_4 sky130_fd_sc_hd__sdfxtp_1 --pins sky130_fd_sc_hd__dfxtp_4/D sky130_fd_sc_hd__sdfxtp_1/D sky130_fd_sc_hd__sdfxtp_1/SCD sky130_fd_sc_hd__sdfxtp_1/SCE --sets nominal reference --workers 7`, 2026-12-25 |
+| views and the Liberty samples | the dfxtp_4, sdfxtp_1, edfxtp_1 and dlclkp_2 Liberty samples and constraint reports written again; the sdfxtp_1 sets of the 0.5 ns decks removed first | `python3 -m jetskew.cli library --workers 1`, 2026-12-25 |
+
 ## CI and the main job
 
 | run | result | command and date |

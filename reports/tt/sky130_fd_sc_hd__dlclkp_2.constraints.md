@@ -20,7 +20,7 @@ setup (setup_rising), GATE rise:
 
 | related \ constrained | 0.01 | 0.5 | 1.5 |
 |---|---|---|---|
-| 0.01 | 146.50 (moved) | 252.50 (moved) | 330.00 (moved) |
+| 0.01 | 146.50 (moved) | 252.50 (moved) | 330.50 (moved) |
 | 0.5 | 89.00 (held) | 192.00 (held) | 264.00 (held) |
 | 1.5 | 175.50 (held) | 274.50 (held) | 343.00 (held) |
 
