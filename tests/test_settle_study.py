@@ -78,6 +78,7 @@ def test_a_study_that_does_not_pair_up_or_leaves_the_lattice_refuses(short, long
     (frame({"a": "0.00x1"}), "is not a number"),
     (frame({"a": math.nan}), "is not finite"),
     (frame({}), "no nominal searches"),
+    (pd.concat([frame({"a": 0.001}), frame({"a": 0.0015})]), "a searched twice"),
     (None, "no nominal searches"),
 ])
 def test_a_failed_missing_or_garbled_search_refuses(table, reason):

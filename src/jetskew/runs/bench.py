@@ -134,17 +134,22 @@ class StepRow:
     linear_change: dict
 
 
+def finite_value(value, where, error):
+    """value as a finite float, else error (an exception class) naming where it stands."""
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise error(f"{where} {value!r} is not a number") from None
+    if not math.isfinite(number):
+        raise error(f"{where} {value!r} is not finite")
+    return number
+
+
 def step_value(values, divisor, kind, measure):
     value = values.get(divisor, {}).get(kind, {}).get(measure)
     if value is None:
         raise StepStudyError(f"{measure} at step divisor {divisor}: no {kind} value")
-    try:
-        value = float(value)
-    except (TypeError, ValueError):
-        raise StepStudyError(f"{measure} at step divisor {divisor}: {kind} value {value!r} is not a number") from None
-    if not math.isfinite(value):
-        raise StepStudyError(f"{measure} at step divisor {divisor}: {kind} value {value!r} is not finite")
-    return value
+    return finite_value(value, f"{measure} at step divisor {divisor}: {kind} value", StepStudyError)
 
 
 def step_rows(values, measures, divisors):
@@ -299,16 +304,11 @@ def settle_values(frame, pin):
     if len(failed):
         raise SettleStudyError(f"{pin}: {len(failed)} nominal searches failed, first {failed['measure'].iloc[0]}: "
                                f"{failed['failures'].iloc[0]}")
-    values = {}
-    for measure, value in zip(frame["measure"], frame["value"]):
-        try:
-            value = float(value)
-        except (TypeError, ValueError):
-            raise SettleStudyError(f"{pin} {measure}: value {value!r} is not a number") from None
-        if not math.isfinite(value):
-            raise SettleStudyError(f"{pin} {measure}: value {value!r} is not finite")
-        values[measure] = value
-    return values
+    twice = frame["measure"][frame["measure"].duplicated()]
+    if len(twice):
+        raise SettleStudyError(f"{pin}: {twice.iloc[0]} searched twice")
+    return {measure: finite_value(value, f"{pin} {measure}: value", SettleStudyError)
+            for measure, value in zip(frame["measure"], frame["value"])}
 
 
 def settle_rows(short, long, lattice_ps):

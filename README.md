@@ -335,7 +335,7 @@ Per cell, from `make test` on the committed data, 2026-12-22 (printed by `make f
 | dlxtp_1 | gate_q | 200 | 0 | 4 by 4 | -4.42 ps (-1.16%) at u2, delay fall, bound 19.02 ps | +0.63 ps at u0, delay rise early_sigma, bound 2.00 ps | none |
 | dlclkp_2 | clk_gclk | 200 | 0 | 4 by 4 | -7.16 ps (-2.18%) at u2, delay fall, bound 16.40 ps | +1.05 ps at u3, delay fall late_sigma, bound 2.00 ps | none |
 
-Kit median error from `signoff run` (jetskew, PASS): 4.2683 % (at most 10), the median of 1176 entries; sky130_fd_sc_hd__dfrtp_1 is furthest, at 7.14%. The constraint tables against the kit's, a goal of the same run: 14.892 (at most 20) (pass). From `.ci/run` on a clean clone of commit 32a7eed, 2026-12-25.
+Kit median error from `signoff run` (jetskew, PASS): 4.2683 % (at most 10), the median of 1176 entries; sky130_fd_sc_hd__dfrtp_1 is furthest, at 7.14%. The constraint tables against the kit's, a goal of the same run: 14.769 (at most 20) (pass). From `.ci/run` on a clean clone of commit af09fe2, 2026-12-25.
 
 The sensitivity fit per arc, from `make library WORKERS=8` and `python3 -m jetskew.cli views --workers 8` on the committed sets with the 6 by 6 training grid, 2026-12-24 (printed by `make figures`): the chosen candidate, its worst cross-validation share of half the bound, the worst paired error of each figure and the worst draws error against its bound. Every arc passes both gates; the 7 marked miss fail the cross-validation, are left out of the fitted table and stand in `signoff/pending`.
 

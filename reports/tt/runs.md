@@ -141,3 +141,4 @@ On dfxtp_4 CLK to Q at 0.122 ns and 0.0165 pF, the sigma-only copy in `normal` m
 | `make library` on three workers | 24 min 53 s, every committed file unchanged, no sample simulated again | clean clone of commit a4fa2bf, `make library WORKERS=3`, `taskset -c 2,3,4`, empty HOME, 2026-12-23 |
 | `make library` on three workers, the nominal setup and hold searches resumed by deck hash | 5 min 26 s, every committed file unchanged, no nominal setup and hold deck and no sample simulated again | clean clone of commit 4778417, `make library WORKERS=3`, `taskset -c 2,3,4`, empty HOME, 2026-12-23 |
 | `.ci/run` on two cores, with both GATE histories | 39 min 53 s, green, 805 passed and 2 listed misses, the clone unchanged afterwards | clean clone of commit 32a7eed, empty HOME, `taskset -c 0,1`, 2026-12-25 |
+| `.ci/run` on eight cores, with the 1.5 ns settle time | 19 min 43 s, green, 819 passed and 2 listed misses, both sign-off runs SIGNOFF PASS (lock N/A in the clone), the constraint goal at 14.769% against 20, the clone unchanged afterwards; the sdfxtp_1 D reference job ran beside it at nice 19 on 7 workers | clean clone of commit af09fe2, empty HOME, 2026-12-25 |
