@@ -168,7 +168,7 @@ The pushout limit is the kit's `violation_delay_degrade_pct`, which is 10 in the
 
 Each transient first stores a value with a fast preset clock pulse, then sets the side pins and the constrained pin's old level at 0.6 ns. Both edges start at least 1.5 ns later (the settle time, `SIDE_SETUP` in `src/jetskew/decks/constraint.py`), the capturing edge as early as the offset allows, and the window ends 1 ns after it (for dlclkp_2, after the clock's fall). Edges are linear ramps by the library's slew thresholds and derate, the output carries the first load of its axis (0.0005 pF), and the time step is 2.5 ps.
 
-`make settlebench` searches every nominal point of the six pins with the settle time and with twice it (`reports/tt/settle.md`). Doubling 1.5 ns moves 1,305 of the 1,328 searches by at most one lattice step (0.5 ps). The other 23, on sdfxtp_1 SCD and SCE with the inverse stored value and a falling pin, move by two steps (1 ps), and stand in `signoff/pending`. They do not settle at any practical time: SCD hold fall at CLK and SCD 0.5 ns (d0, qinv) is -232.5, -233.5, -234.0, -234.5, -235.5 and -236.0 ps with 1.5, 3, 6, 12, 24 and 48 ns to settle, 0.5 to 1 ps per doubling, inside the bound of 5% (11.6 ps there) (a probe not kept in the tree, `reports/tt/runs.md`). `tests/test_settle_time.py` holds sdfxtp_1 D hold rise at CLK and D 0.01 ns, where the old level settles last, searched with the settle time to a search with 2 ns within 5% or 2 ps, and to the committed table.
+`make settlebench` searches every nominal point of the six pins with the settle time and with twice it (`reports/tt/settle.md`). Doubling 1.5 ns moves 1,305 of the 1,328 searches by at most one lattice step (0.5 ps). The other 23, on sdfxtp_1 SCD and SCE with the inverse stored value and a falling pin, move by two steps (1 ps), and stand in `signoff/pending`. The one searched further does not settle within 48 ns: SCD hold fall at CLK and SCD 0.5 ns (d0, qinv) is -232.5, -233.5, -234.0, -234.5, -235.5 and -236.0 ps with 1.5, 3, 6, 12, 24 and 48 ns to settle, 0.5 to 1 ps per doubling, inside the bound of 5% (11.6 ps there) (a probe not kept in the tree, `reports/tt/runs.md`). `tests/test_settle_time.py` holds sdfxtp_1 D hold rise at CLK and D 0.01 ns, where the old level settles last, searched with the settle time to a search with 2 ns within 5% or 2 ps, and to the committed table.
 
 The clock gate is searched with its clock running, because its boundary depends on what GATE did at the previous clock edge. In a dlclkp_2 deck the preset pulse is one earlier clock cycle at the point's CLK transition, with each phase 2 ns longer than the ramp, and the checked CLK rise comes after that cycle's low phase. GATE is searched in two histories, which take the place of polarities. In `held` it sits at its old level through the earlier cycle, and in `moved` it sits at the other level through the earlier rise and takes its old level 0.3 ns after that rise's 50% crossing (a one-cycle enable or disable from a flip-flop on the same clock). Each table takes the larger value, and `reports/tt/sky130_fd_sc_hd__dlclkp_2.constraints.md` names the history per point and edge. In the committed nominal searches (`python3 -m jetskew.cli constraints --cells sky130_fd_sc_hd__dlclkp_2 --pins sky130_fd_sc_hd__dlclkp_2/GATE --sets nominal --workers 4`, 2026-12-25) `moved` gives the larger hold at every point, by 6.5 to 12.5 ps on a falling GATE and 2.5 to 5.0 ps on a rising one, and the larger setup rise at CLK 0.01 ns (by 2.5 to 4.5 ps), while `held` is within 1 ps of the earlier tables, which were searched after a fast preset pulse alone. `tests/test_gate_history.py` holds six hold values of the written library (hold fall at CLK 0.5 and 1.5 ns with GATE 0.01 and 0.5 ns, hold rise at CLK 0.5 and 1.5 ns with GATE 0.01 ns) to a hand-built deck with three earlier clock cycles, GATE moved on its own ramp and a bisection of its own, within 5% or 2 ps.
 
