@@ -71,7 +71,8 @@ stepbench: extract
 searchbench: extract
 	$(JETSKEW) searchbench --samples 4 $(if $(PINS),--pins $(PINS))
 
-# nominal setup and hold of the constrained pins with the decks' settle time and with twice it, reports/$(CORNER)/settle.md
+# nominal setup and hold of the constrained pins with the decks' settle time and with twice it,
+# reports/$(CORNER)/settle.md for every pin, build/$(CORNER)/settle.md where PINS or CELLS leave pins out
 settlebench: extract
 	$(JETSKEW) settlebench $(if $(PINS),--pins $(PINS))
 

@@ -89,3 +89,13 @@ def test_a_failed_missing_or_garbled_search_refuses(table, reason):
 def test_no_rows_refuses():
     with pytest.raises(bench.SettleStudyError, match="no rows"):
         bench.worst_settle([])
+
+
+def test_only_a_study_of_every_pin_writes_the_committed_report():
+    config = {"pins": {PIN: {}, OTHER: {}}}
+    assert bench.settle_target("tt", {OTHER: None, PIN: None}, config) == bench.ROOT / "reports/tt/settle.md"
+    assert bench.settle_target("tt", {PIN: None}, config) == bench.BUILD / "tt/settle.md"
+    assert bench.settle_target("tt", {OTHER: None}, config) == bench.BUILD / "tt/settle.md"
+    for studied in ({}, {PIN: None, "sky130_fd_sc_hd__nokit/D": None}):
+        with pytest.raises(bench.SettleStudyError, match="against the constrained pins"):
+            bench.settle_target("tt", studied, config)

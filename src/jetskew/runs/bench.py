@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from ..config import ROOT, load_config, nominal_seed, set_seeds
+from ..config import BUILD, ROOT, load_config, nominal_seed, pin_keys, set_seeds
 from ..decks import constraint, search, testbench
 from ..decks.points import grid_points, sample_points, unseen_points
 from ..stats import sensitivity
@@ -377,9 +377,18 @@ def settle_report(corner, side_setup, lattice_ps, rows, seconds):
     return "\n".join(lines) + "\n", held
 
 
+def settle_target(corner, studied, config):
+    """reports/<corner>/settle.md for a study of every constrained pin, build/<corner>/settle.md for fewer
+    (a PINS or CELLS subset), so that a study of some pins never stands in the committed report of all."""
+    every = set(pin_keys(config))
+    if not studied or not set(studied) <= every:
+        raise SettleStudyError(f"pins {sorted(studied)} against the constrained pins {sorted(every)}")
+    return (ROOT / "reports" if set(studied) == every else BUILD) / corner / "settle.md"
+
+
 def settle_study(cells, corner, pool, pins=None):
     """Nominal setup and hold of every constrained pin with the decks' settle time and with twice it, written
-    to reports/<corner>/settle.md. Returns 1 where a search moves by more than one lattice step."""
+    to settle_target. Returns 1 where a search moves by more than one lattice step."""
     config = load_config("constraints.toml")
     lattice, _ = search.limits(config)
     benches, samples_config = constraint_benches(cells, corner, pins)
@@ -395,7 +404,8 @@ def settle_study(cells, corner, pool, pins=None):
         seconds[time] += sum(result["core_seconds"] for result in mine)
     rows = settle_rows(values[times[0]], values[times[1]], lattice * 1e12)
     text, held = settle_report(corner, times[0], lattice * 1e12, rows, seconds)
-    target = ROOT / "reports" / corner / "settle.md"
+    target = settle_target(corner, benches, config)
+    target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(text)
     print(text)
     return 0 if held else 1

@@ -69,7 +69,7 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN 
 | `make fitbench` | core-seconds of the fit's sets (training samples and one-sigma decks at the training points) against the reference set's and against a reference set on the full 7 by 7 grid, four decks of each kind of the first cell in one pool |
 | `make stepbench` | the nominal values and one parameter's linear term at g55, g66 and g22 of the first cell at the window's transient step, half of it and a quarter of it (README, Sensitivity fit, Time step) |
 | `make searchbench` | transients per search and core-seconds per sample of four reference samples of each constrained pin (PINS, or all pins of CELLS), and the core-hours of its whole set at that rate |
-| `make settlebench` | nominal setup and hold of every constrained pin (PINS, or all pins of CELLS) with the decks' settle time and with twice it, every search's move in lattice steps, `reports/tt/settle.md` (README, Setup and hold) |
+| `make settlebench` | nominal setup and hold of every constrained pin (PINS, or all pins of CELLS) with the decks' settle time and with twice it, every search's move in lattice steps, `reports/tt/settle.md` for all six pins and `build/tt/settle.md` for fewer (README, Setup and hold) |
 | `make figures` | prints the two tables of Figures, from the last `make views` and sign-off run |
 | `make test` | unit tests, `resim`, `views`, `staread`, `signoff` |
 
