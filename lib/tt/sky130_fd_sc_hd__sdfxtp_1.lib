@@ -316,6 +316,78 @@ library ("jetskew__tt__sdfxtp_1") {
             "0.032000, 0.231500, 0.552000" \
           );
         }
+        ocv_sigma_fall_constraint ("lvf_constraint_4x4") {
+          sigma_type : "early";
+          index_1 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "0.009600, 0.009721, 0.011133, 0.024078", \
+            "0.011113, 0.011421, 0.012386, 0.023683", \
+            "0.028172, 0.028252, 0.028434, 0.031809", \
+            "0.076401, 0.076321, 0.075864, 0.074981" \
+          );
+        }
+        ocv_sigma_fall_constraint ("lvf_constraint_4x4") {
+          sigma_type : "late";
+          index_1 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "0.012098, 0.012254, 0.012926, 0.022090", \
+            "0.014071, 0.014073, 0.014830, 0.023808", \
+            "0.033380, 0.033495, 0.034095, 0.040755", \
+            "0.082045, 0.082006, 0.082853, 0.087986" \
+          );
+        }
+        ocv_std_dev_fall_constraint ("lvf_constraint_4x4") {
+          index_1 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "0.010846, 0.010986, 0.012029, 0.023072", \
+            "0.012589, 0.012745, 0.013607, 0.023742", \
+            "0.030772, 0.030870, 0.031259, 0.036268", \
+            "0.079224, 0.079164, 0.079359, 0.081473" \
+          );
+        }
+        ocv_mean_shift_fall_constraint ("lvf_constraint_4x4") {
+          index_1 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "0.001860, 0.002040, 0.002337, 0.003058", \
+            "0.002455, 0.002158, 0.002227, 0.003297", \
+            "0.004077, 0.004210, 0.003860, 0.005318", \
+            "0.007290, 0.007575, 0.007807, 0.008842" \
+          );
+        }
+        ocv_skewness_fall_constraint ("lvf_constraint_4x4") {
+          index_1 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "0.130609, 0.120202, 0.021876, -0.196589", \
+            "0.118153, 0.107251, 0.079228, -0.098241", \
+            "0.091042, 0.088809, 0.111192, 0.167721", \
+            "0.011141, 0.009026, 0.025287, 0.098202" \
+          );
+        }
       }
       timing () {
         related_pin : "CLK";
@@ -345,6 +417,78 @@ library ("jetskew__tt__sdfxtp_1") {
             "-0.091500, -0.278500, -0.508500", \
             "-0.007000, -0.201500, -0.484000", \
             "0.051500, -0.146500, -0.437500" \
+          );
+        }
+        ocv_sigma_fall_constraint ("lvf_constraint_4x4") {
+          sigma_type : "early";
+          index_1 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "0.004726, 0.005078, 0.007586, 0.023336", \
+            "0.008912, 0.009194, 0.011215, 0.023211", \
+            "0.026803, 0.026858, 0.028067, 0.034997", \
+            "0.069792, 0.069565, 0.069632, 0.072402" \
+          );
+        }
+        ocv_sigma_fall_constraint ("lvf_constraint_4x4") {
+          sigma_type : "late";
+          index_1 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "0.003702, 0.003929, 0.007121, 0.022549", \
+            "0.006681, 0.006876, 0.008252, 0.021992", \
+            "0.024074, 0.024134, 0.023811, 0.026247", \
+            "0.070578, 0.070882, 0.069942, 0.066097" \
+          );
+        }
+        ocv_std_dev_fall_constraint ("lvf_constraint_4x4") {
+          index_1 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "0.004213, 0.004502, 0.007353, 0.022941", \
+            "0.007792, 0.008030, 0.009726, 0.022601", \
+            "0.025438, 0.025495, 0.025935, 0.030600", \
+            "0.070181, 0.070218, 0.069784, 0.069249" \
+          );
+        }
+        ocv_mean_shift_fall_constraint ("lvf_constraint_4x4") {
+          index_1 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "-0.000655, -0.000882, -0.000985, -0.003298", \
+            "-0.001258, -0.001300, -0.001440, -0.003180", \
+            "-0.002600, -0.002657, -0.002760, -0.003875", \
+            "-0.005375, -0.005140, -0.005367, -0.006445" \
+          );
+        }
+        ocv_skewness_fall_constraint ("lvf_constraint_4x4") {
+          index_1 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "-0.156865, -0.140089, 0.029389, 0.069210", \
+            "-0.201253, -0.203713, -0.232004, 0.044846", \
+            "-0.044012, -0.042005, -0.104845, -0.227127", \
+            "0.070063, 0.076004, 0.062695, -0.032628" \
           );
         }
       }
