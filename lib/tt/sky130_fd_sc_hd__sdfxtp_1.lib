@@ -901,6 +901,78 @@ library ("jetskew__tt__sdfxtp_1") {
             "0.102000, 0.282500, 0.589000" \
           );
         }
+        ocv_sigma_fall_constraint ("lvf_constraint_4x4") {
+          sigma_type : "early";
+          index_1 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "0.011328, 0.011718, 0.013620, 0.024847", \
+            "0.013004, 0.013317, 0.014899, 0.025040", \
+            "0.030090, 0.030286, 0.030758, 0.036448", \
+            "0.077937, 0.077899, 0.078086, 0.080278" \
+          );
+        }
+        ocv_sigma_fall_constraint ("lvf_constraint_4x4") {
+          sigma_type : "late";
+          index_1 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "0.013966, 0.014192, 0.015206, 0.023449", \
+            "0.015325, 0.015496, 0.016573, 0.024751", \
+            "0.033503, 0.033613, 0.034434, 0.039641", \
+            "0.081524, 0.081552, 0.082507, 0.086226" \
+          );
+        }
+        ocv_std_dev_fall_constraint ("lvf_constraint_4x4") {
+          index_1 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "0.012645, 0.012954, 0.014413, 0.024141", \
+            "0.014164, 0.014406, 0.015736, 0.024891", \
+            "0.031796, 0.031950, 0.032596, 0.038045", \
+            "0.079731, 0.079726, 0.080297, 0.083252" \
+          );
+        }
+        ocv_mean_shift_fall_constraint ("lvf_constraint_4x4") {
+          index_1 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "0.002355, 0.002385, 0.002290, 0.002623", \
+            "0.002518, 0.002582, 0.002603, 0.003373", \
+            "0.004175, 0.004127, 0.004310, 0.004692", \
+            "0.007623, 0.007340, 0.007475, 0.008448" \
+          );
+        }
+        ocv_skewness_fall_constraint ("lvf_constraint_4x4") {
+          index_1 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "0.095020, 0.076854, 0.004663, -0.146730", \
+            "0.051011, 0.035721, -0.004360, -0.114720", \
+            "0.022282, 0.020246, 0.027713, 0.001934", \
+            "-0.021095, -0.017492, -0.007879, 0.004272" \
+          );
+        }
       }
       timing () {
         related_pin : "CLK";
@@ -930,6 +1002,78 @@ library ("jetskew__tt__sdfxtp_1") {
             "-0.126500, -0.297500, -0.530500", \
             "-0.057000, -0.232500, -0.503500", \
             "-0.009500, -0.187500, -0.469000" \
+          );
+        }
+        ocv_sigma_fall_constraint ("lvf_constraint_4x4") {
+          sigma_type : "early";
+          index_1 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "0.004594, 0.004980, 0.007743, 0.018658", \
+            "0.008825, 0.008945, 0.010885, 0.019987", \
+            "0.025834, 0.026065, 0.027231, 0.031753", \
+            "0.068404, 0.068471, 0.068598, 0.069667" \
+          );
+        }
+        ocv_sigma_fall_constraint ("lvf_constraint_4x4") {
+          sigma_type : "late";
+          index_1 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "0.004673, 0.004875, 0.007883, 0.020888", \
+            "0.007871, 0.008200, 0.009947, 0.021162", \
+            "0.025029, 0.025007, 0.025663, 0.030607", \
+            "0.071659, 0.071410, 0.071299, 0.072425" \
+          );
+        }
+        ocv_std_dev_fall_constraint ("lvf_constraint_4x4") {
+          index_1 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "0.004632, 0.004927, 0.007812, 0.019761", \
+            "0.008348, 0.008573, 0.010416, 0.020568", \
+            "0.025431, 0.025536, 0.026447, 0.031180", \
+            "0.070020, 0.069930, 0.069939, 0.071036" \
+          );
+        }
+        ocv_mean_shift_fall_constraint ("lvf_constraint_4x4") {
+          index_1 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "-0.000725, -0.000740, -0.000638, -0.002155", \
+            "-0.001627, -0.001190, -0.001213, -0.002285", \
+            "-0.002697, -0.002850, -0.002775, -0.003340", \
+            "-0.005320, -0.005560, -0.005347, -0.005728" \
+          );
+        }
+        ocv_skewness_fall_constraint ("lvf_constraint_4x4") {
+          index_1 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "0.136661, 0.088713, 0.081462, 0.209074", \
+            "0.017621, 0.006373, -0.013999, 0.147653", \
+            "0.043944, 0.037117, 0.011977, 0.038975", \
+            "0.109329, 0.106953, 0.100827, 0.104197" \
           );
         }
       }

@@ -132,6 +132,8 @@ On dfxtp_4 CLK to Q at 0.122 ns and 0.0165 pF, the sigma-only copy in `normal` m
 | views and the Liberty samples | the dfxtp_4, sdfxtp_1, edfxtp_1 and dlclkp_2 Liberty samples and constraint reports written again; the sdfxtp_1 sets of the 0.5 ns decks removed first | `python3 -m jetskew.cli library --workers 1`, 2026-12-25 |
 | sdfxtp_1 D reference set with 1.5 ns, seeds 1 to 200 | 0 of 16,000 searches failed, 8.49 transients per search, 280.9 core-seconds per sample (250.2 over seeds 1 to 32, which ran alone), 56,186 core-seconds, 08:58 to 11:13 on 8 workers, in a second work tree with `reference = true` on the three sdfxtp_1 pins. The SCD set ran beside it from 09:21 in its own job, at first sharing the cores equally and from 09:31 with its session's autogroup at nice 19, so that it took the cores the D job left idle | `python3 -m jetskew.cli constraints --cells sky130_fd_sc_hd__sdfxtp_1 --pins sky130_fd_sc_hd__sdfxtp_1/D --sets nominal reference --workers 8`, 2026-12-25 |
 | views and the Liberty samples with the sdfxtp_1 D set | the sdfxtp_1 Liberty sample gains the setup fall and hold fall LVF of D; its setup rise and hold rise miss between points at u2 and are left out; `reports/tt/sta_read.md` written again | `python3 -m jetskew.cli library --workers 2` and `make staread`, 2026-12-25 |
+| sdfxtp_1 SCD reference set with 1.5 ns, seeds 1 to 200 | 0 of 16,000 searches failed, 8.31 transients per search, 264.7 core-seconds per sample (235.6 over seeds 161 to 200, which ran alone), 52,931 core-seconds, 09:21 to 13:08 on 8 workers in the second work tree; beside the D set until 11:13 and a clean-clone CI from 11:24 to 11:49. The SCE job that followed it was stopped at 13:09 before its first batch was written | `python3 -m jetskew.cli constraints --cells sky130_fd_sc_hd__sdfxtp_1 --pins sky130_fd_sc_hd__sdfxtp_1/SCD --sets nominal reference --workers 8`, 2026-12-25 |
+| views and the Liberty samples with the sdfxtp_1 SCD set | the sdfxtp_1 Liberty sample gains the setup fall and hold fall LVF of SCD; its setup rise and hold rise miss between points at u2 and are left out; `reports/tt/sta_read.md` written again | `python3 -m jetskew.cli library --workers 8` and `make staread`, 2026-12-25 |
 
 ## CI and the main job
 

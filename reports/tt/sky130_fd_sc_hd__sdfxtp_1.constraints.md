@@ -5,7 +5,7 @@ LVF tables of each constrained pin, and the worst LVF figure between points agai
 | pin | reference | LVF tables written | LVF tables left out | worst LVF figure between points |
 |---|---|---|---|---|
 | D | 200 samples, 0 failed | setup fall, hold fall | setup rise, hold rise | hold rise early sigma at u2, +4.23 ps against 3.20 ps, miss |
-| SCD | nominal only, no reference set yet | | | |
+| SCD | 200 samples, 0 failed | setup fall, hold fall | setup rise, hold rise | setup rise late sigma at u2, +3.69 ps against 3.15 ps, miss |
 | SCE | nominal only, no reference set yet | | | |
 
 From the committed nominal searches and reference samples named below. A setup or hold time is the least offset of the constrained pin's 50% crossing from the related clock's at which the cell still does what the value it acts on asks, by the criterion of the README (Setup and hold), as the least passing multiple of 0.5 ps. Times are in ps, rows are the related pin's transition and columns the constrained pin's, in ns. Where a pin has more than one polarity (levels of its side pins, the value the output holds, or a clock gate's GATE history), each table takes the larger value.
@@ -207,7 +207,123 @@ hold (hold_rising), SCD fall:
 | 0.5 | -57.00 (d0_qinv) | -232.50 (d0_qinv) | -503.50 (d0_qinv) |
 | 1.5 | -9.50 (d0_qinv) | -187.50 (d0_qinv) | -469.00 (d0_qinv) |
 
-No reference set yet, so no moments and no LVF tables are written for this pin.
+Reference: 200 samples (seeds 1 to 200) in data/tt/reference/sky130_fd_sc_hd__sdfxtp_1.SCD.csv.gz, 0 failed. Each sample's deck searched every point in the polarity its table takes. The first search of each figure started at its nominal value plus and minus 256 ps, a later one at its nominal value plus the deviation found at the previous point, scaled by the pin's bracket spread where it has one, plus and minus 4 ps. A figure written as x ± e carries its standard error e.
+
+LVF tables of SCD. The polarity is counted over the points of the LVF grid and the unseen points, and the worst figure is the largest error between points against its bound of 5% or 2 ps.
+
+| check | edge | polarity taken | output holds | worst figure | point | error (ps) | bound (ps) | result | table |
+|---|---|---|---|---|---|---|---|---|---|
+| setup | rise | d0_qold 20 | what the old level stores | late sigma | u2 | +3.69 | 3.15 | miss | left out, misses the bound at 1 of the unseen points |
+| setup | fall | d1_qold 16, d0_qold 4 | what the old level stores | late sigma | u0 | +0.70 | 2.00 | pass | written |
+| hold | rise | d1_qinv 20 | the inverse of what the old level stores | early sigma | u2 | +3.51 | 3.06 | miss | left out, misses the bound at 1 of the unseen points |
+| hold | fall | d0_qinv 20 | the inverse of what the old level stores | late sigma | u0 | +0.99 | 2.00 | pass | written |
+
+Std dev (ps):
+
+| related (ns) | constrained (ns) | setup rise | setup fall | hold rise | hold fall |
+|---|---|---|---|---|---|
+| 0.01 | 0.01 | 9.75 ± 0.54 | 12.65 ± 0.63 | 6.83 ± 0.37 | 4.63 ± 0.24 |
+| 0.01 | 0.122475 | 11.41 ± 0.55 | 12.95 ± 0.63 | 8.80 ± 0.40 | 4.93 ± 0.25 |
+| 0.01 | 0.5 | 26.53 ± 1.15 | 14.41 ± 0.67 | 25.40 ± 1.11 | 7.81 ± 0.37 |
+| 0.01 | 1.5 | 72.26 ± 3.19 | 24.14 ± 1.09 | 70.40 ± 3.11 | 19.76 ± 0.95 |
+| 0.122475 | 0.01 | 11.77 ± 0.66 | 14.16 ± 0.67 | 9.58 ± 0.55 | 8.35 ± 0.39 |
+| 0.122475 | 0.122475 | 13.15 ± 0.66 | 14.41 ± 0.68 | 11.08 ± 0.54 | 8.57 ± 0.40 |
+| 0.122475 | 0.5 | 27.32 ± 1.18 | 15.74 ± 0.74 | 26.25 ± 1.12 | 10.42 ± 0.50 |
+| 0.122475 | 1.5 | 72.52 ± 3.18 | 24.89 ± 1.15 | 70.76 ± 3.09 | 20.57 ± 1.00 |
+| 0.5 | 0.01 | 28.56 ± 1.45 | 31.80 ± 1.44 | 26.96 ± 1.38 | 25.43 ± 1.16 |
+| 0.5 | 0.122475 | 29.10 ± 1.46 | 31.95 ± 1.45 | 27.52 ± 1.39 | 25.54 ± 1.16 |
+| 0.5 | 0.5 | 37.52 ± 1.78 | 32.60 ± 1.48 | 36.09 ± 1.70 | 26.45 ± 1.20 |
+| 0.5 | 1.5 | 76.76 ± 3.34 | 38.04 ± 1.77 | 74.99 ± 3.24 | 31.18 ± 1.45 |
+| 1.5 | 0.01 | 76.51 ± 3.69 | 79.73 ± 3.69 | 72.23 ± 3.50 | 70.02 ± 3.20 |
+| 1.5 | 0.122475 | 76.77 ± 3.69 | 79.73 ± 3.69 | 72.49 ± 3.50 | 69.93 ± 3.20 |
+| 1.5 | 0.5 | 80.10 ± 3.87 | 80.30 ± 3.71 | 75.80 ± 3.68 | 69.94 ± 3.18 |
+| 1.5 | 1.5 | 104.11 ± 4.92 | 83.25 ± 3.80 | 99.71 ± 4.70 | 71.04 ± 3.17 |
+
+Mean shift (ps):
+
+| related (ns) | constrained (ns) | setup rise | setup fall | hold rise | hold fall |
+|---|---|---|---|---|---|
+| 0.01 | 0.01 | 2.12 ± 0.69 | 2.35 ± 0.89 | -1.44 ± 0.48 | -0.73 ± 0.33 |
+| 0.01 | 0.122475 | 2.47 ± 0.81 | 2.39 ± 0.92 | -1.78 ± 0.62 | -0.74 ± 0.35 |
+| 0.01 | 0.5 | 4.12 ± 1.88 | 2.29 ± 1.02 | -3.60 ± 1.80 | -0.64 ± 0.55 |
+| 0.01 | 1.5 | 10.28 ± 5.11 | 2.62 ± 1.71 | -9.45 ± 4.98 | -2.16 ± 1.40 |
+| 0.122475 | 0.01 | 2.43 ± 0.83 | 2.52 ± 1.00 | -1.83 ± 0.68 | -1.63 ± 0.59 |
+| 0.122475 | 0.122475 | 2.80 ± 0.93 | 2.58 ± 1.02 | -2.14 ± 0.78 | -1.19 ± 0.61 |
+| 0.122475 | 0.5 | 4.50 ± 1.93 | 2.60 ± 1.11 | -4.18 ± 1.86 | -1.21 ± 0.74 |
+| 0.122475 | 1.5 | 10.43 ± 5.13 | 3.37 ± 1.76 | -10.09 ± 5.00 | -2.28 ± 1.45 |
+| 0.5 | 0.01 | 3.61 ± 2.02 | 4.17 ± 2.25 | -3.32 ± 1.91 | -2.70 ± 1.80 |
+| 0.5 | 0.122475 | 4.04 ± 2.06 | 4.13 ± 2.26 | -3.79 ± 1.95 | -2.85 ± 1.81 |
+| 0.5 | 0.5 | 5.60 ± 2.65 | 4.31 ± 2.30 | -5.26 ± 2.55 | -2.77 ± 1.87 |
+| 0.5 | 1.5 | 12.08 ± 5.43 | 4.69 ± 2.69 | -11.57 ± 5.30 | -3.34 ± 2.20 |
+| 1.5 | 0.01 | 6.80 ± 5.41 | 7.62 ± 5.64 | -6.38 ± 5.11 | -5.32 ± 4.95 |
+| 1.5 | 0.122475 | 7.02 ± 5.43 | 7.34 ± 5.64 | -6.89 ± 5.13 | -5.56 ± 4.94 |
+| 1.5 | 0.5 | 8.58 ± 5.66 | 7.48 ± 5.68 | -8.59 ± 5.36 | -5.35 ± 4.95 |
+| 1.5 | 1.5 | 15.15 ± 7.36 | 8.45 ± 5.89 | -14.60 ± 7.05 | -5.73 ± 5.02 |
+
+Skewness:
+
+| related (ns) | constrained (ns) | setup rise | setup fall | hold rise | hold fall |
+|---|---|---|---|---|---|
+| 0.01 | 0.01 | -0.041 ± 0.189 | 0.095 ± 0.169 | -0.208 ± 0.187 | 0.137 ± 0.152 |
+| 0.01 | 0.122475 | -0.196 ± 0.132 | 0.077 ± 0.164 | 0.022 ± 0.122 | 0.089 ± 0.148 |
+| 0.01 | 0.5 | 0.012 ± 0.112 | 0.005 ± 0.148 | -0.098 ± 0.119 | 0.081 ± 0.129 |
+| 0.01 | 1.5 | 0.128 ± 0.118 | -0.147 ± 0.145 | -0.157 ± 0.121 | 0.209 ± 0.141 |
+| 0.122475 | 0.01 | -0.042 ± 0.190 | 0.051 ± 0.153 | -0.062 ± 0.211 | 0.018 ± 0.133 |
+| 0.122475 | 0.122475 | -0.200 ± 0.148 | 0.036 ± 0.152 | 0.123 ± 0.151 | 0.006 ± 0.138 |
+| 0.122475 | 0.5 | -0.031 ± 0.109 | -0.004 ± 0.153 | -0.034 ± 0.108 | -0.014 ± 0.150 |
+| 0.122475 | 1.5 | 0.110 ± 0.115 | -0.115 ± 0.156 | -0.133 ± 0.117 | 0.148 ± 0.144 |
+| 0.5 | 0.01 | -0.008 ± 0.176 | 0.022 ± 0.144 | -0.002 ± 0.183 | 0.044 ± 0.145 |
+| 0.5 | 0.122475 | -0.055 ± 0.173 | 0.020 ± 0.144 | 0.040 ± 0.178 | 0.037 ± 0.143 |
+| 0.5 | 0.5 | -0.100 ± 0.141 | 0.028 ± 0.142 | 0.076 ± 0.141 | 0.012 ± 0.138 |
+| 0.5 | 1.5 | 0.027 ± 0.110 | 0.002 ± 0.155 | -0.051 ± 0.109 | 0.039 ± 0.156 |
+| 1.5 | 0.01 | -0.039 ± 0.159 | -0.021 ± 0.146 | 0.036 ± 0.163 | 0.109 ± 0.144 |
+| 1.5 | 0.122475 | -0.048 ± 0.159 | -0.017 ± 0.146 | 0.047 ± 0.163 | 0.107 ± 0.144 |
+| 1.5 | 0.5 | -0.083 ± 0.162 | -0.008 ± 0.144 | 0.078 ± 0.165 | 0.101 ± 0.140 |
+| 1.5 | 1.5 | -0.088 ± 0.139 | 0.004 ± 0.139 | 0.073 ± 0.138 | 0.104 ± 0.134 |
+
+Early sigma (ps):
+
+| related (ns) | constrained (ns) | setup rise | setup fall | hold rise | hold fall |
+|---|---|---|---|---|---|
+| 0.01 | 0.01 | 9.22 ± 0.98 | 11.33 ± 0.98 | 7.94 ± 0.85 | 4.59 ± 0.36 |
+| 0.01 | 0.122475 | 11.58 ± 0.94 | 11.72 ± 0.99 | 9.30 ± 0.68 | 4.98 ± 0.40 |
+| 0.01 | 0.5 | 25.02 ± 1.57 | 13.62 ± 1.14 | 27.71 ± 1.86 | 7.74 ± 0.61 |
+| 0.01 | 1.5 | 64.75 ± 4.40 | 24.85 ± 2.13 | 78.47 ± 5.32 | 18.66 ± 1.38 |
+| 0.122475 | 0.01 | 11.18 ± 1.24 | 13.00 ± 1.02 | 10.45 ± 1.23 | 8.83 ± 0.63 |
+| 0.122475 | 0.122475 | 13.39 ± 1.25 | 13.32 ± 1.06 | 11.18 ± 0.88 | 8.94 ± 0.66 |
+| 0.122475 | 0.5 | 26.19 ± 1.68 | 14.90 ± 1.31 | 28.04 ± 1.67 | 10.88 ± 0.85 |
+| 0.122475 | 1.5 | 65.52 ± 4.37 | 25.04 ± 2.36 | 78.31 ± 5.09 | 19.99 ± 1.54 |
+| 0.5 | 0.01 | 27.46 ± 2.64 | 30.09 ± 2.31 | 28.08 ± 2.85 | 25.83 ± 2.06 |
+| 0.5 | 0.122475 | 28.46 ± 2.82 | 30.29 ± 2.34 | 28.29 ± 2.66 | 26.07 ± 2.07 |
+| 0.5 | 0.5 | 37.32 ± 3.35 | 30.76 ± 2.41 | 36.63 ± 2.50 | 27.23 ± 2.09 |
+| 0.5 | 1.5 | 71.80 ± 4.86 | 36.45 ± 3.39 | 80.53 ± 4.72 | 31.75 ± 2.38 |
+| 1.5 | 0.01 | 75.55 ± 6.52 | 77.94 ± 6.26 | 73.19 ± 6.67 | 68.40 ± 5.43 |
+| 1.5 | 0.122475 | 76.07 ± 6.67 | 77.90 ± 6.24 | 73.28 ± 6.55 | 68.47 ± 5.43 |
+| 1.5 | 0.5 | 80.19 ± 7.53 | 78.09 ± 6.16 | 76.05 ± 6.44 | 68.60 ± 5.36 |
+| 1.5 | 1.5 | 103.16 ± 9.22 | 80.28 ± 6.20 | 101.34 ± 6.75 | 69.67 ± 5.14 |
+
+Late sigma (ps):
+
+| related (ns) | constrained (ns) | setup rise | setup fall | hold rise | hold fall |
+|---|---|---|---|---|---|
+| 0.01 | 0.01 | 10.28 ± 1.06 | 13.97 ± 1.34 | 5.72 ± 0.54 | 4.67 ± 0.44 |
+| 0.01 | 0.122475 | 11.25 ± 0.81 | 14.19 ± 1.32 | 8.29 ± 0.55 | 4.87 ± 0.44 |
+| 0.01 | 0.5 | 28.05 ± 1.84 | 15.21 ± 1.21 | 23.10 ± 1.55 | 7.88 ± 0.59 |
+| 0.01 | 1.5 | 79.81 ± 5.36 | 23.45 ± 1.68 | 62.38 ± 4.35 | 20.89 ± 1.80 |
+| 0.122475 | 0.01 | 12.36 ± 1.29 | 15.32 ± 1.36 | 8.70 ± 0.98 | 7.87 ± 0.65 |
+| 0.122475 | 0.122475 | 12.93 ± 0.98 | 15.50 ± 1.36 | 10.97 ± 1.00 | 8.20 ± 0.69 |
+| 0.122475 | 0.5 | 28.45 ± 1.75 | 16.57 ± 1.35 | 24.45 ± 1.58 | 9.95 ± 0.90 |
+| 0.122475 | 1.5 | 79.54 ± 5.19 | 24.75 ± 1.85 | 63.24 ± 4.28 | 21.16 ± 1.87 |
+| 0.5 | 0.01 | 29.66 ± 2.90 | 33.50 ± 2.74 | 25.83 ± 2.54 | 25.03 ± 2.02 |
+| 0.5 | 0.122475 | 29.74 ± 2.72 | 33.61 ± 2.74 | 26.75 ± 2.70 | 25.01 ± 1.99 |
+| 0.5 | 0.5 | 37.73 ± 2.58 | 34.43 ± 2.76 | 35.56 ± 3.19 | 25.66 ± 2.00 |
+| 0.5 | 1.5 | 81.72 ± 4.83 | 39.64 ± 3.10 | 69.44 ± 4.68 | 30.61 ± 2.91 |
+| 1.5 | 0.01 | 77.46 ± 6.92 | 81.52 ± 6.71 | 71.27 ± 6.28 | 71.66 ± 5.73 |
+| 1.5 | 0.122475 | 77.46 ± 6.82 | 81.55 ± 6.72 | 71.70 ± 6.43 | 71.41 ± 5.70 |
+| 1.5 | 0.5 | 80.01 ± 6.70 | 82.51 ± 6.75 | 75.56 ± 7.27 | 71.30 ± 5.56 |
+| 1.5 | 1.5 | 105.08 ± 7.05 | 86.23 ± 6.83 | 98.09 ± 8.72 | 72.42 ± 5.48 |
+
+Search cost: 16000 searches, 8.31 transients per search on average, 14 at the 99th percentile and 16 at most, besides one reference transient per search whose output moves; 264.7 core-seconds per sample, 52931 for the set.
 
 
 ## SCE, related CLK
