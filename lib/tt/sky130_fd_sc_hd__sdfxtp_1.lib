@@ -1117,6 +1117,78 @@ library ("jetskew__tt__sdfxtp_1") {
             "0.128500, 0.312500, 0.533500" \
           );
         }
+        ocv_sigma_fall_constraint ("lvf_constraint_4x4") {
+          sigma_type : "early";
+          index_1 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "0.009525, 0.009278, 0.011795, 0.019178", \
+            "0.011205, 0.011389, 0.012577, 0.020513", \
+            "0.029580, 0.029459, 0.030725, 0.033611", \
+            "0.078320, 0.078163, 0.079027, 0.082361" \
+          );
+        }
+        ocv_sigma_fall_constraint ("lvf_constraint_4x4") {
+          sigma_type : "late";
+          index_1 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "0.012353, 0.011896, 0.015924, 0.029044", \
+            "0.014177, 0.014424, 0.016422, 0.029471", \
+            "0.029123, 0.029222, 0.030114, 0.043197", \
+            "0.075860, 0.075903, 0.075889, 0.079828" \
+          );
+        }
+        ocv_std_dev_fall_constraint ("lvf_constraint_4x4") {
+          index_1 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "0.010935, 0.010580, 0.013843, 0.024077", \
+            "0.012688, 0.012904, 0.014494, 0.024969", \
+            "0.029349, 0.029338, 0.030416, 0.038392", \
+            "0.077082, 0.077026, 0.077447, 0.081084" \
+          );
+        }
+        ocv_mean_shift_fall_constraint ("lvf_constraint_4x4") {
+          index_1 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "0.001963, 0.000883, 0.000783, 0.004787", \
+            "0.002457, 0.002362, 0.002588, 0.004870", \
+            "0.002592, 0.002985, 0.002590, 0.006467", \
+            "0.005475, 0.005715, 0.005890, 0.007025" \
+          );
+        }
+        ocv_skewness_fall_constraint ("lvf_constraint_4x4") {
+          index_1 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "0.156414, 0.216097, 0.294012, 0.312881", \
+            "0.118316, 0.127396, 0.164745, 0.257911", \
+            "-0.083762, -0.085420, -0.086504, 0.154684", \
+            "-0.089207, -0.088683, -0.102653, -0.100158" \
+          );
+        }
       }
       timing () {
         related_pin : "CLK";
@@ -1146,6 +1218,78 @@ library ("jetskew__tt__sdfxtp_1") {
             "-0.099500, -0.266000, -0.484500", \
             "-0.013500, -0.185000, -0.440500", \
             "0.046000, -0.129500, -0.391000" \
+          );
+        }
+        ocv_sigma_fall_constraint ("lvf_constraint_4x4") {
+          sigma_type : "early";
+          index_1 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "0.004853, 0.005112, 0.008074, 0.022933", \
+            "0.008974, 0.009371, 0.011733, 0.024546", \
+            "0.026627, 0.026859, 0.028531, 0.036509", \
+            "0.069025, 0.069021, 0.069299, 0.072732" \
+          );
+        }
+        ocv_sigma_fall_constraint ("lvf_constraint_4x4") {
+          sigma_type : "late";
+          index_1 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "0.003725, 0.004135, 0.007416, 0.019240", \
+            "0.006784, 0.006988, 0.009131, 0.019374", \
+            "0.023980, 0.023885, 0.024385, 0.028717", \
+            "0.070504, 0.070609, 0.070224, 0.070347" \
+          );
+        }
+        ocv_std_dev_fall_constraint ("lvf_constraint_4x4") {
+          index_1 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "0.004287, 0.004623, 0.007745, 0.021086", \
+            "0.007875, 0.008175, 0.010428, 0.021956", \
+            "0.025303, 0.025372, 0.026455, 0.032604", \
+            "0.069759, 0.069809, 0.069757, 0.071538" \
+          );
+        }
+        ocv_mean_shift_fall_constraint ("lvf_constraint_4x4") {
+          index_1 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "-0.000732, -0.001002, -0.001350, -0.004640", \
+            "-0.001285, -0.001400, -0.001598, -0.004582", \
+            "-0.002618, -0.002845, -0.003227, -0.005470", \
+            "-0.005263, -0.004995, -0.005505, -0.007695" \
+          );
+        }
+        ocv_skewness_fall_constraint ("lvf_constraint_4x4") {
+          index_1 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          index_2 ( \
+            "0.0100000, 0.1224745, 0.5000000, 1.5000000" \
+          );
+          values ( \
+            "-0.168116, -0.075230, 0.035275, -0.031982", \
+            "-0.190741, -0.199759, -0.165954, -0.108546", \
+            "-0.040134, -0.047761, -0.084815, -0.143147", \
+            "0.080461, 0.079278, 0.074119, 0.043175" \
           );
         }
       }

@@ -15,7 +15,7 @@ Six cells are characterised at tt, each on its clock to output arc, rise and fal
 
 The nominal NLDM tables cover the full shipped grid, and the LVF tables hold the slice. A slice starts from positions 0, 3 and 6 of both axes and takes position 5 as well where the 3 by 3 slice misses the LVF check between points. The sensitivity fit of use case 2 predicts the moments of every clock to output arc on the full grid from 60 training samples and one-sigma nominal decks, and is held to the reference sets at the points that no training sample measured (Sensitivity fit, below).
 
-Setup and hold of the six constrained pins of the specification (D on dfxtp_4, D, SCD and SCE on sdfxtp_1, DE on edfxtp_1, GATE on dlclkp_2) are written as nominal `rise_constraint` and `fall_constraint` tables on the shipped 3 by 3 grid. D on dfxtp_4 also has its 200-sample reference set, moments and constraint LVF groups, and D and SCD on sdfxtp_1 their reference sets, moments and the setup fall and hold fall LVF groups (their rise tables miss between points, README, Setup and hold). The reference set of SCE on sdfxtp_1 is not run yet with the present decks (the settle time, README, Setup and hold), and those of DE and GATE are not run yet; all three stand in `signoff/pending`.
+Setup and hold of the six constrained pins of the specification (D on dfxtp_4, D, SCD and SCE on sdfxtp_1, DE on edfxtp_1, GATE on dlclkp_2) are written as nominal `rise_constraint` and `fall_constraint` tables on the shipped 3 by 3 grid. D on dfxtp_4 also has its 200-sample reference set, moments and constraint LVF groups, and D, SCD and SCE on sdfxtp_1 their reference sets, moments and the setup fall and hold fall LVF groups (their rise tables miss between points, README, Setup and hold). The reference sets of DE and GATE are not run yet; both stand in `signoff/pending`.
 
 ## Set-up
 
@@ -180,7 +180,7 @@ Every bracket end is a multiple of 0.5 ps and every half-width is 0.5 ps times a
 
 The std devs of the prediction come from `config/brackets/<corner>/<cell>.<pin>.csv`, which `python3 -m jetskew.cli brackets --pins <cell>/<pin>` writes once from the pin's committed reference set. The file is frozen, because the sample decks carry its ratios and a new one would change every deck hash, and the command refuses to overwrite it. A pin without the file takes a ratio of 1. The dfxtp_4 D file was written from the reference set of the earlier search (regula falsi from plus and minus 200 ps), before it was replaced. The 4 ps half-width was chosen with a model of this search run on that set's values in a probe that is not kept in the tree (2026-12-23, each later point predicted from the one before it in the deck's order): 2, 4 and 8 ps gave 7.0, 7.1 and 7.6 transients per search with the ratios and 8.2, 8.0 and 8.1 without them, and 4 ps has the smaller 99th percentile (12 against 13).
 
-Both LVF axes of D on dfxtp_4 take the shipped transition index 0.1224745 ns as well (`lvf_added`), because on the shipped 3 by 3 grid the constraint LVF tables missed the bound between points at u3 (0.07 ns on both pins). A reference sample of that pin therefore measures 20 points, the 9 of the grid, 7 that the added value makes and the 4 unseen points, which is 80 searches. D, SCD and SCE on sdfxtp_1 take the same 4 by 4 LVF grid. The D and SCD sets pass setup fall and hold fall between points and miss setup rise and hold rise at u2, the middle of the last interval of both axes (0.866 ns): on D +4.26 ps of late sigma against 3.31 ps and +4.23 ps of early sigma against 3.20 ps, on SCD +3.69 ps of late sigma against 3.15 ps and +3.51 ps of early sigma against 3.06 ps. Only their fall tables are written, and a value inside the last interval of both axes is due (`signoff/pending`). The SCE set is not run with the present decks, so it has no constraint LVF. Its set of the 0.5 ns decks (commit 9661e7f) missed the same two tables at u2, and setup rise also at u0, by 3.4 to 4.8 ps against bounds of 2.6 to 3.6 ps. The moments and gates are in `reports/tt/<cell>.constraints.md`, with the per-point detail in `build/reports/tt/<cell>.constraints.md`.
+Both LVF axes of D on dfxtp_4 take the shipped transition index 0.1224745 ns as well (`lvf_added`), because on the shipped 3 by 3 grid the constraint LVF tables missed the bound between points at u3 (0.07 ns on both pins). A reference sample of that pin therefore measures 20 points, the 9 of the grid, 7 that the added value makes and the 4 unseen points, which is 80 searches. D, SCD and SCE on sdfxtp_1 take the same 4 by 4 LVF grid. The three sets pass setup fall and hold fall between points and miss setup rise and hold rise at u2, the middle of the last interval of both axes (0.866 ns): on D +4.26 ps of late sigma against 3.31 ps and +4.23 ps of early sigma against 3.20 ps, on SCD +3.69 ps of late sigma against 3.15 ps and +3.51 ps of early sigma against 3.06 ps, on SCE +4.75 ps and +3.78 ps of late sigma against 3.55 ps and 2.76 ps. SCE setup rise also misses at u0 (CLK 0.0707 ns, SCE 0.866 ns), by +3.36 ps of late sigma against 2.58 ps. Only their fall tables are written, and a value inside the last interval of both axes is due (`signoff/pending`). The moments and gates are in `reports/tt/<cell>.constraints.md`, with the per-point detail in `build/reports/tt/<cell>.constraints.md`.
 
 A constraint sample deck is run with the same seed as the clock to output sample of its cell, so both draw the same mismatch (`tests/test_scan_constraints.py` holds the z values equal). The side pins of the scan flip-flop are read back from each rendered deck: SCE low with SCD at the level the table takes when D is searched, SCE high when SCD is, and D and SCD at opposite levels when SCE is.
 
@@ -190,7 +190,7 @@ Sign-off compares every written constraint table with the kit's and reports the 
 
 ### Setup and hold budget
 
-Each pin's reference set is its own resumable job, which writes its rows to `data/` in batches as they finish. The dfxtp_4 D, sdfxtp_1 D and sdfxtp_1 SCD sets were run again with the 1.5 ns settle time (seeds 1 to 200, the same 20 points), and their values were compared with the sets of the 0.5 ns decks (commit 9661e7f) before they were committed. The z values of every sample are unchanged.
+Each pin's reference set is its own resumable job, which writes its rows to `data/` in batches as they finish. The dfxtp_4 D set and the sdfxtp_1 D, SCD and SCE sets were run again with the 1.5 ns settle time (seeds 1 to 200, the same 20 points), and their values were compared with the sets of the 0.5 ns decks (commit 9661e7f) before they were committed. The z values of every sample are unchanged.
 
 | figure | value | run |
 |---|---|---|
@@ -209,9 +209,14 @@ Each pin's reference set is its own resumable job, which writes its rows to `dat
 | sdfxtp_1 SCD, transients per search | 8.31 on average, 14 at the 99th percentile, 16 at most | the same |
 | sdfxtp_1 SCD, core-seconds | 235.6 per sample over seeds 161 to 200, which ran alone on 8 workers, 1.29 times the 182.2 of the 0.5 ns decks; 264.7 over the set | the same |
 | sdfxtp_1 SCD, the set | 52,931 core-seconds (14.7 core-hours) | the same |
+| sdfxtp_1 SCE, failed searches | 0 of 16,000 | sdfxtp_1 SCE reference set, seeds 1 to 200, `python3 -m jetskew.cli constraints --cells sky130_fd_sc_hd__sdfxtp_1 --pins sky130_fd_sc_hd__sdfxtp_1/SCE --sets nominal reference --workers 8`, 2026-12-25, 15:22 to 18:20 |
+| sdfxtp_1 SCE, against the set of the 0.5 ns decks | 0.88 ps lower on average. The 1,000 hold rise values at the five points where CLK and SCE are both at 0.1224745 ns or faster (g00, a01, a10, a11, u3) are 5.5 to 14.5 ps lower, hold rise at g00 by 12.18 ps on average (-75.38 to -87.57 ps): the old level had not settled there. The other 15,000 differ by at most 3 ps, 0.34 ps lower on average | the same set against commit 9661e7f |
+| sdfxtp_1 SCE, transients per search | 8.36 on average, 14 at the 99th percentile, 16 at most | the same |
+| sdfxtp_1 SCE, core-seconds | 400.7 per sample on 8 workers, with only two short jobs beside it at nice 19, on a slower host than the other sets had: seed 1 of the sdfxtp_1 D set, run again there from its committed deck, took 361.4 core-seconds against the set's 215.8 (1.67 times) and gave the same 80 values and transients. Scaled by that one ratio, SCE is about 1.12 times the 214.5 of the 0.5 ns decks | the same, and a scratch script that runs that deck through `runner.run_deck`, not kept in the tree (`reports/tt/runs.md`) |
+| sdfxtp_1 SCE, the set | 80,131 core-seconds (22.3 core-hours) on that host, 2 h 58 min on 8 workers | the same |
 | nominal searches, six pins in every polarity | 1,328 in 50 decks, 12.15 transients on average and 14 at most, 6,081 core-seconds, 0 failed | the 1.5 ns half of `make settlebench`, 2026-12-25 (reports/tt/runs.md) |
 
-The sdfxtp_1 D, SCD and SCE sets of the 0.5 ns decks (commit 9661e7f, removed since) ran on the 4 by 4 LVF grid, so each sample measured 20 points and 80 searches like dfxtp_4 D. The SCE set with the 1.5 ns decks is estimated at 1.35 times these figures, the ratio of the D set's first 32 samples, about 16 core-hours. No pin of sdfxtp_1 has a bracket file, so their predictions take a ratio of 1. Each sample is one deck run with the seed of the sdfxtp_1 clock to output sample, so the two share their mismatch draw.
+The sdfxtp_1 D, SCD and SCE sets of the 0.5 ns decks (commit 9661e7f, removed since) ran on the 4 by 4 LVF grid, so each sample measured 20 points and 80 searches like dfxtp_4 D. No pin of sdfxtp_1 has a bracket file, so their predictions take a ratio of 1. Each sample is one deck run with the seed of the sdfxtp_1 clock to output sample, so the two share their mismatch draw.
 
 | pin | failed searches | transients per search, mean | 99th percentile | worst | core-seconds per search | core-seconds per sample | the set | run |
 |---|---|---|---|---|---|---|---|---|

@@ -134,6 +134,9 @@ On dfxtp_4 CLK to Q at 0.122 ns and 0.0165 pF, the sigma-only copy in `normal` m
 | views and the Liberty samples with the sdfxtp_1 D set | the sdfxtp_1 Liberty sample gains the setup fall and hold fall LVF of D; its setup rise and hold rise miss between points at u2 and are left out; `reports/tt/sta_read.md` written again | `python3 -m jetskew.cli library --workers 2` and `make staread`, 2026-12-25 |
 | sdfxtp_1 SCD reference set with 1.5 ns, seeds 1 to 200 | 0 of 16,000 searches failed, 8.31 transients per search, 264.7 core-seconds per sample (235.6 over seeds 161 to 200, which ran alone), 52,931 core-seconds, 09:21 to 13:08 on 8 workers in the second work tree; beside the D set until 11:13 and a clean-clone CI from 11:24 to 11:49. The SCE job that followed it was stopped at 13:09 before its first batch was written | `python3 -m jetskew.cli constraints --cells sky130_fd_sc_hd__sdfxtp_1 --pins sky130_fd_sc_hd__sdfxtp_1/SCD --sets nominal reference --workers 8`, 2026-12-25 |
 | views and the Liberty samples with the sdfxtp_1 SCD set | the sdfxtp_1 Liberty sample gains the setup fall and hold fall LVF of SCD; its setup rise and hold rise miss between points at u2 and are left out; `reports/tt/sta_read.md` written again | `python3 -m jetskew.cli library --workers 8` and `make staread`, 2026-12-25 |
+| sdfxtp_1 SCE reference set with 1.5 ns, seeds 1 to 200 | 0 of 16,000 searches failed, 8.36 transients per search, 400.7 core-seconds per sample, 80,131 core-seconds, 15:22 to 18:20 on 8 workers in a second work tree, on a slower host than the sets above (the row below). Beside it ran only that row's deck and, from 17:54, a `library` run on the first 160 samples, both with their session's autogroup at nice 19; the `library` run was stopped when the set was whole | `python3 -m jetskew.cli constraints --cells sky130_fd_sc_hd__sdfxtp_1 --pins sky130_fd_sc_hd__sdfxtp_1/SCE --sets nominal reference --workers 8`, 2026-12-25 |
+| seed 1 of the sdfxtp_1 D set, run again on the SCE set's host | the committed deck (the same deck hash): 361.4 core-seconds against the set's 215.8, 1.67 times, and the same 80 values and 80 transient counts | a scratch script that builds the deck with `constraint.reference_deck` and runs it through `runner.run_deck`, not kept in the tree, 2026-12-25, at nice 19 beside the SCE set |
+| views and the Liberty samples with the sdfxtp_1 SCE set | the sdfxtp_1 Liberty sample gains the setup fall and hold fall LVF of SCE; its setup rise misses between points at u0 and u2 and its hold rise at u2, and both are left out; `reports/tt/sta_read.md` written again | `python3 -m jetskew.cli library --workers 8`, run twice: the first run, 5 min 43 s, wrote everything and failed on the two left-out rise tables that had no row in `signoff/pending`, and the second, 5 min 59 s, after their rows were added; then `make staread`, 2026-12-25 |
 
 ## CI and the main job
 

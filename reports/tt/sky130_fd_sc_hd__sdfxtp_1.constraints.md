@@ -6,7 +6,7 @@ LVF tables of each constrained pin, and the worst LVF figure between points agai
 |---|---|---|---|---|
 | D | 200 samples, 0 failed | setup fall, hold fall | setup rise, hold rise | hold rise early sigma at u2, +4.23 ps against 3.20 ps, miss |
 | SCD | 200 samples, 0 failed | setup fall, hold fall | setup rise, hold rise | setup rise late sigma at u2, +3.69 ps against 3.15 ps, miss |
-| SCE | nominal only, no reference set yet | | | |
+| SCE | 200 samples, 0 failed | setup fall, hold fall | setup rise, hold rise | hold rise late sigma at u2, +3.78 ps against 2.76 ps, miss |
 
 From the committed nominal searches and reference samples named below. A setup or hold time is the least offset of the constrained pin's 50% crossing from the related clock's at which the cell still does what the value it acts on asks, by the criterion of the README (Setup and hold), as the least passing multiple of 0.5 ps. Times are in ps, rows are the related pin's transition and columns the constrained pin's, in ns. Where a pin has more than one polarity (levels of its side pins, the value the output holds, or a clock gate's GATE history), each table takes the larger value.
 
@@ -364,4 +364,120 @@ hold (hold_rising), SCE fall:
 | 0.5 | -13.50 (d0scd1_qinv) | -185.00 (d0scd1_qinv) | -440.50 (d0scd1_qinv) |
 | 1.5 | 46.00 (d0scd1_qinv) | -129.50 (d0scd1_qinv) | -391.00 (d0scd1_qinv) |
 
-No reference set yet, so no moments and no LVF tables are written for this pin.
+Reference: 200 samples (seeds 1 to 200) in data/tt/reference/sky130_fd_sc_hd__sdfxtp_1.SCE.csv.gz, 0 failed. Each sample's deck searched every point in the polarity its table takes. The first search of each figure started at its nominal value plus and minus 256 ps, a later one at its nominal value plus the deviation found at the previous point, scaled by the pin's bracket spread where it has one, plus and minus 4 ps. A figure written as x ± e carries its standard error e.
+
+LVF tables of SCE. The polarity is counted over the points of the LVF grid and the unseen points, and the worst figure is the largest error between points against its bound of 5% or 2 ps.
+
+| check | edge | polarity taken | output holds | worst figure | point | error (ps) | bound (ps) | result | table |
+|---|---|---|---|---|---|---|---|---|---|
+| setup | rise | d1scd0_qold 14, d0scd1_qold 6 | what the old level stores | late sigma | u2 | +4.75 | 3.55 | miss | left out, misses the bound at 2 of the unseen points |
+| setup | fall | d1scd0_qold 11, d0scd1_qold 9 | what the old level stores | late sigma | u2 | +2.25 | 2.41 | pass | written |
+| hold | rise | d0scd1_qinv 10, d1scd0_qinv 10 | the inverse of what the old level stores | late sigma | u2 | +3.78 | 2.76 | miss | left out, misses the bound at 1 of the unseen points |
+| hold | fall | d0scd1_qinv 20 | the inverse of what the old level stores | early sigma | u0 | +1.16 | 2.00 | pass | written |
+
+Std dev (ps):
+
+| related (ns) | constrained (ns) | setup rise | setup fall | hold rise | hold fall |
+|---|---|---|---|---|---|
+| 0.01 | 0.01 | 12.55 ± 0.67 | 10.94 ± 0.54 | 6.32 ± 0.33 | 4.29 ± 0.21 |
+| 0.01 | 0.122475 | 14.48 ± 0.83 | 10.58 ± 0.50 | 9.07 ± 0.47 | 4.62 ± 0.21 |
+| 0.01 | 0.5 | 30.50 ± 1.51 | 13.84 ± 0.71 | 28.24 ± 1.46 | 7.74 ± 0.36 |
+| 0.01 | 1.5 | 84.16 ± 4.39 | 24.08 ± 1.19 | 75.78 ± 3.46 | 21.09 ± 1.07 |
+| 0.122475 | 0.01 | 14.03 ± 0.70 | 12.69 ± 0.59 | 9.12 ± 0.52 | 7.88 ± 0.36 |
+| 0.122475 | 0.122475 | 15.77 ± 0.85 | 12.90 ± 0.58 | 11.14 ± 0.62 | 8.18 ± 0.37 |
+| 0.122475 | 0.5 | 31.06 ± 1.53 | 14.49 ± 0.60 | 28.92 ± 1.53 | 10.43 ± 0.47 |
+| 0.122475 | 1.5 | 84.48 ± 4.44 | 24.97 ± 1.16 | 75.83 ± 3.44 | 21.96 ± 1.05 |
+| 0.5 | 0.01 | 31.48 ± 1.42 | 29.35 ± 1.26 | 26.80 ± 1.36 | 25.30 ± 1.16 |
+| 0.5 | 0.122475 | 32.14 ± 1.46 | 29.34 ± 1.26 | 27.52 ± 1.44 | 25.37 ± 1.16 |
+| 0.5 | 0.5 | 41.33 ± 1.98 | 30.42 ± 1.31 | 37.37 ± 1.78 | 26.46 ± 1.19 |
+| 0.5 | 1.5 | 88.41 ± 4.79 | 38.39 ± 1.65 | 78.70 ± 3.59 | 32.60 ± 1.44 |
+| 1.5 | 0.01 | 79.38 ± 3.65 | 77.08 ± 3.47 | 70.25 ± 3.19 | 69.76 ± 3.19 |
+| 1.5 | 0.122475 | 79.45 ± 3.62 | 77.03 ± 3.47 | 70.49 ± 3.17 | 69.81 ± 3.20 |
+| 1.5 | 0.5 | 81.72 ± 4.29 | 77.45 ± 3.42 | 74.66 ± 3.39 | 69.76 ± 3.17 |
+| 1.5 | 1.5 | 113.67 ± 6.37 | 81.08 ± 3.60 | 100.66 ± 4.70 | 71.54 ± 3.16 |
+
+Mean shift (ps):
+
+| related (ns) | constrained (ns) | setup rise | setup fall | hold rise | hold fall |
+|---|---|---|---|---|---|
+| 0.01 | 0.01 | 2.44 ± 0.89 | 1.96 ± 0.77 | -1.07 ± 0.45 | -0.73 ± 0.30 |
+| 0.01 | 0.122475 | 2.65 ± 1.02 | 0.88 ± 0.75 | -1.08 ± 0.64 | -1.00 ± 0.33 |
+| 0.01 | 0.5 | 4.09 ± 2.16 | 0.78 ± 0.98 | -1.39 ± 2.00 | -1.35 ± 0.55 |
+| 0.01 | 1.5 | 7.84 ± 5.95 | 4.79 ± 1.70 | -5.94 ± 5.36 | -4.64 ± 1.49 |
+| 0.122475 | 0.01 | 2.63 ± 0.99 | 2.46 ± 0.90 | -1.42 ± 0.64 | -1.28 ± 0.56 |
+| 0.122475 | 0.122475 | 2.83 ± 1.12 | 2.36 ± 0.91 | -1.28 ± 0.79 | -1.40 ± 0.58 |
+| 0.122475 | 0.5 | 4.16 ± 2.20 | 2.59 ± 1.02 | -1.89 ± 2.05 | -1.60 ± 0.74 |
+| 0.122475 | 1.5 | 8.22 ± 5.97 | 4.87 ± 1.77 | -6.39 ± 5.36 | -4.58 ± 1.55 |
+| 0.5 | 0.01 | 4.65 ± 2.23 | 2.59 ± 2.08 | -2.88 ± 1.89 | -2.62 ± 1.79 |
+| 0.5 | 0.122475 | 4.29 ± 2.27 | 2.99 ± 2.07 | -2.78 ± 1.95 | -2.85 ± 1.79 |
+| 0.5 | 0.5 | 5.62 ± 2.92 | 2.59 ± 2.15 | -4.11 ± 2.64 | -3.23 ± 1.87 |
+| 0.5 | 1.5 | 9.88 ± 6.25 | 6.47 ± 2.71 | -8.09 ± 5.57 | -5.47 ± 2.31 |
+| 1.5 | 0.01 | 7.93 ± 5.61 | 5.48 ± 5.45 | -5.68 ± 4.97 | -5.26 ± 4.93 |
+| 1.5 | 0.122475 | 7.82 ± 5.62 | 5.72 ± 5.45 | -5.67 ± 4.98 | -4.99 ± 4.94 |
+| 1.5 | 0.5 | 7.70 ± 5.78 | 5.89 ± 5.48 | -7.08 ± 5.28 | -5.51 ± 4.93 |
+| 1.5 | 1.5 | 12.50 ± 8.04 | 7.03 ± 5.73 | -10.55 ± 7.12 | -7.70 ± 5.06 |
+
+Skewness:
+
+| related (ns) | constrained (ns) | setup rise | setup fall | hold rise | hold fall |
+|---|---|---|---|---|---|
+| 0.01 | 0.01 | 0.137 ± 0.204 | 0.156 ± 0.195 | -0.117 ± 0.178 | -0.168 ± 0.136 |
+| 0.01 | 0.122475 | 0.234 ± 0.231 | 0.216 ± 0.137 | -0.075 ± 0.174 | -0.075 ± 0.125 |
+| 0.01 | 0.5 | 0.172 ± 0.174 | 0.294 ± 0.164 | -0.053 ± 0.188 | 0.035 ± 0.125 |
+| 0.01 | 1.5 | 0.097 ± 0.194 | 0.313 ± 0.140 | -0.041 ± 0.141 | -0.032 ± 0.149 |
+| 0.122475 | 0.01 | 0.084 ± 0.176 | 0.118 ± 0.164 | -0.004 ± 0.213 | -0.191 ± 0.134 |
+| 0.122475 | 0.122475 | 0.156 ± 0.207 | 0.127 ± 0.154 | -0.000 ± 0.202 | -0.200 ± 0.129 |
+| 0.122475 | 0.5 | 0.171 ± 0.177 | 0.165 ± 0.123 | -0.042 ± 0.188 | -0.166 ± 0.133 |
+| 0.122475 | 1.5 | 0.094 ± 0.194 | 0.258 ± 0.127 | -0.061 ± 0.143 | -0.109 ± 0.140 |
+| 0.5 | 0.01 | 0.039 ± 0.132 | -0.084 ± 0.122 | 0.019 ± 0.180 | -0.040 ± 0.143 |
+| 0.5 | 0.122475 | 0.058 ± 0.122 | -0.085 ± 0.122 | 0.020 ± 0.191 | -0.048 ± 0.143 |
+| 0.5 | 0.5 | 0.145 ± 0.160 | -0.087 ± 0.127 | -0.166 ± 0.152 | -0.085 ± 0.136 |
+| 0.5 | 1.5 | 0.081 ± 0.190 | 0.155 ± 0.125 | -0.113 ± 0.148 | -0.143 ± 0.129 |
+| 1.5 | 0.01 | -0.007 ± 0.141 | -0.089 ± 0.135 | 0.086 ± 0.138 | 0.080 ± 0.143 |
+| 1.5 | 0.122475 | -0.001 ± 0.131 | -0.089 ± 0.134 | 0.070 ± 0.128 | 0.079 ± 0.143 |
+| 1.5 | 0.5 | -0.030 ± 0.187 | -0.103 ± 0.130 | -0.014 ± 0.119 | 0.074 ± 0.140 |
+| 1.5 | 1.5 | 0.031 ± 0.198 | -0.100 ± 0.137 | -0.131 ± 0.146 | 0.043 ± 0.132 |
+
+Early sigma (ps):
+
+| related (ns) | constrained (ns) | setup rise | setup fall | hold rise | hold fall |
+|---|---|---|---|---|---|
+| 0.01 | 0.01 | 10.97 ± 1.07 | 9.53 ± 0.95 | 7.01 ± 0.73 | 4.85 ± 0.39 |
+| 0.01 | 0.122475 | 12.11 ± 1.38 | 9.28 ± 0.78 | 9.74 ± 1.01 | 5.11 ± 0.37 |
+| 0.01 | 0.5 | 26.82 ± 2.38 | 11.80 ± 1.07 | 29.36 ± 3.30 | 8.07 ± 0.54 |
+| 0.01 | 1.5 | 77.94 ± 7.18 | 19.18 ± 1.61 | 79.15 ± 6.17 | 22.93 ± 1.86 |
+| 0.122475 | 0.01 | 12.63 ± 1.08 | 11.20 ± 0.94 | 9.61 ± 1.15 | 8.97 ± 0.65 |
+| 0.122475 | 0.122475 | 13.74 ± 1.42 | 11.39 ± 0.89 | 11.57 ± 1.37 | 9.37 ± 0.66 |
+| 0.122475 | 0.5 | 27.32 ± 2.45 | 12.58 ± 0.80 | 30.10 ± 3.39 | 11.73 ± 0.81 |
+| 0.122475 | 1.5 | 78.21 ± 7.24 | 20.51 ± 1.57 | 80.02 ± 6.31 | 24.55 ± 1.79 |
+| 0.5 | 0.01 | 29.38 ± 2.12 | 29.58 ± 2.18 | 27.54 ± 2.76 | 26.63 ± 2.12 |
+| 0.5 | 0.122475 | 29.89 ± 2.09 | 29.46 ± 2.18 | 28.21 ± 3.03 | 26.86 ± 2.14 |
+| 0.5 | 0.5 | 36.82 ± 3.15 | 30.72 ± 2.38 | 41.51 ± 3.60 | 28.53 ± 2.16 |
+| 0.5 | 1.5 | 81.95 ± 7.85 | 33.61 ± 2.54 | 85.38 ± 7.09 | 36.51 ± 2.21 |
+| 1.5 | 0.01 | 76.96 ± 5.96 | 78.32 ± 6.07 | 69.47 ± 5.37 | 69.02 ± 5.45 |
+| 1.5 | 0.122475 | 76.89 ± 5.65 | 78.16 ± 6.05 | 70.20 ± 5.18 | 69.02 ± 5.50 |
+| 1.5 | 0.5 | 80.24 ± 7.90 | 79.03 ± 5.99 | 77.49 ± 5.55 | 69.30 ± 5.41 |
+| 1.5 | 1.5 | 107.92 ± 11.30 | 82.36 ± 6.72 | 110.07 ± 9.26 | 72.73 ± 5.08 |
+
+Late sigma (ps):
+
+| related (ns) | constrained (ns) | setup rise | setup fall | hold rise | hold fall |
+|---|---|---|---|---|---|
+| 0.01 | 0.01 | 14.13 ± 1.63 | 12.35 ± 1.26 | 5.64 ± 0.51 | 3.72 ± 0.28 |
+| 0.01 | 0.122475 | 16.87 ± 2.13 | 11.90 ± 0.88 | 8.41 ± 0.72 | 4.13 ± 0.29 |
+| 0.01 | 0.5 | 34.21 ± 3.36 | 15.92 ± 1.48 | 27.11 ± 2.38 | 7.42 ± 0.59 |
+| 0.01 | 1.5 | 90.41 ± 10.19 | 29.04 ± 2.21 | 72.41 ± 5.55 | 19.24 ± 1.76 |
+| 0.122475 | 0.01 | 15.42 ± 1.58 | 14.18 ± 1.26 | 8.62 ± 0.96 | 6.78 ± 0.54 |
+| 0.122475 | 0.122475 | 17.81 ± 2.04 | 14.42 ± 1.20 | 10.72 ± 1.09 | 6.99 ± 0.53 |
+| 0.122475 | 0.5 | 34.81 ± 3.45 | 16.42 ± 1.06 | 27.75 ± 2.52 | 9.13 ± 0.73 |
+| 0.122475 | 1.5 | 90.76 ± 10.23 | 29.47 ± 2.01 | 71.65 ± 5.51 | 19.37 ± 1.68 |
+| 0.5 | 0.01 | 33.57 ± 2.59 | 29.12 ± 1.80 | 26.06 ± 2.50 | 23.98 ± 1.90 |
+| 0.5 | 0.122475 | 34.40 ± 2.53 | 29.22 ± 1.80 | 26.84 ± 2.67 | 23.89 ± 1.88 |
+| 0.5 | 0.5 | 45.87 ± 4.11 | 30.11 ± 1.87 | 33.25 ± 2.71 | 24.38 ± 1.83 |
+| 0.5 | 1.5 | 94.89 ± 10.57 | 43.20 ± 2.65 | 72.06 ± 5.54 | 28.72 ± 2.40 |
+| 1.5 | 0.01 | 81.79 ± 6.56 | 75.86 ± 5.57 | 71.03 ± 5.45 | 70.50 ± 5.61 |
+| 1.5 | 0.122475 | 82.00 ± 6.26 | 75.90 ± 5.54 | 70.80 ± 5.14 | 70.61 ± 5.60 |
+| 1.5 | 0.5 | 83.20 ± 8.87 | 75.89 ± 5.22 | 71.84 ± 4.99 | 70.22 ± 5.42 |
+| 1.5 | 1.5 | 119.43 ± 13.57 | 79.83 ± 5.47 | 91.29 ± 7.10 | 70.35 ± 5.30 |
+
+Search cost: 16000 searches, 8.36 transients per search on average, 14 at the 99th percentile and 16 at most, besides one reference transient per search whose output moves; 400.7 core-seconds per sample, 80131 for the set.

@@ -10,12 +10,12 @@ Each entry names the formulas (listed under Formulas) that give, within 1 fs, al
 |---|---|---|---|---|
 | 6 delay arcs with LVF groups | as written | nominal | nominal ± q std dev | nominal + mean shift ± std dev (q + (q² - 1) G1 / 6) |
 | 6 delay arcs with LVF groups | sigma-only | nominal | nominal ± q sigma of the side | nominal |
-| 6 checks with LVF groups | as written | nominal | nominal | nominal |
-| 6 checks with LVF groups | sigma-only | nominal | nominal | nominal |
-| 6 checks with LVF groups | as written, OpenSTA's spelling | nominal | nominal ± q std dev | nominal + mean shift ± std dev (q + (q² - 1) G1 / 6) or nominal + mean shift + std dev (±q + (q² - 1) G1 / 6) |
-| 6 checks with LVF groups | sigma-only, OpenSTA's spelling | nominal | nominal ± q sigma of the side | nominal |
-| 6 checks without LVF groups | as written | nominal | nominal | nominal |
-| 6 checks without LVF groups | sigma-only | nominal | nominal | nominal |
+| 8 checks with LVF groups | as written | nominal | nominal | nominal |
+| 8 checks with LVF groups | sigma-only | nominal | nominal | nominal |
+| 8 checks with LVF groups | as written, OpenSTA's spelling | nominal | nominal ± q std dev | nominal + mean shift ± std dev (q + (q² - 1) G1 / 6) or nominal + mean shift + std dev (±q + (q² - 1) G1 / 6) |
+| 8 checks with LVF groups | sigma-only, OpenSTA's spelling | nominal | nominal ± q sigma of the side | nominal |
+| 4 checks without LVF groups | as written | nominal | nominal | nominal |
+| 4 checks without LVF groups | sigma-only | nominal | nominal | nominal |
 
 The copies with OpenSTA's spelling are controls, timed with the `ocv_*_constraint` groups renamed to `ocv_*_constraiint`. They decide no group.
 
@@ -39,13 +39,13 @@ The study fails unless each of these groups stands in `signoff/pending` as `scop
 | sky130_fd_sc_hd__dfxtp_4 | ocv_skewness_rise_constraint |  | clk_d_hold, clk_d_setup | moved nothing, read when renamed to `ocv_skewness_rise_constraiint` (as written skew_normal) |
 | sky130_fd_sc_hd__dfxtp_4 | ocv_std_dev_fall_constraint |  | clk_d_hold, clk_d_setup | moved nothing, read when renamed to `ocv_std_dev_fall_constraiint` (as written normal and skew_normal) |
 | sky130_fd_sc_hd__dfxtp_4 | ocv_std_dev_rise_constraint |  | clk_d_hold, clk_d_setup | moved nothing, read when renamed to `ocv_std_dev_rise_constraiint` (as written normal and skew_normal) |
-| sky130_fd_sc_hd__sdfxtp_1 | ocv_mean_shift_fall_constraint |  | clk_d_hold, clk_d_setup, clk_scd_hold, clk_scd_setup | moved nothing, read when renamed to `ocv_mean_shift_fall_constraiint` (as written skew_normal) |
-| sky130_fd_sc_hd__sdfxtp_1 | ocv_sigma_fall_constraint | early | clk_d_setup, clk_scd_setup | moved nothing |
-| sky130_fd_sc_hd__sdfxtp_1 | ocv_sigma_fall_constraint | early | clk_d_hold, clk_scd_hold | moved nothing, read when renamed to `ocv_sigma_fall_constraiint` (sigma-only normal) |
-| sky130_fd_sc_hd__sdfxtp_1 | ocv_sigma_fall_constraint | late | clk_d_hold, clk_scd_hold | moved nothing |
-| sky130_fd_sc_hd__sdfxtp_1 | ocv_sigma_fall_constraint | late | clk_d_setup, clk_scd_setup | moved nothing, read when renamed to `ocv_sigma_fall_constraiint` (sigma-only normal) |
-| sky130_fd_sc_hd__sdfxtp_1 | ocv_skewness_fall_constraint |  | clk_d_hold, clk_d_setup, clk_scd_hold, clk_scd_setup | moved nothing, read when renamed to `ocv_skewness_fall_constraiint` (as written skew_normal) |
-| sky130_fd_sc_hd__sdfxtp_1 | ocv_std_dev_fall_constraint |  | clk_d_hold, clk_d_setup, clk_scd_hold, clk_scd_setup | moved nothing, read when renamed to `ocv_std_dev_fall_constraiint` (as written normal and skew_normal) |
+| sky130_fd_sc_hd__sdfxtp_1 | ocv_mean_shift_fall_constraint |  | clk_d_hold, clk_d_setup, clk_scd_hold, clk_scd_setup, clk_sce_hold, clk_sce_setup | moved nothing, read when renamed to `ocv_mean_shift_fall_constraiint` (as written skew_normal) |
+| sky130_fd_sc_hd__sdfxtp_1 | ocv_sigma_fall_constraint | early | clk_d_setup, clk_scd_setup, clk_sce_setup | moved nothing |
+| sky130_fd_sc_hd__sdfxtp_1 | ocv_sigma_fall_constraint | early | clk_d_hold, clk_scd_hold, clk_sce_hold | moved nothing, read when renamed to `ocv_sigma_fall_constraiint` (sigma-only normal) |
+| sky130_fd_sc_hd__sdfxtp_1 | ocv_sigma_fall_constraint | late | clk_d_hold, clk_scd_hold, clk_sce_hold | moved nothing |
+| sky130_fd_sc_hd__sdfxtp_1 | ocv_sigma_fall_constraint | late | clk_d_setup, clk_scd_setup, clk_sce_setup | moved nothing, read when renamed to `ocv_sigma_fall_constraiint` (sigma-only normal) |
+| sky130_fd_sc_hd__sdfxtp_1 | ocv_skewness_fall_constraint |  | clk_d_hold, clk_d_setup, clk_scd_hold, clk_scd_setup, clk_sce_hold, clk_sce_setup | moved nothing, read when renamed to `ocv_skewness_fall_constraiint` (as written skew_normal) |
+| sky130_fd_sc_hd__sdfxtp_1 | ocv_std_dev_fall_constraint |  | clk_d_hold, clk_d_setup, clk_scd_hold, clk_scd_setup, clk_sce_hold, clk_sce_setup | moved nothing, read when renamed to `ocv_std_dev_fall_constraiint` (as written normal and skew_normal) |
 
 ## Arcs
 
@@ -69,8 +69,8 @@ Each arc was timed at one point, given as the input transition and load of a del
 | sky130_fd_sc_hd__sdfxtp_1 | clk_q | rising_edge | 0.650743 ns, 0.0621241 pF | none | 24 of 24 groups used, readings as in copy by mode, no warning |
 | sky130_fd_sc_hd__sdfxtp_1 | clk_scd_setup | setup_rising | CLK 0.0662372 ns, SCD 1 ns | none | 2 of 7 groups used, readings as in copy by mode, no warning |
 | sky130_fd_sc_hd__sdfxtp_1 | clk_scd_hold | hold_rising | CLK 0.0662372 ns, SCD 1 ns | none | 2 of 7 groups used, readings as in copy by mode, no warning |
-| sky130_fd_sc_hd__sdfxtp_1 | clk_sce_setup | setup_rising | CLK 0.255 ns, SCE 1 ns | none | 2 of 2 groups used, readings as in copy by mode, no warning |
-| sky130_fd_sc_hd__sdfxtp_1 | clk_sce_hold | hold_rising | CLK 0.255 ns, SCE 1 ns | none | 2 of 2 groups used, readings as in copy by mode, no warning |
+| sky130_fd_sc_hd__sdfxtp_1 | clk_sce_setup | setup_rising | CLK 0.0662372 ns, SCE 1 ns | none | 2 of 7 groups used, readings as in copy by mode, no warning |
+| sky130_fd_sc_hd__sdfxtp_1 | clk_sce_hold | hold_rising | CLK 0.0662372 ns, SCE 1 ns | none | 2 of 7 groups used, readings as in copy by mode, no warning |
 
 ## Formulas
 
