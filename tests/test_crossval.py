@@ -206,8 +206,14 @@ def test_std_dev_just_inside_half_the_bound_passes():
 
 def test_std_dev_just_past_half_the_bound_is_the_reason():
     choice, rows = choose(every_anchor(bumped_fits(std_dev_ps=0.501)))
+    # Leaving out g22's row or its column misses there by the same bump. Which of the two comes out
+    # larger in the last digits differs between hosts (the smooth surface's solve), so either is named.
+    tied = [r["error"] for r in rows if r["point"] == "g22" and r["figure"] == "std_dev"
+            and (r["anchor"], r["surface"], r["axes"]) == (choice["anchor"], choice["surface"], choice["axes"])]
+    assert len(tied) == 2 and tied == pytest.approx([-0.501, -0.501], rel=1e-9)
     reason = fitcheck.split_reason(choice, rows)
-    assert reason.startswith("cross-validation std_dev at g22 (transition 0.05 left out")
+    assert reason.startswith(("cross-validation std_dev at g22 (transition 0.05 left out",
+                              "cross-validation std_dev at g22 (load 0.005 left out"))
     assert reason.endswith("-0.501 ps, limit 0.500 ps")
 
 
